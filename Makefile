@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile: build, tests and sign-off of the DQ slice
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/lane.toml
+CORNER  ?= tt
+
+export TMPDIR ?= /tmp
+
+.PHONY: all setup build test lane signoff pending clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Set-up and build
+# ------------------------------------------------------------------------------
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+build: setup tx-gear
+
+# ------------------------------------------------------------------------------
+# Tests and benches
+# ------------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+lane: build
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Block targets
+# ------------------------------------------------------------------------------
+
+-include mk/*.mk

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# channel_check.py: channel loss and pulse response against S21
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import spice  # noqa: E402
+
+CHANNEL = spice.ROOT / "benches" / "channel.spice"
+
+# ------------------------------------------------------------------------------
+# Test system and limits
+# ------------------------------------------------------------------------------
+
+Z0_OHM          = 40.0
+PAD_F           = 200e-15
+STEP_S          = 2.5e-12
+POINTS          = 8000        # 20 ns window, 50 MHz bins
+BIT_S           = 500e-12
+EDGE_S          = 100e-12     # 0-100 % ramp, 60 ps 20-80 %
+START_S         = 100e-12
+LOSS_TARGET_DB  = 6.0
+LOSS_WINDOW_DB  = 0.3
+ERROR_LIMIT_PCT = 2.0
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+
+def pulse_points():
+    """Corners of the one-bit test pulse as (time, volts), 50 % width one bit."""
+    rise = START_S
+    fall = START_S + BIT_S
+    return [(0.0, 0.0), (rise, 0.0), (rise + EDGE_S, 1.0), (fall, 1.0), (fall + EDGE_S, 0.0)]
+
+
+def deck(channel=CHANNEL):
+    pwl = " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in pulse_points())
+    stop = STEP_S * POINTS
+    fmax = 0.5 / STEP_S
+    return f"""channel check in a {Z0_OHM:g} ohm system
+.include {channel}
+
+Vsource  src   0     dc 0 ac 1 pwl({pwl})
+Rsource  src   ctrl  {Z0_OHM:g}
+Cctrl    ctrl  0     {PAD_F * 1e15:g}f
+Xchannel ctrl  dram  channel
+Cdram    dram  0     {PAD_F * 1e15:g}f
+Rload    dram  0     {Z0_OHM:g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin {POINTS // 2 + 1} 0 {fmax:g}
+wrdata ac.txt v(dram)
+tran {STEP_S * 1e12:g}p {stop * 1e9:g}n 0 {STEP_S * 0.2e12:g}p
+linearize v(src) v(dram)
+wrdata tran.txt v(src) v(dram)
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Reading results
+# ------------------------------------------------------------------------------
+
+
+def read_table(path, columns):
+    """A wrdata file with one scale column, as a float array of the given width."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SpiceError(f"{path.name}: missing")
+    lines = path.read_text(errors="replace").split("\n")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows:
+        raise spice.SpiceError(f"{path.name}: no data")
+    if any(len(row) != columns for row in rows):
+        raise spice.SpiceError(f"{path.name}: expected {columns} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise spice.SpiceError(f"{path.name}: not numeric") from None
+    if not np.all(np.isfinite(table)):
+        raise spice.SpiceError(f"{path.name}: not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise spice.SpiceError(f"{path.name}: scale not increasing")
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Pulse response from S21
+# ------------------------------------------------------------------------------
+
+
+def predicted_output(source, step, frequency, transfer):
+    """Output samples for source samples through a transfer function.
+
+    source holds N samples at a uniform step, and transfer the complex ratio of
+    output to source at frequency k / (N step) for k = 0 .. N // 2. The product
+    is periodic in N step, so the response must settle inside the window.
+    """
+    source = np.asarray(source, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    count = source.size
+    if source.ndim != 1 or count < 4:
+        raise ValueError("source must be one row of at least 4 samples")
+    if not step > 0:
+        raise ValueError("step must be positive")
+    if frequency.shape != (count // 2 + 1,) or transfer.shape != frequency.shape:
+        raise ValueError(f"need {count // 2 + 1} frequencies and responses")
+    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(transfer))):
+        raise ValueError("samples must be finite")
+    grid = np.arange(count // 2 + 1) / (count * step)
+    if np.max(np.abs(frequency - grid)) > 1e-6 * grid[-1]:
+        raise ValueError("frequencies are not the FFT grid of the source")
+    return np.fft.irfft(np.fft.rfft(source) * transfer, n=count)
+
+
+def pulse_error_pct(simulated, predicted):
+    """Largest difference as a percentage of the predicted peak."""
+    simulated = np.asarray(simulated, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if simulated.shape != predicted.shape or simulated.size == 0:
+        raise ValueError("responses differ in length")
+    if not (np.all(np.isfinite(simulated)) and np.all(np.isfinite(predicted))):
+        raise ValueError("responses must be finite")
+    peak = np.max(np.abs(predicted))
+    if peak <= 0:
+        raise ValueError("predicted response is zero")
+    return 100.0 * np.max(np.abs(simulated - predicted)) / peak
+
+
+# ------------------------------------------------------------------------------
+# Channel figures
+# ------------------------------------------------------------------------------
+
+
+def s21_at(frequency, s21, target):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > 1e-6 * target:
+        raise ValueError(f"{target:g} Hz is not on the grid")
+    return s21[index]
+
+
+def group_delay(frequency, s21, target):
+    """Group delay at a grid frequency from the phase of its two neighbours."""
+    index = int(np.argmin(np.abs(frequency - target)))
+    phase = np.unwrap(np.angle(s21[index - 1:index + 2]))
+    return -(phase[2] - phase[0]) / (2 * np.pi * (frequency[index + 1] - frequency[index - 1]))
+
+
+def simulate(folder):
+    """Run the deck and return frequency, S21, time, source and output."""
+    spice.run(deck(), folder, "channel")
+    ac = read_table(Path(folder) / "ac.txt", 3)
+    tran = read_table(Path(folder) / "tran.txt", 3)
+    if ac.shape[0] != POINTS // 2 + 1 or tran.shape[0] < POINTS:
+        raise spice.SpiceError("channel: short ac or tran data")
+    frequency = ac[:, 0]
+    s21 = 2.0 * (ac[:, 1] + 1j * ac[:, 2])
+    tran = tran[:POINTS]
+    return frequency, s21, tran[:, 0], tran[:, 1], tran[:, 2]
+
+
+def measure(folder):
+    frequency, s21, time, source, output = simulate(folder)
+    predicted = predicted_output(source, STEP_S, frequency, s21 / 2.0)
+    return {
+        "loss_db_1ghz":    -20 * np.log10(abs(s21_at(frequency, s21, 1e9))),
+        "loss_db_500mhz":  -20 * np.log10(abs(s21_at(frequency, s21, 500e6))),
+        "delay_ps":        1e12 * group_delay(frequency, s21, 1e9),
+        "pulse_peak_v":    float(np.max(output)),
+        "pulse_error_pct": pulse_error_pct(output, predicted),
+    }
+
+
+def passes(figures):
+    return (abs(figures["loss_db_1ghz"] - LOSS_TARGET_DB) <= LOSS_WINDOW_DB
+            and figures["pulse_error_pct"] <= ERROR_LIMIT_PCT)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "channel"))
+    try:
+        figures = measure(folder)
+    except (spice.SpiceError, ValueError) as failure:
+        print(f"channel_check: {failure}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0 if passes(figures) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

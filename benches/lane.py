@@ -1,0 +1,668 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lane.py: PRBS7 write and read of the slice at one corner
+# ==============================================================================
+# The codes that the logic will find on the model (segment, Vref, DQS trim, RX
+# and TX delay) are found here from short block runs at the same corner.
+
+import json
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import dram        # noqa: E402
+import lanemeas    # noqa: E402
+import measure     # noqa: E402
+import replay      # noqa: E402
+import spice       # noqa: E402
+import stimulus    # noqa: E402
+
+UI = 500e-12
+CLOCK = 2 * UI
+WORD_PERIOD = 16 * UI
+CLOCK_START = 100e-12
+SLEW = (1, 0)                  # slew1 slew0
+DRAM_VREF_SHARE = 0.75
+
+WRITE_WORDS = 11
+WRITE_SKIP = 2
+READ_BITS = 128
+COMPARED = 127
+
+ROOT = spice.ROOT
+LEVELS = ["cells/serializer.spice", "cells/driver.spice", "cells/slice.spice"]
+BENCH_MODELS = ["benches/channel.spice", "benches/dram.spice", "benches/package.spice"]
+TX_GEAR = ROOT / "build/tx_gear/tx_gear.spice"
+
+
+# ------------------------------------------------------------------------------
+# Deck assembly
+# ------------------------------------------------------------------------------
+
+def preamble(corner, title, gear=False):
+    lines = [
+        title,
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        f".include {spice.kit_stdcells()}",
+    ]
+    lines += [f".include {ROOT / path}" for path in LEVELS + BENCH_MODELS]
+    if gear:
+        lines.append(f".include {TX_GEAR}")
+    lines += [".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 noopiter gminsteps=0", ""]
+    return lines
+
+
+def supplies(corner):
+    """Core supply ideal, VDDQ through the package, every slice rail metered."""
+    return [
+        f"Vvdd vdd 0 {corner['vdd']}",
+        f"Vvddq vddq_board 0 {corner['vddq']}",
+        "Xpkg vddq_board vssq_board vddq_die vssq_die package",
+        "Vm_return    vssq_board  0           0",
+        "Vm_vdd       vdd         vdd_sl      0",
+        "Vm_vdd_dqs   vdd         vdd_dqs_sl  0",
+        "Vm_vddq      vddq_die    vddq_sl     0",
+        "Vm_vssq      vssq_sl     vssq_die    0",
+        "Vm_vddq_dq   vddq_die    vddq_dq_sl  0",
+        "Vm_vssq_dq   vssq_dq_sl  vssq_die    0",
+        "Vm_vddq_dqs  vddq_die    vddq_dqs_sl 0",
+        "Vm_vssq_dqs  vssq_dqs_sl vssq_die    0",
+    ]
+
+
+SLICE_PORTS = (
+    "ck125 ck250 ck500 ck1g rst_n half_rate "
+    + " ".join(f"word_{bit}" for bit in range(16))
+    + " dq_oe dq_odt dqs_oe dqs_odt slew0 slew1 "
+    + " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
+    + " tx_en " + " ".join(f"tc{bit}" for bit in range(5)) + " " + " ".join(f"tf{bit}" for bit in range(3))
+    + " rx_en " + " ".join(f"rc{bit}" for bit in range(5)) + " " + " ".join(f"rf{bit}" for bit in range(3))
+    + " " + " ".join(f"v{bit}" for bit in range(6)) + " " + " ".join(f"t{bit}" for bit in range(4))
+    + " vref_en q_rise q_fall dq dqs"
+).split()
+SLICE_SUPPLIES = "vdd_sl 0 vddq_sl vssq_sl vddq_dq_sl vssq_dq_sl vdd_dqs_sl vddq_dqs_sl vssq_dqs_sl"
+
+
+def code_bits(prefix, value, width):
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"code {prefix}={value} outside {width} bits")
+    return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width)]
+
+
+# ------------------------------------------------------------------------------
+# Segment codes
+# ------------------------------------------------------------------------------
+
+def segment_codes(corner, folder):
+    """The code nearest 240 ohm on each side, from the segment DC sweep."""
+    deck = (ROOT / "benches/segsweep.sp").read_text().splitlines()
+    body = deck[1:]
+    text = "\n".join(preamble(corner, "* segment sweep at the lane's corner") + body) + "\n"
+    found = spice.measures(spice.run(text, folder, "segsweep"))
+    try:
+        return int(round(found["pu_code_240"])), int(round(found["pd_code_240"]))
+    except KeyError as missing:
+        raise spice.SpiceError(f"segment sweep printed no {missing}") from None
+
+
+# ------------------------------------------------------------------------------
+# Vref codes from read levels and the ladder table
+# ------------------------------------------------------------------------------
+
+def vref_codes(corner, folder, codes):
+    """DQ Vref and DQS trim codes nearest the middle of the read levels."""
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    lines = preamble(corner, "* read levels and Vref ladder table")
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}"]
+    lines += stimulus.static("d", "d", 0, vdd)
+    lines += stimulus.static("oe", "oe", 0, vdd)
+    lines += stimulus.static("odt", "odt", 1, vdd)
+    lines += stimulus.static("s0", "s0", SLEW[1], vdd)
+    lines += stimulus.static("s1", "s1", SLEW[0], vdd)
+    for name, level in code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6):
+        lines += stimulus.static(name, name, level, vdd)
+    lines += [
+        "Xdrv d oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd 0 vddq 0 driver",
+        "Xpad pad vddq 0 pad_esd",
+        "Xch pad far channel",
+        "Xdram far src dram_pin",
+        f"Vsrc src 0 {vddq}",
+    ]
+    bits = [f"v{bit}" for bit in range(6)] + [f"t{bit}" for bit in range(4)]
+    for name in bits:
+        lines += stimulus.static(name, name, 0, vdd)
+    lines += stimulus.static("en", "en", 1, vdd)
+    lines += ["Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 en vref vref_dqs vddq 0 vref_ladder"]
+    lines += [
+        ".control",
+        "let target = 0",
+        "let lo = 0",
+        "let hi = 0",
+        "let mid = 0",
+        "let rest = 0",
+        "let level = 0",
+        "op",
+        "let const.target = v(pad) / 2",
+        "echo level_high = $&v(pad)",
+        "alter vsrc dc = 0",
+        "op",
+        "let const.target = const.target + v(pad) / 2",
+        "echo level_low = $&v(pad)",
+    ]
+    lines += ladder_search("vv", 6, "vref", vdd) + ladder_search("vt", 4, "vref_dqs", vdd)
+    lines += [".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder, "levels")
+    found = spice.measures(log)
+    high, low = found["level_high"], found["level_low"]
+    middle = 0.5 * (high + low)
+    result = {"high": high, "low": low}
+    for output, key in (("vref", "vref"), ("vref_dqs", "trim")):
+        table = lanemeas.ladder_points(log, output)
+        code = min(table, key=lambda code: abs(table[code] - middle))
+        result[key] = code
+        result[f"{key}_v"] = table[code]
+    return result
+
+
+def ladder_search(source, width, output, vdd):
+    """Control lines of a bisection over one ladder code, for a ladder that
+    rises with code; every code visited is echoed as 'ladder OUTPUT CODE V'."""
+
+    def apply(vector):
+        lines = [f"let const.rest = {vector}"]
+        for bit in range(width):
+            lines += [
+                "let const.level = const.rest - 2 * floor(const.rest / 2)",
+                f"alter {source}{bit} dc = {vdd} * const.level",
+                "let const.rest = floor(const.rest / 2)",
+            ]
+        return lines + ["op", f"echo ladder {output} $&{vector} $&v({output})"]
+
+    lines = ["let const.lo = 0", f"let const.hi = {2 ** width - 1}"]
+    lines += apply("const.lo") + apply("const.hi")
+    lines += ["while const.hi - const.lo > 1", "let const.mid = floor((const.lo + const.hi) / 2)"]
+    lines += apply("const.mid")
+    lines += [f"if v({output}) < const.target", "let const.lo = const.mid", "else",
+              "let const.hi = const.mid", "end", "end"]
+    for bit in range(width):
+        lines.append(f"alter {source}{bit} dc = 0")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Read strobe delay
+# ------------------------------------------------------------------------------
+
+def read_strobe_deck(corner, codes, delay_code):
+    """One DQS rise and fall from the DRAM through the channel to the slicer clocks."""
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    lines = preamble(corner, "* read strobe path delay")
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}"]
+    lines += stimulus.static("d", "d", 0, vdd)
+    lines += stimulus.static("oe", "oe", 0, vdd)
+    lines += stimulus.static("odt", "odt", 1, vdd)
+    lines += stimulus.static("s0", "s0", SLEW[1], vdd)
+    lines += stimulus.static("s1", "s1", SLEW[0], vdd)
+    setting = (code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6)
+               + code_bits("v", codes["vref"], 6) + code_bits("t", codes["trim"], 4)
+               + code_bits("rc", delay_code >> 3, 5) + code_bits("rf", delay_code & 7, 3))
+    for name, level in setting:
+        lines += stimulus.static(name, name, level, vdd)
+    lines += stimulus.static("ven", "ven", 1, vdd)
+    lines += stimulus.logic("rxen", "rx_en", [(1.5e-9, 1)], 0, vdd)
+    steps = [(0.5e-9, 0), (3.0e-9, 1), (7.0e-9, 0)]
+    lines += [
+        dram.pwl_source("dram_dqs", "src", steps, vddq),
+        "Xdram far src dram_pin",
+        "Xch dqs far channel",
+        "Xdrv d oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs vdd 0 vddq 0 driver",
+        "Xpad dqs vddq 0 pad_esd",
+        "Rw dqs dqs_in 15",
+        "Cw dqs_in 0 30f",
+        "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 ven vref vref_dqs vddq 0 vref_ladder",
+        "Xrx dqs_in vref_dqs rx_en dqs_rx vdd 0 dqs_receiver",
+        "Xdly dqs_rx rx_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 strobe vdd 0 delay_line",
+        "Xbuf strobe sclk sclkb vdd 0 strobe_buffer",
+        "Xsl vref vref sclk sclkb qr qf vdd 0 slicer_pair",
+        ".tran 2p 11n 0 25p",
+        f".meas tran pad_rise when v(dqs)={0.5 * (codes['high'] + codes['low'])} rise=1 td=2.5n",
+        f".meas tran pad_fall when v(dqs)={0.5 * (codes['high'] + codes['low'])} fall=1 td=6.5n",
+        f".meas tran clk_rise when v(sclk)={0.5 * vdd} rise=1 td=3.2n",
+        f".meas tran clkb_rise when v(sclkb)={0.5 * vdd} rise=1 td=7.2n",
+        f".meas tran far_fall when v(far)={0.5 * (codes['high'] + codes['low'])} fall=1 td=0.3n",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_strobe_delay(corner, folder, codes, delay_code):
+    log = spice.run(read_strobe_deck(corner, codes, delay_code), folder, f"strobe_{delay_code}")
+    found = spice.measures(log)
+    try:
+        rise = found["clk_rise"] - found["pad_rise"]
+        fall = found["clkb_rise"] - found["pad_fall"]
+        channel = found["pad_rise"] - 3.0e-9
+    except KeyError as missing:
+        raise spice.SpiceError(f"strobe run {delay_code} measured no {missing}") from None
+    return rise, fall, channel
+
+
+# ------------------------------------------------------------------------------
+# Write strobe delay
+# ------------------------------------------------------------------------------
+
+def write_common(corner, codes, lines):
+    vdd = corner["vdd"]
+    lines += stimulus.static("oe", "oe", 1, vdd)
+    lines += stimulus.static("odt", "odt", 0, vdd)
+    lines += stimulus.static("s0", "s0", SLEW[1], vdd)
+    lines += stimulus.static("s1", "s1", SLEW[0], vdd)
+    for name, level in code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6):
+        lines += stimulus.static(name, name, level, vdd)
+
+
+def write_dq_phase(corner, folder, codes):
+    """Delay of DQ crossings at the DRAM after ck1g edges, modulo one UI."""
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    threshold = DRAM_VREF_SHARE * vddq
+    lines = preamble(corner, "* write DQ phase after ck1g")
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}"]
+    write_common(corner, codes, lines)
+    lines += stimulus.clock("ck1g", "ck1g", CLOCK, CLOCK_START, vdd)
+    lines += stimulus.clock("ck500", "ck500", 2 * CLOCK, CLOCK_START, vdd)
+    lines += stimulus.clock("ck250", "ck250", 4 * CLOCK, CLOCK_START, vdd)
+    for bit in range(8):
+        lines += stimulus.static(f"d{bit}", f"d{bit}", (bit + 1) % 2, vdd)
+    lines += [
+        "Xser d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500 ck1g q vdd 0 serializer",
+        "Cq q 0 10f",
+        "Xdrv q oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd 0 vddq 0 driver",
+        "Xpad dq vddq 0 pad_esd",
+        "Xch dq far channel",
+        "Xdram far src dram_pin",
+        f"Vsrc src 0 {vddq}",
+        ".tran 2p 14n 0 25p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "linearize v(ck1g) v(far)",
+        "wrdata dq_phase.txt v(ck1g) v(far)",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines) + "\n", folder, "dq_phase")
+    wave = measure.read_wrdata(folder / "dq_phase.txt")
+    t = wave["time"]
+    clock_edges = measure.crossings(t, wave["v(ck1g)"], 0.5 * vdd, "both")
+    data_edges = measure.crossings(t, wave["v(far)"], threshold, "both")
+    settled = 6e-9
+    return lanemeas.phase_after(clock_edges[clock_edges > settled - UI], data_edges[data_edges > settled], UI)
+
+
+def write_strobe_deck(corner, codes, delay_code):
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    threshold = DRAM_VREF_SHARE * vddq
+    lines = preamble(corner, "* write strobe path delay")
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}"]
+    write_common(corner, codes, lines)
+    setting = code_bits("tc", delay_code >> 3, 5) + code_bits("tf", delay_code & 7, 3)
+    for name, level in setting:
+        lines += stimulus.static(name, name, level, vdd)
+    lines += stimulus.static("txen", "tx_en", 1, vdd)
+    lines += stimulus.logic("ck", "ck", [(1.0e-9, 1), (4.0e-9, 0)], 0, vdd, )
+    lines += [
+        "Cck ck 0 20f",
+        "Xdly ck tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd 0 delay_line",
+        "Cdqs dqs_tx 0 10f",
+        "Xdrv dqs_tx oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs vdd 0 vddq 0 driver",
+        "Xpad dqs vddq 0 pad_esd",
+        "Xch dqs far channel",
+        "Xdram far src dram_pin",
+        f"Vsrc src 0 {vddq}",
+        ".tran 2p 7n 0 25p",
+        f".meas tran ck_rise when v(ck)={0.5 * vdd} rise=1",
+        f".meas tran far_rise when v(far)={threshold} rise=1 td=1n",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_strobe_delay(corner, folder, codes, delay_code):
+    log = spice.run(write_strobe_deck(corner, codes, delay_code), folder, f"wstrobe_{delay_code}")
+    found = spice.measures(log)
+    try:
+        return found["far_rise"] - found["ck_rise"]
+    except KeyError as missing:
+        raise spice.SpiceError(f"write strobe run {delay_code} measured no {missing}") from None
+
+
+# ------------------------------------------------------------------------------
+# Lane runs
+# ------------------------------------------------------------------------------
+# The lane is simulated as a write deck and a read deck, run side by side, each
+# with every block of the slice and the idle direction held idle. A short
+# record run of the DQ transmit path gives the currents that the other eight
+# lanes replay during the write.
+
+WRITE_END = 88e-9
+READ_FIRST_BIT = 6e-9
+WORD_DELAY = 300e-12
+GEAR_CLOCK_TO_D = 185e-12
+REPLAY_TOLERANCE = 30e-6
+SLICE_PROBES = ["i(vm_vdd)", "i(vm_vdd_dqs)", "i(vm_vddq)", "i(vm_vssq)", "i(vm_vddq_dq)",
+                "i(vm_vssq_dq)", "i(vm_vddq_dqs)", "i(vm_vssq_dqs)", "i(vm_return)",
+                "v(vdd)", "v(vddq_die)", "v(vssq_die)"]
+WRITE_PROBES = ["v(dq_far)", "v(dqs_far)", "v(dram_dq_src)", "i(vdram_dq)", "v(dram_dqs_src)",
+                "i(vdram_dqs)"] + SLICE_PROBES
+READ_PROBES = ["v(dq)", "v(dqs)", "v(xslice.dq_in)", "v(xslice.sclk)", "v(xslice.sclkb)",
+               "v(q_rise)", "v(q_fall)"]
+RECORD_PROBES = ["i(vm_vddq_dq)", "i(vm_vssq_dq)"]
+
+
+def write_words():
+    return int(np.ceil(WRITE_END / WORD_PERIOD)) + 1
+
+
+def clocks(vdd):
+    lines = ["* bench clocks"]
+    lines += stimulus.clock("ck1g", "ck1g", CLOCK, CLOCK_START, vdd)
+    lines += stimulus.clock("ck500", "ck500", 2 * CLOCK, CLOCK_START, vdd)
+    lines += stimulus.clock("ck250", "ck250", 4 * CLOCK, CLOCK_START, vdd)
+    lines += stimulus.clock("ck125", "ck125", 8 * CLOCK, CLOCK_START, vdd)
+    return lines
+
+
+def words(vdd, active):
+    """The logic's 16-bit words, a PRBS7 stream with word[0] first."""
+    count = write_words()
+    stream = measure.prbs7(16 * count)
+    lines = ["* logic stand-in: words"]
+    for bit in range(16):
+        changes = [(CLOCK_START + WORD_DELAY + k * WORD_PERIOD, int(stream[16 * k + bit]))
+                   for k in range(count)] if active else []
+        lines += stimulus.logic(f"w{bit}", f"word_{bit}", changes, 0, vdd)
+    lines += stimulus.logic("rst", "rst_n", [(6.0e-9, 1)] if active else [], 0, vdd)
+    lines += stimulus.static("half", "half_rate", 0, vdd)
+    return lines
+
+
+def finish(lines, stop, probes, output):
+    lines += [
+        f".tran 2p {stop:.6e} 0 25p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "linearize " + " ".join(probes),
+        f"wrdata {output} " + " ".join(probes),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def byte_changes(stream, bit):
+    """Changes of serializer input d[bit] as the gearbox presents bytes: the
+    low byte of word k on the ck250 edge 4 ns after the clk125 edge that takes
+    word k, the high byte 4 ns later, each after the gearbox's clock to d."""
+    changes = []
+    for index in range(len(stream) // 8):
+        word, half = divmod(index, 2)
+        edge = CLOCK_START + (word + 1) * WORD_PERIOD + (half + 1) * 4 * CLOCK
+        changes.append((edge + GEAR_CLOCK_TO_D, int(stream[8 * index + bit])))
+    return changes
+
+
+def record_deck(corner, codes, stop):
+    """DQ serializer and driver alone, fed the gearbox's bytes, for this lane's
+    die-side driver currents."""
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    stream = measure.prbs7(16 * write_words())
+    lines = preamble(corner, "* hush-strobe lane: DQ driver current record")
+    lines += supplies(corner) + clocks(vdd)
+    lines += ["* gearbox stand-in: bytes"]
+    for bit in range(8):
+        lines += stimulus.logic(f"d{bit}", f"d_{bit}", byte_changes(stream, bit), 0, vdd)
+    lines += ["* logic stand-in: modes and codes"]
+    setting = (code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6)
+               + [("oe", 1), ("odt", 0), ("slew0", SLEW[1]), ("slew1", SLEW[0])])
+    for name, level in setting:
+        lines += stimulus.static(name, name, level, vdd)
+    lines += [
+        "Xser " + " ".join(f"d_{bit}" for bit in range(8)) + " ck250 ck500 ck1g ser_q vdd_sl 0 serializer",
+        "Cserq ser_q 0 10f",
+        "Xdrv ser_q oe odt slew0 slew1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd_sl 0"
+        " vddq_dq_sl vssq_dq_sl driver",
+        "Xpad dq vddq_sl vssq_sl pad_esd",
+        "Xcap vddq_sl vssq_sl decap",
+        "Xchdq dq dq_far channel",
+        "Xdramdq dq_far dram_dq_src dram_pin",
+        dram.odt_source("dram_dq", "dram_dq_src", vddq),
+    ]
+    return finish(lines, stop, RECORD_PROBES, "record.txt")
+
+
+def slice_deck(corner, codes, timing, write, replays, stop):
+    """The whole slice in write or in read, the other direction idle."""
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    title = "write" if write else "read"
+    lines = preamble(corner, f"* hush-strobe lane: PRBS7 {title}", gear=True)
+    lines += supplies(corner) + clocks(vdd) + words(vdd, write)
+    lines += ["* logic stand-in: modes and codes"]
+    setting = (code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6)
+               + code_bits("v", codes["vref"], 6) + code_bits("t", codes["trim"], 4)
+               + code_bits("rc", codes["rx_delay"] >> 3, 5) + code_bits("rf", codes["rx_delay"] & 7, 3)
+               + code_bits("tc", codes["tx_delay"] >> 3, 5) + code_bits("tf", codes["tx_delay"] & 7, 3)
+               + [("slew0", SLEW[1]), ("slew1", SLEW[0]), ("vref_en", 1),
+                  ("dq_oe", write), ("dqs_oe", write), ("tx_en", write),
+                  ("dq_odt", 1 - write), ("dqs_odt", 1 - write)])
+    for name, level in setting:
+        lines += stimulus.static(name, name, level, vdd)
+    if write:
+        lines += stimulus.static("rxen", "rx_en", 0, vdd)
+    else:
+        lines += stimulus.logic("rxen", "rx_en", [(timing["rx_enable"], 1)], 0, vdd)
+
+    lines += ["* slice"]
+    lines += ["Xslice " + " ".join(SLICE_PORTS) + " " + SLICE_SUPPLIES + " slice"]
+
+    lines += ["* channels and DRAM"]
+    lines += [
+        "Xchdq dq dq_far channel",
+        "Xchdqs dqs dqs_far channel",
+        "Xdramdq dq_far dram_dq_src dram_pin",
+        "Xdramdqs dqs_far dram_dqs_src dram_pin",
+    ]
+    if write:
+        lines += [dram.odt_source("dram_dq", "dram_dq_src", vddq),
+                  dram.odt_source("dram_dqs", "dram_dqs_src", vddq)]
+        lines += ["* other eight lanes of the byte"] + replays
+        return finish(lines, stop, WRITE_PROBES, "write.txt")
+    lines += [dram.read_sources(list(timing["read_bits"]), READ_FIRST_BIT, UI, vddq,
+                                "dram_dq_src", "dram_dqs_src")]
+    lines += ["* other eight lanes' decap"]
+    lines += [f"Xdecap{lane} vddq_die vssq_die decap" for lane in range(1, 9)]
+    return finish(lines, stop, READ_PROBES, "read.txt")
+
+
+def replay_lines(record):
+    """The other eight lanes: this lane's die-side VDDQ and VSSQ currents, eight
+    times each from its own source, and a decap for each lane."""
+    wave = measure.read_wrdata(record)
+    t = np.append(wave["time"], wave["time"][-1] + 50e-12)
+    vddq = np.append(wave["i(vm_vddq_dq)"], 0.0)
+    vssq = np.append(wave["i(vm_vssq_dq)"], 0.0)
+    lines = replay.replay_source("rep_vddq", "vddq_die", "0", t, vddq, 8, REPLAY_TOLERANCE)
+    lines += replay.replay_source("rep_vssq", "0", "vssq_die", t, vssq, 8, REPLAY_TOLERANCE)
+    lines += [f"Xdecap{lane} vddq_die vssq_die decap" for lane in range(1, 9)]
+    return lines
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def find_rx_delay(corner, folder, codes):
+    first = read_strobe_delay(corner, folder, codes, 0)
+    last = read_strobe_delay(corner, folder, codes, 255)
+    target, offset = lanemeas.pick_target(UI / 2, UI, first[0], last[0], 10e-12, 2)
+    code, delay = lanemeas.search_code(lambda code: read_strobe_delay(corner, folder, codes, code)[0], target)
+    return code, delay, offset, first[2]
+
+
+def find_tx_delay(corner, folder, codes):
+    phase = write_dq_phase(corner, folder, codes)
+    first = write_strobe_delay(corner, folder, codes, 0)
+    last = write_strobe_delay(corner, folder, codes, 255)
+    target, _ = lanemeas.pick_target((phase + UI / 2) % UI, UI, first, last, 10e-12, 8)
+    code, _ = lanemeas.search_code(lambda code: write_strobe_delay(corner, folder, codes, code), target)
+    return code
+
+
+def write_chain(corner, folder, codes, timing):
+    spice.run(record_deck(corner, codes, WRITE_END), folder, "record")
+    replays = replay_lines(folder / "record.txt")
+    spice.run(slice_deck(corner, codes, timing, 1, replays, WRITE_END), folder, "write")
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    before = children_cpu()
+
+    # codes from block runs
+    codes = {}
+    codes["pu"], codes["pd"] = segment_codes(corner, folder / "codes")
+    codes.update(vref_codes(corner, folder / "codes", codes))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        rx = pool.submit(find_rx_delay, corner, folder / "rx_delay", codes)
+        tx = pool.submit(find_tx_delay, corner, folder / "tx_delay", codes)
+        codes["rx_delay"], rx_delay, rx_offset, channel_delay = rx.result()
+        codes["tx_delay"] = tx.result()
+    setup_cpu = children_cpu() - before
+
+    # write and read decks side by side
+    read_bits = np.concatenate((measure.prbs7(COMPARED), [0]))
+    timing = {
+        "read_bits": [int(bit) for bit in read_bits],
+        "rx_enable": READ_FIRST_BIT - 3 * UI + channel_delay,
+    }
+    read_stop = READ_FIRST_BIT + (READ_BITS + 2) * UI + channel_delay + rx_delay + 1.5e-9
+    run = folder / "lane"
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        writing = pool.submit(write_chain, corner, run, codes, timing)
+        reading = pool.submit(spice.run, slice_deck(corner, codes, timing, 0, [], read_stop), run, "read")
+        writing.result()
+        reading.result()
+    lane_cpu = children_cpu() - before - setup_cpu
+
+    # write compare at the DRAM
+    wave = measure.read_wrdata(run / "write.txt")
+    t = wave["time"]
+    _, captured = measure.write_capture(t, wave["v(dq_far)"], wave["v(dqs_far)"],
+                                        DRAM_VREF_SHARE * vddq, 20e-9, WRITE_END)
+    if len(captured) < WRITE_SKIP + COMPARED:
+        raise spice.SpiceError(f"only {len(captured)} bits captured at the DRAM")
+    written = captured[WRITE_SKIP:WRITE_SKIP + COMPARED]
+    write_errors, write_first = measure.align_compare(written, measure.prbs7(127))
+
+    # replay alignment: the recorded current against this lane's own
+    record = measure.read_wrdata(run / "record.txt")
+    skew = lanemeas.best_lag(t, wave["i(vm_vssq_dq)"], record["time"], record["i(vm_vssq_dq)"],
+                             20e-9, WRITE_END - 4e-9, 300e-12, 1e-12)
+    if abs(skew) > 50e-12:
+        raise spice.SpiceError(f"replayed lanes are {1e12 * skew:.0f} ps out of phase")
+
+    # write energy, with one eighth of DQS
+    t0 = 22e-9
+    t1 = t0 + COMPARED * UI
+
+    def pin(volts, amps):
+        return lanemeas.supply_energy(t, wave[volts], wave[amps], t0, t1)
+
+    lane_energy = (pin("v(vdd)", "i(vm_vdd)") + pin("v(vddq_die)", "i(vm_vddq)")
+                   + pin("v(vddq_die)", "i(vm_vddq_dq)")
+                   - pin("v(vssq_die)", "i(vm_vssq)") - pin("v(vssq_die)", "i(vm_vssq_dq)")
+                   - pin("v(dram_dq_src)", "i(vdram_dq)"))
+    strobe_energy = (pin("v(vdd)", "i(vm_vdd_dqs)") + pin("v(vddq_die)", "i(vm_vddq_dqs)")
+                     - pin("v(vssq_die)", "i(vm_vssq_dqs)") - pin("v(dram_dqs_src)", "i(vdram_dqs)"))
+    energy = (lane_energy + strobe_energy / 8) / COMPARED
+
+    # replay check: the package carries nine lanes' VSSQ current
+    during = (t > t0) & (t < t1)
+    own = np.mean(wave["i(vm_vssq)"][during] + wave["i(vm_vssq_dqs)"][during])
+    lanes = (np.mean(wave["i(vm_return)"][during]) - own) / np.mean(wave["i(vm_vssq_dq)"][during])
+    if abs(lanes - 9) > 0.45:
+        raise spice.SpiceError(f"package VSSQ current is {lanes:.2f} lanes, not nine")
+
+    # read compare at the slicer outputs
+    wave = measure.read_wrdata(run / "read.txt")
+    t = wave["time"]
+    centre, _ = lanemeas.arrival(t, wave["v(xslice.dq_in)"], codes["vref_v"], read_bits,
+                                 READ_FIRST_BIT, UI, 2.5e-9, 2e-12)
+    start = READ_FIRST_BIT + centre
+    window = (READ_FIRST_BIT - 4 * UI, read_stop - 0.8e-9)
+    times, decisions = [], []
+    for output, clock in (("v(q_rise)", "v(xslice.sclk)"), ("v(q_fall)", "v(xslice.sclkb)")):
+        edges = measure.crossings(t, wave[clock], 0.5 * vdd, "rise")
+        edges = edges[(edges > window[0]) & (edges < window[1])]
+        bits = measure.slicer_bits(t, wave[output], wave[clock], 0.5 * vdd, "rise",
+                                   window[0], window[1], 0.6e-9)
+        if len(bits) != len(edges):
+            raise spice.SpiceError(f"{output}: {len(bits)} decisions for {len(edges)} clock edges")
+        times += list(edges)
+        decisions += list(bits)
+    read_errors, bits_read, read_first = lanemeas.indexed_compare(
+        times, decisions, start, UI, read_bits[:COMPARED])
+    eye = measure.eye(t, wave["v(xslice.dq_in)"], start, UI, read_bits[:COMPARED], codes["vref_v"])
+    (run / "eye.json").write_text(json.dumps({
+        "corner": corner["name"], "start": start, "ui": UI, "bits": COMPARED, "vref": codes["vref_v"],
+        "height_mv": 1e3 * eye["height"], "width_ui": eye["width_ui"]}))
+
+    simulated = (WRITE_END + read_stop) / UI
+    report = {
+        "bit_errors": write_errors + read_errors,
+        "write_errors": write_errors,
+        "read_errors": read_errors,
+        "bits_written": len(written),
+        "bits_read": bits_read,
+        "first_read_bit": read_first,
+        "first_write_bit": write_first,
+        "eye_height_mv": 1e3 * eye["height"],
+        "eye_width_ui": eye["width_ui"],
+        "energy_pj_bit": 1e12 * energy,
+        "replay_lanes": lanes,
+        "replay_skew_ps": 1e12 * skew,
+        "cpu_s_per_bit": lane_cpu / simulated,
+        "setup_cpu_s": setup_cpu,
+        "pu_code": codes["pu"],
+        "pd_code": codes["pd"],
+        "vref_code": codes["vref"],
+        "dqs_trim_code": codes["trim"],
+        "rx_delay_code": codes["rx_delay"],
+        "rx_ui_offset": rx_offset,
+        "tx_delay_code": codes["tx_delay"],
+        "read_high_mv": 1e3 * codes["high"],
+        "read_low_mv": 1e3 * codes["low"],
+    }
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, ValueError, KeyError, FileNotFoundError) as failure:
+        print(f"lane failed: {failure}", file=sys.stderr)
+        sys.exit(1)

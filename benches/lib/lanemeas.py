@@ -1,0 +1,191 @@
+# ==============================================================================
+# lanemeas.py: lane-level timing, compare and code searches
+# ==============================================================================
+
+import re
+
+import numpy as np
+
+
+# ------------------------------------------------------------------------------
+# Tables and code choice
+# ------------------------------------------------------------------------------
+
+def ladder_points(log, output):
+    """Codes visited by a ladder search, 'ladder OUTPUT CODE VOLTS' rows."""
+    rows = re.findall(rf"^ladder\s+{re.escape(output)}\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
+    if not rows:
+        raise ValueError(f"no ladder rows for {output} in the log")
+    points = {}
+    for code, volts in rows:
+        value = float(volts)
+        if not np.isfinite(value):
+            raise ValueError(f"ladder {output} code {code} is not a number")
+        points[int(float(code))] = value
+    return points
+
+
+def search_code(delay_of, target, low=0, high=255):
+    """Code whose delay is nearest target, for a delay rising with code.
+
+    Each step interpolates inside the bracket, and a step that fails to halve
+    the bracket is followed by a bisection, so a near-linear line takes four or
+    five runs and any rising one at most twice a bisection's. Returns
+    (code, delay). Raises if the target lies outside the range.
+    """
+    cache = {}
+
+    def delay(code):
+        if code not in cache:
+            cache[code] = delay_of(code)
+        return cache[code]
+
+    if delay(high) < delay(low):
+        raise ValueError("delay falls with code")
+    if not delay(low) <= target <= delay(high):
+        raise ValueError(f"target {target:.4g} outside {delay(low):.4g} .. {delay(high):.4g}")
+    lo, hi = low, high
+    interpolate = True
+    while hi - lo > 1:
+        width = hi - lo
+        if interpolate and delay(hi) > delay(lo):
+            guess = lo + (target - delay(lo)) / (delay(hi) - delay(lo)) * width
+            middle = int(min(max(round(guess), lo + 1), hi - 1))
+        else:
+            middle = (lo + hi) // 2
+        if delay(middle) < target:
+            lo = middle
+        else:
+            hi = middle
+        interpolate = (hi - lo) <= width // 2 or not interpolate
+    best = lo if abs(delay(lo) - target) <= abs(delay(hi) - target) else hi
+    return best, delay(best)
+
+
+def pick_target(phase, ui, first, last, margin, most_offsets):
+    """Smallest phase + k*ui (k = 0 .. most_offsets) inside [first+margin, last]."""
+    if ui <= 0 or margin < 0:
+        raise ValueError("ui must be positive and margin not negative")
+    for offset in range(most_offsets + 1):
+        target = phase + offset * ui
+        if first + margin <= target <= last:
+            return target, offset
+    raise ValueError("no target with an allowed UI offset lies in the delay range")
+
+
+# ------------------------------------------------------------------------------
+# Timing against a known pattern
+# ------------------------------------------------------------------------------
+
+def arrival(t, v, vref, bits, launch, ui, longest, step):
+    """Delay from launch to the centre of the data eye of v.
+
+    For each trial delay d, every bit k is read at launch + d + (k + 1/2) ui and
+    scored right or wrong against bits. The centre of the widest run of trial
+    delays with the best score is returned, with that score.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    bits = np.asarray(bits)
+    if len(bits) < 8 or t.size != v.size or step <= 0 or ui <= 0:
+        raise ValueError("arrival needs 8 bits or more, matched t and v, positive steps")
+    delays = np.arange(0.0, longest, step)
+    centres = launch + (np.arange(len(bits)) + 0.5) * ui
+    if centres[0] < t[0] or centres[-1] + longest > t[-1]:
+        raise ValueError("waveform does not cover the pattern")
+    scores = np.array([np.sum((np.interp(centres + d, t, v) > vref) == (bits == 1)) for d in delays])
+    best = scores.max()
+    good = scores == best
+    start = length = run_start = run_length = 0
+    for index, flag in enumerate(good):
+        if flag:
+            if run_length == 0:
+                run_start = index
+            run_length += 1
+            if run_length > length:
+                start, length = run_start, run_length
+        else:
+            run_length = 0
+    centre = delays[start] + 0.5 * (length - 1) * step
+    return centre, int(best)
+
+
+def indexed_compare(times, received, start, ui, sent):
+    """Compare decisions taken at times with the bit in flight at each time.
+
+    start is when bit 0 begins at the decision point. Decisions outside bits
+    0 .. len(sent)-1 are left out. Returns (errors, compared, first index).
+    """
+    times = np.asarray(times, dtype=float)
+    received = np.asarray(received)
+    sent = np.asarray(sent)
+    if times.size != received.size:
+        raise ValueError("times and decisions differ in length")
+    if not np.all(np.isin(received, (0, 1))):
+        raise ValueError("decisions must be 0 or 1")
+    index = np.floor((times - start) / ui).astype(int)
+    inside = (index >= 0) & (index < len(sent))
+    if not np.any(inside):
+        raise ValueError("no decision falls inside the pattern")
+    taken = index[inside]
+    if len(np.unique(taken)) != len(taken):
+        raise ValueError("two decisions fall in one bit")
+    errors = int(np.sum(received[inside] != sent[taken]))
+    return errors, int(inside.sum()), int(taken.min())
+
+
+def phase_after(reference, events, ui):
+    """Median delay of each event after the latest reference edge before it."""
+    reference = np.sort(np.asarray(reference, dtype=float))
+    events = np.asarray(events, dtype=float)
+    if reference.size == 0 or events.size == 0:
+        raise ValueError("phase_after needs edges on both sides")
+    where = np.searchsorted(reference, events, side="right") - 1
+    keep = where >= 0
+    if not np.any(keep):
+        raise ValueError("no event follows a reference edge")
+    delays = events[keep] - reference[where[keep]]
+    if np.any(delays >= 1.5 * ui):
+        raise ValueError("reference edges are further apart than one UI")
+    return float(np.median(delays))
+
+
+# ------------------------------------------------------------------------------
+# Energy
+# ------------------------------------------------------------------------------
+
+def supply_energy(t, volts, amps, t0, t1):
+    """Energy into a circuit through one pin, v * i integrated from t0 to t1.
+
+    amps is the current into the circuit at that pin.
+    """
+    t = np.asarray(t, dtype=float)
+    power = np.asarray(volts, dtype=float) * np.asarray(amps, dtype=float)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError("energy window outside the run")
+    if not np.all(np.isfinite(power)):
+        raise ValueError("power holds a non-number")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    values = np.interp(grid, t, power)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+
+def best_lag(t, a, t_other, b, t0, t1, most, step):
+    """Lag of b behind a (positive when b is late) that best matches them over
+    [t0, t1], searched within plus and minus most."""
+    t = np.asarray(t, dtype=float)
+    t_other = np.asarray(t_other, dtype=float)
+    if t0 - most < max(t[0], t_other[0]) or t1 + most > min(t[-1], t_other[-1]):
+        raise ValueError("lag window outside the waveforms")
+    grid = np.arange(t0, t1, step)
+    first = np.interp(grid, t, a)
+    first = first - first.mean()
+    if not np.any(first):
+        raise ValueError("a is flat over the window")
+    lags = np.arange(-most, most + step / 2, step)
+    scores = []
+    for lag in lags:
+        second = np.interp(grid + lag, t_other, b)
+        scores.append(np.dot(first, second - second.mean()))
+    return float(lags[int(np.argmax(scores))])

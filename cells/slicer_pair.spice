@@ -1,0 +1,103 @@
+* ==============================================================================
+* slicer_pair.spice: StrongARM slicers for both strobe edges
+* ==============================================================================
+
+.subckt slicer_pair in ref clk clkb q_rise q_fall vdd vss
+
+* ------------------------------------------------------------------------------
+* Rising-edge slicer (clk)
+* ------------------------------------------------------------------------------
+
+* input pair and tail
+* Every clock edge kicks charge onto in and ref, about 16 fC peak to peak on ref
+* at tt, which the ladder's MIM capacitor absorbs. The load on in is 22 fF with
+* both slicers in reset and 41 fF with one evaluating.
+XMrise_tail     tail_rise        clk              vss             vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; pair conducts within 40 ps of the clock edge
+XMrise_in       drain_in_rise    in               tail_rise       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 3.8 mV sigma from 3.9 mV um, long L against the 2 nm dL spread
+XMrise_ref      drain_ref_rise   ref              tail_rise       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* cross-coupled latch
+XMrise_nset     set_rise         clear_rise       drain_in_rise   vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; WL 0.6 um2, long L against the dL spread
+XMrise_nclear   clear_rise       set_rise         drain_ref_rise  vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMrise_pset     set_rise         clear_rise       vdd             vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; catches the output common mode
+XMrise_pclear   clear_rise       set_rise         vdd             vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* reset
+XMrise_rset     set_rise         clk              vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; long L, reset current mismatch at the clock edge
+XMrise_rclear   clear_rise       clk              vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrise_rin      drain_in_rise    clk              vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrise_rref     drain_ref_rise   clk              vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* latch node buffers
+* A NAND input loads its latch node by an amount that depends on the SR state,
+* which gave about 10 mV of hysteresis. Each latch node therefore reaches the
+* SR latch through two inverters, whose state is the same at every decision.
+XMrise_sbn      set_buffer_rise  set_rise         vss             vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; high trip point
+XMrise_sbp      set_buffer_rise  set_rise         vdd             vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrise_cbn      clear_buffer_rise clear_rise       vss             vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrise_cbp      clear_buffer_rise clear_rise       vdd             vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrise_sln      set_low_rise     set_buffer_rise  vss             vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; low trip point
+XMrise_slp      set_low_rise     set_buffer_rise  vdd             vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrise_cln      clear_low_rise   clear_buffer_rise vss             vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrise_clp      clear_low_rise   clear_buffer_rise vdd             vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* NAND SR latch
+XMrise_qps      q_rise           set_low_rise     vdd             vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; q rise through one gate
+XMrise_qpq      q_rise           qb_rise          vdd             vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMrise_qns      q_rise           set_low_rise     stack_q_rise    vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrise_qnq      stack_q_rise     qb_rise          vss             vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrise_bpc      qb_rise          clear_low_rise   vdd             vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMrise_bpq      qb_rise          q_rise           vdd             vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMrise_bnc      qb_rise          clear_low_rise   stack_qb_rise   vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrise_bnq      stack_qb_rise    q_rise           vss             vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Falling-edge slicer (clkb)
+* ------------------------------------------------------------------------------
+
+* input pair and tail
+XMfall_tail     tail_fall        clkb             vss             vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMfall_in       drain_in_fall    in               tail_fall       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMfall_ref      drain_ref_fall   ref              tail_fall       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* cross-coupled latch
+XMfall_nset     set_fall         clear_fall       drain_in_fall   vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMfall_nclear   clear_fall       set_fall         drain_ref_fall  vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMfall_pset     set_fall         clear_fall       vdd             vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMfall_pclear   clear_fall       set_fall         vdd             vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* reset
+XMfall_rset     set_fall         clkb             vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfall_rclear   clear_fall       clkb             vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfall_rin      drain_in_fall    clkb             vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfall_rref     drain_ref_fall   clkb             vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* latch node buffers
+XMfall_sbn      set_buffer_fall  set_fall         vss             vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMfall_sbp      set_buffer_fall  set_fall         vdd             vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfall_cbn      clear_buffer_fall clear_fall       vss             vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMfall_cbp      clear_buffer_fall clear_fall       vdd             vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfall_sln      set_low_fall     set_buffer_fall  vss             vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfall_slp      set_low_fall     set_buffer_fall  vdd             vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfall_cln      clear_low_fall   clear_buffer_fall vss             vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfall_clp      clear_low_fall   clear_buffer_fall vdd             vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* NAND SR latch
+XMfall_qps      q_fall           set_low_fall     vdd             vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMfall_qpq      q_fall           qb_fall          vdd             vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMfall_qns      q_fall           set_low_fall     stack_q_fall    vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfall_qnq      stack_q_fall     qb_fall          vss             vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfall_bpc      qb_fall          clear_low_fall   vdd             vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMfall_bpq      qb_fall          q_fall           vdd             vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMfall_bnc      qb_fall          clear_low_fall   stack_qb_fall   vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfall_bnq      stack_qb_fall    q_fall           vss             vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+Cwire_in    in     vss 5f   ; estimated wire load, both input pairs
+Cwire_ref   ref    vss 5f   ; estimated wire load, both input pairs
+Cwire_rise  q_rise vss 3f   ; estimated wire load
+Cwire_fall  q_fall vss 3f   ; estimated wire load
+.ends
