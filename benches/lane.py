@@ -215,7 +215,7 @@ def read_strobe_deck(corner, codes, delay_code):
         lines += stimulus.static(name, name, level, vdd)
     lines += stimulus.static("ven", "ven", 1, vdd)
     lines += stimulus.logic("rxen", "rx_en", [(1.5e-9, 1)], 0, vdd)
-    steps = [(0.5e-9, 0), (3.0e-9, 1), (7.0e-9, 0)]
+    steps = [(0.5e-9, 0), (3.0e-9, 1), (8.0e-9, 0)]
     lines += [
         dram.pwl_source("dram_dqs", "src", steps, vddq),
         "Xdram far src dram_pin",
@@ -229,11 +229,11 @@ def read_strobe_deck(corner, codes, delay_code):
         "Xdly dqs_rx rx_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 strobe vdd 0 delay_line",
         "Xbuf strobe sclk sclkb vdd 0 strobe_buffer",
         "Xsl vref vref sclk sclkb qr qf vdd 0 slicer_pair",
-        ".tran 2p 11n 0 25p",
+        ".tran 2p 14n 0 25p",
         f".meas tran pad_rise when v(dqs)={0.5 * (codes['high'] + codes['low'])} rise=1 td=2.5n",
-        f".meas tran pad_fall when v(dqs)={0.5 * (codes['high'] + codes['low'])} fall=1 td=6.5n",
+        f".meas tran pad_fall when v(dqs)={0.5 * (codes['high'] + codes['low'])} fall=1 td=7.5n",
         f".meas tran clk_rise when v(sclk)={0.5 * vdd} rise=1 td=3.2n",
-        f".meas tran clkb_rise when v(sclkb)={0.5 * vdd} rise=1 td=7.2n",
+        f".meas tran clkb_rise when v(sclkb)={0.5 * vdd} rise=1 td=8.2n",
         f".meas tran far_fall when v(far)={0.5 * (codes['high'] + codes['low'])} fall=1 td=0.3n",
         ".end",
     ]
@@ -515,7 +515,13 @@ def children_cpu():
 def find_rx_delay(corner, folder, codes):
     first = read_strobe_delay(corner, folder, codes, 0)
     last = read_strobe_delay(corner, folder, codes, 255)
-    target, offset = lanemeas.pick_target(UI / 2, UI, first[0], last[0], 10e-12, 2)
+    # A UI offset of more than two leaves bit 0 without a strobe edge (the
+    # preamble has two), so a later window is taken only when no earlier one is
+    # in range, and bits_read then shows the loss.
+    try:
+        target, offset = lanemeas.pick_target(UI / 2, UI, first[0], last[0], 10e-12, 2)
+    except ValueError:
+        target, offset = lanemeas.pick_target(UI / 2, UI, first[0], last[0], 10e-12, 4)
     code, delay = lanemeas.search_code(lambda code: read_strobe_delay(corner, folder, codes, code)[0], target)
     return code, delay, offset, first[2]
 

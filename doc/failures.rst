@@ -80,16 +80,107 @@ Each failure met while the slice was built is kept here with its cause and its f
   Vectors made after the first analysis belong to that analysis's plot and were lost. They are made before
   any analysis.
 
-5 Measurements
+5 Strobe path
+=============
+
+5.1 Delay line shorted to its code inputs
+  Rail nets were named c0 to c4, the names of the code ports. The rails are named pos and neg.
+
+5.2 Coarse steps alternating at ss
+  Selector inputs loaded one rail at each stage, and rising and falling crossings differ, so coarse steps
+  alternated by 8 to 15 ps. A disabled dummy selector input sits on the unused rail, and stage PMOS is 2.4
+  times the NMOS.
+
+5.3 Steps alternating through the tap selector
+  One select polarity came straight from the code input and the other through an inverter (3 to 6 ps).
+  Both polarities are buffered inside the cell.
+
+5.4 Fine span not tracking the coarse tap
+  An NMOS-only switch is weak at ss, so the fine span's ss/ff ratio was 1.77 against the tap's 1.97. The
+  switch is a transmission gate onto an inverter-shaped MOS load.
+
+5.5 Uneven first taps
+  The two rails start one gate apart and take about six stages to settle. The first tap is at stage 6.
+
+5.6 Delay sweep too slow
+  256 separate transients cost 10 to 40 s a code. The dly bench runs one transient a coarse code, with the
+  fine bits stepped between edge pairs of a 1 GHz clock.
+
+5.7 Edge history in the delay
+  The first edge out of a settled line is about 30 ps slower. The first edge pair of each run is dropped.
+  The second is still about 4 ps off, which is part of the boundary-step error that fails the monotonic row
+  at ss (open).
+
+5.8 Strobe buffer skew
+  A two-stage path against a three-stage path gave 10 to 20 ps of skew. Cross-coupled pairs bring it under
+  3 ps into 25 fF, but with the real slicer load it is 21 ps at ss (open).
+
+5.9 DQS receiver delay (open)
+  About 130 uA of tail at ss, a slow mirror pole on the rising edge and slow restoring inverters give 309 ps
+  at ss against 150 ps. Not fixed yet.
+
+5.10 Slicer offset from the SR latch
+  The fall slicer read -35 mV and the rise slicer +1 mV at nominal, because a NAND SR input loads its latch
+  node differently in each SR state (about 10 mV of hysteresis). Two inverters sit between each latch node
+  and the SR latch.
+
+5.11 Slicer offset spread
+  Sigma was 10 to 13 mV. Minimum-length devices carry the kit's fixed length spread, and the reset PMOS
+  currents mismatched at the clock edge. Input pair 6/0.35 um, latch 3/0.2 and 1.5/0.2 um, reset 2/0.26 um
+  give 5 to 6 mV.
+
+5.12 Slicer resolution at ss (open)
+  10 mV resolves in 412 ps at ss against the plan's 300 ps. At 1.14 V and 95 C the two thresholds nearly
+  fill the supply, so the latch outputs sag to about 0.55 V where both pairs are barely on. Size sweeps
+  moved it by less than 10 %. The decision still lands inside the 500 ps evaluation half-cycle.
+
+5.13 Vref low at the top code
+  A PMOS enable switch at the top of the ladder dropped 6 mV at 73 uA. It was removed, and one 40 um NMOS at
+  the bottom is the enable (0.6 mV error).
+
+5.14 Vref settling
+  The 0.5/1 um gate tree was about 16 kohm and settling took about 380 ns with 4 pF. The gates are 1/2 um.
+
+5.15 Vref ripple at ff
+  The ff capacitor corner gives 3.65 pF of 4 pF, and ripple reached 5.25 mV. The decoupling is 5 pF
+  (4.08 mV).
+
+5.16 Offset printed once per search run
+  ngspice runs every ``.meas tran`` line after every transient, so the search printed many offsets. The
+  figures are echoed from the control block once the search ends.
+
+6 Decoupling and simultaneous switching
+=======================================
+
+6.1 Replay stopped at the first step
+  A current source carrying all 14,000 recorded points, femtosecond-spaced just after zero, stopped the run
+  with "timestep too small". The record is thinned to the fewest points within 30 uA a lane.
+
+6.2 Operating point of nine lanes
+  ngspice's direct first attempt on nine identical lanes met a singular matrix. The decks use
+  ``.option noopiter``.
+
+7 Measurements
 ==============
 
-5.1 Eye coverage check
+7.1 Eye coverage check
   Rounding put the stop time a hair short of t0 + n UI, and a waveform that covered every bit was refused.
   The check allows 1e-6 UI at each end.
 
-6 Lane
+8 Lane
 ======
 
-6.1 Vref table too slow
+8.1 Vref table too slow
   An operating point for each of the 64 Vref codes took 130 s at tt. The codes are found by a bisection in
   one ngspice run (32 s), since the ladder rises with code.
+
+8.2 Operating points of the lane decks
+  The operating point of the read strobe deck took 49 s, because ngspice's direct attempt and gmin stepping
+  both failed before source stepping converged. The lane decks go straight to source stepping
+  (``noopiter gminsteps=0``), 8 s.
+
+8.3 Read strobe insertion
+  The read strobe path (receiver, delay line at code 0, strobe buffer) takes 1.38 ns at tt against the
+  plan's 400 ps, mostly in the delay line. No code puts the sample half a UI into a bit with a UI offset of
+  two or less, so the lane takes an offset of three and bit 0 of a burst has no strobe edge (plan review
+  S1). Open: the delay line's insertion must come down.

@@ -1,0 +1,211 @@
+=======================
+hush-strobe datasheet
+=======================
+
+1 Description
+=============
+
+hush-strobe is the controller end of a DDR-style data slice on IHP SG13G2 1.2 V CMOS. It carries one DQ and
+its DQS at 2 Gb/s over a pseudo-open-drain link: a 40 ohm driver pulls against a 40 ohm termination to VDDQ
+at the far end, so a bit swings between VDDQ and about 0.5 VDDQ. The same six driver segments form the
+40 ohm on-die termination on reads.
+
+The transmit path takes the logic's 16-bit word at 125 MHz into a 16:8 gearbox at 250 MHz, then an 8:1
+tree of 2:1 muxes clocked at 250 MHz, 500 MHz and 1 GHz, then a pre-driver with four slew settings and six
+ZQ-calibrated segments. DQS is a second driver fed from ck1g through a delay line set a quarter clock after
+DQ. The receive path takes DQS through an NMOS-input receiver, a delay line of 32 coarse taps with 3-bit
+fine loads and a strobe buffer to two StrongARM slicers, which capture DQ on both strobe edges against a
+reference from a 6-bit resistor ladder.
+
+The design rests on pre-driver slew-rate control, with on-die decoupling for each buffer sized against that
+slew rate and against the package resonance, as in the SSO simulation methodology paper (Figure 6), and
+damped by a kit resistor. The pre-driver crosses from VDD to VDDQ through averaged NMOS and PMOS paths to cut
+delay push-out, as in the graphics DRAM noise-reduction paper (Figures 8.2.1 and 8.2.2).
+
+Every figure in this datasheet comes from ngspice runs of the schematics with the kit's models, junction
+areas and estimated wire loads. No block is drawn yet, so nothing here is from an extracted layout, and the
+C++ link model is not built, so nothing is from the model.
+
+2 Blocks
+========
+
+The blocks are listed below with their device counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Devices
+     - Function
+   * - tx_gear
+     - ``rtl/tx_gear.sv``
+     - 101 kit cells, 1,926 transistors
+     - 16:8 gearbox at 250 MHz, synthesised by Yosys to sg13g2 cells
+   * - serializer
+     - ``cells/serializer.spice``
+     - 7 mux2 cells and 3 clock splitters, 240 transistors
+     - 8:1 tree, d0 first
+   * - predriver
+     - ``cells/predriver.spice``
+     - 118 transistors
+     - Averaging VDD to VDDQ crossing, four slew settings, hi-Z and termination modes
+   * - segment
+     - ``cells/segment.spice``
+     - 40 transistors, 14 rhigh resistors
+     - 240 ohm at code 21 at tt, base leg and six binary legs on each side
+   * - pad_esd
+     - ``cells/pad_esd.spice``
+     - Two kit ESD diodes
+     - 200 fF of pad and ESD at 0.5 VDDQ
+   * - decap
+     - ``cells/decap.spice``
+     - Two MOS capacitors, one rsil resistor
+     - 421 pF, 61 % behind 3 ohm
+   * - dqs_receiver
+     - ``cells/dqs_receiver.spice``
+     - 15 transistors, one rhigh resistor
+     - NMOS-input amplifier with mirror load and biased tail
+   * - delay_line
+     - ``cells/delay_line.spice``
+     - 742 transistors
+     - 32 coarse taps and 3-bit fine loads, code = 8 x coarse + fine
+   * - strobe_buffer
+     - ``cells/strobe_buffer.spice``
+     - 18 transistors
+     - True and complement slicer clocks
+   * - slicer_pair
+     - ``cells/slicer_pair.spice``
+     - 54 transistors
+     - Two StrongARM latches with SR outputs
+   * - vref_ladder
+     - ``cells/vref_ladder.spice``
+     - 333 transistors, 290 rppd, 2 MIM
+     - 64 DQ taps from 0.50 to 0.95 VDDQ, 16 DQS taps from 0.70 to 0.80 VDDQ
+
+3 Operating conditions
+======================
+
+The corners below are those of the specification, with VDDQ following VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD, VDDQ
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.20 V
+     - 25 C
+     - typical
+   * - ss
+     - slow
+     - 1.14 V
+     - 95 C
+     - worst case
+   * - ff
+     - fast
+     - 1.26 V
+     - 0 C
+     - best case
+
+VDDQ and VSSQ each reach the die through 0.5 nH and 0.1 ohm. The channel is the project's own 40 ohm RLGC
+ladder with 6.0 dB of loss at 1 GHz and 500 ps of delay. The DRAM end is a bench model with a 40 ohm POD
+driver and termination, 60 ps edges and 200 fF pads.
+
+4 Characteristics
+=================
+
+LANE_SECTION
+
+The block figures below come from each block's own bench, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - Pull-up / pull-down code nearest 240 ohm
+     - 21 / 21
+     - 29 / 30
+     - 12 / 13
+     - segsweep
+   * - Driver pull-up / pull-down at 0.5 VDDQ (ohm)
+     - 40.0 / 39.8
+     - 39.9 / 39.9
+     - 39.5 / 40.2
+     - drv, codes from the DC sweep
+   * - Pad slew at setting 2, rise / fall (V/ns)
+     - 3.1 / 3.2
+     - 2.2 / 2.2
+     - 3.8 / 4.4
+     - drv
+   * - VDDQ to VSSQ noise, byte toggling PRBS7 (mV pp)
+     - 53.5
+     - 50.5
+     - 56.5
+     - sso, slew setting 3
+   * - Push-out from simultaneous switching (ps)
+     - 32.0
+     - 38.1
+     - 28.4
+     - sso
+   * - Serializer clock to q (ps)
+     - 150
+     - 212
+     - 111
+     - tx
+   * - Serializer duty-cycle distortion (ps)
+     - 4.0
+     - 6.3
+     - 1.7
+     - tx
+   * - Delay-line range (ps)
+     - not run
+     - 2,104
+     - 1,129 (codes 0 and 255 only)
+     - dly
+   * - Delay-line step, largest / smallest (ps)
+     - not run
+     - 14.0 / -1.8
+     - not run
+     - dly
+   * - DQS receiver delay, rise / fall (ps)
+     - not run
+     - 309 / 236
+     - 171 / 137
+     - dqs_rx, through the channel
+   * - Slicer offset, mean +- 3 sigma over 20 samples (mV)
+     - -9.6 to 23.2
+     -
+     -
+     - slicer
+   * - Slicer resolution of 10 mV (ps)
+     - 276 to 291
+     - 412
+     - 231
+     - slicer
+   * - Vref largest error / kickback ripple (mV)
+     - 0.51 / 3.0
+     - 0.61 / 2.2
+     - 0.53 / 4.1
+     - vref
+   * - Vref settling after enable (ns)
+     - 339
+     - 474
+     - 246
+     - vref
+
+5 Open items
+============
+
+The rows of the specification that are not met yet, and the parts not built yet, are listed with their
+reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the read
+strobe insertion, which leaves bit 0 of a read burst without a strobe edge, the delay line's monotonicity at
+ss, the DQS receiver's delay at ss, and the missing ZQ block, logic and link model.
