@@ -118,7 +118,14 @@ def test_indexed_compare_rejects_bad_decisions():
     with pytest.raises(ValueError):
         lanemeas.indexed_compare(times, [0, 1, 2, 0], 0.0, UI, [0, 1, 1, 0])
     with pytest.raises(ValueError):
-        lanemeas.indexed_compare([0.1e-9, 0.2e-9], [0, 1], 0.0, UI, [0, 1])
+        lanemeas.indexed_compare([9e-9, 9.2e-9], [0, 1], 0.0, UI, [0, 1])
+
+
+def test_indexed_compare_counts_a_second_decision_in_a_bit():
+    sent = [0, 1, 1, 0]
+    times = [0.25 * UI, 1.5 * UI, 1.7 * UI, 2.5 * UI, 3.5 * UI]
+    assert lanemeas.indexed_compare(times, [0, 1, 1, 1, 0], 0.0, UI, sent) == (1, 4, 0)
+    assert lanemeas.indexed_compare(times, [0, 1, 0, 1, 0], 0.0, UI, sent) == (2, 4, 0)
 
 
 def test_phase_after_in_both_orders():

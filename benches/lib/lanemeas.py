@@ -114,7 +114,9 @@ def indexed_compare(times, received, start, ui, sent):
     """Compare decisions taken at times with the bit in flight at each time.
 
     start is when bit 0 begins at the decision point. Decisions outside bits
-    0 .. len(sent)-1 are left out. Returns (errors, compared, first index).
+    0 .. len(sent)-1 are left out. A second decision inside one bit is a
+    broken strobe, and every such decision counts as an error. Returns
+    (errors, bits compared, first index).
     """
     times = np.asarray(times, dtype=float)
     received = np.asarray(received)
@@ -128,10 +130,10 @@ def indexed_compare(times, received, start, ui, sent):
     if not np.any(inside):
         raise ValueError("no decision falls inside the pattern")
     taken = index[inside]
-    if len(np.unique(taken)) != len(taken):
-        raise ValueError("two decisions fall in one bit")
-    errors = int(np.sum(received[inside] != sent[taken]))
-    return errors, int(inside.sum()), int(taken.min())
+    compared = len(np.unique(taken))
+    extra = len(taken) - compared
+    errors = int(np.sum(received[inside] != sent[taken])) + extra
+    return errors, compared, int(taken.min())
 
 
 def phase_after(reference, events, ui):
