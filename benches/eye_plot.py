@@ -19,7 +19,7 @@ import measure                    # noqa: E402
 def main(run, output):
     run = Path(run)
     summary = json.loads((run / "eye.json").read_text())
-    wave = measure.read_wrdata(run / "lane.txt")
+    wave = measure.read_wrdata(run / "read.txt")
     t, v = wave["time"], wave["v(xslice.dq_in)"]
     ui, start = summary["ui"], summary["start"]
     stop = start + summary["bits"] * ui

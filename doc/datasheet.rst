@@ -119,7 +119,48 @@ driver and termination, 60 ps edges and 200 fF pads.
 4 Characteristics
 =================
 
-LANE_SECTION
+The lane figures below come from the lane bench (``benches/lane.py``) run by ``signoff`` at each corner, on
+the schematics. Each corner simulates 88 ns of write (127 bits compared at the DRAM model after the
+pipeline fills) and 128 bits of read after a two-clock preamble. The codes are found in the bench from short
+block runs at the same corner, as the logic will later find them on the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Read errors at q_rise and q_fall (bits compared)
+     - 0 (126)
+     - 31 (26)
+     - 0 (127)
+     - 0 (127)
+   * - First read bit compared
+     - 1
+     - 4
+     - 0
+     - 0
+   * - Read eye height at the slicer input (mV)
+     - 312
+     - 287
+     - 330
+     - 150 at ss
+   * - Read eye width at the slicer input (UI)
+     - 0.87
+     - 0.86
+     - 0.87
+     - 0.6 at ss
+
+The read figures come from ``signoff sim`` runs whose write decks were stopped at the bench's time limit
+after the read decks had finished; the read compare and the eye were taken from those read decks with the
+lane's own measurement code. The write figures and the write energy are printed by the lane bench in CI and
+are not quoted here.
+
+The read fails at ss because the DQS receiver's output pulses shrink to about 250 ps at 1 GHz and the delay
+line drops strobe edges. At tt the read strobe path's insertion leaves no sampling window with a UI offset of
+two or less, so bit 0 of a burst has no strobe edge and 126 bits are read.
 
 The block figures below come from each block's own bench, on the schematic.
 
