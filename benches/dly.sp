@@ -53,14 +53,16 @@ Xslicer data ref clk clkb q_rise q_fall vdd 0 slicer_pair
 * Sweep
 * ------------------------------------------------------------------------------
 * A 1 GHz clock enters the line and edge pair k + 1 is measured with fine code
-* k. Pair 0 is not used because the first edge out of a settled line runs about
-* 30 ps slower than a clock edge. The first run only locates the fine-stage
-* edges for coarse code 0.
+* k. Pair 0 is not used, because the first edge out of a line that has just
+* settled has no clock history behind it. The first run only locates the
+* fine-stage edges for coarse code 0. Insertion is taken at code 0 on the
+* rising edge by its own measurement.
 .control
 setplot const
 let rise = vector(256)
 let fall = vector(256)
 let skew_worst = vector(2)
+let insertion = vector(2)
 let estimate = vector(2)
 let stop = vector(2)
 
@@ -92,6 +94,8 @@ while coarse < 32
     let fine = fine + 1
   end
   if coarse eq 0
+    meas tran insertion_rise trig v(in) val=$&half rise=2 targ v(delayed) val=$&half rise=2
+    let insertion[0] = 1e12 * insertion_rise
     meas tran clk_lead trig v(clkb) val=$&half fall=1 targ v(clk) val=$&half rise=1
     meas tran clk_lag trig v(clkb) val=$&half rise=1 targ v(clk) val=$&half fall=1
     let lead = abs(clk_lead)
@@ -115,12 +119,12 @@ let low_rise = vecmin(rise_steps)
 let low_fall = vecmin(fall_steps)
 let step_low = (low_rise lt low_fall) * low_rise + (low_rise ge low_fall) * low_fall
 let duty_shift = 1e12 * (vecmax(rise - fall) - vecmin(rise - fall))
-let insertion = 1e12 * ((rise[0] gt fall[0]) * rise[0] + (rise[0] le fall[0]) * fall[0])
 let skew = skew_worst[0]
+let insertion_rise_ps = insertion[0]
 echo range_ps = $&range_worst
 echo max_step_ps = $&step_high
 echo min_step_ps = $&step_low
-echo insertion_ps = $&insertion
+echo insertion_ps = $&insertion_rise_ps
 echo duty_shift_ps = $&duty_shift
 echo strobe_skew_ps = $&skew
 .endc

@@ -19,18 +19,20 @@ import measure                    # noqa: E402
 def main(run, output):
     run = Path(run)
     summary = json.loads((run / "eye.json").read_text())
-    wave = measure.read_wrdata(run / "read.txt")
-    t, v = wave["time"], wave["v(xslice.dq_in)"]
-    ui, start = summary["ui"], summary["start"]
-    stop = start + summary["bits"] * ui
-    keep = (t >= start - 0.5 * ui) & (t <= stop)
-    phase = ((t[keep] - start + 0.5 * ui) % (2 * ui)) - 0.5 * ui
-    trace = np.concatenate(([0], (np.diff(phase) < 0).cumsum()))
+    ui = summary["ui"]
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for index in np.unique(trace):
-        part = trace == index
-        axes.plot(1e12 * phase[part], v[keep][part], color="tab:blue", linewidth=0.4, alpha=0.5)
+    for burst in summary["bursts"]:
+        wave = measure.read_wrdata(run / burst["file"])
+        t, v = wave["time"], wave["v(xslice.dq_in)"]
+        start = burst["start"]
+        stop = start + burst["bits"] * ui
+        keep = (t >= start - 0.5 * ui) & (t <= stop)
+        phase = ((t[keep] - start + 0.5 * ui) % (2 * ui)) - 0.5 * ui
+        trace = np.concatenate(([0], (np.diff(phase) < 0).cumsum()))
+        for index in np.unique(trace):
+            part = trace == index
+            axes.plot(1e12 * phase[part], v[keep][part], color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.axhline(summary["vref"], color="tab:red", linewidth=0.8)
     axes.set_xlabel("Time in two UI (ps)")
     axes.set_ylabel("Slicer input (V)")

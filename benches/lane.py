@@ -28,10 +28,12 @@ CLOCK_START = 100e-12
 SLEW = (1, 0)                  # slew1 slew0
 DRAM_VREF_SHARE = 0.75
 
-WRITE_WORDS = 11
 WRITE_SKIP = 2
 READ_BITS = 128
 COMPARED = 127
+HALVES = ("a", "b")
+HALF_FIRST = (0, 64)           # first pattern bit of each half
+HALF_BITS = (64, 63)           # pattern bits compared in each half
 
 ROOT = spice.ROOT
 LEVELS = ["cells/serializer.spice", "cells/driver.spice", "cells/slice.spice"]
@@ -346,12 +348,14 @@ def write_strobe_delay(corner, folder, codes, delay_code):
 # ------------------------------------------------------------------------------
 # Lane runs
 # ------------------------------------------------------------------------------
-# The lane is simulated as a write deck and a read deck, run side by side, each
-# with every block of the slice and the idle direction held idle. A short
-# record run of the DQ transmit path gives the currents that the other eight
-# lanes replay during the write.
+# The lane is simulated as write decks and read decks, run side by side, each
+# with every block of the slice and the idle direction held idle. The 127-bit
+# pattern goes in two bursts of 64 and 63 bits, each in its own deck, so that no
+# deck runs longer than about half an hour of CPU. A short record run of the DQ
+# transmit path gives the currents that the other eight lanes replay during
+# each write.
 
-WRITE_END = 88e-9
+WRITE_END = 56.5e-9
 READ_FIRST_BIT = 6e-9
 WORD_DELAY = 300e-12
 GEAR_CLOCK_TO_D = 185e-12
@@ -379,10 +383,15 @@ def clocks(vdd):
     return lines
 
 
-def words(vdd, active):
-    """The logic's 16-bit words, a PRBS7 stream with word[0] first."""
+def pattern(first_bit, count):
+    """count bits of the PRBS7 stream from first_bit on."""
+    return measure.prbs7(first_bit + count)[first_bit:]
+
+
+def words(vdd, active, first_bit):
+    """The logic's 16-bit words, a PRBS7 stream from first_bit with word[0] first."""
     count = write_words()
-    stream = measure.prbs7(16 * count)
+    stream = pattern(first_bit, 16 * count)
     lines = ["* logic stand-in: words"]
     for bit in range(16):
         changes = [(CLOCK_START + WORD_DELAY + k * WORD_PERIOD, int(stream[16 * k + bit]))
@@ -394,10 +403,14 @@ def words(vdd, active):
 
 
 def finish(lines, stop, probes, output):
+    # Only the probes are kept: the deck has about 20,000 unknowns, and a full
+    # save holds every one of them at every time point.
     lines += [
+        ".save " + " ".join(probes),
         f".tran 2p {stop:.6e} 0 25p",
         ".control",
         "run",
+        "rusage traniter tranpoints trantime",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
@@ -422,11 +435,11 @@ def byte_changes(stream, bit):
     return changes
 
 
-def record_deck(corner, codes, stop):
+def record_deck(corner, codes, stop, first_bit, output):
     """DQ serializer and driver alone, fed the gearbox's bytes, for this lane's
     die-side driver currents."""
     vdd, vddq = corner["vdd"], corner["vddq"]
-    stream = measure.prbs7(16 * write_words())
+    stream = pattern(first_bit, 16 * write_words())
     lines = preamble(corner, "* hush-strobe lane: DQ driver current record")
     lines += supplies(corner) + clocks(vdd)
     lines += ["* gearbox stand-in: bytes"]
@@ -448,15 +461,15 @@ def record_deck(corner, codes, stop):
         "Xdramdq dq_far dram_dq_src dram_pin",
         dram.odt_source("dram_dq", "dram_dq_src", vddq),
     ]
-    return finish(lines, stop, RECORD_PROBES, "record.txt")
+    return finish(lines, stop, RECORD_PROBES, output)
 
 
-def slice_deck(corner, codes, timing, write, replays, stop):
+def slice_deck(corner, codes, timing, write, replays, stop, first_bit, output):
     """The whole slice in write or in read, the other direction idle."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     title = "write" if write else "read"
     lines = preamble(corner, f"* hush-strobe lane: PRBS7 {title}", gear=True)
-    lines += supplies(corner) + clocks(vdd) + words(vdd, write)
+    lines += supplies(corner) + clocks(vdd) + words(vdd, write, first_bit)
     lines += ["* logic stand-in: modes and codes"]
     setting = (code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6)
                + code_bits("v", codes["vref"], 6) + code_bits("t", codes["trim"], 4)
@@ -486,12 +499,12 @@ def slice_deck(corner, codes, timing, write, replays, stop):
         lines += [dram.odt_source("dram_dq", "dram_dq_src", vddq),
                   dram.odt_source("dram_dqs", "dram_dqs_src", vddq)]
         lines += ["* other eight lanes of the byte"] + replays
-        return finish(lines, stop, WRITE_PROBES, "write.txt")
+        return finish(lines, stop, WRITE_PROBES, output)
     lines += [dram.read_sources(list(timing["read_bits"]), READ_FIRST_BIT, UI, vddq,
                                 "dram_dq_src", "dram_dqs_src")]
     lines += ["* other eight lanes' decap"]
     lines += [f"Xdecap{lane} vddq_die vssq_die decap" for lane in range(1, 9)]
-    return finish(lines, stop, READ_PROBES, "read.txt")
+    return finish(lines, stop, READ_PROBES, output)
 
 
 def replay_lines(record):
@@ -535,10 +548,82 @@ def find_tx_delay(corner, folder, codes):
     return code
 
 
-def write_chain(corner, folder, codes, timing):
-    spice.run(record_deck(corner, codes, WRITE_END), folder, "record")
-    replays = replay_lines(folder / "record.txt")
-    spice.run(slice_deck(corner, codes, timing, 1, replays, WRITE_END), folder, "write")
+def write_chain(corner, folder, codes, timing, half):
+    first_bit = HALF_FIRST[HALVES.index(half)]
+    spice.run(record_deck(corner, codes, WRITE_END, first_bit, f"record_{half}.txt"), folder, f"record_{half}")
+    replays = replay_lines(folder / f"record_{half}.txt")
+    spice.run(slice_deck(corner, codes, timing, 1, replays, WRITE_END, first_bit, f"write_{half}.txt"),
+              folder, f"write_{half}")
+
+
+def write_results(corner, run, half, count):
+    """Bits captured at the DRAM, energy and replay checks of one write deck."""
+    vddq = corner["vddq"]
+    wave = measure.read_wrdata(run / f"write_{half}.txt")
+    t = wave["time"]
+    _, captured = measure.write_capture(t, wave["v(dq_far)"], wave["v(dqs_far)"],
+                                        DRAM_VREF_SHARE * vddq, 20e-9, WRITE_END)
+    if len(captured) < WRITE_SKIP + count:
+        raise spice.SpiceError(f"write {half}: only {len(captured)} bits captured at the DRAM")
+    written = captured[WRITE_SKIP:WRITE_SKIP + count]
+    errors, offset = measure.align_compare(written, measure.prbs7(127))
+
+    # replay alignment: the recorded current against this lane's own
+    record = measure.read_wrdata(run / f"record_{half}.txt")
+    skew = lanemeas.best_lag(t, wave["i(vm_vssq_dq)"], record["time"], record["i(vm_vssq_dq)"],
+                             20e-9, WRITE_END - 4e-9, 300e-12, 1e-12)
+    if abs(skew) > 50e-12:
+        raise spice.SpiceError(f"write {half}: replayed lanes are {1e12 * skew:.0f} ps out of phase")
+
+    # write energy, with one eighth of DQS
+    t0 = 22e-9
+    t1 = t0 + count * UI
+
+    def pin(volts, amps):
+        return lanemeas.supply_energy(t, wave[volts], wave[amps], t0, t1)
+
+    lane_energy = (pin("v(vdd)", "i(vm_vdd)") + pin("v(vddq_die)", "i(vm_vddq)")
+                   + pin("v(vddq_die)", "i(vm_vddq_dq)")
+                   - pin("v(vssq_die)", "i(vm_vssq)") - pin("v(vssq_die)", "i(vm_vssq_dq)")
+                   - pin("v(dram_dq_src)", "i(vdram_dq)"))
+    strobe_energy = (pin("v(vdd)", "i(vm_vdd_dqs)") + pin("v(vddq_die)", "i(vm_vddq_dqs)")
+                     - pin("v(vssq_die)", "i(vm_vssq_dqs)") - pin("v(dram_dqs_src)", "i(vdram_dqs)"))
+
+    # replay check: the package carries nine lanes' VSSQ current
+    during = (t > t0) & (t < t1)
+    own = np.mean(wave["i(vm_vssq)"][during] + wave["i(vm_vssq_dqs)"][during])
+    lanes = (np.mean(wave["i(vm_return)"][during]) - own) / np.mean(wave["i(vm_vssq_dq)"][during])
+    if abs(lanes - 9) > 0.45:
+        raise spice.SpiceError(f"write {half}: package VSSQ current is {lanes:.2f} lanes, not nine")
+    return {"errors": errors, "bits": len(written), "offset": offset,
+            "energy": lane_energy + strobe_energy / 8, "lanes": lanes, "skew": skew}
+
+
+def read_results(corner, codes, run, half, burst, count):
+    """Decisions at q_rise and q_fall of one read deck against the first count
+    bits of its burst."""
+    vdd = corner["vdd"]
+    wave = measure.read_wrdata(run / f"read_{half}.txt")
+    t = wave["time"]
+    sent = burst[:count]
+    centre, _ = lanemeas.arrival(t, wave["v(xslice.dq_in)"], codes["vref_v"], burst,
+                                 READ_FIRST_BIT, UI, 2.5e-9, 2e-12)
+    start = READ_FIRST_BIT + centre
+    window = (READ_FIRST_BIT - 4 * UI, t[-1] - 0.8e-9)
+    times, decisions = [], []
+    for output, clock in (("v(q_rise)", "v(xslice.sclk)"), ("v(q_fall)", "v(xslice.sclkb)")):
+        edges = measure.crossings(t, wave[clock], 0.5 * vdd, "rise")
+        edges = edges[(edges > window[0]) & (edges < window[1])]
+        bits = measure.slicer_bits(t, wave[output], wave[clock], 0.5 * vdd, "rise",
+                                   window[0], window[1], 0.6e-9)
+        if len(bits) != len(edges):
+            raise spice.SpiceError(f"read {half} {output}: {len(bits)} decisions for {len(edges)} clock edges")
+        times += list(edges)
+        decisions += list(bits)
+    errors, compared, first = lanemeas.indexed_compare(times, decisions, start, UI, sent)
+    eye = measure.eye(t, wave["v(xslice.dq_in)"], start, UI, sent, codes["vref_v"])
+    return {"errors": errors, "bits": compared, "first": first, "start": start,
+            "height": eye["height"], "width_ui": eye["width_ui"]}
 
 
 def main():
@@ -558,99 +643,63 @@ def main():
         codes["tx_delay"] = tx.result()
     setup_cpu = children_cpu() - before
 
-    # write and read decks side by side
+    # write and read decks of both bursts side by side
     read_bits = np.concatenate((measure.prbs7(COMPARED), [0]))
-    timing = {
-        "read_bits": [int(bit) for bit in read_bits],
-        "rx_enable": READ_FIRST_BIT - 3 * UI + channel_delay,
-    }
-    read_stop = READ_FIRST_BIT + (READ_BITS + 2) * UI + channel_delay + rx_delay + 1.5e-9
+    timing = {"rx_enable": READ_FIRST_BIT - 3 * UI + channel_delay}
+    read_stop = READ_FIRST_BIT + (READ_BITS // 2 + 2) * UI + channel_delay + rx_delay + 1.5e-9
     run = folder / "lane"
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        writing = pool.submit(write_chain, corner, run, codes, timing)
-        reading = pool.submit(spice.run, slice_deck(corner, codes, timing, 0, [], read_stop), run, "read")
-        writing.result()
-        reading.result()
+    jobs = []
+    with ThreadPoolExecutor(max_workers=2 * len(HALVES)) as pool:
+        for half, first_bit in zip(HALVES, HALF_FIRST):
+            burst = read_bits[first_bit:first_bit + READ_BITS // 2]
+            read_timing = dict(timing, read_bits=[int(bit) for bit in burst])
+            jobs.append(pool.submit(write_chain, corner, run, codes, timing, half))
+            jobs.append(pool.submit(spice.run, slice_deck(corner, codes, read_timing, 0, [], read_stop,
+                                                          first_bit, f"read_{half}.txt"), run, f"read_{half}"))
+        for job in jobs:
+            job.result()
     lane_cpu = children_cpu() - before - setup_cpu
 
-    # write compare at the DRAM
-    wave = measure.read_wrdata(run / "write.txt")
-    t = wave["time"]
-    _, captured = measure.write_capture(t, wave["v(dq_far)"], wave["v(dqs_far)"],
-                                        DRAM_VREF_SHARE * vddq, 20e-9, WRITE_END)
-    if len(captured) < WRITE_SKIP + COMPARED:
-        raise spice.SpiceError(f"only {len(captured)} bits captured at the DRAM")
-    written = captured[WRITE_SKIP:WRITE_SKIP + COMPARED]
-    write_errors, write_first = measure.align_compare(written, measure.prbs7(127))
-
-    # replay alignment: the recorded current against this lane's own
-    record = measure.read_wrdata(run / "record.txt")
-    skew = lanemeas.best_lag(t, wave["i(vm_vssq_dq)"], record["time"], record["i(vm_vssq_dq)"],
-                             20e-9, WRITE_END - 4e-9, 300e-12, 1e-12)
-    if abs(skew) > 50e-12:
-        raise spice.SpiceError(f"replayed lanes are {1e12 * skew:.0f} ps out of phase")
-
-    # write energy, with one eighth of DQS
-    t0 = 22e-9
-    t1 = t0 + COMPARED * UI
-
-    def pin(volts, amps):
-        return lanemeas.supply_energy(t, wave[volts], wave[amps], t0, t1)
-
-    lane_energy = (pin("v(vdd)", "i(vm_vdd)") + pin("v(vddq_die)", "i(vm_vddq)")
-                   + pin("v(vddq_die)", "i(vm_vddq_dq)")
-                   - pin("v(vssq_die)", "i(vm_vssq)") - pin("v(vssq_die)", "i(vm_vssq_dq)")
-                   - pin("v(dram_dq_src)", "i(vdram_dq)"))
-    strobe_energy = (pin("v(vdd)", "i(vm_vdd_dqs)") + pin("v(vddq_die)", "i(vm_vddq_dqs)")
-                     - pin("v(vssq_die)", "i(vm_vssq_dqs)") - pin("v(dram_dqs_src)", "i(vdram_dqs)"))
-    energy = (lane_energy + strobe_energy / 8) / COMPARED
-
-    # replay check: the package carries nine lanes' VSSQ current
-    during = (t > t0) & (t < t1)
-    own = np.mean(wave["i(vm_vssq)"][during] + wave["i(vm_vssq_dqs)"][during])
-    lanes = (np.mean(wave["i(vm_return)"][during]) - own) / np.mean(wave["i(vm_vssq_dq)"][during])
-    if abs(lanes - 9) > 0.45:
-        raise spice.SpiceError(f"package VSSQ current is {lanes:.2f} lanes, not nine")
+    # write compare at the DRAM, the second burst continuing the first
+    writes = [write_results(corner, run, half, count) for half, count in zip(HALVES, HALF_BITS)]
+    if (writes[1]["offset"] - writes[0]["offset"]) % 127 != HALF_FIRST[1]:
+        raise spice.SpiceError("the second write burst does not continue the pattern of the first")
+    write_errors = sum(result["errors"] for result in writes)
+    written = sum(result["bits"] for result in writes)
+    energy = sum(result["energy"] for result in writes) / written
+    lanes = max((result["lanes"] for result in writes), key=lambda value: abs(value - 9))
+    skew = max((result["skew"] for result in writes), key=abs)
 
     # read compare at the slicer outputs
-    wave = measure.read_wrdata(run / "read.txt")
-    t = wave["time"]
-    centre, _ = lanemeas.arrival(t, wave["v(xslice.dq_in)"], codes["vref_v"], read_bits,
-                                 READ_FIRST_BIT, UI, 2.5e-9, 2e-12)
-    start = READ_FIRST_BIT + centre
-    window = (READ_FIRST_BIT - 4 * UI, read_stop - 0.8e-9)
-    times, decisions = [], []
-    for output, clock in (("v(q_rise)", "v(xslice.sclk)"), ("v(q_fall)", "v(xslice.sclkb)")):
-        edges = measure.crossings(t, wave[clock], 0.5 * vdd, "rise")
-        edges = edges[(edges > window[0]) & (edges < window[1])]
-        bits = measure.slicer_bits(t, wave[output], wave[clock], 0.5 * vdd, "rise",
-                                   window[0], window[1], 0.6e-9)
-        if len(bits) != len(edges):
-            raise spice.SpiceError(f"{output}: {len(bits)} decisions for {len(edges)} clock edges")
-        times += list(edges)
-        decisions += list(bits)
-    read_errors, bits_read, read_first = lanemeas.indexed_compare(
-        times, decisions, start, UI, read_bits[:COMPARED])
-    eye = measure.eye(t, wave["v(xslice.dq_in)"], start, UI, read_bits[:COMPARED], codes["vref_v"])
+    reads = [read_results(corner, codes, run, half, read_bits[first:first + READ_BITS // 2], count)
+             for half, first, count in zip(HALVES, HALF_FIRST, HALF_BITS)]
+    read_errors = sum(result["errors"] for result in reads)
+    bits_read = sum(result["bits"] for result in reads)
+    read_first = max(result["first"] for result in reads)
+    eye = {"height": min(result["height"] for result in reads),
+           "width_ui": min(result["width_ui"] for result in reads)}
     (run / "eye.json").write_text(json.dumps({
-        "corner": corner["name"], "start": start, "ui": UI, "bits": COMPARED, "vref": codes["vref_v"],
-        "height_mv": 1e3 * eye["height"], "width_ui": eye["width_ui"]}))
+        "corner": corner["name"], "ui": UI, "bits": COMPARED, "vref": codes["vref_v"],
+        "height_mv": 1e3 * eye["height"], "width_ui": eye["width_ui"],
+        "bursts": [{"file": f"read_{half}.txt", "start": result["start"], "bits": count}
+                   for half, result, count in zip(HALVES, reads, HALF_BITS)]}))
 
-    simulated = (WRITE_END + read_stop) / UI
+    simulated = len(HALVES) * (WRITE_END + read_stop) / UI
     report = {
         "bit_errors": write_errors + read_errors,
         "write_errors": write_errors,
         "read_errors": read_errors,
-        "bits_written": len(written),
+        "bits_written": written,
         "bits_read": bits_read,
         "first_read_bit": read_first,
-        "first_write_bit": write_first,
+        "first_write_bit": writes[0]["offset"],
         "eye_height_mv": 1e3 * eye["height"],
         "eye_width_ui": eye["width_ui"],
         "energy_pj_bit": 1e12 * energy,
         "replay_lanes": lanes,
         "replay_skew_ps": 1e12 * skew,
-        "cpu_s_per_bit": lane_cpu / simulated,
+        "cpu_s_per_bit": lane_cpu / (written + bits_read),
+        "cpu_s_per_ui": lane_cpu / simulated,
         "setup_cpu_s": setup_cpu,
         "pu_code": codes["pu"],
         "pd_code": codes["pd"],

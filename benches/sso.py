@@ -71,7 +71,7 @@ def data_source(corner):
     """PRBS7 after an idle high lead, held at its last bit."""
     bits = measure.prbs7(BITS)
     changes = [(LEAD + k * UI, int(bit)) for k, bit in enumerate(bits)]
-    return stimulus.pwl_text(stimulus.levels_pwl(changes, 1, corner["vdd"]))
+    return stimulus.pwl_value(stimulus.levels_pwl(changes, 1, corner["vdd"]))
 
 
 def lane(k, corner, codes):

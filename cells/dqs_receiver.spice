@@ -1,5 +1,5 @@
 * ==============================================================================
-* dqs_receiver.spice: NMOS-input DQS receiver with local bias
+* dqs_receiver.spice: NMOS-input DQS receiver with kicked mirror load
 * ==============================================================================
 
 .subckt dqs_receiver in ref en out vdd vss
@@ -10,29 +10,42 @@
 XNen en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPen en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPbias_switch bias_top en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ a few mV drop at the bias current
-XRbias bias_top bias vss rhigh w=0.5u l=1.2u b=0 m=1  $ about 35 uA at ss and 80 uA at ff
+XRbias bias_top bias vss rhigh w=0.5u l=1.2u b=0 m=1  $ 75 uA at ss, 99 uA at tt, 137 uA at ff in a DC run
 XNbias_diode bias bias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long L for mirror accuracy
 XNbias_off bias en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds the tail off when disabled
 
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-* The pair takes in on the mirror side, so stage follows in and a disabled
-* stage parked low gives a low out with no gate in the signal path.
-XNtail tail bias vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ four times the bias, 130 uA at ss
-XNin mirror in tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ wide, steers the whole tail within 100 mV
-XNref stage ref tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPmirror mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ the mirror pole sets the rising delay
-XPload stage mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNpark stage en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ output parked low when disabled
-Cstage stage vss 2f  $ estimated wire load
+* ref sits on the mirror side, so stage falls as in rises and one inverter
+* restores the polarity. Each extra gate would cost about 60 ps at ss.
+XNtail tail bias vss vss sg13_lv_nmos w=14u l=0.5u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ seven times the bias, 300 to 380 uA at ss
+XNref mirror ref tail vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ 8 and 10 um load the mirror and stage nodes and were slower
+XNin stage in tail vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XPmirror mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ small gate area keeps the mirror pole fast
+XPload stage mirror vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u  $ 1.3 times the mirror, balances rise and fall
+XPpark stage en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ stage parked high, out low, when disabled
+XCkick mirror in cap_cmim w=6.3u l=6.3u  $ 60 fF, bottom plate on the pad side
+Cstage stage vss 1f  $ estimated wire load
+
+* The kick capacitor couples the input edge straight onto the mirror gate,
+* so the load turns on and off without waiting for the mirror pole. It adds
+* 60 fF to the pad and takes about 25 ps off the rising and 50 ps off the
+* falling delay at ss.
+
+* The load is wider than the mirror to speed the pull-up of stage, which
+* still trails the pull-down through XNin. The extra current moves the trip
+* point by a few tens of millivolts. A ratio of 1 left the falling delay
+* about 100 ps behind the rising one at ss.
+
+* The tail is in triode at ss, because the 0.855 V common mode leaves it only
+* about 0.12 to 0.15 V. Its current then follows the input common mode, which
+* the DQS reference trim keeps near 0.75 VDDQ.
 
 * ------------------------------------------------------------------------------
-* Restoring stages
+* Output inverter
 * ------------------------------------------------------------------------------
-XNtrip sense stage vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ trip point near 0.6 V, mid-swing of stage
-XPtrip sense stage vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XNout out sense vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ drives the delay line input
-XPout out sense vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNout out stage vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ delay line input and 8 fF of wire, 4 um was slower at ss
+XPout out stage vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 .ends dqs_receiver

@@ -4,40 +4,26 @@
 
 .subckt strobe_buffer in clk clkb vdd vss
 
-* ------------------------------------------------------------------------------
-* True path, two stages
-* ------------------------------------------------------------------------------
-XNtrue1 true1 in vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ trimmed against the complement path for skew
-XPtrue1 true1 in vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XNtrue2 clk true1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ about 30 fF of slicer gates and wire
-XPtrue2 clk true1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+* clk is two stages from in and clkb is one. The clkb stage is kept small so
+* that its delay into the full slicer load equals that of the two-stage path.
+* Its delay grows faster with load than the clk path does, and 10 fF more on
+* both clocks makes clkb about 11 ps later than clk. XNcomp and XPcomp must be
+* resized whenever the clock load changes, for example once the slicer is
+* extracted.
 
 * ------------------------------------------------------------------------------
-* Complement path, three stages
+* True clock, two stages
 * ------------------------------------------------------------------------------
-XNcomp1 comp1 in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPcomp1 comp1 in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XNcomp2 comp2 comp1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XPcomp2 comp2 comp1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XNcomp3 clkb comp2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ same driver as clk
-XPcomp3 clkb comp2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XNtrue1 mid  in  vss vss sg13_lv_nmos w=2.5u  l=0.13u ng=2 as=0.85p  ad=0.425p ps=6.36u  pd=3.18u   $ mid fall, fan-out 3.7 into the clk stage
+XPtrue1 mid  in  vdd vdd sg13_lv_pmos w=3.8u  l=0.13u ng=2 as=1.292p ad=0.646p ps=8.96u  pd=4.48u   $ mid rise, sets clk fall against clkb rise
+XNtrue2 clk  mid vss vss sg13_lv_nmos w=8.6u  l=0.13u ng=2 as=2.924p ad=1.462p ps=18.56u pd=9.28u   $ about 50 fF of slicer clock gates and wire
+XPtrue2 clk  mid vdd vdd sg13_lv_pmos w=14.6u l=0.13u ng=2 as=4.964p ad=2.482p ps=30.56u pd=15.28u  $ clk rise and fall within 2 ps
+Cmid    mid  vss 1f  $ estimated wire load
 
 * ------------------------------------------------------------------------------
-* Phase alignment
+* Complement clock, one stage
 * ------------------------------------------------------------------------------
-* Cross-coupled pairs at the last inner nodes and at the outputs pull the two
-* paths together. Into 25 fF a side the skew stays under 3 ps from ss to ff,
-* against 10 to 20 ps from the stage counts alone. The slicer pair's clock
-* inputs load more than that, and the skew grows to about 20 ps at ss.
-XNinner1 comp2 true1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPinner1 comp2 true1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNinner2 true1 comp2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPinner2 true1 comp2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNouter1 clkb clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPouter1 clkb clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XNouter2 clk clkb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPouter2 clk clkb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Cclk  clk  vss 4f  $ estimated wire load
-Cclkb clkb vss 4f  $ estimated wire load
+XNcomp  clkb in  vss vss sg13_lv_nmos w=1.4u  l=0.13u ng=2 as=0.476p ad=0.238p ps=4.16u  pd=2.08u   $ clkb fall within 2 ps of clk rise, ss to ff
+XPcomp  clkb in  vdd vdd sg13_lv_pmos w=2.4u  l=0.13u ng=2 as=0.816p ad=0.408p ps=6.16u  pd=3.08u   $ clkb rise within 3 ps of clk fall, ss to ff
 
 .ends strobe_buffer

@@ -13,9 +13,10 @@ at the far end, so a bit swings between VDDQ and about 0.5 VDDQ. The same six dr
 The transmit path takes the logic's 16-bit word at 125 MHz into a 16:8 gearbox at 250 MHz, then an 8:1
 tree of 2:1 muxes clocked at 250 MHz, 500 MHz and 1 GHz, then a pre-driver with four slew settings and six
 ZQ-calibrated segments. DQS is a second driver fed from ck1g through a delay line set a quarter clock after
-DQ. The receive path takes DQS through an NMOS-input receiver, a delay line of 32 coarse taps with 3-bit
-fine loads and a strobe buffer to two StrongARM slicers, which capture DQ on both strobe edges against a
-reference from a 6-bit resistor ladder.
+DQ. The receive path takes DQS through an NMOS-input receiver, a delay line and a strobe buffer to two
+StrongARM slicers, which capture DQ on both strobe edges against a reference from a 6-bit resistor ladder.
+The delay line is one chain of 32 tristate stages into which the strobe is injected at the stage that the
+coarse code selects, followed by 3-bit fine loads, so its insertion at code 0 is a single stage.
 
 The design rests on pre-driver slew-rate control, with on-die decoupling for each buffer sized against that
 slew rate and against the package resonance, as in the SSO simulation methodology paper (Figure 6), and
@@ -64,16 +65,16 @@ The blocks are listed below with their device counts.
      - 421 pF, 61 % behind 3 ohm
    * - dqs_receiver
      - ``cells/dqs_receiver.spice``
-     - 15 transistors, one rhigh resistor
-     - NMOS-input amplifier with mirror load and biased tail
+     - 13 transistors, one rhigh resistor, one MIM capacitor
+     - NMOS-input amplifier with mirror load, biased tail and a 60 fF kick capacitor onto the mirror gate
    * - delay_line
      - ``cells/delay_line.spice``
-     - 742 transistors
-     - 32 coarse taps and 3-bit fine loads, code = 8 x coarse + fine
+     - 580 transistors
+     - 32 injected coarse stages and 3-bit fine loads, code = 8 x coarse + fine
    * - strobe_buffer
      - ``cells/strobe_buffer.spice``
-     - 18 transistors
-     - True and complement slicer clocks
+     - 6 transistors
+     - clk through two inverters, clkb through one matched inverter
    * - slicer_pair
      - ``cells/slicer_pair.spice``
      - 54 transistors
@@ -119,10 +120,11 @@ driver and termination, 60 ps edges and 200 fF pads.
 4 Characteristics
 =================
 
-The lane figures below come from the lane bench (``benches/lane.py``) run by ``signoff`` at each corner, on
-the schematics. Each corner simulates 88 ns of write (127 bits compared at the DRAM model after the
-pipeline fills) and 128 bits of read after a two-clock preamble. The codes are found in the bench from short
-block runs at the same corner, as the logic will later find them on the model.
+The lane figures below come from the lane bench (``benches/lane.py``) run by ``signoff sim`` at each corner,
+on the schematics. Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits (compared at the
+DRAM model after the pipeline fills) and reads it back in two bursts after a two-clock preamble, each burst
+in its own deck. The codes are found in the bench from short block runs at the same corner, as the logic
+will later find them on the model.
 
 .. list-table::
    :header-rows: 1
@@ -132,35 +134,55 @@ block runs at the same corner, as the logic will later find them on the model.
      - ss
      - ff
      - Limit
+   * - Write errors at the DRAM model (bits compared)
+     - 0 (127)
+     - 5 (127)
+     - 0 (127)
+     - 0 (127)
    * - Read errors at q_rise and q_fall (bits compared)
-     - 0 (126)
-     - 31 (26)
+     - 0 (127)
+     - 0 (127)
      - 0 (127)
      - 0 (127)
    * - First read bit compared
+     - 0
+     - 0
+     - 0
+     - 0
+   * - UI offset of the read sample
      - 1
-     - 4
-     - 0
-     - 0
+     - 2
+     - 1
+     - at most 2
+   * - Read strobe insertion at code 0 (ps)
+     - 624
+     - 856
+     - 470
+     -
    * - Read eye height at the slicer input (mV)
-     - 312
-     - 287
-     - 330
+     - 307
+     - 285
+     - 319
      - 150 at ss
    * - Read eye width at the slicer input (UI)
-     - 0.87
-     - 0.86
+     - 0.875
+     - 0.865
      - 0.87
      - 0.6 at ss
+   * - Write energy with one eighth of DQS (pJ/bit)
+     - 6.17
+     - 5.62
+     - 6.83
+     - 20 at tt
+   * - Lane CPU time per compared bit (s)
+     - 23.5
+     - 20.2
+     - 28.0
+     -
 
-The read figures come from ``signoff sim`` runs whose write decks were stopped at the bench's time limit
-after the read decks had finished; the read compare and the eye were taken from those read decks with the
-lane's own measurement code. The write figures and the write energy are printed by the lane bench in CI and
-are not quoted here.
-
-The read fails at ss because the DQS receiver's output pulses shrink to about 250 ps at 1 GHz and the delay
-line drops strobe edges. At tt the read strobe path's insertion leaves no sampling window with a UI offset of
-two or less, so bit 0 of a burst has no strobe edge and 126 bits are read.
+The write fails at ss because DQS is high at the DRAM's reference for only about 340 ps of each 1 ns. The
+pre-driver keeps the segments' pull-down on for about 690 ps and the pull-up for about 410 ps of each cycle
+at tt, and the same imbalance moves DQ edges by their direction.
 
 The block figures below come from each block's own bench, on the schematic.
 
@@ -194,7 +216,7 @@ The block figures below come from each block's own bench, on the schematic.
      - sso, slew setting 3
    * - Push-out from simultaneous switching (ps)
      - 32.0
-     - 38.1
+     - 39.0
      - 28.4
      - sso
    * - Serializer clock to q (ps)
@@ -207,21 +229,31 @@ The block figures below come from each block's own bench, on the schematic.
      - 6.3
      - 1.7
      - tx
+   * - Delay-line insertion at code 0, rising edge (ps)
+     - 423 (probe deck)
+     - 596
+     - 316
+     - dly
    * - Delay-line range (ps)
      - not run
-     - 2,104
-     - 1,129 (codes 0 and 255 only)
+     - 2,688
+     - 1,408
      - dly
    * - Delay-line step, largest / smallest (ps)
      - not run
-     - 14.0 / -1.8
-     - not run
+     - 15.1 / 7.1
+     - 6.7 / 1.2
      - dly
    * - DQS receiver delay, rise / fall (ps)
-     - not run
-     - 309 / 236
-     - 171 / 137
+     - 108 / 110
+     - 136 / 137
+     - 89 / 88
      - dqs_rx, through the channel
+   * - Strobe buffer delay / clk to clkb skew (ps)
+     - 95 / 0.4
+     - 131 / 2.1
+     - 71 / 0.3
+     - strobe, real slicer load
    * - Slicer offset, mean +- 3 sigma over 20 samples (mV)
      - -9.6 to 23.2
      -
@@ -247,6 +279,6 @@ The block figures below come from each block's own bench, on the schematic.
 ============
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their
-reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the read
-strobe insertion, which leaves bit 0 of a read burst without a strobe edge, the delay line's monotonicity at
-ss, the DQS receiver's delay at ss, and the missing ZQ block, logic and link model.
+reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the write
+DQS duty cycle at ss, the open cases of the strobe path's second review (doc/design_review.rst, S5 to S10),
+and the missing ZQ block, logic and link model.

@@ -37,8 +37,8 @@ a part that is still on the pending list.
      - A complementary DQS receiver has no PMOS headroom at a 0.855 V common mode on 1.14 V.
      - Blocks the read
      - NMOS-input differential pair with a PMOS mirror load and a biased tail.
-     - ``make dqs-receiver`` at ss and ff, run: the receiver works at 0.855 V common mode, but takes 309 ps
-       at ss against 150 ps (open)
+     - ``make dqs-receiver`` at ss, ff and tt, run: 136/137 ps rise/fall at ss after the redesign (S7 and S9
+       open)
    * - R4
      - With a delay range of several UI, the centre of all passing codes falls on a crossing.
      - Blocks the read
@@ -70,8 +70,8 @@ a part that is still on the pending list.
      - 16 coarse taps leave no margin for the step at a coarse boundary.
      - Puts both delay-step rows at risk
      - 32 coarse taps of about 30 ps at ff, fine stage spanning 0.8 of a tap.
-     - dly bench over every code at ss and ff, run: range 1,127 ps at ff, largest step 14.0 ps at ss, but
-       the smallest step is -1.8 ps at ss (open)
+     - dly bench over every code at ss and ff, run: with the injection line, range 1,408 ps at ff and steps
+       from 7.1 to 15.1 ps at ss (S6 open)
    * - R10
      - A slicer with 30 mV at 3 sigma fails the 20-sample row about half the time.
      - Row fails by seed
@@ -82,13 +82,14 @@ a part that is still on the pending list.
      - The lane may take ten times the estimated CPU time.
      - CI time-out
      - The lane records its CPU seconds per bit and the bench's minutes follow from it.
-     - lane bench prints cpu_s_per_bit, run; the write and read decks run side by side
+     - lane bench prints cpu_s_per_bit, run: 20 to 28 CPU seconds a compared bit, so each direction runs as
+       two bursts in four decks side by side, 45 to 51 minutes a corner against the bench's 100
    * - S1
      - Training may pick a window with a UI offset of three, for which bit 0 has no strobe edge.
      - Loses the first bit of every burst
      - UI offset limited to two, earliest complete window preferred.
-     - lane bench picks its delay code by that rule and prints first_read_bit, run: the read strobe path's
-       insertion leaves no window with an offset of two or less, so the case still fails (open); logic case
+     - lane bench picks its delay code by that rule and prints first_read_bit, run: after the strobe path's
+       redesign the offset is 1 at tt and ff and 2 at ss, and every corner reads from bit 0; logic case
        pending
    * - S2
      - At 1 Gb/s and ff no window both opens and closes inside the delay range.
@@ -108,3 +109,57 @@ a part that is still on the pending list.
      - VDDQ and VSSQ currents are recorded and replayed separately, each between its die rail and board
        ground.
      - sso and lane benches, run: both fail unless the package carries nine lanes' VSSQ current
+
+2 Redesigned read strobe path
+=============================
+
+The DQS receiver, the delay line and the strobe buffer were redesigned to bring the read strobe insertion
+under two UI, and the change was reviewed in the same way by a reader who had no part in it. The reader ran
+short schematic checks of the new cells. None of the cases below is fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S5
+     - With en low, raising the coarse code at ss sends a pulse of 190 to 1,340 ps to the delay line's
+       output and both slicer clocks, because the stages above the old tap settle in the opposite phase.
+     - Blocks the read once training moves the code
+     - Gate the output with en, change codes only while rx_en is low, raise rx_en a 125 MHz cycle later, and
+       reset rx_gear's pointers when rx_en rises.
+     - dly case stepping the coarse code by 1, 8 and 31 with en low at ss and ff; not written yet
+   * - S6
+     - At the 239 to 240 boundary at ss, 13 of 20 mismatch samples fail a step row (steps from -3.4 to
+       31.1 ps), from skew between the line's true and complement inputs.
+     - Puts both step rows at risk
+     - Feed odd and even stages from one net, enlarge the fine loads and centre the boundary step near 8 ps.
+     - boundary deck with 20 samples at ss as a make target; not written yet
+   * - S7
+     - The first strobe edge after rx_en rises is 54 ps early to 147 ps late at ss, because the receiver's
+       bias starts from zero.
+     - Puts bit 0 of a burst at risk at ss
+     - Run the bias from the read command, and let rx_en release only the stage and the line input.
+     - dqs_rx case with the preamble and en 0.2, 0.5 and 0.8 ns before the toggle; not written yet
+   * - S8
+     - The strobe buffer's skew moves about 1.4 ps per fF of clock load (11 ps at 6 fF and -11 ps at 20 fF
+       at ss), and 20 samples reach 9 ps at the nominal load.
+     - Puts the read eye at risk
+     - Identical final inverters for clk and clkb, equal paths ahead of them and weak output ties.
+     - strobe bench at 6, 12 and 20 fF with 20 samples; not written yet
+   * - S9
+     - The receiver's duty-cycle distortion is 60 ps at ss with ref at 0.75 VDDQ, and the top trim code
+       (0.80 VDDQ) leaves about 21 ps uncorrected in the worst of 20 samples, before the termination spread.
+     - Puts the read eye at ss at risk
+     - Centre the DQS trim near 0.78 VDDQ or add a fifth trim bit.
+     - dqs_rx at ss with 20 samples and the DRAM at 36 and 44 ohm; not run yet
+   * - S10
+     - The line's falling edge is 9 to 14 ps slower than its rising edge at ss, which goes untrimmed to the
+       DRAM on the write DQS.
+     - Minor
+     - Resize the pass stage for equal edges, or measure the write DQS duty cycle.
+     - dly bench printing the signed edge difference; not written yet

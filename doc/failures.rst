@@ -80,6 +80,14 @@ Each failure met while the slice was built is kept here with its cause and its f
   Vectors made after the first analysis belong to that analysis's plot and were lost. They are made before
   any analysis.
 
+4.5 Write DQS duty cycle (open)
+  The write at ss has 5 errors in 127 bits. DQS is high at the DRAM's reference for about 340 ps of each
+  1 ns at ss, 430 ps at tt and 473 ps at ff. With a clean 1 GHz clock into the driver alone at tt, the
+  pre-driver keeps the pull-down on for about 690 ps and the pull-up for about 410 ps of each cycle at the
+  lane's slew setting, and the pad is high for 375 ps. At the slowest setting the pre-driver nodes no longer
+  swing at 1 GHz. The same imbalance moves DQ edges by their direction. Not fixed yet: the pre-driver's
+  turn-on and turn-off paths need balancing for both edges.
+
 5 Strobe path
 =============
 
@@ -108,16 +116,17 @@ Each failure met while the slice was built is kept here with its cause and its f
 
 5.7 Edge history in the delay
   The first edge out of a settled line is about 30 ps slower. The first edge pair of each run is dropped.
-  The second is still about 4 ps off, which is part of the boundary-step error that fails the monotonic row
-  at ss (open).
+  The second was still about 4 ps off, part of the boundary-step error (-1.8 ps) that failed the monotonic
+  row at ss with the first line. The injection line (5.21) meets the row.
 
 5.8 Strobe buffer skew
   A two-stage path against a three-stage path gave 10 to 20 ps of skew. Cross-coupled pairs bring it under
-  3 ps into 25 fF, but with the real slicer load it is 21 ps at ss (open).
+  3 ps into 25 fF, but with the real slicer load it was 21 ps at ss.
 
-5.9 DQS receiver delay (open)
-  About 130 uA of tail at ss, a slow mirror pole on the rising edge and slow restoring inverters give 309 ps
-  at ss against 150 ps. Not fixed yet.
+5.9 DQS receiver delay
+  About 300 uA of tail at ss (a DC run gives 75 uA of bias, not the 35 uA first written), a slow mirror pole
+  on the rising edge and two restoring inverters gave 309 ps at ss against 150 ps, with the rising edge
+  about 110 ps behind the falling one at tt. At 1 GHz the output pulses shrank to 250 ps at ss.
 
 5.10 Slicer offset from the SR latch
   The fall slicer read -35 mV and the rise slicer +1 mV at nominal, because a NAND SR input loads its latch
@@ -148,6 +157,44 @@ Each failure met while the slice was built is kept here with its cause and its f
 5.16 Offset printed once per search run
   ngspice runs every ``.meas tran`` line after every transient, so the search printed many offsets. The
   figures are echoed from the control block once the search ends.
+
+5.17 Strobe buffer too slow
+  The two- and three-stage paths with cross-coupled pairs took 172 ps at tt and 240 ps at ss, because the
+  pairs fight every edge. clk now has two stages and clkb one smaller stage sized to match into the slicer
+  load, with no cross-coupling (95 ps at tt, skew under 3 ps). A cross-coupled output pair was tried on the
+  new paths and raised the skew to 14 to 27 ps, since it holds clkb against its small driver.
+
+5.18 Two-stage DQS receiver
+  An NMOS pair with diode loads followed by a self-biased complementary stage did not toggle at ss, because
+  the diode loads left its outputs near 0.4 to 0.5 V. The receiver is one mirror stage with ref on the
+  mirror side, so that one inverter follows.
+
+5.19 DQS receiver edges unequal
+  With equal mirror and load widths the falling delay trailed the rising one by about 100 ps at ss. The
+  load is 1.3 times the mirror.
+
+5.20 DQS receiver stuck near 160 ps at ss
+  More tail current did not help, because the mirror pole limits the pull-up of the output node. A 60 fF
+  MIM capacitor from the input to the mirror gate kicks the load, giving 136 ps at ss.
+
+5.21 NAND-pair delay line
+  An injection line of NAND pairs is monotonic by construction, but a pair took 63 ps at ff and 122 ps at
+  ss, twice the tap that three fine bits can split into steps under 14 ps. The line is one tristate mux a
+  stage, with the edge injected at the selected stage.
+
+5.22 Odd and even taps alternating
+  Stages invert, so neighbouring taps inject from the true and the complement input and meet rise and fall
+  in turn. Taps alternated by up to 35 ps at ss. The PMOS are 2.2 times (pass) and 2 times (inject) the
+  NMOS and the two input drivers are trimmed, leaving about 1 ps at ss and 3.4 ps at tt.
+
+5.23 Long first tap
+  A doubled stage 0 carrying half the fine loads made the step from code 0 to 8 about 100 ps at ff. The
+  fine loads moved to two inverters after stage 0, which is now an ordinary stage.
+
+5.24 Fine span short in the sweep
+  The largest step was 17.0 ps at ss with a 0.147 um fine unit, where a static-code probe had predicted
+  13.6 ps, because the fine span in the switching sweep is about 4 % below the static one. The unit is
+  0.156/0.229 um (15.1 ps).
 
 6 Decoupling and simultaneous switching
 =======================================
@@ -180,7 +227,28 @@ Each failure met while the slice was built is kept here with its cause and its f
   (``noopiter gminsteps=0``), 8 s.
 
 8.3 Read strobe insertion
-  The read strobe path (receiver, delay line at code 0, strobe buffer) takes 1.38 ns at tt against the
-  plan's 400 ps, mostly in the delay line. No code puts the sample half a UI into a bit with a UI offset of
-  two or less, so the lane takes an offset of three and bit 0 of a burst has no strobe edge (plan review
-  S1). Open: the delay line's insertion must come down.
+  The read strobe path (receiver, delay line at code 0, strobe buffer) took 1.38 ns at tt against the
+  plan's 400 ps. No code put the sample half a UI into a bit with a UI offset of two or less, so the lane
+  took an offset of three and bit 0 of a burst had no strobe edge (plan review S1). The delay line's
+  selector alone took about 520 ps at tt. The three blocks were redesigned (5.17 to 5.24), and the path now
+  takes 624 ps at tt, 856 ps at ss and 470 ps at ff at code 0, so every corner reads from bit 0.
+
+8.4 Lane bench past its time limit
+  In CI the three corners' lane benches ran beside the short benches, and the typical write deck had not
+  finished after the bench's 100 minutes. Every bench source's PWL or PULSE corner was an ngspice
+  breakpoint, after which the step is cut tenfold and the order drops to one. In a 12 ns slice of the read
+  deck the sources' breakpoints cost 22 % of the time points (1,402 against 1,097), and in the first 26 ns
+  of the write deck the replay sources' points cost 26 % (3,423 against 2,525). Bench waveforms and replay
+  currents are now pwl() of B sources, which set no breakpoints, and the lane decks keep only their probes.
+  Looser tolerances were tried and dropped: trtol=20 and reltol=2e-3 saved a quarter of the steps but moved
+  the slicer clock edges by up to 20 ps and 14 ps. KLU was slower than the default solver on these decks.
+
+8.5 pwl() past its last point
+  The first lane run with B sources lost its receiver enable 3.5 ns after it rose, because pwl() carries the
+  last segment's slope on past the last point. Every pwl() waveform now ends with a point at 1 s that
+  repeats the last value, and the unit tests check the held value in ngspice.
+
+8.6 Singular matrix while stepping the operating point
+  With the new strobe path, one strobe run at tt printed a singular-matrix warning during source stepping
+  and then completed the stepping. The bench had voided every run that printed the words. A singular-matrix
+  warning now voids a run only when no completed stepping follows it, and unit tests hold both cases.

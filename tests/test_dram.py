@@ -175,13 +175,15 @@ Xdqs  dqs_pad  dqs_src  dram_pin
 .tran 1p 6n
 .meas tran odt_pad_v    find v(dq_pad) at=1n
 .meas tran low_pad_v    find v(dq_pad) at=3.25n
-.meas tran odt_current  find i(vdram_dq) at=1n
+.meas tran odt_current  find i(bdram_dq) at=1n
+.meas tran late_pad_v   find v(dq_pad) at=5.9n
 .meas tran src_fall_s   trig v(dq_src) val={0.8 * VDDQ} fall=1 targ v(dq_src) val={0.2 * VDDQ} fall=1
 .meas tran strobe_s     when v(dqs_src)={0.5 * VDDQ} rise=2
 .end
 """
     found = spice.measures(spice.run(deck, tmp_path, "pin"))
     assert found["odt_pad_v"] == pytest.approx(VDDQ / 2, rel=1e-3)
+    assert found["late_pad_v"] == pytest.approx(VDDQ / 2, rel=1e-3)
     assert found["low_pad_v"] == pytest.approx(0.0, abs=1e-3)
     assert found["odt_current"] == pytest.approx(-VDDQ / 80, rel=1e-3)
     assert found["src_fall_s"] == pytest.approx(60e-12, rel=1e-3)

@@ -27,8 +27,11 @@ def lane_current():
 
 def pwl_values(lines):
     """Times and values of a replay source's PWL text."""
-    numbers = [float(word) for line in lines[1:-1] for word in line[1:].split()]
-    return np.array(numbers[0::2]), np.array(numbers[1::2])
+    numbers = [float(word) for line in lines[1:-1] for word in line[1:].replace(",", " ").split()]
+    times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    # the last point holds the final value flat and is checked on its own
+    assert times[-1] >= 1.0 and values[-1] == values[-2]
+    return times[:-1], values[:-1]
 
 
 def simulate(source_lines, folder):
@@ -63,9 +66,9 @@ def test_source_holds_the_waveform_scaled_by_eight():
 def test_source_nodes_keep_their_order():
     time, current = lane_current()
     assert replay.replay_source("up", "vddq_die", "0", time, current, 8, 0)[0].split()[:3] == \
-        ["Iup", "vddq_die", "0"]
+        ["Bup", "vddq_die", "0"]
     assert replay.replay_source("down", "0", "vssq_die", time, current, 8, 0)[0].split()[:3] == \
-        ["Idown", "0", "vssq_die"]
+        ["Bdown", "0", "vssq_die"]
 
 
 def test_straight_runs_are_left_out_within_tolerance():
@@ -131,10 +134,26 @@ def test_ngspice_reproduces_the_current(tmp_path):
     assert np.allclose(seen, np.interp(seen_time, time, current), rtol=0, atol=1e-5)
 
 
+def test_ngspice_holds_the_last_value(tmp_path):
+    # the record ends at 2 ns on 0 mA after a falling ramp; the deck runs to 3 ns
+    time = np.array([0, 1000, 1500, 2000]) * PS
+    current = np.array([0, 10, 10, 0]) * MA
+    source = replay.replay_source("x", "0", "n", time, current, 1, 0)
+    deck = ["replay hold"] + source + ["Rload n 0 1", ".tran 1p 3n",
+                                       ".meas tran late find v(n) at=2.9n", ".end"]
+    (tmp_path / "hold.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "hold.sp"], cwd=tmp_path, check=True,
+                            capture_output=True, text=True, timeout=60)
+    late = float(re.search(r"^late\s*=\s*(\S+)", result.stdout, re.M).group(1))
+    assert abs(late) < 1e-9
+
+
 def test_ngspice_sees_eight_lanes(tmp_path):
     time, current = lane_current()
     seen_time, seen = simulate(replay.replay_source("x", "0", "n", time, current, 8, 0), tmp_path)
-    assert seen.max() == pytest.approx(8 * 21 * MA, rel=1e-3)
+    # pwl() sets no breakpoint, so the sampled peak may sit up to one 1 ps
+    # step beside the corner, 0.4 % down on the 3.4 mA/ps ramp
+    assert seen.max() == pytest.approx(8 * 21 * MA, rel=5e-3)
     assert np.allclose(seen, 8 * np.interp(seen_time, time, current), rtol=0, atol=1e-4)
 
 
@@ -143,8 +162,8 @@ def test_ngspice_sign_follows_the_nodes(tmp_path):
     time, current = lane_current()
     _, into = simulate(replay.replay_source("x", "0", "n", time, current, 8, 0), tmp_path)
     _, out = simulate(replay.replay_source("x", "n", "0", time, current, 8, 0), tmp_path)
-    assert into.max() == pytest.approx(0.168, rel=1e-3)
-    assert out.min() == pytest.approx(-0.168, rel=1e-3)
+    assert into.max() == pytest.approx(0.168, rel=5e-3)
+    assert out.min() == pytest.approx(-0.168, rel=5e-3)
     assert into.min() > -1e-9 and out.max() < 1e-9
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/lib"))
+import spice  # noqa: E402
 import stimulus  # noqa: E402
 
 
@@ -44,9 +45,48 @@ def test_buffered_is_two_inverters_in_order():
 
 def test_clock_has_half_period_high():
     source = stimulus.clock("c", "c", 1e-9, 0.1e-9, 1.2)[0]
-    fields = source.split("(")[1].rstrip(")").split()
-    rise, fall, width, period = (float(fields[index]) for index in (3, 4, 5, 6))
-    assert width + 0.5 * (rise + fall) == pytest.approx(0.5 * period)
+    assert source.startswith("Bc c_s 0 V=pwl(time - 1.000000e-09 * floor(time / 1.000000e-09), ")
+    numbers = [float(word) for word in source.split("),", 1)[1].rstrip(")").split(",")]
+    times, volts = numbers[0::2], numbers[1::2]
+    assert times == pytest.approx([0, 0.1e-9, 0.13e-9, 0.6e-9, 0.63e-9, 1e-9, 1.0], abs=1e-18)
+    assert volts == [0, 0, 1.2, 1.2, 0, 0, 0]
+
+
+def test_clock_refuses_a_late_start():
+    with pytest.raises(ValueError):
+        stimulus.clock("c", "c", 1e-9, 0.48e-9, 1.2)
+    with pytest.raises(ValueError):
+        stimulus.clock("c", "c", 1e-9, -1e-12, 1.2)
+
+
+def test_clock_repeats_in_ngspice(tmp_path):
+    # 2 ns period, first ramp at 0.3 ns: mid-swing at 0.315 ns + 2k ns rising
+    # and 1.315 ns + 2k ns falling
+    source = stimulus.clock("c", "c", 2e-9, 0.3e-9, 1.2)[0]
+    deck = "\n".join(["clock check", source, "Rload c_s 0 1k", ".tran 1p 9n",
+                      ".meas tran third_rise when v(c_s)=0.6 rise=3",
+                      ".meas tran fourth_fall when v(c_s)=0.6 fall=4", ".end", ""])
+    found = spice.measures(spice.run(deck, tmp_path, "clock"))
+    assert found["third_rise"] == pytest.approx(4.315e-9, abs=0.5e-12)
+    assert found["fourth_fall"] == pytest.approx(7.315e-9, abs=0.5e-12)
+
+
+def test_logic_holds_its_last_level_in_ngspice(tmp_path):
+    # rises at 1 ns; pwl() alone would keep climbing at 40 V/ns after 1.03 ns
+    source = stimulus.logic("w", "w", [(1e-9, 1)], 0, 1.2)[0]
+    deck = "\n".join(["logic hold", source, "Rload w_s 0 1k", ".tran 2p 14n 0 25p",
+                      ".meas tran late find v(w_s) at=10n",
+                      ".meas tran early find v(w_s) at=0.5n", ".end", ""])
+    found = spice.measures(spice.run(deck, tmp_path, "hold"))
+    assert found["late"] == pytest.approx(1.2, abs=1e-6)
+    assert found["early"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_logic_is_a_b_source_until_it_is_held():
+    lines = stimulus.logic("w", "w", [(1e-9, 1)], 0, 1.2)
+    assert lines[0] == ("Bw w_s 0 V=pwl(time, 0.000000e+00, 0, 1.000000e-09, 0, 1.030000e-09, 1.2, "
+                        "1.000000e+00, 1.2)")
+    assert stimulus.logic("w", "w", [], 1, 1.2)[0] == "Vw w_s 0 DC 1.2"
 
 
 def test_static_level_and_refusal():

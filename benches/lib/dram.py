@@ -112,12 +112,17 @@ def waveform(steps, vddq):
 
 
 def pwl_source(name, node, steps, vddq):
-    """An ngspice voltage source line from node to ground."""
-    pairs = [f"{time * 1e12:.3f}p {volts:.6g}" for time, volts in waveform(steps, vddq)]
-    lines = [f"V{name} {node} 0 PWL("]
+    """An ngspice voltage source line from node to ground. It is a B source
+    because a PWL V source's breakpoints at every edge cut the lane's time step
+    far more often than the waveform needs."""
+    points = waveform(steps, vddq)
+    # pwl() carries its last slope on, so the last level is held to 1 s
+    points.append((1.0, points[-1][1]))
+    pairs = [f"{time * 1e12:.3f}p, {volts:.6g}" for time, volts in points]
+    lines = [f"B{name} {node} 0 V=pwl(time,"]
     for i in range(0, len(pairs), 6):
-        lines.append("+ " + " ".join(pairs[i:i + 6]))
-    lines[-1] += ")"
+        lines.append("+ " + ", ".join(pairs[i:i + 6]) + ",")
+    lines[-1] = lines[-1][:-1] + ")"
     return "\n".join(lines)
 
 

@@ -19,8 +19,24 @@ FATAL = re.compile(
 )
 
 
+# A singular matrix met while the operating point is stepped is a warning, and
+# the run is sound once ngspice reports the stepping completed.
+STEPPING_DONE = re.compile(r"^Note: (source|gmin) stepping completed", re.IGNORECASE | re.MULTILINE)
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def fatal(text):
+    """The first line that voids a run, or None."""
+    for match in FATAL.finditer(text):
+        line_start = text.rfind("\n", 0, match.start()) + 1
+        warning = text.startswith("Warning: singular matrix", line_start)
+        if warning and STEPPING_DONE.search(text, match.end()):
+            continue
+        return match.group(0)
+    return None
 
 
 # ------------------------------------------------------------------------------
@@ -72,9 +88,9 @@ def run(deck, folder, name, timeout_s=None):
             cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s,
         )
     text = log.read_text(errors="replace")
-    bad = FATAL.search(text)
+    bad = fatal(text)
     if proc.returncode != 0 or bad:
-        where = bad.group(0) if bad else f"exit {proc.returncode}"
+        where = bad if bad else f"exit {proc.returncode}"
         raise SpiceError(f"{name}: {where}; see {log}")
     return text
 

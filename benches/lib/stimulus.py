@@ -20,6 +20,25 @@ def pwl_text(points):
     return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
+# A V source's PWL or PULSE sets a breakpoint at every corner, and ngspice cuts
+# the step tenfold and drops to first order after each one. With about twenty
+# corners a nanosecond in the lane that cost a fifth of its time steps, so
+# timed waveforms are written as pwl() of a B source, which sets none.
+
+HOLD_UNTIL = 1.0
+
+
+def pwl_value(points, argument="time"):
+    """Value text of a B source holding a piecewise-linear waveform. pwl()
+    carries its last slope on past the last point, so the last value is
+    repeated at HOLD_UNTIL to keep it flat."""
+    _check_times(points)
+    if points[-1][0] >= HOLD_UNTIL:
+        raise ValueError(f"waveform runs past {HOLD_UNTIL} s")
+    points = list(points) + [(HOLD_UNTIL, points[-1][1])]
+    return f"V=pwl({argument}, " + ", ".join(f"{time:.6e}, {value:.6g}" for time, value in points) + ")"
+
+
 def levels_pwl(changes, initial, high, edge=EDGE):
     """Points of a logic waveform: changes is a list of (time, level 0/1)."""
     points = [(0.0, high * initial)]
@@ -42,16 +61,24 @@ def buffered(name, node, source, supply="vdd", ground="0", first="sg13g2_inv_1",
     real source impedance. The source carries the logic value of node."""
     middle = f"{name}_m"
     raw = f"{name}_s"
+    kind = "B" if source.startswith("V=") else "V"
     return [
-        f"V{name} {raw} {ground} {source}",
+        f"{kind}{name} {raw} {ground} {source}",
         f"X{name}a {middle} {raw} {supply} {ground} {first}",
         f"X{name}b {node} {middle} {supply} {ground} {second}",
     ]
 
 
 def clock(name, node, period, delay, supply_value, first="sg13g2_inv_4", second="sg13g2_inv_4"):
+    """A square clock whose first rising ramp starts at delay. One period is
+    written once and repeated by taking time modulo the period."""
     high = period / 2 - EDGE
-    source = f"PULSE(0 {supply_value} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {period:.6e})"
+    if not 0 <= delay <= period / 2 - EDGE:
+        raise ValueError(f"clock delay {delay:g} s must lie within the low half period")
+    points = [(0.0, 0.0), (delay, 0.0), (delay + EDGE, supply_value),
+              (delay + EDGE + high, supply_value), (delay + 2 * EDGE + high, 0.0), (period, 0.0)]
+    points = [point for k, point in enumerate(points) if k == 0 or point[0] > points[k - 1][0]]
+    source = pwl_value(points, f"time - {period:.6e} * floor(time / {period:.6e})")
     return buffered(name, node, source, first=first, second=second)
 
 
@@ -66,4 +93,6 @@ def static(name, node, level, supply_value, resistance=1e3):
 
 
 def logic(name, node, changes, initial, supply_value):
-    return buffered(name, node, pwl_text(levels_pwl(changes, initial, supply_value)))
+    points = levels_pwl(changes, initial, supply_value)
+    source = pwl_value(points) if len(points) > 1 else f"DC {points[0][1]:.6g}"
+    return buffered(name, node, source)

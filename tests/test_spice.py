@@ -1,0 +1,35 @@
+# ==============================================================================
+# test_spice.py: lines that void an ngspice run
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/lib"))
+import spice  # noqa: E402
+
+STEPPED = """Note: Starting source stepping
+Warning: singular matrix:  check nodes n.a#i2 and n.b#i2
+
+Note: Source stepping completed
+"""
+
+
+def test_recovered_operating_point_is_sound():
+    assert spice.fatal(STEPPED + "No. of Data Rows : 633\n") is None
+
+
+def test_singular_matrix_without_recovery_voids_the_run():
+    text = "Note: Starting source stepping\nWarning: singular matrix:  check nodes n.a and n.b\n"
+    assert spice.fatal(text) == "singular matrix"
+
+
+def test_singular_matrix_after_the_stepping_voids_the_run():
+    text = STEPPED + "Warning: singular matrix:  check nodes n.c and n.d\n"
+    assert spice.fatal(text) == "singular matrix"
+
+
+def test_other_fatal_lines_still_count():
+    assert spice.fatal(STEPPED + "doAnalyses: TRAN:  Timestep too small\n").lower() == "timestep too small"
+    assert spice.fatal("Error: unknown subckt: x1 foo\n") is not None
+    assert spice.fatal(".meas tran clk when v(a)=1 failed!\n measure  clk failed\n") is not None

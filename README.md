@@ -19,39 +19,42 @@ and slicers.
 
 Every figure below comes from ngspice runs of the schematics (no block is drawn yet and the link model is not
 built, so none is from an extracted layout or from the model). Lane figures are from the lane bench
-(`benches/lane.py`) run by `signoff` at each corner; block figures are from each block's own bench. The full
+(`benches/lane.py`) run by `signoff sim` at each corner; block figures are from each block's own bench. The full
 list of what is not met yet is `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 read errors at q_rise and q_fall (bits compared) | 0 (126) | 31 (26) | 0 (127) | 0 (127) | lane |
-| First read bit compared | 1 | 4 | 0 | 0 | lane |
-| Read eye at the slicer input | 312 mV, 0.87 UI | 287 mV, 0.86 UI | 330 mV, 0.87 UI | 150 mV, 0.6 UI at ss | lane |
+| PRBS7 write errors at the DRAM model (bits compared) | 0 (127) | 5 (127) | 0 (127) | 0 (127) | lane |
+| PRBS7 read errors at q_rise and q_fall (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
+| First read bit compared, UI offset of the sample | 0, 1 | 0, 2 | 0, 1 | bit 0 | lane |
+| Read eye at the slicer input | 307 mV, 0.875 UI | 285 mV, 0.865 UI | 319 mV, 0.87 UI | 150 mV, 0.6 UI at ss | lane |
+| Write energy, with one eighth of DQS | 6.17 pJ/bit | 5.62 pJ/bit | 6.83 pJ/bit | 20 pJ/bit at tt | lane |
+| Read strobe insertion at code 0 (DQS pad to slicer clock) | 624 ps | 856 ps | 470 ps | | lane |
+| Lane CPU time per compared bit (254 bits) | 23.5 s | 20.2 s | 28.0 s | | lane |
 | Driver pull-up / pull-down at 0.5 VDDQ, codes from the DC sweep | 40.0 / 39.8 ohm | 39.9 / 39.9 ohm | 39.5 / 40.2 ohm | 36 to 44 ohm | drv |
 | VDDQ to VSSQ noise, byte toggling PRBS7 | 53.5 mV | 50.5 mV | 56.5 mV | 100 mV | sso |
-| Push-out from simultaneous switching | 32.0 ps | 38.1 ps | 28.4 ps | 40 ps (stretch) | sso |
-| DQS delay range | | | 1,127 ps | 750 ps at ff | dly |
-| DQS delay step, largest / smallest | | 14.0 / -1.8 ps | 5.7 / -5.2 ps | 16 ps / 0 ps at ss | dly |
+| Push-out from simultaneous switching | 32.0 ps | 39.0 ps | 28.4 ps | 40 ps (stretch) | sso |
+| DQS delay range | | 2,688 ps | 1,408 ps | 750 ps at ff | dly |
+| DQS delay step, largest / smallest | | 15.1 / 7.1 ps | 6.7 / 1.2 ps | 16 ps / 0 ps at ss | dly |
+| DQS receiver delay, rise / fall, through the channel | 108 / 110 ps | 136 / 137 ps | 89 / 88 ps | | dqs_rx |
+| Strobe buffer delay and clock skew into the slicers | 95 ps, 0.4 ps | 131 ps, 2.1 ps | 71 ps, 0.3 ps | | strobe |
 | Slicer offset, 3 sigma about the mean, 20 samples | 23.2 mV | 26.0 mV | 25.2 mV | 30 mV | slicer |
 
-The read figures come from `signoff sim` runs of the lane bench at each corner. Those runs hit the bench's
-time limit of the day (60 minutes) in their write decks, after their read decks had finished, so the read
-compare and the eye were taken from the finished read decks with the lane's own measurement code. The write
-figures (errors at the DRAM model, bits written, write energy) and the lane's own
-cpu_s_per_bit are printed by the lane bench in CI. The write deck of the run made for this page had not
-finished when the page was written, so they are not quoted here. CPU time was read from the simulator
-processes of `signoff sim` runs on a loaded 8-core machine: the read deck (148 UI) took about 35 CPU minutes
-at tt, about 14 CPU seconds a simulated UI, and the write deck (176 UI, with the replayed lanes) more than
-47 CPU minutes, more than 16 CPU seconds a UI. The write and read decks of a corner run side by side, so a
-corner takes about an hour, and the bench's limit is 100 minutes.
+The lane figures come from one `signoff sim` run of the lane bench at each corner, made on this tree with the
+three corners side by side on an 8-core machine. Each corner writes the 127-bit pattern in two bursts of 64
+and 63 bits and reads it back in two bursts, each burst in its own deck with every block of the slice present
+and the idle direction held idle, so four decks run side by side. A corner took 45 to 51 minutes of wall time
+there, and its decks 85 to 120 CPU minutes in all (the CPU time a compared bit above); the bench's limit is
+100 minutes. The ss sso figures are from a run with the bench sources written as B-source waveforms; the tt
+and ff sso figures are from the earlier PWL sources. The receiver, strobe buffer and delay line figures are
+from the blocks' own benches (`make dqs-receiver`, `make strobe`, and the dly bench at ss and ff).
 
-The read at ss fails: the DQS receiver's output pulses shrink to about 250 ps at 1 GHz and the delay line
-then drops strobe edges. At tt the read strobe path's insertion (1.38 ns at code 0) allows no sampling window
-with a UI offset of two or less, so the sample lands three UI after its strobe edge and bit 0 of the burst,
-which has no edge three UI earlier, is not read. The replay check (`make sso-check`, tt) gave 53.5 mV with
-eight replayed lanes against 51.7 mV with nine transistor lanes.
+The write at ss fails: DQS is high at the DRAM's reference for about 340 ps of each 1 ns, because the
+pre-driver keeps the segments' pull-down on longer than the pull-up, and 5 of 127 bits are written wrong.
+Every corner reads all 127 bits from bit 0 without error. The replay check (`make sso-check`, tt) gave
+53.5 mV with eight replayed lanes against 51.7 mV with nine transistor lanes.
 
-The read eye at tt, 127 bits at the slicer input (schematic):
+The read eye at tt, 127 bits in two bursts at the slicer input (schematic):
 
 ![Read eye at tt](doc/img/read_eye_tt.png)
 
@@ -69,7 +72,7 @@ Two commands do all the set-up on a fresh machine (Python packages, the gearbox 
 | `make test` | The unit tests of the measurements, channel, DRAM model, replay and tables |
 
 Other targets: `make signoff` (the whole sign-off), `make tables`, `make channel`, `make segment-sweep`,
-`make sso-check`, `make dqs-receiver`, `make slicer-mc100`, `make tx-bench`, `make eye-plot`.
+`make sso-check`, `make dqs-receiver`, `make strobe`, `make slicer-mc100`, `make tx-bench`, `make eye-plot`.
 
 The project needs these tools on the path: ngspice 45 with the kit's OSDI models, Yosys with read_slang,
 Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
