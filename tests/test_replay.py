@@ -27,7 +27,8 @@ def lane_current():
 
 def pwl_values(lines):
     """Times and values of a replay source's PWL text."""
-    numbers = [float(word) for line in lines[1:-1] for word in line[1:].replace(",", " ").split()]
+    text = " ".join(line.lstrip("+") for line in lines[1:]).replace(",", " ").replace(")", " ")
+    numbers = [float(word) for word in text.split()]
     times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
     # the last point holds the final value flat and is checked on its own
     assert times[-1] >= 1.0 and values[-1] == values[-2]

@@ -28,12 +28,14 @@ def test_levels_pwl_refuses_bad_changes(changes):
         stimulus.levels_pwl(changes, 0, 1.2, edge=30e-12)
 
 
-def test_pwl_text_refuses_time_going_back():
-    assert stimulus.pwl_text([(0.0, 0.0), (1e-9, 1.2)]).startswith("PWL(0.000000e+00 0")
+def test_pwl_value_refuses_bad_times():
+    assert stimulus.pwl_value([(0.0, 0.0), (1e-9, 1.2)]).startswith("V=pwl(time,\n+ 0.000000000e+00, 0,")
     with pytest.raises(ValueError):
-        stimulus.pwl_text([(0.0, 0.0), (1e-9, 1.2), (1e-9, 0.0)])
+        stimulus.pwl_value([(0.0, 0.0), (1e-9, 1.2), (1e-9, 0.0)])
     with pytest.raises(ValueError):
-        stimulus.pwl_text([])
+        stimulus.pwl_value([])
+    with pytest.raises(ValueError):
+        stimulus.pwl_value([(0.0, 0.0), (1.5, 1.2)])
 
 
 def test_buffered_is_two_inverters_in_order():
@@ -45,8 +47,10 @@ def test_buffered_is_two_inverters_in_order():
 
 def test_clock_has_half_period_high():
     source = stimulus.clock("c", "c", 1e-9, 0.1e-9, 1.2)[0]
-    assert source.startswith("Bc c_s 0 V=pwl(time - 1.000000e-09 * floor(time / 1.000000e-09), ")
-    numbers = [float(word) for word in source.split("),", 1)[1].rstrip(")").split(",")]
+    head, body = source.split("\n", 1)
+    assert head == "Bc c_s 0 V=pwl(time - 1.000000e-09 * floor(time / 1.000000e-09),"
+    text = " ".join(line.lstrip("+") for line in body.splitlines())
+    numbers = [float(word) for word in text.replace(")", " ").replace(",", " ").split()]
     times, volts = numbers[0::2], numbers[1::2]
     assert times == pytest.approx([0, 0.1e-9, 0.13e-9, 0.6e-9, 0.63e-9, 1e-9, 1.0], abs=1e-18)
     assert volts == [0, 0, 1.2, 1.2, 0, 0, 0]
@@ -84,8 +88,8 @@ def test_logic_holds_its_last_level_in_ngspice(tmp_path):
 
 def test_logic_is_a_b_source_until_it_is_held():
     lines = stimulus.logic("w", "w", [(1e-9, 1)], 0, 1.2)
-    assert lines[0] == ("Bw w_s 0 V=pwl(time, 0.000000e+00, 0, 1.000000e-09, 0, 1.030000e-09, 1.2, "
-                        "1.000000e+00, 1.2)")
+    assert lines[0] == ("Bw w_s 0 V=pwl(time,\n"
+                        "+ 0.000000000e+00, 0, 1.000000000e-09, 0, 1.030000000e-09, 1.2, 1.000000000e+00, 1.2)")
     assert stimulus.logic("w", "w", [], 1, 1.2)[0] == "Vw w_s 0 DC 1.2"
 
 

@@ -5,11 +5,13 @@
 import math
 import numbers
 
+import stimulus
+
 EDGE_S       = 100e-12   # 0-100 % ramp, 60 ps 20-80 %
 PREAMBLE_UI  = 4         # one clock low, then one full toggle
 POSTAMBLE_UI = 1         # half a clock low
 ODT          = 1         # src at VDDQ
-RESOLUTION_S = 1e-15     # PWL times are written to 1 fs
+RESOLUTION_S = 1e-15     # corners closer than 1 fs are one
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -112,18 +114,8 @@ def waveform(steps, vddq):
 
 
 def pwl_source(name, node, steps, vddq):
-    """An ngspice voltage source line from node to ground. It is a B source
-    because a PWL V source's breakpoints at every edge cut the lane's time step
-    far more often than the waveform needs."""
-    points = waveform(steps, vddq)
-    # pwl() carries its last slope on, so the last level is held to 1 s
-    points.append((1.0, points[-1][1]))
-    pairs = [f"{time * 1e12:.3f}p, {volts:.6g}" for time, volts in points]
-    lines = [f"B{name} {node} 0 V=pwl(time,"]
-    for i in range(0, len(pairs), 6):
-        lines.append("+ " + ", ".join(pairs[i:i + 6]) + ",")
-    lines[-1] = lines[-1][:-1] + ")"
-    return "\n".join(lines)
+    """An ngspice voltage source line from node to ground."""
+    return f"B{name} {node} 0 " + stimulus.pwl_value(waveform(steps, vddq))
 
 
 def odt_source(name, node, vddq):

@@ -5,6 +5,7 @@
 import numpy as np
 
 import measure
+import stimulus
 
 
 class ReplayError(ValueError):
@@ -79,18 +80,9 @@ def replay_source(name, node_from, node_to, time, current, factor, tolerance):
     # A full record slows the run several times over, and its femtosecond
     # steps just after zero stopped a run with timestep too small.
     kept = simplify(time, current, tolerance)
-    points = [f"{t:.9e}, {factor * i:.6e}" for t, i in zip(time[kept], current[kept])]
-    points.append(f"{max(1.0, 2 * time[-1]):.9e}, {factor * current[-1]:.6e}")
-
-    # An I source's PWL puts a breakpoint on every point, about 30 a UI here,
-    # which cost a quarter more time steps in the write deck. pwl() of a B
-    # source interpolates the same points and leaves the step to the circuit.
-    # It carries its last slope on past the end, so the last value is held.
-    lines = [f"B{name} {node_from} {node_to} I=pwl(time,"]
-    rows = [", ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
-    lines += ["+ " + row + ("," if k < len(rows) - 1 else "") for k, row in enumerate(rows)]
-    lines.append("+ )")
-    return lines
+    points = list(zip(time[kept], factor * current[kept]))
+    source = f"B{name} {node_from} {node_to} " + stimulus.pwl_value(points, quantity="I")
+    return source.split("\n")
 
 
 # ------------------------------------------------------------------------------

@@ -15,28 +15,25 @@ def _check_times(points):
         raise ValueError("waveform starts before zero")
 
 
-def pwl_text(points):
-    _check_times(points)
-    return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
-
-
-# A V source's PWL or PULSE sets a breakpoint at every corner, and ngspice cuts
-# the step tenfold and drops to first order after each one. With about twenty
-# corners a nanosecond in the lane that cost a fifth of its time steps, so
-# timed waveforms are written as pwl() of a B source, which sets none.
+# A V or I source's PWL or PULSE sets a breakpoint at every corner, and
+# ngspice cuts the step tenfold and drops to first order after each one. In
+# the lane that cost about a quarter of the time steps, so timed waveforms are
+# written as pwl() of a B source, which sets none.
 
 HOLD_UNTIL = 1.0
 
 
-def pwl_value(points, argument="time"):
-    """Value text of a B source holding a piecewise-linear waveform. pwl()
-    carries its last slope on past the last point, so the last value is
-    repeated at HOLD_UNTIL to keep it flat."""
+def pwl_value(points, argument="time", quantity="V"):
+    """Value text of a B source holding a piecewise-linear waveform, wrapped
+    on continuation lines. pwl() carries its last slope on past the last
+    point, so the last value is repeated at HOLD_UNTIL to keep it flat."""
     _check_times(points)
     if points[-1][0] >= HOLD_UNTIL:
         raise ValueError(f"waveform runs past {HOLD_UNTIL} s")
     points = list(points) + [(HOLD_UNTIL, points[-1][1])]
-    return f"V=pwl({argument}, " + ", ".join(f"{time:.6e}, {value:.6g}" for time, value in points) + ")"
+    pairs = [f"{time:.9e}, {value:.7g}" for time, value in points]
+    rows = [", ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)]
+    return f"{quantity}=pwl({argument},\n+ " + ",\n+ ".join(rows) + ")"
 
 
 def levels_pwl(changes, initial, high, edge=EDGE):
