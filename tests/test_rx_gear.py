@@ -46,7 +46,7 @@ def run_bench(folder, sources):
 
 
 def planted(tmp_path, old, new):
-    """A copy of the RTL with one line changed."""
+    """A deliberate test bug: a copy of the RTL with one line changed."""
     text = RTL.read_text()
     assert text.count(old) == 1
     copy = tmp_path / "rx_gear.sv"
