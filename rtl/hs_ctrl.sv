@@ -1,0 +1,435 @@
+// ==============================================================================
+// hs_ctrl.sv: slice controller, idle and rate sequencing
+// ==============================================================================
+
+module hs_ctrl (
+    input  logic        clk125,
+    input  logic        rst_n,
+
+    // Register bus
+    input  logic [4:0]  reg_addr,
+    input  logic        reg_write,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+
+    // ZQ block
+    output logic        zq_sel,
+    output logic        zq_swap,
+    output logic        zq_clk,
+    output logic [5:0]  zq_pu,
+    output logic [5:0]  zq_pd,
+    input  logic        zq_q,
+
+    // Slice
+    output logic [5:0]  pu,
+    output logic [5:0]  pd,
+    output logic [5:0]  vref_code,
+    output logic [3:0]  dqs_trim,
+    output logic        vref_en,
+    output logic [7:0]  rx_delay,
+    output logic        rx_en,
+    output logic        bias_en,
+    output logic [1:0]  ui_offset,
+    output logic [7:0]  tx_delay,
+    output logic        tx_en,
+    output logic        dq_oe,
+    output logic        dqs_oe,
+    output logic        dq_odt,
+    output logic        dqs_odt,
+    output logic        half_rate,
+    output logic [15:0] tx_word,
+    input  logic [15:0] rx_word,
+    input  logic        rx_word_valid,
+
+    // DRAM side
+    output logic        rd_req,
+    output logic        wr_req,
+    output logic        first_read
+);
+
+    // ------------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------------
+
+    logic        zq_start;
+    logic        train_start;
+    logic        read_start;
+    logic        write_start;
+    logic        idle_request;
+    logic        rate_request;
+    logic [7:0]  zq_settle;
+    logic [15:0] vref_wait;
+    logic [15:0] bias_wait;
+    logic [7:0]  rd_latency;
+    logic [7:0]  wr_latency;
+    logic [3:0]  burst_words;
+    logic [15:0] timeout_limit;
+    logic [7:0]  codes_per_ui;
+    logic [5:0]  vref_first;
+    logic [5:0]  vref_last;
+    logic [5:0]  vref_step;
+    logic [1:0]  most_offset;
+    logic [7:0]  set_delay;
+    logic [1:0]  set_offset;
+    logic [5:0]  set_vref;
+    logic [3:0]  set_trim;
+    logic [15:0] status;
+
+    logic        zq_busy;
+    logic        zq_done;
+    logic        zq_fail;
+    logic        zq_timeout;
+    logic        zq_write;
+    logic [5:0]  zq_pu_found;
+    logic [5:0]  zq_pd_found;
+
+    logic        train_busy;
+    logic        train_done;
+    logic        train_fail;
+    logic        train_timeout;
+    logic        read_busy;
+    logic        read_done;
+    logic [15:0] read_errors;
+    logic        read_timeout;
+    logic        result_write;
+    logic [7:0]  result_delay;
+    logic [1:0]  result_offset;
+    logic [5:0]  result_vref;
+    logic [3:0]  result_trim;
+    logic [7:0]  result_width;
+    logic        result_crossing;
+
+    logic        rate;
+    logic        permit;
+    logic        abort;
+    logic        write_busy;
+
+    hs_regs registers (
+        .clk            (clk125),
+        .rst_n          (rst_n),
+        .reg_addr       (reg_addr),
+        .reg_write      (reg_write),
+        .reg_wdata      (reg_wdata),
+        .reg_rdata      (reg_rdata),
+        .zq_start       (zq_start),
+        .train_start    (train_start),
+        .read_start     (read_start),
+        .write_start    (write_start),
+        .idle_request   (idle_request),
+        .rate_request   (rate_request),
+        .zq_settle      (zq_settle),
+        .vref_wait      (vref_wait),
+        .bias_wait      (bias_wait),
+        .rd_latency     (rd_latency),
+        .wr_latency     (wr_latency),
+        .burst_words    (burst_words),
+        .timeout_limit  (timeout_limit),
+        .codes_per_ui   (codes_per_ui),
+        .vref_first     (vref_first),
+        .vref_last      (vref_last),
+        .vref_step      (vref_step),
+        .most_offset    (most_offset),
+        .rate           (rate),
+        .pu_code        (pu),
+        .pd_code        (pd),
+        .rx_delay       (set_delay),
+        .ui_offset      (set_offset),
+        .vref_code      (set_vref),
+        .dqs_trim       (set_trim),
+        .tx_delay       (tx_delay),
+        .status         (status),
+        .zq_write       (zq_write),
+        .zq_pu          (zq_pu_found),
+        .zq_pd          (zq_pd_found),
+        .train_write    (result_write),
+        .train_delay    (result_delay),
+        .train_offset   (result_offset),
+        .train_vref     (result_vref),
+        .train_trim     (result_trim),
+        .train_width    (result_width),
+        .train_crossing (result_crossing),
+        .errors_add     (read_done),
+        .errors         (read_errors)
+    );
+
+    // ------------------------------------------------------------------------------
+    // ZQ calibration
+    // ------------------------------------------------------------------------------
+
+    hs_zq calibration (
+        .clk          (clk125),
+        .rst_n        (rst_n),
+        .start        (zq_start),
+        .settle       (zq_settle),
+        .pd_hold      (pd),
+        .zq_sel       (zq_sel),
+        .zq_swap      (zq_swap),
+        .zq_clk       (zq_clk),
+        .zq_pu        (zq_pu),
+        .zq_pd        (zq_pd),
+        .zq_q         (zq_q),
+        .busy         (zq_busy),
+        .done         (zq_done),
+        .fail         (zq_fail),
+        .timeout      (zq_timeout),
+        .result_write (zq_write),
+        .result_pu    (zq_pu_found),
+        .result_pd    (zq_pd_found)
+    );
+
+    // ------------------------------------------------------------------------------
+    // Read training and PRBS7 check
+    // ------------------------------------------------------------------------------
+
+    hs_train training (
+        .clk             (clk125),
+        .rst_n           (rst_n),
+        .train_start     (train_start && !write_busy),
+        .read_start      (read_start && !write_busy),
+        .abort           (abort),
+        .permit          (permit),
+        .vref_wait       (vref_wait),
+        .rd_latency      (rd_latency),
+        .burst_words     (burst_words),
+        .timeout_limit   (timeout_limit),
+        .codes_per_ui    (codes_per_ui),
+        .vref_first      (vref_first),
+        .vref_last       (vref_last),
+        .vref_step       (vref_step),
+        .most_offset     (most_offset),
+        .set_delay       (set_delay),
+        .set_offset      (set_offset),
+        .set_vref        (set_vref),
+        .set_trim        (set_trim),
+        .train_busy      (train_busy),
+        .train_done      (train_done),
+        .train_fail      (train_fail),
+        .train_timeout   (train_timeout),
+        .read_busy       (read_busy),
+        .read_done       (read_done),
+        .read_errors     (read_errors),
+        .read_timeout    (read_timeout),
+        .result_write    (result_write),
+        .result_delay    (result_delay),
+        .result_offset   (result_offset),
+        .result_vref     (result_vref),
+        .result_trim     (result_trim),
+        .result_width    (result_width),
+        .result_crossing (result_crossing),
+        .rx_delay        (rx_delay),
+        .ui_offset       (ui_offset),
+        .vref_code       (vref_code),
+        .dqs_trim        (dqs_trim),
+        .rx_en           (rx_en),
+        .rd_req          (rd_req),
+        .rx_word         (rx_word),
+        .rx_word_valid   (rx_word_valid)
+    );
+
+    // ==============================================================================
+    // Idle and rate sequencing
+    // ==============================================================================
+
+    typedef enum logic [1:0] {
+        SLEEP,
+        WAKE,
+        ACTIVE,
+        DRAIN
+    } mode_t;
+
+    mode_t       mode;
+    logic [23:0] mode_count;
+    logic [15:0] wake_wait;
+    logic        first_pending;
+    logic        idle_timeout;
+    logic        zq_done_seen;
+    logic        train_done_seen;
+
+    assign wake_wait = (vref_wait > bias_wait) ? vref_wait : bias_wait;
+    assign permit    = mode == ACTIVE && !idle_request;
+    assign half_rate = rate;
+    assign vref_en   = mode != SLEEP;
+    assign bias_en   = mode != SLEEP;
+
+    // The rate changes only in idle. A request made outside idle waits there
+    // and shows as refused until the slice next enters idle.
+    always_ff @(posedge clk125 or negedge rst_n) begin
+        if (!rst_n) begin
+            mode          <= SLEEP;
+            mode_count    <= '0;
+            rate          <= 1'b0;
+            first_pending <= 1'b0;
+            idle_timeout  <= 1'b0;
+            abort         <= 1'b0;
+        end else begin
+            abort <= 1'b0;
+            if (rd_req) first_pending <= 1'b0;
+
+            case (mode)
+                SLEEP: begin
+                    rate       <= rate_request;
+                    mode_count <= '0;
+                    if (!idle_request) begin
+                        idle_timeout <= 1'b0;
+                        mode         <= WAKE;
+                    end
+                end
+
+                // Vref and receiver bias settle before the first read
+                WAKE: begin
+                    mode_count <= mode_count + 24'd1;
+                    if (idle_request) begin
+                        mode <= SLEEP;
+                    end else if (mode_count + 24'd1 >= {8'd0, wake_wait}) begin
+                        first_pending <= 1'b1;
+                        mode          <= ACTIVE;
+                    end
+                end
+
+                ACTIVE: begin
+                    mode_count <= '0;
+                    if (idle_request) mode <= DRAIN;
+                end
+
+                // A running operation may finish before the slice sleeps
+                DRAIN: begin
+                    mode_count <= mode_count + 24'd1;
+                    if (!train_busy && !read_busy && !write_busy) begin
+                        mode <= SLEEP;
+                    end else if (mode_count[23:8] >= timeout_limit) begin
+                        abort        <= 1'b1;
+                        idle_timeout <= 1'b1;
+                        mode         <= SLEEP;
+                    end
+                end
+
+                default: mode <= SLEEP;
+            endcase
+        end
+    end
+
+    assign first_read = rd_req && first_pending;
+
+    // ==============================================================================
+    // PRBS7 write burst
+    // ==============================================================================
+
+    typedef enum logic [1:0] {
+        WRITE_IDLE,
+        WRITE_LATENCY,
+        WRITE_DATA
+    } write_t;
+
+    write_t     write_state;
+    logic [7:0] write_count;
+    logic [3:0] words_sent;
+    logic [3:0] words_wanted;
+    logic       second_half;
+    logic       word_last;
+    logic       word_step;
+    logic [15:0] pattern_word;
+
+    assign write_busy   = write_state != WRITE_IDLE;
+    assign words_wanted = (burst_words == 4'd0) ? 4'd1 : burst_words;
+    assign word_step    = write_state == WRITE_DATA && (!half_rate || second_half);
+    assign word_last    = word_step && words_sent + 4'd1 == words_wanted;
+    assign tx_word      = tx_en ? pattern_word : 16'd0;
+    assign dq_oe        = write_busy;
+    assign dqs_oe       = write_busy;
+    assign dq_odt       = mode != SLEEP && !write_busy;
+    assign dqs_odt      = mode != SLEEP && !write_busy;
+
+    hs_prbs write_pattern (
+        .clk     (clk125),
+        .rst_n   (rst_n),
+        .restart (write_state == WRITE_IDLE),
+        .advance (word_step),
+        .word    (pattern_word)
+    );
+
+    // At 1 Gb/s every word is held for two cycles
+    always_ff @(posedge clk125 or negedge rst_n) begin
+        if (!rst_n) begin
+            write_state <= WRITE_IDLE;
+            write_count <= '0;
+            words_sent  <= '0;
+            second_half <= 1'b0;
+            tx_en       <= 1'b0;
+            wr_req      <= 1'b0;
+        end else begin
+            wr_req <= 1'b0;
+
+            if (abort) begin
+                write_state <= WRITE_IDLE;
+                tx_en       <= 1'b0;
+            end else begin
+                case (write_state)
+                    WRITE_IDLE: begin
+                        if (write_start && permit && !train_busy && !read_busy) begin
+                            wr_req      <= 1'b1;
+                            write_count <= 8'd1;
+                            write_state <= WRITE_LATENCY;
+                        end
+                    end
+
+                    WRITE_LATENCY: begin
+                        write_count <= write_count + 8'd1;
+                        if (write_count >= wr_latency) begin
+                            tx_en       <= 1'b1;
+                            words_sent  <= '0;
+                            second_half <= 1'b0;
+                            write_state <= WRITE_DATA;
+                        end
+                    end
+
+                    WRITE_DATA: begin
+                        second_half <= half_rate && !second_half;
+                        if (word_step) words_sent <= words_sent + 4'd1;
+                        if (word_last) begin
+                            tx_en       <= 1'b0;
+                            write_state <= WRITE_IDLE;
+                        end
+                    end
+
+                    default: write_state <= WRITE_IDLE;
+                endcase
+            end
+        end
+    end
+
+    // ==============================================================================
+    // Status
+    // ==============================================================================
+
+    always_ff @(posedge clk125 or negedge rst_n) begin
+        if (!rst_n) begin
+            zq_done_seen    <= 1'b0;
+            train_done_seen <= 1'b0;
+        end else begin
+            if (zq_start)        zq_done_seen <= 1'b0;
+            else if (zq_done)    zq_done_seen <= 1'b1;
+            if (train_start)     train_done_seen <= 1'b0;
+            else if (train_done) train_done_seen <= 1'b1;
+        end
+    end
+
+    assign status = {
+        1'b0,
+        half_rate,
+        read_timeout,
+        read_busy || write_busy,
+        mode != SLEEP && rate_request != rate,
+        idle_timeout,
+        mode == ACTIVE,
+        mode == SLEEP,
+        train_timeout,
+        train_fail,
+        train_done_seen,
+        train_busy,
+        zq_timeout,
+        zq_fail,
+        zq_done_seen,
+        zq_busy
+    };
+
+endmodule

@@ -1,0 +1,680 @@
+// ==============================================================================
+// hs_ctrl_tb.sv: slice controller against a behavioural link
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module hs_ctrl_tb;
+
+    // ------------------------------------------------------------------------------
+    // Register map
+    // ------------------------------------------------------------------------------
+
+    localparam logic [4:0] CONTROL      = 5'h00;
+    localparam logic [4:0] STATUS       = 5'h01;
+    localparam logic [4:0] ZQ_CODES     = 5'h02;
+    localparam logic [4:0] ZQ_SETTLE    = 5'h03;
+    localparam logic [4:0] VREF_WAIT    = 5'h04;
+    localparam logic [4:0] BIAS_WAIT    = 5'h05;
+    localparam logic [4:0] LATENCY      = 5'h06;
+    localparam logic [4:0] BURST        = 5'h07;
+    localparam logic [4:0] TIMEOUT      = 5'h08;
+    localparam logic [4:0] CODES_PER_UI = 5'h09;
+    localparam logic [4:0] VREF_SWEEP   = 5'h0A;
+    localparam logic [4:0] SWEEP_OPTION = 5'h0B;
+    localparam logic [4:0] PRBS_ERRORS  = 5'h0C;
+    localparam logic [4:0] RX_CODES     = 5'h10;
+    localparam logic [4:0] VREF_CODES   = 5'h11;
+    localparam logic [4:0] WINDOW       = 5'h12;
+    localparam logic [4:0] TX_CODES     = 5'h13;
+
+    localparam int ZQ_BUSY       = 0;
+    localparam int ZQ_DONE       = 1;
+    localparam int ZQ_FAIL       = 2;
+    localparam int ZQ_TIMEOUT    = 3;
+    localparam int TRAIN_BUSY    = 4;
+    localparam int TRAIN_DONE    = 5;
+    localparam int TRAIN_FAIL    = 6;
+    localparam int TRAIN_TIMEOUT = 7;
+    localparam int IDLE          = 8;
+    localparam int READY         = 9;
+    localparam int RATE_REFUSED  = 11;
+    localparam int DATA_BUSY     = 12;
+
+    // ------------------------------------------------------------------------------
+    // Clock and device
+    // ------------------------------------------------------------------------------
+
+    logic        clk125 = 1'b0;
+    logic        rst_n  = 1'b0;
+    logic [4:0]  reg_addr  = '0;
+    logic        reg_write = 1'b0;
+    logic [15:0] reg_wdata = '0;
+    logic [15:0] reg_rdata;
+    logic        zq_sel, zq_swap, zq_clk, zq_q = 1'b0;
+    logic [5:0]  zq_pu, zq_pd, pu, pd, vref_code;
+    logic [3:0]  dqs_trim;
+    logic        vref_en, rx_en, bias_en, tx_en, dq_oe, dqs_oe, dq_odt, dqs_odt, half_rate;
+    logic [7:0]  rx_delay, tx_delay;
+    logic [1:0]  ui_offset;
+    logic [15:0] tx_word;
+    logic [15:0] rx_word       = '0;
+    logic        rx_word_valid = 1'b0;
+    logic        rd_req, wr_req, first_read;
+
+    always #4 clk125 = ~clk125;
+
+    hs_ctrl dut (.*);
+
+    // ------------------------------------------------------------------------------
+    // Score
+    // ------------------------------------------------------------------------------
+
+    int    passed = 0;
+    int    failed = 0;
+    string label  = "reset";
+
+    task automatic check(input bit condition, input string what);
+        if (condition) passed++;
+        else begin
+            failed++;
+            $display("FAIL %s: %s", label, what);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Register access
+    // ------------------------------------------------------------------------------
+
+    bit idle_bit = 1'b1;
+    bit rate_bit = 1'b0;
+
+    task automatic write_register(input logic [4:0] address, input logic [15:0] data);
+        @(negedge clk125);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_write = 1'b1;
+        @(negedge clk125);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [4:0] address, output logic [15:0] data);
+        @(negedge clk125);
+        reg_addr = address;
+        #1 data = reg_rdata;
+    endtask
+
+    task automatic control(input int pulses);
+        write_register(CONTROL, 16'(pulses) | (16'(idle_bit) << 8) | (16'(rate_bit) << 9));
+    endtask
+
+    task automatic wait_status(input int position, input bit value, input int limit, output int cycles);
+        logic [15:0] status;
+        cycles = 0;
+        read_register(STATUS, status);
+        while (status[position] !== value && cycles < limit) begin
+            read_register(STATUS, status);
+            cycles++;
+        end
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Cycle count and monitors
+    // ------------------------------------------------------------------------------
+
+    // Every output is sampled on the falling edge, half a cycle after it moved.
+    int   cycle            = 0;
+    bit   watching         = 1'b0;
+    int   unknowns         = 0;
+    int   code_change      = -100;
+    int   bias_rise        = 0;
+    int   vref_rise        = 0;
+    int   code_violations  = 0;
+    int   wake_violations  = 0;
+    int   settle_violations = 0;
+    int   zq_change        = -100;
+    int   zq_settle_set    = 16;
+    int   vref_wait_set    = 64;
+    int   bias_wait_set    = 32;
+    int   first_reads      = 0;
+    int   read_requests    = 0;
+    int   first_read_cycle = 0;
+    int   ready_cycle      = 0;
+    logic [19:0] codes_seen = '0;
+    logic [15:0] zq_seen    = '0;
+    logic        rx_en_seen = 1'b0;
+    logic        bias_seen  = 1'b0;
+    logic        vref_seen  = 1'b0;
+
+    always @(posedge clk125) cycle++;
+
+    always @(negedge clk125) begin
+        if (watching && (^{reg_rdata, zq_sel, zq_swap, zq_clk, zq_pu, zq_pd, pu, pd, vref_code, dqs_trim,
+                           vref_en, rx_delay, rx_en, bias_en, ui_offset, tx_delay, tx_en, dq_oe, dqs_oe,
+                           dq_odt, dqs_odt, half_rate, tx_word, rd_req, wr_req, first_read}) === 1'bx) begin
+            unknowns++;
+            if (unknowns <= 3) $display("unknown output at cycle %0d", cycle);
+        end
+
+        // codes move only with rx_en low, and rx_en rises a cycle later or more
+        if ({rx_delay, vref_code, dqs_trim, ui_offset} !== codes_seen) begin
+            if (rx_en || rx_en_seen) code_violations++;
+            code_change = cycle;
+        end
+        if (rx_en && !rx_en_seen) begin
+            if (cycle - code_change < 1) code_violations++;
+            if (cycle - bias_rise < bias_wait_set || !bias_en) wake_violations++;
+            if (cycle - vref_rise < vref_wait_set || !vref_en) wake_violations++;
+        end
+        if (bias_en && !bias_seen) bias_rise = cycle;
+        if (vref_en && !vref_seen) vref_rise = cycle;
+        codes_seen = {rx_delay, vref_code, dqs_trim, ui_offset};
+        rx_en_seen = rx_en;
+        bias_seen  = bias_en;
+        vref_seen  = vref_en;
+
+        // comparator decisions get the programmed settling time
+        if ({zq_pu, zq_pd, zq_sel, zq_swap} !== zq_seen) zq_change = cycle;
+        zq_seen = {zq_pu, zq_pd, zq_sel, zq_swap};
+
+        if (rd_req) read_requests++;
+        if (first_read) begin
+            first_reads++;
+            first_read_cycle = cycle;
+            if (!rd_req) wake_violations++;
+        end
+    end
+
+    // ==============================================================================
+    // ZQ block stand-in
+    // ==============================================================================
+
+    // The decision flips between code f and f + 1, where f is the match code
+    // moved by the comparator offset; the offset changes sign with swap.
+    int zq_mode   = 0;     // 0 resistor, 1 pin open, 2 pin shorted
+    int zq_match  = 30;
+    int zq_skew   = 0;     // pull-down match less pull-up code
+    int zq_offset = 0;
+    int zq_pu_held = -1;
+    bit zq_pu_steady = 1'b1;
+
+    always @(posedge zq_clk) begin
+        int flip;
+        bit more;
+        if (cycle - zq_change < zq_settle_set) settle_violations++;
+        if (!zq_sel) flip = zq_match;
+        else begin
+            flip = zq_pu + zq_skew;
+            if (zq_pu_held < 0) zq_pu_held = zq_pu;
+            else if (zq_pu != zq_pu_held) zq_pu_steady = 1'b0;
+        end
+        flip = flip + (zq_swap ? -zq_offset : zq_offset);
+        more = zq_sel ? (zq_pd <= flip) : (zq_pu <= flip);
+        if (zq_mode == 1) more = 1'b0;
+        if (zq_mode == 2) more = 1'b1;
+        zq_q <= #1 more ^ zq_swap;
+    end
+
+    // ==============================================================================
+    // Link stand-in: DRAM, channel, slicers and rx_gear
+    // ==============================================================================
+
+    // The eye repeats every UI along the delay code. Window k (the UI offset
+    // at which rx_gear must read it) passes at codes where (code + phase) mod
+    // period < width[k]; the Vref opening is a diamond about vref_centre. The
+    // DQS trim moves the rising slicer's window by gain codes a step and the
+    // falling slicer's the other way. A bit whose strobe edge would precede
+    // the preamble keeps rx_gear's reset value 0, which equals the first
+    // PRBS7 bit, so a window at UI offset 3 passes.
+    int link_period [2] = '{60, 180};
+    int link_phase  [2] = '{40, 20};
+    int link_base   [2] = '{-1, 0};
+    int link_width  [2][4];
+    int vref_centre      = 40;
+    int vref_half        = 10;
+    int trim_ideal       = 11;
+    int trim_gain        = 1;
+    bit dead_dq          = 1'b0;
+    int dram_latency     = 8;
+    int dram_words       = 4;
+    int reads_lost       = 0;
+    int reads_served     = 0;
+
+    function automatic int window_offset(input int rate, input int code);
+        int x;
+        x = code + link_phase[rate];
+        return (x < 0) ? -9 : link_base[rate] + x / link_period[rate];
+    endfunction
+
+    function automatic bit slicer_pass(input int rate, input int code, input int vref);
+        int x, offset, position, width, distance, height;
+        x = code + link_phase[rate];
+        if (x < 0) return 1'b0;
+        offset   = window_offset(rate, code);
+        position = x % link_period[rate];
+        width    = (offset >= 0 && offset < 4) ? link_width[rate][offset] : 0;
+        if (position >= width) return 1'b0;
+        distance = 2 * position - (width - 1);
+        if (distance < 0) distance = -distance;
+        height = vref - vref_centre;
+        if (height < 0) height = -height;
+        return height * width <= vref_half * (width - distance);
+    endfunction
+
+    function automatic logic [15:0] prbs_word(input int index);
+        logic [6:0]  state;
+        logic [15:0] word;
+        state = 7'h7F;
+        for (int n = 0; n <= index; n++) begin
+            for (int i = 0; i < 16; i++) begin
+                word[i] = state[6] ^ state[5];
+                state   = {state[5:0], word[i]};
+            end
+        end
+        return word;
+    endfunction
+
+    task automatic serve_read();
+        int          rate, code, vref, trim, offset, nominal, skew, count, b;
+        bit          rise_ok, fall_ok, rise_bit;
+        logic [15:0] sent;
+        logic        decision [256];
+        logic [15:0] word;
+
+        // preamble is due dram_latency cycles after the request
+        repeat (dram_latency - 1) @(posedge clk125);
+        if (rx_en !== 1'b1) begin
+            reads_lost++;
+            return;
+        end
+        rate   = half_rate;
+        code   = rx_delay;
+        vref   = vref_code;
+        trim   = dqs_trim;
+        offset = ui_offset;
+        count  = dram_words;
+
+        nominal = window_offset(rate, code);
+        skew    = trim_gain * (trim - trim_ideal);
+        rise_ok = slicer_pass(rate, code + skew, vref) && window_offset(rate, code + skew) == nominal;
+        fall_ok = slicer_pass(rate, code - skew, vref) && window_offset(rate, code - skew) == nominal;
+        for (int k = 0; k < 16 * count; k++) begin
+            if (k % 16 == 0) sent = prbs_word(k / 16);
+            rise_bit    = ((k - nominal) & 1) == 0;
+            decision[k] = dead_dq ? 1'b1 : sent[k % 16] ^ !(rise_bit ? rise_ok : fall_ok);
+        end
+
+        @(posedge clk125);
+        for (int n = 0; n < count; n++) begin
+            for (int i = 0; i < 16; i++) begin
+                b = 16 * n + i - (offset - nominal);
+                if (b < 0 || b - nominal < -2) word[i] = 1'b0;
+                else if (b >= 16 * count)      word[i] = 1'b1;
+                else                           word[i] = decision[b];
+            end
+            @(posedge clk125);
+            if (rx_en !== 1'b1) reads_lost++;
+            rx_word       <= word;
+            rx_word_valid <= 1'b1;
+            @(posedge clk125);
+            rx_word_valid <= 1'b0;
+            if (rate == 1) @(posedge clk125);
+        end
+        reads_served++;
+    endtask
+
+    always @(posedge clk125) begin
+        if (rd_req === 1'b1) begin
+            fork
+                serve_read();
+            join_none
+        end
+    end
+
+    // ------------------------------------------------------------------------------
+    // Write capture
+    // ------------------------------------------------------------------------------
+
+    int write_words   = 0;
+    int write_errors  = 0;
+    int write_request = -1;
+    int write_first   = -1;
+    int write_cycles  = 0;
+
+    always @(negedge clk125) begin
+        if (wr_req) begin
+            write_request = cycle;
+            write_first   = -1;
+            write_cycles  = 0;
+        end
+        if (tx_en) begin
+            if (write_first < 0) write_first = cycle;
+            if (!dq_oe || !dqs_oe || dq_odt) write_errors++;
+            if (tx_word !== prbs_word(half_rate ? write_cycles / 2 : write_cycles)) write_errors++;
+            write_cycles++;
+        end
+    end
+
+    // ==============================================================================
+    // Cases
+    // ==============================================================================
+
+    task automatic run_zq(input int mode, input int match, input int skew, input int offset);
+        int cycles;
+        zq_mode      = mode;
+        zq_match     = match;
+        zq_skew      = skew;
+        zq_offset    = offset;
+        zq_pu_held   = -1;
+        zq_pu_steady = 1'b1;
+        control(1);
+        wait_status(ZQ_DONE, 1'b1, 20000, cycles);
+    endtask
+
+    task automatic train(input int limit, output logic [15:0] status);
+        int cycles;
+        control(2);
+        wait_status(TRAIN_DONE, 1'b1, limit, cycles);
+        read_register(STATUS, status);
+    endtask
+
+    task automatic set_idle(input bit value);
+        int cycles;
+        idle_bit = value;
+        control(0);
+        wait_status(IDLE, value, 100000, cycles);
+    endtask
+
+    task automatic prbs_read(output logic [15:0] errors);
+        int cycles;
+        write_register(PRBS_ERRORS, 16'd0);
+        control(4);
+        repeat (2) @(posedge clk125);
+        wait_status(DATA_BUSY, 1'b0, 1000, cycles);
+        read_register(PRBS_ERRORS, errors);
+    endtask
+
+    task automatic expect_codes(input int rate, input int delay, input int offset, input int vref,
+                                input int trim, input bit crossing);
+        logic [15:0] value;
+        read_register(RX_CODES + 5'(4 * rate), value);
+        check(value[7:0] == delay, $sformatf("delay code %0d, expected %0d", value[7:0], delay));
+        check(value[9:8] == offset, $sformatf("UI offset %0d, expected %0d", value[9:8], offset));
+        read_register(VREF_CODES + 5'(4 * rate), value);
+        check(value[5:0] == vref, $sformatf("Vref code %0d, expected %0d", value[5:0], vref));
+        check(value[11:8] == trim, $sformatf("DQS trim %0d, expected %0d", value[11:8], trim));
+        read_register(WINDOW + 5'(4 * rate), value);
+        check(value[8] == crossing, $sformatf("crossing flag %0d, expected %0d", value[8], crossing));
+    endtask
+
+    function automatic void windows(input int rate, input int w0, input int w1, input int w2, input int w3);
+        link_width[rate][0] = w0;
+        link_width[rate][1] = w1;
+        link_width[rate][2] = w2;
+        link_width[rate][3] = w3;
+    endfunction
+
+    initial begin
+        logic [15:0] value;
+        logic [15:0] errors;
+        int          cycles;
+        int          reads_before;
+        int          wake_start;
+
+        windows(0, 30, 44, 36, 30);
+        windows(1, 130, 130, 130, 130);
+
+        // ------------------------------------------------------------------------------
+        // Reset and register access
+        // ------------------------------------------------------------------------------
+
+        repeat (3) @(posedge clk125);
+        rst_n = 1'b1;
+        @(negedge clk125);
+        watching = 1'b1;
+        label = "register access";
+
+        read_register(STATUS, value);
+        check(value[IDLE] && !value[READY], "slice leaves reset in idle");
+        check(!vref_en && !bias_en && !dq_oe && !dqs_oe && !dq_odt && !dqs_odt && !rx_en && !tx_en,
+              "idle holds every enable low");
+        read_register(ZQ_SETTLE, value);    check(value == 16'd16, "ZQ_SETTLE resets to 16");
+        read_register(VREF_WAIT, value);    check(value == 16'd64, "VREF_WAIT resets to 64");
+        read_register(BIAS_WAIT, value);    check(value == 16'd32, "BIAS_WAIT resets to 32");
+        read_register(LATENCY, value);      check(value == 16'h0408, "LATENCY resets to 0x0408");
+        read_register(BURST, value);        check(value == 16'd4, "BURST resets to 4");
+        read_register(TIMEOUT, value);      check(value == 16'd4096, "TIMEOUT resets to 4096");
+        read_register(CODES_PER_UI, value); check(value == 16'h7038, "CODES_PER_UI resets to 0x7038");
+        read_register(VREF_SWEEP, value);   check(value == 16'h3F00, "VREF_SWEEP resets to 0x3F00");
+        read_register(SWEEP_OPTION, value); check(value == 16'h0201, "SWEEP_OPTION resets to 0x0201");
+        read_register(ZQ_CODES, value);     check(value == 16'h2020, "ZQ_CODES resets to 0x2020");
+
+        write_register(ZQ_CODES, 16'h1525);
+        read_register(ZQ_CODES, value);
+        check(value == 16'h1525 && pu == 6'h25 && pd == 6'h15, "ZQ code override reaches pu and pd");
+        write_register(RX_CODES, 16'h02A5);
+        write_register(VREF_CODES, 16'h0C2B);
+        write_register(TX_CODES, 16'h0033);
+        write_register(RX_CODES + 5'd4, 16'h0111);
+        write_register(TX_CODES + 5'd4, 16'h0044);
+        read_register(RX_CODES, value);
+        check(value == 16'h02A5, "RX_CODES at 2 Gb/s reads back");
+        read_register(RX_CODES + 5'd4, value);
+        check(value == 16'h0111, "RX_CODES at 1 Gb/s reads back");
+        repeat (2) @(negedge clk125);
+        check(rx_delay == 8'hA5 && ui_offset == 2'd2 && vref_code == 6'h2B && dqs_trim == 4'hC &&
+              tx_delay == 8'h33, "code overrides reach the slice at 2 Gb/s");
+        write_register(PRBS_ERRORS, 16'h1234);
+        read_register(PRBS_ERRORS, value);
+        check(value == 16'd0, "PRBS_ERRORS clears on write");
+        write_register(WINDOW, 16'h01FF);
+        read_register(WINDOW, value);
+        check(value == 16'd0, "WINDOW is read-only");
+
+        write_register(ZQ_SETTLE, 16'd12);
+        zq_settle_set = 12;
+        write_register(LATENCY, 16'h0408);
+        write_register(CODES_PER_UI, 16'hB43C);
+        write_register(VREF_SWEEP, 16'h3018);
+        write_register(SWEEP_OPTION, 16'h0204);
+        write_register(VREF_WAIT, 16'd60);
+        write_register(BIAS_WAIT, 16'd25);
+        vref_wait_set = 60;
+        bias_wait_set = 25;
+
+        // ------------------------------------------------------------------------------
+        // ZQ calibration
+        // ------------------------------------------------------------------------------
+
+        label = "ZQ match 14, offset +2";
+        run_zq(0, 14, 5, 2);
+        read_register(STATUS, value);
+        check(!value[ZQ_FAIL] && !value[ZQ_TIMEOUT], "no failure");
+        check(pu == 6'd14 && pd == 6'd19, $sformatf("pu %0d pd %0d, expected 14 19", pu, pd));
+        check(zq_pu_steady && zq_pu_held == 14, "pull-down search holds the found pull-up code");
+
+        label = "ZQ match 30, offset -3";
+        run_zq(0, 30, -4, -3);
+        read_register(STATUS, value);
+        check(!value[ZQ_FAIL] && !value[ZQ_TIMEOUT], "no failure");
+        check(pu == 6'd30 && pd == 6'd26, $sformatf("pu %0d pd %0d, expected 30 26", pu, pd));
+
+        label = "ZQ match 47, offset 0";
+        run_zq(0, 47, 3, 0);
+        read_register(STATUS, value);
+        check(!value[ZQ_FAIL] && !value[ZQ_TIMEOUT], "no failure");
+        check(pu == 6'd47 && pd == 6'd50, $sformatf("pu %0d pd %0d, expected 47 50", pu, pd));
+
+        label = "ZQ pin open";
+        run_zq(1, 30, 0, 0);
+        read_register(STATUS, value);
+        check(value[ZQ_FAIL] && value[ZQ_TIMEOUT], "fail and time-out set");
+        check(pu == 6'd47 && pd == 6'd50, "codes kept");
+
+        label = "ZQ pin shorted";
+        run_zq(2, 30, 0, 0);
+        read_register(STATUS, value);
+        check(value[ZQ_FAIL] && value[ZQ_TIMEOUT], "fail and time-out set");
+        check(pu == 6'd47 && pd == 6'd50, "codes kept");
+
+        label = "ZQ settling";
+        check(settle_violations == 0, $sformatf("%0d decisions before the settling time", settle_violations));
+
+        // ------------------------------------------------------------------------------
+        // Training refused in idle
+        // ------------------------------------------------------------------------------
+
+        label = "training in idle";
+        train(100, value);
+        check(value[TRAIN_FAIL] && value[TRAIN_DONE], "refused with failure");
+        check(read_requests == 0, "no read request in idle");
+
+        // ------------------------------------------------------------------------------
+        // Idle exit at 2 Gb/s
+        // ------------------------------------------------------------------------------
+
+        label = "idle exit at 2 Gb/s";
+        wake_start = cycle;
+        set_idle(1'b0);
+        wait_status(READY, 1'b1, 1000, cycles);
+        ready_cycle = cycle;
+        check(ready_cycle - wake_start >= 60, $sformatf("ready %0d cycles after exit", ready_cycle - wake_start));
+        check(vref_en && bias_en && dq_odt && dqs_odt && !dq_oe, "enables after exit");
+
+        // ------------------------------------------------------------------------------
+        // Training at 2 Gb/s
+        // ------------------------------------------------------------------------------
+
+        label = "training, four windows";
+        train(2000000, value);
+        check(value[TRAIN_DONE] && !value[TRAIN_FAIL] && !value[TRAIN_TIMEOUT], "training passes");
+        expect_codes(0, 101, 1, 40, 11, 1'b0);
+        check(rx_delay != 8'd124, "not the centre of all passing codes");
+        check(first_reads == 1 && first_read_cycle > ready_cycle, "first permitted read flagged once");
+        read_register(WINDOW, value);
+        check(value[7:0] == 8'd44, $sformatf("window width %0d, expected 44", value[7:0]));
+        prbs_read(errors);
+        check(errors == 16'd0, $sformatf("%0d errors at the trained codes", errors));
+
+        label = "S1, wider window at UI offset 3";
+        windows(0, 30, 36, 34, 50);
+        train(2000000, value);
+        check(!value[TRAIN_FAIL], "training passes");
+        expect_codes(0, 97, 1, 40, 11, 1'b0);
+
+        label = "equal windows";
+        windows(0, 36, 36, 36, 36);
+        train(2000000, value);
+        check(!value[TRAIN_FAIL], "training passes");
+        expect_codes(0, 37, 0, 40, 11, 1'b0);
+        check(rx_delay != 8'd127, "not the centre of all passing codes");
+
+        label = "PRBS error count";
+        write_register(RX_CODES, 16'h0041);
+        prbs_read(errors);
+        check(errors > 16'd0, "errors counted at a failing code");
+        write_register(RX_CODES, 16'h0025);
+        prbs_read(errors);
+        check(errors == 16'd0, "no errors after restoring the code");
+
+        label = "dead DQ";
+        dead_dq = 1'b1;
+        train(2000000, value);
+        check(value[TRAIN_FAIL] && value[TRAIN_DONE], "training fails");
+        expect_codes(0, 37, 0, 40, 11, 1'b0);
+        dead_dq = 1'b0;
+
+        label = "training time-out";
+        write_register(TIMEOUT, 16'd1);
+        train(100000, value);
+        check(value[TRAIN_FAIL] && value[TRAIN_TIMEOUT], "fail and time-out set");
+        expect_codes(0, 37, 0, 40, 11, 1'b0);
+        write_register(TIMEOUT, 16'd4096);
+
+        label = "PRBS write at 2 Gb/s";
+        write_errors = 0;
+        control(8);
+        repeat (20) @(posedge clk125);
+        check(write_errors == 0 && write_cycles == 4, $sformatf("%0d errors in %0d cycles", write_errors, write_cycles));
+        check(write_first - write_request == 4, "data follows wr_req by the write latency");
+
+        label = "rate change outside idle";
+        rate_bit = 1'b1;
+        control(0);
+        read_register(STATUS, value);
+        check(value[RATE_REFUSED] && !half_rate, "refused while active");
+
+        // ------------------------------------------------------------------------------
+        // 1 Gb/s
+        // ------------------------------------------------------------------------------
+
+        label = "idle exit at 1 Gb/s";
+        set_idle(1'b1);
+        repeat (2) @(negedge clk125);
+        check(!vref_en && !bias_en && !dq_odt && !dqs_odt && half_rate, "idle and 1 Gb/s applied");
+        write_register(VREF_WAIT, 16'd40);
+        write_register(BIAS_WAIT, 16'd70);
+        vref_wait_set = 40;
+        bias_wait_set = 70;
+        first_reads = 0;
+        wake_start = cycle;
+        set_idle(1'b0);
+        wait_status(READY, 1'b1, 1000, cycles);
+        ready_cycle = cycle;
+        check(ready_cycle - wake_start >= 70, $sformatf("ready %0d cycles after exit", ready_cycle - wake_start));
+
+        label = "S2, one crossing at 1 Gb/s";
+        train(2000000, value);
+        check(!value[TRAIN_FAIL], "training passes");
+        expect_codes(1, 224, 1, 40, 11, 1'b1);
+        check(first_reads == 1, "first permitted read flagged once");
+        prbs_read(errors);
+        check(errors == 16'd0, $sformatf("%0d errors at the trained codes", errors));
+
+        label = "PRBS write at 1 Gb/s";
+        write_errors = 0;
+        control(8);
+        repeat (20) @(posedge clk125);
+        check(write_errors == 0 && write_cycles == 8, $sformatf("%0d errors in %0d cycles", write_errors, write_cycles));
+
+        // ------------------------------------------------------------------------------
+        // 2 -> 1 -> 2 Gb/s without training
+        // ------------------------------------------------------------------------------
+
+        label = "back to 2 Gb/s";
+        reads_before = read_requests;
+        set_idle(1'b1);
+        rate_bit = 1'b0;
+        set_idle(1'b0);
+        wait_status(READY, 1'b1, 1000, cycles);
+        check(!half_rate && rx_delay == 8'd37 && ui_offset == 2'd0 && vref_code == 6'd40 && dqs_trim == 4'd11,
+              "2 Gb/s codes restored");
+        prbs_read(errors);
+        check(errors == 16'd0, $sformatf("%0d errors on the first read", errors));
+        check(read_requests == reads_before + 1, "one read, no training");
+
+        label = "back to 1 Gb/s";
+        set_idle(1'b1);
+        rate_bit = 1'b1;
+        set_idle(1'b0);
+        wait_status(READY, 1'b1, 1000, cycles);
+        check(half_rate && rx_delay == 8'd224 && ui_offset == 2'd1, "1 Gb/s codes restored");
+        prbs_read(errors);
+        check(errors == 16'd0, $sformatf("%0d errors on the first read", errors));
+        check(read_requests == reads_before + 2, "one read, no training");
+
+        // ------------------------------------------------------------------------------
+        // Monitors
+        // ------------------------------------------------------------------------------
+
+        label = "monitors";
+        check(code_violations == 0, $sformatf("%0d code changes near rx_en", code_violations));
+        check(wake_violations == 0, $sformatf("%0d reads before the wake-up waits", wake_violations));
+        check(reads_lost == 0, $sformatf("%0d reads without rx_en at the preamble", reads_lost));
+        check(unknowns == 0, $sformatf("%0d cycles with an unknown output", unknowns));
+
+        $display("hs_ctrl_tb: %0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,139 @@
+# ==============================================================================
+# test_hs_ctrl.py: slice controller testbench and synthesis
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = [ROOT / "rtl" / name for name in ("hs_prbs.sv", "hs_zq.sv", "hs_train.sv", "hs_regs.sv", "hs_ctrl.sv")]
+BENCH = ROOT / "tb" / "hs_ctrl_tb.sv"
+SCRIPT = ROOT / "rtl" / "hs_ctrl.tcl"
+LOG = ROOT / "build" / "hs_ctrl" / "yosys.log"
+
+# Checks made by the testbench on a design that passes
+CASES = 95
+
+
+# ------------------------------------------------------------------------------
+# Bench runs
+# ------------------------------------------------------------------------------
+
+def counts(text):
+    """(passed, failed) from the testbench's closing line."""
+    lines = re.findall(r"^hs_ctrl_tb: (\d+) passed, (\d+) failed\s*$", text, re.MULTILINE)
+    if len(lines) != 1:
+        raise ValueError(f"expected one closing line, found {len(lines)}")
+    return int(lines[0][0]), int(lines[0][1])
+
+
+def run_bench(folder, sources):
+    """Compile the testbench with the given design files and run it."""
+    for path in [BENCH, *sources]:
+        if not Path(path).is_file():
+            raise FileNotFoundError(path)
+    image = folder / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH), *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    return result.stdout
+
+
+def planted(tmp_path, name, old, new, reason):
+    """The design with one deliberate test bug in a copy of one file."""
+    sources = []
+    for path in RTL:
+        if path.name == name:
+            text = path.read_text()
+            assert text.count(old) == 1
+            copy = tmp_path / name
+            copy.write_text(f"// Deliberate test bug: {reason}\n" + text.replace(old, new))
+            sources.append(copy)
+        else:
+            sources.append(path)
+    return sources
+
+
+def failures(text):
+    return re.findall(r"^FAIL (.*)$", text, re.MULTILINE)
+
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+
+def test_rtl_passes_every_case(tmp_path):
+    assert counts(run_bench(tmp_path, RTL)) == (CASES, 0)
+
+
+def test_design_maps_to_kit_cells():
+    subprocess.run(["yosys", "-q", "-l", str(LOG), "-c", str(SCRIPT)], cwd=ROOT, check=True,
+                   capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"})
+    final = LOG.read_text().split("Printing statistics")[-1]
+    cells = re.findall(r"^\s+(\d+)\s+\S+\s+cells$", final, re.MULTILINE)
+    assert len(cells) == 1 and int(cells[0]) > 1000
+    assert "sg13g2_dfrbpq_1" in final
+    assert not re.search(r"sg13g2_dl\w*|\$_", final)
+
+
+# ------------------------------------------------------------------------------
+# Bench catches planted errors
+# ------------------------------------------------------------------------------
+
+def test_bench_catches_the_latest_window_on_a_tie(tmp_path):
+    design = planted(tmp_path, "hs_train.sv", "(!row_valid || closed_width > row_width)",
+                     "(!row_valid || closed_width >= row_width)", "ties go to the latest window")
+    text = run_bench(tmp_path, design)
+    assert counts(text)[1] > 0
+    assert any(line.startswith("equal windows") for line in failures(text))
+
+
+def test_bench_catches_a_window_at_ui_offset_three(tmp_path):
+    design = planted(tmp_path, "hs_train.sv", "if (run_inside && (OFFSET_SEARCH - run_shift) <= most_offset &&",
+                     "if (run_inside &&", "no limit on the UI offset")
+    text = run_bench(tmp_path, design)
+    assert any(line.startswith("S1") for line in failures(text))
+
+
+def test_bench_catches_a_railed_zq_search(tmp_path):
+    design = planted(tmp_path, "hs_zq.sv",
+                     "end else if (decided == 6'd0 || decided == 6'd63 || !changed_now) begin",
+                     "end else if (1'b0) begin", "railed searches accepted")
+    text = run_bench(tmp_path, design)
+    lines = failures(text)
+    assert any(line.startswith("ZQ pin open") for line in lines)
+    assert any(line.startswith("ZQ pin shorted") for line in lines)
+
+
+def test_bench_catches_a_read_before_the_wake_up_waits(tmp_path):
+    design = planted(tmp_path, "hs_ctrl.sv", "end else if (mode_count + 24'd1 >= {8'd0, wake_wait}) begin",
+                     "end else begin", "idle exit skips the Vref and bias waits")
+    text = run_bench(tmp_path, design)
+    assert any(line.startswith("idle exit") for line in failures(text))
+
+
+def test_bench_catches_an_unknown_output(tmp_path):
+    design = planted(tmp_path, "hs_ctrl.sv", "            tx_en       <= 1'b0;\n            wr_req      <= 1'b0;\n",
+                     "            wr_req      <= 1'b0;\n", "tx_en left out of reset")
+    text = run_bench(tmp_path, design)
+    assert any(line.startswith("monitors") and "unknown" in line for line in failures(text))
+
+
+# ------------------------------------------------------------------------------
+# Closing line
+# ------------------------------------------------------------------------------
+
+def test_counts_reads_both_orders_of_size():
+    assert counts("case\nhs_ctrl_tb: 3 passed, 12 failed\n") == (3, 12)
+    assert counts("hs_ctrl_tb: 12 passed, 3 failed\n") == (12, 3)
+
+
+@pytest.mark.parametrize("text", ["", "hs_ctrl_tb: 3 passed\n", "hs_ctrl_tb: x passed, 0 failed\n",
+                                  "hs_ctrl_tb: 1 passed, 0 failed\nhs_ctrl_tb: 1 passed, 0 failed\n"])
+def test_counts_refuses_missing_or_garbled_lines(text):
+    with pytest.raises(ValueError):
+        counts(text)
