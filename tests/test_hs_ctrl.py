@@ -43,15 +43,17 @@ def run_bench(folder, sources):
     return result.stdout
 
 
-def planted(tmp_path, name, old, new, reason):
+def planted(tmp_path, name, old, new, reason, more=()):
     """The design with one deliberate test bug in a copy of one file."""
     sources = []
     for path in RTL:
         if path.name == name:
             text = path.read_text()
-            assert text.count(old) == 1
+            for before, after in [(old, new), *more]:
+                assert text.count(before) == 1
+                text = text.replace(before, after)
             copy = tmp_path / name
-            copy.write_text(f"// Deliberate test bug: {reason}\n" + text.replace(old, new))
+            copy.write_text(f"// Deliberate test bug: {reason}\n" + text)
             sources.append(copy)
         else:
             sources.append(path)
@@ -90,6 +92,34 @@ def test_bench_catches_the_latest_window_on_a_tie(tmp_path):
     text = run_bench(tmp_path, design)
     assert counts(text)[1] > 0
     assert any(line.startswith("equal windows") for line in failures(text))
+
+
+def test_bench_catches_the_centre_of_all_passing_codes(tmp_path):
+    centre = "({1'b0, kept_first} + {1'b0, kept_last}) >> 1"
+    design = planted(
+        tmp_path, "hs_train.sv",
+        "                            delay        <= best_start + ((best_width[7:0] - 8'd1) >> 1);\n"
+        "                            launch_delay <= best_start + ((best_width[7:0] - 8'd1) >> 1);\n",
+        f"                            delay        <= {centre};\n"
+        f"                            launch_delay <= {centre};\n",
+        "training centres on all passing codes of the row",
+        more=[("            kept_count       <= '0;\n",
+               "            kept_count       <= '0;\n"
+               "            {pass_first, pass_last, kept_first, kept_last} <= '0;\n"),
+              ("    logic [8:0] kept_count;\n",
+               "    logic [8:0] kept_count;\n    logic [7:0] pass_first, pass_last, kept_first, kept_last;\n"),
+              ("                            row_count        <= row_count_next;\n",
+               "                            row_count        <= row_count_next;\n"
+               "                            if (burst_pass && row_count == 9'd0) pass_first <= code;\n"
+               "                            if (burst_pass) pass_last <= code;\n"),
+              ("                                    kept_count   <= row_count_next;\n",
+               "                                    kept_count   <= row_count_next;\n"
+               "                                    kept_first   <= (burst_pass && row_count == 9'd0) ? code : pass_first;\n"
+               "                                    kept_last    <= burst_pass ? code : pass_last;\n")])
+    text = run_bench(tmp_path, design)
+    lines = failures(text)
+    assert any(line.startswith("training, four windows") for line in lines)
+    assert any(line.startswith("equal windows") for line in lines)
 
 
 def test_bench_catches_a_window_at_ui_offset_three(tmp_path):
