@@ -255,6 +255,8 @@ module hs_train (
         STEP_VREF,
         STEP_TRIM_START,
         STEP_TRIM,
+        STEP_TRIM_SUM,
+        STEP_TRIM_END,
         STEP_VERIFY_START,
         STEP_VERIFY
     } step_t;
@@ -436,6 +438,10 @@ module hs_train (
     logic [8:0] trim_difference;
     logic [7:0] trim_low;
     logic [7:0] trim_high;
+    logic       trim_fault;
+    logic [8:0] centre_gap;
+    logic [7:0] overlap_low;
+    logic [7:0] overlap_high;
 
     logic       rise_live_next;
     logic       fall_live_next;
@@ -471,12 +477,15 @@ module hs_train (
         fall_low_now  = (!upward && fall_live_next) ? code : fall_low;
         fall_high_now = (upward && fall_live_next) ? code : fall_high;
 
-        rise_sum       = {1'b0, rise_low_now} + {1'b0, rise_high_now};
-        fall_sum       = {1'b0, fall_low_now} + {1'b0, fall_high_now};
-        difference_now = (rise_sum > fall_sum) ? rise_sum - fall_sum : fall_sum - rise_sum;
-        both_low       = (rise_low_now > fall_low_now) ? rise_low_now : fall_low_now;
-        both_high      = (rise_high_now < fall_high_now) ? rise_high_now : fall_high_now;
     end
+
+    // The comparison of window centres takes two further cycles after the
+    // walk, so that it stays off the path from the burst result.
+    assign rise_sum       = {1'b0, rise_low} + {1'b0, rise_high};
+    assign fall_sum       = {1'b0, fall_low} + {1'b0, fall_high};
+    assign difference_now = (rise_sum > fall_sum) ? rise_sum - fall_sum : fall_sum - rise_sum;
+    assign both_low       = (rise_low > fall_low) ? rise_low : fall_low;
+    assign both_high      = (rise_high < fall_high) ? rise_high : fall_high;
 
     assign both_sum  = {1'b0, trim_low} + {1'b0, trim_high};
     assign level_sum = {1'b0, level_best_start} + {1'b0, level_best_end};
@@ -494,7 +503,6 @@ module hs_train (
 
     assign half_ui        = {2'b0, codes_per_ui[7:1]};
     assign after_crossing = {1'b0, cross_centre} + half_ui;
-    assign timed_out      = train_timer[23:8] >= timeout_limit;
     assign idle_follow    = step == STEP_IDLE;
     assign read_busy      = step == STEP_READ;
     assign train_busy     = step != STEP_IDLE && step != STEP_READ;
@@ -503,6 +511,7 @@ module hs_train (
         if (!rst_n) begin
             step             <= STEP_IDLE;
             train_timer      <= '0;
+            timed_out        <= 1'b0;
             code             <= '0;
             vref             <= '0;
             trim             <= '0;
@@ -557,6 +566,10 @@ module hs_train (
             trim_difference  <= '0;
             trim_low         <= '0;
             trim_high        <= '0;
+            trim_fault       <= 1'b0;
+            centre_gap       <= '0;
+            overlap_low      <= '0;
+            overlap_high     <= '0;
             delay            <= '0;
             shift            <= '0;
             width            <= '0;
@@ -581,6 +594,9 @@ module hs_train (
             result_write <= 1'b0;
 
             if (step != STEP_IDLE) train_timer <= train_timer + 24'd1;
+
+            // The limit is compared a cycle ahead, because its result stops every step
+            timed_out <= train_busy && train_timer[23:8] >= timeout_limit;
 
             if (train_busy && (abort || timed_out)) begin
                 train_done    <= 1'b1;
@@ -855,34 +871,46 @@ module hs_train (
                                 launch_vref   <= vref;
                                 launch_trim   <= trim;
                             end else begin
-                                // least difference between the two window centres
-                                if (!(code == delay && !upward && !(rise_ok && fall_ok)) &&
-                                    (!trim_valid || difference_now < trim_difference)) begin
-                                    trim_valid      <= 1'b1;
-                                    trim_best       <= trim;
-                                    trim_difference <= difference_now;
-                                    trim_low        <= both_low;
-                                    trim_high       <= both_high;
-                                end
-                                upward    <= 1'b0;
-                                rise_live <= 1'b1;
-                                fall_live <= 1'b1;
-                                rise_low  <= delay;
-                                rise_high <= delay;
-                                fall_low  <= delay;
-                                fall_high <= delay;
-                                if (trim != 4'd15) begin
-                                    trim          <= trim + 4'd1;
-                                    code          <= delay;
-                                    launch        <= 1'b1;
-                                    launch_delay  <= delay;
-                                    launch_offset <= OFFSET_SEARCH;
-                                    launch_vref   <= vref;
-                                    launch_trim   <= trim + 4'd1;
-                                end else begin
-                                    step <= STEP_VERIFY_START;
-                                end
+                                trim_fault <= code == delay && !upward && !(rise_ok && fall_ok);
+                                step       <= STEP_TRIM_SUM;
                             end
+                        end
+                    end
+
+                    STEP_TRIM_SUM: begin
+                        centre_gap   <= difference_now;
+                        overlap_low  <= both_low;
+                        overlap_high <= both_high;
+                        step         <= STEP_TRIM_END;
+                    end
+
+                    // least difference between the two window centres
+                    STEP_TRIM_END: begin
+                        if (!trim_fault && (!trim_valid || centre_gap < trim_difference)) begin
+                            trim_valid      <= 1'b1;
+                            trim_best       <= trim;
+                            trim_difference <= centre_gap;
+                            trim_low        <= overlap_low;
+                            trim_high       <= overlap_high;
+                        end
+                        upward    <= 1'b0;
+                        rise_live <= 1'b1;
+                        fall_live <= 1'b1;
+                        rise_low  <= delay;
+                        rise_high <= delay;
+                        fall_low  <= delay;
+                        fall_high <= delay;
+                        if (trim != 4'd15) begin
+                            trim          <= trim + 4'd1;
+                            code          <= delay;
+                            launch        <= 1'b1;
+                            launch_delay  <= delay;
+                            launch_offset <= OFFSET_SEARCH;
+                            launch_vref   <= vref;
+                            launch_trim   <= trim + 4'd1;
+                            step          <= STEP_TRIM;
+                        end else begin
+                            step <= STEP_VERIFY_START;
                         end
                     end
 
