@@ -73,6 +73,7 @@ def test_rtl_passes_every_case(tmp_path):
 
 
 def test_design_maps_to_kit_cells():
+    LOG.parent.mkdir(parents=True, exist_ok=True)
     subprocess.run(["yosys", "-q", "-l", str(LOG), "-c", str(SCRIPT)], cwd=ROOT, check=True,
                    capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"})
     final = LOG.read_text().split("Printing statistics")[-1]
