@@ -123,6 +123,8 @@ Xcapture captured clk q vdd vdd 0 sg13g2_dfrbpq_1
 set num_threads=1
 let up_ohm     = vector(64)
 let down_ohm   = vector(64)
+let up_q       = vector(128)
+let down_q     = vector(128)
 let up_flips   = vector(2)
 let down_flips = vector(2)
 let changes    = 0
@@ -155,10 +157,12 @@ while state < 2
     if state = 0
       let up_ohm[code] = 240 * (level_vddq - level_zq) / level_zq
     end
+    let decision = 0
     if level_q > half
+      let decision = 1
       let flip = code
     end
-    let decision = level_q > half
+    let up_q[code + 64 * state] = decision
     if previous >= 0
       if decision <> previous
         let changes = changes + 1
@@ -216,10 +220,12 @@ while state < 2
     if state = 0
       let down_ohm[code] = copy_ohm * (level_mid - level_vssq) / (level_vddq - level_mid)
     end
+    let decision = 1
     if level_q < half
+      let decision = 0
       let flip = code
     end
-    let decision = level_q > half
+    let down_q[code + 64 * state] = decision
     if previous >= 0
       if decision <> previous
         let changes = changes + 1
@@ -249,12 +255,16 @@ while code < 64
   let code = code + 1
 end
 
-* resistance table, no '=' so signoff reads no figure
+* resistance and decision table (direct, swapped), no '=' so signoff reads no figure
 let code = 0
 while code < 64
   let pu_value = up_ohm[code]
   let pd_value = down_ohm[code]
-  echo zq_code $&code pu_ohm $&pu_value pd_ohm $&pd_value
+  let pu_direct  = up_q[code]
+  let pu_swapped = up_q[code + 64]
+  let pd_direct  = down_q[code]
+  let pd_swapped = down_q[code + 64]
+  echo zq_code $&code pu_ohm $&pu_value pd_ohm $&pd_value pu_q $&pu_direct $&pu_swapped pd_q $&pd_direct $&pd_swapped
   let code = code + 1
 end
 
