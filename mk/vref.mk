@@ -26,7 +26,7 @@ vref-split:
 # DQS trim residual, mismatch at ss, nominal at tt and ff
 # ------------------------------------------------------------------------------
 
-# The ss run takes about six transients a sample, some 40 CPU minutes in all,
+# The ss run takes about seven transients a sample, 34 CPU minutes in all,
 # so it is a recorded make target and not a CI gate.
 dqs-trim:
 	mkdir -p $(VREF_DIR)
