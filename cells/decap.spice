@@ -4,22 +4,25 @@
 
 .subckt decap vddq vssq
 
+* Every device runs the kit's non-quasi-static PSP (rfmode=1), so each bench
+* sees the channel resistance that the quasi-static model hides. Fingers are
+* 2 um long because that resistance grows with the square of the length.
+
 * ------------------------------------------------------------------------------
 * Direct capacitance
 * ------------------------------------------------------------------------------
 
-* 165 pF in inversion, above the 150 pF floor for 2 to 4 V/ns edges
-* (SSO methodology paper, Figure 6), kept undamped to carry the edges
-XMdirect  vssq vddq vssq vssq  sg13_lv_nmos  w=10u l=10u ng=1 m=130
-+ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 165 pF in inversion at ss and still 165 pF at 1 GHz, above the 150 pF floor
+* for 2 to 4 V/ns edges (SSO methodology paper, Figure 6). Pairs of 10 um
+* fingers keep the gate resistance below 0.25 ohm at 1 GHz.
+XMdirect  vssq vddq   vssq vssq  sg13_lv_nmos  w=20u l=2u ng=2 m=325 rfmode=1
 
 * ------------------------------------------------------------------------------
 * Damped capacitance
 * ------------------------------------------------------------------------------
 
-* 256 pF, 61 % of the cell, behind its damping resistor
-XMdamped  vssq damped vssq vssq  sg13_lv_nmos  w=10u l=10u ng=1 m=202
-+ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 257 pF, 61 % of the cell, behind its damping resistor
+XMdamped  vssq damped vssq vssq  sg13_lv_nmos  w=20u l=2u ng=2 m=505 rfmode=1
 
 * 3 ohm damping (wide rsil, checked with heads in a DC run). sqrt(L/C) of
 * the 1 nH package loop is 1.6 ohm against this cell alone and 4.7 ohm
