@@ -33,10 +33,15 @@ Xreference vddq_ref    0          decap_quasistatic
 .meas ac reference_z_100meg  find vm(vddq_ref) at=100e6
 .meas ac reference_z_1g      find vm(vddq_ref) at=1e9
 
-* Capacitance from the reactance at 1 MHz, where the channel is fully charged
+* Capacitance from the reactance, fully charged at 1 MHz and as the edges see
+* it at 1 GHz
 .meas ac decap_x_1meg        find vi(vddq_new) at=1e6
 .meas ac reference_x_1meg    find vi(vddq_ref) at=1e6
+.meas ac decap_x_1g          find vi(vddq_new) at=1e9
+.meas ac reference_x_1g      find vi(vddq_ref) at=1e9
 .meas ac decap_c_pf          param='-1e12 / (6.2832e6 * decap_x_1meg)'
 .meas ac reference_c_pf      param='-1e12 / (6.2832e6 * reference_x_1meg)'
+.meas ac decap_c_1g_pf       param='-1e12 / (6.2832e9 * decap_x_1g)'
+.meas ac reference_c_1g_pf   param='-1e12 / (6.2832e9 * reference_x_1g)'
 
 .end
