@@ -21,6 +21,7 @@ Lfeed_ref  bias        vddq_ref   1
 Itest_ref  0           vddq_ref   dc 0 ac 1
 Xreference vddq_ref    0          decap_quasistatic
 
+* The vm() and vi() measures find no data unless their nodes are saved.
 .save v(vddq_new) v(vddq_ref)
 .ac dec 50 1meg 10g
 

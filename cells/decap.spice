@@ -8,13 +8,19 @@
 * sees the channel resistance that the quasi-static model hides. Fingers are
 * 2 um long because that resistance grows with the square of the length.
 
+* These devices kick the die rails at the first time step of a transient and
+* the package rings for about 10 ns, so a bench must start measuring later
+* than that. A deck of the package and nine cells with nothing else on the
+* rails fails at that first step (timestep too small).
+
 * ------------------------------------------------------------------------------
 * Direct capacitance
 * ------------------------------------------------------------------------------
 
 * 165 pF in inversion at ss and still 165 pF at 1 GHz, above the 150 pF floor
 * for 2 to 4 V/ns edges (SSO methodology paper, Figure 6). Pairs of 10 um
-* fingers keep the gate resistance below 0.25 ohm at 1 GHz.
+* fingers hold its series resistance to 0.22 ohm at 1 GHz, where ten fingers
+* to an instance gave 0.71 ohm.
 XMdirect  vssq vddq   vssq vssq  sg13_lv_nmos  w=20u l=2u ng=2 m=325 rfmode=1
 
 * ------------------------------------------------------------------------------
