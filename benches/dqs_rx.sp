@@ -16,10 +16,13 @@ Vddq    vddq    0  {vddq}
 Vref    ref     0  {0.75 * vddq}
 
 * ------------------------------------------------------------------------------
-* Enable
+* Enables
 * ------------------------------------------------------------------------------
-* en rises at 1.6 ns, inside a low half of DQS at the pad, so no edge is
-* added at the output.
+* bias_en rises at 0.5 ns and en at 1.6 ns, inside a low half of DQS at the
+* pad, so no edge is added at the output.
+Vbias_en  bias_source  0  pwl(0 0 0.5n 0 0.55n {vdd})
+Xbias_pre bias_mid  bias_source  vdd 0 sg13g2_inv_1
+Xbias_drv bias_en   bias_mid     vdd 0 sg13g2_inv_1
 Ven       en_source  0  pwl(0 0 1.6n 0 1.65n {vdd})
 Xen_pre   en_mid  en_source  vdd 0 sg13g2_inv_1
 Xen_drive en      en_mid     vdd 0 sg13g2_inv_1
@@ -45,7 +48,7 @@ Cwire   pad_in  0       30f  $ estimated wire load, pad to receiver
 * ------------------------------------------------------------------------------
 * Receiver, loaded by the delay line at code 0
 * ------------------------------------------------------------------------------
-Xrx      pad_in ref en strobe vdd_rx 0 dqs_receiver
+Xrx      pad_in ref bias_en en strobe vdd_rx 0 dqs_receiver
 Xdelay   strobe en 0 0 0 0 0 0 0 0 delayed vdd 0 delay_line
 Cstrobe  strobe 0 8f  $ estimated wire load, receiver to delay line
 
@@ -94,21 +97,25 @@ Cstrobe  strobe 0 8f  $ estimated wire load, receiver to delay line
 * ------------------------------------------------------------------------------
 * Swing and supply
 * ------------------------------------------------------------------------------
-* With en low the pad still pumps charge through the receiver's kick
-* capacitor into its supply, so rx_off_ua can read about -1 uA.
+* rx_off_ua is taken with both enables low, rx_bias_ua with only bias_en
+* high. The pad pumps charge through the kick capacitor into the receiver's
+* supply while DQS toggles, which moves these by about 1 uA.
 .meas tran pad_max  max v(pad_in) from=4n to=6n
 .meas tran pad_min  min v(pad_in) from=4n to=6n
 .meas tran pad_swing_mv  param='1e3 * (pad_max - pad_min)'
-.meas tran supply_on   avg i(Vdd_rx) from=3.7n to=5.7n
-.meas tran supply_off  avg i(Vdd_rx) from=0.5n to=1.5n
+.meas tran supply_on    avg i(Vdd_rx) from=3.7n to=5.7n
+.meas tran supply_off   avg i(Vdd_rx) from=0.1n to=0.5n
+.meas tran supply_bias  avg i(Vdd_rx) from=1.1n to=1.6n
 .meas tran rx_supply_ua  param='-1e6 * supply_on'
 .meas tran rx_off_ua     param='-1e6 * supply_off'
+.meas tran rx_bias_ua    param='-1e6 * supply_bias'
 
 * ------------------------------------------------------------------------------
 * Disabled output
 * ------------------------------------------------------------------------------
-* DQS already toggles at the pad while en is low.
-.meas tran off_max  max v(strobe) from=0.2n to=1.6n
-.meas tran rx_off_out_mv  param='1e3 * off_max'
+* DQS already toggles at the pad while en is low. The receiver's output
+* follows it once the bias runs, and the delay line's input gate holds it.
+.meas tran off_max  max v(delayed) from=0.2n to=1.6n
+.meas tran line_off_out_mv  param='1e3 * off_max'
 
 .end

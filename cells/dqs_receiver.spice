@@ -2,17 +2,19 @@
 * dqs_receiver.spice: NMOS-input DQS receiver with kicked mirror load
 * ==============================================================================
 
-.subckt dqs_receiver in ref en out vdd vss
+.subckt dqs_receiver in ref bias_en en out vdd vss
 
 * ------------------------------------------------------------------------------
-* Enable and bias
+* Bias
 * ------------------------------------------------------------------------------
-XNen en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPen en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPbias_switch bias_top en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ a few mV drop at the bias current
+* bias_en starts the bias with the read command, ahead of en, because a first
+* edge taken while the bias is still rising comes out tens of ps early or late.
+XNbias_en bias_en_n bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbias_en bias_en_n bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPbias_switch bias_top bias_en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ a few mV drop at the bias current
 XRbias bias_top bias vss rhigh w=0.5u l=1.2u b=0 m=1  $ 75 uA at ss, 99 uA at tt, 137 uA at ff in a DC run
 XNbias_diode bias bias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long L for mirror accuracy
-XNbias_off bias en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds the tail off when disabled
+XNbias_off bias bias_en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds the tail off when disabled
 
 * ------------------------------------------------------------------------------
 * Input stage
@@ -24,7 +26,7 @@ XNref mirror ref tail vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.6
 XNin stage in tail vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XPmirror mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ small gate area keeps the mirror pole fast
 XPload stage mirror vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u  $ 1.3 times the mirror, balances rise and fall
-XPpark stage en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ stage parked high, out low, when disabled
+XPpark stage en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak, parks stage high while the tail is off
 XCkick mirror in cap_cmim w=6.3u l=6.3u  $ 60 fF, bottom plate on the pad side
 Cstage stage vss 1f  $ estimated wire load
 
@@ -37,6 +39,11 @@ Cstage stage vss 1f  $ estimated wire load
 * still trails the pull-down through XNin. The extra current moves the trip
 * point by a few tens of millivolts. A ratio of 1 left the falling delay
 * about 100 ps behind the rising one at ss.
+
+* en only releases the park. Once bias_en is high the pair follows the pad
+* and the weak park loses to it whenever in is above ref, so out can be high
+* while en is low. The delay line's input gate is held by the same en, so no
+* edge passes, and en must rise while DQS is low (read preamble).
 
 * The tail is in triode at ss, because the 0.855 V common mode leaves it only
 * about 0.12 to 0.15 V. Its current then follows the input common mode, which
