@@ -97,9 +97,8 @@ Cstrobe  strobe 0 8f  $ estimated wire load, receiver to delay line
 * ------------------------------------------------------------------------------
 * Swing and supply
 * ------------------------------------------------------------------------------
-* rx_off_ua is taken with both enables low, rx_bias_ua with only bias_en
-* high. The pad pumps charge through the kick capacitor into the receiver's
-* supply while DQS toggles, which moves these by about 1 uA.
+* rx_off_ua is taken with both enables low, before DQS toggles, and
+* rx_bias_ua with only bias_en high.
 .meas tran pad_max  max v(pad_in) from=4n to=6n
 .meas tran pad_min  min v(pad_in) from=4n to=6n
 .meas tran pad_swing_mv  param='1e3 * (pad_max - pad_min)'
