@@ -71,7 +71,7 @@ Ven_source en_source 0 {vdd}
 Xen_a      en_mid    en_source vdd 0 sg13g2_inv_1
 Xen_b      en        en_mid    vdd 0 sg13g2_inv_1
 
-XRX dqs_in vref_dqs en strobe vdd 0 dqs_receiver
+XRX dqs_in vref_dqs en en strobe vdd 0 dqs_receiver
 Cstrobe strobe 0 8f
 
 * The delay line's input split, copied from delay_line.spice, stands in for
