@@ -97,94 +97,107 @@ XMGDP2 pd_top en_n   vddq   vddq sg13_lv_pmos w=12u  l=0.13u ng=6 as=2.72p ad=2.
 * Each step has its own NAND and NOR, so a step that is off holds both of
 * its output devices off and loads pun_x with small gates only.
 
-* base, always on, about 1 V/ns at tt
+* The NMOS of each step is 2.4 to 6 times narrower than its PMOS, so pun
+* falls more slowly than it rises and the pull-up turns on a little after it
+* turns off. That keeps some break-before-make, and the duty cycle it costs
+* is taken back on pd (below).
+
+* base, always on
 * pun carries 554 um of PMOS gate and the trunk, 2.4x the pd load
-XMUBP pun_base pun_x    vddq vddq sg13_lv_pmos w=2.9u  l=0.13u ng=1 as=0.986p ad=0.986p ps=6.48u pd=6.48u
-XMUBN pun_base pun_x    vssq vssq sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMUOP pun      pun_base vddq vddq sg13_lv_pmos w=5.6u  l=0.13u ng=3 as=1.269p ad=1.269p ps=8.83u pd=8.83u
-XMUON pun      pun_base vssq vssq sg13_lv_nmos w=1.7u  l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
+XMUBP pun_base pun_x    vddq vddq sg13_lv_pmos w=3.15u l=0.13u ng=2 as=1.071p ad=0.5355p ps=7.66u  pd=3.83u
+XMUBN pun_base pun_x    vssq vssq sg13_lv_nmos w=1.55u l=0.13u ng=1 as=0.527p ad=0.527p  ps=3.78u  pd=3.78u
+XMUOP pun      pun_base vddq vddq sg13_lv_pmos w=5.6u  l=0.13u ng=3 as=1.269p ad=1.269p  ps=8.827u pd=8.827u
+XMUON pun      pun_base vssq vssq sg13_lv_nmos w=2.3u  l=0.13u ng=2 as=0.782p ad=0.391p  ps=5.96u  pd=2.98u
 
 * step0
-XMU0AP1 pun_p0       pun_x   vddq         vddq sg13_lv_pmos w=3.6u  l=0.13u ng=2 as=1.224p ad=0.612p ps=8.56u  pd=4.28u
-XMU0AP2 pun_p0       step0_q vddq         vddq sg13_lv_pmos w=3.6u  l=0.13u ng=2 as=1.224p ad=0.612p ps=8.56u  pd=4.28u
-XMU0AN1 pun_p0       pun_x   pun_p0_stack vssq sg13_lv_nmos w=3.6u  l=0.13u ng=2 as=1.224p ad=0.612p ps=8.56u  pd=4.28u
-XMU0AN2 pun_p0_stack step0_q vssq         vssq sg13_lv_nmos w=3.6u  l=0.13u ng=2 as=1.224p ad=0.612p ps=8.56u  pd=4.28u
-XMU0BP1 pun_n0       pun_x   pun_n0_stack vddq sg13_lv_pmos w=3u    l=0.13u ng=2 as=1.02p  ad=0.51p  ps=7.36u  pd=3.68u
-XMU0BP2 pun_n0_stack step0_n vddq         vddq sg13_lv_pmos w=3u    l=0.13u ng=2 as=1.02p  ad=0.51p  ps=7.36u  pd=3.68u
-XMU0BN1 pun_n0       pun_x   vssq         vssq sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u  pd=2.18u
-XMU0BN2 pun_n0       step0_n vssq         vssq sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u  pd=2.18u
-XMU0P   pun          pun_p0  vddq         vddq sg13_lv_pmos w=8.95u l=0.13u ng=4 as=2.282p ad=1.522p ps=15.46u pd=10.31u
-XMU0N   pun          pun_n0  vssq         vssq sg13_lv_nmos w=1.85u l=0.13u ng=1 as=0.629p ad=0.629p ps=4.38u  pd=4.38u
+XMU0AP1 pun_p0       pun_x   vddq         vddq sg13_lv_pmos w=3.6u  l=0.13u ng=2 as=1.224p ad=0.612p  ps=8.56u  pd=4.28u
+XMU0AP2 pun_p0       step0_q vddq         vddq sg13_lv_pmos w=3.6u  l=0.13u ng=2 as=1.224p ad=0.612p  ps=8.56u  pd=4.28u
+XMU0AN1 pun_p0       pun_x   pun_p0_stack vssq sg13_lv_nmos w=3.6u  l=0.13u ng=2 as=1.224p ad=0.612p  ps=8.56u  pd=4.28u
+XMU0AN2 pun_p0_stack step0_q vssq         vssq sg13_lv_nmos w=3.6u  l=0.13u ng=2 as=1.224p ad=0.612p  ps=8.56u  pd=4.28u
+XMU0BP1 pun_n0       pun_x   pun_n0_stack vddq sg13_lv_pmos w=4.05u l=0.13u ng=2 as=1.377p ad=0.6885p ps=9.46u  pd=4.73u
+XMU0BP2 pun_n0_stack step0_n vddq         vddq sg13_lv_pmos w=4.05u l=0.13u ng=2 as=1.377p ad=0.6885p ps=9.46u  pd=4.73u
+XMU0BN1 pun_n0       pun_x   vssq         vssq sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p   ps=2.68u  pd=2.68u
+XMU0BN2 pun_n0       step0_n vssq         vssq sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p   ps=2.68u  pd=2.68u
+XMU0P   pun          pun_p0  vddq         vddq sg13_lv_pmos w=8.95u l=0.13u ng=4 as=2.282p ad=1.522p  ps=15.46u pd=10.31u
+XMU0N   pun          pun_n0  vssq         vssq sg13_lv_nmos w=2.5u  l=0.13u ng=2 as=0.85p  ad=0.425p  ps=6.36u  pd=3.18u
 
 * step1
-XMU1AP1 pun_p1       pun_x   vddq         vddq sg13_lv_pmos w=5.15u l=0.13u ng=3 as=1.167p ad=1.167p ps=8.23u  pd=8.23u
-XMU1AP2 pun_p1       step1_q vddq         vddq sg13_lv_pmos w=5.15u l=0.13u ng=3 as=1.167p ad=1.167p ps=8.23u  pd=8.23u
-XMU1AN1 pun_p1       pun_x   pun_p1_stack vssq sg13_lv_nmos w=5.15u l=0.13u ng=3 as=1.167p ad=1.167p ps=8.23u  pd=8.23u
-XMU1AN2 pun_p1_stack step1_q vssq         vssq sg13_lv_nmos w=5.15u l=0.13u ng=3 as=1.167p ad=1.167p ps=8.23u  pd=8.23u
-XMU1BP1 pun_n1       pun_x   pun_n1_stack vddq sg13_lv_pmos w=4.1u  l=0.13u ng=2 as=1.394p ad=0.697p ps=9.56u  pd=4.78u
-XMU1BP2 pun_n1_stack step1_n vddq         vddq sg13_lv_pmos w=4.1u  l=0.13u ng=2 as=1.394p ad=0.697p ps=9.56u  pd=4.78u
-XMU1BN1 pun_n1       pun_x   vssq         vssq sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMU1BN2 pun_n1       step1_n vssq         vssq sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMU1P   pun          pun_p1  vddq         vddq sg13_lv_pmos w=12.9u l=0.13u ng=6 as=2.924p ad=2.193p ps=19.92u pd=14.94u
-XMU1N   pun          pun_n1  vssq         vssq sg13_lv_nmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u  pd=5.78u
+XMU1AP1 pun_p1       pun_x   vddq         vddq sg13_lv_pmos w=5.15u l=0.13u ng=3 as=1.167p ad=1.167p  ps=8.227u pd=8.227u
+XMU1AP2 pun_p1       step1_q vddq         vddq sg13_lv_pmos w=5.15u l=0.13u ng=3 as=1.167p ad=1.167p  ps=8.227u pd=8.227u
+XMU1AN1 pun_p1       pun_x   pun_p1_stack vssq sg13_lv_nmos w=5.15u l=0.13u ng=3 as=1.167p ad=1.167p  ps=8.227u pd=8.227u
+XMU1AN2 pun_p1_stack step1_q vssq         vssq sg13_lv_nmos w=5.15u l=0.13u ng=3 as=1.167p ad=1.167p  ps=8.227u pd=8.227u
+XMU1BP1 pun_n1       pun_x   pun_n1_stack vddq sg13_lv_pmos w=5.55u l=0.13u ng=3 as=1.258p ad=1.258p  ps=8.76u  pd=8.76u
+XMU1BP2 pun_n1_stack step1_n vddq         vddq sg13_lv_pmos w=5.55u l=0.13u ng=3 as=1.258p ad=1.258p  ps=8.76u  pd=8.76u
+XMU1BN1 pun_n1       pun_x   vssq         vssq sg13_lv_nmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p  ps=3.38u  pd=3.38u
+XMU1BN2 pun_n1       step1_n vssq         vssq sg13_lv_nmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p  ps=3.38u  pd=3.38u
+XMU1P   pun          pun_p1  vddq         vddq sg13_lv_pmos w=12.9u l=0.13u ng=6 as=2.924p ad=2.193p  ps=19.92u pd=14.94u
+XMU1N   pun          pun_n1  vssq         vssq sg13_lv_nmos w=3.45u l=0.13u ng=2 as=1.173p ad=0.5865p ps=8.26u  pd=4.13u
 
 * step2
-XMU2AP1 pun_p2       pun_x   vddq         vddq sg13_lv_pmos w=8.05u  l=0.13u ng=4  as=2.053p ad=1.369p ps=14.12u pd=9.41u
-XMU2AP2 pun_p2       step2_q vddq         vddq sg13_lv_pmos w=8.05u  l=0.13u ng=4  as=2.053p ad=1.369p ps=14.12u pd=9.41u
-XMU2AN1 pun_p2       pun_x   pun_p2_stack vssq sg13_lv_nmos w=8.05u  l=0.13u ng=4  as=2.053p ad=1.369p ps=14.12u pd=9.41u
-XMU2AN2 pun_p2_stack step2_q vssq         vssq sg13_lv_nmos w=8.05u  l=0.13u ng=4  as=2.053p ad=1.369p ps=14.12u pd=9.41u
-XMU2BP1 pun_n2       pun_x   pun_n2_stack vddq sg13_lv_pmos w=3.8u   l=0.13u ng=2  as=1.292p ad=0.646p ps=8.96u  pd=4.48u
-XMU2BP2 pun_n2_stack step2_n vddq         vddq sg13_lv_pmos w=3.8u   l=0.13u ng=2  as=1.292p ad=0.646p ps=8.96u  pd=4.48u
-XMU2BN1 pun_n2       pun_x   vssq         vssq sg13_lv_nmos w=0.95u  l=0.13u ng=1  as=0.323p ad=0.323p ps=2.58u  pd=2.58u
-XMU2BN2 pun_n2       step2_n vssq         vssq sg13_lv_nmos w=0.95u  l=0.13u ng=1  as=0.323p ad=0.323p ps=2.58u  pd=2.58u
-XMU2P   pun          pun_p2  vddq         vddq sg13_lv_pmos w=20.15u l=0.13u ng=10 as=4.111p ad=3.425p ps=28.26u pd=23.55u
-XMU2N   pun          pun_n2  vssq         vssq sg13_lv_nmos w=2.4u   l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u  pd=5.48u
+XMU2AP1 pun_p2       pun_x   vddq         vddq sg13_lv_pmos w=8.05u  l=0.13u ng=4 as=2.053p ad=1.369p  ps=14.12u pd=9.41u
+XMU2AP2 pun_p2       step2_q vddq         vddq sg13_lv_pmos w=8.05u  l=0.13u ng=4 as=2.053p ad=1.369p  ps=14.12u pd=9.41u
+XMU2AN1 pun_p2       pun_x   pun_p2_stack vssq sg13_lv_nmos w=8.05u  l=0.13u ng=4 as=2.053p ad=1.369p  ps=14.12u pd=9.41u
+XMU2AN2 pun_p2_stack step2_q vssq         vssq sg13_lv_nmos w=8.05u  l=0.13u ng=4 as=2.053p ad=1.369p  ps=14.12u pd=9.41u
+XMU2BP1 pun_n2       pun_x   pun_n2_stack vddq sg13_lv_pmos w=5.15u  l=0.13u ng=3 as=1.167p ad=1.167p  ps=8.227u pd=8.227u
+XMU2BP2 pun_n2_stack step2_n vddq         vddq sg13_lv_pmos w=5.15u  l=0.13u ng=3 as=1.167p ad=1.167p  ps=8.227u pd=8.227u
+XMU2BN1 pun_n2       pun_x   vssq         vssq sg13_lv_nmos w=1.3u   l=0.13u ng=1 as=0.442p ad=0.442p  ps=3.28u  pd=3.28u
+XMU2BN2 pun_n2       step2_n vssq         vssq sg13_lv_nmos w=1.3u   l=0.13u ng=1 as=0.442p ad=0.442p  ps=3.28u  pd=3.28u
+XMU2P   pun          pun_p2  vddq         vddq sg13_lv_pmos w=20.15u l=0.13u ng=9 as=3.806p ad=3.806p  ps=25.79u pd=25.79u
+XMU2N   pun          pun_n2  vssq         vssq sg13_lv_nmos w=3.25u  l=0.13u ng=2 as=1.105p ad=0.5525p ps=7.86u  pd=3.93u
 
 * ------------------------------------------------------------------------------
 * Pull-down gate drive
 * ------------------------------------------------------------------------------
 
-* base, always on, about 1 V/ns at tt
+* Both edges of the POD pad follow pd more than pun, because the DRAM's
+* termination lifts the pad as soon as the pull-down lets go. The high time
+* at the DRAM depends on both the PMOS to NMOS ratio of this stage and its
+* strength, so the two were set together with the wduty bench at tt, ss and
+* ff. Each step's PMOS is 4.6 to 7.7 times its NMOS (3 in the base). At half
+* these widths DQS is high for 340 ps of 1 ns at ss, and with a ratio near 2
+* it is high for over 600 ps at tt.
+
+* base, always on
 * pd carries 227 um of NMOS gate and the trunk
-XMDBP pd_base pd_x    vddq vddq sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMDBN pd_base pd_x    vssq vssq sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMDOP pd      pd_base vddq vddq sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
-XMDON pd      pd_base vssq vssq sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMDBP pd_base pd_x    vddq vddq sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p  ps=5.18u pd=5.18u
+XMDBN pd_base pd_x    vssq vssq sg13_lv_nmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p  ps=2.98u pd=2.98u
+XMDOP pd      pd_base vddq vddq sg13_lv_pmos w=4.25u l=0.13u ng=2 as=1.445p ad=0.7225p ps=9.86u pd=4.93u
+XMDON pd      pd_base vssq vssq sg13_lv_nmos w=1.4u  l=0.13u ng=1 as=0.476p ad=0.476p  ps=3.48u pd=3.48u
 
 * step0
-XMD0AP1 pd_p0       pd_x    vddq        vddq sg13_lv_pmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMD0AP2 pd_p0       step0_q vddq        vddq sg13_lv_pmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMD0AN1 pd_p0       pd_x    pd_p0_stack vssq sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMD0AN2 pd_p0_stack step0_q vssq        vssq sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMD0BP1 pd_n0       pd_x    pd_n0_stack vddq sg13_lv_pmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMD0BP2 pd_n0_stack step0_n vddq        vddq sg13_lv_pmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMD0BN1 pd_n0       pd_x    vssq        vssq sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD0BN2 pd_n0       step0_n vssq        vssq sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD0P   pd          pd_p0   vddq        vddq sg13_lv_pmos w=3.7u  l=0.13u ng=2 as=1.258p ad=0.629p ps=8.76u pd=4.38u
-XMD0N   pd          pd_n0   vssq        vssq sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMD0AP1 pd_p0       pd_x    vddq        vddq sg13_lv_pmos w=2.7u  l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u  pd=3.38u
+XMD0AP2 pd_p0       step0_q vddq        vddq sg13_lv_pmos w=2.7u  l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u  pd=3.38u
+XMD0AN1 pd_p0       pd_x    pd_p0_stack vssq sg13_lv_nmos w=2.7u  l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u  pd=3.38u
+XMD0AN2 pd_p0_stack step0_q vssq        vssq sg13_lv_nmos w=2.7u  l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u  pd=3.38u
+XMD0BP1 pd_n0       pd_x    pd_n0_stack vddq sg13_lv_pmos w=2.5u  l=0.13u ng=2 as=0.85p  ad=0.425p ps=6.36u  pd=3.18u
+XMD0BP2 pd_n0_stack step0_n vddq        vddq sg13_lv_pmos w=2.5u  l=0.13u ng=2 as=0.85p  ad=0.425p ps=6.36u  pd=3.18u
+XMD0BN1 pd_n0       pd_x    vssq        vssq sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMD0BN2 pd_n0       step0_n vssq        vssq sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMD0P   pd          pd_p0   vddq        vddq sg13_lv_pmos w=6.85u l=0.13u ng=4 as=1.747p ad=1.165p ps=12.32u pd=8.21u
+XMD0N   pd          pd_n0   vssq        vssq sg13_lv_nmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
 
 * step1
-XMD1AP1 pd_p1       pd_x    vddq        vddq sg13_lv_pmos w=2.1u  l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMD1AP2 pd_p1       step1_q vddq        vddq sg13_lv_pmos w=2.1u  l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMD1AN1 pd_p1       pd_x    pd_p1_stack vssq sg13_lv_nmos w=2.1u  l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMD1AN2 pd_p1_stack step1_q vssq        vssq sg13_lv_nmos w=2.1u  l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMD1BP1 pd_n1       pd_x    pd_n1_stack vddq sg13_lv_pmos w=1.7u  l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
-XMD1BP2 pd_n1_stack step1_n vddq        vddq sg13_lv_pmos w=1.7u  l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
-XMD1BN1 pd_n1       pd_x    vssq        vssq sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMD1BN2 pd_n1       step1_n vssq        vssq sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMD1P   pd          pd_p1   vddq        vddq sg13_lv_pmos w=5.3u  l=0.13u ng=3 as=1.201p ad=1.201p ps=8.43u pd=8.43u
-XMD1N   pd          pd_n1   vssq        vssq sg13_lv_nmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u
+XMD1AP1 pd_p1       pd_x    vddq        vddq sg13_lv_pmos w=3.9u l=0.13u ng=2 as=1.326p ad=0.663p ps=9.16u pd=4.58u
+XMD1AP2 pd_p1       step1_q vddq        vddq sg13_lv_pmos w=3.9u l=0.13u ng=2 as=1.326p ad=0.663p ps=9.16u pd=4.58u
+XMD1AN1 pd_p1       pd_x    pd_p1_stack vssq sg13_lv_nmos w=3.9u l=0.13u ng=2 as=1.326p ad=0.663p ps=9.16u pd=4.58u
+XMD1AN2 pd_p1_stack step1_q vssq        vssq sg13_lv_nmos w=3.9u l=0.13u ng=2 as=1.326p ad=0.663p ps=9.16u pd=4.58u
+XMD1BP1 pd_n1       pd_x    pd_n1_stack vddq sg13_lv_pmos w=3.4u l=0.13u ng=2 as=1.156p ad=0.578p ps=8.16u pd=4.08u
+XMD1BP2 pd_n1_stack step1_n vddq        vddq sg13_lv_pmos w=3.4u l=0.13u ng=2 as=1.156p ad=0.578p ps=8.16u pd=4.08u
+XMD1BN1 pd_n1       pd_x    vssq        vssq sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMD1BN2 pd_n1       step1_n vssq        vssq sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMD1P   pd          pd_p1   vddq        vddq sg13_lv_pmos w=9.8u l=0.13u ng=5 as=1.999p ad=1.999p ps=13.8u pd=13.8u
+XMD1N   pd          pd_n1   vssq        vssq sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
 * step2
-XMD2AP1 pd_p2       pd_x    vddq        vddq sg13_lv_pmos w=3.3u  l=0.13u ng=2 as=1.122p ad=0.561p ps=7.96u  pd=3.98u
-XMD2AP2 pd_p2       step2_q vddq        vddq sg13_lv_pmos w=3.3u  l=0.13u ng=2 as=1.122p ad=0.561p ps=7.96u  pd=3.98u
-XMD2AN1 pd_p2       pd_x    pd_p2_stack vssq sg13_lv_nmos w=3.3u  l=0.13u ng=2 as=1.122p ad=0.561p ps=7.96u  pd=3.98u
-XMD2AN2 pd_p2_stack step2_q vssq        vssq sg13_lv_nmos w=3.3u  l=0.13u ng=2 as=1.122p ad=0.561p ps=7.96u  pd=3.98u
-XMD2BP1 pd_n2       pd_x    pd_n2_stack vddq sg13_lv_pmos w=1.55u l=0.13u ng=1 as=0.527p ad=0.527p ps=3.78u  pd=3.78u
-XMD2BP2 pd_n2_stack step2_n vddq        vddq sg13_lv_pmos w=1.55u l=0.13u ng=1 as=0.527p ad=0.527p ps=3.78u  pd=3.78u
-XMD2BN1 pd_n2       pd_x    vssq        vssq sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u  pd=1.48u
-XMD2BN2 pd_n2       step2_n vssq        vssq sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u  pd=1.48u
-XMD2P   pd          pd_p2   vddq        vddq sg13_lv_pmos w=8.3u  l=0.13u ng=4 as=2.117p ad=1.411p ps=14.49u pd=9.66u
-XMD2N   pd          pd_n2   vssq        vssq sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMD2AP1 pd_p2       pd_x    vddq        vddq sg13_lv_pmos w=6.1u   l=0.13u ng=3 as=1.383p ad=1.383p ps=9.493u pd=9.493u
+XMD2AP2 pd_p2       step2_q vddq        vddq sg13_lv_pmos w=6.1u   l=0.13u ng=3 as=1.383p ad=1.383p ps=9.493u pd=9.493u
+XMD2AN1 pd_p2       pd_x    pd_p2_stack vssq sg13_lv_nmos w=6.1u   l=0.13u ng=3 as=1.383p ad=1.383p ps=9.493u pd=9.493u
+XMD2AN2 pd_p2_stack step2_q vssq        vssq sg13_lv_nmos w=6.1u   l=0.13u ng=3 as=1.383p ad=1.383p ps=9.493u pd=9.493u
+XMD2BP1 pd_n2       pd_x    pd_n2_stack vddq sg13_lv_pmos w=3.1u   l=0.13u ng=2 as=1.054p ad=0.527p ps=7.56u  pd=3.78u
+XMD2BP2 pd_n2_stack step2_n vddq        vddq sg13_lv_pmos w=3.1u   l=0.13u ng=2 as=1.054p ad=0.527p ps=7.56u  pd=3.78u
+XMD2BN1 pd_n2       pd_x    vssq        vssq sg13_lv_nmos w=0.8u   l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u
+XMD2BN2 pd_n2       step2_n vssq        vssq sg13_lv_nmos w=0.8u   l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u
+XMD2P   pd          pd_p2   vddq        vddq sg13_lv_pmos w=15.35u l=0.13u ng=7 as=2.982p ad=2.982p ps=20.26u pd=20.26u
+XMD2N   pd          pd_n2   vssq        vssq sg13_lv_nmos w=2u     l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 .ends predriver
