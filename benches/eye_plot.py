@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# eye_plot.py: read eye at the slicer input from a lane run
+# eye_plot.py: read eye at the slicer input against Vref
 # ==============================================================================
 
 import json
@@ -24,7 +24,7 @@ def main(run, output):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for burst in summary["bursts"]:
         wave = measure.read_wrdata(run / burst["file"])
-        t, v = wave["time"], wave["v(xslice.dq_in)"]
+        t, v = wave["time"], wave["v(dq_in)"] - wave["v(vref)"]
         start = burst["start"]
         stop = start + burst["bits"] * ui
         keep = (t >= start - 0.5 * ui) & (t <= stop)
@@ -33,9 +33,9 @@ def main(run, output):
         for index in np.unique(trace):
             part = trace == index
             axes.plot(1e12 * phase[part], v[keep][part], color="tab:blue", linewidth=0.4, alpha=0.5)
-    axes.axhline(summary["vref"], color="tab:red", linewidth=0.8)
+    axes.axhline(0.0, color="tab:red", linewidth=0.8)
     axes.set_xlabel("Time in two UI (ps)")
-    axes.set_ylabel("Slicer input (V)")
+    axes.set_ylabel("Slicer input less Vref (V)")
     axes.set_title(f"Read eye at {summary['corner']}, {summary['bits']} bits, schematic: "
                    f"{summary['height_mv']:.0f} mV, {summary['width_ui']:.2f} UI", fontsize=9)
     axes.grid(alpha=0.3)

@@ -5,6 +5,7 @@
 # The codes that the logic will find on the model (segment, Vref, DQS trim, RX
 # and TX delay) are found here from short block runs at the same corner.
 
+import argparse
 import json
 import resource
 import sys
@@ -21,10 +22,10 @@ import replay      # noqa: E402
 import spice       # noqa: E402
 import stimulus    # noqa: E402
 
-UI = 500e-12
-CLOCK = 2 * UI
-WORD_PERIOD = 16 * UI
+CLOCK = 1e-9                   # ck1g
+WORD_PERIOD = 8 * CLOCK        # ck125
 CLOCK_START = 100e-12
+RATES = {"2g": (500e-12, 0), "1g": (1e-9, 1)}   # UI, half_rate
 SLEW = (1, 0)                  # slew1 slew0
 DRAM_VREF_SHARE = 0.75
 
@@ -36,7 +37,7 @@ HALF_FIRST = (0, 64)           # first pattern bit of each half
 HALF_BITS = (64, 63)           # pattern bits compared in each half
 
 ROOT = spice.ROOT
-LEVELS = ["cells/serializer.spice", "cells/driver.spice", "cells/slice.spice"]
+BLOCKS = ["cells/serializer.spice", "cells/driver.spice"]
 BENCH_MODELS = ["benches/channel.spice", "benches/dram.spice", "benches/package.spice"]
 TX_GEAR = ROOT / "build/tx_gear/tx_gear.spice"
 
@@ -52,7 +53,7 @@ def preamble(corner, title, gear=False):
         f".include {corner['netlist']}",
         f".include {spice.kit_stdcells()}",
     ]
-    lines += [f".include {ROOT / path}" for path in LEVELS + BENCH_MODELS]
+    lines += [f".include {ROOT / path}" for path in BLOCKS + LEVELS + BENCH_MODELS]
     if gear:
         lines.append(f".include {TX_GEAR}")
     lines += [".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 noopiter gminsteps=0", ""]
@@ -75,19 +76,6 @@ def supplies(corner):
         "Vm_vddq_dqs  vddq_die    vddq_dqs_sl 0",
         "Vm_vssq_dqs  vssq_dqs_sl vssq_die    0",
     ]
-
-
-SLICE_PORTS = (
-    "ck125 ck250 ck500 ck1g rst_n half_rate "
-    + " ".join(f"word_{bit}" for bit in range(16))
-    + " dq_oe dq_odt dqs_oe dqs_odt slew0 slew1 "
-    + " ".join(f"pu{bit}" for bit in range(6)) + " " + " ".join(f"pd{bit}" for bit in range(6))
-    + " tx_en " + " ".join(f"tc{bit}" for bit in range(5)) + " " + " ".join(f"tf{bit}" for bit in range(3))
-    + " rx_en " + " ".join(f"rc{bit}" for bit in range(5)) + " " + " ".join(f"rf{bit}" for bit in range(3))
-    + " " + " ".join(f"v{bit}" for bit in range(6)) + " " + " ".join(f"t{bit}" for bit in range(4))
-    + " vref_en q_rise q_fall dq dqs"
-).split()
-SLICE_SUPPLIES = "vdd_sl 0 vddq_sl vssq_sl vddq_dq_sl vssq_dq_sl vdd_dqs_sl vddq_dqs_sl vssq_dqs_sl"
 
 
 def code_bits(prefix, value, width):
@@ -269,17 +257,19 @@ def write_common(corner, codes, lines):
 
 
 def write_dq_phase(corner, folder, codes):
-    """Delay of DQ crossings at the DRAM after ck1g edges, modulo one UI."""
+    """Delay of DQ crossings at the DRAM after edges of the clock that DQS
+    comes from (ck1g, or ck500 at half rate), modulo one UI."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     threshold = DRAM_VREF_SHARE * vddq
-    lines = preamble(corner, "* write DQ phase after ck1g")
+    reference = "ck500" if HALF_RATE else "ck1g"
+    lines = preamble(corner, f"* write DQ phase after {reference}")
     lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}"]
     write_common(corner, codes, lines)
     lines += stimulus.clock("ck1g", "ck1g", CLOCK, CLOCK_START, vdd)
     lines += stimulus.clock("ck500", "ck500", 2 * CLOCK, CLOCK_START, vdd)
     lines += stimulus.clock("ck250", "ck250", 4 * CLOCK, CLOCK_START, vdd)
     for bit in range(8):
-        lines += stimulus.static(f"d{bit}", f"d{bit}", (bit + 1) % 2, vdd)
+        lines += stimulus.static(f"d{bit}", f"d{bit}", (bit // repeat() + 1) % 2, vdd)
     lines += [
         "Xser d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500 ck1g q vdd 0 serializer",
         "Cq q 0 10f",
@@ -294,18 +284,23 @@ def write_dq_phase(corner, folder, codes):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        "linearize v(ck1g) v(far)",
-        "wrdata dq_phase.txt v(ck1g) v(far)",
+        f"linearize v({reference}) v(far)",
+        f"wrdata dq_phase.txt v({reference}) v(far)",
         ".endc",
         ".end",
     ]
     spice.run("\n".join(lines) + "\n", folder, "dq_phase")
     wave = measure.read_wrdata(folder / "dq_phase.txt")
     t = wave["time"]
-    clock_edges = measure.crossings(t, wave["v(ck1g)"], 0.5 * vdd, "both")
+    clock_edges = measure.crossings(t, wave[f"v({reference})"], 0.5 * vdd, "both")
     data_edges = measure.crossings(t, wave["v(far)"], threshold, "both")
     settled = 6e-9
     return lanemeas.phase_after(clock_edges[clock_edges > settled - UI], data_edges[data_edges > settled], UI)
+
+
+def has_clock_select(corner):
+    """True once the netlist holds the TX DQS clock select."""
+    return ".subckt dqs_clock_select" in Path(corner["netlist"]).read_text().lower()
 
 
 def write_strobe_deck(corner, codes, delay_code):
@@ -319,9 +314,15 @@ def write_strobe_deck(corner, codes, delay_code):
         lines += stimulus.static(name, name, level, vdd)
     lines += stimulus.static("txen", "tx_en", 1, vdd)
     lines += stimulus.logic("ck", "ck", [(1.0e-9, 1), (4.0e-9, 0)], 0, vdd, )
+    line_clock = "ck"
+    if has_clock_select(corner):
+        fast, slow = ("ck_off", "ck") if HALF_RATE else ("ck", "ck_off")
+        lines += stimulus.static("ck_off", "ck_off", 0, vdd) + stimulus.static("half", "half_rate", HALF_RATE, vdd)
+        lines += [f"Xsel {fast} {slow} half_rate dqs_ck vdd 0 dqs_clock_select"]
+        line_clock = "dqs_ck"
     lines += [
         "Cck ck 0 20f",
-        "Xdly ck tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd 0 delay_line",
+        f"Xdly {line_clock} tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd 0 delay_line",
         "Cdqs dqs_tx 0 10f",
         "Xdrv dqs_tx oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs vdd 0 vddq 0 driver",
         "Xpad dqs vddq 0 pad_esd",
@@ -348,30 +349,64 @@ def write_strobe_delay(corner, folder, codes, delay_code):
 # ------------------------------------------------------------------------------
 # Lane runs
 # ------------------------------------------------------------------------------
-# The lane is simulated as write decks and read decks, run side by side, each
-# with every block of the slice and the idle direction held idle. The 127-bit
-# pattern goes in two bursts of 64 and 63 bits, each in its own deck, so that no
-# deck runs longer than about half an hour of CPU. A short record run of the DQ
-# transmit path gives the currents that the other eight lanes replay during
-# each write.
+# The lane is simulated as write decks and read decks, run side by side. Each
+# deck holds the slice levels that its bits pass through and those that load
+# its nets, and a logic stand-in holds every input of a level left out. The
+# 127-bit pattern goes in two bursts of 64 and 63 bits, each in its own deck.
+# A short record run of this lane's DQ driver gives the die-side currents that
+# the other eight lanes replay, in the write and in the read alike.
 
-WRITE_END = 56.5e-9
+CAPTURE_START = 20e-9
 READ_FIRST_BIT = 6e-9
 WORD_DELAY = 300e-12
 GEAR_CLOCK_TO_D = 185e-12
 REPLAY_TOLERANCE = 30e-6
+REPLAY_LANES = 8
+COMPARE_START = 22e-9
 SLICE_PROBES = ["i(vm_vdd)", "i(vm_vdd_dqs)", "i(vm_vddq)", "i(vm_vssq)", "i(vm_vddq_dq)",
                 "i(vm_vssq_dq)", "i(vm_vddq_dqs)", "i(vm_vssq_dqs)", "i(vm_return)",
                 "v(vdd)", "v(vddq_die)", "v(vssq_die)"]
 WRITE_PROBES = ["v(dq_far)", "v(dqs_far)", "v(dram_dq_src)", "i(vdram_dq)", "v(dram_dqs_src)",
                 "i(vdram_dqs)"] + SLICE_PROBES
-READ_PROBES = ["v(dq)", "v(dqs)", "v(xslice.dq_in)", "v(xslice.sclk)", "v(xslice.sclkb)",
-               "v(q_rise)", "v(q_fall)"]
+READ_PROBES = ["v(dq)", "v(dqs)", "v(dq_in)", "v(vref)", "v(sclk)", "v(sclkb)", "v(q_rise)", "v(q_fall)",
+               "i(vm_vddq_dq)", "@brep_vddq[i]", "v(vddq_die)", "v(vssq_die)"]
 RECORD_PROBES = ["i(vm_vddq_dq)", "i(vm_vssq_dq)"]
+
+LEVELS = ["cells/slice_tx.spice", "cells/slice_io.spice", "cells/slice_inputs.spice", "cells/slice_rx.spice"]
+
+
+def ports(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width))
+
+
+# Slice levels as the lane decks place them
+TX_LEVEL = ("Xtx ck125 ck250 ck500 ck1g rst_n half_rate " + ports("word_", 16)
+            + f" tx_en {ports('tc', 5)} {ports('tf', 3)} ser_q dqs_tx vdd_sl 0 vdd_dqs_sl slice_tx")
+IO_LEVEL = (f"Xio ser_q dqs_tx dq_oe dq_odt dqs_oe dqs_odt slew0 slew1 {ports('pu', 6)} {ports('pd', 6)}"
+            " dq dqs dq_in dqs_in vdd_sl 0 vddq_sl vssq_sl vddq_dq_sl vssq_dq_sl vdd_dqs_sl vddq_dqs_sl"
+            " vssq_dqs_sl slice_io")
+INPUTS_LEVEL = "Xin dq_in dqs_in vref vref_dqs rx_en sclk sclkb dqs_rx q_rise q_fall vdd_sl 0 slice_inputs"
+RX_LEVEL = (f"Xrx dqs_rx rx_en {ports('rc', 5)} {ports('rf', 3)} {ports('v', 6)} {ports('t', 4)} vref_en"
+            " sclk sclkb vref vref_dqs vdd_sl 0 vddq_sl vssq_sl slice_rx")
+
+
+def configure(rate):
+    """Module timing for one line rate."""
+    global UI, HALF_RATE, WRITE_END
+    UI, HALF_RATE = RATES[rate]
+    WRITE_END = CAPTURE_START + (WRITE_SKIP + HALF_BITS[0]) * UI + 3.5e-9
+
+
+configure("2g")
+
+
+def repeat():
+    """Serializer slots that carry one bit."""
+    return 1 + HALF_RATE
 
 
 def write_words():
-    return int(np.ceil(WRITE_END / WORD_PERIOD)) + 1
+    return int(np.ceil(WRITE_END / (repeat() * WORD_PERIOD))) + 1
 
 
 def clocks(vdd):
@@ -388,23 +423,48 @@ def pattern(first_bit, count):
     return measure.prbs7(first_bit + count)[first_bit:]
 
 
-def words(vdd, active, first_bit):
-    """The logic's 16-bit words, a PRBS7 stream from first_bit with word[0] first."""
+def words(vdd, first_bit):
+    """The logic's 16-bit words, a PRBS7 stream from first_bit with word[0]
+    first. At half rate a word is held for two ck125 cycles."""
     count = write_words()
     stream = pattern(first_bit, 16 * count)
     lines = ["* logic stand-in: words"]
     for bit in range(16):
-        changes = [(CLOCK_START + WORD_DELAY + k * WORD_PERIOD, int(stream[16 * k + bit]))
-                   for k in range(count)] if active else []
+        changes = [(CLOCK_START + WORD_DELAY + k * repeat() * WORD_PERIOD, int(stream[16 * k + bit]))
+                   for k in range(count)]
         lines += stimulus.logic(f"w{bit}", f"word_{bit}", changes, 0, vdd)
-    lines += stimulus.logic("rst", "rst_n", [(6.0e-9, 1)] if active else [], 0, vdd)
-    lines += stimulus.static("half", "half_rate", 0, vdd)
+    lines += stimulus.logic("rst", "rst_n", [(6.0e-9, 1)], 0, vdd)
+    lines += stimulus.static("half", "half_rate", HALF_RATE, vdd)
     return lines
 
 
+def drive_codes(codes):
+    return (code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6)
+            + [("slew0", SLEW[1]), ("slew1", SLEW[0])])
+
+
+def held_levels(vdd, setting):
+    lines = []
+    for name, level in setting:
+        lines += stimulus.static(name, name, level, vdd)
+    return lines
+
+
+def receive_controls(vdd, write, rx_enable=None):
+    """Receiver enables and slicer clocks as the bench holds or times them.
+
+    A write holds rx_en low and the slicer clocks where rx_en low leaves them
+    (sclk low, sclkb high). A read raises rx_en in the DQS preamble.
+    """
+    lines = ["* logic stand-in: receiver controls"]
+    if write:
+        return lines + held_levels(vdd, [("rx_en", 0), ("sclk", 0), ("sclkb", 1)])
+    return lines + stimulus.logic("rxen", "rx_en", [(rx_enable, 1)], 0, vdd)
+
+
 def finish(lines, stop, probes, output):
-    # Only the probes are kept: the deck has about 20,000 unknowns, and a full
-    # save holds every one of them at every time point.
+    # Only the probes are saved, because a full save holds every unknown of the
+    # deck at every time point.
     lines += [
         ".save " + " ".join(probes),
         f".tran 2p {stop:.6e} 0 25p",
@@ -423,88 +483,61 @@ def finish(lines, stop, probes, output):
     return "\n".join(lines) + "\n"
 
 
+# ------------------------------------------------------------------------------
+# Record decks
+# ------------------------------------------------------------------------------
+
 def byte_changes(stream, bit):
     """Changes of serializer input d[bit] as the gearbox presents bytes: the
-    low byte of word k on the ck250 edge 4 ns after the clk125 edge that takes
-    word k, the high byte 4 ns later, each after the gearbox's clock to d."""
+    first byte of word k on the ck250 edge 4 ns after the clk125 edge that
+    takes word k, each later byte 4 ns after the one before, each after the
+    gearbox's clock to d. At half rate a byte holds four bits, each twice."""
     changes = []
-    for index in range(len(stream) // 8):
-        word, half = divmod(index, 2)
-        edge = CLOCK_START + (word + 1) * WORD_PERIOD + (half + 1) * 4 * CLOCK
-        changes.append((edge + GEAR_CLOCK_TO_D, int(stream[8 * index + bit])))
+    per_byte = 8 // repeat()
+    for index in range(len(stream) // per_byte):
+        word, byte = divmod(index, 16 // per_byte)
+        edge = CLOCK_START + (repeat() * word + 1) * WORD_PERIOD + (byte + 1) * 4 * CLOCK
+        changes.append((edge + GEAR_CLOCK_TO_D, int(stream[per_byte * index + bit // repeat()])))
     return changes
 
 
-def record_deck(corner, codes, stop, first_bit, output):
+RECORD_DRIVER = ("Xdrv ser_q oe odt slew0 slew1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd_sl 0"
+                 " vddq_dq_sl vssq_dq_sl driver")
+RECORD_PAD = ["Xpad dq vddq_sl vssq_sl pad_esd", "Xcap vddq_sl vssq_sl decap",
+              "Xchdq dq dq_far channel", "Xdramdq dq_far dram_dq_src dram_pin"]
+
+
+def write_record_deck(corner, codes, stop, first_bit, output):
     """DQ serializer and driver alone, fed the gearbox's bytes, for this lane's
-    die-side driver currents."""
+    die-side driver currents in the write."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     stream = pattern(first_bit, 16 * write_words())
-    lines = preamble(corner, "* hush-strobe lane: DQ driver current record")
+    lines = preamble(corner, "* hush-strobe lane: DQ driver current record, write")
     lines += supplies(corner) + clocks(vdd)
     lines += ["* gearbox stand-in: bytes"]
     for bit in range(8):
         lines += stimulus.logic(f"d{bit}", f"d_{bit}", byte_changes(stream, bit), 0, vdd)
     lines += ["* logic stand-in: modes and codes"]
-    setting = (code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6)
-               + [("oe", 1), ("odt", 0), ("slew0", SLEW[1]), ("slew1", SLEW[0])])
-    for name, level in setting:
-        lines += stimulus.static(name, name, level, vdd)
+    lines += held_levels(vdd, drive_codes(codes) + [("oe", 1), ("odt", 0)])
     lines += [
         "Xser " + " ".join(f"d_{bit}" for bit in range(8)) + " ck250 ck500 ck1g ser_q vdd_sl 0 serializer",
         "Cserq ser_q 0 10f",
-        "Xdrv ser_q oe odt slew0 slew1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd_sl 0"
-        " vddq_dq_sl vssq_dq_sl driver",
-        "Xpad dq vddq_sl vssq_sl pad_esd",
-        "Xcap vddq_sl vssq_sl decap",
-        "Xchdq dq dq_far channel",
-        "Xdramdq dq_far dram_dq_src dram_pin",
-        dram.odt_source("dram_dq", "dram_dq_src", vddq),
-    ]
+        RECORD_DRIVER,
+    ] + RECORD_PAD + [dram.odt_source("dram_dq", "dram_dq_src", vddq)]
     return finish(lines, stop, RECORD_PROBES, output)
 
 
-def slice_deck(corner, codes, timing, write, replays, stop, first_bit, output):
-    """The whole slice in write or in read, the other direction idle."""
+def read_record_deck(corner, codes, burst, stop, output):
+    """DQ termination alone under the DRAM's read burst, for this lane's
+    die-side termination currents in the read."""
     vdd, vddq = corner["vdd"], corner["vddq"]
-    title = "write" if write else "read"
-    lines = preamble(corner, f"* hush-strobe lane: PRBS7 {title}", gear=True)
-    lines += supplies(corner) + clocks(vdd) + words(vdd, write, first_bit)
+    lines = preamble(corner, "* hush-strobe lane: DQ termination current record, read")
+    lines += supplies(corner)
     lines += ["* logic stand-in: modes and codes"]
-    setting = (code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6)
-               + code_bits("v", codes["vref"], 6) + code_bits("t", codes["trim"], 4)
-               + code_bits("rc", codes["rx_delay"] >> 3, 5) + code_bits("rf", codes["rx_delay"] & 7, 3)
-               + code_bits("tc", codes["tx_delay"] >> 3, 5) + code_bits("tf", codes["tx_delay"] & 7, 3)
-               + [("slew0", SLEW[1]), ("slew1", SLEW[0]), ("vref_en", 1),
-                  ("dq_oe", write), ("dqs_oe", write), ("tx_en", write),
-                  ("dq_odt", 1 - write), ("dqs_odt", 1 - write)])
-    for name, level in setting:
-        lines += stimulus.static(name, name, level, vdd)
-    if write:
-        lines += stimulus.static("rxen", "rx_en", 0, vdd)
-    else:
-        lines += stimulus.logic("rxen", "rx_en", [(timing["rx_enable"], 1)], 0, vdd)
-
-    lines += ["* slice"]
-    lines += ["Xslice " + " ".join(SLICE_PORTS) + " " + SLICE_SUPPLIES + " slice"]
-
-    lines += ["* channels and DRAM"]
-    lines += [
-        "Xchdq dq dq_far channel",
-        "Xchdqs dqs dqs_far channel",
-        "Xdramdq dq_far dram_dq_src dram_pin",
-        "Xdramdqs dqs_far dram_dqs_src dram_pin",
-    ]
-    if write:
-        lines += [dram.odt_source("dram_dq", "dram_dq_src", vddq),
-                  dram.odt_source("dram_dqs", "dram_dqs_src", vddq)]
-        lines += ["* other eight lanes of the byte"] + replays
-        return finish(lines, stop, WRITE_PROBES, output)
-    lines += [dram.read_sources(list(timing["read_bits"]), READ_FIRST_BIT, UI, vddq,
-                                "dram_dq_src", "dram_dqs_src")]
-    lines += ["* other eight lanes' decap"]
-    lines += [f"Xdecap{lane} vddq_die vssq_die decap" for lane in range(1, 9)]
-    return finish(lines, stop, READ_PROBES, output)
+    lines += held_levels(vdd, drive_codes(codes) + [("oe", 0), ("odt", 1), ("ser_q", 0)])
+    lines += [RECORD_DRIVER] + RECORD_PAD
+    lines += [dram.pwl_source("dram_dq", "dram_dq_src", dram.read_dq_steps(burst, READ_FIRST_BIT, UI), vddq)]
+    return finish(lines, stop, RECORD_PROBES, output)
 
 
 def replay_lines(record):
@@ -514,10 +547,72 @@ def replay_lines(record):
     t = np.append(wave["time"], wave["time"][-1] + 50e-12)
     vddq = np.append(wave["i(vm_vddq_dq)"], 0.0)
     vssq = np.append(wave["i(vm_vssq_dq)"], 0.0)
-    lines = replay.replay_source("rep_vddq", "vddq_die", "0", t, vddq, 8, REPLAY_TOLERANCE)
-    lines += replay.replay_source("rep_vssq", "0", "vssq_die", t, vssq, 8, REPLAY_TOLERANCE)
-    lines += [f"Xdecap{lane} vddq_die vssq_die decap" for lane in range(1, 9)]
+    lines = ["* other eight lanes of the byte"]
+    lines += replay.replay_source("rep_vddq", "vddq_die", "0", t, vddq, REPLAY_LANES, REPLAY_TOLERANCE)
+    lines += replay.replay_source("rep_vssq", "0", "vssq_die", t, vssq, REPLAY_LANES, REPLAY_TOLERANCE)
+    lines += [f"Xdecap{lane} vddq_die vssq_die decap" for lane in range(1, REPLAY_LANES + 1)]
     return lines
+
+
+# ------------------------------------------------------------------------------
+# Write and read decks
+# ------------------------------------------------------------------------------
+# The write deck leaves out the RX delay line, the strobe buffer and the Vref
+# ladder: no write bit passes through them and none loads a pad. The receivers
+# stay on the pads, idle, and a static level at the trained Vref stands in for
+# the ladder on their ref pins, which are gates only. The read deck leaves out
+# tx_gear, the serializer and the TX DQS line and keeps both drivers as the
+# termination, their data inputs held low.
+
+def write_deck(corner, codes, replays, stop, first_bit, output):
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    lines = preamble(corner, "* hush-strobe lane: PRBS7 write", gear=True)
+    lines += supplies(corner) + clocks(vdd) + words(vdd, first_bit)
+    lines += ["* logic stand-in: modes and codes"]
+    setting = (drive_codes(codes)
+               + code_bits("tc", codes["tx_delay"] >> 3, 5) + code_bits("tf", codes["tx_delay"] & 7, 3)
+               + [("dq_oe", 1), ("dqs_oe", 1), ("tx_en", 1), ("dq_odt", 0), ("dqs_odt", 0)])
+    lines += held_levels(vdd, setting)
+    lines += receive_controls(vdd, True)
+    lines += ["* Vref ladder stand-in"]
+    lines += stimulus.held("vref", "vref", codes["vref_v"]) + stimulus.held("vrefdqs", "vref_dqs", codes["trim_v"])
+
+    lines += ["* slice levels", TX_LEVEL, IO_LEVEL, INPUTS_LEVEL]
+    lines += [
+        "* channels and DRAM",
+        "Xchdq dq dq_far channel",
+        "Xchdqs dqs dqs_far channel",
+        "Xdramdq dq_far dram_dq_src dram_pin",
+        "Xdramdqs dqs_far dram_dqs_src dram_pin",
+        dram.odt_source("dram_dq", "dram_dq_src", vddq),
+        dram.odt_source("dram_dqs", "dram_dqs_src", vddq),
+    ]
+    return finish(lines + replays, stop, WRITE_PROBES, output)
+
+
+def read_deck(corner, codes, timing, replays, stop, output):
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    lines = preamble(corner, "* hush-strobe lane: PRBS7 read")
+    lines += supplies(corner)
+    lines += ["* logic stand-in: modes and codes"]
+    setting = (drive_codes(codes)
+               + code_bits("v", codes["vref"], 6) + code_bits("t", codes["trim"], 4)
+               + code_bits("rc", codes["rx_delay"] >> 3, 5) + code_bits("rf", codes["rx_delay"] & 7, 3)
+               + [("dq_oe", 0), ("dqs_oe", 0), ("dq_odt", 1), ("dqs_odt", 1), ("vref_en", 1),
+                  ("ser_q", 0), ("dqs_tx", 0)])
+    lines += held_levels(vdd, setting)
+    lines += receive_controls(vdd, False, timing["rx_enable"])
+
+    lines += ["* slice levels", IO_LEVEL, INPUTS_LEVEL, RX_LEVEL]
+    lines += [
+        "* channels and DRAM",
+        "Xchdq dq dq_far channel",
+        "Xchdqs dqs dqs_far channel",
+        "Xdramdq dq_far dram_dq_src dram_pin",
+        "Xdramdqs dqs_far dram_dqs_src dram_pin",
+        dram.read_sources(list(timing["read_bits"]), READ_FIRST_BIT, UI, vddq, "dram_dq_src", "dram_dqs_src"),
+    ]
+    return finish(lines + replays, stop, READ_PROBES, output)
 
 
 def children_cpu():
@@ -548,37 +643,72 @@ def find_tx_delay(corner, folder, codes):
     return code
 
 
-def write_chain(corner, folder, codes, timing, half):
+def write_chain(corner, folder, codes, half):
     first_bit = HALF_FIRST[HALVES.index(half)]
-    spice.run(record_deck(corner, codes, WRITE_END, first_bit, f"record_{half}.txt"), folder, f"record_{half}")
-    replays = replay_lines(folder / f"record_{half}.txt")
-    spice.run(slice_deck(corner, codes, timing, 1, replays, WRITE_END, first_bit, f"write_{half}.txt"),
-              folder, f"write_{half}")
+    spice.run(write_record_deck(corner, codes, WRITE_END, first_bit, f"record_write_{half}.txt"),
+              folder, f"record_write_{half}")
+    replays = replay_lines(folder / f"record_write_{half}.txt")
+    spice.run(write_deck(corner, codes, replays, WRITE_END, first_bit, f"write_{half}.txt"), folder, f"write_{half}")
+
+
+def read_chain(corner, folder, codes, timing, half, stop):
+    spice.run(read_record_deck(corner, codes, timing["read_bits"], stop, f"record_read_{half}.txt"),
+              folder, f"record_read_{half}")
+    replays = replay_lines(folder / f"record_read_{half}.txt")
+    spice.run(read_deck(corner, codes, timing, replays, stop, f"read_{half}.txt"), folder, f"read_{half}")
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+def replay_skew(run, name, probe, wave, t0, t1, edges=False):
+    """Lag of the replayed lanes' current behind this lane's own, which must
+    stay within 50 ps. With edges set the slopes are matched instead."""
+    record = measure.read_wrdata(run / f"record_{name}.txt")
+    own, replayed = wave[probe], record[probe]
+    if edges:
+        own = np.gradient(own, wave["time"])
+        replayed = np.gradient(replayed, record["time"])
+    skew = lanemeas.best_lag(wave["time"], own, record["time"], replayed, t0, t1, 300e-12, 1e-12)
+    if abs(skew) > 50e-12:
+        raise spice.SpiceError(f"{name}: replayed lanes are {1e12 * skew:.0f} ps out of phase")
+    return skew
+
+
+def replay_count(name, total, lane):
+    """Lanes' worth of current in total, which must be nine."""
+    lanes = np.mean(total) / np.mean(lane)
+    if abs(lanes - (REPLAY_LANES + 1)) > 0.45:
+        raise spice.SpiceError(f"{name}: {lanes:.2f} lanes' current, not nine")
+    return lanes
 
 
 def write_results(corner, run, half, count):
-    """Bits captured at the DRAM, energy and replay checks of one write deck."""
+    """Bits captured at the DRAM, DQS high time, energy and replay checks of
+    one write deck."""
     vddq = corner["vddq"]
+    reference = DRAM_VREF_SHARE * vddq
     wave = measure.read_wrdata(run / f"write_{half}.txt")
     t = wave["time"]
-    _, captured = measure.write_capture(t, wave["v(dq_far)"], wave["v(dqs_far)"],
-                                        DRAM_VREF_SHARE * vddq, 20e-9, WRITE_END)
+    _, captured = measure.write_capture(t, wave["v(dq_far)"], wave["v(dqs_far)"], reference, CAPTURE_START,
+                                        WRITE_END)
     if len(captured) < WRITE_SKIP + count:
         raise spice.SpiceError(f"write {half}: only {len(captured)} bits captured at the DRAM")
     written = captured[WRITE_SKIP:WRITE_SKIP + count]
     errors, offset = measure.align_compare(written, measure.prbs7(127))
 
-    # replay alignment: the recorded current against this lane's own
-    record = measure.read_wrdata(run / f"record_{half}.txt")
-    skew = lanemeas.best_lag(t, wave["i(vm_vssq_dq)"], record["time"], record["i(vm_vssq_dq)"],
-                             20e-9, WRITE_END - 4e-9, 300e-12, 1e-12)
-    if abs(skew) > 50e-12:
-        raise spice.SpiceError(f"write {half}: replayed lanes are {1e12 * skew:.0f} ps out of phase")
+    t0 = COMPARE_START
+    t1 = t0 + count * UI
+    dqs_high = measure.high_times(t, wave["v(dqs_far)"], reference, t0, t1)
+
+    # replayed lanes against this lane, the package carrying all nine
+    skew = replay_skew(run, f"write_{half}", "i(vm_vssq_dq)", wave, CAPTURE_START, WRITE_END - 4e-9)
+    during = (t > t0) & (t < t1)
+    own = wave["i(vm_vssq)"] + wave["i(vm_vssq_dqs)"]
+    lanes = replay_count(f"write {half}", (wave["i(vm_return)"] - own)[during], wave["i(vm_vssq_dq)"][during])
 
     # write energy, with one eighth of DQS
-    t0 = 22e-9
-    t1 = t0 + count * UI
-
     def pin(volts, amps):
         return lanemeas.supply_energy(t, wave[volts], wave[amps], t0, t1)
 
@@ -588,30 +718,23 @@ def write_results(corner, run, half, count):
                    - pin("v(dram_dq_src)", "i(vdram_dq)"))
     strobe_energy = (pin("v(vdd)", "i(vm_vdd_dqs)") + pin("v(vddq_die)", "i(vm_vddq_dqs)")
                      - pin("v(vssq_die)", "i(vm_vssq_dqs)") - pin("v(dram_dqs_src)", "i(vdram_dqs)"))
-
-    # replay check: the package carries nine lanes' VSSQ current
-    during = (t > t0) & (t < t1)
-    own = np.mean(wave["i(vm_vssq)"][during] + wave["i(vm_vssq_dqs)"][during])
-    lanes = (np.mean(wave["i(vm_return)"][during]) - own) / np.mean(wave["i(vm_vssq_dq)"][during])
-    if abs(lanes - 9) > 0.45:
-        raise spice.SpiceError(f"write {half}: package VSSQ current is {lanes:.2f} lanes, not nine")
-    return {"errors": errors, "bits": len(written), "offset": offset,
+    return {"errors": errors, "bits": len(written), "offset": offset, "dqs_high": dqs_high,
             "energy": lane_energy + strobe_energy / 8, "lanes": lanes, "skew": skew}
 
 
-def read_results(corner, codes, run, half, burst, count):
+def read_results(corner, run, half, burst, count):
     """Decisions at q_rise and q_fall of one read deck against the first count
-    bits of its burst."""
+    bits of its burst, the eye against the slice's Vref, and replay checks."""
     vdd = corner["vdd"]
     wave = measure.read_wrdata(run / f"read_{half}.txt")
     t = wave["time"]
     sent = burst[:count]
-    centre, _ = lanemeas.arrival(t, wave["v(xslice.dq_in)"], codes["vref_v"], burst,
-                                 READ_FIRST_BIT, UI, 2.5e-9, 2e-12)
+    above = wave["v(dq_in)"] - wave["v(vref)"]
+    centre, _ = lanemeas.arrival(t, above, 0.0, burst, READ_FIRST_BIT, UI, 2.5e-9, 2e-12)
     start = READ_FIRST_BIT + centre
     window = (READ_FIRST_BIT - 4 * UI, t[-1] - 0.8e-9)
     times, decisions = [], []
-    for output, clock in (("v(q_rise)", "v(xslice.sclk)"), ("v(q_fall)", "v(xslice.sclkb)")):
+    for output, clock in (("v(q_rise)", "v(sclk)"), ("v(q_fall)", "v(sclkb)")):
         edges = measure.crossings(t, wave[clock], 0.5 * vdd, "rise")
         edges = edges[(edges > window[0]) & (edges < window[1])]
         bits = measure.slicer_bits(t, wave[output], wave[clock], 0.5 * vdd, "rise",
@@ -621,15 +744,32 @@ def read_results(corner, codes, run, half, burst, count):
         times += list(edges)
         decisions += list(bits)
     errors, compared, first = lanemeas.indexed_compare(times, decisions, start, UI, sent)
-    eye = measure.eye(t, wave["v(xslice.dq_in)"], start, UI, sent, codes["vref_v"])
+    eye = measure.relative_eye(t, wave["v(dq_in)"], wave["v(vref)"], start, UI, sent)
+
+    # replayed lanes against this lane, on VDDQ where the termination draws
+    t0 = READ_FIRST_BIT
+    t1 = t0 + count * UI
+    # Nine lanes' termination current droops the rail and lowers this lane's own
+    # current against the one-lane record, which pulls a plain match by tens
+    # of ps, so the read matches slopes.
+    skew = replay_skew(run, f"read_{half}", "i(vm_vddq_dq)", wave, t0, t1, edges=True)
+    # The rail droops through the burst and the decaps supply part of the
+    # current, so the package's share is no count of lanes here. The replayed
+    # current itself is weighed against this lane's own.
+    during = (t > t0) & (t < t1)
+    lanes = replay_count(f"read {half}", (wave["@brep_vddq[i]"] + wave["i(vm_vddq_dq)"])[during],
+                         wave["i(vm_vddq_dq)"][during])
+    rail = wave["v(vddq_die)"][during] - wave["v(vssq_die)"][during]
     return {"errors": errors, "bits": compared, "first": first, "start": start,
-            "height": eye["height"], "width_ui": eye["width_ui"]}
+            "height": eye["height"], "width_ui": eye["width_ui"], "lanes": lanes, "skew": skew,
+            "rail_pp": float(rail.max() - rail.min())}
 
 
 def main():
     corner = spice.corner()
     folder = corner["dir"]
-    vdd, vddq = corner["vdd"], corner["vddq"]
+    if HALF_RATE and not has_clock_select(corner):
+        raise spice.SpiceError("the 1 Gb/s lane needs dqs_clock_select ahead of the TX DQS line")
     before = children_cpu()
 
     # codes from block runs
@@ -645,17 +785,16 @@ def main():
 
     # write and read decks of both bursts side by side
     read_bits = np.concatenate((measure.prbs7(COMPARED), [0]))
-    timing = {"rx_enable": READ_FIRST_BIT - 3 * UI + channel_delay}
+    rx_enable = READ_FIRST_BIT - 3 * UI + channel_delay
     read_stop = READ_FIRST_BIT + (READ_BITS // 2 + 2) * UI + channel_delay + rx_delay + 1.5e-9
     run = folder / "lane"
     jobs = []
     with ThreadPoolExecutor(max_workers=2 * len(HALVES)) as pool:
         for half, first_bit in zip(HALVES, HALF_FIRST):
             burst = read_bits[first_bit:first_bit + READ_BITS // 2]
-            read_timing = dict(timing, read_bits=[int(bit) for bit in burst])
-            jobs.append(pool.submit(write_chain, corner, run, codes, timing, half))
-            jobs.append(pool.submit(spice.run, slice_deck(corner, codes, read_timing, 0, [], read_stop,
-                                                          first_bit, f"read_{half}.txt"), run, f"read_{half}"))
+            timing = {"rx_enable": rx_enable, "read_bits": [int(bit) for bit in burst]}
+            jobs.append(pool.submit(write_chain, corner, run, codes, half))
+            jobs.append(pool.submit(read_chain, corner, run, codes, timing, half, read_stop))
         for job in jobs:
             job.result()
     lane_cpu = children_cpu() - before - setup_cpu
@@ -667,11 +806,10 @@ def main():
     write_errors = sum(result["errors"] for result in writes)
     written = sum(result["bits"] for result in writes)
     energy = sum(result["energy"] for result in writes) / written
-    lanes = max((result["lanes"] for result in writes), key=lambda value: abs(value - 9))
-    skew = max((result["skew"] for result in writes), key=abs)
+    dqs_high = np.concatenate([result["dqs_high"] for result in writes])
 
     # read compare at the slicer outputs
-    reads = [read_results(corner, codes, run, half, read_bits[first:first + READ_BITS // 2], count)
+    reads = [read_results(corner, run, half, read_bits[first:first + READ_BITS // 2], count)
              for half, first, count in zip(HALVES, HALF_FIRST, HALF_BITS)]
     read_errors = sum(result["errors"] for result in reads)
     bits_read = sum(result["bits"] for result in reads)
@@ -679,11 +817,13 @@ def main():
     eye = {"height": min(result["height"] for result in reads),
            "width_ui": min(result["width_ui"] for result in reads)}
     (run / "eye.json").write_text(json.dumps({
-        "corner": corner["name"], "ui": UI, "bits": COMPARED, "vref": codes["vref_v"],
+        "corner": corner["name"], "ui": UI, "bits": COMPARED,
         "height_mv": 1e3 * eye["height"], "width_ui": eye["width_ui"],
         "bursts": [{"file": f"read_{half}.txt", "start": result["start"], "bits": count}
                    for half, result, count in zip(HALVES, reads, HALF_BITS)]}))
 
+    lanes = max((result["lanes"] for result in writes + reads), key=lambda value: abs(value - 9))
+    skew = max((result["skew"] for result in writes + reads), key=abs)
     simulated = len(HALVES) * (WRITE_END + read_stop) / UI
     report = {
         "bit_errors": write_errors + read_errors,
@@ -695,7 +835,11 @@ def main():
         "first_write_bit": writes[0]["offset"],
         "eye_height_mv": 1e3 * eye["height"],
         "eye_width_ui": eye["width_ui"],
+        "dqs_high_ps": 1e12 * float(np.mean(dqs_high)),
+        "dqs_high_min_ps": 1e12 * float(np.min(dqs_high)),
+        "dqs_high_max_ps": 1e12 * float(np.max(dqs_high)),
         "energy_pj_bit": 1e12 * energy,
+        "read_rail_pp_mv": 1e3 * max(result["rail_pp"] for result in reads),
         "replay_lanes": lanes,
         "replay_skew_ps": 1e12 * skew,
         "cpu_s_per_bit": lane_cpu / (written + bits_read),
@@ -716,6 +860,9 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="PRBS7 write and read of the slice at one corner")
+    parser.add_argument("--rate", choices=sorted(RATES), default="2g", help="line rate, 1g sets half_rate")
+    configure(parser.parse_args().rate)
     try:
         main()
     except (spice.SpiceError, ValueError, KeyError, FileNotFoundError) as failure:

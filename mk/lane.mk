@@ -1,10 +1,20 @@
 # ==============================================================================
-# lane.mk: lane plots
+# lane.mk: lane plots and the 1 Gb/s lane
 # ==============================================================================
 
-LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt/lane
+LANE_RUN  := build/signoff/lane.sim.lane/spec/lane/tt/lane
+LANE_LOGS := build/lane
 
-.PHONY: eye-plot
+.PHONY: eye-plot lane-1g
 
 eye-plot:
 	$(PYTHON) benches/eye_plot.py $(LANE_RUN) doc/img/read_eye_tt.png
+
+# ------------------------------------------------------------------------------
+# PRBS7 write and read at 1 Gb/s (half_rate), typical corner
+# ------------------------------------------------------------------------------
+
+lane-1g: build
+	@mkdir -p $(LANE_LOGS)
+	@$(SIGNOFF) sim $(CONFIG) lane_1g --corner tt --out $(LANE_LOGS)/1g > $(LANE_LOGS)/lane_1g.log 2>&1; \
+	  status=$$?; cat $(LANE_LOGS)/lane_1g.log; exit $$status

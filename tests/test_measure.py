@@ -349,6 +349,107 @@ def test_eye_short_waveform_raises():
         measure.eye(t, v, 0.0, UI, np.ones(127, dtype=int), 0.0)
 
 
+def test_relative_eye_follows_the_reference():
+    bits = measure.prbs7(127)
+    t, v = half_sine_eye(bits, 0.15, 0.0)
+
+    # 40 mV of rail noise on both the data and the reference
+    noise = 0.04 * np.sin(2 * np.pi * t / (7.3 * UI))
+    result = measure.relative_eye(t, 0.9 + v + noise, 0.9 + noise, 0.0, UI, bits)
+    assert result["height"] == pytest.approx(0.30, abs=1e-3)
+    assert result["width_ui"] == pytest.approx(1.0, abs=0.01)
+    fixed = measure.eye(t, 0.9 + v + noise, 0.0, UI, bits, 0.9)
+    assert fixed["height"] < 0.25
+
+
+def test_relative_eye_order_of_inputs():
+    bits = measure.prbs7(127)
+    t, v = half_sine_eye(bits, 0.15, 0.0)
+    reference = np.full_like(t, 0.9)
+    assert measure.relative_eye(t, 0.9 + v, reference, 0.0, UI, bits)["height"] == pytest.approx(0.30, abs=1e-3)
+    swapped = measure.relative_eye(t, reference, 0.9 + v, 0.0, UI, bits)
+    assert swapped["height"] < 0
+    assert swapped["width_ui"] == 0
+
+
+@pytest.mark.parametrize("cut", ["short", "nan"])
+def test_relative_eye_bad_reference_raises(cut):
+    bits = measure.prbs7(127)
+    t, v = half_sine_eye(bits, 0.15, 0.0)
+    reference = np.full_like(t, 0.9)
+    if cut == "short":
+        reference = reference[:-1]
+    else:
+        reference[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.relative_eye(t, v, reference, 0.0, UI, bits)
+
+
+# ------------------------------------------------------------------------------
+# high_times
+# ------------------------------------------------------------------------------
+
+def pulse_train(highs, period, rise=40 * PS, low=0.0, high=1.2):
+    """Trapezoid pulses, one a period, each above mid-swing for its given time."""
+    times, values = [0.0], [low]
+    for k, width in enumerate(highs):
+        start = (k + 0.25) * period
+        times += [start, start + rise, start + width, start + width + rise]
+        values += [low, high, high, low]
+    times.append(len(highs) * period)
+    values.append(low)
+    t = np.arange(0.0, len(highs) * period, PS)
+    return t, np.interp(t, times, values)
+
+
+def test_high_times_known_duty():
+    t, v = pulse_train([430 * PS] * 8, 1000 * PS)
+    widths = measure.high_times(t, v, 0.9, 0.0, t[-1])
+    assert len(widths) == 8
+    assert np.allclose(widths, 410 * PS, atol=0.5 * PS)
+
+    # At mid-swing each 40 ps edge is crossed half way
+    assert np.allclose(measure.high_times(t, v, 0.6, 0.0, t[-1]), 430 * PS, atol=0.5 * PS)
+
+
+@pytest.mark.parametrize("highs", [[400, 600, 400, 600], [600, 400, 600, 400]])
+def test_high_times_unequal_both_orders(highs):
+    t, v = pulse_train([width * PS for width in highs], 1000 * PS)
+    widths = measure.high_times(t, v, 0.6, 0.0, t[-1])
+    assert list(np.round(widths / PS)) == highs
+
+
+def test_high_times_is_not_low_time():
+    t, v = pulse_train([300 * PS] * 6, 1000 * PS)
+    widths = measure.high_times(t, v, 0.6, 0.0, t[-1])
+    assert np.allclose(widths, 300 * PS, atol=PS)
+
+
+def test_high_times_window_keeps_whole_pulses():
+    t, v = pulse_train([450 * PS] * 6, 1000 * PS)
+
+    # The pulse that starts at 1.25 ns is cut by the window and left out
+    widths = measure.high_times(t, v, 0.6, 1.5e-9, 4.0e-9)
+    assert len(widths) == 2
+
+
+@pytest.mark.parametrize("window", [(3e-9, 2e-9), (0.0, 0.2e-9)])
+def test_high_times_bad_window_raises(window):
+    t, v = pulse_train([450 * PS] * 4, 1000 * PS)
+    with pytest.raises(ValueError):
+        measure.high_times(t, v, 0.6, *window)
+
+
+def test_high_times_flat_or_garbled_raises():
+    t = np.arange(0.0, 4e-9, PS)
+    with pytest.raises(ValueError):
+        measure.high_times(t, np.full_like(t, 1.2), 0.6, 0.0, t[-1])
+    v = np.where(t > 1e-9, 1.2, 0.0)
+    v[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.high_times(t, v, 0.6, 0.0, t[-1])
+
+
 # ------------------------------------------------------------------------------
 # energy, steps and worst
 # ------------------------------------------------------------------------------

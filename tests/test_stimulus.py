@@ -97,3 +97,9 @@ def test_static_level_and_refusal():
     assert stimulus.static("a", "a", 1, 1.2)[0] == "Va a_s 0 DC 1.2"
     with pytest.raises(ValueError):
         stimulus.static("a", "a", 2, 1.2)
+
+
+def test_held_level_and_refusal():
+    assert stimulus.held("ref", "vref", 0.8731234)[:2] == ["Vref ref_s 0 DC 0.873123", "Rref ref_s vref 1000"]
+    with pytest.raises(ValueError):
+        stimulus.held("ref", "vref", 0.9, resistance=0)

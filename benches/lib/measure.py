@@ -233,6 +233,33 @@ def eye(t, v, t0, ui, bits, vref):
     }
 
 
+def relative_eye(t, v, reference, t0, ui, bits):
+    """Eye of v - reference, for a reference node that moves with the rails."""
+    t, v, reference = _series(t, v, reference)
+    return eye(t, v - reference, t0, ui, bits, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Pulse widths
+# ------------------------------------------------------------------------------
+
+def high_times(t, v, level, t_start, t_stop):
+    """Time above level of every pulse that rises and falls inside the window."""
+    t, v = _series(t, v)
+    if not t_start < t_stop:
+        raise ValueError("window must have t_start < t_stop")
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    widths = []
+    for rise in rises[(rises >= t_start) & (rises < t_stop)]:
+        later = falls[falls > rise]
+        if later.size and later[0] <= t_stop:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise ValueError("no whole pulse above level inside the window")
+    return np.array(widths)
+
+
 # ------------------------------------------------------------------------------
 # Energy, steps and worst cases
 # ------------------------------------------------------------------------------

@@ -79,14 +79,21 @@ def clock(name, node, period, delay, supply_value, first="sg13g2_inv_4", second=
     return buffered(name, node, source, first=first, second=second)
 
 
+def held(name, node, volts, resistance=1e3):
+    """A static level behind a source resistance."""
+    if not resistance > 0:
+        raise ValueError(f"source resistance {resistance!r} must be positive")
+    return [
+        f"V{name} {name}_s 0 DC {volts:.6g}",
+        f"R{name} {name}_s {node} {resistance:g}",
+    ]
+
+
 def static(name, node, level, supply_value, resistance=1e3):
     """A held logic level behind a source resistance (no edges to shape)."""
     if level not in (0, 1):
         raise ValueError(f"logic level {level!r}")
-    return [
-        f"V{name} {name}_s 0 DC {supply_value * level}",
-        f"R{name} {name}_s {node} {resistance:g}",
-    ]
+    return held(name, node, supply_value * level, resistance)
 
 
 def logic(name, node, changes, initial, supply_value):
