@@ -204,6 +204,7 @@ def read_strobe_deck(corner, codes, delay_code):
     for name, level in setting:
         lines += stimulus.static(name, name, level, vdd)
     lines += stimulus.static("ven", "ven", 1, vdd)
+    lines += stimulus.static("rxbias", "rx_bias_en", 1, vdd)
     lines += stimulus.logic("rxen", "rx_en", [(1.5e-9, 1)], 0, vdd)
     steps = [(0.5e-9, 0), (3.0e-9, 1), (8.0e-9, 0)]
     lines += [
@@ -215,7 +216,7 @@ def read_strobe_deck(corner, codes, delay_code):
         "Rw dqs dqs_in 15",
         "Cw dqs_in 0 30f",
         "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 ven vref vref_dqs vddq 0 vref_ladder",
-        "Xrx dqs_in vref_dqs rx_en dqs_rx vdd 0 dqs_receiver",
+        "Xrx dqs_in vref_dqs rx_bias_en rx_en dqs_rx vdd 0 dqs_receiver",
         "Xdly dqs_rx rx_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 strobe vdd 0 delay_line",
         "Xbuf strobe sclk sclkb vdd 0 strobe_buffer",
         "Xsl vref vref sclk sclkb qr qf vdd 0 slicer_pair",
@@ -298,11 +299,6 @@ def write_dq_phase(corner, folder, codes):
     return lanemeas.phase_after(clock_edges[clock_edges > settled - UI], data_edges[data_edges > settled], UI)
 
 
-def has_clock_select(corner):
-    """True once the netlist holds the TX DQS clock select."""
-    return ".subckt dqs_clock_select" in Path(corner["netlist"]).read_text().lower()
-
-
 def write_strobe_deck(corner, codes, delay_code):
     vdd, vddq = corner["vdd"], corner["vddq"]
     threshold = DRAM_VREF_SHARE * vddq
@@ -314,15 +310,13 @@ def write_strobe_deck(corner, codes, delay_code):
         lines += stimulus.static(name, name, level, vdd)
     lines += stimulus.static("txen", "tx_en", 1, vdd)
     lines += stimulus.logic("ck", "ck", [(1.0e-9, 1), (4.0e-9, 0)], 0, vdd, )
-    line_clock = "ck"
-    if has_clock_select(corner):
-        fast, slow = ("ck_off", "ck") if HALF_RATE else ("ck", "ck_off")
-        lines += stimulus.static("ck_off", "ck_off", 0, vdd) + stimulus.static("half", "half_rate", HALF_RATE, vdd)
-        lines += [f"Xsel {fast} {slow} half_rate dqs_ck vdd 0 dqs_clock_select"]
-        line_clock = "dqs_ck"
+    fast, slow = ("ck_off", "ck") if HALF_RATE else ("ck", "ck_off")
+    lines += stimulus.static("ck_off", "ck_off", 0, vdd) + stimulus.static("half", "half_rate", HALF_RATE, vdd)
     lines += [
         "Cck ck 0 20f",
-        f"Xdly {line_clock} tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd 0 delay_line",
+        f"Xsel {fast} {slow} half_rate dqs_ck vdd 0 dqs_clock_select",
+        "Cdqsck dqs_ck 0 5f",
+        "Xdly dqs_ck tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd 0 delay_line",
         "Cdqs dqs_tx 0 10f",
         "Xdrv dqs_tx oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs vdd 0 vddq 0 driver",
         "Xpad dqs vddq 0 pad_esd",
@@ -385,7 +379,7 @@ TX_LEVEL = ("Xtx ck125 ck250 ck500 ck1g rst_n half_rate " + ports("word_", 16)
 IO_LEVEL = (f"Xio ser_q dqs_tx dq_oe dq_odt dqs_oe dqs_odt slew0 slew1 {ports('pu', 6)} {ports('pd', 6)}"
             " dq dqs dq_in dqs_in vdd_sl 0 vddq_sl vssq_sl vddq_dq_sl vssq_dq_sl vdd_dqs_sl vddq_dqs_sl"
             " vssq_dqs_sl slice_io")
-INPUTS_LEVEL = "Xin dq_in dqs_in vref vref_dqs rx_en sclk sclkb dqs_rx q_rise q_fall vdd_sl 0 slice_inputs"
+INPUTS_LEVEL = "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd_sl 0 slice_inputs"
 RX_LEVEL = (f"Xrx dqs_rx rx_en {ports('rc', 5)} {ports('rf', 3)} {ports('v', 6)} {ports('t', 4)} vref_en"
             " sclk sclkb vref vref_dqs vdd_sl 0 vddq_sl vssq_sl slice_rx")
 
@@ -458,7 +452,8 @@ def receive_controls(vdd, write, rx_enable=None):
     """
     lines = ["* logic stand-in: receiver controls"]
     if write:
-        return lines + held_levels(vdd, [("rx_en", 0), ("sclk", 0), ("sclkb", 1)])
+        return lines + held_levels(vdd, [("rx_bias_en", 0), ("rx_en", 0), ("sclk", 0), ("sclkb", 1)])
+    lines += held_levels(vdd, [("rx_bias_en", 1)])
     return lines + stimulus.logic("rxen", "rx_en", [(rx_enable, 1)], 0, vdd)
 
 
@@ -768,8 +763,6 @@ def read_results(corner, run, half, burst, count):
 def main():
     corner = spice.corner()
     folder = corner["dir"]
-    if HALF_RATE and not has_clock_select(corner):
-        raise spice.SpiceError("the 1 Gb/s lane needs dqs_clock_select ahead of the TX DQS line")
     before = children_cpu()
 
     # codes from block runs

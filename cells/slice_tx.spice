@@ -22,13 +22,15 @@ Xser    d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 ck250 ck500 ck1g ser_q vdd vss serialize
 * DQS clock
 * ------------------------------------------------------------------------------
 
-Xtxdly  ck1g tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd_dqs vss delay_line
+Xdqssel ck1g ck500 half_rate dqs_ck vdd_dqs vss dqs_clock_select
+Xtxdly  dqs_ck tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd_dqs vss delay_line
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
 Cserq   ser_q   0  10f
+Cdqsck  dqs_ck  0  5f
 Cdqstx  dqs_tx  0  10f
 Cd0     d_0     0  4f
 Cd1     d_1     0  4f
