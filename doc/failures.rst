@@ -80,13 +80,31 @@ Each failure met while the slice was built is kept here with its cause and its f
   Vectors made after the first analysis belong to that analysis's plot and were lost. They are made before
   any analysis.
 
-4.5 Write DQS duty cycle (open)
-  The write at ss has 5 errors in 127 bits. DQS is high at the DRAM's reference for about 340 ps of each
-  1 ns at ss, 430 ps at tt and 473 ps at ff. With a clean 1 GHz clock into the driver alone at tt, the
-  pre-driver keeps the pull-down on for about 690 ps and the pull-up for about 410 ps of each cycle at the
-  lane's slew setting, and the pad is high for 375 ps. At the slowest setting the pre-driver nodes no longer
-  swing at 1 GHz. The same imbalance moves DQ edges by their direction. Not fixed yet: the pre-driver's
-  turn-on and turn-off paths need balancing for both edges.
+4.5 Write DQS duty cycle
+  The write at ss had 5 errors in 127 bits. DQS was high at the DRAM's reference for about 340 ps of each
+  1 ns at ss, 430 ps at tt and 473 ps at ff. In every slew step the NMOS that turns a pull-up step on was
+  four to eight times narrower than the PMOS that turns it off, and the pull-down's turn-off NMOS was as
+  narrow, so the pad's falling edge was fast and its rising edge slow. The pull-down gate drive of every
+  step is now about twice as strong at about its first PMOS to NMOS ratio, and the pull-up's NMOS side is
+  1.2 times. The wduty bench gives 507.7, 496.7 and 508.6 ps at tt, ss and ff.
+
+4.6 Write duty bench too slow
+  Every operating point of the wduty deck failed gmin stepping and took about a minute, so a sweep of the
+  64 segment codes would have taken an hour. The deck bisects both sides at once with separate code
+  sources, 8 points, and goes straight to source stepping.
+
+4.7 Overshoot from widening only the NMOS
+  Widening the pull-down stage's NMOS 2.2 times with its PMOS kept gave a high time of 635 ps at tt and
+  705 ps at ss, because the high time follows the stage's strength as well as its ratio. The PMOS and NMOS
+  of the stage are scaled together.
+
+4.8 One ratio for every corner
+  A common 1.35 times NMOS gave +39 ps at tt and 0 at ss, because ss moves about twice as fast as tt. A
+  stronger pull-down stage at about its first ratio leaves a 12 ps spread across the corners.
+
+4.9 Too much break-before-make
+  The pull-up's NMOS at 0.8 times slowed the pad's rising edge to 115 ps at tt and cut the high time by 30
+  to 45 ps. It is 1.2 times.
 
 5 Strobe path
 =============
@@ -196,6 +214,28 @@ Each failure met while the slice was built is kept here with its cause and its f
   13.6 ps, because the fine span in the switching sweep is about 4 % below the static one. The unit is
   0.156/0.229 um (15.1 ps).
 
+5.25 Gated line output too slow
+  The first output NOR of the delay line (2 um signal PMOS, 6 um rail PMOS) slowed the only edge that
+  leaves the idle state. At ss the code-0 delay rose by 35 ps and the line's fall minus rise went from
+  +7.5 to -12.8 ps. The NOR has a 2.4 um signal PMOS, a 16 um rail PMOS and a 1.1 um NMOS.
+
+5.26 Gated receiver output
+  Gating the DQS receiver's output with en through a series PMOS raised its rising delay at ss from 136 to
+  148 ps. The receiver keeps its plain output inverter, and the delay line's input gate on the same en
+  blocks the strobe.
+
+5.27 Termination lost in the trim deck
+  ``alterparam`` followed by ``reset`` restored every altered source, so the termination ran at about
+  100 ohm. The DRAM resistor is changed with ``alter`` and no reset.
+
+5.28 Loop state lost between runs
+  Vectors made with ``let`` vanish when an analysis starts a new plot. The trim search keeps its state in
+  ``set`` variables and reaches plot vectors as ``{$plot}.name``.
+
+5.29 DQS trim range off-centre
+  Taps from 113 to 128 of 150 left the tt optimum at 36 ohm on code 3. The taps are 111 to 126 (0.740 to
+  0.840 VDDQ), so the best code sits 3 to 8 codes from either end at every corner and termination.
+
 6 Decoupling and simultaneous switching
 =======================================
 
@@ -206,6 +246,26 @@ Each failure met while the slice was built is kept here with its cause and its f
 6.2 Operating point of nine lanes
   ngspice's direct first attempt on nine identical lanes met a singular matrix. The decks use
   ``.option noopiter``.
+
+6.3 Decap channel resistance hidden
+  The 10 um decap fingers on the kit's quasi-static model showed none of their channel resistance. With the
+  non-quasi-static model (rfmode=1) the old direct part keeps only 82 of its 164 pF at 1 GHz. The cell is
+  built from 2 um fingers, every device instanced with rfmode=1.
+
+6.4 Fingers grouped too far
+  Ten fingers to one instance tripled the direct part's series resistance at 1 GHz (0.71 against
+  0.22 ohm), so fingers are grouped in pairs (ng=2).
+
+6.5 Start-up kick of the non-quasi-static decap (open)
+  With rfmode=1 the die rails jump at the first time step of every transient, a model artefact. One cell
+  on the package reads 4.8 V across the rails at 25 fs, and the package rings for several nanoseconds
+  (15 mV peak to peak between 2 and 4 ns, 1.2 mV between 6 and 8 ns). A deck of the package and nine
+  cells with nothing else on the rails failed with "timestep too small". The sso bench measures after the
+  ringing has died away. Not fixed in the cell.
+
+6.6 AC measure voided
+  ``.meas ac`` with ``vm()`` voided the AC run ("no data saved") unless the nodes were saved. The decap
+  bench saves them.
 
 7 Measurements
 ==============
@@ -252,3 +312,74 @@ Each failure met while the slice was built is kept here with its cause and its f
   With the new strobe path, one strobe run at tt printed a singular-matrix warning during source stepping
   and then completed the stepping. The bench had voided every run that printed the words. A singular-matrix
   warning now voids a run only when no completed stepping follows it, and unit tests hold both cases.
+
+8.7 Read replay count
+  Checking the package's VDDQ current during a read gave 8.13 lanes, because the rail droops through the
+  burst and the decaps supply part of the current. The read check weighs the replayed current against this
+  lane's own.
+
+8.8 Read replay skew
+  A plain correlation of the read currents read -81 ps on a short window, while the edge crossings showed
+  the replayed current 15 to 35 ps early. Nine lanes droop the rail and lower this lane's own current
+  against the one-lane record. The read check matches slopes.
+
+9 ZQ
+====
+
+9.1 Comparator kickback
+  The first comparator (16/0.5 um pair, no gate capacitors, a 3 kohm reference source) kicked its inputs
+  by 12 mV on each clock edge, which did not settle within the 4 ns reset phase, and the 1 mV resolve test
+  gave a wrong decision. The pair is 8/0.5 um with 0.5 pF of MIM on each gate node, and the divider's
+  source is 1 kohm with 1 pF.
+
+9.2 Pull-down code never swept
+  In the zq bench the B source ``{1 - sweep_up} * v(x)`` evaluated as ``1 - 0 * v(x)``. The expression is
+  parenthesised.
+
+9.3 Comparison in the control block
+  ``let d = a > b`` did not give 0 or 1, so the decision-change counter counted 252. The counter uses an
+  explicit ``if``.
+
+10 Logic
+========
+
+10.1 rx_gear divider fanout
+  One divider flop driving about 90 flops had 1.53 ns clock to q at the slow Liberty, so its own loop
+  failed by 1.0 ns. Yosys merged duplicated divider flops even with ``keep``. The RTL places an
+  sg13g2_buf_16 on the divided clock.
+
+10.2 rx_gear word-load decode
+  The word-load decode drove 64 mux selects and failed by 1.23 ns. Registering the four enables a cycle
+  ahead left -0.148 ns from a NOR4 on the pointer, so the write has a flop of its own.
+
+10.3 Blanket false paths
+  False paths between clk125 and the strobe clocks overrode the crossing limits without a warning. They
+  are removed, and the limits are set for each clock and pin.
+
+10.4 Last word of a burst (open)
+  rx_gear writes the last word of a burst into its FIFO only if 8 more strobe bits follow it, because each
+  slicer output waits for the next edge of its own clock and the postamble gives none. The testbench
+  carries those bits. hs_ctrl must follow every read with a further read, or rx_gear must flush on the
+  postamble.
+
+10.5 Training at 1 Gb/s chose a cut window
+  hs_ctrl's first S2 rule chose code 54, not 224, because row by row the eye narrows into a complete window
+  on off-centre Vref rows, and the trim then centred on a window cut at code 0. The window rules are
+  applied on the Vref row with the most passing codes.
+
+10.6 hs_ctrl setup at the slow Liberty
+  Setup slack was -1.99 ns, because the trim comparison ran in the same cycle as the burst result and a
+  time-out compare with a high fanout added to it. The comparison takes two cycles and the time-out is
+  registered.
+
+11 DQS clock select
+===================
+
+11.1 Bench too slow
+  The first clksel deck took 19 CPU minutes at tt, because the largest time step equalled the 2 ps print
+  step and pulse sources set a breakpoint at every edge. A 10 ps largest step and clocks written as B
+  sources brought it to about 2 CPU minutes, with figures within 2 ps.
+
+11.2 Select change read as no pulse
+  The first switch test from ck500 to ck1g showed no pulse, because the 0.5 um PMOS that holds the unused
+  gate high lifts the released node over about 150 ps. The bench reports the lowest voltage reached.
