@@ -19,6 +19,17 @@ def test_recovered_operating_point_is_sound():
     assert spice.fatal(STEPPED + "No. of Data Rows : 633\n") is None
 
 
+def test_stepping_note_after_model_debug_text_is_read():
+    text = STEPPED.replace("Note: Source stepping completed\n",
+                           "OSDI(debug) n.x1.r1: WARNING: V(i1,c) voltage is greNote: Source stepping completed\n")
+    assert spice.fatal(text + "No. of Data Rows : 633\n") is None
+
+
+def test_stepping_note_before_the_singular_matrix_does_not_count():
+    text = "Note: Source stepping completed\nWarning: singular matrix:  check nodes n.a and n.b\n"
+    assert spice.fatal(text) == "singular matrix"
+
+
 def test_singular_matrix_without_recovery_voids_the_run():
     text = "Note: Starting source stepping\nWarning: singular matrix:  check nodes n.a and n.b\n"
     assert spice.fatal(text) == "singular matrix"
