@@ -20,9 +20,9 @@ HS_CTRL_MODEL := $(HS_CTRL_CELLS)/sg13g2_stdcell.v $(HS_CTRL_CELLS)/sg13g2_udp.v
 
 hs-ctrl: $(HS_CTRL_DIR)/hs_ctrl.v
 
-$(HS_CTRL_DIR)/hs_ctrl.v: $(HS_CTRL_RTL) rtl/hs_ctrl.tcl
+$(HS_CTRL_DIR)/hs_ctrl.v: $(HS_CTRL_RTL) rtl/synth.tcl
 	mkdir -p $(HS_CTRL_DIR)
-	TMPDIR=/tmp $(YOSYS) -q -l $(HS_CTRL_DIR)/yosys.log -c rtl/hs_ctrl.tcl
+	SYNTH_TOP=hs_ctrl SYNTH_SOURCES="$(HS_CTRL_RTL)" TMPDIR=/tmp $(YOSYS) -q -l $(HS_CTRL_DIR)/yosys.log -c rtl/synth.tcl
 
 # ------------------------------------------------------------------------------
 # Testbench on the RTL and on the netlist
@@ -45,6 +45,6 @@ hs-ctrl-gate-tb: hs-ctrl
 
 hs-ctrl-sta: hs-ctrl
 	for corner in slow fast; do \
-	    STA_CORNER=$$corner $(STA) -exit -no_splash sta/hs_ctrl.tcl > $(HS_CTRL_DIR)/sta.$$corner.txt || exit 1; \
+	    STA_CORNER=$$corner STA_TOP=hs_ctrl STA_CLOCKS=clk125 $(STA) -exit -no_splash sta/timing.tcl > $(HS_CTRL_DIR)/sta.$$corner.txt || exit 1; \
 	    head -n 2 $(HS_CTRL_DIR)/sta.$$corner.txt; \
 	done

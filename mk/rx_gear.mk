@@ -19,9 +19,9 @@ RX_GEAR_MODEL := $(RX_GEAR_CELLS)/sg13g2_stdcell.v $(RX_GEAR_CELLS)/sg13g2_udp.v
 
 rx-gear: $(RX_GEAR_DIR)/rx_gear.v
 
-$(RX_GEAR_DIR)/rx_gear.v: rtl/rx_gear.sv rtl/rx_gear.tcl
+$(RX_GEAR_DIR)/rx_gear.v: rtl/rx_gear.sv rtl/synth.tcl
 	mkdir -p $(RX_GEAR_DIR)
-	TMPDIR=/tmp $(YOSYS) -q -l $(RX_GEAR_DIR)/yosys.log -c rtl/rx_gear.tcl
+	SYNTH_TOP=rx_gear SYNTH_SOURCES=rtl/rx_gear.sv TMPDIR=/tmp $(YOSYS) -q -l $(RX_GEAR_DIR)/yosys.log -c rtl/synth.tcl
 
 # ------------------------------------------------------------------------------
 # Testbench on the RTL and on the netlist
@@ -40,6 +40,6 @@ rx-gear-tb: rx-gear
 
 rx-gear-sta: rx-gear
 	for corner in slow fast; do \
-	    STA_CORNER=$$corner $(STA) -exit -no_splash sta/rx_gear.tcl > $(RX_GEAR_DIR)/sta.$$corner.txt || exit 1; \
+	    STA_CORNER=$$corner STA_TOP=rx_gear STA_CLOCKS="clk clkb word_clk half_clkb clk125" $(STA) -exit -no_splash sta/timing.tcl > $(RX_GEAR_DIR)/sta.$$corner.txt || exit 1; \
 	    head -n 6 $(RX_GEAR_DIR)/sta.$$corner.txt; \
 	done

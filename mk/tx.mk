@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 YOSYS   ?= yosys
 
 TX_GEAR_DIR     := build/tx_gear
-TX_GEAR_SOURCES := rtl/tx_gear.sv rtl/tx_gear.tcl benches/tx/netlist.py
+TX_GEAR_SOURCES := rtl/tx_gear.sv rtl/synth.tcl benches/tx/netlist.py
 
 .PHONY: tx-gear tx-deck tx-bench
 
@@ -19,7 +19,7 @@ tx-gear: $(TX_GEAR_DIR)/tx_gear.spice
 
 $(TX_GEAR_DIR)/tx_gear.spice: $(TX_GEAR_SOURCES)
 	mkdir -p $(TX_GEAR_DIR)
-	TMPDIR=/tmp $(YOSYS) -q -l $(TX_GEAR_DIR)/yosys.log -c rtl/tx_gear.tcl
+	SYNTH_TOP=tx_gear SYNTH_SOURCES=rtl/tx_gear.sv TMPDIR=/tmp $(YOSYS) -q -l $(TX_GEAR_DIR)/yosys.log -c rtl/synth.tcl
 	$(PYTHON) benches/tx/netlist.py $(TX_GEAR_DIR)/tx_gear.json tx_gear $@
 
 # ------------------------------------------------------------------------------

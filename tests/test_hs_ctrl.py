@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("hs_prbs.sv", "hs_zq.sv", "hs_train.sv", "hs_regs.sv", "hs_ctrl.sv")]
 BENCH = ROOT / "tb" / "hs_ctrl_tb.sv"
-SCRIPT = ROOT / "rtl" / "hs_ctrl.tcl"
+SCRIPT = ROOT / "rtl" / "synth.tcl"
 LOG = ROOT / "build" / "hs_ctrl" / "yosys.log"
 
 # Checks made by the testbench on a design that passes
@@ -75,7 +75,8 @@ def test_rtl_passes_every_case(tmp_path):
 def test_design_maps_to_kit_cells():
     LOG.parent.mkdir(parents=True, exist_ok=True)
     subprocess.run(["yosys", "-q", "-l", str(LOG), "-c", str(SCRIPT)], cwd=ROOT, check=True,
-                   capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"})
+                   capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp", "SYNTH_TOP": "hs_ctrl",
+                        "SYNTH_SOURCES": " ".join(str(path) for path in RTL)})
     final = LOG.read_text().split("Printing statistics")[-1]
     cells = re.findall(r"^\s+(\d+)\s+\S+\s+cells$", final, re.MULTILINE)
     assert len(cells) == 1 and int(cells[0]) > 1000

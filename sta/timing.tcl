@@ -1,8 +1,10 @@
 # ==============================================================================
-# rx_gear.tcl: OpenSTA of the rx_gear netlist at one Liberty corner
+# timing.tcl: OpenSTA of one logic netlist at one Liberty corner
 # ==============================================================================
 
 set corner   $::env(STA_CORNER)
+set top      $::env(STA_TOP)
+set clocks   $::env(STA_CLOCKS)
 set library  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 set liberty  [dict get {
     slow sg13g2_stdcell_slow_1p08V_125C.lib
@@ -14,9 +16,9 @@ set liberty  [dict get {
 # ------------------------------------------------------------------------------
 
 read_liberty $library/$liberty
-read_verilog build/rx_gear/rx_gear.v
-link_design rx_gear
-read_sdc sta/rx_gear.sdc
+read_verilog build/$top/$top.v
+link_design $top
+read_sdc sta/$top.sdc
 
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
@@ -38,7 +40,7 @@ proc worst_slack {delay clock} {
 }
 
 puts "corner = $corner ($liberty, derate 0.95 / 1.05)"
-foreach clock {clk clkb word_clk half_clkb clk125} {
+foreach clock $clocks {
     puts [format "%-10s setup_slack_ns = %-8s hold_slack_ns = %s" \
         $clock [worst_slack max $clock] [worst_slack min $clock]]
 }

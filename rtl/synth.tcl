@@ -1,9 +1,11 @@
 # ==============================================================================
-# rx_gear.tcl: synthesis of rx_gear to sg13g2 cells
+# synth.tcl: synthesis of one logic block to sg13g2 cells
 # ==============================================================================
 
 set liberty  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set build    build/rx_gear
+set top      $::env(SYNTH_TOP)
+set sources  $::env(SYNTH_SOURCES)
+set build    build/$top
 
 # sg13g2_slgcp_1 swaps GATE and CLK between its Verilog and SPICE views. The
 # rest are clock gates, delay and physical cells with no place in this logic.
@@ -27,14 +29,14 @@ foreach cell $dont_use {
 # ------------------------------------------------------------------------------
 
 yosys read_liberty -lib $liberty
-yosys read_slang rtl/rx_gear.sv --top rx_gear
-yosys hierarchy -check -top rx_gear
+yosys read_slang {*}$sources --top $top
+yosys hierarchy -check -top $top
 
 # ------------------------------------------------------------------------------
 # Generic synthesis
 # ------------------------------------------------------------------------------
 
-yosys synth -top rx_gear -flatten
+yosys synth -top $top -flatten
 
 # ------------------------------------------------------------------------------
 # Technology mapping
@@ -52,5 +54,5 @@ yosys stat -liberty $liberty
 # Netlists
 # ------------------------------------------------------------------------------
 
-yosys write_verilog -noattr -noexpr $build/rx_gear.v
-yosys write_json $build/rx_gear.json
+yosys write_verilog -noattr -noexpr $build/$top.v
+yosys write_json $build/$top.json
