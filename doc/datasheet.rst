@@ -12,8 +12,8 @@ at the far end, so a bit swings between VDDQ and about 0.5 VDDQ. The same six dr
 
 The transmit path takes the logic's 16-bit word at 125 MHz into a 16:8 gearbox at 250 MHz, then an 8:1
 tree of 2:1 muxes clocked at 250 MHz, 500 MHz and 1 GHz, then a pre-driver with four slew settings and six
-ZQ-calibrated segments. DQS is a second driver fed from ck1g through a delay line set a quarter clock after
-DQ. The receive path takes DQS through an NMOS-input receiver, a delay line and a strobe buffer to two
+ZQ-calibrated segments. DQS is a second driver fed through a delay line set a quarter clock after DQ, from
+ck1g at 2 Gb/s and from ck500 at 1 Gb/s, chosen by a static clock select. The receive path takes DQS through an NMOS-input receiver, a delay line and a strobe buffer to two
 StrongARM slicers, which capture DQ on both strobe edges against a reference from a 6-bit resistor ladder.
 The delay line is one chain of 32 tristate stages into which the strobe is injected at the stage that the
 coarse code selects, followed by 3-bit fine loads, so its insertion at code 0 is a single stage.
@@ -23,9 +23,15 @@ slew rate and against the package resonance, as in the SSO simulation methodolog
 damped by a kit resistor. The pre-driver crosses from VDD to VDDQ through averaged NMOS and PMOS paths to cut
 delay push-out, as in the graphics DRAM noise-reduction paper (Figures 8.2.1 and 8.2.2).
 
-Every figure in this datasheet comes from ngspice runs of the schematics with the kit's models, junction
-areas and estimated wire loads. No block is drawn yet, so nothing here is from an extracted layout, and the
-C++ link model is not built, so nothing is from the model.
+The ZQ block compares a pull-up segment against the 240 ohm board resistor, and a pull-down segment against
+a pull-up copy, with a PMOS-input StrongARM comparator whose inputs can be swapped. The logic is
+SystemVerilog at 125 MHz: hs_ctrl holds the registers, ZQ calibration, read training, PRBS7 and the idle and
+rate sequencing, and rx_gear turns the slicer decisions into 16-bit words.
+
+Every circuit figure in this datasheet comes from ngspice runs of the schematics with the kit's models,
+junction areas and estimated wire loads. No block is drawn yet, so nothing here is from an extracted layout.
+The C++ link model is not built, so nothing is from the model, and the logic has run only on its own
+testbenches with a behavioural stand-in for the link.
 
 2 Blocks
 ========
@@ -50,7 +56,8 @@ The blocks are listed below with their device counts.
    * - predriver
      - ``cells/predriver.spice``
      - 118 transistors
-     - Averaging VDD to VDDQ crossing, four slew settings, hi-Z and termination modes
+     - Averaging VDD to VDDQ crossing, four slew settings balanced for the pad's duty cycle, hi-Z and
+       termination modes
    * - segment
      - ``cells/segment.spice``
      - 40 transistors, 14 rhigh resistors
@@ -61,16 +68,18 @@ The blocks are listed below with their device counts.
      - 200 fF of pad and ESD at 0.5 VDDQ
    * - decap
      - ``cells/decap.spice``
-     - Two MOS capacitors, one rsil resistor
-     - 421 pF, 61 % behind 3 ohm
+     - Two MOS capacitors in pairs of 10 by 2 um fingers on the non-quasi-static model, one rsil resistor
+     - 445 pF at tt (423 at ss), 61 % behind 3 ohm
    * - dqs_receiver
      - ``cells/dqs_receiver.spice``
      - 13 transistors, one rhigh resistor, one MIM capacitor
-     - NMOS-input amplifier with mirror load, biased tail and a 60 fF kick capacitor onto the mirror gate
+     - NMOS-input amplifier with mirror load, biased tail and a 60 fF kick capacitor onto the mirror gate;
+       bias_en runs the bias, en releases the stage
    * - delay_line
      - ``cells/delay_line.spice``
-     - 580 transistors
-     - 32 injected coarse stages and 3-bit fine loads, code = 8 x coarse + fine
+     - 584 transistors
+     - 32 injected coarse stages and 3-bit fine loads, code = 8 x coarse + fine; output held low while en
+       is low
    * - strobe_buffer
      - ``cells/strobe_buffer.spice``
      - 6 transistors
@@ -81,8 +90,29 @@ The blocks are listed below with their device counts.
      - Two StrongARM latches with SR outputs
    * - vref_ladder
      - ``cells/vref_ladder.spice``
-     - 333 transistors, 290 rppd, 2 MIM
-     - 64 DQ taps from 0.50 to 0.95 VDDQ, 16 DQS taps from 0.70 to 0.80 VDDQ
+     - 333 transistors, 290 rppd, 4 MIM
+     - 64 DQ taps from 0.50 to 0.95 VDDQ, 16 DQS taps from 0.740 to 0.840 VDDQ, each output decoupled
+       0.87 to VDDQ and 0.13 to VSSQ
+   * - dqs_clock_select
+     - ``cells/dqs_clock_select.spice``
+     - 16 transistors
+     - NAND-NAND select of ck1g or ck500 ahead of the TX DQS line
+   * - zq_comparator
+     - ``cells/zq_comparator.spice``
+     - 43 transistors, 2 MIM
+     - PMOS-input StrongARM with input swap and NAND SR latch
+   * - zq
+     - ``cells/zq.spice``
+     - 3 segments, the comparator, 16 transistors, 2 rppd, 2 MIM
+     - Pull-up against the ZQ resistor, pull-down against a pull-up copy, VDDQ/2 from a kit divider
+   * - rx_gear
+     - ``rtl/rx_gear.sv``
+     - 325 kit cells, 9,381 um2
+     - 2:16 receive gearbox with a 4-entry FIFO into clk125
+   * - hs_ctrl
+     - ``rtl/hs_ctrl.sv``
+     - 5,160 kit cells, 83,047 um2
+     - Registers, ZQ calibration, read training, PRBS7, idle and rate sequencing
 
 3 Operating conditions
 ======================
@@ -123,8 +153,10 @@ driver and termination, 60 ps edges and 200 fF pads.
 The lane figures below come from the lane bench (``benches/lane.py``) run by ``signoff sim`` at each corner,
 on the schematics. Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits (compared at the
 DRAM model after the pipeline fills) and reads it back in two bursts after a two-clock preamble, each burst
-in its own deck. The codes are found in the bench from short block runs at the same corner, as the logic
-will later find them on the model.
+in its own deck. A write deck holds the blocks that written bits pass through and the receivers idle on the
+pads. A read deck holds the drivers as the termination and the receive path, without the transmit gearbox,
+serializer or TX DQS line. Both replay the other eight lanes' die-side currents. The codes are found in the
+bench from short block runs at the same corner, as the logic will later find them on the model.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +168,7 @@ will later find them on the model.
      - Limit
    * - Write errors at the DRAM model (bits compared)
      - 0 (127)
-     - 5 (127)
+     - 0 (127)
      - 0 (127)
      - 0 (127)
    * - Read errors at q_rise and q_fall (bits compared)
@@ -144,45 +176,40 @@ will later find them on the model.
      - 0 (127)
      - 0 (127)
      - 0 (127)
-   * - First read bit compared
-     - 0
-     - 0
-     - 0
-     - 0
-   * - UI offset of the read sample
-     - 1
-     - 2
-     - 1
-     - at most 2
-   * - Read strobe insertion at code 0 (ps)
-     - 624
-     - 856
-     - 470
-     -
-   * - Read eye height at the slicer input (mV)
-     - 307
-     - 285
-     - 319
-     - 150 at ss
-   * - Read eye width at the slicer input (UI)
-     - 0.875
-     - 0.865
-     - 0.87
-     - 0.6 at ss
+   * - First read bit compared, UI offset of the read sample
+     - 0, 1
+     - 0, 2
+     - 0, 1
+     - bit 0, at most 2
+   * - Read eye on v(dq_in) - v(vref) (mV, UI)
+     - 315, 0.885
+     - 296, 0.87
+     - 333, 0.885
+     - 150, 0.6 at ss
+   * - Write DQS high time at the DRAM reference, mean (min to max) (ps)
+     - 501 (486 to 514)
+     - 489 (464 to 511)
+     - 510 (495 to 522)
+     - 500 +- 25
    * - Write energy with one eighth of DQS (pJ/bit)
-     - 6.17
-     - 5.62
-     - 6.83
+     - 5.88
+     - 5.24
+     - 6.55
      - 20 at tt
+   * - Die rail ripple during the read, eight lanes replayed (mV)
+     - 29.4
+     - 29.6
+     - 30.0
+     -
    * - Lane CPU time per compared bit (s)
-     - 23.5
-     - 20.2
-     - 28.0
+     - 10.9
+     - 8.9
+     - 12.8
      -
 
-The write fails at ss because DQS is high at the DRAM's reference for only about 340 ps of each 1 ns. The
-pre-driver keeps the segments' pull-down on for about 690 ps and the pull-up for about 410 ps of each cycle
-at tt, and the same imbalance moves DQ edges by their direction.
+The write DQS high time is held by a row of the project's own. At ss v(vref) moves with the die rails'
+common-mode bounce against the board (about +-110 mV at DQ edges, from the byte's read current through the
+package), as the 0.87 split of its decoupling intends, and the eye is taken on v(dq_in) - v(vref).
 
 The block figures below come from each block's own bench, on the schematic.
 
@@ -203,22 +230,37 @@ The block figures below come from each block's own bench, on the schematic.
      - 40.0 / 39.8
      - 39.9 / 39.9
      - 39.5 / 40.2
-     - drv, codes from the DC sweep
-   * - Pad slew at setting 2, rise / fall (V/ns)
-     - 3.1 / 3.2
-     - 2.2 / 2.2
-     - 3.8 / 4.4
+     - drv, codes from the DC sweep; ss and ff before the pre-driver change
+   * - Pad slew at settings 0 / 1 / 2 / 3, rise (V/ns)
+     - 1.61 / 3.07 / 4.51 / 5.51
+     -
+     -
      - drv
+   * - Write DQS high time, clean 1 GHz clock, no package (ps)
+     - 507.7
+     - 496.7
+     - 508.6
+     - wduty
    * - VDDQ to VSSQ noise, byte toggling PRBS7 (mV pp)
-     - 53.5
-     - 50.5
-     - 56.5
+     - 50.6
+     - 47.8
+     - 54.3
      - sso, slew setting 3
    * - Push-out from simultaneous switching (ps)
-     - 32.0
-     - 39.0
-     - 28.4
+     - 32.2
+     - 41
+     - 29.2
      - sso
+   * - Decap |Z| at 100 MHz / 1 GHz (ohm)
+     - 3.96 / 0.82
+     - 4.39 / 0.90
+     - 3.70 / 0.76
+     - decap_z
+   * - Decap capacitance at 1 MHz / 1 GHz (pF)
+     - 445 / 216
+     - 423 / 195
+     - 468 / 236
+     - decap_z
    * - Serializer clock to q (ps)
      - 150
      - 212
@@ -229,26 +271,66 @@ The block figures below come from each block's own bench, on the schematic.
      - 6.3
      - 1.7
      - tx
+   * - DQS clock select delay, ck1g / ck500 (ps)
+     - 91.6 / 86.2
+     - 126.7 / 118.8
+     - 69.1 / 65.5
+     - clksel
+   * - DQS clock select duty-cycle distortion, ck1g / ck500 (ps)
+     - -0.2 / -0.3
+     - -0.1 / -0.4
+     - -0.6 / -0.9
+     - clksel
+   * - TX DQS code at 1 Gb/s
+     - 81
+     - 43
+     - 128
+     - clksel
    * - Delay-line insertion at code 0, rising edge (ps)
      - 423 (probe deck)
-     - 596
-     - 316
+     - 599
+     - 318
      - dly
    * - Delay-line range (ps)
      - not run
-     - 2,688
-     - 1,408
+     - 2,687
+     - 1,407
      - dly
    * - Delay-line step, largest / smallest (ps)
      - not run
-     - 15.1 / 7.1
-     - 6.7 / 1.2
+     - 15.71 / 7.70
+     - 6.90 / 1.77
      - dly
+   * - Slicer clock edges while en is low, code steps of 1 / 8 / 31
+     - not run
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - dly_code
+   * - Delay-line settling after a code change of 31 (ns)
+     - not run
+     - 3.6
+     - 1.9
+     - dly_code
    * - DQS receiver delay, rise / fall (ps)
      - 108 / 110
      - 136 / 137
      - 89 / 88
      - dqs_rx, through the channel
+   * - First strobe edge after rx_en, error (ps)
+     - -1.3
+     - -2.0
+     - -0.9
+     - dqs_rx_start
+   * - Receiver bias settling after bias_en, to 1 % (ps)
+     - 693
+     - 872
+     - 568
+     - dqs_rx_start
+   * - DQS duty-cycle distortion after trim, 36 / 44 ohm DRAM (ps)
+     - 3.1 / 2.3
+     - 4.8 / 4.5, worst of 20 samples
+     - 2.5 / 2.6
+     - dqs_trim
    * - Strobe buffer delay / clk to clkb skew (ps)
      - 95 / 0.4
      - 131 / 2.1
@@ -265,20 +347,363 @@ The block figures below come from each block's own bench, on the schematic.
      - 231
      - slicer
    * - Vref largest error / kickback ripple (mV)
-     - 0.51 / 3.0
-     - 0.61 / 2.2
-     - 0.53 / 4.1
+     - 0.51 / 3.05
+     - 0.61 / 2.15
+     - 0.53 / 4.09
      - vref
-   * - Vref settling after enable (ns)
-     - 339
-     - 474
-     - 246
+   * - Vref / vref_dqs settling after enable (ns)
+     - 339 / 52
+     - 473 / 69
+     - 245 / 39
      - vref
+   * - Vref error under the byte read current, 5 to 300 MHz (ohm)
+     - 0.169
+     - 0.176
+     - 0.165
+     - vref_split
 
-5 Open items
+5 ZQ calibration
+================
+
+The zq block holds one pull-up segment against the 240 ohm board resistor on the ZQ pad, and a pull-down
+segment against a pull-up copy at the same code, each compared with VDDQ/2 from two equal rppd resistors.
+sel chooses the comparison, and only the selected arm draws current (about 2.5 mA). hs_ctrl searches each
+code twice, with the comparator's inputs swapped, and takes the mean. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - zq
+     - ZQ pad, with a 240 ohm 1 % board resistor to ground
+   * - sel
+     - Low: pull-up segment against the resistor. High: pull-down segment against the pull-up copy
+   * - swap
+     - Exchanges the comparator's inputs and its latch side, changed only while clk is low
+   * - clk
+     - Comparator clock from the logic, 125 MHz or slower, evaluating while high
+   * - pu0..pu5, pd0..pd5
+     - Trial codes of the pull-up (both pull-up segments) and the pull-down
+   * - q
+     - With sel low, high when the pull-up is below 240 ohm; with sel high, high when the pull-down is
+       above the copy
+   * - vdd, vss, vddq, vssq
+     - Core supply for the comparator, VDDQ for the segments and the divider
+
+The comparator and code-sweep figures below come from the zq_comp bench (20 mismatch samples at tt, with the
+level's source networks) and the zq bench (every code of each arm in both swap states), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Comparator offset, mean and 3 sigma, swap low / high (mV)
+     - -0.67 +- 8.61 / -1.92 +- 8.60
+     -
+     -
+   * - Offset left after averaging both swap states, mean (range) (mV)
+     - -1.29 (-1.42 to -1.20)
+     -
+     -
+   * - Resolution of 1 mV, clk to q (ns)
+     - 1.63 to 1.69
+     - 2.42
+     - 1.14
+   * - Pull-up code where the decision flips, segment there (ohm)
+     - 21, 240.3
+     - 29, 239.4
+     - 12, 237.1
+   * - Pull-down code where the decision flips, segment there (ohm)
+     - 21, 239.0
+     - 31, 233.6
+     - 14, 233.6
+
+The pull-down at ss lands one code past the nearest (code 30), because the level's unequal source networks
+(the ZQ pad against the divider) leave about -1.3 mV of systematic offset. The pad bench, which runs the
+calibration through the logic and measures the calibrated driver, is not built yet.
+
+6 Logic
+=======
+
+6.1 Receive gearbox
+-------------------
+
+rx_gear turns the slicer pair's decisions into 16-bit words on clk125. Each slicer output is taken on the
+next edge of its own clock, because a 10 mV decision settles 412 ps after its edge at ss. The strobe domain
+holds only same-edge shift registers and a toggle divider for each phase, and the word window, the
+4-entry FIFO and its Gray write pointer run on the divided clocks. Bit 0 of a word is the first bit of the
+burst, and ui_offset selects which strobe decision holds it. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk125, rst_n
+     - in
+     - Logic clock and asynchronous reset
+   * - rx_en
+     - in
+     - Burst enable; low resets the strobe side
+   * - ui_offset[1:0]
+     - in
+     - UI offset from training (0 to 2), changed only while rx_en is low
+   * - clk, clkb
+     - in
+     - Slicer clocks from the strobe buffer
+   * - q_rise, q_fall
+     - in
+     - Slicer decisions
+   * - word[15:0], word_valid
+     - out
+     - One word a valid cycle, every other cycle at 1 Gb/s
+
+OpenSTA on the Yosys netlist (``make rx-gear-sta``, 5 % derate, ideal clocks, no wires) gives the slacks
+below, with the slicers' 412 ps resolve time as the input delay of q_rise and q_fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Setup, slow (ns)
+     - Hold, slow (ns)
+     - Setup, fast (ns)
+     - Hold, fast (ns)
+   * - clk, clkb
+     - 0.333, 0.340
+     - 0.048
+     - 0.462
+     - 0.018
+   * - word clock
+     - 0.517
+     - 0.144
+     - 0.490
+     - 0.123
+   * - divided clkb
+     - 0.261
+     - 0.459
+     - 0.381
+     - 0.476
+   * - clk125
+     - 1.419
+     - 0.398
+     - 1.770
+     - 0.178
+
+The last word of a burst reaches the FIFO only if 8 more strobe bits follow it, because the postamble gives
+no further edge of either slicer clock. hs_ctrl must follow a read with a further read until rx_gear
+flushes on the postamble.
+
+6.2 Slice controller
+--------------------
+
+hs_ctrl runs on clk125 and holds the register block, ZQ calibration, read training, PRBS7 generation and
+checking, and the idle and rate sequencing. It is written in SystemVerilog (``rtl/hs_ctrl.sv`` with hs_regs,
+hs_zq, hs_train and hs_prbs) and synthesised by ``rtl/synth.tcl`` to 5,160 sg13g2 cells (824 flops,
+83,047 um2 of cell area at the typical Liberty, 1.2 V and 25 C). Every flop has an asynchronous reset.
+
+Its ports are listed in the first table below and its registers in the second.
+
+Every output is registered or decoded from registers, and reg_rdata is a
+combinational read of the register at reg_addr.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk125, rst_n
+     - in
+     - 1
+     - Logic clock (125 MHz) and asynchronous reset, active low
+   * - reg_addr, reg_write, reg_wdata, reg_rdata
+     - in, in, in, out
+     - 5, 1, 16, 16
+     - Register bus, written on the rising edge of clk125 while reg_write is high
+   * - zq_sel, zq_swap, zq_clk, zq_pu, zq_pd
+     - out
+     - 1, 1, 1, 6, 6
+     - ZQ block: segment under test, comparator input swap, comparator clock and trial codes
+   * - zq_q
+     - in
+     - 1
+     - ZQ comparator decision, high when the segment under test needs more conductance (swap low)
+   * - pu, pd
+     - out
+     - 6, 6
+     - Driver and termination codes of every segment
+   * - vref_code, dqs_trim, vref_en
+     - out
+     - 6, 4, 1
+     - Slicer reference, DQS receiver reference trim and ladder enable
+   * - rx_delay, ui_offset, rx_en, bias_en
+     - out
+     - 8, 2, 1, 1
+     - Read strobe delay code, rx_gear UI offset, receiver enable and receiver bias enable
+   * - rx_word, rx_word_valid
+     - in
+     - 16, 1
+     - Words from rx_gear
+   * - tx_delay, tx_en, tx_word, half_rate
+     - out
+     - 8, 1, 16, 1
+     - Write strobe delay code, write data valid, PRBS7 word to tx_gear (bit 0 first) and 1 Gb/s mode
+   * - dq_oe, dqs_oe, dq_odt, dqs_odt
+     - out
+     - 1 each
+     - Driver enables and on-die termination of DQ and DQS
+   * - rd_req, wr_req, first_read
+     - out
+     - 1 each
+     - One-cycle read and write requests to the DRAM, and the flag on the first read after idle exit
+
+The registers are 16 bits wide. Bits not listed read as zero. The four registers at 0x10 to 0x13 hold the
+codes of the 2 Gb/s mode and those at 0x14 to 0x17 the codes of the 1 Gb/s mode; the slice always uses the
+set of the rate in force. Times are in clk125 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0x00
+     - CONTROL
+     - RW
+     - 0 start ZQ, 1 start training, 2 start PRBS7 read, 3 start PRBS7 write (pulses, read as 0);
+       8 idle request; 9 rate request (1 for 1 Gb/s)
+     - 0x0100
+   * - 0x01
+     - STATUS
+     - R
+     - 0 ZQ busy, 1 ZQ done, 2 ZQ failed, 3 ZQ time-out, 4 training busy, 5 training done, 6 training
+       failed, 7 training time-out, 8 idle, 9 ready for reads, 10 idle entry time-out, 11 rate request
+       refused, 12 read or write busy, 13 read time-out, 14 1 Gb/s in force
+     - 0x0100
+   * - 0x02
+     - ZQ_CODES
+     - RW
+     - 5:0 pull-up code, 13:8 pull-down code
+     - 0x2020
+   * - 0x03
+     - ZQ_SETTLE
+     - RW
+     - 7:0 cycles between a code change and the comparator clock
+     - 16
+   * - 0x04
+     - VREF_WAIT
+     - RW
+     - Vref settling time, after idle exit and after each Vref or trim change in training
+     - 64
+   * - 0x05
+     - BIAS_WAIT
+     - RW
+     - Receiver bias start-up time after idle exit
+     - 32
+   * - 0x06
+     - LATENCY
+     - RW
+     - 7:0 read latency (rd_req to the read preamble), 15:8 write latency (wr_req to the first word)
+     - 0x0408
+   * - 0x07
+     - BURST
+     - RW
+     - 3:0 words in a read or write burst
+     - 4
+   * - 0x08
+     - TIMEOUT
+     - RW
+     - Training and idle entry limit, in units of 256 cycles
+     - 4096
+   * - 0x09
+     - CODES_PER_UI
+     - RW
+     - 7:0 delay codes in a UI at 2 Gb/s, 15:8 at 1 Gb/s
+     - 0x7038
+   * - 0x0A
+     - VREF_SWEEP
+     - RW
+     - 5:0 first and 13:8 last Vref code of the training sweep
+     - 0x3F00
+   * - 0x0B
+     - SWEEP_OPTION
+     - RW
+     - 5:0 Vref step, 9:8 largest UI offset a window may have
+     - 0x0201
+   * - 0x0C
+     - PRBS_ERRORS
+     - R, write clears
+     - Bit errors of PRBS7 reads, saturating
+     - 0
+   * - 0x10, 0x14
+     - RX_CODES
+     - RW
+     - 7:0 read strobe delay code, 9:8 UI offset
+     - 0
+   * - 0x11, 0x15
+     - VREF_CODES
+     - RW
+     - 5:0 Vref code, 11:8 DQS trim
+     - 0x0820
+   * - 0x12, 0x16
+     - WINDOW
+     - R
+     - 7:0 width of the trained window in delay codes, 8 set when the 1 Gb/s crossing rule was used
+     - 0
+   * - 0x13, 0x17
+     - TX_CODES
+     - RW
+     - 7:0 write strobe delay code
+     - 0
+
+The slice leaves reset in idle with every enable low. Clearing the idle bit raises vref_en, bias_en and both
+termination enables, and reads are permitted once the larger of VREF_WAIT and BIAS_WAIT has passed; STATUS
+bit 9 then rises. The first read request after that carries first_read. Setting the idle bit waits for a
+running read, write or training to finish (up to TIMEOUT, then the operation is stopped and STATUS bit 10
+is set) and drops every enable. Codes are kept through idle. The rate request takes effect only in idle,
+and each rate keeps its own delay, UI offset, Vref, trim and write strobe codes, so a return to a trained
+rate needs no training.
+
+A read burst loads its codes while rx_en is low, waits two cycles (VREF_WAIT after a Vref or trim change),
+issues rd_req, and raises rx_en one cycle before the preamble is due. It expects BURST words of PRBS7,
+restarted from the seed 0x7F for every burst, and gives up 4 x BURST + 32 cycles after rx_en rises. A
+write burst drops the terminations, raises dq_oe and dqs_oe with wr_req, and sends BURST PRBS7 words from
+the write latency on, each held for two cycles at 1 Gb/s.
+
+ZQ calibration searches the pull-up code (zq_sel low) by successive approximation, once with zq_swap low
+and once high, and takes the rounded mean. It then holds zq_pu at that code and searches the pull-down code
+(zq_sel high) the same way. A search that ends at code 0 or 63 sets ZQ failed, and one whose six decisions
+all agree also sets ZQ time-out. pu and pd change only when both searches succeed.
+
+Training reads every delay code at every Vref code of the sweep with ui_offset 3 and compares the words
+with the pattern at four bit shifts, so that one burst gives pass or fail and the UI offset (3 less the
+shift). On the Vref row with most passing codes it takes the widest window that opens above code 0 and
+closes below code 255 with a UI offset no larger than SWEEP_OPTION bits 9:8, the earliest of equal widths.
+If that row holds no such window (the 1 Gb/s case), the code is set half a UI after the row's first
+crossing, or half a UI before it if that is out of range. The Vref code is then the centre of the longest
+passing Vref range at that delay. For each of the 16 DQS trim codes the rising and falling slicers'
+windows are walked out from the chosen code (bit errors on odd and even word bits), and the trim with the
+least difference between their centres is kept, with the delay moved to the centre of their overlap
+(complete windows only). A last burst at the final codes and UI offset must be error-free, or training
+fails and every code is kept.
+
+hs_ctrl and rx_gear have run only on their own Icarus testbenches (``make test``), hs_ctrl against a
+behavioural stand-in for the link, ZQ block and DRAM. Neither is yet in the lane decks or closed around the
+C++ model.
+
+7 Open items
 ============
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their
-reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the write
-DQS duty cycle at ss, the open cases of the strobe path's second review (doc/design_review.rst, S5 to S10),
-and the missing ZQ block, logic and link model.
+reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the pad
+bench with the calibrated driver, the C++ link model and the logic bench around it, the slicer layout, the
+flow, the open cases of the strobe path's review (S6, S8 and S10), and the 1 Gb/s lane on transistors.

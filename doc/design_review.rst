@@ -24,7 +24,8 @@ a part that is still on the pending list.
        perfect calibration lands outside 36 to 44 ohm.
      - Blocks the driver rows
      - The 240 ohm ZQ resistor is a fixed 1 % board part in the bench, outside the IP.
-     - pad bench; not run yet, because the zq block is pending
+     - zq bench at tt, ss and ff with a fixed 240 ohm resistor, run: the pull-up matches at 240.3, 239.4 and
+       237.1 ohm; pad bench not run yet
    * - R2
      - Binary legs behind one resistor give uneven steps, and 1.45 times nominal conductance is too little at
        ss.
@@ -32,7 +33,8 @@ a part that is still on the pending list.
      - Every leg has its own resistor, codes span 0.5 to 2.0 times nominal, and the ZQ comparator swaps its
        inputs.
      - ``make segment-sweep`` at ss and ff, run: codes 29/30 at ss and 12/13 at ff, at least 12 steps from
-       both ends; pad bench not run yet
+       both ends; ``make zq-comparator-mc20``, run: 8.6 mV raw offset at 3 sigma and -1.29 mV left after
+       swapping; pad bench not run yet
    * - R3
      - A complementary DQS receiver has no PMOS headroom at a 0.855 V common mode on 1.14 V.
      - Blocks the read
@@ -44,7 +46,8 @@ a part that is still on the pending list.
      - Blocks the read
      - Training centres on the widest window that opens and closes inside the range and hands its UI offset
        to rx_gear.
-     - logic bench, not run yet (pending); the planted logic fault is the old rule
+     - hs_ctrl unit testbench on a behavioural link, run: four windows, code 101 chosen at offset 1, not 124
+       (the centre of all passing codes); logic bench on the model not run yet
    * - R5
      - DQS idles high through the termination, so the first bit of a burst has no strobe edge.
      - Blocks prbs_bits_read
@@ -64,8 +67,8 @@ a part that is still on the pending list.
      - A fixed DQS reference gives 60 to 80 ps of duty-cycle distortion with the termination at its limits.
      - Degrades read margin
      - 4-bit DQS reference trim set by training.
-     - DQS trim is set from the read levels in the lane; its training and the duty-cycle deck at 36 and
-       44 ohm are not run yet
+     - ``make dqs-trim`` at ss with 20 samples and the DRAM at 36 and 44 ohm, run (see S9); hs_ctrl trims
+       on its unit testbench; the lane still sets the trim from the read levels
    * - R9
      - 16 coarse taps leave no margin for the step at a coarse boundary.
      - Puts both delay-step rows at risk
@@ -89,20 +92,21 @@ a part that is still on the pending list.
      - Loses the first bit of every burst
      - UI offset limited to two, earliest complete window preferred.
      - lane bench picks its delay code by that rule and prints first_read_bit, run: after the strobe path's
-       redesign the offset is 1 at tt and ff and 2 at ss, and every corner reads from bit 0; logic case
-       pending
+       redesign the offset is 1 at tt and ff and 2 at ss, and every corner reads from bit 0; hs_ctrl unit
+       testbench, run: a wider window at offset 3 is passed over for code 97
    * - S2
      - At 1 Gb/s and ff no window both opens and closes inside the delay range.
      - Training fails at 1 Gb/s
      - At 1 Gb/s one crossing is found and the code is set half a UI from it, with a code and UI offset kept
        for each rate.
-     - not run yet; the rule is written into the pending row of hs_ctrl
+     - hs_ctrl unit testbench at 1 Gb/s, run: crossing at code 134, code 224 chosen; model not built yet
    * - S3
      - The idle-exit row cannot see the Vref and receiver wake-up time.
      - Errors after idle exit
      - Vref and receiver wake-up are measured on transistors and applied in the model, and hs_ctrl waits for
        the slower.
-     - not run yet; the ladder settles in 474 ns at ss (vref bench), which the model must apply
+     - hs_ctrl waits for Vref and bias before every read (unit testbench monitors, run); the ladder settles
+       in 473 ns at ss and the receiver bias in 0.87 ns; the model is not built yet
    * - S4
      - A single replayed supply current leaves out the 15 mA a low bit sends through VSSQ.
      - supply_noise passes with too little decap
@@ -115,7 +119,7 @@ a part that is still on the pending list.
 
 The DQS receiver, the delay line and the strobe buffer were redesigned to bring the read strobe insertion
 under two UI, and the change was reviewed in the same way by a reader who had no part in it. The reader ran
-short schematic checks of the new cells. None of the cases below is fixed yet.
+short schematic checks of the new cells. S5, S7 and S9 are fixed; S6, S8 and S10 are still open.
 
 .. list-table::
    :header-rows: 1
@@ -130,21 +134,26 @@ short schematic checks of the new cells. None of the cases below is fixed yet.
      - With en low, raising the coarse code at ss sends a pulse of 190 to 1,340 ps to the delay line's
        output and both slicer clocks, because the stages above the old tap settle in the opposite phase.
      - Blocks the read once training moves the code
-     - Gate the output with en, change codes only while rx_en is low, raise rx_en a 125 MHz cycle later, and
-       reset rx_gear's pointers when rx_en rises.
-     - dly case stepping the coarse code by 1, 8 and 31 with en low at ss and ff; not written yet
+     - The line's output is a NOR with en, so it stays low while en is low. hs_ctrl changes codes only while
+       rx_en is low and raises it a 125 MHz cycle later, and rx_gear resets while rx_en is low.
+     - ``make dly-code`` at ss and ff, run: no slicer clock edge for steps of 1, 8 and 31 (4 a step with the
+       earlier line), the chain settled 3.6 ns after the step at ss, and the first edge after en a rising
+       clk edge; hs_ctrl unit testbench monitors, run
    * - S6
      - At the 239 to 240 boundary at ss, 13 of 20 mismatch samples fail a step row (steps from -3.4 to
        31.1 ps), from skew between the line's true and complement inputs.
      - Puts both step rows at risk
      - Feed odd and even stages from one net, enlarge the fine loads and centre the boundary step near 8 ps.
-     - boundary deck with 20 samples at ss as a make target; not written yet
+     - dly at ss with the gated line, run: 15.71 ps at the boundary with no mismatch (15.1 ps before); the
+       boundary deck with 20 samples is not written yet
    * - S7
      - The first strobe edge after rx_en rises is 54 ps early to 147 ps late at ss, because the receiver's
        bias starts from zero.
      - Puts bit 0 of a burst at risk at ss
-     - Run the bias from the read command, and let rx_en release only the stage and the line input.
-     - dqs_rx case with the preamble and en 0.2, 0.5 and 0.8 ns before the toggle; not written yet
+     - The receiver has a bias_en input that runs the bias ahead of rx_en, which releases only the stage and
+       the line input.
+     - ``make dqs-start`` at tt, ss and ff, run: first-edge error -1.3, -2.0 and -0.9 ps for every lead
+       (+71 to -32 ps with the bias started by en), bias settled 0.87 ns after bias_en at ss
    * - S8
      - The strobe buffer's skew moves about 1.4 ps per fF of clock load (11 ps at 6 fF and -11 ps at 20 fF
        at ss), and 20 samples reach 9 ps at the nominal load.
@@ -155,11 +164,124 @@ short schematic checks of the new cells. None of the cases below is fixed yet.
      - The receiver's duty-cycle distortion is 60 ps at ss with ref at 0.75 VDDQ, and the top trim code
        (0.80 VDDQ) leaves about 21 ps uncorrected in the worst of 20 samples, before the termination spread.
      - Puts the read eye at ss at risk
-     - Centre the DQS trim near 0.78 VDDQ or add a fifth trim bit.
-     - dqs_rx at ss with 20 samples and the DRAM at 36 and 44 ohm; not run yet
+     - The 16 DQS taps are re-centred to 0.740 to 0.840 VDDQ.
+     - ``make dqs-trim``, run: at ss with 20 samples the best code leaves at most 4.8 ps (36 ohm) and 4.5 ps
+       (44 ohm), and 2.3 to 3.1 ps at tt and ff
    * - S10
      - The line's falling edge is 9 to 14 ps slower than its rising edge at ss, which goes untrimmed to the
        DRAM on the write DQS.
      - Minor
      - Resize the pass stage for equal edges, or measure the write DQS duty cycle.
-     - dly bench printing the signed edge difference; not written yet
+     - dly bench printing the signed edge difference; not written yet. The write DQS high time at the
+       DRAM is now printed by the lane and held by the project's row write_dqs_high_time
+
+3 Review of the first lane
+==========================
+
+The landed lane was read as a designer reads a first cut, against its netlists, its waveforms at tt and ss,
+AC runs of the decoupling cell and a linear calculation of the read eye. The findings and the runs that
+cover them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The NMOS that turns a pull-up step on, and the NMOS that turns a pull-down step off, were four to
+       eight times narrower than their PMOS, so DQS was high at the DRAM's reference for 432 ps of each
+       1 ns at tt and 340 ps at ss, and the ss write had 5 errors in 127 bits.
+     - Blocks prbs at ss
+     - The pull-down gate drive of every slew step is about twice as strong at about its first ratio, and
+       the pull-up's NMOS side 1.2 times.
+     - ``make write-duty``, run: 507.7, 496.7 and 508.6 ps at tt, ss and ff; the lane prints dqs_high_ps,
+       held within 500 +- 25 ps by the project's row write_dqs_high_time, run: 501, 489 and 510 ps mean at tt,
+       ss and ff, and the ss write error-free
+   * - L2
+     - 10 um MOS capacitors on the quasi-static model hid their channel resistance.
+     - Puts supply_noise at risk
+     - 2 um fingers in pairs, every device instanced with rfmode=1 (non-quasi-static PSP).
+     - ``make decap-impedance`` at ss, run: 4.39 and 0.90 ohm at 100 MHz and 1 GHz against 4.55 and
+       0.95 ohm for the earlier cell as instanced; sso at tt, ss and ff with the new cell and the balanced pre-driver, run: 50.6, 47.8 and 54.3 mV, push-out
+       32.2, 41 and 29.2 ps
+   * - L3
+     - The TX DQS line took ck1g in the 1 Gb/s mode, so DQS had two edges a bit.
+     - Blocks the 1 Gb/s write
+     - dqs_clock_select ahead of the TX line takes ck500 when half_rate is set, with a TX DQS code for each
+       rate.
+     - ``make clock-select``, run: under 1 ps of added duty-cycle distortion and the 1 Gb/s centre in range
+       at every corner; the 127-bit write and read at 1 Gb/s (``make lane-1g``) is written and not run yet
+   * - L4
+     - Vref was decoupled to VSSQ only, and the read decks had no aggressor lanes.
+     - Degrades read margin
+     - 0.87 of each Vref capacitor on VDDQ, the other eight lanes' read currents replayed in the read decks,
+       and the eye taken on v(dq_in) - v(vref).
+     - ``make vref-split``, run: the Vref error under the byte's read current at ss falls from 0.384 to
+       0.176 ohm (floor 0.165 ohm); lane read decks with replays, run: 315, 296 and 333 mV on v(dq_in) -
+       v(vref) at tt, ss and ff (285 mV at ss against a fixed level before)
+   * - L5
+     - The read decks carried the whole transmit path, and CI took 53 minutes.
+     - CI time-out as the slice grows
+     - Each deck holds the blocks its bits pass through and those that load its nets; CI prints each
+       stage's wall and CPU time.
+     - lane at tt, ss and ff against the earlier lane in one sitting, run: 10.9, 8.9 and 12.8 CPU seconds a
+       bit against 16.1, 14.2 and 19.5 (63 to 68 %, the 60 % aim not met, because the write decks take
+       43 % more time points)
+   * - L6
+     - The averaging crossing's benefit on push-out is claimed but never measured.
+     - The design's technique is unproven
+     - None to the design.
+     - sso comparison with a single-path crossing at ss and ff; not written yet
+
+4 Review of the plan for logic, model, corners, layout and flow
+================================================================
+
+The revised plan was read by a reader with no part in it. The findings and what covers them are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A flop-to-flop path in rx_gear's 1 GHz strobe domain costs about 0.61 ns at the slow Liberty with a
+       5 % derate, an opposite-phase hand-off gets 485 ps and a mod-8 counter needs 1.13 ns.
+     - Blocks flow_setup_slack
+     - Same-edge shift registers and a toggle divider for each phase in the strobe domain, word loads and
+       FIFO pointers on the divided clock.
+     - ``make rx-gear-sta``, run on the Yosys netlist with a 5 % derate: worst setup slack 0.261 ns (slow)
+       and hold slack 0.018 ns (fast); the flow is not run yet
+   * - P2
+     - A 10 mV decision settles 412 ps after its strobe edge at ss, leaving 73 ps to a capture flop on the
+       opposite phase.
+     - Degrades margin
+     - Each slicer output is captured on the next edge of its own clock, and the SDC's input delay is the
+       412 ps resolve time.
+     - rx_gear testbench on the RTL and the netlist, run: 216 words at both rates and every UI offset; the
+       capture flops are not in the read decks yet
+   * - P3
+     - The slicer's systematic offset may fail the 5 mV row before any layout.
+     - Would block slicer_systematic_offset
+     - Checked by a run: 2.5, 1.2 and 3.3 mV at tt, ss and ff with no mismatch; the kickback onto ref is to
+       be cut before the pair is drawn.
+     - slicer bench; the layout is not drawn yet
+   * - P4
+     - The model's block runs repeat a 17-minute delay sweep for every bench that needs them.
+     - Breaks the CI limit as the slice grows
+     - The model takes its delay table from coarse taps and a few fine spans in at most 3 CPU minutes a
+       corner.
+     - not built yet
+   * - P5
+     - A slicer-clock fault planted in slicer_pair stops reaching the model once the pair is drawn.
+     - The circuit fault would stop moving a model row
+     - The fault is planted in strobe_buffer.
+     - not built yet

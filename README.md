@@ -9,52 +9,70 @@ and slicers.
 
 ```
  word[15:0] @125M -> tx_gear 16:8 -> serializer 8:1 (250M, 500M, 1G) -> predriver -> 6 segments -> DQ pad -> channel -> DRAM
- ck1g -> delay_line (quarter cycle) -> predriver -> 6 segments -> DQS pad -> channel -> DRAM
+ ck1g or ck500 -> dqs_clock_select -> delay_line (quarter cycle) -> predriver -> 6 segments -> DQS pad -> channel -> DRAM
  DRAM -> channel -> DQS pad (ODT) -> dqs_receiver -> delay_line -> strobe_buffer --+
- DRAM -> channel -> DQ pad (ODT) ------------------------------------> slicer_pair -> q_rise, q_fall
+ DRAM -> channel -> DQ pad (ODT) ------------------------------------> slicer_pair -> q_rise, q_fall -> rx_gear 2:16
  vref_ladder -> slicer reference (6 bit) and DQS receiver reference (4-bit trim)
+ zq: segment replicas and zq_comparator against the 240 ohm ZQ resistor; hs_ctrl: registers, ZQ, training, PRBS7
 ```
 
 ## Results
 
-Every figure below comes from ngspice runs of the schematics (no block is drawn yet and the link model is not
-built, so none is from an extracted layout or from the model). Lane figures are from the lane bench
-(`benches/lane.py`) run by `signoff sim` at each corner; block figures are from each block's own bench. The full
-list of what is not met yet is `signoff/pending`.
+Every circuit figure below comes from ngspice runs of the schematics. No block is drawn yet and the link model
+is not built, so no figure is from an extracted layout or from the model. Lane figures are from the lane bench
+(`benches/lane.py`) run by `signoff sim` at each corner on this tree; block figures are from each block's own
+bench. The full list of what is not met yet is `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 write errors at the DRAM model (bits compared) | 0 (127) | 5 (127) | 0 (127) | 0 (127) | lane |
+| PRBS7 write errors at the DRAM model (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
 | PRBS7 read errors at q_rise and q_fall (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
 | First read bit compared, UI offset of the sample | 0, 1 | 0, 2 | 0, 1 | bit 0 | lane |
-| Read eye at the slicer input | 307 mV, 0.875 UI | 285 mV, 0.865 UI | 319 mV, 0.87 UI | 150 mV, 0.6 UI at ss | lane |
-| Write energy, with one eighth of DQS | 6.17 pJ/bit | 5.62 pJ/bit | 6.83 pJ/bit | 20 pJ/bit at tt | lane |
-| Read strobe insertion at code 0 (DQS pad to slicer clock) | 624 ps | 856 ps | 470 ps | | lane |
-| Lane CPU time per compared bit (254 bits) | 23.5 s | 20.2 s | 28.0 s | | lane |
+| Read eye on v(dq_in) - v(vref), aggressors replayed | 315 mV, 0.885 UI | 296 mV, 0.87 UI | 333 mV, 0.885 UI | 150 mV, 0.6 UI at ss | lane |
+| Write DQS high time at the DRAM's reference, mean (min to max) | 501 (486 to 514) ps | 489 (464 to 511) ps | 510 (495 to 522) ps | 500 +- 25 ps (own row) | lane |
+| Write energy, with one eighth of DQS | 5.88 pJ/bit | 5.24 pJ/bit | 6.55 pJ/bit | 20 pJ/bit at tt | lane |
+| Die rail ripple during the read, eight lanes replayed | 29.4 mV | 29.6 mV | 30.0 mV | | lane |
+| Lane CPU time per compared bit (254 bits), this lane | 10.9 s | 8.9 s | 12.8 s | | lane |
+| The same for the earlier lane, in the same sitting | 16.1 s | 14.2 s | 19.5 s | | lane at 5fb7c89 |
 | Driver pull-up / pull-down at 0.5 VDDQ, codes from the DC sweep | 40.0 / 39.8 ohm | 39.9 / 39.9 ohm | 39.5 / 40.2 ohm | 36 to 44 ohm | drv |
-| VDDQ to VSSQ noise, byte toggling PRBS7 | 53.5 mV | 50.5 mV | 56.5 mV | 100 mV | sso |
-| Push-out from simultaneous switching | 32.0 ps | 39.0 ps | 28.4 ps | 40 ps (stretch) | sso |
-| DQS delay range | | 2,688 ps | 1,408 ps | 750 ps at ff | dly |
-| DQS delay step, largest / smallest | | 15.1 / 7.1 ps | 6.7 / 1.2 ps | 16 ps / 0 ps at ss | dly |
+| Write DQS high time, clean 1 GHz clock, no package | 507.7 ps | 496.7 ps | 508.6 ps | | wduty |
+| VDDQ to VSSQ noise, byte toggling PRBS7 | 50.6 mV | 47.8 mV | 54.3 mV | 100 mV | sso |
+| Push-out from simultaneous switching | 32.2 ps | 41 ps | 29.2 ps | 40 ps (stretch) | sso |
+| Decap impedance at 100 MHz / 1 GHz | 3.96 / 0.82 ohm | 4.39 / 0.90 ohm | 3.70 / 0.76 ohm | | decap_z |
+| DQS delay range | | 2,687 ps | 1,407 ps | 750 ps at ff | dly |
+| DQS delay step, largest / smallest | | 15.71 / 7.70 ps | 6.90 / 1.77 ps | 16 ps / 0 ps at ss | dly |
 | DQS receiver delay, rise / fall, through the channel | 108 / 110 ps | 136 / 137 ps | 89 / 88 ps | | dqs_rx |
+| First read strobe edge after rx_en, error | -1.3 ps | -2.0 ps | -0.9 ps | | dqs_rx_start |
+| DQS duty-cycle distortion left after trim, 36 / 44 ohm DRAM | 3.1 / 2.3 ps | 4.8 / 4.5 ps (20 samples) | 2.5 / 2.6 ps | 30 ps | dqs_trim |
 | Strobe buffer delay and clock skew into the slicers | 95 ps, 0.4 ps | 131 ps, 2.1 ps | 71 ps, 0.3 ps | | strobe |
 | Slicer offset, 3 sigma about the mean, 20 samples | 23.2 mV | 26.0 mV | 25.2 mV | 30 mV | slicer |
+| Vref settling after enable, vref / vref_dqs | 339 / 52 ns | 473 / 69 ns | 245 / 39 ns | | vref |
+| ZQ comparator offset after swapping, 20 samples | -1.29 mV (-1.42 to -1.20) | | | | zq_comp |
+| ZQ pull-up / pull-down code where the decision flips | 21 / 21 | 29 / 31 | 12 / 14 | | zq |
 
-The lane figures come from one `signoff sim` run of the lane bench at each corner, made on this tree with the
-three corners side by side on an 8-core machine. Each corner writes the 127-bit pattern in two bursts of 64
-and 63 bits and reads it back in two bursts, each burst in its own deck with every block of the slice present
-and the idle direction held idle, so four decks run side by side. A corner took 45 to 51 minutes of wall time
-there, and its decks 85 to 120 CPU minutes in all (the CPU time a compared bit above); the bench's limit is
-100 minutes. The ss sso figures are from a run with the bench sources written as B-source waveforms; the tt
-and ff sso figures are from the earlier PWL sources. The receiver, strobe buffer and delay line figures are
-from the blocks' own benches (`make dqs-receiver`, `make strobe`, and the dly bench at ss and ff).
+The lane figures come from one `signoff sim` run of the lane bench at each corner, the three corners run side
+by side with the earlier lane (commit 5fb7c89, the last landing) at the same three corners, on one 8-core
+machine, so the two CPU figures a corner are from one sitting under the same load of about 20 ngspice runs.
+Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits and reads it back in two bursts, each
+burst in its own deck. A write deck holds tx_gear, the serializer, the TX DQS clock select and delay line,
+both drivers, pads and decaps, with the DQS receiver and slicer pair idle on the pads. A read deck holds both
+drivers as the termination, pads, decaps, the receivers, the RX delay line, the strobe buffer and the Vref
+ladder. Both directions replay the other eight lanes' die-side currents, each lane with its own decap. The
+codes are found in the bench from short block runs at the same corner.
 
-The write at ss fails: DQS is high at the DRAM's reference for about 340 ps of each 1 ns, because the
-pre-driver keeps the segments' pull-down on longer than the pull-up, and 5 of 127 bits are written wrong.
-Every corner reads all 127 bits from bit 0 without error. The replay check (`make sso-check`, tt) gave
-53.5 mV with eight replayed lanes against 51.7 mV with nine transistor lanes.
+The lane takes 63 to 68 % of the earlier lane's CPU time a compared bit, against an aim of 60 %. At ss the read
+decks take 37 % of their earlier CPU time, but the write decks take 43 % more time points than before (4,920
+against 3,436 at ss), so they cost 91 % of their earlier CPU time. The faster pad edges of the balanced
+pre-driver and the decap's non-quasi-static devices are the two changes to the write decks, and which of them
+adds the points is not yet known.
 
-The read eye at tt, 127 bits in two bursts at the slicer input (schematic):
+The sso figures are from the sso bench with the balanced pre-driver and the non-quasi-static decap at its
+fastest slew setting. Push-out at ss misses its stretch row by 1 ps, because the pad edges are about 45 %
+faster than before the pre-driver was balanced. The delay line, receiver, start-up and trim figures are from
+those blocks' own benches (`make dqs-receiver`, `make dqs-start`, `make dqs-trim`, and the dly bench at ss and
+ff); the dly, strobe and slicer figures of tt are not run.
+
+The read eye at tt, 127 bits in two bursts at the slicer input against the Vref node (schematic):
 
 ![Read eye at tt](doc/img/read_eye_tt.png)
 
@@ -69,13 +87,17 @@ Two commands do all the set-up on a fresh machine (Python packages, the gearbox 
 | Command | What it does |
 |---|---|
 | `make lane` | The lane bench at the typical corner (`CORNER=ss` or `ff` for the others) |
-| `make test` | The unit tests of the measurements, channel, DRAM model, replay and tables |
+| `make test` | The unit tests of the measurements, channel, DRAM model, replay and tables, and the logic testbenches |
 
 Other targets: `make signoff` (the whole sign-off), `make tables`, `make channel`, `make segment-sweep`,
-`make sso-check`, `make dqs-receiver`, `make strobe`, `make slicer-mc100`, `make tx-bench`, `make eye-plot`.
+`make write-duty`, `make decap-impedance`, `make sso-check`, `make dqs-receiver`, `make dqs-start`,
+`make dly-code`, `make dqs-trim`, `make vref-split`, `make strobe`, `make clock-select`, `make slicer-mc100`,
+`make zq-comparator-mc20`, `make zq-sweep`, `make tx-bench`, `make rx-gear-tb`, `make rx-gear-sta`,
+`make hs-ctrl-tb`, `make hs-ctrl-gate-tb`, `make hs-ctrl-sta`, `make lane-1g` (written, not run yet) and
+`make eye-plot`.
 
 The project needs these tools on the path: ngspice 45 with the kit's OSDI models, Yosys with read_slang,
-Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+Icarus Verilog 13 (iverilog and vvp), OpenSTA (sta, for the timing targets), Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command. `signoff run signoff/lane.toml` judges every row of the specification at every
 corner. Only a last line of SIGNOFF PASS is signed off. Until every row is met it ends SIGNOFF OPEN, and what
 is not met or not built stands in `signoff/pending` with its reason.
@@ -85,7 +107,9 @@ is not met or not built stands in `signoff/pending` with its reason.
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE file a block, with the reason for each size beside the device |
-| `rtl/` | tx_gear in SystemVerilog and its synthesis script |
+| `rtl/` | tx_gear, rx_gear and hs_ctrl in SystemVerilog, and the synthesis script |
+| `tb/` | Icarus testbenches of rx_gear and hs_ctrl |
+| `sta/` | OpenSTA script and constraints of the logic |
 | `benches/` | ngspice decks and bench scripts, the channel, package and DRAM models |
 | `tables/` | gm/ID and inverter delay tables, generated by `make tables` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
