@@ -66,6 +66,11 @@ against 3,436 at ss), so they cost 91 % of their earlier CPU time. The faster pa
 pre-driver and the decap's non-quasi-static devices are the two changes to the write decks, and which of them
 adds the points is not yet known.
 
+A whole `.ci/run` of this tree on a clean clone with an empty HOME, on the same 8-core machine, took 2,529 s of
+wall time and 16,172 s of CPU, of which `signoff run signoff/lane.toml` took 2,309 s and 15,948 s and the
+unit tests 210 s. The lane cost 11.9, 10.1 and 15.1 CPU seconds a compared bit at tt, ss and ff in that run,
+with every bench of the sign-off side by side.
+
 The sso figures are from the sso bench with the balanced pre-driver and the non-quasi-static decap at its
 fastest slew setting. Push-out at ss misses its stretch row by 1 ps, because the pad edges are about 45 %
 faster than before the pre-driver was balanced. The delay line, receiver, start-up and trim figures are from
