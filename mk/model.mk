@@ -1,0 +1,46 @@
+# ==============================================================================
+# model.mk: C++ link model around the Verilated logic
+# ==============================================================================
+
+VERILATOR ?= verilator
+CXX       ?= g++
+
+MODEL_DIR     := build/model
+MODEL_CTRL    := rtl/hs_prbs.sv rtl/hs_zq.sv rtl/hs_train.sv rtl/hs_regs.sv rtl/hs_ctrl.sv
+MODEL_GEAR    := rtl/rx_gear.sv model/sg13g2_buf_16.v
+MODEL_SOURCES := $(wildcard model/*.cpp)
+MODEL_HEADERS := $(wildcard model/*.h)
+MODEL_ROOT    := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+MODEL_FLAGS   := -std=c++17 -O2 -Wall -Wno-unused-parameter
+MODEL_VFLAGS  := --cc -O3 --no-timing -Wno-WIDTH --x-assign fast --x-initial fast \
+                 -CFLAGS "-std=c++17 -O2" -MAKEFLAGS "-j 2"
+
+.PHONY: model
+
+model: $(MODEL_DIR)/hs_link
+
+# ------------------------------------------------------------------------------
+# Verilated logic
+# ------------------------------------------------------------------------------
+
+# hs_ctrl keeps its internal signals public, so the harness can record the
+# training's pass map without a port of its own
+$(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a: $(MODEL_CTRL)
+	rm -rf $(MODEL_DIR)/hs_ctrl
+	$(VERILATOR) $(MODEL_VFLAGS) --public-flat-rw --Mdir $(MODEL_DIR)/hs_ctrl --top-module hs_ctrl $(MODEL_CTRL)
+	$(MAKE) -s -j 2 -C $(MODEL_DIR)/hs_ctrl -f Vhs_ctrl.mk Vhs_ctrl__ALL.a verilated.o verilated_threads.o
+
+$(MODEL_DIR)/rx_gear/Vrx_gear__ALL.a: $(MODEL_GEAR)
+	rm -rf $(MODEL_DIR)/rx_gear
+	$(VERILATOR) $(MODEL_VFLAGS) --Mdir $(MODEL_DIR)/rx_gear --top-module rx_gear $(MODEL_GEAR)
+	$(MAKE) -s -j 2 -C $(MODEL_DIR)/rx_gear -f Vrx_gear.mk Vrx_gear__ALL.a
+
+# ------------------------------------------------------------------------------
+# Link model
+# ------------------------------------------------------------------------------
+
+$(MODEL_DIR)/hs_link: $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a $(MODEL_DIR)/rx_gear/Vrx_gear__ALL.a
+	$(CXX) $(MODEL_FLAGS) -I$(MODEL_DIR)/hs_ctrl -I$(MODEL_DIR)/rx_gear -isystem $(MODEL_ROOT)/include \
+	    -isystem $(MODEL_ROOT)/include/vltstd -o $@ $(MODEL_SOURCES) \
+	    $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a $(MODEL_DIR)/rx_gear/Vrx_gear__ALL.a \
+	    $(MODEL_DIR)/hs_ctrl/verilated.o $(MODEL_DIR)/hs_ctrl/verilated_threads.o -pthread

@@ -1,0 +1,394 @@
+// ==============================================================================
+// harness.cpp: Verilated hs_ctrl and rx_gear clocked around the link
+// ==============================================================================
+
+#include "harness.h"
+
+#include "Vhs_ctrl.h"
+#include "Vrx_gear.h"
+#include "verilated.h"
+
+#include <algorithm>
+#include <cmath>
+
+Harness::Harness(const Params& params, uint64_t seed)
+    : zq(params),
+      read_steps(params, "read"),
+      write_steps(params, "write"),
+      strobe(params, read_steps),
+      vref(params),
+      slicer(params),
+      noise_v(params.scalar("noise_v_rms")),
+      jitter_s(params.scalar("jitter_s_rms")),
+      bias_start_s(params.scalar("rx_bias_start_s")),
+      context(new VerilatedContext),
+      random(seed)
+{
+    double middle = 0.5 * (read_steps.high() + read_steps.low());
+    dq_delay_s    = read_steps.crossing(true, middle);
+
+    context->debug(0);
+    control_model.reset(new Vhs_ctrl(context.get(), "hs_ctrl"));
+    gear.reset(new Vrx_gear(context.get(), "rx_gear"));
+
+    // Reset
+    Vhs_ctrl* c = control_model.get();
+    c->clk125 = 0;
+    c->rst_n  = 0;
+    c->reg_addr = 0;
+    c->reg_write = 0;
+    c->reg_wdata = 0;
+    c->zq_q = 0;
+    c->rx_word = 0;
+    c->rx_word_valid = 0;
+    gear->clk125 = 0;
+    gear->rst_n = 0;
+    gear->rx_en = 0;
+    gear->ui_offset = 0;
+    gear->clk = 0;
+    gear->clkb = 1;
+    gear->q_rise = 0;
+    gear->q_fall = 0;
+    c->eval();
+    gear->eval();
+    run(3);
+    c->rst_n    = 1;
+    gear->rst_n = 1;
+    c->eval();
+    gear->eval();
+    run(2);
+}
+
+Harness::~Harness()
+{
+    control_model->final();
+    gear->final();
+}
+
+// ==============================================================================
+// Clock
+// ==============================================================================
+
+void Harness::tick()
+{
+    double edge = static_cast<double>(cycle + 1) * clock_period;
+    deliver(edge);
+
+    Vhs_ctrl* c = control_model.get();
+    c->rx_word       = gear->word;
+    c->rx_word_valid = gear->word_valid;
+    c->zq_q          = zq_q;
+    c->clk125        = 1;
+    gear->clk125     = 1;
+    c->eval();
+    gear->eval();
+    cycle++;
+    now = edge;
+
+    after_edge();
+
+    c->clk125    = 0;
+    gear->clk125 = 0;
+    c->eval();
+    gear->eval();
+}
+
+void Harness::run(long cycles)
+{
+    for (long i = 0; i < cycles; i++) tick();
+}
+
+// Outputs that moved on this edge reach rx_gear, the ZQ level, the ladder,
+// the receiver and the DRAM before the next strobe event.
+void Harness::after_edge()
+{
+    Vhs_ctrl* c = control_model.get();
+
+    gear->rx_en     = c->rx_en;
+    gear->ui_offset = c->ui_offset;
+    gear->eval();
+
+    if (c->zq_clk && !zq_clk_seen) zq_q = zq.decide(c->zq_sel, c->zq_swap, c->zq_pu, c->zq_pd);
+    zq_clk_seen = c->zq_clk;
+
+    vref.dq.set(now, c->vref_en, c->vref_code);
+    vref.dqs.set(now, c->vref_en, c->dqs_trim);
+    code = c->rx_delay;
+    trim = c->dqs_trim;
+
+    if (c->bias_en && !bias_on) bias_valid = now + bias_start_s;
+    if (!c->bias_en) {
+        bias_valid = 1e9;
+        rx_valid   = false;
+        rx_level   = false;
+        gate(now);
+    }
+    bias_on = c->bias_en;
+
+    if (c->rd_req) {
+        double ui = c->half_rate ? 1e-9 : 0.5e-9;
+        bursts.push_back(dram.read(now, clock_period, ui));
+        waves.emplace_back(read_steps, bursts.back().first_bit, ui, bursts.back().bits);
+        for (const auto& change : bursts.back().strobe) strobe_pending.push_back(change);
+        while (bursts.size() > 2) {
+            bursts.pop_front();
+            waves.pop_front();
+        }
+        reads++;
+        first = FirstBit();
+    }
+
+    generate(now, now + clock_period);
+    if (on_edge) on_edge();
+}
+
+// ==============================================================================
+// Strobe path
+// ==============================================================================
+
+// rx_en gates the receiver output into the delay line. Both are compared at
+// the DRAM's source time, which takes the enable path as long as the DQS path
+// to the gate. A rising gate makes a clk rise and a falling gate a clkb rise.
+void Harness::generate(double from, double to)
+{
+    bool en = control_model->rx_en;
+    if (en != rx_en) {
+        rx_en = en;
+        gate(from);
+    }
+
+    for (;;) {
+        double change = strobe_pending.empty() ? 1e9 : strobe_pending.front().time;
+        double valid  = (bias_on && !rx_valid) ? std::max(bias_valid, from) : 1e9;
+        double t      = std::min(change, valid);
+        if (t >= to) break;
+
+        if (valid <= change) {
+            rx_valid = true;
+            receive(t, dqs_level);
+        } else {
+            dqs_level = strobe_pending.front().high;
+            strobe_pending.pop_front();
+            if (rx_valid) receive(t, dqs_level);
+        }
+    }
+}
+
+// A reference still waking may sit outside the DQS swing, and the receiver
+// output then stays where the reference puts it.
+void Harness::receive(double time, bool high)
+{
+    double reference = vref.dqs.at(time);
+    double shift     = 0.0;
+    bool   level     = high;
+    if (!strobe.shift(high, trim, reference, shift)) {
+        level = reference < read_steps.low();
+        shift = 0.0;
+    }
+    if (level == rx_level) return;
+    rx_level = level;
+    gate(time + shift);
+}
+
+void Harness::gate(double time)
+{
+    bool level = rx_en && rx_level;
+    if (level == gate_level) return;
+    gate_level = level;
+
+    SlicerEvent event;
+    event.rise = level;
+    event.edge = time;
+    event.time = std::max(time + strobe.delay(level, trim, code) + jitter_s * normal(random), now);
+    events.push(event);
+}
+
+double Harness::line(double t) const
+{
+    for (auto wave = waves.rbegin(); wave != waves.rend(); ++wave) {
+        if (wave->start <= t) return wave->at(t);
+    }
+    return read_steps.high();
+}
+
+// ------------------------------------------------------------------------------
+// Slicer events into rx_gear
+// ------------------------------------------------------------------------------
+
+void Harness::deliver(double until)
+{
+    while (!events.empty() && events.top().time < until) {
+        SlicerEvent event = events.top();
+        events.pop();
+
+        double level    = line(event.time) + noise_v * normal(random);
+        double reference = vref.dq.at(event.time);
+        int    decision = slicer.decide(event.rise, level - reference, random);
+
+        if (!bursts.empty()) {
+            const ReadBurst& burst = bursts.back();
+            long index = std::lround((event.edge - burst.first_bit) / burst.ui);
+            if (index == -static_cast<long>(gear->ui_offset)) {
+                first.sampled = true;
+                first.edge    = static_cast<int>(index);
+                first.phase   = (event.time - burst.first_bit - dq_delay_s) / burst.ui;
+            }
+        }
+
+        gear->clk  = event.rise;
+        gear->clkb = !event.rise;
+        gear->eval();
+        if (event.rise) gear->q_rise = decision;
+        else            gear->q_fall = decision;
+        gear->eval();
+        clock_edges++;
+    }
+}
+
+// ==============================================================================
+// Register bus
+// ==============================================================================
+
+void Harness::write_register(int address, int data)
+{
+    Vhs_ctrl* c = control_model.get();
+    c->reg_addr  = address & 31;
+    c->reg_wdata = data & 0xFFFF;
+    c->reg_write = 1;
+    c->eval();
+    tick();
+    c->reg_write = 0;
+    c->eval();
+}
+
+int Harness::read_register(int address)
+{
+    Vhs_ctrl* c = control_model.get();
+    c->reg_addr = address & 31;
+    c->eval();
+    return c->reg_rdata;
+}
+
+bool Harness::status(int position)
+{
+    return (read_register(reg::status) >> position) & 1;
+}
+
+long Harness::wait_status(int position, bool value, long limit)
+{
+    for (long cycles = 0; cycles < limit; cycles++) {
+        if (status(position) == value) return cycles;
+        tick();
+    }
+    return -1;
+}
+
+void Harness::control(int pulses)
+{
+    write_register(reg::control, pulses | (idle_bit << 8) | (rate_bit << 9));
+}
+
+// ==============================================================================
+// Firmware
+// ==============================================================================
+
+// Settings as a firmware takes them from the parameter set:
+//   vref_wait     wake curve inside a quarter of a ladder step of the
+//                 highest tap, in clk125 cycles, plus two
+//   bias_wait     receiver start-up in clk125 cycles, plus one
+//   codes_per_ui  one UI over the mean delay step, for each rate
+//   vref sweep    every tap between the settled low and high read levels
+Firmware Harness::firmware_settings() const
+{
+    Firmware settings;
+    double step      = (vref.dq.target(63) - vref.dq.target(0)) / 63.0;
+    double tolerance = 0.25 * std::fabs(step) / std::max(vref.dq.target(63), vref.dq.target(0));
+    settings.vref_wait = static_cast<int>(std::ceil(vref.settle_time(tolerance) / clock_period)) + 2;
+    settings.bias_wait = static_cast<int>(std::ceil(bias_start_s / clock_period)) + 1;
+    for (int rate = 0; rate < 2; rate++) {
+        double ui = rate ? 1e-9 : 0.5e-9;
+        settings.codes_per_ui[rate] = std::min(255, static_cast<int>(std::lround(ui / strobe.delay_step())));
+    }
+    settings.vref_first = 63;
+    settings.vref_last  = 0;
+    for (int tap = 0; tap < 64; tap++) {
+        double level = vref.dq.target(tap);
+        if (level > read_steps.low() && level < read_steps.high()) {
+            settings.vref_first = std::min(settings.vref_first, tap);
+            settings.vref_last  = std::max(settings.vref_last, tap);
+        }
+    }
+    if (settings.vref_first > settings.vref_last) {
+        settings.vref_first = 0;
+        settings.vref_last  = 63;
+    }
+    settings.vref_wait = std::min(settings.vref_wait, 0xFFFF);
+    return settings;
+}
+
+void Harness::program(const Firmware& settings)
+{
+    write_register(reg::vref_wait, settings.vref_wait);
+    write_register(reg::bias_wait, settings.bias_wait);
+    write_register(reg::latency, (4 << 8) | dram.latency);
+    write_register(reg::codes_per_ui, settings.codes_per_ui[0] | (settings.codes_per_ui[1] << 8));
+    write_register(reg::vref_sweep, settings.vref_first | (settings.vref_last << 8));
+    write_register(reg::sweep_option, 1 | (2 << 8));
+    set_burst(4);
+}
+
+// rx_gear writes a word eight strobe bits after its last bit, so the DRAM is
+// set one word longer than the burst the controller checks.
+void Harness::set_burst(int words)
+{
+    write_register(reg::burst, words);
+    dram.words = words + 1;
+}
+
+bool Harness::set_idle(bool idle)
+{
+    idle_bit = idle;
+    control(0);
+    return wait_status(bit::idle, idle, 2000000) >= 0;
+}
+
+void Harness::set_rate(bool half)
+{
+    rate_bit = half;
+    control(0);
+}
+
+long Harness::calibrate()
+{
+    long start = cycle;
+    control(1);
+    run(2);
+    if (wait_status(bit::zq_done, true, 200000) < 0) return -1;
+    return cycle - start;
+}
+
+long Harness::train()
+{
+    long start = cycle;
+    control(2);
+    run(2);
+    if (wait_status(bit::train_done, true, 50000000) < 0) return -1;
+    return cycle - start;
+}
+
+bool Harness::read_once(long& errors, long& bits)
+{
+    long before_reads = reads;
+    int  before       = read_register(reg::prbs_errors);
+    if (before > 0x8000) {
+        write_register(reg::prbs_errors, 0);
+        before = 0;
+    }
+    control(4);
+    run(2);
+    if (wait_status(bit::data_busy, false, 100000) < 0) return false;
+    if (reads == before_reads) return false;
+    errors = read_register(reg::prbs_errors) - before;
+    bits   = 16L * (read_register(reg::burst) & 15);
+    return true;
+}

@@ -1,0 +1,178 @@
+// ==============================================================================
+// harness.h: Verilated hs_ctrl and rx_gear clocked around the link
+// ==============================================================================
+
+#pragma once
+
+#include "dram.h"
+#include "params.h"
+#include "read_link.h"
+#include "slicer.h"
+#include "strobe.h"
+#include "vref.h"
+#include "zq.h"
+
+#include <cstdint>
+#include <deque>
+#include <functional>
+#include <memory>
+#include <queue>
+#include <random>
+#include <vector>
+
+class VerilatedContext;
+class Vhs_ctrl;
+class Vrx_gear;
+
+// ------------------------------------------------------------------------------
+// Register map
+// ------------------------------------------------------------------------------
+
+namespace reg {
+constexpr int control      = 0x00;
+constexpr int status       = 0x01;
+constexpr int zq_codes     = 0x02;
+constexpr int zq_settle    = 0x03;
+constexpr int vref_wait    = 0x04;
+constexpr int bias_wait    = 0x05;
+constexpr int latency      = 0x06;
+constexpr int burst        = 0x07;
+constexpr int timeout      = 0x08;
+constexpr int codes_per_ui = 0x09;
+constexpr int vref_sweep   = 0x0A;
+constexpr int sweep_option = 0x0B;
+constexpr int prbs_errors  = 0x0C;
+constexpr int rx_codes     = 0x10;   // plus 4 at 1 Gb/s
+constexpr int vref_codes   = 0x11;
+constexpr int window       = 0x12;
+constexpr int tx_codes     = 0x13;
+}  // namespace reg
+
+namespace bit {
+constexpr int zq_busy       = 0;
+constexpr int zq_done       = 1;
+constexpr int zq_fail       = 2;
+constexpr int zq_timeout    = 3;
+constexpr int train_busy    = 4;
+constexpr int train_done    = 5;
+constexpr int train_fail    = 6;
+constexpr int train_timeout = 7;
+constexpr int idle          = 8;
+constexpr int ready         = 9;
+constexpr int rate_refused  = 11;
+constexpr int data_busy     = 12;
+constexpr int read_timeout  = 13;
+constexpr int half_rate     = 14;
+}  // namespace bit
+
+// ------------------------------------------------------------------------------
+// Harness
+// ------------------------------------------------------------------------------
+
+struct SlicerEvent {
+    double time;
+    bool   rise;
+    double edge;     // source time of the edge that made it
+    bool operator>(const SlicerEvent& other) const { return time > other.time; }
+};
+
+struct Firmware {
+    int vref_wait;
+    int bias_wait;
+    int codes_per_ui[2];
+    int vref_first;
+    int vref_last;
+};
+
+class Harness {
+public:
+    Harness(const Params& params, uint64_t seed);
+    ~Harness();
+
+    // Clock and bus
+    void tick();
+    void run(long cycles);
+    void write_register(int address, int data);
+    int  read_register(int address);
+    bool status(int position);
+    long wait_status(int position, bool value, long limit);
+    void control(int pulses);
+
+    // Firmware steps
+    Firmware firmware_settings() const;
+    void     program(const Firmware& settings);
+    void     set_burst(int words);
+    bool     set_idle(bool idle);
+    void     set_rate(bool half);
+    long     calibrate();
+    long     train();
+    bool     read_once(long& errors, long& bits);
+
+    // Last read as the model saw it
+    struct FirstBit {
+        bool   sampled = false;   // a strobe edge decided bit 0
+        double phase   = 0.0;     // its sample time in UI from bit 0's start
+        int    edge    = 0;       // strobe edge index that decided it
+    };
+    FirstBit first_bit() const { return first; }
+
+    ZqComparator zq;
+    StepPair     read_steps;
+    StepPair     write_steps;
+    Strobe       strobe;
+    Vref         vref;
+    Slicer       slicer;
+    Dram         dram;
+    double       noise_v;
+    double       jitter_s;
+    double       dq_delay_s;   // DRAM source edge to the middle of a bit's rise at the slicer
+    double       bias_start_s;
+
+    long   cycle = 0;
+    double now   = 0.0;
+    long   clock_edges = 0;
+    long   reads       = 0;
+
+    Vhs_ctrl* ctrl() { return control_model.get(); }
+
+    // Called after every clk125 edge, once the outputs have moved
+    std::function<void()> on_edge;
+
+    static constexpr double clock_period = 8e-9;
+
+private:
+    void edge_inputs();
+    void after_edge();
+    void deliver(double until);
+    void generate(double from, double to);
+    void receive(double time, bool high);
+    void gate(double time);
+    double line(double t) const;
+
+    std::unique_ptr<VerilatedContext> context;
+    std::unique_ptr<Vhs_ctrl>         control_model;
+    std::unique_ptr<Vrx_gear>         gear;
+    std::mt19937_64                   random;
+    std::normal_distribution<double>  normal{0.0, 1.0};
+
+    std::priority_queue<SlicerEvent, std::vector<SlicerEvent>, std::greater<SlicerEvent>> events;
+    std::deque<StrobeChange> strobe_pending;
+    std::deque<BurstWave>    waves;
+    std::deque<ReadBurst>    bursts;
+
+    bool   zq_q        = false;
+    bool   zq_clk_seen = false;
+    bool   rx_en       = false;
+    bool   bias_on     = false;
+    bool   rx_valid    = false;
+    double bias_valid  = 1e9;
+    bool   dqs_level   = true;    // DQS at the DRAM side, terminated high when idle
+    bool   rx_level    = false;   // receiver output
+    bool   gate_level  = false;   // rx_en and receiver output, into the delay line
+    int    idle_bit    = 1;
+    int    rate_bit    = 0;
+    int    code        = 0;
+    int    trim        = 8;
+    FirstBit first;
+    int    edge_index  = 0;
+};

@@ -1,0 +1,541 @@
+// ==============================================================================
+// main.cpp: hs_link command line
+// ==============================================================================
+
+#include "harness.h"
+#include "params.h"
+#include "pass_map.h"
+
+#include "Vhs_ctrl.h"
+#include "Vhs_ctrl___024root.h"
+#include "verilated.h"
+
+#include <algorithm>
+#include <cmath>
+#include <ctime>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+const char* usage =
+    "usage: hs_link zq PARAMS [--pin resistor|open|short]\n"
+    "       hs_link link PARAMS [--seed N] [--bits N] [--vref-wait N]\n"
+    "       hs_link train PARAMS [--rate 2|1] [--seed N] [--dead-dq] [--most-offset N] [--map FILE]\n"
+    "       hs_link rates PARAMS [--seed N] [--bits N]\n"
+    "       hs_link registers PARAMS\n"
+    "       hs_link eye PARAMS --pu N --pd N --vref N --trim N --delay N --out FILE [--rate 2|1]\n";
+
+struct Options {
+    std::string              command;
+    std::string              params;
+    std::map<std::string, std::string> values;
+    std::vector<std::string> flags;
+
+    bool flag(const std::string& name) const
+    {
+        for (const auto& item : flags)
+            if (item == name) return true;
+        return false;
+    }
+
+    bool has(const std::string& name) const { return values.count(name) != 0; }
+
+    std::string text(const std::string& name) const
+    {
+        auto item = values.find(name);
+        if (item == values.end()) throw UsageError("--" + name + " is required");
+        return item->second;
+    }
+
+    long number(const std::string& name, long fallback, long low, long high) const
+    {
+        if (!has(name)) return fallback;
+        const std::string& value = text(name);
+        char* end = nullptr;
+        long  result = std::strtol(value.c_str(), &end, 10);
+        if (value.empty() || *end != '\0' || result < low || result > high)
+            throw UsageError("--" + name + " takes a whole number from " + std::to_string(low) + " to " +
+                             std::to_string(high));
+        return result;
+    }
+};
+
+Options parse(int argc, char** argv)
+{
+    static const std::vector<std::string> switches = {"dead-dq"};
+    Options options;
+    if (argc < 3) throw UsageError("a command and a parameter file are required");
+    options.command = argv[1];
+    options.params  = argv[2];
+    for (int i = 3; i < argc; i++) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) != 0) throw UsageError("unexpected argument " + word);
+        std::string name = word.substr(2);
+        bool is_switch = false;
+        for (const auto& item : switches) is_switch = is_switch || item == name;
+        if (is_switch) {
+            options.flags.push_back(name);
+        } else {
+            if (i + 1 >= argc) throw UsageError(word + " needs a value");
+            if (options.values.count(name)) throw UsageError(word + " given twice");
+            options.values[name] = argv[++i];
+        }
+    }
+    return options;
+}
+
+void print(const char* name, double value)
+{
+    if (value == std::floor(value) && std::fabs(value) < 1e15) std::printf("%s = %.0f\n", name, value);
+    else                                                       std::printf("%s = %.6g\n", name, value);
+}
+
+double cpu_seconds()
+{
+    return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
+}
+
+// ------------------------------------------------------------------------------
+// Shared steps
+// ------------------------------------------------------------------------------
+
+struct Trained {
+    long cycles  = -1;
+    bool fail    = true;
+    bool timeout = false;
+    int  delay   = 0;
+    int  offset  = 0;
+    int  vref    = 0;
+    int  trim    = 0;
+    int  width   = 0;
+    bool crossing = false;
+};
+
+Trained codes_of(Harness& link, int rate, long cycles)
+{
+    Trained result;
+    int status      = link.read_register(reg::status);
+    int rx          = link.read_register(reg::rx_codes + 4 * rate);
+    int levels      = link.read_register(reg::vref_codes + 4 * rate);
+    int window      = link.read_register(reg::window + 4 * rate);
+    result.cycles   = cycles;
+    result.fail     = cycles < 0 || ((status >> bit::train_fail) & 1);
+    result.timeout  = (status >> bit::train_timeout) & 1;
+    result.delay    = rx & 255;
+    result.offset   = (rx >> 8) & 3;
+    result.vref     = levels & 63;
+    result.trim     = (levels >> 8) & 15;
+    result.width    = window & 255;
+    result.crossing = (window >> 8) & 1;
+    return result;
+}
+
+void print_codes(const char* suffix, const Trained& codes)
+{
+    auto named = [&](const char* name) { return std::string(name) + suffix; };
+    print(named("training_cycles").c_str(), static_cast<double>(codes.cycles));
+    print(named("train_fail").c_str(), codes.fail);
+    print(named("delay_code").c_str(), codes.delay);
+    print(named("ui_offset").c_str(), codes.offset);
+    print(named("vref_code").c_str(), codes.vref);
+    print(named("dqs_trim").c_str(), codes.trim);
+    print(named("window_codes").c_str(), codes.width);
+    print(named("crossing_rule").c_str(), codes.crossing);
+}
+
+// Bring-up: ZQ, idle exit at the rate, training there
+Trained bring_up(Harness& link, bool half)
+{
+    link.program(link.firmware_settings());
+    link.calibrate();
+    link.set_rate(half);
+    link.set_idle(false);
+    link.wait_status(bit::ready, true, 200000);
+    long cycles = link.train();
+    return codes_of(link, half, cycles);
+}
+
+// Idle entry and exit at a rate, then reads from the first one hs_ctrl permits
+struct ExitResult {
+    long errors = 0;
+    long bits   = 0;
+    long refused = 0;
+};
+
+ExitResult idle_exit(Harness& link, bool half, long bits_wanted)
+{
+    ExitResult result;
+    link.set_idle(true);
+    link.set_rate(half);
+    link.set_burst(15);
+    link.set_idle(false);
+
+    // A firmware polls for ready. A refused request is counted, never a bit.
+    while (result.bits < bits_wanted) {
+        long errors = 0, bits = 0;
+        if (link.read_once(errors, bits)) {
+            result.errors += errors;
+            result.bits += bits;
+        } else {
+            result.refused++;
+            if (result.refused > 100000) break;
+        }
+    }
+    link.set_burst(4);
+    return result;
+}
+
+// ==============================================================================
+// Commands
+// ==============================================================================
+
+int command_zq(const Params& params, const Options& options)
+{
+    Harness link(params, 1);
+    std::string pin = options.has("pin") ? options.text("pin") : "resistor";
+    if (pin != "resistor" && pin != "open" && pin != "short") throw UsageError("--pin takes resistor, open or short");
+    params.finish();
+
+    // A pin fault is calibrated after a good run, whose codes must stay
+    long cycles = link.calibrate();
+    int  good   = link.read_register(reg::zq_codes);
+    if (pin != "resistor") {
+        link.zq.pin = pin == "open" ? ZqComparator::Pin::open : ZqComparator::Pin::shorted;
+        cycles      = link.calibrate();
+    }
+
+    int status = link.read_register(reg::status);
+    int codes  = link.read_register(reg::zq_codes);
+    print("pu_code", codes & 63);
+    print("pd_code", (codes >> 8) & 63);
+    print("zq_fail", cycles < 0 || ((status >> bit::zq_fail) & 1));
+    print("zq_timeout", (status >> bit::zq_timeout) & 1);
+    print("zq_cycles", static_cast<double>(cycles));
+    if (pin != "resistor") print("codes_kept", codes == good);
+    return cycles < 0 ? 1 : 0;
+}
+
+int command_link(const Params& params, const Options& options)
+{
+    long seed = options.number("seed", 1, 0, 1L << 62);
+    long bits = options.number("bits", 1000000, 1, 1L << 40);
+    Harness link(params, static_cast<uint64_t>(seed));
+    params.finish();
+
+    Firmware settings = link.firmware_settings();
+    if (options.has("vref-wait")) settings.vref_wait = static_cast<int>(options.number("vref-wait", 0, 1, 0xFFFF));
+    link.program(settings);
+
+    long zq_cycles = link.calibrate();
+    int  zq_codes  = link.read_register(reg::zq_codes);
+    bool zq_fail   = zq_cycles < 0 || link.status(bit::zq_fail);
+
+    // Training at both rates before the slice first sleeps
+    link.set_idle(false);
+    link.wait_status(bit::ready, true, 200000);
+    Trained fast = codes_of(link, 0, link.train());
+    link.set_idle(true);
+    link.set_rate(true);
+    link.set_idle(false);
+    link.wait_status(bit::ready, true, 200000);
+    Trained slow = codes_of(link, 1, link.train());
+
+    ExitResult exit_fast = idle_exit(link, false, bits);
+    ExitResult exit_slow = idle_exit(link, true, bits);
+
+    print("pu_code", zq_codes & 63);
+    print("pd_code", (zq_codes >> 8) & 63);
+    print("zq_fail", zq_fail);
+    print_codes("", fast);
+    print_codes("_1g", slow);
+    print("vref_wait_cycles", settings.vref_wait);
+    print("bias_wait_cycles", settings.bias_wait);
+    print("idle_exit_errors_2g", static_cast<double>(exit_fast.errors));
+    print("idle_exit_bits_2g", static_cast<double>(exit_fast.bits));
+    print("idle_exit_errors_1g", static_cast<double>(exit_slow.errors));
+    print("idle_exit_bits_1g", static_cast<double>(exit_slow.bits));
+    print("idle_exit_errors", static_cast<double>(exit_fast.errors + exit_slow.errors));
+    print("idle_exit_bits", static_cast<double>(std::min(exit_fast.bits, exit_slow.bits)));
+    print("noise_v_rms", link.noise_v);
+    print("jitter_s_rms", link.jitter_s);
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
+// Training at one rate, then one read at the trained codes
+int command_train(const Params& params, const Options& options)
+{
+    long seed = options.number("seed", 1, 0, 1L << 62);
+    long rate = options.number("rate", 2, 1, 2);
+    Harness link(params, static_cast<uint64_t>(seed));
+    link.dram.dead_dq = options.flag("dead-dq");
+    params.finish();
+
+    PassMap map;
+    map.attach(link);
+    Firmware settings = link.firmware_settings();
+    link.program(settings);
+    if (options.has("most-offset"))
+        link.write_register(reg::sweep_option, 1 | (static_cast<int>(options.number("most-offset", 2, 0, 3)) << 8));
+
+    int     half  = rate == 1;
+    Trained codes = bring_up(link, half);
+    long    errors = 0, bits = 0;
+    bool    read   = link.read_once(errors, bits);
+    Harness::FirstBit first = link.first_bit();
+
+    // Windows on the row of the trained Vref, and the chosen code's margins
+    auto   rows    = map.windows(codes.vref);
+    int    shift   = 3 - codes.offset;
+    double margin  = -1.0;
+    for (const auto& window : rows) {
+        if (window.shift == shift && window.first <= codes.delay && codes.delay <= window.last) {
+            int low  = codes.delay - window.first;
+            int high = window.last - codes.delay;
+            margin   = static_cast<double>(std::min(low, high)) / settings.codes_per_ui[half];
+        }
+    }
+
+    print_codes("", codes);
+    print("train_timeout", codes.timeout);
+    print("codes_per_ui", settings.codes_per_ui[half]);
+    print("windows", static_cast<double>(rows.size()));
+    print("margin_ui", margin);
+    print("read_done", read);
+    print("read_errors", static_cast<double>(errors));
+    print("read_bits", static_cast<double>(bits));
+    print("first_bit_sampled", first.sampled);
+    print("first_bit_phase_ui", first.phase);
+    if (options.has("map")) map.write(options.text("map"), codes.vref, codes.delay);
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
+// 2 -> 1 -> 2 Gb/s through idle with no training after bring-up
+int command_rates(const Params& params, const Options& options)
+{
+    long seed = options.number("seed", 1, 0, 1L << 62);
+    long bits = options.number("bits", 20000, 1, 1L << 40);
+    Harness link(params, static_cast<uint64_t>(seed));
+    params.finish();
+
+    Trained fast = bring_up(link, false);
+    link.set_idle(true);
+    link.set_rate(true);
+    link.set_idle(false);
+    link.wait_status(bit::ready, true, 200000);
+    Trained slow = codes_of(link, 1, link.train());
+
+    // Any training from here on shows as train_busy
+    long trainings = 0;
+    bool busy_before = false;
+    Vhs_ctrl* model = link.ctrl();
+    link.on_edge = [&]() {
+        bool busy = model->rootp->hs_ctrl__DOT__train_busy;
+        if (busy && !busy_before) trainings++;
+        busy_before = busy;
+    };
+    int  codes_before[4] = {link.read_register(reg::rx_codes), link.read_register(reg::vref_codes),
+                            link.read_register(reg::rx_codes + 4), link.read_register(reg::vref_codes + 4)};
+    ExitResult first  = idle_exit(link, false, bits);
+    bool fast_restored = !link.ctrl()->half_rate && link.ctrl()->rx_delay == (codes_before[0] & 255) &&
+                         link.ctrl()->ui_offset == ((codes_before[0] >> 8) & 3);
+    ExitResult second = idle_exit(link, true, bits);
+    bool slow_restored = link.ctrl()->half_rate && link.ctrl()->rx_delay == (codes_before[2] & 255) &&
+                         link.ctrl()->ui_offset == ((codes_before[2] >> 8) & 3);
+    ExitResult third  = idle_exit(link, false, bits);
+
+    int codes_after[4] = {link.read_register(reg::rx_codes), link.read_register(reg::vref_codes),
+                          link.read_register(reg::rx_codes + 4), link.read_register(reg::vref_codes + 4)};
+    int codes_changed = 0;
+    for (int i = 0; i < 4; i++) codes_changed += codes_before[i] != codes_after[i];
+
+    print("train_fail", fast.fail);
+    print("train_fail_1g", slow.fail);
+    print("errors_2g", static_cast<double>(first.errors));
+    print("errors_1g", static_cast<double>(second.errors));
+    print("errors_2g_again", static_cast<double>(third.errors));
+    print("bits", static_cast<double>(std::min({first.bits, second.bits, third.bits})));
+    print("codes_restored", fast_restored && slow_restored);
+    print("codes_changed", codes_changed);
+    print("trainings", static_cast<double>(trainings));
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
+// Reset values, read-back and the codes reaching the slice
+int command_registers(const Params& params, const Options&)
+{
+    Harness link(params, 1);
+    params.finish();
+    Vhs_ctrl* c = link.ctrl();
+    int checks = 0, failures = 0;
+    auto check = [&](bool condition, const char* what) {
+        checks++;
+        if (!condition) {
+            failures++;
+            std::printf("failed: %s\n", what);
+        }
+    };
+
+    // Reset
+    check(link.status(bit::idle) && !link.status(bit::ready), "slice leaves reset in idle");
+    check(!c->vref_en && !c->bias_en && !c->rx_en && !c->dq_oe && !c->dq_odt && !c->tx_en, "enables low in idle");
+    const int resets[][2] = {{reg::control, 0x0100},  {reg::zq_codes, 0x2020},     {reg::zq_settle, 16},
+                             {reg::vref_wait, 64},    {reg::bias_wait, 32},        {reg::latency, 0x0408},
+                             {reg::burst, 4},         {reg::timeout, 4096},        {reg::codes_per_ui, 0x7038},
+                             {reg::vref_sweep, 0x3F00}, {reg::sweep_option, 0x0201}, {reg::prbs_errors, 0},
+                             {reg::rx_codes, 0},      {reg::vref_codes, 0x0820},   {reg::window, 0},
+                             {reg::tx_codes, 0}};
+    for (const auto& item : resets) check(link.read_register(item[0]) == item[1], "reset value");
+
+    // Read-back
+    const int patterns[][2] = {{reg::zq_settle, 0x00A5}, {reg::vref_wait, 0x5A5A}, {reg::bias_wait, 0xA5A5},
+                               {reg::latency, 0x0C09},   {reg::burst, 0x000B},     {reg::timeout, 0x1234},
+                               {reg::codes_per_ui, 0x9A4D}, {reg::vref_sweep, 0x2A15}, {reg::sweep_option, 0x0103}};
+    for (const auto& item : patterns) {
+        link.write_register(item[0], item[1]);
+        check(link.read_register(item[0]) == item[1], "register reads back");
+    }
+
+    // Codes of each rate
+    link.write_register(reg::zq_codes, 0x1525);
+    check(c->pu == 0x25 && c->pd == 0x15, "ZQ codes reach pu and pd");
+    link.write_register(reg::rx_codes, 0x02A5);
+    link.write_register(reg::vref_codes, 0x0C2B);
+    link.write_register(reg::tx_codes, 0x0033);
+    link.write_register(reg::rx_codes + 4, 0x0111);
+    link.write_register(reg::tx_codes + 4, 0x0044);
+    check(link.read_register(reg::rx_codes) == 0x02A5, "2 Gb/s delay codes read back");
+    check(link.read_register(reg::rx_codes + 4) == 0x0111, "1 Gb/s delay codes read back");
+    link.run(2);
+    check(c->rx_delay == 0xA5 && c->ui_offset == 2 && c->vref_code == 0x2B && c->dqs_trim == 0xC && c->tx_delay == 0x33,
+          "2 Gb/s codes reach the slice");
+    link.set_rate(true);
+    link.run(3);
+    check(c->half_rate && c->rx_delay == 0x11 && c->ui_offset == 1 && c->tx_delay == 0x44,
+          "1 Gb/s codes reach the slice in idle");
+    link.set_rate(false);
+    link.run(3);
+
+    // Special access
+    link.write_register(reg::prbs_errors, 0x1234);
+    check(link.read_register(reg::prbs_errors) == 0, "PRBS_ERRORS clears on write");
+    link.write_register(reg::window, 0x01FF);
+    check(link.read_register(reg::window) == 0, "WINDOW is read-only");
+
+    print("register_checks", checks);
+    print("register_failures", failures);
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// Read waveform for the comparison with the transistors
+// ------------------------------------------------------------------------------
+
+// Noiseless, at settled references. Bit 0 leaves the DRAM at first_bit_s.
+int command_eye(const Params& params, const Options& options)
+{
+    Harness link(params, 1);
+    params.finish();
+    long pu    = options.number("pu", 0, 0, 63);
+    long pd    = options.number("pd", 0, 0, 63);
+    long vref  = options.number("vref", 0, 0, 63);
+    long trim  = options.number("trim", 0, 0, 15);
+    long delay = options.number("delay", 0, 0, 255);
+    long rate  = options.number("rate", 2, 1, 2);
+    std::string path = options.text("out");
+    for (const char* name : {"pu", "pd", "vref", "trim", "delay"})
+        if (!options.has(name)) throw UsageError(std::string("--") + name + " is required");
+    (void)pu;
+    (void)pd;
+
+    const int count = 127;
+    double    ui    = rate == 1 ? 1e-9 : 0.5e-9;
+    double    first = 8.0 * ui;
+    auto      bits  = Prbs7::bits(count);
+    BurstWave wave(link.read_steps, first, ui, bits);
+    double    reference = link.vref.dq.target(static_cast<int>(vref));
+    double    high      = link.read_steps.high();
+
+    // Slicer clock edges from the preamble toggle to the last bit
+    std::vector<double> rises, falls;
+    for (int k = -2; k < count; k++) {
+        bool rising = (k + 2) % 2 == 0;
+        double t = first + k * ui + link.strobe.delay(rising, static_cast<int>(trim), static_cast<int>(delay));
+        (rising ? rises : falls).push_back(t);
+    }
+    const double ramp = 10e-12;
+    auto clock = [&](double t) {
+        double level = 0.0;
+        for (double edge : rises)
+            if (t >= edge) level = std::min(1.0, (t - edge) / ramp);
+        bool last_rise_later = true;
+        double latest_fall = -1.0, latest_rise = -1.0;
+        for (double edge : rises) if (edge <= t) latest_rise = edge;
+        for (double edge : falls) if (edge <= t) latest_fall = edge;
+        last_rise_later = latest_rise >= latest_fall;
+        if (latest_rise < 0.0) return 0.0;
+        if (last_rise_later) return std::min(1.0, (t - latest_rise) / ramp);
+        (void)level;
+        return std::max(0.0, 1.0 - (t - latest_fall) / ramp);
+    };
+
+    std::ofstream file(path);
+    if (!file) throw UsageError(path + ": cannot write");
+    file << " time v(dq_in) v(vref) v(sclk) v(sclkb)\n";
+    double step = link.read_steps.dt;
+    double stop = first + (count + 4) * ui + link.strobe.delay(true, static_cast<int>(trim), 255);
+    char   line[160];
+    for (double t = 0.0; t <= stop; t += step) {
+        double phase = clock(t);
+        std::snprintf(line, sizeof line, " %.8e %.8e %.8e %.8e %.8e\n", t, wave.at(t), reference, high * phase,
+                      high * (1.0 - phase));
+        file << line;
+    }
+
+    print("first_bit_s", first);
+    print("ui_s", ui);
+    print("bits", count);
+    print("clock_edges", static_cast<double>(rises.size() + falls.size()));
+    return 0;
+}
+
+}  // namespace
+
+// ==============================================================================
+// Entry
+// ==============================================================================
+
+int main(int argc, char** argv)
+{
+    Verilated::commandArgs(1, argv);
+    try {
+        Options options = parse(argc, argv);
+        Params  params  = Params::read(options.params);
+        if (options.command == "zq") return command_zq(params, options);
+        if (options.command == "link") return command_link(params, options);
+        if (options.command == "train") return command_train(params, options);
+        if (options.command == "rates") return command_rates(params, options);
+        if (options.command == "registers") return command_registers(params, options);
+        if (options.command == "eye") return command_eye(params, options);
+        throw UsageError("unknown command " + options.command);
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "hs_link: %s\n%s", error.what(), usage);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "hs_link: %s\n", error.what());
+        return 1;
+    }
+}
