@@ -22,6 +22,7 @@ double StepPair::lookup(const std::vector<double>& table, double t) const
 {
     if (t <= 0.0) return table.front();
     double position = t / dt;
+    if (position >= static_cast<double>(table.size() - 1)) return table.back();
     size_t index    = static_cast<size_t>(position);
     if (index + 1 >= table.size()) return table.back();
     double fraction = position - static_cast<double>(index);
@@ -49,8 +50,8 @@ BurstWave::BurstWave(const StepPair& steps_in, double start_in, double ui_in, co
 {
     int    level = 1;
     double sum   = 0.0;
-    double rise_settled = steps->rise(1e9) - steps->low();
-    double fall_settled = steps->fall(1e9) - steps->high();
+    double rise_settled = steps->rise(steps->length()) - steps->low();
+    double fall_settled = steps->fall(steps->length()) - steps->high();
 
     auto change = [&](double t, bool up) {
         settled.push_back(sum);

@@ -15,6 +15,7 @@ double LadderOutput::fraction(double elapsed) const
 {
     if (elapsed <= 0.0) return wake.front();
     double position = elapsed / wake_dt;
+    if (position >= static_cast<double>(wake.size() - 1)) return 1.0;
     size_t index    = static_cast<size_t>(position);
     if (index + 1 >= wake.size()) return 1.0;
     double part = position - static_cast<double>(index);

@@ -196,7 +196,7 @@ module hs_ctrl (
         .vref_first      (vref_first),
         .vref_last       (vref_last),
         .vref_step       (vref_step),
-        .most_offset     (most_offset),
+        .most_offset_set (most_offset),
         .set_delay       (set_delay),
         .set_offset      (set_offset),
         .set_vref        (set_vref),

@@ -21,7 +21,7 @@ module hs_train (
     input  logic [5:0]  vref_first,
     input  logic [5:0]  vref_last,
     input  logic [5:0]  vref_step,
-    input  logic [1:0]  most_offset,
+    input  logic [1:0]  most_offset_set,
 
     // Codes of the current rate
     input  logic [7:0]  set_delay,
@@ -61,6 +61,14 @@ module hs_train (
     localparam logic [15:0] RISE_BITS     = 16'hAAAA;
     localparam logic [15:0] FALL_BITS     = 16'h5555;
     localparam logic [15:0] SETTLE_MIN    = 16'd2;
+    localparam logic [1:0]  OFFSET_MOST   = 2'd2;
+
+    // A window at UI offset 3 puts bit 0 of a burst ahead of the preamble
+    // toggle, where no strobe edge decides it, so the register's limit is
+    // capped at 2.
+    logic [1:0] most_offset;
+
+    assign most_offset = (most_offset_set > OFFSET_MOST) ? OFFSET_MOST : most_offset_set;
 
     // ==============================================================================
     // Burst engine

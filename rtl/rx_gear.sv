@@ -16,8 +16,30 @@ module rx_gear (
 );
 
     // Every register on the strobe side is held in reset while rx_en is low,
-    // because the strobe has no edges between bursts. rx_en rises in the low
-    // part of the preamble, so the first edge after release is a clk rise.
+    // because the strobe has no edges between bursts. rx_en rises a clk125
+    // cycle ahead of the preamble, while the termination still holds DQS
+    // high, so the receiver gate passes one clk rise as rx_en rises and one
+    // clkb rise at the preamble's first fall. Each phase drops its first edge,
+    // and the preamble toggle then gives the first clk rise that counts.
+
+    // ------------------------------------------------------------------------------
+    // First edge of each phase (clk, clkb)
+    // ------------------------------------------------------------------------------
+
+    // The flag gates each phase's flops synchronously, because an
+    // asynchronous release on the same edge races in a zero-delay netlist.
+    logic clk_armed;
+    logic clkb_armed;
+
+    always_ff @(posedge clk or negedge rx_en) begin
+        if (!rx_en) clk_armed <= 1'b0;
+        else        clk_armed <= 1'b1;
+    end
+
+    always_ff @(posedge clkb or negedge rx_en) begin
+        if (!rx_en) clkb_armed <= 1'b0;
+        else        clkb_armed <= 1'b1;
+    end
 
     // ------------------------------------------------------------------------------
     // Slicer capture (clk, clkb)
@@ -32,7 +54,7 @@ module rx_gear (
         if (!rx_en) begin
             rise_new <= 1'b0;
             rise_old <= 1'b0;
-        end else begin
+        end else if (clk_armed) begin
             rise_new <= q_rise;
             rise_old <= rise_new;
         end
@@ -42,7 +64,7 @@ module rx_gear (
         if (!rx_en) begin
             fall_new <= 1'b0;
             fall_old <= 1'b0;
-        end else begin
+        end else if (clkb_armed) begin
             fall_new <= q_fall;
             fall_old <= fall_new;
         end
@@ -57,8 +79,8 @@ module rx_gear (
     logic word_clk;
 
     always_ff @(posedge clk or negedge rx_en) begin
-        if (!rx_en) half_clk <= 1'b0;
-        else        half_clk <= ~half_clk;
+        if (!rx_en)         half_clk <= 1'b0;
+        else if (clk_armed) half_clk <= ~half_clk;
     end
 
     // The divided side holds about 90 flops. A kit buffer drives them, so
@@ -70,8 +92,8 @@ module rx_gear (
     );
 
     always_ff @(posedge clkb or negedge rx_en) begin
-        if (!rx_en) half_clkb <= 1'b0;
-        else        half_clkb <= ~half_clkb;
+        if (!rx_en)          half_clkb <= 1'b0;
+        else if (clkb_armed) half_clkb <= ~half_clkb;
     end
 
     // ------------------------------------------------------------------------------

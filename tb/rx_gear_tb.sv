@@ -35,8 +35,13 @@ module rx_gear_tb;
     always #(CLK125_PS / 2) clk125 = ~clk125;
 
     // The receiver and delay line pass DQS only while rx_en is high, and the
-    // strobe buffer makes clkb the complement of clk.
-    assign clk  = rx_en & dqs;
+    // strobe buffer makes clkb the complement of clk. The gate sees rx_en a
+    // little after rx_gear's reset does, so a clk rise made by rx_en itself
+    // never meets the reset release in a zero-delay netlist.
+    logic rx_en_gate;
+
+    assign #50 rx_en_gate = rx_en;
+    assign clk = rx_en_gate & dqs;
     assign clkb = ~clk;
 
     rx_gear dut (
@@ -95,8 +100,9 @@ module rx_gear_tb;
     // Read burst
     // ------------------------------------------------------------------------------
 
-    // DQS follows the DRAM's read strobe: low, one preamble toggle, an edge
-    // with every bit, a low postamble and then the termination pulls it high.
+    // DQS follows the DRAM's read strobe: high from the termination, low for
+    // a clock, one preamble toggle, an edge with every bit, a low postamble
+    // and then the termination pulls it high.
     // Strobe edge j decides bit j + offset; edges -2 and -1 are the preamble.
     task automatic burst(input int words, input int offset, input int ui_ps, input int lead_ps,
                          input bit termination_edge);
@@ -117,14 +123,19 @@ module rx_gear_tb;
             expected.push_back(value);
         end
 
-        // Offset and delay code change with rx_en low
+        // Offset and delay code change with rx_en low. rx_en rises while the
+        // termination holds DQS high, so the gate passes a clk rise at once
+        // and a clkb rise where the preamble starts.
         @(posedge clk125);
         rx_en     <= 1'b0;
         ui_offset <= offset[1:0];
-        dqs       <= 1'b0;
+        dqs       <= 1'b1;
         repeat (2) @(posedge clk125);
         rx_en <= 1'b1;
         #(lead_ps);
+        dqs = 1'b0;
+        q_fall <= #($urandom_range(RESOLVE_MAX, RESOLVE_MIN)) logic'($urandom_range(1));
+        #(2 * ui_ps);
 
         for (int j = -2; j < count; j++) begin
             bit_index = j + offset;
@@ -177,7 +188,7 @@ module rx_gear_tb;
                     words = (size == 0) ? 1 : (size == 1) ? 3 : 8;
                     for (int start = 0; start < 3; start++) begin
                         int lead_ps;
-                        lead_ps = ui_ps + 400 + $urandom_range(CLK125_PS - 1);
+                        lead_ps = 400 + $urandom_range(CLK125_PS - 1);
                         label = $sformatf("%0s offset %0d, %0d words, lead %0d ps",
                                           rate ? "1 Gb/s" : "2 Gb/s", offset, words, lead_ps);
                         burst(words, offset, ui_ps, lead_ps, start[0]);
