@@ -26,12 +26,12 @@ model: $(MODEL_DIR)/hs_link
 # hs_ctrl keeps its internal signals public, so the harness can record the
 # training's pass map without a port of its own
 $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a: $(MODEL_CTRL)
-	rm -rf $(MODEL_DIR)/hs_ctrl
+	rm -rf $(MODEL_DIR)/hs_ctrl && mkdir -p $(MODEL_DIR)
 	$(VERILATOR) $(MODEL_VFLAGS) --public-flat-rw --Mdir $(MODEL_DIR)/hs_ctrl --top-module hs_ctrl $(MODEL_CTRL)
 	$(MAKE) -s -j 2 -C $(MODEL_DIR)/hs_ctrl -f Vhs_ctrl.mk Vhs_ctrl__ALL.a verilated.o verilated_threads.o
 
 $(MODEL_DIR)/rx_gear/Vrx_gear__ALL.a: $(MODEL_GEAR)
-	rm -rf $(MODEL_DIR)/rx_gear
+	rm -rf $(MODEL_DIR)/rx_gear && mkdir -p $(MODEL_DIR)
 	$(VERILATOR) $(MODEL_VFLAGS) --Mdir $(MODEL_DIR)/rx_gear --top-module rx_gear $(MODEL_GEAR)
 	$(MAKE) -s -j 2 -C $(MODEL_DIR)/rx_gear -f Vrx_gear.mk Vrx_gear__ALL.a
 

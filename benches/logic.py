@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# logic.py: hs_ctrl and rx_gear closed around the link model
+# ==============================================================================
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import params  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "build" / "model" / "hs_link"
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+def figures(text):
+    """name = number lines of one model run; a repeated or garbled one is an error."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("failed:"):
+            continue
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise BenchError(f"unexpected line from the model: {line!r}")
+        name, value = match.groups()
+        if name in found:
+            raise BenchError(f"{name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{name} = {value} is not a number") from None
+    if not found:
+        raise BenchError("the model printed no figures")
+    return found
+
+
+def model(*arguments):
+    result = subprocess.run([str(MODEL), *map(str, arguments)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"hs_link {' '.join(map(str, arguments))} exited {result.returncode}: "
+                         f"{result.stderr.strip()}")
+    return figures(result.stdout)
+
+
+def nearest_code(table, target):
+    return min(range(len(table)), key=lambda code: abs(table[code] - target))
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+# Each case returns the checks that failed, as short sentences.
+
+def zq_case(path):
+    entries = params.read(path)
+    run = model("zq", path)
+    pull_up = entries["seg_pu_ohm"]
+    pull_down = entries["seg_pd_ohm"]
+    expected_pu = nearest_code(pull_up, params.scalar(entries, "zq_resistor_ohm"))
+    expected_pd = nearest_code(pull_down, pull_up[int(run["pu_code"])])
+    misses = []
+    if run["zq_fail"] != 0:
+        misses.append("calibration failed")
+    if abs(run["pu_code"] - expected_pu) > 1:
+        misses.append(f"pull-up code {run['pu_code']:.0f}, nearest match {expected_pu}")
+    if abs(run["pd_code"] - expected_pd) > 1:
+        misses.append(f"pull-down code {run['pd_code']:.0f}, nearest match {expected_pd}")
+    return misses
+
+
+def zq_pin_case(path, pin):
+    run = model("zq", path, "--pin", pin)
+    misses = []
+    if run["zq_fail"] != 1 or run["zq_timeout"] != 1:
+        misses.append("failure and time-out not both set")
+    if run["codes_kept"] != 1:
+        misses.append("codes not kept at their last good value")
+    return misses
+
+
+def read_checks(run, misses):
+    if run["read_done"] != 1:
+        misses.append("no read at the trained codes")
+    if run["read_errors"] != 0:
+        misses.append(f"{run['read_errors']:.0f} errors in a read at the trained codes")
+    if run["first_bit_sampled"] != 1:
+        misses.append("bit 0 of the burst has no strobe edge")
+    elif not 0.25 <= run["first_bit_phase_ui"] <= 0.75:
+        misses.append(f"bit 0 sampled {run['first_bit_phase_ui']:.2f} UI into its own bit")
+
+
+def training_case(path):
+    run = model("train", path)
+    misses = []
+    if run["train_fail"] != 0:
+        misses.append("training failed")
+    if run["windows"] < 3:
+        misses.append(f"{run['windows']:.0f} passing windows on the trained row, fewer than 3")
+    if run["margin_ui"] < 0.25:
+        misses.append(f"margin {run['margin_ui']:.2f} UI inside the chosen window, less than 0.25")
+    read_checks(run, misses)
+    return misses
+
+
+def offset_three_case(path):
+    run = model("train", path, "--most-offset", 3)
+    misses = []
+    if run["train_fail"] != 0:
+        misses.append("training failed")
+    if run["ui_offset"] > 2:
+        misses.append(f"UI offset {run['ui_offset']:.0f} chosen")
+    read_checks(run, misses)
+    return misses
+
+
+def slow_rate_case(path):
+    run = model("train", path, "--rate", 1)
+    misses = []
+    if run["train_fail"] != 0:
+        misses.append("training at 1 Gb/s failed")
+    read_checks(run, misses)
+    return misses
+
+
+def dead_dq_case(path):
+    run = model("train", path, "--dead-dq")
+    misses = []
+    if run["train_fail"] != 1:
+        misses.append("training passed on a dead DQ")
+    if (run["delay_code"], run["ui_offset"], run["vref_code"], run["dqs_trim"]) != (0, 0, 32, 8):
+        misses.append("codes changed by a failed training")
+    return misses
+
+
+def idle_exit_case(path, bits):
+    run = model("link", path, "--bits", bits)
+    misses = []
+    for rate in ("2g", "1g"):
+        if run[f"idle_exit_errors_{rate}"] != 0:
+            misses.append(f"{run[f'idle_exit_errors_{rate}']:.0f} errors after idle exit at {rate}")
+        if run[f"idle_exit_bits_{rate}"] < bits:
+            misses.append(f"{run[f'idle_exit_bits_{rate}']:.0f} bits checked at {rate}")
+    return misses
+
+
+def rate_change_case(path):
+    run = model("rates", path)
+    misses = []
+    if run["train_fail"] != 0 or run["train_fail_1g"] != 0:
+        misses.append("bring-up training failed")
+    for name in ("errors_2g", "errors_1g", "errors_2g_again"):
+        if run[name] != 0:
+            misses.append(f"{run[name]:.0f} errors ({name})")
+    if run["codes_restored"] != 1 or run["codes_changed"] != 0:
+        misses.append("codes of a rate not restored through idle")
+    if run["trainings"] != 0:
+        misses.append("training ran after bring-up")
+    return misses
+
+
+def register_case(path):
+    run = model("registers", path)
+    misses = []
+    if run["register_failures"] != 0 or run["register_checks"] < 20:
+        misses.append(f"{run['register_failures']:.0f} of {run['register_checks']:.0f} register checks failed")
+    return misses
+
+
+def cases(folder, bits):
+    sets = {corner: folder / f"model_{corner}.txt" for corner in ("tt", "ss", "ff")}
+    for corner, path in sets.items():
+        if not path.is_file():
+            raise BenchError(f"{path}: parameter set missing")
+    tt, ss, ff = sets["tt"], sets["ss"], sets["ff"]
+    return [
+        ("ZQ at tt", lambda: zq_case(tt)),
+        ("ZQ at ss", lambda: zq_case(ss)),
+        ("ZQ at ff", lambda: zq_case(ff)),
+        ("ZQ pin open", lambda: zq_pin_case(tt, "open")),
+        ("ZQ pin shorted", lambda: zq_pin_case(tt, "short")),
+        ("training at 2 Gb/s", lambda: training_case(tt)),
+        ("UI offset three at ss", lambda: offset_three_case(ss)),
+        ("1 Gb/s window at ff", lambda: slow_rate_case(ff)),
+        ("training with a dead DQ", lambda: dead_dq_case(tt)),
+        ("idle exit at both rates", lambda: idle_exit_case(tt, bits)),
+        ("2, 1, 2 Gb/s without training", lambda: rate_change_case(tt)),
+        ("register access", lambda: register_case(tt)),
+    ]
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--folder", default=str(ROOT / "tests" / "cases"))
+    parser.add_argument("--bits", type=int, default=100000)
+    options = parser.parse_args()
+
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL} is missing: run make model")
+    failures = 0
+    scenarios = cases(Path(options.folder), options.bits)
+    for name, case in scenarios:
+        misses = case()
+        if misses:
+            failures += 1
+            print(f"FAIL {name}: " + "; ".join(misses))
+    print(f"failures = {failures}")
+    print(f"cases = {len(scenarios)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, params.ParamsError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,158 @@
+# ==============================================================================
+# test_model.py: C++ link model and the logic bench's parsing
+# ==============================================================================
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+import params  # noqa: E402
+
+MODEL = ROOT / "build" / "model" / "hs_link"
+
+
+# ------------------------------------------------------------------------------
+# A parameter set with a known answer
+# ------------------------------------------------------------------------------
+
+# Conductance linear in code with exactly 240 ohm at code 20, a clean single-pole
+# read step from 0.6 to 1.2 V, and a ladder that wakes with a 50 ns time constant.
+def known_set(path, wake_tau=50e-9, noise=0.0, jitter=0.0, drop=None):
+    codes = np.arange(64)
+    segment = 240.0 * (0.5 + 1.5 * 20 / 63) / (0.5 + 1.5 * codes / 63)
+    t = np.arange(0, 3e-9, 2e-12)
+    shape = np.where(t > 0.3e-9, 1 - np.exp(-np.clip(t - 0.3e-9, 0, None) / 40e-12), 0.0)
+    wake = np.arange(0, 1.5e-6, 5e-9)
+    entries = [
+        ("vddq", 1.2), ("seg_pu_ohm", segment), ("seg_pd_ohm", segment),
+        ("zq_resistor_ohm", 240.0), ("zq_divider_v", 0.6), ("zq_offset_v", 0.002),
+        ("read_dt", 2e-12), ("read_rise_v", 0.6 + 0.6 * shape), ("read_fall_v", 1.2 - 0.6 * shape),
+        ("write_dt", 2e-12), ("write_rise_v", 0.6 + 0.6 * shape), ("write_fall_v", 1.2 - 0.6 * shape),
+        ("vref_dq_v", 1.2 * (0.5 + 0.45 * codes / 63)),
+        ("vref_dqs_v", 1.2 * (0.70 + 0.008 * np.arange(16))),
+        ("vref_wake_dt", 5e-9), ("vref_wake_frac", 1 - np.exp(-wake / wake_tau)),
+        ("rx_bias_start_s", 0.8e-9),
+        ("strobe_rise_s", 0.7e-9 + 4e-12 * (np.arange(16) - 8)),
+        ("strobe_fall_s", 0.7e-9 - 4e-12 * (np.arange(16) - 8)),
+        ("dly_s", 0.3e-9 + 7.5e-12 * np.arange(256)),
+        ("slicer_offset_v", [0.004, -0.003]), ("slicer_min_v", 0.01),
+        ("noise_v_rms", noise), ("jitter_s_rms", jitter),
+    ]
+    params.write(path, [(name, value) for name, value in entries if name != drop])
+    return path
+
+
+def run(*arguments):
+    assert MODEL.is_file(), "build/model/hs_link is missing: run make model"
+    return subprocess.run([str(MODEL), *map(str, arguments)], capture_output=True, text=True)
+
+
+# ------------------------------------------------------------------------------
+# Parameter reader
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", [
+    "vddq 1.2\nvddq 1.2\n",
+    "vddq\n",
+    "vddq 1.2 abc\n",
+    "Vddq 1.2\n",
+    "vddq nan\n",
+    "vddq 0x1p3\n",
+    "# nothing\n",
+])
+def test_reader_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "set.txt"
+    path.write_text(text)
+    result = run("zq", path)
+    assert result.returncode == 1
+    assert "hs_link:" in result.stderr
+
+
+def test_reader_refuses_a_missing_file(tmp_path):
+    result = run("zq", tmp_path / "absent.txt")
+    assert result.returncode == 1 and "cannot open" in result.stderr
+
+
+def test_reader_refuses_a_missing_entry(tmp_path):
+    result = run("zq", known_set(tmp_path / "set.txt", drop="dly_s"))
+    assert result.returncode == 1 and "dly_s missing" in result.stderr
+
+
+def test_reader_refuses_a_wrong_length_and_an_unknown_name(tmp_path):
+    path = known_set(tmp_path / "set.txt")
+    text = path.read_text()
+    (tmp_path / "short.txt").write_text(re.sub(r"^(vref_dqs_v\s+\S+)\s.*$", r"\1 0.9", text, flags=re.M))
+    (tmp_path / "extra.txt").write_text(text + "pad_cap_f 2e-13\n")
+    assert "not 16" in run("zq", tmp_path / "short.txt").stderr
+    assert "not read by the model" in run("zq", tmp_path / "extra.txt").stderr
+
+
+def test_reader_takes_what_the_python_writer_writes(tmp_path):
+    result = run("zq", known_set(tmp_path / "set.txt"))
+    assert result.returncode == 0, result.stderr
+
+
+# ------------------------------------------------------------------------------
+# ZQ, link and the wake-up wait
+# ------------------------------------------------------------------------------
+
+def test_zq_lands_on_the_code_of_240_ohm(tmp_path):
+    found = logic.figures(run("zq", known_set(tmp_path / "set.txt")).stdout)
+    assert found["zq_fail"] == 0
+    assert abs(found["pu_code"] - 20) <= 1
+    assert abs(found["pd_code"] - 20) <= 1
+
+
+def test_zq_pin_open_fails_and_keeps_codes(tmp_path):
+    found = logic.figures(run("zq", known_set(tmp_path / "set.txt"), "--pin", "open").stdout)
+    assert found["zq_fail"] == 1 and found["zq_timeout"] == 1 and found["codes_kept"] == 1
+
+
+def test_noiseless_link_has_no_errors(tmp_path):
+    result = run("link", known_set(tmp_path / "set.txt"), "--bits", 20000)
+    found = logic.figures(result.stdout)
+    assert found["train_fail"] == 0 and found["train_fail_1g"] == 0
+    assert found["idle_exit_errors"] == 0
+    assert found["idle_exit_bits"] >= 20000
+
+
+def test_read_before_vref_settles_has_errors(tmp_path):
+    path = known_set(tmp_path / "set.txt", wake_tau=2e-6)
+    found = logic.figures(run("link", path, "--bits", 20000, "--vref-wait", 5).stdout)
+    assert found["idle_exit_errors_2g"] > 0
+    assert found["idle_exit_errors_1g"] > 0
+
+
+def test_same_seed_gives_the_same_run(tmp_path):
+    path = known_set(tmp_path / "set.txt", noise=0.02, jitter=10e-12)
+    first = run("link", path, "--bits", 5000, "--seed", 7).stdout
+    second = run("link", path, "--bits", 5000, "--seed", 7).stdout
+    strip = lambda text: re.sub(r"^cpu_s = .*$", "", text, flags=re.M)  # noqa: E731
+    assert strip(first) == strip(second)
+
+
+# ------------------------------------------------------------------------------
+# Logic bench parsing
+# ------------------------------------------------------------------------------
+
+def test_figures_reads_numbers():
+    assert logic.figures("a = 1\nb_2 = -3.5e-3\n") == {"a": 1.0, "b_2": -3.5e-3}
+
+
+@pytest.mark.parametrize("text", ["", "a = 1\na = 2\n", "a = x\n", "a: 1\n"])
+def test_figures_refuses_garbled_output(text):
+    with pytest.raises(logic.BenchError):
+        logic.figures(text)
+
+
+def test_nearest_code_in_both_orders():
+    assert logic.nearest_code([300.0, 250.0, 238.0, 200.0], 240.0) == 2
+    assert logic.nearest_code([200.0, 238.0, 250.0, 300.0], 240.0) == 1
