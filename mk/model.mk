@@ -44,3 +44,16 @@ $(MODEL_DIR)/hs_link: $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_DIR)/hs_ctrl/Vhs
 	    -isystem $(MODEL_ROOT)/include/vltstd -o $@ $(MODEL_SOURCES) \
 	    $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a $(MODEL_DIR)/rx_gear/Vrx_gear__ALL.a \
 	    $(MODEL_DIR)/hs_ctrl/verilated.o $(MODEL_DIR)/hs_ctrl/verilated_threads.o -pthread
+
+# ------------------------------------------------------------------------------
+# Training pass map at 2 Gb/s
+# ------------------------------------------------------------------------------
+
+MODEL_SET ?= tests/cases/model_tt.txt
+
+.PHONY: pass-map
+
+pass-map: $(MODEL_DIR)/hs_link
+	$(MODEL_DIR)/hs_link train $(MODEL_SET) --map $(MODEL_DIR)/pass_map.txt
+	$(PYTHON) benches/pass_map_plot.py $(MODEL_DIR)/pass_map.txt doc/img/pass_map_tt.png \
+	    "2 Gb/s, $$(sed -n '1s/^# *//p' $(MODEL_SET))"

@@ -476,20 +476,17 @@ int command_eye(const Params& params, const Options& options)
         double t = first + k * ui + link.strobe.delay(rising, static_cast<int>(trim), static_cast<int>(delay));
         (rising ? rises : falls).push_back(t);
     }
+    // Ideal slicer clock with 10 ps ramps: clk rises on rising DQS, falls on falling DQS
     const double ramp = 10e-12;
     auto clock = [&](double t) {
-        double level = 0.0;
+        double rise = -1.0, fall = -1.0;
         for (double edge : rises)
-            if (t >= edge) level = std::min(1.0, (t - edge) / ramp);
-        bool last_rise_later = true;
-        double latest_fall = -1.0, latest_rise = -1.0;
-        for (double edge : rises) if (edge <= t) latest_rise = edge;
-        for (double edge : falls) if (edge <= t) latest_fall = edge;
-        last_rise_later = latest_rise >= latest_fall;
-        if (latest_rise < 0.0) return 0.0;
-        if (last_rise_later) return std::min(1.0, (t - latest_rise) / ramp);
-        (void)level;
-        return std::max(0.0, 1.0 - (t - latest_fall) / ramp);
+            if (edge <= t) rise = edge;
+        for (double edge : falls)
+            if (edge <= t) fall = edge;
+        if (rise < 0.0) return 0.0;
+        if (rise >= fall) return std::min(1.0, (t - rise) / ramp);
+        return std::max(0.0, 1.0 - (t - fall) / ramp);
     };
 
     std::ofstream file(path);

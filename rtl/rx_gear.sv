@@ -26,8 +26,10 @@ module rx_gear (
     // First edge of each phase (clk, clkb)
     // ------------------------------------------------------------------------------
 
-    // The flag gates each phase's flops synchronously, because an
+    // The flag holds each phase's divider synchronously, because an
     // asynchronous release on the same edge races in a zero-delay netlist.
+    // The capture flops need no hold, since a pair is taken only on a
+    // divider edge and holds just the last two decisions.
     logic clk_armed;
     logic clkb_armed;
 
@@ -54,7 +56,7 @@ module rx_gear (
         if (!rx_en) begin
             rise_new <= 1'b0;
             rise_old <= 1'b0;
-        end else if (clk_armed) begin
+        end else begin
             rise_new <= q_rise;
             rise_old <= rise_new;
         end
@@ -64,7 +66,7 @@ module rx_gear (
         if (!rx_en) begin
             fall_new <= 1'b0;
             fall_old <= 1'b0;
-        end else if (clkb_armed) begin
+        end else begin
             fall_new <= q_fall;
             fall_old <= fall_new;
         end
