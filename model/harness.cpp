@@ -11,9 +11,8 @@
 #include <algorithm>
 #include <cmath>
 
-Harness::Harness(const Params& params, uint64_t seed)
-    : zq(params),
-      read_steps(params, "read"),
+LinkParts::LinkParts(const Params& params)
+    : read_steps(params, "read"),
       write_steps(params, "write"),
       strobe(params, read_steps),
       vref(params),
@@ -21,12 +20,16 @@ Harness::Harness(const Params& params, uint64_t seed)
       noise_v(params.scalar("noise_v_rms")),
       jitter_s(params.scalar("jitter_s_rms")),
       bias_start_s(params.scalar("rx_bias_start_s")),
+      dq_delay_s(read_steps.crossing(true, 0.5 * (read_steps.high() + read_steps.low())))
+{
+}
+
+Harness::Harness(const Params& params, uint64_t seed, bool zq_only)
+    : zq(params),
+      parts(zq_only ? nullptr : new LinkParts(params)),
       context(new VerilatedContext),
       random(seed)
 {
-    double middle = 0.5 * (read_steps.high() + read_steps.low());
-    dq_delay_s    = read_steps.crossing(true, middle);
-
     context->debug(0);
     control_model.reset(new Vhs_ctrl(context.get(), "hs_ctrl"));
     gear.reset(new Vrx_gear(context.get(), "rx_gear"));
@@ -111,12 +114,17 @@ void Harness::after_edge()
     if (c->zq_clk && !zq_clk_seen) zq_q = zq.decide(c->zq_sel, c->zq_swap, c->zq_pu, c->zq_pd);
     zq_clk_seen = c->zq_clk;
 
-    vref.dq.set(now, c->vref_en, c->vref_code);
-    vref.dqs.set(now, c->vref_en, c->dqs_trim);
+    if (!parts) {
+        if (on_edge) on_edge();
+        return;
+    }
+
+    parts->vref.dq.set(now, c->vref_en, c->vref_code);
+    parts->vref.dqs.set(now, c->vref_en, c->dqs_trim);
     code = c->rx_delay;
     trim = c->dqs_trim;
 
-    if (c->bias_en && !bias_on) bias_valid = now + bias_start_s;
+    if (c->bias_en && !bias_on) bias_valid = now + parts->bias_start_s;
     if (!c->bias_en) {
         bias_valid = 1e9;
         rx_valid   = false;
@@ -128,7 +136,7 @@ void Harness::after_edge()
     if (c->rd_req) {
         double ui = c->half_rate ? 1e-9 : 0.5e-9;
         bursts.push_back(dram.read(now, clock_period, ui));
-        waves.emplace_back(read_steps, bursts.back().first_bit, ui, bursts.back().bits);
+        waves.emplace_back(parts->read_steps, bursts.back().first_bit, ui, bursts.back().bits);
         for (const auto& change : bursts.back().strobe) strobe_pending.push_back(change);
         while (bursts.size() > 2) {
             bursts.pop_front();
@@ -178,11 +186,11 @@ void Harness::generate(double from, double to)
 // output then stays where the reference puts it.
 void Harness::receive(double time, bool high)
 {
-    double reference = vref.dqs.at(time);
+    double reference = parts->vref.dqs.at(time);
     double shift     = 0.0;
     bool   level     = high;
-    if (!strobe.shift(high, trim, reference, shift)) {
-        level = reference < read_steps.low();
+    if (!parts->strobe.shift(high, trim, reference, shift)) {
+        level = reference < parts->read_steps.low();
         shift = 0.0;
     }
     if (level == rx_level) return;
@@ -199,7 +207,7 @@ void Harness::gate(double time)
     SlicerEvent event;
     event.rise = level;
     event.edge = time;
-    event.time = std::max(time + strobe.delay(level, trim, code) + jitter_s * normal(random), now);
+    event.time = std::max(time + parts->strobe.delay(level, trim, code) + parts->jitter_s * normal(random), now);
     events.push(event);
 }
 
@@ -208,7 +216,7 @@ double Harness::line(double t) const
     for (auto wave = waves.rbegin(); wave != waves.rend(); ++wave) {
         if (wave->start <= t) return wave->at(t);
     }
-    return read_steps.high();
+    return parts->read_steps.high();
 }
 
 // ------------------------------------------------------------------------------
@@ -217,13 +225,14 @@ double Harness::line(double t) const
 
 void Harness::deliver(double until)
 {
+    if (!parts) return;
     while (!events.empty() && events.top().time < until) {
         SlicerEvent event = events.top();
         events.pop();
 
-        double level    = line(event.time) + noise_v * normal(random);
-        double reference = vref.dq.at(event.time);
-        int    decision = slicer.decide(event.rise, level - reference, random);
+        double level    = line(event.time) + parts->noise_v * normal(random);
+        double reference = parts->vref.dq.at(event.time);
+        int    decision = parts->slicer.decide(event.rise, level - reference, random);
 
         if (!bursts.empty()) {
             const ReadBurst& burst = bursts.back();
@@ -231,7 +240,7 @@ void Harness::deliver(double until)
             if (index == -static_cast<long>(gear->ui_offset)) {
                 first.sampled = true;
                 first.edge    = static_cast<int>(index);
-                first.phase   = (event.time - burst.first_bit - dq_delay_s) / burst.ui;
+                first.phase   = (event.time - burst.first_bit - parts->dq_delay_s) / burst.ui;
             }
         }
 
@@ -301,19 +310,19 @@ void Harness::control(int pulses)
 Firmware Harness::firmware_settings() const
 {
     Firmware settings;
-    double step      = (vref.dq.target(63) - vref.dq.target(0)) / 63.0;
-    double tolerance = 0.25 * std::fabs(step) / std::max(vref.dq.target(63), vref.dq.target(0));
-    settings.vref_wait = static_cast<int>(std::ceil(vref.settle_time(tolerance) / clock_period)) + 2;
-    settings.bias_wait = static_cast<int>(std::ceil(bias_start_s / clock_period)) + 1;
+    double step      = (parts->vref.dq.target(63) - parts->vref.dq.target(0)) / 63.0;
+    double tolerance = 0.25 * std::fabs(step) / std::max(parts->vref.dq.target(63), parts->vref.dq.target(0));
+    settings.vref_wait = static_cast<int>(std::ceil(parts->vref.settle_time(tolerance) / clock_period)) + 2;
+    settings.bias_wait = static_cast<int>(std::ceil(parts->bias_start_s / clock_period)) + 1;
     for (int rate = 0; rate < 2; rate++) {
         double ui = rate ? 1e-9 : 0.5e-9;
-        settings.codes_per_ui[rate] = std::min(255, static_cast<int>(std::lround(ui / strobe.delay_step())));
+        settings.codes_per_ui[rate] = std::min(255, static_cast<int>(std::lround(ui / parts->strobe.delay_step())));
     }
     settings.vref_first = 63;
     settings.vref_last  = 0;
     for (int tap = 0; tap < 64; tap++) {
-        double level = vref.dq.target(tap);
-        if (level > read_steps.low() && level < read_steps.high()) {
+        double level = parts->vref.dq.target(tap);
+        if (level > parts->read_steps.low() && level < parts->read_steps.high()) {
             settings.vref_first = std::min(settings.vref_first, tap);
             settings.vref_last  = std::max(settings.vref_last, tap);
         }

@@ -76,6 +76,21 @@ struct SlicerEvent {
     bool operator>(const SlicerEvent& other) const { return time > other.time; }
 };
 
+// The read link's parts. A set that holds only the ZQ tables has none.
+struct LinkParts {
+    explicit LinkParts(const Params& params);
+
+    StepPair read_steps;
+    StepPair write_steps;
+    Strobe   strobe;
+    Vref     vref;
+    Slicer   slicer;
+    double   noise_v;
+    double   jitter_s;
+    double   bias_start_s;
+    double   dq_delay_s;    // DRAM source edge to the middle of a bit's rise at the slicer
+};
+
 struct Firmware {
     int vref_wait;
     int bias_wait;
@@ -86,7 +101,7 @@ struct Firmware {
 
 class Harness {
 public:
-    Harness(const Params& params, uint64_t seed);
+    Harness(const Params& params, uint64_t seed, bool zq_only = false);
     ~Harness();
 
     // Clock and bus
@@ -116,17 +131,9 @@ public:
     };
     FirstBit first_bit() const { return first; }
 
-    ZqComparator zq;
-    StepPair     read_steps;
-    StepPair     write_steps;
-    Strobe       strobe;
-    Vref         vref;
-    Slicer       slicer;
-    Dram         dram;
-    double       noise_v;
-    double       jitter_s;
-    double       dq_delay_s;   // DRAM source edge to the middle of a bit's rise at the slicer
-    double       bias_start_s;
+    ZqComparator               zq;
+    std::unique_ptr<LinkParts> parts;
+    Dram                       dram;
 
     long   cycle = 0;
     double now   = 0.0;

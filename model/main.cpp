@@ -202,9 +202,10 @@ ExitResult idle_exit(Harness& link, bool half, long bits_wanted)
 
 int command_zq(const Params& params, const Options& options)
 {
-    Harness link(params, 1);
+    Harness link(params, 1, true);
     std::string pin = options.has("pin") ? options.text("pin") : "resistor";
     if (pin != "resistor" && pin != "open" && pin != "short") throw UsageError("--pin takes resistor, open or short");
+    params.scalar("vddq");
     params.finish();
 
     // A pin fault is calibrated after a good run, whose codes must stay
@@ -267,8 +268,8 @@ int command_link(const Params& params, const Options& options)
     print("idle_exit_bits_1g", static_cast<double>(exit_slow.bits));
     print("idle_exit_errors", static_cast<double>(exit_fast.errors + exit_slow.errors));
     print("idle_exit_bits", static_cast<double>(std::min(exit_fast.bits, exit_slow.bits)));
-    print("noise_v_rms", link.noise_v);
-    print("jitter_s_rms", link.jitter_s);
+    print("noise_v_rms", link.parts->noise_v);
+    print("jitter_s_rms", link.parts->jitter_s);
     print("cpu_s", cpu_seconds());
     return 0;
 }
@@ -465,15 +466,15 @@ int command_eye(const Params& params, const Options& options)
     double    ui    = rate == 1 ? 1e-9 : 0.5e-9;
     double    first = 8.0 * ui;
     auto      bits  = Prbs7::bits(count);
-    BurstWave wave(link.read_steps, first, ui, bits);
-    double    reference = link.vref.dq.target(static_cast<int>(vref));
-    double    high      = link.read_steps.high();
+    BurstWave wave(link.parts->read_steps, first, ui, bits);
+    double    reference = link.parts->vref.dq.target(static_cast<int>(vref));
+    double    high      = link.parts->read_steps.high();
 
     // Slicer clock edges from the preamble toggle to the last bit
     std::vector<double> rises, falls;
     for (int k = -2; k < count; k++) {
         bool rising = (k + 2) % 2 == 0;
-        double t = first + k * ui + link.strobe.delay(rising, static_cast<int>(trim), static_cast<int>(delay));
+        double t = first + k * ui + link.parts->strobe.delay(rising, static_cast<int>(trim), static_cast<int>(delay));
         (rising ? rises : falls).push_back(t);
     }
     // Ideal slicer clock with 10 ps ramps: clk rises on rising DQS, falls on falling DQS
@@ -492,8 +493,8 @@ int command_eye(const Params& params, const Options& options)
     std::ofstream file(path);
     if (!file) throw UsageError(path + ": cannot write");
     file << " time v(dq_in) v(vref) v(sclk) v(sclkb)\n";
-    double step = link.read_steps.dt;
-    double stop = first + (count + 4) * ui + link.strobe.delay(true, static_cast<int>(trim), 255);
+    double step = link.parts->read_steps.dt;
+    double stop = first + (count + 4) * ui + link.parts->strobe.delay(true, static_cast<int>(trim), 255);
     char   line[160];
     for (double t = 0.0; t <= stop; t += step) {
         double phase = clock(t);

@@ -13,6 +13,14 @@
 
 namespace {
 
+const char* const contract[] = {
+    "vddq",          "seg_pu_ohm",      "seg_pd_ohm",     "zq_resistor_ohm", "zq_divider_v",
+    "zq_offset_v",   "read_dt",         "read_rise_v",    "read_fall_v",     "write_dt",
+    "write_rise_v",  "write_fall_v",    "vref_dq_v",      "vref_dqs_v",      "vref_wake_dt",
+    "vref_wake_frac", "rx_bias_start_s", "strobe_rise_s", "strobe_fall_s",   "dly_s",
+    "slicer_offset_v", "slicer_min_v",  "noise_v_rms",    "jitter_s_rms",
+};
+
 bool good_name(const std::string& name)
 {
     if (name.empty() || !std::islower(static_cast<unsigned char>(name[0]))) return false;
@@ -100,7 +108,6 @@ const std::vector<double>& Params::find(const std::string& name) const
 {
     auto entry = entries.find(name);
     if (entry == entries.end()) throw ParamsError(path + ": parameter " + name + " missing");
-    used.insert(name);
     return entry->second;
 }
 
@@ -126,7 +133,8 @@ const std::vector<double>& Params::table(const std::string& name, size_t count) 
 void Params::finish() const
 {
     for (const auto& entry : entries) {
-        if (!used.count(entry.first))
-            throw ParamsError(path + ": parameter " + entry.first + " is not read by the model");
+        bool known = false;
+        for (const char* name : contract) known = known || entry.first == name;
+        if (!known) throw ParamsError(path + ": parameter " + entry.first + " is not read by the model");
     }
 }

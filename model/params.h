@@ -5,7 +5,6 @@
 #pragma once
 
 #include <map>
-#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -24,7 +23,7 @@ public:
     // count 0 takes any length of at least two
     const std::vector<double>& table(const std::string& name, size_t count = 0) const;
 
-    // Every name in the file must have been read by the model
+    // Every name in the file must be one that the model reads
     void finish() const;
 
     std::string path;
@@ -33,5 +32,4 @@ private:
     const std::vector<double>& find(const std::string& name) const;
 
     std::map<std::string, std::vector<double>> entries;
-    mutable std::set<std::string>              used;
 };

@@ -82,8 +82,10 @@ def test_reader_refuses_a_missing_file(tmp_path):
 
 
 def test_reader_refuses_a_missing_entry(tmp_path):
-    result = run("zq", known_set(tmp_path / "set.txt", drop="dly_s"))
+    result = run("registers", known_set(tmp_path / "set.txt", drop="dly_s"))
     assert result.returncode == 1 and "dly_s missing" in result.stderr
+    result = run("zq", known_set(tmp_path / "set.txt", drop="zq_offset_v"))
+    assert result.returncode == 1 and "zq_offset_v missing" in result.stderr
 
 
 def test_reader_refuses_a_wrong_length_and_an_unknown_name(tmp_path):
@@ -91,8 +93,17 @@ def test_reader_refuses_a_wrong_length_and_an_unknown_name(tmp_path):
     text = path.read_text()
     (tmp_path / "short.txt").write_text(re.sub(r"^(vref_dqs_v\s+\S+)\s.*$", r"\1 0.9", text, flags=re.M))
     (tmp_path / "extra.txt").write_text(text + "pad_cap_f 2e-13\n")
-    assert "not 16" in run("zq", tmp_path / "short.txt").stderr
+    assert "not 16" in run("registers", tmp_path / "short.txt").stderr
     assert "not read by the model" in run("zq", tmp_path / "extra.txt").stderr
+
+
+# ZQ runs before the read responses exist, on the ZQ tables alone
+def test_zq_takes_a_set_of_zq_tables_alone(tmp_path):
+    entries = params.read(known_set(tmp_path / "set.txt"))
+    names = ["vddq", "seg_pu_ohm", "seg_pd_ohm", "zq_resistor_ohm", "zq_divider_v", "zq_offset_v"]
+    params.write(tmp_path / "zq.txt", [(name, entries[name]) for name in names])
+    assert run("zq", tmp_path / "zq.txt").returncode == 0
+    assert "read_dt missing" in run("link", tmp_path / "zq.txt").stderr
 
 
 def test_reader_takes_what_the_python_writer_writes(tmp_path):
