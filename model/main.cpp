@@ -111,14 +111,14 @@ double cpu_seconds()
 // ------------------------------------------------------------------------------
 
 struct Trained {
-    long cycles  = -1;
-    bool fail    = true;
-    bool timeout = false;
-    int  delay   = 0;
-    int  offset  = 0;
-    int  vref    = 0;
-    int  trim    = 0;
-    int  width   = 0;
+    long cycles   = -1;
+    bool fail     = true;
+    bool timeout  = false;
+    int  delay    = 0;
+    int  offset   = 0;
+    int  vref     = 0;
+    int  trim     = 0;
+    int  width    = 0;
     bool crossing = false;
 };
 
@@ -154,10 +154,9 @@ void print_codes(const char* suffix, const Trained& codes)
     print(named("crossing_rule").c_str(), codes.crossing);
 }
 
-// Bring-up: ZQ, idle exit at the rate, training there
+// Bring-up on programmed registers: ZQ, idle exit at the rate, training there
 Trained bring_up(Harness& link, bool half)
 {
-    link.program(link.firmware_settings());
     link.calibrate();
     link.set_rate(half);
     link.set_idle(false);
@@ -168,8 +167,8 @@ Trained bring_up(Harness& link, bool half)
 
 // Idle entry and exit at a rate, then reads from the first one hs_ctrl permits
 struct ExitResult {
-    long errors = 0;
-    long bits   = 0;
+    long errors  = 0;
+    long bits    = 0;
     long refused = 0;
 };
 
@@ -331,6 +330,7 @@ int command_rates(const Params& params, const Options& options)
     Harness link(params, static_cast<uint64_t>(seed));
     params.finish();
 
+    link.program(link.firmware_settings());
     Trained fast = bring_up(link, false);
     link.set_idle(true);
     link.set_rate(true);
