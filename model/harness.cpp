@@ -36,22 +36,22 @@ Harness::Harness(const Params& params, uint64_t seed, bool zq_only)
 
     // Reset
     Vhs_ctrl* c = control_model.get();
-    c->clk125 = 0;
-    c->rst_n  = 0;
-    c->reg_addr = 0;
-    c->reg_write = 0;
-    c->reg_wdata = 0;
-    c->zq_q = 0;
-    c->rx_word = 0;
+    c->clk125        = 0;
+    c->rst_n         = 0;
+    c->reg_addr      = 0;
+    c->reg_write     = 0;
+    c->reg_wdata     = 0;
+    c->zq_q          = 0;
+    c->rx_word       = 0;
     c->rx_word_valid = 0;
-    gear->clk125 = 0;
-    gear->rst_n = 0;
-    gear->rx_en = 0;
-    gear->ui_offset = 0;
-    gear->clk = 0;
-    gear->clkb = 1;
-    gear->q_rise = 0;
-    gear->q_fall = 0;
+    gear->clk125     = 0;
+    gear->rst_n      = 0;
+    gear->rx_en      = 0;
+    gear->ui_offset  = 0;
+    gear->clk        = 0;
+    gear->clkb       = 1;
+    gear->q_rise     = 0;
+    gear->q_fall     = 0;
     c->eval();
     gear->eval();
     run(3);
