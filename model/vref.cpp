@@ -16,9 +16,8 @@ double LadderOutput::fraction(double elapsed) const
     if (elapsed <= 0.0) return wake.front();
     double position = elapsed / wake_dt;
     if (position >= static_cast<double>(wake.size() - 1)) return 1.0;
-    size_t index    = static_cast<size_t>(position);
-    if (index + 1 >= wake.size()) return 1.0;
-    double part = position - static_cast<double>(index);
+    size_t index = static_cast<size_t>(position);
+    double part  = position - static_cast<double>(index);
     return wake[index] + part * (wake[index + 1] - wake[index]);
 }
 
@@ -46,6 +45,7 @@ void LadderOutput::set(double t, bool enabled_now, int code_now)
 // Ladder pair
 // ------------------------------------------------------------------------------
 
+// The DQS taps hang on the same ladder, so they wake along the same curve
 Vref::Vref(const Params& params)
     : dq(params.table("vref_dq_v", 64), params.table("vref_wake_frac"), params.scalar("vref_wake_dt")),
       dqs(params.table("vref_dqs_v", 16), params.table("vref_wake_frac"), params.scalar("vref_wake_dt")),

@@ -167,3 +167,29 @@ def test_figures_refuses_garbled_output(text):
 def test_nearest_code_in_both_orders():
     assert logic.nearest_code([300.0, 250.0, 238.0, 200.0], 240.0) == 2
     assert logic.nearest_code([200.0, 238.0, 250.0, 300.0], 240.0) == 1
+
+
+# ------------------------------------------------------------------------------
+# Eye waveform
+# ------------------------------------------------------------------------------
+
+# A 40 ps single-pole step settles inside a UI, so the eye opens nearly the
+# whole 600 mV swing, and the slicer clocks come 0.7 ns plus the delay code
+# after each DQS edge.
+def test_eye_file_has_the_known_swing_and_clock_edges(tmp_path):
+    import measure
+    path = known_set(tmp_path / "set.txt")
+    out = tmp_path / "eye.txt"
+    found = logic.figures(run("eye", path, "--pu", 20, "--pd", 20, "--vref", 35, "--trim", 8,
+                              "--delay", 40, "--out", out).stdout)
+    wave = measure.read_wrdata(out)
+    assert found["bits"] == 127 and found["clock_edges"] == 129
+    rises = measure.crossings(wave["time"], wave["v(sclk)"], 0.6, "rise")
+    assert len(rises) == 65
+    # half of the 10 ps ramp to the crossing
+    assert rises[1] - found["first_bit_s"] == pytest.approx(0.7e-9 + 40 * 7.5e-12 + 5e-12, abs=2e-12)
+    bits = measure.prbs7(127)
+    start = found["first_bit_s"] + 0.3e-9
+    eye = measure.relative_eye(wave["time"], wave["v(dq_in)"], wave["v(vref)"], start, found["ui_s"], bits)
+    assert 0.55 < eye["height"] < 0.62
+    assert eye["width_ui"] > 0.8
