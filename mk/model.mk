@@ -15,9 +15,12 @@ MODEL_FLAGS   := -std=c++17 -O2 -Wall -Wno-unused-parameter
 MODEL_VFLAGS  := --cc -O3 --no-timing -Wno-WIDTH --x-assign fast --x-initial fast \
                  -CFLAGS "-std=c++17 -O2" -MAKEFLAGS "-j 2"
 
-.PHONY: model
+.PHONY: model logic
 
 model: $(MODEL_DIR)/hs_link
+
+logic: $(MODEL_DIR)/hs_link
+	$(PYTHON) benches/logic.py
 
 # ------------------------------------------------------------------------------
 # Verilated logic
