@@ -21,20 +21,23 @@ double LadderOutput::fraction(double elapsed) const
     return wake[index] + part * (wake[index + 1] - wake[index]);
 }
 
+// Nothing reads the ladder while en is low, so it is left at zero there.
 double LadderOutput::at(double t) const
 {
     if (!enabled) return 0.0;
-    return from + (to - from) * fraction(t - changed);
+    if (waking) return to * fraction(t - changed);
+    double start = wake.front();
+    double part  = std::fabs(start - 1.0) < 1e-6 ? 1.0 : (fraction(t - changed) - start) / (1.0 - start);
+    return from + (to - from) * part;
 }
 
-// The ladder is taken as fully discharged whenever en is low, because an
-// idle period is long against its time constant.
 void LadderOutput::set(double t, bool enabled_now, int code_now)
 {
     if (enabled_now == enabled && code_now == code) return;
     if (enabled_now) {
         from    = enabled ? at(t) : 0.0;
         to      = target(code_now);
+        waking  = !enabled;
         changed = t;
     }
     enabled = enabled_now;

@@ -8,8 +8,9 @@
 
 #include <vector>
 
-// One ladder output. A change of target at time t moves the output from its
-// value at t along the wake fraction towards the new target.
+// One ladder output. After en rises it is the target times the wake
+// fraction. A code change while enabled moves it from its value at the
+// change to the new target along the same curve, scaled to run from 0 to 1.
 class LadderOutput {
 public:
     LadderOutput(const std::vector<double>& table, const std::vector<double>& wake, double wake_dt);
@@ -28,6 +29,7 @@ private:
     double              from    = 0.0;
     double              to      = 0.0;
     bool                enabled = false;
+    bool                waking  = false;
     int                 code    = -1;
 };
 

@@ -25,7 +25,7 @@ MODEL = ROOT / "build" / "model" / "hs_link"
 
 # Conductance linear in code with exactly 240 ohm at code 20, a clean single-pole
 # read step from 0.6 to 1.2 V, and a ladder that wakes with a 50 ns time constant.
-def known_set(path, wake_tau=50e-9, noise=0.0, jitter=0.0, drop=None):
+def known_set(path, wake_tau=50e-9, wake_from=0.0, noise=0.0, jitter=0.0, drop=None):
     codes = np.arange(64)
     segment = 240.0 * (0.5 + 1.5 * 20 / 63) / (0.5 + 1.5 * codes / 63)
     t = np.arange(0, 3e-9, 2e-12)
@@ -38,7 +38,7 @@ def known_set(path, wake_tau=50e-9, noise=0.0, jitter=0.0, drop=None):
         ("write_dt", 2e-12), ("write_rise_v", 0.6 + 0.6 * shape), ("write_fall_v", 1.2 - 0.6 * shape),
         ("vref_dq_v", 1.2 * (0.5 + 0.45 * codes / 63)),
         ("vref_dqs_v", 1.2 * (0.70 + 0.008 * np.arange(16))),
-        ("vref_wake_dt", 5e-9), ("vref_wake_frac", 1 - np.exp(-wake / wake_tau)),
+        ("vref_wake_dt", 5e-9), ("vref_wake_frac", 1 + (wake_from - 1) * np.exp(-wake / wake_tau)),
         ("rx_bias_start_s", 0.8e-9),
         ("strobe_rise_s", 0.7e-9 + 4e-12 * (np.arange(16) - 8)),
         ("strobe_fall_s", 0.7e-9 - 4e-12 * (np.arange(16) - 8)),
@@ -135,8 +135,10 @@ def test_noiseless_link_has_no_errors(tmp_path):
     assert found["idle_exit_bits"] >= 20000
 
 
-def test_read_before_vref_settles_has_errors(tmp_path):
-    path = known_set(tmp_path / "set.txt", wake_tau=2e-6)
+# The ladder may wake from below (discharged) or from above (taps at VDDQ)
+@pytest.mark.parametrize("start", [0.0, 1.3])
+def test_read_before_vref_settles_has_errors(tmp_path, start):
+    path = known_set(tmp_path / "set.txt", wake_tau=2e-6, wake_from=start)
     found = logic.figures(run("link", path, "--bits", 20000, "--vref-wait", 5).stdout)
     assert found["idle_exit_errors_2g"] > 0
     assert found["idle_exit_errors_1g"] > 0
