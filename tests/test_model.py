@@ -136,7 +136,7 @@ def test_noiseless_link_has_no_errors(tmp_path):
 
 
 # The ladder may wake from below (discharged) or from above (taps at VDDQ)
-@pytest.mark.parametrize("start", [0.0, 1.3])
+@pytest.mark.parametrize("start", [0.0, 1.5])
 def test_read_before_vref_settles_has_errors(tmp_path, start):
     path = known_set(tmp_path / "set.txt", wake_tau=2e-6, wake_from=start)
     found = logic.figures(run("link", path, "--bits", 20000, "--vref-wait", 5).stdout)
