@@ -12,8 +12,7 @@ MODEL_SOURCES := $(wildcard model/*.cpp)
 MODEL_HEADERS := $(wildcard model/*.h)
 MODEL_ROOT    := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 MODEL_FLAGS   := -std=c++17 -O2 -Wall -Wno-unused-parameter
-MODEL_VFLAGS  := --cc -O3 --no-timing -Wno-WIDTH --x-assign fast --x-initial fast \
-                 -CFLAGS "-std=c++17 -O2" -MAKEFLAGS "-j 2"
+MODEL_VFLAGS  := --cc -O3 --no-timing -Wno-WIDTH --x-assign fast --x-initial fast -CFLAGS "-std=c++17 -O2"
 
 .PHONY: model logic
 
