@@ -16,8 +16,32 @@ module rx_gear (
 );
 
     // Every register on the strobe side is held in reset while rx_en is low,
-    // because the strobe has no edges between bursts. rx_en rises in the low
-    // part of the preamble, so the first edge after release is a clk rise.
+    // because the strobe has no edges between bursts. rx_en rises a clk125
+    // cycle ahead of the preamble, while the termination still holds DQS
+    // high, so the receiver gate passes one clk rise as rx_en rises and one
+    // clkb rise at the preamble's first fall. Each phase drops its first edge,
+    // and the preamble toggle then gives the first clk rise that counts.
+
+    // ------------------------------------------------------------------------------
+    // First edge of each phase (clk, clkb)
+    // ------------------------------------------------------------------------------
+
+    // The flag holds each phase's divider synchronously, because an
+    // asynchronous release on the same edge races in a zero-delay netlist.
+    // The capture flops need no hold, since a pair is taken only on a
+    // divider edge and holds just the last two decisions.
+    logic clk_armed;
+    logic clkb_armed;
+
+    always_ff @(posedge clk or negedge rx_en) begin
+        if (!rx_en) clk_armed <= 1'b0;
+        else        clk_armed <= 1'b1;
+    end
+
+    always_ff @(posedge clkb or negedge rx_en) begin
+        if (!rx_en) clkb_armed <= 1'b0;
+        else        clkb_armed <= 1'b1;
+    end
 
     // ------------------------------------------------------------------------------
     // Slicer capture (clk, clkb)
@@ -57,8 +81,8 @@ module rx_gear (
     logic word_clk;
 
     always_ff @(posedge clk or negedge rx_en) begin
-        if (!rx_en) half_clk <= 1'b0;
-        else        half_clk <= ~half_clk;
+        if (!rx_en)         half_clk <= 1'b0;
+        else if (clk_armed) half_clk <= ~half_clk;
     end
 
     // The divided side holds about 90 flops. A kit buffer drives them, so
@@ -70,8 +94,8 @@ module rx_gear (
     );
 
     always_ff @(posedge clkb or negedge rx_en) begin
-        if (!rx_en) half_clkb <= 1'b0;
-        else        half_clkb <= ~half_clkb;
+        if (!rx_en)          half_clkb <= 1'b0;
+        else if (clkb_armed) half_clkb <= ~half_clkb;
     end
 
     // ------------------------------------------------------------------------------
