@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,6 +28,10 @@ STEPPING_DONE = re.compile(r"Note: (source|gmin) stepping completed", re.IGNOREC
 
 class SpiceError(RuntimeError):
     pass
+
+
+# CPU seconds of every finished run, by log path
+CPU_SECONDS = {}
 
 
 def fatal(text):
@@ -84,10 +89,19 @@ def run(deck, folder, name, timeout_s=None):
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        proc = subprocess.run(
-            ["ngspice", "-b", path.name],
-            cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s,
-        )
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        # The run is reaped with wait4 rather than by Popen, because only
+        # wait4 gives this one child's CPU time when runs share the process.
+        timer = threading.Timer(timeout_s, proc.kill) if timeout_s else None
+        if timer:
+            timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[str(log)] = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     bad = fatal(text)
     if proc.returncode != 0 or bad:

@@ -1,0 +1,637 @@
+# ==============================================================================
+# blocks.py: block runs for the link model's parameter set
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+
+import blockmeas
+import code_search
+import dram
+import measure
+import spice
+import stimulus
+from code_search import SLEW, code_bits, preamble
+
+UI = 500e-12
+CLOCK = 1e-9
+VREF_SHARE = 0.75
+
+# Step responses
+READ_DT      = 5e-12
+READ_WINDOW  = 10e-9
+READ_EDGE    = 0.3e-9       # first source edge, after the DC start
+WRITE_DT     = 5e-12
+WRITE_WINDOW = 10e-9
+BYTE         = 4 * CLOCK    # ck250 period
+BYTE_DELAY   = 185e-12      # gearbox clock to d, as in the lane
+STEP_SETTLED = 2e-3
+
+# Strobe path, one run with the receiver's bias start-up at its head
+DQS_FIRST      = 1e-9
+DQS_STEADY     = 2          # last edge pairs averaged
+BIAS_AT        = 1.5e-9
+BIAS_RUN       = 6.7e-9
+PATH_TAIL      = 2.2e-9
+BIAS_TOLERANCE = 5e-12
+
+# Receiver alone, against trim code
+RECEIVER_FIRST = 0.2e-9
+RECEIVER_PAIRS = 3
+RECEIVER_TAIL  = 1.0e-9
+TRIM_CODES     = 16
+
+# Vref wake, at the taps nearest 0.75 VDDQ and the middle of the trim
+WAKE_CODE    = 35
+WAKE_TRIM    = 8
+WAKE_AT      = 20e-9
+WAKE_DT      = 5e-9
+WAKE_WINDOW  = 1.5e-6
+WAKE_SETTLED = 1e-3
+
+# Slicer searches
+TRIAL_SPAN   = 0.05
+TRIAL_STEPS  = 11
+LEVEL_TOP    = 40e-3
+LEVEL_STEPS  = 31           # three to an octave, down to 40 uV
+WARM_CYCLES  = 2
+CAPTURE_LEAD = 30e-12
+
+OUTPUT_SETTINGS = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def held(vdd, setting):
+    lines = []
+    for name, level in setting:
+        lines += stimulus.static(name, name, level, vdd)
+    return lines
+
+
+def driver_setting(codes, oe, odt):
+    return ([("oe", oe), ("odt", odt), ("s0", SLEW[1]), ("s1", SLEW[0])]
+            + code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6))
+
+
+def driver(data, pad, vddq, vssq):
+    return (f"Xdrv {data} oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 {pad} vdd 0"
+            f" {vddq} {vssq} driver")
+
+
+def supplies(corner):
+    # The die rails are ideal here. Through the package a single lane's
+    # termination current leaves a tail of about 10 mV that lasts longer than
+    # the L/R of the package (5 ns), which a step response cannot hold, and
+    # the byte's rail noise is the sso bench's.
+    return [f"Vvdd vdd 0 {corner['vdd']}", f"Vvddq vddq 0 {corner['vddq']}"]
+
+
+def steps_pwl(name, node, edges, high, initial=0):
+    """A DRAM source that starts settled at initial and toggles at each edge,
+    each a ramp of the DRAM's edge time centred on it."""
+    level = initial
+    points = [(0.0, level * high)]
+    for time in edges:
+        points.append((time - dram.EDGE_S / 2, level * high))
+        level = 1 - level
+        points.append((time + dram.EDGE_S / 2, level * high))
+    return f"B{name} {node} 0 " + stimulus.pwl_value(points)
+
+
+def slicer_inputs(vdd, level):
+    """Slicers and DQS receiver on the pads with their clocks held where
+    rx_en low leaves them, so they load the pad nets and make no kickback."""
+    lines = held(vdd, [("sclk", 0), ("sclkb", 1)])
+    lines += stimulus.held("vref", "vref", level)
+    return lines + ["Xsl dq_in vref sclk sclkb q_rise q_fall vdd 0 slicer_pair"]
+
+
+def transient(step, stop, probes, output):
+    lines = [
+        ".save " + " ".join(probes),
+        ".control",
+        f"tran {step} {stop:.6e} 0 25p",
+        *OUTPUT_SETTINGS,
+        f"wrdata {output} " + " ".join(probes),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def finish(lines):
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Read levels and ladder tables
+# ------------------------------------------------------------------------------
+
+def code_sources(prefix, width, sweep, vdd):
+    """Logic code bits that follow the swept source, each behind 1 kohm. A
+    DC sweep then starts every code from the solution of the one before,
+    where a separate operating point for each code needs source stepping."""
+    lines = []
+    for bit in range(width):
+        code = f"(v({sweep}) + 0.5)"
+        value = f"floor({code} / {2 ** bit}) - 2 * floor({code} / {2 ** (bit + 1)})"
+        lines += [f"B{prefix}{bit} {prefix}{bit}_s 0 V = {vdd:.6g} * ({value})",
+                  f"R{prefix}{bit} {prefix}{bit}_s {prefix}{bit} 1k"]
+    return lines
+
+
+def ladder_deck(corner, middle):
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    lines = preamble(corner, "* Vref ladder tables")
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}", "Vcode code 0 0", "Vtrim trim 0 0"]
+    lines += code_sources("v", 6, "code", vdd) + code_sources("t", 4, "trim", vdd)
+    lines += held(vdd, [("en", 1), ("rx_bias_en", 1), ("rx_en", 0), ("sclk", 0), ("sclkb", 1)])
+    lines += stimulus.held("dqin", "dq_in", middle, 20) + stimulus.held("dqsin", "dqs_in", middle, 20)
+    lines += [
+        "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 en vref vref_dqs vddq 0 vref_ladder",
+        "Cvref vref 0 20f",
+        "Cvrefs vref_dqs 0 20f",
+        "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
+        ".control",
+        *OUTPUT_SETTINGS,
+        "dc vcode 0 63 1",
+        "wrdata ladder_dq.txt v(vref)",
+        "dc vtrim 0 15 1",
+        "wrdata ladder_dqs.txt v(vref_dqs)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return finish(lines)
+
+
+def ladder_tables(corner, folder):
+    """Both ladders against code with en high."""
+    spice.run(ladder_deck(corner, VREF_SHARE * corner["vddq"]), folder, "ladder")
+    tables = {}
+    for name, output, count in (("dq", "v(vref)", 64), ("dqs", "v(vref_dqs)", 16)):
+        wave = measure.read_wrdata(folder / f"ladder_{name}.txt")
+        codes = next(iter(wave.values()))
+        if codes.size != count or np.any(np.abs(codes - np.arange(count)) > 1e-6):
+            raise spice.SpiceError(f"ladder run gave {codes.size} of {count} {name} codes")
+        tables[f"vref_{name}_v"] = wave[output]
+    return tables
+
+
+def nearest(table, level):
+    return int(np.argmin(np.abs(np.asarray(table) - level)))
+
+
+# ------------------------------------------------------------------------------
+# Read and write step responses
+# ------------------------------------------------------------------------------
+
+def step_pair(name, rise, fall):
+    """Each step must end where the other starts, or the record is short."""
+    if abs(rise[0] - fall[-1]) > STEP_SETTLED or abs(fall[0] - rise[-1]) > STEP_SETTLED:
+        raise spice.SpiceError(f"{name} steps end {1e3 * (fall[-1] - rise[0]):+.2f} mV and"
+                               f" {1e3 * (rise[-1] - fall[0]):+.2f} mV from where the other starts")
+    return {f"{name}_dt": READ_DT if name == "read" else WRITE_DT, f"{name}_rise_v": rise, f"{name}_fall_v": fall}
+
+
+def read_step_deck(corner, codes):
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    lines = preamble(corner, "* read step responses at the controller pad")
+    lines += supplies(corner)
+    lines += held(vdd, [("d", 0)] + driver_setting(codes, 0, 1))
+    lines += [
+        driver("d", "dq", "vddq", "0"),
+        "Xpad dq vddq 0 pad_esd",
+        "Rw dq dq_in 15",
+        "Cw dq_in 0 30f",
+    ]
+    lines += slicer_inputs(vdd, VREF_SHARE * vddq)
+    lines += [
+        "Xch dq far channel",
+        "Xdram far src dram_pin",
+        steps_pwl("dram", "src", [READ_EDGE, READ_EDGE + READ_WINDOW], vddq),
+    ]
+    return finish(lines + transient("2p", READ_EDGE + 2 * READ_WINDOW, ["v(dq_in)"], "read_step.txt"))
+
+
+def read_steps(corner, folder, codes):
+    spice.run(read_step_deck(corner, codes), folder, "read_step")
+    wave = measure.read_wrdata(folder / "read_step.txt")
+    count = int(round(READ_WINDOW / READ_DT))
+    t, v = wave["time"], wave["v(dq_in)"]
+    rise = blockmeas.step_response(t, v, READ_EDGE, READ_DT, count, True, STEP_SETTLED)
+    fall = blockmeas.step_response(t, v, READ_EDGE + READ_WINDOW, READ_DT, count, False, STEP_SETTLED)
+    return step_pair("read", rise, fall)
+
+
+def write_step_deck(corner, codes, rise_at, fall_at, stop):
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    lines = preamble(corner, "* write step responses at the DRAM pin")
+    lines += supplies(corner)
+    lines += stimulus.clock("ck1g", "ck1g", CLOCK, code_search.CLOCK_START, vdd)
+    lines += stimulus.clock("ck500", "ck500", 2 * CLOCK, code_search.CLOCK_START, vdd)
+    lines += stimulus.clock("ck250", "ck250", BYTE, code_search.CLOCK_START, vdd)
+    for bit in range(8):
+        lines += stimulus.logic(f"d{bit}", f"d_{bit}", [(rise_at, 1), (fall_at, 0)], 0, vdd)
+    lines += held(vdd, driver_setting(codes, 1, 0))
+    lines += [
+        "Xser " + " ".join(f"d_{bit}" for bit in range(8)) + " ck250 ck500 ck1g ser_q vdd 0 serializer",
+        "Cserq ser_q 0 10f",
+        driver("ser_q", "dq", "vddq", "0"),
+        "Xpad dq vddq 0 pad_esd",
+        "Rw dq dq_in 15",
+        "Cw dq_in 0 30f",
+    ]
+    lines += slicer_inputs(vdd, VREF_SHARE * vddq)
+    lines += [
+        "Xch dq far channel",
+        "Xdram far src dram_pin",
+        dram.odt_source("dram", "src", vddq),
+    ]
+    return finish(lines + transient("2p", stop, ["v(ser_q)", "v(far)"], "write_step.txt"))
+
+
+def write_steps(corner, folder, codes):
+    # Every serializer input changes together just after a ck250 edge, so
+    # ser_q makes one edge of each kind. The window between them is whole
+    # bytes and longer than the record.
+    vdd = corner["vdd"]
+    rise_at = code_search.CLOCK_START + BYTE_DELAY
+    fall_at = rise_at + 3 * BYTE
+    stop = fall_at + BYTE + WRITE_WINDOW
+    spice.run(write_step_deck(corner, codes, rise_at, fall_at, stop), folder, "write_step")
+    wave = measure.read_wrdata(folder / "write_step.txt")
+    t = wave["time"]
+    rises = measure.crossings(t, wave["v(ser_q)"], 0.5 * vdd, "rise")
+    falls = measure.crossings(t, wave["v(ser_q)"], 0.5 * vdd, "fall")
+    if rises.size != 1 or falls.size != 1:
+        raise spice.SpiceError(f"serializer made {rises.size} rising and {falls.size} falling edges, not one each")
+    count = int(round(WRITE_WINDOW / WRITE_DT))
+    rise = blockmeas.step_response(t, wave["v(far)"], rises[0], WRITE_DT, count, True, STEP_SETTLED)
+    fall = blockmeas.step_response(t, wave["v(far)"], falls[0], WRITE_DT, count, False, STEP_SETTLED)
+    return step_pair("write", rise, fall)
+
+
+# ------------------------------------------------------------------------------
+# Read strobe path
+# ------------------------------------------------------------------------------
+# A whole strobe path run costs about 30 CPU seconds, so it runs once, at the
+# trained trim code, with the receiver's bias start-up at its head. The trim
+# moves only the receiver's switching point, so the other codes come from
+# runs of the receiver alone, its delay line held idle as its load, and
+# enter as differences against the trained code.
+
+def dqs_front(codes):
+    """DQS pad with ODT at codes, its wire and the DRAM through the channel."""
+    return [
+        driver("d", "dqs", "vddq", "0"),
+        "Xpad dqs vddq 0 pad_esd",
+        "Rw dqs dqs_in 15",
+        "Cw dqs_in 0 30f",
+        "Xch dqs far channel",
+        "Xdram far src dram_pin",
+    ]
+
+
+def dqs_edges(first, stop):
+    """DRAM DQS edges every UI from a low start, rising first."""
+    return list(first + UI * np.arange(int(np.floor((stop - first) / UI + 1e-6)) + 1))
+
+
+def path_deck(corner, codes, trim, vref_code):
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    stop = BIAS_AT + BIAS_RUN
+    lines = preamble(corner, "* read strobe path and DQS receiver bias start-up")
+    lines += supplies(corner)
+    setting = (driver_setting(codes, 0, 1) + [("d", 0)]
+               + code_bits("v", vref_code, 6) + code_bits("t", trim, 4)
+               + code_bits("rc", 0, 5) + code_bits("rf", 0, 3) + [("vref_en", 1), ("rx_en", 1)])
+    lines += held(vdd, setting)
+    lines += stimulus.logic("bias", "rx_bias_en", [(BIAS_AT, 1)], 0, vdd)
+    lines += stimulus.held("dqin", "dq_in", VREF_SHARE * vddq, 20)
+    lines += dqs_front(codes)
+    lines += [
+        "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
+        "Xrx dqs_rx rx_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en"
+        " sclk sclkb vref vref_dqs vdd 0 vddq 0 slice_rx",
+        steps_pwl("dram", "src", dqs_edges(DQS_FIRST / 2, stop - PATH_TAIL), vddq),
+    ]
+    probes = ["v(rx_bias_en)", "v(dqs_in)", "v(vref_dqs)", "v(dqs_rx)", "v(sclk)", "v(sclkb)"]
+    return finish(lines + transient("2p", stop, probes, "path.txt"))
+
+
+def last_delays(sources, outputs, count):
+    """Mean delay of the last count output edges after the last count sources."""
+    if len(outputs) < count or len(sources) < count:
+        raise spice.SpiceError(f"fewer than {count} edges at the end of a strobe run")
+    return float(np.mean(blockmeas.paired_delays(sources[-count:], outputs[-count:])))
+
+
+def strobe_path(corner, folder, codes, trim, vref_code):
+    """Strobe delays at one trim code, the receiver's share of them, and the
+    time from bias_en to the first DQS edge from which every receiver output
+    edge has its settled delay. Edges come every UI, so that time is an
+    upper bound within one UI."""
+    vdd = corner["vdd"]
+    spice.run(path_deck(corner, codes, trim, vref_code), folder, "path")
+    wave = measure.read_wrdata(folder / "path.txt")
+    t = wave["time"]
+    start = measure.crossings(t, wave["v(rx_bias_en)"], 0.5 * vdd, "rise")
+    if start.size != 1:
+        raise spice.SpiceError("bias_en did not rise once")
+    edges = np.array(dqs_edges(DQS_FIRST / 2, BIAS_AT + BIAS_RUN - PATH_TAIL))
+    result = {}
+    for edge, sources, clock in (("rise", edges[0::2], "v(sclk)"), ("fall", edges[1::2], "v(sclkb)")):
+        clocks = measure.crossings(t, wave[clock], 0.5 * vdd, "rise")
+        outputs = measure.crossings(t, wave["v(dqs_rx)"], 0.5 * vdd, edge)
+        result[f"path_{edge}"] = last_delays(sources, clocks, DQS_STEADY)
+        result[f"receiver_{edge}"] = last_delays(sources, outputs, DQS_STEADY)
+
+    above = wave["v(dqs_in)"] - wave["v(vref_dqs)"]
+    times, errors = [], []
+    for edge in ("rise", "fall"):
+        inputs = measure.crossings(t, above, 0.0, edge)
+        inputs = inputs[inputs > start[0]]
+        delays = blockmeas.window_delays(inputs, measure.crossings(t, wave["v(dqs_rx)"], 0.5 * vdd, edge), UI)
+        settled = delays[-4:]
+        if inputs.size < 5 or not np.all(np.isfinite(settled)):
+            raise spice.SpiceError(f"receiver output missed a {edge} at the end of the run")
+        times += list(inputs)
+        errors += list(delays - np.median(settled))
+    order = np.argsort(times)
+    valid = blockmeas.first_valid(np.array(times)[order], np.array(errors)[order], 0.0, BIAS_TOLERANCE)
+    result["rx_bias_start_s"] = valid - start[0]
+    return result
+
+
+def receiver_deck(corner, codes, vref_code, nodesets):
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    edges = dqs_edges(RECEIVER_FIRST, RECEIVER_FIRST + (2 * RECEIVER_PAIRS - 1) * UI)
+    first_point = "" if nodesets else code_search.FIRST_POINT
+    lines = preamble(corner, "* DQS receiver delay against trim code", first_point=first_point)
+    lines += supplies(corner)
+    setting = (driver_setting(codes, 0, 1) + [("d", 0)] + code_bits("v", vref_code, 6) + code_bits("t", 0, 4)
+               + code_bits("rc", 0, 5) + code_bits("rf", 0, 3)
+               + [("vref_en", 1), ("rx_en", 1), ("rx_bias_en", 1), ("line_en", 0), ("sclk", 0), ("sclkb", 1)])
+    lines += held(vdd, setting)
+    lines += stimulus.held("dqin", "dq_in", VREF_SHARE * vddq, 20)
+    lines += dqs_front(codes)
+    lines += [
+        "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
+        "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en vref vref_dqs vddq 0 vref_ladder",
+        "Cvref vref 0 20f",
+        "Cvrefs vref_dqs 0 20f",
+        # The delay line loads the receiver with en low, so that its chain
+        # stays still. Its input gates then sit on an off NMOS, which is why
+        # only differences between trim codes are taken from this run.
+        "Xdly dqs_rx line_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 strobe vdd 0 delay_line",
+        "Cstrobe strobe 0 8f",
+        steps_pwl("dram", "src", edges, vddq),
+    ]
+    lines += [f".nodeset v({node})={volts:.8g}" for node, volts in nodesets.items()]
+    if not nodesets:
+        return finish(lines + [".control", "op", "print all > operating_point.txt", "quit", ".endc", ".end"])
+
+    lines += [".save v(dqs_rx)", ".control", *OUTPUT_SETTINGS]
+    for trim in range(TRIM_CODES):
+        for name, level in code_bits("t", trim, 4):
+            lines.append(f"alter v{name} dc = {vdd * level:.6g}")
+        stop = edges[-1] + RECEIVER_TAIL
+        lines += [f"tran 2p {stop:.6e} 0 25p", f"wrdata receiver_{trim}.txt v(dqs_rx)", "destroy all"]
+    return finish(lines + ["quit", ".endc", ".end"])
+
+
+def operating_point(path):
+    """Node voltages of a 'print all' file, without branch currents."""
+    nodes = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or "#" in name or name.startswith("@"):
+            continue
+        try:
+            nodes[name] = float(value)
+        except ValueError:
+            raise spice.SpiceError(f"{path}: garbled node voltage {line!r}") from None
+    if not nodes:
+        raise spice.SpiceError(f"{path}: no node voltages")
+    return nodes
+
+
+def receiver_delays(corner, folder, codes, vref_code):
+    """Source edge to receiver output of the last rise and fall, against trim.
+
+    An operating point at trim 0 seeds every later one as nodesets, because
+    one found by source stepping costs as much as the transient after it.
+    """
+    vdd = corner["vdd"]
+    spice.run(receiver_deck(corner, codes, vref_code, {}), folder, "receiver_op")
+    nodesets = operating_point(folder / "operating_point.txt")
+    spice.run(receiver_deck(corner, codes, vref_code, nodesets), folder, "receiver")
+    edges = np.array(dqs_edges(RECEIVER_FIRST, RECEIVER_FIRST + (2 * RECEIVER_PAIRS - 1) * UI))
+    rise, fall = [], []
+    for trim in range(TRIM_CODES):
+        wave = measure.read_wrdata(folder / f"receiver_{trim}.txt")
+        t, out = wave["time"], wave["v(dqs_rx)"]
+        rise.append(blockmeas.paired_delays(edges[0::2], measure.crossings(t, out, 0.5 * vdd, "rise"))[-1])
+        fall.append(blockmeas.paired_delays(edges[1::2], measure.crossings(t, out, 0.5 * vdd, "fall"))[-1])
+    return {"rise": np.array(rise), "fall": np.array(fall)}
+
+
+def strobe_tables(path, receiver, trim):
+    """Strobe delay against trim code: the whole path at the trained code
+    plus the receiver's change from it."""
+    return {f"strobe_{edge}_s": path[f"path_{edge}"] + receiver[edge] - receiver[edge][trim]
+            for edge in ("rise", "fall")}
+
+
+# ------------------------------------------------------------------------------
+# Vref wake
+# ------------------------------------------------------------------------------
+
+def wake_deck(corner, vref_code, trim, middle):
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    lines = preamble(corner, "* Vref ladder wake from en low")
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}"]
+    lines += held(vdd, code_bits("v", vref_code, 6) + code_bits("t", trim, 4) + [("rx_en", 0), ("sclk", 0),
+                                                                                  ("sclkb", 1)])
+    lines += stimulus.logic("en", "en", [(WAKE_AT, 1)], 0, vdd)
+    lines += stimulus.held("dqin", "dq_in", middle, 20) + stimulus.held("dqsin", "dqs_in", middle, 20)
+    lines += [
+        "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 en vref vref_dqs vddq 0 vref_ladder",
+        "Cvref vref 0 20f",
+        "Cvrefs vref_dqs 0 20f",
+        "Xin dq_in dqs_in vref vref_dqs en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
+    ]
+    stop = WAKE_AT + WAKE_WINDOW + 50e-9
+    lines += [
+        ".save v(en) v(vref)",
+        ".control",
+        f"tran 1n {stop:.6e} 0 2n",
+        *OUTPUT_SETTINGS,
+        "wrdata wake.txt v(en) v(vref)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return finish(lines)
+
+
+def vref_wake(corner, folder, vref_code, trim, middle):
+    """Vref every WAKE_DT after en rises, as a fraction of its final value.
+    With en low the ladder carries no current and its taps rest at VDDQ, so
+    the fraction starts above one."""
+    vdd = corner["vdd"]
+    spice.run(wake_deck(corner, vref_code, trim, middle), folder, "wake")
+    wave = measure.read_wrdata(folder / "wake.txt")
+    t = wave["time"]
+    start = measure.crossings(t, wave["v(en)"], 0.5 * vdd, "rise")
+    if start.size != 1:
+        raise spice.SpiceError("en did not rise once")
+    count = int(round(WAKE_WINDOW / WAKE_DT)) + 1
+    fraction = blockmeas.settling_fraction(t, wave["v(vref)"], start[0], WAKE_DT, count, WAKE_SETTLED)
+    return {"vref_wake_dt": WAKE_DT, "vref_wake_frac": fraction}
+
+
+# ------------------------------------------------------------------------------
+# Slicer pair
+# ------------------------------------------------------------------------------
+
+def slicer_deck(corner, trips, stair):
+    """Slicer pair clocked by the strobe buffer, data through the 20 ohm of
+    line and ODT, reference through the ladder's tap resistance. Data holds
+    trips[0] + stair about each clk rise and trips[1] + stair about each clkb
+    rise. The rx_gear flops take each output on the next edge of its own
+    clock."""
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    level = VREF_SHARE * vddq
+    lines = preamble(corner, "* slicer pair offset and resolution")
+    lines += [f"Vvdd vdd 0 {vdd}", f".param trial_rise = {trips[0]:.6g}", f".param trial_fall = {trips[1]:.6g}"]
+    lines += stimulus.clock("ck", "strobe", CLOCK, 0.1e-9, vdd)
+    lines += [
+        "Xbuf strobe sclk sclkb vdd 0 strobe_buffer",
+        "Csclk sclk 0 12f",
+        "Csclkb sclkb 0 12f",
+        # Select steers the data between the two trial levels, half a clock
+        # apart, so one run serves both slicers.
+        "Vselect select 0 pulse(0 1 0.55n 20p 20p 0.48n 1n)",
+        f"Bstair stair 0 {stimulus.pwl_value(stair)}",
+        f"Vref ref_source 0 {level:.6g}",
+        "Bdata in_source 0 V = v(ref_source) + (1 - v(select)) * {trial_rise} + v(select) * {trial_fall}"
+        " + v(stair)",
+        "Rin in_source in 20",
+        "Cpad in 0 0.8p",
+        "Rref ref_source ref 12k",
+        "Cref ref 0 4p",
+        "Xsl in ref sclk sclkb q_rise q_fall vdd 0 slicer_pair",
+        "Xcaprise captured_rise sclk q_rise vdd vdd 0 sg13g2_dfrbpq_1",
+        "Xcapfall captured_fall sclkb q_fall vdd vdd 0 sg13g2_dfrbpq_1",
+    ]
+    return lines
+
+
+def offset_deck(corner):
+    lines = slicer_deck(corner, (0.0, 0.0), [(0.0, 0.0)])
+    lines += [
+        ".control",
+        f"let low_rise = {-TRIAL_SPAN}",
+        f"let high_rise = {TRIAL_SPAN}",
+        f"let low_fall = {-TRIAL_SPAN}",
+        f"let high_fall = {TRIAL_SPAN}",
+        "let step = 0",
+        "let mid_rise = 0",
+        "let mid_fall = 0",
+        "let up_rise = 0",
+        "let up_fall = 0",
+        f"while const.step < {TRIAL_STEPS}",
+        "let const.mid_rise = (const.low_rise + const.high_rise) / 2",
+        "let const.mid_fall = (const.low_fall + const.high_fall) / 2",
+        "alterparam trial_rise = $&const.mid_rise",
+        "alterparam trial_fall = $&const.mid_fall",
+        "reset",
+        "tran 5p 3.1n",
+        "let last = length(time) - 1",
+        "let const.up_rise = v(q_rise)[last] gt v(vdd)[0] / 2",
+        "let const.up_fall = v(q_fall)[last] gt v(vdd)[0] / 2",
+        "echo trial rise $&const.mid_rise $&const.up_rise",
+        "echo trial fall $&const.mid_fall $&const.up_fall",
+        "if const.up_rise",
+        "let const.high_rise = const.mid_rise",
+        "else",
+        "let const.low_rise = const.mid_rise",
+        "end",
+        "if const.up_fall",
+        "let const.high_fall = const.mid_fall",
+        "else",
+        "let const.low_fall = const.mid_fall",
+        "end",
+        "destroy all",
+        "let const.step = const.step + 1",
+        "end",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return finish(lines)
+
+
+def trials(log, slicer):
+    rows = [line.split() for line in log.splitlines() if line.startswith(f"trial {slicer} ")]
+    try:
+        return [(float(row[2]), int(round(float(row[3])))) for row in rows]
+    except (IndexError, ValueError):
+        raise spice.SpiceError(f"garbled {slicer} trial row in the offset run") from None
+
+
+def overdrive_levels():
+    return LEVEL_TOP * 2.0 ** (-np.arange(LEVEL_STEPS) / 3.0)
+
+
+def stair_points(levels):
+    """Signed overdrive for each clock cycle: warm-up cycles at the top level,
+    then each level once, the sign changing every cycle so that each decision
+    follows one of the other sign."""
+    schedule = [levels[0]] * WARM_CYCLES + list(levels) + [levels[0]] * 2
+    points = [(0.0, schedule[0])]
+    for cycle, level in enumerate(schedule):
+        value = level * (1 if cycle % 2 == 0 else -1)
+        start = cycle * CLOCK + 0.05e-9
+        if cycle:
+            points += [(start, points[-1][1]), (start + 20e-12, value)]
+        else:
+            points = [(0.0, value)]
+    return points, len(schedule)
+
+
+def slicer(corner, folder):
+    """Systematic offset of each slicer and the smallest overdrive both
+    resolve in time for the rx_gear flops."""
+    vdd = corner["vdd"]
+    log = spice.run(offset_deck(corner), folder, "slicer_offset")
+    trips = [blockmeas.trip_point(trials(log, slicer)) for slicer in ("rise", "fall")]
+
+    levels = overdrive_levels()
+    stair, cycles = stair_points(levels)
+    probes = ["v(sclk)", "v(sclkb)", "v(captured_rise)", "v(captured_fall)"]
+    deck = slicer_deck(corner, trips, stair) + transient("5p", cycles * CLOCK + 0.2e-9, probes, "resolve.txt")
+    spice.run(finish(deck), folder, "slicer_resolve")
+    wave = measure.read_wrdata(folder / "resolve.txt")
+    t = wave["time"]
+    resolved = np.ones(levels.size, dtype=bool)
+    for clock, output in (("v(sclk)", "v(captured_rise)"), ("v(sclkb)", "v(captured_fall)")):
+        edges = measure.crossings(t, wave[clock], 0.5 * vdd, "rise")
+        edges = edges[edges < (cycles - 2) * CLOCK]
+        if edges.size != cycles - 2:
+            raise spice.SpiceError(f"{clock} made {edges.size} edges, not {cycles - 2}")
+        bits = blockmeas.flop_bits(t, wave[output], edges, measure.crossings(t, wave[clock], 0.5 * vdd, "rise"),
+                                   0.5 * vdd, CAPTURE_LEAD)
+        cycle = np.floor(edges / CLOCK).astype(int)
+        expected = (cycle % 2 == 0).astype(int)
+        scored = cycle >= WARM_CYCLES
+        resolved &= bits[scored] == expected[scored]
+    return {"slicer_offset_v": trips, "slicer_min_v": blockmeas.smallest_resolved(levels, resolved)}

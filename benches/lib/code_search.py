@@ -1,0 +1,341 @@
+# ==============================================================================
+# code_search.py: codes from short block runs at one corner
+# ==============================================================================
+
+import dram
+import lanemeas
+import measure
+import spice
+import stimulus
+
+CLOCK = 1e-9                   # ck1g
+CLOCK_START = 100e-12
+SLEW = (1, 0)                  # slew1 slew0
+DRAM_VREF_SHARE = 0.75
+
+ROOT = spice.ROOT
+BLOCKS = ["cells/serializer.spice", "cells/driver.spice"]
+LEVELS = ["cells/slice_tx.spice", "cells/slice_io.spice", "cells/slice_inputs.spice", "cells/slice_rx.spice"]
+BENCH_MODELS = ["benches/channel.spice", "benches/dram.spice", "benches/package.spice"]
+TX_GEAR = ROOT / "build/tx_gear/tx_gear.spice"
+OPTIONS = "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
+FIRST_POINT = "noopiter gminsteps=0"   # straight to source stepping
+
+
+# ------------------------------------------------------------------------------
+# Deck assembly
+# ------------------------------------------------------------------------------
+
+def preamble(corner, title, gear=False, first_point=FIRST_POINT):
+    lines = [
+        title,
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        f".include {spice.kit_stdcells()}",
+    ]
+    lines += [f".include {ROOT / path}" for path in BLOCKS + LEVELS + BENCH_MODELS]
+    if gear:
+        lines.append(f".include {TX_GEAR}")
+    lines += [f".option {OPTIONS} {first_point}".rstrip(), ""]
+    return lines
+
+
+def code_bits(prefix, value, width):
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"code {prefix}={value} outside {width} bits")
+    return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width)]
+
+
+# ------------------------------------------------------------------------------
+# Segment codes
+# ------------------------------------------------------------------------------
+
+def segment_codes(corner, folder):
+    """The code nearest 240 ohm on each side, from the segment DC sweep."""
+    deck = (ROOT / "benches/segsweep.sp").read_text().splitlines()
+    body = deck[1:]
+    text = "\n".join(preamble(corner, "* segment sweep at the lane's corner") + body) + "\n"
+    found = spice.measures(spice.run(text, folder, "segsweep"))
+    try:
+        return int(round(found["pu_code_240"])), int(round(found["pd_code_240"]))
+    except KeyError as missing:
+        raise spice.SpiceError(f"segment sweep printed no {missing}") from None
+
+
+# ------------------------------------------------------------------------------
+# Vref codes from read levels and the ladder table
+# ------------------------------------------------------------------------------
+
+def levels_deck(corner, codes, ladder_lines):
+    """Read levels on the pad with ODT at codes, then the ladder operating
+    points that ladder_lines visit."""
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    lines = preamble(corner, "* read levels and Vref ladder table")
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}"]
+    lines += stimulus.static("d", "d", 0, vdd)
+    lines += stimulus.static("oe", "oe", 0, vdd)
+    lines += stimulus.static("odt", "odt", 1, vdd)
+    lines += stimulus.static("s0", "s0", SLEW[1], vdd)
+    lines += stimulus.static("s1", "s1", SLEW[0], vdd)
+    for name, level in code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6):
+        lines += stimulus.static(name, name, level, vdd)
+    lines += [
+        "Xdrv d oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd 0 vddq 0 driver",
+        "Xpad pad vddq 0 pad_esd",
+        "Xch pad far channel",
+        "Xdram far src dram_pin",
+        f"Vsrc src 0 {vddq}",
+    ]
+    bits = [f"v{bit}" for bit in range(6)] + [f"t{bit}" for bit in range(4)]
+    for name in bits:
+        lines += stimulus.static(name, name, 0, vdd)
+    lines += stimulus.static("en", "en", 1, vdd)
+    lines += ["Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 en vref vref_dqs vddq 0 vref_ladder"]
+    lines += [
+        ".control",
+        "let target = 0",
+        "let lo = 0",
+        "let hi = 0",
+        "let mid = 0",
+        "let rest = 0",
+        "let level = 0",
+        "op",
+        "let const.target = v(pad) / 2",
+        "echo level_high = $&v(pad)",
+        "alter vsrc dc = 0",
+        "op",
+        "let const.target = const.target + v(pad) / 2",
+        "echo level_low = $&v(pad)",
+    ]
+    lines += ladder_lines
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def levels_result(log):
+    """Read levels and the DQ Vref and DQS trim codes nearest their middle."""
+    found = spice.measures(log)
+    high, low = found["level_high"], found["level_low"]
+    middle = 0.5 * (high + low)
+    result = {"high": high, "low": low}
+    for output, key in (("vref", "vref"), ("vref_dqs", "trim")):
+        table = lanemeas.ladder_points(log, output)
+        code = min(table, key=lambda code: abs(table[code] - middle))
+        result[key] = code
+        result[f"{key}_v"] = table[code]
+    return result
+
+
+def vref_codes(corner, folder, codes):
+    """DQ Vref and DQS trim codes nearest the middle of the read levels."""
+    vdd = corner["vdd"]
+    searches = ladder_search("vv", 6, "vref", vdd) + ladder_search("vt", 4, "vref_dqs", vdd)
+    return levels_result(spice.run(levels_deck(corner, codes, searches), folder, "levels"))
+
+
+def ladder_search(source, width, output, vdd):
+    """Control lines of a bisection over one ladder code, for a ladder that
+    rises with code; every code visited is echoed as 'ladder OUTPUT CODE V'."""
+
+    def apply(vector):
+        lines = [f"let const.rest = {vector}"]
+        for bit in range(width):
+            lines += [
+                "let const.level = const.rest - 2 * floor(const.rest / 2)",
+                f"alter {source}{bit} dc = {vdd} * const.level",
+                "let const.rest = floor(const.rest / 2)",
+            ]
+        return lines + ["op", f"echo ladder {output} $&{vector} $&v({output})"]
+
+    lines = ["let const.lo = 0", f"let const.hi = {2 ** width - 1}"]
+    lines += apply("const.lo") + apply("const.hi")
+    lines += ["while const.hi - const.lo > 1", "let const.mid = floor((const.lo + const.hi) / 2)"]
+    lines += apply("const.mid")
+    lines += [f"if v({output}) < const.target", "let const.lo = const.mid", "else",
+              "let const.hi = const.mid", "end", "end"]
+    for bit in range(width):
+        lines.append(f"alter {source}{bit} dc = 0")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Read strobe delay
+# ------------------------------------------------------------------------------
+
+def read_strobe_deck(corner, codes, delay_code):
+    """One DQS rise and fall from the DRAM through the channel to the slicer clocks."""
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    lines = preamble(corner, "* read strobe path delay")
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}"]
+    lines += stimulus.static("d", "d", 0, vdd)
+    lines += stimulus.static("oe", "oe", 0, vdd)
+    lines += stimulus.static("odt", "odt", 1, vdd)
+    lines += stimulus.static("s0", "s0", SLEW[1], vdd)
+    lines += stimulus.static("s1", "s1", SLEW[0], vdd)
+    setting = (code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6)
+               + code_bits("v", codes["vref"], 6) + code_bits("t", codes["trim"], 4)
+               + code_bits("rc", delay_code >> 3, 5) + code_bits("rf", delay_code & 7, 3))
+    for name, level in setting:
+        lines += stimulus.static(name, name, level, vdd)
+    lines += stimulus.static("ven", "ven", 1, vdd)
+    lines += stimulus.static("rxbias", "rx_bias_en", 1, vdd)
+    lines += stimulus.logic("rxen", "rx_en", [(1.5e-9, 1)], 0, vdd)
+    steps = [(0.5e-9, 0), (3.0e-9, 1), (8.0e-9, 0)]
+    lines += [
+        dram.pwl_source("dram_dqs", "src", steps, vddq),
+        "Xdram far src dram_pin",
+        "Xch dqs far channel",
+        "Xdrv d oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs vdd 0 vddq 0 driver",
+        "Xpad dqs vddq 0 pad_esd",
+        "Rw dqs dqs_in 15",
+        "Cw dqs_in 0 30f",
+        "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 ven vref vref_dqs vddq 0 vref_ladder",
+        "Xrx dqs_in vref_dqs rx_bias_en rx_en dqs_rx vdd 0 dqs_receiver",
+        "Xdly dqs_rx rx_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 strobe vdd 0 delay_line",
+        "Xbuf strobe sclk sclkb vdd 0 strobe_buffer",
+        "Xsl vref vref sclk sclkb qr qf vdd 0 slicer_pair",
+        ".tran 2p 14n 0 25p",
+        f".meas tran pad_rise when v(dqs)={0.5 * (codes['high'] + codes['low'])} rise=1 td=2.5n",
+        f".meas tran pad_fall when v(dqs)={0.5 * (codes['high'] + codes['low'])} fall=1 td=7.5n",
+        f".meas tran clk_rise when v(sclk)={0.5 * vdd} rise=1 td=3.2n",
+        f".meas tran clkb_rise when v(sclkb)={0.5 * vdd} rise=1 td=8.2n",
+        f".meas tran far_fall when v(far)={0.5 * (codes['high'] + codes['low'])} fall=1 td=0.3n",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_strobe_delay(corner, folder, codes, delay_code):
+    log = spice.run(read_strobe_deck(corner, codes, delay_code), folder, f"strobe_{delay_code}")
+    found = spice.measures(log)
+    try:
+        rise = found["clk_rise"] - found["pad_rise"]
+        fall = found["clkb_rise"] - found["pad_fall"]
+        channel = found["pad_rise"] - 3.0e-9
+    except KeyError as missing:
+        raise spice.SpiceError(f"strobe run {delay_code} measured no {missing}") from None
+    return rise, fall, channel
+
+
+# ------------------------------------------------------------------------------
+# Write strobe delay
+# ------------------------------------------------------------------------------
+
+def write_common(corner, codes, lines):
+    vdd = corner["vdd"]
+    lines += stimulus.static("oe", "oe", 1, vdd)
+    lines += stimulus.static("odt", "odt", 0, vdd)
+    lines += stimulus.static("s0", "s0", SLEW[1], vdd)
+    lines += stimulus.static("s1", "s1", SLEW[0], vdd)
+    for name, level in code_bits("pu", codes["pu"], 6) + code_bits("pd", codes["pd"], 6):
+        lines += stimulus.static(name, name, level, vdd)
+
+
+def write_dq_phase(corner, folder, codes, ui, half_rate):
+    """Delay of DQ crossings at the DRAM after edges of the clock that DQS
+    comes from (ck1g, or ck500 at half rate), modulo one UI."""
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    threshold = DRAM_VREF_SHARE * vddq
+    reference = "ck500" if half_rate else "ck1g"
+    lines = preamble(corner, f"* write DQ phase after {reference}")
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}"]
+    write_common(corner, codes, lines)
+    lines += stimulus.clock("ck1g", "ck1g", CLOCK, CLOCK_START, vdd)
+    lines += stimulus.clock("ck500", "ck500", 2 * CLOCK, CLOCK_START, vdd)
+    lines += stimulus.clock("ck250", "ck250", 4 * CLOCK, CLOCK_START, vdd)
+    for bit in range(8):
+        lines += stimulus.static(f"d{bit}", f"d{bit}", (bit // (1 + half_rate) + 1) % 2, vdd)
+    lines += [
+        "Xser d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500 ck1g q vdd 0 serializer",
+        "Cq q 0 10f",
+        "Xdrv q oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd 0 vddq 0 driver",
+        "Xpad dq vddq 0 pad_esd",
+        "Xch dq far channel",
+        "Xdram far src dram_pin",
+        f"Vsrc src 0 {vddq}",
+        ".tran 2p 14n 0 25p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"linearize v({reference}) v(far)",
+        f"wrdata dq_phase.txt v({reference}) v(far)",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines) + "\n", folder, "dq_phase")
+    wave = measure.read_wrdata(folder / "dq_phase.txt")
+    t = wave["time"]
+    clock_edges = measure.crossings(t, wave[f"v({reference})"], 0.5 * vdd, "both")
+    data_edges = measure.crossings(t, wave["v(far)"], threshold, "both")
+    settled = 6e-9
+    return lanemeas.phase_after(clock_edges[clock_edges > settled - ui], data_edges[data_edges > settled], ui)
+
+
+def write_strobe_deck(corner, codes, delay_code, half_rate):
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    threshold = DRAM_VREF_SHARE * vddq
+    lines = preamble(corner, "* write strobe path delay")
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}"]
+    write_common(corner, codes, lines)
+    setting = code_bits("tc", delay_code >> 3, 5) + code_bits("tf", delay_code & 7, 3)
+    for name, level in setting:
+        lines += stimulus.static(name, name, level, vdd)
+    lines += stimulus.static("txen", "tx_en", 1, vdd)
+    lines += stimulus.logic("ck", "ck", [(1.0e-9, 1), (4.0e-9, 0)], 0, vdd, )
+    fast, slow = ("ck_off", "ck") if half_rate else ("ck", "ck_off")
+    lines += stimulus.static("ck_off", "ck_off", 0, vdd) + stimulus.static("half", "half_rate", half_rate, vdd)
+    lines += [
+        "Cck ck 0 20f",
+        f"Xsel {fast} {slow} half_rate dqs_ck vdd 0 dqs_clock_select",
+        "Cdqsck dqs_ck 0 5f",
+        "Xdly dqs_ck tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd 0 delay_line",
+        "Cdqs dqs_tx 0 10f",
+        "Xdrv dqs_tx oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs vdd 0 vddq 0 driver",
+        "Xpad dqs vddq 0 pad_esd",
+        "Xch dqs far channel",
+        "Xdram far src dram_pin",
+        f"Vsrc src 0 {vddq}",
+        ".tran 2p 7n 0 25p",
+        f".meas tran ck_rise when v(ck)={0.5 * vdd} rise=1",
+        f".meas tran far_rise when v(far)={threshold} rise=1 td=1n",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_strobe_delay(corner, folder, codes, delay_code, half_rate):
+    log = spice.run(write_strobe_deck(corner, codes, delay_code, half_rate), folder, f"wstrobe_{delay_code}")
+    found = spice.measures(log)
+    try:
+        return found["far_rise"] - found["ck_rise"]
+    except KeyError as missing:
+        raise spice.SpiceError(f"write strobe run {delay_code} measured no {missing}") from None
+
+
+# ------------------------------------------------------------------------------
+# Delay codes
+# ------------------------------------------------------------------------------
+
+def find_rx_delay(corner, folder, codes, ui):
+    first = read_strobe_delay(corner, folder, codes, 0)
+    last = read_strobe_delay(corner, folder, codes, 255)
+    # A UI offset of more than two leaves bit 0 without a strobe edge (the
+    # preamble has two), so a later window is taken only when no earlier one is
+    # in range, and bits_read then shows the loss.
+    try:
+        target, offset = lanemeas.pick_target(ui / 2, ui, first[0], last[0], 10e-12, 2)
+    except ValueError:
+        target, offset = lanemeas.pick_target(ui / 2, ui, first[0], last[0], 10e-12, 4)
+    code, delay = lanemeas.search_code(lambda code: read_strobe_delay(corner, folder, codes, code)[0], target)
+    return code, delay, offset, first[2]
+
+
+def find_tx_delay(corner, folder, codes, ui, half_rate):
+    phase = write_dq_phase(corner, folder, codes, ui, half_rate)
+    first = write_strobe_delay(corner, folder, codes, 0, half_rate)
+    last = write_strobe_delay(corner, folder, codes, 255, half_rate)
+    target, _ = lanemeas.pick_target((phase + ui / 2) % ui, ui, first, last, 10e-12, 8)
+    code, _ = lanemeas.search_code(lambda code: write_strobe_delay(corner, folder, codes, code, half_rate), target)
+    return code
