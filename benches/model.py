@@ -9,6 +9,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import blocks       # noqa: E402
 import delay_table  # noqa: E402
@@ -42,6 +44,12 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 # Link model
 # ------------------------------------------------------------------------------
 
+def plain(value):
+    """A float, or a list of floats, for the parameter writer."""
+    array = np.asarray(value, dtype=float)
+    return float(array) if array.ndim == 0 else [float(item) for item in array.ravel()]
+
+
 def hs_link(folder, name, *arguments):
     """Run the model, keep its output beside the runs and return its figures."""
     if not HS_LINK.is_file():
@@ -56,7 +64,7 @@ def hs_link(folder, name, *arguments):
 def zq_codes(corner, folder, zq):
     """Segment codes that the logic's ZQ calibration finds on the model."""
     path = folder / "zq_params.txt"
-    params.write(path, [("vddq", corner["vddq"])] + [(name, zq[name]) for name in ZQ_NAMES],
+    params.write(path, [("vddq", corner["vddq"])] + [(name, plain(zq[name])) for name in ZQ_NAMES],
                  [f"ZQ tables at {corner['name']}, written by benches/model.py"])
     found = hs_link(folder, "hs_link_zq", "zq", path)
     try:
@@ -94,18 +102,18 @@ def block_runs(corner, folder):
         codes["vref"] = blocks.nearest(ladder["vref_dq_v"], middle)
         codes["trim"] = blocks.nearest(ladder["vref_dqs_v"], middle)
 
-        path_job = pool.submit(blocks.strobe_path, corner, folder / "path", codes, codes["trim"], codes["vref"])
+        strobe_job = pool.submit(blocks.strobe_path, corner, folder / "path", codes, codes["trim"], codes["vref"])
         receiver_job = pool.submit(blocks.receiver_delays, corner, folder / "receiver", codes, codes["vref"])
         for job in (slicer_job, write_job, wake_job):
             entries.update(job.result())
-        path, receiver, delays = path_job.result(), receiver_job.result(), delay_job.result()
-    entries.update(blocks.strobe_tables(path, receiver, codes["trim"]))
-    entries["rx_bias_start_s"] = path["rx_bias_start_s"]
+        strobe, receiver, delays = strobe_job.result(), receiver_job.result(), delay_job.result()
+    entries.update(blocks.strobe_tables(strobe, receiver, codes["trim"]))
+    entries["rx_bias_start_s"] = strobe["rx_bias_start_s"]
     entries.update(read)
     entries.update(ladder)
     entries.update({name: zq[name] for name in ZQ_NAMES})
     entries["dly_s"] = delays["dly_s"] if isinstance(delays, dict) else delays
-    return entries, codes, path, receiver
+    return entries, codes, strobe, receiver
 
 
 def cpu_by_run(folder):
@@ -122,16 +130,16 @@ def cpu_by_run(folder):
 def main():
     corner = spice.corner()
     folder = corner["dir"]
-    entries, codes, path, receiver = block_runs(corner, folder)
+    entries, codes, strobe, receiver = block_runs(corner, folder)
     missing = [name for name in CONTRACT if name not in entries]
     if missing:
         raise spice.SpiceError("no value for " + ", ".join(missing))
 
-    path = folder / "model_params.txt"
-    params.write(path, [(name, entries[name]) for name in CONTRACT],
+    parameter_file = folder / "model_params.txt"
+    params.write(parameter_file, [(name, plain(entries[name])) for name in CONTRACT],
                  [f"hush-strobe link model parameters at {corner['name']}"
                   f" ({corner['vdd']:g} V, {corner['temp']:g} C), from block runs of this netlist"])
-    figures = hs_link(folder, "hs_link_link", "link", path)
+    figures = hs_link(folder, "hs_link_link", "link", parameter_file)
 
     report = {
         "zq_pu_code": codes["pu"],
@@ -140,12 +148,12 @@ def main():
         "slicer_offset_fall_mv": 1e3 * entries["slicer_offset_v"][1],
         "slicer_min_mv": 1e3 * entries["slicer_min_v"],
         "rx_bias_start_ps": 1e12 * entries["rx_bias_start_s"],
-        "strobe_rise_ps": 1e12 * path["path_rise"],
-        "strobe_fall_ps": 1e12 * path["path_fall"],
+        "strobe_rise_ps": 1e12 * strobe["path_rise"],
+        "strobe_fall_ps": 1e12 * strobe["path_fall"],
         # The receiver alone against the whole path at the trained code shows
         # what holding its delay line idle costs, which the trim differences
         # leave out.
-        "receiver_load_error_ps": 1e12 * (receiver["rise"][codes["trim"]] - path["receiver_rise"]),
+        "receiver_load_error_ps": 1e12 * (receiver["rise"][codes["trim"]] - strobe["receiver_rise"]),
         "read_high_mv": 1e3 * entries["read_rise_v"][-1],
         "read_low_mv": 1e3 * entries["read_fall_v"][-1],
     }

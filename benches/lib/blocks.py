@@ -29,7 +29,7 @@ BYTE_DELAY   = 185e-12      # gearbox clock to d, as in the lane
 STEP_SETTLED = 2e-3
 
 # Strobe path, one run with the receiver's bias start-up at its head
-DQS_FIRST      = 1e-9
+DQS_FIRST      = 0.5e-9
 DQS_STEADY     = 2          # last edge pairs averaged
 BIAS_AT        = 1.5e-9
 BIAS_RUN       = 6.7e-9
@@ -90,11 +90,11 @@ def supplies(corner):
     return [f"Vvdd vdd 0 {corner['vdd']}", f"Vvddq vddq 0 {corner['vddq']}"]
 
 
-def steps_pwl(name, node, edges, high, initial=0):
-    """A DRAM source that starts settled at initial and toggles at each edge,
-    each a ramp of the DRAM's edge time centred on it."""
-    level = initial
-    points = [(0.0, level * high)]
+def steps_pwl(name, node, edges, high):
+    """A DRAM source that starts settled low and toggles at each edge, each a
+    ramp of the DRAM's edge time centred on it."""
+    level = 0
+    points = [(0.0, 0.0)]
     for time in edges:
         points.append((time - dram.EDGE_S / 2, level * high))
         level = 1 - level
@@ -103,15 +103,15 @@ def steps_pwl(name, node, edges, high, initial=0):
 
 
 def slicer_inputs(vdd, level):
-    """Slicers and DQS receiver on the pads with their clocks held where
-    rx_en low leaves them, so they load the pad nets and make no kickback."""
+    """Slicer pair on dq_in with its clocks held where rx_en low leaves them,
+    so that it loads the pad net and makes no kickback."""
     lines = held(vdd, [("sclk", 0), ("sclkb", 1)])
     lines += stimulus.held("vref", "vref", level)
     return lines + ["Xsl dq_in vref sclk sclkb q_rise q_fall vdd 0 slicer_pair"]
 
 
 def transient(step, stop, probes, output):
-    lines = [
+    return [
         ".save " + " ".join(probes),
         ".control",
         f"tran {step} {stop:.6e} 0 25p",
@@ -121,7 +121,6 @@ def transient(step, stop, probes, output):
         ".endc",
         ".end",
     ]
-    return lines
 
 
 def finish(lines):
@@ -191,12 +190,12 @@ def nearest(table, level):
 # Read and write step responses
 # ------------------------------------------------------------------------------
 
-def step_pair(name, rise, fall):
+def step_pair(name, dt, rise, fall):
     """Each step must end where the other starts, or the record is short."""
     if abs(rise[0] - fall[-1]) > STEP_SETTLED or abs(fall[0] - rise[-1]) > STEP_SETTLED:
         raise spice.SpiceError(f"{name} steps end {1e3 * (fall[-1] - rise[0]):+.2f} mV and"
                                f" {1e3 * (rise[-1] - fall[0]):+.2f} mV from where the other starts")
-    return {f"{name}_dt": READ_DT if name == "read" else WRITE_DT, f"{name}_rise_v": rise, f"{name}_fall_v": fall}
+    return {f"{name}_dt": dt, f"{name}_rise_v": rise, f"{name}_fall_v": fall}
 
 
 def read_step_deck(corner, codes):
@@ -226,7 +225,7 @@ def read_steps(corner, folder, codes):
     t, v = wave["time"], wave["v(dq_in)"]
     rise = blockmeas.step_response(t, v, READ_EDGE, READ_DT, count, True, STEP_SETTLED)
     fall = blockmeas.step_response(t, v, READ_EDGE + READ_WINDOW, READ_DT, count, False, STEP_SETTLED)
-    return step_pair("read", rise, fall)
+    return step_pair("read", READ_DT, rise, fall)
 
 
 def write_step_deck(corner, codes, rise_at, fall_at, stop):
@@ -274,7 +273,7 @@ def write_steps(corner, folder, codes):
     count = int(round(WRITE_WINDOW / WRITE_DT))
     rise = blockmeas.step_response(t, wave["v(far)"], rises[0], WRITE_DT, count, True, STEP_SETTLED)
     fall = blockmeas.step_response(t, wave["v(far)"], falls[0], WRITE_DT, count, False, STEP_SETTLED)
-    return step_pair("write", rise, fall)
+    return step_pair("write", WRITE_DT, rise, fall)
 
 
 # ------------------------------------------------------------------------------
@@ -286,8 +285,9 @@ def write_steps(corner, folder, codes):
 # runs of the receiver alone, its delay line held idle as its load, and
 # enter as differences against the trained code.
 
-def dqs_front(codes):
-    """DQS pad with ODT at codes, its wire and the DRAM through the channel."""
+def dqs_front():
+    """DQS pad with its driver in ODT, its wire and the DRAM through the
+    channel."""
     return [
         driver("d", "dqs", "vddq", "0"),
         "Xpad dqs vddq 0 pad_esd",
@@ -314,12 +314,12 @@ def path_deck(corner, codes, trim, vref_code):
     lines += held(vdd, setting)
     lines += stimulus.logic("bias", "rx_bias_en", [(BIAS_AT, 1)], 0, vdd)
     lines += stimulus.held("dqin", "dq_in", VREF_SHARE * vddq, 20)
-    lines += dqs_front(codes)
+    lines += dqs_front()
     lines += [
         "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
         "Xrx dqs_rx rx_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en"
         " sclk sclkb vref vref_dqs vdd 0 vddq 0 slice_rx",
-        steps_pwl("dram", "src", dqs_edges(DQS_FIRST / 2, stop - PATH_TAIL), vddq),
+        steps_pwl("dram", "src", dqs_edges(DQS_FIRST, stop - PATH_TAIL), vddq),
     ]
     probes = ["v(rx_bias_en)", "v(dqs_in)", "v(vref_dqs)", "v(dqs_rx)", "v(sclk)", "v(sclkb)"]
     return finish(lines + transient("2p", stop, probes, "path.txt"))
@@ -344,7 +344,7 @@ def strobe_path(corner, folder, codes, trim, vref_code):
     start = measure.crossings(t, wave["v(rx_bias_en)"], 0.5 * vdd, "rise")
     if start.size != 1:
         raise spice.SpiceError("bias_en did not rise once")
-    edges = np.array(dqs_edges(DQS_FIRST / 2, BIAS_AT + BIAS_RUN - PATH_TAIL))
+    edges = np.array(dqs_edges(DQS_FIRST, BIAS_AT + BIAS_RUN - PATH_TAIL))
     result = {}
     for edge, sources, clock in (("rise", edges[0::2], "v(sclk)"), ("fall", edges[1::2], "v(sclkb)")):
         clocks = measure.crossings(t, wave[clock], 0.5 * vdd, "rise")
@@ -380,7 +380,7 @@ def receiver_deck(corner, codes, vref_code, nodesets):
                + [("vref_en", 1), ("rx_en", 1), ("rx_bias_en", 1), ("line_en", 0), ("sclk", 0), ("sclkb", 1)])
     lines += held(vdd, setting)
     lines += stimulus.held("dqin", "dq_in", VREF_SHARE * vddq, 20)
-    lines += dqs_front(codes)
+    lines += dqs_front()
     lines += [
         "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
         "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en vref vref_dqs vddq 0 vref_ladder",
