@@ -10,6 +10,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/lib"))
 import blockmeas  # noqa: E402
+import blocks     # noqa: E402
+import spice      # noqa: E402
 
 TAU = 200e-12
 STEP = 1e-12
@@ -229,3 +231,68 @@ def test_smallest_resolved_refuses_bad_input():
         blockmeas.smallest_resolved([4e-3, -2e-3], [1, 1])
     with pytest.raises(ValueError, match="true or false"):
         blockmeas.smallest_resolved([4e-3, 2e-3], [1, 3])
+
+
+# ------------------------------------------------------------------------------
+# Run results
+# ------------------------------------------------------------------------------
+
+def test_operating_point_keeps_node_voltages_only(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("dqs_rx = 2.3e-07\nxin.xdqsrx.stage = 9.1e-01\n"
+                    "vvdd#branch = -6.2e-04\nn.xin.xm1.nsg13_lv_nmos#gp = 6.7e-01\n")
+    assert blocks.operating_point(path) == {"dqs_rx": 2.3e-07, "xin.xdqsrx.stage": 0.91}
+
+
+def test_operating_point_refuses_garbled_or_empty_files(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("dqs_rx = two\n")
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        blocks.operating_point(path)
+    path.write_text("vvdd#branch = -6.2e-04\n")
+    with pytest.raises(spice.SpiceError, match="no node"):
+        blocks.operating_point(path)
+
+
+def test_trials_read_one_slicer():
+    log = "trial rise 0 0\ntrial fall 0 1\ntrial rise 0.05 1\nnoise\ntrial fall -0.025 0\n"
+    assert blocks.trials(log, "rise") == [(0.0, 0), (0.05, 1)]
+    assert blocks.trials(log, "fall") == [(0.0, 1), (-0.025, 0)]
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        blocks.trials("trial rise 0.01\n", "rise")
+
+
+def test_strobe_tables_move_each_edge_by_its_own_receiver_change():
+    strobe = {"path_rise": 1.20e-9, "path_fall": 1.25e-9}
+    receiver = {"rise": np.array([0.60, 0.65, 0.70]) * 1e-9, "fall": np.array([0.72, 0.68, 0.66]) * 1e-9}
+    table = blocks.strobe_tables(strobe, receiver, 1)
+    assert table["strobe_rise_s"] == pytest.approx([1.15e-9, 1.20e-9, 1.25e-9])
+    assert table["strobe_fall_s"] == pytest.approx([1.29e-9, 1.25e-9, 1.23e-9])
+
+
+def test_last_delays_pair_the_last_edges():
+    sources = [1e-9, 2e-9, 3e-9]
+    outputs = [0.5e-9, 2.3e-9, 3.5e-9]
+    assert blocks.last_delays(sources, outputs, 2) == pytest.approx(0.4e-9)
+    with pytest.raises(spice.SpiceError, match="fewer"):
+        blocks.last_delays(sources, outputs[:1], 2)
+
+
+def test_step_pair_refuses_steps_that_do_not_meet():
+    rise = np.array([0.68, 0.9, 1.2])
+    fall = np.array([1.2, 0.9, 0.68])
+    assert blocks.step_pair("read", 5e-12, rise, fall)["read_dt"] == 5e-12
+    with pytest.raises(spice.SpiceError, match="read steps"):
+        blocks.step_pair("read", 5e-12, rise, fall + 0.01)
+
+
+def test_stair_alternates_sign_and_falls_in_level():
+    levels = blocks.overdrive_levels()
+    assert levels[0] == blocks.LEVEL_TOP
+    assert levels[3] == pytest.approx(levels[0] / 2)
+    top, second, third = levels[:3]
+    points, cycles = blocks.stair_points(levels[:3])
+    assert cycles == 7
+    values = [points[2 * cycle][1] for cycle in range(cycles)]
+    assert values == pytest.approx([top, -top, top, -second, third, -top, top])
+    assert points[6][0] == pytest.approx(3 * blocks.CLOCK + 0.05e-9 + 20e-12)
