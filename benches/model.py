@@ -19,15 +19,15 @@ import spice        # noqa: E402
 import zq_tables    # noqa: E402
 
 HS_LINK = spice.ROOT / "build/model/hs_link"
-RUNS = 2
+RUNS    = 2
 
 # Stated, not measured, because ngspice's devices are silent in a transient.
-# The noise covers the slicers' own input noise (about 0.5 mV rms for their
-# input pair and load capacitance) and the termination's thermal noise, with
-# margin. The jitter covers random jitter of the DRAM's DQS and of the
-# strobe path, whose receiver, delay line and buffer hold up to 2.7 ns of
-# CMOS delay at ss.
-NOISE_V_RMS = 2e-3
+# The noise is four times the kT/C noise of a StrongARM slicer's integrating
+# nodes (about 0.5 mV rms for 15 fF), and the termination's own noise is two
+# orders smaller. The jitter allows for the DRAM's DQS and the strobe path
+# together, whose receiver, delay line and buffer hold up to 2.7 ns of CMOS
+# delay at ss.
+NOISE_V_RMS  = 2e-3
 JITTER_S_RMS = 5e-12
 
 ZQ_NAMES = ["seg_pu_ohm", "seg_pd_ohm", "zq_resistor_ohm", "zq_divider_v", "zq_offset_v"]

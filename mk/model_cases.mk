@@ -10,6 +10,11 @@ MODEL_RUNS    := build/model-cases
 
 model-cases: $(MODEL_CORNERS:%=model-case-%)
 
+# A corner starts two ngspice runs at a time, so the corners run in turn
+# even under make -j.
+model-case-ss: | model-case-tt
+model-case-ff: | model-case-ss
+
 # ------------------------------------------------------------------------------
 # One corner
 # ------------------------------------------------------------------------------
