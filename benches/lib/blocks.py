@@ -377,12 +377,12 @@ def receiver_deck(corner, codes, vref_code, nodesets):
     lines += supplies(corner)
     setting = (driver_setting(codes, 0, 1) + [("d", 0)] + code_bits("v", vref_code, 6) + code_bits("t", 0, 4)
                + code_bits("rc", 0, 5) + code_bits("rf", 0, 3)
-               + [("vref_en", 1), ("rx_en", 1), ("rx_bias_en", 1), ("line_en", 0), ("sclk", 0), ("sclkb", 1)])
+               + [("vref_en", 1), ("rx_en", 1), ("rx_bias_en", 1), ("line_en", 0)])
     lines += held(vdd, setting)
-    lines += stimulus.held("dqin", "dq_in", VREF_SHARE * vddq, 20)
     lines += dqs_front()
     lines += [
-        "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
+        "Xrcv dqs_in vref_dqs rx_bias_en rx_en dqs_rx vdd 0 dqs_receiver",
+        "Cdqsrx dqs_rx 0 8f",
         "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en vref vref_dqs vddq 0 vref_ladder",
         "Cvref vref 0 20f",
         "Cvrefs vref_dqs 0 20f",
@@ -397,11 +397,11 @@ def receiver_deck(corner, codes, vref_code, nodesets):
     if not nodesets:
         return finish(lines + [".control", "op", "print all > operating_point.txt", "quit", ".endc", ".end"])
 
+    stop = edges[-1] + RECEIVER_TAIL
     lines += [".save v(dqs_rx)", ".control", *OUTPUT_SETTINGS]
     for trim in range(TRIM_CODES):
         for name, level in code_bits("t", trim, 4):
             lines.append(f"alter v{name} dc = {vdd * level:.6g}")
-        stop = edges[-1] + RECEIVER_TAIL
         lines += [f"tran 2p {stop:.6e} 0 25p", f"wrdata receiver_{trim}.txt v(dqs_rx)", "destroy all"]
     return finish(lines + ["quit", ".endc", ".end"])
 
@@ -443,10 +443,10 @@ def receiver_delays(corner, folder, codes, vref_code):
     return {"rise": np.array(rise), "fall": np.array(fall)}
 
 
-def strobe_tables(path, receiver, trim):
+def strobe_tables(strobe, receiver, trim):
     """Strobe delay against trim code: the whole path at the trained code
     plus the receiver's change from it."""
-    return {f"strobe_{edge}_s": path[f"path_{edge}"] + receiver[edge] - receiver[edge][trim]
+    return {f"strobe_{edge}_s": strobe[f"path_{edge}"] + receiver[edge] - receiver[edge][trim]
             for edge in ("rise", "fall")}
 
 
@@ -458,8 +458,8 @@ def wake_deck(corner, vref_code, trim, middle):
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* Vref ladder wake from en low")
     lines += [f"Vvdd vdd 0 {vdd}", f"Vvddq vddq 0 {vddq}"]
-    lines += held(vdd, code_bits("v", vref_code, 6) + code_bits("t", trim, 4) + [("rx_en", 0), ("sclk", 0),
-                                                                                  ("sclkb", 1)])
+    setting = code_bits("v", vref_code, 6) + code_bits("t", trim, 4) + [("rx_en", 0), ("sclk", 0), ("sclkb", 1)]
+    lines += held(vdd, setting)
     lines += stimulus.logic("en", "en", [(WAKE_AT, 1)], 0, vdd)
     lines += stimulus.held("dqin", "dq_in", middle, 20) + stimulus.held("dqsin", "dqs_in", middle, 20)
     lines += [
@@ -537,6 +537,8 @@ def slicer_deck(corner, trips, stair):
 
 def offset_deck(corner):
     lines = slicer_deck(corner, (0.0, 0.0), [(0.0, 0.0)])
+    # The search's vectors are made before any analysis, so that they sit in
+    # the const plot and outlive destroy all.
     lines += [
         ".control",
         f"let low_rise = {-TRIAL_SPAN}",
@@ -597,14 +599,11 @@ def stair_points(levels):
     then each level once, the sign changing every cycle so that each decision
     follows one of the other sign."""
     schedule = [levels[0]] * WARM_CYCLES + list(levels) + [levels[0]] * 2
-    points = [(0.0, schedule[0])]
+    points = []
     for cycle, level in enumerate(schedule):
         value = level * (1 if cycle % 2 == 0 else -1)
         start = cycle * CLOCK + 0.05e-9
-        if cycle:
-            points += [(start, points[-1][1]), (start + 20e-12, value)]
-        else:
-            points = [(0.0, value)]
+        points += [(start, points[-1][1]), (start + 20e-12, value)] if points else [(0.0, value)]
     return points, len(schedule)
 
 
@@ -624,12 +623,11 @@ def slicer(corner, folder):
     t = wave["time"]
     resolved = np.ones(levels.size, dtype=bool)
     for clock, output in (("v(sclk)", "v(captured_rise)"), ("v(sclkb)", "v(captured_fall)")):
-        edges = measure.crossings(t, wave[clock], 0.5 * vdd, "rise")
-        edges = edges[edges < (cycles - 2) * CLOCK]
+        captures = measure.crossings(t, wave[clock], 0.5 * vdd, "rise")
+        edges = captures[captures < (cycles - 2) * CLOCK]
         if edges.size != cycles - 2:
             raise spice.SpiceError(f"{clock} made {edges.size} edges, not {cycles - 2}")
-        bits = blockmeas.flop_bits(t, wave[output], edges, measure.crossings(t, wave[clock], 0.5 * vdd, "rise"),
-                                   0.5 * vdd, CAPTURE_LEAD)
+        bits = blockmeas.flop_bits(t, wave[output], edges, captures, 0.5 * vdd, CAPTURE_LEAD)
         cycle = np.floor(edges / CLOCK).astype(int)
         expected = (cycle % 2 == 0).astype(int)
         scored = cycle >= WARM_CYCLES
