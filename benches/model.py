@@ -150,10 +150,10 @@ def main():
         "rx_bias_start_ps": 1e12 * entries["rx_bias_start_s"],
         "strobe_rise_ps": 1e12 * strobe["path_rise"],
         "strobe_fall_ps": 1e12 * strobe["path_fall"],
-        # The receiver alone against the whole path at the trained code shows
-        # what holding its delay line idle costs, which the trim differences
-        # leave out.
-        "receiver_load_error_ps": 1e12 * (receiver["rise"][codes["trim"]] - strobe["receiver_rise"]),
+        # The receiver alone at the trained code against the whole path. The
+        # idle delay line and the shorter toggle ahead of the measured edge
+        # shift it, and the trim differences leave that shift out.
+        "receiver_alone_shift_ps": 1e12 * (receiver["rise"][codes["trim"]] - strobe["receiver_rise"]),
         "read_high_mv": 1e3 * entries["read_rise_v"][-1],
         "read_low_mv": 1e3 * entries["read_fall_v"][-1],
     }
