@@ -150,7 +150,7 @@ def main():
         "rx_bias_start_ps": 1e12 * entries["rx_bias_start_s"],
         "strobe_rise_ps": 1e12 * strobe["path_rise"],
         "strobe_fall_ps": 1e12 * strobe["path_fall"],
-        # The receiver alone at the trained code against the whole path. The
+        # The receiver alone at the path run's trim code against that run. The
         # idle delay line and the shorter toggle ahead of the measured edge
         # shift it, and the trim differences leave that shift out.
         "receiver_alone_shift_ps": 1e12 * (receiver["rise"][codes["trim"]] - strobe["receiver_rise"]),

@@ -280,10 +280,10 @@ def write_steps(corner, folder, codes):
 # Read strobe path
 # ------------------------------------------------------------------------------
 # A whole strobe path run costs about 30 CPU seconds, so it runs once, at the
-# trained trim code, with the receiver's bias start-up at its head. The trim
-# moves only the receiver's switching point, so the other codes come from
-# runs of the receiver alone, its delay line held idle as its load, and
-# enter as differences against the trained code.
+# trim code nearest the middle of the read levels, with the receiver's bias
+# start-up at its head. The trim moves only the receiver's switching point, so
+# the other codes come from runs of the receiver alone, its delay line held
+# idle as its load, and enter as differences against that code.
 
 def dqs_front():
     """DQS pad with its driver in ODT, its wire and the DRAM through the
@@ -444,8 +444,8 @@ def receiver_delays(corner, folder, codes, vref_code):
 
 
 def strobe_tables(strobe, receiver, trim):
-    """Strobe delay against trim code: the whole path at the trained code
-    plus the receiver's change from it."""
+    """Strobe delay against trim code: the whole path at code trim plus the
+    receiver's change from it."""
     return {f"strobe_{edge}_s": strobe[f"path_{edge}"] + receiver[edge] - receiver[edge][trim]
             for edge in ("rise", "fall")}
 
