@@ -1,0 +1,298 @@
+# ==============================================================================
+# test_blocks.py: results of the model's block runs
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/lib"))
+import blockmeas  # noqa: E402
+import blocks     # noqa: E402
+import spice      # noqa: E402
+
+TAU = 200e-12
+STEP = 1e-12
+
+
+def exponential(start, begin, end, stop=4e-9, edge=0.5e-9):
+    """A step from start to end that begins moving begin after edge."""
+    t = np.arange(0.0, stop, STEP)
+    moving = t - edge - begin
+    v = np.where(moving < 0, start, end + (start - end) * np.exp(-np.maximum(moving, 0) / TAU))
+    return t, v
+
+
+# ------------------------------------------------------------------------------
+# Step responses
+# ------------------------------------------------------------------------------
+
+def test_step_follows_a_known_rise():
+    t, v = exponential(0.6, 0.0, 1.2)
+    samples = blockmeas.step_response(t, v, 0.5e-9, 5e-12, 600, True, 1e-3)
+    assert samples.size == 600
+    assert samples[0] == pytest.approx(0.6, abs=1e-6)
+    assert samples[40] == pytest.approx(1.2 - 0.6 * np.exp(-1), abs=1e-4)
+    assert samples[-1] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_step_starts_at_the_edge():
+    t, v = exponential(0.6, 100e-12, 1.2)
+    samples = blockmeas.step_response(t, v, 0.5e-9, 5e-12, 600, True, 1e-3)
+    assert samples[19] == pytest.approx(0.6)
+    assert samples[20 + 40] == pytest.approx(1.2 - 0.6 * np.exp(-1), abs=1e-4)
+
+
+def test_step_falls_when_asked():
+    t, v = exponential(1.2, 0.0, 0.6)
+    samples = blockmeas.step_response(t, v, 0.5e-9, 5e-12, 600, False, 1e-3)
+    assert samples[-1] == pytest.approx(0.6, abs=1e-4)
+
+
+def test_step_in_the_wrong_direction_fails():
+    t, v = exponential(1.2, 0.0, 0.6)
+    with pytest.raises(ValueError, match="rising"):
+        blockmeas.step_response(t, v, 0.5e-9, 5e-12, 600, True, 1e-3)
+    t, v = exponential(0.6, 0.0, 1.2)
+    with pytest.raises(ValueError, match="falling"):
+        blockmeas.step_response(t, v, 0.5e-9, 5e-12, 600, False, 1e-3)
+
+
+def test_step_cut_off_before_it_settles_fails():
+    t, v = exponential(0.6, 0.0, 1.2)
+    with pytest.raises(ValueError, match="settled"):
+        blockmeas.step_response(t, v, 0.5e-9, 5e-12, 100, True, 1e-3)
+
+
+def test_step_outside_the_record_or_garbled_fails():
+    t, v = exponential(0.6, 0.0, 1.2)
+    with pytest.raises(ValueError, match="cover"):
+        blockmeas.step_response(t, v, 0.5e-9, 5e-12, 800, True, 1e-3)
+    v[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        blockmeas.step_response(t, v, 0.5e-9, 5e-12, 600, True, 1e-3)
+    with pytest.raises(ValueError):
+        blockmeas.step_response(t[:-1], v, 0.5e-9, 5e-12, 600, True, 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Edge delays
+# ------------------------------------------------------------------------------
+
+def test_paired_delays_in_order():
+    delays = blockmeas.paired_delays([1e-9, 2e-9, 3e-9], [1.3e-9, 2.25e-9, 3.4e-9])
+    assert delays == pytest.approx([0.3e-9, 0.25e-9, 0.4e-9])
+
+
+def test_paired_delays_longer_than_the_edge_spacing():
+    delays = blockmeas.paired_delays([1e-9, 2e-9], [2.2e-9, 3.2e-9])
+    assert delays == pytest.approx([1.2e-9, 1.2e-9])
+
+
+def test_paired_delays_refuse_a_missing_or_early_edge():
+    with pytest.raises(ValueError, match="2 output edges for 3"):
+        blockmeas.paired_delays([1e-9, 2e-9, 3e-9], [1.3e-9, 2.3e-9])
+    with pytest.raises(ValueError, match="before"):
+        blockmeas.paired_delays([1e-9, 2e-9], [0.9e-9, 2.3e-9])
+    with pytest.raises(ValueError, match="rise"):
+        blockmeas.paired_delays([2e-9, 1e-9], [2.3e-9, 1.3e-9])
+
+
+def test_window_delays_mark_a_missing_edge():
+    delays = blockmeas.window_delays([0.0, 1e-9, 2e-9], [0.1e-9, 2.2e-9], 0.5e-9)
+    assert delays[0] == pytest.approx(0.1e-9)
+    assert np.isnan(delays[1])
+    assert delays[2] == pytest.approx(0.2e-9)
+
+
+def test_window_delays_refuse_garbled_edges():
+    with pytest.raises(ValueError):
+        blockmeas.window_delays([0.0, np.nan], [0.1e-9], 0.5e-9)
+    with pytest.raises(ValueError):
+        blockmeas.window_delays([0.0], [0.1e-9], 0.0)
+
+
+def test_first_valid_takes_the_edge_after_the_last_bad_one():
+    times = np.arange(6) * 1e-9
+    assert blockmeas.first_valid(times, [5, 3, 1.05, 0.98, 1.0, 1.0], 1.0, 0.1) == pytest.approx(2e-9)
+    assert blockmeas.first_valid(times, [1.0, 1.0, 5, 1.0, 1.0, 1.0], 1.0, 0.1) == pytest.approx(3e-9)
+    assert blockmeas.first_valid(times, [1.0, np.nan, 1.0, 1.0, 1.0, 1.0], 1.0, 0.1) == pytest.approx(2e-9)
+    assert blockmeas.first_valid(times, [1.0] * 6, 1.0, 0.1) == 0.0
+
+
+def test_first_valid_refuses_a_bad_last_edge():
+    with pytest.raises(ValueError, match="too short"):
+        blockmeas.first_valid([0.0, 1e-9], [1.0, 2.0], 1.0, 0.1)
+    with pytest.raises(ValueError):
+        blockmeas.first_valid([0.0, 1e-9], [1.0], 1.0, 0.1)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def test_settling_fraction_from_above():
+    t = np.arange(0.0, 3e-6, 1e-9)
+    v = np.where(t < 0.1e-6, 1.2, 0.9 + 0.3 * np.exp(-(t - 0.1e-6) / 100e-9))
+    fraction = blockmeas.settling_fraction(t, v, 0.1e-6, 10e-9, 201, 1e-3)
+    assert fraction[0] == pytest.approx(1.2 / 0.9, rel=1e-4)
+    assert fraction[10] == pytest.approx(1 + np.exp(-1) / 3, rel=1e-4)
+    assert fraction[-1] == 1.0
+
+
+def test_settling_fraction_from_below():
+    t = np.arange(0.0, 3e-6, 1e-9)
+    v = np.where(t < 0.1e-6, 0.0, 0.9 * (1 - np.exp(-(t - 0.1e-6) / 100e-9)))
+    fraction = blockmeas.settling_fraction(t, v, 0.1e-6, 10e-9, 201, 1e-3)
+    assert fraction[0] == pytest.approx(0.0, abs=1e-6)
+    assert fraction[10] == pytest.approx(1 - np.exp(-1), rel=1e-3)
+
+
+def test_settling_fraction_refuses_an_unsettled_or_bad_record():
+    t = np.arange(0.0, 3e-6, 1e-9)
+    v = 0.9 + 0.3 * np.exp(-t / 1e-6)
+    with pytest.raises(ValueError, match="settled"):
+        blockmeas.settling_fraction(t, v, 0.0, 10e-9, 201, 1e-3)
+    with pytest.raises(ValueError, match="zero"):
+        blockmeas.settling_fraction(t, 0 * t, 0.0, 10e-9, 201, 1e-3)
+    with pytest.raises(ValueError, match="cover"):
+        blockmeas.settling_fraction(t, v, 0.0, 10e-9, 400, 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Slicer searches
+# ------------------------------------------------------------------------------
+
+def test_trip_point_is_the_middle_of_the_tightest_bracket():
+    trials = [(0.0, 0), (0.05, 1), (0.025, 1), (0.0125, 0), (0.01875, 1)]
+    assert blockmeas.trip_point(trials) == pytest.approx(0.015625)
+    assert blockmeas.trip_point(trials[::-1]) == pytest.approx(0.015625)
+
+
+def test_trip_point_keeps_its_sign():
+    assert blockmeas.trip_point([(-0.01, 0), (-0.005, 1), (0.0, 1)]) == pytest.approx(-0.0075)
+
+
+def test_trip_point_refuses_bad_trials():
+    with pytest.raises(ValueError, match="bracket"):
+        blockmeas.trip_point([(0.0, 0), (0.05, 0)])
+    with pytest.raises(ValueError, match="rise"):
+        blockmeas.trip_point([(0.01, 1), (0.02, 0)])
+    with pytest.raises(ValueError, match="0 or 1"):
+        blockmeas.trip_point([(0.01, 2), (0.02, 1), (0.0, 0)])
+    with pytest.raises(ValueError, match="bracket"):
+        blockmeas.trip_point([])
+
+
+def flop(held, period=1e-9, first=0.3e-9, delay=0.1e-9):
+    """Flop output that takes held[j] at capture edge j."""
+    captures = first + period * np.arange(len(held))
+    t = np.arange(0.0, captures[-1] + period, 1e-12)
+    q = np.zeros_like(t)
+    for edge, value in zip(captures, held):
+        q[t >= edge + delay] = 1.2 * value
+    return t, q, captures
+
+
+def test_flop_bits_read_the_capture_after_the_decision():
+    t, q, captures = flop([0, 1, 0, 0, 1, 1])
+    bits = blockmeas.flop_bits(t, q, captures[:4], captures, 0.6, 30e-12)
+    assert list(bits) == [1, 0, 0, 1]
+
+
+def test_flop_bits_for_decisions_half_a_period_earlier():
+    t, q, captures = flop([0, 1, 0, 1, 1])
+    bits = blockmeas.flop_bits(t, q, captures[:3] - 0.5e-9, captures, 0.6, 30e-12)
+    assert list(bits) == [0, 1, 0]
+
+
+def test_flop_bits_refuse_a_missing_capture():
+    t, q, captures = flop([0, 1, 0])
+    with pytest.raises(ValueError, match="no capture edge"):
+        blockmeas.flop_bits(t, q, captures, captures, 0.6, 30e-12)
+    with pytest.raises(ValueError, match="lead"):
+        blockmeas.flop_bits(t, q, captures[:1], captures, 0.6, 2e-9)
+
+
+def test_smallest_resolved_stops_at_the_first_failure():
+    assert blockmeas.smallest_resolved([4e-3, 2e-3, 1e-3, 0.5e-3], [1, 1, 0, 1]) == 2e-3
+    assert blockmeas.smallest_resolved([0.5e-3, 1e-3, 2e-3, 4e-3], [1, 0, 1, 1]) == 2e-3
+    assert blockmeas.smallest_resolved([4e-3, 2e-3, 1e-3], [True, True, True]) == 1e-3
+
+
+def test_smallest_resolved_refuses_bad_input():
+    with pytest.raises(ValueError, match="largest"):
+        blockmeas.smallest_resolved([4e-3, 2e-3], [0, 1])
+    with pytest.raises(ValueError, match="one result"):
+        blockmeas.smallest_resolved([4e-3, 2e-3], [1])
+    with pytest.raises(ValueError, match="positive"):
+        blockmeas.smallest_resolved([4e-3, -2e-3], [1, 1])
+    with pytest.raises(ValueError, match="true or false"):
+        blockmeas.smallest_resolved([4e-3, 2e-3], [1, 3])
+
+
+# ------------------------------------------------------------------------------
+# Run results
+# ------------------------------------------------------------------------------
+
+def test_operating_point_keeps_node_voltages_only(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("dqs_rx = 2.3e-07\nxin.xdqsrx.stage = 9.1e-01\n"
+                    "vvdd#branch = -6.2e-04\nn.xin.xm1.nsg13_lv_nmos#gp = 6.7e-01\n")
+    assert blocks.operating_point(path) == {"dqs_rx": 2.3e-07, "xin.xdqsrx.stage": 0.91}
+
+
+def test_operating_point_refuses_garbled_or_empty_files(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("dqs_rx = two\n")
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        blocks.operating_point(path)
+    path.write_text("vvdd#branch = -6.2e-04\n")
+    with pytest.raises(spice.SpiceError, match="no node"):
+        blocks.operating_point(path)
+
+
+def test_trials_read_one_slicer():
+    log = "trial rise 0 0\ntrial fall 0 1\ntrial rise 0.05 1\nnoise\ntrial fall -0.025 0\n"
+    assert blocks.trials(log, "rise") == [(0.0, 0), (0.05, 1)]
+    assert blocks.trials(log, "fall") == [(0.0, 1), (-0.025, 0)]
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        blocks.trials("trial rise 0.01\n", "rise")
+
+
+def test_strobe_tables_move_each_edge_by_its_own_receiver_change():
+    strobe = {"path_rise": 1.20e-9, "path_fall": 1.25e-9}
+    receiver = {"rise": np.array([0.60, 0.65, 0.70]) * 1e-9, "fall": np.array([0.72, 0.68, 0.66]) * 1e-9}
+    table = blocks.strobe_tables(strobe, receiver, 1)
+    assert table["strobe_rise_s"] == pytest.approx([1.15e-9, 1.20e-9, 1.25e-9])
+    assert table["strobe_fall_s"] == pytest.approx([1.29e-9, 1.25e-9, 1.23e-9])
+
+
+def test_last_delays_pair_the_last_edges():
+    sources = [1e-9, 2e-9, 3e-9]
+    outputs = [0.5e-9, 2.3e-9, 3.5e-9]
+    assert blocks.last_delays(sources, outputs, 2) == pytest.approx(0.4e-9)
+    with pytest.raises(spice.SpiceError, match="fewer"):
+        blocks.last_delays(sources, outputs[:1], 2)
+
+
+def test_step_pair_refuses_steps_that_do_not_meet():
+    rise = np.array([0.68, 0.9, 1.2])
+    fall = np.array([1.2, 0.9, 0.68])
+    assert blocks.step_pair("read", 5e-12, rise, fall)["read_dt"] == 5e-12
+    with pytest.raises(spice.SpiceError, match="read steps"):
+        blocks.step_pair("read", 5e-12, rise, fall + 0.01)
+
+
+def test_stair_alternates_sign_and_falls_in_level():
+    levels = blocks.overdrive_levels()
+    assert levels[0] == blocks.LEVEL_TOP
+    assert levels[3] == pytest.approx(levels[0] / 2)
+    top, second, third = levels[:3]
+    points, cycles = blocks.stair_points(levels[:3])
+    assert cycles == 7
+    values = [points[2 * cycle][1] for cycle in range(cycles)]
+    assert values == pytest.approx([top, -top, top, -second, third, -top, top])
+    assert points[6][0] == pytest.approx(3 * blocks.CLOCK + 0.05e-9 + 20e-12)
