@@ -165,6 +165,10 @@ void Harness::generate(double from, double to)
         gate(from);
     }
 
+    // A waking reference moves across the idle DQS level with no strobe
+    // change, and the receiver output follows it there.
+    if (rx_valid) receive(from, dqs_level);
+
     for (;;) {
         double change = strobe_pending.empty() ? 1e9 : strobe_pending.front().time;
         double valid  = (bias_on && !rx_valid) ? std::max(bias_valid, from) : 1e9;
