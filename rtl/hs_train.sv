@@ -297,9 +297,12 @@ module hs_train (
     // Windows along delay at one Vref code
     // ------------------------------------------------------------------------------
 
-    // A window is a run of passing codes with one UI offset. It is complete
-    // when it opens above code 0 and closes below code 255. A crossing is a
-    // run of failing codes with passing codes on both sides.
+    // A window is a run of passing codes with one UI offset, at least a
+    // quarter UI wide. It is complete when it opens above code 0 and closes
+    // below code 255. A crossing is a run of failing codes with windows on
+    // both sides. A narrower run counts as failing codes, because noise
+    // passes single codes at the edge of a crossing and would otherwise
+    // close the crossing there or be taken as a complete window.
     logic       run_open;
     logic [7:0] run_start;
     logic [1:0] run_shift;
@@ -334,9 +337,22 @@ module hs_train (
 
     logic       closes;
     logic       opens;
+    logic       wide;
+    logic       confirms;
+    logic       open_confirms;
+    logic       run_confirms;
     logic [8:0] closed_width;
+    logic [8:0] open_width;
+    logic [8:0] least_width;
     logic [8:0] row_width;
-    logic [8:0] gap_sum;
+    logic [8:0] open_sum;
+    logic [8:0] run_sum;
+
+    // Registered to keep the rate's register mux off the burst result path
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) least_width <= 9'd1;
+        else        least_width <= (codes_per_ui < 8'd8) ? 9'd1 : {3'd0, codes_per_ui[7:2]};
+    end
 
     always_comb begin
         next_run_open     = run_open;
@@ -358,38 +374,51 @@ module hs_train (
         closes       = run_open && (!burst_pass || burst_shift != run_shift);
         opens        = burst_pass && (!run_open || burst_shift != run_shift);
         closed_width = {1'b0, code} - {1'b0, run_start};
+        wide         = closed_width >= least_width;
         row_width    = {1'b0, row_end} - {1'b0, row_start} + 9'd1;
-        gap_sum      = {1'b0, prior_end} + {1'b0, code};
 
         // widest complete window, the earliest on a tie
         if (closes) begin
-            if (run_inside && (OFFSET_SEARCH - run_shift) <= most_offset &&
+            if (wide && run_inside && (OFFSET_SEARCH - run_shift) <= most_offset &&
                 (!row_valid || closed_width > row_width)) begin
                 next_row_valid = 1'b1;
                 next_row_start = run_start;
                 next_row_end   = code - 8'd1;
                 next_row_shift = run_shift;
             end
-            next_prior_valid = 1'b1;
-            next_prior_end   = code - 8'd1;
-            next_prior_shift = run_shift;
-            next_run_open    = 1'b0;
+            if (wide) begin
+                next_prior_valid = 1'b1;
+                next_prior_end   = code - 8'd1;
+                next_prior_shift = run_shift;
+            end
+            next_run_open = 1'b0;
         end
 
-        // first crossing of the row
         if (opens) begin
-            if (!run_open && prior_valid && !row_cross_valid) begin
-                next_cross_valid  = 1'b1;
-                next_cross_centre = gap_sum[8:1];
-                next_cross_before = prior_shift;
-                next_cross_after  = burst_shift;
-            end
             next_run_open   = 1'b1;
             next_run_start  = code;
             next_run_shift  = burst_shift;
             next_run_inside = code != 8'd0;
         end
+
+        // first crossing of the row, taken once the run after it is wide
+        confirms = opens ? (!run_open && open_confirms) : (run_open && burst_pass && run_confirms);
+        if (confirms && !row_cross_valid) begin
+            next_cross_valid  = 1'b1;
+            next_cross_centre = opens ? open_sum[8:1] : run_sum[8:1];
+            next_cross_before = prior_shift;
+            next_cross_after  = burst_shift;
+        end
     end
+
+    // Crossing terms from registers alone, so that only the final choice
+    // waits for the burst result
+    assign open_width    = {1'b0, code} - {1'b0, run_start} + 9'd1;
+    assign open_sum      = {1'b0, prior_end} + {1'b0, code};
+    assign run_sum       = {1'b0, prior_end} + {1'b0, run_start};
+    assign open_confirms = least_width == 9'd1 && prior_valid && {1'b0, code} > {1'b0, prior_end} + 9'd1;
+    assign run_confirms  = open_width == least_width && prior_valid &&
+                           {1'b0, run_start} > {1'b0, prior_end} + 9'd1;
 
     // ------------------------------------------------------------------------------
     // Choice over Vref codes

@@ -239,6 +239,7 @@ module hs_ctrl_tb;
     int dram_words       = 4;
     int reads_lost       = 0;
     int reads_served     = 0;
+    int stray_code       = -1;
 
     function automatic int window_offset(input int rate, input int code);
         int x;
@@ -298,6 +299,13 @@ module hs_ctrl_tb;
         skew    = trim_gain * (trim - trim_ideal);
         rise_ok = slicer_pass(rate, code + skew, vref) && window_offset(rate, code + skew) == nominal;
         fall_ok = slicer_pass(rate, code - skew, vref) && window_offset(rate, code - skew) == nominal;
+
+        // Noise can pass one code inside a crossing
+        if (code == stray_code) begin
+            rise_ok = 1'b1;
+            fall_ok = 1'b1;
+        end
+
         for (int k = 0; k < 16 * count; k++) begin
             if (k % 16 == 0) sent = prbs_word(k / 16);
             rise_bit    = ((k - nominal) & 1) == 0;
@@ -630,6 +638,13 @@ module hs_ctrl_tb;
         check(first_reads == 1, "first permitted read flagged once");
         prbs_read(errors);
         check(errors == 16'd0, $sformatf("%0d errors at the trained codes", errors));
+
+        label = "stray passing code in the 1 Gb/s crossing";
+        stray_code = 135;
+        train(2000000, value);
+        check(!value[TRAIN_FAIL], "training passes");
+        expect_codes(1, 224, 1, 40, 11, 1'b1);
+        stray_code = -1;
 
         label = "PRBS write at 1 Gb/s";
         write_errors = 0;

@@ -16,7 +16,7 @@ SCRIPT = ROOT / "rtl" / "synth.tcl"
 LOG = ROOT / "build" / "hs_ctrl" / "yosys.log"
 
 # Checks made by the testbench on a design that passes
-CASES = 95
+CASES = 101
 
 
 # ------------------------------------------------------------------------------
@@ -125,10 +125,17 @@ def test_bench_catches_the_centre_of_all_passing_codes(tmp_path):
 
 
 def test_bench_catches_a_window_at_ui_offset_three(tmp_path):
-    design = planted(tmp_path, "hs_train.sv", "if (run_inside && (OFFSET_SEARCH - run_shift) <= most_offset &&",
-                     "if (run_inside &&", "no limit on the UI offset")
+    design = planted(tmp_path, "hs_train.sv", "if (wide && run_inside && (OFFSET_SEARCH - run_shift) <= most_offset &&",
+                     "if (wide && run_inside &&", "no limit on the UI offset")
     text = run_bench(tmp_path, design)
     assert any(line.startswith("S1") for line in failures(text))
+
+
+def test_bench_catches_a_stray_code_taken_as_a_window(tmp_path):
+    design = planted(tmp_path, "hs_train.sv", "wide         = closed_width >= least_width;",
+                     "wide         = 1'b1;", "runs of any width are windows")
+    text = run_bench(tmp_path, design)
+    assert any(line.startswith("stray passing code") for line in failures(text))
 
 
 def test_bench_catches_a_railed_zq_search(tmp_path):
