@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -40,7 +41,7 @@ def main(map_path, output, title):
     bar.set_label("UI offset of the passing burst")
     axes.set_xlabel("RX delay code")
     axes.set_ylabel("Vref code")
-    axes.set_title(title, fontsize=8)
+    axes.set_title("\n".join(textwrap.wrap(title, 72)), fontsize=7)
     axes.legend(loc="upper right", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)

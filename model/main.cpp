@@ -296,7 +296,8 @@ int command_train(const Params& params, const Options& options)
     Harness::FirstBit first = link.first_bit();
 
     // Windows on the row of the trained Vref, and the chosen code's margins
-    auto   rows    = map.windows(codes.vref);
+    int    least   = settings.codes_per_ui[half] < 8 ? 1 : settings.codes_per_ui[half] / 4;
+    auto   rows    = map.windows(codes.vref, least);
     int    shift   = 3 - codes.offset;
     double margin  = -1.0;
     for (const auto& window : rows) {

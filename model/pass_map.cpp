@@ -31,15 +31,19 @@ void PassMap::attach(Harness& link)
     };
 }
 
-std::vector<PassMap::Window> PassMap::windows(int vref) const
+std::vector<PassMap::Window> PassMap::windows(int vref, int least) const
 {
-    std::vector<Window> result;
+    std::vector<Window> runs;
     for (int code = 0; code < 256; code++) {
         int shift = at(vref, code);
         if (shift < 0) continue;
-        if (!result.empty() && result.back().last == code - 1 && result.back().shift == shift) result.back().last = code;
-        else result.push_back({code, code, shift});
+        if (!runs.empty() && runs.back().last == code - 1 && runs.back().shift == shift) runs.back().last = code;
+        else runs.push_back({code, code, shift});
     }
+
+    std::vector<Window> result;
+    for (const auto& run : runs)
+        if (run.last - run.first + 1 >= least) result.push_back(run);
     return result;
 }
 

@@ -17,13 +17,14 @@ public:
     int  at(int vref, int code) const { return cells[static_cast<size_t>(vref * 256 + code)]; }
     bool seen(int vref) const { return rows[static_cast<size_t>(vref)]; }
 
-    // Runs of passing codes with one shift on a row, each as first, last, shift
+    // Runs of passing codes with one shift on a row, each as first, last, shift.
+    // Runs narrower than least count as failing codes, as in hs_train.
     struct Window {
         int first;
         int last;
         int shift;
     };
-    std::vector<Window> windows(int vref) const;
+    std::vector<Window> windows(int vref, int least) const;
 
     void write(const std::string& path, int vref, int delay) const;
 

@@ -144,6 +144,20 @@ def test_read_before_vref_settles_has_errors(tmp_path, start):
     assert found["idle_exit_errors_1g"] > 0
 
 
+# Slicer clocks tied to one phase: clkb rises with clk, a UI after the falling
+# DQS edge that should have made it. The link must end normally and show it.
+def test_one_phase_slicer_clocks_end_in_errors(tmp_path):
+    entries = params.read(ROOT / "tests" / "cases" / "model_tt.txt")
+    entries["strobe_fall_s"] = [rise + 500e-12 for rise in entries["strobe_rise_s"]]
+    path = tmp_path / "one_phase.txt"
+    params.write(path, list(entries.items()))
+    result = run("link", path, "--bits", 20000)
+    assert result.returncode == 0, result.stderr
+    found = logic.figures(result.stdout)
+    assert "idle_exit_bits" in found and "idle_exit_errors" in found
+    assert found["idle_exit_errors"] > 0 or found["train_fail"] == 1
+
+
 def test_same_seed_gives_the_same_run(tmp_path):
     path = known_set(tmp_path / "set.txt", noise=0.02, jitter=10e-12)
     first = run("link", path, "--bits", 5000, "--seed", 7).stdout
