@@ -46,11 +46,12 @@ def test_table_places_coarse_and_fine_bits():
     assert table[255] == pytest.approx(500.0 + 80.0 * 31 + 3.0 + F0 + F1 + F2)
 
 
-def test_table_interpolates_span_between_taps():
+def test_table_takes_span_from_next_measured_tap():
     fine = np.array([100.0 + fine_row(), 2000.0 + fine_row(2.0)])
     table = delay_table.build_table(coarse_row(), [0, 20], fine)
-    assert table[8 * 5 + 7] - table[8 * 5] == pytest.approx(1.25 * (F0 + F1 + F2))
-    assert table[8 * 25 + 7] - table[8 * 25] == pytest.approx(2.0 * (F0 + F1 + F2))
+    assert table[7] - table[0] == pytest.approx(F0 + F1 + F2)
+    assert table[8 * 5 + 7] - table[8 * 5] == pytest.approx(2.0 * (F0 + F1 + F2))
+    assert table[8 * 25 + 2] - table[8 * 25] == pytest.approx(2.0 * F1)
 
 
 @pytest.mark.parametrize("coarse, taps, fine", [

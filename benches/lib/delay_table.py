@@ -21,7 +21,9 @@ RAMP      = 40e-12     # source edge
 BIT_RAMP  = 20e-12     # code bit edge
 HISTORY   = 1          # periods ahead of the first measured pair
 FINE_LEAD = 0.27e-9    # fine change after a period start, plus the delay
-FINE_TAPS = (0, 1, 30)
+FINE_TAPS   = (0, 30)
+DIRECT_TAPS = (1, 2, 15)  # fine code 0 only
+ODD_SHIFT   = 15
 TOLERANCE = CLOCK / 4  # largest error of an expected output crossing
 LONGEST   = 4.5e-9     # stop of a run with no estimate
 
@@ -58,11 +60,11 @@ def build_table(coarse, taps, fine):
     # every tap brings them a falling x0 for a rising input. From tap 1 up, x0
     # comes through a pass mux and the span agrees to 0.3 ps at ss. Tap 0
     # drives x0 from its slower inject mux, which stretches the span by about
-    # 5 %, so it is measured on its own. Taps in between are interpolated.
+    # 5 %. Each tap therefore takes the span of the first measured tap at or
+    # above it, and the last measured tap serves the taps above it.
     span = fine - fine[:, :1]
-    table = np.empty((COARSE, FINE))
-    for bit in range(FINE):
-        table[:, bit] = coarse + np.interp(np.arange(COARSE), taps, span[:, bit])
+    owner = np.minimum(np.searchsorted(taps, np.arange(COARSE)), len(taps) - 1)
+    table = coarse[:, None] + span[owner]
     return table.reshape(CODES)
 
 
@@ -199,6 +201,10 @@ def deck(corner, title, tap, fine_changes, stop, output, probes=()):
         f".include {corner['netlist']}",
         f".include {spice.kit_stdcells()}",
         "",
+        "* The direct operating point fails here, and the source stepping after",
+        "* it took 13 s of a 20 s run at ss. Gmin stepping alone takes 1 s.",
+        ".option noopiter",
+        "",
         f"Vdd     vdd   0 {vdd}",
         f"Vedge   edge  0 pulse(0 {vdd} {LAUNCH:.6e} {RAMP:.6e} {RAMP:.6e} {CLOCK / 2 - RAMP:.6e} {CLOCK:.6e})",
         "Xdrive1 edge_n edge   vdd 0 sg13g2_inv_1",
@@ -292,12 +298,20 @@ def measure_edges(corner, folder):
             for edge in EDGE_NAMES:
                 chains[edge].update(chain_taps(*runs[tap][f"{edge}_chain"], tap))
 
+    for tap in DIRECT_TAPS:
+        runs[tap] = run_tap(corner, folder, tap, 1, float(offset + slope * tap))
+
+    # Against runs of the taps themselves, the split reads odd taps about
+    # 1.5 ps long and even taps 0.5 ps long at ss, and the top two are exact.
+    # The odd taps below the top are shifted onto a direct run in mid-line,
+    # and the three lowest taps, where stage 0 is lighter, are run directly.
     table = {}
     for edge in EDGE_NAMES:
         coarse = np.zeros(COARSE)
         for tap, delay in chains[edge].items():
             coarse[tap] = delay
-        for tap in FINE_TAPS:
+        coarse[1:top:2] += runs[ODD_SHIFT][edge][0] - coarse[ODD_SHIFT]
+        for tap in FINE_TAPS + DIRECT_TAPS:
             coarse[tap] = runs[tap][edge][0]
         taps = sorted(FINE_TAPS)
         table[edge] = build_table(coarse, taps, [runs[tap][edge] for tap in taps])
