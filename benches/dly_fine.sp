@@ -3,6 +3,10 @@ hush-strobe delay line fine steps over a few coarse taps
 * dly_fine.sp: fine steps and coarse boundaries of three taps
 * ==============================================================================
 
+* The direct operating point fails on this deck, and the source stepping after
+* it takes 13 s at ss. Gmin stepping alone takes 1 s.
+.option noopiter
+
 * ------------------------------------------------------------------------------
 * Supply and input edge
 * ------------------------------------------------------------------------------
@@ -60,16 +64,16 @@ Xslicer data ref clk clkb q_rise q_fall vdd 0 slicer_pair
 .control
 set num_threads=1
 setplot const
-let first_tap = 14
+let first_tap = 0
 let taps = 3
 let rise = vector(24)
 let fall = vector(24)
-let estimate = vector(1)
+let estimate = vector(2)
 
 alterparam coarse = $&first_tap
 reset
 save in delayed
-tran 10p 5n
+tran 10p 3n
 meas tran locate_delay trig v(in) val=0.5 rise=1 targ v(delayed) val=0.5 rise=1
 let estimate[0] = locate_delay
 destroy
