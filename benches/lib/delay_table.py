@@ -9,28 +9,32 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import crossings, read_wrdata  # noqa: E402
-import spice    # noqa: E402
+import spice                                # noqa: E402
 
-COARSE    = 32
-FINE      = 8
-CODES     = COARSE * FINE
+COARSE = 32
+FINE   = 8
+CODES  = COARSE * FINE
 
+# Runs
 CLOCK     = 1e-9       # input period, as in the dly bench
 LAUNCH    = 100e-12    # first rising source edge
 RAMP      = 40e-12     # source edge
 BIT_RAMP  = 20e-12     # code bit edge
 HISTORY   = 1          # periods ahead of the first measured pair
 FINE_LEAD = 0.27e-9    # fine change after a period start, plus the delay
-FINE_TAPS   = (0, 30)
-DIRECT_TAPS = (1, 2, 15)  # fine code 0 only
-ODD_SHIFT   = 15
-TOLERANCE = CLOCK / 4  # largest error of an expected output crossing
 LONGEST   = 4.5e-9     # stop of a run with no estimate
 
-INJECT_LIMIT = 0.6e-9  # input to x_tap, and x0 to the output
-STAGE_LIMIT  = 0.3e-9  # one chain stage
-ENTRY        = 4       # stages slowed by an injected edge
-SAME         = 8       # stages to a typical one of the same parity
+# Taps run on their own
+FINE_TAPS   = (0, 30)     # all eight fine codes
+DIRECT_TAPS = (1, 2, 15)  # fine code 0 only
+ODD_SHIFT   = 15          # places the odd taps of the chain split
+
+# Edge search and chain split
+TOLERANCE    = CLOCK / 4  # largest error of an expected output crossing
+INJECT_LIMIT = 0.6e-9     # input to x_tap, and x0 to the output
+STAGE_LIMIT  = 0.3e-9     # one chain stage
+ENTRY        = 4          # stages slowed by an injected edge
+SAME         = 8          # stages to a typical one of the same parity
 
 EDGE_NAMES = ("rise", "fall")
 
