@@ -6,6 +6,10 @@ hush-strobe ZQ level: code sweeps of both arms against the board resistor
 .include cells/zq.spice
 .include benches/package.spice
 
+* The trapezoidal rule stopped on a timestep too small at a clock fall in the
+* pull-down sweep with swap high, so the sweeps use Gear.
+.option method=gear
+
 .param vdd  = 1.2
 .param vddq = 1.2
 
@@ -125,13 +129,18 @@ let up_ohm     = vector(64)
 let down_ohm   = vector(64)
 let up_q       = vector(128)
 let down_q     = vector(128)
-let up_flips   = vector(2)
-let down_flips = vector(2)
+let up_last    = vector(2)
+let down_last  = vector(2)
 let changes    = 0
+let polarity_errors = 0
 
 * Each run sweeps all 64 codes of one arm in one swap state. For each code
 * the arm's resistance is taken just before its decision and q just before
 * the next clock edge, read from the run resampled at its 20 ps step.
+
+* hs_zq reads "more conductance" as q xor swap and keeps the last code that
+* still needs more, so last is the code each search reaches. Code 0 must
+* need more and code 63 must not, in both swap states.
 
 * pull-up against the board resistor
 alterparam sel_level = 0
@@ -143,7 +152,7 @@ while state < 2
   tran 20p 522n
   linearize vdd zq vddq vssq q xzq.mid
   let half = v(vdd)[0] / 2
-  let flip = 64
+  let last = -1
   let previous = -1
   let code = 63
   while code >= 0
@@ -160,30 +169,44 @@ while state < 2
     let decision = 0
     if level_q > half
       let decision = 1
-      let flip = code
+    end
+    let more = decision
+    if state = 1
+      let more = 1 - decision
+    end
+    if more = 1
+      if last < 0
+        let last = code
+      end
+    end
+    if code = 0
+      if more = 0
+        let polarity_errors = polarity_errors + 1
+      end
+    end
+    if code = 63
+      if more = 1
+        let polarity_errors = polarity_errors + 1
+      end
     end
     let up_q[code + 64 * state] = decision
     if previous >= 0
-      if decision <> previous
+      if more <> previous
         let changes = changes + 1
       end
     end
-    let previous = decision
+    let previous = more
     let code = code - 1
   end
-  let up_flips[state] = flip
+  let up_last[state] = last
   destroy all
   let state = state + 1
 end
 
-* The pull-up copy takes the lower of the two flip codes, so that it is the
-* code the logic holds after averaging whenever the two agree within one.
-let up_code = up_flips[0]
-if up_flips[1] < up_code
-  let up_code = up_flips[1]
-end
-if up_code > 63
-  let up_code = 63
+* The copy takes the code hs_zq writes, the rounded mean of both searches.
+let up_code = floor((up_last[0] + up_last[1] + 1) / 2)
+if up_code < 0
+  let up_code = 0
 end
 let rest = up_code
 let bit = 0
@@ -205,7 +228,7 @@ while state < 2
   tran 20p 522n
   linearize vdd zq vddq vssq q xzq.mid
   let half = v(vdd)[0] / 2
-  let flip = 64
+  let last = -1
   let previous = -1
   let code = 63
   while code >= 0
@@ -220,23 +243,46 @@ while state < 2
     if state = 0
       let down_ohm[code] = copy_ohm * (level_mid - level_vssq) / (level_vddq - level_mid)
     end
-    let decision = 1
-    if level_q < half
-      let decision = 0
-      let flip = code
+    let decision = 0
+    if level_q > half
+      let decision = 1
+    end
+    let more = decision
+    if state = 1
+      let more = 1 - decision
+    end
+    if more = 1
+      if last < 0
+        let last = code
+      end
+    end
+    if code = 0
+      if more = 0
+        let polarity_errors = polarity_errors + 1
+      end
+    end
+    if code = 63
+      if more = 1
+        let polarity_errors = polarity_errors + 1
+      end
     end
     let down_q[code + 64 * state] = decision
     if previous >= 0
-      if decision <> previous
+      if more <> previous
         let changes = changes + 1
       end
     end
-    let previous = decision
+    let previous = more
     let code = code - 1
   end
-  let down_flips[state] = flip
+  let down_last[state] = last
   destroy all
   let state = state + 1
+end
+
+let down_code = floor((down_last[0] + down_last[1] + 1) / 2)
+if down_code < 0
+  let down_code = 0
 end
 
 * nearest codes from the resistances alone, for comparison
@@ -255,7 +301,7 @@ while code < 64
   let code = code + 1
 end
 
-* resistance and decision table (direct, swapped), no '=' so signoff reads no figure
+* resistance and q table (swap low, swap high), no '=' so signoff reads no figure
 let code = 0
 while code < 64
   let pu_value = up_ohm[code]
@@ -268,44 +314,38 @@ while code < 64
   let code = code + 1
 end
 
-let pu_flip_direct  = up_flips[0]
-let pu_flip_swapped = up_flips[1]
-let pd_flip_direct  = down_flips[0]
-let pd_flip_swapped = down_flips[1]
-let pd_code = pd_flip_direct
-if pd_flip_swapped < pd_code
-  let pd_code = pd_flip_swapped
+let pu_search_direct  = up_last[0]
+let pu_search_swapped = up_last[1]
+let pd_search_direct  = down_last[0]
+let pd_search_swapped = down_last[1]
+let up_next = up_code + 1
+if up_next > 63
+  let up_next = 63
 end
-if pd_code > 63
-  let pd_code = 63
+let pd_next = down_code + 1
+if pd_next > 63
+  let pd_next = 63
 end
-let up_below = up_code - 1
-if up_below < 0
-  let up_below = 0
-end
-let pd_below = pd_code - 1
-if pd_below < 0
-  let pd_below = 0
-end
-let pu_ohm_flip  = up_ohm[up_code]
-let pu_ohm_below = up_ohm[up_below]
-let pd_ohm_flip  = down_ohm[pd_code]
-let pd_ohm_below = down_ohm[pd_below]
+let pu_ohm_code = up_ohm[up_code]
+let pu_ohm_next = up_ohm[up_next]
+let pd_ohm_code = down_ohm[down_code]
+let pd_ohm_next = down_ohm[pd_next]
 
-echo "pu_flip_code_direct = $&pu_flip_direct"
-echo "pu_flip_code_swapped = $&pu_flip_swapped"
+echo "pu_search_direct = $&pu_search_direct"
+echo "pu_search_swapped = $&pu_search_swapped"
 echo "pu_code = $&up_code"
 echo "pu_nearest_code = $&up_nearest"
-echo "pu_ohm_at_flip = $&pu_ohm_flip"
-echo "pu_ohm_below_flip = $&pu_ohm_below"
-echo "pd_flip_code_direct = $&pd_flip_direct"
-echo "pd_flip_code_swapped = $&pd_flip_swapped"
-echo "pd_code = $&pd_code"
+echo "pu_ohm_at_code = $&pu_ohm_code"
+echo "pu_ohm_next_code = $&pu_ohm_next"
+echo "pd_search_direct = $&pd_search_direct"
+echo "pd_search_swapped = $&pd_search_swapped"
+echo "pd_code = $&down_code"
 echo "pd_nearest_code = $&down_nearest"
-echo "pd_ohm_at_flip = $&pd_ohm_flip"
-echo "pd_ohm_below_flip = $&pd_ohm_below"
+echo "pd_ohm_at_code = $&pd_ohm_code"
+echo "pd_ohm_next_code = $&pd_ohm_next"
 echo "copy_ohm = $&copy_ohm"
 echo "decision_changes = $&changes"
+echo "polarity_errors = $&polarity_errors"
 quit
 .endc
 

@@ -31,16 +31,19 @@ Xswap_out  swap         swap_mid     vdd 0 sg13g2_inv_1
 
 * The difference inp - inn is trial plus an overdrive whose sign flips every
 * clock period while clk is low, for the resolve test. The source networks are
-* those of the zq level: the ZQ pad (120 ohm with the pad, ESD and segment
-* drains) on inp and the VDDQ/2 divider with its decoupling on inn.
+* those of the zq level with sel low: the VDDQ/2 divider with its decoupling
+* on inp, and the ZQ pad (120 ohm with the pad, ESD and segment drains) behind
+* the arm filter on inn.
 Vsign sign 0 pulse(-1 1 7n 50p 50p 7.95n 16n)
 Binp  inp_source 0 v = {vddq / 2} + ({trial} + {overdrive} * v(sign)) / 2
 Binn  inn_source 0 v = {vddq / 2} - ({trial} + {overdrive} * v(sign)) / 2
 
-Rinp inp_source inp 120
-Cinp inp        0   0.35p
-Rinn inn_source inn 1k
-Cinn inn        0   1p
+Rinp     inp_source inp     250
+Cinp     inp        0       1p
+Rinn_pad inn_source inn_pad 120
+Cinn_pad inn_pad    0       0.35p
+Rinn     inn_pad    inn     130
+Cinn     inn        0       1p
 
 * ------------------------------------------------------------------------------
 * Comparator and its load
@@ -54,6 +57,9 @@ Xcapture captured clk q vdd vdd 0 sg13g2_dfrbpq_1
 * ------------------------------------------------------------------------------
 * Offset search in both swap states, then the resolve test
 * ------------------------------------------------------------------------------
+
+* q is high for inp above inn with swap low and for inp below inn with swap
+* high, so the search reads q xor swap.
 
 .control
 set num_threads=1
@@ -72,7 +78,14 @@ while state < 2
     tran 20p 17.5n
     let last = length(time) - 1
     let half = v(vdd)[0] / 2
+    let above = 0
     if v(q)[last] > half
+      let above = 1
+    end
+    if state = 1
+      let above = 1 - above
+    end
+    if above = 1
       let high = middle
     else
       let low = middle

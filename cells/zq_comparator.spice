@@ -86,17 +86,15 @@ XMsr_bnc       latch_qb   clear_n    stack_qb   vss    sg13_lv_nmos w=1u l=0.13u
 XMsr_bnq       stack_qb   latch_q    vss        vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
-* Output polarity
+* Output
 * ------------------------------------------------------------------------------
 
-* latch_q is high when gate_a is above gate_b, so the swap state also picks
-* the latch side and q stays high for inp above inn in both states.
-XMselect_bn    select     swap_n     latch_qb   vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, static select
-XMselect_bp    select     swap_b     latch_qb   vdd    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMselect_qn    select     swap_b     latch_q    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMselect_qp    select     swap_n     latch_q    vdd    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMout_p        q          select     vdd        vdd    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; route and one flop D pin
-XMout_n        q          select     vss        vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* q follows latch_q in both swap states, so q inverts with swap. hs_zq reads
+* its decision as q xor swap, and a side select here would cancel that.
+XMout_p        q          latch_qb   vdd        vdd    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; route and one flop D pin
+XMout_n        q          latch_qb   vss        vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMload_p       load_q     latch_q    vdd        vdd    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; dummy, same load on both SR outputs
+XMload_n       load_q     latch_q    vss        vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -1,5 +1,5 @@
 # ==============================================================================
-# zq.mk: ZQ comparator mismatch run and calibration sweeps
+# zq.mk: ZQ comparator, calibration sweeps and the pad bench
 # ==============================================================================
 
 ZQ_CONFIG  ?= signoff/lane.toml
@@ -7,7 +7,7 @@ ZQ_DIR     := build/zq
 ZQ_JOBS    ?= 2
 ZQ_CORNERS := tt ss ff
 
-.PHONY: zq-comparator-mc20 zq-sweep
+.PHONY: zq-comparator-mc20 zq-sweep pad-bench
 
 # ------------------------------------------------------------------------------
 # Comparator offset, 20 mismatch samples at tt
@@ -31,5 +31,19 @@ zq-sweep:
 	    $(SIGNOFF) sim $(ZQ_CONFIG) zq --corner $$corner --out $(ZQ_DIR)/$$corner \
 	        > $(ZQ_DIR)/zq.$$corner.txt 2>&1; \
 	    status=$$?; cat $(ZQ_DIR)/zq.$$corner.txt; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# ------------------------------------------------------------------------------
+# Pad bench, ZQ on the model and the pad on transistors, every corner
+# ------------------------------------------------------------------------------
+
+# Needs build/model/hs_link.
+pad-bench:
+	mkdir -p build/pad
+	for corner in $(ZQ_CORNERS); do \
+	    $(SIGNOFF) sim $(ZQ_CONFIG) pad --corner $$corner --out build/pad/$$corner \
+	        > build/pad/pad.$$corner.txt 2>&1; \
+	    status=$$?; cat build/pad/pad.$$corner.txt; \
 	    [ $$status -eq 0 ] || exit $$status; \
 	done
