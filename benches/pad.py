@@ -55,8 +55,6 @@ def parameter_set(corner, tables, path):
 
 
 def model_zq(path, folder):
-    if not HS_LINK.is_file():
-        raise BenchError(f"{HS_LINK} is not built")
     run = subprocess.run([str(HS_LINK), "zq", str(path)], cwd=folder, capture_output=True,
                          text=True, timeout=MODEL_SECONDS)
     (Path(folder) / "hs_link_zq.log").write_text(run.stdout + run.stderr)
@@ -207,33 +205,35 @@ def pad_figures(log):
 # ZQ level at the found codes
 # ------------------------------------------------------------------------------
 
-# Each arm: a warm-up decision, then the code below, at and above the found
-# code, first with swap low and then with swap high. Warm-up decisions give
-# the comparator one clock of kickback history and cover a swap change.
+# Each arm: the code below, at and above the found code, first with swap low
+# and then with swap high. As in hs_zq, the inputs settle with the clock idle
+# and each decision takes one clock pulse.
+SLOT_S   = 48e-9
+EDGE_S   = 32e-9
+HIGH_S   = 8e-9
+
+
 def zq_schedule(pull_up, pull_down):
     slots = []
     for sel in (0, 1):
         for swap in (0, 1):
-            steps = [(-1, False), (-1, True), (0, True), (1, True)]
-            for step, kept in steps:
+            for step in (-1, 0, 1):
                 up = pull_up + step if sel == 0 else pull_up
                 down = pull_down + step if sel == 1 else pull_down
-                slots.append({"sel": sel, "swap": swap, "pu": up, "pd": down,
-                              "step": step, "kept": kept})
+                slots.append({"sel": sel, "swap": swap, "pu": up, "pd": down, "step": step})
     return slots
 
 
 def zq_deck(corner, codes):
     vdd = corner["vdd"]
-    period, delay = zq_tables.CLOCK_PERIOD, zq_tables.CLOCK_DELAY
     slots = zq_schedule(*codes)
-    lines = zq_tables.preamble(corner, "* pad: zq level about the found codes")
-    lines += zq_tables.level_lines(corner)
 
-    # Codes and sel change 2 ns after an edge, once the latch has resolved.
-    # swap changes only while clk is low, 3.5 ns before the edge.
-    def edge(k):
-        return delay + k * period
+    # Inputs change at the start of a slot, swap with them while clk is low
+    clock = []
+    for k in range(len(slots)):
+        clock += [(k * SLOT_S + EDGE_S, 1), (k * SLOT_S + EDGE_S + HIGH_S, 0)]
+    lines = zq_tables.preamble(corner, "* pad: zq level about the found codes")
+    lines += zq_tables.level_lines(corner, clock=stimulus.logic("clock", "clk", clock, 0, vdd))
 
     waves = {}
     for k, slot in enumerate(slots):
@@ -241,17 +241,14 @@ def zq_deck(corner, codes):
         values.update(dict(code_bits("pu", slot["pu"])))
         values.update(dict(code_bits("pd", slot["pd"])))
         for name, level in values.items():
-            at = edge(k) - (3.5e-9 if name == "swap" else 6e-9)
-            waves.setdefault(name, []).append((at, level))
+            waves.setdefault(name, []).append((k * SLOT_S, level))
     for name, changes in waves.items():
-        initial = changes[0][1]
-        lines += stimulus.logic(name, name, changes[1:], initial, vdd)
+        lines += stimulus.logic(name, name, changes[1:], changes[0][1], vdd)
 
-    for k, slot in enumerate(slots):
-        if slot["kept"]:
-            lines.append(f".meas tran zq_q_{k} find v(q) at={edge(k) + period - 0.5e-9:.4e}")
+    for k in range(len(slots)):
+        lines.append(f".meas tran zq_q_{k} find v(q) at={(k + 1) * SLOT_S - 0.5e-9:.4e}")
     lines += [
-        f".tran 20p {edge(len(slots)):.4e}",
+        f".tran 20p {len(slots) * SLOT_S:.4e}",
         ".control",
         "set num_threads=1",
         "run",
@@ -265,8 +262,6 @@ def zq_deck(corner, codes):
 def zq_brackets(found, slots, vdd):
     decisions = {0: {}, 1: {}}
     for k, slot in enumerate(slots):
-        if not slot["kept"]:
-            continue
         name = f"zq_q_{k}"
         if name not in found:
             raise BenchError(f"zq deck printed no {name}")
@@ -282,6 +277,8 @@ def main():
     corner = spice.corner()
     folder = corner["dir"]
     try:
+        if not HS_LINK.is_file():
+            raise BenchError(f"{HS_LINK} is not built")
         tables = zq_tables.measure(corner, folder)
         parameter_path = folder / "zq_params.txt"
         parameter_set(corner, tables, parameter_path)

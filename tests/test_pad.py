@@ -173,10 +173,10 @@ def test_bracket_refuses_missing_or_unresolved_decisions(table):
 
 def test_schedule_visits_each_neighbour_in_both_swap_states():
     slots = pad.zq_schedule(30, 28)
-    kept = [(s["sel"], s["swap"], s["pu"], s["pd"]) for s in slots if s["kept"]]
-    assert (0, 0, 29, 28) in kept and (0, 1, 31, 28) in kept
-    assert (1, 0, 30, 27) in kept and (1, 1, 30, 29) in kept
-    assert len(kept) == 12
+    seen = [(s["sel"], s["swap"], s["pu"], s["pd"]) for s in slots]
+    assert (0, 0, 29, 28) in seen and (0, 1, 31, 28) in seen
+    assert (1, 0, 30, 27) in seen and (1, 1, 30, 29) in seen
+    assert len(seen) == len(set(seen)) == 12
 
 
 # ------------------------------------------------------------------------------

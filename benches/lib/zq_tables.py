@@ -52,9 +52,10 @@ def bits(code):
     return [(int(code) >> bit) & 1 for bit in range(6)]
 
 
-def level_lines(corner, trim="0"):
+def level_lines(corner, trim="0", clock=None):
     """Supplies, ZQ pin with its board resistor, clock and the zq level. The
-    code, sel and swap inputs are left to the caller."""
+    code, sel and swap inputs are left to the caller. clock holds the lines
+    that drive clk, a free-running clock when None."""
     # Gear, as in the zq bench, whose sweeps stopped under the trapezoidal rule
     lines = [
         ".option method=gear",
@@ -68,7 +69,9 @@ def level_lines(corner, trim="0"):
         f"Vtrim    zq_return 0 {trim}",
         "",
     ]
-    lines += stimulus.clock("clock", "clk", CLOCK_PERIOD, CLOCK_DELAY, corner["vdd"])
+    if clock is None:
+        clock = stimulus.clock("clock", "clk", CLOCK_PERIOD, CLOCK_DELAY, corner["vdd"])
+    lines += clock
     lines += [
         "",
         "XZQ zq sel swap clk pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 q",
@@ -140,10 +143,11 @@ def offset_deck(corner, code, pull_up_ohm):
         lines += stimulus.static(f"pu{bit}", f"pu{bit}", level, corner["vdd"])
         lines += stimulus.static(f"pd{bit}", f"pd{bit}", 0, corner["vdd"])
 
-    # q is high when half - zq is above the trip. The difference is taken
-    # from the operating point at the start of each run, so any kickback left
-    # at the decision counts as offset.
-    stop = CLOCK_DELAY + 2 * CLOCK_PERIOD - 0.5e-9
+    # q is high when half - zq is above the trip. Each run decides once, on
+    # the first clock edge after the operating point, as hs_zq clocks the
+    # comparator once after its settle cycles. A free-running clock moves the
+    # trip by up to 0.6 mV at ss with kickback that the logic never applies.
+    stop = CLOCK_DELAY + CLOCK_PERIOD - 0.5e-9
     lines += [
         "",
         ".control",
