@@ -44,8 +44,11 @@ Rzq   zq 0    240
 * Clock, select and swap from the logic
 * ------------------------------------------------------------------------------
 
-* 125 MHz, rising at 2 ns and every 8 ns after
-Vclock     clock_source 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
+* One 8 ns pulse every 48 ns, rising at 32 ns. As in hs_zq, the comparator is
+* clocked once after each code has settled with the clock idle. A free-running
+* 125 MHz clock pumps kickback into the inputs and moved the ss flips by one
+* code against the logic's decisions.
+Vclock     clock_source 0 pulse(0 {vdd} 32n 50p 50p 7.95n 48n)
 Xclock_pre clock_mid    clock_source vdd 0 sg13g2_inv_1
 Xclock_out clk          clock_mid    vdd 0 sg13g2_inv_4
 
@@ -61,15 +64,15 @@ Xswap_out  swap         swap_mid     vdd 0 sg13g2_inv_1
 * Code counter
 * ------------------------------------------------------------------------------
 
-* Code n is applied from 4 + 8n ns, 2 ns after a decision, and decided at the
-* clock edge at 10 + 8n ns. Bit k of the count is a square wave of period
+* Code n is applied from 48n ns, 16 ns after a decision, and decided at the
+* clock edge at 32 + 48n ns. Bit k of the count is a square wave of period
 * 2^(k+1) codes. The swept arm takes the count and the other holds its params.
-Vcount0 count0 0 pulse(0 {vdd} 11.985n 30p 30p 7.97n  16n)
-Vcount1 count1 0 pulse(0 {vdd} 19.985n 30p 30p 15.97n 32n)
-Vcount2 count2 0 pulse(0 {vdd} 35.985n 30p 30p 31.97n 64n)
-Vcount3 count3 0 pulse(0 {vdd} 67.985n 30p 30p 63.97n 128n)
-Vcount4 count4 0 pulse(0 {vdd} 131.985n 30p 30p 127.97n 256n)
-Vcount5 count5 0 pulse(0 {vdd} 259.985n 30p 30p 255.97n 512n)
+Vcount0 count0 0 pulse(0 {vdd} 47.985n   30p 30p 47.97n   96n)
+Vcount1 count1 0 pulse(0 {vdd} 95.985n   30p 30p 95.97n   192n)
+Vcount2 count2 0 pulse(0 {vdd} 191.985n  30p 30p 191.97n  384n)
+Vcount3 count3 0 pulse(0 {vdd} 383.985n  30p 30p 383.97n  768n)
+Vcount4 count4 0 pulse(0 {vdd} 767.985n  30p 30p 767.97n  1536n)
+Vcount5 count5 0 pulse(0 {vdd} 1535.985n 30p 30p 1535.97n 3072n)
 
 Bup0 up0_source 0 v = {sweep_up} * v(count0) + {up_bit0 * vdd}
 Bup1 up1_source 0 v = {sweep_up} * v(count1) + {up_bit1 * vdd}
@@ -136,7 +139,7 @@ let polarity_errors = 0
 
 * Each run sweeps all 64 codes of one arm in one swap state. For each code
 * the arm's resistance is taken just before its decision and q just before
-* the next clock edge, read from the run resampled at its 20 ps step.
+* the next code, read from the run resampled at its 0.1 ns step.
 
 * hs_zq reads "more conductance" as q xor swap and keeps the last code that
 * still needs more, so last is the code each search reaches. Code 0 must
@@ -149,17 +152,17 @@ let state = 0
 while state < 2
   alterparam swap_level = $&state
   reset
-  tran 20p 522n
+  tran 0.1n 3072n
   linearize vdd zq vddq vssq q xzq.mid
   let half = v(vdd)[0] / 2
   let last = -1
   let previous = -1
   let code = 63
   while code >= 0
-    let t_code  = 9.5e-9 + 8e-9 * code
-    let t_q     = 17.5e-9 + 8e-9 * code
-    let at_code = floor(t_code / 20e-12 + 0.5)
-    let at_q    = floor(t_q / 20e-12 + 0.5)
+    let t_code  = 31.5e-9 + 48e-9 * code
+    let t_q     = 47.5e-9 + 48e-9 * code
+    let at_code = floor(t_code / 0.1e-9 + 0.5)
+    let at_q    = floor(t_q / 0.1e-9 + 0.5)
     let level_zq   = v(zq)[at_code]
     let level_vddq = v(vddq)[at_code]
     let level_q    = v(q)[at_q]
@@ -225,17 +228,17 @@ let state = 0
 while state < 2
   alterparam swap_level = $&state
   reset
-  tran 20p 522n
+  tran 0.1n 3072n
   linearize vdd zq vddq vssq q xzq.mid
   let half = v(vdd)[0] / 2
   let last = -1
   let previous = -1
   let code = 63
   while code >= 0
-    let t_code  = 9.5e-9 + 8e-9 * code
-    let t_q     = 17.5e-9 + 8e-9 * code
-    let at_code = floor(t_code / 20e-12 + 0.5)
-    let at_q    = floor(t_q / 20e-12 + 0.5)
+    let t_code  = 31.5e-9 + 48e-9 * code
+    let t_q     = 47.5e-9 + 48e-9 * code
+    let at_code = floor(t_code / 0.1e-9 + 0.5)
+    let at_q    = floor(t_q / 0.1e-9 + 0.5)
     let level_mid  = v(xzq.mid)[at_code]
     let level_vddq = v(vddq)[at_code]
     let level_vssq = v(vssq)[at_code]
