@@ -17,6 +17,8 @@ import stimulus    # noqa: E402
 import zq_tables   # noqa: E402
 
 ROOT          = spice.ROOT
+
+# The tree's own build of the link model, or another one named by HS_LINK
 HS_LINK       = Path(os.environ.get("HS_LINK", ROOT / "build/model/hs_link"))
 MODEL_SECONDS = 600
 
