@@ -236,6 +236,26 @@ Each failure met while the slice was built is kept here with its cause and its f
   Taps from 113 to 128 of 150 left the tt optimum at 36 ohm on code 3. The taps are 111 to 126 (0.740 to
   0.840 VDDQ), so the best code sits 3 to 8 codes from either end at every corner and termination.
 
+5.30 Coarse code stepped inside one run
+  The first short delay table lowered the coarse code one tap a period in one run. At ss that narrowed a
+  pulse to about 350 ps, which then shrank about 9 ps a stage until the first stage lost it, and the
+  predecode takes about 400 ps. The code never changes inside a run now, and the taps are worked out from
+  the crossing times at every chain node.
+
+5.31 Taps worked out from a run at another tap
+  An edge injected at a tap slows the first stages below it by 38, 6 and 0.4 ps at ss, so counting only
+  the first stage read the taps 5 ps short. The excess is applied over four stages, the odd taps are
+  referred to a direct run at tap 15, and the lowest taps, where stage 0 is lighter, are run directly.
+
+5.32 Fine span spread from tap 0
+  Tap 0's fine span is about 5 % longer than the others', because its input comes from the inject mux.
+  Spreading it over taps 1 to 14 put the table off, so every tap takes the span of the next measured tap
+  at or above it.
+
+5.33 Slow operating point of the short delay runs
+  The direct operating point failed, and source stepping took 13.5 s of a 20 s run. ``noopiter`` takes
+  1.2 s and moves the delays by at most 0.01 ps.
+
 6 Decoupling and simultaneous switching
 =======================================
 
@@ -340,6 +360,38 @@ Each failure met while the slice was built is kept here with its cause and its f
   ``let d = a > b`` did not give 0 or 1, so the decision-change counter counted 252. The counter uses an
   explicit ``if``.
 
+9.4 Decision sense against the search
+  The comparator chose its latch side with swap, and the level put the pin on the plus input, so the
+  pull-up search was wrong with swap low and the pull-down search with swap high. q now follows one latch
+  side, so it inverts with swap as hs_zq expects, and sel routes the inputs through four pass gates.
+
+9.5 Offset from unequal sources
+  The 120 ohm pin against the 1 kohm divider left -1.3 mV that the swap does not cancel. Each arm now
+  reaches the comparator through 130 ohm of rppd and 1 pF of MIM, and the divider is 500 + 500 ohm, so
+  both inputs see 250 ohm and 1 pF. The mean offset after both swap states is 0.004 mV at tt.
+
+9.6 Slow recovery at 1 kohm
+  With both sources at 1.05 kohm a decision still depended on the input of the clock before by up to
+  0.7 mV at ss. The sources are 250 ohm.
+
+9.7 Time step too small in the code sweep
+  The zq sweep stopped at a clock fall in the pull-down run with swap high. The ZQ decks use Gear.
+
+9.8 Figures split by ngspice notes
+  An operating-point note landed inside an echoed impedance line of the pad deck. The deck echoes its
+  figures after the last analysis.
+
+9.9 Free-running comparator clock
+  Clocked at 125 MHz without pause, kickback built up over successive decisions and moved the ss trip
+  point by up to 1.2 mV, one code against the logic. The benches clock once per decision after the settle
+  cycles, as hs_zq does, and a faster clocking would have to be checked again.
+
+9.10 Search rounds toward less conductance (open)
+  hs_zq keeps the last code that still needs more conductance, so with no offset it lands up to one step
+  (about 2.4 %) above 240 ohm: one code below the nearest for the pull-down at tt and the pull-up at ss
+  and ff. A threshold half a step toward more conductance would land on the nearest code. It is not
+  built, and the pad rows are met without it.
+
 10 Logic
 ========
 
@@ -372,6 +424,33 @@ Each failure met while the slice was built is kept here with its cause and its f
   time-out compare with a high fanout added to it. The comparison takes two cycles and the time-out is
   registered.
 
+10.7 Extra strobe edges at the start of a burst
+  rx_en rose a clk125 cycle before the preamble, while the termination held DQS high, so the gate passed a
+  clk rise as rx_en rose and a clkb rise at the preamble's first fall. Training on the model then found one
+  window, with bit 0 sampled 2.49 UI late. rx_gear holds each divider until the first edge of its own
+  phase, and rx_gear_tb raises rx_en with DQS high.
+
+10.8 Reset race in the gate netlist
+  The first repair released an asynchronous reset on the same edge, which races in a zero-delay netlist
+  (gate testbench 0 of 216). The hold is synchronous, and the testbench gives the enable path 50 ps.
+
+10.9 Window at UI offset three
+  A SWEEP_OPTION of 3 let training choose a window in which bit 0 has no strobe edge. hs_train caps the UI
+  offset at 2.
+
+10.10 One passing code taken as a window
+  At ff and 1 Gb/s one passing code inside the crossing, from noise, was taken as a complete window, so
+  training chose it and then failed at every Vref. A window must be at least a quarter UI wide, and a
+  narrower run counts as failing codes.
+
+10.11 hs_ctrl setup after the window rule
+  The rate's CODES_PER_UI multiplexer sat in the burst-result path and left 0.007 ns of setup slack at
+  the slow Liberty. The width is registered and the crossing terms are computed a cycle ahead (0.122 ns).
+
+10.12 Bit names lost in the reset testbench
+  In Icarus 13, ``?:`` between string operands returned an empty string, so unknown bits were printed
+  without names and the log reader refused the lines. The testbench uses if and else there.
+
 11 DQS clock select
 ===================
 
@@ -383,3 +462,35 @@ Each failure met while the slice was built is kept here with its cause and its f
 11.2 Select change read as no pulse
   The first switch test from ck500 to ck1g showed no pulse, because the 0.5 um PMOS that holds the unused
   gate high lifts the released node over about 150 ps. The bench reports the lowest voltage reached.
+
+12 Link model and model bench
+=============================
+
+12.1 Ladder table as 80 operating points
+  The Vref table as 80 separate operating points took 48 CPU s, and a stepping note printed inside a row
+  garbled the table. One DC sweep with the code bits driven from a swept source takes 5 s.
+
+12.2 Read step through the package
+  The read step response through the package had not settled after 6 ns, because the die rails keep a
+  slow tail of about 10 mV. The step runs use ideal die rails and 10 ns records, and each step must end
+  within 2 mV of where the other starts.
+
+12.3 Strobe table as 16 path runs
+  Sixteen whole-path runs, one a trim code, took 451 CPU s at tt. One whole-path run is made, and the
+  receiver alone is run at each trim with the delay line idle as its load, taken as differences (at most
+  1 ps off a fourth edge pair). Each trim run had paid about 8 s for its operating point, so nodesets come
+  from one operating point. One long transient stepping the trim was stopped after 4 CPU minutes, and KLU
+  gave NaN at the ESD diodes.
+
+12.4 Strobe edge count off by one
+  A float floor counted one strobe edge too few. The count is rounded.
+
+12.5 Late fall decisions lost
+  A fall decision that resolves after about 450 ps is lost when the StrongARM resets before the SR latch
+  turns. This sets slicer_min_v (3.97 mV at ss), still inside the 10 mV resolution of the plan.
+
+12.6 Receiver held low under a waking reference
+  The model held the receiver output where an out-of-swing reference put it and looked again only at the
+  next DQS change. The ladder wakes from above (its taps rest at VDDQ with en low), so the first preamble
+  fall after idle exit was lost and every first burst after idle exit read 125 bits wrong at both rates.
+  The receiver output now follows the waking reference across the idle DQS level on every clk125 edge.
