@@ -58,4 +58,4 @@ MODEL_SET ?= tests/cases/model_tt.txt
 pass-map: $(MODEL_DIR)/hs_link
 	$(MODEL_DIR)/hs_link train $(MODEL_SET) --map $(MODEL_DIR)/pass_map.txt
 	$(PYTHON) benches/pass_map_plot.py $(MODEL_DIR)/pass_map.txt doc/img/pass_map_tt.png \
-	    "2 Gb/s, $$(sed -n '1s/^# *//p' $(MODEL_SET))"
+	    "2 Gb/s, link model at $$(sed -n 's/^# hush-strobe link model parameters at //p' $(MODEL_SET))"
