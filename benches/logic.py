@@ -102,13 +102,19 @@ def read_checks(run, misses):
         misses.append(f"bit 0 sampled {run['first_bit_phase_ui']:.2f} UI into its own bit")
 
 
-def training_case(path):
+def windows_case(path):
+    run = model("train", path)
+    misses = []
+    if run["windows"] < 3:
+        misses.append(f"{run['windows']:.0f} passing windows on the trained row, fewer than 3")
+    return misses
+
+
+def centred_case(path):
     run = model("train", path)
     misses = []
     if run["train_fail"] != 0:
         misses.append("training failed")
-    if run["windows"] < 3:
-        misses.append(f"{run['windows']:.0f} passing windows on the trained row, fewer than 3")
     if run["margin_ui"] < 0.25:
         misses.append(f"margin {run['margin_ui']:.2f} UI inside the chosen window, less than 0.25")
     read_checks(run, misses)
@@ -191,7 +197,10 @@ def cases(folder, bits):
         ("ZQ at ff", lambda: zq_case(ff)),
         ("ZQ pin open", lambda: zq_pin_case(tt, "open")),
         ("ZQ pin shorted", lambda: zq_pin_case(tt, "short")),
-        ("training at 2 Gb/s", lambda: training_case(tt)),
+        ("training at 2 Gb/s, three windows", lambda: windows_case(tt)),
+        ("training at 2 Gb/s at tt, centred", lambda: centred_case(tt)),
+        ("training at 2 Gb/s at ss, centred", lambda: centred_case(ss)),
+        ("training at 2 Gb/s at ff, centred", lambda: centred_case(ff)),
         ("UI offset three at ss", lambda: offset_three_case(ss)),
         ("1 Gb/s window at ff", lambda: slow_rate_case(ff)),
         ("training with a dead DQ", lambda: dead_dq_case(tt)),
@@ -209,12 +218,17 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", default=str(ROOT / "tests" / "cases"))
     parser.add_argument("--bits", type=int, default=100000)
+    parser.add_argument("--case", help="run this case alone and exit 1 if it fails")
     options = parser.parse_args()
 
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is missing: run make model")
     failures = 0
     scenarios = cases(Path(options.folder), options.bits)
+    if options.case is not None:
+        scenarios = [(name, case) for name, case in scenarios if name == options.case]
+        if not scenarios:
+            raise BenchError(f"no case named {options.case!r}")
     for name, case in scenarios:
         misses = case()
         if misses:
@@ -222,6 +236,8 @@ def main():
             print(f"FAIL {name}: " + "; ".join(misses))
     print(f"failures = {failures}")
     print(f"cases = {len(scenarios)}")
+    if options.case is not None and failures:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

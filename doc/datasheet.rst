@@ -366,9 +366,11 @@ The block figures below come from each block's own bench, on the schematic.
 ================
 
 The zq block holds one pull-up segment against the 240 ohm board resistor on the ZQ pad, and a pull-down
-segment against a pull-up copy at the same code, each compared with VDDQ/2 from two equal rppd resistors.
-sel chooses the comparison, and only the selected arm draws current (about 2.5 mA). hs_ctrl searches each
-code twice, with the comparator's inputs swapped, and takes the mean. The ports are listed below.
+segment against a pull-up copy at the found pull-up code. sel routes the selected arm and a VDDQ/2 divider
+(two 500 ohm rppd) to the comparator through four pass gates, so that with swap low q is high when the
+segment under test needs more conductance. Each arm reaches the comparator through 130 ohm of rppd and 1 pF
+of MIM, so both inputs see 250 ohm and 1 pF and the clock kickback decays alike on both. The selected arm
+draws about 2.5 mA and the divider 1.2 mA. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -380,19 +382,22 @@ code twice, with the comparator's inputs swapped, and takes the mean. The ports 
    * - sel
      - Low: pull-up segment against the resistor. High: pull-down segment against the pull-up copy
    * - swap
-     - Exchanges the comparator's inputs and its latch side, changed only while clk is low
+     - Exchanges the comparator's inputs, so q inverts; changed only while clk is low
    * - clk
-     - Comparator clock from the logic, 125 MHz or slower, evaluating while high
+     - Comparator clock from the logic, one pulse a decision after the settle cycles, evaluating while high
    * - pu0..pu5, pd0..pd5
      - Trial codes of the pull-up (both pull-up segments) and the pull-down
    * - q
-     - With sel low, high when the pull-up is below 240 ohm; with sel high, high when the pull-down is
-       above the copy
+     - With swap low, high when the ZQ pin is below the divider (sel low) or the arms' midpoint is above it
+       (sel high), that is, when the segment under test needs more conductance
    * - vdd, vss, vddq, vssq
      - Core supply for the comparator, VDDQ for the segments and the divider
 
-The comparator and code-sweep figures below come from the zq_comp bench (20 mismatch samples at tt, with the
-level's source networks) and the zq bench (every code of each arm in both swap states), on the schematic.
+hs_ctrl searches each code twice, with swap low and high, and writes the rounded mean. Because the search
+keeps the last code that still needs more conductance, it can land one step (about 2.4 %) above 240 ohm.
+The comparator and code-sweep figures below come from the zq_comp bench (20 mismatch samples at tt, and
+nominal at each corner) and the zq bench (every code of each arm in both swap states, clocked as hs_zq
+clocks it), on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -402,29 +407,77 @@ level's source networks) and the zq bench (every code of each arm in both swap s
      - ss
      - ff
    * - Comparator offset, mean and 3 sigma, swap low / high (mV)
-     - -0.67 +- 8.61 / -1.92 +- 8.60
+     - 0.64 +- 8.63 / -0.63 +- 8.59
      -
      -
-   * - Offset left after averaging both swap states, mean (range) (mV)
-     - -1.29 (-1.42 to -1.20)
+   * - Offset left after averaging both swap states, 20 samples: mean (range) (mV)
+     - 0.004 (-0.12 to 0.10)
      -
      -
+   * - Offset left after averaging, nominal (mV)
+     - -0.02
+     - -0.05
+     - -0.02
    * - Resolution of 1 mV, clk to q (ns)
-     - 1.63 to 1.69
-     - 2.42
-     - 1.14
-   * - Pull-up code where the decision flips, segment there (ohm)
-     - 21, 240.3
-     - 29, 239.4
-     - 12, 237.1
-   * - Pull-down code where the decision flips, segment there (ohm)
-     - 21, 239.0
-     - 31, 233.6
-     - 14, 233.6
+     - 1.58 to 1.65
+     - 2.36
+     - 1.11
+   * - Pull-up code the search reaches, segment there (ohm), nearest code
+     - 21, 240.2, 21
+     - 28, 244.3, 29
+     - 11, 245.1, 12
+   * - Pull-down code the search reaches, segment there (ohm), nearest code
+     - 20, 245.3, 21
+     - 29, 244.5, 29
+     - 12, 248.4, 12
 
-The pull-down at ss lands one code past the nearest (code 30), because the level's unequal source networks
-(the ZQ pad against the divider) leave about -1.3 mV of systematic offset. The pad bench, which runs the
-calibration through the logic and measures the calibrated driver, is not built yet.
+The pad bench (``make pad-bench``, bench pad) runs the calibration through the logic on the link model with
+this corner's ZQ tables (segment resistance against code, divider and comparator offset, all from
+transistor runs at the corner), and then measures the calibrated driver and termination on transistors at
+0.5 VDDQ. The return loss is taken by an AC run at the DQ pad in receive mode, with the termination at the
+found codes, pad_esd, the segments' drains and the receiver and slicer inputs on the pad, referred to
+40 ohm up to 1 GHz. The bench also runs the transistor zq level at the found codes and their two
+neighbours, and checks that its decisions bracket the code. It used a 240 ohm ZQ resistor. The figures
+below are from the schematic, and DQ and DQS give the same values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Codes found by the logic, pull-up / pull-down
+     - 21 / 20
+     - 28 / 29
+     - 11 / 12
+     -
+   * - Pull-up, DQ and DQS (ohm)
+     - 40.07
+     - 40.73
+     - 40.85
+     - 36 to 44
+   * - Pull-down, DQ and DQS (ohm)
+     - 40.84
+     - 40.76
+     - 41.37
+     - 36 to 44
+   * - On-die termination, DQ and DQS (ohm)
+     - 40.07
+     - 40.73
+     - 40.85
+     - 36 to 44
+   * - Worst return loss up to 1 GHz (dB)
+     - 21.26
+     - 20.86
+     - 21.19
+     - at least 14
+   * - Transistor decisions bracket the code, pull-up / pull-down
+     - yes / yes
+     - yes / yes
+     - yes / yes
+     -
 
 6 Logic
 =======
@@ -436,7 +489,10 @@ rx_gear turns the slicer pair's decisions into 16-bit words on clk125. Each slic
 next edge of its own clock, because a 10 mV decision settles 412 ps after its edge at ss. The strobe domain
 holds only same-edge shift registers and a toggle divider for each phase, and the word window, the
 4-entry FIFO and its Gray write pointer run on the divided clocks. Bit 0 of a word is the first bit of the
-burst, and ui_offset selects which strobe decision holds it. The ports are listed below.
+burst, and ui_offset selects which strobe decision holds it. rx_en rises while the termination still holds
+DQS high, so the gate passes a clk rise as it opens and a clkb rise at the preamble's first fall. rx_gear
+holds each divider until the first edge of its own phase has passed, so neither edge is counted as a bit.
+The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -475,20 +531,20 @@ below, with the slicers' 412 ps resolve time as the input delay of q_rise and q_
      - Setup, fast (ns)
      - Hold, fast (ns)
    * - clk, clkb
-     - 0.333, 0.340
+     - 0.161, 0.249
      - 0.048
      - 0.462
      - 0.018
    * - word clock
-     - 0.517
-     - 0.144
-     - 0.490
+     - 0.533
+     - 0.119
+     - 0.497
      - 0.123
    * - divided clkb
-     - 0.261
-     - 0.459
-     - 0.381
-     - 0.476
+     - 0.274
+     - 0.438
+     - 0.386
+     - 0.468
    * - clk125
      - 1.419
      - 0.398
@@ -504,8 +560,10 @@ flushes on the postamble.
 
 hs_ctrl runs on clk125 and holds the register block, ZQ calibration, read training, PRBS7 generation and
 checking, and the idle and rate sequencing. It is written in SystemVerilog (``rtl/hs_ctrl.sv`` with hs_regs,
-hs_zq, hs_train and hs_prbs) and synthesised by ``rtl/synth.tcl`` to 5,160 sg13g2 cells (824 flops,
-83,047 um2 of cell area at the typical Liberty, 1.2 V and 25 C). Every flop has an asynchronous reset.
+hs_zq, hs_train and hs_prbs) and synthesised by ``rtl/synth.tcl`` to 5,258 sg13g2 cells (830 flops,
+84,941 um2 of cell area). OpenSTA on that netlist (``make hs-ctrl-sta``, 5 % derate, ideal clock, no wires)
+gives 0.122 ns of setup slack and 0.291 ns of hold slack at the slow Liberty, and 3.106 ns and 0.124 ns at
+the fast one. Every flop has an asynchronous reset.
 
 Its ports are listed in the first table below and its registers in the second.
 
@@ -686,8 +744,12 @@ all agree also sets ZQ time-out. pu and pd change only when both searches succee
 
 Training reads every delay code at every Vref code of the sweep with ui_offset 3 and compares the words
 with the pattern at four bit shifts, so that one burst gives pass or fail and the UI offset (3 less the
-shift). On the Vref row with most passing codes it takes the widest window that opens above code 0 and
-closes below code 255 with a UI offset no larger than SWEEP_OPTION bits 9:8, the earliest of equal widths.
+shift). A window is a run of passing codes with one UI offset that is at least a quarter UI wide
+(CODES_PER_UI of the rate divided by 4, at least one code). A narrower run counts as failing codes, and a
+crossing is a run of failing codes between two windows. On the Vref row with most passing codes training
+takes the widest window that opens above code 0 and closes below code 255 with a UI offset no larger than
+SWEEP_OPTION bits 9:8 and never above 2, the earliest of equal widths. From an offset of 3 on, bit 0 of a
+burst has no strobe edge, because the preamble gives only two edges before it.
 If that row holds no such window (the 1 Gb/s case), the code is set half a UI after the row's first
 crossing, or half a UI before it if that is out of range. The Vref code is then the centre of the longest
 passing Vref range at that delay. For each of the 16 DQS trim codes the rising and falling slicers'
@@ -696,14 +758,223 @@ least difference between their centres is kept, with the delay moved to the cent
 (complete windows only). A last burst at the final codes and UI offset must be error-free, or training
 fails and every code is kept.
 
-hs_ctrl and rx_gear have run only on their own Icarus testbenches (``make test``), hs_ctrl against a
-behavioural stand-in for the link, ZQ block and DRAM. Neither is yet in the lane decks or closed around the
-C++ model.
+hs_ctrl and rx_gear pass their own Icarus testbenches (``make hs-ctrl-tb``, 101 checks against a
+behavioural stand-in for the link, and ``make rx-gear-tb``, 216 checks, on the RTL and on the gate
+netlist). The logic bench (bench logic) runs the Verilated hs_ctrl and rx_gear closed around the link model
+on the three committed parameter sets, in the fifteen cases below. A row that names three sets, or the open
+and the shorted pin, stands for one case each. It ran in about 20 CPU s.
 
-7 Open items
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Set
+     - Result
+   * - ZQ calibration at each corner lands within one code of the nearest segment match
+     - tt, ss, ff
+     - pass
+   * - ZQ pin open and shorted: failure and time-out status, codes kept
+     - tt
+     - pass
+   * - Training at 2 Gb/s finds at least three passing windows
+     - tt
+     - fail (two windows)
+   * - Training at 2 Gb/s centres inside one window (0.25 UI margin) and reads bit 0 error-free
+     - tt, ss, ff
+     - pass
+   * - A window with UI offset three is never chosen, first bit of each burst checked
+     - ss
+     - pass
+   * - Training at 1 Gb/s where no window opens and closes inside the range
+     - ff
+     - pass
+   * - Training with a dead DQ fails with status
+     - tt
+     - pass
+   * - Idle exit at 2 Gb/s and at 1 Gb/s, no retraining
+     - tt
+     - pass
+   * - 2, 1 and 2 Gb/s again with no retraining
+     - tt
+     - pass
+   * - Register access
+     - tt
+     - pass
+
+The three-window case fails and is kept as a listed miss. UI offsets from three on have
+no strobe edge for bit 0, and the strobe lags DQ by 0.94 to 1.75 UI at delay code 0 (1.25 UI at tt), so
+only offsets 1 and 2 open, and at tt the offset-1 window is cut by code 0. Three windows would need about
+500 ps less insertion delay in the strobe path or a longer preamble.
+
+The reset bench (bench reset) holds rst_n low from time zero with every flop unknown, runs clk125 and clk250
+with the strobe clocks idle, and checks every output bit of hs_ctrl, rx_gear and tx_gear (reg_rdata at all
+32 addresses, 620 bits) in reset, at release, after the first clk125 edge and 16 cycles later. No bit is
+unknown (Icarus 13).
+
+7 Link model
+============
+
+7.1 Equations
+-------------
+
+The link model (``model/``, built by ``make model`` into ``build/model/hs_link``) clocks the Verilated
+hs_ctrl and rx_gear at 125 MHz and simulates the read link bit by bit. The DRAM starts its preamble
+LATENCY clk125 cycles after rd_req, and bit 0 leaves it four UI later. Each burst carries BURST + 1 words
+of PRBS7 from the seed 0x7F, the last word only to flush rx_gear. DQ idles high between bursts.
+
+The DQ voltage at the slicer input is a superposition of the transistor step responses of the read path:
+
+    v(t) = V_H + sum over rising bits k of (r(t - kT) - r(0)) + sum over falling bits k of (f(t - kT) - f(0))
+
+where r and f are the rising and falling step responses (read_rise_v and read_fall_v), V_H = f(0) and T is
+the UI. A strobe edge passes the receiver only after bias_en plus the receiver start-up, and only while
+rx_en is high. Edge k samples DQ at
+
+    t_k = kT + s(edge, trim) + d(code) - d(0) + delta + j
+
+where s is the DRAM-edge-to-slicer-clock delay for a rising or falling DQS at the trim code (strobe_rise_s,
+strobe_fall_s), d the delay table, delta the shift of the DQS crossing while the DQS reference is still
+waking, and j a Gaussian jitter. A rising DQS clocks q_rise and a falling one q_fall. Each slicer decides
+
+    x = v(t_k) + n - Vref(t_k) - offset,   q = 1 if x >= x_min, 0 if x <= -x_min, a fair coin otherwise
+
+with n a Gaussian noise, offset the slicer's own (slicer_offset_v) and x_min the smallest overdrive that
+resolves in the time it has (slicer_min_v). After vref_en rises, Vref follows vref_dq_v[code] times the
+wake fraction, and a code change follows the same curve scaled from the old value to the new one. Noise and
+jitter come from a fixed-seed generator (mt19937_64).
+
+The ZQ comparator decides on the model's divider: with sel low the pin is VDDQ R_ZQ / (R_pu + R_ZQ) and
+more conductance is needed when it is below the divider, and with sel high the midpoint is
+VDDQ R_pd / (R_pu + R_pd) and more is needed when it is above. The comparator's offset is added with swap
+low and subtracted with swap high, and q = more XOR swap.
+
+The model sets the registers as firmware would. VREF_WAIT is the time the wake curve needs to come within a
+quarter of a ladder step, plus two cycles. BIAS_WAIT is the receiver start-up plus one cycle. CODES_PER_UI
+is the UI divided by the mean delay step, and the Vref sweep covers the taps between the read levels.
+
+7.2 Parameters
+--------------
+
+Every parameter is measured on transistors at the corner by the model bench (bench model), which runs the
+block runs through the corner's own models, calls the model's ZQ calibration for the codes, runs the blocks
+at those codes, writes the set and runs the link. The committed sets ``tests/cases/model_tt.txt``,
+``model_ss.txt`` and ``model_ff.txt`` are written by ``make model-cases`` and are read by the logic bench.
+The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - seg_pu_ohm, seg_pd_ohm
+     - One segment at 0.5 VDDQ against code, DC (ZQ tables)
+   * - zq_resistor_ohm, zq_divider_v, zq_offset_v
+     - Board resistor (240 ohm), the zq level's divider and the comparator's offset, from a short search
+   * - read_rise_v, read_fall_v
+     - Bench DRAM stepping through the channel into the DQ pad with the termination at the found codes,
+       the receiver and slicer inputs on it
+   * - write_rise_v, write_fall_v
+     - The driver at the found codes stepping into the channel and the DRAM pin (read, not yet used)
+   * - vref_dq_v, vref_dqs_v
+     - One DC sweep of the ladder codes with the read levels on the pads
+   * - vref_wake_frac
+     - Ladder output after en rises, as a fraction of its final value
+   * - rx_bias_start_s
+     - DQS receiver from bias_en to a valid output
+   * - strobe_rise_s, strobe_fall_s
+     - One run of the whole strobe path (receiver, delay line at code 0, strobe buffer, slicer load) and
+       the receiver alone at each trim code
+   * - dly_s
+     - Six short runs of the delay line (coarse taps from chain-node crossings, fine spans at taps 0 and 30)
+   * - slicer_offset_v, slicer_min_v
+     - Slicer pair, nominal, with its clocks from the strobe buffer
+   * - noise_v_rms, jitter_s_rms
+     - Stated: 2 mV rms (four times the kT/C noise of the slicer's integrating nodes) and 5 ps rms (the
+       DRAM's DQS and the strobe path together)
+
+The delay table agrees with the full sweep of the dly bench within 0.58 ps at ss and 0.48 ps at ff
+(``make delay-table-check``), and takes about 110 CPU s a corner. The model bench's block runs take 436,
+469 and 445 CPU s at tt, ss and ff, and the link about 6 CPU s. The figures below are from those runs
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Read high / low at the DQ pad (mV)
+     - 1199.9 / 681.4
+     - 1139.9 / 645.1
+     - 1259.9 / 708.5
+   * - Strobe delay, DRAM edge to slicer clock, rise / fall, code 0 (ps)
+     - 1215.7 / 1245.7
+     - 1457.5 / 1501.5
+     - 1054.7 / 1075.1
+   * - Receiver bias start-up, at one UI resolution (ps)
+     - 985
+     - 976
+     - 507
+   * - Slicer offset rise / fall, nominal (mV)
+     - 2.42 / -2.27
+     - 1.64 / 1.73
+     - 3.10 / 0.27
+   * - Smallest overdrive resolved in time (mV)
+     - 3.15
+     - 3.97
+     - 0.79
+
+7.3 Results
+-----------
+
+The link runs ZQ, training at 2 Gb/s and at 1 Gb/s, then idle with the ladder and receiver bias off,
+idle exit at 2 Gb/s, idle again, a rate change and idle exit at 1 Gb/s, with no training after the first.
+Errors are counted from the first read that hs_ctrl permits. The figures below are from the model bench
+at each corner (seed 1). They are estimates with 2 mV rms noise and 5 ps rms jitter, and 10^6 bits show
+no error rate below about 10^-6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ZQ codes, pull-up / pull-down
+     - 21 / 20
+     - 28 / 29
+     - 11 / 12
+   * - 2 Gb/s: delay code, UI offset, Vref code, DQS trim
+     - 77, 2, 40, 12
+     - 31, 2, 40, 11
+     - 45, 1, 40, 9
+   * - 1 Gb/s: delay code, UI offset, Vref code, DQS trim
+     - 112, 1, 40, 10
+     - 56, 1, 40, 10
+     - 182, 1, 39, 6 (crossing rule)
+   * - Training time, 2 Gb/s / 1 Gb/s (clk125 cycles)
+     - 322,054 / 424,046
+     - 323,426 / 410,395
+     - 332,212 / 440,416
+   * - Errors after idle exit, 2 Gb/s / 1 Gb/s (bits checked at each rate)
+     - 0 / 0 (1,000,080)
+     - 0 / 0 (1,000,080)
+     - 0 / 0 (1,000,080)
+
+The training pass map at tt (link model, 2 Gb/s) is shown below, with the chosen point marked
+(``make pass-map``).
+
+.. image:: img/pass_map_tt.png
+
+The write path is not simulated by the model yet, and the model's eye has not been compared with the
+transistor lane's, so the model-agreement rows are open.
+
+8 Open items
 ============
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their
-reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the pad
-bench with the calibrated driver, the C++ link model and the logic bench around it, the slicer layout, the
-flow, the open cases of the strobe path's review (S6, S8 and S10), and the 1 Gb/s lane on transistors.
+reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the lane
+on the codes that the logic finds on the model and the comparison of the model's eye with the lane's, the
+three-window case of the logic bench, the slicer layout, the flow, and the open cases of the strobe path's
+review (S6, S8 and S10).

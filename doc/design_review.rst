@@ -24,8 +24,8 @@ a part that is still on the pending list.
        perfect calibration lands outside 36 to 44 ohm.
      - Blocks the driver rows
      - The 240 ohm ZQ resistor is a fixed 1 % board part in the bench, outside the IP.
-     - zq bench at tt, ss and ff with a fixed 240 ohm resistor, run: the pull-up matches at 240.3, 239.4 and
-       237.1 ohm; pad bench not run yet
+     - pad bench at tt, ss and ff with a fixed 240 ohm resistor and the codes from the logic on the model,
+       run: pull-up 40.07, 40.73 and 40.85 ohm, pull-down 40.84, 40.76 and 41.37 ohm
    * - R2
      - Binary legs behind one resistor give uneven steps, and 1.45 times nominal conductance is too little at
        ss.
@@ -93,20 +93,22 @@ a part that is still on the pending list.
      - UI offset limited to two, earliest complete window preferred.
      - lane bench picks its delay code by that rule and prints first_read_bit, run: after the strobe path's
        redesign the offset is 1 at tt and ff and 2 at ss, and every corner reads from bit 0; hs_ctrl unit
-       testbench, run: a wider window at offset 3 is passed over for code 97
+       testbench, run: a wider window at offset 3 is passed over for code 97; hs_train caps the offset at 2,
+       and the logic bench's case "UI offset three at ss" checks bit 0 of the burst on the model, run: pass
    * - S2
      - At 1 Gb/s and ff no window both opens and closes inside the delay range.
      - Training fails at 1 Gb/s
      - At 1 Gb/s one crossing is found and the code is set half a UI from it, with a code and UI offset kept
        for each rate.
-     - hs_ctrl unit testbench at 1 Gb/s, run: crossing at code 134, code 224 chosen; model not built yet
+     - hs_ctrl unit testbench at 1 Gb/s, run: crossing at code 134, code 224 chosen; link model at ff, run:
+       no complete window, code 182 by the crossing rule and 0 errors in 1,000,080 bits after idle exit
    * - S3
      - The idle-exit row cannot see the Vref and receiver wake-up time.
      - Errors after idle exit
      - Vref and receiver wake-up are measured on transistors and applied in the model, and hs_ctrl waits for
        the slower.
-     - hs_ctrl waits for Vref and bias before every read (unit testbench monitors, run); the ladder settles
-       in 473 ns at ss and the receiver bias in 0.87 ns; the model is not built yet
+     - model bench at tt, ss and ff, run: the ladder's wake curve and the receiver start-up are measured on
+       transistors and applied, and 0 errors in 1,000,080 bits at each rate from the first permitted read
    * - S4
      - A single replayed supply current leaves out the 15 mA a low bit sends through VSSQ.
      - supply_noise passes with too little decap
@@ -214,7 +216,8 @@ cover them are listed below.
      - dqs_clock_select ahead of the TX line takes ck500 when half_rate is set, with a TX DQS code for each
        rate.
      - ``make clock-select``, run: under 1 ps of added duty-cycle distortion and the 1 Gb/s centre in range
-       at every corner; the 127-bit write and read at 1 Gb/s (``make lane-1g``) is written and not run yet
+       at every corner; ``make lane-1g`` at tt, run: 0 errors in 127 written and 127 read bits, DQS high
+       1,006 ps
    * - L4
      - Vref was decoupled to VSSQ only, and the read decks had no aggressor lanes.
      - Degrades read margin
@@ -258,8 +261,8 @@ below.
      - Blocks flow_setup_slack
      - Same-edge shift registers and a toggle divider for each phase in the strobe domain, word loads and
        FIFO pointers on the divided clock.
-     - ``make rx-gear-sta``, run on the Yosys netlist with a 5 % derate: worst setup slack 0.261 ns (slow)
-       and hold slack 0.018 ns (fast); the flow is not run yet
+     - ``make rx-gear-sta``, run on the Yosys netlist with a 5 % derate: worst setup slack 0.161 ns (slow,
+       after the first-edge hold of each divider) and hold slack 0.018 ns (fast); the flow is not run yet
    * - P2
      - A 10 mV decision settles 412 ps after its strobe edge at ss, leaving 73 ps to a capture flop on the
        opposite phase.
@@ -279,9 +282,13 @@ below.
      - Breaks the CI limit as the slice grows
      - The model takes its delay table from coarse taps and a few fine spans in at most 3 CPU minutes a
        corner.
-     - not built yet
+     - ``make delay-table-check``, run: about 110 CPU s a corner, within 0.58 ps of the full sweep at ss and
+       0.48 ps at ff
    * - P5
      - A slicer-clock fault planted in slicer_pair stops reaching the model once the pair is drawn.
      - The circuit fault would stop moving a model row
      - The fault is planted in strobe_buffer.
-     - not built yet
+     - link model with the fall strobe one UI late (unit test), run: training fails and 992,640 of
+       1,000,080 bits are wrong; the model bench on the patched cell, run at tt: its slicer run cannot
+       bracket the fall slicer's trip point and the bench stops without a figure, so the fault is not
+       entered yet

@@ -180,6 +180,31 @@ def test_figures_refuses_garbled_output(text):
         logic.figures(text)
 
 
+def run_logic(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), *arguments],
+                          capture_output=True, text=True)
+
+
+def test_logic_case_alone_passes_and_unknown_case_fails():
+    alone = run_logic("--case", "ZQ pin open")
+    assert alone.returncode == 0
+    assert "failures = 0" in alone.stdout and "cases = 1" in alone.stdout
+    unknown = run_logic("--case", "no such case")
+    assert unknown.returncode == 1
+    assert "failures" not in unknown.stdout
+
+
+def test_logic_case_alone_fails_on_a_broken_set(tmp_path):
+    for corner in ("tt", "ss", "ff"):
+        text = (ROOT / "tests" / "cases" / f"model_{corner}.txt").read_text()
+        if corner == "tt":
+            text = re.sub(r"^zq_resistor_ohm\s+\S+", "zq_resistor_ohm 1e6", text, flags=re.MULTILINE)
+        (tmp_path / f"model_{corner}.txt").write_text(text)
+    broken = run_logic("--folder", str(tmp_path), "--case", "ZQ at tt")
+    assert broken.returncode == 1
+    assert "FAIL ZQ at tt" in broken.stdout
+
+
 def test_nearest_code_in_both_orders():
     assert logic.nearest_code([300.0, 250.0, 238.0, 200.0], 240.0) == 2
     assert logic.nearest_code([200.0, 238.0, 250.0, 300.0], 240.0) == 1

@@ -18,10 +18,11 @@ and slicers.
 
 ## Results
 
-Every circuit figure below comes from ngspice runs of the schematics. No block is drawn yet and the link model
-is not built, so no figure is from an extracted layout or from the model. Lane figures are from the lane bench
-(`benches/lane.py`) run by `signoff sim` at each corner on this tree; block figures are from each block's own
-bench. The full list of what is not met yet is `signoff/pending`.
+Every circuit figure below comes from ngspice runs of the schematics, and the figures marked "model" come from
+the C++ link model around the Verilated logic, with its parameters measured on those schematics at the same
+corner. No block is drawn yet, so no figure is from an extracted layout. Lane figures are from the lane bench
+(`benches/lane.py`) run by `signoff sim` at each corner; block figures are from each block's own bench. The
+full list of what is not met yet is `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -34,21 +35,30 @@ bench. The full list of what is not met yet is `signoff/pending`.
 | Die rail ripple during the read, eight lanes replayed | 29.4 mV | 29.6 mV | 30.0 mV | | lane |
 | Lane CPU time per compared bit (254 bits), this lane | 10.9 s | 8.9 s | 12.8 s | | lane |
 | The same for the earlier lane, in the same sitting | 16.1 s | 14.2 s | 19.5 s | | lane at 5fb7c89 |
-| Driver pull-up / pull-down at 0.5 VDDQ, codes from the DC sweep | 40.0 / 39.8 ohm | 39.9 / 39.9 ohm | 39.5 / 40.2 ohm | 36 to 44 ohm | drv |
+| PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g |
+| Read eye at 1 Gb/s, DQS high time, energy | 403 mV, 0.96 UI, 1,006 ps, 10.3 pJ/bit | | | | lane_1g |
+| ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
+| Driver pull-up / pull-down / termination at 0.5 VDDQ after ZQ, DQ and DQS | 40.07 / 40.84 / 40.07 ohm | 40.73 / 40.76 / 40.73 ohm | 40.85 / 41.37 / 40.85 ohm | 36 to 44 ohm | pad |
+| Worst return loss up to 1 GHz at the DQ pad, receive mode, 40 ohm | 21.26 dB | 20.86 dB | 21.19 dB | 14 dB | pad |
+| Errors after idle exit, 2 Gb/s / 1 Gb/s, no retraining (bits at each rate), model | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 (10^6) | model |
+| Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model | 77, 2, 40, 12 | 31, 2, 40, 11 | 45, 1, 40, 9 | | model |
+| Logic bench cases passed, model sets of tt, ss and ff | 14 of 15 | | | 8 cases, 0 failures | logic |
+| Unknown output bits after reset, Icarus | 0 of 620 | | | 0 | reset |
 | Write DQS high time, clean 1 GHz clock, no package | 507.7 ps | 496.7 ps | 508.6 ps | | wduty |
 | VDDQ to VSSQ noise, byte toggling PRBS7 | 50.6 mV | 47.8 mV | 54.3 mV | 100 mV | sso |
 | Push-out from simultaneous switching | 32.2 ps | 41 ps | 29.2 ps | 40 ps (stretch) | sso |
 | Decap impedance at 100 MHz / 1 GHz | 3.96 / 0.82 ohm | 4.39 / 0.90 ohm | 3.70 / 0.76 ohm | | decap_z |
 | DQS delay range | | 2,687 ps | 1,407 ps | 750 ps at ff | dly |
 | DQS delay step, largest / smallest | | 15.71 / 7.70 ps | 6.90 / 1.77 ps | 16 ps / 0 ps at ss | dly |
+| Fine steps of taps 0 to 2, smallest / largest | 4.18 / 9.53 ps | 7.66 / 12.70 ps | 1.77 / 6.56 ps | 0 ps (own row) | dly_fine |
 | DQS receiver delay, rise / fall, through the channel | 108 / 110 ps | 136 / 137 ps | 89 / 88 ps | | dqs_rx |
 | First read strobe edge after rx_en, error | -1.3 ps | -2.0 ps | -0.9 ps | | dqs_rx_start |
 | DQS duty-cycle distortion left after trim, 36 / 44 ohm DRAM | 3.1 / 2.3 ps | 4.8 / 4.5 ps (20 samples) | 2.5 / 2.6 ps | 30 ps | dqs_trim |
 | Strobe buffer delay and clock skew into the slicers | 95 ps, 0.4 ps | 131 ps, 2.1 ps | 71 ps, 0.3 ps | | strobe |
 | Slicer offset, 3 sigma about the mean, 20 samples | 23.2 mV | 26.0 mV | 25.2 mV | 30 mV | slicer |
 | Vref settling after enable, vref / vref_dqs | 339 / 52 ns | 473 / 69 ns | 245 / 39 ns | | vref |
-| ZQ comparator offset after swapping, 20 samples | -1.29 mV (-1.42 to -1.20) | | | | zq_comp |
-| ZQ pull-up / pull-down code where the decision flips | 21 / 21 | 29 / 31 | 12 / 14 | | zq |
+| ZQ comparator offset after swapping, 20 samples | 0.004 mV (-0.12 to 0.10) | | | | zq_comp |
+| ZQ pull-up / pull-down code the search reaches, and the nearest | 21 / 20 (21 / 21) | 28 / 29 (29 / 29) | 11 / 12 (12 / 12) | | zq |
 
 The lane figures come from one `signoff sim` run of the lane bench at each corner, the three corners run side
 by side with the earlier lane (commit 5fb7c89, the last landing) at the same three corners, on one 8-core
@@ -71,6 +81,13 @@ wall time and 16,172 s of CPU, of which `signoff run signoff/lane.toml` took 2,3
 unit tests 210 s. The lane cost 11.9, 10.1 and 15.1 CPU seconds a compared bit at tt, ss and ff in that run,
 with every bench of the sign-off side by side.
 
+The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
+runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
+with 2 mV rms noise and 5 ps rms jitter, and 10^6 bits bound no error rate below about 10^-6. The logic
+bench's case "training at 2 Gb/s" asks for three passing windows and finds two, because only UI offsets 1
+and 2 have a strobe edge for every bit; it is kept as a listed miss. The 1 Gb/s lane ran once at tt in
+37 minutes (15.5 CPU seconds a compared bit).
+
 The sso figures are from the sso bench with the balanced pre-driver and the non-quasi-static decap at its
 fastest slew setting. Push-out at ss misses its stretch row by 1 ps, because the pad edges are about 45 %
 faster than before the pre-driver was balanced. The delay line, receiver, start-up and trim figures are from
@@ -80,6 +97,10 @@ ff); the dly, strobe and slicer figures of tt are not run.
 The read eye at tt, 127 bits in two bursts at the slicer input against the Vref node (schematic):
 
 ![Read eye at tt](doc/img/read_eye_tt.png)
+
+The read training pass map at tt on the link model, 2 Gb/s, with the chosen point (`make pass-map`):
+
+![Training pass map at tt](doc/img/pass_map_tt.png)
 
 The channel's insertion loss (6.00 dB at 1 GHz, `make channel`):
 
@@ -97,12 +118,13 @@ Two commands do all the set-up on a fresh machine (Python packages, the gearbox 
 Other targets: `make signoff` (the whole sign-off), `make tables`, `make channel`, `make segment-sweep`,
 `make write-duty`, `make decap-impedance`, `make sso-check`, `make dqs-receiver`, `make dqs-start`,
 `make dly-code`, `make dqs-trim`, `make vref-split`, `make strobe`, `make clock-select`, `make slicer-mc100`,
-`make zq-comparator-mc20`, `make zq-sweep`, `make tx-bench`, `make rx-gear-tb`, `make rx-gear-sta`,
-`make hs-ctrl-tb`, `make hs-ctrl-gate-tb`, `make hs-ctrl-sta`, `make lane-1g` (written, not run yet) and
-`make eye-plot`.
+`make zq-comparator-mc20`, `make zq-sweep`, `make pad-bench`, `make tx-bench`, `make rx-gear-tb`,
+`make rx-gear-sta`, `make hs-ctrl-tb`, `make hs-ctrl-gate-tb`, `make hs-ctrl-sta`, `make model`,
+`make logic`, `make model-cases`, `make pass-map`, `make reset`, `make delay-table-check`, `make lane-1g`
+and `make eye-plot`.
 
 The project needs these tools on the path: ngspice 45 with the kit's OSDI models, Yosys with read_slang,
-Icarus Verilog 13 (iverilog and vvp), OpenSTA (sta, for the timing targets), Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+Icarus Verilog 13 (iverilog and vvp), Verilator 5 and a C++17 compiler (for the link model), OpenSTA (sta, for the timing targets), Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command. `signoff run signoff/lane.toml` judges every row of the specification at every
 corner. Only a last line of SIGNOFF PASS is signed off. Until every row is met it ends SIGNOFF OPEN, and what
 is not met or not built stands in `signoff/pending` with its reason.
@@ -113,7 +135,8 @@ is not met or not built stands in `signoff/pending` with its reason.
 |---|---|
 | `cells/` | One SPICE file a block, with the reason for each size beside the device |
 | `rtl/` | tx_gear, rx_gear and hs_ctrl in SystemVerilog, and the synthesis script |
-| `tb/` | Icarus testbenches of rx_gear and hs_ctrl |
+| `model/` | The C++ link model around the Verilated hs_ctrl and rx_gear |
+| `tb/` | Icarus testbenches of rx_gear and hs_ctrl, and the reset test |
 | `sta/` | OpenSTA script and constraints of the logic |
 | `benches/` | ngspice decks and bench scripts, the channel, package and DRAM models |
 | `tables/` | gm/ID and inverter delay tables, generated by `make tables` |
