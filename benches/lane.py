@@ -357,6 +357,7 @@ GEAR_CLOCK_TO_D = 185e-12
 REPLAY_TOLERANCE = 30e-6
 REPLAY_LANES = 8
 COMPARE_START = 22e-9
+STROBE_START = 12e-9
 SLICE_PROBES = ["i(vm_vdd)", "i(vm_vdd_dqs)", "i(vm_vddq)", "i(vm_vssq)", "i(vm_vddq_dq)",
                 "i(vm_vssq_dq)", "i(vm_vddq_dqs)", "i(vm_vssq_dqs)", "i(vm_return)",
                 "v(vdd)", "v(vddq_die)", "v(vssq_die)"]
@@ -388,7 +389,9 @@ def configure(rate):
     """Module timing for one line rate."""
     global UI, HALF_RATE, WRITE_END
     UI, HALF_RATE = RATES[rate]
-    WRITE_END = CAPTURE_START + (WRITE_SKIP + HALF_BITS[0]) * UI + 3.5e-9
+    # The write deck stops 1.5 ns after the last compared bit, which is just
+    # past the high-time and energy windows.
+    WRITE_END = CAPTURE_START + (WRITE_SKIP + HALF_BITS[0]) * UI + 1.5e-9
 
 
 configure("2g")
@@ -566,8 +569,13 @@ def write_deck(corner, codes, replays, stop, first_bit, output):
     lines += ["* logic stand-in: modes and codes"]
     setting = (drive_codes(codes)
                + code_bits("tc", codes["tx_delay"] >> 3, 5) + code_bits("tf", codes["tx_delay"] & 7, 3)
-               + [("dq_oe", 1), ("dqs_oe", 1), ("tx_en", 1), ("dq_odt", 0), ("dqs_odt", 0)])
+               + [("dq_oe", 1), ("dqs_oe", 1), ("dq_odt", 0), ("dqs_odt", 0)])
     lines += held_levels(vdd, setting)
+
+    # tx_en rises 8 ns ahead of capture, a long preamble. A strobe toggling
+    # from zero costs about 9 accepted steps a nanosecond before the first bit
+    # and changes no write figure.
+    lines += stimulus.logic("txen", "tx_en", [(STROBE_START, 1)], 0, vdd)
     lines += receive_controls(vdd, True)
     lines += ["* Vref ladder stand-in"]
     lines += stimulus.held("vref", "vref", codes["vref_v"]) + stimulus.held("vrefdqs", "vref_dqs", codes["trim_v"])
