@@ -233,7 +233,8 @@ cover them are listed below.
        stage's wall and CPU time.
      - lane at tt, ss and ff against the earlier lane in one sitting, run: 10.9, 8.9 and 12.8 CPU seconds a
        bit against 16.1, 14.2 and 19.5 (63 to 68 %, the 60 % aim not met, because the write decks take
-       43 % more time points)
+       43 % more time points); write halves at ss, run: the extra points come from the balanced
+       pre-driver's edges, and a later TX enable and an earlier stop take 9 % of them off
    * - L6
      - The averaging crossing's benefit on push-out is claimed but never measured.
      - The design's technique is unproven

@@ -343,6 +343,15 @@ Each failure met while the slice was built is kept here with its cause and its f
   the replayed current 15 to 35 ps early. Nine lanes droop the rail and lower this lane's own current
   against the one-lane record. The read check matches slopes.
 
+8.9 Write decks dearer after the pre-driver balance
+  The write decks took 43 % more time points at ss (4,920 against 3,436). Runs of one write half that
+  changed one thing each traced this to the balanced pre-driver's faster edges, which need 3 to 15 ps steps
+  at every DQ and DQS edge: the earlier pre-driver gave 3,692 points, and the quasi-static decap 5,011 (more,
+  not fewer). Looser truncation (trtol 10 or 14, reltol 2e-3, trap) saved up to 31 % but moved the DQS edges
+  at the DRAM by about 1.5 ps a unit of trtol, so it was not taken. The write deck enables the TX line 8 ns
+  ahead of capture and stops 1.5 ns after the last compared bit, which saves 9 % of its points at ss with
+  the write figures unchanged.
+
 9 ZQ
 ====
 
