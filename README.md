@@ -73,8 +73,10 @@ codes are found in the bench from short block runs at the same corner.
 The lane takes 63 to 68 % of the earlier lane's CPU time a compared bit, against an aim of 60 %. At ss the read
 decks take 37 % of their earlier CPU time, but the write decks take 43 % more time points than before (4,920
 against 3,436 at ss), so they cost 91 % of their earlier CPU time. The faster pad edges of the balanced
-pre-driver and the decap's non-quasi-static devices are the two changes to the write decks, and which of them
-adds the points is not yet known.
+pre-driver add the points, and the decap's non-quasi-static devices add none (runs of one write half at ss,
+each changing one thing). The write deck now enables the TX line 8 ns ahead of capture and stops 1.5 ns after
+the last compared bit, which takes 9 % of its points off at ss with the write figures unchanged; the whole lane
+has not been rerun beside the earlier one since.
 
 A whole `.ci/run` of this tree on a clean clone with an empty HOME, on the same 8-core machine, took 2,529 s of
 wall time and 16,172 s of CPU, of which `signoff run signoff/lane.toml` took 2,309 s and 15,948 s and the
