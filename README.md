@@ -33,7 +33,7 @@ full list of what is not met yet is `signoff/pending`.
 | Write DQS high time at the DRAM's reference, mean (min to max) | 501 (486 to 514) ps | 489 (464 to 511) ps | 510 (495 to 522) ps | 500 +- 25 ps (own row) | lane |
 | Write energy, with one eighth of DQS | 5.88 pJ/bit | 5.24 pJ/bit | 6.55 pJ/bit | 20 pJ/bit at tt | lane |
 | Die rail ripple during the read, eight lanes replayed | 29.4 mV | 29.6 mV | 30.0 mV | | lane |
-| Lane CPU time per compared bit (254 bits), this lane | 10.9 s | 8.9 s | 12.8 s | | lane |
+| Lane CPU time per compared bit (254 bits), before the write decks were trimmed | 10.9 s | 8.9 s | 12.8 s | | lane |
 | The same for the earlier lane, in the same sitting | 16.1 s | 14.2 s | 19.5 s | | lane at 5fb7c89 |
 | PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g |
 | Read eye at 1 Gb/s, DQS high time, energy | 403 mV, 0.96 UI, 1,006 ps, 10.3 pJ/bit | | | | lane_1g |
@@ -78,10 +78,11 @@ each changing one thing). The write deck now enables the TX line 8 ns ahead of c
 the last compared bit, which takes 9 % of its points off at ss with the write figures unchanged; the whole lane
 has not been rerun beside the earlier one since.
 
-A whole `.ci/run` of this tree on a clean clone with an empty HOME, on the same 8-core machine, took 2,529 s of
-wall time and 16,172 s of CPU, of which `signoff run signoff/lane.toml` took 2,309 s and 15,948 s and the
-unit tests 210 s. The lane cost 11.9, 10.1 and 15.1 CPU seconds a compared bit at tt, ss and ff in that run,
-with every bench of the sign-off side by side.
+A whole `.ci/run` of commit 77effe4 on a clean clone with an empty HOME, on the same 8-core machine, took
+2,733 s of wall time and 18,292 s of CPU, of which `signoff run signoff/lane.toml` took 2,436 s and 17,984 s
+and the unit tests 267 s. The lane cost 11.5, 9.5 and 13.6 CPU seconds a compared bit at tt, ss and ff in that
+run, with every bench of the sign-off side by side (11.9, 10.1 and 15.1 in the run before the write decks
+were trimmed). The model bench took 520, 520 and 534 CPU seconds of ngspice at tt, ss and ff.
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
