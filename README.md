@@ -86,9 +86,9 @@ were trimmed). The model bench took 520, 520 and 534 CPU seconds of ngspice at t
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
-with 2 mV rms noise and 5 ps rms jitter, and 10^6 bits bound no error rate below about 10^-6. The logic
-bench's case "training at 2 Gb/s" asks for three passing windows and finds two, because only UI offsets 1
-and 2 have a strobe edge for every bit; it is kept as a listed miss. The 1 Gb/s lane ran once at tt in
+with 2 mV rms noise and 5 ps rms jitter, and 1,000,080 error-free bits at a rate show no error rate below
+about 10^-6. The logic bench's case "training at 2 Gb/s, three windows" finds two passing windows, because
+only UI offsets 1 and 2 have a strobe edge for every bit, and it is kept as a listed miss. The 1 Gb/s lane ran once at tt in
 37 minutes (15.5 CPU seconds a compared bit).
 
 The sso figures are from the sso bench with the balanced pre-driver and the non-quasi-static decap at its
