@@ -30,8 +30,8 @@ rate sequencing, and rx_gear turns the slicer decisions into 16-bit words.
 
 Every circuit figure in this datasheet comes from ngspice runs of the schematics with the kit's models,
 junction areas and estimated wire loads. No block is drawn yet, so nothing here is from an extracted layout.
-The C++ link model is not built, so nothing is from the model, and the logic has run only on its own
-testbenches with a behavioural stand-in for the link.
+The figures of section 7 and the ZQ codes of section 5 come from the C++ link model around the Verilated
+logic, whose parameters are measured on those schematics at the same corner.
 
 2 Blocks
 ========

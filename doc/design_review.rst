@@ -33,8 +33,8 @@ a part that is still on the pending list.
      - Every leg has its own resistor, codes span 0.5 to 2.0 times nominal, and the ZQ comparator swaps its
        inputs.
      - ``make segment-sweep`` at ss and ff, run: codes 29/30 at ss and 12/13 at ff, at least 12 steps from
-       both ends; ``make zq-comparator-mc20``, run: 8.6 mV raw offset at 3 sigma and -1.29 mV left after
-       swapping; pad bench not run yet
+       both ends; ``make zq-comparator-mc20``, run: 8.6 mV raw offset at 3 sigma and 0.004 mV left after
+       swapping; pad bench at tt, ss and ff, run: every calibrated resistance within 36 to 44 ohm
    * - R3
      - A complementary DQS receiver has no PMOS headroom at a 0.855 V common mode on 1.14 V.
      - Blocks the read
@@ -47,7 +47,9 @@ a part that is still on the pending list.
      - Training centres on the widest window that opens and closes inside the range and hands its UI offset
        to rx_gear.
      - hs_ctrl unit testbench on a behavioural link, run: four windows, code 101 chosen at offset 1, not 124
-       (the centre of all passing codes); logic bench on the model not run yet
+       (the centre of all passing codes); logic bench on the model, run: centred inside one window at tt,
+       ss and ff, and the training-centre fault caught at ff, where the centre of all passing codes falls in
+       the crossing
    * - R5
      - DQS idles high through the termination, so the first bit of a burst has no strobe edge.
      - Blocks prbs_bits_read
