@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import functools
 import re
 import subprocess
 import sys
@@ -102,8 +103,15 @@ def read_checks(run, misses):
         misses.append(f"bit 0 sampled {run['first_bit_phase_ui']:.2f} UI into its own bit")
 
 
+# Both training cases at tt read one run, because training takes a few CPU
+# seconds and is deterministic for a given set and seed.
+@functools.lru_cache(maxsize=None)
+def trained(path):
+    return model("train", path)
+
+
 def windows_case(path):
-    run = model("train", path)
+    run = trained(path)
     misses = []
     if run["windows"] < 3:
         misses.append(f"{run['windows']:.0f} passing windows on the trained row, fewer than 3")
@@ -111,7 +119,7 @@ def windows_case(path):
 
 
 def centred_case(path):
-    run = model("train", path)
+    run = trained(path)
     misses = []
     if run["train_fail"] != 0:
         misses.append("training failed")
