@@ -78,11 +78,12 @@ each changing one thing). The write deck now enables the TX line 8 ns ahead of c
 the last compared bit, which takes 9 % of its points off at ss with the write figures unchanged; the whole lane
 has not been rerun beside the earlier one since.
 
-A whole `.ci/run` of commit 77effe4 on a clean clone with an empty HOME, on the same 8-core machine, took
-2,733 s of wall time and 18,292 s of CPU, of which `signoff run signoff/lane.toml` took 2,436 s and 17,984 s
-and the unit tests 267 s. The lane cost 11.5, 9.5 and 13.6 CPU seconds a compared bit at tt, ss and ff in that
+A whole `.ci/run` of commit 94557bc on a clean clone with an empty HOME, on the same 8-core machine, took
+2,329 s of wall time and 15,357 s of CPU, of which `signoff run signoff/lane.toml` took 1,994 s and 15,013 s
+and the unit tests 307 s. The lane cost 9.9, 8.8 and 11.7 CPU seconds a compared bit at tt, ss and ff in that
 run, with every bench of the sign-off side by side (11.9, 10.1 and 15.1 in the run before the write decks
-were trimmed). The model bench took 520, 520 and 534 CPU seconds of ngspice at tt, ss and ff.
+were trimmed). The model bench took 520, 520 and 534 CPU seconds of ngspice at tt, ss and ff in an earlier
+clean-clone run.
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
