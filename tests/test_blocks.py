@@ -286,13 +286,146 @@ def test_step_pair_refuses_steps_that_do_not_meet():
         blocks.step_pair("read", 5e-12, rise, fall + 0.01)
 
 
+TRIPS = (2.4e-3, -2.3e-3)
+
+
+def level_at(points, time):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
 def test_stair_alternates_sign_and_falls_in_level():
     levels = blocks.overdrive_levels()
     assert levels[0] == blocks.LEVEL_TOP
     assert levels[3] == pytest.approx(levels[0] / 2)
     top, second, third = levels[:3]
-    points, cycles = blocks.stair_points(levels[:3])
+    points, cycles = blocks.stair_points(levels[:3], TRIPS, 0, 0.2e-9)
     assert cycles == 7
-    values = [points[2 * cycle][1] for cycle in range(cycles)]
-    assert values == pytest.approx([top, -top, top, -second, third, -top, top])
-    assert points[6][0] == pytest.approx(3 * blocks.CLOCK + 0.05e-9 + 20e-12)
+    rises = [level_at(points, 0.2e-9 + cycle * blocks.CLOCK) for cycle in range(cycles)]
+    falls = [level_at(points, 0.7e-9 + cycle * blocks.CLOCK) for cycle in range(cycles)]
+    overdrive = np.array([top, -top, top, -second, third, -top, top])
+    assert rises == pytest.approx(TRIPS[0] + overdrive)
+    assert falls == pytest.approx(TRIPS[1] + overdrive)
+
+
+@pytest.mark.parametrize("own, phase", [(0, 0.236e-9), (1, 0.745e-9), (1, 0.24e-9), (0, 0.95e-9), (1, 0.0)])
+def test_stair_centres_each_bit_on_its_own_edge(own, phase):
+    levels = blocks.overdrive_levels()[:3]
+    points, cycles = blocks.stair_points(levels, TRIPS, own, phase)
+    overdrive = np.array([1, -1, 1, -1, 1, -1, 1]) * np.array([levels[0]] * 2 + list(levels) + [levels[0]] * 2)
+    for cycle in range(cycles):
+        decision = phase + cycle * blocks.CLOCK
+        own_bit = TRIPS[own] + overdrive[cycle]
+        for moved in (-0.23e-9, 0.0, 0.24e-9):
+            assert level_at(points, decision + moved) == pytest.approx(own_bit)
+        after = TRIPS[1] + overdrive[cycle] if own == 0 else TRIPS[0] + overdrive[min(cycle + 1, cycles - 1)]
+        if own == 0 or cycle + 1 < cycles:
+            assert level_at(points, decision + 0.5e-9) == pytest.approx(after)
+    starts = np.array([time for time, _ in points[1::2]])
+    decision = phase + 2 * blocks.CLOCK
+    for edge in (decision - 0.25e-9, decision + 0.25e-9):
+        assert np.min(np.abs(starts - edge)) < 1e-15
+    assert np.all(np.diff([time for time, _ in points]) > 0)
+
+
+def test_stair_refuses_a_phase_outside_the_period_or_a_third_slicer():
+    levels = blocks.overdrive_levels()[:3]
+    with pytest.raises(ValueError, match="phase"):
+        blocks.stair_points(levels, TRIPS, 0, 1.2e-9)
+    with pytest.raises(ValueError, match="phase"):
+        blocks.stair_points(levels, TRIPS, 1, -0.1e-9)
+    with pytest.raises(ValueError, match="neither"):
+        blocks.stair_points(levels, TRIPS, 2, 0.2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Slicer clocks
+# ------------------------------------------------------------------------------
+
+def test_clock_phase_of_the_settled_edge():
+    rises = [0.26e-9, 1.236e-9, 2.236e-9]
+    assert blockmeas.clock_phase(rises, 1e-9, 2e-12) == pytest.approx(0.236e-9)
+    assert blockmeas.clock_phase([0.745e-9, 1.745e-9], 1e-9, 2e-12) == pytest.approx(0.745e-9)
+    assert blockmeas.clock_phase([3.5e-9, 5.5e-9], 2e-9, 2e-12) == pytest.approx(1.5e-9)
+
+
+def test_clock_phase_refuses_a_missing_or_garbled_edge():
+    with pytest.raises(ValueError, match="not one period"):
+        blockmeas.clock_phase([0.236e-9, 2.236e-9], 1e-9, 2e-12)
+    with pytest.raises(ValueError, match="not one period"):
+        blockmeas.clock_phase([0.236e-9, 0.745e-9], 1e-9, 2e-12)
+    with pytest.raises(ValueError, match="two or more"):
+        blockmeas.clock_phase([0.236e-9], 1e-9, 2e-12)
+    with pytest.raises(ValueError, match="rise"):
+        blockmeas.clock_phase([1.236e-9, 0.236e-9], 1e-9, 2e-12)
+    with pytest.raises(ValueError, match="NaN"):
+        blockmeas.clock_phase([0.236e-9, np.nan], 1e-9, 2e-12)
+    with pytest.raises(ValueError, match="positive"):
+        blockmeas.clock_phase([0.236e-9, 1.236e-9], 0.0, 2e-12)
+
+
+def clock_record(path, sclk_phase, sclkb_phase, missing=None):
+    t = np.arange(0.0, 3.1e-9, 1e-12)
+    lines = [" time v(sclk) v(sclkb)"]
+    waves = []
+    for phase in (sclk_phase, sclkb_phase):
+        within = (t - phase) % 1e-9
+        wave = np.where(within < 0.5e-9, 1.2, 0.0)
+        if missing is not None and phase == missing:
+            wave[(t > 1.6e-9) & (t < 2.3e-9)] = 0.0
+        waves.append(wave)
+    lines += [f" {a:.7e} {b:.7e} {c:.7e}" for a, b, c in zip(t, *waves)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_clock_phases_keep_each_clock_apart(tmp_path):
+    path = tmp_path / "clocks.txt"
+    clock_record(path, 0.236e-9, 0.745e-9)
+    assert blocks.clock_phases(path, 1.2) == pytest.approx([0.236e-9, 0.745e-9], abs=2e-12)
+    clock_record(path, 0.745e-9, 0.236e-9)
+    assert blocks.clock_phases(path, 1.2) == pytest.approx([0.745e-9, 0.236e-9], abs=2e-12)
+    clock_record(path, 0.236e-9, 0.24e-9)
+    assert blocks.clock_phases(path, 1.2) == pytest.approx([0.236e-9, 0.24e-9], abs=2e-12)
+
+
+def test_clock_phases_refuse_a_missing_edge(tmp_path):
+    path = tmp_path / "clocks.txt"
+    clock_record(path, 0.236e-9, 0.745e-9, missing=0.745e-9)
+    with pytest.raises(spice.SpiceError, match="sclkb"):
+        blocks.clock_phases(path, 1.2)
+    path.write_text(" time v(sclk) v(sclkb)\n 0 0 1.2\n 1e-9 1.2 x\n 2e-9 0 1.2\n")
+    with pytest.raises(ValueError, match="not a number"):
+        blocks.clock_phases(path, 1.2)
+
+
+def captured_wave(decision_bits, phase, cycles, period=1e-9, delay=100e-12):
+    """Flop output that takes the decision of cycle k at the clock edge of
+    cycle k + 1."""
+    t = np.arange(0.0, cycles * period + 0.2e-9, 1e-12)
+    clock = np.where(((t - phase) % period) < 0.5 * period, 1.2, 0.0)
+    clock[t < phase] = 0.0
+    captured = np.zeros_like(t)
+    for cycle, bit in enumerate(decision_bits):
+        captured[t >= phase + (cycle + 1) * period + delay] = 1.2 * bit
+    return t, clock, captured
+
+
+def test_resolved_levels_score_each_cycle_by_its_sign():
+    cycles = 9
+    right = [1, 0, 1, 0, 1, 0, 1, 0, 1]
+    t, clock, captured = captured_wave(right, 0.745e-9, cycles)
+    assert list(blocks.resolved_levels(t, clock, captured, 1.2, cycles)) == [True] * 5
+    wrong = [1, 0, 1, 1, 1, 0, 1, 0, 1]
+    t, clock, captured = captured_wave(wrong, 0.236e-9, cycles)
+    assert list(blocks.resolved_levels(t, clock, captured, 1.2, cycles)) == [True, False, True, True, True]
+    flipped = [0, 1, 0, 1, 0, 1, 0, 1, 0]
+    t, clock, captured = captured_wave(flipped, 0.5e-9, cycles)
+    assert not any(blocks.resolved_levels(t, clock, captured, 1.2, cycles))
+
+
+def test_resolved_levels_refuse_a_missing_clock_edge():
+    cycles = 9
+    t, clock, captured = captured_wave([1, 0] * 4 + [1], 0.236e-9, cycles)
+    clock[(t > 3e-9) & (t < 4e-9)] = 0.0
+    with pytest.raises(spice.SpiceError, match="edges"):
+        blocks.resolved_levels(t, clock, captured, 1.2, cycles)

@@ -161,6 +161,21 @@ def trip_point(trials):
     return 0.5 * (max(zeros) + min(ones))
 
 
+def clock_phase(rises, period, tolerance):
+    """Time of the last rising edge within its period. The last two edges
+    must lie one period apart within tolerance, so that a clock still
+    settling from its start or missing an edge sets no phase."""
+    rises = _edges(rises, "clock edges")
+    if not (period > 0 and tolerance > 0):
+        raise ValueError("period and tolerance must be positive")
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} clock edges, where two or more are needed")
+    spacing = rises[-1] - rises[-2]
+    if abs(spacing - period) > tolerance:
+        raise ValueError(f"the last two clock edges lie {spacing:.4g} s apart, not one period")
+    return float(rises[-1] - period * np.floor(rises[-1] / period))
+
+
 def flop_bits(t, q, decisions, captures, level, lead):
     """Bit that a capture flop holds for each decision edge: its output q
     read lead before the capture edge that follows the one taking the

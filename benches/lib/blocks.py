@@ -51,12 +51,15 @@ WAKE_WINDOW  = 1.5e-6
 WAKE_SETTLED = 1e-3
 
 # Slicer searches
-TRIAL_SPAN   = 0.05
-TRIAL_STEPS  = 11
-LEVEL_TOP    = 40e-3
-LEVEL_STEPS  = 31           # three to an octave, down to 40 uV
-WARM_CYCLES  = 2
-CAPTURE_LEAD = 30e-12
+TRIAL_SPAN      = 0.05
+TRIAL_STEPS     = 11
+TRIAL_STOP      = 3.1e-9
+LEVEL_TOP       = 40e-3
+LEVEL_STEPS     = 31        # three to an octave, down to 40 uV
+LEVEL_EDGE      = 20e-12
+WARM_CYCLES     = 2
+CAPTURE_LEAD    = 30e-12
+PHASE_TOLERANCE = 2e-12
 
 OUTPUT_SETTINGS = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
 
@@ -501,29 +504,30 @@ def vref_wake(corner, folder, vref_code, trim, middle):
 # ------------------------------------------------------------------------------
 # Slicer pair
 # ------------------------------------------------------------------------------
+# Each slicer is searched and scored on the edges its own clock has, one slicer
+# after the other, so that a clkb in the wrong phase still gives figures that
+# the link model can judge.
 
-def slicer_deck(corner, trips, stair):
+SLICERS = (("rise", "v(sclk)"), ("fall", "v(sclkb)"))
+
+
+def slicer_deck(corner, trial, stair):
     """Slicer pair clocked by the strobe buffer, data through the 20 ohm of
-    line and ODT, reference through the ladder's tap resistance. Data holds
-    trips[0] + stair about each clk rise and trips[1] + stair about each clkb
-    rise. The rx_gear flops take each output on the next edge of its own
-    clock."""
+    line and ODT, reference through the ladder's tap resistance. Data sits
+    trial + stair above the reference. The rx_gear flops take each output on
+    the next edge of its own clock."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     level = VREF_SHARE * vddq
     lines = preamble(corner, "* slicer pair offset and resolution")
-    lines += [f"Vvdd vdd 0 {vdd}", f".param trial_rise = {trips[0]:.6g}", f".param trial_fall = {trips[1]:.6g}"]
+    lines += [f"Vvdd vdd 0 {vdd}", f".param trial = {trial:.6g}"]
     lines += stimulus.clock("ck", "strobe", CLOCK, 0.1e-9, vdd)
     lines += [
         "Xbuf strobe sclk sclkb vdd 0 strobe_buffer",
         "Csclk sclk 0 12f",
         "Csclkb sclkb 0 12f",
-        # Select steers the data between the two trial levels, half a clock
-        # apart, so one run serves both slicers.
-        "Vselect select 0 pulse(0 1 0.55n 20p 20p 0.48n 1n)",
         f"Bstair stair 0 {stimulus.pwl_value(stair)}",
         f"Vref ref_source 0 {level:.6g}",
-        "Bdata in_source 0 V = v(ref_source) + (1 - v(select)) * {trial_rise} + v(select) * {trial_fall}"
-        " + v(stair)",
+        "Bdata in_source 0 V = v(ref_source) + {trial} + v(stair)",
         "Rin in_source in 20",
         "Cpad in 0 0.8p",
         "Rref ref_source ref 12k",
@@ -536,49 +540,41 @@ def slicer_deck(corner, trips, stair):
 
 
 def offset_deck(corner):
-    lines = slicer_deck(corner, (0.0, 0.0), [(0.0, 0.0)])
+    """Bisection of each slicer's trip point with the data level held over
+    the whole run, so that every decision sees it wherever its clock edge
+    falls. The first trial also writes both clocks."""
+    lines = slicer_deck(corner, 0.0, [(0.0, 0.0)])
     # The search's vectors are made before any analysis, so that they sit in
     # the const plot and outlive destroy all.
-    lines += [
-        ".control",
-        f"let low_rise = {-TRIAL_SPAN}",
-        f"let high_rise = {TRIAL_SPAN}",
-        f"let low_fall = {-TRIAL_SPAN}",
-        f"let high_fall = {TRIAL_SPAN}",
-        "let step = 0",
-        "let mid_rise = 0",
-        "let mid_fall = 0",
-        "let up_rise = 0",
-        "let up_fall = 0",
-        f"while const.step < {TRIAL_STEPS}",
-        "let const.mid_rise = (const.low_rise + const.high_rise) / 2",
-        "let const.mid_fall = (const.low_fall + const.high_fall) / 2",
-        "alterparam trial_rise = $&const.mid_rise",
-        "alterparam trial_fall = $&const.mid_fall",
-        "reset",
-        "tran 5p 3.1n",
-        "let last = length(time) - 1",
-        "let const.up_rise = v(q_rise)[last] gt v(vdd)[0] / 2",
-        "let const.up_fall = v(q_fall)[last] gt v(vdd)[0] / 2",
-        "echo trial rise $&const.mid_rise $&const.up_rise",
-        "echo trial fall $&const.mid_fall $&const.up_fall",
-        "if const.up_rise",
-        "let const.high_rise = const.mid_rise",
-        "else",
-        "let const.low_rise = const.mid_rise",
-        "end",
-        "if const.up_fall",
-        "let const.high_fall = const.mid_fall",
-        "else",
-        "let const.low_fall = const.mid_fall",
-        "end",
-        "destroy all",
-        "let const.step = const.step + 1",
-        "end",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += [".control", *OUTPUT_SETTINGS, "let step = 0", "let low = 0", "let high = 0", "let mid = 0",
+              "let up = 0"]
+    for slicer, _ in SLICERS:
+        lines += [
+            f"let const.low = {-TRIAL_SPAN}",
+            f"let const.high = {TRIAL_SPAN}",
+            "let const.step = 0",
+            f"while const.step < {TRIAL_STEPS}",
+            "let const.mid = (const.low + const.high) / 2",
+            "alterparam trial = $&const.mid",
+            "reset",
+            f"tran 5p {TRIAL_STOP:.6e}",
+        ]
+        if slicer == SLICERS[0][0]:
+            lines += ["if const.step eq 0", "wrdata clocks.txt v(sclk) v(sclkb)", "end"]
+        lines += [
+            "let last = length(time) - 1",
+            f"let const.up = v(q_{slicer})[last] gt v(vdd)[0] / 2",
+            f"echo trial {slicer} $&const.mid $&const.up",
+            "if const.up",
+            "let const.high = const.mid",
+            "else",
+            "let const.low = const.mid",
+            "end",
+            "destroy all",
+            "let const.step = const.step + 1",
+            "end",
+        ]
+    lines += ["quit", ".endc", ".end"]
     return finish(lines)
 
 
@@ -594,17 +590,62 @@ def overdrive_levels():
     return LEVEL_TOP * 2.0 ** (-np.arange(LEVEL_STEPS) / 3.0)
 
 
-def stair_points(levels):
-    """Signed overdrive for each clock cycle: warm-up cycles at the top level,
+def stair_points(levels, trips, own, phase):
+    """Data above the reference for the run of slicer own (0 rise, 1 fall).
+
+    Each clock cycle has a signed overdrive: warm-up cycles at the top level,
     then each level once, the sign changing every cycle so that each decision
-    follows one of the other sign."""
+    follows one of the other sign. Bits alternate between the two slicers as
+    on a read, each at its slicer's trip point plus the overdrive of its
+    cycle, and a UI long. The bits of slicer own are centred on its clock
+    edges at phase + k CLOCK.
+    """
+    if own not in (0, 1):
+        raise ValueError(f"slicer {own!r} is neither 0 nor 1")
+    if not 0 <= phase < CLOCK:
+        raise ValueError(f"clock phase {phase:g} s lies outside one period")
     schedule = [levels[0]] * WARM_CYCLES + list(levels) + [levels[0]] * 2
-    points = []
+    values = []
     for cycle, level in enumerate(schedule):
-        value = level * (1 if cycle % 2 == 0 else -1)
-        start = cycle * CLOCK + 0.05e-9
-        points += [(start, points[-1][1]), (start + 20e-12, value)] if points else [(0.0, value)]
+        sign = 1 if cycle % 2 == 0 else -1
+        values += [trips[0] + sign * level, trips[1] + sign * level]
+
+    first = phase - own * UI
+    points = [(0.0, values[0])]
+    for bit in range(1, len(values)):
+        start = first + (bit - 0.5) * UI
+        if start <= 0:
+            points = [(0.0, values[bit])]
+        else:
+            points += [(start, values[bit - 1]), (start + LEVEL_EDGE, values[bit])]
     return points, len(schedule)
+
+
+def clock_phases(path, vdd):
+    """Phase of each slicer clock's rising edge within the bench clock."""
+    wave = measure.read_wrdata(path)
+    phases = []
+    for slicer, clock in SLICERS:
+        rises = measure.crossings(wave["time"], wave[clock], 0.5 * vdd, "rise")
+        try:
+            phases.append(blockmeas.clock_phase(rises, CLOCK, PHASE_TOLERANCE))
+        except ValueError as failure:
+            raise spice.SpiceError(f"{clock} in the offset run: {failure}") from None
+    return phases
+
+
+def resolved_levels(t, clock, captured, vdd, cycles):
+    """Whether each decision of the stair's cycles came out with the sign of
+    its overdrive, from the bits that the rx_gear flop took."""
+    captures = measure.crossings(t, clock, 0.5 * vdd, "rise")
+    edges = captures[captures < (cycles - 2) * CLOCK]
+    if edges.size != cycles - 2:
+        raise spice.SpiceError(f"the slicer clock made {edges.size} edges, not {cycles - 2}")
+    bits = blockmeas.flop_bits(t, captured, edges, captures, 0.5 * vdd, CAPTURE_LEAD)
+    cycle = np.floor(edges / CLOCK).astype(int)
+    expected = (cycle % 2 == 0).astype(int)
+    scored = cycle >= WARM_CYCLES
+    return bits[scored] == expected[scored]
 
 
 def slicer(corner, folder):
@@ -612,24 +653,17 @@ def slicer(corner, folder):
     resolve in time for the rx_gear flops."""
     vdd = corner["vdd"]
     log = spice.run(offset_deck(corner), folder, "slicer_offset")
-    trips = [blockmeas.trip_point(trials(log, slicer)) for slicer in ("rise", "fall")]
+    trips = [blockmeas.trip_point(trials(log, slicer)) for slicer, _ in SLICERS]
+    phases = clock_phases(folder / "clocks.txt", vdd)
 
     levels = overdrive_levels()
-    stair, cycles = stair_points(levels)
-    probes = ["v(sclk)", "v(sclkb)", "v(captured_rise)", "v(captured_fall)"]
-    deck = slicer_deck(corner, trips, stair) + transient("5p", cycles * CLOCK + 0.2e-9, probes, "resolve.txt")
-    spice.run(finish(deck), folder, "slicer_resolve")
-    wave = measure.read_wrdata(folder / "resolve.txt")
-    t = wave["time"]
     resolved = np.ones(levels.size, dtype=bool)
-    for clock, output in (("v(sclk)", "v(captured_rise)"), ("v(sclkb)", "v(captured_fall)")):
-        captures = measure.crossings(t, wave[clock], 0.5 * vdd, "rise")
-        edges = captures[captures < (cycles - 2) * CLOCK]
-        if edges.size != cycles - 2:
-            raise spice.SpiceError(f"{clock} made {edges.size} edges, not {cycles - 2}")
-        bits = blockmeas.flop_bits(t, wave[output], edges, captures, 0.5 * vdd, CAPTURE_LEAD)
-        cycle = np.floor(edges / CLOCK).astype(int)
-        expected = (cycle % 2 == 0).astype(int)
-        scored = cycle >= WARM_CYCLES
-        resolved &= bits[scored] == expected[scored]
+    for own, ((slicer, clock), phase) in enumerate(zip(SLICERS, phases)):
+        stair, cycles = stair_points(levels, trips, own, phase)
+        output = f"v(captured_{slicer})"
+        record = f"resolve_{slicer}.txt"
+        deck = slicer_deck(corner, 0.0, stair) + transient("5p", cycles * CLOCK + 0.2e-9, [clock, output], record)
+        spice.run(finish(deck), folder, f"slicer_resolve_{slicer}")
+        wave = measure.read_wrdata(folder / record)
+        resolved &= resolved_levels(wave["time"], wave[clock], wave[output], vdd, cycles)
     return {"slicer_offset_v": trips, "slicer_min_v": blockmeas.smallest_resolved(levels, resolved)}
