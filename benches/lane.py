@@ -2,8 +2,6 @@
 # ==============================================================================
 # lane.py: PRBS7 write and read of the slice at one corner
 # ==============================================================================
-# The codes that the logic will find on the model (segment, Vref, DQS trim, RX
-# and TX delay) are found here from short block runs at the same corner.
 
 import argparse
 import json
@@ -15,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model as link_model  # noqa: E402
 import dram        # noqa: E402
 import lanemeas    # noqa: E402
 import measure     # noqa: E402
@@ -22,7 +22,7 @@ import replay      # noqa: E402
 import spice       # noqa: E402
 import stimulus    # noqa: E402
 from code_search import (CLOCK, CLOCK_START, DRAM_VREF_SHARE, SLEW, code_bits,  # noqa: E402
-                         find_rx_delay, find_tx_delay, preamble, segment_codes, vref_codes)
+                         preamble, write_dq_phase, write_strobe_delay)
 
 WORD_PERIOD = 8 * CLOCK        # ck125
 RATES = {"2g": (500e-12, 0), "1g": (1e-9, 1)}   # UI, half_rate
@@ -353,6 +353,77 @@ def read_chain(corner, folder, codes, timing, half, stop):
 
 
 # ------------------------------------------------------------------------------
+# Codes from the link model
+# ------------------------------------------------------------------------------
+# The model bench's block runs give the parameter set, and hs_link trains the
+# logic on it. Every read and drive code of the lane comes from that run.
+
+def model_codes(corner, folder):
+    parameter_file, entries, zq, _, _ = link_model.parameter_set(corner, folder)
+    figures = link_model.hs_link(folder, "hs_link_link", "link", parameter_file)
+    suffix = "_1g" if HALF_RATE else ""
+    try:
+        if figures["zq_fail"] or figures["train_fail" + suffix]:
+            raise spice.SpiceError("ZQ or read training failed on the model")
+        codes = {"pu": int(figures["pu_code"]), "pd": int(figures["pd_code"]),
+                 "vref": int(figures["vref_code" + suffix]), "trim": int(figures["dqs_trim" + suffix]),
+                 "rx_delay": int(figures["delay_code" + suffix]), "rx_offset": int(figures["ui_offset" + suffix])}
+    except KeyError as missing:
+        raise spice.SpiceError(f"hs_link link printed no {missing}") from None
+
+    # The read steps were taken at the ZQ run's codes, so the link must agree.
+    if (codes["pu"], codes["pd"]) != (zq["pu"], zq["pd"]):
+        raise spice.SpiceError("hs_link link and hs_link zq found different segment codes")
+
+    codes["vref_v"] = float(entries["vref_dq_v"][codes["vref"]])
+    codes["trim_v"] = float(entries["vref_dqs_v"][codes["trim"]])
+    rise, fall = np.asarray(entries["read_rise_v"]), np.asarray(entries["read_fall_v"])
+    codes["high"], codes["low"] = float(rise[-1]), float(fall[-1])
+
+    # DRAM edge to the pad crossing, and to the slicer clock at the codes
+    steps = np.arange(rise.size) * entries["read_dt"]
+    arrive = measure.crossings(steps, rise, 0.5 * (codes["high"] + codes["low"]), "rise")
+    if arrive.size == 0:
+        raise spice.SpiceError("the read step never crosses the middle of the read levels")
+    dly = np.asarray(entries["dly_s"])
+    codes["channel_s"] = float(arrive[0])
+    codes["strobe_s"] = float(entries["strobe_rise_s"][codes["trim"]] + dly[codes["rx_delay"]] - dly[0])
+    return codes, figures, parameter_file, dly
+
+
+def tx_delay_code(corner, folder, codes, dly):
+    """TX DQS code a quarter clock after DQ, set open loop from the delay
+    table and one write strobe run at code 0."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        phase_job = pool.submit(write_dq_phase, corner, folder, codes, UI, HALF_RATE)
+        first_job = pool.submit(write_strobe_delay, corner, folder, codes, 0, HALF_RATE)
+        phase, first = phase_job.result(), first_job.result()
+    delays = first + dly - dly[0]
+    target, _ = lanemeas.pick_target((phase + UI / 2) % UI, UI, delays[0], delays[-1], 10e-12, 8)
+    return int(np.argmin(np.abs(delays - target)))
+
+
+def model_eye(folder, parameter_file, codes, bursts):
+    """The model's read waveform at the lane's codes, measured burst by burst
+    as the lane's read decks are."""
+    output = folder / "model_eye.txt"
+    found = link_model.hs_link(folder, "hs_link_eye", "eye", parameter_file, "--pu", codes["pu"],
+                               "--pd", codes["pd"], "--vref", codes["vref"], "--trim", codes["trim"],
+                               "--delay", codes["rx_delay"], "--rate", 1 if HALF_RATE else 2,
+                               "--out", output)
+    try:
+        first, ui = found["first_bit_s"], found["ui_s"]
+    except KeyError as missing:
+        raise spice.SpiceError(f"hs_link eye printed no {missing}") from None
+    if abs(ui - UI) > 1e-15:
+        raise spice.SpiceError(f"hs_link eye ran at a UI of {ui:g} s")
+    wave = measure.read_wrdata(output)
+    above = wave["v(dq_in)"] - wave["v(vref)"]
+    return [lanemeas.read_eye(wave["time"], above, bits, first + offset * UI, UI, 2.5e-9, 2e-12)
+            for offset, bits in bursts]
+
+
+# ------------------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------------------
 
@@ -424,8 +495,8 @@ def read_results(corner, run, half, burst, count):
     t = wave["time"]
     sent = burst[:count]
     above = wave["v(dq_in)"] - wave["v(vref)"]
-    centre, _ = lanemeas.arrival(t, above, 0.0, burst, READ_FIRST_BIT, UI, 2.5e-9, 2e-12)
-    start = READ_FIRST_BIT + centre
+    eye = lanemeas.read_eye(t, above, sent, READ_FIRST_BIT, UI, 2.5e-9, 2e-12)
+    start = eye["start"]
     window = (READ_FIRST_BIT - 4 * UI, t[-1] - 0.8e-9)
     times, decisions = [], []
     for output, clock in (("v(q_rise)", "v(sclk)"), ("v(q_fall)", "v(sclkb)")):
@@ -438,7 +509,6 @@ def read_results(corner, run, half, burst, count):
         times += list(edges)
         decisions += list(bits)
     errors, compared, first = lanemeas.indexed_compare(times, decisions, start, UI, sent)
-    eye = measure.relative_eye(t, wave["v(dq_in)"], wave["v(vref)"], start, UI, sent)
 
     # replayed lanes against this lane, on VDDQ where the termination draws
     t0 = READ_FIRST_BIT
@@ -464,21 +534,15 @@ def main():
     folder = corner["dir"]
     before = children_cpu()
 
-    # codes from block runs
-    codes = {}
-    codes["pu"], codes["pd"] = segment_codes(corner, folder / "codes")
-    codes.update(vref_codes(corner, folder / "codes", codes))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        rx = pool.submit(find_rx_delay, corner, folder / "rx_delay", codes, UI)
-        tx = pool.submit(find_tx_delay, corner, folder / "tx_delay", codes, UI, HALF_RATE)
-        codes["rx_delay"], rx_delay, rx_offset, channel_delay = rx.result()
-        codes["tx_delay"] = tx.result()
+    # codes from the logic on the model
+    codes, figures, parameter_file, dly = model_codes(corner, folder / "model")
+    codes["tx_delay"] = tx_delay_code(corner, folder / "tx_delay", codes, dly)
     setup_cpu = children_cpu() - before
 
     # write and read decks of both bursts side by side
     read_bits = np.concatenate((measure.prbs7(COMPARED), [0]))
-    rx_enable = READ_FIRST_BIT - 3 * UI + channel_delay
-    read_stop = READ_FIRST_BIT + (READ_BITS // 2 + 2) * UI + channel_delay + rx_delay + 1.5e-9
+    rx_enable = READ_FIRST_BIT - 3 * UI + codes["channel_s"]
+    read_stop = READ_FIRST_BIT + (READ_BITS // 2 + 2) * UI + codes["strobe_s"] + 1.5e-9
     run = folder / "lane"
     jobs = []
     with ThreadPoolExecutor(max_workers=2 * len(HALVES)) as pool:
@@ -508,6 +572,12 @@ def main():
     read_first = max(result["first"] for result in reads)
     eye = {"height": min(result["height"] for result in reads),
            "width_ui": min(result["width_ui"] for result in reads)}
+
+    # the model's eye on the same bursts
+    model_reads = model_eye(folder / "model", parameter_file, codes,
+                            [(first, read_bits[first:first + count]) for first, count in zip(HALF_FIRST, HALF_BITS)])
+    modelled = {"height": min(result["height"] for result in model_reads),
+                "width_ui": min(result["width_ui"] for result in model_reads)}
     (run / "eye.json").write_text(json.dumps({
         "corner": corner["name"], "ui": UI, "bits": COMPARED,
         "height_mv": 1e3 * eye["height"], "width_ui": eye["width_ui"],
@@ -527,6 +597,10 @@ def main():
         "first_write_bit": writes[0]["offset"],
         "eye_height_mv": 1e3 * eye["height"],
         "eye_width_ui": eye["width_ui"],
+        "model_eye_height_mv": 1e3 * modelled["height"],
+        "model_eye_width_ui": modelled["width_ui"],
+        "height_error_pct": lanemeas.error_pct(modelled["height"], eye["height"]),
+        "width_error_pct": lanemeas.error_pct(modelled["width_ui"], eye["width_ui"]),
         "dqs_high_ps": 1e12 * float(np.mean(dqs_high)),
         "dqs_high_min_ps": 1e12 * float(np.min(dqs_high)),
         "dqs_high_max_ps": 1e12 * float(np.max(dqs_high)),
@@ -542,10 +616,15 @@ def main():
         "vref_code": codes["vref"],
         "dqs_trim_code": codes["trim"],
         "rx_delay_code": codes["rx_delay"],
-        "rx_ui_offset": rx_offset,
+        "rx_ui_offset": codes["rx_offset"],
         "tx_delay_code": codes["tx_delay"],
         "read_high_mv": 1e3 * codes["high"],
         "read_low_mv": 1e3 * codes["low"],
+        "strobe_delay_ps": 1e12 * codes["strobe_s"],
+        "channel_delay_ps": 1e12 * codes["channel_s"],
+        "model_training_cycles": figures["training_cycles_1g" if HALF_RATE else "training_cycles"],
+        "model_idle_exit_errors": figures["idle_exit_errors"],
+        "model_idle_exit_bits": figures["idle_exit_bits"],
     }
     for name, value in report.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

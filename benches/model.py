@@ -127,9 +127,8 @@ def cpu_by_run(folder):
 # Main
 # ------------------------------------------------------------------------------
 
-def main():
-    corner = spice.corner()
-    folder = corner["dir"]
+def parameter_set(corner, folder):
+    """Block runs at the corner, written as the model's parameter file."""
     entries, codes, strobe, receiver = block_runs(corner, folder)
     missing = [name for name in CONTRACT if name not in entries]
     if missing:
@@ -139,6 +138,13 @@ def main():
     params.write(parameter_file, [(name, plain(entries[name])) for name in CONTRACT],
                  [f"hush-strobe link model parameters at {corner['name']}"
                   f" ({corner['vdd']:g} V, {corner['temp']:g} C), from block runs of this netlist"])
+    return parameter_file, entries, codes, strobe, receiver
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+    parameter_file, entries, codes, strobe, receiver = parameter_set(corner, folder)
     figures = hs_link(folder, "hs_link_link", "link", parameter_file)
 
     report = {

@@ -137,6 +137,61 @@ def test_phase_after_in_both_orders():
 
 
 # ------------------------------------------------------------------------------
+# Read eye and model error
+# ------------------------------------------------------------------------------
+
+PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 0]
+
+
+def skewed(bits, launch, delay, level=0.2, ramp=60e-12, late=40e-12, step=1e-12):
+    """NRZ of +-level with linear ramps, rising edges late against falling ones.
+    Falling edges cross zero 30 ps after the boundary, rising ones 70 ps."""
+    t = np.arange(0.0, launch + delay + len(bits) * UI + 3e-9, step)
+    v = np.full_like(t, level if bits[0] else -level)
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            edge = launch + delay + k * UI + (late if bits[k] else 0.0)
+            move = np.clip((t - edge) / ramp, 0.0, 1.0) * 2 * level
+            v += move if bits[k] else -move
+    return t, v
+
+
+@pytest.mark.parametrize("delay", [0.4e-9, 1.1e-9])
+def test_read_eye_known_height_width_start(delay):
+    t, v = skewed(PATTERN, 2e-9, delay)
+    eye = lanemeas.read_eye(t, v, PATTERN, 2e-9, UI, 2.5e-9, 2e-12)
+    assert eye["height"] == pytest.approx(0.4, abs=2e-3)
+    assert eye["width_ui"] == pytest.approx(460e-12 / UI, abs=0.011)
+    assert eye["start"] == pytest.approx(2e-9 + delay + 50e-12, abs=5e-12)
+    assert eye["score"] == len(PATTERN)
+
+
+def test_read_eye_inverted_input_is_closed():
+    t, v = skewed(PATTERN, 2e-9, 0.4e-9)
+    assert lanemeas.read_eye(t, -v, PATTERN, 2e-9, UI, 2.5e-9, 2e-12)["height"] < 0
+
+
+def test_read_eye_refuses_short_or_flat_input():
+    t, v = skewed(PATTERN, 2e-9, 0.4e-9)
+    with pytest.raises(ValueError):
+        lanemeas.read_eye(t[: t.size // 2], v[: t.size // 2], PATTERN, 2e-9, UI, 2.5e-9, 2e-12)
+    with pytest.raises(ValueError):
+        lanemeas.read_eye(t, v, [1] * len(PATTERN), 2e-9, UI, 2.5e-9, 2e-12)
+
+
+def test_error_pct_against_the_transistor_figure():
+    assert lanemeas.error_pct(0.09, 0.10) == pytest.approx(10.0)
+    assert lanemeas.error_pct(0.11, 0.10) == pytest.approx(10.0)
+    assert lanemeas.error_pct(0.10, 0.09) == pytest.approx(11.111, abs=1e-3)
+
+
+@pytest.mark.parametrize("model, transistor", [(0.1, 0.0), (0.1, -0.05), (float("nan"), 0.1), (0.1, float("inf"))])
+def test_error_pct_refuses_closed_or_garbled(model, transistor):
+    with pytest.raises(ValueError):
+        lanemeas.error_pct(model, transistor)
+
+
+# ------------------------------------------------------------------------------
 # Energy
 # ------------------------------------------------------------------------------
 

@@ -6,6 +6,8 @@ import re
 
 import numpy as np
 
+import measure
+
 
 # ------------------------------------------------------------------------------
 # Tables and code choice
@@ -150,6 +152,34 @@ def phase_after(reference, events, ui):
     if np.any(delays >= 1.5 * ui):
         raise ValueError("reference edges are further apart than one UI")
     return float(np.median(delays))
+
+
+# ------------------------------------------------------------------------------
+# Read eye, model against transistors
+# ------------------------------------------------------------------------------
+
+def read_eye(t, above, bits, launch, ui, longest, step):
+    """Eye of v(dq_in) - v(vref) over bits that leave the DRAM from launch.
+
+    The bit slots start where arrival puts the eye centre, so the same call
+    serves the transistor decks and the model's waveform. Returns the slot
+    start, height (V), width (UI) and arrival score.
+    """
+    centre, score = arrival(t, above, 0.0, bits, launch, ui, longest, step)
+    start = launch + centre
+    eye = measure.eye(t, above, start, ui, bits, 0.0)
+    return {"start": start, "height": eye["height"], "width_ui": eye["width_ui"], "score": score}
+
+
+def error_pct(model, transistor):
+    """Absolute difference of a model figure from the transistor figure, in
+    percent of the transistor figure, which must be positive."""
+    model, transistor = float(model), float(transistor)
+    if not (np.isfinite(model) and np.isfinite(transistor)):
+        raise ValueError("error_pct needs finite figures")
+    if transistor <= 0:
+        raise ValueError("the transistor eye is closed, so no error is defined")
+    return 100.0 * abs(model - transistor) / transistor
 
 
 # ------------------------------------------------------------------------------
