@@ -200,21 +200,21 @@ def cases(folder, bits):
             raise BenchError(f"{path}: parameter set missing")
     tt, ss, ff = sets["tt"], sets["ss"], sets["ff"]
     return [
-        ("ZQ at tt", lambda: zq_case(tt)),
-        ("ZQ at ss", lambda: zq_case(ss)),
-        ("ZQ at ff", lambda: zq_case(ff)),
-        ("ZQ pin open", lambda: zq_pin_case(tt, "open")),
-        ("ZQ pin shorted", lambda: zq_pin_case(tt, "short")),
-        ("training at 2 Gb/s, three windows", lambda: windows_case(tt)),
-        ("training at 2 Gb/s at tt, centred", lambda: centred_case(tt)),
-        ("training at 2 Gb/s at ss, centred", lambda: centred_case(ss)),
-        ("training at 2 Gb/s at ff, centred", lambda: centred_case(ff)),
-        ("UI offset three at ss", lambda: offset_three_case(ss)),
-        ("1 Gb/s window at ff", lambda: slow_rate_case(ff)),
-        ("training with a dead DQ", lambda: dead_dq_case(tt)),
-        ("idle exit at both rates", lambda: idle_exit_case(tt, bits)),
-        ("2, 1, 2 Gb/s without training", lambda: rate_change_case(tt)),
-        ("register access", lambda: register_case(tt)),
+        ("ZQ at tt",                          "zq_tt",          lambda: zq_case(tt)),
+        ("ZQ at ss",                          "zq_ss",          lambda: zq_case(ss)),
+        ("ZQ at ff",                          "zq_ff",          lambda: zq_case(ff)),
+        ("ZQ pin open",                       "zq_open",        lambda: zq_pin_case(tt, "open")),
+        ("ZQ pin shorted",                    "zq_short",       lambda: zq_pin_case(tt, "short")),
+        ("training at 2 Gb/s, three windows", "three_windows",  lambda: windows_case(tt)),
+        ("training at 2 Gb/s at tt, centred", "centred_tt",     lambda: centred_case(tt)),
+        ("training at 2 Gb/s at ss, centred", "centred_ss",     lambda: centred_case(ss)),
+        ("training at 2 Gb/s at ff, centred", "centred_ff",     lambda: centred_case(ff)),
+        ("UI offset three at ss",             "offset_three",   lambda: offset_three_case(ss)),
+        ("1 Gb/s window at ff",               "slow_window_ff", lambda: slow_rate_case(ff)),
+        ("training with a dead DQ",           "dead_dq",        lambda: dead_dq_case(tt)),
+        ("idle exit at both rates",           "idle_exit",      lambda: idle_exit_case(tt, bits)),
+        ("2, 1, 2 Gb/s without training",     "rate_change",    lambda: rate_change_case(tt)),
+        ("register access",                   "registers",      lambda: register_case(tt)),
     ]
 
 
@@ -234,14 +234,15 @@ def main():
     failures = 0
     scenarios = cases(Path(options.folder), options.bits)
     if options.case is not None:
-        scenarios = [(name, case) for name, case in scenarios if name == options.case]
+        scenarios = [scenario for scenario in scenarios if scenario[0] == options.case]
         if not scenarios:
             raise BenchError(f"no case named {options.case!r}")
-    for name, case in scenarios:
+    for name, key, case in scenarios:
         misses = case()
         if misses:
             failures += 1
             print(f"FAIL {name}: " + "; ".join(misses))
+        print(f"{key}_misses = {len(misses)}")
     print(f"failures = {failures}")
     print(f"cases = {len(scenarios)}")
     if options.case is not None and failures:

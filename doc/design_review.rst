@@ -96,14 +96,16 @@ a part that is still on the pending list.
      - lane bench picks its delay code by that rule and prints first_read_bit, run: after the strobe path's
        redesign the offset is 1 at tt and ff and 2 at ss, and every corner reads from bit 0; hs_ctrl unit
        testbench, run: a wider window at offset 3 is passed over for code 97; hs_train caps the offset at 2,
-       and the logic bench's case "UI offset three at ss" checks bit 0 of the burst on the model, run: pass
+       and the logic bench's case "UI offset three at ss" checks bit 0 of the burst on the model, held by the
+       row training_first_bit, run: pass
    * - S2
      - At 1 Gb/s and ff no window both opens and closes inside the delay range.
      - Training fails at 1 Gb/s
      - At 1 Gb/s one crossing is found and the code is set half a UI from it, with a code and UI offset kept
        for each rate.
      - hs_ctrl unit testbench at 1 Gb/s, run: crossing at code 134, code 224 chosen; link model at ff, run:
-       no complete window, code 182 by the crossing rule and 0 errors in 1,000,080 bits after idle exit
+       no complete window, code 182 by the crossing rule and 0 errors in 1,000,080 bits after idle exit;
+       the logic bench's case "1 Gb/s window at ff" is held by the row training_1g_window, run: pass
    * - S3
      - The idle-exit row cannot see the Vref and receiver wake-up time.
      - Errors after idle exit

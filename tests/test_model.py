@@ -189,6 +189,7 @@ def test_logic_case_alone_passes_and_unknown_case_fails():
     alone = run_logic("--case", "ZQ pin open")
     assert alone.returncode == 0
     assert "failures = 0" in alone.stdout and "cases = 1" in alone.stdout
+    assert "zq_open_misses = 0" in alone.stdout
     unknown = run_logic("--case", "no such case")
     assert unknown.returncode == 1
     assert "failures" not in unknown.stdout
@@ -203,6 +204,9 @@ def test_logic_case_alone_fails_on_a_broken_set(tmp_path):
     broken = run_logic("--folder", str(tmp_path), "--case", "ZQ at tt")
     assert broken.returncode == 1
     assert "FAIL ZQ at tt" in broken.stdout
+    misses = logic.figures("\n".join(line for line in broken.stdout.splitlines()
+                                      if not line.startswith("FAIL")))
+    assert misses["zq_tt_misses"] >= 1
 
 
 def test_nearest_code_in_both_orders():
