@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_lanemeas.py: lane timing, compare and code searches
+# test_lanemeas.py: lane timing, compare and code choice
 # ==============================================================================
 
 import sys
@@ -22,55 +22,8 @@ def square(bits, launch, delay, ui=UI, step=5e-12, tail=3e-9):
 
 
 # ------------------------------------------------------------------------------
-# Tables
+# Code choice
 # ------------------------------------------------------------------------------
-
-def test_ladder_points_reads_one_output():
-    log = "junk\nladder vref 0 0.60\nladder vref_dqs 0 0.84\nladder vref 63 1.14\nladder vref 31 0.87\n"
-    assert lanemeas.ladder_points(log, "vref") == {0: 0.60, 63: 1.14, 31: 0.87}
-    assert lanemeas.ladder_points(log, "vref_dqs") == {0: 0.84}
-
-
-@pytest.mark.parametrize("log", ["", "ladder vrefx 0 0.6\n", "ladder vref 0 nan\n"])
-def test_ladder_points_rejects_garbage(log):
-    with pytest.raises(ValueError):
-        lanemeas.ladder_points(log, "vref")
-
-
-# ------------------------------------------------------------------------------
-# Code search
-# ------------------------------------------------------------------------------
-
-def test_search_code_finds_nearest_with_few_runs():
-    calls = []
-
-    def delay(code):
-        calls.append(code)
-        return 10.0 + 3.0 * code
-
-    assert lanemeas.search_code(delay, 40.0) == (10, 40.0)
-    assert lanemeas.search_code(delay, 41.4)[0] == 10
-    assert lanemeas.search_code(delay, 41.6)[0] == 11
-    assert len(set(calls)) <= 3 * 5
-
-
-def test_search_code_bent_line_stays_bounded():
-    calls = []
-
-    def delay(code):
-        calls.append(code)
-        return code ** 3
-
-    assert lanemeas.search_code(delay, 1000.0)[0] == 10
-    assert len(set(calls)) <= 18
-
-
-def test_search_code_refuses_outside_and_falling():
-    with pytest.raises(ValueError):
-        lanemeas.search_code(lambda code: 10.0 + code, 5.0)
-    with pytest.raises(ValueError):
-        lanemeas.search_code(lambda code: 300.0 - code, 100.0)
-
 
 def test_pick_target_takes_smallest_offset():
     assert lanemeas.pick_target(0.25, 0.5, 0.6, 2.0, 0.05, 2) == (0.75, 1)

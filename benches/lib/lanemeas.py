@@ -1,8 +1,6 @@
 # ==============================================================================
-# lanemeas.py: lane-level timing, compare and code searches
+# lanemeas.py: lane-level timing, compare and code choice
 # ==============================================================================
-
-import re
 
 import numpy as np
 
@@ -10,59 +8,8 @@ import measure
 
 
 # ------------------------------------------------------------------------------
-# Tables and code choice
+# Code choice
 # ------------------------------------------------------------------------------
-
-def ladder_points(log, output):
-    """Codes visited by a ladder search, 'ladder OUTPUT CODE VOLTS' rows."""
-    rows = re.findall(rf"^ladder\s+{re.escape(output)}\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
-    if not rows:
-        raise ValueError(f"no ladder rows for {output} in the log")
-    points = {}
-    for code, volts in rows:
-        value = float(volts)
-        if not np.isfinite(value):
-            raise ValueError(f"ladder {output} code {code} is not a number")
-        points[int(float(code))] = value
-    return points
-
-
-def search_code(delay_of, target, low=0, high=255):
-    """Code whose delay is nearest target, for a delay rising with code.
-
-    Each step interpolates inside the bracket, and a step that fails to halve
-    the bracket is followed by a bisection, so a near-linear line takes four or
-    five runs and any rising one at most twice a bisection's. Returns
-    (code, delay). Raises if the target lies outside the range.
-    """
-    cache = {}
-
-    def delay(code):
-        if code not in cache:
-            cache[code] = delay_of(code)
-        return cache[code]
-
-    if delay(high) < delay(low):
-        raise ValueError("delay falls with code")
-    if not delay(low) <= target <= delay(high):
-        raise ValueError(f"target {target:.4g} outside {delay(low):.4g} .. {delay(high):.4g}")
-    lo, hi = low, high
-    interpolate = True
-    while hi - lo > 1:
-        width = hi - lo
-        if interpolate and delay(hi) > delay(lo):
-            guess = lo + (target - delay(lo)) / (delay(hi) - delay(lo)) * width
-            middle = int(min(max(round(guess), lo + 1), hi - 1))
-        else:
-            middle = (lo + hi) // 2
-        if delay(middle) < target:
-            lo = middle
-        else:
-            hi = middle
-        interpolate = (hi - lo) <= width // 2 or not interpolate
-    best = lo if abs(delay(lo) - target) <= abs(delay(hi) - target) else hi
-    return best, delay(best)
-
 
 def pick_target(phase, ui, first, last, margin, most_offsets):
     """Smallest phase + k*ui (k = 0 .. most_offsets) inside [first+margin, last]."""
