@@ -503,3 +503,15 @@ Each failure met while the slice was built is kept here with its cause and its f
   next DQS change. The ladder wakes from above (its taps rest at VDDQ with en low), so the first preamble
   fall after idle exit was lost and every first burst after idle exit read 125 bits wrong at both rates.
   The receiver output now follows the waking reference across the idle DQS level on every clk125 edge.
+
+12.7 Slicer search on one clock phase
+  With the slicer clocks tied to one phase (the slicer_clock_phase fault), the offset search stopped with
+  "the trials never bracket the trip point". A fixed Vselect pulse steered the data between the two
+  slicers' trial levels, so the fall slicer never saw its own. The offsets are now found with the level
+  held over the whole run, one slicer after the other, and the resolution runs are timed from the edges
+  that each slicer's own strobe-buffer clock makes.
+
+12.8 Slicer resolution at tt rests on a dynamic offset
+  After 12.7, slicer_min_v at tt moved from 3.15 to 1.98 mV for a 0.24 mV move of the fall trip point.
+  Only positive fall decisions fail at the alternating levels, so the figure at tt is set by a dynamic
+  offset of the fall slicer of 1.6 to 2.5 mV. The figure at ss did not move. Not traced to a device.
