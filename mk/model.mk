@@ -59,3 +59,17 @@ pass-map: $(MODEL_DIR)/hs_link
 	$(MODEL_DIR)/hs_link train $(MODEL_SET) --map $(MODEL_DIR)/pass_map.txt
 	$(PYTHON) benches/pass_map_plot.py $(MODEL_DIR)/pass_map.txt doc/img/pass_map_tt.png \
 	    "2 Gb/s, link model at $$(sed -n 's/^# hush-strobe link model parameters at //p' $(MODEL_SET))"
+
+# ------------------------------------------------------------------------------
+# Read bathtub at 2 Gb/s
+# ------------------------------------------------------------------------------
+
+BATHTUB_BITS ?= 1000000
+
+.PHONY: bathtub
+
+# doc/img/bathtub_tt.png is generated here, from the tt set
+bathtub: $(MODEL_DIR)/hs_link
+	$(MODEL_DIR)/hs_link bathtub $(MODEL_SET) --bits $(BATHTUB_BITS) --out $(MODEL_DIR)/bathtub.txt
+	$(PYTHON) benches/bathtub_plot.py $(MODEL_DIR)/bathtub.txt doc/img/bathtub_tt.png \
+	    "Read bathtub (make bathtub), link model at $$(sed -n 's/^# hush-strobe link model parameters at //p' $(MODEL_SET))"

@@ -2,6 +2,7 @@
 // main.cpp: hs_link command line
 // ==============================================================================
 
+#include "bathtub.h"
 #include "harness.h"
 #include "params.h"
 #include "pass_map.h"
@@ -34,7 +35,8 @@ const char* usage =
     "       hs_link train PARAMS [--rate 2|1] [--seed N] [--dead-dq] [--most-offset N] [--map FILE]\n"
     "       hs_link rates PARAMS [--seed N] [--bits N]\n"
     "       hs_link registers PARAMS\n"
-    "       hs_link eye PARAMS --pu N --pd N --vref N --trim N --delay N --out FILE [--rate 2|1]\n";
+    "       hs_link eye PARAMS --pu N --pd N --vref N --trim N --delay N --out FILE [--rate 2|1]\n"
+    "       hs_link bathtub PARAMS [--rate 2|1] [--bits N] [--seed N] --out FILE\n";
 
 struct Options {
     std::string              command;
@@ -511,6 +513,62 @@ int command_eye(const Params& params, const Options& options)
     return 0;
 }
 
+// ------------------------------------------------------------------------------
+// Bathtub around the trained point
+// ------------------------------------------------------------------------------
+
+// Trained as by train, then swept across the UI at the trained offset, Vref
+// and trim, N counted bits a delay code
+int command_bathtub(const Params& params, const Options& options)
+{
+    long seed = options.number("seed", 1, 0, 1L << 62);
+    long rate = options.number("rate", 2, 1, 2);
+    long bits = options.number("bits", 100000, 1, 1L << 40);
+    std::string path = options.text("out");
+    Harness link(params, static_cast<uint64_t>(seed));
+    params.finish();
+
+    link.program(link.firmware_settings());
+    bool    half  = rate == 1;
+    Trained codes = bring_up(link, half);
+    if (codes.fail) {
+        print_codes("", codes);
+        std::fprintf(stderr, "hs_link: training failed, so there is no bathtub\n");
+        return 1;
+    }
+
+    TubCodes tub_codes{half, codes.delay, codes.offset, codes.vref, codes.trim};
+    Tub      tub = sweep_bathtub(link, tub_codes, bits);
+    tub.write(path, tub_codes, link.parts->noise_v, link.parts->jitter_s);
+
+    long counted = 0;
+    for (const auto& row : tub.rows) counted += row.bits;
+    double one_error = 1.0 / static_cast<double>(bits);
+
+    print_codes("", codes);
+    print("codes_per_ui", link.firmware_settings().codes_per_ui[half]);
+    print("phases", static_cast<double>(tub.rows.size()));
+    print("bits_per_phase", static_cast<double>(bits));
+    print("bits_counted", static_cast<double>(counted));
+    print("reads_refused", static_cast<double>(tub.refused));
+    print("left_closed", tub.left_closed);
+    print("right_closed", tub.right_closed);
+    print("trained_errors", static_cast<double>(tub.trained().errors));
+    print("trained_ber_estimate", tub.trained().estimate);
+    print("width_1e12_ui", tub.width(1e-12));
+    print("left_1e12_ui", tub.left_edge(1e-12));
+    print("right_1e12_ui", tub.right_edge(1e-12));
+    print("center_1e12_ui", 0.5 * (tub.left_edge(1e-12) + tub.right_edge(1e-12)));
+    print("width_1e12_integrated_ui", tub.width(1e-12, true));
+    print("trained_ber_integrated", tub.trained().integrated);
+    print("width_zero_errors_ui", tub.counted_width());
+    print("width_estimate_one_error_ui", tub.width(one_error));
+    print("noise_v_rms", link.parts->noise_v);
+    print("jitter_s_rms", link.parts->jitter_s);
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
 }  // namespace
 
 // ==============================================================================
@@ -529,6 +587,7 @@ int main(int argc, char** argv)
         if (options.command == "rates") return command_rates(params, options);
         if (options.command == "registers") return command_registers(params, options);
         if (options.command == "eye") return command_eye(params, options);
+        if (options.command == "bathtub") return command_bathtub(params, options);
         throw UsageError("unknown command " + options.command);
     } catch (const UsageError& error) {
         std::fprintf(stderr, "hs_link: %s\n%s", error.what(), usage);

@@ -2,6 +2,7 @@
 # test_model.py: C++ link model and the logic bench's parsing
 # ==============================================================================
 
+import math
 import re
 import subprocess
 import sys
@@ -13,7 +14,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 sys.path.insert(0, str(ROOT / "benches"))
+import bathtub_plot  # noqa: E402
 import logic  # noqa: E402
+import measure  # noqa: E402
 import params  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "hs_link"
@@ -238,3 +241,200 @@ def test_eye_file_has_the_known_swing_and_clock_edges(tmp_path):
     eye = measure.relative_eye(wave["time"], wave["v(dq_in)"], wave["v(vref)"], start, found["ui_s"], bits)
     assert 0.55 < eye["height"] < 0.62
     assert eye["width_ui"] > 0.8
+
+
+# ------------------------------------------------------------------------------
+# Bathtub
+# ------------------------------------------------------------------------------
+
+UI = 0.5e-9
+X_MIN = 0.01
+OFFSETS = (0.004, -0.003)
+
+
+def tail(margin, sigma):
+    return 0.5 * math.erfc(margin / (sigma * math.sqrt(2)))
+
+
+def fast_edge_set(path, noise, jitter, offsets, tau=20e-12):
+    """The known set with a 20 ps pole, settled to a microvolt half a UI after its start."""
+    entries = params.read(known_set(path, noise=noise, jitter=jitter))
+    entries["slicer_offset_v"] = list(offsets)
+    t = np.arange(0, 3e-9, 2e-12)
+    shape = np.where(t > 0.3e-9, 1 - np.exp(-np.clip(t - 0.3e-9, 0, None) / tau), 0.0)
+    entries["read_rise_v"] = 0.6 + 0.6 * shape
+    entries["read_fall_v"] = 1.2 - 0.6 * shape
+    params.write(path, list(entries.items()))
+    return path
+
+
+def run_tub(path, out, *arguments):
+    result = run("bathtub", path, "--out", out, *arguments)
+    assert result.returncode == 0, result.stderr
+    rows, header = bathtub_plot.read_tub(out)
+    return logic.figures(result.stdout), rows, header
+
+
+@pytest.fixture(scope="module")
+def tt_tub(tmp_path_factory):
+    out = tmp_path_factory.mktemp("tub") / "tub.txt"
+    return run_tub(ROOT / "tests" / "cases" / "model_tt.txt", out, "--bits", 2400)
+
+
+# Settled levels at the trained code: a one has 1.2 V - Vref - offset, a zero
+# Vref - 0.6 V + offset, and the slope there is nil, so sigma is the noise.
+# Both offsets are positive, because a pair of opposite sign would hide a
+# wrong sign on them.
+def test_bathtub_estimate_is_the_q_function_in_the_eye(tmp_path):
+    noise, offsets = 0.07, (0.03, 0.02)
+    found, rows, header = run_tub(fast_edge_set(tmp_path / "set.txt", noise, 0.0, offsets), tmp_path / "tub.txt",
+                                  "--bits", 480)
+    vref = 1.2 * (0.5 + 0.45 * found["vref_code"] / 63)
+    bits = measure.prbs7(240)
+    expected = 0.0
+    for b, bit in enumerate(bits):
+        offset = offsets[(b - int(found["ui_offset"])) % 2]
+        margin = 1.2 - vref - offset if bit else vref - 0.6 + offset
+        expected += 0.5 * (tail(margin - X_MIN, noise) + tail(margin + X_MIN, noise)) / len(bits)
+    trained = next(row for row in rows if row[1] == header["trained"])
+    assert 1e-7 < expected < 1e-3
+    assert trained[4] == pytest.approx(expected, rel=0.03)
+    assert found["trained_ber_estimate"] == pytest.approx(expected, rel=0.03)
+    assert found["trained_ber_integrated"] == pytest.approx(expected, rel=0.03)
+
+    # 7.5 ps a delay code, later with a higher code
+    for phase, code, _, _, _ in rows:
+        assert phase == pytest.approx(7.5e-12 * (code - header["trained"]) / UI, abs=1e-6)
+
+
+# Early in a bit the sample sits on its own 40 ps edge, so only the bits with
+# a transition count, each with margin and slope of the single pole.
+def test_bathtub_estimate_takes_jitter_through_the_slope(tmp_path):
+    jitter, tau = 5e-12, 40e-12
+    found, rows, header = run_tub(known_set(tmp_path / "set.txt", jitter=jitter), tmp_path / "tub.txt",
+                                  "--bits", 480)
+    vref = 1.2 * (0.5 + 0.45 * found["vref_code"] / 63)
+    trim, offset = int(found["dqs_trim"]), int(found["ui_offset"])
+    bits = measure.prbs7(240)
+    checked = 0
+    for phase, code, _, _, estimate in rows:
+        if phase > 0 or not 1e-9 < estimate < 1e-2:
+            continue
+        expected = 0.0
+        for b, bit in enumerate(bits):
+            if bit == (bits[b - 1] if b else 1):
+                continue
+            rising = (b - offset) % 2 == 0
+            strobe = 0.7e-9 + (4e-12 if rising else -4e-12) * (trim - 8)
+            settled = math.exp(-(strobe + 7.5e-12 * code - offset * UI - 0.3e-9) / tau)
+            margin = 1.2 - 0.6 * settled - vref if bit else vref - (0.6 + 0.6 * settled)
+            margin -= OFFSETS[0 if rising else 1] * (1 if bit else -1)
+            sigma = jitter * 0.6 / tau * settled
+            expected += 0.5 * (tail(margin - X_MIN, sigma) + tail(margin + X_MIN, sigma)) / len(bits)
+        assert estimate == pytest.approx(expected, rel=0.05), code
+        checked += 1
+    assert checked >= 2
+
+
+# The 40 ps pole starts with a corner, where the slope is nil just before the
+# next bit's edge, so the first-order estimate keeps its right 1e-12 edge there.
+# Taken over the jitter, each edge moves in by about Q^-1(4e-12) = 6.9 sigma_j.
+def test_bathtub_integrated_check_moves_with_jitter(tmp_path):
+    widths = {}
+    for jitter in (5e-12, 10e-12):
+        found, _, _ = run_tub(known_set(tmp_path / "set.txt", jitter=jitter), tmp_path / "tub.txt", "--bits", 240)
+        widths[jitter] = (found["width_1e12_ui"], found["width_1e12_integrated_ui"])
+    assert 0.11 < widths[5e-12][1] - widths[10e-12][1] < 0.18
+    assert widths[5e-12][1] < widths[5e-12][0]
+
+
+def test_bathtub_has_both_walls_in_order(tt_tub):
+    found, rows, header = tt_tub
+    phases = [row[0] for row in rows]
+    trained = phases.index(0.0)
+    assert found["left_closed"] == 1 and found["right_closed"] == 1
+    assert 0 < trained < len(rows) - 1
+    assert rows[0][4] >= 0.25 and rows[-1][4] >= 0.25
+    assert rows[0][2] > 0 and rows[-1][2] > 0
+    assert found["left_1e12_ui"] < -0.2 and found["right_1e12_ui"] > 0.2
+    # each wall falls towards the trained code
+    left = [row[4] for row in rows[:trained] if row[4] > 1e-12]
+    right = [row[4] for row in rows[trained + 1:] if row[4] > 1e-12]
+    assert left == sorted(left, reverse=True) and right == sorted(right)
+    assert found["width_1e12_ui"] == pytest.approx(found["right_1e12_ui"] - found["left_1e12_ui"])
+
+
+def test_bathtub_counts_no_errors_inside_the_eye(tt_tub):
+    found, rows, header = tt_tub
+    assert all(row[2] == 0 and row[3] == 2400 for row in rows if abs(row[0]) < 0.3)
+    assert found["trained_errors"] == 0
+    assert 0.6 < found["width_zero_errors_ui"] < 1.0
+
+
+# On the walls the count and the estimate see the same edges
+def test_bathtub_count_follows_the_estimate_on_the_walls(tt_tub):
+    found, rows, header = tt_tub
+    walls = [row for row in rows if 0.02 < row[4] < 0.2]
+    assert len(walls) >= 4
+    assert any(row[0] < 0 for row in walls) and any(row[0] > 0 for row in walls)
+    for phase, code, errors, bits, estimate in walls:
+        assert 0.5 < errors / bits / estimate < 2.0, code
+
+
+def test_bathtub_width_shrinks_when_sigma_doubles(tmp_path, tt_tub):
+    entries = params.read(ROOT / "tests" / "cases" / "model_tt.txt")
+    entries["noise_v_rms"] = [2 * entries["noise_v_rms"][0]]
+    entries["jitter_s_rms"] = [2 * entries["jitter_s_rms"][0]]
+    params.write(tmp_path / "double.txt", list(entries.items()))
+    doubled, _, header = run_tub(tmp_path / "double.txt", tmp_path / "tub.txt", "--bits", 240)
+    assert header["noise"] == pytest.approx(0.004) and header["jitter"] == pytest.approx(10e-12)
+    assert tt_tub[0]["width_1e12_ui"] - doubled["width_1e12_ui"] > 0.04
+
+
+def test_bathtub_refuses_a_missing_or_garbled_set(tmp_path):
+    out = tmp_path / "tub.txt"
+    missing = run("bathtub", tmp_path / "absent.txt", "--out", out)
+    assert missing.returncode == 1 and "cannot open" in missing.stderr
+    garbled = known_set(tmp_path / "set.txt")
+    garbled.write_text(re.sub(r"^(dly_s\s+\S+)\s.*$", r"\1 0.3e-9", garbled.read_text(), flags=re.M))
+    result = run("bathtub", garbled, "--out", out)
+    assert result.returncode == 1 and "not 256" in result.stderr
+    assert run("bathtub", known_set(tmp_path / "set.txt"), "--bits", 0, "--out", out).returncode == 2
+    assert run("bathtub", known_set(tmp_path / "set.txt")).returncode == 2
+    assert not out.exists()
+
+
+# ------------------------------------------------------------------------------
+# Bathtub file reader
+# ------------------------------------------------------------------------------
+
+TUB_HEADER = "# phase_ui delay_code errors bits ber_estimate; rate 2 Gb/s noise 0.002 V jitter 5e-12 s; " \
+             "trained 41 offset 2 vref 40 trim 11\n"
+
+
+def test_tub_reader_takes_the_known_rows(tmp_path):
+    path = tmp_path / "tub.txt"
+    path.write_text(TUB_HEADER + "-0.02 40 3 100 2.5e-02\n0.0 41 0 100 1e-15\n0.015 42 7 100 6e-02\n")
+    rows, header = bathtub_plot.read_tub(path)
+    assert header == {"rate": 2, "noise": 0.002, "jitter": 5e-12, "trained": 41}
+    assert rows[0] == (-0.02, 40, 3, 100, 0.025) and rows[2][2] == 7
+    bathtub_plot.main(path, tmp_path / "tub.png", "test")
+    assert (tmp_path / "tub.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "-0.02 40 3 100 2.5e-02\n0.0 41 0 100 1e-15\n",
+    TUB_HEADER.replace("trained 41", "trained x") + "-0.02 40 3 100 2.5e-02\n0.0 41 0 100 1e-15\n",
+    TUB_HEADER + "-0.02 40 3 100\n0.0 41 0 100 1e-15\n",
+    TUB_HEADER + "-0.02 40 3 100 abc\n0.0 41 0 100 1e-15\n",
+    TUB_HEADER + "-0.02 40 300 100 2.5e-02\n0.0 41 0 100 1e-15\n",
+    TUB_HEADER + "0.0 41 0 100 1e-15\n-0.02 40 3 100 2.5e-02\n",
+    TUB_HEADER + "-0.02 40 3 100 2.5e-02\n0.01 42 0 100 1e-15\n",
+    TUB_HEADER + "0.0 41 0 100 1e-15\n",
+])
+def test_tub_reader_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "tub.txt"
+    path.write_text(text)
+    with pytest.raises(bathtub_plot.TubError):
+        bathtub_plot.read_tub(path)
