@@ -155,8 +155,14 @@ on the schematics. Each corner writes the 127-bit pattern in two bursts of 64 an
 DRAM model after the pipeline fills) and reads it back in two bursts after a two-clock preamble, each burst
 in its own deck. A write deck holds the blocks that written bits pass through and the receivers idle on the
 pads. A read deck holds the drivers as the termination and the receive path, without the transmit gearbox,
-serializer or TX DQS line. Both replay the other eight lanes' die-side currents. The codes are found in the
-bench from short block runs at the same corner, as the logic will later find them on the model.
+serializer or TX DQS line. Both replay the other eight lanes' die-side currents.
+
+The lane takes its segment, Vref, DQS trim and read delay codes and its UI offset from the link model at the
+same corner. The model bench's block runs give the parameter set, and hs_ctrl finds the codes on it
+(``hs_link link``). The TX DQS code is an open-loop setting from the model's delay table and one write
+strobe run at code 0, until write training exists. The figures below are from three lane runs side by
+side (``signoff sim`` at tt, ss and ff, twelve ngspice runs on eight cores), which inflates the CPU time
+against a run alone.
 
 .. list-table::
    :header-rows: 1
@@ -177,34 +183,34 @@ bench from short block runs at the same corner, as the logic will later find the
      - 0 (127)
      - 0 (127)
    * - First read bit compared, UI offset of the read sample
-     - 0, 1
+     - 0, 2
      - 0, 2
      - 0, 1
      - bit 0, at most 2
    * - Read eye on v(dq_in) - v(vref) (mV, UI)
-     - 315, 0.885
-     - 296, 0.87
-     - 333, 0.885
+     - 318, 0.89
+     - 302, 0.895
+     - 339, 0.9
      - 150, 0.6 at ss
    * - Write DQS high time at the DRAM reference, mean (min to max) (ps)
-     - 501 (486 to 514)
-     - 489 (464 to 511)
-     - 510 (495 to 522)
+     - 511 (497 to 524)
+     - 497 (479 to 523)
+     - 516 (498 to 529)
      - 500 +- 25
    * - Write energy with one eighth of DQS (pJ/bit)
-     - 5.88
-     - 5.24
-     - 6.55
+     - 5.82
+     - 5.18
+     - 6.47
      - 20 at tt
    * - Die rail ripple during the read, eight lanes replayed (mV)
      - 29.4
-     - 29.6
-     - 30.0
+     - 29.3
+     - 29.5
      -
    * - Lane CPU time per compared bit (s)
-     - 10.9
-     - 8.9
-     - 12.8
+     - 13.1
+     - 10.7
+     - 14.2
      -
 
 The 1 Gb/s mode was run once at tt on the same decks with half_rate set (``make lane-1g``, bench lane_1g,
@@ -972,8 +978,75 @@ The training pass map at tt (link model, 2 Gb/s) is shown below, with the chosen
 
 .. image:: img/pass_map_tt.png
 
-The write path is not simulated by the model yet, and the model's eye has not been compared with the
-transistor lane's, so the model-agreement rows are open.
+The model's read eye is compared with the lane's at every corner. ``hs_link eye`` runs at the lane's codes
+on the same 127-bit pattern, noiseless and at settled references, and both eyes are taken by one routine
+on the same two bursts. The table below gives the result (bench lane, schematic, the runs of section 4).
+The write path is not simulated by the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Transistor read eye (mV, UI)
+     - 317.8, 0.89
+     - 301.6, 0.895
+     - 339.5, 0.9
+     -
+   * - Model read eye, same codes and bursts (mV, UI)
+     - 313.5, 0.9
+     - 297.7, 0.9
+     - 333.6, 0.91
+     -
+   * - Error in height / width (%)
+     - 1.36 / 1.12
+     - 1.31 / 0.56
+     - 1.74 / 1.11
+     - 20 at tt
+
+7.4 Read bathtub
+----------------
+
+The read bathtub is taken on the link model after training (``hs_link bathtub``, ``make bathtub``). The
+delay code is stepped from the trained code to both walls at the trained UI offset, Vref and trim. At each
+code 1,000,080 bits of PRBS7 are counted. The bit error ratio is also estimated from each compared bit's
+noiseless margin at the slicer, its offset included, over the noise and the jitter times the local slope.
+Both are estimates with 2 mV rms noise and 5 ps rms jitter. The table below gives the widths, from the
+committed parameter sets before their regeneration with the present slicer runs (seed 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt, 1 Gb/s
+   * - Width at an estimated BER of 1e-12 (UI)
+     - 0.758
+     - 0.762
+     - 0.745
+     - 0.890
+   * - Width with no counted error in 1,000,080 bits a code (UI)
+     - 0.798
+     - 0.783
+     - 0.784
+     - 0.902
+   * - Centre of the 1e-12 width from the trained point (UI)
+     - -0.005
+     - +0.017
+     - +0.011
+     - +0.006
+
+The estimate is first order in the jitter. On the early wall the sample sits on the bend of the bit's own
+settling edge, where the slope changes within a few sigma of the jitter, so the estimate is 1.5 to 3 times
+below the counted ratio at 10^-4 to 10^-6. Taken over the jitter's distribution instead, the 1e-12 width is
+0.004 to 0.012 UI smaller. The bathtub at tt is shown below.
+
+.. image:: img/bathtub_tt.png
 
 8 Open items
 ============

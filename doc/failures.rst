@@ -515,3 +515,13 @@ Each failure met while the slice was built is kept here with its cause and its f
   After 12.7, slicer_min_v at tt moved from 3.15 to 1.98 mV for a 0.24 mV move of the fall trip point.
   Only positive fall decisions fail at the alternating levels, so the figure at tt is set by a dynamic
   offset of the fall slicer of 1.6 to 2.5 mV. The figure at ss did not move. Not traced to a device.
+
+12.9 Bathtub wall that ignored the jitter
+  On a test set with a single-pole step, doubling the jitter left the estimated 1e-12 edge where it was.
+  The step table is flat until the next bit's edge starts, so the local slope is zero there and the jitter
+  adds no sigma. The slope-based estimate is kept, and an estimate taken over the jitter's distribution is
+  printed beside it (width_1e12_integrated_ui).
+
+12.10 Offset sign hidden by offsets of opposite sign
+  The first known-answer test of the bathtub used slicer offsets of +4 and -3 mV and still passed with the
+  offset's sign flipped. The test set now uses two positive offsets (30 and 20 mV).
