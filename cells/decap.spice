@@ -4,14 +4,16 @@
 
 .subckt decap vddq vssq
 
-* Every device runs the kit's non-quasi-static PSP (rfmode=1), so each bench
-* sees the channel resistance that the quasi-static model hides. Fingers are
-* 2 um long because that resistance grows with the square of the length.
+* Every device uses the kit's RF card (rfmode=1), whose non-quasi-static
+* channel shows the resistance that the quasi-static model hides. Fingers are
+* 2 um long because that resistance grows with the square of the length, and
+* at 2 um it moves |Z| at 1 GHz by under 0.4 %.
 
-* These devices kick the die rails at the first time step of a transient and
-* the package rings for about 10 ns, so a bench must start measuring later
-* than that. A deck of the package and nine cells with nothing else on the
-* rails fails at that first step (timestep too small).
+* The compiled model restarts its non-quasi-static charge from zero at the
+* first time point (the initial value of its idt is not passed on), so the
+* die rails jump by about 4.8 V for some 25 fs and the package rings for about
+* 10 ns. A bench must measure later than that. A deck of the package and nine
+* cells with nothing else on the rails needs gmin=1e-10 to pass that step.
 
 * ------------------------------------------------------------------------------
 * Direct capacitance

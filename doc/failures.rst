@@ -277,11 +277,16 @@ Each failure met while the slice was built is kept here with its cause and its f
   0.22 ohm), so fingers are grouped in pairs (ng=2).
 
 6.5 Start-up kick of the non-quasi-static decap (open)
-  With rfmode=1 the die rails jump at the first time step of every transient, a model artefact. One cell
-  on the package reads 4.8 V across the rails at 25 fs, and the package rings for several nanoseconds
-  (15 mV peak to peak between 2 and 4 ns, 1.2 mV between 6 and 8 ns). A deck of the package and nine
-  cells with nothing else on the rails failed with "timestep too small". The sso bench measures after the
-  ringing has died away. Not fixed in the cell.
+  With rfmode=1 the die rails jump at the first time step of every transient. One cell on the package reads
+  4.8 V across the rails at 25 fs, and the package rings for several nanoseconds (15 mV peak to peak between
+  2 and 4 ns, 1.2 mV between 6 and 8 ns). A deck of the package and nine cells with nothing else on the
+  rails failed with "timestep too small". The kit's compiled PSP restarts its non-quasi-static charge
+  states from zero at the first time point, because the initial value of its idt is not passed on, and
+  the kick grows with the number of collocation points (2.5, 4.8 and 6.1 V for swnqs 1, 5 and 9, none for
+  0). No simulator option, operating-point method or instancing avoids it, because swnqs is fixed at 5 by
+  the kit's card. A model card of the project's own with swnqs 0 would remove it and keep the decap's
+  impedance within 0.4 %, but is not taken. The decap_start bench (nine cells, gmin 1e-10) gives a peak rail
+  deviation of 2.9 to 3.1 mV from 6 to 38 ns at the three corners, where the lane's read bursts run.
 
 6.6 AC measure voided
   ``.meas ac`` with ``vm()`` voided the AC run ("no data saved") unless the nodes were saved. The decap
