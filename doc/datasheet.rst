@@ -898,14 +898,17 @@ The table below lists them.
    * - dly_s
      - Six short runs of the delay line (coarse taps from chain-node crossings, fine spans at taps 0 and 30)
    * - slicer_offset_v, slicer_min_v
-     - Slicer pair, nominal, with its clocks from the strobe buffer
+     - Slicer pair, nominal, with its clocks from the strobe buffer. The offsets are found with the data
+       held over the run, one slicer after the other, and the resolution is scored with each slicer's
+       bits centred on the edges that its own clock makes
    * - noise_v_rms, jitter_s_rms
      - Stated: 2 mV rms (four times the kT/C noise of the slicer's integrating nodes) and 5 ps rms (the
        DRAM's DQS and the strobe path together)
 
 The delay table agrees with the full sweep of the dly bench within 0.58 ps at ss and 0.48 ps at ff
-(``make delay-table-check``), and takes about 110 CPU s a corner. The model bench's block runs take 436,
-469 and 445 CPU s at tt, ss and ff, and the link about 6 CPU s. The figures below are from those runs
+(``make delay-table-check``), and takes about 110 CPU s a corner. The model bench's block runs took 531,
+601 and 595 CPU s at tt, ss and ff in ``make model-cases`` (beside other runs on the machine), and
+the link about 7 CPU s. The figures below are from those runs
 (schematic).
 
 .. list-table::
@@ -928,11 +931,11 @@ The delay table agrees with the full sweep of the dly bench within 0.58 ps at ss
      - 976
      - 507
    * - Slicer offset rise / fall, nominal (mV)
-     - 2.42 / -2.27
-     - 1.64 / 1.73
-     - 3.10 / 0.27
+     - 2.32 / -2.03
+     - 1.64 / 1.68
+     - 3.00 / 0.27
    * - Smallest overdrive resolved in time (mV)
-     - 3.15
+     - 1.98
      - 3.97
      - 0.79
 
@@ -957,17 +960,17 @@ no error rate below about 10^-6.
      - 28 / 29
      - 11 / 12
    * - 2 Gb/s: delay code, UI offset, Vref code, DQS trim
-     - 77, 2, 40, 12
-     - 31, 2, 40, 11
-     - 45, 1, 40, 9
+     - 77, 2, 40, 11
+     - 32, 2, 41, 11
+     - 45, 1, 40, 8
    * - 1 Gb/s: delay code, UI offset, Vref code, DQS trim
      - 112, 1, 40, 10
-     - 56, 1, 40, 10
-     - 182, 1, 39, 6 (crossing rule)
+     - 56, 1, 39, 10
+     - 182, 1, 39, 5 (crossing rule)
    * - Training time, 2 Gb/s / 1 Gb/s (clk125 cycles)
-     - 322,054 / 424,046
-     - 323,426 / 410,395
-     - 332,212 / 440,416
+     - 321,844 / 423,786
+     - 323,387 / 410,083
+     - 332,086 / 440,572
    * - Errors after idle exit, 2 Gb/s / 1 Gb/s (bits checked at each rate)
      - 0 / 0 (1,000,080)
      - 0 / 0 (1,000,080)
@@ -1014,8 +1017,8 @@ The read bathtub is taken on the link model after training (``hs_link bathtub``,
 delay code is stepped from the trained code to both walls at the trained UI offset, Vref and trim. At each
 code 1,000,080 bits of PRBS7 are counted. The bit error ratio is also estimated from each compared bit's
 noiseless margin at the slicer, its offset included, over the noise and the jitter times the local slope.
-Both are estimates with 2 mV rms noise and 5 ps rms jitter. The table below gives the widths, from the
-committed parameter sets before their regeneration with the present slicer runs (seed 1).
+Both are estimates with 2 mV rms noise and 5 ps rms jitter. The table below gives the widths on the
+committed parameter sets (seed 1, ``make bathtub`` at tt and ``hs_link bathtub`` at the others).
 
 .. list-table::
    :header-rows: 1
@@ -1025,26 +1028,31 @@ committed parameter sets before their regeneration with the present slicer runs 
      - ss
      - ff
      - tt, 1 Gb/s
+   * - Trained delay code
+     - 77
+     - 32
+     - 45
+     - 112
    * - Width at an estimated BER of 1e-12 (UI)
-     - 0.758
+     - 0.738
      - 0.762
-     - 0.745
-     - 0.890
+     - 0.777
+     - 0.878
    * - Width with no counted error in 1,000,080 bits a code (UI)
-     - 0.798
+     - 0.767
      - 0.783
-     - 0.784
-     - 0.902
+     - 0.826
+     - 0.894
    * - Centre of the 1e-12 width from the trained point (UI)
-     - -0.005
-     - +0.017
-     - +0.011
-     - +0.006
+     - +0.013
+     - -0.007
+     - 0.000
+     - +0.003
 
 The estimate is first order in the jitter. On the early wall the sample sits on the bend of the bit's own
 settling edge, where the slope changes within a few sigma of the jitter, so the estimate is 1.5 to 3 times
 below the counted ratio at 10^-4 to 10^-6. Taken over the jitter's distribution instead, the 1e-12 width is
-0.004 to 0.012 UI smaller. The bathtub at tt is shown below.
+0.004 to 0.012 UI smaller (0.726 UI at tt). The bathtub at tt is shown below.
 
 .. image:: img/bathtub_tt.png
 

@@ -294,6 +294,6 @@ below.
      - The circuit fault would stop moving a model row
      - The fault is planted in strobe_buffer.
      - link model with the fall strobe one UI late (unit test), run: training fails and 992,640 of
-       1,000,080 bits are wrong; the model bench on the patched cell, run at tt: its slicer run cannot
-       bracket the fall slicer's trip point and the bench stops without a figure, so the fault is not
-       entered yet
+       1,000,080 bits are wrong; the model bench on the patched cell, run at tt and ss: it ends normally,
+       training at 2 Gb/s fails, and 249,540 of 1,000,080 idle-exit bits are wrong at tt and 309,874 at ss,
+       so the fault slicer_clock_phase is entered on idle_exit
