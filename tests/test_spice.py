@@ -25,6 +25,15 @@ def test_stepping_note_after_model_debug_text_is_read():
     assert spice.fatal(text + "No. of Data Rows : 633\n") is None
 
 
+def test_dynamic_gmin_stepping_recovers_a_later_operating_point():
+    text = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+            "Warning: singular matrix:  check nodes n.x1.m1#GP and n.x2.m1#GP\n\n"
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert spice.fatal(text + "No. of Data Rows : 1\n") is None
+    unrecovered = "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node n.x1.m1#GP\n"
+    assert spice.fatal(unrecovered) == "singular matrix"
+
+
 def test_stepping_note_before_the_singular_matrix_does_not_count():
     text = "Note: Source stepping completed\nWarning: singular matrix:  check nodes n.a and n.b\n"
     assert spice.fatal(text) == "singular matrix"

@@ -21,9 +21,10 @@ FATAL = re.compile(
 
 
 # A singular matrix met while the operating point is stepped is a warning, and
-# the run is sound once ngspice reports the stepping completed. The note can
-# land mid-line, after an OSDI model's debug text on the other stream.
-STEPPING_DONE = re.compile(r"Note: (source|gmin) stepping completed", re.IGNORECASE)
+# the run is sound once ngspice reports the stepping completed (source, gmin
+# or dynamic gmin). The note can land mid-line, after an OSDI model's debug
+# text on the other stream.
+STEPPING_DONE = re.compile(r"Note: (source|gmin|dynamic gmin) stepping completed", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
