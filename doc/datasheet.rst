@@ -373,6 +373,76 @@ The block figures below come from each block's own bench, on the schematic.
      - 0.165
      - vref_split
 
+4.1 Crossed corners
+-------------------
+
+The supply and temperature ranges also allow corners that the locked three do not cover. The shortest
+bench of each block was run once at four of them (``make crossed-corners``, configuration
+``corners/crossed.toml``, schematic, outside CI): ss_cold (slow, 1.14 V, 0 C, worst-case passives),
+ff_hot_low (fast, 1.14 V, 95 C, best-case passives), ss_bcs (slow, 1.14 V, 95 C, best-case passives) and
+ff_wcs (fast, 1.26 V, 0 C, worst-case passives). The model bench covers the driver, termination, receiver,
+ladder, strobe path, delay table and slicer, the pad bench the ZQ block and the pad figures, dly_fine the
+fine steps over taps 0 to 2, and clksel the DQS clock select. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - Errors after idle exit, each rate (bits at each rate, model)
+     - 0 (1,000,080)
+     - 0 (1,000,080)
+     - 0 (1,000,080)
+     - 0 (1,000,080)
+   * - ZQ codes pull-up / pull-down
+     - 33 / 32
+     - 10 / 14
+     - 20 / 22
+     - 24 / 25
+   * - 2 Gb/s delay code, UI offset, Vref code, DQS trim
+     - 34, 2, 40, 10
+     - 92, 2, 41, 10
+     - 31, 2, 42, 14
+     - 135, 2, 39, 6
+   * - Pull-up / pull-down at 0.5 VDDQ (ohm)
+     - 40.17 / 40.27
+     - 40.82 / 41.31
+     - 40.48 / 41.18
+     - 40.32 / 40.49
+   * - Return loss (dB)
+     - 21.7
+     - 20.3
+     - 18.2
+     - 22.2
+   * - Smallest / largest fine step over taps 0 to 2 (ps)
+     - 7.3 / 20.0
+     - -1.6 / 11.4
+     - 7.7 / 12.7
+     - 1.8 / 6.6
+   * - DQS clock select duty-cycle distortion, ck1g (ps)
+     - 0.8
+     - -0.9
+     - -0.3
+     - -0.6
+   * - Smallest overdrive resolved in time (mV)
+     - 0.63
+     - 7.94
+     - 3.97
+     - 0.79
+
+Two fine-step figures fall outside what the locked corners give. At ff_hot_low the falling edge loses
+1.6 ps across the boundary from tap 1 to tap 2 and the rising edge 1.2 ps from tap 0 to tap 1, so the
+line is not monotonic there. At ss_cold the falling edge gains 20.0 ps from tap 1 to tap 2, above the
+16 ps that the specification sets at the slow corner. The fine steps themselves stay within 6 to 12 ps.
+The boundary steps on the two edges move in opposite directions from one tap to the next, and the sign
+of that skew reverses between the two corners, because the rise and fall delays of the line's inverting
+stages track temperature and supply differently. Both are listed as open. The DQS trim at ss_bcs lands
+at 14 of 15. The pad bench at ff_hot_low first stopped on a singular matrix that dynamic gmin stepping
+had already resolved, which was a fault of the run's log check, now mended.
+
 5 ZQ calibration
 ================
 

@@ -530,3 +530,18 @@ Each failure met while the slice was built is kept here with its cause and its f
 12.10 Offset sign hidden by offsets of opposite sign
   The first known-answer test of the bathtub used slicer offsets of +4 and -3 mV and still passed with the
   offset's sign flipped. The test set now uses two positive offsets (30 and 20 mV).
+
+13 Crossed corners
+==================
+
+13.1 Recovered operating point read as a failure
+  The pad bench stopped at ff_hot_low on "singular matrix". The warning came from a direct attempt at an
+  operating point that dynamic gmin stepping then resolved, but the log check knew only the source and
+  gmin stepping notes. It now also takes "Dynamic gmin stepping completed" after the warning.
+
+13.2 Fine steps across coarse boundaries at crossed corners (open)
+  At ff_hot_low the falling edge loses 1.6 ps from tap 1 to tap 2 and the rising edge 1.2 ps from tap 0 to
+  tap 1, and at ss_cold the falling edge gains 20.0 ps from tap 1 to tap 2. The boundary steps of the two
+  edges alternate from tap to tap, and the sign of that skew reverses between hot and cold, because the
+  rise and fall delays of the line's inverting stages track temperature and supply differently. Not
+  mended. A line whose taps each hold one rising and one falling transition would remove the skew.
