@@ -214,9 +214,10 @@ against a run alone.
      -
 
 The 1 Gb/s mode was run once at tt on the same decks with half_rate set (``make lane-1g``, bench lane_1g,
-schematic). It wrote and read the 127-bit pattern with no error, with a read eye of 403 mV and 0.96 UI, a
-write DQS high time of 1,006 ps (986 to 1,031 ps), 10.3 pJ/bit and 15.5 CPU seconds a compared bit, its
-codes found by the same block runs (read delay code 113 at UI offset 1, TX DQS code 73).
+schematic), on the model's 1 Gb/s codes (read delay code 112 at UI offset 1, Vref 40, DQS trim 10, TX DQS code
+76). It wrote and read the 127-bit pattern with no error, with a read eye of 403 mV and 0.96 UI (the model's
+at the same codes 400 mV and 0.96 UI), a write DQS high time of 1,014 ps (993 to 1,038 ps), 10.2 pJ/bit and
+17.7 CPU seconds a compared bit.
 
 The write DQS high time is held by a row of the project's own. At ss v(vref) moves with the die rails'
 common-mode bounce against the board (about +-110 mV at DQ edges, from the byte's read current through the

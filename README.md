@@ -28,21 +28,24 @@ full list of what is not met yet is `signoff/pending`.
 |---|---|---|---|---|---|
 | PRBS7 write errors at the DRAM model (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
 | PRBS7 read errors at q_rise and q_fall (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
-| First read bit compared, UI offset of the sample | 0, 1 | 0, 2 | 0, 1 | bit 0 | lane |
-| Read eye on v(dq_in) - v(vref), aggressors replayed | 315 mV, 0.885 UI | 296 mV, 0.87 UI | 333 mV, 0.885 UI | 150 mV, 0.6 UI at ss | lane |
-| Write DQS high time at the DRAM's reference, mean (min to max) | 501 (486 to 514) ps | 489 (464 to 511) ps | 510 (495 to 522) ps | 500 +- 25 ps (own row) | lane |
-| Write energy, with one eighth of DQS | 5.88 pJ/bit | 5.24 pJ/bit | 6.55 pJ/bit | 20 pJ/bit at tt | lane |
-| Die rail ripple during the read, eight lanes replayed | 29.4 mV | 29.6 mV | 30.0 mV | | lane |
+| First read bit compared, UI offset of the sample | 0, 2 | 0, 2 | 0, 1 | bit 0 | lane |
+| Read eye on v(dq_in) - v(vref), aggressors replayed | 318 mV, 0.89 UI | 302 mV, 0.895 UI | 339 mV, 0.9 UI | 150 mV, 0.6 UI at ss | lane |
+| Model's read eye at the lane's codes, error against the lane's, height / width | 1.36 / 1.12 % | 1.31 / 0.56 % | 1.74 / 1.11 % | 20 % at tt | lane, model |
+| Write DQS high time at the DRAM's reference, mean (min to max) | 511 (497 to 524) ps | 497 (479 to 523) ps | 516 (498 to 529) ps | 500 +- 25 ps (own row) | lane |
+| Write energy, with one eighth of DQS | 5.82 pJ/bit | 5.18 pJ/bit | 6.47 pJ/bit | 20 pJ/bit at tt | lane |
+| Die rail ripple during the read, eight lanes replayed | 29.4 mV | 29.3 mV | 29.5 mV | | lane |
 | Lane CPU time per compared bit (254 bits), before the write decks were trimmed | 10.9 s | 8.9 s | 12.8 s | | lane |
 | The same for the earlier lane, in the same sitting | 16.1 s | 14.2 s | 19.5 s | | lane at 5fb7c89 |
 | PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g |
-| Read eye at 1 Gb/s, DQS high time, energy | 403 mV, 0.96 UI, 1,006 ps, 10.3 pJ/bit | | | | lane_1g |
+| Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 403 mV, 0.96 UI, 0.71 / 0 %, 1,014 ps, 10.2 pJ/bit | | | | lane_1g |
 | ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
 | Driver pull-up / pull-down / termination at 0.5 VDDQ after ZQ, DQ and DQS | 40.07 / 40.84 / 40.07 ohm | 40.73 / 40.76 / 40.73 ohm | 40.85 / 41.37 / 40.85 ohm | 36 to 44 ohm | pad |
 | Worst return loss up to 1 GHz at the DQ pad, receive mode, 40 ohm | 21.26 dB | 20.86 dB | 21.19 dB | 14 dB | pad |
 | Errors after idle exit, 2 Gb/s / 1 Gb/s, no retraining (bits at each rate), model | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 (10^6) | model |
-| Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model | 77, 2, 40, 12 | 31, 2, 40, 11 | 45, 1, 40, 9 | | model |
+| Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model | 77, 2, 40, 11 | 32, 2, 41, 11 | 45, 1, 40, 8 | | model |
+| Read bathtub width at an estimated BER of 1e-12, model | 0.738 UI | 0.762 UI | 0.777 UI | | bathtub |
 | Logic bench cases passed, model sets of tt, ss and ff | 14 of 15 | | | 8 cases, 0 failures | logic |
+| Training at ss with a window at UI offset three; at 1 Gb/s and ff, misses | 0; 0 | | | 0 (own rows) | logic |
 | Unknown output bits after reset, Icarus | 0 of 620 | | | 0 | reset |
 | Write DQS high time, clean 1 GHz clock, no package | 507.7 ps | 496.7 ps | 508.6 ps | | wduty |
 | VDDQ to VSSQ noise, byte toggling PRBS7 | 50.6 mV | 47.8 mV | 54.3 mV | 100 mV | sso |
@@ -68,7 +71,8 @@ burst in its own deck. A write deck holds tx_gear, the serializer, the TX DQS cl
 both drivers, pads and decaps, with the DQS receiver and slicer pair idle on the pads. A read deck holds both
 drivers as the termination, pads, decaps, the receivers, the RX delay line, the strobe buffer and the Vref
 ladder. Both directions replay the other eight lanes' die-side currents, each lane with its own decap. The
-codes are found in the bench from short block runs at the same corner.
+lane takes its codes from hs_ctrl trained on the link model, whose parameters come from the model bench's
+block runs at the same corner; the TX DQS code is an open-loop setting from the model's delay table.
 
 The lane takes 63 to 68 % of the earlier lane's CPU time a compared bit, against an aim of 60 %. At ss the read
 decks take 37 % of their earlier CPU time, but the write decks take 43 % more time points than before (4,920
@@ -89,8 +93,15 @@ The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's 
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
 with 2 mV rms noise and 5 ps rms jitter, and 1,000,080 error-free bits at a rate show no error rate below
 about 10^-6. The logic bench's case "training at 2 Gb/s, three windows" finds two passing windows, because
-only UI offsets 1 and 2 have a strobe edge for every bit, and it is kept as a listed miss. The 1 Gb/s lane ran once at tt in
-37 minutes (15.5 CPU seconds a compared bit).
+only UI offsets 1 and 2 have a strobe edge for every bit, and it is kept as a listed miss. The 1 Gb/s lane ran once at tt
+on the model's 1 Gb/s codes (read delay 112 at UI offset 1, TX DQS code 76), at 17.7 CPU seconds a compared bit with
+other runs on the machine.
+
+The shortest bench of each block also ran once at four crossed corners outside CI (`make crossed-corners`,
+`corners/crossed.toml`): slow and cold, fast and hot at 1.14 V, and slow or fast transistors against the other
+extreme of the passives. Idle exit on the model, the pad rows and the clock select hold at all four. The delay
+line's fine steps across a coarse boundary do not: -1.6 ps at fast, hot and low supply, and 20.0 ps at slow and
+cold, both on the falling edge from tap 1 to tap 2. Both are listed in `signoff/pending` (datasheet 4.1).
 
 The sso figures are from the sso bench with the balanced pre-driver and the non-quasi-static decap at its
 fastest slew setting. Push-out at ss misses its stretch row by 1 ps, because the pad edges are about 45 %
@@ -105,6 +116,11 @@ The read eye at tt, 127 bits in two bursts at the slicer input against the Vref 
 The read training pass map at tt on the link model, 2 Gb/s, with the chosen point (`make pass-map`):
 
 ![Training pass map at tt](doc/img/pass_map_tt.png)
+
+The read bathtub at tt on the link model, 2 Gb/s, counted over 1,000,080 bits a delay code and estimated from
+each bit's margin (`make bathtub`, estimates with 2 mV rms noise and 5 ps rms jitter):
+
+![Read bathtub at tt](doc/img/bathtub_tt.png)
 
 The channel's insertion loss (6.00 dB at 1 GHz, `make channel`):
 
@@ -124,8 +140,8 @@ Other targets: `make signoff` (the whole sign-off), `make tables`, `make channel
 `make dly-code`, `make dqs-trim`, `make vref-split`, `make strobe`, `make clock-select`, `make slicer-mc100`,
 `make zq-comparator-mc20`, `make zq-sweep`, `make pad-bench`, `make tx-bench`, `make rx-gear-tb`,
 `make rx-gear-sta`, `make hs-ctrl-tb`, `make hs-ctrl-gate-tb`, `make hs-ctrl-sta`, `make model`,
-`make logic`, `make model-cases`, `make pass-map`, `make reset`, `make delay-table-check`, `make lane-1g`
-and `make eye-plot`.
+`make logic`, `make model-cases`, `make pass-map`, `make bathtub`, `make reset`, `make delay-table-check`,
+`make lane-1g`, `make crossed-corners` (with `-k -j2`) and `make eye-plot`.
 
 The project needs these tools on the path: ngspice 45 with the kit's OSDI models, Yosys with read_slang,
 Icarus Verilog 13 (iverilog and vvp), Verilator 5 and a C++17 compiler (for the link model), OpenSTA (sta, for the timing targets), Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
