@@ -81,7 +81,7 @@ SLICE_PROBES = ["i(vm_vdd)", "i(vm_vdd_dqs)", "i(vm_vddq)", "i(vm_vssq)", "i(vm_
 WRITE_PROBES = ["v(dq_far)", "v(dqs_far)", "v(dram_dq_src)", "i(vdram_dq)", "v(dram_dqs_src)",
                 "i(vdram_dqs)"] + SLICE_PROBES
 READ_PROBES = ["v(dq)", "v(dqs)", "v(dq_in)", "v(vref)", "v(sclk)", "v(sclkb)", "v(q_rise)", "v(q_fall)",
-               "i(vm_vddq_dq)", "@brep_vddq[i]", "v(vddq_die)", "v(vssq_die)"]
+               "v(rise_new)", "v(fall_new)", "i(vm_vddq_dq)", "@brep_vddq[i]", "v(vddq_die)", "v(vssq_die)"]
 RECORD_PROBES = ["i(vm_vddq_dq)", "i(vm_vssq_dq)"]
 
 def ports(prefix, width):
@@ -97,6 +97,8 @@ IO_LEVEL = (f"Xio ser_q dqs_tx dq_oe dq_odt dqs_oe dqs_odt slew0 slew1 {ports('p
 INPUTS_LEVEL = "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd_sl 0 slice_inputs"
 RX_LEVEL = (f"Xrx dqs_rx rx_en {ports('rc', 5)} {ports('rf', 3)} {ports('v', 6)} {ports('t', 4)} vref_en"
             " sclk sclkb vref vref_dqs vdd_sl 0 vddq_sl vssq_sl slice_rx")
+CAPTURE_LEVEL = "Xcap q_rise q_fall sclk sclkb rx_en rise_new fall_new vdd_sl 0 slice_capture"
+CAPTURE_FILE = spice.ROOT / "cells/slice_capture.spice"
 
 
 def configure(rate):
@@ -310,6 +312,7 @@ def write_deck(corner, codes, replays, stop, first_bit, output):
 def read_deck(corner, codes, timing, replays, stop, output):
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* hush-strobe lane: PRBS7 read")
+    lines += [f".include {CAPTURE_FILE}"]
     lines += supplies(corner)
     lines += ["* logic stand-in: modes and codes"]
     setting = (drive_codes(codes)
@@ -320,7 +323,7 @@ def read_deck(corner, codes, timing, replays, stop, output):
     lines += held_levels(vdd, setting)
     lines += receive_controls(vdd, False, timing["rx_enable"])
 
-    lines += ["* slice levels", IO_LEVEL, INPUTS_LEVEL, RX_LEVEL]
+    lines += ["* slice levels", IO_LEVEL, INPUTS_LEVEL, RX_LEVEL, CAPTURE_LEVEL]
     lines += [
         "* channels and DRAM",
         "Xchdq dq dq_far channel",
@@ -488,27 +491,39 @@ def write_results(corner, run, half, count):
 
 
 def read_results(corner, run, half, burst, count):
-    """Decisions at q_rise and q_fall of one read deck against the first count
-    bits of its burst, the eye against the slice's Vref, and replay checks."""
+    """Decisions at rise_new and fall_new of one read deck against the first
+    count bits of its burst, the slicers' hand-off to them, the eye against the
+    slice's Vref, and replay checks."""
     vdd = corner["vdd"]
     wave = measure.read_wrdata(run / f"read_{half}.txt")
+    missing = [name for name in READ_PROBES if name not in wave]
+    if missing:
+        raise spice.SpiceError(f"read {half}: {', '.join(missing)} not in the run")
     t = wave["time"]
     sent = burst[:count]
     above = wave["v(dq_in)"] - wave["v(vref)"]
     eye = lanemeas.read_eye(t, above, sent, READ_FIRST_BIT, UI, 2.5e-9, 2e-12)
     start = eye["start"]
     window = (READ_FIRST_BIT - 4 * UI, t[-1] - 0.8e-9)
-    times, decisions = [], []
-    for output, clock in (("v(q_rise)", "v(sclk)"), ("v(q_fall)", "v(sclkb)")):
-        edges = measure.crossings(t, wave[clock], 0.5 * vdd, "rise")
-        edges = edges[(edges > window[0]) & (edges < window[1])]
-        bits = measure.slicer_bits(t, wave[output], wave[clock], 0.5 * vdd, "rise",
-                                   window[0], window[1], 0.6e-9)
-        if len(bits) != len(edges):
-            raise spice.SpiceError(f"read {half} {output}: {len(bits)} decisions for {len(edges)} clock edges")
+    times, decisions, handoff, setup, hold = [], [], 0, [], []
+    for slicer, flop, clock in (("v(q_rise)", "v(rise_new)", "v(sclk)"), ("v(q_fall)", "v(fall_new)", "v(sclkb)")):
+        try:
+            edges, bits = lanemeas.flop_decisions(t, wave[flop], wave[clock], 0.5 * vdd, window[0], window[1], 0.6e-9)
+            sliced = measure.slicer_bits(t, wave[slicer], wave[clock], 0.5 * vdd, "rise",
+                                         window[0], window[1], 0.6e-9)[:-1]
+            margins = lanemeas.capture_margins(t, wave[slicer], wave[clock], 0.5 * vdd, window[0], window[1])
+        except ValueError as failure:
+            raise spice.SpiceError(f"read {half} {flop}: {failure}") from None
+        if len(sliced) != len(bits):
+            raise spice.SpiceError(f"read {half} {flop}: {len(bits)} captures for {len(sliced)} slicer decisions")
+        handoff += int(np.sum(sliced != bits))
+        setup.append(margins[0])
+        hold.append(margins[1])
         times += list(edges)
         decisions += list(bits)
     errors, compared, first = lanemeas.indexed_compare(times, decisions, start, UI, sent)
+    if compared != count:
+        raise spice.SpiceError(f"read {half}: {compared} bits compared at the flops, {count} sent")
 
     # replayed lanes against this lane, on VDDQ where the termination draws
     t0 = READ_FIRST_BIT
@@ -526,7 +541,8 @@ def read_results(corner, run, half, burst, count):
     rail = wave["v(vddq_die)"][during] - wave["v(vssq_die)"][during]
     return {"errors": errors, "bits": compared, "first": first, "start": start,
             "height": eye["height"], "width_ui": eye["width_ui"], "lanes": lanes, "skew": skew,
-            "rail_pp": float(rail.max() - rail.min())}
+            "rail_pp": float(rail.max() - rail.min()), "handoff": handoff,
+            "setup": min(setup), "hold": min(hold)}
 
 
 def main():
@@ -546,8 +562,11 @@ def main():
     run = folder / "lane"
     jobs = []
     with ThreadPoolExecutor(max_workers=2 * len(HALVES)) as pool:
-        for half, first_bit in zip(HALVES, HALF_FIRST):
-            burst = read_bits[first_bit:first_bit + READ_BITS // 2]
+        # Each read burst carries one bit past those compared, because the
+        # strobe fall after that bit is the edge at which fall_new takes the
+        # last compared falling-edge decision.
+        for half, first_bit, count in zip(HALVES, HALF_FIRST, HALF_BITS):
+            burst = read_bits[first_bit:first_bit + count + 1]
             timing = {"rx_enable": rx_enable, "read_bits": [int(bit) for bit in burst]}
             jobs.append(pool.submit(write_chain, corner, run, codes, half))
             jobs.append(pool.submit(read_chain, corner, run, codes, timing, half, read_stop))
@@ -564,8 +583,8 @@ def main():
     energy = sum(result["energy"] for result in writes) / written
     dqs_high = np.concatenate([result["dqs_high"] for result in writes])
 
-    # read compare at the slicer outputs
-    reads = [read_results(corner, run, half, read_bits[first:first + READ_BITS // 2], count)
+    # read compare at the capture flops
+    reads = [read_results(corner, run, half, read_bits[first:first + count + 1], count)
              for half, first, count in zip(HALVES, HALF_FIRST, HALF_BITS)]
     read_errors = sum(result["errors"] for result in reads)
     bits_read = sum(result["bits"] for result in reads)
@@ -594,6 +613,9 @@ def main():
         "bits_written": written,
         "bits_read": bits_read,
         "first_read_bit": read_first,
+        "read_handoff_errors": sum(result["handoff"] for result in reads),
+        "read_setup_ps": 1e12 * min(result["setup"] for result in reads),
+        "read_hold_ps": 1e12 * min(result["hold"] for result in reads),
         "first_write_bit": writes[0]["offset"],
         "eye_height_mv": 1e3 * eye["height"],
         "eye_width_ui": eye["width_ui"],

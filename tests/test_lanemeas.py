@@ -178,3 +178,118 @@ def test_best_lag_refuses_short_or_flat():
         lanemeas.best_lag(t, np.sin(t * 1e10), t, np.sin(t * 1e10), 0.1e-9, 9e-9, 300e-12, 1e-12)
     with pytest.raises(ValueError):
         lanemeas.best_lag(t, np.ones_like(t), t, np.ones_like(t), 1e-9, 9e-9, 300e-12, 1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Capture flops
+# ------------------------------------------------------------------------------
+
+PERIOD = 1e-9
+STEP = 2e-12
+
+
+def logic(t, changes, initial, rail=1.2, edge=20e-12):
+    """Rail-to-rail wave that ramps to each (time, level) of changes."""
+    v = np.full(t.shape, float(initial))
+    for time, level in changes:
+        v = np.where(t >= time + edge, level, np.where(t > time, v + (level - v) * (t - time) / edge, v))
+    return rail * v
+
+
+def strobe(t, first, count):
+    rises = first + PERIOD * np.arange(count)
+    changes = []
+    for rise in rises:
+        changes += [(rise - 10e-12, 1), (rise + 0.5 * PERIOD - 10e-12, 0)]
+    return rises, logic(t, changes, 0)
+
+
+def capture(decisions, resolve=0.3e-9, clock_to_q=0.15e-9, stages=1):
+    """Slicer output, flop output and clock of a burst of decisions."""
+    t = np.arange(0.0, 2e-9 + (len(decisions) + 3) * PERIOD, STEP)
+    rises, clk = strobe(t, 1e-9, len(decisions) + 2)
+    resolve = np.broadcast_to(resolve, len(decisions))
+    slicer = logic(t, [(rise + delay, bit) for rise, delay, bit in zip(rises, resolve, decisions)], 0)
+    flop = logic(t, [(rise + clock_to_q, bit) for rise, bit in zip(rises[stages:], decisions)], 0)
+    return t, slicer, flop, clk, rises
+
+
+DECISIONS = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+SENT = np.array([1, 1, 0, 0, 0, 1, 1, 1, 0, 1, 1, 0, 1, 0, 0, 0])
+
+
+def read_burst(stages=1):
+    """Both flops of a burst whose bit k is decided at 1 ns + k UI, with the
+    rise flop on the even bits and the fall flop on the odd bits."""
+    t = np.arange(0.0, 2e-9 + (len(SENT) // 2 + 3) * PERIOD, STEP)
+    waves = {}
+    for name, first, bits in (("rise", 1e-9, SENT[0::2]), ("fall", 1e-9 + UI, SENT[1::2])):
+        rises, clk = strobe(t, first, len(bits) + 2)
+        flop = logic(t, [(rise + 0.15e-9, bit) for rise, bit in zip(rises[stages:], bits)], 0)
+        waves[name] = (flop, clk)
+    return t, waves
+
+
+def compare_burst(t, pairs):
+    times, decisions = [], []
+    for flop, clk in pairs:
+        edges, bits = lanemeas.flop_decisions(t, flop, clk, 0.6, 0.5e-9, t[-1] - 0.8e-9, 0.6e-9)
+        times += list(edges)
+        decisions += list(bits)
+    return lanemeas.indexed_compare(times, decisions, 1e-9 - 0.25 * UI, UI, SENT)
+
+
+def test_flop_decisions_carry_previous_edge():
+    t, _, flop, clk, rises = capture(DECISIONS)
+    edges, bits = lanemeas.flop_decisions(t, flop, clk, 0.6, 0.5e-9, t[-1] - 0.8e-9, 0.6e-9)
+    assert len(edges) == len(DECISIONS) + 1
+    assert edges == pytest.approx(rises[:len(edges)], abs=3e-12)
+    assert list(bits[:len(DECISIONS)]) == DECISIONS
+
+
+def test_burst_compares_at_flops():
+    t, waves = read_burst()
+    assert compare_burst(t, [waves["rise"], waves["fall"]]) == (0, len(SENT), 0)
+
+
+@pytest.mark.parametrize("stages", [0, 2])
+def test_burst_catches_one_edge_shift(stages):
+    t, waves = read_burst(stages)
+    errors, _, _ = compare_burst(t, [waves["rise"], waves["fall"]])
+    assert errors >= 4
+
+
+def test_burst_catches_swapped_clocks():
+    t, waves = read_burst()
+    (rise, clk), (fall, clkb) = waves["rise"], waves["fall"]
+    errors, _, _ = compare_burst(t, [(rise, clkb), (fall, clk)])
+    assert errors >= 4
+
+
+def test_flop_decisions_refuse_bad_outputs():
+    t, _, flop, clk, _ = capture(DECISIONS)
+    stuck = np.full(t.shape, 0.6)
+    with pytest.raises(ValueError):
+        lanemeas.flop_decisions(t, stuck, clk, 0.6, 0.5e-9, t[-1] - 0.8e-9, 0.6e-9)
+    garbled = flop.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        lanemeas.flop_decisions(t, garbled, clk, 0.6, 0.5e-9, t[-1] - 0.8e-9, 0.6e-9)
+    with pytest.raises(ValueError):
+        lanemeas.flop_decisions(t, flop, clk, 0.6, 0.5e-9, 1.2e-9, 0.6e-9)
+
+
+@pytest.mark.parametrize("slow", [1, 7])
+def test_capture_margins_take_slowest_decision(slow):
+    resolve = np.full(len(DECISIONS), 0.3e-9)
+    resolve[slow] = 0.45e-9
+    t, slicer, _, clk, _ = capture(DECISIONS, resolve=resolve)
+    setup, hold = lanemeas.capture_margins(t, slicer, clk, 0.6, 0.5e-9, t[-1] - 0.8e-9)
+    assert setup == pytest.approx(PERIOD - 0.45e-9 - 10e-12, abs=4e-12)
+    assert hold == pytest.approx(0.3e-9 + 10e-12, abs=4e-12)
+
+
+def test_capture_margins_need_a_change():
+    t, _, _, clk, _ = capture(DECISIONS)
+    with pytest.raises(ValueError):
+        lanemeas.capture_margins(t, np.zeros(t.shape), clk, 0.6, 0.5e-9, t[-1] - 0.8e-9)

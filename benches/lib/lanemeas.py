@@ -168,3 +168,46 @@ def best_lag(t, a, t_other, b, t0, t1, most, step):
         second = np.interp(grid + lag, t_other, b)
         scores.append(np.dot(first, second - second.mean()))
     return float(lags[int(np.argmax(scores))])
+
+
+# ------------------------------------------------------------------------------
+# Capture flops behind the slicers
+# ------------------------------------------------------------------------------
+
+def flop_decisions(t, q, clk, level, t_start, t_stop, settle):
+    """Decisions held by a capture flop, each with the clock edge that took it
+    at the slicer.
+
+    The flop takes the slicer's decision of edge k at edge k + 1, so the value
+    read settle after edge k + 1 belongs to edge k, and the last edge in the
+    window carries no decision. Returns (edge times, bits).
+    """
+    bits = measure.slicer_bits(t, q, clk, level, "rise", t_start, t_stop, settle)
+    edges = measure.crossings(t, clk, level, "rise")
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    if len(bits) != len(edges):
+        raise ValueError(f"{len(bits)} flop outputs for {len(edges)} clock edges")
+    if len(edges) < 2:
+        raise ValueError("a capture needs two clock edges in the window")
+    return edges[:-1], bits[1:]
+
+
+def capture_margins(t, d, clk, level, t_start, t_stop):
+    """Smallest setup and hold of a flop's D against its clock rises.
+
+    Each D change between two rises inside the window is timed to the rise
+    after it (setup) and from the rise before it (hold). Returns (setup, hold)
+    in seconds.
+    """
+    edges = measure.crossings(t, clk, level, "rise")
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    if len(edges) < 2:
+        raise ValueError("margins need two clock edges in the window")
+    changes = measure.crossings(t, d, level, "both")
+    changes = changes[(changes > edges[0]) & (changes < edges[-1])]
+    if changes.size == 0:
+        raise ValueError("D does not change between the clock edges")
+    after = np.searchsorted(edges, changes, side="right")
+    setup = edges[after] - changes
+    hold = changes - edges[after - 1]
+    return float(setup.min()), float(hold.min())
