@@ -28,11 +28,11 @@ WORD_PERIOD = 8 * CLOCK        # ck125
 RATES = {"2g": (500e-12, 0), "1g": (1e-9, 1)}   # UI, half_rate
 
 WRITE_SKIP = 2
-READ_BITS = 128
 COMPARED = 127
 HALVES = ("a", "b")
 HALF_FIRST = (0, 64)           # first pattern bit of each half
 HALF_BITS = (64, 63)           # pattern bits compared in each half
+TRAILING_BITS = 2              # read bits sent past the compared ones, PRBS7 continued
 
 
 # ------------------------------------------------------------------------------
@@ -556,17 +556,17 @@ def main():
     setup_cpu = children_cpu() - before
 
     # write and read decks of both bursts side by side
-    read_bits = np.concatenate((measure.prbs7(COMPARED), [0]))
+    read_bits = measure.prbs7(COMPARED + TRAILING_BITS)
     rx_enable = READ_FIRST_BIT - 3 * UI + codes["channel_s"]
-    read_stop = READ_FIRST_BIT + (READ_BITS // 2 + 2) * UI + codes["strobe_s"] + 1.5e-9
+    read_stop = READ_FIRST_BIT + (HALF_BITS[0] + TRAILING_BITS + 2) * UI + codes["strobe_s"] + 1.5e-9
     run = folder / "lane"
     jobs = []
     with ThreadPoolExecutor(max_workers=2 * len(HALVES)) as pool:
-        # Each read burst carries one bit past those compared, because the
-        # strobe fall after that bit is the edge at which fall_new takes the
-        # last compared falling-edge decision.
+        # Each read burst runs on past its compared bits, so the last decision
+        # of either phase is captured on a strobe edge of the burst itself and
+        # not on the return to termination.
         for half, first_bit, count in zip(HALVES, HALF_FIRST, HALF_BITS):
-            burst = read_bits[first_bit:first_bit + count + 1]
+            burst = read_bits[first_bit:first_bit + count + TRAILING_BITS]
             timing = {"rx_enable": rx_enable, "read_bits": [int(bit) for bit in burst]}
             jobs.append(pool.submit(write_chain, corner, run, codes, half))
             jobs.append(pool.submit(read_chain, corner, run, codes, timing, half, read_stop))
@@ -584,7 +584,7 @@ def main():
     dqs_high = np.concatenate([result["dqs_high"] for result in writes])
 
     # read compare at the capture flops
-    reads = [read_results(corner, run, half, read_bits[first:first + count + 1], count)
+    reads = [read_results(corner, run, half, read_bits[first:first + count + TRAILING_BITS], count)
              for half, first, count in zip(HALVES, HALF_FIRST, HALF_BITS)]
     read_errors = sum(result["errors"] for result in reads)
     bits_read = sum(result["bits"] for result in reads)
