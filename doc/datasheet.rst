@@ -177,7 +177,7 @@ against a run alone.
      - 0 (127)
      - 0 (127)
      - 0 (127)
-   * - Read errors at q_rise and q_fall (bits compared)
+   * - Read errors at rise_new and fall_new (bits compared)
      - 0 (127)
      - 0 (127)
      - 0 (127)
@@ -636,6 +636,36 @@ below, with the slicers' 412 ps resolve time as the input delay of q_rise and q_
 The last word of a burst reaches the FIFO only if 8 more strobe bits follow it, because the postamble gives
 no further edge of either slicer clock. hs_ctrl must follow a read with a further read until rx_gear
 flushes on the postamble.
+
+In the lane's read decks, rx_gear's first stage is simulated as the kit's standard cells
+(``cells/slice_capture.spice``): rise_new and fall_new with the flops on their outputs, all four of rx_gear's
+flop clocks on each strobe clock, and estimated wires. Read bits are compared at rise_new and fall_new, each
+output mapped to the strobe edge whose decision it carries. The table below gives the margins at the capture
+flops over the read (bench lane, schematic). The flop itself needs about 160 ps of setup at ss (a standalone
+run of the cell driven by kit inverters at 1 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Smallest setup left at rise_new and fall_new (ps)
+     - 715
+     - 599
+     - 775
+   * - Smallest time from a flop clock to the next slicer output change (ps)
+     - 173
+     - 245
+     - 130
+   * - Flop outputs differing from the slicer's decision
+     - 0
+     - 0
+     - 0
+
+rx_gear's clock pins slow the strobe buffer's clkb stage, so clkb rises 15 to 19 ps later against clk than
+without them.
 
 6.2 Slice controller
 --------------------

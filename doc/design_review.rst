@@ -274,8 +274,10 @@ below.
      - Degrades margin
      - Each slicer output is captured on the next edge of its own clock, and the SDC's input delay is the
        412 ps resolve time.
-     - rx_gear testbench on the RTL and the netlist, run: 216 words at both rates and every UI offset; the
-       capture flops are not in the read decks yet
+     - rx_gear testbench on the RTL and the netlist, run: 216 words at both rates and every UI offset; lane
+       bench with rise_new and fall_new in the read decks, run: 0 errors in 127 bits at tt, ss and ff, no flop
+       output differing from its slicer decision, and at least 599 ps of setup left (ss), where a standalone
+       run of the flop at ss needs about 160 ps
    * - P3
      - The slicer's systematic offset may fail the 5 mV row before any layout.
      - Would block slicer_systematic_offset

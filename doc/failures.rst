@@ -531,6 +531,12 @@ Each failure met while the slice was built is kept here with its cause and its f
   The first known-answer test of the bathtub used slicer offsets of +4 and -3 mV and still passed with the
   offset's sign flipped. The test set now uses two positive offsets (30 and 20 mV).
 
+12.11 Last falling-edge decision of a read burst not captured
+  With 64 bits in a burst, bit 63 is decided on the last DQS fall. The postamble holds DQS low and the
+  return to termination gives only one more clk rise, so fall_new would never take bit 63 and only 126
+  bits would be compared at the capture flops. Each read burst of the lane now runs two PRBS7 bits past
+  its compared bits, so every compared decision is captured on a strobe edge within its burst.
+
 13 Crossed corners
 ==================
 

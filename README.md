@@ -27,7 +27,7 @@ full list of what is not met yet is `signoff/pending`.
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 write errors at the DRAM model (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
-| PRBS7 read errors at q_rise and q_fall (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
+| PRBS7 read errors at rx_gear's capture flops rise_new and fall_new (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
 | First read bit compared, UI offset of the sample | 0, 2 | 0, 2 | 0, 1 | bit 0 | lane |
 | Read eye on v(dq_in) - v(vref), aggressors replayed | 318 mV, 0.89 UI | 302 mV, 0.895 UI | 339 mV, 0.9 UI | 150 mV, 0.6 UI at ss | lane |
 | Model's read eye at the lane's codes, error against the lane's, height / width | 1.36 / 1.12 % | 1.31 / 0.56 % | 1.74 / 1.11 % | 20 % at tt | lane, model |
@@ -69,8 +69,8 @@ machine, so the two CPU figures a corner are from one sitting under the same loa
 Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits and reads it back in two bursts, each
 burst in its own deck. A write deck holds tx_gear, the serializer, the TX DQS clock select and delay line,
 both drivers, pads and decaps, with the DQS receiver and slicer pair idle on the pads. A read deck holds both
-drivers as the termination, pads, decaps, the receivers, the RX delay line, the strobe buffer and the Vref
-ladder. Both directions replay the other eight lanes' die-side currents, each lane with its own decap. The
+drivers as the termination, pads, decaps, the receivers, the RX delay line, the strobe buffer, the Vref
+ladder and rx_gear's capture flops as the kit's standard cells. Both directions replay the other eight lanes' die-side currents, each lane with its own decap. The
 lane takes its codes from hs_ctrl trained on the link model, whose parameters come from the model bench's
 block runs at the same corner; the TX DQS code is an open-loop setting from the model's delay table.
 
