@@ -99,6 +99,13 @@ RX_LEVEL = (f"Xrx dqs_rx rx_en {ports('rc', 5)} {ports('rf', 3)} {ports('v', 6)}
             " sclk sclkb vref vref_dqs vdd_sl 0 vddq_sl vssq_sl slice_rx")
 CAPTURE_LEVEL = "Xcap q_rise q_fall sclk sclkb rx_en rise_new fall_new vdd_sl 0 slice_capture"
 CAPTURE_FILE = spice.ROOT / "cells/slice_capture.spice"
+CHANNELS = [
+    "* channels and DRAM",
+    "Xchdq dq dq_far channel",
+    "Xchdqs dqs dqs_far channel",
+    "Xdramdq dq_far dram_dq_src dram_pin",
+    "Xdramdqs dqs_far dram_dqs_src dram_pin",
+]
 
 
 def configure(rate):
@@ -297,12 +304,7 @@ def write_deck(corner, codes, replays, stop, first_bit, output):
     lines += stimulus.held("vref", "vref", codes["vref_v"]) + stimulus.held("vrefdqs", "vref_dqs", codes["trim_v"])
 
     lines += ["* slice levels", TX_LEVEL, IO_LEVEL, INPUTS_LEVEL]
-    lines += [
-        "* channels and DRAM",
-        "Xchdq dq dq_far channel",
-        "Xchdqs dqs dqs_far channel",
-        "Xdramdq dq_far dram_dq_src dram_pin",
-        "Xdramdqs dqs_far dram_dqs_src dram_pin",
+    lines += CHANNELS + [
         dram.odt_source("dram_dq", "dram_dq_src", vddq),
         dram.odt_source("dram_dqs", "dram_dqs_src", vddq),
     ]
@@ -324,12 +326,7 @@ def read_deck(corner, codes, timing, replays, stop, output):
     lines += receive_controls(vdd, False, timing["rx_enable"])
 
     lines += ["* slice levels", IO_LEVEL, INPUTS_LEVEL, RX_LEVEL, CAPTURE_LEVEL]
-    lines += [
-        "* channels and DRAM",
-        "Xchdq dq dq_far channel",
-        "Xchdqs dqs dqs_far channel",
-        "Xdramdq dq_far dram_dq_src dram_pin",
-        "Xdramdqs dqs_far dram_dqs_src dram_pin",
+    lines += CHANNELS + [
         dram.read_sources(list(timing["read_bits"]), READ_FIRST_BIT, UI, vddq, "dram_dq_src", "dram_dqs_src"),
     ]
     return finish(lines + replays, stop, READ_PROBES, output)

@@ -40,15 +40,7 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def preamble(corner, title):
-    lines = [
-        title,
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        f".include {spice.kit_stdcells()}",
-    ]
-    if "sg13g2_esd" not in Path(corner["header"]).read_text():
-        lines.append(f".include {spice.kit_esd()}")
-    lines += [f".include {ROOT / path}" for path in LEVELS + BENCH_MODELS]
+    lines = spice.opening(corner, title, LEVELS + BENCH_MODELS)
 
     # The direct operating point of nine lanes met a singular matrix that gmin
     # stepping then solved, so the sso decks go to gmin stepping at once.

@@ -53,3 +53,28 @@ def test_other_fatal_lines_still_count():
     assert spice.fatal(STEPPED + "doAnalyses: TRAN:  Timestep too small\n").lower() == "timestep too small"
     assert spice.fatal("Error: unknown subckt: x1 foo\n") is not None
     assert spice.fatal(".meas tran clk when v(a)=1 failed!\n measure  clk failed\n") is not None
+
+
+def test_opening_adds_the_esd_library_only_where_the_header_lacks_it(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".lib cornerMOSlv.lib mos_tt\n")
+    with_esd = tmp_path / "esd.spice"
+    with_esd.write_text(".include /kit/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_esd.lib\n")
+    netlist = tmp_path / "cells.spice"
+
+    lines = spice.opening({"header": bare, "netlist": netlist}, "* title", ["cells/a.spice", "b.spice"])
+    assert lines[0] == "* title"
+    assert lines[1:3] == [f".include {bare}", f".include {netlist}"]
+    assert sum("sg13g2_esd.lib" in line for line in lines) == 1
+    assert lines[-2:] == [f".include {spice.ROOT / 'cells/a.spice'}", f".include {spice.ROOT / 'b.spice'}"]
+
+    lines = spice.opening({"header": with_esd, "netlist": netlist}, "* title", [])
+    assert not any("sg13g2_esd.lib" in line for line in lines)
+
+
+def test_opening_fails_on_a_missing_header(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    import pytest
+    with pytest.raises(OSError):
+        spice.opening({"header": tmp_path / "none.spice", "netlist": tmp_path / "c"}, "* t", [])

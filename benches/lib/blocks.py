@@ -201,23 +201,26 @@ def step_pair(name, dt, rise, fall):
     return {f"{name}_dt": dt, f"{name}_rise_v": rise, f"{name}_fall_v": fall}
 
 
+def pad_to_dram(corner, data):
+    """The DQ driver from data, its pad with the slicer pair on it, and the
+    channel to the DRAM pin, whose source node src the caller drives."""
+    lines = [
+        driver(data, "dq", "vddq", "0"),
+        "Xpad dq vddq 0 pad_esd",
+        "Rw dq dq_in 15",
+        "Cw dq_in 0 30f",
+    ]
+    lines += slicer_inputs(corner["vdd"], VREF_SHARE * corner["vddq"])
+    return lines + ["Xch dq far channel", "Xdram far src dram_pin"]
+
+
 def read_step_deck(corner, codes):
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* read step responses at the controller pad")
     lines += supplies(corner)
     lines += held(vdd, [("d", 0)] + driver_setting(codes, 0, 1))
-    lines += [
-        driver("d", "dq", "vddq", "0"),
-        "Xpad dq vddq 0 pad_esd",
-        "Rw dq dq_in 15",
-        "Cw dq_in 0 30f",
-    ]
-    lines += slicer_inputs(vdd, VREF_SHARE * vddq)
-    lines += [
-        "Xch dq far channel",
-        "Xdram far src dram_pin",
-        steps_pwl("dram", "src", [READ_EDGE, READ_EDGE + READ_WINDOW], vddq),
-    ]
+    lines += pad_to_dram(corner, "d")
+    lines.append(steps_pwl("dram", "src", [READ_EDGE, READ_EDGE + READ_WINDOW], vddq))
     return finish(lines + transient("2p", READ_EDGE + 2 * READ_WINDOW, ["v(dq_in)"], "read_step.txt"))
 
 
@@ -244,17 +247,9 @@ def write_step_deck(corner, codes, rise_at, fall_at, stop):
     lines += [
         "Xser " + " ".join(f"d_{bit}" for bit in range(8)) + " ck250 ck500 ck1g ser_q vdd 0 serializer",
         "Cserq ser_q 0 10f",
-        driver("ser_q", "dq", "vddq", "0"),
-        "Xpad dq vddq 0 pad_esd",
-        "Rw dq dq_in 15",
-        "Cw dq_in 0 30f",
     ]
-    lines += slicer_inputs(vdd, VREF_SHARE * vddq)
-    lines += [
-        "Xch dq far channel",
-        "Xdram far src dram_pin",
-        dram.odt_source("dram", "src", vddq),
-    ]
+    lines += pad_to_dram(corner, "ser_q")
+    lines.append(dram.odt_source("dram", "src", vddq))
     return finish(lines + transient("2p", stop, ["v(ser_q)", "v(far)"], "write_step.txt"))
 
 

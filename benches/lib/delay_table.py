@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import crossings, read_wrdata  # noqa: E402
+from measure import crossings, read_wrdata, steps as signed_steps  # noqa: E402
 import spice                                # noqa: E402
 
 COARSE = 32
@@ -75,14 +75,9 @@ def build_table(coarse, taps, fine):
 def steps(table):
     """Smallest and largest step between adjacent codes, with the upper code
     of each: (smallest, code, largest, code)."""
-    table = np.asarray(table, dtype=float)
-    if table.ndim != 1 or table.size < 2:
-        raise ValueError("steps need at least two delays")
-    if not np.all(np.isfinite(table)):
-        raise ValueError("delays hold NaN or infinity")
-    difference = np.diff(table)
-    low, high = int(np.argmin(difference)), int(np.argmax(difference))
-    return float(difference[low]), low + 1, float(difference[high]), high + 1
+    smallest, largest = signed_steps(table)
+    difference = np.diff(np.asarray(table, dtype=float))
+    return smallest, int(np.argmin(difference)) + 1, largest, int(np.argmax(difference)) + 1
 
 
 def largest_difference(table, reference):

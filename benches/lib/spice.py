@@ -75,6 +75,21 @@ def kit_esd():
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_esd.lib"
 
 
+def opening(corner, title, paths):
+    """Title and includes of a deck at the corner: signoff's header and cells,
+    the kit's standard cells, its ESD library where the header lacks it, and
+    the project's files in paths."""
+    lines = [
+        title,
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        f".include {kit_stdcells()}",
+    ]
+    if "sg13g2_esd" not in Path(corner["header"]).read_text():
+        lines.append(f".include {kit_esd()}")
+    return lines + [f".include {ROOT / path}" for path in paths]
+
+
 # ------------------------------------------------------------------------------
 # One run
 # ------------------------------------------------------------------------------

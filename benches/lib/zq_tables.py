@@ -34,16 +34,7 @@ class TableError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def preamble(corner, title, levels=LEVELS):
-    lines = [
-        title,
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        f".include {spice.kit_stdcells()}",
-    ]
-    if "sg13g2_esd" not in Path(corner["header"]).read_text():
-        lines.append(f".include {spice.kit_esd()}")
-    lines += [f".include {ROOT / path}" for path in levels]
-    return lines + [""]
+    return spice.opening(corner, title, levels) + [""]
 
 
 def bits(code):
