@@ -1161,7 +1161,11 @@ below the counted ratio at 10^-4 to 10^-6. Taken over the jitter's distribution 
 ============
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their
-reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the lane
-on the codes that the logic finds on the model and the comparison of the model's eye with the lane's, the
-three-window case of the logic bench, the slicer layout, the flow, and the open cases of the strobe path's
-review (S6, S8 and S10).
+reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the
+three-window case of the logic bench, the slicer layout, the flow, the open cases of the strobe path's
+review (S6, S8 and S10), the delay line's fine steps across a coarse boundary at the crossed corners
+(section 4.1), and rx_gear's last word of a burst, which needs a following read.
+
+The TX DQS code is set open loop from the model's delay table, which is measured on the RX line. At tt it
+came out 6 codes (about 46 ps) below a search on the TX line itself in an earlier run of the lane, and the
+writes still passed at every corner. Write training or a table of the TX line would remove the difference.
