@@ -161,8 +161,8 @@ The lane takes its segment, Vref, DQS trim and read delay codes and its UI offse
 same corner. The model bench's block runs give the parameter set, and hs_ctrl finds the codes on it
 (``hs_link link``). The TX DQS code is an open-loop setting from the model's delay table and one write
 strobe run at code 0, until write training exists. The figures below are from three lane runs side by
-side (``signoff sim`` at tt, ss and ff, twelve ngspice runs on eight cores), which inflates the CPU time
-against a run alone.
+side with three runs of the earlier lane (``signoff sim`` at tt, ss and ff, up to 24 ngspice runs on eight
+cores), which inflates the CPU time against a run alone.
 
 .. list-table::
    :header-rows: 1
@@ -188,9 +188,9 @@ against a run alone.
      - 0, 1
      - bit 0, at most 2
    * - Read eye on v(dq_in) - v(vref) (mV, UI)
-     - 318, 0.89
-     - 302, 0.895
-     - 339, 0.9
+     - 318, 0.885
+     - 301, 0.89
+     - 340, 0.9
      - 150, 0.6 at ss
    * - Write DQS high time at the DRAM reference, mean (min to max) (ps)
      - 511 (497 to 524)
@@ -208,9 +208,9 @@ against a run alone.
      - 29.5
      -
    * - Lane CPU time per compared bit (s)
-     - 13.1
-     - 10.7
-     - 14.2
+     - 16.2
+     - 11.9
+     - 16.2
      -
 
 The 1 Gb/s mode was run once at tt on the same decks with half_rate set (``make lane-1g``, bench lane_1g,
@@ -1096,9 +1096,9 @@ The write path is not simulated by the model.
      - ff
      - Limit
    * - Transistor read eye (mV, UI)
-     - 317.8, 0.89
-     - 301.6, 0.895
-     - 339.5, 0.9
+     - 318.2, 0.885
+     - 301.4, 0.89
+     - 339.8, 0.9
      -
    * - Model read eye, same codes and bursts (mV, UI)
      - 313.5, 0.9
@@ -1106,9 +1106,9 @@ The write path is not simulated by the model.
      - 333.6, 0.91
      -
    * - Error in height / width (%)
-     - 1.36 / 1.12
-     - 1.31 / 0.56
-     - 1.74 / 1.11
+     - 1.50 / 1.69
+     - 1.24 / 1.12
+     - 1.84 / 1.11
      - 20 at tt
 
 7.4 Read bathtub
