@@ -81,12 +81,13 @@ pre-driver's faster pad edges add time points to the write decks, while each ite
 decks, which carry tx_gear at transistor level, take about 60 % of the lane's deck CPU. A later TX enable and
 an earlier stop took 9 % of the write decks' points off at ss.
 
-A whole `.ci/run` of commit 94557bc on a clean clone with an empty HOME, on the same 8-core machine, took
-2,329 s of wall time and 15,357 s of CPU, of which `signoff run signoff/lane.toml` took 1,994 s and 15,013 s
-and the unit tests 307 s. The lane cost 9.9, 8.8 and 11.7 CPU seconds a compared bit at tt, ss and ff in that
-run, with every bench of the sign-off side by side (11.9, 10.1 and 15.1 in the run before the write decks
-were trimmed). The model bench took 520, 520 and 534 CPU seconds of ngspice at tt, ss and ff in an earlier
-clean-clone run.
+A whole `.ci/run` of commit 1426417 on a clean clone with an empty HOME, on the same 8-core machine, took
+3,527 s of wall time and 20,940 s of CPU, of which `signoff run signoff/lane.toml` took 3,193 s and 20,596 s
+(the rows 2,505 s, the three faults 686 s) and the unit tests 297 s. That is inside the 60-minute bound by one
+minute and twice the 30-minute aim. The lane cost 13.7, 10.2 and 13.8 CPU seconds a compared bit at tt, ss and
+ff in that run, with every bench of the sign-off side by side, and its set-up (the model's block runs, the link
+and the TX strobe runs) 549, 533 and 564 CPU s. The model bench took 509, 505 and 506 CPU seconds of ngspice.
+The lane's write decks are the longest path, and the faults run after the rows.
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
