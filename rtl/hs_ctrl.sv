@@ -28,6 +28,8 @@ module hs_ctrl (
     output logic        vref_en,
     output logic [7:0]  rx_delay,
     output logic        rx_en,
+    output logic        rx_clear,
+    output logic [5:0]  rx_words,
     output logic        bias_en,
     output logic [1:0]  ui_offset,
     output logic [7:0]  tx_delay,
@@ -221,6 +223,8 @@ module hs_ctrl (
         .vref_code       (vref_code),
         .dqs_trim        (dqs_trim),
         .rx_en           (rx_en),
+        .rx_clear        (rx_clear),
+        .rx_words        (rx_words),
         .rd_req          (rd_req),
         .rx_word         (rx_word),
         .rx_word_valid   (rx_word_valid)

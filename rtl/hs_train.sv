@@ -52,6 +52,8 @@ module hs_train (
     output logic [5:0]  vref_code,
     output logic [3:0]  dqs_trim,
     output logic        rx_en,
+    output logic        rx_clear,
+    output logic [5:0]  rx_words,
     output logic        rd_req,
     input  logic [15:0] rx_word,
     input  logic        rx_word_valid
@@ -104,6 +106,8 @@ module hs_train (
     logic        idle_follow;
 
     assign words_wanted   = (burst_words == 4'd0) ? 4'd1 : burst_words;
+    assign rx_clear       = !rx_en;
+    assign rx_words       = {2'd0, words_wanted};
     assign latency_target = (rd_latency < 8'd2) ? 8'd0 : rd_latency - 8'd2;
 
     // ------------------------------------------------------------------------------

@@ -55,6 +55,8 @@ module hs_ctrl_tb;
     logic [5:0]  zq_pu, zq_pd, pu, pd, vref_code;
     logic [3:0]  dqs_trim;
     logic        vref_en, rx_en, bias_en, tx_en, dq_oe, dqs_oe, dq_odt, dqs_odt, half_rate;
+    logic        rx_clear;
+    logic [5:0]  rx_words;
     logic [7:0]  rx_delay, tx_delay;
     logic [1:0]  ui_offset;
     logic [15:0] tx_word;

@@ -53,6 +53,8 @@ module reset_tb;
     logic [5:0]  zq_pu, zq_pd, pu, pd, vref_code;
     logic [3:0]  dqs_trim;
     logic        vref_en, rx_en, bias_en, tx_en;
+    logic        rx_clear;
+    logic [5:0]  rx_words;
     logic        dq_oe, dqs_oe, dq_odt, dqs_odt, half_rate;
     logic [7:0]  rx_delay, tx_delay;
     logic [1:0]  ui_offset;
@@ -82,6 +84,8 @@ module reset_tb;
         .vref_en       (vref_en),
         .rx_delay      (rx_delay),
         .rx_en         (rx_en),
+        .rx_clear      (rx_clear),
+        .rx_words      (rx_words),
         .bias_en       (bias_en),
         .ui_offset     (ui_offset),
         .tx_delay      (tx_delay),
@@ -174,6 +178,8 @@ module reset_tb;
         inspect(phase, "hs_ctrl.vref_en",       1, vref_en);
         inspect(phase, "hs_ctrl.rx_delay",      8, rx_delay);
         inspect(phase, "hs_ctrl.rx_en",         1, rx_en);
+        inspect(phase, "hs_ctrl.rx_clear",      1, rx_clear);
+        inspect(phase, "hs_ctrl.rx_words",      6, rx_words);
         inspect(phase, "hs_ctrl.bias_en",       1, bias_en);
         inspect(phase, "hs_ctrl.ui_offset",     2, ui_offset);
         inspect(phase, "hs_ctrl.tx_delay",      8, tx_delay);
