@@ -17,12 +17,11 @@ ReadBurst Dram::read(double request_edge, double clock_period, double ui) const
     burst.bits      = Prbs7::bits(count);
     if (dead_dq) burst.bits.assign(count, 1);
 
+    // preamble, one edge a bit and the postamble toggle, then the release
     auto at = [&](double unit) { return burst.first_bit + unit * ui; };
     burst.strobe.push_back({at(-4.0), false});
-    burst.strobe.push_back({at(-2.0), true});
-    burst.strobe.push_back({at(-1.0), false});
-    for (size_t k = 0; k < count; k++) burst.strobe.push_back({at(static_cast<double>(k)), k % 2 == 0});
-    if (count % 2 == 1) burst.strobe.push_back({at(static_cast<double>(count)), false});
-    burst.strobe.push_back({at(static_cast<double>(count + (count % 2)) + 1.0), true});
+    for (long k = -2; k < static_cast<long>(count) + 2; k++)
+        burst.strobe.push_back({at(static_cast<double>(k)), k % 2 == 0});
+    burst.strobe.push_back({at(static_cast<double>(count) + 2.0), true});
     return burst;
 }

@@ -30,9 +30,10 @@ private:
     int state = 0x7F;
 };
 
-// DQS in unit intervals from bit 0: low from -4 (one clock), one toggle at
-// -2 and -1, an edge with every bit, a low postamble, then the termination
-// pulls it high again.
+// DQS in unit intervals from bit 0 of a burst of n bits: driven low from -4
+// (one clock), one toggle at -2 and -1, an edge with every bit, one more
+// toggle at n and n + 1, low for half a clock, then released at n + 2 to
+// the termination, which pulls it high. DQ is released after bit n - 1.
 struct StrobeChange {
     double time;
     bool   high;
@@ -44,6 +45,8 @@ struct ReadBurst {
     double              ui;
     std::vector<int>    bits;
     std::vector<StrobeChange> strobe;
+
+    double end() const { return first_bit + ui * static_cast<double>(bits.size()); }
 };
 
 class Dram {
@@ -51,6 +54,6 @@ public:
     ReadBurst read(double request_edge, double clock_period, double ui) const;
 
     int  latency = 8;     // clk125 cycles from rd_req to the preamble
-    int  words   = 5;     // 16-bit words in a burst
+    int  words   = 4;     // 16-bit words in a burst, exactly as asked
     bool dead_dq = false;
 };

@@ -46,7 +46,8 @@ Harness::Harness(const Params& params, uint64_t seed, bool zq_only)
     c->rx_word_valid = 0;
     gear->clk125     = 0;
     gear->rst_n      = 0;
-    gear->rx_en      = 0;
+    gear->clear      = 1;
+    gear->words      = 4;
     gear->ui_offset  = 0;
     gear->clk        = 0;
     gear->clkb       = 1;
@@ -80,6 +81,13 @@ void Harness::tick()
     Vhs_ctrl* c = control_model.get();
     c->rx_word       = gear->word;
     c->rx_word_valid = gear->word_valid;
+    if (watching && gear->word_valid) {
+        for (size_t i = 0; i < 16; i++) {
+            size_t index = 16 * static_cast<size_t>(read_words) + i;
+            if (index < watch_bits.size() && static_cast<int>((gear->word >> i) & 1) != watch_bits[index]) read_counted++;
+        }
+        read_words++;
+    }
     c->zq_q          = zq_q;
     c->clk125        = 1;
     gear->clk125     = 1;
@@ -107,7 +115,8 @@ void Harness::after_edge()
 {
     Vhs_ctrl* c = control_model.get();
 
-    gear->rx_en     = c->rx_en;
+    gear->clear     = c->rx_clear;
+    gear->words     = c->rx_words;
     gear->ui_offset = c->ui_offset;
     gear->eval();
 
@@ -134,16 +143,13 @@ void Harness::after_edge()
     bias_on = c->bias_en;
 
     if (c->rd_req) {
-        double ui = c->half_rate ? 1e-9 : 0.5e-9;
-        bursts.push_back(dram.read(now, clock_period, ui));
-        waves.emplace_back(parts->read_steps, bursts.back().first_bit, ui, bursts.back().bits);
-        for (const auto& change : bursts.back().strobe) strobe_pending.push_back(change);
-        while (bursts.size() > 2) {
-            bursts.pop_front();
-            waves.pop_front();
-        }
+        double    ui    = c->half_rate ? 1e-9 : 0.5e-9;
+        ReadBurst burst = dram.read(now, clock_period, ui);
+        if (!bursts.empty() && bursts.back().ui == ui && std::fabs(bursts.back().end() - burst.first_bit) < 0.01 * ui)
+            follow(burst);
+        else
+            start(burst);
         reads++;
-        first = FirstBit();
     }
 
     generate(now, now + clock_period);
@@ -211,8 +217,40 @@ void Harness::gate(double time)
     SlicerEvent event;
     event.rise = level;
     event.edge = time;
-    event.time = std::max(time + parts->strobe.delay(level, trim, code) + parts->jitter_s * normal(random), now);
+    event.time = std::max(time + parts->strobe.delay(level, trim, code) + parts->lag_s + parts->jitter_s * normal(random),
+                          now);
     events.push(event);
+}
+
+// ------------------------------------------------------------------------------
+// Read bursts from the DRAM
+// ------------------------------------------------------------------------------
+
+void Harness::start(const ReadBurst& burst)
+{
+    bursts.push_back(burst);
+    waves.emplace_back(parts->read_steps, burst.first_bit, burst.ui, burst.bits);
+    for (const auto& change : burst.strobe) strobe_pending.push_back(change);
+    std::stable_sort(strobe_pending.begin(), strobe_pending.end(),
+                     [](const StrobeChange& a, const StrobeChange& b) { return a.time < b.time; });
+    while (bursts.size() > 2) {
+        bursts.pop_front();
+        waves.pop_front();
+    }
+    first = FirstBit();
+}
+
+// A read whose first bit follows the last bit of the one before runs on
+// seamlessly: the earlier postamble and this preamble are never sent.
+void Harness::follow(const ReadBurst& burst)
+{
+    ReadBurst& last   = bursts.back();
+    double     margin = 0.25 * burst.ui;
+    while (!strobe_pending.empty() && strobe_pending.back().time > last.end() - margin) strobe_pending.pop_back();
+    for (const auto& change : burst.strobe)
+        if (change.time > burst.first_bit - margin) strobe_pending.push_back(change);
+    last.bits.insert(last.bits.end(), burst.bits.begin(), burst.bits.end());
+    waves.back() = BurstWave(parts->read_steps, last.first_bit, last.ui, last.bits);
 }
 
 double Harness::line(double t) const
@@ -350,12 +388,10 @@ void Harness::program(const Firmware& settings)
     set_burst(4);
 }
 
-// rx_gear writes a word eight strobe bits after its last bit, so the DRAM is
-// set one word longer than the burst the controller checks.
 void Harness::set_burst(int words)
 {
     write_register(reg::burst, words);
-    dram.words = words + 1;
+    dram.words = words;
 }
 
 bool Harness::set_idle(bool idle)
@@ -389,6 +425,12 @@ long Harness::train()
     return cycle - start;
 }
 
+bool Harness::sequence(int position)
+{
+    return (read_register(reg::sequence) >> position) & 1;
+}
+
+// The count is read once busy has fallen, so it holds this read's errors.
 bool Harness::read_once(long& errors, long& bits)
 {
     long before_reads = reads;
@@ -397,11 +439,20 @@ bool Harness::read_once(long& errors, long& bits)
         write_register(reg::prbs_errors, 0);
         before = 0;
     }
+
+    int words    = read_register(reg::burst) & 15;
+    read_words   = 0;
+    read_counted = 0;
+    watch_bits   = Prbs7::bits(16 * static_cast<size_t>(words));
+    watching     = true;
+
     control(4);
     run(2);
-    if (wait_status(bit::data_busy, false, 100000) < 0) return false;
-    if (reads == before_reads) return false;
+    long waited = wait_status(bit::data_busy, false, 100000);
+    watching    = false;
+    if (waited < 0) return false;
+    if (sequence(done::read_refused) || reads == before_reads) return false;
     errors = read_register(reg::prbs_errors) - before;
-    bits   = 16L * (read_register(reg::burst) & 15);
+    bits   = 16L * words;
     return true;
 }

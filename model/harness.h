@@ -42,6 +42,7 @@ constexpr int codes_per_ui = 0x09;
 constexpr int vref_sweep   = 0x0A;
 constexpr int sweep_option = 0x0B;
 constexpr int prbs_errors  = 0x0C;
+constexpr int sequence     = 0x0D;
 constexpr int rx_codes     = 0x10;   // plus 4 at 1 Gb/s
 constexpr int vref_codes   = 0x11;
 constexpr int window       = 0x12;
@@ -64,6 +65,16 @@ constexpr int data_busy     = 12;
 constexpr int read_timeout  = 13;
 constexpr int half_rate     = 14;
 }  // namespace bit
+
+// SEQUENCE register
+namespace done {
+constexpr int read          = 0;
+constexpr int read_refused  = 1;
+constexpr int write         = 2;
+constexpr int write_refused = 3;
+constexpr int train_refused = 4;
+constexpr int zq_refused    = 5;
+}  // namespace done
 
 // ------------------------------------------------------------------------------
 // Harness
@@ -89,6 +100,7 @@ struct LinkParts {
     double   jitter_s;
     double   bias_start_s;
     double   dq_delay_s;    // DRAM source edge to the middle of a bit's rise at the slicer
+    double   lag_s = 0.0;   // strobe lag added to every slicer clock edge
 };
 
 struct Firmware {
@@ -122,6 +134,12 @@ public:
     long     calibrate();
     long     train();
     bool     read_once(long& errors, long& bits);
+    bool     sequence(int position);
+
+    // Words that rx_gear handed over during the last read, and their bit
+    // errors against the DRAM's pattern, counted here apart from the logic
+    long read_words   = 0;
+    long read_counted = 0;
 
     // Last read as the model saw it
     struct FirstBit {
@@ -153,6 +171,8 @@ private:
     void deliver(double until);
     void generate(double from, double to);
     void receive(double time, bool high);
+    void start(const ReadBurst& burst);
+    void follow(const ReadBurst& burst);
     void gate(double time);
     double line(double t) const;
 
@@ -182,4 +202,6 @@ private:
     int    trim        = 8;
     FirstBit first;
     int    edge_index  = 0;
+    bool   watching    = false;
+    std::vector<int> watch_bits;
 };

@@ -16,6 +16,17 @@ StepPair::StepPair(const Params& params, const std::string& prefix)
     if (rise_v.size() != fall_v.size())
         throw ParamsError(params.path + ": " + prefix + "_rise_v and " + prefix + "_fall_v differ in length");
     if (!(high() > low())) throw ParamsError(params.path + ": " + prefix + " steps do not start apart");
+
+    // Each step ends where the other starts, so a rise and a fall return the
+    // line to its level. The tables end a few tenths of a millivolt apart,
+    // which would pile up over a long burst; a ramp over each table closes it.
+    double n         = static_cast<double>(rise_v.size() - 1);
+    double rise_miss = fall_v.front() - rise_v.back();
+    double fall_miss = rise_v.front() - fall_v.back();
+    for (size_t i = 1; i < rise_v.size(); i++) {
+        rise_v[i] += rise_miss * static_cast<double>(i) / n;
+        fall_v[i] += fall_miss * static_cast<double>(i) / n;
+    }
 }
 
 double StepPair::lookup(const std::vector<double>& table, double t) const

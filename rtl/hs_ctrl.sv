@@ -76,6 +76,7 @@ module hs_ctrl (
     logic [5:0]  set_vref;
     logic [3:0]  set_trim;
     logic [15:0] status;
+    logic [15:0] sequence_status;
 
     logic        zq_busy;
     logic        zq_done;
@@ -89,7 +90,9 @@ module hs_ctrl (
     logic        train_done;
     logic        train_fail;
     logic        train_timeout;
+    logic        train_refused;
     logic        read_busy;
+    logic        read_refused;
     logic        read_done;
     logic [15:0] read_errors;
     logic        read_timeout;
@@ -105,6 +108,15 @@ module hs_ctrl (
     logic        permit;
     logic        abort;
     logic        write_busy;
+    logic        line_busy;
+    logic        zq_go;
+    logic        zq_refused;
+    logic        zq_pending;
+    logic        zq_apply;
+    logic [5:0]  zq_pu_held;
+    logic [5:0]  zq_pd_held;
+    logic        write_go;
+    logic        write_refused;
 
     hs_regs registers (
         .clk            (clk125),
@@ -140,9 +152,10 @@ module hs_ctrl (
         .dqs_trim       (set_trim),
         .tx_delay       (tx_delay),
         .status         (status),
-        .zq_write       (zq_write),
-        .zq_pu          (zq_pu_found),
-        .zq_pd          (zq_pd_found),
+        .sequence_status (sequence_status),
+        .zq_write       (zq_apply),
+        .zq_pu          (zq_pu_held),
+        .zq_pd          (zq_pd_held),
         .train_write    (result_write),
         .train_delay    (result_delay),
         .train_offset   (result_offset),
@@ -158,10 +171,33 @@ module hs_ctrl (
     // ZQ calibration
     // ------------------------------------------------------------------------------
 
+    // A calibration runs on the replica beside reads and writes, and its
+    // codes reach the segments once the line is idle, because the segments
+    // are the termination during a read. It does not start while a read,
+    // write or training runs.
+    assign line_busy  = train_busy || read_busy || write_busy;
+    assign zq_go      = zq_start && !zq_busy && !zq_pending && !line_busy;
+    assign zq_refused = zq_start && !zq_go;
+    assign zq_apply   = zq_pending && !line_busy;
+
+    always_ff @(posedge clk125 or negedge rst_n) begin
+        if (!rst_n) begin
+            zq_pending <= 1'b0;
+            zq_pu_held <= '0;
+            zq_pd_held <= '0;
+        end else if (zq_write) begin
+            zq_pending <= 1'b1;
+            zq_pu_held <= zq_pu_found;
+            zq_pd_held <= zq_pd_found;
+        end else if (zq_apply) begin
+            zq_pending <= 1'b0;
+        end
+    end
+
     hs_zq calibration (
         .clk          (clk125),
         .rst_n        (rst_n),
-        .start        (zq_start),
+        .start        (zq_go),
         .settle       (zq_settle),
         .pd_hold      (pd),
         .zq_sel       (zq_sel),
@@ -186,10 +222,12 @@ module hs_ctrl (
     hs_train training (
         .clk             (clk125),
         .rst_n           (rst_n),
-        .train_start     (train_start && !write_busy),
-        .read_start      (read_start && !write_busy),
+        .train_start     (train_start),
+        .read_start      (read_start),
         .abort           (abort),
         .permit          (permit),
+        .blocked         (write_busy),
+        .half_rate       (rate),
         .vref_wait       (vref_wait),
         .rd_latency      (rd_latency),
         .burst_words     (burst_words),
@@ -207,7 +245,9 @@ module hs_ctrl (
         .train_done      (train_done),
         .train_fail      (train_fail),
         .train_timeout   (train_timeout),
+        .train_refused   (train_refused),
         .read_busy       (read_busy),
+        .read_refused    (read_refused),
         .read_done       (read_done),
         .read_errors     (read_errors),
         .read_timeout    (read_timeout),
@@ -334,6 +374,10 @@ module hs_ctrl (
     logic [15:0] pattern_word;
 
     assign write_busy   = write_state != WRITE_IDLE;
+
+    // A training or read start in the same cycle wins over a write
+    assign write_go      = write_start && permit && !line_busy && !train_start && !read_start;
+    assign write_refused = write_start && !write_go;
     assign words_wanted = (burst_words == 4'd0) ? 4'd1 : burst_words;
     assign word_step    = write_state == WRITE_DATA && (!half_rate || second_half);
     assign word_last    = word_step && words_sent + 4'd1 == words_wanted;
@@ -369,7 +413,7 @@ module hs_ctrl (
             end else begin
                 case (write_state)
                     WRITE_IDLE: begin
-                        if (write_start && permit && !train_busy && !read_busy) begin
+                        if (write_go) begin
                             wr_req      <= 1'b1;
                             write_count <= 8'd1;
                             write_state <= WRITE_LATENCY;
@@ -405,17 +449,77 @@ module hs_ctrl (
     // Status
     // ==============================================================================
 
+    // Done flags stay set until the next accepted start. A refused start sets
+    // its done flag and its refused flag, and leaves a running sequence alone.
+    logic read_done_seen;
+    logic write_done_seen;
+    logic read_refused_seen;
+    logic write_refused_seen;
+    logic train_refused_seen;
+    logic zq_refused_seen;
+    logic write_end;
+    logic train_refused_now;
+    logic read_refused_now;
+
+    assign write_end         = write_state == WRITE_DATA && word_last;
+    assign train_refused_now = line_busy || !permit;
+    assign read_refused_now  = line_busy || !permit || train_start;
+
     always_ff @(posedge clk125 or negedge rst_n) begin
         if (!rst_n) begin
-            zq_done_seen    <= 1'b0;
-            train_done_seen <= 1'b0;
+            zq_done_seen       <= 1'b0;
+            train_done_seen    <= 1'b0;
+            read_done_seen     <= 1'b0;
+            write_done_seen    <= 1'b0;
+            read_refused_seen  <= 1'b0;
+            write_refused_seen <= 1'b0;
+            train_refused_seen <= 1'b0;
+            zq_refused_seen    <= 1'b0;
         end else begin
-            if (zq_start)        zq_done_seen <= 1'b0;
-            else if (zq_done)    zq_done_seen <= 1'b1;
-            if (train_start)     train_done_seen <= 1'b0;
-            else if (train_done) train_done_seen <= 1'b1;
+            if (zq_go) begin
+                zq_done_seen    <= 1'b0;
+                zq_refused_seen <= 1'b0;
+            end else begin
+                if ((zq_done && !zq_write) || zq_apply || (zq_refused && !zq_busy && !zq_pending))
+                    zq_done_seen <= 1'b1;
+                if (zq_refused) zq_refused_seen <= 1'b1;
+            end
+
+            if (train_start && !train_refused_now) begin
+                train_done_seen    <= 1'b0;
+                train_refused_seen <= 1'b0;
+            end else begin
+                if (train_done) train_done_seen <= 1'b1;
+                if (train_refused) train_refused_seen <= 1'b1;
+            end
+
+            if (read_start && !read_refused_now) begin
+                read_done_seen    <= 1'b0;
+                read_refused_seen <= 1'b0;
+            end else begin
+                if (read_done || (read_refused && !read_busy)) read_done_seen <= 1'b1;
+                if (read_refused) read_refused_seen <= 1'b1;
+            end
+
+            if (write_go) begin
+                write_done_seen    <= 1'b0;
+                write_refused_seen <= 1'b0;
+            end else begin
+                if (write_end || (write_refused && !write_busy)) write_done_seen <= 1'b1;
+                if (write_refused) write_refused_seen <= 1'b1;
+            end
         end
     end
+
+    assign sequence_status = {
+        10'd0,
+        zq_refused_seen,
+        train_refused_seen,
+        write_refused_seen,
+        write_done_seen,
+        read_refused_seen,
+        read_done_seen
+    };
 
     assign status = {
         1'b0,
@@ -433,7 +537,7 @@ module hs_ctrl (
         zq_timeout,
         zq_fail,
         zq_done_seen,
-        zq_busy
+        zq_busy || zq_pending
     };
 
 endmodule

@@ -46,6 +46,7 @@ module hs_regs (
 
     // Hardware updates
     input  logic [15:0] status,
+    input  logic [15:0] sequence_status,
     input  logic        zq_write,
     input  logic [5:0]  zq_pu,
     input  logic [5:0]  zq_pd,
@@ -77,6 +78,7 @@ module hs_regs (
     localparam logic [4:0] VREF_SWEEP   = 5'h0A;
     localparam logic [4:0] SWEEP_OPTION = 5'h0B;
     localparam logic [4:0] PRBS_ERRORS  = 5'h0C;
+    localparam logic [4:0] SEQUENCE     = 5'h0D;
     localparam logic [4:0] RATE_CODES   = 5'h10;   // 0x10 to 0x13 at 2 Gb/s, 0x14 to 0x17 at 1 Gb/s
 
     // ------------------------------------------------------------------------------
@@ -246,6 +248,7 @@ module hs_regs (
             VREF_SWEEP:   reg_rdata = {2'd0, vref_last, 2'd0, vref_first};
             SWEEP_OPTION: reg_rdata = {6'd0, most_offset, 2'd0, vref_step};
             PRBS_ERRORS:  reg_rdata = error_count;
+            SEQUENCE:     reg_rdata = sequence_status;
             default: begin
                 if (reg_addr[4:3] == RATE_CODES[4:3]) begin
                     case (field)

@@ -11,6 +11,8 @@ module hs_train (
     input  logic        read_start,
     input  logic        abort,
     input  logic        permit,
+    input  logic        blocked,
+    input  logic        half_rate,
 
     // Settings
     input  logic [15:0] vref_wait,
@@ -34,7 +36,9 @@ module hs_train (
     output logic        train_done,
     output logic        train_fail,
     output logic        train_timeout,
+    output logic        train_refused,
     output logic        read_busy,
+    output logic        read_refused,
     output logic        read_done,
     output logic [15:0] read_errors,
     output logic        read_timeout,
@@ -90,10 +94,17 @@ module hs_train (
     logic [1:0]  launch_offset;
     logic [5:0]  launch_vref;
     logic [3:0]  launch_trim;
+    logic        launch_lead;
+    logic        lead;
     logic [15:0] wait_count;
+    logic [15:0] settle_left;
+    logic [7:0]  follow_count;
+    logic [7:0]  follow_spacing;
+    logic [4:0]  words_total;
+    logic        compare;
     logic [7:0]  latency_count;
     logic [7:0]  word_timer;
-    logic [3:0]  words_seen;
+    logic [4:0]  words_seen;
     logic [3:0]  words_wanted;
     logic [7:0]  latency_target;
     logic        first_word;
@@ -106,9 +117,14 @@ module hs_train (
     logic        idle_follow;
 
     assign words_wanted   = (burst_words == 4'd0) ? 4'd1 : burst_words;
-    assign rx_clear       = !rx_en;
-    assign rx_words       = {2'd0, words_wanted};
     assign latency_target = (rd_latency < 8'd2) ? 8'd0 : rd_latency - 8'd2;
+    assign words_total    = lead ? {words_wanted, 1'b0} : {1'b0, words_wanted};
+    assign rx_words       = {1'b0, words_total};
+    assign compare        = !lead || words_seen >= {1'b0, words_wanted};
+
+    // A second read follows the first one burst later, so the DRAM runs on
+    // seamlessly from the first burst into the second.
+    assign follow_spacing = half_rate ? {3'd0, words_wanted, 1'b0} : {4'd0, words_wanted};
 
     // ------------------------------------------------------------------------------
     // Expected pattern and comparison
@@ -117,7 +133,8 @@ module hs_train (
     logic [15:0] expected;
     logic        pattern_restart;
 
-    assign pattern_restart = launch;
+    assign pattern_restart = launch || (lead && burst == BURST_WORDS && rx_word_valid &&
+                                        words_seen + 5'd1 == {1'b0, words_wanted});
 
     hs_prbs pattern (
         .clk     (clk),
@@ -154,11 +171,21 @@ module hs_train (
     // ------------------------------------------------------------------------------
 
     // Codes are loaded with rx_en low, and the read request follows two
-    // cycles later or, after a Vref or trim change, once the ladder has
-    // settled. rx_en rises one cycle before the preamble is due.
+    // cycles later or, while the ladder or the DQS reference is still
+    // settling from a change, once it has settled. rx_en rises one cycle
+    // before the preamble is due. rx_clear holds rx_gear empty between reads
+    // and is released with the request, long before the first strobe edge.
+    //
+    // Training reads run as a lead-in read and the compared read, back to
+    // back, so that the compared bits have strobe edges before and after
+    // them at every UI offset. The lead-in words are not compared.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             burst         <= BURST_IDLE;
+            lead          <= 1'b0;
+            settle_left   <= '0;
+            follow_count  <= '0;
+            rx_clear      <= 1'b1;
             rx_delay      <= '0;
             ui_offset     <= '0;
             vref_code     <= 6'd32;
@@ -180,9 +207,18 @@ module hs_train (
             burst_done <= 1'b0;
             rd_req     <= 1'b0;
 
+            if (settle_left != '0) settle_left <= settle_left - 16'd1;
+
+            if (follow_count != '0) begin
+                follow_count <= follow_count - 8'd1;
+                if (follow_count == 8'd1) rd_req <= 1'b1;
+            end
+
             if (abort) begin
-                burst <= BURST_IDLE;
-                rx_en <= 1'b0;
+                burst        <= BURST_IDLE;
+                rx_en        <= 1'b0;
+                rx_clear     <= 1'b1;
+                follow_count <= '0;
             end else begin
                 case (burst)
                     BURST_IDLE: begin
@@ -191,8 +227,13 @@ module hs_train (
                             ui_offset     <= launch_offset;
                             vref_code     <= launch_vref;
                             dqs_trim      <= launch_trim;
-                            wait_count    <= (launch_vref != vref_code || launch_trim != dqs_trim) &&
-                                             vref_wait > SETTLE_MIN ? vref_wait : SETTLE_MIN;
+                            lead          <= launch_lead;
+                            if (launch_vref != vref_code || launch_trim != dqs_trim) begin
+                                settle_left <= vref_wait;
+                                wait_count  <= vref_wait > SETTLE_MIN ? vref_wait : SETTLE_MIN;
+                            end else begin
+                                wait_count  <= settle_left > SETTLE_MIN ? settle_left : SETTLE_MIN;
+                            end
                             rise_error    <= '0;
                             fall_error    <= '0;
                             error_total   <= '0;
@@ -203,6 +244,7 @@ module hs_train (
                             ui_offset <= set_offset;
                             vref_code <= set_vref;
                             dqs_trim  <= set_trim;
+                            if (set_vref != vref_code || set_trim != dqs_trim) settle_left <= vref_wait;
                         end
                     end
 
@@ -210,6 +252,8 @@ module hs_train (
                         wait_count <= wait_count - 16'd1;
                         if (wait_count <= 16'd1) begin
                             rd_req        <= 1'b1;
+                            rx_clear      <= 1'b0;
+                            follow_count  <= lead ? follow_spacing : 8'd0;
                             latency_count <= '0;
                             burst         <= BURST_LATENCY;
                         end
@@ -232,21 +276,25 @@ module hs_train (
                         if (rx_word_valid) begin
                             first_word    <= 1'b0;
                             expected_prev <= expected;
-                            rise_error    <= rise_error | rise_miss;
-                            fall_error    <= fall_error | fall_miss;
-                            error_total   <= error_total + {11'd0, miss_count};
-                            words_seen    <= words_seen + 4'd1;
-                            if (words_seen + 4'd1 == words_wanted) burst <= BURST_END;
-                        end else if (word_timer >= {words_wanted, 2'b00} + 8'd32) begin
+                            words_seen    <= words_seen + 5'd1;
+                            if (compare) begin
+                                rise_error  <= rise_error | rise_miss;
+                                fall_error  <= fall_error | fall_miss;
+                                error_total <= error_total + {11'd0, miss_count};
+                            end
+                            if (words_seen + 5'd1 == words_total) burst <= BURST_END;
+                        end else if (word_timer >= {1'b0, words_total, 2'b00} + 8'd32) begin
                             burst_timeout <= 1'b1;
                             burst         <= BURST_END;
                         end
                     end
 
                     BURST_END: begin
-                        rx_en      <= 1'b0;
-                        burst_done <= 1'b1;
-                        burst      <= BURST_IDLE;
+                        rx_en        <= 1'b0;
+                        rx_clear     <= 1'b1;
+                        follow_count <= '0;
+                        burst_done   <= 1'b1;
+                        burst        <= BURST_IDLE;
                     end
 
                     default: burst <= BURST_IDLE;
@@ -270,7 +318,8 @@ module hs_train (
         STEP_TRIM_SUM,
         STEP_TRIM_END,
         STEP_VERIFY_START,
-        STEP_VERIFY
+        STEP_VERIFY,
+        STEP_READ_END
     } step_t;
 
     step_t       step;
@@ -303,7 +352,9 @@ module hs_train (
 
     // A window is a run of passing codes with one UI offset, at least a
     // quarter UI wide. It is complete when it opens above code 0 and closes
-    // below code 255. A crossing is a run of failing codes with windows on
+    // below code 255. A window cut at code 0 still serves when it is at least
+    // half a UI wide, since its far edge then lies at least that far below
+    // its measured one; it is set a quarter UI inside the measured edge. A crossing is a run of failing codes with windows on
     // both sides. A narrower run counts as failing codes, because noise
     // passes single codes at the edge of a crossing and would otherwise
     // close the crossing there or be taken as a complete window.
@@ -318,6 +369,7 @@ module hs_train (
     logic [7:0] row_start;
     logic [7:0] row_end;
     logic [1:0] row_shift;
+    logic       row_cut;
     logic       row_cross_valid;
     logic [7:0] row_cross_centre;
     logic [1:0] row_cross_before;
@@ -334,6 +386,7 @@ module hs_train (
     logic [7:0] next_row_start;
     logic [7:0] next_row_end;
     logic [1:0] next_row_shift;
+    logic       next_row_cut;
     logic       next_cross_valid;
     logic [7:0] next_cross_centre;
     logic [1:0] next_cross_before;
@@ -342,6 +395,7 @@ module hs_train (
     logic       closes;
     logic       opens;
     logic       wide;
+    logic       cut_usable;
     logic       confirms;
     logic       open_confirms;
     logic       run_confirms;
@@ -370,6 +424,7 @@ module hs_train (
         next_row_start    = row_start;
         next_row_end      = row_end;
         next_row_shift    = row_shift;
+        next_row_cut      = row_cut;
         next_cross_valid  = row_cross_valid;
         next_cross_centre = row_cross_centre;
         next_cross_before = row_cross_before;
@@ -379,16 +434,18 @@ module hs_train (
         opens        = burst_pass && (!run_open || burst_shift != run_shift);
         closed_width = {1'b0, code} - {1'b0, run_start};
         wide         = closed_width >= least_width;
+        cut_usable   = !run_inside && {1'b0, closed_width} >= {least_width, 1'b0};
         row_width    = {1'b0, row_end} - {1'b0, row_start} + 9'd1;
 
-        // widest complete window, the earliest on a tie
+        // widest usable window, the earliest on a tie
         if (closes) begin
-            if (wide && run_inside && (OFFSET_SEARCH - run_shift) <= most_offset &&
+            if (wide && (run_inside || cut_usable) && (OFFSET_SEARCH - run_shift) <= most_offset &&
                 (!row_valid || closed_width > row_width)) begin
                 next_row_valid = 1'b1;
                 next_row_start = run_start;
                 next_row_end   = code - 8'd1;
                 next_row_shift = run_shift;
+                next_row_cut   = !run_inside;
             end
             if (wide) begin
                 next_prior_valid = 1'b1;
@@ -432,6 +489,7 @@ module hs_train (
     logic [7:0] best_start;
     logic [7:0] best_end;
     logic [1:0] best_shift;
+    logic       best_cut;
     logic       cross_valid;
     logic [7:0] cross_centre;
     logic [1:0] cross_before;
@@ -529,6 +587,13 @@ module hs_train (
     assign both_high      = (rise_high < fall_high) ? rise_high : fall_high;
 
     assign both_sum  = {1'b0, trim_low} + {1'b0, trim_high};
+
+    // Centre of both slicers' windows, or a quarter UI inside the upper edge
+    // where they reach code 0
+    logic [7:0] settled_delay;
+
+    assign settled_delay = (trim_low == '0 && {1'b0, trim_high} >= least_width) ? trim_high - least_width[7:0] :
+                                                                                 both_sum[8:1];
     assign level_sum = {1'b0, level_best_start} + {1'b0, level_best_end};
     assign high_sum  = {1'b0, delay} + {1'b0, codes_per_ui};
 
@@ -545,8 +610,18 @@ module hs_train (
     assign half_ui        = {2'b0, codes_per_ui[7:1]};
     assign after_crossing = {1'b0, cross_centre} + half_ui;
     assign idle_follow    = step == STEP_IDLE;
-    assign read_busy      = step == STEP_READ;
-    assign train_busy     = step != STEP_IDLE && step != STEP_READ;
+    assign read_busy      = step == STEP_READ || step == STEP_READ_END;
+    assign train_busy     = step != STEP_IDLE && !read_busy;
+    assign launch_lead    = train_busy && step != STEP_VERIFY;
+
+    // A start that cannot run answers at once: a refused training reports
+    // done and fail, unless a training is already running, whose own result
+    // is left alone. A read is refused beside a training start.
+    logic train_refuse;
+    logic read_refuse;
+
+    assign train_refuse = train_start && (step != STEP_IDLE || !permit || blocked);
+    assign read_refuse  = read_start && (step != STEP_IDLE || !permit || blocked || train_start);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -572,6 +647,7 @@ module hs_train (
             row_start        <= '0;
             row_end          <= '0;
             row_shift        <= '0;
+            row_cut          <= 1'b0;
             row_cross_valid  <= 1'b0;
             row_cross_centre <= '0;
             row_cross_before <= '0;
@@ -580,6 +656,7 @@ module hs_train (
             best_start       <= '0;
             best_end         <= '0;
             best_shift       <= '0;
+            best_cut         <= 1'b0;
             cross_valid      <= 1'b0;
             cross_centre     <= '0;
             cross_before     <= '0;
@@ -621,6 +698,8 @@ module hs_train (
             read_done        <= 1'b0;
             read_errors      <= '0;
             read_timeout     <= 1'b0;
+            train_refused    <= 1'b0;
+            read_refused     <= 1'b0;
             result_write     <= 1'b0;
             result_delay     <= '0;
             result_offset    <= '0;
@@ -629,10 +708,18 @@ module hs_train (
             result_width     <= '0;
             result_crossing  <= 1'b0;
         end else begin
-            launch       <= 1'b0;
-            train_done   <= 1'b0;
-            read_done    <= 1'b0;
-            result_write <= 1'b0;
+            launch        <= 1'b0;
+            train_done    <= 1'b0;
+            read_done     <= 1'b0;
+            result_write  <= 1'b0;
+            train_refused <= train_refuse;
+            read_refused  <= read_refuse;
+
+            if (train_refuse && !train_busy) begin
+                train_done    <= 1'b1;
+                train_fail    <= 1'b1;
+                train_timeout <= 1'b0;
+            end
 
             if (step != STEP_IDLE) train_timer <= train_timer + 24'd1;
 
@@ -644,7 +731,7 @@ module hs_train (
                 train_fail    <= 1'b1;
                 train_timeout <= timed_out;
                 step          <= STEP_IDLE;
-            end else if (step == STEP_READ && abort) begin
+            end else if (read_busy && abort) begin
                 read_done    <= 1'b1;
                 read_errors  <= '0;
                 read_timeout <= 1'b1;
@@ -658,32 +745,27 @@ module hs_train (
 
                     STEP_IDLE: begin
                         train_timer <= '0;
-                        if (train_start) begin
-                            train_fail    <= 1'b0;
-                            train_timeout <= 1'b0;
-                            if (!permit) begin
-                                train_done <= 1'b1;
-                                train_fail <= 1'b1;
-                            end else begin
-                                code            <= '0;
-                                vref            <= vref_first;
-                                trim            <= set_trim;
-                                run_open        <= 1'b0;
-                                prior_valid     <= 1'b0;
-                                row_valid       <= 1'b0;
-                                row_cross_valid <= 1'b0;
-                                best_valid      <= 1'b0;
-                                cross_valid     <= 1'b0;
-                                row_kept        <= 1'b0;
-                                row_count       <= '0;
-                                launch          <= 1'b1;
-                                launch_delay    <= '0;
-                                launch_offset   <= OFFSET_SEARCH;
-                                launch_vref     <= vref_first;
-                                launch_trim     <= set_trim;
-                                step            <= STEP_SWEEP;
-                            end
-                        end else if (read_start && permit) begin
+                        if (train_start && !train_refuse) begin
+                            train_fail      <= 1'b0;
+                            train_timeout   <= 1'b0;
+                            code            <= '0;
+                            vref            <= vref_first;
+                            trim            <= set_trim;
+                            run_open        <= 1'b0;
+                            prior_valid     <= 1'b0;
+                            row_valid       <= 1'b0;
+                            row_cross_valid <= 1'b0;
+                            best_valid      <= 1'b0;
+                            cross_valid     <= 1'b0;
+                            row_kept        <= 1'b0;
+                            row_count       <= '0;
+                            launch          <= 1'b1;
+                            launch_delay    <= '0;
+                            launch_offset   <= OFFSET_SEARCH;
+                            launch_vref     <= vref_first;
+                            launch_trim     <= set_trim;
+                            step            <= STEP_SWEEP;
+                        end else if (read_start && !read_refuse) begin
                             launch        <= 1'b1;
                             launch_delay  <= set_delay;
                             launch_offset <= set_offset;
@@ -693,14 +775,17 @@ module hs_train (
                         end
                     end
 
+                    // busy holds a cycle more, until the errors are in the count
                     STEP_READ: begin
                         if (burst_done) begin
                             read_done    <= 1'b1;
                             read_errors  <= burst_timeout ? {8'd0, words_wanted, 4'd0} : error_total;
                             read_timeout <= burst_timeout;
-                            step         <= STEP_IDLE;
+                            step         <= STEP_READ_END;
                         end
                     end
+
+                    STEP_READ_END: step <= STEP_IDLE;
 
                     // ------------------------------------------------------------------------------
                     // Delay sweep at every Vref code
@@ -719,6 +804,7 @@ module hs_train (
                             row_start        <= next_row_start;
                             row_end          <= next_row_end;
                             row_shift        <= next_row_shift;
+                            row_cut          <= next_row_cut;
                             row_cross_valid  <= next_cross_valid;
                             row_cross_centre <= next_cross_centre;
                             row_cross_before <= next_cross_before;
@@ -745,6 +831,7 @@ module hs_train (
                                     best_start   <= next_row_start;
                                     best_end     <= next_row_end;
                                     best_shift   <= next_row_shift;
+                                    best_cut     <= next_row_cut;
                                     cross_valid  <= next_cross_valid;
                                     cross_centre <= next_cross_centre;
                                     cross_before <= next_cross_before;
@@ -777,8 +864,10 @@ module hs_train (
                         level_valid <= 1'b0;
                         vref        <= vref_first;
                         if (best_valid) begin
-                            delay        <= best_start + ((best_width[7:0] - 8'd1) >> 1);
-                            launch_delay <= best_start + ((best_width[7:0] - 8'd1) >> 1);
+                            delay        <= best_cut ? best_end - least_width[7:0] :
+                                            best_start + ((best_width[7:0] - 8'd1) >> 1);
+                            launch_delay <= best_cut ? best_end - least_width[7:0] :
+                                            best_start + ((best_width[7:0] - 8'd1) >> 1);
                             shift        <= best_shift;
                             width        <= best_width[7:0];
                             crossing     <= 1'b0;
@@ -962,12 +1051,12 @@ module hs_train (
                             step       <= STEP_IDLE;
                         end else begin
                             if (!crossing) begin
-                                delay <= both_sum[8:1];
+                                delay <= settled_delay;
                                 width <= trim_high - trim_low + 8'd1;
                             end
                             trim          <= trim_best;
                             launch        <= 1'b1;
-                            launch_delay  <= crossing ? delay : both_sum[8:1];
+                            launch_delay  <= crossing ? delay : settled_delay;
                             launch_offset <= OFFSET_SEARCH - shift;
                             launch_vref   <= vref;
                             launch_trim   <= trim_best;
