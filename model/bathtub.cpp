@@ -216,14 +216,11 @@ Tub sweep_bathtub(Harness& link, const TubCodes& codes, long bits_wanted)
     link.set_burst(burst_words);
     EyeEstimate estimate(*link.parts, ui, link.dram.words, burst_words, codes.offset, codes.trim, codes.vref);
 
-    // The first read at a new code is not counted, to keep the flush word of
-    // the burst before the change out of the count.
     auto measure = [&](int code) {
         TubRow row{estimate.phase(code, codes.delay), code, 0, 0, estimate.error_ratio(code),
                    estimate.integrated_ratio(code)};
         link.write_register(address, code | (codes.offset << 8));
         long errors = 0, bits = 0, refused = 0;
-        link.read_once(errors, bits);
 
         while (row.bits < bits_wanted) {
             if (link.read_once(errors, bits)) {

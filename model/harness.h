@@ -60,6 +60,7 @@ constexpr int train_fail    = 6;
 constexpr int train_timeout = 7;
 constexpr int idle          = 8;
 constexpr int ready         = 9;
+constexpr int idle_timeout  = 10;
 constexpr int rate_refused  = 11;
 constexpr int data_busy     = 12;
 constexpr int read_timeout  = 13;

@@ -32,7 +32,11 @@ public:
 const char* usage =
     "usage: hs_link zq PARAMS [--pin resistor|open|short]\n"
     "       hs_link link PARAMS [--seed N] [--bits N] [--vref-wait N]\n"
-    "       hs_link train PARAMS [--rate 2|1] [--seed N] [--dead-dq] [--most-offset N] [--map FILE]\n"
+    "       hs_link train PARAMS [--rate 2|1] [--seed N] [--dead-dq] [--most-offset N] [--strobe-lag PS] [--map FILE]\n"
+    "       hs_link reads PARAMS [--rate 2|1] [--seed N]\n"
+    "       hs_link abort PARAMS [--rate 2|1] [--seed N] [--bits N]\n"
+    "       hs_link refusals PARAMS [--seed N]\n"
+    "       hs_link drift PARAMS [--bits N]\n"
     "       hs_link rates PARAMS [--seed N] [--bits N]\n"
     "       hs_link registers PARAMS\n"
     "       hs_link eye PARAMS --pu N --pd N --vref N --trim N --delay N --out FILE [--rate 2|1]\n"
@@ -282,6 +286,7 @@ int command_train(const Params& params, const Options& options)
     long rate = options.number("rate", 2, 1, 2);
     Harness link(params, static_cast<uint64_t>(seed));
     link.dram.dead_dq = options.flag("dead-dq");
+    link.parts->lag_s = 1e-12 * static_cast<double>(options.number("strobe-lag", 0, -2000, 2000));
     params.finish();
 
     PassMap map;
@@ -322,6 +327,252 @@ int command_train(const Params& params, const Options& options)
     print("first_bit_phase_ui", first.phase);
     if (options.has("map")) map.write(options.text("map"), codes.vref, codes.delay);
     print("cpu_s", cpu_seconds());
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// Exact bursts, isolated reads and the error count of each read
+// ------------------------------------------------------------------------------
+
+struct ReadResult {
+    long errors  = 0;    // from PRBS_ERRORS
+    long counted = 0;    // counted here against the DRAM's pattern
+    long words   = 0;    // words rx_gear handed over
+    bool done    = false;
+    bool timeout = false;
+};
+
+ReadResult read_checked(Harness& link)
+{
+    ReadResult result;
+    long bits = 0;
+    result.done    = link.read_once(result.errors, bits);
+    result.counted = link.read_counted;
+    result.words   = link.read_words;
+    result.timeout = link.status(bit::read_timeout);
+    return result;
+}
+
+// Two isolated reads in a row for each burst length, then one read at a
+// code half a UI off the trained one between two reads at the trained code
+int command_reads(const Params& params, const Options& options)
+{
+    long seed = options.number("seed", 1, 0, 1L << 62);
+    long rate = options.number("rate", 2, 1, 2);
+    Harness link(params, static_cast<uint64_t>(seed));
+    params.finish();
+
+    Firmware settings = link.firmware_settings();
+    link.program(settings);
+    bool    half  = rate == 1;
+    Trained codes = bring_up(link, half);
+    print_codes("", codes);
+
+    for (int words : {1, 2, 4}) {
+        link.set_burst(words);
+        long errors = 0, counted = 0, delivered = 0, done = 0, timeouts = 0;
+        for (int read = 0; read < 2; read++) {
+            ReadResult result = read_checked(link);
+            errors += result.errors;
+            counted += result.counted;
+            delivered += result.words;
+            done += result.done;
+            timeouts += result.timeout;
+        }
+        std::string name = "burst_" + std::to_string(words);
+        print((name + "_errors").c_str(), static_cast<double>(errors));
+        print((name + "_counted").c_str(), static_cast<double>(counted));
+        print((name + "_words").c_str(), static_cast<double>(delivered));
+        print((name + "_words_wanted").c_str(), 2.0 * words);
+        print((name + "_reads_done").c_str(), static_cast<double>(done));
+        print((name + "_timeouts").c_str(), static_cast<double>(timeouts));
+    }
+
+    // The failing code sits on the crossing half a UI from the trained one
+    link.set_burst(4);
+    int address = reg::rx_codes + 4 * (half ? 1 : 0);
+    int away    = codes.delay + settings.codes_per_ui[half] / 2;
+    if (away > 255) away = codes.delay - settings.codes_per_ui[half] / 2;
+    ReadResult before = read_checked(link);
+    link.write_register(address, away | (codes.offset << 8));
+    ReadResult failing = read_checked(link);
+    link.write_register(address, codes.delay | (codes.offset << 8));
+    ReadResult after = read_checked(link);
+
+    print("failing_code", away);
+    print("before_errors", static_cast<double>(before.errors));
+    print("failing_errors", static_cast<double>(failing.errors));
+    print("failing_counted", static_cast<double>(failing.counted));
+    print("failing_timeout", failing.timeout);
+    print("after_errors", static_cast<double>(after.errors));
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// Idle time-out in the middle of a burst, then idle exit
+// ------------------------------------------------------------------------------
+
+int command_abort(const Params& params, const Options& options)
+{
+    long seed = options.number("seed", 1, 0, 1L << 62);
+    long rate = options.number("rate", 2, 1, 2);
+    long bits = options.number("bits", 20000, 1, 1L << 40);
+    Harness link(params, static_cast<uint64_t>(seed));
+    params.finish();
+
+    link.program(link.firmware_settings());
+    bool    half  = rate == 1;
+    Trained codes = bring_up(link, half);
+    print_codes("", codes);
+
+    // With no time-out allowed the slice aborts the read as soon as idle is
+    // asked for. The request goes in once rx_gear has handed over a word.
+    int timeout = link.read_register(reg::timeout);
+    link.write_register(reg::timeout, 0);
+    link.set_burst(15);
+    Vhs_ctrl* c = link.ctrl();
+    link.control(4);
+    long words = 0;
+    for (long cycles = 0; cycles < 1000 && words == 0; cycles++) {
+        link.tick();
+        words += c->rx_word_valid;
+    }
+    for (int cycles = 0; cycles < 2 * (half ? 2 : 1); cycles++) {
+        link.tick();
+        words += c->rx_word_valid;
+    }
+    bool cut = words > 0 && words < 15 && link.status(bit::data_busy);
+    link.set_idle(true);
+    link.run(2);
+    bool idle_timeout = link.status(bit::idle_timeout);
+    bool read_timeout = link.status(bit::read_timeout);
+    link.write_register(reg::timeout, timeout);
+
+    ExitResult exit = idle_exit(link, half, bits);
+    link.set_burst(15);
+    ReadResult first = read_checked(link);
+
+    print("words_before_abort", static_cast<double>(words));
+    print("abort_mid_burst", cut);
+    print("idle_timeout", idle_timeout);
+    print("read_timeout", read_timeout);
+    print("errors_after", static_cast<double>(exit.errors));
+    print("bits_after", static_cast<double>(exit.bits));
+    print("refused_after", static_cast<double>(exit.refused));
+    print("next_read_errors", static_cast<double>(first.errors));
+    print("next_read_counted", static_cast<double>(first.counted));
+    print("next_read_words", static_cast<double>(first.words));
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// Starts refused while another sequence runs
+// ------------------------------------------------------------------------------
+
+int command_refusals(const Params& params, const Options& options)
+{
+    long seed = options.number("seed", 1, 0, 1L << 62);
+    Harness link(params, static_cast<uint64_t>(seed));
+    params.finish();
+
+    link.program(link.firmware_settings());
+    Trained codes = bring_up(link, false);
+    print_codes("", codes);
+
+    const int zq = 1, train = 2, read = 4, write = 8;
+    auto busy_of = [](int pulse) {
+        return pulse == train ? bit::train_busy : bit::data_busy;
+    };
+    auto flags_of = [](int pulse, int& done_flag, int& refused_flag) {
+        switch (pulse) {
+            case zq:    done_flag = -bit::zq_done; refused_flag = done::zq_refused; break;
+            case train: done_flag = -bit::train_done; refused_flag = done::train_refused; break;
+            case read:  done_flag = done::read; refused_flag = done::read_refused; break;
+            default:    done_flag = done::write; refused_flag = done::write_refused; break;
+        }
+    };
+    auto flag = [&](int position) {
+        // a negative position names a STATUS bit, the others SEQUENCE bits
+        return position < 0 ? link.status(-position) : link.sequence(position);
+    };
+
+    struct Scenario {
+        const char* name;
+        int         running;
+        int         refused;
+    };
+    const Scenario scenarios[] = {
+        {"train_during_read", read, train},   {"train_during_write", write, train},
+        {"train_during_train", train, train}, {"read_during_write", write, read},
+        {"read_during_train", train, read},   {"zq_during_read", read, zq},
+        {"write_during_read", read, write},
+    };
+
+    long failures = 0;
+    for (const auto& scenario : scenarios) {
+        link.set_burst(15);
+        link.write_register(reg::prbs_errors, 0);
+        int rx_before   = link.read_register(reg::rx_codes);
+        int vref_before = link.read_register(reg::vref_codes);
+        link.control(scenario.running);
+        link.run(2);
+        bool running = link.status(busy_of(scenario.running));
+        link.control(scenario.refused);
+        link.run(2);
+
+        int done_flag = 0, refused_flag = 0;
+        flags_of(scenario.refused, done_flag, refused_flag);
+        bool answered = running && flag(refused_flag) && (scenario.running == scenario.refused || flag(done_flag));
+
+        // the running sequence ends with its own result
+        long cycles = link.wait_status(busy_of(scenario.running), false, 50000000);
+        bool kept   = cycles >= 0;
+        if (scenario.running == train) kept = kept && link.status(bit::train_done) && !link.status(bit::train_fail);
+        if (scenario.running == read)
+            kept = kept && link.sequence(done::read) && !link.sequence(done::read_refused) &&
+                   link.read_register(reg::prbs_errors) == 0 && !link.status(bit::read_timeout);
+        if (scenario.running == write) kept = kept && link.sequence(done::write) && !link.sequence(done::write_refused);
+        if (scenario.running != train)
+            kept = kept && link.read_register(reg::rx_codes) == rx_before && link.read_register(reg::vref_codes) == vref_before;
+
+        print((std::string(scenario.name) + "_answered").c_str(), answered);
+        print((std::string(scenario.name) + "_kept").c_str(), kept);
+        failures += !answered + !kept;
+    }
+    link.set_burst(4);
+    print("refusal_failures", static_cast<double>(failures));
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// Level drift over a long alternating burst
+// ------------------------------------------------------------------------------
+
+// The middle of a high bit early in the burst, once the steps have settled,
+// against the middle of the last high bit
+int command_drift(const Params& params, const Options& options)
+{
+    long bits = options.number("bits", 100000, 64, 10000000);
+    StepPair steps(params, "read");
+    double   ui      = 0.5e-9;
+    long     settled = static_cast<long>(std::ceil(steps.length() / ui)) + 2;
+    if (settled % 2 == 1) settled++;
+    if (bits < settled + 4) throw UsageError("--bits must exceed the step length");
+
+    std::vector<int> pattern(static_cast<size_t>(bits));
+    for (long k = 0; k < bits; k++) pattern[static_cast<size_t>(k)] = static_cast<int>(k % 2);
+    BurstWave wave(steps, 0.0, ui, pattern);
+
+    long   last  = bits % 2 == 0 ? bits - 1 : bits - 2;
+    double early = wave.at((static_cast<double>(settled) + 1.5) * ui);
+    double late  = wave.at((static_cast<double>(last) + 0.5) * ui);
+    print("bits", static_cast<double>(bits));
+    print("high_early_v", early);
+    print("high_late_v", late);
+    print("drift_mv", 1e3 * (late - early));
     return 0;
 }
 
@@ -585,6 +836,10 @@ int main(int argc, char** argv)
         if (options.command == "link") return command_link(params, options);
         if (options.command == "train") return command_train(params, options);
         if (options.command == "rates") return command_rates(params, options);
+        if (options.command == "reads") return command_reads(params, options);
+        if (options.command == "abort") return command_abort(params, options);
+        if (options.command == "refusals") return command_refusals(params, options);
+        if (options.command == "drift") return command_drift(params, options);
         if (options.command == "registers") return command_registers(params, options);
         if (options.command == "eye") return command_eye(params, options);
         if (options.command == "bathtub") return command_bathtub(params, options);

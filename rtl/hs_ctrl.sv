@@ -451,6 +451,7 @@ module hs_ctrl (
 
     // Done flags stay set until the next accepted start. A refused start sets
     // its done flag and its refused flag, and leaves a running sequence alone.
+    // Each busy bit holds until its done flag is set.
     logic read_done_seen;
     logic write_done_seen;
     logic read_refused_seen;
@@ -458,10 +459,11 @@ module hs_ctrl (
     logic train_refused_seen;
     logic zq_refused_seen;
     logic write_end;
+    logic write_was_busy;
     logic train_refused_now;
     logic read_refused_now;
 
-    assign write_end         = write_state == WRITE_DATA && word_last;
+    assign write_end         = write_was_busy && !write_busy;
     assign train_refused_now = line_busy || !permit;
     assign read_refused_now  = line_busy || !permit || train_start;
 
@@ -475,7 +477,10 @@ module hs_ctrl (
             write_refused_seen <= 1'b0;
             train_refused_seen <= 1'b0;
             zq_refused_seen    <= 1'b0;
+            write_was_busy     <= 1'b0;
         end else begin
+            write_was_busy <= write_busy;
+
             if (zq_go) begin
                 zq_done_seen    <= 1'b0;
                 zq_refused_seen <= 1'b0;
@@ -525,7 +530,7 @@ module hs_ctrl (
         1'b0,
         half_rate,
         read_timeout,
-        read_busy || write_busy,
+        read_busy || write_busy || write_end,
         mode != SLEEP && rate_request != rate,
         idle_timeout,
         mode == ACTIVE,
@@ -533,7 +538,7 @@ module hs_ctrl (
         train_timeout,
         train_fail,
         train_done_seen,
-        train_busy,
+        train_busy || train_done,
         zq_timeout,
         zq_fail,
         zq_done_seen,

@@ -406,10 +406,18 @@ module hs_train (
     logic [8:0] open_sum;
     logic [8:0] run_sum;
 
-    // Registered to keep the rate's register mux off the burst result path
+    // Registered to keep the rate's register mux off the burst result path.
+    // The quarter UI that a cut window is set inside its edge rounds up.
+    logic [7:0] quarter_ui;
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) least_width <= 9'd1;
-        else        least_width <= (codes_per_ui < 8'd8) ? 9'd1 : {3'd0, codes_per_ui[7:2]};
+        if (!rst_n) begin
+            least_width <= 9'd1;
+            quarter_ui  <= 8'd1;
+        end else begin
+            least_width <= (codes_per_ui < 8'd8) ? 9'd1 : {3'd0, codes_per_ui[7:2]};
+            quarter_ui  <= 8'((({1'b0, codes_per_ui} + 9'd3) >> 2));
+        end
     end
 
     always_comb begin
@@ -592,8 +600,7 @@ module hs_train (
     // where they reach code 0
     logic [7:0] settled_delay;
 
-    assign settled_delay = (trim_low == '0 && {1'b0, trim_high} >= least_width) ? trim_high - least_width[7:0] :
-                                                                                 both_sum[8:1];
+    assign settled_delay = (trim_low == '0 && trim_high >= quarter_ui) ? trim_high - quarter_ui : both_sum[8:1];
     assign level_sum = {1'b0, level_best_start} + {1'b0, level_best_end};
     assign high_sum  = {1'b0, delay} + {1'b0, codes_per_ui};
 
@@ -864,9 +871,9 @@ module hs_train (
                         level_valid <= 1'b0;
                         vref        <= vref_first;
                         if (best_valid) begin
-                            delay        <= best_cut ? best_end - least_width[7:0] :
+                            delay        <= best_cut ? best_end - quarter_ui :
                                             best_start + ((best_width[7:0] - 8'd1) >> 1);
-                            launch_delay <= best_cut ? best_end - least_width[7:0] :
+                            launch_delay <= best_cut ? best_end - quarter_ui :
                                             best_start + ((best_width[7:0] - 8'd1) >> 1);
                             shift        <= best_shift;
                             width        <= best_width[7:0];
