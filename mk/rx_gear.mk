@@ -40,6 +40,6 @@ rx-gear-tb: rx-gear
 
 rx-gear-sta: rx-gear
 	for corner in slow fast; do \
-	    STA_CORNER=$$corner STA_TOP=rx_gear STA_CLOCKS="clk clkb word_clk half_clkb clk125" $(STA) -exit -no_splash sta/timing.tcl > $(RX_GEAR_DIR)/sta.$$corner.txt || exit 1; \
+	    STA_CORNER=$$corner STA_TOP=rx_gear STA_CLOCKS="clk clkb word_clk word_clkb clk125" $(STA) -exit -no_splash sta/timing.tcl > $(RX_GEAR_DIR)/sta.$$corner.txt || exit 1; \
 	    head -n 6 $(RX_GEAR_DIR)/sta.$$corner.txt; \
 	done

@@ -12,12 +12,12 @@ create_clock -name clk125 -period 8.000                       [get_ports clk125]
 create_clock -name clk    -period 1.000 -waveform {0.000 0.500} [get_ports clk]
 create_clock -name clkb   -period 1.000 -waveform {0.500 1.000} [get_ports clkb]
 
-# The dividers leave reset together and the first strobe edge after rx_en is
-# a clk rise, so half_clkb always rises half a strobe period after word_clk.
+# Both dividers start on the preamble toggle, whose clk rise comes first, so
+# word_clkb always rises half a strobe period after word_clk.
 create_generated_clock -name word_clk  -source [get_ports clk]  -divide_by 2 \
     [get_pins word_clock_buffer/X]
-create_generated_clock -name half_clkb -source [get_ports clkb] -divide_by 2 \
-    [get_pins half_clkb_sg13g2_dfrbpq_1_Q/Q]
+create_generated_clock -name word_clkb -source [get_ports clkb] -divide_by 2 \
+    [get_pins word_clockb_buffer/X]
 
 # Clock latency comes from the netlist, so each divided clock carries its
 # divider's clock-to-q. No clock tree is built at this stage.
@@ -26,8 +26,8 @@ set_propagated_clock [all_clocks]
 # Setup takes the strobe buffer skew (10 ps) and the duty-cycle distortion
 # left after the DQS trim (30 ps). Hold takes the skew alone, because every
 # hold check here is against the same strobe edge.
-set_clock_uncertainty -setup 0.040 [get_clocks {clk clkb word_clk half_clkb}]
-set_clock_uncertainty -hold  0.010 [get_clocks {clk clkb word_clk half_clkb}]
+set_clock_uncertainty -setup 0.040 [get_clocks {clk clkb word_clk word_clkb}]
+set_clock_uncertainty -hold  0.010 [get_clocks {clk clkb word_clk word_clkb}]
 
 # ------------------------------------------------------------------------------
 # Slicer inputs
@@ -46,7 +46,7 @@ set_input_delay -min 0.000 -clock clkb [get_ports q_fall]
 # Logic side
 # ------------------------------------------------------------------------------
 
-set_input_delay  2.000 -clock clk125 [get_ports {rst_n rx_en ui_offset[*]}]
+set_input_delay  2.000 -clock clk125 [get_ports {rst_n clear words[*] ui_offset[*]}]
 set_output_delay 2.000 -clock clk125 [get_ports {word[*] word_valid}]
 
 set_input_transition 0.100 [all_inputs]
@@ -56,19 +56,27 @@ set_load             0.010 [all_outputs]
 # Crossings
 # ------------------------------------------------------------------------------
 
-set strobe_clocks [get_clocks {clk clkb word_clk half_clkb}]
+set strobe_clocks [get_clocks {clk clkb word_clk word_clkb}]
 
-# rx_en resets the strobe side while the strobe has no edges, and rises a
-# UI or more before the first preamble edge reaches clk. ui_offset changes
-# only while rx_en is low.
-set_false_path -from [get_ports rx_en]          -to $strobe_clocks
-set_false_path -from [get_ports {ui_offset[*]}] -to $strobe_clocks
+# clear resets the strobe side asynchronously and is released while the
+# strobe has no edges. words and ui_offset change only while clear is high.
+set_false_path -from [get_ports {clear words[*] ui_offset[*]}] -to $strobe_clocks
 
-# The write pointer and the entries are the only paths from the strobe side
-# into clk125. An entry is read at least two clk125 cycles after its pointer
-# moved, so one clk125 period bounds the path from the entry into word. The
-# pointer is Gray coded, and its skew into the first synchronizer flop is
-# held under one word_clk period, so at most one bit is in flight.
-set_max_delay 8.000 -ignore_clock_latency -from [get_clocks word_clk] -to [get_clocks clk125]
-set_max_delay 2.000 -ignore_clock_latency -from [get_clocks word_clk] -to [get_pins write_seen*/D]
-set_false_path -hold -from [get_clocks word_clk] -to [get_clocks clk125]
+# ending reaches closing through a mux that holds closing on every edge
+# where the divider is high, so closing takes it two strobe periods after
+# the divided clock launched it.
+set_multicycle_path -setup -end 2 -from [get_clocks word_clk]  -to [get_clocks clk]
+set_multicycle_path -hold  -end 1 -from [get_clocks word_clk]  -to [get_clocks clk]
+set_multicycle_path -setup -end 2 -from [get_clocks word_clkb] -to [get_clocks clkb]
+set_multicycle_path -hold  -end 1 -from [get_clocks word_clkb] -to [get_clocks clkb]
+
+# Paths into clk125 are the write pointer, the entries, the flush tail and
+# ended. An entry is read at least two clk125 cycles after its pointer
+# moved, and the tail at least two after ended rose, so one clk125 period
+# bounds the path into word. The pointer is Gray coded, and its skew into
+# the first synchronizer flop is held under one word_clk period, so at most
+# one bit is in flight.
+set_max_delay 8.000 -ignore_clock_latency -from $strobe_clocks           -to [get_clocks clk125]
+set_max_delay 2.000 -ignore_clock_latency -from [get_clocks word_clk]    -to [get_pins write_seen*/D]
+set_max_delay 2.000 -ignore_clock_latency -from [get_clocks {clk clkb}]  -to [get_pins ended_seen*/D]
+set_false_path -hold                      -from $strobe_clocks           -to [get_clocks clk125]

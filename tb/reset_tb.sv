@@ -106,7 +106,8 @@ module reset_tb;
     rx_gear receive (
         .clk125     (clk125),
         .rst_n      (rst_n),
-        .rx_en      (rx_en),
+        .clear      (rx_clear),
+        .words      (rx_words),
         .ui_offset  (ui_offset),
         .clk        (strobe_clk),
         .clkb       (strobe_clkb),

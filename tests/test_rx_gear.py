@@ -16,8 +16,12 @@ NETLIST = ROOT / "build" / "rx_gear" / "rx_gear.v"
 CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 MODEL = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
 
-# 2 rates x 3 UI offsets x (1 + 3 + 8) words x 3 starting phases
-WORDS = 216
+# 2 rates x 4 UI offsets x (2 x (1 + 2 + 4 + 15) + 8) words, and a read of 4
+# words after each of 4 aborts
+WORDS = 432
+
+# Reads that run to their end: 2 rates x 4 UI offsets x 9, and 4 after aborts
+READS = 76
 
 
 # ------------------------------------------------------------------------------
@@ -45,12 +49,12 @@ def run_bench(folder, sources):
     return result.stdout
 
 
-def planted(tmp_path, old, new):
-    """A deliberate test bug: a copy of the RTL with one line changed."""
+def planted(tmp_path, old, new, reason):
+    """A copy of the RTL with one deliberate test bug, marked as such on its first line."""
     text = RTL.read_text()
     assert text.count(old) == 1
     copy = tmp_path / "rx_gear.sv"
-    copy.write_text(text.replace(old, new))
+    copy.write_text(f"// Deliberate test bug: {reason}\n" + text.replace(old, new))
     return copy
 
 
@@ -72,19 +76,46 @@ def test_netlist_passes_every_word(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_bench_catches_a_shifted_word_boundary(tmp_path):
-    design = planted(tmp_path, "2'd0:    next_word = stream[18:3];", "2'd0:    next_word = stream[17:2];")
+    design = planted(tmp_path, "2'd0:    return decisions[18:3];", "2'd0:    return decisions[17:2];",
+                     "offset 0 takes its word one UI early")
     passed, failed = counts(run_bench(tmp_path, [design]))
-    assert failed == WORDS // 3 and passed == WORDS - failed
+    assert passed == WORDS - WORDS // 4 and failed >= WORDS // 4
 
 
 def test_bench_catches_an_unknown_output(tmp_path):
-    design = planted(tmp_path, "            word       <= '0;\n", "")
+    design = planted(tmp_path, "            word       <= '0;\n", "", "word left out of reset")
     _, failed = counts(run_bench(tmp_path, [design]))
     assert failed > 0
 
 
-def test_bench_catches_a_lost_word(tmp_path):
-    design = planted(tmp_path, "write <= primed && phase == 2'd1;", "write <= phase == 2'd1;")
+def test_bench_catches_a_lost_last_word(tmp_path):
+    design = planted(tmp_path, "assign flush     = ended_sync && !flushed && !available;",
+                     "assign flush     = 1'b0;", "no flush at the end of a read")
+    assert counts(run_bench(tmp_path, [design])) == (WORDS - READS, READS)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("take_clk     <= counting_clk && !closing_clk;", "take_clk     <= counting_clk;",
+     "the release to the termination is captured"),
+    ("take_clkb     <= counting_clkb && !closing_clkb;", "take_clkb     <= counting_clkb;",
+     "the gate closing is captured"),
+], ids=["release rise", "gate closing"])
+def test_bench_catches_an_edge_after_the_postamble(tmp_path, old, new, reason):
+    design = planted(tmp_path, old, new, reason)
+    _, failed = counts(run_bench(tmp_path, [design]))
+    assert failed > 0
+
+
+def test_bench_catches_a_decision_before_the_preamble(tmp_path):
+    design = planted(tmp_path, "take_clkb     <= counting_clkb && !closing_clkb;",
+                     "take_clkb     <= !closing_clkb;", "the dropped clkb edge's decision is captured")
+    _, failed = counts(run_bench(tmp_path, [design]))
+    assert failed > 0
+
+
+def test_bench_catches_a_stale_word(tmp_path):
+    design = planted(tmp_path, "                read_count <= '0;\n                flushed    <= 1'b0;\n",
+                     "                flushed    <= 1'b0;\n", "clear leaves the FIFO read pointer")
     _, failed = counts(run_bench(tmp_path, [design]))
     assert failed > 0
 
