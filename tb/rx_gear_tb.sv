@@ -301,8 +301,9 @@ module rx_gear_tb;
     // Cases
     // ------------------------------------------------------------------------------
 
-    // Exact reads of 1, 2, 4 and 15 words and two reads of 4 words back to
-    // back, at both rates and every UI offset, then aborted reads.
+    // Exact reads of 1, 2, 4 and 15 words, two reads of 4 words back to back
+    // and the longest sequence, at both rates and every UI offset, then
+    // aborted reads.
     initial begin
         // Both resets are asserted after time zero, so every flop sees the edge.
         label = "reset";
@@ -328,6 +329,8 @@ module rx_gear_tb;
                 label = $sformatf("%0s offset %0d, two reads of 4 words back to back",
                                   rate ? "1 Gb/s" : "2 Gb/s", offset);
                 read(8, offset, rate);
+                label = $sformatf("%0s offset %0d, 63 words", rate ? "1 Gb/s" : "2 Gb/s", offset);
+                read(63, offset, rate);
             end
         end
 

@@ -16,12 +16,12 @@ NETLIST = ROOT / "build" / "rx_gear" / "rx_gear.v"
 CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 MODEL = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
 
-# 2 rates x 4 UI offsets x (2 x (1 + 2 + 4 + 15) + 8) words, and a read of 4
-# words after each of 4 aborts
-WORDS = 432
+# 2 rates x 4 UI offsets x (2 x (1 + 2 + 4 + 15) + 8 + 63) words, and a read
+# of 4 words after each of 4 aborts
+WORDS = 936
 
-# Reads that run to their end: 2 rates x 4 UI offsets x 9, and 4 after aborts
-READS = 76
+# Reads that run to their end: 2 rates x 4 UI offsets x 10, and 4 after aborts
+READS = 84
 
 
 # ------------------------------------------------------------------------------
