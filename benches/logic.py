@@ -159,6 +159,90 @@ def dead_dq_case(path):
     return misses
 
 
+# ------------------------------------------------------------------------------
+# Read framing and status
+# ------------------------------------------------------------------------------
+
+# Each of these model runs serves several cases, and runs are deterministic
+# for a given set, rate and seed.
+@functools.lru_cache(maxsize=None)
+def read_runs(path, rate):
+    return model("reads", path, "--rate", rate)
+
+
+@functools.lru_cache(maxsize=None)
+def refusal_runs(path):
+    return model("refusals", path)
+
+
+def exact_burst_case(path, rate):
+    run = read_runs(path, rate)
+    misses = []
+    if run["train_fail"] != 0:
+        misses.append("training failed")
+    for words in (1, 2, 4):
+        name = f"burst_{words}"
+        if run[f"{name}_reads_done"] != 2:
+            misses.append(f"{run[f'{name}_reads_done']:.0f} of 2 reads of {words} words done")
+        if run[f"{name}_words"] != run[f"{name}_words_wanted"]:
+            misses.append(f"{run[f'{name}_words']:.0f} of {run[f'{name}_words_wanted']:.0f} words "
+                          f"delivered in reads of {words}")
+        if run[f"{name}_timeouts"] != 0:
+            misses.append(f"{run[f'{name}_timeouts']:.0f} timed-out reads of {words} words")
+        if run[f"{name}_errors"] != 0 or run[f"{name}_counted"] != 0:
+            misses.append(f"{run[f'{name}_errors']:.0f} errors reported and {run[f'{name}_counted']:.0f} "
+                          f"counted in reads of {words} words")
+    return misses
+
+
+def failing_read_case(path):
+    run = read_runs(path, 2)
+    misses = []
+    if run["failing_counted"] == 0:
+        misses.append(f"no bit errors at code {run['failing_code']:.0f}, so the case tests nothing")
+    if run["failing_errors"] != run["failing_counted"]:
+        misses.append(f"{run['failing_errors']:.0f} errors reported for a read with "
+                      f"{run['failing_counted']:.0f} bit errors")
+    if run["before_errors"] != 0 or run["after_errors"] != 0:
+        misses.append(f"{run['before_errors']:.0f} and {run['after_errors']:.0f} errors reported by the "
+                      "reads at the trained code before and after")
+    return misses
+
+
+def abort_case(path, rate):
+    run = model("abort", path, "--rate", rate)
+    misses = []
+    if run["abort_mid_burst"] != 1:
+        misses.append(f"the idle request came after {run['words_before_abort']:.0f} words, not inside the burst")
+    if run["idle_timeout"] != 1 or run["read_timeout"] != 1:
+        misses.append("idle time-out and read time-out not both reported")
+    if run["errors_after"] != 0:
+        misses.append(f"{run['errors_after']:.0f} errors in {run['bits_after']:.0f} bits after idle exit")
+    if run["next_read_words"] != 15 or run["next_read_counted"] != 0 or run["next_read_errors"] != 0:
+        misses.append(f"next read: {run['next_read_words']:.0f} of 15 words, {run['next_read_counted']:.0f} "
+                      "bit errors")
+    return misses
+
+
+def refusal_case(path, scenario):
+    run = refusal_runs(path)
+    misses = []
+    if run[f"{scenario}_answered"] != 1:
+        misses.append("refused start not answered with done and refused")
+    if run[f"{scenario}_kept"] != 1:
+        misses.append("running sequence did not end with its own result")
+    return misses
+
+
+def strobe_lag_case(path, lag):
+    run = model("train", path, "--strobe-lag", lag, "--reads", 100)
+    misses = []
+    if run["train_fail"] != 0:
+        misses.append(f"training failed with {lag:+d} ps of strobe lag")
+    read_checks(run, misses)
+    return misses
+
+
 def idle_exit_case(path, bits):
     run = model("link", path, "--bits", bits)
     misses = []
@@ -215,6 +299,26 @@ def cases(folder, bits):
         ("idle exit at both rates",           "idle_exit",      lambda: idle_exit_case(tt, bits)),
         ("2, 1, 2 Gb/s without training",     "rate_change",    lambda: rate_change_case(tt)),
         ("register access",                   "registers",      lambda: register_case(tt)),
+        ("exact bursts at 2 Gb/s at tt",      "bursts_tt",      lambda: exact_burst_case(tt, 2)),
+        ("exact bursts at 2 Gb/s at ss",      "bursts_ss",      lambda: exact_burst_case(ss, 2)),
+        ("exact bursts at 2 Gb/s at ff",      "bursts_ff",      lambda: exact_burst_case(ff, 2)),
+        ("exact bursts at 1 Gb/s at tt",      "bursts_1g_tt",   lambda: exact_burst_case(tt, 1)),
+        ("exact bursts at 1 Gb/s at ss",      "bursts_1g_ss",   lambda: exact_burst_case(ss, 1)),
+        ("exact bursts at 1 Gb/s at ff",      "bursts_1g_ff",   lambda: exact_burst_case(ff, 1)),
+        ("read at a failing code",            "failing_read",   lambda: failing_read_case(tt)),
+        ("idle time-out mid-burst at 2 Gb/s", "abort_2g",       lambda: abort_case(tt, 2)),
+        ("idle time-out mid-burst at 1 Gb/s", "abort_1g",       lambda: abort_case(tt, 1)),
+        ("strobe lag -150 ps at ss",          "lag_early_ss",   lambda: strobe_lag_case(ss, -150)),
+        ("strobe lag +150 ps at ss",          "lag_late_ss",    lambda: strobe_lag_case(ss, 150)),
+        ("strobe lag -150 ps at ff",          "lag_early_ff",   lambda: strobe_lag_case(ff, -150)),
+        ("strobe lag +150 ps at ff",          "lag_late_ff",    lambda: strobe_lag_case(ff, 150)),
+        ("training refused during a read",    "refuse_train_read",  lambda: refusal_case(tt, "train_during_read")),
+        ("training refused during a write",   "refuse_train_write", lambda: refusal_case(tt, "train_during_write")),
+        ("training refused during training",  "refuse_train_train", lambda: refusal_case(tt, "train_during_train")),
+        ("read refused during a write",       "refuse_read_write",  lambda: refusal_case(tt, "read_during_write")),
+        ("read refused during training",      "refuse_read_train",  lambda: refusal_case(tt, "read_during_train")),
+        ("ZQ refused during a read",          "refuse_zq_read",     lambda: refusal_case(tt, "zq_during_read")),
+        ("write refused during a read",       "refuse_write_read",  lambda: refusal_case(tt, "write_during_read")),
     ]
 
 

@@ -32,7 +32,8 @@ public:
 const char* usage =
     "usage: hs_link zq PARAMS [--pin resistor|open|short]\n"
     "       hs_link link PARAMS [--seed N] [--bits N] [--vref-wait N]\n"
-    "       hs_link train PARAMS [--rate 2|1] [--seed N] [--dead-dq] [--most-offset N] [--strobe-lag PS] [--map FILE]\n"
+    "       hs_link train PARAMS [--rate 2|1] [--seed N] [--dead-dq] [--most-offset N] [--strobe-lag PS] [--reads N]\n"
+    "                    [--map FILE]\n"
     "       hs_link reads PARAMS [--rate 2|1] [--seed N]\n"
     "       hs_link abort PARAMS [--rate 2|1] [--seed N] [--bits N]\n"
     "       hs_link refusals PARAMS [--seed N]\n"
@@ -297,10 +298,17 @@ int command_train(const Params& params, const Options& options)
         link.write_register(reg::sweep_option, 1 | (static_cast<int>(options.number("most-offset", 2, 0, 3)) << 8));
 
     int     half  = rate == 1;
+    long    reads = options.number("reads", 1, 1, 1000000);
     Trained codes = bring_up(link, half);
     long    errors = 0, bits = 0;
     bool    read   = link.read_once(errors, bits);
     Harness::FirstBit first = link.first_bit();
+    for (long more = 1; read && more < reads; more++) {
+        long some = 0, counted = 0;
+        read = link.read_once(some, counted);
+        errors += some;
+        bits += counted;
+    }
 
     // Windows on the row of the trained Vref, and the chosen code's margins
     int    least   = settings.codes_per_ui[half] < 8 ? 1 : settings.codes_per_ui[half] / 4;
@@ -552,23 +560,24 @@ int command_refusals(const Params& params, const Options& options)
 // ------------------------------------------------------------------------------
 
 // The middle of a high bit early in the burst, once the steps have settled,
-// against the middle of the last high bit
+// against a high bit as far from the burst's end, both a line delay late
 int command_drift(const Params& params, const Options& options)
 {
-    long bits = options.number("bits", 100000, 64, 10000000);
+    long bits = options.number("bits", 100000, 2, 10000000);
     StepPair steps(params, "read");
     double   ui      = 0.5e-9;
+    double   delay   = steps.crossing(true, 0.5 * (steps.high() + steps.low()));
     long     settled = static_cast<long>(std::ceil(steps.length() / ui)) + 2;
     if (settled % 2 == 1) settled++;
-    if (bits < settled + 4) throw UsageError("--bits must exceed the step length");
+    if (bits < 2 * settled + 4) throw UsageError("--bits must exceed twice the step length");
 
     std::vector<int> pattern(static_cast<size_t>(bits));
     for (long k = 0; k < bits; k++) pattern[static_cast<size_t>(k)] = static_cast<int>(k % 2);
     BurstWave wave(steps, 0.0, ui, pattern);
 
-    long   last  = bits % 2 == 0 ? bits - 1 : bits - 2;
-    double early = wave.at((static_cast<double>(settled) + 1.5) * ui);
-    double late  = wave.at((static_cast<double>(last) + 0.5) * ui);
+    long   last  = (bits % 2 == 0 ? bits - 1 : bits - 2) - settled;
+    double early = wave.at((static_cast<double>(settled) + 1.5) * ui + delay);
+    double late  = wave.at((static_cast<double>(last) + 0.5) * ui + delay);
     print("bits", static_cast<double>(bits));
     print("high_early_v", early);
     print("high_late_v", late);

@@ -438,3 +438,101 @@ def test_tub_reader_refuses_garbled_files(tmp_path, text):
     path.write_text(text)
     with pytest.raises(bathtub_plot.TubError):
         bathtub_plot.read_tub(path)
+
+
+# ------------------------------------------------------------------------------
+# Step consistency over a long burst
+# ------------------------------------------------------------------------------
+
+def test_alternating_bits_do_not_drift_on_the_committed_set():
+    found = logic.figures(run("drift", ROOT / "tests" / "cases" / "model_tt.txt", "--bits", 100000).stdout)
+    assert found["bits"] == 100000
+    assert abs(found["drift_mv"]) < 0.1
+
+
+# The known set's steps end 1 mV apart, as measured tables can: the model must
+# close the gap, and the settled high level is the fall step's start.
+def test_step_tails_one_millivolt_apart_are_closed(tmp_path):
+    path = known_set(tmp_path / "set.txt")
+    entries = params.read(path)
+    entries["read_fall_v"] = list(np.asarray(entries["read_fall_v"]) + 1e-3 * np.linspace(0, 1, len(entries["read_fall_v"])))
+    params.write(path, list(entries.items()))
+    found = logic.figures(run("drift", path, "--bits", 100000).stdout)
+    assert abs(found["drift_mv"]) < 0.1
+    assert found["high_late_v"] == pytest.approx(found["high_early_v"], abs=1e-7)
+
+    # half a UI after the crossing a 40 ps pole leaves 0.6 V e^-6.95 below 1.2 V
+    assert found["high_early_v"] == pytest.approx(1.2 - 0.6 * math.exp(-(0.25e-9 + 40e-12 * math.log(2)) / 40e-12),
+                                                  abs=2e-5)
+
+
+def test_drift_refuses_a_burst_shorter_than_the_step(tmp_path):
+    result = run("drift", known_set(tmp_path / "set.txt"), "--bits", 10)
+    assert result.returncode == 2
+    assert "step length" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Read framing cases of the logic bench
+# ------------------------------------------------------------------------------
+
+def reads_run(**changes):
+    run = {"train_fail": 0, "failing_code": 110, "failing_errors": 9, "failing_counted": 9,
+           "before_errors": 0, "after_errors": 0}
+    for words in (1, 2, 4):
+        run.update({f"burst_{words}_reads_done": 2, f"burst_{words}_words": 2 * words,
+                    f"burst_{words}_words_wanted": 2 * words, f"burst_{words}_timeouts": 0,
+                    f"burst_{words}_errors": 0, f"burst_{words}_counted": 0})
+    run.update(changes)
+    return run
+
+
+@pytest.fixture
+def fake_reads(monkeypatch):
+    def use(run):
+        monkeypatch.setattr(logic, "read_runs", lambda path, rate: run)
+    return use
+
+
+def test_exact_burst_case_passes_a_clean_run(fake_reads):
+    fake_reads(reads_run())
+    assert logic.exact_burst_case("set", 2) == []
+
+
+@pytest.mark.parametrize("changes, text", [
+    ({"burst_4_words": 7}, "7 of 8 words delivered in reads of 4"),
+    ({"burst_1_timeouts": 1}, "1 timed-out reads of 1 words"),
+    ({"burst_2_counted": 3}, "0 errors reported and 3 counted in reads of 2 words"),
+    ({"burst_2_errors": 3}, "3 errors reported and 0 counted in reads of 2 words"),
+    ({"burst_1_reads_done": 1}, "1 of 2 reads of 1 words done"),
+])
+def test_exact_burst_case_names_each_miss(fake_reads, changes, text):
+    fake_reads(reads_run(**changes))
+    assert logic.exact_burst_case("set", 2) == [text]
+
+
+# A read that books its errors on the next read reports 0 here and 9 after
+@pytest.mark.parametrize("changes, misses", [
+    ({}, 0),
+    ({"failing_errors": 0, "after_errors": 9}, 2),
+    ({"failing_errors": 18}, 1),
+    ({"failing_counted": 0, "failing_errors": 0}, 1),
+    ({"before_errors": 4}, 1),
+])
+def test_failing_read_case(fake_reads, changes, misses):
+    fake_reads(reads_run(**changes))
+    assert len(logic.failing_read_case("set")) == misses
+
+
+@pytest.mark.parametrize("answered, kept, misses", [(1, 1, 0), (0, 1, 1), (1, 0, 1), (0, 0, 2)])
+def test_refusal_case_reads_its_own_scenario(monkeypatch, answered, kept, misses):
+    run = {"zq_during_read_answered": answered, "zq_during_read_kept": kept,
+           "read_during_write_answered": 1 - answered, "read_during_write_kept": 1 - kept}
+    monkeypatch.setattr(logic, "refusal_runs", lambda path: run)
+    assert len(logic.refusal_case("set", "zq_during_read")) == misses
+
+
+def test_refusal_case_fails_on_a_missing_figure(monkeypatch):
+    monkeypatch.setattr(logic, "refusal_runs", lambda path: {"zq_during_read_answered": 1})
+    with pytest.raises(KeyError):
+        logic.refusal_case("set", "zq_during_read")
