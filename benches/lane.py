@@ -81,7 +81,7 @@ SLICE_PROBES = ["i(vm_vdd)", "i(vm_vdd_dqs)", "i(vm_vddq)", "i(vm_vssq)", "i(vm_
 WRITE_PROBES = ["v(dq_far)", "v(dqs_far)", "v(dram_dq_src)", "i(vdram_dq)", "v(dram_dqs_src)",
                 "i(vdram_dqs)"] + SLICE_PROBES
 READ_PROBES = ["v(dq)", "v(dqs)", "v(dq_in)", "v(vref)", "v(sclk)", "v(sclkb)", "v(q_rise)", "v(q_fall)",
-               "v(rise_new)", "v(fall_new)", "i(vm_vddq_dq)", "@brep_vddq[i]", "v(vddq_die)", "v(vssq_die)"]
+               "v(rise_d)", "v(fall_d)", "v(rise_new)", "v(fall_new)", "i(vm_vddq_dq)", "@brep_vddq[i]", "v(vddq_die)", "v(vssq_die)"]
 RECORD_PROBES = ["i(vm_vddq_dq)", "i(vm_vssq_dq)"]
 
 def ports(prefix, width):
@@ -97,7 +97,7 @@ IO_LEVEL = (f"Xio ser_q dqs_tx dq_oe dq_odt dqs_oe dqs_odt slew0 slew1 {ports('p
 INPUTS_LEVEL = "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd_sl 0 slice_inputs"
 RX_LEVEL = (f"Xrx dqs_rx rx_en {ports('rc', 5)} {ports('rf', 3)} {ports('v', 6)} {ports('t', 4)} vref_en"
             " sclk sclkb vref vref_dqs vdd_sl 0 vddq_sl vssq_sl slice_rx")
-CAPTURE_LEVEL = "Xcap q_rise q_fall sclk sclkb rx_en rise_new fall_new vdd_sl 0 slice_capture"
+CAPTURE_LEVEL = "Xcap q_rise q_fall sclk sclkb rx_en rise_d fall_d rise_new fall_new vdd_sl 0 slice_capture"
 CAPTURE_FILE = spice.ROOT / "cells/slice_capture.spice"
 CHANNELS = [
     "* channels and DRAM",
@@ -503,12 +503,13 @@ def read_results(corner, run, half, burst, count):
     start = eye["start"]
     window = (READ_FIRST_BIT - 4 * UI, t[-1] - 0.8e-9)
     times, decisions, handoff, setup, hold = [], [], 0, [], []
-    for slicer, flop, clock in (("v(q_rise)", "v(rise_new)", "v(sclk)"), ("v(q_fall)", "v(fall_new)", "v(sclkb)")):
+    pins = (("v(q_rise)", "v(rise_d)", "v(rise_new)", "v(sclk)"), ("v(q_fall)", "v(fall_d)", "v(fall_new)", "v(sclkb)"))
+    for slicer, data, flop, clock in pins:
         try:
             edges, bits = lanemeas.flop_decisions(t, wave[flop], wave[clock], 0.5 * vdd, window[0], window[1], 0.6e-9)
             sliced = measure.slicer_bits(t, wave[slicer], wave[clock], 0.5 * vdd, "rise",
                                          window[0], window[1], 0.6e-9)[:-1]
-            margins = lanemeas.capture_margins(t, wave[slicer], wave[clock], 0.5 * vdd, window[0], window[1])
+            margins = lanemeas.capture_margins(t, wave[data], wave[clock], 0.5 * vdd, window[0], window[1])
         except ValueError as failure:
             raise spice.SpiceError(f"read {half} {flop}: {failure}") from None
         if len(sliced) != len(bits):
