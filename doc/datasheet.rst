@@ -569,12 +569,20 @@ below are from the schematic, and DQ and DQS give the same values.
 
 rx_gear turns the slicer pair's decisions into 16-bit words on clk125. Each slicer output is taken on the
 next edge of its own clock, because a 10 mV decision settles 412 ps after its edge at ss. The strobe domain
-holds only same-edge shift registers and a toggle divider for each phase, and the word window, the
-4-entry FIFO and its Gray write pointer run on the divided clocks. Bit 0 of a word is the first bit of the
-burst, and ui_offset selects which strobe decision holds it. rx_en rises while the termination still holds
-DQS high, so the gate passes a clk rise as it opens and a clkb rise at the preamble's first fall. rx_gear
-holds each divider until the first edge of its own phase has passed, so neither edge is counted as a bit.
-The ports are listed below.
+holds only same-edge shift registers, hold muxes and a toggle divider for each phase. The pair counters, the
+word window, the 4-entry FIFO and its Gray write pointer run on the two divided clocks. Bit 0 of a word is
+the first bit of the read, and ui_offset selects which strobe decision holds it: bit i of word w is the
+decision of strobe edge 16w + i - ui_offset, counted from the preamble toggle's rise as edge -2.
+
+rx_gear knows the length of the read from words. clear holds the strobe side and the FIFO empty between
+reads and falls with the read request. rx_en then rises while the termination still holds DQS high, so the
+gate passes a clk rise as it opens and a clkb rise at the preamble's first fall. Each phase drops that first
+edge and counts 8 x words + 2 edges from the preamble toggle to the postamble toggle. The release of DQS to
+the termination, one UI after the postamble's last fall, and the clkb rise as rx_en falls are ignored,
+because no clk125 edge can close the gate between them. Every word but the last passes through the FIFO.
+Once both phases have stopped, the end crosses to clk125 through two flops and the last word is taken from
+the stopped strobe-side registers (the flush), 3 to 4 clk125 cycles after the postamble's last edge. Back to
+back reads run on as one sequence of their summed words. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -585,12 +593,15 @@ The ports are listed below.
    * - clk125, rst_n
      - in
      - Logic clock and asynchronous reset
-   * - rx_en
+   * - clear
      - in
-     - Burst enable; low resets the strobe side
+     - High between reads and on an abort; resets the strobe side and empties the FIFO
+   * - words[5:0]
+     - in
+     - Words in the read sequence (1 to 63), set before clear falls
    * - ui_offset[1:0]
      - in
-     - UI offset from training (0 to 2), changed only while rx_en is low
+     - UI offset from training (0 to 2; 3 while training), set before clear falls
    * - clk, clkb
      - in
      - Slicer clocks from the strobe buffer
@@ -599,10 +610,11 @@ The ports are listed below.
      - Slicer decisions
    * - word[15:0], word_valid
      - out
-     - One word a valid cycle, every other cycle at 1 Gb/s
+     - One word a valid cycle, the last one included
 
 OpenSTA on the Yosys netlist (``make rx-gear-sta``, 5 % derate, ideal clocks, no wires) gives the slacks
-below, with the slicers' 412 ps resolve time as the input delay of q_rise and q_fall.
+below, with the slicers' 412 ps resolve time as the input delay of q_rise and q_fall. The netlist holds 153
+flops and 453 cells (11,908 um2 at the typical Liberty).
 
 .. list-table::
    :header-rows: 1
@@ -613,29 +625,25 @@ below, with the slicers' 412 ps resolve time as the input delay of q_rise and q_
      - Setup, fast (ns)
      - Hold, fast (ns)
    * - clk, clkb
-     - 0.161, 0.249
-     - 0.048
-     - 0.462
-     - 0.018
-   * - word clock
-     - 0.533
-     - 0.119
-     - 0.497
-     - 0.123
-   * - divided clkb
-     - 0.274
-     - 0.438
-     - 0.386
-     - 0.468
+     - 0.124
+     - 0.200
+     - 0.395
+     - 0.087
+   * - word_clk
+     - 0.395
+     - 0.112
+     - 0.481
+     - 0.141
+   * - word_clkb
+     - 0.408
+     - 0.200
+     - 0.444
+     - 0.158
    * - clk125
-     - 1.419
-     - 0.398
-     - 1.770
-     - 0.178
-
-The last word of a burst reaches the FIFO only if 8 more strobe bits follow it, because the postamble gives
-no further edge of either slicer clock. hs_ctrl must follow a read with a further read until rx_gear
-flushes on the postamble.
+     - 1.166
+     - 0.395
+     - 1.648
+     - 0.177
 
 In the lane's read decks, rx_gear's first stage is simulated as the kit's standard cells
 (``cells/slice_capture.spice``): rise_new and fall_new with the flops on their outputs, all four of rx_gear's
@@ -717,6 +725,10 @@ combinational read of the register at reg_addr.
      - out
      - 8, 2, 1, 1
      - Read strobe delay code, rx_gear UI offset, receiver enable and receiver bias enable
+   * - rx_clear, rx_words
+     - out
+     - 1, 6
+     - rx_gear clear, high between reads, and the words of the read sequence
    * - rx_word, rx_word_valid
      - in
      - 16, 1
@@ -814,6 +826,11 @@ set of the rate in force. Times are in clk125 cycles.
      - R, write clears
      - Bit errors of PRBS7 reads, saturating
      - 0
+   * - 0x0D
+     - SEQUENCE
+     - R
+     - 0 read done, 1 read refused, 2 write done, 3 write refused, 4 training refused, 5 ZQ refused
+     - 0
    * - 0x10, 0x14
      - RX_CODES
      - RW
@@ -843,32 +860,49 @@ is set) and drops every enable. Codes are kept through idle. The rate request ta
 and each rate keeps its own delay, UI offset, Vref, trim and write strobe codes, so a return to a trained
 rate needs no training.
 
-A read burst loads its codes while rx_en is low, waits two cycles (VREF_WAIT after a Vref or trim change),
-issues rd_req, and raises rx_en one cycle before the preamble is due. It expects BURST words of PRBS7,
-restarted from the seed 0x7F for every burst, and gives up 4 x BURST + 32 cycles after rx_en rises. A
+A read burst loads its codes while rx_en is low and waits two cycles, or until VREF_WAIT has passed since
+the last change of the Vref code or the DQS trim, whether that change came from training or from a register
+write. It then issues rd_req, drops rx_clear, and raises rx_en one cycle before the preamble is due. It
+expects BURST words of PRBS7, restarted from the seed 0x7F for every burst, and gives up 4 x BURST + 32
+cycles after rx_en rises. STATUS bit 12 holds until the read's errors are in PRBS_ERRORS, so a count read
+as busy falls belongs to that read.
+
+A start that cannot run is refused at once. A training start during a read, a write or another training, or
+while reads are not permitted, sets training done and training failed (unless a training is running, whose
+result is left alone). A read start during a write, a training or a read, beside a training start, or while
+not permitted sets read done. A write start during a read or a training, beside a read or training start, or
+while not permitted sets write done. A ZQ start during a read, a write, a training or a calibration sets ZQ
+done. Each sets its refused bit in SEQUENCE as well, and both bits stay until the next accepted start of
+that kind. Each busy bit holds until its done bit is set. A
 write burst drops the terminations, raises dq_oe and dqs_oe with wr_req, and sends BURST PRBS7 words from
 the write latency on, each held for two cycles at 1 Gb/s.
 
 ZQ calibration searches the pull-up code (zq_sel low) by successive approximation, once with zq_swap low
 and once high, and takes the rounded mean. It then holds zq_pu at that code and searches the pull-down code
 (zq_sel high) the same way. A search that ends at code 0 or 63 sets ZQ failed, and one whose six decisions
-all agree also sets ZQ time-out. pu and pd change only when both searches succeed.
+all agree also sets ZQ time-out. pu and pd change only when both searches succeed, and only while no read,
+write or training runs, because the segments form the termination during a read. Until then ZQ busy stays
+set.
 
 Training reads every delay code at every Vref code of the sweep with ui_offset 3 and compares the words
 with the pattern at four bit shifts, so that one burst gives pass or fail and the UI offset (3 less the
-shift). A window is a run of passing codes with one UI offset that is at least a quarter UI wide
+shift). Each training read is a lead-in read of BURST words followed back to back by the compared read, so
+the compared bits have strobe edges before and after them at every UI offset and the windows of every
+offset show. A window is a run of passing codes with one UI offset that is at least a quarter UI wide
 (CODES_PER_UI of the rate divided by 4, at least one code). A narrower run counts as failing codes, and a
 crossing is a run of failing codes between two windows. On the Vref row with most passing codes training
-takes the widest window that opens above code 0 and closes below code 255 with a UI offset no larger than
-SWEEP_OPTION bits 9:8 and never above 2, the earliest of equal widths. From an offset of 3 on, bit 0 of a
-burst has no strobe edge, because the preamble gives only two edges before it.
+takes the widest usable window with a UI offset no larger than SWEEP_OPTION bits 9:8 and never above 2, the
+earliest of equal widths. A window is usable when it opens above code 0 and closes below code 255, or when
+it is cut at code 0 and at least half a UI wide. A cut window is set a quarter UI (rounded up) below its
+measured upper edge, since its lower edge lies at least that far below. From an offset of 3 on, bit 0 of an
+isolated read has no strobe edge, because the preamble gives only two edges before it.
 If that row holds no such window (the 1 Gb/s case), the code is set half a UI after the row's first
 crossing, or half a UI before it if that is out of range. The Vref code is then the centre of the longest
 passing Vref range at that delay. For each of the 16 DQS trim codes the rising and falling slicers'
 windows are walked out from the chosen code (bit errors on odd and even word bits), and the trim with the
-least difference between their centres is kept, with the delay moved to the centre of their overlap
-(complete windows only). A last burst at the final codes and UI offset must be error-free, or training
-fails and every code is kept.
+least difference between their centres is kept, with the delay moved to the centre of their overlap, or a
+quarter UI below its upper edge where the overlap reaches code 0 (complete windows only). A last isolated
+read at the final codes and UI offset must be error-free, or training fails and every code is kept.
 
 hs_ctrl and rx_gear pass their own Icarus testbenches (``make hs-ctrl-tb``, 101 checks against a
 behavioural stand-in for the link, and ``make rx-gear-tb``, 216 checks, on the RTL and on the gate
@@ -930,16 +964,21 @@ unknown (Icarus 13).
 -------------
 
 The link model (``model/``, built by ``make model`` into ``build/model/hs_link``) clocks the Verilated
-hs_ctrl and rx_gear at 125 MHz and simulates the read link bit by bit. The DRAM starts its preamble
-LATENCY clk125 cycles after rd_req, and bit 0 leaves it four UI later. Each burst carries BURST + 1 words
-of PRBS7 from the seed 0x7F, the last word only to flush rx_gear. DQ idles high between bursts.
+hs_ctrl and rx_gear at 125 MHz and simulates the read link bit by bit. The DRAM sends exactly the BURST
+words of PRBS7 asked for, from the seed 0x7F, with the framing of section 6.3. Its preamble starts LATENCY
+clk125 cycles after rd_req, and bit 0 leaves four UI later. A read whose first bit follows the last bit of
+the read before runs on seamlessly, with no postamble or preamble between them. DQ idles high between
+bursts.
 
 The DQ voltage at the slicer input is a superposition of the transistor step responses of the read path:
 
     v(t) = V_H + sum over rising bits k of (r(t - kT) - r(0)) + sum over falling bits k of (f(t - kT) - f(0))
 
 where r and f are the rising and falling step responses (read_rise_v and read_fall_v), V_H = f(0) and T is
-the UI. A strobe edge passes the receiver only after bias_en plus the receiver start-up, and only while
+the UI. Each table is corrected by a ramp from zero at its start to the other table's start level at its
+end, so that r ends at f(0) and f ends at r(0), and a rise and a fall return the line to where it started.
+The measured tables end 0.1 mV apart, which would otherwise add 0.1 mV a cycle to a long burst. Over 10^5
+alternating bits the level of a high bit moves by less than 10^-10 mV (``hs_link drift``). A strobe edge passes the receiver only after bias_en plus the receiver start-up, and only while
 rx_en is high. Edge k samples DQ at
 
     t_k = kT + s(edge, trim) + d(code) - d(0) + delta + j

@@ -299,3 +299,88 @@ below.
        1,000,080 bits are wrong; the model bench on the patched cell, run at tt and ss: it ends normally,
        training at 2 Gb/s fails, and 249,540 of 1,000,080 idle-exit bits are wrong at tt and 309,874 at ss,
        so the fault slicer_clock_phase is entered on idle_exit
+
+5 Review of the logic, the model and the corners
+================================================
+
+The landed logic, model and corners were read against a DRAM that sends exactly the words asked for. The
+findings on the logic and the model, with the later review of the plan for whole bursts (Q1 to Q3), are
+listed below. T6 and T8 to T11 belong to the transistor lane, the channel, the receiver and the slicer
+layout, and stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With a DRAM that sends exactly four words, rx_gear keeps the last word, because it writes a word
+       eight strobe bits after its last bit and rx_en resets the strobe side; every read times out.
+     - Blocks every read
+     - The DRAM sends exactly the words asked for, with a one-and-a-half-clock postamble. rx_gear counts
+       each phase's edges and flushes the last word from the stopped strobe side; its reset is rx_clear,
+       apart from the receiver gate.
+     - logic bench, run: exact bursts of 1, 2 and 4 words, two reads each, at both rates on the tt, ss and
+       ff sets, every word delivered with no error; rx_gear testbench, run: 936 words on the RTL and the
+       netlist
+   * - T2
+     - The output enables fall and ODT turns on with the last word's load into tx_gear, so the last bits
+       leave with the driver off; at 1 Gb/s the burst moves by 8 UI with the start cycle's parity.
+     - Blocks every write
+     - WRITE_FIX
+     - WRITE_COVER
+   * - T3
+     - At ss with 130 ps more strobe lag the kept Vref row passes codes 0 to 40, which is no complete window,
+       and training fails.
+     - Training fails with 0.26 UI more lag
+     - Training reads run as a lead-in read and the compared read back to back, and a window cut at code 0
+       that is at least half a UI wide is set a quarter UI (rounded up) below its measured edge.
+     - logic bench, run: the ss and ff sets with the strobe lag moved by -150 and +150 ps, trained and 6,400
+       bits read with no error; three windows at tt on back-to-back reads
+   * - T4
+     - A read at a failing code reports 0 errors, because busy falls before the count lands; idle exit books
+       each read's errors on the next read.
+     - Hides read errors
+     - The read's busy holds a cycle longer, until PRBS_ERRORS holds its errors.
+     - logic bench, run: a read at a code half a UI off reports its own 9 errors, the reads before and after
+       report 0
+   * - T5
+     - A training start three cycles after a write start is dropped with no status; a read start during a
+       write or training is lost the same way.
+     - Firmware hangs or takes a refused read as clean
+     - Every start that cannot run sets its done bit and a refused bit (SEQUENCE register), and each busy
+       bit holds until its done bit is set. ZQ codes reach the segments only while the line is idle, and a
+       Vref or trim change waits VREF_WAIT before the next read.
+     - logic bench, run: seven refused starts, each answered, the running sequence ending with its own
+       result; hs_ctrl testbench cases on the same
+   * - T7
+     - The read rise table settles 518.563 mV above its start and the fall table 518.456 mV below, so each
+       cycle raises the model's level by 0.107 mV.
+     - Long bursts drift
+     - Each step table is corrected by a ramp to end at the other's start level.
+     - unit test, run: 10^5 alternating bits on the tt set and on a set whose tails are 1 mV apart drift by
+       less than 0.1 mV
+   * - Q1
+     - No clk125 edge falls in the half clock between the postamble's last fall and the release to the
+       termination, so the gate cannot shut out the release edge.
+     - Blocks exact-burst reads and idle exit
+     - rx_gear counts 8 x words + 2 edges a phase and ignores the rest; hs_ctrl clears rx_gear at each read
+       start and on an abort.
+     - logic bench, run: an idle time-out in the middle of a 15-word read at both rates, then idle exit with
+       no error in 20,160 bits and a clean next read; rx_gear testbench aborts, run
+   * - Q2
+     - The read framing was written backwards: a lagging strobe's edge j samples bit j + m, so the preamble
+       decides bits 0 and 1 and the postamble only clocks the last decisions into the capture flops.
+     - rx_gear and the datasheet would rest on the wrong framing
+     - rx_gear and the model follow the corrected framing (datasheet section 6.3).
+     - rx_gear testbench at UI offsets 0 to 3, run; the transistor lane's decks still pad each read (pending
+       row lane_framing)
+   * - Q3
+     - The write enables' fix would be checked in RTL only, without the serializer's latency.
+     - A write's last bits can be lost with CI green
+     - Q3_FIX
+     - Q3_COVER
