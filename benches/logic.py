@@ -11,7 +11,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-import params  # noqa: E402
+import params       # noqa: E402
+import write_frame  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "hs_link"
@@ -193,6 +194,72 @@ def register_case(path):
     return misses
 
 
+# ------------------------------------------------------------------------------
+# Write framing
+# ------------------------------------------------------------------------------
+# hs_ctrl with tx_gear in Icarus, a behavioural serializer after them. These
+# cases take no parameter set.
+
+WRITE_FRAME_BUILD = ROOT / "build" / "write_frame"
+CLOCK_PS = 8000
+STROBE_PERIOD_PS = {2: 1000, 1: 2000}    # ck1g, ck500
+EXTRA_PULSES = {2: 8, 1: 4}             # pulses beyond one for every two bits of the burst
+
+
+@functools.lru_cache(maxsize=None)
+def write_frame_image(rtl, folder):
+    return write_frame.compile_bench(rtl, folder)
+
+
+def write_checks(rate, latency_ps, write_latency, words, write):
+    where = f"{words}-word write at {latency_ps / 1000:g} ns"
+    if not write["burst_found"]:
+        return [f"{where}: no burst at the pad"]
+    misses = []
+    if write["outside"]:
+        misses.append(f"{where}: {write['outside']} bits outside the enables")
+    if write["bits"] != 16 * words:
+        misses.append(f"{where}: {write['bits']} of {16 * words} bits delivered")
+    if write["errors"]:
+        misses.append(f"{where}: {write['errors']} bits differ from PRBS7")
+    if write["unstrobed"]:
+        misses.append(f"{where}: {write['unstrobed']} bits without a strobe edge")
+    if write["strobe_outside"]:
+        misses.append(f"{where}: {write['strobe_outside']} strobe edges outside dqs_oe")
+    pulses = 8 * words + EXTRA_PULSES[rate]
+    if write["pulses"] != pulses:
+        misses.append(f"{where}: {write['pulses']} strobe pulses, not {pulses}")
+
+    # The first bit leaves one and a half cycles after the write latency, plus
+    # the serializer's own latency, at either rate and start parity.
+    first_bit = write_latency * CLOCK_PS + 3 * CLOCK_PS // 2 + latency_ps
+    if write["first_bit_ps"] != first_bit:
+        misses.append(f"{where}: first bit {write['first_bit_ps']} ps after the start, not {first_bit} ps")
+
+    # DQS is driven low for a clock before its first rise and half a clock
+    # after its last fall, as the DRAM frames its own read strobe.
+    period = STROBE_PERIOD_PS[rate]
+    if write["dqs_lead_ps"] < period:
+        misses.append(f"{where}: DQS low for {write['dqs_lead_ps']} ps before its first rise")
+    if write["dqs_lag_ps"] < period // 2:
+        misses.append(f"{where}: DQS low for {write['dqs_lag_ps']} ps after its last fall")
+    return misses
+
+
+def write_frame_case(rate, parity, rtl=write_frame.RTL, folder=WRITE_FRAME_BUILD):
+    image = write_frame_image(Path(rtl), Path(folder))
+    misses = []
+    for latency_ps in write_frame.SERIALIZER_PS.values():
+        run = write_frame.run(image, rate, parity, latency_ps)
+        for words in write_frame.BURSTS:
+            misses += write_checks(rate, latency_ps, run["write_latency"], words, run["writes"][words])
+    return misses
+
+
+# ------------------------------------------------------------------------------
+# Case list
+# ------------------------------------------------------------------------------
+
 def cases(folder, bits):
     sets = {corner: folder / f"model_{corner}.txt" for corner in ("tt", "ss", "ff")}
     for corner, path in sets.items():
@@ -215,6 +282,10 @@ def cases(folder, bits):
         ("idle exit at both rates",           "idle_exit",      lambda: idle_exit_case(tt, bits)),
         ("2, 1, 2 Gb/s without training",     "rate_change",    lambda: rate_change_case(tt)),
         ("register access",                   "registers",      lambda: register_case(tt)),
+        ("write framing at 2 Gb/s, even start", "write_2g_even", lambda: write_frame_case(2, "even")),
+        ("write framing at 2 Gb/s, odd start",  "write_2g_odd",  lambda: write_frame_case(2, "odd")),
+        ("write framing at 1 Gb/s, even start", "write_1g_even", lambda: write_frame_case(1, "even")),
+        ("write framing at 1 Gb/s, odd start",  "write_1g_odd",  lambda: write_frame_case(1, "odd")),
     ]
 
 
@@ -252,6 +323,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, params.ParamsError, OSError) as error:
+    except (BenchError, params.ParamsError, write_frame.WriteFrameError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

@@ -12,7 +12,9 @@
 * DQ bits
 * ------------------------------------------------------------------------------
 
-Xgear   ck125 ck250 rst_n half_rate
+* start is held low, so the word phase runs free from reset, as the lane's
+* word stimulus expects.
+Xgear   ck125 ck250 rst_n half_rate vss
 +       word_0 word_1 word_2 word_3 word_4 word_5 word_6 word_7
 +       word_8 word_9 word_10 word_11 word_12 word_13 word_14 word_15
 +       d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 vdd vss tx_gear

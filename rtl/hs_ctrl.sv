@@ -34,6 +34,7 @@ module hs_ctrl (
     output logic [1:0]  ui_offset,
     output logic [7:0]  tx_delay,
     output logic        tx_en,
+    output logic        tx_start,
     output logic        dq_oe,
     output logic        dqs_oe,
     output logic        dq_odt,
@@ -318,30 +319,44 @@ module hs_ctrl (
     // PRBS7 write burst
     // ==============================================================================
 
+    // tx_gear takes a word one cycle after it appears on tx_word and loads
+    // the last byte one cycle after the last word's step. The serializer
+    // sends a byte's first bit 3.5 to 7.5 ns after its load, so the last bit
+    // has left 11.5 ns after that load. Both drivers hold three cycles past
+    // the last step, and tx_en, which gates the strobe clock edges that launch
+    // the bits, two. tx_en and the DQ driver rise on the take of the first
+    // word and dqs_oe a cycle earlier, so DQS is driven low before it toggles.
+    localparam logic [7:0] STROBE_TAIL = 8'd2;
+    localparam logic [7:0] DRIVE_TAIL  = 8'd3;
+
     typedef enum logic [1:0] {
         WRITE_IDLE,
         WRITE_LATENCY,
-        WRITE_DATA
+        WRITE_DATA,
+        WRITE_DRAIN
     } write_t;
 
-    write_t     write_state;
-    logic [7:0] write_count;
-    logic [3:0] words_sent;
-    logic [3:0] words_wanted;
-    logic       second_half;
-    logic       word_last;
-    logic       word_step;
+    write_t      write_state;
+    logic [7:0]  write_count;
+    logic [3:0]  words_sent;
+    logic [3:0]  words_wanted;
+    logic        second_half;
+    logic        word_last;
+    logic        word_step;
+    logic        sending;
+    logic        drive_dq;
+    logic        drive_dqs;
     logic [15:0] pattern_word;
 
     assign write_busy   = write_state != WRITE_IDLE;
     assign words_wanted = (burst_words == 4'd0) ? 4'd1 : burst_words;
     assign word_step    = write_state == WRITE_DATA && (!half_rate || second_half);
     assign word_last    = word_step && words_sent + 4'd1 == words_wanted;
-    assign tx_word      = tx_en ? pattern_word : 16'd0;
-    assign dq_oe        = write_busy;
-    assign dqs_oe       = write_busy;
-    assign dq_odt       = mode != SLEEP && !write_busy;
-    assign dqs_odt      = mode != SLEEP && !write_busy;
+    assign tx_word      = sending ? pattern_word : 16'd0;
+    assign dq_oe        = drive_dq;
+    assign dqs_oe       = drive_dqs;
+    assign dq_odt       = mode != SLEEP && !drive_dq;
+    assign dqs_odt      = mode != SLEEP && !drive_dqs;
 
     hs_prbs write_pattern (
         .clk     (clk125),
@@ -358,13 +373,21 @@ module hs_ctrl (
             write_count <= '0;
             words_sent  <= '0;
             second_half <= 1'b0;
+            sending     <= 1'b0;
+            drive_dq    <= 1'b0;
+            drive_dqs   <= 1'b0;
+            tx_start    <= 1'b0;
             tx_en       <= 1'b0;
             wr_req      <= 1'b0;
         end else begin
-            wr_req <= 1'b0;
+            wr_req   <= 1'b0;
+            tx_start <= 1'b0;
 
             if (abort) begin
                 write_state <= WRITE_IDLE;
+                sending     <= 1'b0;
+                drive_dq    <= 1'b0;
+                drive_dqs   <= 1'b0;
                 tx_en       <= 1'b0;
             end else begin
                 case (write_state)
@@ -379,7 +402,9 @@ module hs_ctrl (
                     WRITE_LATENCY: begin
                         write_count <= write_count + 8'd1;
                         if (write_count >= wr_latency) begin
-                            tx_en       <= 1'b1;
+                            sending     <= 1'b1;
+                            drive_dqs   <= 1'b1;
+                            tx_start    <= 1'b1;
                             words_sent  <= '0;
                             second_half <= 1'b0;
                             write_state <= WRITE_DATA;
@@ -387,15 +412,29 @@ module hs_ctrl (
                     end
 
                     WRITE_DATA: begin
+                        if (tx_start) begin
+                            tx_en    <= 1'b1;
+                            drive_dq <= 1'b1;
+                        end
                         second_half <= half_rate && !second_half;
                         if (word_step) words_sent <= words_sent + 4'd1;
                         if (word_last) begin
-                            tx_en       <= 1'b0;
-                            write_state <= WRITE_IDLE;
+                            sending     <= 1'b0;
+                            write_count <= 8'd1;
+                            write_state <= WRITE_DRAIN;
                         end
                     end
 
-                    default: write_state <= WRITE_IDLE;
+                    // The last bits are still in tx_gear and the serializer
+                    WRITE_DRAIN: begin
+                        write_count <= write_count + 8'd1;
+                        if (write_count == STROBE_TAIL) tx_en <= 1'b0;
+                        if (write_count == DRIVE_TAIL) begin
+                            drive_dq    <= 1'b0;
+                            drive_dqs   <= 1'b0;
+                            write_state <= WRITE_IDLE;
+                        end
+                    end
                 endcase
             end
         end

@@ -7,6 +7,7 @@ module tx_gear (
     input  logic        clk250,
     input  logic        rst_n,
     input  logic        half_rate,
+    input  logic        start,
     input  logic [15:0] word,
     output logic [7:0]  d
 );
@@ -19,10 +20,14 @@ module tx_gear (
     logic        held_half;
     logic        beat;
     logic        second;
+    logic        take;
 
     // At half rate a word fills two clk125 cycles, and the logic must hold it
-    // for both. It is taken on the first cycle after reset or after half_rate
-    // rises, then on every second cycle.
+    // for both. start marks the edge that takes a write's first word, so the
+    // word phase begins with the write whatever the parity of its start. With
+    // start low the phase runs free from reset or from the rise of half_rate.
+    assign take = start | ~second;
+
     always_ff @(posedge clk125 or negedge rst_n) begin
         if (!rst_n) begin
             held      <= '0;
@@ -30,12 +35,12 @@ module tx_gear (
             beat      <= 1'b0;
             second    <= 1'b0;
         end else begin
-            if (!second) begin
+            if (take) begin
                 held      <= word;
                 held_half <= half_rate;
                 beat      <= ~beat;
             end
-            second <= half_rate & ~second;
+            second <= half_rate & take;
         end
     end
 

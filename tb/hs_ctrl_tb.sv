@@ -54,7 +54,7 @@ module hs_ctrl_tb;
     logic        zq_sel, zq_swap, zq_clk, zq_q = 1'b0;
     logic [5:0]  zq_pu, zq_pd, pu, pd, vref_code;
     logic [3:0]  dqs_trim;
-    logic        vref_en, rx_en, bias_en, tx_en, dq_oe, dqs_oe, dq_odt, dqs_odt, half_rate;
+    logic        vref_en, rx_en, bias_en, tx_en, tx_start, dq_oe, dqs_oe, dq_odt, dqs_odt, half_rate;
     logic        rx_clear;
     logic [5:0]  rx_words;
     logic [7:0]  rx_delay, tx_delay;
@@ -152,7 +152,7 @@ module hs_ctrl_tb;
 
     always @(negedge clk125) begin
         if (watching && (^{reg_rdata, zq_sel, zq_swap, zq_clk, zq_pu, zq_pd, pu, pd, vref_code, dqs_trim,
-                           vref_en, rx_delay, rx_en, bias_en, ui_offset, tx_delay, tx_en, dq_oe, dqs_oe,
+                           vref_en, rx_delay, rx_en, bias_en, ui_offset, tx_delay, tx_en, tx_start, dq_oe, dqs_oe,
                            dq_odt, dqs_odt, half_rate, tx_word, rd_req, wr_req, first_read}) === 1'bx) begin
             unknowns++;
             if (unknowns <= 3) $display("unknown output at cycle %0d", cycle);
@@ -345,23 +345,34 @@ module hs_ctrl_tb;
     // Write capture
     // ------------------------------------------------------------------------------
 
-    int write_words   = 0;
     int write_errors  = 0;
     int write_request = -1;
     int write_first   = -1;
     int write_cycles  = 0;
+    int strobe_first  = -1;
+    int strobe_cycles = 0;
 
+    // Every PRBS7 word is non-zero, and tx_word is zero outside a burst.
+    // tx_gear takes each word a cycle after it appears, where tx_en rises, and
+    // tx_en holds for one cycle past the words.
     always @(negedge clk125) begin
         if (wr_req) begin
             write_request = cycle;
             write_first   = -1;
             write_cycles  = 0;
+            strobe_first  = -1;
+            strobe_cycles = 0;
         end
-        if (tx_en) begin
+        if (tx_word !== 16'd0) begin
             if (write_first < 0) write_first = cycle;
-            if (!dq_oe || !dqs_oe || dq_odt) write_errors++;
+            if (!dqs_oe || dqs_odt) write_errors++;
             if (tx_word !== prbs_word(half_rate ? write_cycles / 2 : write_cycles)) write_errors++;
             write_cycles++;
+        end
+        if (tx_en) begin
+            if (strobe_first < 0) strobe_first = cycle;
+            if (!dq_oe || !dqs_oe || dq_odt || dqs_odt) write_errors++;
+            strobe_cycles++;
         end
     end
 
@@ -605,8 +616,10 @@ module hs_ctrl_tb;
         write_errors = 0;
         control(8);
         repeat (20) @(posedge clk125);
-        check(write_errors == 0 && write_cycles == 4, $sformatf("%0d errors in %0d cycles", write_errors, write_cycles));
-        check(write_first - write_request == 4, "data follows wr_req by the write latency");
+        check(write_errors == 0 && write_cycles == 4 && strobe_cycles == 5,
+              $sformatf("%0d errors in %0d word and %0d tx_en cycles", write_errors, write_cycles, strobe_cycles));
+        check(write_first - write_request == 4 && strobe_first - write_first == 1,
+              "data follows wr_req by the write latency and tx_en a cycle later");
 
         label = "rate change outside idle";
         rate_bit = 1'b1;
@@ -652,7 +665,8 @@ module hs_ctrl_tb;
         write_errors = 0;
         control(8);
         repeat (20) @(posedge clk125);
-        check(write_errors == 0 && write_cycles == 8, $sformatf("%0d errors in %0d cycles", write_errors, write_cycles));
+        check(write_errors == 0 && write_cycles == 8 && strobe_cycles == 9,
+              $sformatf("%0d errors in %0d word and %0d tx_en cycles", write_errors, write_cycles, strobe_cycles));
 
         // ------------------------------------------------------------------------------
         // 2 -> 1 -> 2 Gb/s without training

@@ -52,7 +52,7 @@ module reset_tb;
     logic        zq_sel, zq_swap, zq_clk;
     logic [5:0]  zq_pu, zq_pd, pu, pd, vref_code;
     logic [3:0]  dqs_trim;
-    logic        vref_en, rx_en, bias_en, tx_en;
+    logic        vref_en, rx_en, bias_en, tx_en, tx_start;
     logic        rx_clear;
     logic [5:0]  rx_words;
     logic        dq_oe, dqs_oe, dq_odt, dqs_odt, half_rate;
@@ -90,6 +90,7 @@ module reset_tb;
         .ui_offset     (ui_offset),
         .tx_delay      (tx_delay),
         .tx_en         (tx_en),
+        .tx_start      (tx_start),
         .dq_oe         (dq_oe),
         .dqs_oe        (dqs_oe),
         .dq_odt        (dq_odt),
@@ -121,6 +122,7 @@ module reset_tb;
         .clk250    (clk250),
         .rst_n     (rst_n),
         .half_rate (half_rate),
+        .start     (tx_start),
         .word      (tx_word),
         .d         (tx_d)
     );
@@ -184,6 +186,7 @@ module reset_tb;
         inspect(phase, "hs_ctrl.ui_offset",     2, ui_offset);
         inspect(phase, "hs_ctrl.tx_delay",      8, tx_delay);
         inspect(phase, "hs_ctrl.tx_en",         1, tx_en);
+        inspect(phase, "hs_ctrl.tx_start",      1, tx_start);
         inspect(phase, "hs_ctrl.dq_oe",         1, dq_oe);
         inspect(phase, "hs_ctrl.dqs_oe",        1, dqs_oe);
         inspect(phase, "hs_ctrl.dq_odt",        1, dq_odt);

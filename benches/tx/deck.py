@@ -134,7 +134,7 @@ def blocks():
     word = " ".join(f"word_{b}" for b in range(16))
     data = " ".join(f"d_{i}" for i in range(8))
     return rule("Gearbox and serializer") + [
-        f"Xgear ck125 ck250 rst_n half_rate {word}",
+        f"Xgear ck125 ck250 rst_n half_rate 0 {word}",
         f"+ {data} vdd 0 tx_gear",
         "",
         f"Xserializer {data} ck250 ck500 ck1g q vdd 0 serializer",
