@@ -5,6 +5,7 @@
 
 import argparse
 import functools
+import os
 import re
 import subprocess
 import sys
@@ -200,7 +201,7 @@ def register_case(path):
 # hs_ctrl with tx_gear in Icarus, a behavioural serializer after them. These
 # cases take no parameter set.
 
-WRITE_FRAME_BUILD = ROOT / "build" / "write_frame"
+WRITE_FRAME_BUILD = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build") / "write_frame"
 CLOCK_PS = 8000
 STROBE_PERIOD_PS = {2: 1000, 1: 2000}    # ck1g, ck500
 EXTRA_PULSES = {2: 8, 1: 4}             # pulses beyond one for every two bits of the burst
