@@ -874,8 +874,8 @@ not permitted sets read done. A write start during a read or a training, beside 
 while not permitted sets write done. A ZQ start during a read, a write, a training or a calibration sets ZQ
 done. Each sets its refused bit in SEQUENCE as well, and both bits stay until the next accepted start of
 that kind. Each busy bit holds until its done bit is set. A
-write burst drops the terminations, raises dq_oe and dqs_oe with wr_req, and sends BURST PRBS7 words from
-the write latency on, each held for two cycles at 1 Gb/s.
+write burst sends BURST PRBS7 words from the write latency on, each held for two cycles at 1 Gb/s, and
+holds the output enables on and the terminations off until its last bit has left the pad (section 6.3).
 
 ZQ calibration searches the pull-up code (zq_sel low) by successive approximation, once with zq_swap low
 and once high, and takes the rounded mean. It then holds zq_pu at that code and searches the pull-down code
@@ -904,11 +904,12 @@ least difference between their centres is kept, with the delay moved to the cent
 quarter UI below its upper edge where the overlap reaches code 0 (complete windows only). A last isolated
 read at the final codes and UI offset must be error-free, or training fails and every code is kept.
 
-hs_ctrl and rx_gear pass their own Icarus testbenches (``make hs-ctrl-tb``, 101 checks against a
-behavioural stand-in for the link, and ``make rx-gear-tb``, 216 checks, on the RTL and on the gate
+hs_ctrl and rx_gear pass their own Icarus testbenches (``make hs-ctrl-tb``, CTRL_TB checks against a
+behavioural stand-in for the link, and ``make rx-gear-tb``, 936 words, on the RTL and on the gate
 netlist). The logic bench (bench logic) runs the Verilated hs_ctrl and rx_gear closed around the link model
-on the three committed parameter sets, in the fifteen cases below. A row that names three sets, or the open
-and the shorted pin, stands for one case each. It ran in about 20 CPU s.
+on the three committed parameter sets, and hs_ctrl with tx_gear in Icarus for the write framing, in the 39
+cases below. A row that names several sets, rates or scenarios stands for one case each. It ran in about
+60 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -922,9 +923,9 @@ and the shorted pin, stands for one case each. It ran in about 20 CPU s.
    * - ZQ pin open and shorted: failure and time-out status, codes kept
      - tt
      - pass
-   * - Training at 2 Gb/s finds at least three passing windows
+   * - Training at 2 Gb/s on back-to-back reads finds at least three passing windows
      - tt
-     - fail (two windows)
+     - pass
    * - Training at 2 Gb/s centres inside one window (0.25 UI margin) and reads bit 0 error-free
      - tt, ss, ff
      - pass
@@ -946,16 +947,120 @@ and the shorted pin, stands for one case each. It ran in about 20 CPU s.
    * - Register access
      - tt
      - pass
-
-The three-window case fails and is kept as a listed miss. UI offsets from three on have
-no strobe edge for bit 0, and the strobe lags DQ by 0.94 to 1.75 UI at delay code 0 (1.25 UI at tt), so
-only offsets 1 and 2 open, and at tt the offset-1 window is cut by code 0. Three windows would need about
-500 ps less insertion delay in the strobe path or a longer preamble.
+   * - Exact bursts of one, two and four words, two isolated reads each: every word delivered, no error
+     - tt, ss, ff at 2 Gb/s and at 1 Gb/s
+     - pass
+   * - A read at a code half a UI off reports its own errors, the reads around it none
+     - tt
+     - pass
+   * - Idle time-out in the middle of a 15-word read, then idle exit: no error, no stale word
+     - tt at 2 Gb/s and at 1 Gb/s
+     - pass
+   * - Strobe lag moved by -150 and +150 ps: trained, 6,400 bits read with no error
+     - ss, ff
+     - pass
+   * - Refused starts: training during a read, a write and a training; read during a write and a training;
+       ZQ during a read; write during a read. Each answered with done and refused, the running sequence
+       ending with its own result
+     - tt
+     - pass
+   * - Write framing, bursts of one, two and four words, serializer latency 3.5 to 7.5 ns: no bit outside
+       the enable window
+     - both rates, both start parities
+     - pass
 
 The reset bench (bench reset) holds rst_n low from time zero with every flop unknown, runs clk125 and clk250
 with the strobe clocks idle, and checks every output bit of hs_ctrl, rx_gear and tx_gear (reg_rdata at all
-32 addresses, 620 bits) in reset, at release, after the first clk125 edge and 16 cycles later. No bit is
+32 addresses, 628 bits) in reset, at release, after the first clk125 edge and 16 cycles later. No bit is
 unknown (Icarus 13).
+
+6.3 Read and write framing
+--------------------------
+
+A read is framed as the DRAM model sends it, in UI from bit 0 of a burst of n bits (UI = 500 ps at 2 Gb/s
+and 1 ns at 1 Gb/s). The strobe lags DQ by one to two UI at delay code 0, so strobe edge j samples bit
+j + m at UI offset m: the preamble toggle decides bits 0 and 1, and the postamble toggle clocks the last
+decisions into the capture flops. The table below gives the read framing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - rd_req, rx_clear falls
+     - LATENCY clk125 cycles before the preamble
+   * - rx_en rises, DQS still held high by the termination
+     - one clk125 cycle before the preamble
+   * - Preamble: DQS driven low
+     - -4 UI (one clock)
+   * - Preamble toggle: DQS rises, falls
+     - -2 UI, -1 UI
+   * - Bit k, with a DQS edge (rising for even k)
+     - k UI, k = 0 to n - 1
+   * - Postamble toggle: DQS rises, falls
+     - n UI, n + 1 UI
+   * - DQ released to the termination
+     - n UI
+   * - DQS released to the termination (seen as a rise, ignored by rx_gear)
+     - n + 2 UI
+   * - rx_en falls, rx_clear rises
+     - the clk125 edge after the last word reaches hs_ctrl
+
+Back-to-back reads run seamlessly: when a read's first bit follows the last bit of the one before, neither
+the postamble nor the preamble is sent between them. Training uses this for its lead-in reads.
+
+A write is framed by hs_ctrl with tx_gear, in clk125 cycles from the edge that raises wr_req, with the write
+latency W (LATENCY bits 15:8) and N words. The first bit and the last bit are at the serializer output; the
+serializer adds 3.62, 3.68 and 3.59 ns at tt, ss and ff from the clk250 edge that loads a byte to that
+byte's first bit (tx bench, schematic), and hs_ctrl's timing covers 3.5 to 7.5 ns. The times below are at
+tt with W = 4 and N = 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - clk125 cycles
+     - 2 Gb/s (ns)
+     - 1 Gb/s (ns)
+   * - First word on tx_word, dqs_oe rises, DQS termination off
+     - W
+     - 32
+     - 32
+   * - tx_gear takes word 0 (tx_start), tx_en and dq_oe rise, DQ termination off
+     - W + 1
+     - 40
+     - 40
+   * - First bit leaves the serializer
+     - W + 1.5, plus the serializer latency
+     - 47.62
+     - 47.62
+   * - Last bit ends
+     - W + 1.5 + N (2 Gb/s) or W + 1.5 + 2N (1 Gb/s), plus the latency
+     - 79.62
+     - 111.62
+   * - tx_en falls
+     - W + 2 + N or W + 2 + 2N
+     - 80
+     - 112
+   * - dq_oe and dqs_oe fall, termination on
+     - W + 3 + N or W + 3 + 2N
+     - 88
+     - 120
+
+dq_oe rises half a clock plus the serializer latency before the first bit and falls one and a half clocks
+less the latency after the last (8.38 ns at 3.62 ns, 4.5 ns at 7.5 ns). tx_gear's word phase starts with
+tx_start, so a 1 Gb/s write starts at the same time for either parity of the start cycle. tx_en gates the
+TX DQS line. With tx_en retimed on the falling edge of the selected strobe clock, as the write-frame
+testbench models it, DQS is driven low for 8.37 ns (2 Gb/s) or 9.12 ns (1 Gb/s) and then toggles from
+before the first bit, so the DRAM sees 8N + 8 strobe pulses a write at 2 Gb/s and 8N + 4 at 1 Gb/s; after
+the last bit it gives 3 more edges at 2 Gb/s and 2 at 1 Gb/s, then low until dqs_oe falls. The retime flop
+is not in the lane's TX level yet, and the lane's write decks still hold the enables on.
+
+The write-frame testbench (``tb/write_frame_tb.sv``, four cases of the logic bench) runs hs_ctrl with
+tx_gear, a behavioural 8:1 serializer and the enables reaching the pad 1.0 ns after their flops, at both
+rates, both start parities, bursts of one, two and four words and serializer latencies of 3.5 ns, the tx
+bench's three figures and 7.5 ns. No bit leaves while a driver is off or the termination is on, and every
+bit leaves in order.
 
 7 Link model
 ============

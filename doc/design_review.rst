@@ -331,8 +331,11 @@ layout, and stay on the pending list.
      - The output enables fall and ODT turns on with the last word's load into tx_gear, so the last bits
        leave with the driver off; at 1 Gb/s the burst moves by 8 UI with the start cycle's parity.
      - Blocks every write
-     - WRITE_FIX
-     - WRITE_COVER
+     - A drain state holds tx_en two and the enables three clk125 cycles past the last word, covering
+       tx_gear and 3.5 to 7.5 ns of serializer latency (3.59 to 3.68 ns in the tx bench); tx_gear's word
+       phase starts with the write (tx_start).
+     - logic bench, run: write framing at both rates and both start parities, bursts of 1, 2 and 4 words,
+       latencies from 3.5 to 7.5 ns, no bit outside the enable window
    * - T3
      - At ss with 130 ps more strobe lag the kept Vref row passes codes 0 to 40, which is no complete window,
        and training fails.
@@ -382,5 +385,8 @@ layout, and stay on the pending list.
    * - Q3
      - The write enables' fix would be checked in RTL only, without the serializer's latency.
      - A write's last bits can be lost with CI green
-     - Q3_FIX
-     - Q3_COVER
+     - The logic covers the serializer latency from the tx bench, and the write-frame testbench models the
+       serializer and the enables' path to the pad; the retime of tx_en moves to the falling edge of the
+       selected strobe clock, since ck1g's low phase would cut the first 1 Gb/s pulse.
+     - write-frame testbench, run; the lane's write decks from one Verilated run through kit flops, the
+       one-word writes on transistors and the retime flop are not built (pending row lane_framing)

@@ -422,11 +422,13 @@ Each failure met while the slice was built is kept here with its cause and its f
   False paths between clk125 and the strobe clocks overrode the crossing limits without a warning. They
   are removed, and the limits are set for each clock and pin.
 
-10.4 Last word of a burst (open)
-  rx_gear writes the last word of a burst into its FIFO only if 8 more strobe bits follow it, because each
-  slicer output waits for the next edge of its own clock and the postamble gives none. The testbench
-  carries those bits. hs_ctrl must follow every read with a further read, or rx_gear must flush on the
-  postamble.
+10.4 Last word of a burst
+  rx_gear wrote the last word of a burst into its FIFO only if 8 more strobe bits followed it, because each
+  slicer output waits for the next edge of its own clock and the postamble gave none, and rx_en reset the
+  strobe side before the word was out. With a DRAM that sends exactly the words asked for, every read
+  timed out. The DRAM now ends a read with a postamble toggle, rx_gear counts each phase's edges and takes
+  the last word from the stopped strobe side (a flush), and its reset is rx_clear, held low until the
+  last word has reached hs_ctrl.
 
 10.5 Training at 1 Gb/s chose a cut window
   hs_ctrl's first S2 rule chose code 54, not 224, because row by row the eye narrows into a complete window
@@ -464,6 +466,44 @@ Each failure met while the slice was built is kept here with its cause and its f
 10.12 Bit names lost in the reset testbench
   In Icarus 13, ``?:`` between string operands returned an empty string, so unknown bits were printed
   without names and the log reader refused the lines. The testbench uses if and else there.
+
+10.13 Last clkb decision lost at the gate closing
+  The last counted clkb edge takes the last decision of a read into fall_new, and the next clkb rise, made
+  by the gate closing, would overwrite it before the flush. The capture flops hold once counting ends (a
+  mux on D), which costs 197 ps of the slicer-to-capture path at the slow Liberty and leaves 185 ps.
+
+10.14 Reset race in the rx_gear testbench
+  clear started high in its declaration, so the asynchronous reset saw no edge and the strobe flops stayed
+  unknown in the first read. The testbench asserts clear and rst_n at 1 ns.
+
+10.15 Multicycle hold on the wrong edge
+  ``set_multicycle_path -hold 1`` from word_clk to clk moved the hold check back one launch period and
+  reported 2.03 ns of false slack. ``-hold -end 1`` checks against the launching edge (1.03 ns).
+
+10.16 Write enables ended with the last word's load
+  dq_oe, dqs_oe and ODT followed the write state, which ended on the edge that loads the last word into
+  tx_gear, while that word still had about 12 ns of tx_gear and 3.5 to 7.5 ns of serializer ahead of it.
+  In Icarus 30 of 32 bits of a two-word write left with the driver off. A drain state holds tx_en two
+  cycles and the drivers three cycles past the last word.
+
+10.17 1 Gb/s write moved by 8 UI with the start parity
+  tx_gear's half-rate word phase ran free from reset, so a write started on the other parity was taken a
+  clk125 cycle late (first bit at 55.6 ns against 47.6 ns). hs_ctrl's tx_start forces the take of the
+  first word.
+
+10.18 Write strobe retime point
+  Retiming tx_en into ck1g's low phase would cut the first 1 Gb/s DQS pulse, because ck500 is high then.
+  The write-frame testbench retimes on the falling edge of the selected strobe clock, and the lane's TX
+  level does not hold the retime flop yet.
+
+10.19 Busy fell a cycle before done
+  A write's busy and a training's busy fell one clk125 edge before their done flags were set, so a
+  firmware that waits for busy to fall and then reads done saw the flag of the sequence before. Each busy
+  bit now holds until its done flag is set.
+
+10.20 Cut window set inside by a rounded-down quarter UI
+  With 47 codes in a UI at ss and 150 ps more strobe lag, the cut window was set 11 codes inside its edge,
+  0.234 UI. The quarter UI of that rule rounds up (12 codes, 0.255 UI).
 
 11 DQS clock select
 ===================
@@ -536,6 +576,16 @@ Each failure met while the slice was built is kept here with its cause and its f
   return to termination gives only one more clk rise, so fall_new would never take bit 63 and only 126
   bits would be compared at the capture flops. Each read burst of the lane now runs two PRBS7 bits past
   its compared bits, so every compared decision is captured on a strobe edge within its burst.
+
+12.12 Read level drift over long bursts
+  The read rise table settled 518.563 mV above its start and the fall table 518.456 mV below, so every
+  low-high cycle raised the model's level by 0.107 mV. Each table is corrected by a ramp to end at the
+  other's start level.
+
+12.13 Drift read at the end of a burst
+  The first drift check compared a high bit early in the burst with the last one and read 0.4 mV for any
+  burst length, because the last bit has no following transition whose leading edge reaches back into its
+  sample. The check takes both bits a step length away from the ends.
 
 13 Crossed corners
 ==================

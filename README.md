@@ -45,9 +45,9 @@ full list of what is not met yet is `signoff/pending`.
 | Errors after idle exit, 2 Gb/s / 1 Gb/s, no retraining (bits at each rate), model | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 (10^6) | model |
 | Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model | 77, 2, 40, 11 | 32, 2, 41, 11 | 45, 1, 40, 8 | | model |
 | Read bathtub width at an estimated BER of 1e-12, model | 0.738 UI | 0.762 UI | 0.777 UI | | bathtub |
-| Logic bench cases passed, model sets of tt, ss and ff | 14 of 15 | | | 8 cases, 0 failures | logic |
+| Logic bench cases passed, model sets of tt, ss and ff, write framing in Icarus | 39 of 39 | | | 8 cases, 0 failures | logic |
 | Training at ss with a window at UI offset three; at 1 Gb/s and ff, misses | 0; 0 | | | 0 (own rows) | logic |
-| Unknown output bits after reset, Icarus | 0 of 620 | | | 0 | reset |
+| Unknown output bits after reset, Icarus | 0 of 628 | | | 0 | reset |
 | Write DQS high time, clean 1 GHz clock, no package | 507.7 ps | 496.7 ps | 508.6 ps | | wduty |
 | VDDQ to VSSQ noise, byte toggling PRBS7 | 50.6 mV | 47.8 mV | 54.3 mV | 100 mV | sso |
 | Push-out from simultaneous switching | 32.2 ps | 41 ps | 29.2 ps | 40 ps (stretch) | sso |
@@ -92,8 +92,15 @@ The lane's write decks are the longest path, and the faults run after the rows.
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
 with 2 mV rms noise and 5 ps rms jitter, and 1,000,080 error-free bits at a rate show no error rate below
-about 10^-6. The logic bench's case "training at 2 Gb/s, three windows" finds two passing windows, because
-only UI offsets 1 and 2 have a strobe edge for every bit, and it is kept as a listed miss. The 1 Gb/s lane ran once at tt
+about 10^-6.
+
+The logic and the model carry whole bursts. The model's DRAM sends exactly the words asked for, with a
+two-clock preamble and a one-and-a-half-clock postamble, and back-to-back reads run seamlessly. rx_gear
+counts each phase's strobe edges and flushes the last word, training reads a lead-in read and the compared
+read back to back and takes a window cut at code 0 when it is at least half a UI wide, a read's errors are
+counted before its busy falls, every refused start answers with done and a refused bit, and a write holds
+its drivers on until its last bit has left the serializer. The transistor lane still runs its earlier
+padded decks (`signoff/pending`, lane_framing). The 1 Gb/s lane ran once at tt
 on the model's 1 Gb/s codes (read delay 112 at UI offset 1, TX DQS code 76), at 17.7 CPU seconds a compared bit with
 other runs on the machine.
 
