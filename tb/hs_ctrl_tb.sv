@@ -23,6 +23,7 @@ module hs_ctrl_tb;
     localparam logic [4:0] VREF_SWEEP   = 5'h0A;
     localparam logic [4:0] SWEEP_OPTION = 5'h0B;
     localparam logic [4:0] PRBS_ERRORS  = 5'h0C;
+    localparam logic [4:0] SEQUENCE     = 5'h0D;
     localparam logic [4:0] RX_CODES     = 5'h10;
     localparam logic [4:0] VREF_CODES   = 5'h11;
     localparam logic [4:0] WINDOW       = 5'h12;
@@ -40,6 +41,13 @@ module hs_ctrl_tb;
     localparam int READY         = 9;
     localparam int RATE_REFUSED  = 11;
     localparam int DATA_BUSY     = 12;
+
+    localparam int READ_DONE     = 0;
+    localparam int READ_REFUSED  = 1;
+    localparam int WRITE_DONE    = 2;
+    localparam int WRITE_REFUSED = 3;
+    localparam int TRAIN_REFUSED = 4;
+    localparam int ZQ_REFUSED    = 5;
 
     // ------------------------------------------------------------------------------
     // Clock and device
@@ -142,6 +150,8 @@ module hs_ctrl_tb;
     int   read_requests    = 0;
     int   first_read_cycle = 0;
     int   ready_cycle      = 0;
+    int   zq_clock_last    = -1;
+    int   zq_clocks        = 0;
     logic [19:0] codes_seen = '0;
     logic [15:0] zq_seen    = '0;
     logic        rx_en_seen = 1'b0;
@@ -152,8 +162,9 @@ module hs_ctrl_tb;
 
     always @(negedge clk125) begin
         if (watching && (^{reg_rdata, zq_sel, zq_swap, zq_clk, zq_pu, zq_pd, pu, pd, vref_code, dqs_trim,
-                           vref_en, rx_delay, rx_en, bias_en, ui_offset, tx_delay, tx_en, dq_oe, dqs_oe,
-                           dq_odt, dqs_odt, half_rate, tx_word, rd_req, wr_req, first_read}) === 1'bx) begin
+                           vref_en, rx_delay, rx_en, rx_clear, rx_words, bias_en, ui_offset, tx_delay, tx_en,
+                           dq_oe, dqs_oe, dq_odt, dqs_odt, half_rate, tx_word, rd_req, wr_req,
+                           first_read}) === 1'bx) begin
             unknowns++;
             if (unknowns <= 3) $display("unknown output at cycle %0d", cycle);
         end
@@ -203,6 +214,8 @@ module hs_ctrl_tb;
     always @(posedge zq_clk) begin
         int flip;
         bit more;
+        zq_clock_last = cycle;
+        zq_clocks++;
         if (cycle - zq_change < zq_settle_set) settle_violations++;
         if (!zq_sel) flip = zq_match;
         else begin
@@ -225,9 +238,14 @@ module hs_ctrl_tb;
     // at which rx_gear must read it) passes at codes where (code + phase) mod
     // period < width[k]; the Vref opening is a diamond about vref_centre. The
     // DQS trim moves the rising slicer's window by gain codes a step and the
-    // falling slicer's the other way. A bit whose strobe edge would precede
-    // the preamble keeps rx_gear's reset value 0, which equals the first
-    // PRBS7 bit, so a window at UI offset 3 passes.
+    // falling slicer's the other way.
+    //
+    // Strobe edge j samples bit j + k, and rx_gear at UI offset u hands over
+    // the decision of edge p - u as bit p. The DRAM sends edges -2 to n + 1
+    // for n bits. A bit with no edge keeps rx_gear's reset value 0, which
+    // equals the first PRBS7 bit, so an isolated read at UI offset 3 passes.
+    // A request exactly one burst after the one before runs on seamlessly, so
+    // the second burst's first bits are decided by edges of the first.
     int link_period [2] = '{60, 180};
     int link_phase  [2] = '{40, 20};
     int link_base   [2] = '{-1, 0};
@@ -239,8 +257,7 @@ module hs_ctrl_tb;
     bit dead_dq          = 1'b0;
     int dram_latency     = 8;
     int dram_words       = 4;
-    int reads_lost       = 0;
-    int reads_served     = 0;
+    int gear_latency     = 2;
     int stray_code       = -1;
 
     function automatic int window_offset(input int rate, input int code);
@@ -277,67 +294,150 @@ module hs_ctrl_tb;
         return word;
     endfunction
 
-    task automatic serve_read();
-        int          rate, code, vref, trim, offset, nominal, skew, count, b;
-        bit          rise_ok, fall_ok, rise_bit;
-        logic [15:0] sent;
-        logic        decision [256];
+    logic [15:0] pattern [16];
+
+    initial for (int n = 0; n < 16; n++) pattern[n] = prbs_word(n);
+
+    // ------------------------------------------------------------------------------
+    // Read stream
+    // ------------------------------------------------------------------------------
+
+    // A stream runs from its first request until rx_gear has handed over its
+    // last word. Requests and words are taken on the falling edge, and a word
+    // is held valid for one clk125 cycle.
+    bit stream_open      = 1'b0;
+    int stream_first     = 0;
+    int stream_last      = 0;
+    int stream_words     = 0;
+    int stream_spacing   = 0;
+    int stream_cycles    = 1;
+    int gear_words       = 0;
+    int words_given      = 0;
+    bit codes_taken      = 1'b0;
+    bit gear_cleared     = 1'b0;
+    int read_offset      = 0;
+    int read_nominal     = 0;
+    bit read_rise_ok     = 1'b0;
+    bit read_fall_ok     = 1'b0;
+
+    int reads_lost       = 0;
+    int reads_clashed    = 0;
+    int framing_errors   = 0;
+    int clear_errors     = 0;
+    int single_reads     = 0;
+    int joined_reads     = 0;
+    int last_bursts      = 0;
+    int level_change     = -100000;
+    int unsettled_reads  = 0;
+    logic [9:0] level_seen = '0;
+
+    function automatic logic [15:0] gear_word(input int index);
         logic [15:0] word;
-
-        // preamble is due dram_latency cycles after the request
-        repeat (dram_latency - 1) @(posedge clk125);
-        if (rx_en !== 1'b1) begin
-            reads_lost++;
-            return;
-        end
-        rate   = half_rate;
-        code   = rx_delay;
-        vref   = vref_code;
-        trim   = dqs_trim;
-        offset = ui_offset;
-        count  = dram_words;
-
-        nominal = window_offset(rate, code);
-        skew    = trim_gain * (trim - trim_ideal);
-        rise_ok = slicer_pass(rate, code + skew, vref) && window_offset(rate, code + skew) == nominal;
-        fall_ok = slicer_pass(rate, code - skew, vref) && window_offset(rate, code - skew) == nominal;
-
-        // Noise can pass one code inside a crossing
-        if (code == stray_code) begin
-            rise_ok = 1'b1;
-            fall_ok = 1'b1;
-        end
-
-        for (int k = 0; k < 16 * count; k++) begin
-            if (k % 16 == 0) sent = prbs_word(k / 16);
-            rise_bit    = ((k - nominal) & 1) == 0;
-            decision[k] = dead_dq ? 1'b1 : sent[k % 16] ^ !(rise_bit ? rise_ok : fall_ok);
-        end
-
-        @(posedge clk125);
-        for (int n = 0; n < count; n++) begin
-            for (int i = 0; i < 16; i++) begin
-                b = 16 * n + i - (offset - nominal);
-                if (b < 0 || b - nominal < -2) word[i] = 1'b0;
-                else if (b >= 16 * count)      word[i] = 1'b1;
-                else                           word[i] = decision[b];
+        int          strobe, position, burst_bit;
+        for (int i = 0; i < 16; i++) begin
+            strobe   = 16 * index + i - read_offset;
+            position = strobe + read_nominal;
+            if (strobe < -2 || position < 0)       word[i] = 1'b0;
+            else if (position >= 16 * stream_words) word[i] = 1'b1;
+            else if (dead_dq)                      word[i] = 1'b1;
+            else begin
+                burst_bit = position % (16 * dram_words);
+                word[i]   = pattern[burst_bit / 16][burst_bit % 16] ^
+                            !(((strobe & 1) == 0) ? read_rise_ok : read_fall_ok);
             end
-            @(posedge clk125);
-            if (rx_en !== 1'b1) reads_lost++;
-            rx_word       <= word;
-            rx_word_valid <= 1'b1;
-            @(posedge clk125);
-            rx_word_valid <= 1'b0;
-            if (rate == 1) @(posedge clk125);
         end
-        reads_served++;
+        return word;
+    endfunction
+
+    task automatic close_stream();
+        if (stream_words != gear_words) framing_errors++;
+        last_bursts = stream_words / dram_words;
+        if (last_bursts == 1) single_reads++;
+        else                  joined_reads++;
+        stream_open = 1'b0;
     endtask
 
-    always @(posedge clk125) begin
+    always @(negedge clk125) begin
+        int rate, code, vref, skew;
+
+        rx_word_valid = 1'b0;
+
+        if ({vref_code, dqs_trim} !== level_seen) level_change = cycle;
+        level_seen = {vref_code, dqs_trim};
+
+        // rx_gear is emptied while rx_clear is high
+        if (rx_clear === 1'b1) begin
+            if (stream_open) begin
+                clear_errors++;
+                stream_open = 1'b0;
+            end
+            gear_cleared = 1'b1;
+        end
+
+        // Requests
         if (rd_req === 1'b1) begin
-            fork
-                serve_read();
-            join_none
+            if (stream_open && cycle == stream_last + stream_spacing) begin
+                stream_last  = cycle;
+                stream_words = stream_words + dram_words;
+            end else if (stream_open) begin
+                reads_clashed++;
+            end else begin
+                // a read starts once Vref and the DQS reference have settled
+                if (cycle - level_change < vref_wait_set) unsettled_reads++;
+                if (!gear_cleared || rx_clear !== 1'b0) clear_errors++;
+                gear_cleared   = 1'b0;
+                stream_open    = 1'b1;
+                stream_first   = cycle;
+                stream_last    = cycle;
+                stream_words   = dram_words;
+                stream_cycles  = half_rate ? 2 : 1;
+                stream_spacing = dram_words * stream_cycles;
+                gear_words     = rx_words;
+                words_given    = 0;
+                if (gear_words < 1) framing_errors++;
+                codes_taken    = 1'b0;
+            end
+        end
+
+        // Codes at the preamble, which is due dram_latency cycles after the request
+        if (stream_open && !codes_taken && cycle == stream_first + dram_latency - 1) begin
+            if (rx_en !== 1'b1) begin
+                reads_lost++;
+                stream_open = 1'b0;
+            end else begin
+                rate         = half_rate;
+                code         = rx_delay;
+                vref         = vref_code;
+                skew         = trim_gain * (dqs_trim - trim_ideal);
+                read_offset  = ui_offset;
+                read_nominal = window_offset(rate, code);
+                read_rise_ok = slicer_pass(rate, code + skew, vref) && window_offset(rate, code + skew) == read_nominal;
+                read_fall_ok = slicer_pass(rate, code - skew, vref) && window_offset(rate, code - skew) == read_nominal;
+
+                // Noise can pass one code inside a crossing
+                if (code == stray_code) begin
+                    read_rise_ok = 1'b1;
+                    read_fall_ok = 1'b1;
+                end
+                codes_taken = 1'b1;
+            end
+        end
+
+        // Words, each a word time after the one before
+        if (stream_open && codes_taken &&
+            cycle == stream_first + dram_latency + gear_latency + words_given * stream_cycles) begin
+            if (rx_en !== 1'b1) reads_lost++;
+            if (rx_words !== 6'(gear_words)) framing_errors++;
+            if (words_given >= stream_words) begin
+                // too few edges for the words rx_gear was told to expect
+                framing_errors++;
+                stream_open = 1'b0;
+            end else begin
+                rx_word       = gear_word(words_given);
+                rx_word_valid = 1'b1;
+                words_given++;
+                if (words_given == gear_words) close_stream();
+            end
         end
     end
 
@@ -404,6 +504,44 @@ module hs_ctrl_tb;
         read_register(PRBS_ERRORS, errors);
     endtask
 
+    // STATUS and PRBS_ERRORS are read in the same half cycle, so the count is
+    // the one that stands when busy is first seen low. A read that never
+    // shows busy, or never ends, returns a count of 0xFFFF.
+    task automatic read_at_fall(output logic [15:0] errors, output logic [15:0] later);
+        logic [15:0] status;
+        int          polls;
+        bit          started;
+        write_register(PRBS_ERRORS, 16'd0);
+        control(4);
+        started = 1'b0;
+        polls   = 0;
+        do begin
+            @(negedge clk125);
+            reg_addr = STATUS;
+            #1 status = reg_rdata;
+            if (status[DATA_BUSY]) started = 1'b1;
+            polls++;
+        end while ((!started || status[DATA_BUSY]) && polls < 1000);
+        reg_addr = PRBS_ERRORS;
+        #1 errors = reg_rdata;
+        if (!started || status[DATA_BUSY]) errors = 16'hFFFF;
+        repeat (8) @(negedge clk125);
+        read_register(PRBS_ERRORS, later);
+    endtask
+
+    // hs_train registers a refusal, so the flags are read two cycles after
+    // the start
+    task automatic second_start(input int pulses);
+        control(pulses);
+        repeat (2) @(negedge clk125);
+    endtask
+
+    task automatic await_busy(input int position);
+        int cycles;
+        wait_status(position, 1'b1, 40, cycles);
+        check(cycles < 40, "sequence under way before the second start");
+    endtask
+
     task automatic expect_codes(input int rate, input int delay, input int offset, input int vref,
                                 input int trim, input bit crossing);
         logic [15:0] value;
@@ -427,9 +565,19 @@ module hs_ctrl_tb;
     initial begin
         logic [15:0] value;
         logic [15:0] errors;
+        logic [15:0] later;
+        logic [15:0] flags;
+        logic [11:0] zq_codes;
         int          cycles;
         int          reads_before;
+        int          singles_before;
+        int          joined_before;
+        int          clocks_before;
+        int          request_before;
         int          wake_start;
+        int          train_end;
+        bit          held;
+        bit          waiting;
 
         windows(0, 30, 44, 36, 30);
         windows(1, 130, 130, 130, 130);
@@ -538,6 +686,14 @@ module hs_ctrl_tb;
         train(100, value);
         check(value[TRAIN_FAIL] && value[TRAIN_DONE], "refused with failure");
         check(read_requests == 0, "no read request in idle");
+        read_register(SEQUENCE, flags);
+        check(flags[TRAIN_REFUSED], "train_refused set");
+
+        label = "read in idle";
+        second_start(4);
+        read_register(SEQUENCE, flags);
+        check(flags[READ_DONE] && flags[READ_REFUSED], "read_done and read_refused set");
+        check(read_requests == 0, "no read request in idle");
 
         // ------------------------------------------------------------------------------
         // Idle exit at 2 Gb/s
@@ -556,9 +712,16 @@ module hs_ctrl_tb;
         // ------------------------------------------------------------------------------
 
         label = "training, four windows";
+        singles_before = single_reads;
+        joined_before  = joined_reads;
         train(2000000, value);
         check(value[TRAIN_DONE] && !value[TRAIN_FAIL] && !value[TRAIN_TIMEOUT], "training passes");
         expect_codes(0, 101, 1, 40, 11, 1'b0);
+        check(joined_reads > joined_before && single_reads == singles_before + 1 && last_bursts == 1,
+              $sformatf("%0d lead-in pairs and %0d single reads, expected pairs and one single verify read",
+                        joined_reads - joined_before, single_reads - singles_before));
+        read_register(SEQUENCE, flags);
+        check(!flags[TRAIN_REFUSED], "an accepted start clears train_refused");
         check(rx_delay != 8'd124, "not the centre of all passing codes");
         check(first_reads == 1 && first_read_cycle > ready_cycle, "first permitted read flagged once");
         read_register(WINDOW, value);
@@ -587,6 +750,208 @@ module hs_ctrl_tb;
         prbs_read(errors);
         check(errors == 16'd0, "no errors after restoring the code");
 
+        // At code 21 with trim 15 the rising slicer samples inside the window
+        // and the falling one below it, so the 32 falling bits of 64 fail.
+        label = "read errors when busy falls";
+        write_register(VREF_CODES, 16'h0F28);
+        write_register(RX_CODES, 16'h0015);
+        read_at_fall(errors, later);
+        check(errors == 16'd32, $sformatf("%0d errors when busy fell, expected 32", errors));
+        check(later == errors, $sformatf("%0d errors eight cycles later", later));
+        write_register(VREF_CODES, 16'h0B28);
+        write_register(RX_CODES, 16'h0025);
+        read_at_fall(errors, later);
+        check(errors == 16'd0 && later == 16'd0, $sformatf("%0d, later %0d errors on the next good read", errors, later));
+
+        label = "plain read after a Vref code write";
+        write_register(VREF_CODES, 16'h0B29);
+        prbs_read(errors);
+        check(errors == 16'd0, $sformatf("%0d errors", errors));
+        check(stream_first - level_change >= vref_wait_set && stream_first - level_change <= vref_wait_set + 2,
+              $sformatf("request %0d cycles after the Vref change, expected %0d to %0d",
+                        stream_first - level_change, vref_wait_set, vref_wait_set + 2));
+        check(last_bursts == 1, "a single read");
+        write_register(RX_CODES, 16'h0026);
+        prbs_read(errors);
+        check(stream_first - code_change < 10,
+              $sformatf("request %0d cycles after a delay code change", stream_first - code_change));
+        write_register(VREF_CODES, 16'h0B28);
+        write_register(RX_CODES, 16'h0025);
+
+        // ------------------------------------------------------------------------------
+        // Starts refused beside a running sequence
+        // ------------------------------------------------------------------------------
+
+        label = "training during a read";
+        read_register(STATUS, value);
+        read_register(SEQUENCE, flags);
+        check(!value[TRAIN_FAIL] && !flags[TRAIN_REFUSED], "last training passed and was not refused");
+        reads_before = read_requests;
+        write_register(PRBS_ERRORS, 16'd0);
+        control(4);
+        await_busy(DATA_BUSY);
+        second_start(2);
+        read_register(STATUS, value);
+        check(value[TRAIN_DONE] && value[TRAIN_FAIL] && !value[TRAIN_BUSY] && value[DATA_BUSY],
+              "training answers done and fail while the read runs");
+        read_register(SEQUENCE, flags);
+        check(flags[TRAIN_REFUSED] && !flags[READ_DONE] && !flags[READ_REFUSED], "train_refused set, read not done");
+        wait_status(DATA_BUSY, 1'b0, 1000, cycles);
+        read_register(SEQUENCE, flags);
+        read_register(PRBS_ERRORS, errors);
+        check(flags[READ_DONE] && !flags[READ_REFUSED] && errors == 16'd0 && read_requests == reads_before + 1,
+              $sformatf("read ends on its own, %0d errors, %0d requests", errors, read_requests - reads_before));
+
+        // The trainings from here to the held ZQ codes sweep the Vref code 40
+        // alone. They reach the codes of the full sweep in fewer reads.
+        label = "read during a training";
+        write_register(VREF_SWEEP, 16'h2828);
+        control(2);
+        await_busy(TRAIN_BUSY);
+        read_register(STATUS, value);
+        read_register(SEQUENCE, flags);
+        check(!value[TRAIN_DONE] && !value[TRAIN_FAIL] && !flags[TRAIN_REFUSED],
+              "an accepted start clears train_done, train_fail and train_refused");
+        second_start(4);
+        read_register(SEQUENCE, flags);
+        check(flags[READ_DONE] && flags[READ_REFUSED], "read_done and read_refused set");
+        read_register(STATUS, value);
+        check(value[TRAIN_BUSY] && !value[TRAIN_DONE], "training still running");
+        wait_status(TRAIN_DONE, 1'b1, 2000000, cycles);
+        read_register(STATUS, value);
+        check(!value[TRAIN_FAIL], "training passes");
+        expect_codes(0, 37, 0, 40, 11, 1'b0);
+        prbs_read(errors);
+        read_register(SEQUENCE, flags);
+        check(errors == 16'd0 && flags[READ_DONE] && !flags[READ_REFUSED], "the next read clears read_refused");
+
+        label = "training during a write";
+        write_errors = 0;
+        control(8);
+        await_busy(DATA_BUSY);
+        second_start(2);
+        read_register(STATUS, value);
+        check(value[TRAIN_DONE] && value[TRAIN_FAIL] && !value[TRAIN_BUSY], "training answers done and fail");
+        read_register(SEQUENCE, flags);
+        check(flags[TRAIN_REFUSED], "train_refused set");
+        wait_status(DATA_BUSY, 1'b0, 1000, cycles);
+        read_register(SEQUENCE, flags);
+        check(flags[WRITE_DONE] && !flags[WRITE_REFUSED] && write_errors == 0 && write_cycles == 4,
+              $sformatf("write ends on its own, %0d errors in %0d cycles", write_errors, write_cycles));
+
+        label = "training during a training";
+        control(2);
+        await_busy(TRAIN_BUSY);
+        read_register(SEQUENCE, flags);
+        check(!flags[TRAIN_REFUSED], "an accepted start clears train_refused");
+        second_start(2);
+        read_register(STATUS, value);
+        check(value[TRAIN_BUSY] && !value[TRAIN_DONE] && !value[TRAIN_FAIL], "running training left alone");
+        read_register(SEQUENCE, flags);
+        check(flags[TRAIN_REFUSED], "train_refused set");
+        wait_status(TRAIN_DONE, 1'b1, 2000000, cycles);
+        read_register(STATUS, value);
+        check(!value[TRAIN_FAIL], "training passes");
+        expect_codes(0, 37, 0, 40, 11, 1'b0);
+
+        label = "read during a write";
+        reads_before = read_requests;
+        read_register(SEQUENCE, flags);
+        check(!flags[READ_REFUSED], "no refused read before");
+        write_errors = 0;
+        control(8);
+        await_busy(DATA_BUSY);
+        second_start(4);
+        read_register(SEQUENCE, flags);
+        check(flags[READ_DONE] && flags[READ_REFUSED], "read_done and read_refused set");
+        wait_status(DATA_BUSY, 1'b0, 1000, cycles);
+        read_register(SEQUENCE, flags);
+        check(flags[WRITE_DONE] && write_errors == 0 && write_cycles == 4 && read_requests == reads_before,
+              $sformatf("write ends on its own, %0d errors in %0d cycles, %0d read requests",
+                        write_errors, write_cycles, read_requests - reads_before));
+
+        label = "write during a read";
+        read_register(SEQUENCE, flags);
+        check(!flags[WRITE_REFUSED], "no refused write before");
+        request_before = write_request;
+        reads_before   = read_requests;
+        write_register(PRBS_ERRORS, 16'd0);
+        control(4);
+        await_busy(DATA_BUSY);
+        second_start(8);
+        read_register(SEQUENCE, flags);
+        check(flags[WRITE_DONE] && flags[WRITE_REFUSED], "write_done and write_refused set");
+        wait_status(DATA_BUSY, 1'b0, 1000, cycles);
+        check(write_request == request_before && !tx_en, "no write request");
+        read_register(SEQUENCE, flags);
+        read_register(PRBS_ERRORS, errors);
+        check(flags[READ_DONE] && !flags[READ_REFUSED] && errors == 16'd0 && read_requests == reads_before + 1,
+              $sformatf("read ends on its own, %0d errors, %0d requests", errors, read_requests - reads_before));
+
+        label = "ZQ during a read";
+        read_register(SEQUENCE, flags);
+        check(!flags[ZQ_REFUSED], "no refused calibration before");
+        clocks_before = zq_clocks;
+        zq_codes      = {pu, pd};
+        reads_before  = read_requests;
+        write_register(PRBS_ERRORS, 16'd0);
+        control(4);
+        await_busy(DATA_BUSY);
+        second_start(1);
+        read_register(STATUS, value);
+        check(value[ZQ_DONE] && !value[ZQ_BUSY], "ZQ done at once, not busy");
+        read_register(SEQUENCE, flags);
+        check(flags[ZQ_REFUSED], "zq_refused set");
+        wait_status(DATA_BUSY, 1'b0, 1000, cycles);
+        check(zq_clocks == clocks_before && {pu, pd} == zq_codes, "no comparator clock, codes kept");
+        read_register(SEQUENCE, flags);
+        read_register(PRBS_ERRORS, errors);
+        check(flags[READ_DONE] && !flags[READ_REFUSED] && errors == 16'd0 && read_requests == reads_before + 1,
+              $sformatf("read ends on its own, %0d errors, %0d requests", errors, read_requests - reads_before));
+
+        // ------------------------------------------------------------------------------
+        // ZQ result held while a training runs
+        // ------------------------------------------------------------------------------
+
+        // The calibration starts first and ends long before the training, so
+        // its codes must wait in the held register with STATUS zq_busy set.
+        label = "ZQ codes held until the line is idle";
+        zq_mode      = 0;
+        zq_match     = 22;
+        zq_skew      = 3;
+        zq_offset    = 1;
+        zq_pu_held   = -1;
+        zq_pu_steady = 1'b1;
+        zq_codes     = {pu, pd};
+        control(1);
+        control(2);
+        held    = 1'b1;
+        waiting = 1'b1;
+        cycles  = 0;
+        read_register(STATUS, value);
+        check(value[TRAIN_BUSY] && value[ZQ_BUSY], "training and calibration both running");
+        while (value[TRAIN_BUSY] && cycles < 2000000) begin
+            if ({pu, pd} !== zq_codes) held = 1'b0;
+            if (!value[ZQ_BUSY]) waiting = 1'b0;
+            read_register(STATUS, value);
+            cycles++;
+        end
+        train_end = cycle;
+        check(!value[TRAIN_BUSY] && !value[TRAIN_FAIL], "training passes");
+        check(zq_clock_last > 0 && zq_clock_last < train_end - 1000,
+              $sformatf("calibration ended at cycle %0d, training at %0d", zq_clock_last, train_end));
+        check(held, "pu and pd kept while the training runs");
+        check(waiting, "zq_busy set until the codes are applied");
+        wait_status(ZQ_DONE, 1'b1, 10, cycles);
+        read_register(STATUS, value);
+        check(value[ZQ_DONE] && !value[ZQ_BUSY] && cycle - train_end < 6,
+              $sformatf("codes applied %0d cycles after the training", cycle - train_end));
+        check(pu == 6'd22 && pd == 6'd25, $sformatf("pu %0d pd %0d, expected 22 25", pu, pd));
+        read_register(SEQUENCE, flags);
+        check(!flags[ZQ_REFUSED], "an accepted start clears zq_refused");
+        expect_codes(0, 37, 0, 40, 11, 1'b0);
+        write_register(VREF_SWEEP, 16'h3018);
+
         label = "dead DQ";
         dead_dq = 1'b1;
         train(2000000, value);
@@ -607,6 +972,8 @@ module hs_ctrl_tb;
         repeat (20) @(posedge clk125);
         check(write_errors == 0 && write_cycles == 4, $sformatf("%0d errors in %0d cycles", write_errors, write_cycles));
         check(write_first - write_request == 4, "data follows wr_req by the write latency");
+        read_register(SEQUENCE, flags);
+        check(flags[WRITE_DONE] && !flags[WRITE_REFUSED], "an accepted start clears write_refused");
 
         label = "rate change outside idle";
         rate_bit = 1'b1;
@@ -633,11 +1000,20 @@ module hs_ctrl_tb;
         ready_cycle = cycle;
         check(ready_cycle - wake_start >= 70, $sformatf("ready %0d cycles after exit", ready_cycle - wake_start));
 
+        // The window cut at code 0 passes codes 0 to 106, more than half a UI,
+        // so it is chosen over the crossing, a quarter UI below the upper edge
+        // of the trimmed overlap (109 - 45).
         label = "S2, one crossing at 1 Gb/s";
+        singles_before = single_reads;
+        joined_before  = joined_reads;
         train(2000000, value);
         check(!value[TRAIN_FAIL], "training passes");
-        expect_codes(1, 224, 1, 40, 11, 1'b1);
+        expect_codes(1, 64, 0, 40, 11, 1'b0);
+        read_register(WINDOW + 5'd4, value);
+        check(value[7:0] == 8'd110, $sformatf("window width %0d, expected 110", value[7:0]));
         check(first_reads == 1, "first permitted read flagged once");
+        check(joined_reads > joined_before && single_reads == singles_before + 1 && last_bursts == 1,
+              "every training read a lead-in pair but the last");
         prbs_read(errors);
         check(errors == 16'd0, $sformatf("%0d errors at the trained codes", errors));
 
@@ -645,8 +1021,23 @@ module hs_ctrl_tb;
         stray_code = 135;
         train(2000000, value);
         check(!value[TRAIN_FAIL], "training passes");
-        expect_codes(1, 224, 1, 40, 11, 1'b1);
+        expect_codes(1, 64, 0, 40, 11, 1'b0);
         stray_code = -1;
+
+        // A narrower window 0 is cut after 80 codes, under half a UI, so the
+        // code is set half a UI above the crossing at (79 + 160) / 2. The
+        // training sweeps the Vref code 40 alone to keep the case short.
+        label = "stray passing code, cut window under half a UI";
+        windows(1, 100, 130, 130, 130);
+        stray_code = 135;
+        write_register(VREF_SWEEP, 16'h2828);
+        train(2000000, value);
+        check(!value[TRAIN_FAIL], "training passes");
+        expect_codes(1, 209, 1, 40, 11, 1'b1);
+        stray_code = -1;
+        write_register(VREF_SWEEP, 16'h3018);
+        prbs_read(errors);
+        check(errors == 16'd0, $sformatf("%0d errors at the trained codes", errors));
 
         label = "PRBS write at 1 Gb/s";
         write_errors = 0;
@@ -675,7 +1066,7 @@ module hs_ctrl_tb;
         rate_bit = 1'b1;
         set_idle(1'b0);
         wait_status(READY, 1'b1, 1000, cycles);
-        check(half_rate && rx_delay == 8'd224 && ui_offset == 2'd1, "1 Gb/s codes restored");
+        check(half_rate && rx_delay == 8'd209 && ui_offset == 2'd1, "1 Gb/s codes restored");
         prbs_read(errors);
         check(errors == 16'd0, $sformatf("%0d errors on the first read", errors));
         check(read_requests == reads_before + 2, "one read, no training");
@@ -688,6 +1079,10 @@ module hs_ctrl_tb;
         check(code_violations == 0, $sformatf("%0d code changes near rx_en", code_violations));
         check(wake_violations == 0, $sformatf("%0d reads before the wake-up waits", wake_violations));
         check(reads_lost == 0, $sformatf("%0d reads without rx_en at the preamble", reads_lost));
+        check(reads_clashed == 0, $sformatf("%0d read requests inside a read, off the burst spacing", reads_clashed));
+        check(framing_errors == 0, $sformatf("%0d reads whose rx_words differ from the words sent", framing_errors));
+        check(clear_errors == 0, $sformatf("%0d reads with rx_clear high inside or low before them", clear_errors));
+        check(unsettled_reads == 0, $sformatf("%0d reads before Vref and the DQS reference settled", unsettled_reads));
         check(unknowns == 0, $sformatf("%0d cycles with an unknown output", unknowns));
 
         $display("hs_ctrl_tb: %0d passed, %0d failed", passed, failed);
