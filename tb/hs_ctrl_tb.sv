@@ -244,6 +244,8 @@ module hs_ctrl_tb;
     // the decision of edge p - u as bit p. The DRAM sends edges -2 to n + 1
     // for n bits. A bit with no edge keeps rx_gear's reset value 0, which
     // equals the first PRBS7 bit, so an isolated read at UI offset 3 passes.
+    // An edge ahead of bit 0 reads 0, and one after the last bit reads the
+    // termination's 1.
     // A request exactly one burst after the one before runs on seamlessly, so
     // the second burst's first bits are decided by edges of the first.
     int link_period [2] = '{60, 180};
@@ -310,7 +312,7 @@ module hs_ctrl_tb;
     int stream_last      = 0;
     int stream_words     = 0;
     int stream_spacing   = 0;
-    int stream_cycles    = 1;
+    int word_cycles      = 1;
     int gear_words       = 0;
     int words_given      = 0;
     bit codes_taken      = 1'b0;
@@ -390,8 +392,8 @@ module hs_ctrl_tb;
                 stream_first   = cycle;
                 stream_last    = cycle;
                 stream_words   = dram_words;
-                stream_cycles  = half_rate ? 2 : 1;
-                stream_spacing = dram_words * stream_cycles;
+                word_cycles    = half_rate ? 2 : 1;
+                stream_spacing = dram_words * word_cycles;
                 gear_words     = rx_words;
                 words_given    = 0;
                 if (gear_words < 1) framing_errors++;
@@ -425,7 +427,7 @@ module hs_ctrl_tb;
 
         // Words, each a word time after the one before
         if (stream_open && codes_taken &&
-            cycle == stream_first + dram_latency + gear_latency + words_given * stream_cycles) begin
+            cycle == stream_first + dram_latency + gear_latency + words_given * word_cycles) begin
             if (rx_en !== 1'b1) reads_lost++;
             if (rx_words !== 6'(gear_words)) framing_errors++;
             if (words_given >= stream_words) begin
