@@ -581,7 +581,7 @@ module hs_ctrl (
         zq_timeout,
         zq_fail,
         zq_done_seen,
-        zq_busy || zq_pending
+        zq_busy || zq_write || zq_pending || zq_done
     };
 
 endmodule
