@@ -1151,9 +1151,9 @@ The table below lists them.
        DRAM's DQS and the strobe path together)
 
 The delay table agrees with the full sweep of the dly bench within 0.58 ps at ss and 0.48 ps at ff
-(``make delay-table-check``), and takes about 110 CPU s a corner. The model bench's block runs took 531,
-601 and 595 CPU s at tt, ss and ff in ``make model-cases`` (beside other runs on the machine), and
-the link about 7 CPU s. The figures below are from those runs
+(``make delay-table-check``), and takes about 110 CPU s a corner. The model bench's block runs took 307,
+290 and 291 CPU s of ngspice at tt, ss and ff in ``make model-cases`` (beside two lane runs on the
+machine), and the link about 5 CPU s. The figures below are from those runs
 (schematic).
 
 .. list-table::
@@ -1190,7 +1190,8 @@ the link about 7 CPU s. The figures below are from those runs
 The link runs ZQ, training at 2 Gb/s and at 1 Gb/s, then idle with the ladder and receiver bias off,
 idle exit at 2 Gb/s, idle again, a rate change and idle exit at 1 Gb/s, with no training after the first.
 Errors are counted from the first read that hs_ctrl permits. The figures below are from the model bench
-at each corner (seed 1). They are estimates with 2 mV rms noise and 5 ps rms jitter, and 10^6 bits show
+at each corner (seed 1, ``make model-cases``, whose block runs wrote the committed parameter sets again
+byte for byte). Training takes about 19 % more cycles than on single reads, for its lead-in reads. They are estimates with 2 mV rms noise and 5 ps rms jitter, and 10^6 bits show
 no error rate below about 10^-6.
 
 .. list-table::
@@ -1206,16 +1207,16 @@ no error rate below about 10^-6.
      - 11 / 12
    * - 2 Gb/s: delay code, UI offset, Vref code, DQS trim
      - 77, 2, 40, 11
-     - 32, 2, 41, 11
-     - 45, 1, 40, 8
+     - 31, 2, 39, 11
+     - 45, 1, 39, 9
    * - 1 Gb/s: delay code, UI offset, Vref code, DQS trim
-     - 112, 1, 40, 10
-     - 56, 1, 39, 10
-     - 182, 1, 39, 5 (crossing rule)
+     - 112, 1, 40, 11
+     - 151, 2, 40, 11
+     - 41, 0, 39, 7 (window cut at code 0)
    * - Training time, 2 Gb/s / 1 Gb/s (clk125 cycles)
-     - 321,844 / 423,786
-     - 323,387 / 410,083
-     - 332,086 / 440,572
+     - 381,914 / 537,376
+     - 381,702 / 525,525
+     - 394,185 / 520,316
    * - Errors after idle exit, 2 Gb/s / 1 Gb/s (bits checked at each rate)
      - 0 / 0 (1,000,080)
      - 0 / 0 (1,000,080)
@@ -1275,29 +1276,29 @@ committed parameter sets (seed 1, ``make bathtub`` at tt and ``hs_link bathtub``
      - tt, 1 Gb/s
    * - Trained delay code
      - 77
-     - 32
+     - 31
      - 45
-     - 112
+     - 111
    * - Width at an estimated BER of 1e-12 (UI)
-     - 0.738
-     - 0.762
-     - 0.777
-     - 0.878
+     - 0.749
+     - 0.724
+     - 0.763
+     - 0.895
    * - Width with no counted error in 1,000,080 bits a code (UI)
-     - 0.767
-     - 0.783
-     - 0.826
-     - 0.894
+     - 0.784
+     - 0.741
+     - 0.792
+     - 0.917
    * - Centre of the 1e-12 width from the trained point (UI)
-     - +0.013
-     - -0.007
-     - 0.000
-     - +0.003
+     - +0.011
+     - +0.026
+     - +0.007
+     - +0.007
 
 The estimate is first order in the jitter. On the early wall the sample sits on the bend of the bit's own
 settling edge, where the slope changes within a few sigma of the jitter, so the estimate is 1.5 to 3 times
 below the counted ratio at 10^-4 to 10^-6. Taken over the jitter's distribution instead, the 1e-12 width is
-0.004 to 0.012 UI smaller (0.726 UI at tt). The bathtub at tt is shown below.
+0.004 to 0.011 UI smaller (0.739 UI at tt). The bathtub at tt is shown below.
 
 .. image:: img/bathtub_tt.png
 
@@ -1306,9 +1307,9 @@ below the counted ratio at 10^-4 to 10^-6. Taken over the jitter's distribution 
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their
 reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the
-three-window case of the logic bench, the slicer layout, the flow, the open cases of the strobe path's
-review (S6, S8 and S10), the delay line's fine steps across a coarse boundary at the crossed corners
-(section 4.1), and rx_gear's last word of a burst, which needs a following read.
+transistor lane's framing, which still pads each read and holds the write enables on (section 6.3), the
+slicer layout, the flow, the open cases of the strobe path's review (S6, S8 and S10), and the delay line's
+fine steps across a coarse boundary at the crossed corners (section 4.1).
 
 The TX DQS code is set open loop from the model's delay table, which is measured on the RX line. At tt it
 came out 6 codes (about 46 ps) below a search on the TX line itself in an earlier run of the lane, and the

@@ -107,9 +107,9 @@ def test_bench_catches_the_centre_of_all_passing_codes(tmp_path):
     centre = "({1'b0, kept_first} + {1'b0, kept_last}) >> 1"
     design = planted(
         tmp_path, "hs_train.sv",
-        "                            delay        <= best_cut ? best_end - least_width[7:0] :\n"
+        "                            delay        <= best_cut ? best_end - quarter_ui :\n"
         "                                            best_start + ((best_width[7:0] - 8'd1) >> 1);\n"
-        "                            launch_delay <= best_cut ? best_end - least_width[7:0] :\n"
+        "                            launch_delay <= best_cut ? best_end - quarter_ui :\n"
         "                                            best_start + ((best_width[7:0] - 8'd1) >> 1);\n",
         f"                            delay        <= {centre};\n"
         f"                            launch_delay <= {centre};\n",
