@@ -47,8 +47,8 @@ The blocks are listed below with their device counts.
      - Function
    * - tx_gear
      - ``rtl/tx_gear.sv``
-     - 101 kit cells, 1,926 transistors
-     - 16:8 gearbox at 250 MHz, synthesised by Yosys to sg13g2 cells
+     - 103 kit cells, 2,961 um2
+     - 16:8 gearbox at 250 MHz, synthesised by Yosys to sg13g2 cells, word phase started by each write
    * - serializer
      - ``cells/serializer.spice``
      - 7 mux2 cells and 3 clock splitters, 240 transistors
@@ -107,11 +107,11 @@ The blocks are listed below with their device counts.
      - Pull-up against the ZQ resistor, pull-down against a pull-up copy, VDDQ/2 from a kit divider
    * - rx_gear
      - ``rtl/rx_gear.sv``
-     - 325 kit cells, 9,381 um2
-     - 2:16 receive gearbox with a 4-entry FIFO into clk125
+     - 453 kit cells, 11,908 um2
+     - 2:16 receive gearbox with a 4-entry FIFO into clk125, counted reads and a flush
    * - hs_ctrl
      - ``rtl/hs_ctrl.sv``
-     - 5,160 kit cells, 83,047 um2
+     - 5,697 kit cells, 91,673 um2
      - Registers, ZQ calibration, read training, PRBS7, idle and rate sequencing
 
 3 Operating conditions
@@ -680,9 +680,9 @@ without them.
 
 hs_ctrl runs on clk125 and holds the register block, ZQ calibration, read training, PRBS7 generation and
 checking, and the idle and rate sequencing. It is written in SystemVerilog (``rtl/hs_ctrl.sv`` with hs_regs,
-hs_zq, hs_train and hs_prbs) and synthesised by ``rtl/synth.tcl`` to 5,258 sg13g2 cells (830 flops,
-84,941 um2 of cell area). OpenSTA on that netlist (``make hs-ctrl-sta``, 5 % derate, ideal clock, no wires)
-gives 0.122 ns of setup slack and 0.291 ns of hold slack at the slow Liberty, and 3.106 ns and 0.124 ns at
+hs_zq, hs_train and hs_prbs) and synthesised by ``rtl/synth.tcl`` to 5,697 sg13g2 cells (892 flops,
+91,673 um2 of cell area). OpenSTA on that netlist (``make hs-ctrl-sta``, 5 % derate, ideal clock, no wires)
+gives 1.399 ns of setup slack and 0.291 ns of hold slack at the slow Liberty, and 3.121 ns and 0.124 ns at
 the fast one. Every flop has an asynchronous reset.
 
 Its ports are listed in the first table below and its registers in the second.
@@ -733,10 +733,11 @@ combinational read of the register at reg_addr.
      - in
      - 16, 1
      - Words from rx_gear
-   * - tx_delay, tx_en, tx_word, half_rate
+   * - tx_delay, tx_en, tx_start, tx_word, half_rate
      - out
-     - 8, 1, 16, 1
-     - Write strobe delay code, write data valid, PRBS7 word to tx_gear (bit 0 first) and 1 Gb/s mode
+     - 8, 1, 1, 16, 1
+     - Write strobe delay code, write strobe gate, tx_gear's first-word take, PRBS7 word to tx_gear (bit 0
+       first) and 1 Gb/s mode
    * - dq_oe, dqs_oe, dq_odt, dqs_odt
      - out
      - 1 each
@@ -904,7 +905,7 @@ least difference between their centres is kept, with the delay moved to the cent
 quarter UI below its upper edge where the overlap reaches code 0 (complete windows only). A last isolated
 read at the final codes and UI offset must be error-free, or training fails and every code is kept.
 
-hs_ctrl and rx_gear pass their own Icarus testbenches (``make hs-ctrl-tb``, CTRL_TB checks against a
+hs_ctrl and rx_gear pass their own Icarus testbenches (``make hs-ctrl-tb``, 185 checks against a
 behavioural stand-in for the link, and ``make rx-gear-tb``, 936 words, on the RTL and on the gate
 netlist). The logic bench (bench logic) runs the Verilated hs_ctrl and rx_gear closed around the link model
 on the three committed parameter sets, and hs_ctrl with tx_gear in Icarus for the write framing, in the 39

@@ -352,12 +352,13 @@ module hs_train (
 
     // A window is a run of passing codes with one UI offset, at least a
     // quarter UI wide. It is complete when it opens above code 0 and closes
-    // below code 255. A window cut at code 0 still serves when it is at least
-    // half a UI wide, since its far edge then lies at least that far below
-    // its measured one; it is set a quarter UI inside the measured edge. A crossing is a run of failing codes with windows on
-    // both sides. A narrower run counts as failing codes, because noise
-    // passes single codes at the edge of a crossing and would otherwise
-    // close the crossing there or be taken as a complete window.
+    // below code 255. A window cut at code 0 still serves when it is at
+    // least half a UI wide, since its lower edge lies at least that far below
+    // its upper one, and it is set a quarter UI inside the measured edge. A
+    // crossing is a run of failing codes with windows on both sides. A
+    // narrower run counts as failing codes, because noise passes single codes
+    // at the edge of a crossing and would otherwise close the crossing there
+    // or be taken as a complete window.
     logic       run_open;
     logic [7:0] run_start;
     logic [1:0] run_shift;
