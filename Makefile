@@ -31,7 +31,7 @@ build: setup tx-gear rx-gear model
 # ------------------------------------------------------------------------------
 
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --dist worksteal tests
 
 lane: build
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)

@@ -28,14 +28,15 @@ full list of what is not met yet is `signoff/pending`.
 |---|---|---|---|---|---|
 | PRBS7 write errors at the DRAM model (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
 | PRBS7 read errors at rx_gear's capture flops rise_new and fall_new (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
-| Setup left at the capture flops, smallest over the read | 715 ps | 599 ps | 775 ps | | lane |
+| Setup left at the capture flops' D (after rx_gear's hold mux), smallest over the read | 577 ps | 399 ps | 680 ps | | lane |
 | First read bit compared, UI offset of the sample | 0, 2 | 0, 2 | 0, 1 | bit 0 | lane |
-| Read eye on v(dq_in) - v(vref), aggressors replayed | 318 mV, 0.885 UI | 301 mV, 0.89 UI | 340 mV, 0.9 UI | 150 mV, 0.6 UI at ss | lane |
-| Model's read eye at the lane's codes, error against the lane's, height / width | 1.50 / 1.69 % | 1.24 / 1.12 % | 1.84 / 1.11 % | 20 % at tt | lane, model |
-| Write DQS high time at the DRAM's reference, mean (min to max) | 511 (497 to 524) ps | 497 (479 to 523) ps | 516 (498 to 529) ps | 500 +- 25 ps (own row) | lane |
+| Read eye on v(dq_in) - v(vref), aggressors replayed | 319 mV, 0.89 UI | 302 mV, 0.85 UI | 340 mV, 0.875 UI | 150 mV, 0.6 UI at ss | lane |
+| Model's read eye at the lane's codes, error against the lane's, height / width | 1.44 / 1.12 % | 1.31 / 2.35 % | 1.82 / 1.71 % | 20 % at tt | lane, model |
+| Write DQS high time at the DRAM's reference, mean (min to max) | 511 (497 to 523) ps | 498 (478 to 522) ps | 516 (501 to 528) ps | 500 +- 25 ps (own row) | lane |
 | Write energy, with one eighth of DQS | 5.82 pJ/bit | 5.18 pJ/bit | 6.47 pJ/bit | 20 pJ/bit at tt | lane |
 | Die rail ripple during the read, eight lanes replayed | 29.4 mV | 29.3 mV | 29.5 mV | | lane |
-| Lane CPU time per compared bit (254 bits), six lanes side by side | 16.2 s | 11.9 s | 16.2 s | 60 % of the earlier lane (aim) | lane |
+| Lane CPU time per compared bit, tt and ss side by side, ff beside the model bench | 7.6 s | 6.3 s | 8.1 s | | lane |
+| Lane CPU time per compared bit (254 bits), six lanes side by side | 16.2 s | 11.9 s | 16.2 s | 60 % of the earlier lane (aim) | lane at 1426417 |
 | The same for the earlier lane, in the same sitting | 21.4 s | 18.7 s | 25.6 s | | lane at 5fb7c89 |
 | PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g |
 | Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 403 mV, 0.96 UI, 0.71 / 0 %, 1,014 ps, 10.2 pJ/bit | | | | lane_1g |
@@ -64,10 +65,11 @@ full list of what is not met yet is `signoff/pending`.
 | ZQ comparator offset after swapping, 20 samples | 0.004 mV (-0.12 to 0.10) | | | | zq_comp |
 | ZQ pull-up / pull-down code the search reaches, and the nearest | 21 / 20 (21 / 21) | 28 / 29 (29 / 29) | 11 / 12 (12 / 12) | | zq |
 
-The lane figures come from one `signoff sim` run of the lane bench at each corner, the three corners run side
-by side with the earlier lane (commit 5fb7c89) at the same three corners, on one 8-core machine, so the two CPU
-figures a corner are from one sitting. The earlier lane's last write decks ran after the others had finished,
-on an emptier machine, which lowers its figures. Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits and reads it back in two bursts, each
+The lane figures come from one `signoff sim` run of the lane bench at each corner on this tree, tt and ss
+side by side and then ff beside the model bench's runs, on one 8-core machine. The two rows of CPU time in
+six lanes side by side come from an earlier sitting, three runs of the lane at commit 1426417 beside three of
+the earlier lane (commit 5fb7c89); the earlier lane's last write decks ran after the others had finished, on
+an emptier machine, which lowers its figures. Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits and reads it back in two bursts, each
 burst in its own deck. A write deck holds tx_gear, the serializer, the TX DQS clock select and delay line,
 both drivers, pads and decaps, with the DQS receiver and slicer pair idle on the pads. A read deck holds both
 drivers as the termination, pads, decaps, the receivers, the RX delay line, the strobe buffer, the Vref
@@ -75,7 +77,7 @@ ladder and rx_gear's capture flops as the kit's standard cells. Both directions 
 lane takes its codes from hs_ctrl trained on the link model, whose parameters come from the model bench's
 block runs at the same corner; the TX DQS code is an open-loop setting from the model's delay table.
 
-The lane takes 76, 63 and 63 % of the earlier lane's CPU time a compared bit at tt, ss and ff, against an aim
+In that sitting the lane took 76, 63 and 63 % of the earlier lane's CPU time a compared bit at tt, ss and ff, against an aim
 of 60 %. Its decks need 12 to 22 % more transient iterations than the earlier lane's, because the balanced
 pre-driver's faster pad edges add time points to the write decks, while each iteration is cheaper. The write
 decks, which carry tx_gear at transistor level, take about 60 % of the lane's deck CPU. A later TX enable and
