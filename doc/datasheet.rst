@@ -160,9 +160,10 @@ serializer or TX DQS line. Both replay the other eight lanes' die-side currents.
 The lane takes its segment, Vref, DQS trim and read delay codes and its UI offset from the link model at the
 same corner. The model bench's block runs give the parameter set, and hs_ctrl finds the codes on it
 (``hs_link link``). The TX DQS code is an open-loop setting from the model's delay table and one write
-strobe run at code 0, until write training exists. The figures below are from three lane runs side by
-side with three runs of the earlier lane (``signoff sim`` at tt, ss and ff, up to 24 ngspice runs on eight
-cores), which inflates the CPU time against a run alone.
+strobe run at code 0, until write training exists. The figures below are from three lane runs on this
+tree (``signoff sim`` at tt and ss side by side, then at ff beside the model bench's runs, on eight cores).
+The lane's read decks still pad each burst with two PRBS7 bits past the compared ones and its write decks
+hold the enables on, while the logic and the model frame whole bursts (section 6.3).
 
 .. list-table::
    :header-rows: 1
@@ -188,14 +189,14 @@ cores), which inflates the CPU time against a run alone.
      - 0, 1
      - bit 0, at most 2
    * - Read eye on v(dq_in) - v(vref) (mV, UI)
-     - 318, 0.885
-     - 301, 0.89
-     - 340, 0.9
+     - 319, 0.89
+     - 302, 0.85
+     - 340, 0.875
      - 150, 0.6 at ss
    * - Write DQS high time at the DRAM reference, mean (min to max) (ps)
-     - 511 (497 to 524)
-     - 497 (479 to 523)
-     - 516 (498 to 529)
+     - 511 (497 to 523)
+     - 498 (478 to 522)
+     - 516 (501 to 528)
      - 500 +- 25
    * - Write energy with one eighth of DQS (pJ/bit)
      - 5.82
@@ -208,9 +209,9 @@ cores), which inflates the CPU time against a run alone.
      - 29.5
      -
    * - Lane CPU time per compared bit (s)
-     - 16.2
-     - 11.9
-     - 16.2
+     - 7.6
+     - 6.3
+     - 8.1
      -
 
 The 1 Gb/s mode was run once at tt on the same decks with half_rate set (``make lane-1g``, bench lane_1g,
@@ -646,11 +647,11 @@ flops and 453 cells (11,908 um2 at the typical Liberty).
      - 0.177
 
 In the lane's read decks, rx_gear's first stage is simulated as the kit's standard cells
-(``cells/slice_capture.spice``): rise_new and fall_new with the flops on their outputs, all four of rx_gear's
-flop clocks on each strobe clock, and estimated wires. Read bits are compared at rise_new and fall_new, each
-output mapped to the strobe edge whose decision it carries. The table below gives the margins at the capture
-flops over the read (bench lane, schematic). The flop itself needs about 160 ps of setup at ss (a standalone
-run of the cell driven by kit inverters at 1 GHz).
+(``cells/slice_capture.spice``): the hold muxes, rise_new and fall_new with the cells on their outputs, all
+six of rx_gear's flop clocks on each strobe clock, and estimated wires. Read bits are compared at rise_new
+and fall_new, each output mapped to the strobe edge whose decision it carries. The table below gives the
+margins at the capture flops' D over the read (bench lane, schematic, the runs of section 4). The flop
+itself needs about 160 ps of setup at ss (a standalone run of the cell driven by kit inverters at 1 GHz).
 
 .. list-table::
    :header-rows: 1
@@ -659,21 +660,18 @@ run of the cell driven by kit inverters at 1 GHz).
      - tt
      - ss
      - ff
-   * - Smallest setup left at rise_new and fall_new (ps)
-     - 715
-     - 599
-     - 775
-   * - Smallest time from a flop clock to the next slicer output change (ps)
-     - 173
-     - 245
-     - 130
+   * - Smallest setup left at the capture flops' D (ps)
+     - 577
+     - 399
+     - 680
+   * - Smallest time from a flop clock to the next change of D (ps)
+     - 263
+     - 372
+     - 192
    * - Flop outputs differing from the slicer's decision
      - 0
      - 0
      - 0
-
-rx_gear's clock pins slow the strobe buffer's clkb stage, so clkb rises 15 to 19 ps later against clk than
-without them.
 
 6.2 Slice controller
 --------------------
@@ -1242,19 +1240,19 @@ The write path is not simulated by the model.
      - ff
      - Limit
    * - Transistor read eye (mV, UI)
-     - 318.2, 0.885
-     - 301.4, 0.89
-     - 339.8, 0.9
+     - 318.8, 0.89
+     - 302.1, 0.85
+     - 340.5, 0.875
      -
    * - Model read eye, same codes and bursts (mV, UI)
-     - 313.5, 0.9
-     - 297.7, 0.9
-     - 333.6, 0.91
+     - 314.2, 0.9
+     - 298.2, 0.87
+     - 334.3, 0.89
      -
    * - Error in height / width (%)
-     - 1.50 / 1.69
-     - 1.24 / 1.12
-     - 1.84 / 1.11
+     - 1.44 / 1.12
+     - 1.31 / 2.35
+     - 1.82 / 1.71
      - 20 at tt
 
 7.4 Read bathtub

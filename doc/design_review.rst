@@ -103,9 +103,11 @@ a part that is still on the pending list.
      - Training fails at 1 Gb/s
      - At 1 Gb/s one crossing is found and the code is set half a UI from it, with a code and UI offset kept
        for each rate.
-     - hs_ctrl unit testbench at 1 Gb/s, run: crossing at code 134, code 224 chosen; link model at ff, run:
-       no complete window, code 182 by the crossing rule and 0 errors in 1,000,080 bits after idle exit;
-       the logic bench's case "1 Gb/s window at ff" is held by the row training_1g_window, run: pass
+     - hs_ctrl unit testbench at 1 Gb/s, run: a window cut at code 0 wider than half a UI is now taken
+       (code 64), and the crossing rule where the cut window is narrower (code 209); link model at ff, run:
+       no complete window, code 41 in the window cut at code 0 (before the cut-window rule, 182 by the
+       crossing rule), 0 errors in 1,000,080 bits after idle exit; the logic bench's case "1 Gb/s window at
+       ff" is held by the row training_1g_window, run: pass
    * - S3
      - The idle-exit row cannot see the Vref and receiver wake-up time.
      - Errors after idle exit
