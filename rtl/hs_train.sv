@@ -178,7 +178,7 @@ module hs_train (
     //
     // Training reads run as a lead-in read and the compared read, back to
     // back, so that the compared bits have strobe edges before and after
-    // them at every UI offset. The lead-in words are not compared.
+    // them at every UI offset. Lead-in words are not compared.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             burst         <= BURST_IDLE;

@@ -160,7 +160,7 @@ def test_bench_catches_a_late_second_read(tmp_path):
     design = planted(tmp_path, "hs_train.sv",
                      "assign follow_spacing = half_rate ? {3'd0, words_wanted, 1'b0} : {4'd0, words_wanted};",
                      "assign follow_spacing = half_rate ? {3'd0, words_wanted, 1'b1} : {4'd0, words_wanted} + 8'd1;",
-                     "the compared read follows the lead-in read a cycle late")
+                     "the compared read follows its lead-in read a cycle late")
     lines = failures(run_bench(tmp_path, design))
     assert any(line.startswith("training, four windows") for line in lines)
     assert any(line.startswith("monitors") and "off the burst spacing" in line for line in lines)
