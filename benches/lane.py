@@ -27,6 +27,7 @@ from code_search import (CLOCK, CLOCK_START, DRAM_VREF_SHARE, SLEW, code_bits,  
 WORD_PERIOD = 8 * CLOCK        # ck125
 RATES = {"2g": (500e-12, 0), "1g": (1e-9, 1)}   # UI, half_rate
 
+DECKS = 2                      # lane decks running at once at each corner
 WRITE_SKIP = 2
 COMPARED = 127
 HALVES = ("a", "b")
@@ -543,7 +544,29 @@ def read_results(corner, run, half, burst, count):
             "setup": min(setup), "hold": min(hold)}
 
 
-def main():
+def report_part(part, run, corner, codes, lane_cpu, read_bits):
+    """Figures of the write decks or the read decks alone, for design runs."""
+    if part == "write":
+        results = [write_results(corner, run, half, count) for half, count in zip(HALVES, HALF_BITS)]
+        report = {"write_errors": sum(result["errors"] for result in results),
+                  "bits_written": sum(result["bits"] for result in results),
+                  "dqs_high_ps": 1e12 * float(np.mean(np.concatenate([result["dqs_high"] for result in results]))),
+                  "energy_pj_bit": 1e12 * sum(result["energy"] for result in results)
+                  / sum(result["bits"] for result in results)}
+    else:
+        results = [read_results(corner, run, half, read_bits[first:first + count + TRAILING_BITS], count)
+                   for half, first, count in zip(HALVES, HALF_FIRST, HALF_BITS)]
+        report = {"read_errors": sum(result["errors"] for result in results),
+                  "bits_read": sum(result["bits"] for result in results),
+                  "eye_height_mv": 1e3 * min(result["height"] for result in results),
+                  "eye_width_ui": min(result["width_ui"] for result in results)}
+    report["deck_cpu_s"] = lane_cpu
+    report["cpu_s_per_bit"] = lane_cpu / report["bits_written" if part == "write" else "bits_read"]
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(part="all"):
     corner = spice.corner()
     folder = corner["dir"]
     before = children_cpu()
@@ -559,18 +582,26 @@ def main():
     read_stop = READ_FIRST_BIT + (HALF_BITS[0] + TRAILING_BITS + 2) * UI + codes["strobe_s"] + 1.5e-9
     run = folder / "lane"
     jobs = []
-    with ThreadPoolExecutor(max_workers=2 * len(HALVES)) as pool:
-        # Each read burst runs on past its compared bits, so the last decision
-        # of either phase is captured on a strobe edge of the burst itself and
-        # not on the return to termination.
-        for half, first_bit, count in zip(HALVES, HALF_FIRST, HALF_BITS):
-            burst = read_bits[first_bit:first_bit + count + TRAILING_BITS]
-            timing = {"rx_enable": rx_enable, "read_bits": [int(bit) for bit in burst]}
-            jobs.append(pool.submit(write_chain, corner, run, codes, half))
-            jobs.append(pool.submit(read_chain, corner, run, codes, timing, half, read_stop))
+    # The three corners run side by side beside the other benches, so each
+    # corner takes DECKS cores and no more. The write decks are the longer
+    # ones and go first.
+    with ThreadPoolExecutor(max_workers=DECKS) as pool:
+        if part != "read":
+            jobs += [pool.submit(write_chain, corner, run, codes, half) for half in HALVES]
+        if part != "write":
+            # Each read burst runs on past its compared bits, so the last
+            # decision of either phase is captured on a strobe edge of the
+            # burst itself and not on the return to termination.
+            for half, first_bit, count in zip(HALVES, HALF_FIRST, HALF_BITS):
+                burst = read_bits[first_bit:first_bit + count + TRAILING_BITS]
+                timing = {"rx_enable": rx_enable, "read_bits": [int(bit) for bit in burst]}
+                jobs.append(pool.submit(read_chain, corner, run, codes, timing, half, read_stop))
         for job in jobs:
             job.result()
     lane_cpu = children_cpu() - before - setup_cpu
+    if part != "all":
+        report_part(part, run, corner, codes, lane_cpu, read_bits)
+        return
 
     # write compare at the DRAM, the second burst continuing the first
     writes = [write_results(corner, run, half, count) for half, count in zip(HALVES, HALF_BITS)]
@@ -653,9 +684,12 @@ def main():
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="PRBS7 write and read of the slice at one corner")
     parser.add_argument("--rate", choices=sorted(RATES), default="2g", help="line rate, 1g sets half_rate")
-    configure(parser.parse_args().rate)
+    parser.add_argument("--part", choices=("all", "read", "write"), default="all",
+                        help="decks to run; read or write alone is a design run, not the lane's figures")
+    arguments = parser.parse_args()
+    configure(arguments.rate)
     try:
-        main()
+        main(arguments.part)
     except (spice.SpiceError, ValueError, KeyError, FileNotFoundError) as failure:
         print(f"lane failed: {failure}", file=sys.stderr)
         sys.exit(1)
