@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_channel.py: channel bench and pulse comparison
+# test_channel.py: channel bench, impedance measures and the fit
 # ==============================================================================
 
 import os
@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 
 import channel_check  # noqa: E402
+import channel_fit  # noqa: E402
 import spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -22,32 +23,240 @@ import spice  # noqa: E402
 # ------------------------------------------------------------------------------
 
 
-def test_channel_bench(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+def run_check(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "channel_check.py")],
+        [sys.executable, str(ROOT / "benches" / "channel_check.py"), *map(str, arguments)],
         env=environment, capture_output=True, text=True, timeout=300,
     )
+    return result, spice.measures(result.stdout)
+
+
+def test_channel_bench(tmp_path):
+    result, figures = run_check(tmp_path)
     assert result.returncode == 0, result.stderr
-    figures = spice.measures(result.stdout)
     assert abs(figures["loss_db_1ghz"] - 6.0) <= 0.3
     assert figures["pulse_error_pct"] <= 2.0
+    for name in channel_check.Z0_NAMES:
+        assert 36.0 <= figures[f"z0_ohm_{name}"] <= 44.0
+    assert figures["s11_db_max"] <= -26.0
 
 
-@pytest.mark.parametrize("loss_db, error_pct, expected", [
-    (6.0, 0.1, True),
-    (5.69, 0.1, False),
-    (6.31, 0.1, False),
-    (6.0, 2.1, False),
+def test_reference_ladder_meets_the_line(tmp_path):
+    result, figures = run_check(tmp_path, ROOT / "benches" / "reference" / "channel_ladder.spice")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert -29.0 < figures["s11_db_max"] <= -26.0
+
+
+def good_figures():
+    figures = {"loss_db_1ghz": 6.0, "pulse_error_pct": 0.1, "s11_db_max": -30.0}
+    figures.update({f"z0_ohm_{name}": 40.0 for name in channel_check.Z0_NAMES})
+    return figures
+
+
+@pytest.mark.parametrize("name, value, expected", [
+    ("loss_db_1ghz", 5.69, False),
+    ("loss_db_1ghz", 6.31, False),
+    ("pulse_error_pct", 2.1, False),
+    ("s11_db_max", -25.9, False),
+    ("s11_db_max", -26.0, True),
+    ("z0_ohm_100mhz", 35.9, False),
+    ("z0_ohm_100mhz", 44.1, False),
+    ("z0_ohm_2ghz", 35.9, False),
+    ("z0_ohm_2ghz", 44.1, False),
+    ("z0_ohm_1ghz", 36.0, True),
 ])
-def test_limits(loss_db, error_pct, expected):
-    figures = {"loss_db_1ghz": loss_db, "pulse_error_pct": error_pct}
+def test_limits(name, value, expected):
+    figures = good_figures()
+    assert channel_check.passes(figures)
+    figures[name] = value
     assert channel_check.passes(figures) is expected
 
 
 def test_missing_channel_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.run(channel_check.deck(tmp_path / "absent.spice"), tmp_path, "channel")
+    result, _ = run_check(tmp_path, tmp_path / "absent.spice")
+    assert result.returncode == 2
+
+
+def test_garbled_channel_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt channel ctrl dram\nRseries ctrl\n.ends channel\n")
+    result, figures = run_check(tmp_path / "run", path)
+    assert result.returncode == 2
+    assert not figures
+
+
+# ------------------------------------------------------------------------------
+# Impedance measures, known answers
+# ------------------------------------------------------------------------------
+
+BAND = np.arange(100e6, 2e9 + 1, 5e6)
+
+
+def line_abcd(frequency, z0, delay):
+    theta = 2 * np.pi * frequency * delay
+    return np.array([[np.cos(theta), 1j * z0 * np.sin(theta)],
+                     [1j * np.sin(theta) / z0, np.cos(theta)]])
+
+
+def tee_abcd(frequency, series, shunt):
+    one, zero = np.ones_like(frequency, dtype=complex), np.zeros_like(frequency, dtype=complex)
+    arm = np.array([[one, series * one], [zero, one]])
+    leg = np.array([[one, zero], [one / shunt, one]])
+    return channel_fit.cascade([arm, leg, arm])
+
+
+def figures_of(abcd):
+    return channel_check.impedance_figures(BAND, *channel_fit.s_from_abcd(abcd))
+
+
+def test_resistive_pad_is_40_ohm():
+    # 6 dB tee pad for 40 ohm: series 40/3, shunt 160/3
+    figures = figures_of(tee_abcd(BAND, 40.0 / 3, 160.0 / 3))
+    for name in channel_check.Z0_NAMES:
+        assert figures[f"z0_ohm_{name}"] == pytest.approx(40.0, abs=1e-9)
+    assert figures["s11_db_max"] < -150
+    s21 = channel_fit.s_from_abcd(tee_abcd(BAND, 40.0 / 3, 160.0 / 3))[1]
+    assert np.allclose(s21, 0.5)
+
+
+def test_matched_line_passes():
+    figures = figures_of(line_abcd(BAND, 40.0, 480e-12))
+    assert channel_check.impedance_passes(figures)
+    assert figures["z0_ohm_1ghz"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_50_ohm_line_fails_with_known_s11():
+    # quarter wave at 1 GHz: |S11| = 2 G / (1 + G^2) with G = 1/9
+    figures = figures_of(line_abcd(BAND, 50.0, 250e-12))
+    gamma = 10.0 / 90.0
+    assert figures["s11_db_max"] == pytest.approx(20 * np.log10(2 * gamma / (1 + gamma ** 2)), abs=0.01)
+    assert figures["z0_ohm_500mhz"] == pytest.approx(50.0, abs=1e-6)
+    assert not channel_check.impedance_passes(figures)
+
+
+@pytest.mark.parametrize("z0", [20.0, 80.0])
+def test_factor_of_two_caught(z0):
+    figures = figures_of(line_abcd(BAND, z0, 430e-12))
+    assert figures["z0_ohm_2ghz"] == pytest.approx(z0, rel=1e-6)
+    assert not channel_check.impedance_passes(figures)
+
+
+def test_image_impedance_of_each_end():
+    # L pad, 30 ohm series then 70 ohm shunt: sqrt(30 * 100) at port 1 and
+    # sqrt(70 * 21) at port 2
+    one, zero = np.ones(BAND.size, dtype=complex), np.zeros(BAND.size, dtype=complex)
+    pad = channel_fit.cascade([np.array([[one, 30.0 * one], [zero, one]]),
+                               np.array([[one, zero], [one / 70.0, one]])])
+    s11, s21, s12, s22 = channel_fit.s_from_abcd(pad)
+    assert np.allclose(np.abs(channel_check.image_impedance(s11, s21, s12, s22)), np.sqrt(3000.0))
+    assert np.allclose(np.abs(channel_check.image_impedance(s22, s12, s21, s11)), np.sqrt(1470.0))
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_worst_s11_taken_at_either_end(where):
+    s11 = np.full(BAND.size, 0.01, dtype=complex)
+    s11[where] = 0.1
+    ones = np.ones(BAND.size, dtype=complex)
+    figures = channel_check.impedance_figures(BAND, s11, 0.5 * ones, 0.5 * ones, s11)
+    assert figures["s11_db_max"] == pytest.approx(-20.0, abs=1e-9)
+
+
+def test_band_outside_ignored():
+    frequency = np.concatenate([[50e6], BAND, [2.5e9]])
+    s11 = np.full(frequency.size, 0.01, dtype=complex)
+    s11[0] = s11[-1] = 0.5
+    ones = np.ones(frequency.size, dtype=complex)
+    figures = channel_check.impedance_figures(frequency, s11, 0.3 * ones, 0.3 * ones, s11)
+    assert figures["s11_db_max"] == pytest.approx(-40.0, abs=1e-9)
+
+
+def test_garbled_s_parameters_raise():
+    ones = np.ones(BAND.size, dtype=complex)
+    broken = ones.copy()
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        channel_check.impedance_figures(BAND, broken, ones, ones, ones)
+    with pytest.raises(ValueError):
+        channel_check.impedance_figures(BAND[BAND > 1.01e9], ones[:10], ones[:10], ones[:10], ones[:10])
+    with pytest.raises(ValueError):
+        channel_check.s_parameters(np.ones((5, 7)))
+
+
+def test_s_parameter_columns():
+    # v(fa), v(fb), v(rb), v(ra) of a matched half-amplitude channel
+    table = np.zeros((2, 9))
+    table[:, 0] = [1e8, 2e8]
+    table[:, 1] = 0.5
+    table[:, 3] = 0.25
+    table[:, 5] = 0.5
+    table[:, 8] = -0.25
+    frequency, s11, s21, s12, s22 = channel_check.s_parameters(table)
+    assert np.allclose(s11, 0) and np.allclose(s22, 0)
+    assert np.allclose(s21, 0.5) and np.allclose(s12, -0.5j)
+
+
+# ------------------------------------------------------------------------------
+# Channels through the bench, known answers
+# ------------------------------------------------------------------------------
+
+def test_50_ohm_line_fails_the_bench(tmp_path):
+    path = tmp_path / "line50.spice"
+    path.write_text(".subckt channel ctrl dram\nTline ctrl 0 dram 0 Z0=50 TD=250p\n.ends channel\n")
+    result, figures = run_check(tmp_path / "run", path)
+    assert result.returncode == 1
+    assert figures["s11_db_max"] == pytest.approx(-13.17, abs=0.05)
+    assert figures["z0_ohm_1ghz"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_resistive_pad_through_the_bench(tmp_path):
+    path = tmp_path / "pad.spice"
+    path.write_text(".subckt channel ctrl dram\nRa ctrl mid 13.3333333\nRb mid 0 53.3333333\n"
+                    "Rc mid dram 13.3333333\n.ends channel\n")
+    result, figures = run_check(tmp_path / "run", path)
+    for name in channel_check.Z0_NAMES:
+        assert figures[f"z0_ohm_{name}"] == pytest.approx(40.0, abs=0.01)
+    assert figures["s11_db_max"] < -100
+
+
+# ------------------------------------------------------------------------------
+# Fit and netlist writer
+# ------------------------------------------------------------------------------
+
+POLES    = np.array([-2 * np.pi * 1e9 + 0j, -2 * np.pi * 0.8e9 + 2j * np.pi * 3e9])
+RESIDUES = np.array([2 * np.pi * 0.5e9 + 0j, 2 * np.pi * (0.2e9 - 0.1e9j)])
+
+
+def test_netlist_writer_known_answer(tmp_path):
+    figures = {"fit_error_max": 0.0, "fit_error_rms": 0.0, "fit_peak": 0.5}
+    path = tmp_path / "fitted.spice"
+    path.write_text(channel_fit.fitted_netlist(POLES, RESIDUES, figures))
+    channel_check.simulate(tmp_path / "run", path)
+    frequency, s11, s21, s12, s22 = channel_check.s_parameters(
+        channel_check.read_table(tmp_path / "run" / "sparam.txt", 9))
+    expected = (channel_fit.fit_response(POLES, RESIDUES, frequency)
+                * np.exp(-2j * np.pi * frequency * channel_fit.DELAY_S))
+    assert np.max(np.abs(s21 - expected)) < 1e-6
+    assert np.max(np.abs(s12 - expected)) < 1e-6
+    assert np.max(np.abs(s11)) < 1e-9 and np.max(np.abs(s22)) < 1e-9
+
+
+def test_fit_problems_caught():
+    figures = {"fit_error_max": 1e-5}
+    assert channel_fit.fit_problems(POLES, RESIDUES, dict(figures)) == []
+    assert channel_fit.fit_problems(-POLES.conj(), RESIDUES, dict(figures))
+    assert channel_fit.fit_problems(POLES, 4 * RESIDUES, dict(figures))
+    assert channel_fit.fit_problems(POLES, RESIDUES, {"fit_error_max": 2e-3})
+
+
+def test_line_meets_its_own_limits():
+    marks = np.array(channel_check.Z0_MARKS_HZ)
+    z0 = np.abs(channel_check.image_impedance(*channel_fit.line_s(marks)))
+    assert np.all((z0 > 36.0) & (z0 < 44.0))
+    s21 = channel_fit.line_s(np.array([1e9]))[1]
+    assert -20 * np.log10(abs(s21[0])) == pytest.approx(6.0, abs=0.1)
 
 
 # ------------------------------------------------------------------------------
