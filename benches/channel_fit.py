@@ -191,9 +191,10 @@ def fit_problems(poles, residues, figures):
 # ------------------------------------------------------------------------------
 # Each direction carries the incident wave of its port, V + 40 I, through the
 # pole states to the far port, where it drives a Norton source beside the
-# port's 40 ohm resistor. Each state node sits on 1 pF and holds the scale of
-# the incident wave: a pole p is driven by |p| u, so its node settles to u at
-# DC for a real pole.
+# port's 40 ohm resistor. Each state node sits on 1 pF and keeps the scale of
+# the incident wave, because a pole p is driven by |p| u. Being matched, the
+# model leaves out the line's own reflections (S11 at most -27 dB), which the
+# reference ladder keeps.
 
 def number(value):
     return f"{value:.9g}"
@@ -288,7 +289,9 @@ def fitted_netlist(poles, residues, figures):
 # The same line in 24 ps pi segments, half a shunt at each end of a section.
 # The skin term is a series R-L Foster network with one corner a decade, and
 # the dielectric five series R-C Debye branches beside the high-frequency
-# capacitance, spread evenly in log frequency.
+# capacitance, spread evenly in log frequency. Each branch has its capacitor
+# on the line and its resistor to ground: the other way round, source stepping
+# failed in the lane's read deck.
 
 SEGMENT_S      = 24e-12
 SKIN_CORNERS   = (30e6, 300e6, 3e9)
@@ -381,8 +384,8 @@ def ladder_cells(values):
         lines += [f".subckt {name}_{kind} a",
                   f"Cline   a   0   {number(values['c'] * share)}"]
         for branch, (resistance, capacitance) in enumerate(zip(values["debye_r"], values["debye_c"]), start=1):
-            lines += [f"Rdebye{branch}  a   d{branch}  {number(resistance / share)}",
-                      f"Cdebye{branch}  d{branch}  0   {number(capacitance * share)}"]
+            lines += [f"Cdebye{branch}  a   d{branch}  {number(capacitance * share)}",
+                      f"Rdebye{branch}  d{branch}  0   {number(resistance / share)}"]
         lines += [f".ends {name}_{kind}", ""]
     return lines
 

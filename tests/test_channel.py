@@ -364,3 +364,24 @@ def test_garbled_table_raises(tmp_path, text):
 def test_missing_table_raises(tmp_path):
     with pytest.raises(spice.SpiceError):
         channel_check.read_table(tmp_path / "absent.txt", 3)
+
+
+def committed_poles():
+    lines = (ROOT / "benches" / "channel.spice").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("* Poles in Hz"))
+    poles = []
+    for line in lines[start + 1:]:
+        fields = line[1:].split()
+        if len(fields) != 2:
+            break
+        poles.append(complex(float(fields[0]), float(fields[1].rstrip("j"))))
+    return np.array(poles)
+
+
+def test_committed_channel_is_the_fit():
+    poles, residues, figures = channel_fit.fit_loss()
+    assert channel_fit.fit_problems(poles, residues, figures) == []
+    written = np.sort_complex(committed_poles())
+    fitted = np.sort_complex(poles / (2 * np.pi))
+    assert written.size == fitted.size
+    assert np.allclose(written, fitted, rtol=1e-5, atol=1.0)
