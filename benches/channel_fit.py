@@ -2,9 +2,16 @@
 # ==============================================================================
 # channel_fit.py: channel line, its vector fit and reference ladder
 # ==============================================================================
-# The lane takes the fitted channel: a matched two-port behind a lossless T
-# line. The refit ladder in benches/reference is the same line, kept only as
-# a reference.
+# The lane takes the fitted channel, a matched two-port behind a lossless T
+# line, because it is the cheapest. The lane's tt read deck (read_a, one run at
+# a time, two sittings) took these CPU seconds:
+#
+#   channel                          CPU s            time points
+#   earlier 44-section ladder        320.6, 351.7     4492
+#   fitted channel                   236.3, 255.4     2929
+#   refit ladder (benches/reference) 273.5, 292.5     3302
+#
+# The refit ladder is the same line and is kept only as a reference.
 
 import sys
 import warnings
@@ -172,7 +179,8 @@ def fit_response(poles, residues, frequency):
 
 
 def fit_problems(poles, residues, figures):
-    """Reasons the fit can't be used, empty when it can."""
+    """Reasons the fit can't be used, empty when it can. The two-port is
+    matched, so it is passive wherever |S21| is at most 1."""
     problems = []
     if np.any(poles.real >= 0):
         problems.append("unstable pole")
