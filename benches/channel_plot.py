@@ -3,6 +3,7 @@
 # channel_plot.py: channel insertion loss and impedance plot
 # ==============================================================================
 
+import io
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_check  # noqa: E402
@@ -58,8 +60,13 @@ def plot(frequency, s21, band, z0, ladder_z0, path):
     z0_axes.grid(True, alpha=0.4)
 
     figure.tight_layout()
-    figure.savefig(path)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     plt.close(figure)
+
+    # 64 colours keep the committed image near 10 kB
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
 def main():
