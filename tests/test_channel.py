@@ -65,6 +65,8 @@ def good_figures():
     ("z0_ohm_2ghz", 35.9, False),
     ("z0_ohm_2ghz", 44.1, False),
     ("z0_ohm_1ghz", 36.0, True),
+    ("z0_ohm_500mhz", float("nan"), False),
+    ("s11_db_max", float("nan"), False),
 ])
 def test_limits(name, value, expected):
     figures = good_figures()
