@@ -33,7 +33,7 @@ COMPARED = 127
 HALVES = ("a", "b")
 HALF_FIRST = (0, 64)           # first pattern bit of each half
 HALF_BITS = (64, 63)           # pattern bits compared in each half
-TRAILING_BITS = 2              # read bits sent past the compared ones, PRBS7 continued
+READ_BURST = 64                # bits the DRAM sends in each read deck, four words
 
 
 # ------------------------------------------------------------------------------
@@ -76,6 +76,8 @@ REPLAY_TOLERANCE = 30e-6
 REPLAY_LANES = 8
 COMPARE_START = 22e-9
 STROBE_START = 12e-9
+READ_MARGIN = 1e-9
+READ_EYE_SEARCH = 2e-9
 SLICE_PROBES = ["i(vm_vdd)", "i(vm_vdd_dqs)", "i(vm_vddq)", "i(vm_vssq)", "i(vm_vddq_dq)",
                 "i(vm_vssq_dq)", "i(vm_vddq_dqs)", "i(vm_vssq_dqs)", "i(vm_return)",
                 "v(vdd)", "v(vddq_die)", "v(vssq_die)"]
@@ -346,6 +348,20 @@ def write_chain(corner, folder, codes, half):
     spice.run(write_deck(corner, codes, replays, WRITE_END, first_bit, f"write_{half}.txt"), folder, f"write_{half}")
 
 
+def read_stop(codes):
+    """End of a read deck: the postamble's second edge at the slicer clock,
+    or DQ and DQS back in the termination at the pads, whichever is later,
+    and READ_MARGIN after that.
+
+    The postamble's second edge takes the last decision into its capture flop
+    at every UI offset from 0 to 2. The flops are read 0.6 ns after their
+    clock, and read_results' window closes 0.8 ns before the stop.
+    """
+    captured = READ_FIRST_BIT + (READ_BURST + 1) * UI + codes["strobe_s"]
+    released = dram.burst_end(READ_BURST, READ_FIRST_BIT, UI) + codes["channel_s"]
+    return max(captured, released) + READ_MARGIN
+
+
 def read_chain(corner, folder, codes, timing, half, stop):
     spice.run(read_record_deck(corner, codes, timing["read_bits"], stop, f"record_read_{half}.txt"),
               folder, f"record_read_{half}")
@@ -420,7 +436,7 @@ def model_eye(folder, parameter_file, codes, bursts):
         raise spice.SpiceError(f"hs_link eye ran at a UI of {ui:g} s")
     wave = measure.read_wrdata(output)
     above = wave["v(dq_in)"] - wave["v(vref)"]
-    return [lanemeas.read_eye(wave["time"], above, bits, first + offset * UI, UI, 2.5e-9, 2e-12)
+    return [lanemeas.read_eye(wave["time"], above, bits, first + offset * UI, UI, READ_EYE_SEARCH, 2e-12)
             for offset, bits in bursts]
 
 
@@ -490,8 +506,8 @@ def write_results(corner, run, half, count):
 
 def read_results(corner, run, half, burst, count):
     """Decisions at rise_new and fall_new of one read deck against the first
-    count bits of its burst, the slicers' hand-off to them, the eye against the
-    slice's Vref, and replay checks."""
+    count bits of its burst, the slicers' hand-off to them, the eye on those
+    bits against the slice's Vref, and replay checks."""
     vdd = corner["vdd"]
     wave = measure.read_wrdata(run / f"read_{half}.txt")
     missing = [name for name in READ_PROBES if name not in wave]
@@ -500,7 +516,7 @@ def read_results(corner, run, half, burst, count):
     t = wave["time"]
     sent = burst[:count]
     above = wave["v(dq_in)"] - wave["v(vref)"]
-    eye = lanemeas.read_eye(t, above, sent, READ_FIRST_BIT, UI, 2.5e-9, 2e-12)
+    eye = lanemeas.read_eye(t, above, sent, READ_FIRST_BIT, UI, READ_EYE_SEARCH, 2e-12)
     start = eye["start"]
     window = (READ_FIRST_BIT - 4 * UI, t[-1] - 0.8e-9)
     times, decisions, handoff, setup, hold = [], [], 0, [], []
@@ -554,7 +570,7 @@ def report_part(part, run, corner, codes, lane_cpu, read_bits):
                   "energy_pj_bit": 1e12 * sum(result["energy"] for result in results)
                   / sum(result["bits"] for result in results)}
     else:
-        results = [read_results(corner, run, half, read_bits[first:first + count + TRAILING_BITS], count)
+        results = [read_results(corner, run, half, read_bits[first:first + READ_BURST], count)
                    for half, first, count in zip(HALVES, HALF_FIRST, HALF_BITS)]
         report = {"read_errors": sum(result["errors"] for result in results),
                   "bits_read": sum(result["bits"] for result in results),
@@ -577,9 +593,9 @@ def main(part="all"):
     setup_cpu = children_cpu() - before
 
     # write and read decks of both bursts side by side
-    read_bits = measure.prbs7(COMPARED + TRAILING_BITS)
+    read_bits = measure.prbs7(len(HALVES) * READ_BURST)
     rx_enable = READ_FIRST_BIT - 3 * UI + codes["channel_s"]
-    read_stop = READ_FIRST_BIT + (HALF_BITS[0] + TRAILING_BITS + 2) * UI + codes["strobe_s"] + 1.5e-9
+    read_end = read_stop(codes)
     run = folder / "lane"
     jobs = []
     # The three corners run side by side beside the other benches, so each
@@ -589,13 +605,12 @@ def main(part="all"):
         if part != "read":
             jobs += [pool.submit(write_chain, corner, run, codes, half) for half in HALVES]
         if part != "write":
-            # Each read burst runs on past its compared bits, so the last
-            # decision of either phase is captured on a strobe edge of the
-            # burst itself and not on the return to termination.
-            for half, first_bit, count in zip(HALVES, HALF_FIRST, HALF_BITS):
-                burst = read_bits[first_bit:first_bit + count + TRAILING_BITS]
+            # Each read deck sends four whole words. The last bit of deck b
+            # is pattern bit 127, bit 0 again, and is not compared.
+            for half, first_bit in zip(HALVES, HALF_FIRST):
+                burst = read_bits[first_bit:first_bit + READ_BURST]
                 timing = {"rx_enable": rx_enable, "read_bits": [int(bit) for bit in burst]}
-                jobs.append(pool.submit(read_chain, corner, run, codes, timing, half, read_stop))
+                jobs.append(pool.submit(read_chain, corner, run, codes, timing, half, read_end))
         for job in jobs:
             job.result()
     lane_cpu = children_cpu() - before - setup_cpu
@@ -613,7 +628,7 @@ def main(part="all"):
     dqs_high = np.concatenate([result["dqs_high"] for result in writes])
 
     # read compare at the capture flops
-    reads = [read_results(corner, run, half, read_bits[first:first + count + TRAILING_BITS], count)
+    reads = [read_results(corner, run, half, read_bits[first:first + READ_BURST], count)
              for half, first, count in zip(HALVES, HALF_FIRST, HALF_BITS)]
     read_errors = sum(result["errors"] for result in reads)
     bits_read = sum(result["bits"] for result in reads)
@@ -634,7 +649,7 @@ def main(part="all"):
 
     lanes = max((result["lanes"] for result in writes + reads), key=lambda value: abs(value - 9))
     skew = max((result["skew"] for result in writes + reads), key=abs)
-    simulated = len(HALVES) * (WRITE_END + read_stop) / UI
+    simulated = len(HALVES) * (WRITE_END + read_end) / UI
     report = {
         "bit_errors": write_errors + read_errors,
         "write_errors": write_errors,

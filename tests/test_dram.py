@@ -17,7 +17,7 @@ import spice  # noqa: E402
 VDDQ  = 1.2
 UI_S  = 500e-12
 T0_S  = 3e-9
-BITS  = [1, 0, 0, 1, 1, 1, 0, 1, 0]
+BITS  = [1, 0, 0, 1, 1, 1, 0, 1, 1, 0]
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -94,20 +94,56 @@ def test_dqs_preamble_and_postamble():
     assert rising[1] == pytest.approx(T0_S, abs=1e-15)
     assert value_at(points, falling[0] - UI_S) == pytest.approx(VDDQ)
 
-    # nine bits end high, so the postamble starts with a falling edge
+    # ten bits end low, so the postamble toggle starts with a rise
     end = T0_S + len(BITS) * UI_S
-    assert falling[-1] == pytest.approx(end, abs=1e-15)
-    assert rising[-1] == pytest.approx(end + UI_S, abs=1e-15)
+    assert rising[-2] == pytest.approx(end, abs=1e-15)
+    assert falling[-1] == pytest.approx(end + UI_S, abs=1e-15)
+    assert rising[-1] == pytest.approx(end + 2 * UI_S, abs=1e-15)
+    assert value_at(points, end + 1.5 * UI_S) == pytest.approx(0.0)
     assert value_at(points, end + 3 * UI_S) == pytest.approx(VDDQ)
-    assert dram.burst_end(len(BITS), T0_S, UI_S) >= rising[-1]
 
 
-def test_dqs_even_burst_holds_low_postamble():
+def test_dqs_four_bit_burst_edges():
     points = dram.waveform(dram.read_dqs_steps(4, T0_S, UI_S), VDDQ)
-    end = T0_S + 4 * UI_S
-    assert value_at(points, end - 0.5 * UI_S) == pytest.approx(0.0)
-    assert value_at(points, end + 0.5 * UI_S) == pytest.approx(0.0)
-    assert crossings(points, 0.5, rising=True)[-1] == pytest.approx(end + UI_S, abs=1e-15)
+    units = np.array([-4, -2, -1, 0, 1, 2, 3, 4, 5, 6])
+    directions = [False, True, False, True, False, True, False, True, False, True]
+    edges = crossings(points, 0.5)
+    assert np.allclose(edges, T0_S + units * UI_S, atol=1e-15)
+    for edge, rising in zip(edges, directions):
+        before = value_at(points, edge - 0.25 * UI_S)
+        after = value_at(points, edge + 0.25 * UI_S)
+        assert (after > before) == rising
+
+    # held low between the postamble fall and the release
+    assert value_at(points, T0_S + 5.1 * UI_S) == pytest.approx(0.0)
+    assert value_at(points, T0_S + 5.9 * UI_S) == pytest.approx(0.0)
+    assert value_at(points, T0_S + 7 * UI_S) == pytest.approx(VDDQ)
+
+
+def test_burst_end_after_both_releases():
+    end = dram.burst_end(4, T0_S, UI_S)
+    assert end == pytest.approx(T0_S + 6 * UI_S + 50e-12, abs=1e-15)
+    dqs = dram.waveform(dram.read_dqs_steps(4, T0_S, UI_S), VDDQ)
+    dq = dram.waveform(dram.read_dq_steps([1, 0, 1, 0], T0_S, UI_S), VDDQ)
+    assert dqs[-1][0] == pytest.approx(end, abs=1e-15)
+    assert dq[-1][0] == pytest.approx(T0_S + 4 * UI_S + 50e-12, abs=1e-15)
+    assert dq[-1][0] < end
+
+
+def test_dq_released_after_its_last_bit():
+    points = dram.waveform(dram.read_dq_steps([1, 1, 0, 0], T0_S, UI_S), VDDQ)
+    assert value_at(points, T0_S + 3.5 * UI_S) == pytest.approx(0.0)
+    assert crossings(points, 0.5, rising=True)[-1] == pytest.approx(T0_S + 4 * UI_S, abs=1e-15)
+    assert value_at(points, T0_S + 4.5 * UI_S) == pytest.approx(VDDQ)
+
+
+def test_odd_burst_raises():
+    with pytest.raises(ValueError, match="odd"):
+        dram.read_dqs_steps(9, T0_S, UI_S)
+    with pytest.raises(ValueError, match="odd"):
+        dram.read_sources([1, 0, 1], T0_S, UI_S, VDDQ, "dq_src", "dqs_src")
+    with pytest.raises(ValueError, match="odd"):
+        dram.read_dqs_steps(1, T0_S, UI_S)
 
 
 # ------------------------------------------------------------------------------

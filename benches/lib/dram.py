@@ -9,7 +9,7 @@ import stimulus
 
 EDGE_S       = 100e-12   # 0-100 % ramp, 60 ps 20-80 %
 PREAMBLE_UI  = 4         # one clock low, then one full toggle
-POSTAMBLE_UI = 1         # half a clock low
+POSTAMBLE_UI = 2         # one full toggle, then released
 ODT          = 1         # src at VDDQ
 RESOLUTION_S = 1e-15     # corners closer than 1 fs are one
 
@@ -50,7 +50,8 @@ def _check_bits(bits):
 
 
 def read_dq_steps(bits, t0, ui):
-    """DQ of a read burst whose first bit starts at t0."""
+    """DQ of a read burst whose first bit starts at t0, released to ODT at the
+    end of its last bit."""
     bits = _check_bits(bits)
     _check_timing(t0, ui)
     steps = [(t0 + k * ui, bit) for k, bit in enumerate(bits)]
@@ -62,22 +63,26 @@ def read_dqs_steps(count, t0, ui):
     """Edge-aligned read DQS for count bits, with preamble and postamble.
 
     DQS is driven low for one clock, toggles once, then rises with the first
-    bit and changes level at every following bit. After the burst it is held
-    low for half a clock and then returns to ODT.
+    bit and changes level at every following bit. After the last bit it rises
+    and falls once more, one UI apart, and is released to ODT one UI after
+    that fall.
+
+    count must be even. An odd burst ends with DQS high, and no postamble
+    toggle that ends low can follow it.
     """
     if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 1:
         raise ValueError(f"bit count {count!r} must be a positive integer")
+    if count % 2:
+        raise ValueError(f"bit count {count} is odd, so the burst would end with DQS high")
     _check_timing(t0, ui)
-    start = t0 - PREAMBLE_UI * ui
-    steps = [(start, 0), (t0 - 2 * ui, 1), (t0 - ui, 0)]
-    steps += [(t0 + k * ui, 1 - k % 2) for k in range(count)]
-    steps.append((t0 + count * ui, 0))
+    steps = [(t0 - PREAMBLE_UI * ui, 0), (t0 - 2 * ui, 1), (t0 - ui, 0)]
+    steps += [(t0 + k * ui, 1 - k % 2) for k in range(count + POSTAMBLE_UI)]
     steps.append((t0 + (count + POSTAMBLE_UI) * ui, ODT))
     return steps
 
 
 def burst_end(count, t0, ui):
-    """Time at which both DQ and DQS are back in ODT."""
+    """Time at which both DQ and DQS are back in ODT at the DRAM."""
     return t0 + (count + POSTAMBLE_UI) * ui + EDGE_S / 2
 
 
