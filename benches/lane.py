@@ -349,15 +349,18 @@ def write_chain(corner, folder, codes, half):
 
 
 def read_stop(codes):
-    """End of a read deck: the postamble's second edge at the slicer clock,
-    or DQ and DQS back in the termination at the pads, whichever is later,
-    and READ_MARGIN after that.
+    """End of a read deck: the last decisions in their capture flops or DQ
+    and DQS back in the termination at the pads, whichever is later, and
+    READ_MARGIN after that.
 
-    The postamble's second edge takes the last decision into its capture flop
-    at every UI offset from 0 to 2. The flops are read 0.6 ns after their
-    clock, and read_results' window closes 0.8 ns before the stop.
+    At UI offset m the last bit is decided on strobe edge READ_BURST - 1 - m
+    and taken into its flop two edges later. The flops are read 0.6 ns after
+    their clock, and read_results' window closes 0.8 ns before the stop.
     """
-    captured = READ_FIRST_BIT + (READ_BURST + 1) * UI + codes["strobe_s"]
+    offset = codes["rx_offset"]
+    if offset not in (0, 1, 2):
+        raise spice.SpiceError(f"UI offset {offset}: only 0 to 2 keep bits 0 and 1 on the preamble's toggle")
+    captured = READ_FIRST_BIT + (READ_BURST + 1 - offset) * UI + codes["strobe_s"]
     released = dram.burst_end(READ_BURST, READ_FIRST_BIT, UI) + codes["channel_s"]
     return max(captured, released) + READ_MARGIN
 

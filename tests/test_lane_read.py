@@ -5,15 +5,33 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import lane   # noqa: E402
-import spice  # noqa: E402
+import lane     # noqa: E402
+import measure  # noqa: E402
+import spice    # noqa: E402
 
-CORNER = {"vdd": 1.2}
-BURST = [1, 0] * 4
+CORNER      = {"vdd": 1.2}
+BURST       = [1, 0] * 4
+DECK_CORNER = {"vdd": 1.2, "vddq": 1.2, "header": "header.spice", "netlist": "netlist.spice"}
+CODES       = {"pu": 21, "pd": 20, "vref": 40, "trim": 11, "rx_delay": 77, "rx_offset": 1,
+               "strobe_s": 1.8e-9, "channel_s": 0.45e-9}
+
+
+def source_points(deck, name):
+    """PWL corners of the B source name in a deck's text."""
+    lines = deck.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"B{name} "))
+    text = lines[start]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        text += line[1:]
+    values = [float(value) for value in text.split("pwl(time,")[1].rstrip(")").split(",")]
+    return np.array(values[0::2]), np.array(values[1::2])
 
 
 def write_run(folder, names, rows):
@@ -38,3 +56,62 @@ def test_garbled_run_fails(tmp_path):
 def test_absent_run_fails(tmp_path):
     with pytest.raises(ValueError):
         lane.read_results(CORNER, tmp_path, "a", BURST, 8)
+
+
+# ------------------------------------------------------------------------------
+# Read framing
+# ------------------------------------------------------------------------------
+
+def test_read_stop_follows_the_later_event():
+    first, ui = lane.READ_FIRST_BIT, lane.UI
+    # bit 63 decided on edge 62 and taken on edge 64 at the slicer clock
+    assert lane.read_stop(CODES) == pytest.approx(first + 64 * ui + 1.8e-9 + 1e-9, abs=1e-15)
+    # at offset 2 the release at the pads comes last
+    late = dict(CODES, rx_offset=2)
+    assert lane.read_stop(late) == pytest.approx(first + 66 * ui + 50e-12 + 0.45e-9 + 1e-9, abs=1e-15)
+    # a longer strobe path puts the capture last again
+    slow = dict(CODES, rx_offset=2, strobe_s=2.2e-9)
+    assert lane.read_stop(slow) == pytest.approx(first + 63 * ui + 2.2e-9 + 1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("codes", [
+    {"strobe_s": 1.8e-9, "channel_s": 0.45e-9},
+    dict(CODES, rx_offset=3),
+    dict(CODES, rx_offset=-1),
+])
+def test_read_stop_refuses_missing_or_unusable_codes(codes):
+    with pytest.raises((KeyError, spice.SpiceError)):
+        lane.read_stop(codes)
+
+
+def test_read_decks_send_one_whole_burst(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "kit")
+    burst = [int(bit) for bit in measure.prbs7(128)[64:]]
+    assert burst[-1] == measure.prbs7(1)[0]
+    stop = lane.read_stop(CODES)
+    deck = lane.read_deck(DECK_CORNER, CODES, {"rx_enable": 5e-9, "read_bits": burst}, [], stop, "read_b.txt")
+    record = lane.read_record_deck(DECK_CORNER, CODES, burst, stop, "record_read_b.txt")
+    first, ui = lane.READ_FIRST_BIT, lane.UI
+
+    # every bit of the burst, then DQ released, in both decks
+    centres = first + (np.arange(64) + 0.5) * ui
+    for text in (deck, record):
+        times, volts = source_points(text, "dram_dq")
+        assert np.array_equal(np.interp(centres, times, volts) > 0.6, np.array(burst) == 1)
+        assert np.interp(first + 64.5 * ui, times, volts) == pytest.approx(1.2)
+        assert f".tran 2p {stop:.6e}" in text
+
+    # DQS: preamble fall and toggle, 64 bit edges, postamble toggle, release
+    times, volts = source_points(deck, "dram_dqs")
+    crossings = measure.crossings(times, volts, 0.6, "both")
+    units = np.concatenate(([-4, -2, -1], np.arange(66), [66]))
+    assert np.allclose(crossings, first + units * ui, atol=1e-15)
+    assert np.interp(first + 65.5 * ui, times, volts) == pytest.approx(0.0)
+    assert np.interp(stop, times, volts) == pytest.approx(1.2)
+
+
+def test_read_deck_refuses_a_burst_ending_high(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "kit")
+    burst = [int(bit) for bit in measure.prbs7(63)]
+    with pytest.raises(ValueError, match="odd"):
+        lane.read_deck(DECK_CORNER, CODES, {"rx_enable": 5e-9, "read_bits": burst}, [], 40e-9, "read_a.txt")
