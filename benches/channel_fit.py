@@ -4,7 +4,9 @@
 # ==============================================================================
 # The lane takes the fitted channel, a matched two-port behind a lossless T
 # line, because it is the cheapest. The lane's tt read deck (read_a, one run at
-# a time, two sittings) took these CPU seconds:
+# a time, two sittings) took these CPU seconds, with the fit and ladder of the
+# first form of this line (skin term rising as the square root of frequency
+# down to DC, Debye band from 10 MHz, 11 poles):
 #
 #   channel                          CPU s            time points
 #   earlier 44-section ladder        320.6, 351.7     4492
@@ -32,25 +34,36 @@ Z_REF_OHM = channel_check.Z0_OHM
 # group delay of the earlier ladder at 1 GHz with the pads. Losing 6 dB at
 # 1 GHz in that length takes a loss tangent near 0.3, and a dielectric that
 # lossy must be causal or no stable poles can fit the line: its capacitance
-# falls with frequency (wideband Debye from 10 MHz to 100 GHz), which alone
-# would pull |Z0| down to 32 ohm at 100 MHz. The skin term's internal
-# inductance (16 % of the line's at 1 GHz, 51 % at 100 MHz) lifts it back, so
-# the two are sized together: |Z0| holds 39 to 42 ohm from 100 MHz to 2 GHz
-# and the line's own S11 stays near -27 dB. C is the capacitance at 2 GHz,
-# where sqrt(L/C) is 40 ohm.
+# falls with frequency (wideband Debye from 50 MHz to 100 GHz), which alone
+# would pull |Z0| well below 40 ohm at 100 MHz. The skin term's internal
+# inductance lifts it back, so the two are sized together: |Z0| holds 38.4 to
+# 41.2 ohm from 100 MHz to 2 GHz. C is the capacitance at 2 GHz, where
+# sqrt(L/C) is 40 ohm.
+#
+# The skin term sets in at 30 MHz (R dc sqrt(1 + j f / f_onset)), and the
+# Debye band starts at 50 MHz. With a square-root rise down to DC, or a
+# Debye band from 10 MHz, the step response creeps for tens of ns (6 mV of
+# the read step still missing 10 ns after the edge), longer than the model's
+# step tables hold.
 
 #            name                  delay     R dc     R skin at 1 GHz
 SECTIONS = [
-    ("controller package",   48e-12,   0.1,     1.93),
-    ("board trace",         384e-12,   0.8,    15.44),
-    ("DRAM package",         48e-12,   0.1,     1.93),
+    ("controller package",   48e-12,   0.4491,  1.8335),
+    ("board trace",         384e-12,   3.5929, 14.6680),
+    ("DRAM package",         48e-12,   0.4491,  1.8335),
 ]
 
-LOSS_TANGENT     = 0.293
-DEBYE_LOW_HZ     = 10e6
+LOSS_TANGENT     = 0.3171
+DEBYE_LOW_HZ     = 50e6
 DEBYE_HIGH_HZ    = 100e9
 C_REFERENCE_HZ   = 2e9
 SKIN_REFERENCE_HZ = 1e9
+
+
+def skin_onset(r_dc, r_skin):
+    """Frequency at which the internal impedance r_dc sqrt(1 + j f / onset)
+    reaches r_skin sqrt(f / SKIN_REFERENCE_HZ) (1 + j) far above it."""
+    return 0.5 * SKIN_REFERENCE_HZ * (r_dc / r_skin) ** 2
 
 
 def debye_shape(frequency):
@@ -77,8 +90,8 @@ def section_values(delay):
 def series_impedance(frequency, delay, r_dc, r_skin):
     omega = 2 * np.pi * frequency
     inductance, _ = section_values(delay)
-    skin = r_skin * np.sqrt(frequency / SKIN_REFERENCE_HZ) * (1 + 1j)
-    return r_dc + skin + 1j * omega * inductance
+    internal = r_dc * np.sqrt(1 + 1j * frequency / skin_onset(r_dc, r_skin))
+    return internal + 1j * omega * inductance
 
 
 def shunt_admittance(frequency, delay):
@@ -307,11 +320,12 @@ SKIN_BAND      = (20e6, 20e9)
 DEBYE_BRANCHES = 5
 
 
-def skin_foster():
+def skin_foster(r_dc, r_skin):
     """Resistances of the R-L pairs that follow 1 ohm of skin resistance at
-    SKIN_REFERENCE_HZ, least squares in relative error over SKIN_BAND."""
+    SKIN_REFERENCE_HZ above the DC part, least squares in relative error over
+    SKIN_BAND."""
     frequency = np.logspace(np.log10(SKIN_BAND[0]), np.log10(SKIN_BAND[1]), 200)
-    target = np.sqrt(frequency / SKIN_REFERENCE_HZ) * (1 + 1j)
+    target = (r_dc / r_skin) * (np.sqrt(1 + 1j * frequency / skin_onset(r_dc, r_skin)) - 1)
     columns = [(1j * frequency / corner) / (1 + 1j * frequency / corner) for corner in SKIN_CORNERS]
     matrix = np.array(columns).T / np.abs(target)[:, None]
     stacked = np.vstack([matrix.real, matrix.imag])
@@ -328,7 +342,7 @@ def debye_corners():
 
 
 def segment_values(name, delay, r_dc, r_skin):
-    foster = skin_foster()
+    foster = skin_foster(r_dc, r_skin)
     count = max(1, int(round(delay / SEGMENT_S)))
     inductance, capacitance = section_values(delay / count)
     high, step = debye_split(capacitance)
