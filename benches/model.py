@@ -79,6 +79,12 @@ def zq_codes(corner, folder, zq):
 # Block runs
 # ------------------------------------------------------------------------------
 
+def reference_codes(read, ladder):
+    """Vref and trim codes nearest the middle of the read levels."""
+    middle = 0.5 * (read["read_rise_v"][-1] + read["read_fall_v"][-1])
+    return {"vref": blocks.nearest(ladder["vref_dq_v"], middle), "trim": blocks.nearest(ladder["vref_dqs_v"], middle)}
+
+
 def block_runs(corner, folder):
     """Every entry of the parameter set, with the codes used. At most RUNS
     ngspice runs go at once, because every task runs its decks in turn."""
@@ -96,14 +102,11 @@ def block_runs(corner, folder):
         wake_job = pool.submit(blocks.vref_wake, corner, folder / "wake", blocks.WAKE_CODE, blocks.WAKE_TRIM,
                                blocks.VREF_SHARE * corner["vddq"])
 
-        # Vref and trim codes nearest the middle of the read levels
         read, ladder = read_job.result(), ladder_job.result()
-        middle = 0.5 * (read["read_rise_v"][-1] + read["read_fall_v"][-1])
-        codes["vref"] = blocks.nearest(ladder["vref_dq_v"], middle)
-        codes["trim"] = blocks.nearest(ladder["vref_dqs_v"], middle)
+        codes.update(reference_codes(read, ladder))
 
         strobe_job = pool.submit(blocks.strobe_path, corner, folder / "path", codes, codes["trim"], codes["vref"])
-        receiver_job = pool.submit(blocks.receiver_delays, corner, folder / "receiver", codes, codes["vref"])
+        receiver_job = pool.submit(blocks.receiver_delays, corner, folder / "receiver", codes, ladder)
         for job in (slicer_job, write_job, wake_job):
             entries.update(job.result())
         strobe, receiver, delays = strobe_job.result(), receiver_job.result(), delay_job.result()
@@ -157,8 +160,9 @@ def main():
         "strobe_rise_ps": 1e12 * strobe["path_rise"],
         "strobe_fall_ps": 1e12 * strobe["path_fall"],
         # The receiver alone at the path run's trim code against that run. The
-        # idle delay line and the shorter toggle ahead of the measured edge
-        # shift it, and the trim differences leave that shift out.
+        # idle line input, the held reference and the shorter toggle ahead of
+        # the measured edge shift it, and the trim differences leave that
+        # shift out.
         "receiver_alone_shift_ps": 1e12 * (receiver["rise"][codes["trim"]] - strobe["receiver_rise"]),
         "read_high_mv": 1e3 * entries["read_rise_v"][-1],
         "read_low_mv": 1e3 * entries["read_fall_v"][-1],

@@ -429,3 +429,172 @@ def test_resolved_levels_refuse_a_missing_clock_edge():
     clock[(t > 3e-9) & (t < 4e-9)] = 0.0
     with pytest.raises(spice.SpiceError, match="edges"):
         blocks.resolved_levels(t, clock, captured, 1.2, cycles)
+
+
+# ------------------------------------------------------------------------------
+# Receiver against trim code
+# ------------------------------------------------------------------------------
+
+LEVELS = 0.888 + 0.008 * np.arange(16) + 1e-4 * np.arange(16) ** 2
+
+
+def cubic(levels):
+    x = np.asarray(levels) - 0.95
+    return 650e-12 + 600e-12 * x - 2e-9 * x ** 2 + 9e-9 * x ** 3
+
+
+def test_trim_fit_recovers_a_cubic_at_every_code():
+    runs = (0, 4, 8, 12, 15)
+    table = blocks.trim_fit(LEVELS, runs, cubic(LEVELS[list(runs)]), 3)
+    assert table.shape == (16,)
+    assert table == pytest.approx(cubic(LEVELS), abs=1e-16)
+
+
+def test_trim_fit_keeps_each_delay_on_its_own_code():
+    runs = (0, 5, 10, 15)
+    rising = 600e-12 + 5e-12 * np.array(runs)
+    table = blocks.trim_fit(LEVELS, runs, rising, 1)
+    assert table[15] - table[0] == pytest.approx(75e-12, rel=0.02)
+    falling = blocks.trim_fit(LEVELS, runs, rising[::-1], 1)
+    assert falling[15] - falling[0] == pytest.approx(-75e-12, rel=0.02)
+    with pytest.raises(ValueError, match="rise strictly"):
+        blocks.trim_fit(LEVELS, runs[::-1], rising, 1)
+
+
+@pytest.mark.parametrize("levels, runs, delays, degree", [
+    (LEVELS[::-1], (0, 4, 8, 12, 15), np.ones(5), 3),
+    (np.r_[LEVELS[:15], np.nan], (0, 4, 8, 12, 15), np.ones(5), 3),
+    (LEVELS, (0, 4, 8, 12, 16), np.ones(5), 3),
+    (LEVELS, (0, 4, 4, 12, 15), np.ones(5), 3),
+    (LEVELS, (0, 4, 8, 12, 15), np.ones(4), 3),
+    (LEVELS, (0, 4, 8, 12, 15), np.r_[np.ones(4), np.nan], 3),
+    (LEVELS, (0, 8, 15), np.ones(3), 3),
+    (LEVELS, (), np.ones(0), 1),
+])
+def test_trim_fit_refuses_bad_input(levels, runs, delays, degree):
+    with pytest.raises(ValueError):
+        blocks.trim_fit(levels, runs, delays, degree)
+
+
+def test_output_resistance_from_the_drop():
+    unloaded = np.array([0.90, 0.95, 1.00])
+    loaded = unloaded - np.array([12e-3, 11e-3, 10e-3])
+    assert blocks.output_resistance(loaded, unloaded, 1e-6) == pytest.approx([12e3, 11e3, 10e3])
+
+
+def test_output_resistance_refuses_a_rise_or_bad_tables():
+    unloaded = np.array([0.90, 0.95, 1.00])
+    with pytest.raises(spice.SpiceError, match="did not lower"):
+        blocks.output_resistance(unloaded + 1e-3, unloaded, 1e-6)
+    with pytest.raises(spice.SpiceError):
+        blocks.output_resistance(unloaded[:2], unloaded, 1e-6)
+    with pytest.raises(spice.SpiceError):
+        blocks.output_resistance(np.array([0.89, np.nan, 0.99]), unloaded, 1e-6)
+    with pytest.raises(spice.SpiceError):
+        blocks.output_resistance(unloaded - 1e-3, unloaded, 0.0)
+
+
+LADDER = """* netlist
+.subckt other a vref_dqs
+XCother vref_dqs 0 cap_cmim w=5u l=5u
+.ends other
+.subckt vref_ladder v0 en vref vref_dqs vddq vssq
+XRdqs_0 ladder_bottom dqs_1 vssq rppd w=1u l=0.6u b=0 m=1
+XMdqs_level3_0n dqs_select3_0 t3_b vref_dqs vssq sg13_lv_nmos w=1u l=0.13u
+XCvref_up vref vddq cap_cmim w=54u l=54u
+XCvref_dqs_up vref_dqs vddq cap_cmim w=24.3u
++ l=24.3u ; top plate to VDDQ
+XCvref_dqs_down vref_dqs vssq cap_cmim w=9.6u l=9.6u
+Cextra vssq vref_dqs 3f
+.ends vref_ladder
+"""
+
+
+def test_ladder_decaps_take_the_ladder_capacitors_on_vref_dqs(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(LADDER)
+    assert blocks.ladder_decaps(path) == [
+        "XCvref_dqs_up vref_dqs vddq cap_cmim w=24.3u l=24.3u",
+        "XCvref_dqs_down vref_dqs 0 cap_cmim w=9.6u l=9.6u",
+        "Cextra 0 vref_dqs 3f",
+    ]
+
+
+def test_ladder_decaps_refuse_an_inner_node_or_none(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(LADDER.replace("XCvref_dqs_down vref_dqs vssq", "XCvref_dqs_down vref_dqs dqs_select3_0"))
+    with pytest.raises(spice.SpiceError, match="inside the ladder"):
+        blocks.ladder_decaps(path)
+    path.write_text(LADDER.replace("vref_dqs vddq cap", "vref vddq cap").replace("vref_dqs vssq cap", "vref vssq cap")
+                    .replace("Cextra vssq vref_dqs", "Cextra vssq vref"))
+    with pytest.raises(spice.SpiceError, match="no capacitor"):
+        blocks.ladder_decaps(path)
+    path.write_text(LADDER.replace(".ends vref_ladder", ""))
+    with pytest.raises(spice.SpiceError, match="no whole"):
+        blocks.ladder_decaps(path)
+    path.write_text(LADDER.replace("vref_ladder", "vref_ladder2"))
+    with pytest.raises(spice.SpiceError, match="no whole"):
+        blocks.ladder_decaps(path)
+
+
+def receiver_record(path, rise_delay, fall_delay, drop=None):
+    """dqs_rx following the receiver run's source edges with the given delays."""
+    edges = blocks.receiver_edges()
+    outputs = [edge + (rise_delay if k % 2 == 0 else fall_delay) for k, edge in enumerate(edges)]
+    if drop is not None:
+        del outputs[drop]
+    t = np.arange(0.0, edges[-1] + blocks.RECEIVER_TAIL, 1e-12)
+    v = np.zeros_like(t)
+    for k, at in enumerate(outputs):
+        step = 1.2 * np.clip((t - at) / 20e-12 + 0.5, 0.0, 1.0)
+        v = v + (step if k % 2 == 0 else -step)
+    lines = [" time v(dqs_rx)"] + [f" {a:.9e} {b:.7e}" for a, b in zip(t, v)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_receiver_table_reads_the_last_rise_and_fall(tmp_path):
+    receiver_record(tmp_path / "receiver_0.txt", 640e-12, 700e-12)
+    receiver_record(tmp_path / "receiver_8.txt", 670e-12, 665e-12)
+    table = blocks.receiver_table(tmp_path, 1.2, (0, 8))
+    assert table["rise"] == pytest.approx([640e-12, 670e-12], abs=0.05e-12)
+    assert table["fall"] == pytest.approx([700e-12, 665e-12], abs=0.05e-12)
+
+
+def test_receiver_table_refuses_a_missing_edge_or_run(tmp_path):
+    receiver_record(tmp_path / "receiver_0.txt", 640e-12, 700e-12, drop=3)
+    with pytest.raises(ValueError):
+        blocks.receiver_table(tmp_path, 1.2, (0,))
+    with pytest.raises(ValueError, match="no such file"):
+        blocks.receiver_table(tmp_path, 1.2, (4,))
+
+
+@pytest.fixture
+def receiver_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LADDER)
+    return {"vdd": 1.2, "vddq": 1.2, "header": "header.spice", "netlist": str(netlist)}
+
+
+def test_short_receiver_deck_runs_each_code_on_its_own_level(receiver_corner):
+    reference = {0: (0.888, 13.8e3), 8: (0.952, 11.6e3), 15: (1.008, 9.9e3)}
+    deck = blocks.receiver_deck(receiver_corner, {"pu": 21, "pd": 20}, reference, {"vref_dqs": 0.888})
+    assert "vref_ladder" not in deck and " delay_line" not in deck
+    assert "Xline dqs_rx line_en line_p line_n vdd 0 delay_input" in deck
+    assert "Vdqsref dqsref_s 0 DC 0.888" in deck and "Rdqsref dqsref_s vref_dqs 13800" in deck
+    assert "XCvref_dqs_down vref_dqs 0 cap_cmim" in deck
+    runs = deck.split(".control")[1]
+    for trim, (level, ohm) in reference.items():
+        block = runs.split(f"wrdata receiver_{trim}.txt")[0].rsplit("destroy all", 1)[-1]
+        assert f"alter vdqsref dc = {level:g}" in block and f"alter rdqsref = {ohm:g}" in block
+    assert runs.count("tran ") == 3
+
+
+def test_full_receiver_deck_steps_every_trim_code(receiver_corner):
+    deck = blocks.receiver_full_deck(receiver_corner, {"pu": 21, "pd": 20}, 40, {"vref_dqs": 0.888})
+    assert "vref_ladder" in deck and " delay_line" in deck
+    runs = deck.split(".control")[1]
+    assert runs.count("tran ") == 16
+    block = runs.split("wrdata receiver_11.txt")[0].rsplit("destroy all", 1)[-1]
+    assert [line for line in block.splitlines() if line.startswith("alter")] == [
+        "alter vt0 dc = 1.2", "alter vt1 dc = 1.2", "alter vt2 dc = 0", "alter vt3 dc = 1.2"]

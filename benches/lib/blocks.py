@@ -41,6 +41,9 @@ RECEIVER_FIRST = 0.2e-9
 RECEIVER_PAIRS = 3
 RECEIVER_TAIL  = 1.0e-9
 TRIM_CODES     = 16
+TRIM_RUNS      = (0, 4, 8, 12, 15)  # codes simulated, the rest fitted
+TRIM_DEGREE    = 3
+LADDER_PROBE   = 1e-6               # drawn from vref_dqs for its output resistance
 
 # Vref wake, at the taps nearest 0.75 VDDQ and the middle of the trim
 WAKE_CODE    = 35
@@ -158,6 +161,7 @@ def ladder_deck(corner, middle):
         "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 en vref vref_dqs vddq 0 vref_ladder",
         "Cvref vref 0 20f",
         "Cvrefs vref_dqs 0 20f",
+        "Iprobe vref_dqs 0 DC 0",
         "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
         ".control",
         *OUTPUT_SETTINGS,
@@ -165,6 +169,9 @@ def ladder_deck(corner, middle):
         "wrdata ladder_dq.txt v(vref)",
         "dc vtrim 0 15 1",
         "wrdata ladder_dqs.txt v(vref_dqs)",
+        f"alter iprobe dc = {LADDER_PROBE:g}",
+        "dc vtrim 0 15 1",
+        "wrdata ladder_dqs_load.txt v(vref_dqs)",
         "quit",
         ".endc",
         ".end",
@@ -173,16 +180,34 @@ def ladder_deck(corner, middle):
 
 
 def ladder_tables(corner, folder):
-    """Both ladders against code with en high."""
+    """Both ladders against code with en high, and the DQS ladder's output
+    resistance at each trim code."""
     spice.run(ladder_deck(corner, VREF_SHARE * corner["vddq"]), folder, "ladder")
     tables = {}
-    for name, output, count in (("dq", "v(vref)", 64), ("dqs", "v(vref_dqs)", 16)):
+    for name, output, count in (("dq", "v(vref)", 64), ("dqs", "v(vref_dqs)", 16),
+                                ("dqs_load", "v(vref_dqs)", 16)):
         wave = measure.read_wrdata(folder / f"ladder_{name}.txt")
         codes = next(iter(wave.values()))
         if codes.size != count or np.any(np.abs(codes - np.arange(count)) > 1e-6):
             raise spice.SpiceError(f"ladder run gave {codes.size} of {count} {name} codes")
         tables[f"vref_{name}_v"] = wave[output]
+    tables["vref_dqs_ohm"] = output_resistance(tables.pop("vref_dqs_load_v"), tables["vref_dqs_v"], LADDER_PROBE)
     return tables
+
+
+def output_resistance(loaded, unloaded, current):
+    """Resistance at each code from the drop that current drawn out of the
+    output makes."""
+    loaded = np.asarray(loaded, dtype=float)
+    unloaded = np.asarray(unloaded, dtype=float)
+    if loaded.shape != unloaded.shape or loaded.ndim != 1 or not current > 0:
+        raise spice.SpiceError("output resistance needs two tables of one shape and a positive current")
+    if not (np.all(np.isfinite(loaded)) and np.all(np.isfinite(unloaded))):
+        raise spice.SpiceError("ladder table holds NaN or infinity")
+    resistance = (unloaded - loaded) / current
+    if np.any(resistance <= 0):
+        raise spice.SpiceError("drawing current out of the ladder did not lower it at every code")
+    return resistance
 
 
 def nearest(table, level):
@@ -367,41 +392,130 @@ def strobe_path(corner, folder, codes, trim, vref_code):
     return result
 
 
-def receiver_deck(corner, codes, vref_code, nodesets):
+# ------------------------------------------------------------------------------
+# Receiver alone, against trim code
+# ------------------------------------------------------------------------------
+# The receiver's load is the delay line's input stage, held idle. That stage is
+# all of the line that dqs_rx drives, and with en low the rest of the line
+# stays still. The DQS reference is the ladder's level at each code behind the
+# ladder's output resistance, both from the ladder run, with the ladder's own
+# decaps from the netlist. The ref pin is a gate and no ladder ripple is
+# measured here. TRIM_RUNS are simulated and the other codes fitted against
+# the reference level. The full form keeps the ladder and the whole line and
+# runs every code, and model_runs_check holds the two together.
+
+def receiver_edges():
+    return np.array(dqs_edges(RECEIVER_FIRST, RECEIVER_FIRST + (2 * RECEIVER_PAIRS - 1) * UI))
+
+
+def receiver_head(corner, codes, title, setting, nodesets):
     vdd, vddq = corner["vdd"], corner["vddq"]
-    edges = dqs_edges(RECEIVER_FIRST, RECEIVER_FIRST + (2 * RECEIVER_PAIRS - 1) * UI)
     first_point = "" if nodesets else code_search.FIRST_POINT
-    lines = preamble(corner, "* DQS receiver delay against trim code", first_point=first_point)
+    lines = preamble(corner, title, first_point=first_point)
     lines += supplies(corner)
-    setting = (driver_setting(codes, 0, 1) + [("d", 0)] + code_bits("v", vref_code, 6) + code_bits("t", 0, 4)
-               + code_bits("rc", 0, 5) + code_bits("rf", 0, 3)
-               + [("vref_en", 1), ("rx_en", 1), ("rx_bias_en", 1), ("line_en", 0)])
+    setting = (driver_setting(codes, 0, 1) + [("d", 0)] + setting
+               + [("rx_en", 1), ("rx_bias_en", 1), ("line_en", 0)])
     lines += held(vdd, setting)
     lines += dqs_front()
-    lines += [
+    return lines + [
         "Xrcv dqs_in vref_dqs rx_bias_en rx_en dqs_rx vdd 0 dqs_receiver",
         "Cdqsrx dqs_rx 0 8f",
-        "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en vref vref_dqs vddq 0 vref_ladder",
-        "Cvref vref 0 20f",
         "Cvrefs vref_dqs 0 20f",
-        # The delay line loads the receiver with en low, so that its chain
-        # stays still. Its input gates then sit on an off NMOS, which is why
-        # only differences between trim codes are taken from this run.
-        "Xdly dqs_rx line_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 strobe vdd 0 delay_line",
-        "Cstrobe strobe 0 8f",
-        steps_pwl("dram", "src", edges, vddq),
+        steps_pwl("dram", "src", list(receiver_edges()), vddq),
     ]
-    lines += [f".nodeset v({node})={volts:.8g}" for node, volts in nodesets.items()]
+
+
+def receiver_control(lines, nodesets, changes):
+    """An operating point when no nodesets are given, else one transient for
+    each (trim, alter lines) of changes."""
+    lines = lines + [f".nodeset v({node})={volts:.8g}" for node, volts in nodesets.items()]
     if not nodesets:
         return finish(lines + [".control", "op", "print all > operating_point.txt", "quit", ".endc", ".end"])
 
-    stop = edges[-1] + RECEIVER_TAIL
+    stop = receiver_edges()[-1] + RECEIVER_TAIL
     lines += [".save v(dqs_rx)", ".control", *OUTPUT_SETTINGS]
-    for trim in range(TRIM_CODES):
-        for name, level in code_bits("t", trim, 4):
-            lines.append(f"alter v{name} dc = {vdd * level:.6g}")
-        lines += [f"tran 2p {stop:.6e} 0 25p", f"wrdata receiver_{trim}.txt v(dqs_rx)", "destroy all"]
+    for trim, alters in changes:
+        lines += alters + [f"tran 2p {stop:.6e} 0 25p", f"wrdata receiver_{trim}.txt v(dqs_rx)", "destroy all"]
     return finish(lines + ["quit", ".endc", ".end"])
+
+
+def receiver_deck(corner, codes, reference, nodesets):
+    """Short form. reference maps each trim code run to its (level, ohm), and
+    the first code seeds the operating point."""
+    trims = sorted(reference)
+    level, ohm = reference[trims[0]]
+    lines = receiver_head(corner, codes, "* DQS receiver delay against the DQS reference", [], nodesets)
+    lines += stimulus.held("dqsref", "vref_dqs", level, ohm)
+    lines += ladder_decaps(corner["netlist"])
+    lines.append("Xline dqs_rx line_en line_p line_n vdd 0 delay_input")
+    changes = [(trim, [f"alter vdqsref dc = {reference[trim][0]:.6g}", f"alter rdqsref = {reference[trim][1]:g}"])
+               for trim in trims]
+    return receiver_control(lines, nodesets, changes)
+
+
+def receiver_full_deck(corner, codes, vref_code, nodesets):
+    """Full form, the ladder and the whole delay line, every trim code."""
+    vdd = corner["vdd"]
+    setting = (code_bits("v", vref_code, 6) + code_bits("t", 0, 4) + code_bits("rc", 0, 5) + code_bits("rf", 0, 3)
+               + [("vref_en", 1)])
+    lines = receiver_head(corner, codes, "* DQS receiver delay against trim code", setting, nodesets)
+    lines += [
+        "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en vref vref_dqs vddq 0 vref_ladder",
+        "Cvref vref 0 20f",
+        "Xdly dqs_rx line_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 strobe vdd 0 delay_line",
+        "Cstrobe strobe 0 8f",
+    ]
+    changes = [(trim, [f"alter v{name} dc = {vdd * level:.6g}" for name, level in code_bits("t", trim, 4)])
+               for trim in range(TRIM_CODES)]
+    return receiver_control(lines, nodesets, changes)
+
+
+def ladder_decaps(netlist):
+    """Capacitors of vref_ladder on vref_dqs in the netlist, as deck lines
+    with the ladder's rails on the deck's."""
+    rails = {"vref_dqs": "vref_dqs", "vddq": "vddq", "vssq": "0"}
+    lines = []
+    for words in subckt_lines(Path(netlist).read_text(), "vref_ladder"):
+        name = words[0].lower()
+        if name.startswith("c"):
+            nodes = words[1:3]
+        elif name.startswith("x") and len(words) >= 4 and words[3].lower().startswith("cap_"):
+            nodes = words[1:3]
+        else:
+            continue
+        nodes = [node.lower() for node in nodes]
+        if "vref_dqs" not in nodes:
+            continue
+        if not all(node in rails for node in nodes):
+            raise spice.SpiceError(f"ladder capacitor {words[0]} reaches {nodes} inside the ladder")
+        lines.append(" ".join([words[0]] + [rails[node] for node in nodes] + words[3:]))
+    if not lines:
+        raise spice.SpiceError("no capacitor of vref_ladder on vref_dqs in the netlist")
+    return lines
+
+
+def subckt_lines(text, name):
+    """Element lines of one subcircuit, split into words, continuations joined."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split("$")[0].split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    inside, found, body = False, False, []
+    for line in joined:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = found = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside:
+            body.append(words)
+    if not found or inside:
+        raise spice.SpiceError(f"no whole subcircuit {name} in the netlist")
+    return body
 
 
 def operating_point(path):
@@ -421,24 +535,58 @@ def operating_point(path):
     return nodes
 
 
-def receiver_delays(corner, folder, codes, vref_code):
-    """Source edge to receiver output of the last rise and fall, against trim.
+def seeded_runs(deck, folder, name):
+    """An operating point, then the runs seeded from it as nodesets, because
+    one found by source stepping costs as much as the transient after it."""
+    spice.run(deck({}), folder, f"{name}_op")
+    spice.run(deck(operating_point(Path(folder) / "operating_point.txt")), folder, name)
 
-    An operating point at trim 0 seeds every later one as nodesets, because
-    one found by source stepping costs as much as the transient after it.
-    """
-    vdd = corner["vdd"]
-    spice.run(receiver_deck(corner, codes, vref_code, {}), folder, "receiver_op")
-    nodesets = operating_point(folder / "operating_point.txt")
-    spice.run(receiver_deck(corner, codes, vref_code, nodesets), folder, "receiver")
-    edges = np.array(dqs_edges(RECEIVER_FIRST, RECEIVER_FIRST + (2 * RECEIVER_PAIRS - 1) * UI))
+
+def receiver_table(folder, vdd, trims):
+    """Source edge to receiver output of the last rise and fall at each trim."""
+    edges = receiver_edges()
     rise, fall = [], []
-    for trim in range(TRIM_CODES):
-        wave = measure.read_wrdata(folder / f"receiver_{trim}.txt")
+    for trim in trims:
+        wave = measure.read_wrdata(Path(folder) / f"receiver_{trim}.txt")
         t, out = wave["time"], wave["v(dqs_rx)"]
         rise.append(blockmeas.paired_delays(edges[0::2], measure.crossings(t, out, 0.5 * vdd, "rise"))[-1])
         fall.append(blockmeas.paired_delays(edges[1::2], measure.crossings(t, out, 0.5 * vdd, "fall"))[-1])
     return {"rise": np.array(rise), "fall": np.array(fall)}
+
+
+def trim_fit(levels, runs, delays, degree):
+    """Delay at every code from the codes run, a least-squares polynomial of
+    the given degree in the reference level."""
+    levels = np.asarray(levels, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    runs = [int(trim) for trim in runs]
+    if levels.ndim != 1 or not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise ValueError("reference levels must be finite and rise strictly with code")
+    if not runs or sorted(set(runs)) != runs or runs[0] < 0 or runs[-1] >= levels.size:
+        raise ValueError(f"codes run {runs} must rise strictly within 0..{levels.size - 1}")
+    if delays.shape != (len(runs),) or not np.all(np.isfinite(delays)):
+        raise ValueError(f"need one finite delay for each of {len(runs)} codes run")
+    if len(runs) <= degree:
+        raise ValueError(f"{len(runs)} codes cannot fix a polynomial of degree {degree} with one to spare")
+    centre = levels[runs].mean()
+    span = levels[runs[-1]] - levels[runs[0]]
+    coefficients = np.polyfit((levels[runs] - centre) / span, delays, degree)
+    return np.polyval(coefficients, (levels - centre) / span)
+
+
+def receiver_delays(corner, folder, codes, ladder):
+    """Short form: the receiver's delays at TRIM_RUNS, fitted to every code."""
+    levels, ohms = ladder["vref_dqs_v"], ladder["vref_dqs_ohm"]
+    reference = {trim: (levels[trim], ohms[trim]) for trim in TRIM_RUNS}
+    seeded_runs(lambda nodesets: receiver_deck(corner, codes, reference, nodesets), folder, "receiver")
+    runs = receiver_table(folder, corner["vdd"], TRIM_RUNS)
+    return {edge: trim_fit(levels, TRIM_RUNS, runs[edge], TRIM_DEGREE) for edge in ("rise", "fall")}
+
+
+def receiver_full(corner, folder, codes, vref_code):
+    """Full form: every trim code through the ladder, the whole line as load."""
+    seeded_runs(lambda nodesets: receiver_full_deck(corner, codes, vref_code, nodesets), folder, "receiver_full")
+    return receiver_table(folder, corner["vdd"], range(TRIM_CODES))
 
 
 def strobe_tables(strobe, receiver, trim):

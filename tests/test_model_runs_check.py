@@ -1,0 +1,91 @@
+# ==============================================================================
+# test_model_runs_check.py: short against full model block runs
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches/lib"))
+sys.path.insert(0, str(ROOT / "benches"))
+import model_runs_check as check  # noqa: E402
+
+PS = 1e-12
+
+
+def receiver(rise_step=5.0, fall_step=-4.0):
+    codes = np.arange(16)
+    return {"rise": (640.0 + rise_step * codes) * PS, "fall": (700.0 + fall_step * codes) * PS}
+
+
+# ------------------------------------------------------------------------------
+# Entry differences
+# ------------------------------------------------------------------------------
+
+def test_equal_forms_differ_by_nothing():
+    differences = check.entry_differences(receiver(), receiver(), 11)
+    for edge in ("rise", "fall"):
+        assert differences[edge] == pytest.approx(np.zeros(16), abs=1e-18)
+
+
+def test_a_common_shift_cancels_and_a_code_error_shows():
+    short = receiver()
+    short["rise"] = short["rise"] + 8.0 * PS
+    short["fall"][3] += 1.5 * PS
+    differences = check.entry_differences(short, receiver(), 11)
+    assert differences["rise"] == pytest.approx(np.zeros(16), abs=1e-18)
+    assert differences["fall"][3] == pytest.approx(1.5 * PS)
+    assert np.count_nonzero(np.abs(differences["fall"]) > 1e-3 * PS) == 1
+
+
+def test_an_error_at_the_trim_code_moves_every_other_entry():
+    short = receiver()
+    short["rise"][11] += 1.0 * PS
+    differences = check.entry_differences(short, receiver(), 11)
+    assert differences["rise"][11] == pytest.approx(0.0, abs=1e-18)
+    assert differences["rise"][0] == pytest.approx(-1.0 * PS)
+    assert differences["rise"][15] == pytest.approx(-1.0 * PS)
+
+
+def test_the_sign_is_short_less_full():
+    differences = check.entry_differences(receiver(rise_step=6.0), receiver(rise_step=5.0), 0)
+    assert differences["rise"][15] == pytest.approx(15.0 * PS)
+    differences = check.entry_differences(receiver(rise_step=5.0), receiver(rise_step=6.0), 0)
+    assert differences["rise"][15] == pytest.approx(-15.0 * PS)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "missing"])
+def test_entry_differences_refuse_garbled_tables(damage):
+    short = receiver()
+    if damage == "short":
+        short["rise"] = short["rise"][:15]
+    elif damage == "nan":
+        short["fall"][4] = np.nan
+    else:
+        del short["fall"]
+    with pytest.raises((ValueError, KeyError)):
+        check.entry_differences(short, receiver(), 11)
+
+
+# ------------------------------------------------------------------------------
+# Worst entry
+# ------------------------------------------------------------------------------
+
+def test_worst_takes_the_larger_magnitude_in_either_edge():
+    differences = {"rise": np.zeros(16), "fall": np.zeros(16)}
+    differences["rise"][2], differences["fall"][9] = 1.2 * PS, -1.7 * PS
+    assert check.worst(differences) == ("fall", 9, pytest.approx(-1.7 * PS))
+    differences["rise"][2], differences["fall"][9] = -1.7 * PS, 1.2 * PS
+    assert check.worst(differences) == ("rise", 2, pytest.approx(-1.7 * PS))
+
+
+def test_report_lists_every_code_and_marks_the_runs():
+    short, full = receiver(), receiver()
+    table = check.report(short, full, check.entry_differences(short, full, 11), 11)
+    rows = table.splitlines()
+    assert len(rows) == 17
+    assert rows[1].split()[:2] == ["0", "yes"] and rows[2].split()[:2] == ["1", "fit"]
+    assert "trim of the path run" in rows[12]
