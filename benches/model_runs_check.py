@@ -17,8 +17,9 @@ import params     # noqa: E402
 import spice      # noqa: E402
 import zq_tables  # noqa: E402
 
-TOLERANCE = 2e-12   # strobe table entries, either edge
-EDGES     = ("rise", "fall")
+TOLERANCE        = 2e-12    # strobe table entries, either edge
+OFFSET_TOLERANCE = 0.1e-3   # slicer offsets, two bisection steps
+EDGES            = ("rise", "fall")
 
 
 # ------------------------------------------------------------------------------
@@ -48,6 +49,18 @@ def worst(differences):
         found.append((abs(differences[edge][code]), edge, code, float(differences[edge][code])))
     _, edge, code, difference = max(found)
     return edge, code, difference
+
+
+def slicer_differences(short, full):
+    """Offset of each slicer (short less full), and the smallest resolved
+    overdrive of each form."""
+    offsets = []
+    for form in (short, full):
+        values = np.asarray(form["slicer_offset_v"], dtype=float)
+        if values.shape != (2,) or not np.all(np.isfinite(values)) or not np.isfinite(form["slicer_min_v"]):
+            raise ValueError("need two finite slicer offsets and a finite smallest overdrive")
+        offsets.append(values)
+    return offsets[0] - offsets[1], (float(short["slicer_min_v"]), float(full["slicer_min_v"]))
 
 
 def report(short, full, differences, trim):
@@ -80,10 +93,18 @@ def main():
 
         short_job = pool.submit(blocks.receiver_delays, corner, folder / "short", codes, ladder)
         full_job = pool.submit(blocks.receiver_full, corner, folder / "full", codes, codes["vref"])
+        slicer_job = pool.submit(blocks.slicer, corner, folder / "short/slicer")
+        slicer_full_job = pool.submit(blocks.slicer, corner, folder / "full/slicer", blocks.TRIAL_FULL)
         short, full = short_job.result(), full_job.result()
+        slicer_short, slicer_full = slicer_job.result(), slicer_full_job.result()
 
     differences = entry_differences(short, full, codes["trim"])
+    offsets, smallest = slicer_differences(slicer_short, slicer_full)
     table = report(short, full, differences, codes["trim"])
+    table += "# slicer  short_offset_mv  full_offset_mv  difference_mv\n"
+    for (slicer, _), difference, low, high in zip(blocks.SLICERS, offsets, slicer_short["slicer_offset_v"],
+                                                  slicer_full["slicer_offset_v"]):
+        table += f"{slicer:>8}  {1e3 * low:15.4f}  {1e3 * high:14.4f}  {1e3 * difference:13.4f}\n"
     (folder / "differences.txt").write_text(table)
     print(table, end="")
 
@@ -96,14 +117,27 @@ def main():
     }
     for edge_name in EDGES:
         figures[f"strobe_error_{edge_name}_ps"] = 1e12 * float(np.max(np.abs(differences[edge_name])))
+    for (slicer, _), offset in zip(blocks.SLICERS, offsets):
+        figures[f"offset_error_{slicer}_mv"] = 1e3 * float(offset)
+    figures["slicer_min_short_mv"], figures["slicer_min_full_mv"] = (1e3 * value for value in smallest)
     for form in ("short", "full"):
         figures[f"cpu_s_{form}"] = sum(model.cpu_by_run(folder / form).values())
     for name, value in figures.items():
-        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
+    failures = []
     if abs(difference) > TOLERANCE:
-        raise ValueError(f"strobe {edge} entry at trim code {code} is {1e12 * difference:+.2f} ps from the full"
-                         f" form, beyond {1e12 * TOLERANCE:g} ps")
+        failures.append(f"strobe {edge} entry at trim code {code} is {1e12 * difference:+.2f} ps from the full"
+                        f" form, beyond {1e12 * TOLERANCE:g} ps")
+    for (slicer, _), offset in zip(blocks.SLICERS, offsets):
+        if abs(offset) > OFFSET_TOLERANCE:
+            failures.append(f"{slicer} slicer offset is {1e3 * offset:+.3f} mV from the full form,"
+                            f" beyond {1e3 * OFFSET_TOLERANCE:g} mV")
+    if smallest[0] != smallest[1]:
+        failures.append(f"smallest resolved overdrive is {1e3 * smallest[0]:.3g} mV, {1e3 * smallest[1]:.3g} mV"
+                        " in the full form")
+    if failures:
+        raise ValueError("; ".join(failures))
 
 
 if __name__ == "__main__":

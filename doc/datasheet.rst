@@ -1131,20 +1131,24 @@ The table below lists them.
    * - write_rise_v, write_fall_v
      - The driver at the found codes stepping into the channel and the DRAM pin (read, not yet used)
    * - vref_dq_v, vref_dqs_v
-     - One DC sweep of the ladder codes with the read levels on the pads
+     - One DC sweep of the ladder codes with the read levels on the pads, and a second sweep of the trim
+       codes with 1 uA drawn from vref_dqs for the ladder's output resistance
    * - vref_wake_frac
      - Ladder output after en rises, as a fraction of its final value
    * - rx_bias_start_s
      - DQS receiver from bias_en to a valid output
    * - strobe_rise_s, strobe_fall_s
      - One run of the whole strobe path (receiver, delay line at code 0, strobe buffer, slicer load) and
-       the receiver alone at each trim code
+       the receiver alone at trim codes 0, 4, 8, 12 and 15, with the other codes from a cubic fit in the
+       DQS reference level. The receiver alone is loaded by the delay line's input stage held idle, and its
+       reference is the ladder's level behind the ladder's output resistance and decaps
    * - dly_s
      - Six short runs of the delay line (coarse taps from chain-node crossings, fine spans at taps 0 and 30)
    * - slicer_offset_v, slicer_min_v
-     - Slicer pair, nominal, with its clocks from the strobe buffer. The offsets are found with the data
-       held over the run, one slicer after the other, and the resolution is scored with each slicer's
-       bits centred on the edges that its own clock makes
+     - Slicer pair, nominal, with its clocks from the strobe buffer. The offsets are found by bisection
+       over 12.5 mV either side of zero to a 49 uV bracket, with the data held over two decisions, one
+       slicer after the other, and the resolution is scored with each slicer's bits centred on the edges
+       that its own clock makes
    * - noise_v_rms, jitter_s_rms
      - Stated: 2 mV rms (four times the kT/C noise of the slicer's integrating nodes) and 5 ps rms (the
        DRAM's DQS and the strobe path together)

@@ -598,3 +598,19 @@ def test_full_receiver_deck_steps_every_trim_code(receiver_corner):
     block = runs.split("wrdata receiver_11.txt")[0].rsplit("destroy all", 1)[-1]
     assert [line for line in block.splitlines() if line.startswith("alter")] == [
         "alter vt0 dc = 1.2", "alter vt1 dc = 1.2", "alter vt2 dc = 0", "alter vt3 dc = 1.2"]
+
+
+def test_offset_deck_takes_its_search(receiver_corner):
+    for search in (blocks.TRIAL_SEARCH, blocks.TRIAL_FULL):
+        span, steps, stop = search
+        deck = blocks.offset_deck(receiver_corner, search)
+        assert deck.count(f"let const.low = {-span}") == 2 and deck.count(f"let const.high = {span}") == 2
+        assert deck.count(f"while const.step < {steps}") == 2
+        assert deck.count(f"tran 5p {stop:.6e}") == 2
+
+
+def test_short_search_ends_on_the_full_bracket():
+    span, steps, _ = blocks.TRIAL_SEARCH
+    full_span, full_steps, _ = blocks.TRIAL_FULL
+    assert 2 * span / 2 ** steps == pytest.approx(2 * full_span / 2 ** full_steps)
+    assert full_span / span == 2 ** (full_steps - steps)

@@ -89,3 +89,29 @@ def test_report_lists_every_code_and_marks_the_runs():
     assert len(rows) == 17
     assert rows[1].split()[:2] == ["0", "yes"] and rows[2].split()[:2] == ["1", "fit"]
     assert "trim of the path run" in rows[12]
+
+
+# ------------------------------------------------------------------------------
+# Slicer
+# ------------------------------------------------------------------------------
+
+def test_slicer_differences_keep_each_slicer_and_sign():
+    short = {"slicer_offset_v": [2.35e-3, -2.00e-3], "slicer_min_v": 1.98e-3}
+    full = {"slicer_offset_v": [2.32e-3, -2.03e-3], "slicer_min_v": 1.98e-3}
+    offsets, smallest = check.slicer_differences(short, full)
+    assert offsets == pytest.approx([0.03e-3, 0.03e-3])
+    offsets, _ = check.slicer_differences(full, short)
+    assert offsets == pytest.approx([-0.03e-3, -0.03e-3])
+    assert smallest == (1.98e-3, 1.98e-3)
+
+
+@pytest.mark.parametrize("short", [
+    {"slicer_offset_v": [2.35e-3], "slicer_min_v": 1.98e-3},
+    {"slicer_offset_v": [2.35e-3, np.nan], "slicer_min_v": 1.98e-3},
+    {"slicer_offset_v": [2.35e-3, -2.0e-3], "slicer_min_v": np.nan},
+    {"slicer_offset_v": [2.35e-3, -2.0e-3]},
+])
+def test_slicer_differences_refuse_garbled_results(short):
+    full = {"slicer_offset_v": [2.32e-3, -2.03e-3], "slicer_min_v": 1.98e-3}
+    with pytest.raises((ValueError, KeyError)):
+        check.slicer_differences(short, full)

@@ -54,9 +54,8 @@ WAKE_WINDOW  = 1.5e-6
 WAKE_SETTLED = 1e-3
 
 # Slicer searches
-TRIAL_SPAN      = 0.05
-TRIAL_STEPS     = 11
-TRIAL_STOP      = 3.1e-9
+TRIAL_SEARCH    = (0.0125, 9, 2.1e-9)   # span, steps, stop
+TRIAL_FULL      = (0.05, 11, 3.1e-9)
 LEVEL_TOP       = 40e-3
 LEVEL_STEPS     = 31        # three to an octave, down to 40 uV
 LEVEL_EDGE      = 20e-12
@@ -650,6 +649,11 @@ def vref_wake(corner, folder, vref_code, trim, middle):
 # Each slicer is searched and scored on the edges its own clock has, one slicer
 # after the other, so that a clkb in the wrong phase still gives figures that
 # the link model can judge.
+#
+# The search spans 12.5 mV either side of zero, several times the nominal
+# offsets, and an offset beyond it leaves no bracket and fails. Its nine trials
+# end on the same 49 uV bracket as the full form's eleven over 50 mV, and each
+# trial stops after two decisions of each slicer instead of three.
 
 SLICERS = (("rise", "v(sclk)"), ("fall", "v(sclkb)"))
 
@@ -682,10 +686,12 @@ def slicer_deck(corner, trial, stair):
     return lines
 
 
-def offset_deck(corner):
+def offset_deck(corner, search):
     """Bisection of each slicer's trip point with the data level held over
     the whole run, so that every decision sees it wherever its clock edge
-    falls. The first trial also writes both clocks."""
+    falls. The first trial also writes both clocks. search is the span
+    either side of zero, the number of trials and the stop of each."""
+    span, steps, stop = search
     lines = slicer_deck(corner, 0.0, [(0.0, 0.0)])
     # The search's vectors are made before any analysis, so that they sit in
     # the const plot and outlive destroy all.
@@ -693,14 +699,14 @@ def offset_deck(corner):
               "let up = 0"]
     for slicer, _ in SLICERS:
         lines += [
-            f"let const.low = {-TRIAL_SPAN}",
-            f"let const.high = {TRIAL_SPAN}",
+            f"let const.low = {-span}",
+            f"let const.high = {span}",
             "let const.step = 0",
-            f"while const.step < {TRIAL_STEPS}",
+            f"while const.step < {steps}",
             "let const.mid = (const.low + const.high) / 2",
             "alterparam trial = $&const.mid",
             "reset",
-            f"tran 5p {TRIAL_STOP:.6e}",
+            f"tran 5p {stop:.6e}",
         ]
         if slicer == SLICERS[0][0]:
             lines += ["if const.step eq 0", "wrdata clocks.txt v(sclk) v(sclkb)", "end"]
@@ -791,11 +797,11 @@ def resolved_levels(t, clock, captured, vdd, cycles):
     return bits[scored] == expected[scored]
 
 
-def slicer(corner, folder):
+def slicer(corner, folder, search=TRIAL_SEARCH):
     """Systematic offset of each slicer and the smallest overdrive both
     resolve in time for the rx_gear flops."""
     vdd = corner["vdd"]
-    log = spice.run(offset_deck(corner), folder, "slicer_offset")
+    log = spice.run(offset_deck(corner, search), folder, "slicer_offset")
     trips = [blockmeas.trip_point(trials(log, slicer)) for slicer, _ in SLICERS]
     phases = clock_phases(folder / "clocks.txt", vdd)
 
