@@ -42,12 +42,15 @@ def entry_differences(short, full, trim):
 
 
 def worst(differences):
-    """(edge, code, signed difference) of the largest magnitude."""
+    """(edge, code, signed difference) of the largest magnitude, where NaN
+    counts as the largest."""
     found = []
     for edge in EDGES:
-        code = int(np.argmax(np.abs(differences[edge])))
-        found.append((abs(differences[edge][code]), edge, code, float(differences[edge][code])))
-    _, edge, code, difference = max(found)
+        values = np.asarray(differences[edge], dtype=float)
+        magnitude = np.where(np.isnan(values), np.inf, np.abs(values))
+        code = int(np.argmax(magnitude))
+        found.append((magnitude[code], edge, code, float(values[code])))
+    _, edge, code, difference = max(found, key=lambda row: row[0])
     return edge, code, difference
 
 
@@ -61,6 +64,23 @@ def slicer_differences(short, full):
             raise ValueError("need two finite slicer offsets and a finite smallest overdrive")
         offsets.append(values)
     return offsets[0] - offsets[1], (float(short["slicer_min_v"]), float(full["slicer_min_v"]))
+
+
+def misses(differences, offsets, smallest):
+    """Every difference beyond its tolerance, as a sentence."""
+    found = []
+    edge, code, difference = worst(differences)
+    if not abs(difference) <= TOLERANCE:
+        found.append(f"strobe {edge} entry at trim code {code} is {1e12 * difference:+.2f} ps from the full"
+                     f" form, beyond {1e12 * TOLERANCE:g} ps")
+    for (slicer, _), offset in zip(blocks.SLICERS, offsets):
+        if not abs(offset) <= OFFSET_TOLERANCE:
+            found.append(f"{slicer} slicer offset is {1e3 * offset:+.3f} mV from the full form,"
+                         f" beyond {1e3 * OFFSET_TOLERANCE:g} mV")
+    if smallest[0] != smallest[1]:
+        found.append(f"smallest resolved overdrive is {1e3 * smallest[0]:.3g} mV, {1e3 * smallest[1]:.3g} mV"
+                     " in the full form")
+    return found
 
 
 def report(short, full, differences, trim):
@@ -125,17 +145,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
-    failures = []
-    if abs(difference) > TOLERANCE:
-        failures.append(f"strobe {edge} entry at trim code {code} is {1e12 * difference:+.2f} ps from the full"
-                        f" form, beyond {1e12 * TOLERANCE:g} ps")
-    for (slicer, _), offset in zip(blocks.SLICERS, offsets):
-        if abs(offset) > OFFSET_TOLERANCE:
-            failures.append(f"{slicer} slicer offset is {1e3 * offset:+.3f} mV from the full form,"
-                            f" beyond {1e3 * OFFSET_TOLERANCE:g} mV")
-    if smallest[0] != smallest[1]:
-        failures.append(f"smallest resolved overdrive is {1e3 * smallest[0]:.3g} mV, {1e3 * smallest[1]:.3g} mV"
-                        " in the full form")
+    failures = misses(differences, offsets, smallest)
     if failures:
         raise ValueError("; ".join(failures))
 

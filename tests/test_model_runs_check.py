@@ -115,3 +115,48 @@ def test_slicer_differences_refuse_garbled_results(short):
     full = {"slicer_offset_v": [2.32e-3, -2.03e-3], "slicer_min_v": 1.98e-3}
     with pytest.raises((ValueError, KeyError)):
         check.slicer_differences(short, full)
+
+
+# ------------------------------------------------------------------------------
+# Misses
+# ------------------------------------------------------------------------------
+
+def differences_with(edge, code, value):
+    differences = {"rise": np.full(16, 0.3 * PS), "fall": np.full(16, -0.4 * PS)}
+    differences[edge][code] = value
+    return differences
+
+
+def test_no_miss_within_tolerance():
+    assert check.misses(differences_with("rise", 3, 1.9 * PS), [0.05e-3, -0.09e-3], (2e-3, 2e-3)) == []
+
+
+@pytest.mark.parametrize("edge, code, value", [("rise", 3, 2.1 * PS), ("fall", 12, -2.1 * PS)])
+def test_a_strobe_entry_beyond_tolerance_misses(edge, code, value):
+    found = check.misses(differences_with(edge, code, value), [0.0, 0.0], (2e-3, 2e-3))
+    assert len(found) == 1 and f"strobe {edge} entry at trim code {code}" in found[0]
+
+
+def test_each_slicer_and_the_smallest_overdrive_miss_alone():
+    quiet = differences_with("rise", 0, 0.0)
+    found = check.misses(quiet, [0.11e-3, 0.0], (2e-3, 2e-3))
+    assert len(found) == 1 and found[0].startswith("rise slicer")
+    found = check.misses(quiet, [0.0, -0.11e-3], (2e-3, 2e-3))
+    assert len(found) == 1 and found[0].startswith("fall slicer")
+    found = check.misses(quiet, [0.0, 0.0], (2e-3, 2.52e-3))
+    assert len(found) == 1 and "smallest resolved" in found[0]
+
+
+def test_a_nan_difference_misses():
+    found = check.misses(differences_with("fall", 5, np.nan), [np.nan, 0.0], (2e-3, 2e-3))
+    assert len(found) == 2
+
+
+def test_the_check_fails_when_it_cannot_run(tmp_path):
+    import os
+    import subprocess
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    proc = subprocess.run([sys.executable, str(ROOT / "benches/model_runs_check.py")], capture_output=True,
+                          text=True, cwd=tmp_path, env=environment)
+    assert proc.returncode == 1
+    assert "model runs check failed" in proc.stderr
