@@ -1146,8 +1146,8 @@ The table below lists them.
      - Six short runs of the delay line (coarse taps from chain-node crossings, fine spans at taps 0 and 30)
    * - slicer_offset_v, slicer_min_v
      - Slicer pair, nominal, with its clocks from the strobe buffer. The offsets are found by bisection
-       over 12.5 mV either side of zero to a 49 uV bracket, with the data held over two decisions, one
-       slicer after the other, and the resolution is scored with each slicer's bits centred on the edges
+       over 12.5 mV either side of zero to a 49 uV bracket, with the data held over the run, one slicer
+       after the other, and the resolution is scored with each slicer's bits centred on the edges
        that its own clock makes
    * - noise_v_rms, jitter_s_rms
      - Stated: 2 mV rms (four times the kT/C noise of the slicer's integrating nodes) and 5 ps rms (the

@@ -54,7 +54,7 @@ WAKE_WINDOW  = 1.5e-6
 WAKE_SETTLED = 1e-3
 
 # Slicer searches
-TRIAL_SEARCH    = (0.0125, 9, 2.1e-9)   # span, steps, stop
+TRIAL_SEARCH    = (0.0125, 9, 3.1e-9)   # span, steps, stop
 TRIAL_FULL      = (0.05, 11, 3.1e-9)
 LEVEL_TOP       = 40e-3
 LEVEL_STEPS     = 31        # three to an octave, down to 40 uV
@@ -652,8 +652,9 @@ def vref_wake(corner, folder, vref_code, trim, middle):
 #
 # The search spans 12.5 mV either side of zero, several times the nominal
 # offsets, and an offset beyond it leaves no bracket and fails. Its nine trials
-# end on the same 49 uV bracket as the full form's eleven over 50 mV, and each
-# trial stops after two decisions of each slicer instead of three.
+# end on the same 49 uV bracket as the full form's eleven over 50 mV. Each trial
+# keeps three decisions of each slicer, because with two the first decision
+# after the operating point still moved the fall slicer's offset by 1 mV at ss.
 
 SLICERS = (("rise", "v(sclk)"), ("fall", "v(sclkb)"))
 

@@ -151,7 +151,7 @@ Other targets: `make signoff` (the whole sign-off), `make tables`, `make channel
 `make zq-comparator-mc20`, `make zq-sweep`, `make pad-bench`, `make tx-bench`, `make rx-gear-tb`,
 `make rx-gear-sta`, `make hs-ctrl-tb`, `make hs-ctrl-gate-tb`, `make hs-ctrl-sta`, `make model`,
 `make logic`, `make model-cases`, `make pass-map`, `make bathtub`, `make reset`, `make delay-table-check`,
-`make lane-1g`, `make crossed-corners` (with `-k -j2`) and `make eye-plot`.
+`make model-runs-check`, `make lane-1g`, `make crossed-corners` (with `-k -j2`) and `make eye-plot`.
 
 The project needs these tools on the path: ngspice 45 with the kit's OSDI models, Yosys with read_slang,
 Icarus Verilog 13 (iverilog and vvp), Verilator 5 and a C++17 compiler (for the link model), OpenSTA (sta, for the timing targets), Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
