@@ -105,7 +105,8 @@ def block_runs(corner, folder):
         read, ladder = read_job.result(), ladder_job.result()
         codes.update(reference_codes(read, ladder))
 
-        strobe_job = pool.submit(blocks.strobe_path, corner, folder / "path", codes, codes["trim"], codes["vref"])
+        strobe_job = pool.submit(blocks.strobe_path, corner, folder / "path", codes, codes["trim"], codes["vref"],
+                                 ladder)
         receiver_job = pool.submit(blocks.receiver_delays, corner, folder / "receiver", codes, ladder)
         for job in (slicer_job, write_job, wake_job):
             entries.update(job.result())

@@ -18,6 +18,7 @@ import spice      # noqa: E402
 import zq_tables  # noqa: E402
 
 TOLERANCE        = 2e-12    # strobe table entries, either edge
+START_TOLERANCE  = 5e-12    # receiver bias start-up, the same DQS edge
 OFFSET_TOLERANCE = 0.1e-3   # slicer offsets, two bisection steps
 EDGES            = ("rise", "fall")
 
@@ -26,18 +27,18 @@ EDGES            = ("rise", "fall")
 # Comparison
 # ------------------------------------------------------------------------------
 
-def entry_differences(short, full, trim):
-    """Each strobe table entry of the short form less that of the full form.
-    Both share the path run, so only the receiver's change from code trim
-    differs between them."""
-    zero = {f"path_{edge}": 0.0 for edge in EDGES}
+def entry_differences(short_path, short_receiver, full_path, full_receiver, trim):
+    """Each strobe table entry of the short form less that of the full form,
+    each form's path run at code trim moved by its own receiver's change."""
     tables = []
-    for receiver in (short, full):
+    for path, receiver in ((short_path, short_receiver), (full_path, full_receiver)):
         for edge in EDGES:
             delays = np.asarray(receiver[edge], dtype=float)
             if delays.shape != (blocks.TRIM_CODES,) or not np.all(np.isfinite(delays)):
                 raise ValueError(f"need {blocks.TRIM_CODES} finite {edge} delays, got shape {delays.shape}")
-        tables.append(blocks.strobe_tables(zero, receiver, trim))
+            if not np.isfinite(path[f"path_{edge}"]):
+                raise ValueError(f"path {edge} delay is not a number")
+        tables.append(blocks.strobe_tables(path, receiver, trim))
     return {edge: tables[0][f"strobe_{edge}_s"] - tables[1][f"strobe_{edge}_s"] for edge in EDGES}
 
 
@@ -66,13 +67,16 @@ def slicer_differences(short, full):
     return offsets[0] - offsets[1], (float(short["slicer_min_v"]), float(full["slicer_min_v"]))
 
 
-def misses(differences, offsets, smallest):
+def misses(differences, start, offsets, smallest):
     """Every difference beyond its tolerance, as a sentence."""
     found = []
     edge, code, difference = worst(differences)
     if not abs(difference) <= TOLERANCE:
         found.append(f"strobe {edge} entry at trim code {code} is {1e12 * difference:+.2f} ps from the full"
                      f" form, beyond {1e12 * TOLERANCE:g} ps")
+    if not abs(start) <= START_TOLERANCE:
+        found.append(f"receiver bias start-up is {1e12 * start:+.1f} ps from the full form,"
+                     f" beyond {1e12 * START_TOLERANCE:g} ps")
     for (slicer, _), offset in zip(blocks.SLICERS, offsets):
         if not abs(offset) <= OFFSET_TOLERANCE:
             found.append(f"{slicer} slicer offset is {1e3 * offset:+.3f} mV from the full form,"
@@ -84,7 +88,9 @@ def misses(differences, offsets, smallest):
 
 
 def report(short, full, differences, trim):
-    rows = ["# code  run  short_rise_ps  full_rise_ps  difference_ps  short_fall_ps  full_fall_ps  difference_ps"]
+    """Receiver delays of both forms and the difference of each strobe table
+    entry, by trim code."""
+    rows = ["# code  run  short_rise_ps  full_rise_ps  entry_diff_ps  short_fall_ps  full_fall_ps  entry_diff_ps"]
     for code in range(blocks.TRIM_CODES):
         run = "yes" if code in blocks.TRIM_RUNS else "fit"
         values = []
@@ -111,16 +117,27 @@ def main():
         ladder = ladder_job.result()
         codes.update(model.reference_codes(read, ladder))
 
-        short_job = pool.submit(blocks.receiver_delays, corner, folder / "short", codes, ladder)
-        full_job = pool.submit(blocks.receiver_full, corner, folder / "full", codes, codes["vref"])
-        slicer_job = pool.submit(blocks.slicer, corner, folder / "short/slicer")
-        slicer_full_job = pool.submit(blocks.slicer, corner, folder / "full/slicer", blocks.TRIAL_FULL)
-        short, full = short_job.result(), full_job.result()
-        slicer_short, slicer_full = slicer_job.result(), slicer_full_job.result()
+        trim, vref = codes["trim"], codes["vref"]
+        jobs = {
+            "short": pool.submit(blocks.receiver_delays, corner, folder / "short", codes, ladder),
+            "full": pool.submit(blocks.receiver_full, corner, folder / "full", codes, vref),
+            "short_path": pool.submit(blocks.strobe_path, corner, folder / "short/path", codes, trim, vref, ladder),
+            "full_path": pool.submit(blocks.strobe_path, corner, folder / "full/path", codes, trim, vref),
+            "short_slicer": pool.submit(blocks.slicer, corner, folder / "short/slicer"),
+            "full_slicer": pool.submit(blocks.slicer, corner, folder / "full/slicer", blocks.TRIAL_FULL),
+        }
+        found = {name: job.result() for name, job in jobs.items()}
 
-    differences = entry_differences(short, full, codes["trim"])
+    short, full = found["short"], found["full"]
+    differences = entry_differences(found["short_path"], short, found["full_path"], full, trim)
+    start = found["short_path"]["rx_bias_start_s"] - found["full_path"]["rx_bias_start_s"]
+    slicer_short, slicer_full = found["short_slicer"], found["full_slicer"]
     offsets, smallest = slicer_differences(slicer_short, slicer_full)
-    table = report(short, full, differences, codes["trim"])
+    table = report(short, full, differences, trim)
+    table += "# path  short_ps  full_ps  difference_ps\n"
+    for name in ("path_rise", "path_fall", "rx_bias_start_s"):
+        low, high = found["short_path"][name], found["full_path"][name]
+        table += f"{name.removesuffix('_s'):>15}  {1e12 * low:8.2f}  {1e12 * high:8.2f}  {1e12 * (low - high):8.2f}\n"
     table += "# slicer  short_offset_mv  full_offset_mv  difference_mv\n"
     for (slicer, _), difference, low, high in zip(blocks.SLICERS, offsets, slicer_short["slicer_offset_v"],
                                                   slicer_full["slicer_offset_v"]):
@@ -130,10 +147,11 @@ def main():
 
     edge, code, difference = worst(differences)
     figures = {
-        "trim_code": codes["trim"],
+        "trim_code": trim,
         "strobe_error_ps": 1e12 * difference,
         "strobe_error_code": code,
         "tolerance_ps": 1e12 * TOLERANCE,
+        "bias_start_error_ps": 1e12 * start,
     }
     for edge_name in EDGES:
         figures[f"strobe_error_{edge_name}_ps"] = 1e12 * float(np.max(np.abs(differences[edge_name])))
@@ -145,7 +163,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
-    failures = misses(differences, offsets, smallest)
+    failures = misses(differences, start, offsets, smallest)
     if failures:
         raise ValueError("; ".join(failures))
 

@@ -1131,8 +1131,8 @@ The table below lists them.
    * - write_rise_v, write_fall_v
      - The driver at the found codes stepping into the channel and the DRAM pin (read, not yet used)
    * - vref_dq_v, vref_dqs_v
-     - One DC sweep of the ladder codes with the read levels on the pads, and a second sweep of the trim
-       codes with 1 uA drawn from vref_dqs for the ladder's output resistance
+     - One DC sweep of the ladder codes with the read levels on the pads, and a second with 0.1 uA drawn
+       from each output for the ladder's output resistance
    * - vref_wake_frac
      - Ladder output after en rises, as a fraction of its final value
    * - rx_bias_start_s
@@ -1140,8 +1140,8 @@ The table below lists them.
    * - strobe_rise_s, strobe_fall_s
      - One run of the whole strobe path (receiver, delay line at code 0, strobe buffer, slicer load) and
        the receiver alone at trim codes 0, 4, 8, 12 and 15, with the other codes from a cubic fit in the
-       DQS reference level. The receiver alone is loaded by the delay line's input stage held idle, and its
-       reference is the ladder's level behind the ladder's output resistance and decaps
+       DQS reference level. The receiver alone is loaded by the delay line's input stage held idle. In
+       both runs each reference is the ladder's level behind the ladder's output resistance and decaps
    * - dly_s
      - Six short runs of the delay line (coarse taps from chain-node crossings, fine spans at taps 0 and 30)
    * - slicer_offset_v, slicer_min_v

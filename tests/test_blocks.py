@@ -614,3 +614,71 @@ def test_short_search_ends_on_the_full_bracket():
     full_span, full_steps, _ = blocks.TRIAL_FULL
     assert 2 * span / 2 ** steps == pytest.approx(2 * full_span / 2 ** full_steps)
     assert full_span / span == 2 ** (full_steps - steps)
+
+
+# ------------------------------------------------------------------------------
+# Strobe path with held references
+# ------------------------------------------------------------------------------
+
+LEVEL = """* level
+.subckt level_rx in en out
++ ref vdd vss vddq vssq
+Xline in en mid vdd vss delay_line  $ the line
+Xbuf mid out vdd vss strobe_buffer
+Xlad en ref vddq vssq vref_ladder
+Cmid mid 0 8f
+Cout out 0 12f
+.ends level_rx
+"""
+
+
+def test_flattened_places_the_level_on_the_deck_nets():
+    lines = blocks.flattened(LEVEL, "level_rx", ["dqs_rx", "rx_en", "sclk", "vref", "vdd", "0", "vddq", "0"],
+                             "vref_ladder", "rx")
+    assert lines == [
+        "Xrx_line dqs_rx rx_en rx_mid vdd 0 delay_line",
+        "Xrx_buf rx_mid sclk vdd 0 strobe_buffer",
+        "Crx_mid rx_mid 0 8f",
+        "Crx_out sclk 0 12f",
+    ]
+
+
+def test_flattened_refuses_a_missing_or_second_dropped_instance_or_bad_ports():
+    ports = ["dqs_rx", "rx_en", "sclk", "vref", "vdd", "0", "vddq", "0"]
+    with pytest.raises(spice.SpiceError, match="0 instances"):
+        blocks.flattened(LEVEL.replace("vref_ladder", "vref_other"), "level_rx", ports, "vref_ladder", "rx")
+    doubled = LEVEL.replace("Cmid", "Xlad2 en ref vddq vssq vref_ladder\nCmid")
+    with pytest.raises(spice.SpiceError, match="2 instances"):
+        blocks.flattened(doubled, "level_rx", ports, "vref_ladder", "rx")
+    with pytest.raises(spice.SpiceError, match="ports"):
+        blocks.flattened(LEVEL, "level_rx", ports[:-1], "vref_ladder", "rx")
+    with pytest.raises(spice.SpiceError, match="no kind"):
+        blocks.flattened(LEVEL.replace("Cout out 0 12f", "Bout out 0 V=1"), "level_rx", ports, "vref_ladder", "rx")
+
+
+def test_ladder_decaps_of_the_dq_output(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(LADDER)
+    assert blocks.ladder_decaps(path, "vref") == ["XCvref_up vref vddq cap_cmim w=54u l=54u"]
+
+
+def ladder_run():
+    return {"vref_dq_v": 0.8 + 0.001 * np.arange(64), "vref_dq_ohm": 9e3 + 100.0 * np.arange(64),
+            "vref_dqs_v": 0.9 + 0.002 * np.arange(16), "vref_dqs_ohm": 13e3 - 200.0 * np.arange(16)}
+
+
+def test_short_path_deck_holds_each_reference_at_its_own_code(receiver_corner):
+    deck = blocks.path_deck(receiver_corner, {"pu": 21, "pd": 20}, 7, 40, ladder_run())
+    assert "vref_ladder" not in deck and " slice_rx" not in deck
+    assert "Xrx_rxdly dqs_rx rx_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rx_strobe vdd 0 delay_line" in deck
+    assert "Xrx_strobe rx_strobe sclk sclkb vdd 0 strobe_buffer" in deck
+    assert "Vdqref dqref_s 0 DC 0.84" in deck and "Rdqref dqref_s vref 13000" in deck
+    assert "Vdqsref dqsref_s 0 DC 0.914" in deck and "Rdqsref dqsref_s vref_dqs 11600" in deck
+    assert "XCvref_up vref vddq cap_cmim" in deck and "XCvref_dqs_down vref_dqs 0 cap_cmim" in deck
+    assert "Vv0 " not in deck and "Vt0 " not in deck
+
+
+def test_full_path_deck_keeps_the_level_whole(receiver_corner):
+    deck = blocks.path_deck(receiver_corner, {"pu": 21, "pd": 20}, 7, 40, None)
+    assert "Xrx dqs_rx rx_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en" in deck
+    assert "Vdqref" not in deck and "Vt0 t0_s 0 DC 1.2" in deck and "Vt3 t3_s 0 DC 0" in deck

@@ -43,7 +43,7 @@ RECEIVER_TAIL  = 1.0e-9
 TRIM_CODES     = 16
 TRIM_RUNS      = (0, 4, 8, 12, 15)  # codes simulated, the rest fitted
 TRIM_DEGREE    = 3
-LADDER_PROBE   = 1e-6               # drawn from vref_dqs for its output resistance
+LADDER_PROBE   = 0.1e-6             # drawn from each output for its resistance
 
 # Vref wake, at the taps nearest 0.75 VDDQ and the middle of the trim
 WAKE_CODE    = 35
@@ -160,7 +160,8 @@ def ladder_deck(corner, middle):
         "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 en vref vref_dqs vddq 0 vref_ladder",
         "Cvref vref 0 20f",
         "Cvrefs vref_dqs 0 20f",
-        "Iprobe vref_dqs 0 DC 0",
+        "Iprobedq vref 0 DC 0",
+        "Iprobedqs vref_dqs 0 DC 0",
         "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
         ".control",
         *OUTPUT_SETTINGS,
@@ -168,7 +169,11 @@ def ladder_deck(corner, middle):
         "wrdata ladder_dq.txt v(vref)",
         "dc vtrim 0 15 1",
         "wrdata ladder_dqs.txt v(vref_dqs)",
-        f"alter iprobe dc = {LADDER_PROBE:g}",
+        f"alter iprobedq dc = {LADDER_PROBE:g}",
+        "dc vcode 0 63 1",
+        "wrdata ladder_dq_load.txt v(vref)",
+        "alter iprobedq dc = 0",
+        f"alter iprobedqs dc = {LADDER_PROBE:g}",
         "dc vtrim 0 15 1",
         "wrdata ladder_dqs_load.txt v(vref_dqs)",
         "quit",
@@ -179,20 +184,25 @@ def ladder_deck(corner, middle):
 
 
 def ladder_tables(corner, folder):
-    """Both ladders against code with en high, and the DQS ladder's output
-    resistance at each trim code."""
+    """Both ladders against code with en high, and their output resistance."""
     spice.run(ladder_deck(corner, VREF_SHARE * corner["vddq"]), folder, "ladder")
     tables = {}
     for name, output, count in (("dq", "v(vref)", 64), ("dqs", "v(vref_dqs)", 16),
-                                ("dqs_load", "v(vref_dqs)", 16)):
+                                ("dq_load", "v(vref)", 64), ("dqs_load", "v(vref_dqs)", 16)):
         wave = measure.read_wrdata(folder / f"ladder_{name}.txt")
         codes = next(iter(wave.values()))
         if codes.size != count or np.any(np.abs(codes - np.arange(count)) > 1e-6):
             raise spice.SpiceError(f"ladder run gave {codes.size} of {count} {name} codes")
         tables[f"vref_{name}_v"] = wave[output]
-    tables["vref_dqs_ohm"] = output_resistance(tables.pop("vref_dqs_load_v"), tables["vref_dqs_v"], LADDER_PROBE)
+    for name in ("dq", "dqs"):
+        loaded = tables.pop(f"vref_{name}_load_v")
+        tables[f"vref_{name}_ohm"] = output_resistance(loaded, tables[f"vref_{name}_v"], LADDER_PROBE)
     return tables
 
+
+# The DC sweep of the DQ codes stopped at code 11 with 1 uA drawn from vref,
+# on a convergence failure at sclk, so the probe is 0.1 uA. The DQS ladder
+# reads within 1.5 % of its 1 uA resistance.
 
 def output_resistance(loaded, unloaded, current):
     """Resistance at each code from the drop that current drawn out of the
@@ -301,11 +311,14 @@ def write_steps(corner, folder, codes):
 # ------------------------------------------------------------------------------
 # Read strobe path
 # ------------------------------------------------------------------------------
-# A whole strobe path run costs about 30 CPU seconds, so it runs once, at the
+# A whole strobe path run costs 20 to 30 CPU seconds, so it runs once, at the
 # trim code nearest the middle of the read levels, with the receiver's bias
 # start-up at its head. The trim moves only the receiver's switching point, so
-# the other codes come from runs of the receiver alone, its delay line held
-# idle as its load, and enter as differences against that code.
+# the other codes come from runs of the receiver alone and enter as
+# differences against that code. The run leaves the Vref ladder out and holds
+# both references at the ladder run's levels behind its output resistance and
+# decaps, because every reference pin in it is a gate and no ladder ripple is
+# measured. That takes about a third off the run.
 
 def dqs_front():
     """DQS pad with its driver in ODT, its wire and the DRAM through the
@@ -325,24 +338,37 @@ def dqs_edges(first, stop):
     return list(first + UI * np.arange(int(np.floor((stop - first) / UI + 1e-6)) + 1))
 
 
-def path_deck(corner, codes, trim, vref_code):
+SLICE_RX = ["dqs_rx", "rx_en", "rc0", "rc1", "rc2", "rc3", "rc4", "rf0", "rf1", "rf2", "v0", "v1", "v2", "v3", "v4",
+            "v5", "t0", "t1", "t2", "t3", "vref_en", "sclk", "sclkb", "vref", "vref_dqs", "vdd", "0", "vddq", "0"]
+
+
+def path_deck(corner, codes, trim, vref_code, ladder):
+    """The whole strobe path. With the ladder run's tables the slice_rx level
+    goes in without its ladder, and both references are held at the ladder's
+    levels behind its output resistance and decaps; without them the level
+    goes in whole (full form)."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     stop = BIAS_AT + BIAS_RUN
     lines = preamble(corner, "* read strobe path and DQS receiver bias start-up")
     lines += supplies(corner)
-    setting = (driver_setting(codes, 0, 1) + [("d", 0)]
-               + code_bits("v", vref_code, 6) + code_bits("t", trim, 4)
-               + code_bits("rc", 0, 5) + code_bits("rf", 0, 3) + [("vref_en", 1), ("rx_en", 1)])
-    lines += held(vdd, setting)
+    setting = driver_setting(codes, 0, 1) + [("d", 0)] + code_bits("rc", 0, 5) + code_bits("rf", 0, 3)
+    if ladder is None:
+        setting += code_bits("v", vref_code, 6) + code_bits("t", trim, 4) + [("vref_en", 1)]
+    lines += held(vdd, setting + [("rx_en", 1)])
     lines += stimulus.logic("bias", "rx_bias_en", [(BIAS_AT, 1)], 0, vdd)
     lines += stimulus.held("dqin", "dq_in", VREF_SHARE * vddq, 20)
     lines += dqs_front()
-    lines += [
-        "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
-        "Xrx dqs_rx rx_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en"
-        " sclk sclkb vref vref_dqs vdd 0 vddq 0 slice_rx",
-        steps_pwl("dram", "src", dqs_edges(DQS_FIRST, stop - PATH_TAIL), vddq),
-    ]
+    lines.append("Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs")
+    if ladder is None:
+        lines.append("Xrx " + " ".join(SLICE_RX) + " slice_rx")
+    else:
+        level = (code_search.ROOT / "cells/slice_rx.spice").read_text()
+        lines += flattened(level, "slice_rx", SLICE_RX, "vref_ladder", "rx")
+        for name, output, code in (("dq", "vref", vref_code), ("dqs", "vref_dqs", trim)):
+            lines += stimulus.held(f"{name}ref", output, ladder[f"vref_{name}_v"][code],
+                                   ladder[f"vref_{name}_ohm"][code])
+            lines += ladder_decaps(corner["netlist"], output)
+    lines.append(steps_pwl("dram", "src", dqs_edges(DQS_FIRST, stop - PATH_TAIL), vddq))
     probes = ["v(rx_bias_en)", "v(dqs_in)", "v(vref_dqs)", "v(dqs_rx)", "v(sclk)", "v(sclkb)"]
     return finish(lines + transient("2p", stop, probes, "path.txt"))
 
@@ -354,13 +380,13 @@ def last_delays(sources, outputs, count):
     return float(np.mean(blockmeas.paired_delays(sources[-count:], outputs[-count:])))
 
 
-def strobe_path(corner, folder, codes, trim, vref_code):
+def strobe_path(corner, folder, codes, trim, vref_code, ladder=None):
     """Strobe delays at one trim code, the receiver's share of them, and the
     time from bias_en to the first DQS edge from which every receiver output
     edge has its settled delay. Edges come every UI, so that time is an
     upper bound within one UI."""
     vdd = corner["vdd"]
-    spice.run(path_deck(corner, codes, trim, vref_code), folder, "path")
+    spice.run(path_deck(corner, codes, trim, vref_code, ladder), folder, "path")
     wave = measure.read_wrdata(folder / "path.txt")
     t = wave["time"]
     start = measure.crossings(t, wave["v(rx_bias_en)"], 0.5 * vdd, "rise")
@@ -469,12 +495,12 @@ def receiver_full_deck(corner, codes, vref_code, nodesets):
     return receiver_control(lines, nodesets, changes)
 
 
-def ladder_decaps(netlist):
-    """Capacitors of vref_ladder on vref_dqs in the netlist, as deck lines
-    with the ladder's rails on the deck's."""
-    rails = {"vref_dqs": "vref_dqs", "vddq": "vddq", "vssq": "0"}
+def ladder_decaps(netlist, output="vref_dqs"):
+    """Capacitors of vref_ladder on output (vref or vref_dqs) in the netlist,
+    as deck lines with the ladder's rails on the deck's."""
+    rails = {output: output, "vddq": "vddq", "vssq": "0"}
     lines = []
-    for words in subckt_lines(Path(netlist).read_text(), "vref_ladder"):
+    for words in subckt(Path(netlist).read_text(), "vref_ladder")[1]:
         name = words[0].lower()
         if name.startswith("c"):
             nodes = words[1:3]
@@ -483,18 +509,47 @@ def ladder_decaps(netlist):
         else:
             continue
         nodes = [node.lower() for node in nodes]
-        if "vref_dqs" not in nodes:
+        if output not in nodes:
             continue
         if not all(node in rails for node in nodes):
             raise spice.SpiceError(f"ladder capacitor {words[0]} reaches {nodes} inside the ladder")
         lines.append(" ".join([words[0]] + [rails[node] for node in nodes] + words[3:]))
     if not lines:
-        raise spice.SpiceError("no capacitor of vref_ladder on vref_dqs in the netlist")
+        raise spice.SpiceError(f"no capacitor of vref_ladder on {output} in the netlist")
     return lines
 
 
-def subckt_lines(text, name):
-    """Element lines of one subcircuit, split into words, continuations joined."""
+def flattened(text, name, connections, dropped, prefix):
+    """Elements of subcircuit name as deck lines, its ports on connections,
+    its inner nets and element names prefixed, and its instances of the
+    subcircuit dropped left out. Exactly one such instance must be there."""
+    ports, body = subckt(text, name)
+    if len(connections) != len(ports):
+        raise spice.SpiceError(f"{name} has {len(ports)} ports, not {len(connections)}")
+    nets = dict(zip(ports, connections))
+    lines, left_out = [], 0
+    for words in body:
+        kind = words[0][0].lower()
+        if kind == "x":
+            plain = [index for index, word in enumerate(words) if "=" not in word]
+            nodes, model, rest = words[1:plain[-1]], [words[plain[-1]]], words[plain[-1] + 1:]
+            if model[0].lower() == dropped:
+                left_out += 1
+                continue
+        elif kind in "rcl" and len(words) >= 4:
+            nodes, model, rest = words[1:3], [], words[3:]
+        else:
+            raise spice.SpiceError(f"{name}: element {words[0]} is of no kind this deck takes")
+        mapped = [nets.get(node.lower(), node if node == "0" else f"{prefix}_{node.lower()}") for node in nodes]
+        lines.append(" ".join([f"{words[0][0]}{prefix}_{words[0][1:]}"] + mapped + model + rest))
+    if left_out != 1:
+        raise spice.SpiceError(f"{name} holds {left_out} instances of {dropped}, not one")
+    return lines
+
+
+def subckt(text, name):
+    """Ports and element lines of one subcircuit, split into words, with
+    continuations joined."""
     joined = []
     for line in text.splitlines():
         line = line.split("$")[0].split(";")[0].rstrip()
@@ -502,19 +557,19 @@ def subckt_lines(text, name):
             joined[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             joined.append(line.strip())
-    inside, found, body = False, False, []
+    inside, ports, body = False, None, []
     for line in joined:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = found = True
+            inside, ports = True, [word.lower() for word in words[2:]]
         elif keyword == ".ends" and inside:
             inside = False
         elif inside:
             body.append(words)
-    if not found or inside:
+    if ports is None or inside:
         raise spice.SpiceError(f"no whole subcircuit {name} in the netlist")
-    return body
+    return ports, body
 
 
 def operating_point(path):
