@@ -1131,8 +1131,8 @@ The table below lists them.
    * - write_rise_v, write_fall_v
      - The driver at the found codes stepping into the channel and the DRAM pin (read, not yet used)
    * - vref_dq_v, vref_dqs_v
-     - One DC sweep of the ladder codes with the read levels on the pads, and a second with 0.1 uA drawn
-       from each output for the ladder's output resistance
+     - One DC sweep of the ladder codes with the read levels on the pads, and a second with 10 Mohm from
+       each output to ground for the ladder's output resistance
    * - vref_wake_frac
      - Ladder output after en rises, as a fraction of its final value
    * - rx_bias_start_s

@@ -476,20 +476,26 @@ def test_trim_fit_refuses_bad_input(levels, runs, delays, degree):
         blocks.trim_fit(levels, runs, delays, degree)
 
 
-def test_output_resistance_from_the_drop():
+def test_output_resistance_from_the_divider():
     unloaded = np.array([0.90, 0.95, 1.00])
-    loaded = unloaded - np.array([12e-3, 11e-3, 10e-3])
-    assert blocks.output_resistance(loaded, unloaded, 1e-6) == pytest.approx([12e3, 11e3, 10e3])
+    resistance = np.array([12e3, 40e3, 10e3])
+    loaded = unloaded * 10e6 / (10e6 + resistance)
+    assert blocks.output_resistance(loaded, unloaded, 10e6) == pytest.approx(resistance, rel=1e-9)
+    assert blocks.output_resistance(loaded, unloaded, 5e6) == pytest.approx(resistance / 2, rel=1e-9)
 
 
 def test_output_resistance_refuses_a_rise_or_bad_tables():
     unloaded = np.array([0.90, 0.95, 1.00])
     with pytest.raises(spice.SpiceError, match="did not lower"):
-        blocks.output_resistance(unloaded + 1e-3, unloaded, 1e-6)
+        blocks.output_resistance(unloaded + 1e-3, unloaded, 10e6)
+    with pytest.raises(spice.SpiceError, match="did not lower"):
+        blocks.output_resistance(unloaded, unloaded - 1e-3, 10e6)
     with pytest.raises(spice.SpiceError):
-        blocks.output_resistance(unloaded[:2], unloaded, 1e-6)
+        blocks.output_resistance(unloaded[:2], unloaded, 10e6)
     with pytest.raises(spice.SpiceError):
-        blocks.output_resistance(np.array([0.89, np.nan, 0.99]), unloaded, 1e-6)
+        blocks.output_resistance(np.array([0.89, np.nan, 0.99]), unloaded, 10e6)
+    with pytest.raises(spice.SpiceError):
+        blocks.output_resistance(np.array([0.89, 0.0, 0.99]), unloaded, 10e6)
     with pytest.raises(spice.SpiceError):
         blocks.output_resistance(unloaded - 1e-3, unloaded, 0.0)
 

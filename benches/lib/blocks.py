@@ -43,7 +43,7 @@ RECEIVER_TAIL  = 1.0e-9
 TRIM_CODES     = 16
 TRIM_RUNS      = (0, 4, 8, 12, 15)  # codes simulated, the rest fitted
 TRIM_DEGREE    = 3
-LADDER_PROBE   = 0.1e-6             # drawn from each output for its resistance
+LADDER_LOAD    = 10e6               # on each output in turn, for its resistance
 
 # Vref wake, at the taps nearest 0.75 VDDQ and the middle of the trim
 WAKE_CODE    = 35
@@ -160,22 +160,15 @@ def ladder_deck(corner, middle):
         "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 en vref vref_dqs vddq 0 vref_ladder",
         "Cvref vref 0 20f",
         "Cvrefs vref_dqs 0 20f",
-        "Iprobedq vref 0 DC 0",
-        "Iprobedqs vref_dqs 0 DC 0",
+        f"Bloaddq vref 0 I = v(vref) / {LADDER_LOAD:g} * u(v(code) - 63.5)",
+        f"Bloaddqs vref_dqs 0 I = v(vref_dqs) / {LADDER_LOAD:g} * u(v(trim) - 15.5)",
         "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
         ".control",
         *OUTPUT_SETTINGS,
-        "dc vcode 0 63 1",
+        "dc vcode 0 127 1",
         "wrdata ladder_dq.txt v(vref)",
-        "dc vtrim 0 15 1",
+        "dc vtrim 0 31 1",
         "wrdata ladder_dqs.txt v(vref_dqs)",
-        f"alter iprobedq dc = {LADDER_PROBE:g}",
-        "dc vcode 0 63 1",
-        "wrdata ladder_dq_load.txt v(vref)",
-        "alter iprobedq dc = 0",
-        f"alter iprobedqs dc = {LADDER_PROBE:g}",
-        "dc vtrim 0 15 1",
-        "wrdata ladder_dqs_load.txt v(vref_dqs)",
         "quit",
         ".endc",
         ".end",
@@ -187,35 +180,34 @@ def ladder_tables(corner, folder):
     """Both ladders against code with en high, and their output resistance."""
     spice.run(ladder_deck(corner, VREF_SHARE * corner["vddq"]), folder, "ladder")
     tables = {}
-    for name, output, count in (("dq", "v(vref)", 64), ("dqs", "v(vref_dqs)", 16),
-                                ("dq_load", "v(vref)", 64), ("dqs_load", "v(vref_dqs)", 16)):
+    for name, output, count in (("dq", "v(vref)", 64), ("dqs", "v(vref_dqs)", 16)):
         wave = measure.read_wrdata(folder / f"ladder_{name}.txt")
         codes = next(iter(wave.values()))
-        if codes.size != count or np.any(np.abs(codes - np.arange(count)) > 1e-6):
-            raise spice.SpiceError(f"ladder run gave {codes.size} of {count} {name} codes")
-        tables[f"vref_{name}_v"] = wave[output]
-    for name in ("dq", "dqs"):
-        loaded = tables.pop(f"vref_{name}_load_v")
-        tables[f"vref_{name}_ohm"] = output_resistance(loaded, tables[f"vref_{name}_v"], LADDER_PROBE)
+        if codes.size != 2 * count or np.any(np.abs(codes - np.arange(2 * count)) > 1e-6):
+            raise spice.SpiceError(f"ladder run gave {codes.size} of {2 * count} {name} codes")
+        tables[f"vref_{name}_v"] = wave[output][:count]
+        tables[f"vref_{name}_ohm"] = output_resistance(wave[output][count:], wave[output][:count], LADDER_LOAD)
     return tables
 
 
-# The DC sweep of the DQ codes stopped at code 11 with 1 uA drawn from vref,
-# on a convergence failure at sclk, so the probe is 0.1 uA. The DQS ladder
-# reads within 1.5 % of its 1 uA resistance.
+# Each sweep runs every code twice, the second time with LADDER_LOAD from the
+# output to ground, so that the loaded codes follow on from the others. A
+# separate loaded sweep needs its own operating point, and with a current
+# drawn source stepping failed there and the ladder run took 20 CPU s at ss
+# instead of 5.
 
-def output_resistance(loaded, unloaded, current):
-    """Resistance at each code from the drop that current drawn out of the
-    output makes."""
+def output_resistance(loaded, unloaded, load):
+    """Resistance at each code from the drop that a load resistor to ground
+    makes at the output."""
     loaded = np.asarray(loaded, dtype=float)
     unloaded = np.asarray(unloaded, dtype=float)
-    if loaded.shape != unloaded.shape or loaded.ndim != 1 or not current > 0:
-        raise spice.SpiceError("output resistance needs two tables of one shape and a positive current")
-    if not (np.all(np.isfinite(loaded)) and np.all(np.isfinite(unloaded))):
-        raise spice.SpiceError("ladder table holds NaN or infinity")
-    resistance = (unloaded - loaded) / current
+    if loaded.shape != unloaded.shape or loaded.ndim != 1 or not load > 0:
+        raise spice.SpiceError("output resistance needs two tables of one shape and a positive load")
+    if not (np.all(np.isfinite(loaded)) and np.all(np.isfinite(unloaded))) or np.any(loaded <= 0):
+        raise spice.SpiceError("ladder table holds a level that is not a positive number")
+    resistance = load * (unloaded - loaded) / loaded
     if np.any(resistance <= 0):
-        raise spice.SpiceError("drawing current out of the ladder did not lower it at every code")
+        raise spice.SpiceError("the load did not lower the ladder's output at every code")
     return resistance
 
 
