@@ -1154,10 +1154,47 @@ The table below lists them.
        DRAM's DQS and the strobe path together)
 
 The delay table agrees with the full sweep of the dly bench within 0.58 ps at ss and 0.48 ps at ff
-(``make delay-table-check``), and takes about 110 CPU s a corner. The model bench's block runs took 307,
-290 and 291 CPU s of ngspice at tt, ss and ff in ``make model-cases`` (beside two lane runs on the
-machine), and the link about 5 CPU s. The figures below are from those runs
-(schematic).
+(``make delay-table-check``), and takes about 110 CPU s a corner. The receiver against trim code, the
+strobe path run and the slicer offset search are shortened forms of earlier runs. ``make model-runs-check``
+runs each beside its full form at one corner (all sixteen trim codes through the ladder with the whole
+delay line as load, the path with its ladder, the search over 50 mV in eleven trials) and fails when a
+difference exceeds its tolerance. The table below gives the largest differences, short form less full
+form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Difference
+     - tt
+     - ss
+     - ff
+     - Tolerance
+   * - Strobe table entry, largest of both edges and all codes (ps)
+     - -0.89
+     - 0.35
+     - 1.10
+     - 2
+   * - Receiver bias start-up (ps)
+     - 0.09
+     - 0.05
+     - -0.11
+     - 5
+   * - Slicer offset, rise / fall (mV)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0.1
+   * - Smallest resolved overdrive
+     - equal
+     - equal
+     - equal
+     - equal
+
+With the shortened forms the model bench's block runs took 228, 197 and 221 CPU s of ngspice at tt, ss
+and ff, one corner at a time beside other work on the machine. The same bench took 366 CPU s at tt in that
+sitting before the shortening, of which the receiver against trim code took 142 s (now 11 s). The link
+takes about 5 CPU s. The figures below are from ``make model-cases`` on the full forms (307, 290 and 291 CPU
+s of ngspice, schematic).
 
 .. list-table::
    :header-rows: 1
