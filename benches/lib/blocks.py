@@ -192,9 +192,9 @@ def ladder_tables(corner, folder):
 
 # Each sweep runs every code twice, the second time with LADDER_LOAD from the
 # output to ground, so that the loaded codes follow on from the others. A
-# separate loaded sweep needs its own operating point, and with a current
-# drawn source stepping failed there and the ladder run took 20 CPU s at ss
-# instead of 5.
+# separate loaded sweep needs an operating point of its own, where source
+# stepping failed with a current drawn, and the ladder run then took 20 CPU s
+# at ss instead of 5.
 
 def output_resistance(loaded, unloaded, load):
     """Resistance at each code from the drop that a load resistor to ground
@@ -417,9 +417,11 @@ def strobe_path(corner, folder, codes, trim, vref_code, ladder=None):
 # stays still. The DQS reference is the ladder's level at each code behind the
 # ladder's output resistance, both from the ladder run, with the ladder's own
 # decaps from the netlist. The ref pin is a gate and no ladder ripple is
-# measured here. TRIM_RUNS are simulated and the other codes fitted against
-# the reference level. The full form keeps the ladder and the whole line and
-# runs every code, and model_runs_check holds the two together.
+# measured here. The idle input stage sits on an off NMOS, which is why only
+# differences between trim codes are taken from these runs. TRIM_RUNS are
+# simulated and the other codes fitted against the reference level. The full
+# form keeps the ladder and the whole line and runs every code, and
+# model_runs_check holds the two together.
 
 def receiver_edges():
     return np.array(dqs_edges(RECEIVER_FIRST, RECEIVER_FIRST + (2 * RECEIVER_PAIRS - 1) * UI))
