@@ -1131,29 +1131,70 @@ The table below lists them.
    * - write_rise_v, write_fall_v
      - The driver at the found codes stepping into the channel and the DRAM pin (read, not yet used)
    * - vref_dq_v, vref_dqs_v
-     - One DC sweep of the ladder codes with the read levels on the pads
+     - One DC sweep of the ladder codes with the read levels on the pads, and a second with 10 Mohm from
+       each output to ground for the ladder's output resistance
    * - vref_wake_frac
      - Ladder output after en rises, as a fraction of its final value
    * - rx_bias_start_s
      - DQS receiver from bias_en to a valid output
    * - strobe_rise_s, strobe_fall_s
      - One run of the whole strobe path (receiver, delay line at code 0, strobe buffer, slicer load) and
-       the receiver alone at each trim code
+       the receiver alone at trim codes 0, 4, 8, 12 and 15, with the other codes from a cubic fit in the
+       DQS reference level. The receiver alone is loaded by the delay line's input stage held idle. In
+       both runs each reference is the ladder's level behind the ladder's output resistance and decaps
    * - dly_s
      - Six short runs of the delay line (coarse taps from chain-node crossings, fine spans at taps 0 and 30)
    * - slicer_offset_v, slicer_min_v
-     - Slicer pair, nominal, with its clocks from the strobe buffer. The offsets are found with the data
-       held over the run, one slicer after the other, and the resolution is scored with each slicer's
-       bits centred on the edges that its own clock makes
+     - Slicer pair, nominal, with its clocks from the strobe buffer. The offsets are found by bisection
+       over 12.5 mV either side of zero to a 49 uV bracket, with the data held over the run, one slicer
+       after the other, and the resolution is scored with each slicer's bits centred on the edges
+       that its own clock makes
    * - noise_v_rms, jitter_s_rms
      - Stated: 2 mV rms (four times the kT/C noise of the slicer's integrating nodes) and 5 ps rms (the
        DRAM's DQS and the strobe path together)
 
 The delay table agrees with the full sweep of the dly bench within 0.58 ps at ss and 0.48 ps at ff
-(``make delay-table-check``), and takes about 110 CPU s a corner. The model bench's block runs took 307,
-290 and 291 CPU s of ngspice at tt, ss and ff in ``make model-cases`` (beside two lane runs on the
-machine), and the link about 5 CPU s. The figures below are from those runs
-(schematic).
+(``make delay-table-check``), and takes about 110 CPU s a corner. The receiver against trim code, the
+strobe path run and the slicer offset search are shortened forms of earlier runs. ``make model-runs-check``
+runs each beside its full form at one corner (all sixteen trim codes through the ladder with the whole
+delay line as load, the path with its ladder, the search over 50 mV in eleven trials) and fails when a
+difference exceeds its tolerance. The table below gives the largest differences, short form less full
+form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Difference
+     - tt
+     - ss
+     - ff
+     - Tolerance
+   * - Strobe table entry, largest of both edges and all codes (ps)
+     - -0.89
+     - 0.35
+     - 1.10
+     - 2
+   * - Receiver bias start-up (ps)
+     - 0.09
+     - 0.05
+     - -0.11
+     - 5
+   * - Slicer offset, rise / fall (mV)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0.1
+   * - Smallest resolved overdrive
+     - equal
+     - equal
+     - equal
+     - equal
+
+With the shortened forms the model bench's block runs took 228, 197 and 221 CPU s of ngspice at tt, ss
+and ff, one corner at a time beside other work on the machine. The same bench took 366 CPU s at tt in that
+sitting before the shortening, of which the receiver against trim code took 142 s (now 11 s). The link
+takes about 5 CPU s. The figures below are from ``make model-cases`` on the full forms (307, 290 and 291 CPU
+s of ngspice, schematic).
 
 .. list-table::
    :header-rows: 1

@@ -41,6 +41,9 @@ RECEIVER_FIRST = 0.2e-9
 RECEIVER_PAIRS = 3
 RECEIVER_TAIL  = 1.0e-9
 TRIM_CODES     = 16
+TRIM_RUNS      = (0, 4, 8, 12, 15)  # codes simulated, the rest fitted
+TRIM_DEGREE    = 3
+LADDER_LOAD    = 10e6               # on each output in turn, for its resistance
 
 # Vref wake, at the taps nearest 0.75 VDDQ and the middle of the trim
 WAKE_CODE    = 35
@@ -51,9 +54,8 @@ WAKE_WINDOW  = 1.5e-6
 WAKE_SETTLED = 1e-3
 
 # Slicer searches
-TRIAL_SPAN      = 0.05
-TRIAL_STEPS     = 11
-TRIAL_STOP      = 3.1e-9
+TRIAL_SEARCH    = (0.0125, 9, 3.1e-9)   # span, steps, stop
+TRIAL_FULL      = (0.05, 11, 3.1e-9)
 LEVEL_TOP       = 40e-3
 LEVEL_STEPS     = 31        # three to an octave, down to 40 uV
 LEVEL_EDGE      = 20e-12
@@ -158,12 +160,14 @@ def ladder_deck(corner, middle):
         "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 en vref vref_dqs vddq 0 vref_ladder",
         "Cvref vref 0 20f",
         "Cvrefs vref_dqs 0 20f",
+        f"Bloaddq vref 0 I = v(vref) / {LADDER_LOAD:g} * u(v(code) - 63.5)",
+        f"Bloaddqs vref_dqs 0 I = v(vref_dqs) / {LADDER_LOAD:g} * u(v(trim) - 15.5)",
         "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
         ".control",
         *OUTPUT_SETTINGS,
-        "dc vcode 0 63 1",
+        "dc vcode 0 127 1",
         "wrdata ladder_dq.txt v(vref)",
-        "dc vtrim 0 15 1",
+        "dc vtrim 0 31 1",
         "wrdata ladder_dqs.txt v(vref_dqs)",
         "quit",
         ".endc",
@@ -173,16 +177,38 @@ def ladder_deck(corner, middle):
 
 
 def ladder_tables(corner, folder):
-    """Both ladders against code with en high."""
+    """Both ladders against code with en high, and their output resistance."""
     spice.run(ladder_deck(corner, VREF_SHARE * corner["vddq"]), folder, "ladder")
     tables = {}
     for name, output, count in (("dq", "v(vref)", 64), ("dqs", "v(vref_dqs)", 16)):
         wave = measure.read_wrdata(folder / f"ladder_{name}.txt")
         codes = next(iter(wave.values()))
-        if codes.size != count or np.any(np.abs(codes - np.arange(count)) > 1e-6):
-            raise spice.SpiceError(f"ladder run gave {codes.size} of {count} {name} codes")
-        tables[f"vref_{name}_v"] = wave[output]
+        if codes.size != 2 * count or np.any(np.abs(codes - np.arange(2 * count)) > 1e-6):
+            raise spice.SpiceError(f"ladder run gave {codes.size} of {2 * count} {name} codes")
+        tables[f"vref_{name}_v"] = wave[output][:count]
+        tables[f"vref_{name}_ohm"] = output_resistance(wave[output][count:], wave[output][:count], LADDER_LOAD)
     return tables
+
+
+# Each sweep runs every code twice, the second time with LADDER_LOAD from the
+# output to ground, so that the loaded codes follow on from the others. A
+# separate loaded sweep needs an operating point of its own, where source
+# stepping failed with a current drawn, and the ladder run then took 20 CPU s
+# at ss instead of 5.
+
+def output_resistance(loaded, unloaded, load):
+    """Resistance at each code from the drop that a load resistor to ground
+    makes at the output."""
+    loaded = np.asarray(loaded, dtype=float)
+    unloaded = np.asarray(unloaded, dtype=float)
+    if loaded.shape != unloaded.shape or loaded.ndim != 1 or not load > 0:
+        raise spice.SpiceError("output resistance needs two tables of one shape and a positive load")
+    if not (np.all(np.isfinite(loaded)) and np.all(np.isfinite(unloaded))) or np.any(loaded <= 0):
+        raise spice.SpiceError("ladder table holds a level that is not a positive number")
+    resistance = load * (unloaded - loaded) / loaded
+    if np.any(resistance <= 0):
+        raise spice.SpiceError("the load did not lower the ladder's output at every code")
+    return resistance
 
 
 def nearest(table, level):
@@ -277,11 +303,14 @@ def write_steps(corner, folder, codes):
 # ------------------------------------------------------------------------------
 # Read strobe path
 # ------------------------------------------------------------------------------
-# A whole strobe path run costs about 30 CPU seconds, so it runs once, at the
+# A whole strobe path run costs 20 to 30 CPU seconds, so it runs once, at the
 # trim code nearest the middle of the read levels, with the receiver's bias
 # start-up at its head. The trim moves only the receiver's switching point, so
-# the other codes come from runs of the receiver alone, its delay line held
-# idle as its load, and enter as differences against that code.
+# the other codes come from runs of the receiver alone and enter as
+# differences against that code. The run leaves the Vref ladder out and holds
+# both references at the ladder run's levels behind its output resistance and
+# decaps, because every reference pin in it is a gate and no ladder ripple is
+# measured. That takes about a third off the run.
 
 def dqs_front():
     """DQS pad with its driver in ODT, its wire and the DRAM through the
@@ -301,24 +330,37 @@ def dqs_edges(first, stop):
     return list(first + UI * np.arange(int(np.floor((stop - first) / UI + 1e-6)) + 1))
 
 
-def path_deck(corner, codes, trim, vref_code):
+SLICE_RX = ["dqs_rx", "rx_en", "rc0", "rc1", "rc2", "rc3", "rc4", "rf0", "rf1", "rf2", "v0", "v1", "v2", "v3", "v4",
+            "v5", "t0", "t1", "t2", "t3", "vref_en", "sclk", "sclkb", "vref", "vref_dqs", "vdd", "0", "vddq", "0"]
+
+
+def path_deck(corner, codes, trim, vref_code, ladder):
+    """The whole strobe path. With the ladder run's tables the slice_rx level
+    goes in without its ladder, and both references are held at the ladder's
+    levels behind its output resistance and decaps; without them the level
+    goes in whole (full form)."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     stop = BIAS_AT + BIAS_RUN
     lines = preamble(corner, "* read strobe path and DQS receiver bias start-up")
     lines += supplies(corner)
-    setting = (driver_setting(codes, 0, 1) + [("d", 0)]
-               + code_bits("v", vref_code, 6) + code_bits("t", trim, 4)
-               + code_bits("rc", 0, 5) + code_bits("rf", 0, 3) + [("vref_en", 1), ("rx_en", 1)])
-    lines += held(vdd, setting)
+    setting = driver_setting(codes, 0, 1) + [("d", 0)] + code_bits("rc", 0, 5) + code_bits("rf", 0, 3)
+    if ladder is None:
+        setting += code_bits("v", vref_code, 6) + code_bits("t", trim, 4) + [("vref_en", 1)]
+    lines += held(vdd, setting + [("rx_en", 1)])
     lines += stimulus.logic("bias", "rx_bias_en", [(BIAS_AT, 1)], 0, vdd)
     lines += stimulus.held("dqin", "dq_in", VREF_SHARE * vddq, 20)
     lines += dqs_front()
-    lines += [
-        "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs",
-        "Xrx dqs_rx rx_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en"
-        " sclk sclkb vref vref_dqs vdd 0 vddq 0 slice_rx",
-        steps_pwl("dram", "src", dqs_edges(DQS_FIRST, stop - PATH_TAIL), vddq),
-    ]
+    lines.append("Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd 0 slice_inputs")
+    if ladder is None:
+        lines.append("Xrx " + " ".join(SLICE_RX) + " slice_rx")
+    else:
+        level = (code_search.ROOT / "cells/slice_rx.spice").read_text()
+        lines += flattened(level, "slice_rx", SLICE_RX, "vref_ladder", "rx")
+        for name, output, code in (("dq", "vref", vref_code), ("dqs", "vref_dqs", trim)):
+            lines += stimulus.held(f"{name}ref", output, ladder[f"vref_{name}_v"][code],
+                                   ladder[f"vref_{name}_ohm"][code])
+            lines += ladder_decaps(corner["netlist"], output)
+    lines.append(steps_pwl("dram", "src", dqs_edges(DQS_FIRST, stop - PATH_TAIL), vddq))
     probes = ["v(rx_bias_en)", "v(dqs_in)", "v(vref_dqs)", "v(dqs_rx)", "v(sclk)", "v(sclkb)"]
     return finish(lines + transient("2p", stop, probes, "path.txt"))
 
@@ -330,13 +372,13 @@ def last_delays(sources, outputs, count):
     return float(np.mean(blockmeas.paired_delays(sources[-count:], outputs[-count:])))
 
 
-def strobe_path(corner, folder, codes, trim, vref_code):
+def strobe_path(corner, folder, codes, trim, vref_code, ladder=None):
     """Strobe delays at one trim code, the receiver's share of them, and the
     time from bias_en to the first DQS edge from which every receiver output
     edge has its settled delay. Edges come every UI, so that time is an
     upper bound within one UI."""
     vdd = corner["vdd"]
-    spice.run(path_deck(corner, codes, trim, vref_code), folder, "path")
+    spice.run(path_deck(corner, codes, trim, vref_code, ladder), folder, "path")
     wave = measure.read_wrdata(folder / "path.txt")
     t = wave["time"]
     start = measure.crossings(t, wave["v(rx_bias_en)"], 0.5 * vdd, "rise")
@@ -367,41 +409,161 @@ def strobe_path(corner, folder, codes, trim, vref_code):
     return result
 
 
-def receiver_deck(corner, codes, vref_code, nodesets):
+# ------------------------------------------------------------------------------
+# Receiver alone, against trim code
+# ------------------------------------------------------------------------------
+# The receiver's load is the delay line's input stage, held idle. That stage is
+# all of the line that dqs_rx drives, and with en low the rest of the line
+# stays still. The DQS reference is the ladder's level at each code behind the
+# ladder's output resistance, both from the ladder run, with the ladder's own
+# decaps from the netlist. The ref pin is a gate and no ladder ripple is
+# measured here. The idle input stage sits on an off NMOS, which is why only
+# differences between trim codes are taken from these runs. TRIM_RUNS are
+# simulated and the other codes fitted against the reference level. The full
+# form keeps the ladder and the whole line and runs every code, and
+# model_runs_check holds the two together.
+
+def receiver_edges():
+    return np.array(dqs_edges(RECEIVER_FIRST, RECEIVER_FIRST + (2 * RECEIVER_PAIRS - 1) * UI))
+
+
+def receiver_head(corner, codes, title, setting, nodesets):
     vdd, vddq = corner["vdd"], corner["vddq"]
-    edges = dqs_edges(RECEIVER_FIRST, RECEIVER_FIRST + (2 * RECEIVER_PAIRS - 1) * UI)
     first_point = "" if nodesets else code_search.FIRST_POINT
-    lines = preamble(corner, "* DQS receiver delay against trim code", first_point=first_point)
+    lines = preamble(corner, title, first_point=first_point)
     lines += supplies(corner)
-    setting = (driver_setting(codes, 0, 1) + [("d", 0)] + code_bits("v", vref_code, 6) + code_bits("t", 0, 4)
-               + code_bits("rc", 0, 5) + code_bits("rf", 0, 3)
-               + [("vref_en", 1), ("rx_en", 1), ("rx_bias_en", 1), ("line_en", 0)])
+    setting = (driver_setting(codes, 0, 1) + [("d", 0)] + setting
+               + [("rx_en", 1), ("rx_bias_en", 1), ("line_en", 0)])
     lines += held(vdd, setting)
     lines += dqs_front()
-    lines += [
+    return lines + [
         "Xrcv dqs_in vref_dqs rx_bias_en rx_en dqs_rx vdd 0 dqs_receiver",
         "Cdqsrx dqs_rx 0 8f",
-        "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en vref vref_dqs vddq 0 vref_ladder",
-        "Cvref vref 0 20f",
         "Cvrefs vref_dqs 0 20f",
-        # The delay line loads the receiver with en low, so that its chain
-        # stays still. Its input gates then sit on an off NMOS, which is why
-        # only differences between trim codes are taken from this run.
-        "Xdly dqs_rx line_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 strobe vdd 0 delay_line",
-        "Cstrobe strobe 0 8f",
-        steps_pwl("dram", "src", edges, vddq),
+        steps_pwl("dram", "src", list(receiver_edges()), vddq),
     ]
-    lines += [f".nodeset v({node})={volts:.8g}" for node, volts in nodesets.items()]
+
+
+def receiver_control(lines, nodesets, changes):
+    """An operating point when no nodesets are given, else one transient for
+    each (trim, alter lines) of changes."""
+    lines = lines + [f".nodeset v({node})={volts:.8g}" for node, volts in nodesets.items()]
     if not nodesets:
         return finish(lines + [".control", "op", "print all > operating_point.txt", "quit", ".endc", ".end"])
 
-    stop = edges[-1] + RECEIVER_TAIL
+    stop = receiver_edges()[-1] + RECEIVER_TAIL
     lines += [".save v(dqs_rx)", ".control", *OUTPUT_SETTINGS]
-    for trim in range(TRIM_CODES):
-        for name, level in code_bits("t", trim, 4):
-            lines.append(f"alter v{name} dc = {vdd * level:.6g}")
-        lines += [f"tran 2p {stop:.6e} 0 25p", f"wrdata receiver_{trim}.txt v(dqs_rx)", "destroy all"]
+    for trim, alters in changes:
+        lines += alters + [f"tran 2p {stop:.6e} 0 25p", f"wrdata receiver_{trim}.txt v(dqs_rx)", "destroy all"]
     return finish(lines + ["quit", ".endc", ".end"])
+
+
+def receiver_deck(corner, codes, reference, nodesets):
+    """Short form. reference maps each trim code run to its (level, ohm), and
+    the first code seeds the operating point."""
+    trims = sorted(reference)
+    level, ohm = reference[trims[0]]
+    lines = receiver_head(corner, codes, "* DQS receiver delay against the DQS reference", [], nodesets)
+    lines += stimulus.held("dqsref", "vref_dqs", level, ohm)
+    lines += ladder_decaps(corner["netlist"])
+    lines.append("Xline dqs_rx line_en line_p line_n vdd 0 delay_input")
+    changes = [(trim, [f"alter vdqsref dc = {reference[trim][0]:.6g}", f"alter rdqsref = {reference[trim][1]:g}"])
+               for trim in trims]
+    return receiver_control(lines, nodesets, changes)
+
+
+def receiver_full_deck(corner, codes, vref_code, nodesets):
+    """Full form, the ladder and the whole delay line, every trim code."""
+    vdd = corner["vdd"]
+    setting = (code_bits("v", vref_code, 6) + code_bits("t", 0, 4) + code_bits("rc", 0, 5) + code_bits("rf", 0, 3)
+               + [("vref_en", 1)])
+    lines = receiver_head(corner, codes, "* DQS receiver delay against trim code", setting, nodesets)
+    lines += [
+        "Xlad v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en vref vref_dqs vddq 0 vref_ladder",
+        "Cvref vref 0 20f",
+        "Xdly dqs_rx line_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 strobe vdd 0 delay_line",
+        "Cstrobe strobe 0 8f",
+    ]
+    changes = [(trim, [f"alter v{name} dc = {vdd * level:.6g}" for name, level in code_bits("t", trim, 4)])
+               for trim in range(TRIM_CODES)]
+    return receiver_control(lines, nodesets, changes)
+
+
+def ladder_decaps(netlist, output="vref_dqs"):
+    """Capacitors of vref_ladder on output (vref or vref_dqs) in the netlist,
+    as deck lines with the ladder's rails on the deck's."""
+    rails = {output: output, "vddq": "vddq", "vssq": "0"}
+    lines = []
+    for words in subckt(Path(netlist).read_text(), "vref_ladder")[1]:
+        name = words[0].lower()
+        if name.startswith("c"):
+            nodes = words[1:3]
+        elif name.startswith("x") and len(words) >= 4 and words[3].lower().startswith("cap_"):
+            nodes = words[1:3]
+        else:
+            continue
+        nodes = [node.lower() for node in nodes]
+        if output not in nodes:
+            continue
+        if not all(node in rails for node in nodes):
+            raise spice.SpiceError(f"ladder capacitor {words[0]} reaches {nodes} inside the ladder")
+        lines.append(" ".join([words[0]] + [rails[node] for node in nodes] + words[3:]))
+    if not lines:
+        raise spice.SpiceError(f"no capacitor of vref_ladder on {output} in the netlist")
+    return lines
+
+
+def flattened(text, name, connections, dropped, prefix):
+    """Elements of subcircuit name as deck lines, its ports on connections,
+    its inner nets and element names prefixed, and its instances of the
+    subcircuit dropped left out. Exactly one such instance must be there."""
+    ports, body = subckt(text, name)
+    if len(connections) != len(ports):
+        raise spice.SpiceError(f"{name} has {len(ports)} ports, not {len(connections)}")
+    nets = dict(zip(ports, connections))
+    lines, left_out = [], 0
+    for words in body:
+        kind = words[0][0].lower()
+        if kind == "x":
+            plain = [index for index, word in enumerate(words) if "=" not in word]
+            nodes, model, rest = words[1:plain[-1]], [words[plain[-1]]], words[plain[-1] + 1:]
+            if model[0].lower() == dropped:
+                left_out += 1
+                continue
+        elif kind in "rcl" and len(words) >= 4:
+            nodes, model, rest = words[1:3], [], words[3:]
+        else:
+            raise spice.SpiceError(f"{name}: element {words[0]} is of no kind this deck takes")
+        mapped = [nets.get(node.lower(), node if node == "0" else f"{prefix}_{node.lower()}") for node in nodes]
+        lines.append(" ".join([f"{words[0][0]}{prefix}_{words[0][1:]}"] + mapped + model + rest))
+    if left_out != 1:
+        raise spice.SpiceError(f"{name} holds {left_out} instances of {dropped}, not one")
+    return lines
+
+
+def subckt(text, name):
+    """Ports and element lines of one subcircuit, split into words, with
+    continuations joined."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split("$")[0].split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    inside, ports, body = False, None, []
+    for line in joined:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside, ports = True, [word.lower() for word in words[2:]]
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside:
+            body.append(words)
+    if ports is None or inside:
+        raise spice.SpiceError(f"no whole subcircuit {name} in the netlist")
+    return ports, body
 
 
 def operating_point(path):
@@ -421,24 +583,58 @@ def operating_point(path):
     return nodes
 
 
-def receiver_delays(corner, folder, codes, vref_code):
-    """Source edge to receiver output of the last rise and fall, against trim.
+def seeded_runs(deck, folder, name):
+    """An operating point, then the runs seeded from it as nodesets, because
+    one found by source stepping costs as much as the transient after it."""
+    spice.run(deck({}), folder, f"{name}_op")
+    spice.run(deck(operating_point(Path(folder) / "operating_point.txt")), folder, name)
 
-    An operating point at trim 0 seeds every later one as nodesets, because
-    one found by source stepping costs as much as the transient after it.
-    """
-    vdd = corner["vdd"]
-    spice.run(receiver_deck(corner, codes, vref_code, {}), folder, "receiver_op")
-    nodesets = operating_point(folder / "operating_point.txt")
-    spice.run(receiver_deck(corner, codes, vref_code, nodesets), folder, "receiver")
-    edges = np.array(dqs_edges(RECEIVER_FIRST, RECEIVER_FIRST + (2 * RECEIVER_PAIRS - 1) * UI))
+
+def receiver_table(folder, vdd, trims):
+    """Source edge to receiver output of the last rise and fall at each trim."""
+    edges = receiver_edges()
     rise, fall = [], []
-    for trim in range(TRIM_CODES):
-        wave = measure.read_wrdata(folder / f"receiver_{trim}.txt")
+    for trim in trims:
+        wave = measure.read_wrdata(Path(folder) / f"receiver_{trim}.txt")
         t, out = wave["time"], wave["v(dqs_rx)"]
         rise.append(blockmeas.paired_delays(edges[0::2], measure.crossings(t, out, 0.5 * vdd, "rise"))[-1])
         fall.append(blockmeas.paired_delays(edges[1::2], measure.crossings(t, out, 0.5 * vdd, "fall"))[-1])
     return {"rise": np.array(rise), "fall": np.array(fall)}
+
+
+def trim_fit(levels, runs, delays, degree):
+    """Delay at every code from the codes run, a least-squares polynomial of
+    the given degree in the reference level."""
+    levels = np.asarray(levels, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    runs = [int(trim) for trim in runs]
+    if levels.ndim != 1 or not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise ValueError("reference levels must be finite and rise strictly with code")
+    if not runs or sorted(set(runs)) != runs or runs[0] < 0 or runs[-1] >= levels.size:
+        raise ValueError(f"codes run {runs} must rise strictly within 0..{levels.size - 1}")
+    if delays.shape != (len(runs),) or not np.all(np.isfinite(delays)):
+        raise ValueError(f"need one finite delay for each of {len(runs)} codes run")
+    if len(runs) <= degree:
+        raise ValueError(f"{len(runs)} codes cannot fix a polynomial of degree {degree} with one to spare")
+    centre = levels[runs].mean()
+    span = levels[runs[-1]] - levels[runs[0]]
+    coefficients = np.polyfit((levels[runs] - centre) / span, delays, degree)
+    return np.polyval(coefficients, (levels - centre) / span)
+
+
+def receiver_delays(corner, folder, codes, ladder):
+    """Short form: the receiver's delays at TRIM_RUNS, fitted to every code."""
+    levels, ohms = ladder["vref_dqs_v"], ladder["vref_dqs_ohm"]
+    reference = {trim: (levels[trim], ohms[trim]) for trim in TRIM_RUNS}
+    seeded_runs(lambda nodesets: receiver_deck(corner, codes, reference, nodesets), folder, "receiver")
+    runs = receiver_table(folder, corner["vdd"], TRIM_RUNS)
+    return {edge: trim_fit(levels, TRIM_RUNS, runs[edge], TRIM_DEGREE) for edge in ("rise", "fall")}
+
+
+def receiver_full(corner, folder, codes, vref_code):
+    """Full form: every trim code through the ladder, the whole line as load."""
+    seeded_runs(lambda nodesets: receiver_full_deck(corner, codes, vref_code, nodesets), folder, "receiver_full")
+    return receiver_table(folder, corner["vdd"], range(TRIM_CODES))
 
 
 def strobe_tables(strobe, receiver, trim):
@@ -502,6 +698,12 @@ def vref_wake(corner, folder, vref_code, trim, middle):
 # Each slicer is searched and scored on the edges its own clock has, one slicer
 # after the other, so that a clkb in the wrong phase still gives figures that
 # the link model can judge.
+#
+# The search spans 12.5 mV either side of zero, several times the nominal
+# offsets, and an offset beyond it leaves no bracket and fails. Its nine trials
+# end on the same 49 uV bracket as the full form's eleven over 50 mV. Each trial
+# keeps three decisions of each slicer, because with two the first decision
+# after the operating point still moved the fall slicer's offset by 1 mV at ss.
 
 SLICERS = (("rise", "v(sclk)"), ("fall", "v(sclkb)"))
 
@@ -534,10 +736,12 @@ def slicer_deck(corner, trial, stair):
     return lines
 
 
-def offset_deck(corner):
+def offset_deck(corner, search):
     """Bisection of each slicer's trip point with the data level held over
     the whole run, so that every decision sees it wherever its clock edge
-    falls. The first trial also writes both clocks."""
+    falls. The first trial also writes both clocks. search is the span
+    either side of zero, the number of trials and the stop of each."""
+    span, steps, stop = search
     lines = slicer_deck(corner, 0.0, [(0.0, 0.0)])
     # The search's vectors are made before any analysis, so that they sit in
     # the const plot and outlive destroy all.
@@ -545,14 +749,14 @@ def offset_deck(corner):
               "let up = 0"]
     for slicer, _ in SLICERS:
         lines += [
-            f"let const.low = {-TRIAL_SPAN}",
-            f"let const.high = {TRIAL_SPAN}",
+            f"let const.low = {-span}",
+            f"let const.high = {span}",
             "let const.step = 0",
-            f"while const.step < {TRIAL_STEPS}",
+            f"while const.step < {steps}",
             "let const.mid = (const.low + const.high) / 2",
             "alterparam trial = $&const.mid",
             "reset",
-            f"tran 5p {TRIAL_STOP:.6e}",
+            f"tran 5p {stop:.6e}",
         ]
         if slicer == SLICERS[0][0]:
             lines += ["if const.step eq 0", "wrdata clocks.txt v(sclk) v(sclkb)", "end"]
@@ -643,11 +847,11 @@ def resolved_levels(t, clock, captured, vdd, cycles):
     return bits[scored] == expected[scored]
 
 
-def slicer(corner, folder):
+def slicer(corner, folder, search=TRIAL_SEARCH):
     """Systematic offset of each slicer and the smallest overdrive both
     resolve in time for the rx_gear flops."""
     vdd = corner["vdd"]
-    log = spice.run(offset_deck(corner), folder, "slicer_offset")
+    log = spice.run(offset_deck(corner, search), folder, "slicer_offset")
     trips = [blockmeas.trip_point(trials(log, slicer)) for slicer, _ in SLICERS]
     phases = clock_phases(folder / "clocks.txt", vdd)
 
