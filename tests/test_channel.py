@@ -238,11 +238,19 @@ def test_netlist_writer_known_answer(tmp_path):
     channel_check.simulate(tmp_path / "run", path)
     frequency, s11, s21, s12, s22 = channel_check.s_parameters(
         channel_check.read_table(tmp_path / "run" / "sparam.txt", 9))
-    expected = (channel_fit.fit_response(POLES, RESIDUES, frequency)
-                * np.exp(-2j * np.pi * frequency * channel_fit.DELAY_S))
-    assert np.max(np.abs(s21 - expected)) < 1e-6
-    assert np.max(np.abs(s12 - expected)) < 1e-6
-    assert np.max(np.abs(s11)) < 1e-9 and np.max(np.abs(s22)) < 1e-9
+    # the matched two-port and the T line, with half the DC resistance at each end
+    gain = (channel_fit.fit_response(POLES, RESIDUES, frequency)
+            * np.exp(-2j * np.pi * frequency * channel_fit.DELAY_S))
+    z0 = channel_fit.Z_REF_OHM
+    matched = np.array([[(1 + gain ** 2) / (2 * gain), z0 * (1 - gain ** 2) / (2 * gain)],
+                        [(1 - gain ** 2) / (2 * gain * z0), (1 + gain ** 2) / (2 * gain)]])
+    one, zero = np.ones_like(gain), np.zeros_like(gain)
+    end = np.array([[one, 0.5 * channel_fit.dc_resistance() * one], [zero, one]])
+    expected = channel_fit.s_from_abcd(channel_fit.cascade([end, matched, end]))
+    for simulated, known in zip((s11, s21, s12, s22), expected):
+        assert np.max(np.abs(simulated - known)) < 1e-6
+    assert 0.5 < channel_fit.dc_resistance() < 2.0
+    assert np.max(np.abs(s11)) > 1e-3
 
 
 def test_fit_problems_caught():
