@@ -21,6 +21,7 @@ import measure     # noqa: E402
 import replay      # noqa: E402
 import spice       # noqa: E402
 import stimulus    # noqa: E402
+import write_trace # noqa: E402
 from code_search import (CLOCK, CLOCK_START, DRAM_VREF_SHARE, SLEW, code_bits,  # noqa: E402
                          preamble, write_dq_phase, write_strobe_delay)
 
@@ -28,11 +29,11 @@ WORD_PERIOD = 8 * CLOCK        # ck125
 RATES = {"2g": (500e-12, 0), "1g": (1e-9, 1)}   # UI, half_rate
 
 DECKS = 2                      # lane decks running at once at each corner
-WRITE_SKIP = 2
 COMPARED = 127
 HALVES = ("a", "b")
 HALF_FIRST = (0, 64)           # first pattern bit of each half
 HALF_BITS = (64, 63)           # pattern bits compared in each half
+WRITE_WORDS = 4                # words of each traced write
 TRAILING_BITS = 2              # read bits sent past the compared ones, PRBS7 continued
 
 
@@ -65,22 +66,22 @@ def supplies(corner):
 # deck holds the slice levels that its bits pass through and those that load
 # its nets, and a logic stand-in holds every input of a level left out. The
 # 127-bit pattern goes in two bursts of 64 and 63 bits, each in its own deck.
-# A short record run of this lane's DQ driver gives the die-side currents that
-# the other eight lanes replay, in the write and in the read alike.
+# A write deck is one whole write of the Verilated logic. A short record run
+# of this lane's DQ driver gives the die-side currents that the other eight
+# lanes replay, in the write and in the read alike.
 
-CAPTURE_START = 20e-9
 READ_FIRST_BIT = 6e-9
-WORD_DELAY = 300e-12
-GEAR_CLOCK_TO_D = 185e-12
+LAUNCH_CLOCK_TO_D = 185e-12
+LEAD_CYCLES = 1
+WRITE_TAIL = 2.5e-9
+RESET_RELEASE = 4e-9
 REPLAY_TOLERANCE = 30e-6
 REPLAY_LANES = 8
-COMPARE_START = 22e-9
-STROBE_START = 12e-9
 SLICE_PROBES = ["i(vm_vdd)", "i(vm_vdd_dqs)", "i(vm_vddq)", "i(vm_vssq)", "i(vm_vddq_dq)",
                 "i(vm_vssq_dq)", "i(vm_vddq_dqs)", "i(vm_vssq_dqs)", "i(vm_return)",
                 "v(vdd)", "v(vddq_die)", "v(vssq_die)"]
 WRITE_PROBES = ["v(dq_far)", "v(dqs_far)", "v(dram_dq_src)", "i(vdram_dq)", "v(dram_dqs_src)",
-                "i(vdram_dqs)"] + SLICE_PROBES
+                "i(vdram_dqs)", "v(dq_oe)", "v(dq_odt)"] + SLICE_PROBES
 READ_PROBES = ["v(dq)", "v(dqs)", "v(dq_in)", "v(vref)", "v(sclk)", "v(sclkb)", "v(q_rise)", "v(q_fall)",
                "v(rise_d)", "v(fall_d)", "v(rise_new)", "v(fall_new)", "i(vm_vddq_dq)", "@brep_vddq[i]", "v(vddq_die)", "v(vssq_die)"]
 RECORD_PROBES = ["i(vm_vddq_dq)", "i(vm_vssq_dq)"]
@@ -90,7 +91,10 @@ def ports(prefix, width):
 
 
 # Slice levels as the lane decks place them
-TX_LEVEL = ("Xtx ck125 ck250 ck500 ck1g rst_n half_rate " + ports("word_", 16)
+ENABLES = write_trace.ENABLES
+LAUNCH_NEXT = ports("d_next_", 8) + " " + " ".join(f"{name}_next" for name in ENABLES)
+LAUNCH_LEVEL = f"Xlaunch ck125 ck250 {LAUNCH_NEXT} {ports('d_', 8)} {' '.join(ENABLES)} vdd_sl 0 slice_launch"
+TX_LEVEL = ("Xtx ck250 ck500 ck1g rst_n half_rate " + ports("d_", 8)
             + f" tx_en {ports('tc', 5)} {ports('tf', 3)} ser_q dqs_tx vdd_sl 0 vdd_dqs_sl slice_tx")
 IO_LEVEL = (f"Xio ser_q dqs_tx dq_oe dq_odt dqs_oe dqs_odt slew0 slew1 {ports('pu', 6)} {ports('pd', 6)}"
             " dq dqs dq_in dqs_in vdd_sl 0 vddq_sl vssq_sl vddq_dq_sl vssq_dq_sl vdd_dqs_sl vddq_dqs_sl"
@@ -111,23 +115,11 @@ CHANNELS = [
 
 def configure(rate):
     """Module timing for one line rate."""
-    global UI, HALF_RATE, WRITE_END
+    global UI, HALF_RATE
     UI, HALF_RATE = RATES[rate]
-    # The write deck stops 1.5 ns after the last compared bit, which is just
-    # past the high-time and energy windows.
-    WRITE_END = CAPTURE_START + (WRITE_SKIP + HALF_BITS[0]) * UI + 1.5e-9
 
 
 configure("2g")
-
-
-def repeat():
-    """Serializer slots that carry one bit."""
-    return 1 + HALF_RATE
-
-
-def write_words():
-    return int(np.ceil(WRITE_END / (repeat() * WORD_PERIOD))) + 1
 
 
 def clocks(vdd):
@@ -139,23 +131,56 @@ def clocks(vdd):
     return lines
 
 
-def pattern(first_bit, count):
-    """count bits of the PRBS7 stream from first_bit on."""
-    return measure.prbs7(first_bit + count)[first_bit:]
+# ------------------------------------------------------------------------------
+# Writes of the Verilated logic
+# ------------------------------------------------------------------------------
+
+IDLE = {"tx_en": 0, "dq_oe": 0, "dqs_oe": 0, "dq_odt": 1, "dqs_odt": 1}
 
 
-def words(vdd, first_bit):
-    """The logic's 16-bit words, a PRBS7 stream from first_bit with word[0]
-    first. At half rate a word is held for two ck125 cycles."""
-    count = write_words()
-    stream = pattern(first_bit, 16 * count)
-    lines = ["* logic stand-in: words"]
-    for bit in range(16):
-        changes = [(CLOCK_START + WORD_DELAY + k * repeat() * WORD_PERIOD, int(stream[16 * k + bit]))
-                   for k in range(count)]
-        lines += stimulus.logic(f"w{bit}", f"word_{bit}", changes, 0, vdd)
-    lines += stimulus.logic("rst", "rst_n", [(6.0e-9, 1)], 0, vdd)
-    lines += stimulus.static("half", "half_rate", HALF_RATE, vdd)
+def write_frame(trace, index):
+    """Cycles of one traced write, counted from the trace's first cycle: the
+    deck's first, LEAD_CYCLES before the first enable change, and the one
+    after whose edge every enable is idle again. The deck stops WRITE_TAIL
+    after that edge."""
+    enables = trace["enables"]
+    cycles = len(enables["tx_en"])
+    idle = [all(enables[name][k] == level for name, level in IDLE.items()) for k in range(cycles)]
+    begin = trace["starts"][index] - trace["first_cycle"]
+    on = next((k for k in range(begin, cycles) if not idle[k]), None)
+    off = None if on is None else next((k for k in range(on, cycles) if idle[k]), None)
+    if off is None:
+        raise spice.SpiceError(f"write {index} of the trace never ends")
+    first = on - LEAD_CYCLES
+    if first < 0 or on == begin or not all(idle[first:on]) or np.any(trace["bytes"][2 * first:2 * on]):
+        raise spice.SpiceError(f"write {index} of the trace does not start from a quiet line")
+    stop = CLOCK_START + (off - first) * WORD_PERIOD + WRITE_TAIL
+    edges = int(np.ceil(stop / WORD_PERIOD)) + 1
+    if first + edges > cycles:
+        raise spice.SpiceError(f"the trace ends before write {index}'s deck")
+    return {"first": first, "on": on - first, "off": off - first, "edges": edges, "stop": stop}
+
+
+def flop_changes(values, period):
+    """D of a flop whose Q must follow values edge by edge: each value is
+    presented LAUNCH_CLOCK_TO_D after the edge ahead of the one that takes it,
+    as the logic's own flop would present it."""
+    return [(CLOCK_START + (edge - 1) * period + LAUNCH_CLOCK_TO_D, int(value))
+            for edge, value in enumerate(values) if edge > 0]
+
+
+def launch_sources(vdd, trace, frame):
+    """The logic's next values at tx_gear's byte flops and the enables' flops."""
+    first, edges = frame["first"], frame["edges"]
+    lines = ["* Verilated logic: next values at the launch flops"]
+    for name in ENABLES:
+        values = trace["enables"][name][first:first + edges]
+        lines += stimulus.logic(f"n_{name}", f"{name}_next", flop_changes(values, WORD_PERIOD), int(values[0]), vdd)
+    data = trace["bytes"][2 * first:2 * (first + edges)]
+    for bit in range(8):
+        values = (data >> bit) & 1
+        lines += stimulus.logic(f"n_d{bit}", f"d_next_{bit}", flop_changes(values, WORD_PERIOD / 2),
+                                int(values[0]), vdd)
     return lines
 
 
@@ -209,44 +234,28 @@ def finish(lines, stop, probes, output):
 # Record decks
 # ------------------------------------------------------------------------------
 
-def byte_changes(stream, bit):
-    """Changes of serializer input d[bit] as the gearbox presents bytes: the
-    first byte of word k on the ck250 edge 4 ns after the clk125 edge that
-    takes word k, each later byte 4 ns after the one before, each after the
-    gearbox's clock to d. At half rate a byte holds four bits, each twice."""
-    changes = []
-    per_byte = 8 // repeat()
-    for index in range(len(stream) // per_byte):
-        word, byte = divmod(index, 16 // per_byte)
-        edge = CLOCK_START + (repeat() * word + 1) * WORD_PERIOD + (byte + 1) * 4 * CLOCK
-        changes.append((edge + GEAR_CLOCK_TO_D, int(stream[per_byte * index + bit // repeat()])))
-    return changes
-
-
 RECORD_DRIVER = ("Xdrv ser_q oe odt slew0 slew1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq vdd_sl 0"
                  " vddq_dq_sl vssq_dq_sl driver")
 RECORD_PAD = ["Xpad dq vddq_sl vssq_sl pad_esd", "Xcap vddq_sl vssq_sl decap",
               "Xchdq dq dq_far channel", "Xdramdq dq_far dram_dq_src dram_pin"]
 
 
-def write_record_deck(corner, codes, stop, first_bit, output):
-    """DQ serializer and driver alone, fed the gearbox's bytes, for this lane's
-    die-side driver currents in the write."""
+def write_record_deck(corner, codes, trace, frame, output):
+    """DQ serializer and driver alone, with the write deck's launch flops and
+    logic, for this lane's die-side driver currents in the write."""
     vdd, vddq = corner["vdd"], corner["vddq"]
-    stream = pattern(first_bit, 16 * write_words())
     lines = preamble(corner, "* hush-strobe lane: DQ driver current record, write")
-    lines += supplies(corner) + clocks(vdd)
-    lines += ["* gearbox stand-in: bytes"]
-    for bit in range(8):
-        lines += stimulus.logic(f"d{bit}", f"d_{bit}", byte_changes(stream, bit), 0, vdd)
-    lines += ["* logic stand-in: modes and codes"]
-    lines += held_levels(vdd, drive_codes(codes) + [("oe", 1), ("odt", 0)])
+    lines += supplies(corner) + clocks(vdd) + launch_sources(vdd, trace, frame)
+    lines += ["* logic stand-in: codes"]
+    lines += held_levels(vdd, drive_codes(codes))
+    launch = LAUNCH_LEVEL.replace(" ".join(ENABLES), "tx_en oe dqs_oe odt dqs_odt")
     lines += [
+        launch,
         "Xser " + " ".join(f"d_{bit}" for bit in range(8)) + " ck250 ck500 ck1g ser_q vdd_sl 0 serializer",
         "Cserq ser_q 0 10f",
         RECORD_DRIVER,
     ] + RECORD_PAD + [dram.odt_source("dram_dq", "dram_dq_src", vddq)]
-    return finish(lines, stop, RECORD_PROBES, output)
+    return finish(lines, frame["stop"], RECORD_PROBES, output)
 
 
 def read_record_deck(corner, codes, burst, stop, output):
@@ -286,30 +295,26 @@ def replay_lines(record):
 # tx_gear, the serializer and the TX DQS line and keeps both drivers as the
 # termination, their data inputs held low.
 
-def write_deck(corner, codes, replays, stop, first_bit, output):
+def write_deck(corner, codes, trace, frame, replays, output):
     vdd, vddq = corner["vdd"], corner["vddq"]
-    lines = preamble(corner, "* hush-strobe lane: PRBS7 write", gear=True)
-    lines += supplies(corner) + clocks(vdd) + words(vdd, first_bit)
-    lines += ["* logic stand-in: modes and codes"]
+    lines = preamble(corner, "* hush-strobe lane: PRBS7 write")
+    lines += supplies(corner) + clocks(vdd) + launch_sources(vdd, trace, frame)
+    lines += ["* logic stand-in: rate, reset and codes"]
+    lines += stimulus.static("half", "half_rate", HALF_RATE, vdd)
+    lines += stimulus.logic("rst", "rst_n", [(RESET_RELEASE, 1)], 0, vdd)
     setting = (drive_codes(codes)
-               + code_bits("tc", codes["tx_delay"] >> 3, 5) + code_bits("tf", codes["tx_delay"] & 7, 3)
-               + [("dq_oe", 1), ("dqs_oe", 1), ("dq_odt", 0), ("dqs_odt", 0)])
+               + code_bits("tc", codes["tx_delay"] >> 3, 5) + code_bits("tf", codes["tx_delay"] & 7, 3))
     lines += held_levels(vdd, setting)
-
-    # tx_en rises 8 ns ahead of capture, a long preamble. A strobe toggling
-    # from zero costs about 9 accepted steps a nanosecond before the first bit
-    # and changes no write figure.
-    lines += stimulus.logic("txen", "tx_en", [(STROBE_START, 1)], 0, vdd)
     lines += receive_controls(vdd, True)
     lines += ["* Vref ladder stand-in"]
     lines += stimulus.held("vref", "vref", codes["vref_v"]) + stimulus.held("vrefdqs", "vref_dqs", codes["trim_v"])
 
-    lines += ["* slice levels", TX_LEVEL, IO_LEVEL, INPUTS_LEVEL]
+    lines += ["* slice levels", LAUNCH_LEVEL, TX_LEVEL, IO_LEVEL, INPUTS_LEVEL]
     lines += CHANNELS + [
         dram.odt_source("dram_dq", "dram_dq_src", vddq),
         dram.odt_source("dram_dqs", "dram_dqs_src", vddq),
     ]
-    return finish(lines + replays, stop, WRITE_PROBES, output)
+    return finish(lines + replays, frame["stop"], WRITE_PROBES, output)
 
 
 def read_deck(corner, codes, timing, replays, stop, output):
@@ -338,12 +343,10 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def write_chain(corner, folder, codes, half):
-    first_bit = HALF_FIRST[HALVES.index(half)]
-    spice.run(write_record_deck(corner, codes, WRITE_END, first_bit, f"record_write_{half}.txt"),
-              folder, f"record_write_{half}")
+def write_chain(corner, folder, codes, trace, frame, half):
+    spice.run(write_record_deck(corner, codes, trace, frame, f"record_write_{half}.txt"), folder, f"record_write_{half}")
     replays = replay_lines(folder / f"record_write_{half}.txt")
-    spice.run(write_deck(corner, codes, replays, WRITE_END, first_bit, f"write_{half}.txt"), folder, f"write_{half}")
+    spice.run(write_deck(corner, codes, trace, frame, replays, f"write_{half}.txt"), folder, f"write_{half}")
 
 
 def read_chain(corner, folder, codes, timing, half, stop):
@@ -450,26 +453,59 @@ def replay_count(name, total, lane):
     return lanes
 
 
-def write_results(corner, run, half, count):
+def strobe_edges(t, dqs, reference):
+    """DQS crossings of the reference from the first rise to the last fall.
+    The fall into the driven-low preamble and the rise back to the
+    termination bound the write and carry no bit."""
+    edges = measure.crossings(t, dqs - reference, 0.0, "both")
+    rises = measure.crossings(t, dqs - reference, 0.0, "rise")
+    falls = measure.crossings(t, dqs - reference, 0.0, "fall")
+    if rises.size == 0 or falls.size == 0 or falls[-1] < rises[0]:
+        raise spice.SpiceError("no whole DQS pulse reaches the DRAM")
+    return edges[(edges >= rises[0]) & (edges <= falls[-1])]
+
+
+def locate_burst(captured, count, sent, position=None):
+    """Position, errors and pattern offset of count bits among the DRAM's
+    captures, which hold the preamble's and postamble's strobe edges too.
+
+    Without a position the one that best matches the periodic pattern sent is
+    taken. That suits a burst from the pattern's start, whose six zeros follow
+    a one. A burst from inside the pattern can match one edge early as well,
+    behind the preamble's zeros, so later bursts take the first one's
+    position, as a DRAM takes its write latency.
+    """
+    if len(captured) < count:
+        raise spice.SpiceError(f"only {len(captured)} bits captured at the DRAM, {count} sent")
+    if position is not None:
+        if not 0 <= position <= len(captured) - count:
+            raise spice.SpiceError(f"{len(captured)} bits captured at the DRAM, too few for the burst")
+        return (position,) + measure.align_compare(captured[position:position + count], sent)
+    found = [measure.align_compare(captured[place:place + count], sent) + (place,)
+             for place in range(len(captured) - count + 1)]
+    errors, offset, position = min(found, key=lambda entry: (entry[0], entry[2]))
+    return position, errors, offset
+
+
+def write_results(corner, run, half, count, position=None):
     """Bits captured at the DRAM, DQS high time, energy and replay checks of
-    one write deck."""
+    one write deck, at the given position among the strobe edges or the
+    best-matching one."""
     vddq = corner["vddq"]
     reference = DRAM_VREF_SHARE * vddq
     wave = measure.read_wrdata(run / f"write_{half}.txt")
     t = wave["time"]
-    _, captured = measure.write_capture(t, wave["v(dq_far)"], wave["v(dqs_far)"], reference, CAPTURE_START,
-                                        WRITE_END)
-    if len(captured) < WRITE_SKIP + count:
-        raise spice.SpiceError(f"write {half}: only {len(captured)} bits captured at the DRAM")
-    written = captured[WRITE_SKIP:WRITE_SKIP + count]
-    errors, offset = measure.align_compare(written, measure.prbs7(127))
+    edges = strobe_edges(t, wave["v(dqs_far)"], reference)
+    captured = (measure.sample(t, wave["v(dq_far)"] - reference, edges) > 0).astype(int)
+    position, errors, offset = locate_burst(captured, count, measure.prbs7(127), position)
 
-    t0 = COMPARE_START
+    # figures over the compared bits
+    t0 = edges[position] - UI / 2
     t1 = t0 + count * UI
     dqs_high = measure.high_times(t, wave["v(dqs_far)"], reference, t0, t1)
 
     # replayed lanes against this lane, the package carrying all nine
-    skew = replay_skew(run, f"write_{half}", "i(vm_vssq_dq)", wave, CAPTURE_START, WRITE_END - 4e-9)
+    skew = replay_skew(run, f"write_{half}", "i(vm_vssq_dq)", wave, t0, t1)
     during = (t > t0) & (t < t1)
     own = wave["i(vm_vssq)"] + wave["i(vm_vssq_dqs)"]
     lanes = replay_count(f"write {half}", (wave["i(vm_return)"] - own)[during], wave["i(vm_vssq_dq)"][during])
@@ -484,8 +520,19 @@ def write_results(corner, run, half, count):
                    - pin("v(dram_dq_src)", "i(vdram_dq)"))
     strobe_energy = (pin("v(vdd)", "i(vm_vdd_dqs)") + pin("v(vddq_die)", "i(vm_vddq_dqs)")
                      - pin("v(vssq_die)", "i(vm_vssq_dqs)") - pin("v(dram_dqs_src)", "i(vdram_dqs)"))
-    return {"errors": errors, "bits": len(written), "offset": offset, "dqs_high": dqs_high,
-            "energy": lane_energy + strobe_energy / 8, "lanes": lanes, "skew": skew}
+    return {"errors": errors, "bits": count, "offset": offset, "dqs_high": dqs_high,
+            "energy": lane_energy + strobe_energy / 8, "lanes": lanes, "skew": skew,
+            "captures": len(captured), "position": position}
+
+
+def write_bursts(corner, run):
+    """Both write decks, the second read at the first's position, which must
+    continue the pattern of the first."""
+    first = write_results(corner, run, HALVES[0], HALF_BITS[0])
+    second = write_results(corner, run, HALVES[1], HALF_BITS[1], first["position"])
+    if (second["offset"] - first["offset"]) % 127 != HALF_FIRST[1]:
+        raise spice.SpiceError("the second write burst does not continue the pattern of the first")
+    return [first, second]
 
 
 def read_results(corner, run, half, burst, count):
@@ -547,7 +594,7 @@ def read_results(corner, run, half, burst, count):
 def report_part(part, run, corner, codes, lane_cpu, read_bits):
     """Figures of the write decks or the read decks alone, for design runs."""
     if part == "write":
-        results = [write_results(corner, run, half, count) for half, count in zip(HALVES, HALF_BITS)]
+        results = write_bursts(corner, run)
         report = {"write_errors": sum(result["errors"] for result in results),
                   "bits_written": sum(result["bits"] for result in results),
                   "dqs_high_ps": 1e12 * float(np.mean(np.concatenate([result["dqs_high"] for result in results]))),
@@ -566,6 +613,59 @@ def report_part(part, run, corner, codes, lane_cpu, read_bits):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
+# ------------------------------------------------------------------------------
+# One-word write at both rates
+# ------------------------------------------------------------------------------
+
+def enable_window(wave, vdd):
+    """1 where the DQ driver is on and its termination off, at the flops."""
+    return ((wave["v(dq_oe)"] > 0.5 * vdd) & (wave["v(dq_odt)"] < 0.5 * vdd)).astype(float)
+
+
+def one_word_results(corner, run, half, flight):
+    """Strobe edges at the DRAM outside the DQ enable window, captures other
+    than the word's 16 bits, and the first and last DQS pulse widths."""
+    vdd = corner["vdd"]
+    reference = DRAM_VREF_SHARE * corner["vddq"]
+    wave = measure.read_wrdata(run / f"write_{half}.txt")
+    t = wave["time"]
+    edges = strobe_edges(t, wave["v(dqs_far)"], reference)
+
+    # The DRAM sees the enables a channel flight after the flops.
+    leaving = np.clip(edges - flight, t[0], t[-1])
+    outside = int(np.count_nonzero(measure.sample(t, enable_window(wave, vdd), leaving) < 0.5))
+    captured = (measure.sample(t, wave["v(dq_far)"] - reference, edges) > 0).astype(int)
+    if len(captured) < 16:
+        raise spice.SpiceError(f"only {len(captured)} bits captured at the DRAM, 16 sent")
+    word = measure.prbs7(16)
+    errors = [int(np.count_nonzero(captured[position:position + 16] != word))
+              for position in range(len(captured) - 15)]
+    position = int(np.argmin(errors))
+    widths = measure.high_times(t, wave["v(dqs_far)"], reference, edges[0], edges[-1])
+    return {"strobe_edges": len(edges), "edges_outside": outside, "other_captures": len(captured) - 16,
+            "word_errors": errors[position], "first_pulse_ps": 1e12 * widths[0],
+            "last_pulse_ps": 1e12 * widths[-1], "burst_edge": position}
+
+
+def write_one(corner):
+    """One whole one-word write of the logic at 2 and at 1 Gb/s."""
+    folder = corner["dir"]
+    configure("2g")
+    codes, _, _, dly = model_codes(corner, folder / "model")
+    report = {}
+    for rate in ("2g", "1g"):
+        configure(rate)
+        codes["tx_delay"] = tx_delay_code(corner, folder / f"tx_delay_{rate}", codes, dly)
+        run = folder / f"one_{rate}"
+        trace = write_trace.run(run, 1 if HALF_RATE else 2, 1, 1, codes)
+        write_chain(corner, run, codes, trace, write_frame(trace, 0), "one")
+        results = one_word_results(corner, run, "one", codes["channel_s"])
+        report[f"tx_delay_code_{rate}"] = codes["tx_delay"]
+        report.update({f"{name}_{rate}": value for name, value in results.items()})
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(part="all"):
     corner = spice.corner()
     folder = corner["dir"]
@@ -575,19 +675,25 @@ def main(part="all"):
     codes, figures, parameter_file, dly = model_codes(corner, folder / "model")
     codes["tx_delay"] = tx_delay_code(corner, folder / "tx_delay", codes, dly)
     setup_cpu = children_cpu() - before
+    run = folder / "lane"
+
+    # two whole writes of the logic back to back, one a deck
+    if part != "read":
+        trace = write_trace.run(run, 1 if HALF_RATE else 2, WRITE_WORDS, len(HALVES), codes)
+        frames = [write_frame(trace, index) for index in range(len(HALVES))]
 
     # write and read decks of both bursts side by side
     read_bits = measure.prbs7(COMPARED + TRAILING_BITS)
     rx_enable = READ_FIRST_BIT - 3 * UI + codes["channel_s"]
     read_stop = READ_FIRST_BIT + (HALF_BITS[0] + TRAILING_BITS + 2) * UI + codes["strobe_s"] + 1.5e-9
-    run = folder / "lane"
     jobs = []
     # The three corners run side by side beside the other benches, so each
     # corner takes DECKS cores and no more. The write decks are the longer
     # ones and go first.
     with ThreadPoolExecutor(max_workers=DECKS) as pool:
         if part != "read":
-            jobs += [pool.submit(write_chain, corner, run, codes, half) for half in HALVES]
+            jobs += [pool.submit(write_chain, corner, run, codes, trace, frame, half)
+                     for half, frame in zip(HALVES, frames)]
         if part != "write":
             # Each read burst runs on past its compared bits, so the last
             # decision of either phase is captured on a strobe edge of the
@@ -604,9 +710,7 @@ def main(part="all"):
         return
 
     # write compare at the DRAM, the second burst continuing the first
-    writes = [write_results(corner, run, half, count) for half, count in zip(HALVES, HALF_BITS)]
-    if (writes[1]["offset"] - writes[0]["offset"]) % 127 != HALF_FIRST[1]:
-        raise spice.SpiceError("the second write burst does not continue the pattern of the first")
+    writes = write_bursts(corner, run)
     write_errors = sum(result["errors"] for result in writes)
     written = sum(result["bits"] for result in writes)
     energy = sum(result["energy"] for result in writes) / written
@@ -634,7 +738,7 @@ def main(part="all"):
 
     lanes = max((result["lanes"] for result in writes + reads), key=lambda value: abs(value - 9))
     skew = max((result["skew"] for result in writes + reads), key=abs)
-    simulated = len(HALVES) * (WRITE_END + read_stop) / UI
+    simulated = (sum(frame["stop"] for frame in frames) + len(HALVES) * read_stop) / UI
     report = {
         "bit_errors": write_errors + read_errors,
         "write_errors": write_errors,
@@ -684,12 +788,16 @@ def main(part="all"):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="PRBS7 write and read of the slice at one corner")
     parser.add_argument("--rate", choices=sorted(RATES), default="2g", help="line rate, 1g sets half_rate")
-    parser.add_argument("--part", choices=("all", "read", "write"), default="all",
-                        help="decks to run; read or write alone is a design run, not the lane's figures")
+    parser.add_argument("--part", choices=("all", "read", "write", "one"), default="all",
+                        help="decks to run; read or write alone is a design run, not the lane's figures, "
+                        "and one writes one word at both rates")
     arguments = parser.parse_args()
     configure(arguments.rate)
     try:
-        main(arguments.part)
+        if arguments.part == "one":
+            write_one(spice.corner())
+        else:
+            main(arguments.part)
     except (spice.SpiceError, ValueError, KeyError, FileNotFoundError) as failure:
         print(f"lane failed: {failure}", file=sys.stderr)
         sys.exit(1)

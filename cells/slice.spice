@@ -4,11 +4,11 @@
 
 * The lane decks take the four levels below apart, each direction with the
 * levels that its bits pass through or that load its nets. This level joins
-* them for the whole slice.
+* them for the whole slice. d_0 to d_7 and the enables come from the
+* logic's output flops (slice_launch).
 
-.subckt slice ck125 ck250 ck500 ck1g rst_n half_rate
-+ word_0 word_1 word_2 word_3 word_4 word_5 word_6 word_7
-+ word_8 word_9 word_10 word_11 word_12 word_13 word_14 word_15
+.subckt slice ck250 ck500 ck1g rst_n half_rate
++ d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7
 + dq_oe dq_odt dqs_oe dqs_odt slew0 slew1
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2
@@ -17,9 +17,8 @@
 + q_rise q_fall dq dqs
 + vdd vss vddq vssq vddq_dq vssq_dq vdd_dqs vddq_dqs vssq_dqs
 
-Xtx     ck125 ck250 ck500 ck1g rst_n half_rate
-+       word_0 word_1 word_2 word_3 word_4 word_5 word_6 word_7
-+       word_8 word_9 word_10 word_11 word_12 word_13 word_14 word_15
+Xtx     ck250 ck500 ck1g rst_n half_rate
++       d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7
 +       tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2
 +       ser_q dqs_tx vdd vss vdd_dqs slice_tx
 Xio     ser_q dqs_tx dq_oe dq_odt dqs_oe dqs_odt slew0 slew1

@@ -151,8 +151,8 @@ driver and termination, 60 ps edges and 200 fF pads.
 =================
 
 The lane figures below come from the lane bench (``benches/lane.py``) run by ``signoff sim`` at each corner,
-on the schematics. Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits (compared at the
-DRAM model after the pipeline fills) and reads it back in two bursts after a two-clock preamble, each burst
+on the schematics. Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits (captured by the
+DRAM model on every strobe edge) and reads it back in two bursts after a two-clock preamble, each burst
 in its own deck. A write deck holds the blocks that written bits pass through and the receivers idle on the
 pads. A read deck holds the drivers as the termination and the receive path, without the transmit gearbox,
 serializer or TX DQS line. Both replay the other eight lanes' die-side currents.
@@ -162,8 +162,8 @@ same corner. The model bench's block runs give the parameter set, and hs_ctrl fi
 (``hs_link link``). The TX DQS code is an open-loop setting from the model's delay table and one write
 strobe run at code 0, until write training exists. The figures below are from three lane runs on this
 tree (``signoff sim`` at tt and ss side by side, then at ff beside the model bench's runs, on eight cores).
-The lane's read decks still pad each burst with two PRBS7 bits past the compared ones and its write decks
-hold the enables on, while the logic and the model frame whole bursts (section 6.3).
+The lane's read decks still pad each burst with two PRBS7 bits past the compared ones, while the logic and
+the model frame whole bursts. Each write deck is one whole write of the Verilated logic (section 6.3).
 
 .. list-table::
    :header-rows: 1
@@ -1052,8 +1052,20 @@ tx_start, so a 1 Gb/s write starts at the same time for either parity of the sta
 TX DQS line. With tx_en retimed on the falling edge of the selected strobe clock, as the write-frame
 testbench models it, DQS is driven low for 8.37 ns (2 Gb/s) or 9.12 ns (1 Gb/s) and then toggles from
 before the first bit, so the DRAM sees 8N + 8 strobe pulses a write at 2 Gb/s and 8N + 4 at 1 Gb/s; after
-the last bit it gives 3 more edges at 2 Gb/s and 2 at 1 Gb/s, then low until dqs_oe falls. The retime flop
-is not in the lane's TX level yet, and the lane's write decks still hold the enables on.
+the last bit it gives 3 more edges at 2 Gb/s and 2 at 1 Gb/s, then low until dqs_oe falls. In the TX DQS
+line the retime flop is a kit flop on the falling edge of dqs_ck, and two equal kit NANDs gate dqs_ck with
+it ahead of the delay line. The delay line's enable also gates its output, which carries the last pulse for
+up to a UI plus the line's insertion delay after the gate closes, so the line stays enabled for one more
+strobe cycle. The TX DQS code search runs the same gate and line.
+
+The lane's write decks are framed by the logic. Each deck is one whole four-word write of hs_ctrl with tx_gear
+from one Verilated run of two writes back to back (``build/model/write_trace``), from one clk125 cycle before
+dqs_oe rises to 2.5 ns after the enables fall. The logic restarts PRBS7 at every write, so the run loads the
+second write's generator with the state that the first left, and the lane's 127 bits stay one stream. tx_gear's
+logic runs only as its Verilated model, while its eight output flops and the flops of tx_en, dq_oe, dqs_oe,
+dq_odt and dqs_odt are kit flops at transistor level (``cells/slice_launch.spice``), each fed its next value
+185 ps after the clock edge ahead of the one that takes it. tx_gear's logic is covered by the four
+write-framing cases of the logic bench, by the reset test and by the tx bench, which runs its gate netlist.
 
 The write-frame testbench (``tb/write_frame_tb.sv``, four cases of the logic bench) runs hs_ctrl with
 tx_gear, a behavioural 8:1 serializer and the enables reaching the pad 1.0 ns after their flops, at both

@@ -1,11 +1,11 @@
 # ==============================================================================
-# lane.mk: lane plots and the 1 Gb/s lane
+# lane.mk: lane plots, the 1 Gb/s lane and one-word writes
 # ==============================================================================
 
 LANE_RUN  := build/signoff/lane.sim.lane/spec/lane/tt/lane
 LANE_LOGS := build/lane
 
-.PHONY: eye-plot lane-1g
+.PHONY: eye-plot lane-1g lane-write-one
 
 eye-plot:
 	$(PYTHON) benches/eye_plot.py $(LANE_RUN) doc/img/read_eye_tt.png
@@ -18,3 +18,12 @@ lane-1g: build
 	@mkdir -p $(LANE_LOGS)
 	@$(SIGNOFF) sim $(CONFIG) lane_1g --corner tt --out $(LANE_LOGS)/1g > $(LANE_LOGS)/lane_1g.log 2>&1; \
 	  status=$$?; cat $(LANE_LOGS)/lane_1g.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# One-word write at 2 and 1 Gb/s, typical corner
+# ------------------------------------------------------------------------------
+
+lane-write-one: build
+	@mkdir -p $(LANE_LOGS)
+	@$(SIGNOFF) sim $(CONFIG) lane_write_one --corner tt --out $(LANE_LOGS)/write_one > $(LANE_LOGS)/lane_write_one.log 2>&1; \
+	  status=$$?; cat $(LANE_LOGS)/lane_write_one.log; exit $$status

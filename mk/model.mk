@@ -8,7 +8,7 @@ CXX       ?= g++
 MODEL_DIR     := build/model
 MODEL_CTRL    := rtl/hs_prbs.sv rtl/hs_zq.sv rtl/hs_train.sv rtl/hs_regs.sv rtl/hs_ctrl.sv
 MODEL_GEAR    := rtl/rx_gear.sv model/sg13g2_buf_16.v
-MODEL_SOURCES := $(wildcard model/*.cpp)
+MODEL_SOURCES := $(filter-out model/write_trace.cpp,$(wildcard model/*.cpp))
 MODEL_HEADERS := $(wildcard model/*.h)
 MODEL_ROOT    := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 MODEL_FLAGS   := -std=c++17 -O2 -Wall -Wno-unused-parameter
@@ -16,7 +16,7 @@ MODEL_VFLAGS  := --cc -O3 --no-timing -Wno-WIDTH --x-assign fast --x-initial fas
 
 .PHONY: model logic
 
-model: $(MODEL_DIR)/hs_link
+model: $(MODEL_DIR)/hs_link $(MODEL_DIR)/write_trace
 
 logic: $(MODEL_DIR)/hs_link
 	$(PYTHON) benches/logic.py
@@ -45,6 +45,21 @@ $(MODEL_DIR)/hs_link: $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_DIR)/hs_ctrl/Vhs
 	$(CXX) $(MODEL_FLAGS) -I$(MODEL_DIR)/hs_ctrl -I$(MODEL_DIR)/rx_gear -isystem $(MODEL_ROOT)/include \
 	    -isystem $(MODEL_ROOT)/include/vltstd -o $@ $(MODEL_SOURCES) \
 	    $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a $(MODEL_DIR)/rx_gear/Vrx_gear__ALL.a \
+	    $(MODEL_DIR)/hs_ctrl/verilated.o $(MODEL_DIR)/hs_ctrl/verilated_threads.o -pthread
+
+# ------------------------------------------------------------------------------
+# Write trace of hs_ctrl with tx_gear
+# ------------------------------------------------------------------------------
+
+$(MODEL_DIR)/tx_gear/Vtx_gear__ALL.a: rtl/tx_gear.sv
+	rm -rf $(MODEL_DIR)/tx_gear && mkdir -p $(MODEL_DIR)
+	$(VERILATOR) $(MODEL_VFLAGS) --Mdir $(MODEL_DIR)/tx_gear --top-module tx_gear rtl/tx_gear.sv
+	$(MAKE) -s -j 2 -C $(MODEL_DIR)/tx_gear -f Vtx_gear.mk Vtx_gear__ALL.a
+
+$(MODEL_DIR)/write_trace: model/write_trace.cpp $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a $(MODEL_DIR)/tx_gear/Vtx_gear__ALL.a
+	$(CXX) $(MODEL_FLAGS) -I$(MODEL_DIR)/hs_ctrl -I$(MODEL_DIR)/tx_gear -isystem $(MODEL_ROOT)/include \
+	    -isystem $(MODEL_ROOT)/include/vltstd -o $@ model/write_trace.cpp \
+	    $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a $(MODEL_DIR)/tx_gear/Vtx_gear__ALL.a \
 	    $(MODEL_DIR)/hs_ctrl/verilated.o $(MODEL_DIR)/hs_ctrl/verilated_threads.o -pthread
 
 # ------------------------------------------------------------------------------

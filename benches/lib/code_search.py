@@ -11,12 +11,12 @@ CLOCK = 1e-9                   # ck1g
 CLOCK_START = 100e-12
 SLEW = (1, 0)                  # slew1 slew0
 DRAM_VREF_SHARE = 0.75
+STROBE_EDGE = 2e-9             # measured rise of the strobe run's clock
 
 ROOT = spice.ROOT
 BLOCKS = ["cells/serializer.spice", "cells/driver.spice"]
-LEVELS = ["cells/slice_tx.spice", "cells/slice_io.spice", "cells/slice_inputs.spice", "cells/slice_rx.spice"]
+LEVELS = ["cells/slice_launch.spice", "cells/slice_tx.spice", "cells/slice_io.spice", "cells/slice_inputs.spice", "cells/slice_rx.spice"]
 BENCH_MODELS = ["benches/channel.spice", "benches/dram.spice", "benches/package.spice"]
-TX_GEAR = ROOT / "build/tx_gear/tx_gear.spice"
 OPTIONS = "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
 FIRST_POINT = "noopiter gminsteps=0"   # straight to source stepping
 
@@ -25,7 +25,7 @@ FIRST_POINT = "noopiter gminsteps=0"   # straight to source stepping
 # Deck assembly
 # ------------------------------------------------------------------------------
 
-def preamble(corner, title, gear=False, first_point=FIRST_POINT):
+def preamble(corner, title, first_point=FIRST_POINT):
     lines = [
         title,
         f".include {corner['header']}",
@@ -33,8 +33,6 @@ def preamble(corner, title, gear=False, first_point=FIRST_POINT):
         f".include {spice.kit_stdcells()}",
     ]
     lines += [f".include {ROOT / path}" for path in BLOCKS + LEVELS + BENCH_MODELS]
-    if gear:
-        lines.append(f".include {TX_GEAR}")
     lines += [f".option {OPTIONS} {first_point}".rstrip(), ""]
     return lines
 
@@ -127,23 +125,24 @@ def write_strobe_deck(corner, codes, delay_code, half_rate):
     for name, level in setting:
         lines += stimulus.static(name, name, level, vdd)
     lines += stimulus.static("txen", "tx_en", 1, vdd)
-    lines += stimulus.logic("ck", "ck", [(1.0e-9, 1), (4.0e-9, 0)], 0, vdd, )
+    lines += stimulus.logic("rst", "rst_n", [(0.2e-9, 1)], 0, vdd)
+
+    # The strobe gate takes tx_en on a falling edge, so a first pulse opens it
+    # and the second is measured.
+    lines += stimulus.logic("ck", "ck", [(0.5e-9, 1), (1.0e-9, 0), (STROBE_EDGE, 1), (5.0e-9, 0)], 0, vdd)
     fast, slow = ("ck_off", "ck") if half_rate else ("ck", "ck_off")
     lines += stimulus.static("ck_off", "ck_off", 0, vdd) + stimulus.static("half", "half_rate", half_rate, vdd)
     lines += [
         "Cck ck 0 20f",
-        f"Xsel {fast} {slow} half_rate dqs_ck vdd 0 dqs_clock_select",
-        "Cdqsck dqs_ck 0 5f",
-        "Xdly dqs_ck tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd 0 delay_line",
-        "Cdqs dqs_tx 0 10f",
+        f"Xstrobe {fast} {slow} half_rate rst_n tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd 0 tx_strobe",
         "Xdrv dqs_tx oe odt s0 s1 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs vdd 0 vddq 0 driver",
         "Xpad dqs vddq 0 pad_esd",
         "Xch dqs far channel",
         "Xdram far src dram_pin",
         f"Vsrc src 0 {vddq}",
-        ".tran 2p 7n 0 25p",
-        f".meas tran ck_rise when v(ck)={0.5 * vdd} rise=1",
-        f".meas tran far_rise when v(far)={threshold} rise=1 td=1n",
+        ".tran 2p 8n 0 25p",
+        f".meas tran ck_rise when v(ck)={0.5 * vdd} rise=2",
+        f".meas tran far_rise when v(far)={threshold} rise=1 td={STROBE_EDGE:.3e}",
         ".end",
     ]
     return "\n".join(lines) + "\n"

@@ -70,7 +70,8 @@ side by side and then ff beside the model bench's runs, on one 8-core machine. T
 six lanes side by side come from an earlier sitting, three runs of the lane at commit 1426417 beside three of
 the earlier lane (commit 5fb7c89); the earlier lane's last write decks ran after the others had finished, on
 an emptier machine, which lowers its figures. Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits and reads it back in two bursts, each
-burst in its own deck. A write deck holds tx_gear, the serializer, the TX DQS clock select and delay line,
+burst in its own deck. A write deck is one whole write of the Verilated logic. It holds tx_gear's output flops and the enables'
+flops as kit cells, the serializer, the TX DQS clock select, strobe gate and delay line,
 both drivers, pads and decaps, with the DQS receiver and slicer pair idle on the pads. A read deck holds both
 drivers as the termination, pads, decaps, the receivers, the RX delay line, the strobe buffer, the Vref
 ladder and rx_gear's capture flops as the kit's standard cells. Both directions replay the other eight lanes' die-side currents, each lane with its own decap. The
@@ -151,7 +152,7 @@ Other targets: `make signoff` (the whole sign-off), `make tables`, `make channel
 `make zq-comparator-mc20`, `make zq-sweep`, `make pad-bench`, `make tx-bench`, `make rx-gear-tb`,
 `make rx-gear-sta`, `make hs-ctrl-tb`, `make hs-ctrl-gate-tb`, `make hs-ctrl-sta`, `make model`,
 `make logic`, `make model-cases`, `make pass-map`, `make bathtub`, `make reset`, `make delay-table-check`,
-`make lane-1g`, `make crossed-corners` (with `-k -j2`) and `make eye-plot`.
+`make lane-1g`, `make lane-write-one`, `make crossed-corners` (with `-k -j2`) and `make eye-plot`.
 
 The project needs these tools on the path: ngspice 45 with the kit's OSDI models, Yosys with read_slang,
 Icarus Verilog 13 (iverilog and vvp), Verilator 5 and a C++17 compiler (for the link model), OpenSTA (sta, for the timing targets), Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
