@@ -56,8 +56,8 @@ Xline_hold line_hold dqs_ckn  gate_en   rst_n    vdd vss  sg13g2_dfrbpq_1  $ gat
 Xline_en  line_en   gate_en   line_hold          vdd vss  sg13g2_or2_1     $ static, drives the line's enable inverter only
 
 * strobe gate
-Xgate     gated_n   dqs_ck    gate_en            vdd vss  sg13g2_nand2_1   $ two equal NANDs, so each edge crosses one NMOS stack and one PMOS
-Xgate_out gated     gated_n   vdd                vdd vss  sg13g2_nand2_1   $ high time within 1.5 ps of dqs_ck's at every corner, where a kit AND loses 19 ps
+Xgate     gated_n   dqs_ck    gate_en            vdd vss  sg13g2_nand2_1   $ two NANDs, so each edge crosses one NMOS stack and one PMOS; a kit AND loses 19 ps of high time
+Xgate_out gated     gated_n   vdd                vdd vss  sg13g2_nand2_2   $ sharp edge into the line input: DQS high time within 6 ps of the ungated line, 25 ps longer with nand2_1
 
 Xtxdly    gated line_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd vss delay_line
 
