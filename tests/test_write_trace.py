@@ -195,3 +195,49 @@ def test_program_sends_the_stream_on_inside_the_enables(tmp_path, rate):
 def test_program_refuses_a_bad_code(tmp_path):
     with pytest.raises(write_trace.TraceError):
         write_trace.run(tmp_path, 2, 4, 1, {**CODES, "tx_delay": 300})
+
+
+# ------------------------------------------------------------------------------
+# One-word figures
+# ------------------------------------------------------------------------------
+
+def one_word_run(folder, window, first_high=0.5e-9):
+    """A 2 Gb/s write of the first PRBS7 word behind two preamble edges at
+    the DRAM, with the DQ driver on over window (flop times, no flight)."""
+    t = np.arange(0, 30e-9, 2e-12)
+    first = 6e-9
+    dqs = strobe(t, 9, first, 1e-9, 0.5e-9)
+    dqs = np.where((t >= first + first_high) & (t < first + 0.5e-9), 0.6, dqs)
+    bits = np.concatenate([[0, 0], measure.prbs7(16)])
+    index = np.clip(((t - first + 0.25e-9) // 0.5e-9).astype(int), 0, len(bits) - 1)
+    dq = np.where((t >= first - 0.25e-9) & (t < first + 8.75e-9), np.where(bits[index], 1.2, 0.6), 1.2)
+    oe = np.where((t >= window[0]) & (t < window[1]), 1.2, 0.0)
+    columns = {"v(dq_far)": dq, "v(dqs_far)": dqs, "v(dq_oe)": oe, "v(dq_odt)": 1.2 - oe}
+    lines = ["time " + " ".join(columns)]
+    lines += [f"{time:.6e} " + " ".join(f"{column[k]:.6g}" for column in columns.values())
+              for k, time in enumerate(t)]
+    (folder / "write_one.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_one_word_figures_of_a_clean_write(tmp_path):
+    one_word_run(tmp_path, (2e-9, 20e-9), first_high=0.3e-9)
+    found = lane.one_word_results({"vdd": 1.2, "vddq": 1.2}, tmp_path, "one", 1e-9)
+    assert (found["strobe_edges"], found["edges_outside"], found["other_captures"]) == (18, 0, 2)
+    assert (found["word_errors"], found["burst_edge"]) == (0, 2)
+    assert found["first_pulse_ps"] == pytest.approx(300, abs=3)
+    assert found["last_pulse_ps"] == pytest.approx(500, abs=3)
+
+
+def test_one_word_counts_edges_after_the_driver_is_off(tmp_path):
+    one_word_run(tmp_path, (2e-9, 11.2e-9))
+    found = lane.one_word_results({"vdd": 1.2, "vddq": 1.2}, tmp_path, "one", 1e-9)
+    assert found["edges_outside"] == 5
+    assert found["word_errors"] == 0
+
+
+def test_one_word_needs_its_enables(tmp_path):
+    one_word_run(tmp_path, (2e-9, 20e-9))
+    text = (tmp_path / "write_one.txt").read_text().replace("v(dq_odt)", "v(dqs_odt)")
+    (tmp_path / "write_one.txt").write_text(text)
+    with pytest.raises(KeyError):
+        lane.one_word_results({"vdd": 1.2, "vddq": 1.2}, tmp_path, "one", 1e-9)
