@@ -81,7 +81,7 @@ SLICE_PROBES = ["i(vm_vdd)", "i(vm_vdd_dqs)", "i(vm_vddq)", "i(vm_vssq)", "i(vm_
                 "i(vm_vssq_dq)", "i(vm_vddq_dqs)", "i(vm_vssq_dqs)", "i(vm_return)",
                 "v(vdd)", "v(vddq_die)", "v(vssq_die)"]
 WRITE_PROBES = ["v(dq_far)", "v(dqs_far)", "v(dram_dq_src)", "i(vdram_dq)", "v(dram_dqs_src)",
-                "i(vdram_dqs)", "v(dq_oe)", "v(dq_odt)"] + SLICE_PROBES
+                "i(vdram_dqs)", "v(dq_oe)", "v(dq_odt)", "@brep_vssq[i]"] + SLICE_PROBES
 READ_PROBES = ["v(dq)", "v(dqs)", "v(dq_in)", "v(vref)", "v(sclk)", "v(sclkb)", "v(q_rise)", "v(q_fall)",
                "v(rise_d)", "v(fall_d)", "v(rise_new)", "v(fall_new)", "i(vm_vddq_dq)", "@brep_vddq[i]", "v(vddq_die)", "v(vssq_die)"]
 RECORD_PROBES = ["i(vm_vddq_dq)", "i(vm_vssq_dq)"]
@@ -504,11 +504,15 @@ def write_results(corner, run, half, count, position=None):
     t1 = t0 + count * UI
     dqs_high = measure.high_times(t, wave["v(dqs_far)"], reference, t0, t1)
 
-    # replayed lanes against this lane, the package carrying all nine
+    # replayed lanes against this lane
     skew = replay_skew(run, f"write_{half}", "i(vm_vssq_dq)", wave, t0, t1)
+    # The write starts from a quiet line, so the decaps carry the burst's first
+    # nanoseconds and the package's share over the burst is no count of lanes
+    # (9.15 and 9.46 at tt). As in the read, the replayed current itself is
+    # weighed against this lane's own.
     during = (t > t0) & (t < t1)
-    own = wave["i(vm_vssq)"] + wave["i(vm_vssq_dqs)"]
-    lanes = replay_count(f"write {half}", (wave["i(vm_return)"] - own)[during], wave["i(vm_vssq_dq)"][during])
+    lanes = replay_count(f"write {half}", (wave["@brep_vssq[i]"] + wave["i(vm_vssq_dq)"])[during],
+                         wave["i(vm_vssq_dq)"][during])
 
     # write energy, with one eighth of DQS
     def pin(volts, amps):
