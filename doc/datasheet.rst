@@ -1067,6 +1067,33 @@ dq_odt and dqs_odt are kit flops at transistor level (``cells/slice_launch.spice
 185 ps after the clock edge ahead of the one that takes it. tx_gear's logic is covered by the four
 write-framing cases of the logic bench, by the reset test and by the tx bench, which runs its gate netlist.
 
+A one-word write at each rate runs on transistors at tt (``make lane-write-one``, bench lane_write_one). The
+DRAM model captures DQ on every strobe edge, and an edge counts as outside when the DQ driver is off or its
+termination on at the flops one channel flight earlier. The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 Gb/s
+     - 1 Gb/s
+   * - TX DQS code
+     - 24
+     - 61
+   * - Strobe edges at the DRAM, and those outside the DQ enable window
+     - 32, 0
+     - 24, 0
+   * - Word bits in error, and captures other than the word's 16 bits
+     - 0, 16
+     - 0, 8
+   * - First and last DQS pulse at the DRAM's reference (0.75 VDDQ)
+     - 452 ps, 510 ps
+     - 981 ps, 1,020 ps
+
+The other captures are the strobe edges before the first bit and after the last, 8N + 8 and 8N + 4 pulses
+a write as above. The first pulse is the shortest because it follows the driven-low preamble, while every
+later pulse is within 11 ps (2 Gb/s) and 28 ps (1 Gb/s) of one UI.
+
 The write-frame testbench (``tb/write_frame_tb.sv``, four cases of the logic bench) runs hs_ctrl with
 tx_gear, a behavioural 8:1 serializer and the enables reaching the pad 1.0 ns after their flops, at both
 rates, both start parities, bursts of one, two and four words and serializer latencies of 3.5 ns, the tx

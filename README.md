@@ -46,6 +46,7 @@ full list of what is not met yet is `signoff/pending`.
 | Errors after idle exit, 2 Gb/s / 1 Gb/s, no retraining (bits at each rate), model | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 (10^6) | model |
 | Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model | 77, 2, 40, 11 | 31, 2, 39, 11 | 45, 1, 39, 9 | | model |
 | Read bathtub width at an estimated BER of 1e-12, model | 0.749 UI | 0.724 UI | 0.763 UI | | bathtub |
+| One-word write on transistors, strobe edges outside the DQ window, word errors, first and last DQS pulse, 2 Gb/s; 1 Gb/s | 0, 0, 452 and 510 ps; 0, 0, 981 and 1,020 ps | | | | lane_write_one |
 | Logic bench cases passed, model sets of tt, ss and ff, write framing in Icarus | 39 of 39 | | | 8 cases, 0 failures | logic |
 | Training at ss with a window at UI offset three; at 1 Gb/s and ff, misses | 0; 0 | | | 0 (own rows) | logic |
 | Unknown output bits after reset, Icarus | 0 of 628 | | | 0 | reset |
@@ -83,6 +84,13 @@ of 60 %. Its decks need 12 to 22 % more transient iterations than the earlier la
 pre-driver's faster pad edges add time points to the write decks, while each iteration is cheaper. The write
 decks, which carry tx_gear at transistor level, take about 60 % of the lane's deck CPU. A later TX enable and
 an earlier stop took 9 % of the write decks' points off at ss.
+
+The write decks are now framed by the logic: each is one whole write of the Verilated hs_ctrl with tx_gear,
+with tx_gear's output flops and the enables' flops as kit cells. Run alone at tt (`signoff sim
+signoff/lane.toml lane_write`), they wrote 127 bits without error, with a DQS high time of 502.9 ps and
+5.91 pJ/bit, for 1,169 CPU s of decks (9.2 s a bit) against 1,395 s (11.0 s a bit) for the earlier padded
+decks run the same way in the same sitting. The write decks themselves took 29 to 31 % less CPU over 22 %
+more simulated time, and the record decks, which now carry the launch flops, took 2.4 times as much.
 
 A whole `.ci/run` of commit ec18f78 on a clean clone with an empty HOME, on one 8-core machine, took 2,075 s
 of wall time and 13,125 s of CPU, of which `signoff run signoff/lane.toml` took 1,960 s and 12,621 s (the
