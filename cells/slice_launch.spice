@@ -4,8 +4,8 @@
 
 * The logic ahead of these flops runs as its Verilated model, and a bench
 * presents each flop's next value at D. No flop is reset, so every one takes
-* its D on the first clock edge of a deck. dq_odt and dqs_odt are gates of
-* hs_ctrl's mode and drive flops in the logic; a flop of their own stands in.
+* its D on the first clock edge of a deck. In hs_ctrl dq_odt and dqs_odt are
+* gates of the mode and drive flops, and each is taken here as one flop.
 
 .subckt slice_launch ck125 ck250
 + d_next_0 d_next_1 d_next_2 d_next_3 d_next_4 d_next_5 d_next_6 d_next_7
