@@ -43,21 +43,22 @@ Cd7     d_7     0  4f
 * tx_en comes from a clk125 flop and changes while the strobe clock is high,
 * so it is retimed on the falling edge of dqs_ck (ck1g, or ck500 at 1 Gb/s)
 * and gates the clock ahead of the delay line. The line's own en also gates
-* its output, which still carries the last pulse for up to a UI after the
-* gate closes, so the line stays enabled one strobe cycle longer.
+* its output, which still carries the last pulse for up to a UI plus the
+* insertion delay after the gate closes, so the line stays enabled one strobe
+* cycle longer.
 .subckt tx_strobe ck1g ck500 half_rate rst_n tx_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd vss
 
 Xdqssel   ck1g ck500 half_rate dqs_ck vdd vss dqs_clock_select
 
 * retiming
 Xckn      dqs_ckn   dqs_ck                       vdd vss  sg13g2_inv_1     $ one clock pin each side, minimum load on dqs_ck
-Xgate_en  gate_en   dqs_ckn   tx_en     rst_n    vdd vss  sg13g2_dfrbpq_1  $ clock to q about 0.2 ns, inside the 0.5 ns low phase at 2 Gb/s
+Xgate_en  gate_en   dqs_ckn   tx_en     rst_n    vdd vss  sg13g2_dfrbpq_1  $ clock to q well inside the 0.5 ns low phase at 2 Gb/s
 Xline_hold line_hold dqs_ckn  gate_en   rst_n    vdd vss  sg13g2_dfrbpq_1  $ gate_en one strobe cycle later
 Xline_en  line_en   gate_en   line_hold          vdd vss  sg13g2_or2_1     $ static, drives the line's enable inverter only
 
 * strobe gate
 Xgate     gated_n   dqs_ck    gate_en            vdd vss  sg13g2_nand2_1   $ two NANDs, so each edge crosses one NMOS stack and one PMOS; a kit AND loses 19 ps of high time
-Xgate_out gated     gated_n   vdd                vdd vss  sg13g2_nand2_2   $ sharp edge into the line input: DQS high time within 6 ps of the ungated line, 25 ps longer with nand2_1
+Xgate_out gated     gated_n   vdd                vdd vss  sg13g2_nand2_2   $ sharp edge into the line input: DQS high time within 9 ps of the ungated line at tt, ss and ff, about 25 ps longer with nand2_1
 
 Xtxdly    gated line_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd vss delay_line
 
