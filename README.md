@@ -90,7 +90,9 @@ with tx_gear's output flops and the enables' flops as kit cells. Run alone at tt
 signoff/lane.toml lane_write`), they wrote 127 bits without error, with a DQS high time of 502.9 ps and
 5.91 pJ/bit, for 1,169 CPU s of decks (9.2 s a bit) against 1,395 s (11.0 s a bit) for the earlier padded
 decks run the same way in the same sitting. The write decks themselves took 29 to 31 % less CPU over 22 %
-more simulated time, and the record decks, which now carry the launch flops, took 2.4 times as much.
+more simulated time, and the record decks, which now carry the launch flops, took 2.4 times as much. At ss
+and ff the framed decks gave 0 errors, 505.7 and 516.7 ps of DQS high time and 5.25 and 6.55 pJ/bit, for
+890 and 1,282 CPU s of decks.
 
 A whole `.ci/run` of commit ec18f78 on a clean clone with an empty HOME, on one 8-core machine, took 2,075 s
 of wall time and 13,125 s of CPU, of which `signoff run signoff/lane.toml` took 1,960 s and 12,621 s (the
