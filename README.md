@@ -46,6 +46,7 @@ full list of what is not met yet is `signoff/pending`.
 | Errors after idle exit, 2 Gb/s / 1 Gb/s, no retraining (bits at each rate), model | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 (10^6) | model |
 | Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model | 77, 2, 40, 11 | 31, 2, 39, 11 | 45, 1, 39, 9 | | model |
 | Read bathtub width at an estimated BER of 1e-12, model | 0.749 UI | 0.724 UI | 0.763 UI | | bathtub |
+| One-word write on transistors, strobe edges outside the DQ window, word errors, first and last DQS pulse, 2 Gb/s; 1 Gb/s | 0, 0, 452 and 510 ps; 0, 0, 981 and 1,020 ps | | | | lane_write_one |
 | Logic bench cases passed, model sets of tt, ss and ff, write framing in Icarus | 39 of 39 | | | 8 cases, 0 failures | logic |
 | Training at ss with a window at UI offset three; at 1 Gb/s and ff, misses | 0; 0 | | | 0 (own rows) | logic |
 | Unknown output bits after reset, Icarus | 0 of 628 | | | 0 | reset |
@@ -70,7 +71,8 @@ side by side and then ff beside the model bench's runs, on one 8-core machine. T
 six lanes side by side come from an earlier sitting, three runs of the lane at commit 1426417 beside three of
 the earlier lane (commit 5fb7c89); the earlier lane's last write decks ran after the others had finished, on
 an emptier machine, which lowers its figures. Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits and reads it back in two bursts, each
-burst in its own deck. A write deck holds tx_gear, the serializer, the TX DQS clock select and delay line,
+burst in its own deck. A write deck is one whole write of the Verilated logic. It holds tx_gear's output flops and the enables'
+flops as kit cells, the serializer, the TX DQS clock select, strobe gate and delay line,
 both drivers, pads and decaps, with the DQS receiver and slicer pair idle on the pads. A read deck holds both
 drivers as the termination, pads, decaps, the receivers, the RX delay line, the strobe buffer, the Vref
 ladder and rx_gear's capture flops as the kit's standard cells. Both directions replay the other eight lanes' die-side currents, each lane with its own decap. The
@@ -82,6 +84,15 @@ of 60 %. Its decks need 12 to 22 % more transient iterations than the earlier la
 pre-driver's faster pad edges add time points to the write decks, while each iteration is cheaper. The write
 decks, which carry tx_gear at transistor level, take about 60 % of the lane's deck CPU. A later TX enable and
 an earlier stop took 9 % of the write decks' points off at ss.
+
+The write decks are now framed by the logic: each is one whole write of the Verilated hs_ctrl with tx_gear,
+with tx_gear's output flops and the enables' flops as kit cells. Run alone at tt (`signoff sim
+signoff/lane.toml lane_write`), they wrote 127 bits without error, with a DQS high time of 502.9 ps and
+5.91 pJ/bit, for 1,169 CPU s of decks (9.2 s a bit) against 1,395 s (11.0 s a bit) for the earlier padded
+decks run the same way in the same sitting. The write decks themselves took 29 to 31 % less CPU over 22 %
+more simulated time, and the record decks, which now carry the launch flops, took 2.4 times as much. At ss
+and ff the framed decks gave 0 errors, 505.7 and 516.7 ps of DQS high time and 5.25 and 6.55 pJ/bit, for
+890 and 1,282 CPU s of decks.
 
 A whole `.ci/run` of commit ec18f78 on a clean clone with an empty HOME, on one 8-core machine, took 2,075 s
 of wall time and 13,125 s of CPU, of which `signoff run signoff/lane.toml` took 1,960 s and 12,621 s (the
@@ -151,7 +162,8 @@ Other targets: `make signoff` (the whole sign-off), `make tables`, `make channel
 `make zq-comparator-mc20`, `make zq-sweep`, `make pad-bench`, `make tx-bench`, `make rx-gear-tb`,
 `make rx-gear-sta`, `make hs-ctrl-tb`, `make hs-ctrl-gate-tb`, `make hs-ctrl-sta`, `make model`,
 `make logic`, `make model-cases`, `make pass-map`, `make bathtub`, `make reset`, `make delay-table-check`,
-`make model-runs-check`, `make lane-1g`, `make crossed-corners` (with `-k -j2`) and `make eye-plot`.
+`make model-runs-check`, `make lane-1g`, `make lane-write-one`, `make crossed-corners` (with `-k -j2`) and
+`make eye-plot`.
 
 The project needs these tools on the path: ngspice 45 with the kit's OSDI models, Yosys with read_slang,
 Icarus Verilog 13 (iverilog and vvp), Verilator 5 and a C++17 compiler (for the link model), OpenSTA (sta, for the timing targets), Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
