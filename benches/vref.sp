@@ -103,7 +103,7 @@ Xcapture_fall captured_fall clk  q_fall vdd vdd 0 sg13g2_dfrbpq_1
 +                    targ v(vref) val={105 / 140 * vddq + 0.5 * vddq / 140} fall=1
 .meas tran settle_ns param='settle_s * 1e9'
 .meas tran settle_dqs_s  trig v(en) val={vdd / 2} rise=1
-+                        targ v(vref_dqs) val={119 / 150 * vddq + 0.5 * vddq / 150} fall=1
++                        targ v(vref_dqs) val={114 / 150 * vddq + 0.5 * vddq / 150} fall=1
 .meas tran settle_dqs_ns param='settle_dqs_s * 1e9'
 .meas tran ripple_v  pp v(vref) from=660n to=680n
 .meas tran ripple_mv param='ripple_v * 1000'
@@ -137,7 +137,7 @@ while code < 64
     let worst = error_dq
   end
   if code < 16
-    let error_dqs = abs(v(vref_dqs) - (111 + code) / 150 * supply)
+    let error_dqs = abs(v(vref_dqs) - (106 + code) / 150 * supply)
     if error_dqs > worst
       let worst = error_dqs
     end
