@@ -186,12 +186,18 @@ def dc_resistance():
     return sum(r_dc for _, _, r_dc, _ in SECTIONS)
 
 
+DC_PASS = 0.999
+
+
 def through_gain():
     """S21 at DC of the line's DC resistance alone. The fitted two-port is
-    scaled to pass DC unchanged and the DC resistance stands beside it as two
+    scaled to pass DC_PASS of DC and the DC resistance stands beside it as two
     series resistors, because a matched two-port that loses at DC is an
-    attenuator with a shunt path, which would pull the read levels together."""
-    return 2 * Z_REF_OHM / (2 * Z_REF_OHM + dc_resistance())
+    attenuator with a shunt path, which would pull the read levels together.
+    A two-port that passed all of DC would have no finite conductance matrix,
+    and the lane's read deck then failed its operating point; 0.999 puts 40
+    kohm from each port to ground, 0.6 mV on the read high level."""
+    return 2 * Z_REF_OHM / (2 * Z_REF_OHM + dc_resistance()) / DC_PASS
 
 
 def fit_response(poles, residues, frequency):

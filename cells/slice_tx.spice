@@ -57,8 +57,13 @@ Xline_hold line_hold dqs_ckn  gate_en   rst_n    vdd vss  sg13g2_dfrbpq_1  $ gat
 Xline_en  line_en   gate_en   line_hold          vdd vss  sg13g2_or2_1     $ static, drives the line's enable inverter only
 
 * strobe gate
-Xgate     gated_n   dqs_ck    gate_en            vdd vss  sg13g2_nand2_1   $ two NANDs, so each edge crosses one NMOS stack and one PMOS; a kit AND loses 19 ps of high time
-Xgate_out gated     gated_n   vdd                vdd vss  sg13g2_nand2_2   $ sharp edge into the line input: DQS high time within 9 ps of the ungated line at tt, ss and ff, about 25 ps longer with nand2_1
+* The driver's rising and falling delays differ, so DQS crossed the DRAM's
+* 0.75 VDDQ reference with 462 to 464 ps of high time from a balanced gate.
+* The gate's weak second stage slows the line input's edge and lengthens the
+* high time at the line output, which puts the DRAM's high time at 495, 509
+* and 490 ps at tt, ss and ff (1 GHz, after the first pulses).
+Xgate     gated_n   dqs_ck    gate_en            vdd vss  sg13g2_nand2_2   $ two NANDs, so each edge crosses one NMOS stack and one PMOS; a kit AND loses 19 ps of high time
+Xgate_out gated     gated_n   vdd                vdd vss  sg13g2_nand2_1   $ weak edge into the line input: +33 ps of DQS high time at the DRAM against nand2_2 at tt
 
 Xtxdly    gated line_en tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 dqs_tx vdd vss delay_line
 

@@ -143,9 +143,53 @@ The corners below are those of the specification, with VDDQ following VDD.
      - 0 C
      - best case
 
-VDDQ and VSSQ each reach the die through 0.5 nH and 0.1 ohm. The channel is the project's own 40 ohm RLGC
-ladder with 6.0 dB of loss at 1 GHz and 500 ps of delay. The DRAM end is a bench model with a 40 ohm POD
+VDDQ and VSSQ each reach the die through 0.5 nH and 0.1 ohm. The DRAM end is a bench model with a 40 ohm POD
 driver and termination, 60 ps edges and 200 fF pads.
+
+The channel is the project's own 40 ohm line: controller package (48 ps), board trace (384 ps) and DRAM
+package (48 ps), each with a skin-effect resistance that sets in at 40 MHz and rises as the square root of
+frequency above it, 1.0 ohm of DC resistance in all, and a causal dielectric (wideband Debye from 50 MHz to
+100 GHz, loss tangent 0.306). The dielectric's capacitance falls with frequency and the skin term's internal
+inductance offsets it, so the line's |Z0| stays within 39.9 to 42.0 ohm from 100 MHz to 2 GHz. The benches
+take it as a vector fit of its loss (scikit-rf, nine poles, largest error 1.2e-5 against the line up to
+10 GHz) realised as a matched 40 ohm two-port, a lossless 40 ohm T line for 300 ps of its delay, and the DC
+resistance as two series resistors (``benches/channel.spice``, written by ``make channel-fit``). The fit was
+taken over a refit ladder of the same line (``benches/reference/channel_ladder.spice``) because it is the
+cheaper of the two: on the lane's tt read deck, run one at a time, the earlier 44-section ladder took 321 and
+352 CPU s, the fit of the line's first form (skin term down to DC, Debye band from 10 MHz, eleven poles)
+236 and 255 s and its ladder 274 and 293 s; the final fit was not timed alone. The table below gives
+``benches/channel_check.py`` on the committed channel, which the unit tests hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Insertion loss at 1 GHz, 40 ohm system with 200 fF at each end
+     - 6.01 dB
+     - 6.0 +- 0.3 dB
+   * - Insertion loss at 500 MHz
+     - 3.21 dB
+     -
+   * - Group delay at 1 GHz, with the pads
+     - 501 ps
+     -
+   * - Pulse response against an FFT of its own S21, largest difference
+     - 0.002 % of the peak
+     - 2 %
+   * - |Z0| at 100 MHz, 500 MHz, 1 GHz and 2 GHz (input impedance into 40 ohm)
+     - 40.2, 40.2, 40.7, 40.6 ohm
+     - 36 to 44 ohm
+   * - S11 into 40 ohm, largest from 100 MHz to 2 GHz, no pads
+     - -39.7 dB
+     - -26 dB
+
+The line itself, before the fit, has |Z0| of 39.9, 40.0, 40.7 and 42.0 ohm at those frequencies and an S11
+of at most -26.3 dB; the fitted two-port is matched by construction, so the channel's S11 comes from the DC
+resistors alone. The skin term's onset and the Debye band's lower end keep the step response settled within
+0.4 mV of 0.49 V 10 ns after an edge, inside the link model's step tables. The read levels at the controller
+pad are 0.507 VDDQ and VDDQ at tt, with the DRAM's 40 ohm driver against the termination through the 1 ohm.
 
 4 Characteristics
 =================

@@ -307,8 +307,8 @@ below.
 
 The landed logic, model and corners were read against a DRAM that sends exactly the words asked for. The
 findings on the logic and the model, with the later review of the plan for whole bursts (Q1 to Q3), are
-listed below. T6 and T8 to T11 belong to the transistor lane, the channel, the receiver and the slicer
-layout, and stay on the pending list.
+listed below, with T6 (the channel) and T11 (CI time), taken with the transistor lane's whole bursts. T8 to
+T10 belong to the receiver, the slicer bench and the sso window, and stay on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -362,6 +362,17 @@ layout, and stay on the pending list.
        Vref or trim change waits VREF_WAIT before the next read.
      - logic bench, run: seven refused starts, each answered, the running sequence ending with its own
        result; hs_ctrl testbench cases on the same
+   * - T6
+     - The channel ladder's skin branch carries the current at low frequency, so the line is 50 to 77 ohm
+       below 1 GHz and reflects 0.11 to 0.28 against the 40 ohm ends.
+     - Every lane figure on the wrong channel
+     - A 40 ohm line whose dielectric carries most of the loss, taken as a vector fit of its loss behind a
+       lossless T line, with its 1 ohm of DC resistance as two series resistors (datasheet section 3). The
+       fit was taken because it is cheaper than a refit ladder of the same line (236 and 255 CPU s against
+       274 and 293 s on the tt read deck, first form of the line).
+     - channel_check in the unit tests, run: 6.01 dB at 1 GHz, |Z0| 40.2 to 40.7 ohm at 0.1, 0.5, 1 and
+       2 GHz, S11 -39.7 dB; model parameter sets regenerated and the lane, model, pad and sso benches rerun
+       in the whole sign-off
    * - T7
      - The read rise table settles 518.563 mV above its start and the fall table 518.456 mV below, so each
        cycle raises the model's level by 0.107 mV.
@@ -369,6 +380,16 @@ layout, and stay on the pending list.
      - Each step table is corrected by a ramp to end at the other's start level.
      - unit test, run: 10^5 alternating bits on the tt set and on a set whose tails are 1 mV apart drift by
        less than 0.1 mV
+   * - T11
+     - CI took 60 minutes with the layout and the flow still to come; crowding more than doubled the lane's
+       CPU, and the channel ladder and tx_gear at transistor level cost a quarter and a fifth of a deck.
+     - The next landings refused
+     - The lane runs two decks at once a corner; the channel is a vector fit; tx_gear's logic runs as its
+       Verilated model with its output flops at transistor level; the model's block runs are shortened and
+       held to their full forms by make model-runs-check; CI prints each stage's wall and CPU time beside
+       its budget.
+     - whole sign-off in the clean-clone CI run (README): the lane's CPU a compared bit at every corner
+       against 15.9, 12.3 and 15.7 s; make model-runs-check, run at tt, ss and ff
    * - Q1
      - No clk125 edge falls in the half clock between the postamble's last fall and the release to the
        termination, so the gate cannot shut out the release edge.
@@ -381,14 +402,25 @@ layout, and stay on the pending list.
      - The read framing was written backwards: a lagging strobe's edge j samples bit j + m, so the preamble
        decides bits 0 and 1 and the postamble only clocks the last decisions into the capture flops.
      - rx_gear and the datasheet would rest on the wrong framing
-     - rx_gear and the model follow the corrected framing (datasheet section 6.3).
-     - rx_gear testbench at UI offsets 0 to 3, run; the transistor lane's decks still pad each read (pending
-       row lane_framing)
+     - rx_gear, the model and the lane follow the corrected framing (datasheet section 6.3). The lane's read
+       decks send whole words (64 and 64 bits) with the postamble toggle and the release, and compare 127 at
+       the capture flops.
+     - rx_gear testbench at UI offsets 0 to 3, run; the lane at tt, ss and ff, run: 0 errors in 127 read
+       bits at UI offsets 2, 2 and 1, no trailing bits
    * - Q3
      - The write enables' fix would be checked in RTL only, without the serializer's latency.
      - A write's last bits can be lost with CI green
      - The logic covers the serializer latency from the tx bench, and the write-frame testbench models the
        serializer and the enables' path to the pad; the retime of tx_en moves to the falling edge of the
        selected strobe clock, since ck1g's low phase would cut the first 1 Gb/s pulse.
-     - write-frame testbench, run; the lane's write decks from one Verilated run through kit flops, the
-       one-word writes on transistors and the retime flop are not built (pending row lane_framing)
+     - write-frame testbench, run; the lane's write decks from one Verilated run of hs_ctrl with tx_gear
+       through kit flops, with tx_en retimed in the TX DQS line, run at tt, ss and ff: 0 errors in 127
+       bits; one-word writes at both rates on transistors (make lane-write-one), run: no strobe edge
+       outside the enable window
+   * - Q5
+     - Halving the lane's CPU a bit was out of reach by moving tx_gear to its Verilated model alone (about
+       70 %), and CI would not fit 45 minutes with the slicer's configuration and the flow added.
+     - The lane's CPU aim and CI's time out of reach
+     - The levers of T11 together: fewer decks at once, the fitted channel, tx_gear's Verilated model and the
+       shortened block runs, with a budget by stage.
+     - the clean-clone CI run (README), each stage's time against its budget

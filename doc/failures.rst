@@ -16,6 +16,34 @@ Each failure met while the slice was built is kept here with its cause and its f
   A ladder fitted from 50 MHz gave 16 ohm and 1.6 dB at DC, because the ladder cannot fall below its first
   resistor. It was refitted from 30 MHz, giving 12 ohm and 1.2 dB.
 
+1.3 Line impedance far from 40 ohm below 1 GHz
+  In each ladder section the skin branch's first inductor (928 pH in a package section against 359 pH in the
+  line) carried the current at low frequency, so the line measured 67, 52, 52 and 50 ohm at 0.1, 0.5, 1
+  and 2 GHz, with an S11 of -10.9 dB into 40 ohm. The channel is now a 40 ohm line whose dielectric carries
+  most of the loss, and channel_check holds |Z0| at the four frequencies and S11.
+
+1.4 Lossy dielectric that no stable poles fit
+  A loss tangent of 0.3 with a constant capacitance is not causal, and the vector fit kept 6 to 10 % rms
+  error for any number of poles. The dielectric is a wideband Debye term, whose capacitance falls with
+  frequency, and the skin term's internal inductance is sized to offset that fall in |Z0|.
+
+1.5 Step response that creeps past the model's tables
+  With the skin resistance rising as the square root of frequency down to DC and the Debye band from
+  10 MHz, the read step was still 5.8 mV short of its level 10 ns after the edge, and the model bench
+  refused the step tables. The skin term now sets in at 40 MHz and the Debye band starts at 50 MHz, and the
+  step settles within 0.4 mV of 0.49 V in 10 ns.
+
+1.6 Matched fit that pulled the read levels together
+  The first fitted channel was a matched two-port with 0.99 of S21 at DC, which is an attenuator with a
+  path to ground. The read high level fell to 1.168 V and the low level to 0.600 V at tt, and the trained
+  DQS trim sat at code 1. The two-port is now scaled to pass DC and the line's 1 ohm of DC resistance
+  stands beside it as two series resistors.
+
+1.7 Reference ladder that failed source stepping
+  The refit ladder ran on its own but failed source stepping in the lane's read deck while each Debye
+  branch had its resistor on the line node. With the capacitor on the line and the resistor to ground it
+  converges.
+
 2 Sizing tables
 ===============
 
@@ -357,6 +385,37 @@ Each failure met while the slice was built is kept here with its cause and its f
   ahead of capture and stops 1.5 ns after the last compared bit, which saves 9 % of its points at ss with
   the write figures unchanged.
 
+8.10 Second write repeated the first write's bits
+  hs_prbs reseeds while the write state is idle, so two writes back to back both sent pattern bits 0 to 63
+  and the second write deck could not continue the first. The Verilated run that frames the write decks
+  loads the generator with the state the first write left, during the second write's latency, and the
+  RTL is unchanged.
+
+8.11 Retimed tx_en on the delay line's enable would cut the last pulse
+  The delay line's enable also gates its output, and the last pulse is still inside the line for up to a UI
+  plus the insertion delay when the retimed enable falls (read from the netlist, not simulated). The
+  retimed enable now gates dqs_ck ahead of the line, and a second flop and an OR keep the line enabled one
+  strobe cycle longer.
+
+8.12 Strobe gate that lengthened the DQS high time
+  A pair of nand2_1 gates ahead of the delay line lengthened the DQS high time at the line output by about
+  20 ps (533 ps against 513 ps), because its slow edge shifted the line's input switching point. The second
+  stage is a nand2_2, which brings the high time within 9 ps of the ungated line at tt, ss and ff.
+
+8.13 Second write burst matched one edge early
+  PRBS7 bit 63 is 0 and follows the preamble's low, so burst b also matched one strobe edge early with no
+  error. Burst a is found by its best match and burst b is read at a's position.
+
+8.14 Replay count upset by framed writes
+  Counting lanes from the package return gave 9.15 and 9.46 at tt once the write started from a quiet
+  line, because the decaps carry the burst's first nanoseconds. The write now weighs the replayed current
+  against the lane's own, as the read does.
+
+8.15 DQS reference taps above the new read levels
+  On the refit channel the read low level fell from 0.57 to 0.507 VDDQ (1 ohm of DC resistance in place of
+  12 ohm), and the trained DQS trim sat at codes 0 to 4 of 16. The DQS taps moved down five units of the
+  ladder, to 0.707 to 0.807 VDDQ, and training now takes codes 6 to 8.
+
 9 ZQ
 ====
 
@@ -586,6 +645,23 @@ Each failure met while the slice was built is kept here with its cause and its f
   The first drift check compared a high bit early in the burst with the last one and read 0.4 mV for any
   burst length, because the last bit has no following transition whose leading edge reaches back into its
   sample. The check takes both bits a step length away from the ends.
+
+12.14 Floating nets in the shortened receiver run
+  With the delay line replaced by its input stage as the receiver's load, the operating point failed by
+  source stepping, gmin stepping and a transient start alike, because strobe and vref were left with only
+  their wire capacitors and no DC path. The shortened deck leaves those wire loads out.
+
+12.15 Two decisions a slicer trial at ss
+  Offset trials of two decisions agreed with the full search at tt within 0.05 mV, but at ss the fall
+  slicer's offset moved by 1.07 mV and the smallest resolved overdrive went from 3.97 to 6.3 mV, because
+  the first decision after the operating point still weighs on the second. The trials keep three decisions
+  and only the search span was narrowed (12.5 mV in nine trials), which gives the full search's figures.
+
+12.16 Probe current on the ladder output
+  Drawing 1 uA from vref stopped the DQ code sweep at code 11 on a convergence failure, and 0.1 uA made
+  each separate loaded sweep fail source stepping and cost 21 to 30 CPU s. The output resistance comes from
+  a 10 Mohm load switched onto the output for a second pass of each sweep, which continues from the
+  previous point and matches the 0.1 uA probe within 0.1 %.
 
 13 Crossed corners
 ==================
