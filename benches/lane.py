@@ -41,6 +41,14 @@ WRITE_WORDS = 4                # words of each traced write
 # Deck assembly
 # ------------------------------------------------------------------------------
 
+# Every pad is tied to the fitted channel's 40 ohm port, and the decaps' start-up
+# kick at the first time point drives the pad's ESD diodes hard. From some
+# operating points the first step then failed (ss read deck, time step too
+# small at 20 fs); 1e12 ohm from every node to ground settles it and moves no
+# node by more than a pA a volt.
+ROBUST = ".option rshunt=1e12"
+
+
 def supplies(corner):
     """Core supply ideal, VDDQ through the package, every slice rail metered."""
     return [
@@ -247,6 +255,7 @@ def write_record_deck(corner, codes, trace, frame, output):
     logic, for this lane's die-side driver currents in the write."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* hush-strobe lane: DQ driver current record, write")
+    lines.append(ROBUST)
     lines += supplies(corner) + clocks(vdd) + launch_sources(vdd, trace, frame)
     lines += ["* logic stand-in: codes"]
     lines += held_levels(vdd, drive_codes(codes))
@@ -265,6 +274,7 @@ def read_record_deck(corner, codes, burst, stop, output):
     die-side termination currents in the read."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* hush-strobe lane: DQ termination current record, read")
+    lines.append(ROBUST)
     lines += supplies(corner)
     lines += ["* logic stand-in: modes and codes"]
     lines += held_levels(vdd, drive_codes(codes) + [("oe", 0), ("odt", 1), ("ser_q", 0)])
@@ -300,6 +310,7 @@ def replay_lines(record):
 def write_deck(corner, codes, trace, frame, replays, output):
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* hush-strobe lane: PRBS7 write")
+    lines.append(ROBUST)
     lines += supplies(corner) + clocks(vdd) + launch_sources(vdd, trace, frame)
     lines += ["* logic stand-in: rate, reset and codes"]
     lines += stimulus.static("half", "half_rate", HALF_RATE, vdd)
@@ -322,6 +333,7 @@ def write_deck(corner, codes, trace, frame, replays, output):
 def read_deck(corner, codes, timing, replays, stop, output):
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* hush-strobe lane: PRBS7 read")
+    lines.append(ROBUST)
     lines += [f".include {CAPTURE_FILE}"]
     lines += supplies(corner)
     lines += ["* logic stand-in: modes and codes"]

@@ -195,19 +195,26 @@ pad are 0.507 VDDQ and VDDQ at tt, with the DRAM's 40 ohm driver against the ter
 =================
 
 The lane figures below come from the lane bench (``benches/lane.py``) run by ``signoff sim`` at each corner,
-on the schematics. Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits (captured by the
-DRAM model on every strobe edge) and reads it back in two bursts after a two-clock preamble, each burst
-in its own deck. A write deck holds the blocks that written bits pass through and the receivers idle on the
-pads. A read deck holds the drivers as the termination and the receive path, without the transmit gearbox,
-serializer or TX DQS line. Both replay the other eight lanes' die-side currents.
+on the schematics, over the channel of section 3. Each corner writes the 127-bit pattern in two whole
+four-word writes of the logic (64 and 63 bits compared, captured by the DRAM model on every strobe edge)
+and reads it back in two whole four-word bursts (64 and 64 bits sent, 64 and 63 compared at the capture
+flops), each burst in its own deck. A write deck holds the blocks that written bits pass through and the
+receivers idle on the pads. A read deck holds the drivers as the termination and the receive path, without
+the serializer or TX DQS line. Both replay the other eight lanes' die-side currents. A corner runs two decks
+at once, because the three corners run side by side beside the other benches.
+
+Each read deck receives one whole burst from the DRAM model (pattern bits 0 to 63 in deck a and 64 to 127
+in deck b) with the two-clock preamble, rx_en raised during its low clock, the postamble toggle at 64 and
+65 UI, DQ released to the termination at 64 UI and DQS at 66 UI. Bits 0 to 126 are compared at rise_new
+and fall_new, and each deck stops 1 ns after the later of the last capture edge at the trained UI offset
+and the release reaching the pads; no bit is sent past the burst.
 
 The lane takes its segment, Vref, DQS trim and read delay codes and its UI offset from the link model at the
 same corner. The model bench's block runs give the parameter set, and hs_ctrl finds the codes on it
 (``hs_link link``). The TX DQS code is an open-loop setting from the model's delay table and one write
 strobe run at code 0, until write training exists. The figures below are from three lane runs on this
-tree (``signoff sim`` at tt and ss side by side, then at ff beside the model bench's runs, on eight cores).
-The lane's read decks still pad each burst with two PRBS7 bits past the compared ones, while the logic and
-the model frame whole bursts. Each write deck is one whole write of the Verilated logic (section 6.3).
+tree (``signoff sim`` at tt, ss and ff side by side, beside ``make model-cases``, on eight cores).
+Each write deck is one whole write of the Verilated logic (section 6.3).
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +265,9 @@ the model frame whole bursts. Each write deck is one whole write of the Verilate
      - 8.1
      -
 
-The 1 Gb/s mode was run once at tt on the same decks with half_rate set (``make lane-1g``, bench lane_1g,
-schematic), on the model's 1 Gb/s codes (read delay code 112 at UI offset 1, Vref 40, DQS trim 10, TX DQS code
+The 1 Gb/s mode was run once at tt with half_rate set (``make lane-1g``, bench lane_1g, schematic) on an
+earlier tree (commit a636873: the earlier channel ladder and padded decks), and has not been rerun on this
+one. It ran on the model's 1 Gb/s codes (read delay code 112 at UI offset 1, Vref 40, DQS trim 10, TX DQS code
 76). It wrote and read the 127-bit pattern with no error, with a read eye of 403 mV and 0.96 UI (the model's
 at the same codes 400 mV and 0.96 UI), a write DQS high time of 1,014 ps (993 to 1,038 ps), 10.2 pJ/bit and
 17.7 CPU seconds a compared bit.
@@ -1097,10 +1105,14 @@ TX DQS line. With tx_en retimed on the falling edge of the selected strobe clock
 testbench models it, DQS is driven low for 8.37 ns (2 Gb/s) or 9.12 ns (1 Gb/s) and then toggles from
 before the first bit, so the DRAM sees 8N + 8 strobe pulses a write at 2 Gb/s and 8N + 4 at 1 Gb/s; after
 the last bit it gives 3 more edges at 2 Gb/s and 2 at 1 Gb/s, then low until dqs_oe falls. In the TX DQS
-line the retime flop is a kit flop on the falling edge of dqs_ck, and two equal kit NANDs gate dqs_ck with
-it ahead of the delay line. The delay line's enable also gates its output, which carries the last pulse for
-up to a UI plus the line's insertion delay after the gate closes, so the line stays enabled for one more
-strobe cycle. The TX DQS code search runs the same gate and line.
+line the retime flop is a kit flop on the falling edge of dqs_ck, and two kit NANDs (nand2_2, then nand2_1)
+gate dqs_ck with it ahead of the delay line. The delay line's enable also gates its output, which carries
+the last pulse for up to a UI plus the line's insertion delay after the gate closes, so the line stays
+enabled for one more strobe cycle. The TX DQS code search runs the same gate and line. The driver's rising
+and falling delays differ, so with a balanced gate DQS crossed the DRAM's 0.75 VDDQ reference with 462 to
+464 ps of high time at 1 GHz; the gate's weak second stage lengthens the high time at the line output and
+puts it at 495, 509 and 490 ps at tt, ss and ff in a strobe deck of the gate, line, driver and channel
+(after the first pulses). The same imbalance is in the DQ driver and is not corrected there.
 
 The lane's write decks are framed by the logic. Each deck is one whole four-word write of hs_ctrl with tx_gear
 from one Verilated run of two writes back to back (``build/model/write_trace``), from one clk125 cycle before
