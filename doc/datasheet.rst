@@ -1325,8 +1325,8 @@ s of ngspice, schematic).
 The link runs ZQ, training at 2 Gb/s and at 1 Gb/s, then idle with the ladder and receiver bias off,
 idle exit at 2 Gb/s, idle again, a rate change and idle exit at 1 Gb/s, with no training after the first.
 Errors are counted from the first read that hs_ctrl permits. The figures below are from the model bench
-at each corner (seed 1, ``make model-cases``, whose block runs wrote the committed parameter sets again
-byte for byte). Training takes about 19 % more cycles than on single reads, for its lead-in reads. They are estimates with 2 mV rms noise and 5 ps rms jitter, and 10^6 bits show
+at each corner (seed 1, ``make model-cases`` on this tree, whose block runs wrote the committed parameter
+sets, beside three lane runs). Training takes more cycles than on single reads, for its lead-in reads. They are estimates with 2 mV rms noise and 5 ps rms jitter, and 10^6 bits show
 no error rate below about 10^-6.
 
 .. list-table::
@@ -1341,17 +1341,17 @@ no error rate below about 10^-6.
      - 28 / 29
      - 11 / 12
    * - 2 Gb/s: delay code, UI offset, Vref code, DQS trim
-     - 77, 2, 40, 11
-     - 31, 2, 39, 11
-     - 45, 1, 39, 9
+     - 78, 2, 35, 8
+     - 33, 2, 35, 8
+     - 46, 1, 35, 6
    * - 1 Gb/s: delay code, UI offset, Vref code, DQS trim
-     - 112, 1, 40, 11
-     - 151, 2, 40, 11
-     - 41, 0, 39, 7 (window cut at code 0)
+     - 115, 1, 36, 8
+     - 58, 1, 35, 8
+     - 185, 1, 35, 6 (crossing rule)
    * - Training time, 2 Gb/s / 1 Gb/s (clk125 cycles)
-     - 381,914 / 537,376
-     - 381,702 / 525,525
-     - 394,185 / 520,316
+     - 439,765 / 614,970
+     - 440,965 / 602,690
+     - 445,668 / 625,204
    * - Errors after idle exit, 2 Gb/s / 1 Gb/s (bits checked at each rate)
      - 0 / 0 (1,000,080)
      - 0 / 0 (1,000,080)

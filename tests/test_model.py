@@ -361,7 +361,8 @@ def test_bathtub_has_both_walls_in_order(tt_tub):
     left = [row[4] for row in rows[:trained] if row[4] > 1e-12]
     right = [row[4] for row in rows[trained + 1:] if row[4] > 1e-12]
     assert left == sorted(left, reverse=True) and right == sorted(right)
-    assert found["width_1e12_ui"] == pytest.approx(found["right_1e12_ui"] - found["left_1e12_ui"])
+    # three figures printed to six digits, each rounded by up to half a unit
+    assert found["width_1e12_ui"] == pytest.approx(found["right_1e12_ui"] - found["left_1e12_ui"], abs=2e-6)
 
 
 def test_bathtub_counts_no_errors_inside_the_eye(tt_tub):

@@ -38,70 +38,53 @@ full list of what is not met yet is `signoff/pending`.
 | Lane CPU time per compared bit, tt and ss side by side, ff beside the model bench | 7.6 s | 6.3 s | 8.1 s | | lane |
 | Lane CPU time per compared bit (254 bits), six lanes side by side | 16.2 s | 11.9 s | 16.2 s | 60 % of the earlier lane (aim) | lane at 1426417 |
 | The same for the earlier lane, in the same sitting | 21.4 s | 18.7 s | 25.6 s | | lane at 5fb7c89 |
-| PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g |
-| Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 403 mV, 0.96 UI, 0.71 / 0 %, 1,014 ps, 10.2 pJ/bit | | | | lane_1g |
+| PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g, earlier tree (a636873) |
+| Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 403 mV, 0.96 UI, 0.71 / 0 %, 1,014 ps, 10.2 pJ/bit | | | | lane_1g, earlier tree (a636873) |
 | ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
 | Driver pull-up / pull-down / termination at 0.5 VDDQ after ZQ, DQ and DQS | 40.07 / 40.84 / 40.07 ohm | 40.73 / 40.76 / 40.73 ohm | 40.85 / 41.37 / 40.85 ohm | 36 to 44 ohm | pad |
 | Worst return loss up to 1 GHz at the DQ pad, receive mode, 40 ohm | 21.26 dB | 20.86 dB | 21.19 dB | 14 dB | pad |
 | Errors after idle exit, 2 Gb/s / 1 Gb/s, no retraining (bits at each rate), model | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 (10^6) | model |
-| Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model | 77, 2, 40, 11 | 31, 2, 39, 11 | 45, 1, 39, 9 | | model |
-| Read bathtub width at an estimated BER of 1e-12, model | 0.749 UI | 0.724 UI | 0.763 UI | | bathtub |
-| One-word write on transistors, strobe edges outside the DQ window, word errors, first and last DQS pulse, 2 Gb/s; 1 Gb/s | 0, 0, 452 and 510 ps; 0, 0, 981 and 1,020 ps | | | | lane_write_one |
+| Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model | 78, 2, 35, 8 | 33, 2, 35, 8 | 46, 1, 35, 6 | | model (make model-cases) |
+| Read bathtub width at an estimated BER of 1e-12, model | 0.749 UI | 0.724 UI | 0.763 UI | | bathtub, earlier parameter sets (a636873) |
+| One-word write on transistors, strobe edges outside the DQ window, word errors, first and last DQS pulse, 2 Gb/s; 1 Gb/s | 0, 0, 416 and 505 ps; 0, 0, 958 and 1,005 ps | | | | lane_write_one (first pulse in `signoff/pending`) |
 | Logic bench cases passed, model sets of tt, ss and ff, write framing in Icarus | 39 of 39 | | | 8 cases, 0 failures | logic |
 | Training at ss with a window at UI offset three; at 1 Gb/s and ff, misses | 0; 0 | | | 0 (own rows) | logic |
 | Unknown output bits after reset, Icarus | 0 of 628 | | | 0 | reset |
-| Write DQS high time, clean 1 GHz clock, no package | 507.7 ps | 496.7 ps | 508.6 ps | | wduty |
+| Write DQS high time, clean 1 GHz clock, no package, segment codes 0, no strobe gate | 507.7 ps | 496.7 ps | 508.6 ps | | wduty, earlier channel (a636873) |
 | VDDQ to VSSQ noise, byte toggling PRBS7 | 50.6 mV | 47.8 mV | 54.3 mV | 100 mV | sso |
 | Push-out from simultaneous switching | 32.2 ps | 41 ps | 29.2 ps | 40 ps (stretch) | sso |
 | Decap impedance at 100 MHz / 1 GHz | 3.96 / 0.82 ohm | 4.39 / 0.90 ohm | 3.70 / 0.76 ohm | | decap_z |
 | DQS delay range | | 2,687 ps | 1,407 ps | 750 ps at ff | dly |
 | DQS delay step, largest / smallest | | 15.71 / 7.70 ps | 6.90 / 1.77 ps | 16 ps / 0 ps at ss | dly |
 | Fine steps of taps 0 to 2, smallest / largest | 4.18 / 9.53 ps | 7.66 / 12.70 ps | 1.77 / 6.56 ps | 0 ps (own row) | dly_fine |
-| DQS receiver delay, rise / fall, through the channel | 108 / 110 ps | 136 / 137 ps | 89 / 88 ps | | dqs_rx |
-| First read strobe edge after rx_en, error | -1.3 ps | -2.0 ps | -0.9 ps | | dqs_rx_start |
-| DQS duty-cycle distortion left after trim, 36 / 44 ohm DRAM | 3.1 / 2.3 ps | 4.8 / 4.5 ps (20 samples) | 2.5 / 2.6 ps | 30 ps | dqs_trim |
+| DQS receiver delay, rise / fall, through the channel | 108 / 110 ps | 136 / 137 ps | 89 / 88 ps | | dqs_rx, earlier channel (a636873) |
+| First read strobe edge after rx_en, error | -1.3 ps | -2.0 ps | -0.9 ps | | dqs_rx_start, earlier channel (a636873) |
+| DQS duty-cycle distortion left after trim, 36 / 44 ohm DRAM | 3.1 / 2.3 ps | 4.8 / 4.5 ps (20 samples) | 2.5 / 2.6 ps | 30 ps | dqs_trim, earlier channel and DQS taps (a636873) |
 | Strobe buffer delay and clock skew into the slicers | 95 ps, 0.4 ps | 131 ps, 2.1 ps | 71 ps, 0.3 ps | | strobe |
 | Slicer offset, 3 sigma about the mean, 20 samples | 23.2 mV | 26.0 mV | 25.2 mV | 30 mV | slicer |
-| Vref settling after enable, vref / vref_dqs | 339 / 52 ns | 473 / 69 ns | 245 / 39 ns | | vref |
+| Vref settling after enable, vref / vref_dqs | 339 / 59 ns | 473 / 69 ns | 245 / 39 ns | | vref; ss and ff on the earlier DQS taps (a636873) |
 | ZQ comparator offset after swapping, 20 samples | 0.004 mV (-0.12 to 0.10) | | | | zq_comp |
 | ZQ pull-up / pull-down code the search reaches, and the nearest | 21 / 20 (21 / 21) | 28 / 29 (29 / 29) | 11 / 12 (12 / 12) | | zq |
 
-The lane figures come from one `signoff sim` run of the lane bench at each corner on this tree, tt and ss
-side by side and then ff beside the model bench's runs, on one 8-core machine. The two rows of CPU time in
-six lanes side by side come from an earlier sitting, three runs of the lane at commit 1426417 beside three of
-the earlier lane (commit 5fb7c89); the earlier lane's last write decks ran after the others had finished, on
-an emptier machine, which lowers its figures. Each corner writes the 127-bit pattern in two bursts of 64 and 63 bits and reads it back in two bursts, each
-burst in its own deck. A write deck is one whole write of the Verilated logic. It holds tx_gear's output flops and the enables'
-flops as kit cells, the serializer, the TX DQS clock select, strobe gate and delay line,
-both drivers, pads and decaps, with the DQS receiver and slicer pair idle on the pads. A read deck holds both
-drivers as the termination, pads, decaps, the receivers, the RX delay line, the strobe buffer, the Vref
-ladder and rx_gear's capture flops as the kit's standard cells. Both directions replay the other eight lanes' die-side currents, each lane with its own decap. The
-lane takes its codes from hs_ctrl trained on the link model, whose parameters come from the model bench's
-block runs at the same corner; the TX DQS code is an open-loop setting from the model's delay table.
+The lane figures come from the lane bench inside the whole sign-off of the clean-clone CI run described
+below, all three corners side by side with every other bench. Each corner writes the 127-bit pattern in two
+whole four-word writes and reads it in two whole four-word bursts, each in its own deck. A write deck is one
+write of hs_ctrl with tx_gear from one Verilated run: tx_gear's eight output flops and the flops of tx_en,
+the output enables and ODT are kit flops at transistor level, followed by the serializer, the TX DQS clock
+select, strobe gate and delay line, both drivers, pads and decaps, with the DQS receiver and slicer pair
+idle on the pads. A read deck holds both drivers as the termination, pads, decaps, the receivers, the RX
+delay line, the strobe buffer, the Vref ladder and rx_gear's capture flops as the kit's standard cells; the
+DRAM model sends exactly 64 bits with its preamble and postamble, and 127 bits are compared. Both
+directions replay the other eight lanes' die-side currents, each lane with its own decap. A corner runs
+two decks at once. The lane takes its codes from hs_ctrl trained on the link model, whose parameters come
+from the model bench's block runs at the same corner; the TX DQS code is an open-loop setting from the
+model's delay table.
 
-In that sitting the lane took 76, 63 and 63 % of the earlier lane's CPU time a compared bit at tt, ss and ff, against an aim
-of 60 %. Its decks need 12 to 22 % more transient iterations than the earlier lane's, because the balanced
-pre-driver's faster pad edges add time points to the write decks, while each iteration is cheaper. The write
-decks, which carry tx_gear at transistor level, take about 60 % of the lane's deck CPU. A later TX enable and
-an earlier stop took 9 % of the write decks' points off at ss.
-
-The write decks are now framed by the logic: each is one whole write of the Verilated hs_ctrl with tx_gear,
-with tx_gear's output flops and the enables' flops as kit cells. Run alone at tt (`signoff sim
-signoff/lane.toml lane_write`), they wrote 127 bits without error, with a DQS high time of 502.9 ps and
-5.91 pJ/bit, for 1,169 CPU s of decks (9.2 s a bit) against 1,395 s (11.0 s a bit) for the earlier padded
-decks run the same way in the same sitting. The write decks themselves took 29 to 31 % less CPU over 22 %
-more simulated time, and the record decks, which now carry the launch flops, took 2.4 times as much. At ss
-and ff the framed decks gave 0 errors, 505.7 and 516.7 ps of DQS high time and 5.25 and 6.55 pJ/bit, for
-890 and 1,282 CPU s of decks.
-
-A whole `.ci/run` of commit ec18f78 on a clean clone with an empty HOME, on one 8-core machine, took 2,075 s
-of wall time and 13,125 s of CPU, of which `signoff run signoff/lane.toml` took 1,960 s and 12,621 s (the
-rows 1,577 s, the three faults 383 s) and the unit tests, now run on every core, 91 s and 475 s CPU. That is
-inside the 45-minute bound and above the 30-minute aim. The lane cost 7.8, 6.4 and 8.9 CPU seconds a compared
-bit at tt, ss and ff in that run, with every bench of the sign-off side by side, and its set-up (the model's
-block runs, the link and the TX strobe runs) 377, 367 and 378 CPU s; the model bench took 301, 294 and 305
-CPU seconds of ngspice. The same model block runs took 505 to 509 CPU s in the clean-clone run of commit
-1426417 (3,527 s wall) on the machine of that day, so CPU figures compare only within one sitting.
+The channel is a 40 ohm line (|Z0| 39.9 to 42.0 ohm from 100 MHz to 2 GHz, 6.0 dB at 1 GHz), taken as a
+vector fit of its loss with its delay in a lossless T line (datasheet section 3). The earlier 44-section
+ladder was 50 to 77 ohm below 1 GHz. On this channel the read low level is 0.507 VDDQ instead of 0.57, so
+the DQS reference taps moved down to 0.707 to 0.807 VDDQ, and the write strobe's high time at the DRAM's
+reference, which the earlier channel's level had held up, is set by the strobe gate's weak second stage.
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
@@ -113,10 +96,13 @@ two-clock preamble and a one-and-a-half-clock postamble, and back-to-back reads 
 counts each phase's strobe edges and flushes the last word, training reads a lead-in read and the compared
 read back to back and takes a window cut at code 0 when it is at least half a UI wide, a read's errors are
 counted before its busy falls, every refused start answers with done and a refused bit, and a write holds
-its drivers on until its last bit has left the serializer. The transistor lane still runs its earlier
-padded decks (`signoff/pending`, lane_framing). The 1 Gb/s lane ran once at tt
-on the model's 1 Gb/s codes (read delay 112 at UI offset 1, TX DQS code 76), at 17.7 CPU seconds a compared bit with
-other runs on the machine.
+its drivers on until its last bit has left the serializer. The transistor lane runs the same framing. The
+1 Gb/s lane ran once at tt on an earlier tree (commit a636873, earlier channel and padded decks), on the
+model's 1 Gb/s codes (read delay 112 at UI offset 1, TX DQS code 76), at 17.7 CPU seconds a compared bit
+with other runs on the machine; it has not been rerun on this tree. One-word writes at both rates ran on
+transistors at tt (`make lane-write-one`): no strobe edge outside the enable window, the word's 16 bits
+without error, and first and last DQS pulses of 416 and 505 ps (2 Gb/s) and 958 and 1,005 ps (1 Gb/s) at
+the DRAM's reference; the short first pulse is listed in `signoff/pending`.
 
 The shortest bench of each block also ran once at four crossed corners outside CI (`make crossed-corners`,
 `corners/crossed.toml`): slow and cold, fast and hot at 1.14 V, and slow or fast transistors against the other
@@ -143,7 +129,7 @@ each bit's margin (`make bathtub`, estimates with 2 mV rms noise and 5 ps rms ji
 
 ![Read bathtub at tt](doc/img/bathtub_tt.png)
 
-The channel's insertion loss (6.00 dB at 1 GHz, `make channel`):
+The channel's insertion loss and |Z0| (6.02 dB at 1 GHz, `make channel`):
 
 ![Channel loss](doc/img/channel_loss.png)
 
