@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -41,12 +42,35 @@ WRITE_WORDS = 4                # words of each traced write
 # Deck assembly
 # ------------------------------------------------------------------------------
 
-# Every pad is tied to the fitted channel's 40 ohm port, and the decaps' start-up
-# kick at the first time point drives the pad's ESD diodes hard. From some
-# operating points the first step then failed (ss read deck, time step too
-# small at 20 fs); 1e12 ohm from every node to ground settles it and moves no
-# node by more than a pA a volt.
-ROBUST = ".option rshunt=1e12"
+# The decaps' non-quasi-static model restarts its charge states at the first
+# time point, and from some operating points the first step then fails (time
+# step too small at 20 fs, on the fitted channel at tt, ss or ff). A deck that
+# fails there is run once more with 1e12 ohm from every node to ground, which
+# moves the operating point's path and no node by more than a pA a volt; a
+# deck that fails at any later time fails the lane. The retried decks are
+# listed in the report.
+SHUNTS = ".option rshunt=1e12"
+FIRST_STEP = 1e-12
+RETRIED = []
+
+
+def first_step_failure(log):
+    """True when a run stopped on a too-small time step within FIRST_STEP."""
+    found = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", log)
+    return bool(found) and float(found.group(1)) < FIRST_STEP
+
+
+def run_deck(deck, folder, name):
+    try:
+        return spice.run(deck, folder, name)
+    except spice.SpiceError:
+        log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+        if not first_step_failure(log):
+            raise
+    lines = deck.split("\n")
+    first = next(index for index, line in enumerate(lines) if line.startswith(".option"))
+    RETRIED.append(name)
+    return spice.run("\n".join(lines[:first + 1] + [SHUNTS] + lines[first + 1:]), folder, name)
 
 
 def supplies(corner):
@@ -255,7 +279,6 @@ def write_record_deck(corner, codes, trace, frame, output):
     logic, for this lane's die-side driver currents in the write."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* hush-strobe lane: DQ driver current record, write")
-    lines.append(ROBUST)
     lines += supplies(corner) + clocks(vdd) + launch_sources(vdd, trace, frame)
     lines += ["* logic stand-in: codes"]
     lines += held_levels(vdd, drive_codes(codes))
@@ -274,7 +297,6 @@ def read_record_deck(corner, codes, burst, stop, output):
     die-side termination currents in the read."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* hush-strobe lane: DQ termination current record, read")
-    lines.append(ROBUST)
     lines += supplies(corner)
     lines += ["* logic stand-in: modes and codes"]
     lines += held_levels(vdd, drive_codes(codes) + [("oe", 0), ("odt", 1), ("ser_q", 0)])
@@ -310,7 +332,6 @@ def replay_lines(record):
 def write_deck(corner, codes, trace, frame, replays, output):
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* hush-strobe lane: PRBS7 write")
-    lines.append(ROBUST)
     lines += supplies(corner) + clocks(vdd) + launch_sources(vdd, trace, frame)
     lines += ["* logic stand-in: rate, reset and codes"]
     lines += stimulus.static("half", "half_rate", HALF_RATE, vdd)
@@ -333,7 +354,6 @@ def write_deck(corner, codes, trace, frame, replays, output):
 def read_deck(corner, codes, timing, replays, stop, output):
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* hush-strobe lane: PRBS7 read")
-    lines.append(ROBUST)
     lines += [f".include {CAPTURE_FILE}"]
     lines += supplies(corner)
     lines += ["* logic stand-in: modes and codes"]
@@ -358,9 +378,9 @@ def children_cpu():
 
 
 def write_chain(corner, folder, codes, trace, frame, half):
-    spice.run(write_record_deck(corner, codes, trace, frame, f"record_write_{half}.txt"), folder, f"record_write_{half}")
+    run_deck(write_record_deck(corner, codes, trace, frame, f"record_write_{half}.txt"), folder, f"record_write_{half}")
     replays = replay_lines(folder / f"record_write_{half}.txt")
-    spice.run(write_deck(corner, codes, trace, frame, replays, f"write_{half}.txt"), folder, f"write_{half}")
+    run_deck(write_deck(corner, codes, trace, frame, replays, f"write_{half}.txt"), folder, f"write_{half}")
 
 
 def read_stop(codes):
@@ -381,10 +401,10 @@ def read_stop(codes):
 
 
 def read_chain(corner, folder, codes, timing, half, stop):
-    spice.run(read_record_deck(corner, codes, timing["read_bits"], stop, f"record_read_{half}.txt"),
+    run_deck(read_record_deck(corner, codes, timing["read_bits"], stop, f"record_read_{half}.txt"),
               folder, f"record_read_{half}")
     replays = replay_lines(folder / f"record_read_{half}.txt")
-    spice.run(read_deck(corner, codes, timing, replays, stop, f"read_{half}.txt"), folder, f"read_{half}")
+    run_deck(read_deck(corner, codes, timing, replays, stop, f"read_{half}.txt"), folder, f"read_{half}")
 
 
 # ------------------------------------------------------------------------------
@@ -797,6 +817,7 @@ def main(part="all"):
         "read_rail_pp_mv": 1e3 * max(result["rail_pp"] for result in reads),
         "replay_lanes": lanes,
         "replay_skew_ps": 1e12 * skew,
+        "retried_decks": len(RETRIED),
         "cpu_s_per_bit": lane_cpu / (written + bits_read),
         "cpu_s_per_ui": lane_cpu / simulated,
         "setup_cpu_s": setup_cpu,

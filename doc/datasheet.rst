@@ -49,6 +49,16 @@ The blocks are listed below with their device counts.
      - ``rtl/tx_gear.sv``
      - 103 kit cells, 2,961 um2
      - 16:8 gearbox at 250 MHz, synthesised by Yosys to sg13g2 cells, word phase started by each write
+   * - tx_strobe
+     - ``cells/slice_tx.spice``
+     - dqs_clock_select, delay_line, 2 kit flops, inverter, OR and 2 NANDs
+     - TX DQS line: clock select, tx_en retimed on the falling edge of the strobe clock, strobe gate and
+       delay line
+   * - slice_launch
+     - ``cells/slice_launch.spice``
+     - 13 kit flops
+     - tx_gear's eight output flops and the flops of tx_en, dq_oe, dqs_oe, dq_odt and dqs_odt, as the
+       lane's write decks take them from the Verilated logic
    * - serializer
      - ``cells/serializer.spice``
      - 7 mux2 cells and 3 clock splitters, 240 transistors
