@@ -223,7 +223,10 @@ The lane takes its segment, Vref, DQS trim and read delay codes and its UI offse
 same corner. The model bench's block runs give the parameter set, and hs_ctrl finds the codes on it
 (``hs_link link``). The TX DQS code is an open-loop setting from the model's delay table and one write
 strobe run at code 0, until write training exists. The figures below are from three lane runs on this
-tree (``signoff sim`` at tt, ss and ff side by side, beside ``make model-cases``, on eight cores).
+tree (the lane bench inside the whole sign-off of the clean-clone CI run of commit b372b2c, every bench
+side by side on eight cores). A deck that fails within its first picosecond, where the decaps'
+non-quasi-static model restarts its charge states, is run once more with 1e12 ohm from every node to ground;
+a later failure fails the lane.
 Each write deck is one whole write of the Verilated logic (section 6.3).
 
 .. list-table::
@@ -249,30 +252,40 @@ Each write deck is one whole write of the Verilated logic (section 6.3).
      - 0, 2
      - 0, 1
      - bit 0, at most 2
+   * - Setup left at the capture flops' D, smallest over the read (ps)
+     - 564
+     - 409
+     - 654
+     -
    * - Read eye on v(dq_in) - v(vref) (mV, UI)
-     - 319, 0.89
-     - 302, 0.85
-     - 340, 0.875
+     - 314, 0.82
+     - 295, 0.82
+     - 330, 0.84
      - 150, 0.6 at ss
    * - Write DQS high time at the DRAM reference, mean (min to max) (ps)
-     - 511 (497 to 523)
-     - 498 (478 to 522)
-     - 516 (501 to 528)
+     - 497 (479 to 512)
+     - 518 (493 to 538)
+     - 489 (447 to 527)
      - 500 +- 25
    * - Write energy with one eighth of DQS (pJ/bit)
-     - 5.82
-     - 5.18
-     - 6.47
+     - 6.40
+     - 5.66
+     - 7.06
      - 20 at tt
    * - Die rail ripple during the read, eight lanes replayed (mV)
-     - 29.4
-     - 29.3
-     - 29.5
+     - 34.0
+     - 33.7
+     - 34.0
      -
-   * - Lane CPU time per compared bit (s)
-     - 7.6
-     - 6.3
-     - 8.1
+   * - Lane CPU time per compared bit, inside the whole sign-off (s)
+     - 6.21
+     - 5.79
+     - 6.82
+     -
+   * - Decks run again after a failed first time step
+     - 0
+     - 2 (read a and b)
+     - 0
      -
 
 The 1 Gb/s mode was run once at tt with half_rate set (``make lane-1g``, bench lane_1g, schematic) on an
@@ -1144,8 +1157,8 @@ termination on at the flops one channel flight earlier. The table below gives th
      - 2 Gb/s
      - 1 Gb/s
    * - TX DQS code
-     - 24
-     - 61
+     - 19
+     - 57
    * - Strobe edges at the DRAM, and those outside the DQ enable window
      - 32, 0
      - 24, 0
@@ -1153,12 +1166,14 @@ termination on at the flops one channel flight earlier. The table below gives th
      - 0, 16
      - 0, 8
    * - First and last DQS pulse at the DRAM's reference (0.75 VDDQ)
-     - 452 ps, 510 ps
-     - 981 ps, 1,020 ps
+     - 416 ps, 505 ps
+     - 958 ps, 1,005 ps
 
-The other captures are the strobe edges before the first bit and after the last, 8N + 8 and 8N + 4 pulses
-a write as above. The first pulse is the shortest because it follows the driven-low preamble, while every
-later pulse is within 11 ps (2 Gb/s) and 28 ps (1 Gb/s) of one UI.
+The figures are from one run on this tree's channel and strobe gate (the one-word write runs its decks
+without node shunts). The other captures are the strobe edges before the first bit and after the last, 8N +
+8 and 8N + 4 pulses a write as above. The gate opens and closes only while the strobe clock is low, but the first pulse at the
+DRAM is the shortest because it rises from the level to which the 8 ns driven-low preamble has settled the
+channel; it is listed in ``signoff/pending``. A toggling write preamble would remove it and is not built.
 
 The write-frame testbench (``tb/write_frame_tb.sv``, four cases of the logic bench) runs hs_ctrl with
 tx_gear, a behavioural 8:1 serializer and the enables reaching the pad 1.0 ns after their flops, at both
@@ -1298,8 +1313,9 @@ form.
 With the shortened forms the model bench's block runs took 228, 197 and 221 CPU s of ngspice at tt, ss
 and ff, one corner at a time beside other work on the machine. The same bench took 366 CPU s at tt in that
 sitting before the shortening, of which the receiver against trim code took 142 s (now 11 s). The link
-takes about 5 CPU s. The figures below are from ``make model-cases`` on the full forms (307, 290 and 291 CPU
-s of ngspice, schematic).
+takes about 5 CPU s. Inside the whole sign-off of the clean-clone CI run of commit b372b2c the block runs
+took 214, 210 and 220 CPU s at tt, ss and ff. The figures below are from ``make model-cases`` on this tree
+(schematic), whose block runs wrote the committed parameter sets.
 
 .. list-table::
    :header-rows: 1
@@ -1309,17 +1325,17 @@ s of ngspice, schematic).
      - ss
      - ff
    * - Read high / low at the DQ pad (mV)
-     - 1199.9 / 681.4
-     - 1139.9 / 645.1
-     - 1259.9 / 708.5
+     - 1199.0 / 608.0
+     - 1139.0 / 573.1
+     - 1258.9 / 632.0
    * - Strobe delay, DRAM edge to slicer clock, rise / fall, code 0 (ps)
-     - 1215.7 / 1245.7
-     - 1457.5 / 1501.5
-     - 1054.7 / 1075.1
+     - 1239.2 / 1251.6
+     - 1484.7 / 1493.8
+     - 1083.0 / 1079.7
    * - Receiver bias start-up, at one UI resolution (ps)
-     - 985
-     - 976
-     - 507
+     - 994
+     - 971
+     - 525
    * - Slicer offset rise / fall, nominal (mV)
      - 2.32 / -2.03
      - 1.64 / 1.68
@@ -1374,7 +1390,7 @@ The training pass map at tt (link model, 2 Gb/s) is shown below, with the chosen
 
 The model's read eye is compared with the lane's at every corner. ``hs_link eye`` runs at the lane's codes
 on the same 127-bit pattern, noiseless and at settled references, and both eyes are taken by one routine
-on the same two bursts. The table below gives the result (bench lane, schematic, the runs of section 4).
+on the same two bursts. The table below gives the result (bench lane, schematic, the run of section 4).
 The write path is not simulated by the model.
 
 .. list-table::
@@ -1386,19 +1402,19 @@ The write path is not simulated by the model.
      - ff
      - Limit
    * - Transistor read eye (mV, UI)
-     - 318.8, 0.89
-     - 302.1, 0.85
-     - 340.5, 0.875
+     - 314.1, 0.82
+     - 295.3, 0.82
+     - 330.0, 0.84
      -
    * - Model read eye, same codes and bursts (mV, UI)
-     - 314.2, 0.9
-     - 298.2, 0.87
-     - 334.3, 0.89
+     - 305.2, 0.835
+     - 290.1, 0.83
+     - 324.4, 0.85
      -
    * - Error in height / width (%)
-     - 1.44 / 1.12
-     - 1.31 / 2.35
-     - 1.82 / 1.71
+     - 2.82 / 1.83
+     - 1.75 / 1.22
+     - 1.72 / 1.19
      - 20 at tt
 
 7.4 Read bathtub
@@ -1452,9 +1468,11 @@ below the counted ratio at 10^-4 to 10^-6. Taken over the jitter's distribution 
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their
 reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the
-transistor lane's framing, which still pads each read and holds the write enables on (section 6.3), the
-slicer layout, the flow, the open cases of the strobe path's review (S6, S8 and S10), and the delay line's
-fine steps across a coarse boundary at the crossed corners (section 4.1).
+slicer layout, the flow, the open cases of the strobe path's review (S6, S8 and S10), the delay line's fine
+steps across a coarse boundary at the crossed corners (section 4.1), and the short first write DQS pulse
+after the driven-low write preamble (416 ps at 2 Gb/s, section 6.3). The driver's rising and falling delays
+differ enough to shorten DQS's high time at the DRAM's reference by about 35 ps; the strobe gate makes up
+for it on DQS, and the DQ bits carry the same imbalance uncorrected, with no write error at any corner.
 
 The TX DQS code is set open loop from the model's delay table, which is measured on the RX line. At tt it
 came out 6 codes (about 46 ps) below a search on the TX line itself in an earlier run of the lane, and the

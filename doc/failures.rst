@@ -416,6 +416,15 @@ Each failure met while the slice was built is kept here with its cause and its f
   12 ohm), and the trained DQS trim sat at codes 0 to 4 of 16. The DQS taps moved down five units of the
   ladder, to 0.707 to 0.807 VDDQ, and training now takes codes 6 to 8.
 
+8.16 First time step lost on the fitted channel
+  On the fitted channel some lane decks failed at the first time step (time step too small at 20 fs, the tt
+  read deck's operating point with a two-port that passed all of DC, the ss read deck, and with node shunts
+  the ff write record deck), where the decaps' non-quasi-static model restarts its charge states. Which
+  deck failed moved with the solver's path, and 1e12 ohm node shunts settled one failure and caused
+  another. The two-port passes 0.999 of DC, and a deck that fails within its first picosecond is run once
+  more with the shunts; a failure at any later time fails the lane, and the lane prints the number of
+  retried decks.
+
 9 ZQ
 ====
 

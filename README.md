@@ -28,16 +28,16 @@ full list of what is not met yet is `signoff/pending`.
 |---|---|---|---|---|---|
 | PRBS7 write errors at the DRAM model (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
 | PRBS7 read errors at rx_gear's capture flops rise_new and fall_new (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
-| Setup left at the capture flops' D (after rx_gear's hold mux), smallest over the read | 577 ps | 399 ps | 680 ps | | lane |
+| Setup left at the capture flops' D (after rx_gear's hold mux), smallest over the read | 564 ps | 409 ps | 654 ps | | lane |
 | First read bit compared, UI offset of the sample | 0, 2 | 0, 2 | 0, 1 | bit 0 | lane |
-| Read eye on v(dq_in) - v(vref), aggressors replayed | 319 mV, 0.89 UI | 302 mV, 0.85 UI | 340 mV, 0.875 UI | 150 mV, 0.6 UI at ss | lane |
-| Model's read eye at the lane's codes, error against the lane's, height / width | 1.44 / 1.12 % | 1.31 / 2.35 % | 1.82 / 1.71 % | 20 % at tt | lane, model |
-| Write DQS high time at the DRAM's reference, mean (min to max) | 511 (497 to 523) ps | 498 (478 to 522) ps | 516 (501 to 528) ps | 500 +- 25 ps (own row) | lane |
-| Write energy, with one eighth of DQS | 5.82 pJ/bit | 5.18 pJ/bit | 6.47 pJ/bit | 20 pJ/bit at tt | lane |
-| Die rail ripple during the read, eight lanes replayed | 29.4 mV | 29.3 mV | 29.5 mV | | lane |
-| Lane CPU time per compared bit, tt and ss side by side, ff beside the model bench | 7.6 s | 6.3 s | 8.1 s | | lane |
-| Lane CPU time per compared bit (254 bits), six lanes side by side | 16.2 s | 11.9 s | 16.2 s | 60 % of the earlier lane (aim) | lane at 1426417 |
-| The same for the earlier lane, in the same sitting | 21.4 s | 18.7 s | 25.6 s | | lane at 5fb7c89 |
+| Read eye on v(dq_in) - v(vref), aggressors replayed | 314 mV, 0.82 UI | 295 mV, 0.82 UI | 330 mV, 0.84 UI | 150 mV, 0.6 UI at ss | lane |
+| Model's read eye at the lane's codes, error against the lane's, height / width | 2.82 / 1.83 % | 1.75 / 1.22 % | 1.72 / 1.19 % | 20 % at tt | lane, model |
+| Write DQS high time at the DRAM's reference, mean (min to max) | 497 (479 to 512) ps | 518 (493 to 538) ps | 489 (447 to 527) ps | 500 +- 25 ps (own row) | lane |
+| Write energy, with one eighth of DQS | 6.40 pJ/bit | 5.66 pJ/bit | 7.06 pJ/bit | 20 pJ/bit at tt | lane |
+| Die rail ripple during the read, eight lanes replayed | 34.0 mV | 33.7 mV | 34.0 mV | | lane |
+| Lane CPU time per compared bit (254 bits), inside the whole sign-off | 6.21 s | 5.79 s | 6.82 s | half of 15.9, 12.3, 15.7 s (aim) | lane |
+| The same in the clean-clone CI run of commit 1426417, on the machine of that day | 15.9 s | 12.3 s | 15.7 s | | lane at 1426417 |
+| Model's block runs, CPU s of ngspice a corner, inside the whole sign-off | 214 | 210 | 220 | 300 (aim) | model |
 | PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g, earlier tree (a636873) |
 | Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 403 mV, 0.96 UI, 0.71 / 0 %, 1,014 ps, 10.2 pJ/bit | | | | lane_1g, earlier tree (a636873) |
 | ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
@@ -51,8 +51,8 @@ full list of what is not met yet is `signoff/pending`.
 | Training at ss with a window at UI offset three; at 1 Gb/s and ff, misses | 0; 0 | | | 0 (own rows) | logic |
 | Unknown output bits after reset, Icarus | 0 of 628 | | | 0 | reset |
 | Write DQS high time, clean 1 GHz clock, no package, segment codes 0, no strobe gate | 507.7 ps | 496.7 ps | 508.6 ps | | wduty, earlier channel (a636873) |
-| VDDQ to VSSQ noise, byte toggling PRBS7 | 50.6 mV | 47.8 mV | 54.3 mV | 100 mV | sso |
-| Push-out from simultaneous switching | 32.2 ps | 41 ps | 29.2 ps | 40 ps (stretch) | sso |
+| VDDQ to VSSQ noise, byte toggling PRBS7 | 55.3 mV | 52.9 mV | 59.1 mV | 100 mV | sso |
+| Push-out from simultaneous switching | 35.3 ps | 39.4 ps | 30.1 ps | 40 ps (stretch) | sso |
 | Decap impedance at 100 MHz / 1 GHz | 3.96 / 0.82 ohm | 4.39 / 0.90 ohm | 3.70 / 0.76 ohm | | decap_z |
 | DQS delay range | | 2,687 ps | 1,407 ps | 750 ps at ff | dly |
 | DQS delay step, largest / smallest | | 15.71 / 7.70 ps | 6.90 / 1.77 ps | 16 ps / 0 ps at ss | dly |
@@ -86,6 +86,16 @@ ladder was 50 to 77 ohm below 1 GHz. On this channel the read low level is 0.507
 the DQS reference taps moved down to 0.707 to 0.807 VDDQ, and the write strobe's high time at the DRAM's
 reference, which the earlier channel's level had held up, is set by the strobe gate's weak second stage.
 
+A whole `.ci/run` of commit b372b2c on a clean clone with an empty HOME, on one 8-core machine, took 1,780 s
+of wall time and 11,965 s of CPU: build 26 s (budget 1 minute), unit tests 101 s wall and 559 s CPU
+(budget 3 minutes, against 336 s before they ran in parallel), and `signoff run signoff/lane.toml` 1,646 s
+and 11,367 s CPU (budget 30 minutes; the rows 1,400 s, the three faults 245 s). That is inside the 45-minute
+bound and the 30-minute aim. Inside that run the lane cost 6.21, 5.79 and 6.82 CPU seconds a compared bit at
+tt, ss and ff, 39, 47 and 43 % of the 15.9, 12.3 and 15.7 s of the clean-clone run of commit 1426417 (on the
+machine of that day, so the comparison crosses sittings), and the model's block runs 214, 210 and 220 CPU s
+a corner. Two read decks at ss failed their first time step and were run again with node shunts
+(datasheet section 4).
+
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
 with 2 mV rms noise and 5 ps rms jitter, and 1,000,080 error-free bits at a rate show no error rate below
@@ -111,8 +121,9 @@ line's fine steps across a coarse boundary do not: -1.6 ps at fast, hot and low 
 cold, both on the falling edge from tap 1 to tap 2. Both are listed in `signoff/pending` (datasheet 4.1).
 
 The sso figures are from the sso bench with the balanced pre-driver and the non-quasi-static decap at its
-fastest slew setting. Push-out at ss misses its stretch row by 1 ps, because the pad edges are about 45 %
-faster than before the pre-driver was balanced. The delay line, receiver, start-up and trim figures are from
+fastest slew setting, in the clean-clone CI run on the new channel. Push-out now meets its stretch row at
+every corner (39.4 ps at ss, which missed by 1 ps on the earlier channel); the pad edges are still about
+45 % faster than before the pre-driver was balanced. The delay line, receiver, start-up and trim figures are from
 those blocks' own benches (`make dqs-receiver`, `make dqs-start`, `make dqs-trim`, and the dly bench at ss and
 ff); the dly, strobe and slicer figures of tt are not run.
 
