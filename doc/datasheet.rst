@@ -1435,31 +1435,34 @@ committed parameter sets (seed 1, ``make bathtub`` at tt and ``hs_link bathtub``
      - ss
      - ff
      - tt, 1 Gb/s
-   * - Trained delay code
-     - 77
-     - 31
-     - 45
-     - 111
+   * - Trained delay code (UI offset)
+     - 78 (2)
+     - 33 (2)
+     - 137 (2)
+     - 114 (1)
    * - Width at an estimated BER of 1e-12 (UI)
-     - 0.749
-     - 0.724
-     - 0.763
-     - 0.895
+     - 0.700
+     - 0.691
+     - 0.697
+     - 0.889
    * - Width with no counted error in 1,000,080 bits a code (UI)
-     - 0.784
-     - 0.741
-     - 0.792
-     - 0.917
+     - 0.721
+     - 0.716
+     - 0.740
+     - 0.902
    * - Centre of the 1e-12 width from the trained point (UI)
-     - +0.011
-     - +0.026
-     - +0.007
-     - +0.007
+     - +0.013
+     - +0.003
+     - +0.004
+     - +0.005
 
+The widths are narrower than on the earlier channel ladder (0.749, 0.724 and 0.763 UI at 1e-12), as the
+lane's read eyes are. At ff the bathtub's own training took the window at UI offset 2 (code 137), where the
+model bench's link took offset 1 (code 46); both are windows that the rule allows.
 The estimate is first order in the jitter. On the early wall the sample sits on the bend of the bit's own
 settling edge, where the slope changes within a few sigma of the jitter, so the estimate is 1.5 to 3 times
 below the counted ratio at 10^-4 to 10^-6. Taken over the jitter's distribution instead, the 1e-12 width is
-0.004 to 0.011 UI smaller (0.739 UI at tt). The bathtub at tt is shown below.
+about 0.006 UI smaller (0.694 UI at tt). The bathtub at tt is shown below.
 
 .. image:: img/bathtub_tt.png
 

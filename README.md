@@ -45,7 +45,7 @@ full list of what is not met yet is `signoff/pending`.
 | Worst return loss up to 1 GHz at the DQ pad, receive mode, 40 ohm | 21.26 dB | 20.86 dB | 21.19 dB | 14 dB | pad |
 | Errors after idle exit, 2 Gb/s / 1 Gb/s, no retraining (bits at each rate), model | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 (10^6) | model |
 | Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model | 78, 2, 35, 8 | 33, 2, 35, 8 | 46, 1, 35, 6 | | model (make model-cases) |
-| Read bathtub width at an estimated BER of 1e-12, model | 0.749 UI | 0.724 UI | 0.763 UI | | bathtub, earlier parameter sets (a636873) |
+| Read bathtub width at an estimated BER of 1e-12, model | 0.700 UI | 0.691 UI | 0.697 UI | | bathtub (make bathtub at tt, hs_link bathtub at ss and ff) |
 | One-word write on transistors, strobe edges outside the DQ window, word errors, first and last DQS pulse, 2 Gb/s; 1 Gb/s | 0, 0, 416 and 505 ps; 0, 0, 958 and 1,005 ps | | | | lane_write_one (first pulse in `signoff/pending`) |
 | Logic bench cases passed, model sets of tt, ss and ff, write framing in Icarus | 39 of 39 | | | 8 cases, 0 failures | logic |
 | Training at ss with a window at UI offset three; at 1 Gb/s and ff, misses | 0; 0 | | | 0 (own rows) | logic |
