@@ -127,7 +127,7 @@ every corner (39.4 ps at ss, which missed by 1 ps on the earlier channel); the p
 those blocks' own benches (`make dqs-receiver`, `make dqs-start`, `make dqs-trim`, and the dly bench at ss and
 ff); the dly, strobe and slicer figures of tt are not run.
 
-The read eye at tt, 127 bits in two bursts at the slicer input against the Vref node (schematic):
+The read eye at tt, 127 bits in two whole bursts at the slicer input against the Vref node (schematic, the lane in the clean-clone CI run of b372b2c):
 
 ![Read eye at tt](doc/img/read_eye_tt.png)
 
