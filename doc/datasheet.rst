@@ -288,12 +288,11 @@ Each write deck is one whole write of the Verilated logic (section 6.3).
      - 0
      -
 
-The 1 Gb/s mode was run once at tt with half_rate set (``make lane-1g``, bench lane_1g, schematic) on an
-earlier tree (commit a636873: the earlier channel ladder and padded decks), and has not been rerun on this
-one. It ran on the model's 1 Gb/s codes (read delay code 112 at UI offset 1, Vref 40, DQS trim 10, TX DQS code
-76). It wrote and read the 127-bit pattern with no error, with a read eye of 403 mV and 0.96 UI (the model's
-at the same codes 400 mV and 0.96 UI), a write DQS high time of 1,014 ps (993 to 1,038 ps), 10.2 pJ/bit and
-17.7 CPU seconds a compared bit.
+The 1 Gb/s mode was run once at tt with half_rate set (``make lane-1g``, bench lane_1g, schematic, this
+tree), on the model's 1 Gb/s codes (read delay code 115 at UI offset 1, Vref 36, DQS trim 8, TX DQS code
+57). It wrote and read the 127-bit pattern in whole bursts with no error, with a read eye of 466 mV and
+0.96 UI (the model's at the same codes 465 mV and 0.96 UI), a write DQS high time of 998 ps (977 to
+1,022 ps), 11.4 pJ/bit and 8.1 CPU seconds a compared bit.
 
 The write DQS high time is held by a row of the project's own. At ss v(vref) moves with the die rails'
 common-mode bounce against the board (about +-110 mV at DQ edges, from the byte's read current through the

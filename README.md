@@ -38,8 +38,8 @@ full list of what is not met yet is `signoff/pending`.
 | Lane CPU time per compared bit (254 bits), inside the whole sign-off | 6.21 s | 5.79 s | 6.82 s | half of 15.9, 12.3, 15.7 s (aim) | lane |
 | The same in the clean-clone CI run of commit 1426417, on the machine of that day | 15.9 s | 12.3 s | 15.7 s | | lane at 1426417 |
 | Model's block runs, CPU s of ngspice a corner, inside the whole sign-off | 214 | 210 | 220 | 300 (aim) | model |
-| PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g, earlier tree (a636873) |
-| Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 403 mV, 0.96 UI, 0.71 / 0 %, 1,014 ps, 10.2 pJ/bit | | | | lane_1g, earlier tree (a636873) |
+| PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g (make lane-1g) |
+| Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 466 mV, 0.96 UI, 0.21 / 0 %, 998 ps, 11.4 pJ/bit | | | | lane_1g (make lane-1g) |
 | ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
 | Driver pull-up / pull-down / termination at 0.5 VDDQ after ZQ, DQ and DQS | 40.07 / 40.84 / 40.07 ohm | 40.73 / 40.76 / 40.73 ohm | 40.85 / 41.37 / 40.85 ohm | 36 to 44 ohm | pad |
 | Worst return loss up to 1 GHz at the DQ pad, receive mode, 40 ohm | 21.26 dB | 20.86 dB | 21.19 dB | 14 dB | pad |
@@ -107,9 +107,9 @@ counts each phase's strobe edges and flushes the last word, training reads a lea
 read back to back and takes a window cut at code 0 when it is at least half a UI wide, a read's errors are
 counted before its busy falls, every refused start answers with done and a refused bit, and a write holds
 its drivers on until its last bit has left the serializer. The transistor lane runs the same framing. The
-1 Gb/s lane ran once at tt on an earlier tree (commit a636873, earlier channel and padded decks), on the
-model's 1 Gb/s codes (read delay 112 at UI offset 1, TX DQS code 76), at 17.7 CPU seconds a compared bit
-with other runs on the machine; it has not been rerun on this tree. One-word writes at both rates ran on
+1 Gb/s lane ran once at tt on this tree (`make lane-1g`, whole bursts, after the CI run with a bathtub
+beside it), on the model's 1 Gb/s codes (read delay 115 at UI offset 1, TX DQS code 57), at 8.1 CPU
+seconds a compared bit. One-word writes at both rates ran on
 transistors at tt (`make lane-write-one`): no strobe edge outside the enable window, the word's 16 bits
 without error, and first and last DQS pulses of 416 and 505 ps (2 Gb/s) and 958 and 1,005 ps (1 Gb/s) at
 the DRAM's reference; the short first pulse is listed in `signoff/pending`.
