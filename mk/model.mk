@@ -56,7 +56,7 @@ $(MODEL_DIR)/tx_gear/Vtx_gear__ALL.a: rtl/tx_gear.sv
 	$(VERILATOR) $(MODEL_VFLAGS) --Mdir $(MODEL_DIR)/tx_gear --top-module tx_gear rtl/tx_gear.sv
 	$(MAKE) -s -j 2 -C $(MODEL_DIR)/tx_gear -f Vtx_gear.mk Vtx_gear__ALL.a
 
-$(MODEL_DIR)/write_trace: model/write_trace.cpp $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a $(MODEL_DIR)/tx_gear/Vtx_gear__ALL.a
+$(MODEL_DIR)/write_trace: model/write_trace.cpp model/registers.h $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a $(MODEL_DIR)/tx_gear/Vtx_gear__ALL.a
 	$(CXX) $(MODEL_FLAGS) -I$(MODEL_DIR)/hs_ctrl -I$(MODEL_DIR)/tx_gear -isystem $(MODEL_ROOT)/include \
 	    -isystem $(MODEL_ROOT)/include/vltstd -o $@ model/write_trace.cpp \
 	    $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a $(MODEL_DIR)/tx_gear/Vtx_gear__ALL.a \

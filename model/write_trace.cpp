@@ -2,6 +2,7 @@
 // write_trace.cpp: Verilated writes of hs_ctrl with tx_gear
 // ==============================================================================
 
+#include "registers.h"
 #include "Vhs_ctrl.h"
 #include "Vhs_ctrl___024root.h"
 #include "Vtx_gear.h"
@@ -17,18 +18,8 @@
 namespace {
 
 // ------------------------------------------------------------------------------
-// Register map
+// Status and control bits
 // ------------------------------------------------------------------------------
-
-constexpr int CONTROL   = 0x00;
-constexpr int STATUS    = 0x01;
-constexpr int ZQ_CODES  = 0x02;
-constexpr int VREF_WAIT = 0x04;
-constexpr int BIAS_WAIT = 0x05;
-constexpr int LATENCY   = 0x06;
-constexpr int BURST     = 0x07;
-constexpr int SEQUENCE  = 0x0D;
-constexpr int TX_CODES  = 0x13;     // plus 4 at 1 Gb/s
 
 constexpr int READY        = 9;
 constexpr int WRITE_DONE   = 2;
@@ -220,20 +211,20 @@ void Writer::run()
 {
     int rate_slot = options.rate == 1 ? 4 : 0;
 
-    write_register(VREF_WAIT, 4);
-    write_register(BIAS_WAIT, 4);
-    write_register(LATENCY, WRITE_LATENCY << 8 | READ_LATENCY);
-    write_register(ZQ_CODES, options.pu | options.pd << 8);
-    write_register(TX_CODES + rate_slot, options.tx_delay);
-    write_register(CONTROL, IDLE_REQUEST | rate_bits());
+    write_register(reg::vref_wait, 4);
+    write_register(reg::bias_wait, 4);
+    write_register(reg::latency, WRITE_LATENCY << 8 | READ_LATENCY);
+    write_register(reg::zq_codes, options.pu | options.pd << 8);
+    write_register(reg::tx_codes + rate_slot, options.tx_delay);
+    write_register(reg::control, IDLE_REQUEST | rate_bits());
     cycle();
     cycle();
-    write_register(CONTROL, rate_bits());
-    wait_for(STATUS, READY);
+    write_register(reg::control, rate_bits());
+    wait_for(reg::status, READY);
     if (control->half_rate != (options.rate == 1)) throw std::runtime_error("the rate was not applied");
     if (control->pu != options.pu || control->pd != options.pd || control->tx_delay != options.tx_delay)
         throw std::runtime_error("the segment or TX delay codes did not reach the outputs");
-    write_register(BURST, options.words);
+    write_register(reg::burst, options.words);
 
     // The logic restarts PRBS7 at every write. With --continue the generator
     // is loaded, while the next write waits out its latency, with the state
@@ -243,7 +234,7 @@ void Writer::run()
     for (int k = 0; k < 4; k++) cycle();
     tracing = true;
     for (int write = 0; write < options.writes; write++) {
-        write_register(CONTROL, START_WRITE | rate_bits());
+        write_register(reg::control, START_WRITE | rate_bits());
         for (long waited = 0; !control->wr_req; waited++) {
             if (waited > WAIT_CYCLES) throw std::runtime_error("no wr_req");
             cycle();
@@ -255,7 +246,7 @@ void Writer::run()
             cycle();
         }
         state = root.hs_ctrl__DOT__write_pattern__DOT__state;
-        wait_for(SEQUENCE, WRITE_DONE);
+        wait_for(reg::sequence, WRITE_DONE);
         for (int k = 0; k < options.gap; k++) cycle();
     }
     for (int k = 0; k < 4; k++) cycle();
