@@ -16,13 +16,16 @@ hush-strobe slicer pair: input offset and resolve time
 
 Vdd vdd 0 {vdd}
 
-Vclock      clock_source  0 pulse(0 {vdd} 0.1n 30p 30p 0.47n 1n)
-Xclock_pre  clock_mid     clock_source  vdd 0 sg13g2_inv_2
-Xclock_out  clk           clock_mid     vdd 0 sg13g2_inv_8
+* The strobe leaves the delay line through a 1.1/2.4 um inverter, which the
+* kit's inv_2 stands in for.
+Vstrobe      strobe_source 0 pulse(0 {vdd} 0.1n 40p 40p 0.46n 1n)
+Xstrobe_pre  strobe_mid    strobe_source vdd 0 sg13g2_inv_1
+Xstrobe_out  strobe        strobe_mid    vdd 0 sg13g2_inv_2
+Xbuffer      strobe        clk clkb      vdd 0 strobe_buffer
 
-Vclockb     clockb_source 0 pulse({vdd} 0 0.1n 30p 30p 0.47n 1n)
-Xclockb_pre clockb_mid    clockb_source vdd 0 sg13g2_inv_2
-Xclockb_out clkb          clockb_mid    vdd 0 sg13g2_inv_8
+* slicer clock wire (slice_rx) and the branch into the logic (slice_capture)
+Cwire_clk    clk           0  20f
+Cwire_clkb   clkb          0  20f
 
 * ------------------------------------------------------------------------------
 * Data and reference
@@ -31,8 +34,8 @@ Xclockb_out clkb          clockb_mid    vdd 0 sg13g2_inv_8
 * The data level follows trial_rise at clk edges and trial_fall at clkb edges,
 * so one run searches both slicers. The sign source flips the overdrive every
 * cycle for the resolve test.
-Vselect select 0 pulse(0 1 0.4n 30p 30p 0.47n 1n)
-Vsign   sign   0 pulse(-1 1 0.4n 30p 30p 0.97n 2n)
+Vselect select 0 pulse(0 1 0.5n 30p 30p 0.47n 1n)
+Vsign   sign   0 pulse(-1 1 0.5n 30p 30p 0.97n 2n)
 Bdata   in_source 0 v = v(ref_source)
 +                     + (1 - v(select)) * ({trial_rise} + {overdrive} * v(sign))
 +                     + v(select) * ({trial_fall} + {overdrive} * v(sign))
@@ -52,10 +55,20 @@ Cref ref        0   4p
 
 Xslicer in ref clk clkb q_rise q_fall vdd 0 slicer_pair
 
-* rx_gear is synthesised to kit flops, so each output sees a flop D pin
-
+* rx_gear is synthesised to kit flops, so each output sees a flop D pin and
+* each clock the six clock pins of the slice's capture logic.
 Xcapture_rise captured_rise clkb q_rise vdd vdd 0 sg13g2_dfrbpq_1
 Xcapture_fall captured_fall clk  q_fall vdd vdd 0 sg13g2_dfrbpq_1
+Xload_clk1    load_clk1     clk  0      vdd vdd 0 sg13g2_dfrbpq_1
+Xload_clk2    load_clk2     clk  0      vdd vdd 0 sg13g2_dfrbpq_1
+Xload_clk3    load_clk3     clk  0      vdd vdd 0 sg13g2_dfrbpq_1
+Xload_clk4    load_clk4     clk  0      vdd vdd 0 sg13g2_dfrbpq_1
+Xload_clk5    load_clk5     clk  0      vdd vdd 0 sg13g2_dfrbpq_1
+Xload_clkb1   load_clkb1    clkb 0      vdd vdd 0 sg13g2_dfrbpq_1
+Xload_clkb2   load_clkb2    clkb 0      vdd vdd 0 sg13g2_dfrbpq_1
+Xload_clkb3   load_clkb3    clkb 0      vdd vdd 0 sg13g2_dfrbpq_1
+Xload_clkb4   load_clkb4    clkb 0      vdd vdd 0 sg13g2_dfrbpq_1
+Xload_clkb5   load_clkb5    clkb 0      vdd vdd 0 sg13g2_dfrbpq_1
 
 * ------------------------------------------------------------------------------
 * Offset search and resolve test
@@ -76,15 +89,16 @@ while step < 12
   alterparam trial_rise = $&mid_rise
   alterparam trial_fall = $&mid_fall
   reset
-  tran 5p 3.1n
-  let last = length(time) - 1
+  tran 5p 3.55n
   let half = v(vdd)[0] / 2
-  if v(q_rise)[last] > half
+  let held_rise = vecmax(v(q_rise) * (time gt 2.9e-9) * (time lt 3.0e-9))
+  let held_fall = vecmax(v(q_fall) * (time gt 3.4e-9) * (time lt 3.5e-9))
+  if held_rise > half
     let high_rise = mid_rise
   else
     let low_rise = mid_rise
   end
-  if v(q_fall)[last] > half
+  if held_fall > half
     let high_fall = mid_fall
   else
     let low_fall = mid_fall

@@ -5,6 +5,18 @@
 .subckt slicer_pair in ref clk clkb q_rise q_fall vdd vss
 
 * ------------------------------------------------------------------------------
+* Reference input
+* ------------------------------------------------------------------------------
+
+* Each evaluating edge draws the same gate charge from in and from ref. in
+* recovers through the 20 ohm of line and ODT beside the pad's 0.8 pF, while
+* ref sits on the ladder's 5 pF, so the kick alone read as 1.0 to 3.2 mV of
+* offset. ref therefore reaches the gates through a copy of the data input's
+* source impedance, which leaves the kick common to both inputs.
+XRkick  ref  ref_gate  vss  rsil  w=2u l=4.5u b=0 m=1          ; 20 ohm with heads (DC run), the line and ODT in parallel
+XCkick  vss  ref_gate  vss  vss   sg13_lv_nmos w=13u l=5u ng=4  ; 0.80 pF in inversion at 0.75 VDDQ, the pad's capacitance
+
+* ------------------------------------------------------------------------------
 * Rising-edge slicer (clk)
 * ------------------------------------------------------------------------------
 
@@ -14,7 +26,7 @@
 * both slicers in reset and 41 fF with one evaluating.
 XMrise_tail     tail_rise        clk              vss             vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; pair conducts within 40 ps of the clock edge
 XMrise_in       drain_in_rise    in               tail_rise       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 3.8 mV sigma from 3.9 mV um, long L against the 2 nm dL spread
-XMrise_ref      drain_ref_rise   ref              tail_rise       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMrise_ref      drain_ref_rise   ref_gate         tail_rise       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * cross-coupled latch
 XMrise_nset     set_rise         clear_rise       drain_in_rise   vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; WL 0.6 um2, long L against the dL spread
@@ -58,7 +70,7 @@ XMrise_bnq      stack_qb_rise    q_rise           vss             vss sg13_lv_nm
 * input pair and tail
 XMfall_tail     tail_fall        clkb             vss             vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMfall_in       drain_in_fall    in               tail_fall       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMfall_ref      drain_ref_fall   ref              tail_fall       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMfall_ref      drain_ref_fall   ref_gate         tail_fall       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * cross-coupled latch
 XMfall_nset     set_fall         clear_fall       drain_in_fall   vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

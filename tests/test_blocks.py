@@ -615,6 +615,25 @@ def test_offset_deck_takes_its_search(receiver_corner):
         assert deck.count(f"tran 5p {stop:.6e}") == 2
 
 
+def test_offset_deck_reads_each_slicer_while_it_holds(receiver_corner):
+    deck = blocks.offset_deck(receiver_corner, blocks.TRIAL_SEARCH)
+    rise = "vecmax(v(q_rise) * (time gt 2.8500e-09) * (time lt 2.9500e-09))"
+    fall = "vecmax(v(q_fall) * (time gt 3.3500e-09) * (time lt 3.4500e-09))"
+    assert deck.count(rise) == 1 and deck.count(fall) == 1
+    assert deck.index(rise) < deck.index(fall)
+    for search in (blocks.TRIAL_SEARCH, blocks.TRIAL_FULL):
+        assert search[2] > blocks.HELD_READ[1] + blocks.CLOCK / 2
+
+
+def test_offset_deck_loads_both_clocks_alike(receiver_corner):
+    deck = blocks.offset_deck(receiver_corner, blocks.TRIAL_SEARCH)
+    for clock in ("sclk", "sclkb"):
+        pins = [line for line in deck.splitlines()
+                if line.endswith("sg13g2_dfrbpq_1") and line.split()[2] == clock]
+        assert len(pins) == 6
+        assert f"C{clock} {clock} 0 20f" in deck
+
+
 def test_short_search_ends_on_the_full_bracket():
     span, steps, _ = blocks.TRIAL_SEARCH
     full_span, full_steps, _ = blocks.TRIAL_FULL

@@ -54,8 +54,9 @@ WAKE_WINDOW  = 1.5e-6
 WAKE_SETTLED = 1e-3
 
 # Slicer searches
-TRIAL_SEARCH    = (0.0125, 9, 3.1e-9)   # span, steps, stop
-TRIAL_FULL      = (0.05, 11, 3.1e-9)
+TRIAL_SEARCH    = (0.0125, 9, 3.5e-9)   # span, steps, stop
+TRIAL_FULL      = (0.05, 11, 3.5e-9)
+HELD_READ       = (2.85e-9, 2.95e-9)    # rise slicer in reset, SR latch holding
 LEVEL_TOP       = 40e-3
 LEVEL_STEPS     = 31        # three to an octave, down to 40 uV
 LEVEL_EDGE      = 20e-12
@@ -712,16 +713,20 @@ def slicer_deck(corner, trial, stair):
     """Slicer pair clocked by the strobe buffer, data through the 20 ohm of
     line and ODT, reference through the ladder's tap resistance. Data sits
     trial + stair above the reference. The rx_gear flops take each output on
-    the next edge of its own clock."""
+    the next edge of its own clock. The strobe leaves the delay line through
+    an inverter of about inv_2's size, and each slicer clock carries the
+    slice's wire and the six clock pins of rx_gear's capture logic."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     level = VREF_SHARE * vddq
     lines = preamble(corner, "* slicer pair offset and resolution")
     lines += [f"Vvdd vdd 0 {vdd}", f".param trial = {trial:.6g}"]
-    lines += stimulus.clock("ck", "strobe", CLOCK, 0.1e-9, vdd)
+    lines += stimulus.clock("ck", "strobe", CLOCK, 0.1e-9, vdd, second="sg13g2_inv_2")
     lines += [
         "Xbuf strobe sclk sclkb vdd 0 strobe_buffer",
-        "Csclk sclk 0 12f",
-        "Csclkb sclkb 0 12f",
+        "Csclk sclk 0 20f",
+        "Csclkb sclkb 0 20f",
+        *(f"Xload{clock}{k} load_{clock}{k} {clock} 0 vdd vdd 0 sg13g2_dfrbpq_1"
+          for clock in ("sclk", "sclkb") for k in range(5)),
         f"Bstair stair 0 {stimulus.pwl_value(stair)}",
         f"Vref ref_source 0 {level:.6g}",
         "Bdata in_source 0 V = v(ref_source) + {trial} + v(stair)",
@@ -747,7 +752,7 @@ def offset_deck(corner, search):
     # the const plot and outlive destroy all.
     lines += [".control", *OUTPUT_SETTINGS, "let step = 0", "let low = 0", "let high = 0", "let mid = 0",
               "let up = 0"]
-    for slicer, _ in SLICERS:
+    for own, (slicer, _) in enumerate(SLICERS):
         lines += [
             f"let const.low = {-span}",
             f"let const.high = {span}",
@@ -760,9 +765,13 @@ def offset_deck(corner, search):
         ]
         if slicer == SLICERS[0][0]:
             lines += ["if const.step eq 0", "wrdata clocks.txt v(sclk) v(sclkb)", "end"]
+        # Each decision is read while its slicer is in reset and the SR latch
+        # holds it, because near the trip point the latch is still resolving
+        # half a clock after its edge.
+        start, stop_read = (HELD_READ[0] + own * CLOCK / 2, HELD_READ[1] + own * CLOCK / 2)
         lines += [
-            "let last = length(time) - 1",
-            f"let const.up = v(q_{slicer})[last] gt v(vdd)[0] / 2",
+            f"let const.up = vecmax(v(q_{slicer}) * (time gt {start:.4e}) * (time lt {stop_read:.4e}))"
+            " gt v(vdd)[0] / 2",
             f"echo trial {slicer} $&const.mid $&const.up",
             "if const.up",
             "let const.high = const.mid",
