@@ -92,12 +92,4 @@ XMfall_bpq      qb_fall          q_fall           vdd             vdd sg13_lv_pm
 XMfall_bnc      qb_fall          clear_low_fall   stack_qb_fall   vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfall_bnq      stack_qb_fall    q_fall           vss             vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-Cwire_in    in     vss 5f   ; estimated wire load, both input pairs
-Cwire_ref   ref    vss 5f   ; estimated wire load, both input pairs
-Cwire_rise  q_rise vss 3f   ; estimated wire load
-Cwire_fall  q_fall vss 3f   ; estimated wire load
 .ends
