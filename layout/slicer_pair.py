@@ -116,10 +116,13 @@ def via2(cell, x, y):
     square(cell, VIA2, x, y, VIA_SIZE)
 
 
-def stack(cell, x, y):
+def stack(cell, x, y, across=False):
     # Metal2 landing pad sized for M2.d (0.144 um2)
     via1(cell, x, y)
-    box(cell, METAL2, x - 0.13, y - 0.28, x + 0.13, y + 0.28)
+    if across:
+        box(cell, METAL2, x - 0.28, y - 0.13, x + 0.28, y + 0.13)
+    else:
+        box(cell, METAL2, x - 0.13, y - 0.28, x + 0.13, y + 0.28)
     via2(cell, x, y)
 
 
@@ -220,14 +223,14 @@ LATCH_N_Y   = 7.70
 RING1_TOP   = 10.95
 NRING_LOW   = 11.75
 RESET_Y     = 12.30
-DIGITAL_P_Y = 16.45
-NRING_TOP   = 18.45
-RING2_LOW   = 19.25
-DIGITAL_N_Y = 19.75
-RING2_TOP   = 21.55
+DIGITAL_P_Y = 17.29
+NRING_TOP   = 19.29
+RING2_LOW   = 20.09
+DIGITAL_N_Y = 20.59
+RING2_TOP   = 22.39
 
 IN_X        = -2.75     # in bus (ref on the mirror)
-CLOCK_X     = -3.20
+CLOCK_X     = -1.37     # over the reset pair, so both latch nodes see it alike
 SET_X       = -2.75
 DRAIN_X     = -0.73
 Q_X         = -0.26
@@ -298,10 +301,7 @@ def draw_half(cell, tail, pair):
     via1(cell, reset.columns[0], set_reset_y)
     via1(cell, latch_p.columns[1], set_reset_y)
     via2(cell, SET_X, set_reset_y)
-    hwire(cell, METAL2, reset.pad_y, CLOCK_X, reset.gates[1])
-    for gx in reset.gates:
-        via1(cell, gx, reset.pad_y)
-    via2(cell, CLOCK_X, reset.pad_y)
+    stack(cell, CLOCK_X, reset.pad_y, across=True)
     vwire(cell, METAL3, CLOCK_X, tail.pad_y, reset.pad_y)
 
     # buffer and SR latch PMOS
@@ -395,6 +395,31 @@ def cross(cell, y, from_x, to_x, pad_y=None, spine_at_end=False):
     via1(cell, to_x, y)
 
 
+def twist(cell, low, high, gate_x, pad_y):
+    """Set runs low on the left and high on the right, clear the mirror of it."""
+    jog = 0.3
+    hwire(cell, METAL2, low, SET_X, -jog, cap=0.0)
+    vwire(cell, METAL2, -jog, low, high, cap=0.1)
+    hwire(cell, METAL2, high, -jog, gate_x, cap=0.0)
+    box(cell, METAL2, gate_x, high - TRACK / 2, gate_x + 0.145, high + TRACK / 2)
+    via2(cell, SET_X, low)
+    box(cell, METAL2, SET_X - 0.145, low - TRACK / 2, SET_X, low + TRACK / 2)
+    vwire(cell, METAL1, gate_x, pad_y, high, width=STRIP)
+    via1(cell, gate_x, high)
+
+    # clear bridges over the set jog on Metal3
+    bridge = -0.8
+    hwire(cell, METAL2, low, -SET_X, jog)
+    via2(cell, -SET_X, low)
+    via2(cell, jog, low)
+    vwire(cell, METAL3, jog, low, high)
+    hwire(cell, METAL3, high, jog, bridge)
+    via2(cell, bridge, high)
+    hwire(cell, METAL2, high, bridge, -gate_x)
+    vwire(cell, METAL1, -gate_x, pad_y, high, width=STRIP)
+    via1(cell, -gate_x, high)
+
+
 def draw_slicer(library):
     half = library.new_cell("slicer_half")
     slicer = library.new_cell("slicer")
@@ -403,15 +428,15 @@ def draw_slicer(library):
     slicer.add(gdstk.Reference(half))
     slicer.add(gdstk.Reference(half, rotation=math.pi, x_reflection=True))
 
-    # Cross-coupled nets change sides here. The set wire runs below the clear
-    # wire at the NMOS latch and above it at the PMOS latch, to balance them.
+    # Cross-coupled nets change sides here. At the PMOS latch the wires twist
+    # at the axis, because the lower wire takes 0.08 fF more from the clock
+    # pads below it and 0.6 fF more clock on one latch node gave 20 mV of offset.
     latch_n, latch_p = rows["latch_n"], rows["latch_p"]
     gate_n = -latch_n.gates[1]
     cross(slicer, latch_n.pad_y + 0.5, SET_X, gate_n, latch_n.pad_y)
     cross(slicer, latch_n.pad_y + 0.92, -SET_X, -gate_n, latch_n.pad_y)
     gate_p = -latch_p.gates[0]
-    cross(slicer, latch_p.pad_y + 0.92, SET_X, gate_p, latch_p.pad_y)
-    cross(slicer, latch_p.pad_y + 0.5, -SET_X, -gate_p, latch_p.pad_y)
+    twist(slicer, latch_p.pad_y + 0.92, latch_p.pad_y + 1.34, gate_p, latch_p.pad_y)
 
     # SR latch outputs to the other NAND
     cross(slicer, NRING_TOP + 0.2, Q_X, -CROSS_Q_X, spine_at_end=True)
