@@ -9,46 +9,53 @@ from pathlib import Path
 import gdstk
 
 # ------------------------------------------------------------------------------
-# Devices (cells/slicer_pair.spice, set side; the clear side is its mirror)
+# Devices of cells/slicer_pair.spice, named without XMrise_ and XMfall_
 # ------------------------------------------------------------------------------
 
-# name       type    w      l      fingers   mirror partner
+# name        type    w (um)  l (um)  fingers
 DEVICES = {
-    "tail":  ("nmos", 8.0,  0.13,  4),
-    "in":    ("nmos", 6.0,  0.35,  2),
-    "ref":   ("nmos", 6.0,  0.35,  2),
-    "nset":  ("nmos", 3.0,  0.20,  2),
-    "nclear":("nmos", 3.0,  0.20,  2),
-    "pset":  ("pmos", 1.5,  0.20,  1),
-    "pclear":("pmos", 1.5,  0.20,  1),
-    "rset":  ("pmos", 2.0,  0.26,  1),
-    "rclear":("pmos", 2.0,  0.26,  1),
-    "rin":   ("pmos", 2.0,  0.26,  1),
-    "rref":  ("pmos", 2.0,  0.26,  1),
-    "sbn":   ("nmos", 0.3,  0.13,  1),
-    "cbn":   ("nmos", 0.3,  0.13,  1),
-    "sbp":   ("pmos", 1.0,  0.13,  1),
-    "cbp":   ("pmos", 1.0,  0.13,  1),
-    "sln":   ("nmos", 1.0,  0.13,  1),
-    "cln":   ("nmos", 1.0,  0.13,  1),
-    "slp":   ("pmos", 0.5,  0.13,  1),
-    "clp":   ("pmos", 0.5,  0.13,  1),
-    "qps":   ("pmos", 1.5,  0.13,  1),
-    "bpc":   ("pmos", 1.5,  0.13,  1),
-    "qpq":   ("pmos", 1.5,  0.13,  1),
-    "bpq":   ("pmos", 1.5,  0.13,  1),
-    "qns":   ("nmos", 1.0,  0.13,  1),
-    "bnc":   ("nmos", 1.0,  0.13,  1),
-    "qnq":   ("nmos", 1.0,  0.13,  1),
-    "bnq":   ("nmos", 1.0,  0.13,  1),
+    "tail":   ("nmos", 8.0,    0.13,   4),
+    "in":     ("nmos", 6.0,    0.35,   2),
+    "ref":    ("nmos", 6.0,    0.35,   2),
+    "nset":   ("nmos", 3.0,    0.20,   2),
+    "nclear": ("nmos", 3.0,    0.20,   2),
+    "pset":   ("pmos", 1.5,    0.20,   1),
+    "pclear": ("pmos", 1.5,    0.20,   1),
+    "rset":   ("pmos", 2.0,    0.26,   1),
+    "rclear": ("pmos", 2.0,    0.26,   1),
+    "rin":    ("pmos", 2.0,    0.26,   1),
+    "rref":   ("pmos", 2.0,    0.26,   1),
+    "sbn":    ("nmos", 0.3,    0.13,   1),
+    "cbn":    ("nmos", 0.3,    0.13,   1),
+    "sbp":    ("pmos", 1.0,    0.13,   1),
+    "cbp":    ("pmos", 1.0,    0.13,   1),
+    "sln":    ("nmos", 1.0,    0.13,   1),
+    "cln":    ("nmos", 1.0,    0.13,   1),
+    "slp":    ("pmos", 0.5,    0.13,   1),
+    "clp":    ("pmos", 0.5,    0.13,   1),
+    "qps":    ("pmos", 1.5,    0.13,   1),
+    "bpc":    ("pmos", 1.5,    0.13,   1),
+    "qpq":    ("pmos", 1.5,    0.13,   1),
+    "bpq":    ("pmos", 1.5,    0.13,   1),
+    "qns":    ("nmos", 1.0,    0.13,   1),
+    "bnc":    ("nmos", 1.0,    0.13,   1),
+    "qnq":    ("nmos", 1.0,    0.13,   1),
+    "bnq":    ("nmos", 1.0,    0.13,   1),
 }
 
 MIRRORED = [("in", "ref"), ("nset", "nclear"), ("pset", "pclear"), ("rset", "rclear"),
             ("rin", "rref"), ("sbn", "cbn"), ("sbp", "cbp"), ("sln", "cln"),
             ("slp", "clp"), ("qps", "bpc"), ("qpq", "bpq"), ("qns", "bnc"), ("qnq", "bnq")]
 
+# Devices that share one active are drawn from the first entry, so their
+# width and length must agree; a size change there needs its own active.
+SHARED = [("rset", "rin"), ("qps", "qpq"), ("sln", "qnq", "qns")]
+
 for left, right in MIRRORED:
     assert DEVICES[left] == DEVICES[right], f"{left} and {right} must be drawn alike"
+for group in SHARED:
+    sizes = {DEVICES[name][1:3] for name in group}
+    assert len(sizes) == 1, f"{', '.join(group)} share an active and must have one size"
 
 # ------------------------------------------------------------------------------
 # Layers (sg13g2.lyp)
