@@ -24,7 +24,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-build: setup tx-gear rx-gear model
+build: setup tx-gear rx-gear model layout
 
 # ------------------------------------------------------------------------------
 # Tests and benches

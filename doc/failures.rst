@@ -284,6 +284,20 @@ Each failure met while the slice was built is kept here with its cause and its f
   The direct operating point failed, and source stepping took 13.5 s of a 20 s run. ``noopiter`` takes
   1.2 s and moves the delays by at most 0.01 ps.
 
+5.34 Fall slicer read before it had resolved
+  The slicer bench read both outputs at the end of a 3.1 ns run, which falls on the fall slicer's last
+  evaluation while its latch is still resolving near the trip point. The fall slicer read about 2 mV
+  below the rise slicer at tt with ideal sources on both inputs, and the shift followed the clkb phase
+  when the slicers' clocks were swapped. Each decision is now read while its slicer is in reset and the
+  SR latch holds it, in the slicer bench and in the model's offset search.
+
+5.35 Slicer offset from the clock kickback on the data input
+  With no mismatch the pair read 2.4, 1.0 and 3.2 mV at tt, ss and ff. Ideal sources on both inputs gave
+  0 mV and an ideal reference alone 2.9 to 5.4 mV, so the offset came from the gate charge each evaluating
+  edge draws from in, which recovers through 20 ohm and 0.8 pF while ref sits on the ladder's capacitor.
+  ref now reaches the gates through a copy of the data input's source impedance (20 ohm rsil and a 0.8 pF
+  MOS capacitor), which left -0.4, -1.4 and -0.6 mV.
+
 6 Decoupling and simultaneous switching
 =======================================
 
