@@ -43,6 +43,11 @@ DEVICES = {
     "bnq":    ("nmos", 1.0,    0.13,   1),
 }
 
+# Reference input: MOS capacitor drawn as two 6.5 um fingers, rsil body
+# name        w (um)  l (um)  fingers
+KICK_CAP    = (13.0,   5.0,    2)
+KICK_RES    = (2.0,    4.5)
+
 MIRRORED = [("in", "ref"), ("nset", "nclear"), ("pset", "pclear"), ("rset", "rclear"),
             ("rin", "rref"), ("sbn", "cbn"), ("sbp", "cbp"), ("sln", "cln"),
             ("slp", "clp"), ("qps", "bpc"), ("qpq", "bpq"), ("qns", "bnc"), ("qnq", "bnq")]
@@ -71,6 +76,9 @@ VIA1    = (19, 0)
 VIA2    = (29, 0)
 PSD     = (14, 0)
 NWELL   = (31, 0)
+RES     = (24, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
 TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # ------------------------------------------------------------------------------
@@ -89,6 +97,9 @@ TRACK        = 0.20     # Metal2 and Metal3 wires
 RING         = 0.30     # guard ring active and Metal1
 PSD_GROW     = 0.30     # pSD.i, enclosure of a PFET gate
 NWELL_GROW   = 0.24     # NW.e over the tie ring
+HEAD_CONT    = 0.12     # Rsil.b, RES to the head contacts
+HEAD         = 0.35     # Rsil.b 0.12 + Cont 0.16 + Cnt.d 0.07
+EXT_GROW     = 0.18     # Rsil.e
 
 
 def snap(value):
@@ -391,40 +402,47 @@ def draw_half(cell, tail, pair):
     return {"latch_n": latch_n, "latch_p": latch_p, "pad_p": pad_p, "pad_n": pad_n}
 
 
-def cross(cell, y, from_x, to_x, pad_y=None, spine_at_end=False):
-    """Metal2 from a spine at from_x to a gate pad (or a spine) at to_x."""
+def cross(cell, y, from_x, to_x):
+    """Metal2 from the spine at from_x to the spine at to_x."""
     hwire(cell, METAL2, y, from_x, to_x)
     via2(cell, from_x, y)
-    if spine_at_end:
-        via2(cell, to_x, y)
+    via2(cell, to_x, y)
+
+
+def twist(cell, low, high, gate_x, pad_y, side, dip=None, drop=0.0):
+    """Set to the gate at gate_x, clear to the gate at -gate_x.
+
+    The net whose spine is at side * SET_X starts on the high track and dips
+    under the other on Metal1, back up to Metal2 at dip or straight on to its
+    gate. The other net's wire also drops this far under its spine.
+    """
+    jog = 0.3 * side
+    spine, gate = SET_X * side, gate_x * side
+
+    # net that stays on Metal2
+    hwire(cell, METAL2, high, -spine, jog)
+    via2(cell, -spine, high)
+    if drop:
+        vwire(cell, METAL2, -spine, high - drop, high)
+    vwire(cell, METAL2, jog, low, high, cap=0.1)
+    hwire(cell, METAL2, low, jog, -gate, cap=0.0)
+    box(cell, METAL2, -gate, low - TRACK / 2, -gate - 0.145 * side, low + TRACK / 2)
+    vwire(cell, METAL1, -gate, pad_y, low, width=STRIP)
+    via1(cell, -gate, low)
+
+    # net that dips under it
+    hwire(cell, METAL2, high, spine, -jog)
+    via2(cell, spine, high)
+    via1(cell, -jog, high)
+    vwire(cell, METAL1, -jog, low, high, width=STRIP)
+    vwire(cell, METAL1, gate, pad_y, low, width=STRIP)
+    if dip is None:
+        hwire(cell, METAL1, low, -jog, gate, width=STRIP)
         return
-    vwire(cell, METAL1, to_x, pad_y, y, width=STRIP, cap=0.145)
-    via1(cell, to_x, y)
-
-
-def twist(cell, low, high, gate_x, pad_y):
-    """Set runs low on the left and high on the right, clear the mirror of it."""
-    jog = 0.3
-    hwire(cell, METAL2, low, SET_X, -jog, cap=0.0)
-    vwire(cell, METAL2, -jog, low, high, cap=0.1)
-    hwire(cell, METAL2, high, -jog, gate_x, cap=0.0)
-    box(cell, METAL2, gate_x, high - TRACK / 2, gate_x + 0.145, high + TRACK / 2)
-    via2(cell, SET_X, low)
-    box(cell, METAL2, SET_X - 0.145, low - TRACK / 2, SET_X, low + TRACK / 2)
-    vwire(cell, METAL1, gate_x, pad_y, high, width=STRIP)
-    via1(cell, gate_x, high)
-
-    # clear bridges over the set jog on Metal3
-    bridge = -0.8
-    hwire(cell, METAL2, low, -SET_X, jog)
-    via2(cell, -SET_X, low)
-    via2(cell, jog, low)
-    vwire(cell, METAL3, jog, low, high)
-    hwire(cell, METAL3, high, jog, bridge)
-    via2(cell, bridge, high)
-    hwire(cell, METAL2, high, bridge, -gate_x)
-    vwire(cell, METAL1, -gate_x, pad_y, high, width=STRIP)
-    via1(cell, -gate_x, high)
+    hwire(cell, METAL1, low, -jog, dip * side, width=STRIP)
+    via1(cell, dip * side, low)
+    hwire(cell, METAL2, low, dip * side, gate)
+    via1(cell, gate, low)
 
 
 def draw_slicer(library):
@@ -435,20 +453,106 @@ def draw_slicer(library):
     slicer.add(gdstk.Reference(half))
     slicer.add(gdstk.Reference(half, rotation=math.pi, x_reflection=True))
 
-    # Cross-coupled nets change sides here. At the PMOS latch the wires twist
-    # at the axis, because the lower wire takes 0.08 fF more from the clock
-    # pads below it and 0.6 fF more clock on one latch node gave 20 mV of offset.
+    # Both latch crossings twist at the axis, so that each latch node spends
+    # half its run on either track. Set dips under clear at the NMOS latch and
+    # clear under set at the PMOS latch. Clear's Metal2 jog at the NMOS latch
+    # couples 0.06 fF more to the drain nodes than set's Metal1 dip, which pulls
+    # clear down during evaluation, so clear's wire drops 1.1 um under its spine
+    # to carry 0.045 fF more to the supplies. About 16 mV/fF of static
+    # imbalance and 13 mV/fF of drain coupling reach the offset.
     latch_n, latch_p = rows["latch_n"], rows["latch_p"]
-    gate_n = -latch_n.gates[1]
-    cross(slicer, latch_n.pad_y + 0.5, SET_X, gate_n, latch_n.pad_y)
-    cross(slicer, latch_n.pad_y + 0.92, -SET_X, -gate_n, latch_n.pad_y)
-    gate_p = -latch_p.gates[0]
-    twist(slicer, latch_p.pad_y + 0.92, latch_p.pad_y + 1.34, gate_p, latch_p.pad_y)
+    twist(slicer, latch_n.pad_y + 0.5, latch_n.pad_y + 0.92, -latch_n.gates[1], latch_n.pad_y,
+          1, drop=1.1)
+    twist(slicer, latch_p.pad_y + 0.92, latch_p.pad_y + 1.34, -latch_p.gates[0], latch_p.pad_y,
+          -1, dip=0.8)
 
     # SR latch outputs to the other NAND
-    cross(slicer, NRING_TOP + 0.2, Q_X, -CROSS_Q_X, spine_at_end=True)
-    cross(slicer, NRING_TOP + 0.62, -Q_X, CROSS_Q_X, spine_at_end=True)
+    cross(slicer, NRING_TOP + 0.2, Q_X, -CROSS_Q_X)
+    cross(slicer, NRING_TOP + 0.62, -Q_X, CROSS_Q_X)
     return slicer, rows
+
+
+# ------------------------------------------------------------------------------
+# Reference input on the pair's axis
+# ------------------------------------------------------------------------------
+
+AXIS_GAP    = 7.30      # each slicer's bottom ring from the pair's axis
+RES_Y       = 5.60      # rsil centre line, body along x
+CAP_Y       = -1.36     # middle source column of the MOS capacitor
+CAP_GATE_X  = 3.57      # gate contacts beyond the active, on the ref_gate side
+REF_PIN_Y   = 5.60
+
+
+def contacts_across(cell, y, x0, x1):
+    pitch = CONT_SIZE + CONT_SPACE
+    count = max(1, int((x1 - x0 - CONT_SIZE) // pitch) + 1)
+    start = (x0 + x1) / 2 - (count * CONT_SIZE + (count - 1) * CONT_SPACE) / 2
+    for index in range(count):
+        left = start + index * pitch
+        box(cell, CONT, left, y - CONT_SIZE / 2, left + CONT_SIZE, y + CONT_SIZE / 2)
+
+
+def draw_reference(cell):
+    # tie ring sides joining the two slicers' rings
+    half = RING / 2
+    for x in (RING_X, -RING_X):
+        box(cell, ACTIV, x - half, -AXIS_GAP, x + half, AXIS_GAP)
+        box(cell, METAL1, x - half, -AXIS_GAP, x + half, AXIS_GAP)
+        box(cell, PSD, x - half - 0.03, -AXIS_GAP, x + half + 0.03, AXIS_GAP)
+        count = int((AXIS_GAP - 0.5) // 0.5)
+        for index in range(-count, count + 1):
+            square(cell, CONT, x, index * 0.5, CONT_SIZE)
+        vwire(cell, METAL2, math.copysign(-VDD_STRAP_X, x), -AXIS_GAP, AXIS_GAP)
+
+    # MOS capacitor, gates along x
+    w, l, fingers = KICK_CAP
+    finger = w / fingers
+    span = 2 * END_COLUMN + MID_COLUMN + 2 * l
+    bottom = CAP_Y - span / 2
+    box(cell, ACTIV, -finger / 2, bottom, finger / 2, bottom + span)
+    rows = [bottom + 0.15, CAP_Y, bottom + span - 0.15]
+    for y in rows:
+        contacts_across(cell, y, -finger / 2 + 0.15, finger / 2 - 0.35)
+        box(cell, METAL1, RING_X, y - 0.13, finger / 2 - 0.3, y + 0.13)
+    gate_edge = CAP_GATE_X + CONT_SIZE / 2 + 0.07
+    for sign in (1, -1):
+        near = CAP_Y + sign * MID_COLUMN / 2
+        box(cell, GATPOLY, -finger / 2 - GATE_EXTEND, near, gate_edge, near + sign * l)
+    box(cell, GATPOLY, gate_edge - 0.3, CAP_Y - MID_COLUMN / 2 - l, gate_edge,
+        CAP_Y + MID_COLUMN / 2 + l)
+    contacts_along(cell, CAP_GATE_X, CAP_Y - l, CAP_Y + l)
+    vwire(cell, METAL1, CAP_GATE_X, CAP_Y - l + 0.1, CAP_Y + l - 0.1, width=STRIP, cap=0.0)
+
+    # rsil, ref on the left head and ref_gate on the right
+    width, length = KICK_RES
+    x_body = length / 2
+    x_head = x_body + HEAD
+    low, high = RES_Y - width / 2, RES_Y + width / 2
+    box(cell, POLYRES, -x_body, low, x_body, high)
+    box(cell, RES, -x_body, low, x_body, high)
+    box(cell, EXTBLOCK, -x_head - EXT_GROW, low - EXT_GROW, x_head + EXT_GROW, high + EXT_GROW)
+    head_x = x_body + HEAD_CONT + CONT_SIZE / 2
+    for sign in (1, -1):
+        box(cell, GATPOLY, sign * x_body, low, sign * x_head, high)
+        contacts_along(cell, sign * head_x, low, high)
+        box(cell, METAL1, sign * (head_x - 0.11), low + 0.02, sign * (head_x + 0.11), high - 0.02)
+
+    # ref_gate: right head and capacitor gate to the ref spine
+    box(cell, METAL1, head_x - 0.11, RES_Y - 0.145, -IN_X + 0.145, RES_Y + 0.145)
+    stack(cell, -IN_X, RES_Y)
+    hwire(cell, METAL2, CAP_Y, -IN_X, CAP_GATE_X)
+    via1(cell, CAP_GATE_X, CAP_Y)
+    via2(cell, -IN_X, CAP_Y)
+
+    # in and ref_gate spines across the axis
+    vwire(cell, METAL3, IN_X, -AXIS_GAP, AXIS_GAP)
+    vwire(cell, METAL3, -IN_X, -AXIS_GAP, AXIS_GAP)
+
+    # ref pin at the axis, reached from above
+    hwire(cell, METAL2, REF_PIN_Y, -head_x, 0.0)
+    via1(cell, -head_x, REF_PIN_Y)
+    via2(cell, 0.0, REF_PIN_Y)
+    vwire(cell, METAL3, 0.0, REF_PIN_Y - 0.3, REF_PIN_Y + 0.3)
 
 
 # ------------------------------------------------------------------------------
@@ -459,18 +563,19 @@ def build(path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     slicer, rows = draw_slicer(library)
     top = library.new_cell("slicer_pair")
-    top.add(gdstk.Reference(slicer))
-    top.add(gdstk.Reference(slicer, x_reflection=True))
+    top.add(gdstk.Reference(slicer, origin=(0.0, AXIS_GAP)))
+    top.add(gdstk.Reference(slicer, origin=(0.0, -AXIS_GAP), x_reflection=True))
+    draw_reference(top)
 
     labels = [
         ("in",     METAL3, IN_X, 0.0),
-        ("ref",    METAL3, -IN_X, 0.0),
-        ("clk",    METAL3, CLOCK_X, 8.0),
-        ("clkb",   METAL3, CLOCK_X, -8.0),
-        ("q_rise", METAL3, Q_X, 18.5),
-        ("q_fall", METAL3, Q_X, -18.5),
-        ("vdd",    METAL1, RING_X, 15.0),
-        ("vss",    METAL1, RING_X, 5.0),
+        ("ref",    METAL3, 0.0, REF_PIN_Y),
+        ("clk",    METAL3, CLOCK_X, AXIS_GAP + 8.0),
+        ("clkb",   METAL3, CLOCK_X, -AXIS_GAP - 8.0),
+        ("q_rise", METAL3, Q_X, AXIS_GAP + 18.5),
+        ("q_fall", METAL3, Q_X, -AXIS_GAP - 18.5),
+        ("vdd",    METAL1, RING_X, AXIS_GAP + 15.0),
+        ("vss",    METAL1, RING_X, -4.0),
     ]
     for text, layer, x, y in labels:
         top.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
