@@ -66,20 +66,20 @@ for group in SHARED:
 # Layers (sg13g2.lyp)
 # ------------------------------------------------------------------------------
 
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-METAL1  = (8, 0)
-METAL2  = (10, 0)
-METAL3  = (30, 0)
-VIA1    = (19, 0)
-VIA2    = (29, 0)
-PSD     = (14, 0)
-NWELL   = (31, 0)
-RES     = (24, 0)
+ACTIV    = (1, 0)
+GATPOLY  = (5, 0)
+CONT     = (6, 0)
+METAL1   = (8, 0)
+METAL2   = (10, 0)
+METAL3   = (30, 0)
+VIA1     = (19, 0)
+VIA2     = (29, 0)
+PSD      = (14, 0)
+NWELL    = (31, 0)
+RES      = (24, 0)
 EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
-TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+POLYRES  = (128, 0)
+TEXT     = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # ------------------------------------------------------------------------------
 # Rules used by the drawing (um)
@@ -454,12 +454,13 @@ def draw_slicer(library):
     slicer.add(gdstk.Reference(half, rotation=math.pi, x_reflection=True))
 
     # Both latch crossings twist at the axis, so that each latch node spends
-    # half its run on either track. Set dips under clear at the NMOS latch and
-    # clear under set at the PMOS latch. Clear's Metal2 jog at the NMOS latch
-    # couples 0.06 fF more to the drain nodes than set's Metal1 dip, which pulls
-    # clear down during evaluation, so clear's wire drops 1.1 um under its spine
-    # to carry 0.045 fF more to the supplies. About 16 mV/fF of static
-    # imbalance and 13 mV/fF of drain coupling reach the offset.
+    # half its run on either track. Set dips under clear on Metal1 at the NMOS
+    # latch, where there is no room to surface before the gate, and clear dips
+    # under set at the PMOS latch. Clear's Metal2 jog at the NMOS latch couples
+    # 0.06 fF more to the drain nodes than set's Metal1, which pulls clear down
+    # during evaluation, so clear's wire drops 1.1 um under its spine to carry
+    # 0.045 fF more to the supplies. About 16 mV/fF of static imbalance and
+    # 13 mV/fF of drain coupling reach the offset.
     latch_n, latch_p = rows["latch_n"], rows["latch_p"]
     twist(slicer, latch_n.pad_y + 0.5, latch_n.pad_y + 0.92, -latch_n.gates[1], latch_n.pad_y,
           1, drop=1.1)
@@ -480,7 +481,6 @@ AXIS_GAP    = 7.30      # each slicer's bottom ring from the pair's axis
 RES_Y       = 5.60      # rsil centre line, body along x
 CAP_Y       = -1.36     # middle source column of the MOS capacitor
 CAP_GATE_X  = 3.57      # gate contacts beyond the active, on the ref_gate side
-REF_PIN_Y   = 5.60
 
 
 def contacts_across(cell, y, x0, x1):
@@ -523,7 +523,9 @@ def draw_reference(cell):
     contacts_along(cell, CAP_GATE_X, CAP_Y - l, CAP_Y + l)
     vwire(cell, METAL1, CAP_GATE_X, CAP_Y - l + 0.1, CAP_Y + l - 0.1, width=STRIP, cap=0.0)
 
-    # rsil, ref on the left head and ref_gate on the right
+    # rsil, ref on the left head and ref_gate on the right. The body is
+    # PolyRes under RES and the heads are GatPoly, as in the kit's PCell,
+    # because Magic reads RES over poly in EXTBlock with no implant as rsil.
     width, length = KICK_RES
     x_body = length / 2
     x_head = x_body + HEAD
@@ -549,10 +551,10 @@ def draw_reference(cell):
     vwire(cell, METAL3, -IN_X, -AXIS_GAP, AXIS_GAP)
 
     # ref pin at the axis, reached from above
-    hwire(cell, METAL2, REF_PIN_Y, -head_x, 0.0)
-    via1(cell, -head_x, REF_PIN_Y)
-    via2(cell, 0.0, REF_PIN_Y)
-    vwire(cell, METAL3, 0.0, REF_PIN_Y - 0.3, REF_PIN_Y + 0.3)
+    hwire(cell, METAL2, RES_Y, -head_x, 0.0)
+    via1(cell, -head_x, RES_Y)
+    via2(cell, 0.0, RES_Y)
+    vwire(cell, METAL3, 0.0, RES_Y - 0.3, RES_Y + 0.3)
 
 
 # ------------------------------------------------------------------------------
@@ -569,7 +571,7 @@ def build(path):
 
     labels = [
         ("in",     METAL3, IN_X, 0.0),
-        ("ref",    METAL3, 0.0, REF_PIN_Y),
+        ("ref",    METAL3, 0.0, RES_Y),
         ("clk",    METAL3, CLOCK_X, AXIS_GAP + 8.0),
         ("clkb",   METAL3, CLOCK_X, -AXIS_GAP - 8.0),
         ("q_rise", METAL3, Q_X, AXIS_GAP + 18.5),
