@@ -5,7 +5,7 @@
 STROBE_CONFIG ?= signoff/lane.toml
 STROBE_DIR    := build/strobe
 
-.PHONY: strobe
+.PHONY: strobe strobe-mc
 
 # ------------------------------------------------------------------------------
 # One corner at a time
@@ -19,3 +19,13 @@ strobe:
 	    status=$$?; cat $(STROBE_DIR)/strobe.$$corner.txt; \
 	    [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# ------------------------------------------------------------------------------
+# Mismatch at ss
+# ------------------------------------------------------------------------------
+
+strobe-mc:
+	mkdir -p $(STROBE_DIR)
+	$(SIGNOFF) sim $(STROBE_CONFIG) strobe --corner ss --samples 20 -j 2 --out $(STROBE_DIR)/mc \
+	    > $(STROBE_DIR)/strobe.mc.txt; \
+	status=$$?; cat $(STROBE_DIR)/strobe.mc.txt; exit $$status
