@@ -65,7 +65,7 @@ Cslice_clkb    clkb  0  12f  $ estimated wire load, sclkb in slice_rx
 Ccapture_clk   clk   0  8f   $ estimated wire load, sclk in slice_capture
 Ccapture_clkb  clkb  0  8f   $ estimated wire load, sclkb in slice_capture
 
-* Extra load until the slicer pair is extracted, set by the control block
+* extra clock load, set by the control block
 Cextra_clk     clk   0  0
 Cextra_clkb    clkb  0  0
 
@@ -82,10 +82,13 @@ Cextra_clkb    clkb  0  0
 * clkb fall and skew_fall_ps the clk fall with the clkb rise. skew_ps is the
 * larger magnitude of the two and delay_ps the slowest of the four edges.
 * Figures without a load suffix are at the slice load alone. skew_spread_ps
-* is the largest change of either skew over the four loads.
+* is the largest change of either skew over the four loads, and skew_worst_ps
+* its largest magnitude.
 *
-* Every measurement starts from -1, and a run that leaves one there ends the
-* deck with exit status 1 before any summary is printed.
+* meas prints every result under its own name, so the measures go to
+* measures.log and only the figures are echoed. Every measure starts from -1,
+* and a run that leaves one there ends the deck with exit status 1 before its
+* figures are printed.
 .control
 let extra      = vector(4)
 let extra[1]   = 6e-15
@@ -93,7 +96,6 @@ let extra[2]   = 12e-15
 let extra[3]   = 20e-15
 let rise_skews = vector(4)
 let fall_skews = vector(4)
-let failures   = 0
 
 let case = 0
 while case lt 4
@@ -140,7 +142,9 @@ while case lt 4
   let found = found and clk_rise_time gt 0 and clk_fall_time gt 0
   let found = found and clkb_rise_time gt 0 and clkb_fall_time gt 0
   if found eq 0
-    let failures = failures + 1
+    let suffix = 1e15 * load
+    echo strobe bench: a measure failed with $&suffix fF of extra load
+    quit 1
   end
 
   let skew_rise_ps  = 1e12 * (clk_rise_delay - clkb_fall_delay)
@@ -187,11 +191,6 @@ while case lt 4
 
   destroy
   let case = case + 1
-end
-
-if failures gt 0
-  echo strobe bench: $&failures of 4 runs left a measurement unfound
-  quit 1
 end
 
 let rise_spread    = vecmax(rise_skews) - vecmin(rise_skews)

@@ -166,8 +166,16 @@ short schematic checks of the new cells. S5, S7 and S9 are fixed; S6, S8 and S10
      - The strobe buffer's skew moves about 1.4 ps per fF of clock load (11 ps at 6 fF and -11 ps at 20 fF
        at ss), and 20 samples reach 9 ps at the nominal load.
      - Puts the read eye at risk
-     - Identical final inverters for clk and clkb, equal paths ahead of them and weak output ties.
-     - strobe bench at 6, 12 and 20 fF with 20 samples; not written yet
+     - Identical 5.5/9.5 um output inverters behind one input stage, an always-on pass gate ahead of clk's
+       inverter against an inverter ahead of clkb's, and 0.3/0.5 um cross-coupled output ties. The load
+       part is fixed. The mismatch part and the insertion are still open.
+     - ``make strobe`` at tt, ss and ff on the slice load (slicer pair, six flop clock pins and 20 fF of
+       wire on each clock), run: the clk-rise and clk-fall pairs are skewed by 0.8 and 2.1 ps at ss and by
+       at most 3.0 ps with 6, 12 or 20 fF more on both clocks. From 0 to 20 fF the skew moves by 2.2, 1.7
+       and 1.2 ps at ss, tt and ff, against 20.9 ps at tt for the earlier cell on the same load. Insertion
+       is 201, 145 and 108 ps against 176, 135 and 101 ps for the earlier cell's slowest edge, and its
+       clk edges move about 50 ps later at ss. ``make strobe-mc``, run: 20 samples at ss reach 8.2 ps at
+       the slice load and 8.6 ps at any of the four loads (sigma 2.6 and 2.2 ps).
    * - S9
      - The receiver's duty-cycle distortion is 60 ps at ss with ref at 0.75 VDDQ, and the top trim code
        (0.80 VDDQ) leaves about 21 ps uncorrected in the worst of 20 samples, before the termination spread.

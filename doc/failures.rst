@@ -284,6 +284,30 @@ Each failure met while the slice was built is kept here with its cause and its f
   The direct operating point failed, and source stepping took 13.5 s of a 20 s run. ``noopiter`` takes
   1.2 s and moves the delays by at most 0.01 ps.
 
+5.34 Matched strobe buffer slower than the paths it replaced (open)
+  With identical output inverters behind an input stage and a pass gate or an inverter, the buffer takes
+  201 ps at ss into the slice load, against 176 ps for the earlier clkb stage and 149 ps for its two-stage
+  clk path, because clk now passes three stages. With the inner stages scaled alike, output inverters of
+  8.6/14.6 and 10/17 um were 7 and 12 ps slower than 5.5/9.5 um and 4.5/7.5 um was 3 ps slower, and an
+  input stage 17 % wider gained 2 ps, so the sizes stay at the fastest point found. Not mended.
+
+5.35 Ties between the output inverter inputs
+  Cross-coupled 0.3/0.5 um inverters between the inputs of the two output inverters slowed both clocks by
+  7 ps at ss (213 against 206 ps), because the pass gate and the inverter that drive those nodes are
+  small. The ties sit on clk and clkb instead.
+
+5.36 Strobe figures read as ranges
+  ``meas`` in the control block prints every result under its own name, so each delay measured at four
+  loads reached signoff as a range beside the figure of the same name. The measures are written to
+  measures.log and only the figures are echoed.
+
+5.37 Mismatch skew of the matched strobe buffer (open)
+  20 samples at ss reach 8.2 ps of skew at the slice load, against 9 ps for the earlier cell on a lighter
+  load, with a sigma of 2.6 ps on the clk-rise pair and 2.2 ps on the clk-fall pair. The pass gate
+  (1.6/2.4 um) and the complement inverter (1.9/4 um) are the smallest devices in either path, and the
+  complement NMOS alone moves the clk-fall pair by about 3 ps for 5 % of its drive. Wider middle stages
+  would load the input stage and raise the insertion further. Not mended.
+
 6 Decoupling and simultaneous switching
 =======================================
 
