@@ -36,7 +36,7 @@ def main(run, output):
     axes.axhline(0.0, color="tab:red", linewidth=0.8)
     axes.set_xlabel("Time in two UI (ps)")
     axes.set_ylabel("Slicer input less Vref (V)")
-    axes.set_title(f"Read eye at {summary['corner']}, {summary['bits']} bits, schematic: "
+    axes.set_title(f"Read eye at {summary['corner']}, {summary['bits']} bits, slicer pair extracted: "
                    f"{summary['height_mv']:.0f} mV, {summary['width_ui']:.2f} UI", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -44,18 +44,25 @@ WRITE_WORDS = 4                # words of each traced write
 
 # The decaps' non-quasi-static model restarts its charge states at the first
 # time point, and from some operating points the first step then fails (time
-# step too small at 20 fs, on the fitted channel at tt, ss or ff). A deck that
-# fails there is run once more with 1e12 ohm from every node to ground, which
-# moves the operating point's path and no node by more than a pA a volt; a
-# deck that fails at any later time fails the lane. The retried decks are
-# listed in the report.
+# step too small at 20 fs, on the fitted channel at tt, ss or ff). The drawn
+# slicer pair's extraction also leaves the reference resistor's body as a net
+# held only by its capacitances and a 1e15 ohm tie, and at tt source stepping
+# then ends in NaN. A deck that fails at its operating point or its first step
+# is run once more with 1e12 ohm from every node to ground, which moves the
+# operating point's path and no node by more than a pA a volt; a deck that
+# fails at any later time fails the lane. The retried decks are listed in the
+# report.
 SHUNTS = ".option rshunt=1e12"
 FIRST_STEP = 1e-12
+OPERATING_POINT = "The operating point could not be simulated successfully"
 RETRIED = []
 
 
 def first_step_failure(log):
-    """True when a run stopped on a too-small time step within FIRST_STEP."""
+    """True when a run stopped at its operating point, or on a too-small time
+    step within FIRST_STEP."""
+    if OPERATING_POINT in log:
+        return True
     found = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", log)
     return bool(found) and float(found.group(1)) < FIRST_STEP
 

@@ -21,24 +21,24 @@ XCkick  vss  ref_gate  vss  vss   sg13_lv_nmos w=13u l=5u ng=4  ; 0.80 pF in inv
 * ------------------------------------------------------------------------------
 
 * input pair and tail
-* Every clock edge kicks charge onto in and ref, about 16 fC peak to peak on ref
-* at tt, which the ladder's MIM capacitor absorbs. The load on in is 22 fF with
-* both slicers in reset and 41 fF with one evaluating.
-XMrise_tail     tail_rise        clk              vss             vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; pair conducts within 40 ps of the clock edge
-XMrise_in       drain_in_rise    in               tail_rise       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 3.8 mV sigma from 3.9 mV um, long L against the 2 nm dL spread
-XMrise_ref      drain_ref_rise   ref_gate         tail_rise       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* The core devices are twice the width first drawn. The widths scale together,
+* so the resolve time holds, and the mismatch spread over 20 samples falls by a
+* third, the latch NMOS having set as much of it as the input pair.
+XMrise_tail     tail_rise        clk              vss             vss sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; pair conducts within 40 ps of the clock edge
+XMrise_in       drain_in_rise    in               tail_rise       vss sg13_lv_nmos w=12u l=0.35u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; 2.7 mV sigma from 3.9 mV um, long L against the 2 nm dL spread
+XMrise_ref      drain_ref_rise   ref_gate         tail_rise       vss sg13_lv_nmos w=12u l=0.35u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * cross-coupled latch
-XMrise_nset     set_rise         clear_rise       drain_in_rise   vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; WL 0.6 um2, long L against the dL spread
-XMrise_nclear   clear_rise       set_rise         drain_ref_rise  vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMrise_pset     set_rise         clear_rise       vdd             vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; catches the output common mode
-XMrise_pclear   clear_rise       set_rise         vdd             vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMrise_nset     set_rise         clear_rise       drain_in_rise   vss sg13_lv_nmos w=6u l=0.2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; WL 1.2 um2, long L against the dL spread
+XMrise_nclear   clear_rise       set_rise         drain_ref_rise  vss sg13_lv_nmos w=6u l=0.2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMrise_pset     set_rise         clear_rise       vdd             vdd sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; catches the output common mode
+XMrise_pclear   clear_rise       set_rise         vdd             vdd sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * reset
-XMrise_rset     set_rise         clk              vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; long L, reset current mismatch at the clock edge
-XMrise_rclear   clear_rise       clk              vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMrise_rin      drain_in_rise    clk              vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMrise_rref     drain_ref_rise   clk              vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrise_rset     set_rise         clk              vdd             vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; long L, reset current mismatch at the clock edge
+XMrise_rclear   clear_rise       clk              vdd             vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrise_rin      drain_in_rise    clk              vdd             vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrise_rref     drain_ref_rise   clk              vdd             vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * latch node buffers
 * A NAND input loads its latch node by an amount that depends on the SR state,
@@ -68,21 +68,21 @@ XMrise_bnq      stack_qb_rise    q_rise           vss             vss sg13_lv_nm
 * ------------------------------------------------------------------------------
 
 * input pair and tail
-XMfall_tail     tail_fall        clkb             vss             vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMfall_in       drain_in_fall    in               tail_fall       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMfall_ref      drain_ref_fall   ref_gate         tail_fall       vss sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMfall_tail     tail_fall        clkb             vss             vss sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMfall_in       drain_in_fall    in               tail_fall       vss sg13_lv_nmos w=12u l=0.35u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMfall_ref      drain_ref_fall   ref_gate         tail_fall       vss sg13_lv_nmos w=12u l=0.35u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * cross-coupled latch
-XMfall_nset     set_fall         clear_fall       drain_in_fall   vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMfall_nclear   clear_fall       set_fall         drain_ref_fall  vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMfall_pset     set_fall         clear_fall       vdd             vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMfall_pclear   clear_fall       set_fall         vdd             vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMfall_nset     set_fall         clear_fall       drain_in_fall   vss sg13_lv_nmos w=6u l=0.2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMfall_nclear   clear_fall       set_fall         drain_ref_fall  vss sg13_lv_nmos w=6u l=0.2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMfall_pset     set_fall         clear_fall       vdd             vdd sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMfall_pclear   clear_fall       set_fall         vdd             vdd sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * reset
-XMfall_rset     set_fall         clkb             vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMfall_rclear   clear_fall       clkb             vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMfall_rin      drain_in_fall    clkb             vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMfall_rref     drain_ref_fall   clkb             vdd             vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfall_rset     set_fall         clkb             vdd             vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfall_rclear   clear_fall       clkb             vdd             vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfall_rin      drain_in_fall    clkb             vdd             vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfall_rref     drain_ref_fall   clkb             vdd             vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * latch node buffers
 XMfall_sbn      set_buffer_fall  set_fall         vss             vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -18,7 +18,7 @@ XPfirst    first       in          vdd    vdd  sg13_lv_pmos w=7.1u  l=0.13u ng=2
 * ------------------------------------------------------------------------------
 * Pass gate and complement inverter
 * ------------------------------------------------------------------------------
-XNpass     clk_drive   vdd         first  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=1 as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u  $ clk rise within 1 ps of clkb fall at tt and ss
+XNpass     clk_drive   vdd         first  vss  sg13_lv_nmos w=1.9u  l=0.13u ng=1 as=0.646p  ad=0.646p  ps=4.48u   pd=4.48u  $ clk rise within 1.2 ps of clkb fall, tt to ff, on the wider slicer pair
 XPpass     clk_drive   vss         first  vdd  sg13_lv_pmos w=2.4u  l=0.13u ng=1 as=0.816p  ad=0.816p  ps=5.48u   pd=5.48u  $ clk fall within 2.5 ps of clkb rise, ss to ff
 XNcomp     clkb_drive  first       vss    vss  sg13_lv_nmos w=1.9u  l=0.13u ng=1 as=0.646p  ad=0.646p  ps=4.48u   pd=4.48u  $ sets clkb rise against clk fall, about 3 ps per 0.1 um at ss
 XPcomp     clkb_drive  first       vdd    vdd  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u  $ sets clkb fall against clk rise

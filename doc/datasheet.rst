@@ -29,7 +29,9 @@ SystemVerilog at 125 MHz: hs_ctrl holds the registers, ZQ calibration, read trai
 rate sequencing, and rx_gear turns the slicer decisions into 16-bit words.
 
 Every circuit figure in this datasheet comes from ngspice runs of the schematics with the kit's models,
-junction areas and estimated wire loads. No block is drawn yet, so nothing here is from an extracted layout.
+junction areas and estimated wire loads, apart from the slicer pair. It is drawn (section 4.2), and the
+lane, the slicer, strobe and pad benches and the model's block runs simulate its extracted netlist with
+wire capacitance.
 The figures of section 7 and the ZQ codes of section 5 come from the C++ link model around the Verilated
 logic, whose parameters are measured on those schematics at the same corner.
 
@@ -92,12 +94,14 @@ The blocks are listed below with their device counts.
        is low
    * - strobe_buffer
      - ``cells/strobe_buffer.spice``
-     - 6 transistors
-     - clk through two inverters, clkb through one matched inverter
+     - 14 transistors
+     - One input inverter, then a pass gate ahead of clk's output inverter and an inverter ahead of clkb's
+       identical one, with small cross-coupled output ties
    * - slicer_pair
-     - ``cells/slicer_pair.spice``
-     - 54 transistors
-     - Two StrongARM latches with SR outputs
+     - ``cells/slicer_pair.spice``, ``layout/slicer_pair.py``
+     - 55 transistors (one a MOS capacitor), 1 rsil; drawn, 698.3 um2
+     - Two StrongARM latches with SR outputs; ref reaches the gates through a copy of the data input's
+       source impedance
    * - vref_ladder
      - ``cells/vref_ladder.spice``
      - 333 transistors, 290 rppd, 4 MIM
@@ -205,7 +209,7 @@ pad are 0.507 VDDQ and VDDQ at tt, with the DRAM's 40 ohm driver against the ter
 =================
 
 The lane figures below come from the lane bench (``benches/lane.py``) run by ``signoff sim`` at each corner,
-on the schematics, over the channel of section 3. Each corner writes the 127-bit pattern in two whole
+on the schematics with the slicer pair extracted (section 4.2), over the channel of section 3. Each corner writes the 127-bit pattern in two whole
 four-word writes of the logic (64 and 63 bits compared, captured by the DRAM model on every strobe edge)
 and reads it back in two whole four-word bursts (64 and 64 bits sent, 64 and 63 compared at the capture
 flops), each burst in its own deck. A write deck holds the blocks that written bits pass through and the
@@ -223,10 +227,11 @@ The lane takes its segment, Vref, DQS trim and read delay codes and its UI offse
 same corner. The model bench's block runs give the parameter set, and hs_ctrl finds the codes on it
 (``hs_link link``). The TX DQS code is an open-loop setting from the model's delay table and one write
 strobe run at code 0, until write training exists. The figures below are from three lane runs on this
-tree (the lane bench inside the whole sign-off of the clean-clone CI run of commit b372b2c, every bench
-side by side on eight cores). A deck that fails within its first picosecond, where the decaps'
-non-quasi-static model restarts its charge states, is run once more with 1e12 ohm from every node to ground;
-a later failure fails the lane.
+tree (``signoff sim signoff/lane.toml lane``, the three corners side by side on six of eight cores,
+beside the slicer and strobe benches), apart from the CPU row, which is from the lane inside the whole
+sign-off of the clean-clone CI run of commit b372b2c, on the schematic slicer pair. A deck that fails at its operating point or within
+its first picosecond, where the decaps' non-quasi-static model restarts its charge states, is run once
+more with 1e12 ohm from every node to ground; a later failure fails the lane.
 Each write deck is one whole write of the Verilated logic (section 6.3).
 
 .. list-table::
@@ -250,22 +255,22 @@ Each write deck is one whole write of the Verilated logic (section 6.3).
    * - First read bit compared, UI offset of the read sample
      - 0, 2
      - 0, 2
-     - 0, 1
+     - 0, 2
      - bit 0, at most 2
    * - Setup left at the capture flops' D, smallest over the read (ps)
-     - 564
-     - 409
-     - 654
+     - 536
+     - 352
+     - 653
      -
    * - Read eye on v(dq_in) - v(vref) (mV, UI)
-     - 314, 0.82
-     - 295, 0.82
-     - 330, 0.84
+     - 306, 0.855
+     - 290, 0.85
+     - 327, 0.84
      - 150, 0.6 at ss
    * - Write DQS high time at the DRAM reference, mean (min to max) (ps)
-     - 497 (479 to 512)
-     - 518 (493 to 538)
-     - 489 (447 to 527)
+     - 497 (480 to 512)
+     - 517 (488 to 536)
+     - 489 (448 to 526)
      - 500 +- 25
    * - Write energy with one eighth of DQS (pJ/bit)
      - 6.40
@@ -277,19 +282,19 @@ Each write deck is one whole write of the Verilated logic (section 6.3).
      - 33.7
      - 34.0
      -
-   * - Lane CPU time per compared bit, inside the whole sign-off (s)
+   * - Lane CPU time per compared bit, inside the whole sign-off of b372b2c (s)
      - 6.21
      - 5.79
      - 6.82
      -
-   * - Decks run again after a failed first time step
+   * - Decks run again after a failed start
      - 0
-     - 2 (read a and b)
+     - 0
      - 0
      -
 
-The 1 Gb/s mode was run once at tt with half_rate set (``make lane-1g``, bench lane_1g, schematic, this
-tree), on the model's 1 Gb/s codes (read delay code 115 at UI offset 1, Vref 36, DQS trim 8, TX DQS code
+The 1 Gb/s mode was run once at tt with half_rate set (``make lane-1g``, bench lane_1g, schematic, the
+tree of commit 691d12b), on the model's 1 Gb/s codes (read delay code 115 at UI offset 1, Vref 36, DQS trim 8, TX DQS code
 57). It wrote and read the 127-bit pattern in whole bursts with no error, with a read eye of 466 mV and
 0.96 UI (the model's at the same codes 465 mV and 0.96 UI), a write DQS high time of 998 ps (977 to
 1,022 ps), 11.4 pJ/bit and 8.1 CPU seconds a compared bit.
@@ -298,7 +303,8 @@ The write DQS high time is held by a row of the project's own. At ss v(vref) mov
 common-mode bounce against the board (about +-110 mV at DQ edges, from the byte's read current through the
 package), as the 0.87 split of its decoupling intends, and the eye is taken on v(dq_in) - v(vref).
 
-The block figures below come from each block's own bench, on the schematic.
+The block figures below come from each block's own bench, on the schematic, apart from the strobe and
+slicer rows, which load or simulate the extracted slicer pair (section 4.2).
 
 .. list-table::
    :header-rows: 1
@@ -419,18 +425,18 @@ The block figures below come from each block's own bench, on the schematic.
      - 2.5 / 2.6
      - dqs_trim
    * - Strobe buffer delay / clk to clkb skew (ps)
-     - 95 / 0.4
-     - 131 / 2.1
-     - 71 / 0.3
-     - strobe, real slicer load
-   * - Slicer offset, mean +- 3 sigma over 20 samples (mV)
-     - -9.6 to 23.2
-     -
-     -
+     - 152 / 0.4
+     - 212 / 1.7
+     - 114 / 1.6
+     - strobe, slice load, extracted slicer pair
+   * - Slicer offset, mean +- 3 sigma over 20 samples, extracted (mV)
+     - -18.3 to 12.2
+     - -18.6 to 11.3
+     - -19.1 to 14.5
      - slicer
-   * - Slicer resolution of 10 mV (ps)
-     - 276 to 291
-     - 412
+   * - Slicer resolution of 10 mV, extracted (ps)
+     - 326
+     - 491
      - 231
      - slicer
    * - Vref largest error / kickback ripple (mV)
@@ -518,6 +524,88 @@ of that skew reverses between the two corners, because the rise and fall delays 
 stages track temperature and supply differently. Both are listed as open. The DQS trim at ss_bcs lands
 at 14 of 15. The pad bench at ff_hot_low first stopped on a singular matrix that dynamic gmin stepping
 had already resolved, which was a fault of the run's log check, now mended.
+
+4.2 Slicer layout
+-----------------
+
+The slicer pair is drawn by ``layout/slicer_pair.py`` with gdstk and built into ``build/gds`` by
+``make layout``; the plot below comes from ``make layout-png``. The falling-edge slicer is the rising-edge
+slicer mirrored about the pair's axis, and the reference input's rsil and MOS capacitor sit on that axis
+between them. Within each slicer the input pair and every latch device are mirrored about the vertical
+axis, the clock runs down that axis over the reset devices' gate pad, and both latch crossings twist at
+the axis so that set and clear each spend half their run on either track. Each slicer has p-tap rings
+round its NMOS and an n-tap ring round its PMOS, and every port is labelled on metal in the top cell. The
+cell measures 9.10 by 76.74 um (698.3 um2).
+
+``signoff run signoff/slicer.toml`` on this tree gives zero DRC errors in the kit's deck, an LVS match and
+an extracted netlist of 195 wire capacitors (116.2 fF in all). Wire resistance is not extracted. The
+extracted wire capacitance on the ports and the reference gate is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wire capacitance (fF)
+     - Largest parts (fF)
+   * - in
+     - 5.34
+     - 2.41 to vss, 0.53 to ref_gate, 0.44 to clkb
+   * - ref
+     - 0.70
+     - 0.39 to vss
+   * - ref_gate (inside the cell)
+     - 16.35
+     - 12.67 to vss
+   * - clk
+     - 7.76
+     - 1.37 to vdd, 1.34 to vss, 1.19 to drain_ref_rise
+   * - clkb
+     - 7.75
+     - 1.37 to vdd, 1.35 to vss, 1.19 to drain_ref_fall
+
+The slicer bench (``benches/slicer.sp``) clocks the pair through strobe_buffer with six flop clock pins and
+20 fF of wire on each clock, and feeds in through 20 ohm and 0.8 pF. The table below compares the schematic
+with the extracted pair at each corner with no mismatch (``signoff sim signoff/slicer.toml slicer
+--schematic`` and ``signoff run signoff/slicer.toml``), and gives the 20-sample spread of the extracted pair
+(``signoff sim signoff/lane.toml slicer --samples 20``), all on this tree. The systematic offset is held to
+5 mV and the spread to 30 mV at three sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Offset, rise / fall slicer, schematic (mV)
+     - -0.90 / -0.90
+     - -2.12 / -2.51
+     - -0.12 / -0.12
+   * - Offset, rise / fall slicer, extracted (mV)
+     - -1.05 / -1.05
+     - -2.08 / -1.54
+     - -0.46 / -0.46
+   * - Resolve time of a 10 mV step, schematic (ps)
+     - 273
+     - 395
+     - 236
+   * - Resolve time of a 10 mV step, extracted (ps)
+     - 326
+     - 491
+     - 231
+   * - Offset of the worse slicer, mean +- 3 sigma over 20 samples, extracted (mV)
+     - -18.3 to 12.2
+     - -18.6 to 11.3
+     - -19.1 to 14.5
+
+The wiring adds 53 ps to the resolve time at tt and 96 ps at ss, most of it from the 8.1 to 8.3 fF on
+each latch node. At ff the extracted pair is 5 ps faster than the schematic, whose drain areas are
+estimated for unshared diffusions. At ss a 10 mV step resolves within the 500 ps half cycle; the lane's decisions see the
+read eye's 290 mV. Magic extracts the rsil's body as a net of its own, tied to ground through 1e15 ohm by
+the extraction, so a deck whose operating point fails on it is run once more with node shunts (section 4).
+
+.. image:: img/slicer_pair_layout.png
+   :width: 30%
 
 5 ZQ calibration
 ================
@@ -643,7 +731,7 @@ below are from the schematic, and DQ and DQS give the same values.
 -------------------
 
 rx_gear turns the slicer pair's decisions into 16-bit words on clk125. Each slicer output is taken on the
-next edge of its own clock, because a 10 mV decision settles 412 ps after its edge at ss. The strobe domain
+next edge of its own clock, because a 10 mV decision settles 491 ps after its edge at ss. The strobe domain
 holds only same-edge shift registers, hold muxes and a toggle divider for each phase. The pair counters, the
 word window, the 4-entry FIFO and its Gray write pointer run on the two divided clocks. Bit 0 of a word is
 the first bit of the read, and ui_offset selects which strobe decision holds it: bit i of word w is the
@@ -688,7 +776,7 @@ back reads run on as one sequence of their summed words. The ports are listed be
      - One word a valid cycle, the last one included
 
 OpenSTA on the Yosys netlist (``make rx-gear-sta``, 5 % derate, ideal clocks, no wires) gives the slacks
-below, with the slicers' 412 ps resolve time as the input delay of q_rise and q_fall. The netlist holds 153
+below, with the extracted slicers' 491 ps resolve time at ss as the input delay of q_rise and q_fall. The netlist holds 153
 flops and 453 cells (11,908 um2 at the typical Liberty).
 
 .. list-table::
@@ -700,9 +788,9 @@ flops and 453 cells (11,908 um2 at the typical Liberty).
      - Setup, fast (ns)
      - Hold, fast (ns)
    * - clk, clkb
-     - 0.124
+     - 0.106
      - 0.200
-     - 0.395
+     - 0.316
      - 0.087
    * - word_clk
      - 0.395
@@ -1350,8 +1438,8 @@ took 214, 210 and 220 CPU s at tt, ss and ff. The figures below are from ``make 
 The link runs ZQ, training at 2 Gb/s and at 1 Gb/s, then idle with the ladder and receiver bias off,
 idle exit at 2 Gb/s, idle again, a rate change and idle exit at 1 Gb/s, with no training after the first.
 Errors are counted from the first read that hs_ctrl permits. The figures below are from the model bench
-at each corner (seed 1, ``make model-cases`` on this tree, whose block runs wrote the committed parameter
-sets, beside three lane runs). Training takes more cycles than on single reads, for its lead-in reads. They are estimates with 2 mV rms noise and 5 ps rms jitter, and 10^6 bits show
+at each corner (seed 1, ``make model-cases`` on the tree before the slicer pair was drawn, whose block runs
+wrote the committed parameter sets, beside three lane runs), so they rest on the schematic slicer pair. Training takes more cycles than on single reads, for its lead-in reads. They are estimates with 2 mV rms noise and 5 ps rms jitter, and 10^6 bits show
 no error rate below about 10^-6.
 
 .. list-table::
@@ -1470,9 +1558,14 @@ about 0.006 UI smaller (0.694 UI at tt). The bathtub at tt is shown below.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their
 reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the
-slicer layout, the flow, the open cases of the strobe path's review (S6, S8 and S10), the delay line's fine
+flow, the open cases of the strobe path's review (S6, S10, and S8's mismatch and insertion), the delay line's fine
 steps across a coarse boundary at the crossed corners (section 4.1), and the short first write DQS pulse
-after the driven-low write preamble (416 ps at 2 Gb/s, section 6.3). The driver's rising and falling delays
+after the driven-low write preamble (416 ps at 2 Gb/s, section 6.3). The committed parameter sets of the link model and the figures of section 7 come from the model bench on
+the schematic slicer pair. Rerun on the drawn pair (``make model-cases``), the sets give slicer offsets
+(rise / fall) of -1.15 / -1.15, -1.73 / -0.32 and -0.46 / -0.46 mV at tt, ss and ff, the logic bench
+(``make logic``) passes its 39 cases on them, and training lands at delay codes 72, 26 and 130, all at
+UI offset 2. The sets were not replaced, so that section 7 and
+the sets stay one run. The driver's rising and falling delays
 differ enough to shorten DQS's high time at the DRAM's reference by about 35 ps; the strobe gate makes up
 for it on DQS, and the DQ bits carry the same imbalance uncorrected, with no write error at any corner.
 

@@ -169,13 +169,14 @@ short schematic checks of the new cells. S5, S7 and S9 are fixed; S6, S8 and S10
      - Identical 5.5/9.5 um output inverters behind one input stage, an always-on pass gate ahead of clk's
        inverter against an inverter ahead of clkb's, and 0.3/0.5 um cross-coupled output ties. The load
        part is fixed. The mismatch part and the insertion are still open.
-     - ``make strobe`` at tt, ss and ff on the slice load (slicer pair, six flop clock pins and 20 fF of
-       wire on each clock), run: the clk-rise and clk-fall pairs are skewed by 0.8 and 2.1 ps at ss and by
-       at most 3.0 ps with 6, 12 or 20 fF more on both clocks. From 0 to 20 fF the skew moves by 2.2, 1.7
-       and 1.2 ps at ss, tt and ff, against 20.9 ps at tt for the earlier cell on the same load. Insertion
-       is 201, 145 and 108 ps against 176, 135 and 101 ps for the earlier cell's slowest edge, and its
-       clk edges move about 50 ps later at ss. ``make strobe-mc``, run: 20 samples at ss reach 8.2 ps at
-       the slice load and 8.6 ps at any of the four loads (sigma 2.6 and 2.2 ps).
+     - ``make strobe`` at tt, ss and ff on the slice load (extracted slicer pair, six flop clock pins and
+       20 fF of wire on each clock), run: the clk-rise and clk-fall pairs are skewed by -1.2 and -1.7 ps
+       at ss and by at most 2.3 ps with 6, 12 or 20 fF more on both clocks. From 0 to 20 fF the skew moves
+       by 2.1, 1.6 and 1.1 ps at ss, tt and ff, against 20.9 ps at tt for the earlier cell on its load.
+       Insertion is 212, 152 and 114 ps on the wider slicer pair of section 14.9 of the failure notes,
+       against 176, 135 and 101 ps for the earlier cell's slowest edge on the narrower pair.
+       ``make strobe-mc``, run: 20 samples at ss reach 5.7 ps at the slice load and 6.9 ps at any of the
+       four loads (sigma 2.7 and 2.3 ps).
    * - S9
      - The receiver's duty-cycle distortion is 60 ps at ss with ref at 0.75 VDDQ, and the top trim code
        (0.80 VDDQ) leaves about 21 ps uncorrected in the worst of 20 samples, before the termination spread.
@@ -315,8 +316,9 @@ below.
 
 The landed logic, model and corners were read against a DRAM that sends exactly the words asked for. The
 findings on the logic and the model, with the later review of the plan for whole bursts (Q1 to Q3), are
-listed below, with T6 (the channel) and T11 (CI time), taken with the transistor lane's whole bursts. T8 to
-T10 belong to the receiver, the slicer bench and the sso window, and stay on the pending list.
+listed below, with T6 (the channel) and T11 (CI time), taken with the transistor lane's whole bursts, and T9
+(the slicer bench's clocks), taken with the slicer layout. T8 and T10 belong to the receiver and the sso
+window, and stay on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -388,6 +390,17 @@ T10 belong to the receiver, the slicer bench and the sso window, and stay on the
      - Each step table is corrected by a ramp to end at the other's start level.
      - unit test, run: 10^5 alternating bits on the tt set and on a set whose tails are 1 mV apart drift by
        less than 0.1 mV
+   * - T9
+     - The slicer bench clocks both slicers from kit inv_8 cells (46 ps edges at ss), while in the lane clkb
+       comes from one small stage with a 215 ps rising edge at ss, so the fall slicer is never measured as
+       the lane clocks it.
+     - The fall slicer's offset at ss unmeasured
+     - clkb's last stage equal to clk's (S8). The slicer bench, its 20 samples and the model's slicer runs
+       are clocked through strobe_buffer with six flop clock pins and 20 fF of wire on each clock, and each
+       decision is read while its slicer holds it.
+     - slicer bench on the extracted pair at tt, ss and ff, run: -1.05, -2.08 and -0.46 mV for the worse
+       slicer with no mismatch; 20 samples spread from -18.3 to 12.2, -18.6 to 11.3 and -19.1 to 14.5 mV at
+       three sigma
    * - T11
      - CI took 60 minutes with the layout and the flow still to come; crowding more than doubled the lane's
        CPU, and the channel ladder and tx_gear at transistor level cost a quarter and a fifth of a deck.

@@ -306,7 +306,9 @@ Each failure met while the slice was built is kept here with its cause and its f
   load, with a sigma of 2.6 ps on the clk-rise pair and 2.2 ps on the clk-fall pair. The pass gate
   (1.6/2.4 um) and the complement inverter (1.9/4 um) are the smallest devices in either path, and the
   complement NMOS alone moves the clk-fall pair by about 3 ps for 5 % of its drive. Wider middle stages
-  would load the input stage and raise the insertion further. Not mended.
+  would load the input stage and raise the insertion further. On the wider slicer pair (14.9) with the
+  pass gate's NMOS at 1.9 um (14.10), 20 samples reach 5.7 ps. Not mended.
+
 5.38 Fall slicer read before it had resolved
   The slicer bench read both outputs at the end of a 3.1 ns run, which falls on the fall slicer's last
   evaluation while its latch is still resolving near the trip point. The fall slicer read about 2 mV
@@ -723,3 +725,66 @@ Each failure met while the slice was built is kept here with its cause and its f
   edges alternate from tap to tap, and the sign of that skew reverses between hot and cold, because the
   rise and fall delays of the line's inverting stages track temperature and supply differently. Not
   mended. A line whose taps each hold one rising and one falling transition would remove the skew.
+
+14 Slicer layout
+================
+
+14.1 Clock shorted to clkb and vss by the guard ring
+  The first LVS run merged clk, clkb and vss. The tie-ring helper drew a closed Metal1 ring around each
+  slicer, and where the two slicers meet on the mirror axis its side became a Metal1 bar across the clock
+  spines. Each ring is now drawn on three sides, and the shared side is drawn once.
+
+14.2 Minimum area and spacing in Metal1 and Metal2
+  DRC reported M1.d on a lone gate contact pad, M2.d on short Metal2 stubs at the latch crossings and
+  M2.b between the two q wires, which ran 0.13 um apart. Gate pads are widened to the minimum area, the
+  stubs are replaced by straight wires, and the q wires are 0.2 um apart.
+
+14.3 Offset from the latch cross wires beside the clock
+  The first extracted pair read -18.5 mV with no mismatch. The PMOS latch's cross wires ran beside the
+  clock spine on one side only, so the clock coupled into set and not into clear. The clock spine now
+  runs over the reset devices' gate pad, the cross wires are twisted where they cross, and the crossing
+  bridges on Metal3.
+
+14.4 Offset from one crossing's extra capacitance
+  After 14.3 the pair still read -3.5 mV, from 0.136 fF more on clear than on set at the NMOS latch
+  crossing. Both crossings are twisted with their dips in opposite directions and the clear wire drops
+  1.1 um further, which balances the two nodes within 0.01 fF.
+
+14.5 Via rules at the NMOS latch twist
+  Routing the NMOS latch twist on Metal2 gave M2.d and V1.b errors at the via stacks. set stays on
+  Metal1 through the twist and only clear changes layer. A Via1 that ended 0.145 um from its wire end
+  broke V1.c1, and the end cap is now 0.145 um beyond the via's enclosure.
+
+14.6 set and clear shorted by a sign error
+  One mirrored wire was drawn with the sign of its offset flipped, so set and clear of the fall slicer
+  shared a Metal1 track and LVS reported them as one net. The offset now follows the mirror like every
+  other wire of that slicer.
+
+14.7 Fall slicer not reset at ss
+  With the earlier strobe buffer, clkb at ss rose in 215 ps and the fall slicer's reset devices did not
+  pull set and clear back up within the half cycle, so the extracted fall slicer held its last decision.
+  The matched strobe buffer (5.34) fixed it.
+
+14.8 Lane operating point lost to the resistor body
+  Magic extracts the body of the reference resistor (rsil) as a net of its own, held only by its
+  capacitances and the 1e15 ohm tie that the extraction adds. In the lane's read deck at tt, source
+  stepping then ended in NaN on every node, and the lane failed, although the same deck with the
+  schematic pair and the extracted pair with its capacitors removed both started. A deck whose operating
+  point fails is now run once more with 1e12 ohm from every node to ground, like a deck that fails its
+  first step (8.16), and counted in the lane's retried decks.
+
+14.9 Slicer offset spread over 20 samples
+  Clocked through the strobe buffer with the slice's loads and extracted, the pair's 20 samples at tt
+  spread to 35.6 mV at three sigma, against 30 mV, with 8.2 and 10.2 mV sigma on the rise and fall
+  slicers. With mismatch left on one group of devices at a time (15 or 16 samples each), the input pair gave
+  4.4 mV sigma, the latch NMOS 4.9 mV, the reset PMOS 0.9 mV, the latch PMOS 0.6 mV and the rest 0.4 mV.
+  Widening only the input pair to 9 um and the latch NMOS to 6 um cut the schematic's spread to 25.6 mV
+  and slowed the 10 mV decision from 290 to 492 ps at tt, most on decisions that follow an opposite one,
+  which points at reset devices too small for the larger nodes. Every core device (tail, input pair, both latches and the reset devices) is now twice its
+  first width, which keeps every ratio: the schematic's spread fell from 30.2 to 20.7 mV at an unchanged
+  290 ps, and the extracted pair's resolve time at ss fell from 559 to 491 ps.
+
+14.10 Strobe skew on the wider slicer pair
+  The wider pair raised each clock's load, and clk, which passes the always-on pass gate, rose 5.7 ps
+  after clkb fell at ss (0.8 ps before). The pass gate's NMOS went from 1.6 to 1.9 um, which leaves the
+  clk-rise and clk-fall pairs within 1.7 ps at tt, ss and ff and took 3.5 ps off the insertion at ss.

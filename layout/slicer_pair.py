@@ -14,17 +14,17 @@ import gdstk
 
 # name        type    w (um)  l (um)  fingers
 DEVICES = {
-    "tail":   ("nmos", 8.0,    0.13,   4),
-    "in":     ("nmos", 6.0,    0.35,   2),
-    "ref":    ("nmos", 6.0,    0.35,   2),
-    "nset":   ("nmos", 3.0,    0.20,   2),
-    "nclear": ("nmos", 3.0,    0.20,   2),
-    "pset":   ("pmos", 1.5,    0.20,   1),
-    "pclear": ("pmos", 1.5,    0.20,   1),
-    "rset":   ("pmos", 2.0,    0.26,   1),
-    "rclear": ("pmos", 2.0,    0.26,   1),
-    "rin":    ("pmos", 2.0,    0.26,   1),
-    "rref":   ("pmos", 2.0,    0.26,   1),
+    "tail":   ("nmos", 16.0,   0.13,   4),
+    "in":     ("nmos", 12.0,   0.35,   2),
+    "ref":    ("nmos", 12.0,   0.35,   2),
+    "nset":   ("nmos", 6.0,    0.20,   2),
+    "nclear": ("nmos", 6.0,    0.20,   2),
+    "pset":   ("pmos", 3.0,    0.20,   1),
+    "pclear": ("pmos", 3.0,    0.20,   1),
+    "rset":   ("pmos", 4.0,    0.26,   1),
+    "rclear": ("pmos", 4.0,    0.26,   1),
+    "rin":    ("pmos", 4.0,    0.26,   1),
+    "rref":   ("pmos", 4.0,    0.26,   1),
     "sbn":    ("nmos", 0.3,    0.13,   1),
     "cbn":    ("nmos", 0.3,    0.13,   1),
     "sbp":    ("pmos", 1.0,    0.13,   1),
@@ -235,17 +235,25 @@ def ring(cell, x0, y0, x1, y1, tap):
 
 RING_X      = -4.16     # centre line of every ring's side
 
+
+def finger(name):
+    kind, w, l, fingers = DEVICES[name]
+    return w / fingers
+
+
+# Rows stack from the pair's axis, each at its drawn finger height.
 TAIL_Y      = 1.00
-PAIR_Y      = 4.15
-LATCH_N_Y   = 7.70
-RING1_TOP   = 10.95
-NRING_LOW   = 11.75
-RESET_Y     = 12.30
-DIGITAL_P_Y = 17.29
-NRING_TOP   = 19.29
-RING2_LOW   = 20.09
-DIGITAL_N_Y = 20.59
-RING2_TOP   = 22.39
+PAIR_Y      = TAIL_Y + finger("tail") + 1.15
+LATCH_N_Y   = PAIR_Y + finger("in") + 0.55
+RING1_TOP   = LATCH_N_Y + finger("nset") + 1.75
+NRING_LOW   = RING1_TOP + 0.80
+RESET_Y     = NRING_LOW + 0.55
+LATCH_P_Y   = RESET_Y + finger("rset") - finger("pset")
+DIGITAL_P_Y = RESET_Y + finger("rset") + 2.99
+NRING_TOP   = DIGITAL_P_Y + 2.00
+RING2_LOW   = DIGITAL_P_Y + 2.80
+DIGITAL_N_Y = DIGITAL_P_Y + 3.30
+RING2_TOP   = DIGITAL_P_Y + 5.10
 
 IN_X        = -2.75     # in bus (ref on the mirror)
 CLOCK_X     = -1.37     # over the reset pair, so both latch nodes see it alike
@@ -309,7 +317,7 @@ def draw_half(cell, tail, pair):
     # reset and latch PMOS
     reset = Mos(cell, "rset", -2.16, RESET_Y, ["clk", "clk"], pad="top",
                 reach={1: NRING_LOW})
-    latch_p = Mos(cell, "pset", -3.25, RESET_Y + 0.5, ["clear"], pad="top",
+    latch_p = Mos(cell, "pset", -3.25, LATCH_P_Y, ["clear"], pad="top",
                   reach={0: NRING_LOW})
     drain_reset_y = RESET_Y + 0.85
     stack(cell, DRAIN_X, drain_reset_y)
@@ -572,11 +580,11 @@ def build(path):
     labels = [
         ("in",     METAL3, IN_X, 0.0),
         ("ref",    METAL3, 0.0, RES_Y),
-        ("clk",    METAL3, CLOCK_X, AXIS_GAP + 8.0),
-        ("clkb",   METAL3, CLOCK_X, -AXIS_GAP - 8.0),
-        ("q_rise", METAL3, Q_X, AXIS_GAP + 18.5),
-        ("q_fall", METAL3, Q_X, -AXIS_GAP - 18.5),
-        ("vdd",    METAL1, RING_X, AXIS_GAP + 15.0),
+        ("clk",    METAL3, CLOCK_X, AXIS_GAP + LATCH_N_Y),
+        ("clkb",   METAL3, CLOCK_X, -AXIS_GAP - LATCH_N_Y),
+        ("q_rise", METAL3, Q_X, AXIS_GAP + DIGITAL_P_Y + 1.2),
+        ("q_fall", METAL3, Q_X, -AXIS_GAP - DIGITAL_P_Y - 1.2),
+        ("vdd",    METAL1, RING_X, AXIS_GAP + RESET_Y + 2.7),
         ("vss",    METAL1, RING_X, -4.0),
     ]
     for text, layer, x, y in labels:

@@ -5,7 +5,7 @@
 PYTHON     ?= python3
 
 LAYOUT_GDS  := build/gds/slicer_pair.gds
-LAYOUT_PLOT := doc/slicer_pair_layout.png
+LAYOUT_PLOT := doc/img/slicer_pair_layout.png
 
 .PHONY: layout layout-png
 

@@ -33,13 +33,13 @@ set_clock_uncertainty -hold  0.010 [get_clocks {clk clkb word_clk word_clkb}]
 # Slicer inputs
 # ------------------------------------------------------------------------------
 
-# The slicer pair settles a 10 mV decision 412 ps after its clock edge at ss
+# The slicer pair settles a 10 mV decision 491 ps after its clock edge at ss
 # (slicer bench, resolve_ps). That corner (1.14 V, 95 C) is milder than the
 # slow Liberty, so the figure is not derated again. No fastest clock-to-q is
 # measured, so the hold check takes no credit for the slicer at all.
-set_input_delay -max 0.412 -clock clk  [get_ports q_rise]
+set_input_delay -max 0.491 -clock clk  [get_ports q_rise]
 set_input_delay -min 0.000 -clock clk  [get_ports q_rise]
-set_input_delay -max 0.412 -clock clkb [get_ports q_fall]
+set_input_delay -max 0.491 -clock clkb [get_ports q_fall]
 set_input_delay -min 0.000 -clock clkb [get_ports q_fall]
 
 # ------------------------------------------------------------------------------

@@ -631,7 +631,7 @@ def test_offset_deck_loads_both_clocks_alike(receiver_corner):
         pins = [line for line in deck.splitlines()
                 if line.endswith("sg13g2_dfrbpq_1") and line.split()[2] == clock]
         assert len(pins) == 6
-        assert f"C{clock} {clock} 0 20f" in deck
+        assert f"C{clock} {clock} 0 12f" in deck and f"C{clock}_logic {clock} 0 8f" in deck
 
 
 def test_short_search_ends_on_the_full_bracket():
@@ -707,3 +707,13 @@ def test_full_path_deck_keeps_the_level_whole(receiver_corner):
     deck = blocks.path_deck(receiver_corner, {"pu": 21, "pd": 20}, 7, 40, None)
     assert "Xrx dqs_rx rx_en rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 v0 v1 v2 v3 v4 v5 t0 t1 t2 t3 vref_en" in deck
     assert "Vdqref" not in deck and "Vt0 t0_s 0 DC 1.2" in deck and "Vt3 t3_s 0 DC 0" in deck
+
+
+def test_path_decks_carry_the_capture_logic_on_both_clocks(receiver_corner):
+    for ladder in (ladder_run(), None):
+        deck = blocks.path_deck(receiver_corner, {"pu": 21, "pd": 20}, 7, 40, ladder)
+        for clock in ("sclk", "sclkb"):
+            pins = [line for line in deck.splitlines()
+                    if line.endswith("sg13g2_dfrbpq_1") and line.split()[2] == clock]
+            assert len(pins) == 6
+            assert f"C{clock}_logic {clock} 0 8f" in deck

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_lane_run.py: the lane's retry of decks that fail their first step
+# test_lane_run.py: the lane's retry of decks that fail at their start
 # ==============================================================================
 
 import sys
@@ -14,6 +14,9 @@ import lane  # noqa: E402
 import spice  # noqa: E402
 
 FIRST = "doAnalyses: TRAN:  Timestep too small; time = 2.04867e-14, timestep = 3.125e-23: trouble with node \"pd2\""
+OP = ("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+      "Error: Transient op failed, timestep too small\n"
+      "Error: The operating point could not be simulated successfully.\n")
 LATE = "doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 1e-21: trouble with node \"dq\""
 
 
@@ -21,6 +24,12 @@ def test_first_step_failure_told_from_a_later_one():
     assert lane.first_step_failure("Note: Source stepping completed\n" + FIRST)
     assert not lane.first_step_failure(LATE)
     assert not lane.first_step_failure("Transient analysis time = 5.8\n")
+
+
+def test_operating_point_failure_is_a_start_failure():
+    assert lane.first_step_failure(OP)
+    assert not lane.first_step_failure(OP.replace("could not", "could"))
+    assert not lane.first_step_failure("Note: Source stepping completed\n" + LATE)
 
 
 def test_first_step_bound():
@@ -58,6 +67,14 @@ def test_retry_adds_shunts_after_the_options(tmp_path, monkeypatch):
     assert runs.decks[1].split("\n")[3] == lane.SHUNTS
     assert lane.SHUNTS not in runs.decks[0]
     assert lane.RETRIED == ["read_a"]
+
+
+def test_operating_point_failure_is_retried(tmp_path, monkeypatch):
+    runs = Runs(OP)
+    monkeypatch.setattr(spice, "run", runs)
+    monkeypatch.setattr(lane, "RETRIED", [])
+    assert lane.run_deck(DECK, tmp_path, "read_b") == "ok"
+    assert lane.SHUNTS in runs.decks[1] and lane.RETRIED == ["read_b"]
 
 
 def test_later_failure_is_not_retried(tmp_path, monkeypatch):

@@ -335,6 +335,17 @@ SLICE_RX = ["dqs_rx", "rx_en", "rc0", "rc1", "rc2", "rc3", "rc4", "rf0", "rf1", 
             "v5", "t0", "t1", "t2", "t3", "vref_en", "sclk", "sclkb", "vref", "vref_dqs", "vdd", "0", "vddq", "0"]
 
 
+def capture_load(extra=0):
+    """What rx_gear's capture logic hangs on each slicer clock in the slice:
+    its branch of wire and six flop clock pins, less the extra flops a deck
+    already holds on each clock."""
+    lines = ["Csclk_logic sclk 0 8f", "Csclkb_logic sclkb 0 8f"]
+    for clock in ("sclk", "sclkb"):
+        lines += [f"Xload_{clock}{k} load_{clock}{k} {clock} 0 vdd vdd 0 sg13g2_dfrbpq_1"
+                  for k in range(6 - extra)]
+    return lines
+
+
 def path_deck(corner, codes, trim, vref_code, ladder):
     """The whole strobe path. With the ladder run's tables the slice_rx level
     goes in without its ladder, and both references are held at the ladder's
@@ -361,6 +372,7 @@ def path_deck(corner, codes, trim, vref_code, ladder):
             lines += stimulus.held(f"{name}ref", output, ladder[f"vref_{name}_v"][code],
                                    ladder[f"vref_{name}_ohm"][code])
             lines += ladder_decaps(corner["netlist"], output)
+    lines += capture_load()
     lines.append(steps_pwl("dram", "src", dqs_edges(DQS_FIRST, stop - PATH_TAIL), vddq))
     probes = ["v(rx_bias_en)", "v(dqs_in)", "v(vref_dqs)", "v(dqs_rx)", "v(sclk)", "v(sclkb)"]
     return finish(lines + transient("2p", stop, probes, "path.txt"))
@@ -723,10 +735,9 @@ def slicer_deck(corner, trial, stair):
     lines += stimulus.clock("ck", "strobe", CLOCK, 0.1e-9, vdd, second="sg13g2_inv_2")
     lines += [
         "Xbuf strobe sclk sclkb vdd 0 strobe_buffer",
-        "Csclk sclk 0 20f",
-        "Csclkb sclkb 0 20f",
-        *(f"Xload{clock}{k} load_{clock}{k} {clock} 0 vdd vdd 0 sg13g2_dfrbpq_1"
-          for clock in ("sclk", "sclkb") for k in range(5)),
+        "Csclk sclk 0 12f",
+        "Csclkb sclkb 0 12f",
+        *capture_load(extra=1),
         f"Bstair stair 0 {stimulus.pwl_value(stair)}",
         f"Vref ref_source 0 {level:.6g}",
         "Bdata in_source 0 V = v(ref_source) + {trial} + v(stair)",

@@ -18,33 +18,35 @@ and slicers.
 
 ## Results
 
-Every circuit figure below comes from ngspice runs of the schematics, and the figures marked "model" come from
-the C++ link model around the Verilated logic, with its parameters measured on those schematics at the same
-corner. No block is drawn yet, so no figure is from an extracted layout. Lane figures are from the lane bench
+Every circuit figure below comes from ngspice runs of the schematics, apart from the slicer pair, which is
+drawn (`layout/slicer_pair.py`) and simulated from its extracted netlist with wire capacitance wherever it
+appears: in the lane, the slicer, strobe and pad benches and the model's block runs. The figures marked
+"model" come from the C++ link model around the Verilated logic, with its parameters measured on those
+netlists at the same corner. Lane figures are from the lane bench
 (`benches/lane.py`) run by `signoff sim` at each corner; block figures are from each block's own bench. The
 full list of what is not met yet is `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 write errors at the DRAM model (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
-| PRBS7 read errors at rx_gear's capture flops rise_new and fall_new (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
-| Setup left at the capture flops' D (after rx_gear's hold mux), smallest over the read | 564 ps | 409 ps | 654 ps | | lane |
-| First read bit compared, UI offset of the sample | 0, 2 | 0, 2 | 0, 1 | bit 0 | lane |
-| Read eye on v(dq_in) - v(vref), aggressors replayed | 314 mV, 0.82 UI | 295 mV, 0.82 UI | 330 mV, 0.84 UI | 150 mV, 0.6 UI at ss | lane |
-| Model's read eye at the lane's codes, error against the lane's, height / width | 2.82 / 1.83 % | 1.75 / 1.22 % | 1.72 / 1.19 % | 20 % at tt | lane, model |
-| Write DQS high time at the DRAM's reference, mean (min to max) | 497 (479 to 512) ps | 518 (493 to 538) ps | 489 (447 to 527) ps | 500 +- 25 ps (own row) | lane |
-| Write energy, with one eighth of DQS | 6.40 pJ/bit | 5.66 pJ/bit | 7.06 pJ/bit | 20 pJ/bit at tt | lane |
+| PRBS7 read errors at rx_gear's capture flops rise_new and fall_new, slicer pair extracted (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
+| Setup left at the capture flops' D (after rx_gear's hold mux), smallest over the read, slicer pair extracted | 536 ps | 352 ps | 653 ps | | lane |
+| First read bit compared, UI offset of the sample | 0, 2 | 0, 2 | 0, 2 | bit 0 | lane |
+| Read eye on v(dq_in) - v(vref), aggressors replayed, slicer pair extracted | 306 mV, 0.855 UI | 290 mV, 0.85 UI | 327 mV, 0.84 UI | 150 mV, 0.6 UI at ss | lane |
+| Model's read eye at the lane's codes, error against the lane's, height / width | 0.46 / 0.58 % | 0.10 / 0.59 % | 0.99 / 1.19 % | 20 % at tt | lane, model |
+| Write DQS high time at the DRAM's reference, mean (min to max) | 497 (480 to 512) ps | 517 (488 to 536) ps | 489 (448 to 526) ps | 500 +- 25 ps (own row) | lane |
+| Write energy, with one eighth of DQS | 6.41 pJ/bit | 5.66 pJ/bit | 7.06 pJ/bit | 20 pJ/bit at tt | lane |
 | Die rail ripple during the read, eight lanes replayed | 34.0 mV | 33.7 mV | 34.0 mV | | lane |
-| Lane CPU time per compared bit (254 bits), inside the whole sign-off | 6.21 s | 5.79 s | 6.82 s | half of 15.9, 12.3, 15.7 s (aim) | lane |
+| Lane CPU time per compared bit (254 bits), inside the whole sign-off of b372b2c | 6.21 s | 5.79 s | 6.82 s | half of 15.9, 12.3, 15.7 s (aim) | lane at b372b2c |
 | The same in the clean-clone CI run of commit 1426417, on the machine of that day | 15.9 s | 12.3 s | 15.7 s | | lane at 1426417 |
-| Model's block runs, CPU s of ngspice a corner, inside the whole sign-off | 214 | 210 | 220 | 300 (aim) | model |
+| Model's block runs, CPU s of ngspice a corner, inside the whole sign-off of b372b2c | 214 | 210 | 220 | 300 (aim) | model at b372b2c |
 | PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g (make lane-1g) |
 | Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 466 mV, 0.96 UI, 0.21 / 0 %, 998 ps, 11.4 pJ/bit | | | | lane_1g (make lane-1g) |
 | ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
 | Driver pull-up / pull-down / termination at 0.5 VDDQ after ZQ, DQ and DQS | 40.07 / 40.84 / 40.07 ohm | 40.73 / 40.76 / 40.73 ohm | 40.85 / 41.37 / 40.85 ohm | 36 to 44 ohm | pad |
 | Worst return loss up to 1 GHz at the DQ pad, receive mode, 40 ohm | 21.26 dB | 20.86 dB | 21.19 dB | 14 dB | pad |
 | Errors after idle exit, 2 Gb/s / 1 Gb/s, no retraining (bits at each rate), model | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 (10^6) | model |
-| Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model | 78, 2, 35, 8 | 33, 2, 35, 8 | 46, 1, 35, 6 | | model (make model-cases) |
+| Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model, schematic slicer pair | 78, 2, 35, 8 | 33, 2, 35, 8 | 46, 1, 35, 6 | | model (make model-cases) |
 | Read bathtub width at an estimated BER of 1e-12, model | 0.700 UI | 0.691 UI | 0.697 UI | | bathtub (make bathtub at tt, hs_link bathtub at ss and ff) |
 | One-word write on transistors, strobe edges outside the DQ window, word errors, first and last DQS pulse, 2 Gb/s; 1 Gb/s | 0, 0, 416 and 505 ps; 0, 0, 958 and 1,005 ps | | | | lane_write_one (first pulse in `signoff/pending`) |
 | Logic bench cases passed, model sets of tt, ss and ff, write framing in Icarus | 39 of 39 | | | 8 cases, 0 failures | logic |
@@ -60,14 +62,19 @@ full list of what is not met yet is `signoff/pending`.
 | DQS receiver delay, rise / fall, through the channel | 108 / 110 ps | 136 / 137 ps | 89 / 88 ps | | dqs_rx, earlier channel (a636873) |
 | First read strobe edge after rx_en, error | -1.3 ps | -2.0 ps | -0.9 ps | | dqs_rx_start, earlier channel (a636873) |
 | DQS duty-cycle distortion left after trim, 36 / 44 ohm DRAM | 3.1 / 2.3 ps | 4.8 / 4.5 ps (20 samples) | 2.5 / 2.6 ps | 30 ps | dqs_trim, earlier channel and DQS taps (a636873) |
-| Strobe buffer delay and clock skew into the slicers | 95 ps, 0.4 ps | 131 ps, 2.1 ps | 71 ps, 0.3 ps | | strobe |
-| Slicer offset, 3 sigma about the mean, 20 samples | 23.2 mV | 26.0 mV | 25.2 mV | 30 mV | slicer |
+| Strobe buffer delay and clk to clkb skew into the slice load, worse edge pair | 152 ps, 0.4 ps | 212 ps, 1.7 ps | 114 ps, 1.6 ps | | strobe (make strobe) |
+| Strobe skew change from 0 to 20 fF more on both clocks | 1.6 ps | 2.1 ps | 1.1 ps | | strobe (make strobe) |
+| Slicer offset, mean +- 3 sigma over 20 samples, extracted pair | -18.3 to 12.2 mV | -18.6 to 11.3 mV | -19.1 to 14.5 mV | 30 mV | slicer |
+| Slicer offset with no mismatch, worse slicer, extracted pair | -1.05 mV | -2.08 mV | -0.46 mV | 5 mV | slicer (signoff/slicer.toml) |
+| Slicer resolve time of a 10 mV step, extracted pair | 326 ps | 491 ps | 231 ps | | slicer (signoff/slicer.toml) |
+| Slicer pair layout: DRC errors, LVS, area | 0, match, 698.3 um2 | | | 0, match | signoff/slicer.toml |
 | Vref settling after enable, vref / vref_dqs | 339 / 59 ns | 473 / 69 ns | 245 / 39 ns | | vref; ss and ff on the earlier DQS taps (a636873) |
 | ZQ comparator offset after swapping, 20 samples | 0.004 mV (-0.12 to 0.10) | | | | zq_comp |
 | ZQ pull-up / pull-down code the search reaches, and the nearest | 21 / 20 (21 / 21) | 28 / 29 (29 / 29) | 11 / 12 (12 / 12) | | zq |
 
-The lane figures come from the lane bench inside the whole sign-off of the clean-clone CI run described
-below, all three corners side by side with every other bench. Each corner writes the 127-bit pattern in two
+The lane figures come from three runs of the lane bench on this tree with the slicer pair extracted
+(`signoff sim signoff/lane.toml lane`, the three corners side by side), and its CPU figures from the whole
+sign-off of the clean-clone CI run of b372b2c described below, with every other bench beside it. Each corner writes the 127-bit pattern in two
 whole four-word writes and reads it in two whole four-word bursts, each in its own deck. A write deck is one
 write of hs_ctrl with tx_gear from one Verilated run: tx_gear's eight output flops and the flops of tx_en,
 the output enables and ODT are kit flops at transistor level, followed by the serializer, the TX DQS clock
@@ -125,11 +132,16 @@ fastest slew setting, in the clean-clone CI run on the new channel. Push-out now
 every corner (39.4 ps at ss, which missed by 1 ps on the earlier channel); the pad edges are still about
 45 % faster than before the pre-driver was balanced. The delay line, receiver, start-up and trim figures are from
 those blocks' own benches (`make dqs-receiver`, `make dqs-start`, `make dqs-trim`, and the dly bench at ss and
-ff); the dly, strobe and slicer figures of tt are not run.
+ff); the dly figures of tt are not run. The strobe figures are from `make strobe`, and the slicer figures from
+the slicer bench on the extracted pair (datasheet section 4.2).
 
-The read eye at tt, 127 bits in two whole bursts at the slicer input against the Vref node (schematic, the lane in the clean-clone CI run of b372b2c):
+The read eye at tt, 127 bits in two whole bursts at the slicer input against the Vref node (the lane run of this tree above, slicer pair extracted, `make eye-plot`):
 
 ![Read eye at tt](doc/img/read_eye_tt.png)
+
+The slicer pair as drawn by `layout/slicer_pair.py`, 9.10 by 76.74 um (`make layout-png`):
+
+![Slicer pair layout](doc/img/slicer_pair_layout.png)
 
 The read training pass map at tt on the link model, 2 Gb/s, with the chosen point (`make pass-map`):
 
