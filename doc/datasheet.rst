@@ -228,8 +228,8 @@ same corner. The model bench's block runs give the parameter set, and hs_ctrl fi
 (``hs_link link``). The TX DQS code is an open-loop setting from the model's delay table and one write
 strobe run at code 0, until write training exists. The figures below are from three lane runs on this
 tree (``signoff sim signoff/lane.toml lane``, the three corners side by side on six of eight cores,
-beside the slicer and strobe benches), apart from the CPU row, which is from the lane inside the whole
-sign-off of the clean-clone CI run of commit b372b2c, on the schematic slicer pair. A deck that fails at its operating point or within
+beside the slicer and strobe benches). The CPU row is from the lane inside the whole sign-off of the
+clean-clone CI run of commit d288968, which gave the same figures. A deck that fails at its operating point or within
 its first picosecond, where the decaps' non-quasi-static model restarts its charge states, is run once
 more with 1e12 ohm from every node to ground; a later failure fails the lane.
 Each write deck is one whole write of the Verilated logic (section 6.3).
@@ -282,10 +282,10 @@ Each write deck is one whole write of the Verilated logic (section 6.3).
      - 33.7
      - 34.0
      -
-   * - Lane CPU time per compared bit, inside the whole sign-off of b372b2c (s)
-     - 6.21
-     - 5.79
-     - 6.82
+   * - Lane CPU time per compared bit, inside the whole sign-off of d288968 (s)
+     - 5.46
+     - 4.74
+     - 6.28
      -
    * - Decks run again after a failed start
      - 0

@@ -37,9 +37,9 @@ full list of what is not met yet is `signoff/pending`.
 | Write DQS high time at the DRAM's reference, mean (min to max) | 497 (480 to 512) ps | 517 (488 to 536) ps | 489 (448 to 526) ps | 500 +- 25 ps (own row) | lane |
 | Write energy, with one eighth of DQS | 6.41 pJ/bit | 5.66 pJ/bit | 7.06 pJ/bit | 20 pJ/bit at tt | lane |
 | Die rail ripple during the read, eight lanes replayed | 34.0 mV | 33.7 mV | 34.0 mV | | lane |
-| Lane CPU time per compared bit (254 bits), inside the whole sign-off of b372b2c | 6.21 s | 5.79 s | 6.82 s | half of 15.9, 12.3, 15.7 s (aim) | lane at b372b2c |
+| Lane CPU time per compared bit (254 bits), inside the whole sign-off of d288968 | 5.46 s | 4.74 s | 6.28 s | half of 15.9, 12.3, 15.7 s (aim) | lane |
 | The same in the clean-clone CI run of commit 1426417, on the machine of that day | 15.9 s | 12.3 s | 15.7 s | | lane at 1426417 |
-| Model's block runs, CPU s of ngspice a corner, inside the whole sign-off of b372b2c | 214 | 210 | 220 | 300 (aim) | model at b372b2c |
+| Model's block runs, CPU s of ngspice a corner, inside the whole sign-off of d288968 | 349 | 329 | 351 | 300 (aim) | model |
 | PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g (make lane-1g) |
 | Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 466 mV, 0.96 UI, 0.21 / 0 %, 998 ps, 11.4 pJ/bit | | | | lane_1g (make lane-1g) |
 | ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
@@ -74,7 +74,8 @@ full list of what is not met yet is `signoff/pending`.
 
 The lane figures come from three runs of the lane bench on this tree with the slicer pair extracted
 (`signoff sim signoff/lane.toml lane`, the three corners side by side), and its CPU figures from the whole
-sign-off of the clean-clone CI run of b372b2c described below, with every other bench beside it. Each corner writes the 127-bit pattern in two
+sign-off of the clean-clone CI run of d288968 described below, with every other bench beside it; that run
+gave the same lane figures. Each corner writes the 127-bit pattern in two
 whole four-word writes and reads it in two whole four-word bursts, each in its own deck. A write deck is one
 write of hs_ctrl with tx_gear from one Verilated run: tx_gear's eight output flops and the flops of tx_en,
 the output enables and ODT are kit flops at transistor level, followed by the serializer, the TX DQS clock
@@ -93,15 +94,15 @@ ladder was 50 to 77 ohm below 1 GHz. On this channel the read low level is 0.507
 the DQS reference taps moved down to 0.707 to 0.807 VDDQ, and the write strobe's high time at the DRAM's
 reference, which the earlier channel's level had held up, is set by the strobe gate's weak second stage.
 
-A whole `.ci/run` of commit b372b2c on a clean clone with an empty HOME, on one 8-core machine, took 1,780 s
-of wall time and 11,965 s of CPU: build 26 s (budget 1 minute), unit tests 101 s wall and 559 s CPU
-(budget 3 minutes, against 336 s before they ran in parallel), and `signoff run signoff/lane.toml` 1,646 s
-and 11,367 s CPU (budget 30 minutes; the rows 1,400 s, the three faults 245 s). That is inside the 45-minute
-bound and the 30-minute aim. Inside that run the lane cost 6.21, 5.79 and 6.82 CPU seconds a compared bit at
-tt, ss and ff, 39, 47 and 43 % of the 15.9, 12.3 and 15.7 s of the clean-clone run of commit 1426417 (on the
-machine of that day, so the comparison crosses sittings), and the model's block runs 214, 210 and 220 CPU s
-a corner. Two read decks at ss failed their first time step and were run again with node shunts
-(datasheet section 4).
+A whole `.ci/run` of commit d288968 on a clean clone with an empty HOME, on one 8-core machine, took 1,988 s
+of wall time and 13,202 s of CPU: build 21 s (budget 1 minute), unit tests 93 s wall and 496 s CPU (budget
+3 minutes), `signoff run signoff/lane.toml` 1,771 s and 12,371 s CPU (budget 30 minutes; the rows 1,435 s,
+the three faults 336 s) and `signoff run signoff/slicer.toml` 99 s and 306 s CPU (budget 5 minutes). That is
+inside the 45-minute bound and 3 minutes over the 30-minute aim. Inside that run the lane cost 5.46, 4.74 and
+6.28 CPU seconds a compared bit at tt, ss and ff, against 6.21, 5.79 and 6.82 s in the run of commit b372b2c
+on the schematic pair, and the model's block runs 349, 329 and 351 CPU s a corner, over their 300 s aim; the
+slicer's offset search alone takes 115 s of that at tt. No lane deck was run again with node shunts, and the
+lane figures match the `signoff sim` runs above exactly.
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
