@@ -532,8 +532,9 @@ The slicer pair is drawn by ``layout/slicer_pair.py`` with gdstk and built into 
 ``make layout``; the plot below comes from ``make layout-png``. The falling-edge slicer is the rising-edge
 slicer mirrored about the pair's axis, and the reference input's rsil and MOS capacitor sit on that axis
 between them. Within each slicer the input pair and every latch device are mirrored about the vertical
-axis, the clock runs down that axis over the reset devices' gate pad, and both latch crossings twist at
-the axis so that set and clear each spend half their run on either track. Each slicer has p-tap rings
+axis, the clock reaches the tail and reset gates on a Metal3 spine over the reset devices' shared gate
+pad, so both latch nodes see it alike, and both latch crossings twist at the axis so that set and clear
+each spend half their run on either track. Each slicer has p-tap rings
 round its NMOS and an n-tap ring round its PMOS, and every port is labelled on metal in the top cell. The
 cell measures 9.10 by 76.74 um (698.3 um2).
 
