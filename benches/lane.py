@@ -58,7 +58,7 @@ OPERATING_POINT = "The operating point could not be simulated successfully"
 RETRIED = []
 
 
-def first_step_failure(log):
+def start_failure(log):
     """True when a run stopped at its operating point, or on a too-small time
     step within FIRST_STEP."""
     if OPERATING_POINT in log:
@@ -72,7 +72,7 @@ def run_deck(deck, folder, name):
         return spice.run(deck, folder, name)
     except spice.SpiceError:
         log = (Path(folder) / f"{name}.log").read_text(errors="replace")
-        if not first_step_failure(log):
+        if not start_failure(log):
             raise
     lines = deck.split("\n")
     first = next(index for index, line in enumerate(lines) if line.startswith(".option"))

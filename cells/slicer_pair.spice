@@ -21,9 +21,9 @@ XCkick  vss  ref_gate  vss  vss   sg13_lv_nmos w=13u l=5u ng=4  ; 0.80 pF in inv
 * ------------------------------------------------------------------------------
 
 * input pair and tail
-* The core devices are twice the width first drawn. The widths scale together,
-* so the resolve time holds, and the mismatch spread over 20 samples falls by a
-* third, the latch NMOS having set as much of it as the input pair.
+* The core widths are set by the offset spread over 20 samples: at half these
+* widths the latch NMOS and the input pair each gave about 4.5 mV sigma. Tail,
+* pair, latches and reset scale together, so the resolve time holds.
 XMrise_tail     tail_rise        clk              vss             vss sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; pair conducts within 40 ps of the clock edge
 XMrise_in       drain_in_rise    in               tail_rise       vss sg13_lv_nmos w=12u l=0.35u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; 2.7 mV sigma from 3.9 mV um, long L against the 2 nm dL spread
 XMrise_ref      drain_ref_rise   ref_gate         tail_rise       vss sg13_lv_nmos w=12u l=0.35u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u

@@ -20,26 +20,26 @@ OP = ("Note: Starting source stepping\nWarning: source stepping failed\nNote: Tr
 LATE = "doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 1e-21: trouble with node \"dq\""
 
 
-def test_first_step_failure_told_from_a_later_one():
-    assert lane.first_step_failure("Note: Source stepping completed\n" + FIRST)
-    assert not lane.first_step_failure(LATE)
-    assert not lane.first_step_failure("Transient analysis time = 5.8\n")
+def test_start_failure_told_from_a_later_one():
+    assert lane.start_failure("Note: Source stepping completed\n" + FIRST)
+    assert not lane.start_failure(LATE)
+    assert not lane.start_failure("Transient analysis time = 5.8\n")
 
 
 def test_operating_point_failure_is_a_start_failure():
-    assert lane.first_step_failure(OP)
-    assert not lane.first_step_failure(OP.replace("could not", "could"))
-    assert not lane.first_step_failure("Note: Source stepping completed\n" + LATE)
+    assert lane.start_failure(OP)
+    assert not lane.start_failure(OP.replace("could not", "could"))
+    assert not lane.start_failure("Note: Source stepping completed\n" + LATE)
 
 
 def test_first_step_bound():
-    assert lane.first_step_failure(FIRST.replace("2.04867e-14", "9e-13"))
-    assert not lane.first_step_failure(FIRST.replace("2.04867e-14", "1.1e-12"))
+    assert lane.start_failure(FIRST.replace("2.04867e-14", "9e-13"))
+    assert not lane.start_failure(FIRST.replace("2.04867e-14", "1.1e-12"))
 
 
 def test_garbled_time_fails():
     with pytest.raises(ValueError):
-        lane.first_step_failure(FIRST.replace("2.04867e-14", "2.0e-1e4"))
+        lane.start_failure(FIRST.replace("2.04867e-14", "2.0e-1e4"))
 
 
 class Runs:
