@@ -6,6 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lane.toml
 CORNER  ?= tt
+CORES   := $(shell nproc)
 
 export TMPDIR ?= /tmp
 
@@ -30,8 +31,10 @@ build: setup tx-gear rx-gear model layout
 # Tests and benches
 # ------------------------------------------------------------------------------
 
+# Workers follow nproc, which honours taskset, where -n auto counts the
+# machine's physical cores.
 test: build
-	$(PYTHON) -m pytest -q -n auto --dist worksteal tests
+	$(PYTHON) -m pytest -q -n $(CORES) --dist worksteal tests
 
 lane: build
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)

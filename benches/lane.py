@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as link_model  # noqa: E402
+import cores       # noqa: E402
 import dram        # noqa: E402
 import lanemeas    # noqa: E402
 import measure     # noqa: E402
@@ -29,7 +30,7 @@ from code_search import (CLOCK, CLOCK_START, DRAM_VREF_SHARE, SLEW, code_bits,  
 WORD_PERIOD = 8 * CLOCK        # ck125
 RATES = {"2g": (500e-12, 0), "1g": (1e-9, 1)}   # UI, half_rate
 
-DECKS = 2                      # lane decks running at once at each corner
+DECKS = cores.share(4)         # lane decks running at once at each corner
 COMPARED = 127
 HALVES = ("a", "b")
 HALF_FIRST = (0, 64)           # first pattern bit of each half
@@ -456,7 +457,7 @@ def model_codes(corner, folder):
 def tx_delay_code(corner, folder, codes, dly):
     """TX DQS code a quarter clock after DQ, set open loop from the delay
     table and one write strobe run at code 0."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=DECKS) as pool:
         phase_job = pool.submit(write_dq_phase, corner, folder, codes, UI, HALF_RATE)
         first_job = pool.submit(write_strobe_delay, corner, folder, codes, 0, HALF_RATE)
         phase, first = phase_job.result(), first_job.result()
@@ -749,9 +750,7 @@ def main(part="all"):
     rx_enable = READ_FIRST_BIT - 3 * UI + codes["channel_s"]
     read_end = read_stop(codes)
     jobs = []
-    # The three corners run side by side beside the other benches, so each
-    # corner takes DECKS cores and no more. The write decks are the longer
-    # ones and go first.
+    # The write decks are the longer ones and go first.
     with ThreadPoolExecutor(max_workers=DECKS) as pool:
         if part != "read":
             jobs += [pool.submit(write_chain, corner, run, codes, trace, frame, half)

@@ -4,15 +4,19 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import functools
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import params       # noqa: E402
+import placement    # noqa: E402
 import write_frame  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,6 +59,30 @@ def model(*arguments):
         raise BenchError(f"hs_link {' '.join(map(str, arguments))} exited {result.returncode}: "
                          f"{result.stderr.strip()}")
     return figures(result.stdout)
+
+
+def shared(function):
+    """Cache of a model run that cases on several workers share; one run a key."""
+    cached = functools.lru_cache(maxsize=None)(function)
+    guard = threading.Lock()
+    locks = {}
+
+    @functools.wraps(function)
+    def call(*arguments):
+        with guard:
+            lock = locks.setdefault(arguments, threading.Lock())
+        with lock:
+            return cached(*arguments)
+    return call
+
+
+def workers_default():
+    text = os.environ.get("LOGIC_WORKERS")
+    if not text:
+        return len(os.sched_getaffinity(0))
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"LOGIC_WORKERS={text!r} is not a count of workers")
+    return int(text)
 
 
 def nearest_code(table, target):
@@ -105,11 +133,22 @@ def read_checks(run, misses):
         misses.append(f"bit 0 sampled {run['first_bit_phase_ui']:.2f} UI into its own bit")
 
 
-# Both training cases at tt read one run, because training takes a few CPU
-# seconds and is deterministic for a given set and seed.
-@functools.lru_cache(maxsize=None)
+# Training takes a few CPU seconds and is deterministic for a given set, rate,
+# lag and seed, so the cases that look at one training share its run.
+@shared
+def placed(path, rate, lag):
+    """Training, 100 reads at the trained codes, and the point's placement or why there is none."""
+    with tempfile.TemporaryDirectory() as folder:
+        where = Path(folder) / "placement.txt"
+        run = model("train", path, "--rate", rate, "--strobe-lag", lag, "--reads", 100, "--placement", where)
+        try:
+            return run, placement.read(where)
+        except (placement.PlacementError, OSError) as error:
+            return run, str(error)
+
+
 def trained(path):
-    return model("train", path)
+    return placed(path, 2, 0)[0]
 
 
 def windows_case(path):
@@ -143,7 +182,7 @@ def offset_three_case(path):
 
 
 def slow_rate_case(path):
-    run = model("train", path, "--rate", 1)
+    run = placed(path, 1, 0)[0]
     misses = []
     if run["train_fail"] != 0:
         misses.append("training at 1 Gb/s failed")
@@ -167,14 +206,19 @@ def dead_dq_case(path):
 
 # Each of these model runs serves several cases, and runs are deterministic
 # for a given set, rate and seed.
-@functools.lru_cache(maxsize=None)
+@shared
 def read_runs(path, rate):
     return model("reads", path, "--rate", rate)
 
 
-@functools.lru_cache(maxsize=None)
+@shared
 def refusal_runs(path):
     return model("refusals", path)
+
+
+@shared
+def abort_runs(path, rate):
+    return model("abort", path, "--rate", rate)
 
 
 def exact_burst_case(path, rate):
@@ -212,7 +256,7 @@ def failing_read_case(path):
 
 
 def abort_case(path, rate):
-    run = model("abort", path, "--rate", rate)
+    run = abort_runs(path, rate)
     misses = []
     if run["abort_mid_burst"] != 1:
         misses.append(f"the idle request came after {run['words_before_abort']:.0f} words, not inside the burst")
@@ -236,13 +280,142 @@ def refusal_case(path, scenario):
     return misses
 
 
+def abort_release_case(path, rate):
+    run = abort_runs(path, rate)
+    misses = []
+    if run["abort_requests"] != 0:
+        misses.append(f"{run['abort_requests']:.0f} read requests while the abort flag was high")
+    if run["abort_line_gap_ns"] < 0:
+        misses.append(f"read done {-run['abort_line_gap_ns']:.1f} ns before its burst left the line")
+    return misses
+
+
+# ------------------------------------------------------------------------------
+# Stopped trainings, burst lengths and training length
+# ------------------------------------------------------------------------------
+
+STRIKES = ("request", "preamble", "words", "last")
+
+
+def stop_checks(run, strike):
+    name = f"stop_{strike}"
+    if run[f"{name}_found"] != 1:
+        return [f"no TIMEOUT up to 96 struck at {strike}"]
+    misses = []
+    if run[f"{name}_strikes_alike"] != 1:
+        misses.append(f"{strike}: repeated time-outs struck at other points")
+    if run[f"{name}_flagged"] != 1:
+        misses.append(f"{strike}: done, fail and time-out not all reported")
+    if run[f"{name}_quiet"] != 1:
+        misses.append(f"{strike}: burst engine still reading at done")
+    if run[f"{name}_late_requests"] != 0:
+        misses.append(f"{strike}: {run[f'{name}_late_requests']:.0f} read requests after the time-out")
+    if run[f"{name}_line_gap_ns"] < 0:
+        misses.append(f"{strike}: done {-run[f'{name}_line_gap_ns']:.1f} ns before the last burst left the line")
+    words = run["burst_words"]
+    if (run[f"{name}_read_done"] != 1 or run[f"{name}_read_requests"] != 1 or
+            run[f"{name}_read_words"] != words):
+        misses.append(f"{strike}: next read made {run[f'{name}_read_requests']:.0f} requests and took "
+                      f"{run[f'{name}_read_words']:.0f} of {words:.0f} words")
+    if run[f"{name}_read_errors"] != 0 or run[f"{name}_read_counted"] != 0:
+        misses.append(f"{strike}: next read reported {run[f'{name}_read_errors']:.0f} errors with "
+                      f"{run[f'{name}_read_counted']:.0f} bit errors")
+    if run[f"{name}_write_done"] != 1 or run[f"{name}_write_gap_ns"] < 0:
+        misses.append(f"{strike}: write drivers on {-run[f'{name}_write_gap_ns']:.1f} ns before the DRAM "
+                      "released the line")
+    if run[f"{name}_sleep_outputs"] != 0 or run[f"{name}_idle_cycle"] != 1:
+        misses.append(f"{strike}: {run[f'{name}_sleep_outputs']:.0f} cycles of rd_req or rx_en in sleep")
+    return misses
+
+
+def training_stop_case(path, rate):
+    run = model("stops", path, "--rate", rate)
+    misses = []
+    if run["train_fail"] != 0:
+        misses.append("bring-up training failed")
+    for strike in STRIKES:
+        misses += stop_checks(run, strike)
+    return misses
+
+
+def burst_written_case(path, rate):
+    run = model("lengths", path, "--rate", rate)
+    misses = []
+    for first, second in ((4, 2), (4, 1), (2, 8)):
+        name = f"length_read_{first}_{second}"
+        if (run[f"{name}_done"] != 1 or run[f"{name}_words"] != first or run[f"{name}_requested"] != first or
+                run[f"{name}_timeout"] != 0):
+            misses.append(f"read of {first} with BURST written to {second}: {run[f'{name}_words']:.0f} words, "
+                          f"{run[f'{name}_requested']:.0f} requested")
+        if run[f"{name}_errors"] != 0 or run[f"{name}_counted"] != 0:
+            misses.append(f"read of {first} with BURST written to {second}: {run[f'{name}_errors']:.0f} errors "
+                          f"reported, {run[f'{name}_counted']:.0f} counted")
+        if (run[f"{name}_next_words"] != second or run[f"{name}_next_requested"] != second or
+                run[f"{name}_next_errors"] != 0 or run[f"{name}_next_timeout"] != 0):
+            misses.append(f"read after BURST {second}: {run[f'{name}_next_words']:.0f} words")
+    for first, second in ((4, 1), (2, 8)):
+        name = f"length_write_{first}_{second}"
+        if run[f"{name}_done"] != 1 or run[f"{name}_words"] != first:
+            misses.append(f"write of {first} with BURST written to {second}: {run[f'{name}_words']:.0f} words")
+        if run[f"{name}_next_done"] != 1 or run[f"{name}_next_words"] != second:
+            misses.append(f"write after BURST {second}: {run[f'{name}_next_words']:.0f} words")
+    return misses
+
+
+def training_length_case(path, rate):
+    runs = {burst: model("train", path, "--rate", rate, "--burst", burst) for burst in (1, 15)}
+    misses = []
+    for burst, run in runs.items():
+        if run["train_fail"] != 0 or run["train_timeout"] != 0:
+            misses.append(f"training at BURST {burst} failed (time-out {run['train_timeout']:.0f}) "
+                          f"after {run['training_cycles']:.0f} cycles")
+        if run["read_done"] != 1 or run["read_errors"] != 0 or run["read_bits"] != 16 * burst:
+            misses.append(f"read of {burst} words after training: {run['read_bits']:.0f} bits, "
+                          f"{run['read_errors']:.0f} errors")
+    if runs[1]["training_cycles"] != runs[15]["training_cycles"]:
+        misses.append(f"training took {runs[1]['training_cycles']:.0f} cycles at BURST 1 and "
+                      f"{runs[15]['training_cycles']:.0f} at BURST 15")
+    return misses
+
+
 def strobe_lag_case(path, lag):
-    run = model("train", path, "--strobe-lag", lag, "--reads", 100)
+    run = placed(path, 2, lag)[0]
     misses = []
     if run["train_fail"] != 0:
         misses.append(f"training failed with {lag:+d} ps of strobe lag")
     read_checks(run, misses)
     return misses
+
+
+# Every trained point keeps a quarter UI each side and sits within a tenth of a
+# UI of its eye's centre wherever that centre is inside the delay range.
+LEAST_MARGIN_UI = 0.25
+MOST_OFFSET_UI = 0.1
+
+
+def placement_checks(point):
+    if isinstance(point, str):
+        return [f"no placement: {point}"]
+    misses = []
+    if point.early_ui < LEAST_MARGIN_UI:
+        misses.append(f"early margin {point.early_ui:.3f} UI")
+    if point.late_ui < LEAST_MARGIN_UI:
+        misses.append(f"late margin {point.late_ui:.3f} UI")
+    if point.centre_inside and abs(point.offset_ui) > MOST_OFFSET_UI:
+        misses.append(f"{point.offset_ui:+.3f} UI from the eye's centre")
+    return misses
+
+
+def placement_case(path, rate, lag):
+    run, point = placed(path, rate, lag)
+    if run["train_fail"] != 0:
+        return ["training failed"], {}
+    misses = placement_checks(point)
+    read_checks(run, misses)
+    found = {"phase_ui": run["first_bit_phase_ui"]}
+    if not isinstance(point, str):
+        found.update(early_ui=point.early_ui, late_ui=point.late_ui)
+    return misses, found
 
 
 def idle_exit_case(path, bits):
@@ -291,7 +464,7 @@ STROBE_PERIOD_PS = {2: 1000, 1: 2000}    # ck1g, ck500
 EXTRA_PULSES = {2: 8, 1: 4}             # pulses beyond one for every two bits of the burst
 
 
-@functools.lru_cache(maxsize=None)
+@shared
 def write_frame_image(rtl, folder):
     return write_frame.compile_bench(rtl, folder)
 
@@ -345,13 +518,23 @@ def write_frame_case(rate, parity, rtl=write_frame.RTL, folder=WRITE_FRAME_BUILD
 # Case list
 # ------------------------------------------------------------------------------
 
+LAGS = {-150: "lagm150", 0: "lag0", 150: "lagp150"}
+
+
+def placement_cases(sets):
+    return [(f"trained point at {rate} Gb/s at {corner}, " + (f"strobe lag {lag:+d} ps" if lag else "no strobe lag"),
+             f"place_{corner}_{rate}g_{tag}",
+             functools.partial(placement_case, path, rate, lag))
+            for corner, path in sets.items() for rate in (2, 1) for lag, tag in LAGS.items()]
+
+
 def cases(folder, bits):
     sets = {corner: folder / f"model_{corner}.txt" for corner in ("tt", "ss", "ff")}
     for corner, path in sets.items():
         if not path.is_file():
             raise BenchError(f"{path}: parameter set missing")
     tt, ss, ff = sets["tt"], sets["ss"], sets["ff"]
-    return [
+    scenarios = [
         ("ZQ at tt",                          "zq_tt",          lambda: zq_case(tt)),
         ("ZQ at ss",                          "zq_ss",          lambda: zq_case(ss)),
         ("ZQ at ff",                          "zq_ff",          lambda: zq_case(ff)),
@@ -380,6 +563,7 @@ def cases(folder, bits):
         ("strobe lag +150 ps at ss",          "lag_late_ss",    lambda: strobe_lag_case(ss, 150)),
         ("strobe lag -150 ps at ff",          "lag_early_ff",   lambda: strobe_lag_case(ff, -150)),
         ("strobe lag +150 ps at ff",          "lag_late_ff",    lambda: strobe_lag_case(ff, 150)),
+        *placement_cases(sets),
         ("training refused during a read",    "refuse_train_read",  lambda: refusal_case(tt, "train_during_read")),
         ("training refused during a write",   "refuse_train_write", lambda: refusal_case(tt, "train_during_write")),
         ("training refused during training",  "refuse_train_train", lambda: refusal_case(tt, "train_during_train")),
@@ -387,11 +571,29 @@ def cases(folder, bits):
         ("read refused during training",      "refuse_read_train",  lambda: refusal_case(tt, "read_during_train")),
         ("ZQ refused during a read",          "refuse_zq_read",     lambda: refusal_case(tt, "zq_during_read")),
         ("write refused during a read",       "refuse_write_read",  lambda: refusal_case(tt, "write_during_read")),
+        ("read refused during a read",        "refuse_read_read",   lambda: refusal_case(tt, "read_during_read")),
+        ("write refused during a write",      "refuse_write_write", lambda: refusal_case(tt, "write_during_write")),
+        ("ZQ refused during ZQ",              "refuse_zq_zq",       lambda: refusal_case(tt, "zq_during_zq")),
+        ("abort waits for the line at 2 Gb/s", "abort_line_2g",     lambda: abort_release_case(tt, 2)),
+        ("abort waits for the line at 1 Gb/s", "abort_line_1g",     lambda: abort_release_case(tt, 1)),
         ("write framing at 2 Gb/s, even start", "write_2g_even", lambda: write_frame_case(2, "even")),
         ("write framing at 2 Gb/s, odd start",  "write_2g_odd",  lambda: write_frame_case(2, "odd")),
         ("write framing at 1 Gb/s, even start", "write_1g_even", lambda: write_frame_case(1, "even")),
         ("write framing at 1 Gb/s, odd start",  "write_1g_odd",  lambda: write_frame_case(1, "odd")),
     ]
+    for corner, path in sets.items():
+        for rate in (2, 1):
+            label = f"{rate} Gb/s at {corner}"
+            suffix = f"{rate}g_{corner}"
+            scenarios += [
+                (f"training time-outs inside a burst at {label}", f"train_stop_{suffix}",
+                 functools.partial(training_stop_case, path, rate)),
+                (f"BURST written during a read and a write at {label}", f"burst_written_{suffix}",
+                 functools.partial(burst_written_case, path, rate)),
+                (f"training at BURST 1 and 15 at {label}", f"train_length_{suffix}",
+                 functools.partial(training_length_case, path, rate)),
+            ]
+    return scenarios
 
 
 # ==============================================================================
@@ -403,7 +605,11 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "tests" / "cases"))
     parser.add_argument("--bits", type=int, default=100000)
     parser.add_argument("--case", help="run this case alone and exit 1 if it fails")
+    parser.add_argument("--workers", type=int, default=workers_default(),
+                        help="cases run at once (LOGIC_WORKERS, else the cores this process may use)")
     options = parser.parse_args()
+    if options.workers < 1:
+        raise BenchError("--workers must be at least 1")
 
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is missing: run make model")
@@ -413,11 +619,16 @@ def main():
         scenarios = [scenario for scenario in scenarios if scenario[0] == options.case]
         if not scenarios:
             raise BenchError(f"no case named {options.case!r}")
-    for name, key, case in scenarios:
-        misses = case()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
+        running = [(name, key, pool.submit(case)) for name, key, case in scenarios]
+        results = [(name, key, future.result()) for name, key, future in running]
+    for name, key, outcome in results:
+        misses, found = outcome if isinstance(outcome, tuple) else (outcome, {})
         if misses:
             failures += 1
             print(f"FAIL {name}: " + "; ".join(misses))
+        for figure, value in found.items():
+            print(f"{key}_{figure} = {value:.4f}")
         print(f"{key}_misses = {len(misses)}")
     print(f"failures = {failures}")
     print(f"cases = {len(scenarios)}")

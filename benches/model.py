@@ -13,13 +13,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import blocks       # noqa: E402
+import cores        # noqa: E402
 import delay_table  # noqa: E402
 import params       # noqa: E402
 import spice        # noqa: E402
 import zq_tables    # noqa: E402
 
 HS_LINK = spice.ROOT / "build/model/hs_link"
-RUNS    = 2
+RUNS    = cores.share()
 
 # Stated, not measured, because ngspice's devices are silent in a transient.
 # The noise is four times the kT/C noise of a StrongARM slicer's integrating
@@ -127,6 +128,16 @@ def cpu_by_run(folder):
             for path, seconds in spice.CPU_SECONDS.items() if path.startswith(prefix)}
 
 
+def print_report(report, folder):
+    """Print the figures, then the CPU seconds of each ngspice run under
+    folder and of all runs."""
+    for name, seconds in sorted(cpu_by_run(folder).items()):
+        report[f"cpu_s_{name.replace('/', '_')}"] = seconds
+    report["cpu_s_spice"] = sum(spice.CPU_SECONDS.values())
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -169,11 +180,7 @@ def main():
         "read_low_mv": 1e3 * entries["read_fall_v"][-1],
     }
     report.update(figures)
-    for name, seconds in sorted(cpu_by_run(folder).items()):
-        report[f"cpu_s_{name.replace('/', '_')}"] = seconds
-    report["cpu_s_spice"] = sum(spice.CPU_SECONDS.values())
-    for name, value in report.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_report(report, folder)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import cores       # noqa: E402
 import padmeas     # noqa: E402
 import params      # noqa: E402
 import spice       # noqa: E402
@@ -290,7 +291,7 @@ def main():
                 raise BenchError(f"found code {code} has no neighbour on one side")
 
         zq_text, slots = zq_deck(corner, codes)
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=cores.share(2)) as pool:
             pad_job = pool.submit(spice.run, pad_deck(corner, codes), folder, "pad")
             zq_job = pool.submit(spice.run, zq_text, folder, "zq_codes")
             pad_log, zq_log = pad_job.result(), zq_job.result()

@@ -434,10 +434,15 @@ slicer rows, which load or simulate the extracted slicer pair (section 4.2).
      - -18.6 to 11.3
      - -19.1 to 14.5
      - slicer
-   * - Slicer resolution of 10 mV, extracted (ps)
-     - 326
-     - 491
-     - 231
+   * - Slicer's slowest 10 mV decision, high phase cut to 470 ps, capture stage's load, extracted (ps)
+     - 355
+     - 528
+     - 253
+     - slicer
+   * - Slicer's fastest clock-to-q, full swing, capture stage's load, extracted (ps)
+     - 209
+     - 297
+     - 151
      - slicer
    * - Vref largest error / kickback ripple (mV)
      - 0.51 / 3.05
@@ -586,14 +591,22 @@ with the extracted pair at each corner with no mismatch (``signoff sim signoff/s
      - -1.05 / -1.05
      - -2.08 / -1.54
      - -0.46 / -0.46
-   * - Resolve time of a 10 mV step, schematic (ps)
+   * - Resolve time of a 10 mV step, earlier bench (one flop's D on each output, 500 ps high phase), schematic (ps)
      - 273
      - 395
      - 236
-   * - Resolve time of a 10 mV step, extracted (ps)
+   * - The same, extracted (ps)
      - 326
      - 491
      - 231
+   * - Slowest 10 mV decision, capture stage's load, high phase cut to 470 ps, extracted (ps)
+     - 355
+     - 528
+     - 253
+   * - Fastest clock-to-q, input a quarter of VDDQ either side of Vref, capture stage's load, extracted (ps)
+     - 209
+     - 297
+     - 151
    * - Offset of the worse slicer, mean +- 3 sigma over 20 samples, extracted (mV)
      - -18.3 to 12.2
      - -18.6 to 11.3
@@ -601,8 +614,16 @@ with the extracted pair at each corner with no mismatch (``signoff sim signoff/s
 
 The wiring adds 53 ps to the resolve time at tt and 96 ps at ss, most of it from the 8.1 to 8.3 fF on
 each latch node. At ff the extracted pair is 5 ps faster than the schematic, whose drain areas are
-estimated for unshared diffusions. At ss a 10 mV step resolves within the 500 ps half cycle; the lane's decisions see the
-read eye's 290 mV. Magic extracts the rsil's body as a net of its own, tied to ground through 1e15 ohm by
+estimated for unshared diffusions. The slicer bench loads q_rise and q_fall with the capture stage as the lane does (``cells/slice_capture.spice``:
+a mux input and 8 fF on each output, clocked by its own strobe clock) and times the slowest decision with
+the slicer's high phase cut to 470 ps, the 500 ps half cycle less the 30 ps duty-cycle budget, with the
+input held at the trip point plus or minus 10 mV through the phase. At ss the slowest decision takes 528 ps
+(519 to 535 ps over 20 mismatch samples), past the 470 ps. Every slowest case is a falling q, which needs
+two NAND delays in the SR latch and drives the capture load, and falling outputs are 70 to 105 ps slower
+than rising ones at every corner, so the excess lies in the output stage rather than in the regeneration.
+This is listed in ``signoff/pending`` (slicer_decision). The lane's decisions see the read eye's 290 mV,
+far above 10 mV. The fastest clock-to-q (151 ps at ff, the input a quarter of VDDQ either side of Vref)
+is the hold figure of rx_gear's constraints. Magic extracts the rsil's body as a net of its own, tied to ground through 1e15 ohm by
 the extraction, so a deck whose operating point fails on it is run once more with node shunts (section 4).
 
 .. image:: img/slicer_pair_layout.png
@@ -732,7 +753,7 @@ below are from the schematic, and DQ and DQS give the same values.
 -------------------
 
 rx_gear turns the slicer pair's decisions into 16-bit words on clk125. Each slicer output is taken on the
-next edge of its own clock, because a 10 mV decision settles 491 ps after its edge at ss. The strobe domain
+next edge of its own clock, because a 10 mV decision settles 528 ps after its edge at ss. The strobe domain
 holds only same-edge shift registers, hold muxes and a toggle divider for each phase. The pair counters, the
 word window, the 4-entry FIFO and its Gray write pointer run on the two divided clocks. Bit 0 of a word is
 the first bit of the read, and ui_offset selects which strobe decision holds it: bit i of word w is the
@@ -777,7 +798,8 @@ back reads run on as one sequence of their summed words. The ports are listed be
      - One word a valid cycle, the last one included
 
 OpenSTA on the Yosys netlist (``make rx-gear-sta``, 5 % derate, ideal clocks, no wires) gives the slacks
-below, with the extracted slicers' 491 ps resolve time at ss as the input delay of q_rise and q_fall. The netlist holds 153
+below, with the extracted slicers' slowest decision at ss (528 ps) as the largest input delay of q_rise
+and q_fall and their fastest clock-to-q at ff (151 ps) as the smallest. The netlist holds 153
 flops and 453 cells (11,908 um2 at the typical Liberty).
 
 .. list-table::
@@ -789,10 +811,10 @@ flops and 453 cells (11,908 um2 at the typical Liberty).
      - Setup, fast (ns)
      - Hold, fast (ns)
    * - clk, clkb
-     - 0.106
-     - 0.200
-     - 0.316
-     - 0.087
+     - 0.069
+     - 0.347
+     - 0.279
+     - 0.152
    * - word_clk
      - 0.395
      - 0.112
@@ -841,10 +863,11 @@ itself needs about 160 ps of setup at ss (a standalone run of the cell driven by
 
 hs_ctrl runs on clk125 and holds the register block, ZQ calibration, read training, PRBS7 generation and
 checking, and the idle and rate sequencing. It is written in SystemVerilog (``rtl/hs_ctrl.sv`` with hs_regs,
-hs_zq, hs_train and hs_prbs) and synthesised by ``rtl/synth.tcl`` to 5,697 sg13g2 cells (892 flops,
-91,673 um2 of cell area). OpenSTA on that netlist (``make hs-ctrl-sta``, 5 % derate, ideal clock, no wires)
-gives 1.399 ns of setup slack and 0.291 ns of hold slack at the slow Liberty, and 3.121 ns and 0.124 ns at
-the fast one. Every flop has an asynchronous reset.
+hs_zq, hs_train and hs_prbs) and synthesised by ``rtl/synth.tcl`` to 6,201 sg13g2 cells (933 flops,
+97,977 um2 of cell area). OpenSTA on that netlist (``make hs-ctrl-sta``, 5 % derate, ideal clock, no wires)
+gives 0.688 ns of setup slack and 0.291 ns of hold slack at the slow Liberty, and 3.146 ns and 0.124 ns at
+the fast one. Every flop has an asynchronous reset. The routed figures of hs_ctrl with rx_gear and tx_gear
+are in section 6.4.
 
 Its ports are listed in the first table below and its registers in the second.
 
@@ -903,10 +926,11 @@ combinational read of the register at reg_addr.
      - out
      - 1 each
      - Driver enables and on-die termination of DQ and DQS
-   * - rd_req, wr_req, first_read
+   * - rd_req, rd_words, wr_req, first_read
      - out
-     - 1 each
-     - One-cycle read and write requests to the DRAM, and the flag on the first read after idle exit
+     - 1, 4, 1, 1
+     - One-cycle read and write requests to the DRAM, the words asked for with each read request, and the
+       flag on the first read after idle exit
 
 The registers are 16 bits wide. Bits not listed read as zero. The four registers at 0x10 to 0x13 hold the
 codes of the 2 Gb/s mode and those at 0x14 to 0x17 the codes of the 1 Gb/s mode; the slice always uses the
@@ -961,12 +985,13 @@ set of the rate in force. Times are in clk125 cycles.
    * - 0x07
      - BURST
      - RW
-     - 3:0 words in a read or write burst
+     - 3:0 words in a read or write burst, taken when the read or write starts
      - 4
    * - 0x08
      - TIMEOUT
      - RW
-     - Training and idle entry limit, in units of 256 cycles
+     - Training and idle entry limit, in units of 256 cycles (the default is 1.68 times the longest
+       training)
      - 4096
    * - 0x09
      - CODES_PER_UI
@@ -986,12 +1011,14 @@ set of the rate in force. Times are in clk125 cycles.
    * - 0x0C
      - PRBS_ERRORS
      - R, write clears
-     - Bit errors of PRBS7 reads, saturating
+     - Bit errors of PRBS7 reads, saturating. A read whose errors arrive in the cycle of the clear keeps
+       its count
      - 0
    * - 0x0D
      - SEQUENCE
      - R
-     - 0 read done, 1 read refused, 2 write done, 3 write refused, 4 training refused, 5 ZQ refused
+     - 0 read done, 1 read refused, 2 write done, 3 write refused, 4 training refused, 5 ZQ refused;
+       6 read, 7 write, 8 training and 9 ZQ start refused while the same sequence ran
      - 0
    * - 0x10, 0x14
      - RX_CODES
@@ -1017,16 +1044,17 @@ set of the rate in force. Times are in clk125 cycles.
 The slice leaves reset in idle with every enable low. Clearing the idle bit raises vref_en, bias_en and both
 termination enables, and reads are permitted once the larger of VREF_WAIT and BIAS_WAIT has passed; STATUS
 bit 9 then rises. The first read request after that carries first_read. Setting the idle bit waits for a
-running read, write or training to finish (up to TIMEOUT, then the operation is stopped and STATUS bit 10
-is set) and drops every enable. Codes are kept through idle. The rate request takes effect only in idle,
+running read, write or training to finish (up to TIMEOUT, then the read is stopped and STATUS bit 10 is
+set) and drops every enable once the stopped read's last burst has left the line. Codes are kept through idle. The rate request takes effect only in idle,
 and each rate keeps its own delay, UI offset, Vref, trim and write strobe codes, so a return to a trained
 rate needs no training.
 
 A read burst loads its codes while rx_en is low and waits two cycles, or until VREF_WAIT has passed since
 the last change of the Vref code or the DQS trim, whether that change came from training or from a register
 write. It then issues rd_req, drops rx_clear, and raises rx_en one cycle before the preamble is due. It
-expects BURST words of PRBS7, restarted from the seed 0x7F for every burst, and gives up 4 x BURST + 32
-cycles after rx_en rises. STATUS bit 12 holds until the read's errors are in PRBS_ERRORS, so a count read
+expects the BURST words of PRBS7 that it asked for with rd_words, restarted from the seed 0x7F for every
+burst, and gives up 4 x BURST + 32 cycles after rx_en rises. BURST is taken when a read or write starts, so
+a register write during a sequence applies from the next one. STATUS bit 12 holds until the read's errors are in PRBS_ERRORS, so a count read
 as busy falls belongs to that read.
 
 A start that cannot run is refused at once. A training start during a read, a write or another training, or
@@ -1035,7 +1063,8 @@ result is left alone). A read start during a write, a training or a read, beside
 not permitted sets read done. A write start during a read or a training, beside a read or training start, or
 while not permitted sets write done. A ZQ start during a read, a write, a training or a calibration sets ZQ
 done. Each sets its refused bit in SEQUENCE as well, and both bits stay until the next accepted start of
-that kind. Each busy bit holds until its done bit is set. A
+that kind. A start refused because a sequence of the same kind is running sets only that kind's bit among
+SEQUENCE bits 6 to 9, so the running sequence's done and refused bits stay its own. Each busy bit holds until its done bit is set. A
 write burst sends BURST PRBS7 words from the write latency on, each held for two cycles at 1 Gb/s, and
 holds the output enables on and the terminations off until its last bit has left the pad (section 6.3).
 
@@ -1043,35 +1072,50 @@ ZQ calibration searches the pull-up code (zq_sel low) by successive approximatio
 and once high, and takes the rounded mean. It then holds zq_pu at that code and searches the pull-down code
 (zq_sel high) the same way. A search that ends at code 0 or 63 sets ZQ failed, and one whose six decisions
 all agree also sets ZQ time-out. pu and pd change only when both searches succeed, and only while no read,
-write or training runs, because the segments form the termination during a read. Until then ZQ busy stays
+write or training runs, because the segments form the termination during a read. A ZQ_CODES write
+while a result waits for the line to fall idle drops that result and sets ZQ done, so the written codes
+stand. Until then ZQ busy stays
 set.
 
 Training reads every delay code at every Vref code of the sweep with ui_offset 3 and compares the words
 with the pattern at four bit shifts, so that one burst gives pass or fail and the UI offset (3 less the
-shift). Each training read is a lead-in read of BURST words followed back to back by the compared read, so
+shift). Each training read is a lead-in read of four words followed back to back by the compared read of four
+words, whatever BURST holds, so
 the compared bits have strobe edges before and after them at every UI offset and the windows of every
 offset show. A window is a run of passing codes with one UI offset that is at least a quarter UI wide
 (CODES_PER_UI of the rate divided by 4, at least one code). A narrower run counts as failing codes, and a
 crossing is a run of failing codes between two windows. On the Vref row with most passing codes training
 takes the widest usable window with a UI offset no larger than SWEEP_OPTION bits 9:8 and never above 2, the
 earliest of equal widths. A window is usable when it opens above code 0 and closes below code 255, or when
-it is cut at code 0 and at least half a UI wide. A cut window is set a quarter UI (rounded up) below its
-measured upper edge, since its lower edge lies at least that far below. From an offset of 3 on, bit 0 of an
+it is cut at code 0 and at least half a UI wide. A complete window is set at its centre. A cut window is set
+half a UI below the crossing beyond its upper edge where the sweep saw that crossing (a crossing with no
+failing code between two windows counts), and a quarter UI (rounded up) below its measured upper edge only
+where it did not. From an offset of 3 on, bit 0 of an
 isolated read has no strobe edge, because the preamble gives only two edges before it.
 If that row holds no such window (the 1 Gb/s case), the code is set half a UI after the row's first
 crossing, or half a UI before it if that is out of range. The Vref code is then the centre of the longest
 passing Vref range at that delay. For each of the 16 DQS trim codes the rising and falling slicers'
 windows are walked out from the chosen code (bit errors on odd and even word bits), and the trim with the
-least difference between their centres is kept, with the delay moved to the centre of their overlap, or a
-quarter UI below its upper edge where the overlap reaches code 0 (complete windows only). A last isolated
+least difference between their centres is kept, with the delay moved to the centre of their overlap. Where
+the overlap reaches code 0, the same rule as above sets the code: half a UI below the crossing, moved by the
+mean shift of the two slicers' upper edges between the sweep's trim and the chosen one, or a quarter UI
+below the overlap's upper edge where no crossing was seen. The trim moves the two slicers' windows in
+opposite directions, so the overlap's edge follows one slicer alone, while the mean follows the eye. A last isolated
 read at the final codes and UI offset must be error-free, or training fails and every code is kept.
+
+A training time-out or an abort stops the burst engine at once: rx_en falls, rx_clear rises and no further
+rd_req leaves, none on the cycle of the abort. Training done (or read done) is set only once the engine is
+idle and the last burst it asked for has left the line, counted from that rd_req as the read latency plus
+the burst's words and two cycles. The DRAM sends what it was asked for, so a read or write started after
+the time-out meets a quiet line. The longest training in the model takes 623,683 cycles (1 Gb/s, all 64
+Vref codes, read latency 8), so the default TIMEOUT of 1,048,576 cycles leaves a margin of 1.68.
 
 hs_ctrl and rx_gear pass their own Icarus testbenches (``make hs-ctrl-tb``, 185 checks against a
 behavioural stand-in for the link, and ``make rx-gear-tb``, 936 words, on the RTL and on the gate
 netlist). The logic bench (bench logic) runs the Verilated hs_ctrl and rx_gear closed around the link model
-on the three committed parameter sets, and hs_ctrl with tx_gear in Icarus for the write framing, in the 39
-cases below. A row that names several sets, rates or scenarios stands for one case each. It ran in about
-60 CPU s.
+on the three committed parameter sets, and hs_ctrl with tx_gear in Icarus for the write framing, in the 80
+cases below. A row that names several sets, rates or scenarios stands for one case each. It ran in 58 s
+on three workers (154 CPU s).
 
 .. list-table::
    :header-rows: 1
@@ -1125,6 +1169,33 @@ cases below. A row that names several sets, rates or scenarios stands for one ca
        ZQ during a read; write during a read. Each answered with done and refused, the running sequence
        ending with its own result
      - tt
+     - pass
+   * - A start refused while the same kind runs (read, write, ZQ): only its repeat bit is set, and the
+       running sequence ends with its own done and result
+     - tt
+     - pass
+   * - Trained sample point of each slicer within its own measured eye (from the model's pass masks, not
+       the logic's registers): at least 0.25 UI each side and within 0.1 UI of the eye's centre. Worst:
+       0.359 UI early margin (ss, 2 Gb/s, -150 ps), 0.033 UI from the centre
+     - tt, ss, ff at both rates, strobe lag -150, 0 and +150 ps
+     - pass
+   * - Training time-out at four points of a training burst (before its rd_req, in the preamble, among the
+       words, at the last word), each followed by a read, a write and idle entry: done only after the last
+       burst has left the line, the read issues its own rd_req and counts its own words with no error, the
+       write's enables come on after the DRAM has released the line, no rd_req or rx_en in sleep
+     - tt, ss, ff at both rates
+     - pass
+   * - BURST written in the middle of a read and of a write: the running sequence keeps its length and
+       status, the next one takes the new length
+     - tt, ss, ff at both rates
+     - pass
+   * - Training at BURST 1 and 15 at the default TIMEOUT: trained in the same number of cycles, and a read
+       of that length error-free after it
+     - tt, ss, ff at both rates
+     - pass
+   * - Idle time-out in the middle of a read: no rd_req while the abort is raised, and read done only after
+       the read's burst has left the line
+     - tt at both rates
      - pass
    * - Write framing, bursts of one, two and four words, serializer latency 3.5 to 7.5 ns: no bit outside
        the enable window
@@ -1268,6 +1339,82 @@ tx_gear, a behavioural 8:1 serializer and the enables reaching the pad 1.0 ns af
 rates, both start parities, bursts of one, two and four words and serializer latencies of 3.5 ns, the tx
 bench's three figures and 7.5 ns. No bit leaves while a driver is off or the termination is on, and every
 bit leaves in order.
+
+6.4 Logic through the stock flow
+--------------------------------
+
+hs_ctrl, rx_gear and tx_gear go through the stock OpenROAD flow for ihp-sg13g2 under one top
+(``rtl/hs_logic.sv``), from ``flow/config.mk``, ``flow/hs_logic.sdc`` and the script ``flow/run.py``
+(``make flow``, bench flow). The script runs the flow to its final layout with one core, then times the
+routed design with its parasitics at the slow and the fast Liberty, one corner at a time, with a 5 %
+derate (0.95 early, 1.05 late), and reads the detailed router's violations. The flow's own LVS is not
+called, because it fails as installed. The clocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Source
+   * - clk125
+     - 8 ns
+     - Port; hs_ctrl and the receive FIFO's read side
+   * - clk250
+     - 4 ns
+     - Port, from the same source as clk125 with its edges aligned, so the two are timed as related clocks
+   * - clk, clkb
+     - 1 ns
+     - Strobe clocks from the strobe buffer, timed at 2 Gb/s, clkb half a period after clk
+   * - word_clk, word_clkb
+     - 2 ns
+     - rx_gear's dividers, generated at the kit buffer after each divider flop
+
+The crossings are constrained as they are built. clear, words and ui_offset leave hs_ctrl's clk125 flops and
+change only while the strobe side is held clear, so they take an 8 ns maximum delay with no hold check.
+The FIFO's entries, its Gray write pointer and ended reach clk125 within one clk125 period, the pointer
+and ended within 2 ns of their launch into the first synchroniser flop. The pair hand-off from the divided
+clocks to the strobe clocks is a two-cycle path. q_rise and q_fall arrive 528 ps (slowest decision at ss)
+and 151 ps (fastest clock-to-q at ff) after the strobe edge at the port. The slicer fires on the strobe
+ahead of rx_gear's clock tree, so the launch stays at the port's edge and the capture flops' tree latency
+counts in full against the 151 ps on hold. Setup takes 40 ps of strobe uncertainty (buffer skew and the
+duty-cycle budget), hold 10 ps.
+
+The flow runs CORNERS = slow fast at 45 % utilisation with fanout 8 on the clock tree (clusters of 8,
+buffers every 100 um), global routing with less capacity on Metal2 and Metal3, and tracks on the cells'
+grid. After the clock tree, flow/post_cts.tcl places a delay cell on each pair flop's input, because the
+flow's repair with both corners loaded gives the divided clocks the other corner's latency and misses the
+hand-off's hold at slow, and sets both divider flops at double drive. The results of one run on this tree
+(``python3 flow/run.py``, 8-core machine with other runs beside it) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack (ns)
+     - 0.088
+     - 0.318
+   * - Worst hold slack (ns)
+     - 0.154
+     - 0.103
+   * - Detailed router violations
+     - 0
+     -
+   * - Cells (fill cells left out), core area, die
+     - 10,454, 274,925 um2, 567.6 um square
+     -
+   * - Wall and CPU time, one core
+     - 1,261 s, 1,094 s
+     -
+
+The worst setup path at slow is rx_gear's divider of clkb into its closing flop (0.088 ns), with q_rise into
+its capture flop next (0.113 ns); the worst hold at fast is within the word window's shift register of
+word_clk (0.103 ns), and q_rise's hold into its capture flop at fast is 0.155 ns. signoff asks the flow bench at each of its three corners, because
+the area row holds at every corner, so a sign-off runs the flow three times.
+
+.. image:: img/logic_layout.png
+   :width: 40%
 
 7 Link model
 ============
@@ -1559,7 +1706,8 @@ about 0.006 UI smaller (0.694 UI at tt). The bathtub at tt is shown below.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their
 reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the
-flow, the open cases of the strobe path's review (S6, S10, and S8's mismatch and insertion), the delay line's fine
+slicer's slowest decision, 528 ps at ss against the 470 ps high phase (section 4.2), the flow's time, three
+runs of about 1,100 CPU s in every sign-off (section 6.4), the open cases of the strobe path's review (S6, S10, and S8's mismatch and insertion), the delay line's fine
 steps across a coarse boundary at the crossed corners (section 4.1), and the short first write DQS pulse
 after the driven-low write preamble (416 ps at 2 Gb/s, section 6.3). The committed parameter sets of the link model and the figures of section 7 come from the model bench on
 the schematic slicer pair. Rerun on the drawn pair (``make model-cases``), the sets give slicer offsets

@@ -445,3 +445,77 @@ window, and stay on the pending list.
      - The levers of T11 together: fewer decks at once, the fitted channel, tx_gear's Verilated model and the
        shortened block runs, with a budget by stage.
      - the clean-clone CI run (README), each stage's time against its budget
+
+6 Review of whole bursts, the channel and the slicer layout
+===========================================================
+
+The landed slice with whole bursts, the 40 ohm channel and the drawn slicer pair was read for the logic's
+error paths, the drawn pair and the lane's decks. The findings on the logic (U1 to U4) and on the slicer
+bench's load (U6) are listed below with their fixes. U5 and U7 to U11 belong to the lane's read gate, the
+slicer's repairs and the deck cost, and stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A training that timed out left its last burst running: the next read issued no rd_req and reported
+       the training burst's words, a write's drivers came on while the DRAM still drove, and idle entry
+       passed through with rd_req and rx_en rising in sleep.
+     - A later read reports the wrong burst, a write drives into the DRAM's burst
+     - A time-out or abort stops the burst engine at once (no rd_req on the abort's cycle) and sets done
+       only once the engine is idle and the last burst asked for has left the line. The idle abort is
+       decided from flops alone.
+     - logic bench, run: time-outs at four points of a training burst, then a read, a write and idle entry,
+       at both rates on the three sets (6 cases), and the abort's line release at both rates (2 cases);
+       hs_ctrl testbench, run: 225 checks
+   * - U2
+     - A window cut at code 0 was set a quarter UI below its measured edge even where the crossing beyond it
+       was seen, and the trim sweep returned the code to that rule: 0.709 UI at 1 Gb/s on ff, 0.243 UI late
+       margin.
+     - Half the late margin gone at 1 Gb/s
+     - Half a UI below the crossing where the sweep saw it, before and after the trim sweep (after it, moved
+       by the mean shift of the two slicers' upper edges); a quarter UI inside the edge only where no
+       crossing was seen. A crossing with no failing code between its windows counts.
+     - logic bench, run: the trained phase and both margins of each slicer from the model's own pass masks
+       at both rates, on three sets and three lags (18 cases), every point at least 0.359 UI from each
+       edge and within 0.033 UI of its eye's centre; the old rule fails 4 of them
+   * - U3
+     - BURST was followed live: a register write during a read changed its word count, rx_gear's edge count
+       and its status.
+     - A register write corrupts a running read
+     - The burst length is taken when a read, write or training starts, and each read request carries its
+       length to the DRAM (rd_words).
+     - logic bench, run: BURST written during a read and during a write at both rates on the three sets
+       (6 cases)
+   * - U4
+     - The default TIMEOUT was shorter than a training at BURST 15 and 1 Gb/s on the ss set.
+     - Training fails at a legal setting
+     - Training reads are four words whatever BURST holds; the default TIMEOUT (1,048,576 cycles) is 1.68
+       times the longest training in the model (623,683 cycles).
+     - logic bench, run: training at BURST 1 and 15 at the default TIMEOUT at both rates on the three sets
+       (6 cases), equal cycle counts
+   * - Also
+     - A PRBS_ERRORS clear dropped the count that arrived in the same cycle; a ZQ_CODES write lost to a
+       waiting ZQ result; a start refused while the same kind ran could not be told from the running
+       sequence's done.
+     - Lost counts and codes, ambiguous status
+     - The clear keeps that cycle's count; the write drops the waiting result; SEQUENCE bits 6 to 9 flag a
+       same-kind refusal alone.
+     - hs_ctrl testbench, run (the PRBS and ZQ cases fail on the old RTL); logic bench, run: read during a
+       read, write during a write, ZQ during ZQ
+   * - U6
+     - The slicer bench loaded each output with one flop's D, where the lane gives a mux input and 8 fF, so
+       its 10 mV resolve time at ss (491 ps) was about 40 ps short.
+     - rx_gear's input delay optimistic
+     - The bench loads the outputs with the capture stage and times the slowest decision with the high phase
+       cut to 470 ps, and the fastest clock-to-q at full swing; both go into sta/rx_gear.sdc and the flow's
+       SDC, which counts the capture flops' tree latency against the fastest clock-to-q.
+     - slicer bench at tt, ss and ff, extracted pair, run: slowest decision 355, 528 and 253 ps, fastest
+       clock-to-q 151 ps at ff; make rx-gear-sta, run: 0.069 ns setup slack at the slow Liberty; the
+       flow; the decision past 470 ps stays listed (slicer_decision)

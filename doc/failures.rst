@@ -788,3 +788,89 @@ Each failure met while the slice was built is kept here with its cause and its f
   The wider pair raised each clock's load, and clk, which passes the always-on pass gate, rose 5.7 ps
   after clkb fell at ss (0.8 ps before). The pass gate's NMOS went from 1.6 to 1.9 um, which leaves the
   clk-rise and clk-fall pairs within 1.7 ps at tt, ss and ff and took 3.5 ps off the insertion at ss.
+
+15 Logic error paths and the flow
+=================================
+
+15.1 Training time-out left its burst running
+  With the stop steps switched off in a scratch build, a training time-out at tt let the next read make no
+  request, take 8 of 4 words and report 0 errors against 36 wrong bits; a write's drivers came on 35.6 ns
+  (86.6 ns at 1 Gb/s) before the DRAM released the line; rd_req and rx_en rose for up to 64 cycles in
+  sleep, and done came up to 134.6 ns before the last burst left. A time-out set done while the burst
+  engine ran on. The engine now halts at once, and two stop steps hold done until it is idle and a count
+  loaded at each rd_req (read latency, the burst's words and two cycles) has run out.
+
+15.2 Gate edge and strobe edge swapped in the model
+  Moving the idle abort by one cycle gave 123 bit errors in 240 bits on the first read after idle exit at
+  1 Gb/s (tt, seeds 1 and 3). The gate's closing fall and a strobe rise at the same source time left the
+  modelled delay line in swapped order, because their delays differ by 5 ps, so the slicer clock stayed
+  high and rx_gear dropped the preamble toggle at the next opening. Edges now leave the delay line in the
+  order they entered it.
+
+15.3 Setup slack lost to a combinational abort
+  Deciding the idle abort from the mode counter's compare and line_busy cut the slow setup slack of hs_ctrl
+  from 1.399 to 0.898 ns, and 0.612 ns with the compare registered, because the abort fanned out unbuffered
+  into every training step. The abort is now decoded from flops alone.
+
+15.4 PRBS clear and ZQ_CODES write on the old logic
+  The new testbench cases fail on the earlier RTL: a clear in the cycle a read's errors arrived kept 0 of
+  64 errors, and a ZQ_CODES write on the cycle a waiting result was applied left pu 26 and pd 29 instead of
+  the written 44 and 27. The clear now keeps that cycle's count, and the write drops the waiting result.
+
+15.5 Cut window placed by its edge
+  A window cut at code 0 was set a quarter UI below its measured edge even where the crossing beyond it was
+  seen, before and after the trim sweep. On the placement cases the earlier rule missed four: 0.149 UI off
+  centre at ss, 2 Gb/s, +150 ps; 0.248 UI late margin at ss, 1 Gb/s, +150 ps; 0.243 UI late margin at ff,
+  1 Gb/s, -150 ps; 0.216 UI off centre at ff, 1 Gb/s. The crossing rule now sets the code in both places.
+
+15.6 Crossing with no failing code
+  At 1 Gb/s with 680 to 700 ps of lag the point landed at 0.735 to 0.740 UI (0.255 UI late margin). A
+  crossing needed a failing code between its windows, and the check that it lay above the window's edge
+  failed where the rounded centre equalled that edge. A crossing now counts whenever the next run starts
+  above the window, and the check is inclusive.
+
+15.7 Kept-row enable on one gate
+  Dropping a redundant comparison let synthesis put the kept-row enable on one nor2_1 with 52 loads
+  (-0.247 ns of setup slack before placement), and a new 9-bit register on the best-trim enable left a
+  nor4_1 at 4.8 ns (-0.490 ns). The comparison is kept, and the best trim's edges are derived from the
+  overlap edge and the centre difference with no register: +0.688 ns.
+
+15.8 Logic bench stopped by the planted fault
+  With the training-centre fault applied, the model exited with an error when a placement file was asked
+  for and training had failed, so the bench printed no failures figure. No file is written then, and the
+  case reports the failed training.
+
+15.9 Slicer decision past the high phase (open)
+  Loaded with the capture stage and with its high phase cut to 470 ps, the extracted pair's slowest 10 mV
+  decision takes 528 ps at ss (519 to 535 ps over 20 samples), against 491 ps on the earlier bench's single
+  flop. Every slowest case is a falling q, which takes two NAND delays in the SR latch into the mux input
+  and 8 fF, and falling outputs are 70 to 105 ps slower than rising ones at every corner. Not mended:
+  rx_gear's constraints and the flow take 528 ps, and the item is listed.
+
+15.10 Slicer-clock fault no longer applied cleanly
+  The widened pass-gate NMOS of the strobe buffer (14.10) sits in the context of the slicer-clock fault's
+  patch, which applied only with fuzz. Its context was refreshed; the planted change is the same.
+
+15.11 Timing-driven global placement stopped
+  With two corners loaded, timing-driven global placement stopped on an assertion in the rebuffer's
+  required times. Placement is wirelength driven (GPL_TIMING_DRIVEN = 0), and repair runs after the tree.
+
+15.12 Pair hand-off hold at the slow corner
+  Timed one corner at a time, fall_pair missed hold by 0.35 ns at slow: word_clk's latency (divider
+  clock-to-q, the kit buffer and a 101-sink tree, 1.38 ns) lands after the next clkb capture. With both
+  corners loaded the flow gave the divided clock the other corner's latency up to its divider and never
+  repaired it. A delay cell is placed on each pair flop's D pin after the tree (flow/post_cts.tcl),
+  centred in the single-corner window and kept from the repair; they follow the tree's depths and are
+  checked by name and count.
+
+15.13 Divider loop setup at the slow corner
+  half_clk missed setup by 0.054 ns: its flop drives the kit buffer and its own XOR at the smallest drive,
+  and the repair left it. Both divider flops are placed at double drive and kept.
+
+15.14 Flow runs of three corners in one folder
+  signoff starts the flow bench at each corner that a row asks for, side by side; in one work folder two of
+  three runs failed on files the third deleted. Each corner's run has a folder of its own.
+
+15.15 Logic top behind the controller's ports
+  hs_ctrl gained rd_words while its top was written, and the top connects its blocks by name, so the
+  flow's elaboration failed on the missing port. The top now carries rd_words to the DRAM side.

@@ -10,7 +10,7 @@ CROSSED_TARGETS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED
 
 .PHONY: crossed-corners $(CROSSED_TARGETS)
 
-# Run with make -k -j4: each bench starts one or two ngspice runs at a time.
+# Run with make -k -j3: each bench starts a third of the cores' ngspice runs.
 crossed-corners: $(CROSSED_TARGETS)
 	@grep -h "^row " $(CROSSED_RUNS)/*.log
 

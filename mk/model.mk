@@ -30,12 +30,12 @@ logic: $(MODEL_DIR)/hs_link
 $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a: $(MODEL_CTRL)
 	rm -rf $(MODEL_DIR)/hs_ctrl && mkdir -p $(MODEL_DIR)
 	$(VERILATOR) $(MODEL_VFLAGS) --public-flat-rw --Mdir $(MODEL_DIR)/hs_ctrl --top-module hs_ctrl $(MODEL_CTRL)
-	$(MAKE) -s -j 2 -C $(MODEL_DIR)/hs_ctrl -f Vhs_ctrl.mk Vhs_ctrl__ALL.a verilated.o verilated_threads.o
+	$(MAKE) -s -j $(CORES) -C $(MODEL_DIR)/hs_ctrl -f Vhs_ctrl.mk Vhs_ctrl__ALL.a verilated.o verilated_threads.o
 
 $(MODEL_DIR)/rx_gear/Vrx_gear__ALL.a: $(MODEL_GEAR)
 	rm -rf $(MODEL_DIR)/rx_gear && mkdir -p $(MODEL_DIR)
 	$(VERILATOR) $(MODEL_VFLAGS) --Mdir $(MODEL_DIR)/rx_gear --top-module rx_gear $(MODEL_GEAR)
-	$(MAKE) -s -j 2 -C $(MODEL_DIR)/rx_gear -f Vrx_gear.mk Vrx_gear__ALL.a
+	$(MAKE) -s -j $(CORES) -C $(MODEL_DIR)/rx_gear -f Vrx_gear.mk Vrx_gear__ALL.a
 
 # ------------------------------------------------------------------------------
 # Link model
@@ -54,7 +54,7 @@ $(MODEL_DIR)/hs_link: $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_DIR)/hs_ctrl/Vhs
 $(MODEL_DIR)/tx_gear/Vtx_gear__ALL.a: rtl/tx_gear.sv
 	rm -rf $(MODEL_DIR)/tx_gear && mkdir -p $(MODEL_DIR)
 	$(VERILATOR) $(MODEL_VFLAGS) --Mdir $(MODEL_DIR)/tx_gear --top-module tx_gear rtl/tx_gear.sv
-	$(MAKE) -s -j 2 -C $(MODEL_DIR)/tx_gear -f Vtx_gear.mk Vtx_gear__ALL.a
+	$(MAKE) -s -j $(CORES) -C $(MODEL_DIR)/tx_gear -f Vtx_gear.mk Vtx_gear__ALL.a
 
 $(MODEL_DIR)/write_trace: model/write_trace.cpp model/registers.h $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a $(MODEL_DIR)/tx_gear/Vtx_gear__ALL.a
 	$(CXX) $(MODEL_FLAGS) -I$(MODEL_DIR)/hs_ctrl -I$(MODEL_DIR)/tx_gear -isystem $(MODEL_ROOT)/include \

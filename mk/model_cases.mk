@@ -10,8 +10,8 @@ MODEL_RUNS    := build/model-cases
 
 model-cases: $(MODEL_CORNERS:%=model-case-%)
 
-# A corner starts two ngspice runs at a time, so the corners run in turn
-# even under make -j.
+# A corner starts its block runs on a third of the cores, so the corners run
+# in turn even under make -j.
 model-case-ss: | model-case-tt
 model-case-ff: | model-case-ss
 

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 SLICER_CONFIG  ?= signoff/lane.toml
-SLICER_JOBS    ?= 4
+SLICER_JOBS    ?= $(CORES)
 SLICER_RECORD  ?= build/slicer-mc100
 
 .PHONY: slicer-mc100

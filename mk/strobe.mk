@@ -26,6 +26,6 @@ strobe:
 
 strobe-mc:
 	mkdir -p $(STROBE_DIR)
-	$(SIGNOFF) sim $(STROBE_CONFIG) strobe --corner ss --samples 20 -j 2 --out $(STROBE_DIR)/mc \
+	$(SIGNOFF) sim $(STROBE_CONFIG) strobe --corner ss --samples 20 -j $(CORES) --out $(STROBE_DIR)/mc \
 	    > $(STROBE_DIR)/strobe.mc.txt; \
 	status=$$?; cat $(STROBE_DIR)/strobe.mc.txt; exit $$status

@@ -4,7 +4,7 @@
 
 VREF_CONFIG  ?= signoff/lane.toml
 VREF_DIR     := build/vref-runs
-TRIM_JOBS    ?= 2
+TRIM_JOBS    ?= $(CORES)
 TRIM_SAMPLES ?= 20
 
 .PHONY: vref-split dqs-trim

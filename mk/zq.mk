@@ -4,7 +4,7 @@
 
 ZQ_CONFIG  ?= signoff/lane.toml
 ZQ_DIR     := build/zq
-ZQ_JOBS    ?= 2
+ZQ_JOBS    ?= $(CORES)
 ZQ_CORNERS := tt ss ff
 
 .PHONY: zq-comparator-mc20 zq-sweep pad-bench

@@ -214,7 +214,7 @@ Tub sweep_bathtub(Harness& link, const TubCodes& codes, long bits_wanted)
     int    address = reg::rx_codes + 4 * (codes.half ? 1 : 0);
 
     link.set_burst(burst_words);
-    EyeEstimate estimate(*link.parts, ui, link.dram.words, burst_words, codes.offset, codes.trim, codes.vref);
+    EyeEstimate estimate(*link.parts, ui, burst_words, burst_words, codes.offset, codes.trim, codes.vref);
 
     auto measure = [&](int code) {
         TubRow row{estimate.phase(code, codes.delay), code, 0, 0, estimate.error_ratio(code),

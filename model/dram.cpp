@@ -6,7 +6,7 @@
 
 // The DRAM's clocks are aligned with clk125, so its preamble starts on a
 // clk125 edge. Every burst restarts the pattern, as the checker does.
-ReadBurst Dram::read(double request_edge, double clock_period, double ui) const
+ReadBurst Dram::read(double request_edge, double clock_period, double ui, int words) const
 {
     ReadBurst burst;
     size_t    count = 16 * static_cast<size_t>(words);

@@ -51,9 +51,9 @@ struct ReadBurst {
 
 class Dram {
 public:
-    ReadBurst read(double request_edge, double clock_period, double ui) const;
+    // words: 16-bit words in the burst, exactly as the request asks
+    ReadBurst read(double request_edge, double clock_period, double ui, int words) const;
 
     int  latency = 8;     // clk125 cycles from rd_req to the preamble
-    int  words   = 4;     // 16-bit words in a burst, exactly as asked
     bool dead_dq = false;
 };

@@ -144,7 +144,7 @@ void Harness::after_edge()
 
     if (c->rd_req) {
         double    ui    = c->half_rate ? 1e-9 : 0.5e-9;
-        ReadBurst burst = dram.read(now, clock_period, ui);
+        ReadBurst burst = dram.read(now, clock_period, ui, c->rd_words);
         if (!bursts.empty() && bursts.back().ui == ui && std::fabs(bursts.back().end() - burst.first_bit) < 0.01 * ui)
             follow(burst);
         else
@@ -214,11 +214,16 @@ void Harness::gate(double time)
     if (level == gate_level) return;
     gate_level = level;
 
+    // Edges leave the delay line in the order they entered it. A pulse that
+    // its rise and fall delays would close, such as the gate closing on a
+    // strobe edge, ends with both edges together and the clock low.
     SlicerEvent event;
-    event.rise = level;
-    event.edge = time;
-    event.time = std::max(time + parts->strobe.delay(level, trim, code) + parts->lag_s + parts->jitter_s * normal(random),
-                          now);
+    event.rise  = level;
+    event.edge  = time;
+    event.time  = std::max({time + parts->strobe.delay(level, trim, code) + parts->lag_s + parts->jitter_s * normal(random),
+                            now, last_event});
+    event.order = event_count++;
+    last_event  = event.time;
     events.push(event);
 }
 
@@ -251,6 +256,12 @@ void Harness::follow(const ReadBurst& burst)
         if (change.time > burst.first_bit - margin) strobe_pending.push_back(change);
     last.bits.insert(last.bits.end(), burst.bits.begin(), burst.bits.end());
     waves.back() = BurstWave(parts->read_steps, last.first_bit, last.ui, last.bits);
+}
+
+double Harness::released() const
+{
+    if (bursts.empty()) return 0.0;
+    return bursts.back().end() + 2.0 * bursts.back().ui;
 }
 
 double Harness::line(double t) const
@@ -391,7 +402,6 @@ void Harness::program(const Firmware& settings)
 void Harness::set_burst(int words)
 {
     write_register(reg::burst, words);
-    dram.words = words;
 }
 
 bool Harness::set_idle(bool idle)
@@ -430,6 +440,15 @@ bool Harness::sequence(int position)
     return (read_register(reg::sequence) >> position) & 1;
 }
 
+// Words handed over from here on are checked against a burst of this length
+void Harness::watch_read(int words)
+{
+    read_words   = 0;
+    read_counted = 0;
+    watch_bits   = Prbs7::bits(16 * static_cast<size_t>(words));
+    watching     = true;
+}
+
 // The count is read once busy has fallen, so it holds this read's errors.
 bool Harness::read_once(long& errors, long& bits)
 {
@@ -440,11 +459,8 @@ bool Harness::read_once(long& errors, long& bits)
         before = 0;
     }
 
-    int words    = read_register(reg::burst) & 15;
-    read_words   = 0;
-    read_counted = 0;
-    watch_bits   = Prbs7::bits(16 * static_cast<size_t>(words));
-    watching     = true;
+    int words = read_register(reg::burst) & 15;
+    watch_read(words);
 
     control(4);
     run(2);

@@ -52,6 +52,10 @@ constexpr int write         = 2;
 constexpr int write_refused = 3;
 constexpr int train_refused = 4;
 constexpr int zq_refused    = 5;
+constexpr int read_repeat   = 6;
+constexpr int write_repeat  = 7;
+constexpr int train_repeat  = 8;
+constexpr int zq_repeat     = 9;
 }  // namespace done
 
 // ------------------------------------------------------------------------------
@@ -62,7 +66,11 @@ struct SlicerEvent {
     double time;
     bool   rise;
     double edge;     // source time of the edge that made it
-    bool operator>(const SlicerEvent& other) const { return time > other.time; }
+    long   order;    // gate edges in the order they were made
+    bool operator>(const SlicerEvent& other) const
+    {
+        return time > other.time || (time == other.time && order > other.order);
+    }
 };
 
 // The read link's parts. A set that holds only the ZQ tables has none.
@@ -112,6 +120,8 @@ public:
     long     calibrate();
     long     train();
     bool     read_once(long& errors, long& bits);
+    void     watch_read(int words);
+    void     stop_watching() { watching = false; }
     bool     sequence(int position);
 
     // Words that rx_gear handed over during the last read, and their bit
@@ -126,6 +136,11 @@ public:
         int    edge    = 0;       // strobe edge index that decided it
     };
     FirstBit first_bit() const { return first; }
+
+    // Source time at which the DRAM releases DQS after the last burst it
+    // was asked for, and the flight from the DRAM to the slicer
+    double released() const;
+    double flight() const { return parts->dq_delay_s; }
 
     ZqComparator               zq;
     std::unique_ptr<LinkParts> parts;
@@ -180,6 +195,8 @@ private:
     int    trim        = 8;
     FirstBit first;
     int    edge_index  = 0;
+    double last_event  = 0.0;
+    long   event_count = 0;
     bool   watching    = false;
     std::vector<int> watch_bits;
 };

@@ -6,6 +6,7 @@
 #include "harness.h"
 #include "params.h"
 #include "pass_map.h"
+#include "placement.h"
 
 #include "Vhs_ctrl.h"
 #include "Vhs_ctrl___024root.h"
@@ -33,9 +34,11 @@ const char* usage =
     "usage: hs_link zq PARAMS [--pin resistor|open|short]\n"
     "       hs_link link PARAMS [--seed N] [--bits N] [--vref-wait N]\n"
     "       hs_link train PARAMS [--rate 2|1] [--seed N] [--dead-dq] [--most-offset N] [--strobe-lag PS] [--reads N]\n"
-    "                    [--map FILE]\n"
+    "                    [--burst N] [--map FILE] [--placement FILE]\n"
     "       hs_link reads PARAMS [--rate 2|1] [--seed N]\n"
     "       hs_link abort PARAMS [--rate 2|1] [--seed N] [--bits N]\n"
+    "       hs_link stops PARAMS [--rate 2|1] [--seed N]\n"
+    "       hs_link lengths PARAMS [--rate 2|1] [--seed N]\n"
     "       hs_link refusals PARAMS [--seed N]\n"
     "       hs_link drift PARAMS [--bits N]\n"
     "       hs_link rates PARAMS [--seed N] [--bits N]\n"
@@ -172,6 +175,15 @@ Trained bring_up(Harness& link, bool half)
     return codes_of(link, half, cycles);
 }
 
+// Firmware settings, then bring-up, with the trained codes printed
+Trained trained_at(Harness& link, bool half)
+{
+    link.program(link.firmware_settings());
+    Trained codes = bring_up(link, half);
+    print_codes("", codes);
+    return codes;
+}
+
 // Idle entry and exit at a rate, then reads from the first one hs_ctrl permits
 struct ExitResult {
     long errors  = 0;
@@ -296,6 +308,7 @@ int command_train(const Params& params, const Options& options)
     link.program(settings);
     if (options.has("most-offset"))
         link.write_register(reg::sweep_option, 1 | (static_cast<int>(options.number("most-offset", 2, 0, 3)) << 8));
+    if (options.has("burst")) link.set_burst(static_cast<int>(options.number("burst", 4, 1, 15)));
 
     int     half  = rate == 1;
     long    reads = options.number("reads", 1, 1, 1000000);
@@ -334,6 +347,10 @@ int command_train(const Params& params, const Options& options)
     print("first_bit_sampled", first.sampled);
     print("first_bit_phase_ui", first.phase);
     if (options.has("map")) map.write(options.text("map"), codes.vref, codes.delay);
+    // A failed training has no point to place, and leaves no file
+    if (options.has("placement") && !codes.fail)
+        write_placement(options.text("placement"), map, link.parts->strobe,
+                        {codes.vref, codes.delay, codes.offset, codes.trim}, half ? 1e-9 : 0.5e-9, least);
     print("cpu_s", cpu_seconds());
     return 0;
 }
@@ -429,10 +446,8 @@ int command_abort(const Params& params, const Options& options)
     Harness link(params, static_cast<uint64_t>(seed));
     params.finish();
 
-    link.program(link.firmware_settings());
-    bool    half  = rate == 1;
-    Trained codes = bring_up(link, half);
-    print_codes("", codes);
+    bool half = rate == 1;
+    trained_at(link, half);
 
     // With no time-out allowed the slice aborts the read as soon as idle is
     // asked for. The request goes in once rx_gear has handed over a word.
@@ -440,6 +455,15 @@ int command_abort(const Params& params, const Options& options)
     link.write_register(reg::timeout, 0);
     link.set_burst(15);
     Vhs_ctrl* c = link.ctrl();
+
+    // No request may leave while the abort flag is high, and the read's done
+    // waits for its burst to leave the line
+    long   abort_requests = 0;
+    double read_end       = -1.0;
+    link.on_edge = [&]() {
+        if (c->rootp->hs_ctrl__DOT__abort && c->rd_req) abort_requests++;
+        if (c->rootp->hs_ctrl__DOT__read_done && read_end < 0.0) read_end = link.now;
+    };
     link.control(4);
     long words = 0;
     for (long cycles = 0; cycles < 1000 && words == 0; cycles++) {
@@ -455,6 +479,8 @@ int command_abort(const Params& params, const Options& options)
     link.run(2);
     bool idle_timeout = link.status(bit::idle_timeout);
     bool read_timeout = link.status(bit::read_timeout);
+    double line_gap   = 1e9 * (read_end - link.released() - link.flight());
+    link.on_edge      = nullptr;
     link.write_register(reg::timeout, timeout);
 
     ExitResult exit = idle_exit(link, half, bits);
@@ -465,12 +491,222 @@ int command_abort(const Params& params, const Options& options)
     print("abort_mid_burst", cut);
     print("idle_timeout", idle_timeout);
     print("read_timeout", read_timeout);
+    print("abort_requests", static_cast<double>(abort_requests));
+    print("abort_line_gap_ns", line_gap);
     print("errors_after", static_cast<double>(exit.errors));
     print("bits_after", static_cast<double>(exit.bits));
     print("refused_after", static_cast<double>(exit.refused));
     print("next_read_errors", static_cast<double>(first.errors));
     print("next_read_counted", static_cast<double>(first.counted));
     print("next_read_words", static_cast<double>(first.words));
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// Training time-outs inside a burst, then a read, a write and idle entry
+// ------------------------------------------------------------------------------
+
+// Where a time-out strikes, from the burst engine's outputs: before the
+// request, from the request to the first word, among the words, or with
+// only the last word to come
+const char* const strike_names[] = {"request", "preamble", "words", "last"};
+constexpr int     strike_count   = 4;
+
+struct StopWatch {
+    long   words          = 0;      // words taken since rx_clear fell
+    int    strike         = -1;
+    long   strike_cycle   = 0;
+    long   late_requests  = 0;      // rd_req after the edge the time-out stops
+    long   sleep_outputs  = 0;      // rd_req or rx_en while the slice sleeps
+    double enabled        = -1.0;   // first edge with a write driver on
+};
+
+struct StopResult {
+    int    strike      = -1;
+    bool   flagged     = false;     // done, fail and time-out reported
+    bool   quiet       = false;     // rx_en low, rx_gear cleared, no request at done
+    long   late        = 0;
+    double line_gap_ns = 0.0;       // done less the last burst's release at the slicer
+};
+
+int command_stops(const Params& params, const Options& options)
+{
+    long seed = options.number("seed", 1, 0, 1L << 62);
+    long rate = options.number("rate", 2, 1, 2);
+    Harness link(params, static_cast<uint64_t>(seed));
+    params.finish();
+
+    bool half = rate == 1;
+    trained_at(link, half);
+
+    Vhs_ctrl* c = link.ctrl();
+    StopWatch watch;
+    link.on_edge = [&]() {
+        watch.words = c->rx_clear ? 0 : watch.words + c->rx_word_valid;
+        bool striking = c->rootp->hs_ctrl__DOT__training__DOT__timed_out && c->rootp->hs_ctrl__DOT__train_busy;
+        if (striking && watch.strike < 0) {
+            if (c->rx_clear)                    watch.strike = 0;
+            else if (watch.words == 0)          watch.strike = 1;
+            else if (watch.words + 1 < c->rx_words) watch.strike = 2;
+            else                                watch.strike = 3;
+            watch.strike_cycle = link.cycle;
+        }
+        if (c->rd_req && watch.strike >= 0 && link.cycle > watch.strike_cycle) watch.late_requests++;
+        if (!c->vref_en && (c->rd_req || c->rx_en)) watch.sleep_outputs++;
+        if ((c->dq_oe || c->dqs_oe) && watch.enabled < 0.0) watch.enabled = link.now;
+    };
+
+    int  timeout = link.read_register(reg::timeout);
+    auto stopped = [&](int limit) {
+        StopResult result;
+        watch = StopWatch();
+        link.write_register(reg::timeout, limit);
+        link.control(2);
+        link.run(2);
+        long waited        = link.wait_status(bit::train_done, true, 1000000);
+        result.strike      = watch.strike;
+        result.flagged     = waited >= 0 && link.status(bit::train_fail) && link.status(bit::train_timeout);
+        result.quiet       = !c->rx_en && c->rx_clear && !c->rd_req;
+        result.late        = watch.late_requests;
+        result.line_gap_ns = 1e9 * (link.now - link.released() - link.flight());
+        link.write_register(reg::timeout, timeout);
+        return result;
+    };
+
+    bool found[strike_count] = {};
+    long failures            = 0;
+    for (int limit = 1; limit <= 96; limit++) {
+        StopResult first = stopped(limit);
+        if (first.strike < 0 || found[first.strike]) continue;
+        found[first.strike] = true;
+
+        // a read
+        long       requests = link.reads;
+        ReadResult read     = read_checked(link);
+        requests            = link.reads - requests;
+
+        // a write
+        StopResult second  = stopped(limit);
+        double     release = link.released() + link.flight();
+        watch.enabled      = -1.0;
+        link.control(8);
+        link.run(2);
+        bool   written   = link.wait_status(bit::data_busy, false, 1000) >= 0 && link.sequence(done::write);
+        double write_gap = 1e9 * (watch.enabled - release);
+
+        // idle entry and exit
+        StopResult third = stopped(limit);
+        watch.sleep_outputs = 0;
+        bool slept = link.set_idle(true);
+        link.run(64);
+        long sleep_outputs = watch.sleep_outputs;
+        bool woke          = link.set_idle(false) && link.wait_status(bit::ready, true, 200000) >= 0;
+
+        std::string name = std::string("stop_") + strike_names[first.strike];
+        auto figure = [&](const char* what, double value) { print((name + "_" + what).c_str(), value); };
+        figure("timeout", limit);
+        figure("strikes_alike", second.strike == first.strike && third.strike == first.strike);
+        figure("flagged", first.flagged && second.flagged && third.flagged);
+        figure("quiet", first.quiet && second.quiet && third.quiet);
+        figure("late_requests", static_cast<double>(first.late + second.late + third.late));
+        figure("line_gap_ns", std::min({first.line_gap_ns, second.line_gap_ns, third.line_gap_ns}));
+        figure("read_done", read.done);
+        figure("read_requests", static_cast<double>(requests));
+        figure("read_words", static_cast<double>(read.words));
+        figure("read_errors", static_cast<double>(read.errors));
+        figure("read_counted", static_cast<double>(read.counted));
+        figure("write_done", written);
+        figure("write_gap_ns", write_gap);
+        figure("sleep_outputs", static_cast<double>(sleep_outputs));
+        figure("idle_cycle", slept && woke);
+        failures += !read.done;
+
+        bool all = true;
+        for (bool one : found) all = all && one;
+        if (all) break;
+    }
+    for (int strike = 0; strike < strike_count; strike++)
+        print((std::string("stop_") + strike_names[strike] + "_found").c_str(), found[strike]);
+    print("burst_words", link.read_register(reg::burst) & 15);
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// BURST written while a read or a write runs
+// ------------------------------------------------------------------------------
+
+// The running read or write keeps the length it started with, and the next
+// one takes the new length. Each request's own length is what the DRAM sends.
+int command_lengths(const Params& params, const Options& options)
+{
+    long seed = options.number("seed", 1, 0, 1L << 62);
+    long rate = options.number("rate", 2, 1, 2);
+    Harness link(params, static_cast<uint64_t>(seed));
+    params.finish();
+
+    bool half = rate == 1;
+    trained_at(link, half);
+
+    Vhs_ctrl* c = link.ctrl();
+    long requested = -1;    // rd_words of the last request
+    long sent      = 0;     // clk125 cycles with a write word on tx_word
+    link.on_edge = [&]() {
+        if (c->rd_req) requested = c->rd_words;
+        if (c->tx_word != 0) sent++;
+    };
+    int cycles_per_word = half ? 2 : 1;
+
+    const int reads[][2] = {{4, 2}, {4, 1}, {2, 8}};
+    for (const auto& pair : reads) {
+        link.set_burst(pair[0]);
+        link.write_register(reg::prbs_errors, 0);
+        link.watch_read(pair[0]);
+        link.control(4);
+        for (long cycles = 0; cycles < 1000 && link.read_words == 0; cycles++) link.tick();
+        link.write_register(reg::burst, pair[1]);
+        bool ended = link.wait_status(bit::data_busy, false, 100000) >= 0;
+        link.stop_watching();
+
+        std::string name = "length_read_" + std::to_string(pair[0]) + "_" + std::to_string(pair[1]);
+        auto figure = [&](const char* what, double value) { print((name + "_" + what).c_str(), value); };
+        figure("done", ended && link.sequence(done::read) && !link.sequence(done::read_refused));
+        figure("words", static_cast<double>(link.read_words));
+        figure("requested", static_cast<double>(requested));
+        figure("counted", static_cast<double>(link.read_counted));
+        figure("errors", link.read_register(reg::prbs_errors));
+        figure("timeout", link.status(bit::read_timeout));
+
+        ReadResult next = read_checked(link);
+        figure("next_words", static_cast<double>(next.words));
+        figure("next_requested", static_cast<double>(requested));
+        figure("next_errors", static_cast<double>(next.errors + next.counted));
+        figure("next_timeout", next.timeout);
+    }
+
+    const int writes[][2] = {{4, 1}, {2, 8}};
+    for (const auto& pair : writes) {
+        link.set_burst(pair[0]);
+        sent = 0;
+        link.control(8);
+        for (long cycles = 0; cycles < 1000 && sent == 0; cycles++) link.tick();
+        link.write_register(reg::burst, pair[1]);
+        bool ended = link.wait_status(bit::data_busy, false, 1000) >= 0;
+
+        std::string name = "length_write_" + std::to_string(pair[0]) + "_" + std::to_string(pair[1]);
+        auto figure = [&](const char* what, double value) { print((name + "_" + what).c_str(), value); };
+        figure("done", ended && link.sequence(done::write) && !link.sequence(done::write_refused));
+        figure("words", static_cast<double>(sent / cycles_per_word));
+
+        sent = 0;
+        link.control(8);
+        link.run(2);
+        ended = link.wait_status(bit::data_busy, false, 1000) >= 0;
+        figure("next_done", ended && link.sequence(done::write));
+        figure("next_words", static_cast<double>(sent / cycles_per_word));
+    }
+    link.set_burst(4);
     print("cpu_s", cpu_seconds());
     return 0;
 }
@@ -491,14 +727,22 @@ int command_refusals(const Params& params, const Options& options)
 
     const int zq = 1, train = 2, read = 4, write = 8;
     auto busy_of = [](int pulse) {
-        return pulse == train ? bit::train_busy : bit::data_busy;
+        return pulse == train ? bit::train_busy : pulse == zq ? bit::zq_busy : bit::data_busy;
     };
-    auto flags_of = [](int pulse, int& done_flag, int& refused_flag) {
+    auto flags_of = [](int pulse, int& done_flag, int& refused_flag, int& repeat_flag) {
         switch (pulse) {
-            case zq:    done_flag = -bit::zq_done; refused_flag = done::zq_refused; break;
-            case train: done_flag = -bit::train_done; refused_flag = done::train_refused; break;
-            case read:  done_flag = done::read; refused_flag = done::read_refused; break;
-            default:    done_flag = done::write; refused_flag = done::write_refused; break;
+            case zq:
+                done_flag = -bit::zq_done; refused_flag = done::zq_refused; repeat_flag = done::zq_repeat;
+                break;
+            case train:
+                done_flag = -bit::train_done; refused_flag = done::train_refused; repeat_flag = done::train_repeat;
+                break;
+            case read:
+                done_flag = done::read; refused_flag = done::read_refused; repeat_flag = done::read_repeat;
+                break;
+            default:
+                done_flag = done::write; refused_flag = done::write_refused; repeat_flag = done::write_repeat;
+                break;
         }
     };
     auto flag = [&](int position) {
@@ -515,7 +759,8 @@ int command_refusals(const Params& params, const Options& options)
         {"train_during_read", read, train},   {"train_during_write", write, train},
         {"train_during_train", train, train}, {"read_during_write", write, read},
         {"read_during_train", train, read},   {"zq_during_read", read, zq},
-        {"write_during_read", read, write},
+        {"write_during_read", read, write},   {"read_during_read", read, read},
+        {"write_during_write", write, write}, {"zq_during_zq", zq, zq},
     };
 
     long failures = 0;
@@ -530,14 +775,21 @@ int command_refusals(const Params& params, const Options& options)
         link.control(scenario.refused);
         link.run(2);
 
-        int done_flag = 0, refused_flag = 0;
-        flags_of(scenario.refused, done_flag, refused_flag);
-        bool answered = running && flag(refused_flag) && (scenario.running == scenario.refused || flag(done_flag));
+        // A start refused beside its own kind sets its repeat flag alone
+        int  done_flag = 0, refused_flag = 0, repeat_flag = 0;
+        bool same      = scenario.running == scenario.refused;
+        flags_of(scenario.refused, done_flag, refused_flag, repeat_flag);
+        bool answered = running && (same ? flag(repeat_flag) && !flag(refused_flag) && !flag(done_flag)
+                                         : flag(refused_flag) && flag(done_flag) && !flag(repeat_flag));
 
         // the running sequence ends with its own result
         long cycles = link.wait_status(busy_of(scenario.running), false, 50000000);
         bool kept   = cycles >= 0;
-        if (scenario.running == train) kept = kept && link.status(bit::train_done) && !link.status(bit::train_fail);
+        if (scenario.running == train)
+            kept = kept && link.status(bit::train_done) && !link.status(bit::train_fail) &&
+                   !link.sequence(done::train_refused);
+        if (scenario.running == zq)
+            kept = kept && link.status(bit::zq_done) && !link.status(bit::zq_fail) && !link.sequence(done::zq_refused);
         if (scenario.running == read)
             kept = kept && link.sequence(done::read) && !link.sequence(done::read_refused) &&
                    link.read_register(reg::prbs_errors) == 0 && !link.status(bit::read_timeout);
@@ -847,6 +1099,8 @@ int main(int argc, char** argv)
         if (options.command == "rates") return command_rates(params, options);
         if (options.command == "reads") return command_reads(params, options);
         if (options.command == "abort") return command_abort(params, options);
+        if (options.command == "stops") return command_stops(params, options);
+        if (options.command == "lengths") return command_lengths(params, options);
         if (options.command == "refusals") return command_refusals(params, options);
         if (options.command == "drift") return command_drift(params, options);
         if (options.command == "registers") return command_registers(params, options);

@@ -28,6 +28,11 @@ void PassMap::attach(Harness& link)
         bool pass = root->hs_ctrl__DOT__training__DOT__burst_pass;
         cells[static_cast<size_t>(vref * 256 + code)] = pass ? root->hs_ctrl__DOT__training__DOT__burst_shift : -1;
         rows[static_cast<size_t>(vref)] = true;
+
+        bool timed_out = root->hs_ctrl__DOT__training__DOT__burst_timeout;
+        rise[static_cast<size_t>(vref * 256 + code)] = timed_out ? 0 : ~root->hs_ctrl__DOT__training__DOT__rise_error & 15;
+        fall[static_cast<size_t>(vref * 256 + code)] = timed_out ? 0 : ~root->hs_ctrl__DOT__training__DOT__fall_error & 15;
+        trims.insert(model->dqs_trim);
     };
 }
 

@@ -6,6 +6,7 @@
 
 #include "harness.h"
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -28,7 +29,18 @@ public:
 
     void write(const std::string& path, int vref, int delay) const;
 
+    // Shifts at which each slicer's bits all matched, one bit a shift, none
+    // where the burst timed out
+    int rise_mask(int vref, int code) const { return rise[static_cast<size_t>(vref * 256 + code)]; }
+    int fall_mask(int vref, int code) const { return fall[static_cast<size_t>(vref * 256 + code)]; }
+
+    // DQS trim of the sweep, -1 when none was recorded or it changed
+    int sweep_trim() const { return trims.size() == 1 ? *trims.begin() : -1; }
+
 private:
     std::vector<int>  cells = std::vector<int>(64 * 256, -1);
     std::vector<bool> rows  = std::vector<bool>(64, false);
+    std::vector<int>  rise  = std::vector<int>(64 * 256, 0);
+    std::vector<int>  fall  = std::vector<int>(64 * 256, 0);
+    std::set<int>     trims;
 };

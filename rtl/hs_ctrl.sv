@@ -46,6 +46,7 @@ module hs_ctrl (
 
     // DRAM side
     output logic        rd_req,
+    output logic [3:0]  rd_words,
     output logic        wr_req,
     output logic        first_read
 );
@@ -53,6 +54,8 @@ module hs_ctrl (
     // ------------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------------
+
+    localparam logic [4:0] ZQ_CODES = 5'h02;
 
     logic        zq_start;
     logic        train_start;
@@ -108,6 +111,7 @@ module hs_ctrl (
     logic        rate;
     logic        permit;
     logic        abort;
+    logic        abort_due;
     logic        write_busy;
     logic        line_busy;
     logic        zq_go;
@@ -176,16 +180,26 @@ module hs_ctrl (
     // codes reach the segments once the line is idle, because the segments
     // are the termination during a read. It does not start while a read,
     // write or training runs.
-    assign line_busy  = train_busy || read_busy || write_busy;
-    assign zq_go      = zq_start && !zq_busy && !zq_pending && !line_busy;
-    assign zq_refused = zq_start && !zq_go;
-    assign zq_apply   = zq_pending && !line_busy;
+    //
+    // A ZQ_CODES write drops a calibration result that has not yet reached
+    // the segments, so the codes written last are the ones that stay.
+    logic zq_codes_written;
+    logic zq_dropped;
+
+    assign line_busy        = train_busy || read_busy || write_busy;
+    assign zq_go            = zq_start && !zq_busy && !zq_pending && !line_busy;
+    assign zq_refused       = zq_start && !zq_go;
+    assign zq_codes_written = reg_write && reg_addr == ZQ_CODES;
+    assign zq_dropped       = zq_codes_written && (zq_pending || zq_write);
+    assign zq_apply         = zq_pending && !line_busy && !zq_codes_written;
 
     always_ff @(posedge clk125 or negedge rst_n) begin
         if (!rst_n) begin
             zq_pending <= 1'b0;
             zq_pu_held <= '0;
             zq_pd_held <= '0;
+        end else if (zq_codes_written) begin
+            zq_pending <= 1'b0;
         end else if (zq_write) begin
             zq_pending <= 1'b1;
             zq_pu_held <= zq_pu_found;
@@ -225,7 +239,7 @@ module hs_ctrl (
         .rst_n           (rst_n),
         .train_start     (train_start),
         .read_start      (read_start),
-        .abort           (abort),
+        .abort           (abort_due),
         .permit          (permit),
         .blocked         (write_busy),
         .half_rate       (rate),
@@ -267,6 +281,7 @@ module hs_ctrl (
         .rx_clear        (rx_clear),
         .rx_words        (rx_words),
         .rd_req          (rd_req),
+        .rd_words        (rd_words),
         .rx_word         (rx_word),
         .rx_word_valid   (rx_word_valid)
     );
@@ -290,6 +305,14 @@ module hs_ctrl (
     logic        zq_done_seen;
     logic        train_done_seen;
 
+    // An idle time-out aborts every sequence once, and the slice stays in
+    // drain until they have stopped, because a read's burst may still be on
+    // the line. The abort is decoded from flops a cycle before the abort flag
+    // rises, so it reaches every training step on a short path and no read
+    // request leaves while the flag is high.
+    logic drain_expired;
+
+    assign abort_due = mode == DRAIN && drain_expired && !idle_timeout;
     assign wake_wait = (vref_wait > bias_wait) ? vref_wait : bias_wait;
     assign permit    = mode == ACTIVE && !idle_request;
     assign half_rate = rate;
@@ -306,8 +329,10 @@ module hs_ctrl (
             first_pending <= 1'b0;
             idle_timeout  <= 1'b0;
             abort         <= 1'b0;
+            drain_expired <= 1'b0;
         end else begin
-            abort <= 1'b0;
+            abort         <= abort_due && line_busy;
+            drain_expired <= mode == DRAIN && mode_count[23:8] >= timeout_limit;
             if (rd_req) first_pending <= 1'b0;
 
             case (mode)
@@ -339,13 +364,8 @@ module hs_ctrl (
                 // A running operation may finish before the slice sleeps
                 DRAIN: begin
                     mode_count <= mode_count + 24'd1;
-                    if (!train_busy && !read_busy && !write_busy) begin
-                        mode <= SLEEP;
-                    end else if (mode_count[23:8] >= timeout_limit) begin
-                        abort        <= 1'b1;
-                        idle_timeout <= 1'b1;
-                        mode         <= SLEEP;
-                    end
+                    if (!line_busy)     mode         <= SLEEP;
+                    else if (abort_due) idle_timeout <= 1'b1;
                 end
 
                 default: mode <= SLEEP;
@@ -393,7 +413,6 @@ module hs_ctrl (
     // A training or read start in the same cycle wins over a write
     assign write_go      = write_start && permit && !line_busy && !train_start && !read_start;
     assign write_refused = write_start && !write_go;
-    assign words_wanted = (burst_words == 4'd0) ? 4'd1 : burst_words;
     assign word_step    = write_state == WRITE_DATA && (!half_rate || second_half);
     assign word_last    = word_step && words_sent + 4'd1 == words_wanted;
     assign tx_word      = sending ? pattern_word : 16'd0;
@@ -413,21 +432,22 @@ module hs_ctrl (
     // At 1 Gb/s every word is held for two cycles
     always_ff @(posedge clk125 or negedge rst_n) begin
         if (!rst_n) begin
-            write_state <= WRITE_IDLE;
-            write_count <= '0;
-            words_sent  <= '0;
-            second_half <= 1'b0;
-            sending     <= 1'b0;
-            drive_dq    <= 1'b0;
-            drive_dqs   <= 1'b0;
-            tx_start    <= 1'b0;
-            tx_en       <= 1'b0;
-            wr_req      <= 1'b0;
+            write_state  <= WRITE_IDLE;
+            write_count  <= '0;
+            words_sent   <= '0;
+            words_wanted <= 4'd4;
+            second_half  <= 1'b0;
+            sending      <= 1'b0;
+            drive_dq     <= 1'b0;
+            drive_dqs    <= 1'b0;
+            tx_start     <= 1'b0;
+            tx_en        <= 1'b0;
+            wr_req       <= 1'b0;
         end else begin
             wr_req   <= 1'b0;
             tx_start <= 1'b0;
 
-            if (abort) begin
+            if (abort_due) begin
                 write_state <= WRITE_IDLE;
                 sending     <= 1'b0;
                 drive_dq    <= 1'b0;
@@ -437,9 +457,10 @@ module hs_ctrl (
                 case (write_state)
                     WRITE_IDLE: begin
                         if (write_go) begin
-                            wr_req      <= 1'b1;
-                            write_count <= 8'd1;
-                            write_state <= WRITE_LATENCY;
+                            wr_req       <= 1'b1;
+                            words_wanted <= (burst_words == 4'd0) ? 4'd1 : burst_words;
+                            write_count  <= 8'd1;
+                            write_state  <= WRITE_LATENCY;
                         end
                     end
 
@@ -490,7 +511,17 @@ module hs_ctrl (
 
     // Done flags stay set until the next accepted start. A refused start sets
     // its done flag and its refused flag, and leaves a running sequence alone.
-    // Each busy bit holds until its done flag is set.
+    // Each busy bit holds until its done flag is set. A start refused because
+    // the same sequence is running sets only its repeat flag, so the running
+    // sequence's done and refused flags stay its own.
+    logic read_repeat_seen;
+    logic write_repeat_seen;
+    logic train_repeat_seen;
+    logic zq_repeat_seen;
+    logic read_repeat;
+    logic train_repeat;
+    logic zq_repeat_now;
+    logic write_repeat_now;
     logic read_done_seen;
     logic write_done_seen;
     logic read_refused_seen;
@@ -503,6 +534,8 @@ module hs_ctrl (
     logic read_refused_now;
 
     assign write_end         = write_was_busy && !write_busy;
+    assign zq_repeat_now     = zq_start && (zq_busy || zq_pending);
+    assign write_repeat_now  = write_start && write_busy;
     assign train_refused_now = line_busy || !permit;
     assign read_refused_now  = line_busy || !permit || train_start;
 
@@ -517,46 +550,68 @@ module hs_ctrl (
             train_refused_seen <= 1'b0;
             zq_refused_seen    <= 1'b0;
             write_was_busy     <= 1'b0;
+            read_repeat_seen   <= 1'b0;
+            write_repeat_seen  <= 1'b0;
+            train_repeat_seen  <= 1'b0;
+            zq_repeat_seen     <= 1'b0;
+            read_repeat        <= 1'b0;
+            train_repeat       <= 1'b0;
         end else begin
             write_was_busy <= write_busy;
+
+            // hs_train answers a refusal a cycle after the start
+            read_repeat  <= read_start && read_busy;
+            train_repeat <= train_start && train_busy;
 
             if (zq_go) begin
                 zq_done_seen    <= 1'b0;
                 zq_refused_seen <= 1'b0;
+                zq_repeat_seen  <= 1'b0;
             end else begin
-                if ((zq_done && !zq_write) || zq_apply || (zq_refused && !zq_busy && !zq_pending))
+                if ((zq_done && !zq_write) || zq_apply || zq_dropped || (zq_refused && !zq_repeat_now))
                     zq_done_seen <= 1'b1;
-                if (zq_refused) zq_refused_seen <= 1'b1;
+                if (zq_refused && !zq_repeat_now) zq_refused_seen <= 1'b1;
+                if (zq_repeat_now) zq_repeat_seen <= 1'b1;
             end
 
             if (train_start && !train_refused_now) begin
                 train_done_seen    <= 1'b0;
                 train_refused_seen <= 1'b0;
+                train_repeat_seen  <= 1'b0;
             end else begin
                 if (train_done) train_done_seen <= 1'b1;
-                if (train_refused) train_refused_seen <= 1'b1;
+                if (train_refused && !train_repeat) train_refused_seen <= 1'b1;
+                if (train_repeat) train_repeat_seen <= 1'b1;
             end
 
             if (read_start && !read_refused_now) begin
                 read_done_seen    <= 1'b0;
                 read_refused_seen <= 1'b0;
+                read_repeat_seen  <= 1'b0;
             end else begin
                 if (read_done || (read_refused && !read_busy)) read_done_seen <= 1'b1;
-                if (read_refused) read_refused_seen <= 1'b1;
+                if (read_refused && !read_repeat) read_refused_seen <= 1'b1;
+                if (read_repeat) read_repeat_seen <= 1'b1;
             end
 
             if (write_go) begin
                 write_done_seen    <= 1'b0;
                 write_refused_seen <= 1'b0;
+                write_repeat_seen  <= 1'b0;
             end else begin
                 if (write_end || (write_refused && !write_busy)) write_done_seen <= 1'b1;
-                if (write_refused) write_refused_seen <= 1'b1;
+                if (write_refused && !write_repeat_now) write_refused_seen <= 1'b1;
+                if (write_repeat_now) write_repeat_seen <= 1'b1;
             end
         end
     end
 
     assign sequence_status = {
-        10'd0,
+        6'd0,
+        zq_repeat_seen,
+        train_repeat_seen,
+        write_repeat_seen,
+        read_repeat_seen,
         zq_refused_seen,
         train_refused_seen,
         write_refused_seen,

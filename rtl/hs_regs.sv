@@ -102,6 +102,10 @@ module hs_regs (
     assign field     = reg_addr[1:0];
     assign error_sum = {1'b0, error_count} + {1'b0, errors};
 
+    // TIMEOUT counts in steps of 256 cycles. Its default, 1,048,576 cycles
+    // (8.4 ms), is 1.68 times the longest training measured in the model:
+    // 623,683 cycles at 1 Gb/s over all 64 Vref codes at read latency 8.
+    // Training reads have a length of their own, so BURST does not move it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             zq_start      <= 1'b0;
@@ -211,8 +215,9 @@ module hs_regs (
                 window_crossing[rate] <= train_crossing;
             end
 
-            // Errors saturate, and a write to the register clears them
-            if (reg_write && reg_addr == PRBS_ERRORS) error_count <= '0;
+            // Errors saturate, and a write to the register clears them. A read
+            // that ends on the cycle of the clear keeps its own count.
+            if (reg_write && reg_addr == PRBS_ERRORS) error_count <= errors_add ? errors : '0;
             else if (errors_add)                      error_count <= error_sum[16] ? 16'hFFFF : error_sum[15:0];
         end
     end

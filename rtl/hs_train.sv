@@ -59,6 +59,7 @@ module hs_train (
     output logic        rx_clear,
     output logic [5:0]  rx_words,
     output logic        rd_req,
+    output logic [3:0]  rd_words,
     input  logic [15:0] rx_word,
     input  logic        rx_word_valid
 );
@@ -68,6 +69,8 @@ module hs_train (
     localparam logic [15:0] FALL_BITS     = 16'h5555;
     localparam logic [15:0] SETTLE_MIN    = 16'd2;
     localparam logic [1:0]  OFFSET_MOST   = 2'd2;
+    localparam logic [3:0]  TRAIN_WORDS   = 4'd4;     // training's own read length, whatever BURST holds
+    localparam logic [8:0]  LINE_TAIL     = 9'd2;
 
     // A window at UI offset 3 puts bit 0 of a burst ahead of the preamble
     // toggle, where no strobe edge decides it, so the register's limit is
@@ -95,6 +98,7 @@ module hs_train (
     logic [5:0]  launch_vref;
     logic [3:0]  launch_trim;
     logic        launch_lead;
+    logic [3:0]  launch_words;
     logic        lead;
     logic [15:0] wait_count;
     logic [15:0] settle_left;
@@ -115,12 +119,16 @@ module hs_train (
     logic        burst_timeout;
     logic        burst_done;
     logic        idle_follow;
+    logic        halt;
+    logic [8:0]  line_left;
+    logic        line_clear;
 
-    assign words_wanted   = (burst_words == 4'd0) ? 4'd1 : burst_words;
+    assign rd_words       = words_wanted;
     assign latency_target = (rd_latency < 8'd2) ? 8'd0 : rd_latency - 8'd2;
     assign words_total    = lead ? {words_wanted, 1'b0} : {1'b0, words_wanted};
     assign rx_words       = {1'b0, words_total};
     assign compare        = !lead || words_seen >= {1'b0, words_wanted};
+    assign line_clear     = burst == BURST_IDLE && follow_count == '0 && !rd_req && line_left == '0;
 
     // A second read follows the first one burst later, so the DRAM runs on
     // seamlessly from the first burst into the second.
@@ -179,10 +187,17 @@ module hs_train (
     // Training reads run as a lead-in read and the compared read, back to
     // back, so that the compared bits have strobe edges before and after
     // them at every UI offset. Lead-in words are not compared.
+    //
+    // A halt drops the burst and any follow-up request at once, but the DRAM
+    // still sends what it was asked for. line_left counts each request out to
+    // its release at the pads: the read latency, the words, and two cycles
+    // for the preamble, the postamble and the flight time.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             burst         <= BURST_IDLE;
             lead          <= 1'b0;
+            words_wanted  <= TRAIN_WORDS;
+            line_left     <= '0;
             settle_left   <= '0;
             follow_count  <= '0;
             rx_clear      <= 1'b1;
@@ -209,17 +224,23 @@ module hs_train (
 
             if (settle_left != '0) settle_left <= settle_left - 16'd1;
 
-            if (follow_count != '0) begin
-                follow_count <= follow_count - 8'd1;
-                if (follow_count == 8'd1) rd_req <= 1'b1;
-            end
+            if (rd_req)
+                line_left <= {1'b0, rd_latency} + (half_rate ? {4'd0, words_wanted, 1'b0} : {5'd0, words_wanted}) +
+                             LINE_TAIL;
+            else if (line_left != '0)
+                line_left <= line_left - 9'd1;
 
-            if (abort) begin
+            if (halt) begin
                 burst        <= BURST_IDLE;
                 rx_en        <= 1'b0;
                 rx_clear     <= 1'b1;
                 follow_count <= '0;
             end else begin
+                if (follow_count != '0) begin
+                    follow_count <= follow_count - 8'd1;
+                    if (follow_count == 8'd1) rd_req <= 1'b1;
+                end
+
                 case (burst)
                     BURST_IDLE: begin
                         if (launch) begin
@@ -228,6 +249,7 @@ module hs_train (
                             vref_code     <= launch_vref;
                             dqs_trim      <= launch_trim;
                             lead          <= launch_lead;
+                            words_wanted  <= launch_words;
                             if (launch_vref != vref_code || launch_trim != dqs_trim) begin
                                 settle_left <= vref_wait;
                                 wait_count  <= vref_wait > SETTLE_MIN ? vref_wait : SETTLE_MIN;
@@ -319,7 +341,9 @@ module hs_train (
         STEP_TRIM_END,
         STEP_VERIFY_START,
         STEP_VERIFY,
-        STEP_READ_END
+        STEP_READ_END,
+        STEP_READ_STOP,
+        STEP_TRAIN_STOP
     } step_t;
 
     step_t       step;
@@ -354,8 +378,8 @@ module hs_train (
     // quarter UI wide. It is complete when it opens above code 0 and closes
     // below code 255. A window cut at code 0 still serves when it is at
     // least half a UI wide, since its lower edge lies at least that far below
-    // its upper one, and it is set a quarter UI inside the measured edge. A
-    // crossing is a run of failing codes with windows on both sides. A
+    // its upper one. A crossing lies between two windows, on the run of
+    // failing codes between them, which a sharp edge can leave empty. A
     // narrower run counts as failing codes, because noise passes single codes
     // at the edge of a crossing and would otherwise close the crossing there
     // or be taken as a complete window.
@@ -488,7 +512,7 @@ module hs_train (
     assign run_sum       = {1'b0, prior_end} + {1'b0, run_start};
     assign open_confirms = least_width == 9'd1 && prior_valid && {1'b0, code} > {1'b0, prior_end} + 9'd1;
     assign run_confirms  = open_width == least_width && prior_valid &&
-                           {1'b0, run_start} > {1'b0, prior_end} + 9'd1;
+                           {1'b0, run_start} > {1'b0, prior_end};
 
     // ------------------------------------------------------------------------------
     // Choice over Vref codes
@@ -597,11 +621,6 @@ module hs_train (
 
     assign both_sum  = {1'b0, trim_low} + {1'b0, trim_high};
 
-    // Centre of both slicers' windows, or a quarter UI inside the upper edge
-    // where they reach code 0
-    logic [7:0] settled_delay;
-
-    assign settled_delay = (trim_low == '0 && trim_high >= quarter_ui) ? trim_high - quarter_ui : both_sum[8:1];
     assign level_sum = {1'b0, level_best_start} + {1'b0, level_best_end};
     assign high_sum  = {1'b0, delay} + {1'b0, codes_per_ui};
 
@@ -618,9 +637,56 @@ module hs_train (
     assign half_ui        = {2'b0, codes_per_ui[7:1]};
     assign after_crossing = {1'b0, cross_centre} + half_ui;
     assign idle_follow    = step == STEP_IDLE;
-    assign read_busy      = step == STEP_READ || step == STEP_READ_END;
+    assign read_busy      = step == STEP_READ || step == STEP_READ_END || step == STEP_READ_STOP;
     assign train_busy     = step != STEP_IDLE && !read_busy;
     assign launch_lead    = train_busy && step != STEP_VERIFY;
+    assign halt           = abort || (train_busy && timed_out);
+
+    // ------------------------------------------------------------------------------
+    // Window cut at code 0
+    // ------------------------------------------------------------------------------
+
+    // A cut window is set half a UI below the crossing beyond it, as a
+    // complete window is, wherever the sweep saw that crossing, and a quarter
+    // UI inside its measured edge only where it did not. The row's first
+    // crossing is the one beyond the window when it follows the window's own
+    // bit shift.
+    logic       beyond_seen;
+    logic [7:0] beyond_code;
+    logic [7:0] cut_code;
+
+    assign beyond_seen = best_valid && cross_valid && cross_before == best_shift && cross_centre >= best_end;
+    assign beyond_code = ({1'b0, cross_centre} > half_ui) ? cross_centre - half_ui[7:0] : 8'd0;
+    assign cut_code    = beyond_seen ? beyond_code : best_end - quarter_ui;
+
+    // The trim moves each slicer's window whole, so the crossing moves by the
+    // mean shift of the two slicers' upper edges between the sweep's trim and
+    // the chosen one, both walked at the final Vref. The overlap's upper edge
+    // follows the later slicer alone and would move it too far. Where both
+    // windows reach code 0 the chosen trim's pair of edges is the overlap's
+    // edge twice plus the centre difference, so no register holds it.
+    logic [3:0]         sweep_trim;
+    logic               reference_valid;
+    logic [8:0]         reference_sum;
+    logic [8:0]         high_pair;
+    logic signed [10:0] moved_twice;
+    logic [7:0]         moved_code;
+    logic [7:0]         settled_delay;
+
+    assign high_pair   = {1'b0, rise_high} + {1'b0, fall_high};
+    assign moved_twice = $signed({2'b0, cross_centre, 1'b0}) + $signed({2'b0, trim_high, 1'b0}) +
+                         $signed({2'b0, trim_difference}) - $signed({2'b0, reference_sum}) -
+                         $signed({1'b0, half_ui, 1'b0});
+    assign moved_code  = (moved_twice < 0) ? 8'd0 : (moved_twice > 11'sd510) ? 8'd255 : moved_twice[8:1];
+
+    // Centre of both slicers' windows, or the cut window's rule where they
+    // reach code 0
+    always_comb begin
+        if (trim_low != '0)                      settled_delay = both_sum[8:1];
+        else if (beyond_seen && reference_valid) settled_delay = moved_code;
+        else if (trim_high >= quarter_ui)        settled_delay = trim_high - quarter_ui;
+        else                                     settled_delay = both_sum[8:1];
+    end
 
     // A start that cannot run answers at once: a refused training reports
     // done and fail, unless a training is already running, whose own result
@@ -644,6 +710,7 @@ module hs_train (
             launch_offset    <= '0;
             launch_vref      <= '0;
             launch_trim      <= '0;
+            launch_words     <= TRAIN_WORDS;
             run_open         <= 1'b0;
             run_start        <= '0;
             run_shift        <= '0;
@@ -696,6 +763,9 @@ module hs_train (
             centre_gap       <= '0;
             overlap_low      <= '0;
             overlap_high     <= '0;
+            sweep_trim       <= '0;
+            reference_valid  <= 1'b0;
+            reference_sum    <= '0;
             delay            <= '0;
             shift            <= '0;
             width            <= '0;
@@ -734,16 +804,12 @@ module hs_train (
             // The limit is compared a cycle ahead, because its result stops every step
             timed_out <= train_busy && train_timer[23:8] >= timeout_limit;
 
-            if (train_busy && (abort || timed_out)) begin
-                train_done    <= 1'b1;
-                train_fail    <= 1'b1;
+            // A stopped sequence reports done once its last burst has left the line
+            if (train_busy && step != STEP_TRAIN_STOP && (abort || timed_out)) begin
                 train_timeout <= timed_out;
-                step          <= STEP_IDLE;
-            end else if (read_busy && abort) begin
-                read_done    <= 1'b1;
-                read_errors  <= '0;
-                read_timeout <= 1'b1;
-                step         <= STEP_IDLE;
+                step          <= STEP_TRAIN_STOP;
+            end else if (step == STEP_READ && abort) begin
+                step <= STEP_READ_STOP;
             end else begin
                 case (step)
 
@@ -759,6 +825,8 @@ module hs_train (
                             code            <= '0;
                             vref            <= vref_first;
                             trim            <= set_trim;
+                            sweep_trim      <= set_trim;
+                            reference_valid <= 1'b0;
                             run_open        <= 1'b0;
                             prior_valid     <= 1'b0;
                             row_valid       <= 1'b0;
@@ -772,6 +840,7 @@ module hs_train (
                             launch_offset   <= OFFSET_SEARCH;
                             launch_vref     <= vref_first;
                             launch_trim     <= set_trim;
+                            launch_words    <= TRAIN_WORDS;
                             step            <= STEP_SWEEP;
                         end else if (read_start && !read_refuse) begin
                             launch        <= 1'b1;
@@ -779,6 +848,7 @@ module hs_train (
                             launch_offset <= set_offset;
                             launch_vref   <= set_vref;
                             launch_trim   <= set_trim;
+                            launch_words  <= (burst_words == 4'd0) ? 4'd1 : burst_words;
                             step          <= STEP_READ;
                         end
                     end
@@ -794,6 +864,23 @@ module hs_train (
                     end
 
                     STEP_READ_END: step <= STEP_IDLE;
+
+                    STEP_READ_STOP: begin
+                        if (line_clear) begin
+                            read_done    <= 1'b1;
+                            read_errors  <= '0;
+                            read_timeout <= 1'b1;
+                            step         <= STEP_READ_END;
+                        end
+                    end
+
+                    STEP_TRAIN_STOP: begin
+                        if (line_clear) begin
+                            train_done <= 1'b1;
+                            train_fail <= 1'b1;
+                            step       <= STEP_IDLE;
+                        end
+                    end
 
                     // ------------------------------------------------------------------------------
                     // Delay sweep at every Vref code
@@ -872,10 +959,8 @@ module hs_train (
                         level_valid <= 1'b0;
                         vref        <= vref_first;
                         if (best_valid) begin
-                            delay        <= best_cut ? best_end - quarter_ui :
-                                            best_start + ((best_width[7:0] - 8'd1) >> 1);
-                            launch_delay <= best_cut ? best_end - quarter_ui :
-                                            best_start + ((best_width[7:0] - 8'd1) >> 1);
+                            delay        <= best_cut ? cut_code : best_start + ((best_width[7:0] - 8'd1) >> 1);
+                            launch_delay <= best_cut ? cut_code : best_start + ((best_width[7:0] - 8'd1) >> 1);
                             shift        <= best_shift;
                             width        <= best_width[7:0];
                             crossing     <= 1'b0;
@@ -1030,6 +1115,10 @@ module hs_train (
                             trim_difference <= centre_gap;
                             trim_low        <= overlap_low;
                             trim_high       <= overlap_high;
+                        end
+                        if (trim == sweep_trim) begin
+                            reference_valid <= !trim_fault;
+                            reference_sum   <= high_pair;
                         end
                         upward    <= 1'b0;
                         rise_live <= 1'b1;

@@ -33,14 +33,20 @@ set_clock_uncertainty -hold  0.010 [get_clocks {clk clkb word_clk word_clkb}]
 # Slicer inputs
 # ------------------------------------------------------------------------------
 
-# The slicer pair settles a 10 mV decision 491 ps after its clock edge at ss
-# (slicer bench, resolve_ps). That corner (1.14 V, 95 C) is milder than the
-# slow Liberty, so the figure is not derated again. No fastest clock-to-q is
-# measured, so the hold check takes no credit for the slicer at all.
-set_input_delay -max 0.491 -clock clk  [get_ports q_rise]
-set_input_delay -min 0.000 -clock clk  [get_ports q_rise]
-set_input_delay -max 0.491 -clock clkb [get_ports q_fall]
-set_input_delay -min 0.000 -clock clkb [get_ports q_fall]
+# The slowest 10 mV decision of the slicer pair reaches q 528 ps after its
+# clock edge at ss, with the high phase cut to 470 ps by the duty budget and
+# each output loaded by the capture stage (signoff sim signoff/lane.toml
+# slicer --corner ss, decide_max_ps). That corner (1.14 V, 95 C) is milder
+# than the slow Liberty, so the figure is not derated again.
+set_input_delay -max 0.528 -clock clk  [get_ports q_rise]
+set_input_delay -max 0.528 -clock clkb [get_ports q_fall]
+
+# The fastest clock-to-q is 151 ps at ff, with the input stepping to the
+# line's own levels (signoff sim signoff/lane.toml slicer --corner ff,
+# clock_to_q_min_ps). ff (1.26 V, 0 C) is slower than the fast Liberty, so
+# this credit can be optimistic there. Hold also meets with no credit at all.
+set_input_delay -min 0.151 -clock clk  [get_ports q_rise]
+set_input_delay -min 0.151 -clock clkb [get_ports q_fall]
 
 # ------------------------------------------------------------------------------
 # Logic side

@@ -48,6 +48,10 @@ module hs_ctrl_tb;
     localparam int WRITE_REFUSED = 3;
     localparam int TRAIN_REFUSED = 4;
     localparam int ZQ_REFUSED    = 5;
+    localparam int READ_REPEAT   = 6;
+    localparam int WRITE_REPEAT  = 7;
+    localparam int TRAIN_REPEAT  = 8;
+    localparam int ZQ_REPEAT     = 9;
 
     // ------------------------------------------------------------------------------
     // Clock and device
@@ -71,6 +75,7 @@ module hs_ctrl_tb;
     logic [15:0] rx_word       = '0;
     logic        rx_word_valid = 1'b0;
     logic        rd_req, wr_req, first_read;
+    logic [3:0]  rd_words;
 
     always #4 clk125 = ~clk125;
 
@@ -163,8 +168,8 @@ module hs_ctrl_tb;
     always @(negedge clk125) begin
         if (watching && (^{reg_rdata, zq_sel, zq_swap, zq_clk, zq_pu, zq_pd, pu, pd, vref_code, dqs_trim,
                            vref_en, rx_delay, rx_en, rx_clear, rx_words, bias_en, ui_offset, tx_delay, tx_en,
-                           tx_start, dq_oe, dqs_oe, dq_odt, dqs_odt, half_rate, tx_word, rd_req, wr_req,
-                           first_read}) === 1'bx) begin
+                           tx_start, dq_oe, dqs_oe, dq_odt, dqs_odt, half_rate, tx_word, rd_req, rd_words,
+                           wr_req, first_read}) === 1'bx) begin
             unknowns++;
             if (unknowns <= 3) $display("unknown output at cycle %0d", cycle);
         end
@@ -238,7 +243,7 @@ module hs_ctrl_tb;
     // at which rx_gear must read it) passes at codes where (code + phase) mod
     // period < width[k]; the Vref opening is a diamond about vref_centre. The
     // DQS trim moves the rising slicer's window by gain codes a step and the
-    // falling slicer's the other way.
+    // falling slicer's the other way, and both by move codes a step.
     //
     // Strobe edge j samples bit j + k, and rx_gear at UI offset u hands over
     // the decision of edge p - u as bit p. The DRAM sends edges -2 to n + 1
@@ -256,6 +261,7 @@ module hs_ctrl_tb;
     int vref_half        = 10;
     int trim_ideal       = 11;
     int trim_gain        = 1;
+    int trim_move        = 0;
     bit dead_dq          = 1'b0;
     int dram_latency     = 8;
     int dram_words       = 4;
@@ -322,6 +328,9 @@ module hs_ctrl_tb;
     bit read_rise_ok     = 1'b0;
     bit read_fall_ok     = 1'b0;
 
+    bit stop_expected    = 1'b0;
+    int streams_cut      = 0;
+    int request_cycle    = -1000;
     int reads_lost       = 0;
     int reads_clashed    = 0;
     int framing_errors   = 0;
@@ -360,7 +369,7 @@ module hs_ctrl_tb;
     endtask
 
     always @(negedge clk125) begin
-        int rate, code, vref, skew;
+        int rate, code, vref, skew, move;
 
         rx_word_valid = 1'b0;
 
@@ -370,7 +379,8 @@ module hs_ctrl_tb;
         // rx_gear is emptied while rx_clear is high
         if (rx_clear === 1'b1) begin
             if (stream_open) begin
-                clear_errors++;
+                if (stop_expected) streams_cut++;
+                else               clear_errors++;
                 stream_open = 1'b0;
             end
             gear_cleared = 1'b1;
@@ -378,6 +388,8 @@ module hs_ctrl_tb;
 
         // Requests
         if (rd_req === 1'b1) begin
+            request_cycle = cycle;
+            if (rd_words !== 4'(dram_words)) framing_errors++;
             if (stream_open && cycle == stream_last + stream_spacing) begin
                 stream_last  = cycle;
                 stream_words = stream_words + dram_words;
@@ -411,13 +423,15 @@ module hs_ctrl_tb;
                 code         = rx_delay;
                 vref         = vref_code;
                 skew         = trim_gain * (dqs_trim - trim_ideal);
+                move         = trim_move * (dqs_trim - trim_ideal);
+                code         = code + move;
                 read_offset  = ui_offset;
                 read_nominal = window_offset(rate, code);
                 read_rise_ok = slicer_pass(rate, code + skew, vref) && window_offset(rate, code + skew) == read_nominal;
                 read_fall_ok = slicer_pass(rate, code - skew, vref) && window_offset(rate, code - skew) == read_nominal;
 
                 // Noise can pass one code inside a crossing
-                if (code == stray_code) begin
+                if (rx_delay == stray_code) begin
                     read_rise_ok = 1'b1;
                     read_fall_ok = 1'b1;
                 end
@@ -542,6 +556,22 @@ module hs_ctrl_tb;
         read_register(PRBS_ERRORS, later);
     endtask
 
+    // A read's done and a training's end both fall on the second cycle with
+    // rx_en low after a single read. The write is placed on that cycle.
+    task automatic write_after_single_read(input logic [4:0] address, input logic [15:0] data, input int limit);
+        bit was_enabled;
+        int cycles;
+        was_enabled = 1'b0;
+        cycles      = 0;
+        do begin
+            @(negedge clk125);
+            if (was_enabled && !rx_en && rx_words == 6'(dram_words)) break;
+            was_enabled = rx_en;
+            cycles++;
+        end while (cycles < limit);
+        write_register(address, data);
+    endtask
+
     // hs_train registers a refusal, so the flags are read two cycles after
     // the start
     task automatic second_start(input int pulses);
@@ -566,6 +596,14 @@ module hs_ctrl_tb;
         check(value[11:8] == trim, $sformatf("DQS trim %0d, expected %0d", value[11:8], trim));
         read_register(WINDOW + 5'(4 * rate), value);
         check(value[8] == crossing, $sformatf("crossing flag %0d, expected %0d", value[8], crossing));
+    endtask
+
+    task automatic train_to(input int rate, input int delay, input int offset, input int vref, input int trim,
+                            input bit crossing);
+        logic [15:0] status;
+        train(2000000, status);
+        check(!status[TRAIN_FAIL], "training passes");
+        expect_codes(rate, delay, offset, vref, trim, crossing);
     endtask
 
     function automatic void windows(input int rate, input int w0, input int w1, input int w2, input int w3);
@@ -763,6 +801,18 @@ module hs_ctrl_tb;
         prbs_read(errors);
         check(errors == 16'd0, "no errors after restoring the code");
 
+        // The same failing read again, with the count cleared on the cycle
+        // its errors are added
+        label = "PRBS_ERRORS cleared as a read ends";
+        write_register(RX_CODES, 16'h0041);
+        prbs_read(later);
+        write_register(PRBS_ERRORS, 16'h0001);
+        control(4);
+        write_after_single_read(PRBS_ERRORS, 16'd0, 1000);
+        read_register(PRBS_ERRORS, errors);
+        check(later > 16'd0 && errors == later, $sformatf("%0d errors kept, the read had %0d", errors, later));
+        write_register(RX_CODES, 16'h0025);
+
         // At code 21 with trim 15 the rising slicer samples inside the window
         // and the falling one below it, so the 32 falling bits of 64 fail.
         label = "read errors when busy falls";
@@ -861,11 +911,45 @@ module hs_ctrl_tb;
         read_register(STATUS, value);
         check(value[TRAIN_BUSY] && !value[TRAIN_DONE] && !value[TRAIN_FAIL], "running training left alone");
         read_register(SEQUENCE, flags);
-        check(flags[TRAIN_REFUSED], "train_refused set");
+        check(flags[TRAIN_REPEAT] && !flags[TRAIN_REFUSED], "train_repeat set, train_refused clear");
         wait_status(TRAIN_DONE, 1'b1, 2000000, cycles);
         read_register(STATUS, value);
         check(!value[TRAIN_FAIL], "training passes");
+        read_register(SEQUENCE, flags);
+        check(flags[TRAIN_REPEAT] && !flags[TRAIN_REFUSED], "the running training ends without a refusal");
         expect_codes(0, 37, 0, 40, 11, 1'b0);
+
+        label = "read during a read";
+        reads_before = read_requests;
+        write_register(PRBS_ERRORS, 16'd0);
+        control(4);
+        await_busy(DATA_BUSY);
+        second_start(4);
+        read_register(SEQUENCE, flags);
+        check(flags[READ_REPEAT] && !flags[READ_DONE] && !flags[READ_REFUSED], "read_repeat set, read not done");
+        wait_status(DATA_BUSY, 1'b0, 1000, cycles);
+        read_register(SEQUENCE, flags);
+        read_register(PRBS_ERRORS, errors);
+        check(flags[READ_DONE] && !flags[READ_REFUSED] && flags[READ_REPEAT] && errors == 16'd0 &&
+              read_requests == reads_before + 1,
+              $sformatf("read ends on its own, %0d errors, %0d requests", errors, read_requests - reads_before));
+        control(4);
+        await_busy(DATA_BUSY);
+        read_register(SEQUENCE, flags);
+        check(!flags[READ_REPEAT], "an accepted start clears read_repeat");
+        wait_status(DATA_BUSY, 1'b0, 1000, cycles);
+
+        label = "write during a write";
+        write_errors = 0;
+        control(8);
+        await_busy(DATA_BUSY);
+        second_start(8);
+        read_register(SEQUENCE, flags);
+        check(flags[WRITE_REPEAT] && !flags[WRITE_DONE] && !flags[WRITE_REFUSED], "write_repeat set, write not done");
+        wait_status(DATA_BUSY, 1'b0, 1000, cycles);
+        read_register(SEQUENCE, flags);
+        check(flags[WRITE_DONE] && !flags[WRITE_REFUSED] && write_errors == 0 && write_cycles == 4,
+              $sformatf("write ends on its own, %0d errors in %0d cycles", write_errors, write_cycles));
 
         label = "read during a write";
         reads_before = read_requests;
@@ -963,6 +1047,21 @@ module hs_ctrl_tb;
         read_register(SEQUENCE, flags);
         check(!flags[ZQ_REFUSED], "an accepted start clears zq_refused");
         expect_codes(0, 37, 0, 40, 11, 1'b0);
+
+        // A firmware write to ZQ_CODES on the cycle a held result would be
+        // applied stands, and the calibration reports done.
+        label = "ZQ_CODES written as a held result is applied";
+        zq_match = 26;
+        control(1);
+        control(2);
+        write_after_single_read(ZQ_CODES, 16'h1B2C, 2000000);
+        read_register(STATUS, value);
+        check(!value[TRAIN_BUSY] && !value[TRAIN_FAIL], "training passes");
+        check(value[ZQ_DONE] && !value[ZQ_BUSY], "calibration done, no result held");
+        check(pu == 6'h2C && pd == 6'h1B, $sformatf("pu %0d pd %0d, expected 44 27", pu, pd));
+        repeat (4) @(negedge clk125);
+        check(pu == 6'h2C && pd == 6'h1B, "written codes kept");
+        expect_codes(0, 37, 0, 40, 11, 1'b0);
         write_register(VREF_SWEEP, 16'h3018);
 
         label = "dead DQ";
@@ -972,12 +1071,24 @@ module hs_ctrl_tb;
         expect_codes(0, 37, 0, 40, 11, 1'b0);
         dead_dq = 1'b0;
 
+        // The time-out strikes inside a burst. Done waits until the last
+        // requested burst has left the line, and the next read is its own.
         label = "training time-out";
+        stop_expected = 1'b1;
+        streams_cut   = 0;
         write_register(TIMEOUT, 16'd1);
         train(100000, value);
         check(value[TRAIN_FAIL] && value[TRAIN_TIMEOUT], "fail and time-out set");
+        check(cycle - request_cycle > dram_latency + 2 * dram_words,
+              $sformatf("done %0d cycles after the last request", cycle - request_cycle));
+        check(!rx_en && rx_clear, "rx_en low and rx_gear cleared at done");
+        stop_expected = 1'b0;
         expect_codes(0, 37, 0, 40, 11, 1'b0);
         write_register(TIMEOUT, 16'd4096);
+        reads_before = read_requests;
+        prbs_read(errors);
+        check(errors == 16'd0 && read_requests == reads_before + 1 && last_bursts == 1,
+              $sformatf("next read: %0d errors, %0d requests", errors, read_requests - reads_before));
 
         label = "PRBS write at 2 Gb/s";
         write_errors = 0;
@@ -1016,14 +1127,15 @@ module hs_ctrl_tb;
         check(ready_cycle - wake_start >= 70, $sformatf("ready %0d cycles after exit", ready_cycle - wake_start));
 
         // The window cut at code 0 passes codes 0 to 106, more than half a UI,
-        // so it is chosen over the crossing, a quarter UI below the upper edge
-        // of the trimmed overlap (109 - 45).
+        // so it is chosen over the crossing, half a UI below the crossing at
+        // (106 + 163) / 2. The trim widens the overlap to 109 without moving
+        // the crossing, so the code stays at 44, the eye's centre.
         label = "S2, one crossing at 1 Gb/s";
         singles_before = single_reads;
         joined_before  = joined_reads;
         train(2000000, value);
         check(!value[TRAIN_FAIL], "training passes");
-        expect_codes(1, 64, 0, 40, 11, 1'b0);
+        expect_codes(1, 44, 0, 40, 11, 1'b0);
         read_register(WINDOW + 5'd4, value);
         check(value[7:0] == 8'd110, $sformatf("window width %0d, expected 110", value[7:0]));
         check(first_reads == 1, "first permitted read flagged once");
@@ -1034,10 +1146,30 @@ module hs_ctrl_tb;
 
         label = "stray passing code in the 1 Gb/s crossing";
         stray_code = 135;
-        train(2000000, value);
-        check(!value[TRAIN_FAIL], "training passes");
-        expect_codes(1, 64, 0, 40, 11, 1'b0);
+        train_to(1, 44, 0, 40, 11, 1'b0);
         stray_code = -1;
+
+        // Swept at trim 8, where both slicers sit 12 codes early, the cut
+        // overlap ends at 118 and the crossing is at (118 + 175) / 2. The
+        // chosen trim 11 moves the two upper edges by -15 and -9, so the
+        // crossing moves by -12 and the code lands at the eye's centre again.
+        label = "cut window, the trim moving the crossing";
+        trim_move = 4;
+        write_register(VREF_CODES + 5'd4, 16'h0828);
+        train_to(1, 44, 0, 40, 11, 1'b0);
+        trim_move = 0;
+
+        // With no window at offset 1 no crossing follows the cut window, so
+        // the code is set a quarter UI below its upper edge (109 - 45).
+        label = "cut window, no crossing beyond it";
+        windows(1, 130, 0, 130, 130);
+        train_to(1, 64, 0, 40, 11, 1'b0);
+
+        // Windows a whole UI wide leave no failing code between them, and the
+        // crossing at (159 + 160) / 2 still sets the cut window's code.
+        label = "cut window, crossing with no failing code";
+        windows(1, 180, 180, 180, 180);
+        train_to(1, 69, 0, 40, 11, 1'b0);
 
         // A narrower window 0 is cut after 80 codes, under half a UI, so the
         // code is set half a UI above the crossing at (79 + 160) / 2. The

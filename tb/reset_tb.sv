@@ -62,6 +62,7 @@ module reset_tb;
     logic [15:0] rx_word;
     logic        rx_word_valid;
     logic        rd_req, wr_req, first_read;
+    logic [3:0]  rd_words;
     logic [7:0]  tx_d;
 
     hs_ctrl controller (
@@ -100,6 +101,7 @@ module reset_tb;
         .rx_word       (rx_word),
         .rx_word_valid (rx_word_valid),
         .rd_req        (rd_req),
+        .rd_words      (rd_words),
         .wr_req        (wr_req),
         .first_read    (first_read)
     );
@@ -195,6 +197,7 @@ module reset_tb;
         inspect(phase, "hs_ctrl.half_rate",     1, half_rate);
         inspect(phase, "hs_ctrl.tx_word",      16, tx_word);
         inspect(phase, "hs_ctrl.rd_req",        1, rd_req);
+        inspect(phase, "hs_ctrl.rd_words",      4, rd_words);
         inspect(phase, "hs_ctrl.wr_req",        1, wr_req);
         inspect(phase, "hs_ctrl.first_read",    1, first_read);
         inspect(phase, "rx_gear.word",         16, rx_word);

@@ -16,7 +16,7 @@ SCRIPT = ROOT / "rtl" / "synth.tcl"
 LOG = ROOT / "build" / "hs_ctrl" / "yosys.log"
 
 # Checks made by the testbench
-CASES = 185
+CASES = 225
 
 # Checks that fail on the RTL as it stands. hs_zq drops busy on the edge that
 # raises result_write, and hs_ctrl sets zq_pending an edge later, so STATUS
@@ -107,10 +107,8 @@ def test_bench_catches_the_centre_of_all_passing_codes(tmp_path):
     centre = "({1'b0, kept_first} + {1'b0, kept_last}) >> 1"
     design = planted(
         tmp_path, "hs_train.sv",
-        "                            delay        <= best_cut ? best_end - quarter_ui :\n"
-        "                                            best_start + ((best_width[7:0] - 8'd1) >> 1);\n"
-        "                            launch_delay <= best_cut ? best_end - quarter_ui :\n"
-        "                                            best_start + ((best_width[7:0] - 8'd1) >> 1);\n",
+        "                            delay        <= best_cut ? cut_code : best_start + ((best_width[7:0] - 8'd1) >> 1);\n"
+        "                            launch_delay <= best_cut ? cut_code : best_start + ((best_width[7:0] - 8'd1) >> 1);\n",
         f"                            delay        <= {centre};\n"
         f"                            launch_delay <= {centre};\n",
         "training centres on all passing codes of the row",
@@ -141,6 +139,23 @@ def test_bench_catches_a_window_at_ui_offset_three(tmp_path):
     assert any(line.startswith("S1") for line in failures(text))
 
 
+def test_bench_catches_the_trim_returning_a_cut_window_to_its_edge(tmp_path):
+    design = planted(tmp_path, "hs_train.sv", "else if (beyond_seen && reference_valid) settled_delay",
+                     "else if (1'b0) settled_delay", "the trim sets a cut window a quarter UI inside its edge")
+    lines = failures(run_bench(tmp_path, design))
+    assert any(line.startswith("S2, one crossing at 1 Gb/s: delay code 64, expected 44") for line in lines)
+    assert not any(line.startswith("cut window, no crossing beyond it") for line in lines)
+
+
+def test_bench_catches_a_crossing_left_where_the_sweep_saw_it(tmp_path):
+    design = planted(tmp_path, "hs_train.sv",
+                     "$signed({2'b0, trim_high, 1'b0}) +\n                         $signed({2'b0, trim_difference}) - "
+                     "$signed({2'b0, reference_sum})", "$signed(11'd0)", "the trim's shift is left out of the crossing")
+    lines = failures(run_bench(tmp_path, design))
+    assert any(line.startswith("cut window, the trim moving the crossing: delay code 56") for line in lines)
+    assert not any(line.startswith("S2") for line in lines)
+
+
 def test_bench_catches_a_stray_code_taken_as_a_window(tmp_path):
     design = planted(tmp_path, "hs_train.sv", "wide         = closed_width >= least_width;",
                      "wide         = 1'b1;", "runs of any width are windows")
@@ -150,8 +165,9 @@ def test_bench_catches_a_stray_code_taken_as_a_window(tmp_path):
 
 def test_bench_catches_busy_falling_before_the_count(tmp_path):
     design = planted(tmp_path, "hs_train.sv",
-                     "assign read_busy      = step == STEP_READ || step == STEP_READ_END;",
-                     "assign read_busy      = step == STEP_READ;", "read busy falls before the errors are counted")
+                     "assign read_busy      = step == STEP_READ || step == STEP_READ_END || step == STEP_READ_STOP;",
+                     "assign read_busy      = step == STEP_READ || step == STEP_READ_STOP;",
+                     "read busy falls before the errors are counted")
     text = run_bench(tmp_path, design)
     assert any(line.startswith("read errors when busy falls: 0 errors") for line in failures(text))
 
@@ -184,8 +200,8 @@ def test_bench_catches_a_read_before_the_wake_up_waits(tmp_path):
 
 
 def test_bench_catches_an_unknown_output(tmp_path):
-    design = planted(tmp_path, "hs_ctrl.sv", "            tx_en       <= 1'b0;\n            wr_req      <= 1'b0;\n",
-                     "            wr_req      <= 1'b0;\n", "tx_en left out of reset")
+    design = planted(tmp_path, "hs_ctrl.sv", "            tx_en        <= 1'b0;\n            wr_req       <= 1'b0;\n",
+                     "            wr_req       <= 1'b0;\n", "tx_en left out of reset")
     text = run_bench(tmp_path, design)
     assert any(line.startswith("monitors") and "unknown" in line for line in failures(text))
 

@@ -18,6 +18,7 @@ import bathtub_plot  # noqa: E402
 import logic  # noqa: E402
 import measure  # noqa: E402
 import params  # noqa: E402
+import placement  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "hs_link"
 
@@ -537,3 +538,251 @@ def test_refusal_case_fails_on_a_missing_figure(monkeypatch):
     monkeypatch.setattr(logic, "refusal_runs", lambda path: {"zq_during_read_answered": 1})
     with pytest.raises(KeyError):
         logic.refusal_case("set", "zq_during_read")
+
+
+# ------------------------------------------------------------------------------
+# Stopped trainings, burst lengths and training length
+# ------------------------------------------------------------------------------
+
+def stops_run(**changes):
+    run = {"train_fail": 0, "burst_words": 4}
+    for strike in logic.STRIKES:
+        name = f"stop_{strike}"
+        run.update({f"{name}_found": 1, f"{name}_strikes_alike": 1, f"{name}_flagged": 1, f"{name}_quiet": 1,
+                    f"{name}_late_requests": 0, f"{name}_line_gap_ns": 20.0, f"{name}_read_done": 1,
+                    f"{name}_read_requests": 1, f"{name}_read_words": 4, f"{name}_read_errors": 0,
+                    f"{name}_read_counted": 0, f"{name}_write_done": 1, f"{name}_write_gap_ns": 60.0,
+                    f"{name}_sleep_outputs": 0, f"{name}_idle_cycle": 1})
+    run.update(changes)
+    return run
+
+
+@pytest.fixture
+def fake_model(monkeypatch):
+    def use(run):
+        calls = []
+
+        def model(*arguments):
+            calls.append(arguments)
+            return run(*arguments) if callable(run) else run
+        monkeypatch.setattr(logic, "model", model)
+        return calls
+    return use
+
+
+def test_training_stop_case_passes_a_clean_run(fake_model):
+    calls = fake_model(stops_run())
+    assert logic.training_stop_case("set", 1) == []
+    assert calls == [("stops", "set", "--rate", 1)]
+
+
+@pytest.mark.parametrize("changes, text", [
+    ({"stop_words_found": 0}, "no TIMEOUT up to 96 struck at words"),
+    ({"stop_last_line_gap_ns": -34.0}, "last: done 34.0 ns before the last burst left the line"),
+    ({"stop_preamble_late_requests": 1}, "preamble: 1 read requests after the time-out"),
+    ({"stop_request_read_words": 8}, "request: next read made 1 requests and took 8 of 4 words"),
+    ({"stop_request_read_requests": 0}, "request: next read made 0 requests and took 4 of 4 words"),
+    ({"stop_words_read_counted": 36}, "words: next read reported 0 errors with 36 bit errors"),
+    ({"stop_last_write_gap_ns": -34.0}, "last: write drivers on 34.0 ns before the DRAM released the line"),
+    ({"stop_preamble_sleep_outputs": 2}, "preamble: 2 cycles of rd_req or rx_en in sleep"),
+    ({"stop_words_quiet": 0}, "words: burst engine still reading at done"),
+])
+def test_training_stop_case_names_each_miss(fake_model, changes, text):
+    fake_model(stops_run(**changes))
+    assert logic.training_stop_case("set", 2) == [text]
+
+
+def test_training_stop_case_fails_on_a_missing_figure(fake_model):
+    run = stops_run()
+    del run["stop_last_write_gap_ns"]
+    fake_model(run)
+    with pytest.raises(KeyError):
+        logic.training_stop_case("set", 2)
+
+
+def lengths_run(**changes):
+    run = {}
+    for first, second in ((4, 2), (4, 1), (2, 8)):
+        name = f"length_read_{first}_{second}"
+        run.update({f"{name}_done": 1, f"{name}_words": first, f"{name}_requested": first, f"{name}_timeout": 0,
+                    f"{name}_errors": 0, f"{name}_counted": 0, f"{name}_next_words": second,
+                    f"{name}_next_requested": second, f"{name}_next_errors": 0, f"{name}_next_timeout": 0})
+    for first, second in ((4, 1), (2, 8)):
+        name = f"length_write_{first}_{second}"
+        run.update({f"{name}_done": 1, f"{name}_words": first, f"{name}_next_done": 1, f"{name}_next_words": second})
+    run.update(changes)
+    return run
+
+
+def test_burst_written_case_passes_a_clean_run(fake_model):
+    fake_model(lengths_run())
+    assert logic.burst_written_case("set", 2) == []
+
+
+# A length followed live from the register gives the new length to the
+# running sequence, in either direction
+@pytest.mark.parametrize("changes, text", [
+    ({"length_read_4_1_words": 1}, "read of 4 with BURST written to 1: 1 words, 4 requested"),
+    ({"length_read_2_8_words": 8}, "read of 2 with BURST written to 8: 8 words, 2 requested"),
+    ({"length_read_4_2_errors": 128}, "read of 4 with BURST written to 2: 128 errors reported, 0 counted"),
+    ({"length_read_4_2_next_words": 4}, "read after BURST 2: 4 words"),
+    ({"length_write_4_1_words": 1}, "write of 4 with BURST written to 1: 1 words"),
+    ({"length_write_2_8_next_words": 2}, "write after BURST 8: 2 words"),
+])
+def test_burst_written_case_names_each_miss(fake_model, changes, text):
+    fake_model(lengths_run(**changes))
+    assert logic.burst_written_case("set", 1) == [text]
+
+
+def train_run(burst, **changes):
+    run = {"train_fail": 0, "train_timeout": 0, "training_cycles": 600000, "read_done": 1, "read_errors": 0,
+           "read_bits": 16 * burst}
+    run.update(changes)
+    return run
+
+
+def test_training_length_case_runs_both_lengths(fake_model):
+    calls = fake_model(lambda *arguments: train_run(arguments[-1]))
+    assert logic.training_length_case("set", 1) == []
+    assert calls == [("train", "set", "--rate", 1, "--burst", 1), ("train", "set", "--rate", 1, "--burst", 15)]
+
+
+@pytest.mark.parametrize("burst, changes, text", [
+    (15, {"train_fail": 1, "train_timeout": 1, "training_cycles": 1048581},
+     "training at BURST 15 failed (time-out 1) after 1048581 cycles"),
+    (1, {"read_bits": 64}, "read of 1 words after training: 64 bits, 0 errors"),
+    (15, {"read_errors": 3}, "read of 15 words after training: 240 bits, 3 errors"),
+])
+def test_training_length_case_names_each_miss(fake_model, burst, changes, text):
+    fake_model(lambda *arguments: train_run(arguments[-1], **(changes if arguments[-1] == burst else {})))
+    misses = logic.training_length_case("set", 2)
+    assert text in misses
+
+
+@pytest.mark.parametrize("short, long", [(339166, 1048581), (1048581, 339166)])
+def test_training_length_case_needs_equal_cycles(fake_model, short, long):
+    fake_model(lambda *arguments: train_run(arguments[-1], training_cycles=short if arguments[-1] == 1 else long))
+    assert logic.training_length_case("set", 2) == [
+        f"training took {short} cycles at BURST 1 and {long} at BURST 15"]
+
+
+@pytest.mark.parametrize("changes, misses", [
+    ({}, 0),
+    ({"abort_requests": 1}, 1),
+    ({"abort_line_gap_ns": -12.0}, 1),
+    ({"abort_requests": 2, "abort_line_gap_ns": -1.0}, 2),
+])
+def test_abort_release_case(monkeypatch, changes, misses):
+    run = {"abort_requests": 0, "abort_line_gap_ns": 28.4, **changes}
+    monkeypatch.setattr(logic, "abort_runs", lambda path, rate: run)
+    assert len(logic.abort_release_case("set", 2)) == misses
+
+
+# ------------------------------------------------------------------------------
+# Workers
+# ------------------------------------------------------------------------------
+
+def test_workers_follow_the_environment(monkeypatch):
+    monkeypatch.setenv("LOGIC_WORKERS", "2")
+    assert logic.workers_default() == 2
+    monkeypatch.delenv("LOGIC_WORKERS")
+    assert logic.workers_default() == len(__import__("os").sched_getaffinity(0))
+
+
+@pytest.mark.parametrize("text", ["0", "two", "-1", "1.5"])
+def test_workers_refuse_a_garbled_count(monkeypatch, text):
+    monkeypatch.setenv("LOGIC_WORKERS", text)
+    with pytest.raises(logic.BenchError):
+        logic.workers_default()
+
+
+def test_shared_run_is_made_once_for_concurrent_callers():
+    import concurrent.futures
+    import threading
+    import time
+    calls = []
+    lock = threading.Lock()
+
+    @logic.shared
+    def slow(key):
+        with lock:
+            calls.append(key)
+        time.sleep(0.05)
+        return key * 2
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        results = list(pool.map(slow, [3, 3, 5, 3, 5]))
+    assert results == [6, 6, 10, 6, 10]
+    assert sorted(calls) == [3, 5]
+
+
+# ------------------------------------------------------------------------------
+# Trained point placement
+# ------------------------------------------------------------------------------
+
+# At 1 Gb/s with 700 ps of strobe lag the known set's delay range holds no
+# complete window: the one at code 0 closes at 123 and the next is cut at 255.
+def test_cut_window_trains_to_its_eye_centre_on_the_known_set(tmp_path):
+    path = tmp_path / "placement.txt"
+    result = run("train", known_set(tmp_path / "set.txt"), "--rate", 1, "--strobe-lag", 700, "--placement", path)
+    assert result.returncode == 0, result.stderr
+    figures = logic.figures(result.stdout)
+    assert figures["train_fail"] == 0 and figures["read_errors"] == 0
+    assert figures["first_bit_phase_ui"] == pytest.approx(0.5, abs=0.03)
+    point = placement.read(path)
+    assert point.early_ui == pytest.approx(0.49, abs=0.02)
+    assert point.late_ui == pytest.approx(0.49, abs=0.02)
+    assert point.centre_inside
+
+
+def test_failed_training_writes_no_placement(tmp_path):
+    path = tmp_path / "placement.txt"
+    result = run("train", known_set(tmp_path / "set.txt"), "--dead-dq", "--placement", path)
+    assert result.returncode == 0, result.stderr
+    assert logic.figures(result.stdout)["train_fail"] == 1
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("early, late, inside, misses", [
+    (0.30, 0.30, True, []),
+    (0.24, 0.30, True, ["early margin 0.240 UI"]),
+    (0.30, 0.24, True, ["late margin 0.240 UI"]),
+    (0.47, 0.25, True, ["+0.110 UI from the eye's centre"]),
+    (0.25, 0.47, True, ["-0.110 UI from the eye's centre"]),
+    (0.47, 0.25, False, []),
+    (0.20, 0.50, False, ["early margin 0.200 UI"]),
+])
+def test_placement_checks(early, late, inside, misses):
+    assert logic.placement_checks(placement.Placement(early, late, inside)) == misses
+
+
+def test_placement_checks_fail_without_a_placement():
+    assert logic.placement_checks("no window at shift 2") == ["no placement: no window at shift 2"]
+
+
+def trained_run(**changes):
+    run = {"train_fail": 0, "read_done": 1, "read_errors": 0, "first_bit_sampled": 1, "first_bit_phase_ui": 0.48}
+    run.update(changes)
+    return run
+
+
+@pytest.mark.parametrize("run, point, misses, found", [
+    (trained_run(), placement.Placement(0.4, 0.3, True), [],
+     {"phase_ui": 0.48, "early_ui": 0.4, "late_ui": 0.3}),
+    (trained_run(read_errors=3), placement.Placement(0.4, 0.3, True), ["3 errors in a read at the trained codes"],
+     {"phase_ui": 0.48, "early_ui": 0.4, "late_ui": 0.3}),
+    (trained_run(), "no window at shift 1", ["no placement: no window at shift 1"], {"phase_ui": 0.48}),
+    (trained_run(train_fail=1), "no such file", ["training failed"], {}),
+])
+def test_placement_case_reports_its_figures(monkeypatch, run, point, misses, found):
+    monkeypatch.setattr(logic, "placed", lambda path, rate, lag: (run, point))
+    assert logic.placement_case("set", 1, 0) == (misses, found)
+
+
+def test_placement_case_alone_prints_its_figures():
+    alone = run_logic("--case", "trained point at 1 Gb/s at ff, no strobe lag")
+    assert alone.returncode == 0, alone.stdout + alone.stderr
+    found = logic.figures(alone.stdout)
+    assert found["place_ff_1g_lag0_misses"] == 0 and found["cases"] == 1
+    assert 0.4 < found["place_ff_1g_lag0_phase_ui"] < 0.6
+    assert min(found["place_ff_1g_lag0_early_ui"], found["place_ff_1g_lag0_late_ui"]) >= 0.25

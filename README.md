@@ -37,19 +37,22 @@ full list of what is not met yet is `signoff/pending`.
 | Write DQS high time at the DRAM's reference, mean (min to max) | 497 (480 to 512) ps | 517 (488 to 536) ps | 489 (448 to 526) ps | 500 +- 25 ps (own row) | lane |
 | Write energy, with one eighth of DQS | 6.41 pJ/bit | 5.66 pJ/bit | 7.06 pJ/bit | 20 pJ/bit at tt | lane |
 | Die rail ripple during the read, eight lanes replayed | 34.0 mV | 33.7 mV | 34.0 mV | | lane |
-| Lane CPU time per compared bit (254 bits), inside the whole sign-off of d288968 | 5.46 s | 4.74 s | 6.28 s | half of 15.9, 12.3, 15.7 s (aim) | lane |
+| Lane CPU time per compared bit (254 bits), inside the whole sign-off of 5203e59 (six cores) | 5.46 s | 4.61 s | 6.31 s | half of 15.9, 12.3, 15.7 s (aim) | lane |
 | The same in the clean-clone CI run of commit 1426417, on the machine of that day | 15.9 s | 12.3 s | 15.7 s | | lane at 1426417 |
-| Model's block runs, CPU s of ngspice a corner, inside the whole sign-off of d288968 | 349 | 329 | 351 | 300 (aim) | model |
+| Model's block runs, CPU s of ngspice a corner, inside the whole sign-off of 5203e59 (six cores) | 372 | 345 | 377 | 300 (aim) | model |
 | PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g (make lane-1g) |
 | Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 466 mV, 0.96 UI, 0.21 / 0 %, 998 ps, 11.4 pJ/bit | | | | lane_1g (make lane-1g) |
 | ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
 | Driver pull-up / pull-down / termination at 0.5 VDDQ after ZQ, DQ and DQS | 40.07 / 40.84 / 40.07 ohm | 40.73 / 40.76 / 40.73 ohm | 40.85 / 41.37 / 40.85 ohm | 36 to 44 ohm | pad |
 | Worst return loss up to 1 GHz at the DQ pad, receive mode, 40 ohm | 21.26 dB | 20.86 dB | 21.19 dB | 14 dB | pad |
 | Errors after idle exit, 2 Gb/s / 1 Gb/s, no retraining (bits at each rate), model | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 (10^6) | model |
-| Trained 2 Gb/s codes: delay, UI offset, Vref, DQS trim, model, schematic slicer pair | 78, 2, 35, 8 | 33, 2, 35, 8 | 46, 1, 35, 6 | | model (make model-cases) |
+| Trained 2 Gb/s codes on the committed parameter sets: delay, UI offset, Vref, DQS trim, model | 78, 2, 35, 8 | 33, 2, 35, 8 | 137, 2, 34, 7 | | model (`hs_link train`) |
 | Read bathtub width at an estimated BER of 1e-12, model | 0.700 UI | 0.691 UI | 0.697 UI | | bathtub (make bathtub at tt, hs_link bathtub at ss and ff) |
 | One-word write on transistors, strobe edges outside the DQ window, word errors, first and last DQS pulse, 2 Gb/s; 1 Gb/s | 0, 0, 416 and 505 ps; 0, 0, 958 and 1,005 ps | | | | lane_write_one (first pulse in `signoff/pending`) |
-| Logic bench cases passed, model sets of tt, ss and ff, write framing in Icarus | 39 of 39 | | | 8 cases, 0 failures | logic |
+| Logic bench cases passed, model sets of tt, ss and ff, write framing in Icarus | 80 of 80 | | | 8 cases, 0 failures | logic |
+| Trained sample point, worst early and late margin of the 18 placement cases (both rates, three sets, three lags), worst distance from the eye's centre, model | 0.359 / 0.419 UI, 0.033 UI | | | 0.25 UI each side, 0.1 UI | logic |
+| Routed logic (hs_ctrl, rx_gear, tx_gear), stock flow: setup / hold slack at the slow and fast Liberty, 5 % derate | 0.088 / 0.154 ns slow, 0.318 / 0.103 ns fast | | | 0 ns | flow (`python3 flow/run.py`) |
+| Routed logic: router violations, cells, core area | 0, 10,454, 274,925 um2 | | | 0 violations | flow |
 | Training at ss with a window at UI offset three; at 1 Gb/s and ff, misses | 0; 0 | | | 0 (own rows) | logic |
 | Unknown output bits after reset, Icarus | 0 of 628 | | | 0 | reset |
 | Write DQS high time, clean 1 GHz clock, no package, segment codes 0, no strobe gate | 507.7 ps | 496.7 ps | 508.6 ps | | wduty, earlier channel (a636873) |
@@ -66,7 +69,8 @@ full list of what is not met yet is `signoff/pending`.
 | Strobe skew change from 0 to 20 fF more on both clocks | 1.6 ps | 2.1 ps | 1.1 ps | | strobe (make strobe) |
 | Slicer offset, mean +- 3 sigma over 20 samples, extracted pair | -18.3 to 12.2 mV | -18.6 to 11.3 mV | -19.1 to 14.5 mV | 30 mV | slicer |
 | Slicer offset with no mismatch, worse slicer, extracted pair | -1.05 mV | -2.08 mV | -0.46 mV | 5 mV | slicer (signoff/slicer.toml) |
-| Slicer resolve time of a 10 mV step, extracted pair | 326 ps | 491 ps | 231 ps | | slicer (signoff/slicer.toml) |
+| Slicer's slowest 10 mV decision, high phase cut to 470 ps, capture stage's load, extracted pair | 355 ps | 528 ps | 253 ps | 470 ps (own rule, `signoff/pending`) | slicer |
+| Slicer's fastest clock-to-q at full swing, capture stage's load, extracted pair | 209 ps | 297 ps | 151 ps | | slicer |
 | Slicer pair layout: DRC errors, LVS, area | 0, match, 698.3 um2 | | | 0, match | signoff/slicer.toml |
 | Vref settling after enable, vref / vref_dqs | 339 / 59 ns | 473 / 69 ns | 245 / 39 ns | | vref; ss and ff on the earlier DQS taps (a636873) |
 | ZQ comparator offset after swapping, 20 samples | 0.004 mV (-0.12 to 0.10) | | | | zq_comp |
@@ -74,7 +78,7 @@ full list of what is not met yet is `signoff/pending`.
 
 The lane figures come from three runs of the lane bench on this tree with the slicer pair extracted
 (`signoff sim signoff/lane.toml lane`, the three corners side by side), and its CPU figures from the whole
-sign-off of the clean-clone CI run of d288968 described below, with every other bench beside it; that run
+sign-off of the clean-clone CI run of 5203e59 described below, with every other bench beside it; that run
 gave the same lane figures. Each corner writes the 127-bit pattern in two
 whole four-word writes and reads it in two whole four-word bursts, each in its own deck. A write deck is one
 write of hs_ctrl with tx_gear from one Verilated run: tx_gear's eight output flops and the flops of tx_en,
@@ -94,15 +98,22 @@ ladder was 50 to 77 ohm below 1 GHz. On this channel the read low level is 0.507
 the DQS reference taps moved down to 0.707 to 0.807 VDDQ, and the write strobe's high time at the DRAM's
 reference, which the earlier channel's level had held up, is set by the strobe gate's weak second stage.
 
-A whole `.ci/run` of commit d288968 on a clean clone with an empty HOME, on one 8-core machine, took 1,988 s
-of wall time and 13,202 s of CPU: build 21 s (budget 1 minute), unit tests 93 s wall and 496 s CPU (budget
-3 minutes), `signoff run signoff/lane.toml` 1,771 s and 12,371 s CPU (budget 30 minutes; the rows 1,435 s,
-the three faults 336 s) and `signoff run signoff/slicer.toml` 99 s and 306 s CPU (budget 5 minutes). That is
-inside the 45-minute bound and 3 minutes over the 30-minute aim. Inside that run the lane cost 5.46, 4.74 and
-6.28 CPU seconds a compared bit at tt, ss and ff, against 6.21, 5.79 and 6.82 s in the run of commit b372b2c
-on the schematic pair, and the model's block runs 349, 329 and 351 CPU s a corner, over their 300 s aim; the
-slicer's offset search alone takes 115 s of that at tt. No lane deck was run again with node shunts, and the
-lane figures match the `signoff sim` runs above exactly.
+A whole `.ci/run` of commit 5203e59 on a clean clone with an empty HOME ran held to six cores of an 8-core
+machine (`taskset -c 2-7`), while a second clean-clone run held to the other two cores ran beside it. It
+passed in 3,656 s of wall time and 17,952 s of CPU: build 23 s (budget 1 minute), unit tests 208 s wall and
+928 s CPU (budget 3 minutes, over it), `signoff run signoff/lane.toml` 3,263 s and 16,518 s CPU (budget 30
+minutes, over it; the rows 3,120 s, the three faults 142 s) and `signoff run signoff/slicer.toml` 158 s and
+474 s CPU (budget 5 minutes). Both configurations ended SIGNOFF PASS, the lane's with 32 of 32 rows and 3 of
+3 faults. That is over the 45-minute bound on those six cores. The flow bench runs three times, once for
+each corner, because the core area row holds at every corner (1,152, 1,143 and 1,121 s wall, 1,086, 1,088
+and 1,073 CPU s), and its runs were the last to start, so they end the rows' stage. The unit tests' stage
+doubled with the hs_ctrl testbench's planted bugs, each a full 225-check run of the bench. Both are listed
+in `signoff/pending` (flow_time, hs_ctrl_planted_bugs). Held to two cores (`taskset -c 0,1`), the same
+commit's clean-clone run took 457 s for the unit tests and had not finished the lane configuration after 100
+minutes; at about 18,000 CPU s in all, it cannot fit the 120 minutes that two cores give (14,400 CPU s). Inside that run the lane cost 5.46, 4.61 and 6.31
+CPU seconds a compared bit at tt, ss and ff, and the model's block runs 372, 345 and 377 CPU s a corner, over
+their 300 s aim (the slicer's offset search alone takes 117 to 129 s). No lane deck was run again with node
+shunts, and the lane figures match the `signoff sim` runs above exactly.
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
@@ -153,6 +164,11 @@ each bit's margin (`make bathtub`, estimates with 2 mV rms noise and 5 ps rms ji
 
 ![Read bathtub at tt](doc/img/bathtub_tt.png)
 
+The logic (hs_ctrl, rx_gear and tx_gear) routed by the stock OpenROAD flow, 567.6 um square (`make flow`,
+then `make flow-png`):
+
+![Routed logic](doc/img/logic_layout.png)
+
 The channel's insertion loss and |Z0| (6.02 dB at 1 GHz, `make channel`):
 
 ![Channel loss](doc/img/channel_loss.png)
@@ -172,7 +188,7 @@ Other targets: `make signoff` (the whole sign-off), `make tables`, `make channel
 `make zq-comparator-mc20`, `make zq-sweep`, `make pad-bench`, `make tx-bench`, `make rx-gear-tb`,
 `make rx-gear-sta`, `make hs-ctrl-tb`, `make hs-ctrl-gate-tb`, `make hs-ctrl-sta`, `make model`,
 `make logic`, `make model-cases`, `make pass-map`, `make bathtub`, `make reset`, `make delay-table-check`,
-`make model-runs-check`, `make lane-1g`, `make lane-write-one`, `make crossed-corners` (with `-k -j2`) and
+`make model-runs-check`, `make flow`, `make flow-png`, `make lane-1g`, `make lane-write-one`, `make crossed-corners` (with `-k -j2`) and
 `make eye-plot`.
 
 The project needs these tools on the path: ngspice 45 with the kit's OSDI models, Yosys with read_slang,
@@ -190,6 +206,7 @@ is not met or not built stands in `signoff/pending` with its reason.
 | `model/` | The C++ link model around the Verilated hs_ctrl and rx_gear, and the write trace of hs_ctrl with tx_gear |
 | `tb/` | Icarus testbenches of rx_gear, hs_ctrl and the write framing, and the reset test |
 | `sta/` | OpenSTA script and constraints of the logic |
+| `flow/` | The stock OpenROAD flow's settings, constraints and run script for hs_ctrl with rx_gear and tx_gear |
 | `benches/` | ngspice decks and bench scripts, the channel (and its fit), package and DRAM models |
 | `tables/` | gm/ID and inverter delay tables, generated by `make tables` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
