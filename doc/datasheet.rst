@@ -1345,7 +1345,8 @@ bit leaves in order.
 
 hs_ctrl, rx_gear and tx_gear go through the stock OpenROAD flow for ihp-sg13g2 under one top
 (``rtl/hs_logic.sv``), from ``flow/config.mk``, ``flow/hs_logic.sdc`` and the script ``flow/run.py``
-(``make flow``, bench flow). The script runs the flow to its final layout with one core, then times the
+(``make flow``, bench flow). The script runs the flow to its final layout with one core (two threads cut
+the wall time by an eighth and doubled the CPU), then times the
 routed design with its parasitics at the slow and the fast Liberty, one corner at a time, with a 5 %
 derate (0.95 early, 1.05 late), and reads the detailed router's violations. The flow's own LVS is not
 called, because it fails as installed. The clocks are listed below.
@@ -1410,8 +1411,15 @@ hand-off's hold at slow, and sets both divider flops at double drive. The result
 
 The worst setup path at slow is rx_gear's divider of clkb into its closing flop (0.088 ns), with q_rise into
 its capture flop next (0.113 ns); the worst hold at fast is within the word window's shift register of
-word_clk (0.103 ns), and q_rise's hold into its capture flop at fast is 0.155 ns. signoff asks the flow bench at each of its three corners, because
-the area row holds at every corner, so a sign-off runs the flow three times.
+word_clk (0.103 ns), and q_rise's hold into its capture flop at fast is 0.155 ns.
+
+signoff starts the flow bench at each of its three corners, because the area row holds at every corner,
+and no transistor corner bears on the flow. The first start runs the flow in ``build/flow/run``; the others
+wait on its lock and print the figures it left in ``build/flow/run.record`` with ``reused = 1``. The record
+is keyed by a digest of every file in ``flow/`` and ``rtl/``, so a change there runs the flow again, and a
+failed run fails every start without being run again. ``.ci/run`` starts the flow in the background after
+the build, beside the unit tests and the lane's decks, so that it does not start last in the lane's
+sign-off, where the rows' order puts it; CI fails if that run fails.
 
 .. image:: img/logic_layout.png
    :width: 40%

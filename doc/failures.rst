@@ -869,8 +869,18 @@ Each failure met while the slice was built is kept here with its cause and its f
 
 15.14 Flow runs of three corners in one folder
   signoff starts the flow bench at each corner that a row asks for, side by side; in one work folder two of
-  three runs failed on files the third deleted. Each corner's run has a folder of its own.
+  three runs failed on files the third deleted. Each corner's run first had a folder of its own, which ran
+  the same flow three times a sign-off (about 1,100 CPU s each) and, its rows being last, ended the lane's
+  stage. Now one folder and a lock: the first start runs the flow, the others print its record, keyed by a
+  digest of flow/ and rtl/ (section 15.16).
 
 15.15 Logic top behind the controller's ports
   hs_ctrl gained rd_words while its top was written, and the top connects its blocks by name, so the
   flow's elaboration failed on the missing port. The top now carries rd_words to the DRAM side.
+
+15.16 Flow at the end of the lane's sign-off
+  In the clean-clone run of the earlier tree the three flow runs were the last jobs to start (the rows'
+  order puts the flow rows last) and ran 1,121 to 1,152 s after the rest, so they set the lane stage's
+  end. .ci/run now starts the one flow run in the background after the build, on one core, and the flow
+  bench waits on its lock. Two threads for the flow were tried first: 1,103 s wall and 2,021 CPU s against
+  about 1,094 CPU s on one core, so the flow keeps one core.

@@ -4,6 +4,8 @@
 # ==============================================================================
 
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -18,9 +20,11 @@ ROOT     = Path(__file__).resolve().parents[1]
 CONFIG   = ROOT / "flow" / "config.mk"
 SDC      = ROOT / "flow" / "hs_logic.sdc"
 SLACK    = ROOT / "flow" / "slack.tcl"
-# signoff starts the bench once for each corner, side by side, so each run
-# keeps a folder of its own
-WORK     = ROOT / "build" / "flow" / os.environ.get("SIGNOFF_CORNER", "local")
+# signoff starts the bench once for each transistor corner, none of which
+# bears on the flow: the first start runs it in one folder and the others,
+# held on the lock meanwhile, print its figures from build/flow/run.record
+WORK     = ROOT / "build" / "flow" / "run"
+LOCK     = ROOT / "build" / "flow" / "run.lock"
 DESIGN   = Path("ihp-sg13g2") / "hs_logic" / "base"
 RESULTS  = WORK / "results" / DESIGN
 REPORTS  = WORK / "reports" / DESIGN
@@ -157,6 +161,81 @@ def route_violations():
 
 
 # ------------------------------------------------------------------------------
+# One run for the three starts
+# ------------------------------------------------------------------------------
+
+def inputs_digest():
+    """Digest of everything the flow reads from the project."""
+    paths = sorted((ROOT / "flow").glob("*")) + sorted((ROOT / "rtl").glob("*.sv"))
+    digest = hashlib.sha256()
+    digest.update(os.environ.get("FLOW_HOME", "").encode())
+    for path in paths:
+        if path.is_file():
+            digest.update(path.relative_to(ROOT).as_posix().encode() + b"\0")
+            digest.update(path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def read_record(path, digest):
+    """Printed lines and exit status of the run with these inputs, or None."""
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or lines[0] != f"digest = {digest}":
+        return None
+    match = re.fullmatch(r"status = ([01])", lines[1])
+    if not match:
+        raise FlowError(f"{path}: unparsed status line: {lines[1]}")
+    return int(match.group(1)), lines[2:]
+
+
+def printed_lines(figures):
+    lines = []
+    for name, value in figures.items():
+        if name in ("route_violations", "cell_count"):
+            lines.append(f"{name} = {int(value)}")
+        elif name.endswith("_ns"):
+            lines.append(f"{name} = {value:.4f}")
+        else:
+            lines.append(f"{name} = {value:.1f}")
+    return lines
+
+
+def flow_figures(options):
+    """Run the flow and time it; the printed lines, or FlowError."""
+    start = time.monotonic()
+    if not options.skip_flow:
+        run_flow(options.cores)
+    figures = worst_of({corner: time_corner(corner) for corner in CORNERS})
+    figures["route_violations"] = route_violations()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["wall_s"] = time.monotonic() - start
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
+    return printed_lines(figures)
+
+
+def shared_run(options):
+    """The first start runs the flow; a start with the same inputs after it
+    (the other corners of one sign-off) prints that run's lines and status,
+    so a failed run fails every start and is not run again."""
+    LOCK.parent.mkdir(parents=True, exist_ok=True)
+    record = WORK.parent / "run.record"
+    digest = inputs_digest()
+    with open(LOCK, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        previous = read_record(record, digest)
+        if previous is not None:
+            status, lines = previous
+            return status, lines + ["reused = 1"]
+        try:
+            status, lines = 0, flow_figures(options)
+        except FlowError as error:
+            status, lines = 1, [f"error = {error}"]
+        record.write_text("\n".join([f"digest = {digest}", f"status = {status}"] + lines) + "\n")
+        return status, lines + ["reused = 0"]
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -164,7 +243,7 @@ def main():
     parser = argparse.ArgumentParser(description="Slice logic through the stock OpenROAD flow")
     parser.add_argument("--cores", type=int, help="override the config's NUM_CORES")
     parser.add_argument("--skip-flow", action="store_true", help="read the figures of the last run")
-    parser.add_argument("--work", type=Path, help="work folder in place of build/flow/local")
+    parser.add_argument("--work", type=Path, help="work folder in place of build/flow/run")
     options = parser.parse_args()
 
     global WORK, RESULTS, REPORTS
@@ -173,28 +252,20 @@ def main():
         RESULTS = WORK / "results" / DESIGN
         REPORTS = WORK / "reports" / DESIGN
 
-    start = time.monotonic()
     try:
-        if not options.skip_flow:
-            run_flow(options.cores)
-        figures = worst_of({corner: time_corner(corner) for corner in CORNERS})
-        figures["route_violations"] = route_violations()
-    except FlowError as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 1
-
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["wall_s"] = time.monotonic() - start
-    figures["cpu_s"] = children.ru_utime + children.ru_stime
-
-    for name, value in figures.items():
-        if name in ("route_violations", "cell_count"):
-            print(f"{name} = {int(value)}")
-        elif name.endswith("_ns"):
-            print(f"{name} = {value:.4f}")
+        if options.skip_flow or options.work:
+            status, lines = 0, flow_figures(options)
         else:
-            print(f"{name} = {value:.1f}")
-    return 0
+            status, lines = shared_run(options)
+    except FlowError as error:
+        status, lines = 1, [f"error = {error}"]
+
+    for line in lines:
+        if line.startswith("error = "):
+            print(f"flow: {line[len('error = '):]}", file=sys.stderr)
+        else:
+            print(line)
+    return status
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 
-FLOW_GDS  := build/flow/local/results/ihp-sg13g2/hs_logic/base/6_final.gds
+FLOW_GDS  := build/flow/run/results/ihp-sg13g2/hs_logic/base/6_final.gds
 FLOW_PLOT := doc/img/logic_layout.png
 
 .PHONY: flow flow-png

@@ -160,3 +160,73 @@ def test_script_fails_without_a_routed_layout(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["run.py", "--skip-flow"])
     assert flow.main() == 1
     assert "missing" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# One run for the three starts
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def shared(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "WORK", tmp_path / "run")
+    monkeypatch.setattr(flow, "LOCK", tmp_path / "run.lock")
+    monkeypatch.setattr(flow, "inputs_digest", lambda: "d1")
+    runs = []
+
+    def figures(options):
+        runs.append(options)
+        if getattr(options, "fail", False):
+            raise flow.FlowError("flow failed (exit 2)")
+        return ["setup_slack_ns = 0.0882", "route_violations = 0"]
+
+    monkeypatch.setattr(flow, "flow_figures", figures)
+    return tmp_path, runs
+
+
+class Options:
+    fail = False
+
+
+def test_second_start_prints_first_run(shared):
+    tmp_path, runs = shared
+    assert flow.shared_run(Options()) == (0, ["setup_slack_ns = 0.0882", "route_violations = 0", "reused = 0"])
+    assert flow.shared_run(Options()) == (0, ["setup_slack_ns = 0.0882", "route_violations = 0", "reused = 1"])
+    assert len(runs) == 1
+
+
+def test_failed_run_fails_every_start_and_is_not_run_again(shared):
+    tmp_path, runs = shared
+    options = Options()
+    options.fail = True
+    assert flow.shared_run(options)[0] == 1
+    status, lines = flow.shared_run(Options())
+    assert status == 1 and lines[0] == "error = flow failed (exit 2)"
+    assert len(runs) == 1
+
+
+def test_changed_inputs_run_again(shared, monkeypatch):
+    tmp_path, runs = shared
+    flow.shared_run(Options())
+    monkeypatch.setattr(flow, "inputs_digest", lambda: "d2")
+    assert flow.shared_run(Options())[1][-1] == "reused = 0"
+    assert len(runs) == 2
+
+
+def test_garbled_record_fails(tmp_path):
+    record = tmp_path / "run.record"
+    record.write_text("digest = d1\nstatus = ok\nsetup_slack_ns = 0.1\n")
+    with pytest.raises(flow.FlowError, match="unparsed status"):
+        flow.read_record(record, "d1")
+    assert flow.read_record(record, "d2") is None
+    assert flow.read_record(tmp_path / "none", "d1") is None
+
+
+def test_digest_follows_the_rtl(tmp_path, monkeypatch):
+    for folder in ("flow", "rtl"):
+        (tmp_path / folder).mkdir()
+    (tmp_path / "flow" / "config.mk").write_text("NUM_CORES = 1\n")
+    (tmp_path / "rtl" / "a.sv").write_text("module a; endmodule\n")
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    first = flow.inputs_digest()
+    (tmp_path / "rtl" / "a.sv").write_text("module a (input x); endmodule\n")
+    assert flow.inputs_digest() != first
