@@ -1408,6 +1408,9 @@ hand-off's hold at slow, and sets both divider flops at double drive. The result
    * - Wall and CPU time, one core
      - 1,261 s, 1,094 s
      -
+   * - The same in the clean-clone CI run of 3c459cc, beside the unit tests and the lane's decks
+     - 3,574 s, 2,526 s
+     -
 
 The worst setup path at slow is rx_gear's divider of clkb into its closing flop (0.088 ns), with q_rise into
 its capture flop next (0.113 ns); the worst hold at fast is within the word window's shift register of
@@ -1714,8 +1717,9 @@ about 0.006 UI smaller (0.694 UI at tt). The bathtub at tt is shown below.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their
 reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the
-slicer's slowest decision, 528 ps at ss against the 470 ps high phase (section 4.2), the flow's time, three
-runs of about 1,100 CPU s in every sign-off (section 6.4), the open cases of the strobe path's review (S6, S10, and S8's mismatch and insertion), the delay line's fine
+slicer's slowest decision, 528 ps at ss against the 470 ps high phase (section 4.2), the flow's time, one
+run of about 1,100 CPU s alone and 2,526 CPU s beside the tests and the lane's decks in CI (section 6.4), the
+CI run's time, 78 minutes on eight cores of this machine against 45 (README), the open cases of the strobe path's review (S6, S10, and S8's mismatch and insertion), the delay line's fine
 steps across a coarse boundary at the crossed corners (section 4.1), and the short first write DQS pulse
 after the driven-low write preamble (416 ps at 2 Gb/s, section 6.3). The committed parameter sets of the link model and the figures of section 7 come from the model bench on
 the schematic slicer pair. Rerun on the drawn pair (``make model-cases``), the sets give slicer offsets

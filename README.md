@@ -37,9 +37,9 @@ full list of what is not met yet is `signoff/pending`.
 | Write DQS high time at the DRAM's reference, mean (min to max) | 497 (480 to 512) ps | 517 (488 to 536) ps | 489 (448 to 526) ps | 500 +- 25 ps (own row) | lane |
 | Write energy, with one eighth of DQS | 6.41 pJ/bit | 5.66 pJ/bit | 7.06 pJ/bit | 20 pJ/bit at tt | lane |
 | Die rail ripple during the read, eight lanes replayed | 34.0 mV | 33.7 mV | 34.0 mV | | lane |
-| Lane CPU time per compared bit (254 bits), inside the whole sign-off of 5203e59 (six cores) | 5.46 s | 4.61 s | 6.31 s | half of 15.9, 12.3, 15.7 s (aim) | lane |
+| Lane CPU time per compared bit (254 bits), inside the whole sign-off of 3c459cc (eight cores, a machine about half as fast as that of 1426417) | 10.96 s | 9.59 s | 12.31 s | half of 15.9, 12.3, 15.7 s (aim) | lane |
 | The same in the clean-clone CI run of commit 1426417, on the machine of that day | 15.9 s | 12.3 s | 15.7 s | | lane at 1426417 |
-| Model's block runs, CPU s of ngspice a corner, inside the whole sign-off of 5203e59 (six cores) | 372 | 345 | 377 | 300 (aim) | model |
+| Model's block runs, CPU s of ngspice a corner, inside the whole sign-off of 3c459cc (eight cores) | 751 | 704 | 758 | 300 (aim) | model |
 | PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g (make lane-1g) |
 | Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 466 mV, 0.96 UI, 0.21 / 0 %, 998 ps, 11.4 pJ/bit | | | | lane_1g (make lane-1g) |
 | ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
@@ -78,7 +78,7 @@ full list of what is not met yet is `signoff/pending`.
 
 The lane figures come from three runs of the lane bench on this tree with the slicer pair extracted
 (`signoff sim signoff/lane.toml lane`, the three corners side by side), and its CPU figures from the whole
-sign-off of the clean-clone CI run of 5203e59 described below, with every other bench beside it; that run
+sign-off of the clean-clone CI run of 3c459cc described below, with every other bench beside it; that run
 gave the same lane figures. Each corner writes the 127-bit pattern in two
 whole four-word writes and reads it in two whole four-word bursts, each in its own deck. A write deck is one
 write of hs_ctrl with tx_gear from one Verilated run: tx_gear's eight output flops and the flops of tx_en,
@@ -98,22 +98,23 @@ ladder was 50 to 77 ohm below 1 GHz. On this channel the read low level is 0.507
 the DQS reference taps moved down to 0.707 to 0.807 VDDQ, and the write strobe's high time at the DRAM's
 reference, which the earlier channel's level had held up, is set by the strobe gate's weak second stage.
 
-A whole `.ci/run` of commit 5203e59 on a clean clone with an empty HOME ran held to six cores of an 8-core
-machine (`taskset -c 2-7`), while a second clean-clone run held to the other two cores ran beside it. It
-passed in 3,656 s of wall time and 17,952 s of CPU: build 23 s (budget 1 minute), unit tests 208 s wall and
-928 s CPU (budget 3 minutes, over it), `signoff run signoff/lane.toml` 3,263 s and 16,518 s CPU (budget 30
-minutes, over it; the rows 3,120 s, the three faults 142 s) and `signoff run signoff/slicer.toml` 158 s and
-474 s CPU (budget 5 minutes). Both configurations ended SIGNOFF PASS, the lane's with 32 of 32 rows and 3 of
-3 faults. That is over the 45-minute bound on those six cores. The flow bench runs three times, once for
-each corner, because the core area row holds at every corner (1,152, 1,143 and 1,121 s wall, 1,086, 1,088
-and 1,073 CPU s), and its runs were the last to start, so they end the rows' stage. The unit tests' stage
-doubled with the hs_ctrl testbench's planted bugs, each a full 225-check run of the bench. Both are listed
-in `signoff/pending` (flow_time, hs_ctrl_planted_bugs). Held to two cores (`taskset -c 0,1`), the same
-commit's clean-clone run took 457 s for the unit tests and had not finished the lane configuration after 100
-minutes; at about 18,000 CPU s in all, it cannot fit the 120 minutes that two cores give (14,400 CPU s). Inside that run the lane cost 5.46, 4.61 and 6.31
-CPU seconds a compared bit at tt, ss and ff, and the model's block runs 372, 345 and 377 CPU s a corner, over
-their 300 s aim (the slicer's offset search alone takes 117 to 129 s). No lane deck was run again with node
-shunts, and the lane figures match the `signoff sim` runs above exactly.
+A whole `.ci/run` of commit 3c459cc on a clean clone with an empty HOME, on all eight cores of this
+machine with nothing beside it, exited 0 in 4,691 s of wall time (78 minutes) and 33,623 s of CPU: build
+50 s (budget 1 minute), unit tests 379 s wall and 2,230 s CPU (762 passed; budget 3 minutes, over it),
+`signoff run signoff/lane.toml` 3,952 s and 30,431 s CPU (budget 30 minutes, over it; the rows 3,704 s, the
+three faults 247 s), `signoff run signoff/slicer.toml` 301 s and 894 s CPU (budget 5 minutes, over it).
+Both configurations ended SIGNOFF PASS, the lane's with 32 of 32 rows and 3 of 3 faults, and no lane deck
+was run again with node shunts. The flow ran once, started in the background after the build on one
+core: 3,574 s wall and 2,526 CPU s beside the tests and the lane's decks (about 1,100 CPU s alone); the flow
+bench at each of the three corners printed its figures (`reused = 1`). The shell counts the flow's CPU in
+the stage in which it ended, the lane's, so the flow stage's line shows only its wait (0 s). The run is over
+the 45-minute bound. The same benches took about twice the CPU that they took in the clean-clone run of
+5203e59 (the previous tree, on the machine of that day, six cores with a second run beside them): the build
+50 against 23 s wall, the slicer configuration 894 against 474 CPU s, the model's block runs 704 to 758
+against 345 to 377 CPU s a corner, the lane 9.6 to 12.3 against 4.6 to 6.3 CPU s a compared bit; that run
+took 3,656 s. The time is listed in `signoff/pending` (ci_time) with flow_time and hs_ctrl_planted_bugs.
+Held to two cores (`taskset -c 0,1`), a clean-clone run of the same commit was started after it; its
+figures are below.
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
