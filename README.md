@@ -113,8 +113,14 @@ the 45-minute bound. The same benches took about twice the CPU that they took in
 50 against 23 s wall, the slicer configuration 894 against 474 CPU s, the model's block runs 704 to 758
 against 345 to 377 CPU s a corner, the lane 9.6 to 12.3 against 4.6 to 6.3 CPU s a compared bit; that run
 took 3,656 s. The time is listed in `signoff/pending` (ci_time) with flow_time and hs_ctrl_planted_bugs.
-Held to two cores (`taskset -c 0,1`), a clean-clone run of the same commit was started after it; its
-figures are below.
+Held to two cores (`taskset -c 0,1`), a clean-clone run of the same commit, started after it with nothing
+else on the machine, was stopped at 150 minutes without a verdict: build 49 s, unit tests 1,391 s wall and
+1,745 s CPU (beside the flow, which took 2,590 s wall and 1,915 CPU s there), and the lane configuration
+not finished after 7,537 s, at the slicer's ninth of twenty mismatch samples with the model's block runs,
+the logic, model_strobe, dly_fine, the faults and the slicer configuration still to run; about 17,760 CPU
+s had been spent. Its lane decks took 8.39, 7.25 and 8.97 CPU s a compared bit at tt, ss and ff, one deck
+at a time, with the same errors and eyes. At the eight-core run's 33,600 CPU s it would need about 4.5
+hours on two cores against 120 minutes.
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
