@@ -119,8 +119,8 @@ else on the machine, was stopped at 150 minutes without a verdict: build 49 s, u
 not finished after 7,537 s, at the slicer's ninth of twenty mismatch samples with the model's block runs,
 the logic, model_strobe, dly_fine, the faults and the slicer configuration still to run; about 17,760 CPU
 s had been spent. Its lane decks took 8.39, 7.25 and 8.97 CPU s a compared bit at tt, ss and ff, one deck
-at a time, with the same errors and eyes. At the eight-core run's 33,600 CPU s it would need about 4.5
-hours on two cores against 120 minutes.
+at a time, with the same errors and eyes. The benches left would take about 8,500 CPU s more at the
+eight-core run's figures, so the whole run needs about 3.7 hours on two cores against 120 minutes.
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
