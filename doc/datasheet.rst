@@ -69,7 +69,9 @@ The blocks are listed below with their device counts.
      - ``cells/predriver.spice``
      - 118 transistors
      - Averaging VDD to VDDQ crossing, four slew settings balanced for the pad's duty cycle, hi-Z and
-       termination modes
+       termination modes. The slew setting is slew0 + 2 x slew1, on pins that the logic does not drive.
+       The lane runs at setting 2 and the sso bench at setting 3. Setting 0 closes the write eye at 2 Gb/s
+       at tt and ss, and setting 1 was not run in the lane.
    * - segment
      - ``cells/segment.spice``
      - 40 transistors, 14 rhigh resistors
@@ -105,7 +107,7 @@ The blocks are listed below with their device counts.
    * - vref_ladder
      - ``cells/vref_ladder.spice``
      - 333 transistors, 290 rppd, 4 MIM
-     - 64 DQ taps from 0.50 to 0.95 VDDQ, 16 DQS taps from 0.740 to 0.840 VDDQ, each output decoupled
+     - 64 DQ taps from 0.50 to 0.95 VDDQ, 16 DQS taps from 0.707 to 0.807 VDDQ, each output decoupled
        0.87 to VDDQ and 0.13 to VSSQ
    * - dqs_clock_select
      - ``cells/dqs_clock_select.spice``
@@ -324,11 +326,6 @@ slicer rows, which load or simulate the extracted slicer pair (section 4.2).
      - 39.9 / 39.9
      - 39.5 / 40.2
      - drv, codes from the DC sweep; ss and ff before the pre-driver change
-   * - Pad slew at settings 0 / 1 / 2 / 3, rise (V/ns)
-     - 1.61 / 3.07 / 4.51 / 5.51
-     -
-     -
-     - drv
    * - Write DQS high time, clean 1 GHz clock, no package (ps)
      - 507.7
      - 496.7
@@ -499,7 +496,7 @@ fine steps over taps 0 to 2, and clksel the DQS clock select. The results are gi
      - 40.82 / 41.31
      - 40.48 / 41.18
      - 40.32 / 40.49
-   * - Return loss (dB)
+   * - Return loss up to 1 GHz, pad at VDDQ (dB)
      - 21.7
      - 20.3
      - 18.2
@@ -529,6 +526,13 @@ of that skew reverses between the two corners, because the rise and fall delays 
 stages track temperature and supply differently. Both are listed as open. The DQS trim at ss_bcs lands
 at 14 of 15. The pad bench at ff_hot_low first stopped on a singular matrix that dynamic gmin stepping
 had already resolved, which was a fault of the run's log check, now mended.
+
+The return loss row is taken with the pad at VDDQ, the termination's idle level, as in section 5. In
+receive mode the pad also sits at the read's low level, about 0.5 VDDQ, where the termination's
+small-signal resistance is higher and the return loss lower. With the pad held there by a DC current, and
+the termination at the found codes, pad_esd, the receiver inputs and the package on the rails, the return
+loss meets 14 dB at tt, ss and ff and fails it at ss_bcs. That run is not a committed bench, and the
+miss is not yet listed in ``signoff/pending``.
 
 4.2 Slicer layout
 -----------------
@@ -701,11 +705,11 @@ clocks it), on the schematic.
 The pad bench (``make pad-bench``, bench pad) runs the calibration through the logic on the link model with
 this corner's ZQ tables (segment resistance against code, divider and comparator offset, all from
 transistor runs at the corner), and then measures the calibrated driver and termination on transistors at
-0.5 VDDQ. The return loss is taken by an AC run at the DQ pad in receive mode, with the termination at the
-found codes, pad_esd, the segments' drains and the receiver and slicer inputs on the pad, referred to
-40 ohm up to 1 GHz. The bench also runs the transistor zq level at the found codes and their two
-neighbours, and checks that its decisions bracket the code. It used a 240 ohm ZQ resistor. The figures
-below are from the schematic, and DQ and DQS give the same values.
+0.5 VDDQ. The return loss is taken by an AC run at the DQ pad in receive mode, with the pad at VDDQ (the
+termination's idle level), the termination at the found codes, pad_esd, the segments' drains and the
+receiver and slicer inputs on the pad, referred to 40 ohm up to 1 GHz. The bench also runs the transistor
+zq level at the found codes and their two neighbours, and checks that its decisions bracket the code. It
+used a 240 ohm ZQ resistor. The figures below are from the schematic, and DQ and DQS give the same values.
 
 .. list-table::
    :header-rows: 1
@@ -735,7 +739,7 @@ below are from the schematic, and DQ and DQS give the same values.
      - 40.73
      - 40.85
      - 36 to 44
-   * - Worst return loss up to 1 GHz (dB)
+   * - Worst return loss up to 1 GHz, pad at VDDQ (dB)
      - 21.26
      - 20.86
      - 21.19
@@ -745,6 +749,10 @@ below are from the schematic, and DQ and DQS give the same values.
      - yes / yes
      - yes / yes
      -
+
+The codes hold 36 to 44 ohm at the supply and temperature at which ZQ ran, and ZQ (CONTROL bit 0) must run
+again after either moves, because a code held from one end of the supply and temperature ranges to the
+other leaves the driver and termination above 44 ohm.
 
 6 Logic
 =======

@@ -519,3 +519,9 @@ slicer's repairs and the deck cost, and stay on the pending list.
      - slicer bench at tt, ss and ff, extracted pair, run: slowest decision 355, 528 and 253 ps, fastest
        clock-to-q 151 ps at ff; make rx-gear-sta, run: 0.069 ns setup slack at the slow Liberty; the
        flow; the decision past 470 ps stays listed (slicer_decision)
+   * - Docs
+     - The documents omitted that ZQ must run again after supply or temperature moves, which slew setting
+       carries 2 Gb/s, and the return loss's pad level.
+     - Use outside the limits
+     - Stated in the datasheet and README
+     - No run

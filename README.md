@@ -44,7 +44,7 @@ full list of what is not met yet is `signoff/pending`.
 | Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 466 mV, 0.96 UI, 0.21 / 0 %, 998 ps, 11.4 pJ/bit | | | | lane_1g (make lane-1g) |
 | ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
 | Driver pull-up / pull-down / termination at 0.5 VDDQ after ZQ, DQ and DQS | 40.07 / 40.84 / 40.07 ohm | 40.73 / 40.76 / 40.73 ohm | 40.85 / 41.37 / 40.85 ohm | 36 to 44 ohm | pad |
-| Worst return loss up to 1 GHz at the DQ pad, receive mode, 40 ohm | 21.26 dB | 20.86 dB | 21.19 dB | 14 dB | pad |
+| Worst return loss up to 1 GHz at the DQ pad, receive mode, pad at VDDQ, 40 ohm | 21.26 dB | 20.86 dB | 21.19 dB | 14 dB | pad |
 | Errors after idle exit, 2 Gb/s / 1 Gb/s, no retraining (bits at each rate), model | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 (10^6) | model |
 | Trained 2 Gb/s codes on the committed parameter sets: delay, UI offset, Vref, DQS trim, model | 78, 2, 35, 8 | 33, 2, 35, 8 | 137, 2, 34, 7 | | model (`hs_link train`) |
 | Read bathtub width at an estimated BER of 1e-12, model | 0.700 UI | 0.691 UI | 0.697 UI | | bathtub (make bathtub at tt, hs_link bathtub at ss and ff) |
@@ -123,9 +123,11 @@ at a time, with the same errors and eyes. The benches left would take about 8,50
 eight-core run's figures, so the whole run needs about 3.7 hours on two cores against 120 minutes.
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
-runs, and then measures the calibrated driver and termination on transistors. The model figures are estimates
-with 2 mV rms noise and 5 ps rms jitter, and 1,000,080 error-free bits at a rate show no error rate below
-about 10^-6.
+runs, and then measures the calibrated driver and termination on transistors. The codes hold 36 to 44 ohm
+at the supply and temperature at which ZQ ran, and ZQ (CONTROL bit 0) must run again after either moves,
+because a code held from one end of the supply and temperature ranges to the other leaves the driver and
+termination above 44 ohm. The model figures are estimates with 2 mV rms noise and 5 ps rms jitter, and
+1,000,080 error-free bits at a rate show no error rate below about 10^-6.
 
 The logic and the model carry whole bursts. The model's DRAM sends exactly the words asked for, with a
 two-clock preamble and a one-and-a-half-clock postamble, and back-to-back reads run seamlessly. rx_gear
@@ -142,9 +144,12 @@ the DRAM's reference; the short first pulse is listed in `signoff/pending`.
 
 The shortest bench of each block also ran once at four crossed corners outside CI (`make crossed-corners`,
 `corners/crossed.toml`): slow and cold, fast and hot at 1.14 V, and slow or fast transistors against the other
-extreme of the passives. Idle exit on the model, the pad rows and the clock select hold at all four. The delay
-line's fine steps across a coarse boundary do not: -1.6 ps at fast, hot and low supply, and 20.0 ps at slow and
-cold, both on the falling edge from tap 1 to tap 2. Both are listed in `signoff/pending` (datasheet 4.1).
+extreme of the passives. Idle exit on the model, the pad rows (return loss with the pad at VDDQ) and the clock
+select hold at all four. The delay line's fine steps across a coarse boundary do not: -1.6 ps at fast, hot and
+low supply, and 20.0 ps at slow and cold, both on the falling edge from tap 1 to tap 2. Both are listed in
+`signoff/pending` (datasheet 4.1). Return loss is lower with the pad at the read's low level, about 0.5 VDDQ,
+and there it fails the 14 dB limit at slow transistors, 95 C, 1.14 V and best-case passives. That miss is not
+yet listed in `signoff/pending`.
 
 The sso figures are from the sso bench with the balanced pre-driver and the non-quasi-static decap at its
 fastest slew setting, in the clean-clone CI run on the new channel. Push-out now meets its stretch row at
