@@ -709,7 +709,8 @@ transistor runs at the corner), and then measures the calibrated driver and term
 termination's idle level), the termination at the found codes, pad_esd, the segments' drains and the
 receiver and slicer inputs on the pad, referred to 40 ohm up to 1 GHz. The bench also runs the transistor
 zq level at the found codes and their two neighbours, and checks that its decisions bracket the code. It
-used a 240 ohm ZQ resistor. The figures below are from the schematic, and DQ and DQS give the same values.
+used a 240 ohm ZQ resistor. The figures below are from the pad bench in the clean-clone CI run of 855e6eb,
+on the schematic, and DQ and DQS give the same values.
 
 .. list-table::
    :header-rows: 1
@@ -740,9 +741,9 @@ used a 240 ohm ZQ resistor. The figures below are from the schematic, and DQ and
      - 40.85
      - 36 to 44
    * - Worst return loss up to 1 GHz, pad at VDDQ (dB)
-     - 21.26
+     - 20.96
+     - 20.61
      - 20.86
-     - 21.19
      - at least 14
    * - Transistor decisions bracket the code, pull-up / pull-down
      - yes / yes

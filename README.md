@@ -44,7 +44,7 @@ full list of what is not met yet is `signoff/pending`.
 | Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 466 mV, 0.96 UI, 0.21 / 0 %, 998 ps, 11.4 pJ/bit | | | | lane_1g (make lane-1g) |
 | ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
 | Driver pull-up / pull-down / termination at 0.5 VDDQ after ZQ, DQ and DQS | 40.07 / 40.84 / 40.07 ohm | 40.73 / 40.76 / 40.73 ohm | 40.85 / 41.37 / 40.85 ohm | 36 to 44 ohm | pad |
-| Worst return loss up to 1 GHz at the DQ pad, receive mode, pad at VDDQ, 40 ohm | 21.26 dB | 20.86 dB | 21.19 dB | 14 dB | pad |
+| Worst return loss up to 1 GHz at the DQ pad, receive mode, pad at VDDQ, 40 ohm | 20.96 dB | 20.61 dB | 20.86 dB | 14 dB | pad, in the clean-clone CI run of 855e6eb |
 | Errors after idle exit, 2 Gb/s / 1 Gb/s, no retraining (bits at each rate), model | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 / 0 (1,000,080) | 0 (10^6) | model |
 | Trained 2 Gb/s codes on the committed parameter sets: delay, UI offset, Vref, DQS trim, model | 78, 2, 35, 8 | 33, 2, 35, 8 | 137, 2, 34, 7 | | model (`hs_link train`) |
 | Read bathtub width at an estimated BER of 1e-12, model | 0.700 UI | 0.691 UI | 0.697 UI | | bathtub (make bathtub at tt, hs_link bathtub at ss and ff) |
