@@ -527,12 +527,12 @@ stages track temperature and supply differently. Both are listed as open. The DQ
 at 14 of 15. The pad bench at ff_hot_low first stopped on a singular matrix that dynamic gmin stepping
 had already resolved, which was a fault of the run's log check, now mended.
 
-The return loss row is taken with the pad at VDDQ, the termination's idle level, as in section 5. In
-receive mode the pad also sits at the read's low level, about 0.5 VDDQ, where the termination's
-small-signal resistance is higher and the return loss lower. With the pad held there by a DC current, and
-the termination at the found codes, pad_esd, the receiver inputs and the package on the rails, the return
-loss meets 14 dB at tt, ss and ff and fails it at ss_bcs. That run is not a committed bench, and the
-miss is not yet listed in ``signoff/pending``.
+The return loss row is taken with the pad at VDDQ, as in section 5. In receive mode the pad also sits at
+the read's low level, about 0.5 VDDQ, where the termination's small-signal resistance is higher and the
+return loss lower. With the pad held there by a DC current, and the termination at the found codes,
+pad_esd, the receiver inputs and the package on the rails, the return loss meets 14 dB at tt, ss and ff
+and fails it at ss_bcs. That run is not a committed bench, and the miss is listed in ``signoff/pending``
+(crossed_return_loss).
 
 4.2 Slicer layout
 -----------------
@@ -709,8 +709,8 @@ transistor runs at the corner), and then measures the calibrated driver and term
 termination's idle level), the termination at the found codes, pad_esd, the segments' drains and the
 receiver and slicer inputs on the pad, referred to 40 ohm up to 1 GHz. The bench also runs the transistor
 zq level at the found codes and their two neighbours, and checks that its decisions bracket the code. It
-used a 240 ohm ZQ resistor. The figures below are from the pad bench in the clean-clone CI run of 855e6eb,
-on the schematic, and DQ and DQS give the same values.
+used a 240 ohm ZQ resistor. The figures below are from the clean-clone CI run of 855e6eb, on the schematic,
+and DQ and DQS give the same values.
 
 .. list-table::
    :header-rows: 1
@@ -1729,7 +1729,8 @@ reasons in ``signoff/pending``, which CI prints. The items that bear most on thi
 slicer's slowest decision, 528 ps at ss against the 470 ps high phase (section 4.2), the flow's time, one
 run of about 1,100 CPU s alone and 2,526 CPU s beside the tests and the lane's decks in CI (section 6.4), the
 CI run's time, 78 minutes on eight cores of this machine against 45 (README), the open cases of the strobe path's review (S6, S10, and S8's mismatch and insertion), the delay line's fine
-steps across a coarse boundary at the crossed corners (section 4.1), and the short first write DQS pulse
+steps across a coarse boundary and the return loss at the read's low level at the crossed corners (section
+4.1), and the short first write DQS pulse
 after the driven-low write preamble (416 ps at 2 Gb/s, section 6.3). The committed parameter sets of the link model and the figures of section 7 come from the model bench on
 the schematic slicer pair. Rerun on the drawn pair (``make model-cases``), the sets give slicer offsets
 (rise / fall) of -1.15 / -1.15, -1.73 / -0.32 and -0.46 / -0.46 mV at tt, ss and ff, the logic bench

@@ -148,8 +148,8 @@ extreme of the passives. Idle exit on the model, the pad rows (return loss with 
 select hold at all four. The delay line's fine steps across a coarse boundary do not: -1.6 ps at fast, hot and
 low supply, and 20.0 ps at slow and cold, both on the falling edge from tap 1 to tap 2. Both are listed in
 `signoff/pending` (datasheet 4.1). Return loss is lower with the pad at the read's low level, about 0.5 VDDQ,
-and there it fails the 14 dB limit at slow transistors, 95 C, 1.14 V and best-case passives. That miss is not
-yet listed in `signoff/pending`.
+and there it fails the 14 dB limit at slow transistors, 95 C, 1.14 V and best-case passives. That miss is
+listed in `signoff/pending` (crossed_return_loss).
 
 The sso figures are from the sso bench with the balanced pre-driver and the non-quasi-static decap at its
 fastest slew setting, in the clean-clone CI run on the new channel. Push-out now meets its stretch row at
