@@ -5,7 +5,6 @@
 
 import argparse
 import json
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as link_model  # noqa: E402
 import cores       # noqa: E402
 import dram        # noqa: E402
+import floating    # noqa: E402
 import lanemeas    # noqa: E402
 import measure     # noqa: E402
 import replay      # noqa: E402
@@ -43,42 +43,12 @@ WRITE_WORDS = 4                # words of each traced write
 # Deck assembly
 # ------------------------------------------------------------------------------
 
-# The decaps' non-quasi-static model restarts its charge states at the first
-# time point, and from some operating points the first step then fails (time
-# step too small at 20 fs, on the fitted channel at tt, ss or ff). The drawn
-# slicer pair's extraction also leaves the reference resistor's body as a net
-# held only by its capacitances and a 1e15 ohm tie, and at tt source stepping
-# then ends in NaN. A deck that fails at its operating point or its first step
-# is run once more with 1e12 ohm from every node to ground, which moves the
-# operating point's path and no node by more than a pA a volt; a deck that
-# fails at any later time fails the lane. The retried decks are listed in the
-# report.
-SHUNTS = ".option rshunt=1e12"
-FIRST_STEP = 1e-12
-OPERATING_POINT = "The operating point could not be simulated successfully"
-RETRIED = []
-
-
-def start_failure(log):
-    """True when a run stopped at its operating point, or on a too-small time
-    step within FIRST_STEP."""
-    if OPERATING_POINT in log:
-        return True
-    found = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", log)
-    return bool(found) and float(found.group(1)) < FIRST_STEP
-
+# Every deck runs once, as written. Its netlist is checked first for nets with
+# no DC path to ground, and a deck that ngspice cannot start fails the lane.
 
 def run_deck(deck, folder, name):
-    try:
-        return spice.run(deck, folder, name)
-    except spice.SpiceError:
-        log = (Path(folder) / f"{name}.log").read_text(errors="replace")
-        if not start_failure(log):
-            raise
-    lines = deck.split("\n")
-    first = next(index for index, line in enumerate(lines) if line.startswith(".option"))
-    RETRIED.append(name)
-    return spice.run("\n".join(lines[:first + 1] + [SHUNTS] + lines[first + 1:]), folder, name)
+    floating.check(deck, folder, name)
+    return spice.run(deck, folder, name)
 
 
 def supplies(corner):
@@ -823,7 +793,6 @@ def main(part="all"):
         "read_rail_pp_mv": 1e3 * max(result["rail_pp"] for result in reads),
         "replay_lanes": lanes,
         "replay_skew_ps": 1e12 * skew,
-        "retried_decks": len(RETRIED),
         "cpu_s_per_bit": lane_cpu / (written + bits_read),
         "cpu_s_per_ui": lane_cpu / simulated,
         "setup_cpu_s": setup_cpu,

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_lane_run.py: the lane's retry of decks that fail at their start
+# test_lane_run.py: how the lane starts its decks
 # ==============================================================================
 
 import sys
@@ -10,85 +10,71 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 sys.path.insert(0, str(ROOT / "benches"))
-import lane  # noqa: E402
-import spice  # noqa: E402
+import floating  # noqa: E402
+import lane      # noqa: E402
+import spice     # noqa: E402
 
+TIED = "* tied\n.option method=gear\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1f\n.end\n"
+FLOATING = TIED.replace("C1 b 0 1f", "C1 b island 1f\nC2 island 0 1f")
 FIRST = "doAnalyses: TRAN:  Timestep too small; time = 2.04867e-14, timestep = 3.125e-23: trouble with node \"pd2\""
-OP = ("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
-      "Error: Transient op failed, timestep too small\n"
-      "Error: The operating point could not be simulated successfully.\n")
-LATE = "doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 1e-21: trouble with node \"dq\""
-
-
-def test_start_failure_told_from_a_later_one():
-    assert lane.start_failure("Note: Source stepping completed\n" + FIRST)
-    assert not lane.start_failure(LATE)
-    assert not lane.start_failure("Transient analysis time = 5.8\n")
-
-
-def test_operating_point_failure_is_a_start_failure():
-    assert lane.start_failure(OP)
-    assert not lane.start_failure(OP.replace("could not", "could"))
-    assert not lane.start_failure("Note: Source stepping completed\n" + LATE)
-
-
-def test_first_step_bound():
-    assert lane.start_failure(FIRST.replace("2.04867e-14", "9e-13"))
-    assert not lane.start_failure(FIRST.replace("2.04867e-14", "1.1e-12"))
-
-
-def test_garbled_time_fails():
-    with pytest.raises(ValueError):
-        lane.start_failure(FIRST.replace("2.04867e-14", "2.0e-1e4"))
 
 
 class Runs:
-    """Stand-in for spice.run that fails the first call with a given log."""
+    """Stand-in for spice.run that records each deck and fails with a log."""
 
-    def __init__(self, log):
+    def __init__(self, log=None):
         self.log, self.decks = log, []
 
     def __call__(self, deck, folder, name):
         self.decks.append(deck)
-        if len(self.decks) == 1:
-            (Path(folder) / f"{name}.log").write_text(self.log)
-            raise spice.SpiceError(f"{name}: Timestep too small")
+        if self.log:
+            raise spice.SpiceError(f"{name}: {spice.fatal(self.log)}")
         return "ok"
 
 
-DECK = "title\n.include x\n.option method=gear\n\nV1 a 0 1\n.end\n"
-
-
-def test_retry_adds_shunts_after_the_options(tmp_path, monkeypatch):
-    runs = Runs(FIRST)
+def test_a_tied_deck_runs_once_as_written(tmp_path, monkeypatch):
+    runs = Runs()
     monkeypatch.setattr(spice, "run", runs)
-    monkeypatch.setattr(lane, "RETRIED", [])
-    assert lane.run_deck(DECK, tmp_path, "read_a") == "ok"
-    assert runs.decks[1].split("\n")[3] == lane.SHUNTS
-    assert lane.SHUNTS not in runs.decks[0]
-    assert lane.RETRIED == ["read_a"]
+    assert lane.run_deck(TIED, tmp_path, "read_a") == "ok"
+    assert runs.decks == [TIED]
 
 
-def test_operating_point_failure_is_retried(tmp_path, monkeypatch):
-    runs = Runs(OP)
+def test_a_floating_net_fails_before_ngspice(tmp_path, monkeypatch):
+    runs = Runs()
     monkeypatch.setattr(spice, "run", runs)
-    monkeypatch.setattr(lane, "RETRIED", [])
-    assert lane.run_deck(DECK, tmp_path, "read_b") == "ok"
-    assert lane.SHUNTS in runs.decks[1] and lane.RETRIED == ["read_b"]
+    with pytest.raises(floating.FloatingError, match="island"):
+        lane.run_deck(FLOATING, tmp_path, "read_a")
+    assert runs.decks == []
 
 
-def test_later_failure_is_not_retried(tmp_path, monkeypatch):
-    runs = Runs(LATE)
+@pytest.mark.parametrize("log", [
+    FIRST,
+    "Error: The operating point could not be simulated successfully.\n",
+    "Transient solution failed -\n",
+])
+def test_a_deck_that_cannot_start_fails_without_retry(tmp_path, monkeypatch, log):
+    runs = Runs(log)
     monkeypatch.setattr(spice, "run", runs)
-    monkeypatch.setattr(lane, "RETRIED", [])
     with pytest.raises(spice.SpiceError):
-        lane.run_deck(DECK, tmp_path, "read_a")
-    assert len(runs.decks) == 1 and lane.RETRIED == []
+        lane.run_deck(TIED, tmp_path, "read_a")
+    assert runs.decks == [TIED]
+    assert not hasattr(lane, "RETRIED")
 
 
-def test_missing_log_fails(tmp_path, monkeypatch):
-    def failing(deck, folder, name):
-        raise spice.SpiceError(f"{name}: exit 1")
-    monkeypatch.setattr(spice, "run", failing)
-    with pytest.raises(FileNotFoundError):
-        lane.run_deck(DECK, tmp_path, "read_a")
+def test_lane_read_fails_on_a_floating_net(tmp_path, monkeypatch):
+    """The whole read part of the lane, with its codes and record deck
+    stood in, stops on the floating net and starts no ngspice run."""
+    runs = Runs()
+    monkeypatch.setattr(spice, "run", runs)
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "25"),
+                        ("SIGNOFF_HEADER", str(tmp_path / "header.spice")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "cells.spice")), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    codes = {"pu": 21, "pd": 20, "vref": 36, "trim": 7, "rx_delay": 72, "rx_offset": 2,
+             "channel_s": 0.62e-9, "strobe_s": 1.84e-9}
+    monkeypatch.setattr(lane, "model_codes", lambda corner, folder: (dict(codes), {}, None, None))
+    monkeypatch.setattr(lane, "tx_delay_code", lambda corner, folder, codes, dly: 19)
+    monkeypatch.setattr(lane, "read_record_deck", lambda *arguments: FLOATING)
+    with pytest.raises(spice.SpiceError, match="island"):
+        lane.main("read")
+    assert runs.decks == []

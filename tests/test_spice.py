@@ -55,6 +55,20 @@ def test_other_fatal_lines_still_count():
     assert spice.fatal(".meas tran clk when v(a)=1 failed!\n measure  clk failed\n") is not None
 
 
+def test_every_start_failure_voids_the_run():
+    for line in ("Transient solution failed -\n", "DC solution failed -\n",
+                 "Error: Transient op failed, timestep too small\n",
+                 "Error: The operating point could not be simulated successfully.\n",
+                 "doAnalyses: TRAN:  Timestep too small; time = 2.04867e-14, timestep = 3.125e-23\n"):
+        assert spice.fatal("Note: Starting source stepping\n" + line) is not None, line
+
+
+def test_a_stepping_fallback_that_succeeds_is_sound():
+    text = ("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n"
+            "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert spice.fatal(text + "No. of Data Rows : 633\n") is None
+
+
 def test_opening_adds_the_esd_library_only_where_the_header_lacks_it(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     bare = tmp_path / "bare.spice"

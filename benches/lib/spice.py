@@ -10,9 +10,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# Lines that void a run. ngspice often exits 0 after them.
+# Lines that void a run. ngspice often exits 0 after them, and a run that
+# cannot start may print only "Transient solution failed".
 FATAL = re.compile(
     r"(^error|\berror:|simulation interrupted|timestep too small|"
+    r"transient solution failed|dc solution failed|transient op failed|"
+    r"operating point could not be simulated|simulation\(s\) aborted|"
     r"could not find a valid modelname|unknown subckt|no such vector|"
     r"singular matrix|"
     r"measure .* failed|incomplete or empty netlist)",
