@@ -428,8 +428,8 @@ def tx_delay_code(corner, folder, codes, dly):
     """TX DQS code a quarter clock after DQ, set open loop from the delay
     table and one write strobe run at code 0."""
     with ThreadPoolExecutor(max_workers=DECKS) as pool:
-        phase_job = pool.submit(write_dq_phase, corner, folder, codes, UI, HALF_RATE)
-        first_job = pool.submit(write_strobe_delay, corner, folder, codes, 0, HALF_RATE)
+        phase_job = pool.submit(write_dq_phase, corner, folder, codes, UI, HALF_RATE, run_deck)
+        first_job = pool.submit(write_strobe_delay, corner, folder, codes, 0, HALF_RATE, run_deck)
         phase, first = phase_job.result(), first_job.result()
     delays = first + dly - dly[0]
     target, _ = lanemeas.pick_target((phase + UI / 2) % UI, UI, delays[0], delays[-1], 10e-12, 8)

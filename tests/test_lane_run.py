@@ -78,3 +78,17 @@ def test_lane_read_fails_on_a_floating_net(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="island"):
         lane.main("read")
     assert runs.decks == []
+
+
+def test_tx_delay_runs_are_checked_too(tmp_path, monkeypatch):
+    runs = Runs()
+    monkeypatch.setattr(spice, "run", runs)
+
+    def phase(corner, folder, codes, ui, half_rate, run):
+        return run(FLOATING, folder, "dq_phase")
+
+    monkeypatch.setattr(lane, "write_dq_phase", phase)
+    monkeypatch.setattr(lane, "write_strobe_delay", lambda corner, folder, codes, code, half_rate, run: 0.0)
+    with pytest.raises(floating.FloatingError, match="dq_phase"):
+        lane.tx_delay_code({}, tmp_path, {}, None)
+    assert runs.decks == []

@@ -73,9 +73,10 @@ def write_common(corner, codes, lines):
         lines += stimulus.static(name, name, level, vdd)
 
 
-def write_dq_phase(corner, folder, codes, ui, half_rate):
+def write_dq_phase(corner, folder, codes, ui, half_rate, run=spice.run):
     """Delay of DQ crossings at the DRAM after edges of the clock that DQS
-    comes from (ck1g, or ck500 at half rate), modulo one UI."""
+    comes from (ck1g, or ck500 at half rate), modulo one UI. run starts the
+    deck, as spice.run does."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     threshold = DRAM_VREF_SHARE * vddq
     reference = "ck500" if half_rate else "ck1g"
@@ -106,7 +107,7 @@ def write_dq_phase(corner, folder, codes, ui, half_rate):
         ".endc",
         ".end",
     ]
-    spice.run("\n".join(lines) + "\n", folder, "dq_phase")
+    run("\n".join(lines) + "\n", folder, "dq_phase")
     wave = measure.read_wrdata(folder / "dq_phase.txt")
     t = wave["time"]
     clock_edges = measure.crossings(t, wave[f"v({reference})"], 0.5 * vdd, "both")
@@ -148,8 +149,8 @@ def write_strobe_deck(corner, codes, delay_code, half_rate):
     return "\n".join(lines) + "\n"
 
 
-def write_strobe_delay(corner, folder, codes, delay_code, half_rate):
-    log = spice.run(write_strobe_deck(corner, codes, delay_code, half_rate), folder, f"wstrobe_{delay_code}")
+def write_strobe_delay(corner, folder, codes, delay_code, half_rate, run=spice.run):
+    log = run(write_strobe_deck(corner, codes, delay_code, half_rate), folder, f"wstrobe_{delay_code}")
     found = spice.measures(log)
     try:
         return found["far_rise"] - found["ck_rise"]
