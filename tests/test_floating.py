@@ -124,9 +124,11 @@ Gother e 0 a 0 1m
 Eamp f 0 a 0 2
 T1 f 0 g 0 z0=50 td=1n
 Rg g 0 1k
+Epoly h 0 poly(1) a 0 0 2
+Gvalue k 0 value={v(a)*1m}
 .end
 """
-    assert set(nets(deck, tmp_path)) == {"c", "e"}
+    assert set(nets(deck, tmp_path)) == {"c", "e", "k"}
 
 
 def test_diode_and_bipolar_join_their_terminals(tmp_path):

@@ -259,6 +259,13 @@ def assignments(tokens):
 # Deck structure
 # ------------------------------------------------------------------------------
 
+def linear(tokens):
+    """True for a controlled source written with its two control nodes and a
+    gain, rather than a value, poly or table form."""
+    form = tokens[3].lower() if len(tokens) > 3 else ""
+    return len(tokens) >= 6 and "=" not in form and not form.startswith(("value", "vol", "cur", "poly", "table"))
+
+
 class Subcircuit:
     def __init__(self, name, ports, defaults, body, origin):
         self.name, self.ports, self.defaults, self.body, self.origin = name, ports, defaults, body, origin
@@ -403,13 +410,11 @@ class Deck:
             return [], ends
         if kind in "eh":
             ends = nodes(2)
-            control = nodes(4)[2:] if kind == "e" and len(tokens) > 5 and "=" not in tokens[3] \
-                and tokens[3].lower() not in ("value", "vol", "poly", "table") else []
+            control = nodes(4)[2:] if kind == "e" and linear(tokens) else []
             return [ends], ends + control
         if kind == "g":
             ends = nodes(2)
-            control = nodes(4)[2:] if len(tokens) > 5 and "=" not in tokens[3] \
-                and tokens[3].lower() not in ("value", "cur", "poly", "table") else []
+            control = nodes(4)[2:] if linear(tokens) else []
             # A VCCS sensing its own terminals is a conductance.
             if control and sorted(control) == sorted(ends):
                 return [ends], ends
