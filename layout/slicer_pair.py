@@ -43,9 +43,9 @@ DEVICES = {
     "bnq":    ("nmos", 1.0,    0.13,   1),
 }
 
-# Reference input: MOS capacitor drawn as two 6.5 um fingers, rsil body
+# Reference input: MOS capacitor in ten 1 um fingers, rsil body
 # name        w (um)  l (um)  fingers
-KICK_CAP    = (13.0,   5.0,    2)
+KICK_CAP    = (62.0,   1.0,    10)
 KICK_RES    = (2.0,    4.5)
 
 MIRRORED = [("in", "ref"), ("nset", "nclear"), ("pset", "pclear"), ("rset", "rclear"),
@@ -485,8 +485,8 @@ def draw_slicer(library):
 # Reference input on the pair's axis
 # ------------------------------------------------------------------------------
 
-AXIS_GAP    = 7.30      # each slicer's bottom ring from the pair's axis
-RES_Y       = 5.60      # rsil centre line, body along x
+AXIS_GAP    = 8.82      # each slicer's bottom ring from the pair's axis
+RES_Y       = 7.12      # rsil centre line, body along x
 CAP_Y       = -1.36     # middle source column of the MOS capacitor
 CAP_GATE_X  = 3.57      # gate contacts beyond the active, on the ref_gate side
 
@@ -512,28 +512,38 @@ def draw_reference(cell):
             square(cell, CONT, x, index * 0.5, CONT_SIZE)
         vwire(cell, METAL2, math.copysign(-VDD_STRAP_X, x), -AXIS_GAP, AXIS_GAP)
 
-    # MOS capacitor, gates along x
+    # MOS capacitor, gates along x, an even count so a source column sits at CAP_Y
     w, l, fingers = KICK_CAP
     finger = w / fingers
-    span = 2 * END_COLUMN + MID_COLUMN + 2 * l
+    span = 2 * END_COLUMN + (fingers - 1) * MID_COLUMN + fingers * l
     bottom = CAP_Y - span / 2
     box(cell, ACTIV, -finger / 2, bottom, finger / 2, bottom + span)
-    rows = [bottom + 0.15, CAP_Y, bottom + span - 0.15]
+    rows, gates = [bottom + 0.15], []
+    y = bottom + END_COLUMN
+    for index in range(fingers):
+        gates.append((y, y + l))
+        y += l
+        if index < fingers - 1:
+            rows.append(y + MID_COLUMN / 2)
+            y += MID_COLUMN
+    rows.append(bottom + span - 0.15)
     for y in rows:
         contacts_across(cell, y, -finger / 2 + 0.15, finger / 2 - 0.35)
         box(cell, METAL1, RING_X, y - 0.13, finger / 2 - 0.3, y + 0.13)
     gate_edge = CAP_GATE_X + CONT_SIZE / 2 + 0.07
-    for sign in (1, -1):
-        near = CAP_Y + sign * MID_COLUMN / 2
-        box(cell, GATPOLY, -finger / 2 - GATE_EXTEND, near, gate_edge, near + sign * l)
-    box(cell, GATPOLY, gate_edge - 0.3, CAP_Y - MID_COLUMN / 2 - l, gate_edge,
-        CAP_Y + MID_COLUMN / 2 + l)
-    contacts_along(cell, CAP_GATE_X, CAP_Y - l, CAP_Y + l)
-    vwire(cell, METAL1, CAP_GATE_X, CAP_Y - l + 0.1, CAP_Y + l - 0.1, width=STRIP, cap=0.0)
+    for low, high in gates:
+        box(cell, GATPOLY, -finger / 2 - GATE_EXTEND, low, gate_edge, high)
+    first, last = gates[0][0], gates[-1][1]
+    box(cell, GATPOLY, gate_edge - 0.3, first, gate_edge, last)
+    contacts_along(cell, CAP_GATE_X, first, last)
+    vwire(cell, METAL1, CAP_GATE_X, first + 0.1, last - 0.1, width=STRIP, cap=0.0)
 
     # rsil, ref on the left head and ref_gate on the right. The body is
     # PolyRes under RES and the heads are GatPoly, as in the kit's PCell,
     # because Magic reads RES over poly in EXTBlock with no implant as rsil.
+    # Magic connects a resistor body to no other layer, so it extracts the
+    # body as a net held only by capacitance. A ref label on PolyRes joins
+    # that net to ref, which the body reaches through its own resistance.
     width, length = KICK_RES
     x_body = length / 2
     x_head = x_body + HEAD
@@ -563,6 +573,7 @@ def draw_reference(cell):
     via1(cell, -head_x, RES_Y)
     via2(cell, 0.0, RES_Y)
     vwire(cell, METAL3, 0.0, RES_Y - 0.3, RES_Y + 0.3)
+    cell.add(gdstk.Label("ref", (0.0, RES_Y), layer=POLYRES[0], texttype=POLYRES[1]))
 
 
 # ------------------------------------------------------------------------------
