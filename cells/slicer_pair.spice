@@ -13,8 +13,15 @@
 * ref sits on the ladder's 5 pF, so the kick alone read as 1.0 to 3.2 mV of
 * offset. ref therefore reaches the gates through a copy of the data input's
 * source impedance, which leaves the kick common to both inputs.
-XRkick  ref  ref_gate  vss  rsil  w=2u l=4.5u b=0 m=1          ; 20 ohm with heads (DC run), the line and ODT in parallel
-XCkick  vss  ref_gate  vss  vss   sg13_lv_nmos w=13u l=5u ng=4  ; 0.80 pF in inversion at 0.75 VDDQ, the pad's capacitance
+
+* The capacitor uses the kit's non-quasi-static card (rfmode=1), because a
+* long channel's resistance would break the copy. Ten 1 um fingers leave
+* 8.5 ohm in series at 1 GHz, where a 5 um channel had 130 ohm. The drawn
+* fingers are counted by m, not ng, because the card divides its 40 ohm gate
+* resistance by m alone. At the first time point the card restarts its
+* channel charge from zero, so ref_gate spikes to about 2.4 V for some 30 fs.
+XRkick  ref  ref_gate  vss  rsil  w=2u l=4.5u b=0 m=1                           ; 20 ohm with heads (DC run), the line and ODT in parallel
+XCkick  vss  ref_gate  vss  vss   sg13_lv_nmos w=6.2u l=1u ng=1 m=10 rfmode=1  ; 0.80 pF in inversion at 0.75 VDDQ (extracted, tt), the pad's capacitance
 
 * ------------------------------------------------------------------------------
 * Rising-edge slicer (clk)
