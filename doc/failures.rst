@@ -897,6 +897,7 @@ Each failure met while the slice was built is kept here with its cause and its f
   operating point void any run of the benches, and before each lane deck runs its netlist is flattened
   with its includes and kit subcircuits and checked for nets with no DC path to ground. On the extracted
   slicer pair that check names the rsil's body (xin.xslicer.net_n2_25_4_6, held by seven capacitors and
-  the extraction's 1e15 ohm tie) in every write and read deck (U8). Cut to their first 0.5 ns, the record,
-  write and read decks of both halves at tt, ss and ff all started without shunts or other help, so the
-  decaps' charge restart (8.16) no longer stops a deck on the fitted channel.
+  the extraction's 1e15 ohm tie) in every write and read deck (U8). On that extraction, cut to their first
+  0.5 ns, the record, write and read decks of both halves at tt, ss and ff (and at 1 Gb/s at tt) all
+  started without shunts or other help, so the decaps' charge restart (8.16) no longer stops a deck on the
+  fitted channel.
