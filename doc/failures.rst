@@ -884,3 +884,39 @@ Each failure met while the slice was built is kept here with its cause and its f
   end. .ci/run now starts the one flow run in the background after the build, on one core, and the flow
   bench waits on its lock. Two threads for the flow were tried first: 1,103 s wall and 2,021 CPU s against
   about 1,094 CPU s on one core, so the flow keeps one core.
+
+16 Slicer pair repairs
+======================
+
+16.1 Resistor body extracted as a floating net
+  Magic extracted the body of the reference rsil as a net of its own, with 1.32 fF to vss, 0.17 fF to ref,
+  0.12 fF to ref_gate and 0.09 fF to in, clk, vdd and tail_rise, held only by those capacitances and the
+  1e15 ohm that the extraction adds (review U8). The kit's Magic rules connect a resistor body to no other
+  layer and still give it parasitic capacitance. A ref label on the body's PolyRes now joins that net to
+  ref, which the body reaches through its own resistance. The extracted netlist has no net held only by
+  capacitors, the body's capacitance sits on ref, and LVS still matches.
+
+16.2 Kick capacitor's channel resistance
+  The MOS capacitor on ref_gate had two 5 um long fingers on the quasi-static card, which shows a flat
+  0.80 pF. On the kit's non-quasi-static card (rfmode=1) the same device has 134 ohm in series and 0.54 pF
+  at 1 GHz at tt (review U7). It is now ten 6.2 um by 1 um fingers on that card: 8.7 ohm and 0.80 pF at
+  1 GHz with the extracted netlist's parameters. The gate area went from 65 to 62 um2 because the card
+  reads 5 % more per area than the quasi-static one. The fingers are counted by m, because the card's
+  40 ohm gate resistance is divided by m but not by ng (one instance of ng=10 showed 44 ohm). The axis
+  between the two slicers grew by 3.04 um to hold the fingers, and the pair by 27.7 um2.
+
+16.3 Non-quasi-static card on the reference input pair
+  Not mended. In the netlist that signoff extracts, rfmode=1 is set on the capacitor's ten fingers and
+  also on the four fingers of XMrise_ref and XMfall_ref, which share the gate net ref_gate and have no
+  rfmode in the schematic. The ref side of each input pair then runs on the non-quasi-static card and the
+  in side on the quasi-static one, and the systematic offset read -2.08, +2.81 and -7.35 mV at tt, ss and
+  ff, past the 5 mV row at ff. With rfmode taken off those four fingers by hand, the same decks read
+  -1.88 / -3.05 mV (rise / fall) at ss and -0.42 mV at ff, against -2.08 / -3.25 and -0.46 mV before the
+  redraw, and the slowest decision at ss 528 ps against 533 ps.
+
+16.4 Planted layout fault also broke DRC
+  The via of the slicer_latch_gate fault sat on the end of clear's Metal2 jog, with 0.005 um of Metal2
+  beyond it on two sides, so the patched layout failed M2.c1 twice in the kit's sg13g2_maximal deck as well
+  as LVS (review U5). The via and the start of the faulty Metal1 wire now sit 0.1 um along the Metal2
+  track, where the patched layout has no violation in the main deck (front and back end) or in
+  sg13g2_maximal, and LVS still fails on set_rise, clear_rise, set_fall and clear_fall.
