@@ -911,8 +911,9 @@ Each failure met while the slice was built is kept here with its cause and its f
   rfmode in the schematic. The ref side of each input pair then runs on the non-quasi-static card and the
   in side on the quasi-static one, and the systematic offset read -2.08, +2.81 and -7.35 mV at tt, ss and
   ff, past the 5 mV row at ff. With rfmode taken off those four fingers by hand, the same decks read
-  -0.95 / -1.10 mV (rise / fall) at tt, -1.88 / -3.05 mV at ss and -0.42 mV at ff, against -1.05 / -1.05,
-  -2.08 / -3.25 and -0.46 mV before the redraw, and the slowest decision at ss 528 ps against 533 ps.
+  -0.95 / -1.10 mV (rise / fall) at tt, -1.88 / -3.05 mV at ss and -0.42 mV at ff, against -1.05 / -1.05
+  and -2.08 / -3.25 mV at tt and ss before the redraw and -0.66 mV at ff with the capacitor on the
+  quasi-static card, and the slowest decision at ss takes 528 ps against 533 ps.
 
 16.4 Planted layout fault also broke DRC
   The via of the slicer_latch_gate fault sat on the end of clear's Metal2 jog, with 0.005 um of Metal2
