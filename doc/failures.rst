@@ -885,21 +885,6 @@ Each failure met while the slice was built is kept here with its cause and its f
   bench waits on its lock. Two threads for the flow were tried first: 1,103 s wall and 2,021 CPU s against
   about 1,094 CPU s on one core, so the flow keeps one core.
 
-
-16.1 Floating nets hidden by the node-shunt retry
-  A lane deck whose operating point or first step failed was run once more with ``.option rshunt=1e12``
-  (8.16, 14.8). The shunts give every node a DC path, so the retried deck passed on the very slip that
-  a failed start would show, and the retry's pattern missed ngspice's "Transient solution failed", with
-  which a run that cannot start may end and still exit 0 (U10). The retry and its count are gone: every
-  deck runs once as written, "Transient solution failed", "DC solution failed" and a failed transient
-  operating point void any run of the benches, and before each lane deck runs its netlist is flattened
-  with its includes and kit subcircuits and checked for nets with no DC path to ground. On the extracted
-  slicer pair that check names the rsil's body (xin.xslicer.net_n2_25_4_6, held by seven capacitors and
-  the extraction's 1e15 ohm tie) in every write and read deck (U8). On that extraction, cut to their first
-  0.5 ns, the record, write and read decks of both halves at tt, ss and ff (and at 1 Gb/s at tt) all
-  started without shunts or other help, so the decaps' charge restart (8.16) no longer stops a deck on the
-  fitted channel.
-=======
 16 Slicer pair repairs
 ======================
 
@@ -937,5 +922,19 @@ Each failure met while the slice was built is kept here with its cause and its f
   track, where the patched layout has no violation in the main deck (front and back end) or in
   sg13g2_maximal, and LVS still fails on set_rise, clear_rise, set_fall and clear_fall.
 
-16 Lane deck start
-===========
+17 Lane deck start
+==================
+
+17.1 Floating nets hidden by the node-shunt retry
+  A lane deck whose operating point or first step failed was run once more with ``.option rshunt=1e12``
+  (8.16, 14.8). The shunts give every node a DC path, so the retried deck passed on the very slip that
+  a failed start would show, and the retry's pattern missed ngspice's "Transient solution failed", with
+  which a run that cannot start may end and still exit 0 (U10). The retry and its count are gone: every
+  deck runs once as written, "Transient solution failed", "DC solution failed" and a failed transient
+  operating point void any run of the benches, and before each lane deck runs its netlist is flattened
+  with its includes and kit subcircuits and checked for nets with no DC path to ground. On the extracted
+  slicer pair that check names the rsil's body (xin.xslicer.net_n2_25_4_6, held by seven capacitors and
+  the extraction's 1e15 ohm tie) in every write and read deck (U8). On that extraction, cut to their first
+  0.5 ns, the record, write and read decks of both halves at tt, ss and ff (and at 1 Gb/s at tt) all
+  started without shunts or other help, so the decaps' charge restart (8.16) no longer stops a deck on the
+  fitted channel.
