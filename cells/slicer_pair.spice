@@ -14,14 +14,16 @@
 * offset. ref therefore reaches the gates through a copy of the data input's
 * source impedance, which leaves the kick common to both inputs.
 
-* The capacitor uses the kit's non-quasi-static card (rfmode=1), because a
-* long channel's resistance would break the copy. Ten 1 um fingers leave
-* 8.5 ohm in series at 1 GHz, where a 5 um channel had 130 ohm. The drawn
-* fingers are counted by m, not ng, because the card divides its 40 ohm gate
-* resistance by m alone. At the first time point the card restarts its
-* channel charge from zero, so ref_gate spikes to about 2.4 V for some 30 fs.
+* The capacitor is drawn as ten 1 um fingers, because a long channel's
+* resistance would break the copy. On the kit's non-quasi-static card two
+* 5 um fingers fell to 0.54 pF at 1 GHz, while the ten 1 um fingers hold
+* 0.84 pF within 1 % from 100 MHz to 2.1 GHz (AC run at tt, 0.9 V). They
+* run on the quasi-static card, because signoff's extraction also carries
+* rfmode onto the input pair's ref_gate fingers, and the non-quasi-static
+* card on ref_gate stops the lane's read decks at their operating point.
+* The fingers are counted by m, as drawn.
 XRkick  ref  ref_gate  vss  rsil  w=2u l=4.5u b=0 m=1                           ; 20 ohm with heads (DC run), the line and ODT in parallel
-XCkick  vss  ref_gate  vss  vss   sg13_lv_nmos w=6.2u l=1u ng=1 m=10 rfmode=1  ; 0.80 pF in inversion at 0.75 VDDQ (extracted, tt), the pad's capacitance
+XCkick  vss  ref_gate  vss  vss   sg13_lv_nmos w=6.2u l=1u ng=1 m=10            ; 0.78 pF in inversion at 0.75 VDDQ (tt), near the pad's 0.8 pF
 
 * ------------------------------------------------------------------------------
 * Rising-edge slicer (clk)
