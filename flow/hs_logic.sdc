@@ -5,7 +5,7 @@
 # Slicer pair decision after its strobe edge into the capture stage's load,
 # extracted pair (slicer bench): the slowest 10 mV decision with a 470 ps high
 # phase at ss, and the fastest clock-to-q at full swing at ff
-set slicer_delay_max 0.533
+set slicer_delay_max 0.528
 set slicer_delay_min 0.151
 
 # ------------------------------------------------------------------------------

@@ -33,13 +33,13 @@ set_clock_uncertainty -hold  0.010 [get_clocks {clk clkb word_clk word_clkb}]
 # Slicer inputs
 # ------------------------------------------------------------------------------
 
-# The slowest 10 mV decision of the slicer pair reaches q 533 ps after its
+# The slowest 10 mV decision of the slicer pair reaches q within 528 ps of its
 # clock edge at ss, with the high phase cut to 470 ps by the duty budget and
-# each output loaded by the capture stage (signoff run signoff/slicer.toml,
-# decide_max_ps at ss). That corner (1.14 V, 95 C) is milder than the slow
-# Liberty, so the figure is not derated again.
-set_input_delay -max 0.533 -clock clk  [get_ports q_rise]
-set_input_delay -max 0.533 -clock clkb [get_ports q_fall]
+# each output loaded by the capture stage (signoff sim signoff/lane.toml
+# slicer --corner ss, decide_max_ps). That corner (1.14 V, 95 C) is milder
+# than the slow Liberty, so the figure is not derated again.
+set_input_delay -max 0.528 -clock clk  [get_ports q_rise]
+set_input_delay -max 0.528 -clock clkb [get_ports q_fall]
 
 # The fastest clock-to-q is 151 ps at ff, with the input stepping to the
 # line's own levels (signoff sim signoff/lane.toml slicer --corner ff,
