@@ -899,21 +899,23 @@ Each failure met while the slice was built is kept here with its cause and its f
 16.2 Kick capacitor's channel resistance
   The MOS capacitor on ref_gate had two 5 um long fingers on the quasi-static card, which shows a flat
   0.80 pF. On the kit's non-quasi-static card (rfmode=1) the same device has 134 ohm in series and 0.54 pF
-  at 1 GHz at tt (review U7). It is now ten 6.2 um by 1 um fingers on that card: 8.7 ohm and 0.80 pF at
-  1 GHz with the extracted netlist's parameters. The gate area went from 65 to 62 um2 because the card
-  reads 5 % more per area than the quasi-static one. The fingers are counted by m, because the card's
+  at 1 GHz at tt (review U7). It is now ten 6.2 um by 1 um fingers, which on that card show 8.7 ohm and
+  0.80 pF at 1 GHz with the extracted netlist's parameters. The gate area went from 65 to 62 um2 because
+  the card reads 5 % more per area than the quasi-static one. The fingers run on the quasi-static card
+  (16.5). The fingers are counted by m, because the card's
   40 ohm gate resistance is divided by m but not by ng (one instance of ng=10 showed 44 ohm). The axis
   between the two slicers grew by 3.04 um to hold the fingers, and the pair by 27.7 um2.
 
 16.3 Non-quasi-static card on the reference input pair
-  Not mended. In the netlist that signoff extracts, rfmode=1 is set on the capacitor's ten fingers and
+  In the netlist that signoff extracts, rfmode=1 is set on the capacitor's ten fingers and
   also on the four fingers of XMrise_ref and XMfall_ref, which share the gate net ref_gate and have no
   rfmode in the schematic. The ref side of each input pair then runs on the non-quasi-static card and the
   in side on the quasi-static one, and the systematic offset read -2.08, +2.81 and -7.35 mV at tt, ss and
   ff, past the 5 mV row at ff. With rfmode taken off those four fingers by hand, the same decks read
   -0.95 / -1.10 mV (rise / fall) at tt, -1.88 / -3.05 mV at ss and -0.42 mV at ff, against -1.05 / -1.05
   and -2.08 / -3.25 mV at tt and ss before the redraw and -0.66 mV at ff with the capacitor on the
-  quasi-static card, and the slowest decision at ss takes 528 ps against 533 ps.
+  quasi-static card, and the slowest decision at ss takes 528 ps against 533 ps. The fault lies in
+  signoff's extraction and is not worked round (16.5).
 
 16.4 Planted layout fault also broke DRC
   The via of the slicer_latch_gate fault sat on the end of clear's Metal2 jog, with 0.005 um of Metal2
@@ -921,6 +923,20 @@ Each failure met while the slice was built is kept here with its cause and its f
   as LVS (review U5). The via and the start of the faulty Metal1 wire now sit 0.1 um along the Metal2
   track, where the patched layout has no violation in the main deck (front and back end) or in
   sg13g2_maximal, and LVS still fails on set_rise, clear_rise, set_fall and clear_fall.
+
+16.5 Read decks stopped at their operating point by the non-quasi-static card on ref_gate
+  With the fingers of 16.2 on the non-quasi-static card, the lane's read decks of both halves failed their
+  operating point at tt and ss (source stepping failed, then "Transient solution failed"), while every
+  write and record deck started. They started with every rfmode taken off the pair or with vref held
+  through 100 ohm, and failed with the card on the capacitor alone or on the input fingers alone, so the
+  card's charge restart on ref_gate behind the Vref ladder's high source impedance stops them, and no help
+  in the decap cell reaches it. The fingers now run on the quasi-static card, with the ten 1 um fingers
+  kept, because their channel is short: the non-quasi-static card gives 0.84 pF within 1 % from 100 MHz
+  to 2.1 GHz for the schematic device at tt and 0.9 V, against 0.78 pF on the quasi-static card. On that
+  pair signoff run signoff/slicer.toml passes (offset -1.20, -3.34 and -0.66 mV at tt, ss and ff; slowest
+  decision 356, 527 and 254 ps; fastest clock-to-q 209, 299 and 152 ps), and every lane deck of both halves,
+  cut to its first 0.5 ns, starts at tt and ss. The non-quasi-static simulation of the capacitor asked by
+  review U7 stays listed.
 
 17 Lane deck start
 ==================
