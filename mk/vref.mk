@@ -1,5 +1,5 @@
 # ==============================================================================
-# vref.mk: Vref decoupling split and DQS trim runs
+# vref.mk: Vref decoupling split, DQS trim and reduced ladder runs
 # ==============================================================================
 
 VREF_CONFIG  ?= signoff/lane.toml
@@ -7,7 +7,7 @@ VREF_DIR     := build/vref-runs
 TRIM_JOBS    ?= $(CORES)
 TRIM_SAMPLES ?= 20
 
-.PHONY: vref-split dqs-trim
+.PHONY: vref-split dqs-trim vref-taps
 
 # ------------------------------------------------------------------------------
 # Read level middle against the die rails, every corner
@@ -37,5 +37,18 @@ dqs-trim:
 	    $(SIGNOFF) sim $(VREF_CONFIG) dqs_trim --corner $$corner --out $(VREF_DIR)/trim_$$corner \
 	        > $(VREF_DIR)/trim_$$corner.txt 2>&1; \
 	    status=$$?; cat $(VREF_DIR)/trim_$$corner.txt; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# ------------------------------------------------------------------------------
+# Reduced ladder's taps against the full ladder, every corner
+# ------------------------------------------------------------------------------
+
+vref-taps:
+	mkdir -p $(VREF_DIR)
+	for corner in tt ss ff; do \
+	    $(SIGNOFF) sim $(VREF_CONFIG) vref_taps --corner $$corner --out $(VREF_DIR)/taps_$$corner \
+	        > $(VREF_DIR)/taps_$$corner.txt; \
+	    status=$$?; cat $(VREF_DIR)/taps_$$corner.txt; \
 	    [ $$status -eq 0 ] || exit $$status; \
 	done
