@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as link_model  # noqa: E402
+import blocks      # noqa: E402
 import cores       # noqa: E402
 import dram        # noqa: E402
 import lanemeas    # noqa: E402
@@ -144,6 +145,8 @@ IO_LEVEL = (f"Xio ser_q dqs_tx dq_oe dq_odt dqs_oe dqs_odt slew0 slew1 {ports('p
 INPUTS_LEVEL = "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd_sl 0 slice_inputs"
 RX_LEVEL = (f"Xrx dqs_rx rx_en {ports('rc', 5)} {ports('rf', 3)} {ports('v', 6)} {ports('t', 4)} vref_en"
             " sclk sclkb vref vref_dqs vdd_sl 0 vddq_sl vssq_sl slice_rx")
+RX_FILE = spice.ROOT / "cells/slice_rx.spice"
+TAPS_FILE = spice.ROOT / "cells/vref_taps.spice"
 CAPTURE_LEVEL = "Xcap q_rise q_fall sclk sclkb rx_en rise_d fall_d rise_new fall_new vdd_sl 0 slice_capture"
 CAPTURE_FILE = spice.ROOT / "cells/slice_capture.spice"
 CHANNELS = [
@@ -153,6 +156,29 @@ CHANNELS = [
     "Xdramdq dq_far dram_dq_src dram_pin",
     "Xdramdqs dqs_far dram_dqs_src dram_pin",
 ]
+
+
+# A full deck holds the whole Vref ladder and a decap cell for each replayed
+# lane. The lane runs the reduced deck, and the lane_cost bench runs both.
+FULL_DECK = False
+
+
+def rx_level(codes, temp):
+    """The RX level of a read deck. The reduced deck takes slice_rx with its
+    Vref ladder reduced to the taps of the deck's codes (vref_taps)."""
+    if FULL_DECK:
+        return [RX_LEVEL]
+    ports, body = blocks.subckt(RX_FILE.read_text(), "slice_rx")
+    ladders = [words for words in body if words[0][0].lower() == "x" and words[-1].lower() == "vref_ladder"]
+    if len(ladders) != 1:
+        raise spice.SpiceError(f"slice_rx holds {len(ladders)} vref_ladder instances, not one")
+    lines = [f".include {TAPS_FILE}", "* slice_rx with the Vref ladder at the selected taps",
+             ".subckt slice_rx_taps " + " ".join(ports)]
+    for words in body:
+        if words is ladders[0]:
+            words = words[:-1] + ["vref_taps", f"code={codes['vref']}", f"trim={codes['trim']}", f"temp={temp:g}"]
+        lines.append(" ".join(words))
+    return lines + [".ends slice_rx_taps", RX_LEVEL.rsplit(" ", 1)[0] + " slice_rx_taps"]
 
 
 def configure(rate):
@@ -315,7 +341,7 @@ def read_record_deck(corner, codes, burst, stop, output):
 
 def replay_lines(record):
     """The other eight lanes: this lane's die-side VDDQ and VSSQ currents, eight
-    times each from its own source, and a decap for each lane."""
+    times each from its own source, and their eight decaps as one cell."""
     wave = measure.read_wrdata(record)
     t = np.append(wave["time"], wave["time"][-1] + 50e-12)
     vddq = np.append(wave["i(vm_vddq_dq)"], 0.0)
@@ -323,8 +349,11 @@ def replay_lines(record):
     lines = ["* other eight lanes of the byte"]
     lines += replay.replay_source("rep_vddq", "vddq_die", "0", t, vddq, REPLAY_LANES, REPLAY_TOLERANCE)
     lines += replay.replay_source("rep_vssq", "0", "vssq_die", t, vssq, REPLAY_LANES, REPLAY_TOLERANCE)
-    lines += [f"Xdecap{lane} vddq_die vssq_die decap" for lane in range(1, REPLAY_LANES + 1)]
-    return lines
+    # The decaps share both rails, so one cell of eight lanes' devices holds
+    # the same impedance (decap_lanes bench) with an eighth of the unknowns.
+    if FULL_DECK:
+        return lines + [f"Xdecap{lane} vddq_die vssq_die decap" for lane in range(1, REPLAY_LANES + 1)]
+    return lines + [f"Xdecaps vddq_die vssq_die decap lanes={REPLAY_LANES}"]
 
 
 # ------------------------------------------------------------------------------
@@ -373,7 +402,7 @@ def read_deck(corner, codes, timing, replays, stop, output):
     lines += held_levels(vdd, setting)
     lines += receive_controls(vdd, False, timing["rx_enable"])
 
-    lines += ["* slice levels", IO_LEVEL, INPUTS_LEVEL, RX_LEVEL, CAPTURE_LEVEL]
+    lines += ["* slice levels", IO_LEVEL, INPUTS_LEVEL] + rx_level(codes, corner["temp"]) + [CAPTURE_LEVEL]
     lines += CHANNELS + [
         dram.read_sources(list(timing["read_bits"]), READ_FIRST_BIT, UI, vddq, "dram_dq_src", "dram_dqs_src"),
     ]
@@ -852,8 +881,11 @@ if __name__ == "__main__":
     parser.add_argument("--part", choices=("all", "read", "write", "one"), default="all",
                         help="decks to run; read or write alone is a design run, not the lane's figures, "
                         "and one writes one word at both rates")
+    parser.add_argument("--deck", choices=("reduced", "full"), default="reduced",
+                        help="full keeps the whole Vref ladder and a decap cell for each replayed lane")
     arguments = parser.parse_args()
     configure(arguments.rate)
+    FULL_DECK = arguments.deck == "full"
     try:
         if arguments.part == "one":
             write_one(spice.corner())

@@ -1,11 +1,11 @@
 # ==============================================================================
-# lane.mk: lane plots, the 1 Gb/s lane and one-word writes
+# lane.mk: lane plots, the 1 Gb/s lane, one-word writes and deck cost
 # ==============================================================================
 
 LANE_RUN  := build/signoff/lane.sim.lane/spec/lane/tt/lane
 LANE_LOGS := build/lane
 
-.PHONY: eye-plot lane-1g lane-write-one
+.PHONY: eye-plot lane-1g lane-write-one lane-cost lane-cost-write
 
 eye-plot:
 	$(PYTHON) benches/eye_plot.py $(LANE_RUN) doc/img/read_eye_tt.png
@@ -27,3 +27,19 @@ lane-write-one: build
 	@mkdir -p $(LANE_LOGS)
 	@$(SIGNOFF) sim $(CONFIG) lane_write_one --corner tt --out $(LANE_LOGS)/write_one > $(LANE_LOGS)/lane_write_one.log 2>&1; \
 	  status=$$?; cat $(LANE_LOGS)/lane_write_one.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Full and reduced lane decks, typical corner
+# ------------------------------------------------------------------------------
+# The reduced deck's eye must stay within 1 mV and 0.005 UI of the full deck's,
+# and its writes within 1 ps of DQS high time and 0.1 pJ/bit.
+
+lane-cost: build
+	@mkdir -p $(LANE_LOGS)
+	@$(SIGNOFF) sim $(CONFIG) lane_read_cost --corner tt --out $(LANE_LOGS)/cost > $(LANE_LOGS)/lane_cost.log 2>&1; \
+	  status=$$?; cat $(LANE_LOGS)/lane_cost.log; exit $$status
+
+lane-cost-write: build
+	@mkdir -p $(LANE_LOGS)
+	@$(SIGNOFF) sim $(CONFIG) lane_write_cost --corner tt --out $(LANE_LOGS)/cost_write > $(LANE_LOGS)/lane_cost_write.log 2>&1; \
+	  status=$$?; cat $(LANE_LOGS)/lane_cost_write.log; exit $$status

@@ -16,7 +16,7 @@ import spice    # noqa: E402
 
 CORNER      = {"vdd": 1.2}
 BURST       = [1, 0] * 4
-DECK_CORNER = {"vdd": 1.2, "vddq": 1.2, "header": "header.spice", "netlist": "netlist.spice"}
+DECK_CORNER = {"vdd": 1.2, "vddq": 1.2, "temp": 25.0, "header": "header.spice", "netlist": "netlist.spice"}
 CODES       = {"pu": 21, "pd": 20, "vref": 40, "trim": 11, "rx_delay": 77, "rx_offset": 1,
                "strobe_s": 1.8e-9, "channel_s": 0.45e-9}
 
