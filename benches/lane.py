@@ -364,7 +364,10 @@ def replay_lines(record):
 # stay on the pads, idle, and a static level at the trained Vref stands in for
 # the ladder on their ref pins, which are gates only. The read deck leaves out
 # tx_gear, the serializer and the TX DQS line and keeps both drivers as the
-# termination, their data inputs held low.
+# termination, their data inputs held low. Its Vref ladder keeps only the
+# strings, gates and decoupling of the trained taps (rx_level), because the
+# rest of the selector is static. With one cell for the replayed decaps this
+# took 19 % off the read decks' CPU at tt (lane_read_cost bench).
 
 def write_deck(corner, codes, trace, frame, replays, output):
     vdd, vddq = corner["vdd"], corner["vddq"]

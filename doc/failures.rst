@@ -884,3 +884,22 @@ Each failure met while the slice was built is kept here with its cause and its f
   end. .ci/run now starts the one flow run in the background after the build, on one core, and the flow
   bench waits on its lock. Two threads for the flow were tried first: 1,103 s wall and 2,021 CPU s against
   about 1,094 CPU s on one core, so the flow keeps one core.
+
+16 Lane deck cost
+=================
+
+16.1 Instance multiplier on the decap
+  The replayed lanes' eight decaps were first merged as one decap instance with m=8 on its line. In an AC
+  run at tt it gave 8.7 pF where eight cells give 3.56 nF, and plain decap cells in the same deck read the
+  same 8.7 pF, so the multiplier reached the kit's MOS subcircuits wrongly and beyond its own instance.
+  The cause inside ngspice was not traced. The decap cell now takes a lanes parameter that multiplies its
+  own devices' m, and the decap_lanes bench holds one cell of eight lanes against eight cells: |Z| equal
+  to within 1e-12 % from 10 MHz to 3 GHz at tt, ss and ff.
+
+16.2 Lumped Vref strings off at ss and ff
+  vref_taps first lengthened each lumped string by a head length fitted at tt (0.2733 um a joint), and
+  its taps came up to 0.37 mV from vref_ladder's at ss and ff (code 63). The kit's contact heads and body have
+  their own sheet corners and temperature coefficients, so the length that stands in for a head moves
+  from 0.229 um at ss to 0.312 um at ff. The cell now works it out from rsh_rppd and the rppd card's
+  coefficients at the deck's temperature, which the deck passes in because temper is unset inside a
+  subcircuit. Every tap of the vref_taps bench is within 0.01 mV at the three corners.
