@@ -349,8 +349,9 @@ def replay_lines(record):
     lines = ["* other eight lanes of the byte"]
     lines += replay.replay_source("rep_vddq", "vddq_die", "0", t, vddq, REPLAY_LANES, REPLAY_TOLERANCE)
     lines += replay.replay_source("rep_vssq", "0", "vssq_die", t, vssq, REPLAY_LANES, REPLAY_TOLERANCE)
-    # The decaps share both rails, so one cell of eight lanes' devices holds
-    # the same impedance (decap_lanes bench) with an eighth of the unknowns.
+    # The decaps share both rails, so one cell of eight lanes' devices stands
+    # in for them with the same impedance (decap_lanes bench). It saved no
+    # CPU that runs pinned to a core could tell from their 10 % spread.
     if FULL_DECK:
         return lines + [f"Xdecap{lane} vddq_die vssq_die decap" for lane in range(1, REPLAY_LANES + 1)]
     return lines + [f"Xdecaps vddq_die vssq_die decap lanes={REPLAY_LANES}"]
@@ -366,8 +367,8 @@ def replay_lines(record):
 # tx_gear, the serializer and the TX DQS line and keeps both drivers as the
 # termination, their data inputs held low. Its Vref ladder keeps only the
 # strings, gates and decoupling of the trained taps (rx_level), because the
-# rest of the selector is static. With one cell for the replayed decaps this
-# took 19 % off the read decks' CPU at tt (lane_read_cost bench).
+# rest of the selector is static. This took a fifth off the read decks' CPU
+# at tt (lane_read_cost bench).
 
 def write_deck(corner, codes, trace, frame, replays, output):
     vdd, vddq = corner["vdd"], corner["vddq"]
