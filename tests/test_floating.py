@@ -243,7 +243,7 @@ def schematic_cells(tmp_path, planted=""):
 
 
 def read_deck(tmp_path, planted=""):
-    corner = {"name": "tt", "vdd": 1.2, "vddq": 1.2, "header": str(kit_header(tmp_path)),
+    corner = {"name": "tt", "vdd": 1.2, "vddq": 1.2, "temp": 25.0, "header": str(kit_header(tmp_path)),
               "netlist": str(schematic_cells(tmp_path, planted))}
     codes = {"pu": 21, "pd": 20, "vref": 36, "trim": 7, "rx_delay": 72}
     bits = measure.prbs7(64)
