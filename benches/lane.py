@@ -128,8 +128,8 @@ CHANNELS = [
 ]
 
 
-# A full deck holds the whole Vref ladder and a decap cell for each replayed
-# lane. The lane runs the reduced deck, and the lane_cost bench runs both.
+# A full deck holds the whole Vref ladder. The lane runs the reduced deck, and
+# the lane_cost bench runs both.
 FULL_DECK = False
 
 
@@ -311,7 +311,7 @@ def read_record_deck(corner, codes, burst, stop, output):
 
 def replay_lines(record):
     """The other eight lanes: this lane's die-side VDDQ and VSSQ currents, eight
-    times each from its own source, and their eight decaps as one cell."""
+    times each from its own source, and a decap for each lane."""
     wave = measure.read_wrdata(record)
     t = np.append(wave["time"], wave["time"][-1] + 50e-12)
     vddq = np.append(wave["i(vm_vddq_dq)"], 0.0)
@@ -319,12 +319,7 @@ def replay_lines(record):
     lines = ["* other eight lanes of the byte"]
     lines += replay.replay_source("rep_vddq", "vddq_die", "0", t, vddq, REPLAY_LANES, REPLAY_TOLERANCE)
     lines += replay.replay_source("rep_vssq", "0", "vssq_die", t, vssq, REPLAY_LANES, REPLAY_TOLERANCE)
-    # The decaps share both rails, so one cell of eight lanes' devices stands
-    # in for them with the same impedance (decap_lanes bench). It saved no
-    # CPU that runs pinned to a core could tell from their 10 % spread.
-    if FULL_DECK:
-        return lines + [f"Xdecap{lane} vddq_die vssq_die decap" for lane in range(1, REPLAY_LANES + 1)]
-    return lines + [f"Xdecaps vddq_die vssq_die decap lanes={REPLAY_LANES}"]
+    return lines + [f"Xdecap{lane} vddq_die vssq_die decap" for lane in range(1, REPLAY_LANES + 1)]
 
 
 # ------------------------------------------------------------------------------
@@ -855,7 +850,7 @@ if __name__ == "__main__":
                         help="decks to run; read or write alone is a design run, not the lane's figures, "
                         "and one writes one word at both rates")
     parser.add_argument("--deck", choices=("reduced", "full"), default="reduced",
-                        help="full keeps the whole Vref ladder and a decap cell for each replayed lane")
+                        help="full keeps the whole Vref ladder")
     arguments = parser.parse_args()
     configure(arguments.rate)
     FULL_DECK = arguments.deck == "full"

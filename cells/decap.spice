@@ -2,12 +2,7 @@
 * decap.spice: damped thin-oxide decoupling for one driver
 * ==============================================================================
 
-.subckt decap vddq vssq lanes=1
-
-* lanes sets the number of drivers' decaps in one instance, for the replayed
-* lanes of a byte. The devices are multiplied inside because m=8 on the
-* instance line gave 8.7 pF in place of 3.56 nF with the kit's MOS
-* subcircuits, and disturbed plain instances in the same deck.
+.subckt decap vddq vssq
 
 * Every device uses the kit's RF card (rfmode=1), whose non-quasi-static
 * channel shows the resistance that the quasi-static model hides. Fingers are
@@ -28,19 +23,19 @@
 * for 2 to 4 V/ns edges (SSO methodology paper, Figure 6). Pairs of 10 um
 * fingers hold its series resistance to 0.22 ohm at 1 GHz, where ten fingers
 * to an instance gave 0.71 ohm.
-XMdirect  vssq vddq   vssq vssq  sg13_lv_nmos  w=20u l=2u ng=2 m={325*lanes} rfmode=1
+XMdirect  vssq vddq   vssq vssq  sg13_lv_nmos  w=20u l=2u ng=2 m=325 rfmode=1
 
 * ------------------------------------------------------------------------------
 * Damped capacitance
 * ------------------------------------------------------------------------------
 
 * 257 pF, 61 % of the cell, behind its damping resistor
-XMdamped  vssq damped vssq vssq  sg13_lv_nmos  w=20u l=2u ng=2 m={505*lanes} rfmode=1
+XMdamped  vssq damped vssq vssq  sg13_lv_nmos  w=20u l=2u ng=2 m=505 rfmode=1
 
 * 3 ohm damping (wide rsil, checked with heads in a DC run). sqrt(L/C) of
 * the 1 nH package loop is 1.6 ohm against this cell alone and 4.7 ohm
 * against its share of nine cells, and the byte's PRBS7 noise is flat
 * between the two, so the middle is taken.
-XRdamp    vddq damped vssq  rsil  w=20u l=7.3u b=0 m={lanes}
+XRdamp    vddq damped vssq  rsil  w=20u l=7.3u b=0 m=1
 
 .ends decap

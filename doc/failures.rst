@@ -958,13 +958,16 @@ Each failure met while the slice was built is kept here with its cause and its f
 18 Lane deck cost
 =================
 
-18.1 Instance multiplier on the decap
+18.1 Replay decaps as one cell
   The replayed lanes' eight decaps were first merged as one decap instance with m=8 on its line. In an AC
   run at tt it gave 8.7 pF where eight cells give 3.56 nF, and plain decap cells in the same deck read the
   same 8.7 pF, so the multiplier reached the kit's MOS subcircuits wrongly and beyond its own instance.
-  The cause inside ngspice was not traced. The decap cell now takes a lanes parameter that multiplies its
-  own devices' m, and the decap_lanes bench holds one cell of eight lanes against eight cells: |Z| equal
-  to within 1e-12 % from 10 MHz to 3 GHz at tt, ss and ff.
+  The cause inside ngspice was not traced. A lanes parameter inside the cell, multiplying its devices'
+  m, then held |Z| equal to eight cells within 1e-12 % from 10 MHz to 3 GHz at tt, ss and ff, but saved
+  no CPU that runs pinned to a core could tell from their 10 % spread. With the redrawn slicer pair
+  (16.5) the read deck at ss then failed its operating point (source stepping failed, then the ESD
+  diodes at the DQ pad stopped the transient operating point), and the same deck cut to 0.1 ns started
+  with the eight cells. The replayed lanes keep a decap cell each, and the lanes parameter went.
 
 18.2 Lumped Vref strings off at ss and ff
   vref_taps first lengthened each lumped string by a head length fitted at tt (0.2733 um a joint), and

@@ -68,14 +68,9 @@ def record(tmp_path):
     return path
 
 
-def test_replay_decaps_are_one_cell_of_eight_lanes(reduced, tmp_path):
-    lines = lane.replay_lines(record(tmp_path))
-    decaps = [line for line in lines if line.split()[-1].startswith("lanes=") or line.endswith(" decap")]
-    assert decaps == ["Xdecaps vddq_die vssq_die decap lanes=8"]
-
-
-def test_full_deck_keeps_eight_replay_decaps(monkeypatch, tmp_path):
-    monkeypatch.setattr(lane, "FULL_DECK", True)
+@pytest.mark.parametrize("full", [False, True])
+def test_both_decks_keep_eight_replay_decaps(monkeypatch, tmp_path, full):
+    monkeypatch.setattr(lane, "FULL_DECK", full)
     lines = lane.replay_lines(record(tmp_path))
     assert [line for line in lines if line.endswith(" decap")] == [
         f"Xdecap{lane_index} vddq_die vssq_die decap" for lane_index in range(1, 9)]
