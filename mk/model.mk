@@ -8,7 +8,7 @@ CXX       ?= g++
 MODEL_DIR     := build/model
 MODEL_CTRL    := rtl/hs_prbs.sv rtl/hs_zq.sv rtl/hs_train.sv rtl/hs_regs.sv rtl/hs_ctrl.sv
 MODEL_GEAR    := rtl/rx_gear.sv model/sg13g2_buf_16.v
-MODEL_SOURCES := $(filter-out model/write_trace.cpp,$(wildcard model/*.cpp))
+MODEL_SOURCES := $(filter-out model/write_trace.cpp model/read_trace.cpp,$(wildcard model/*.cpp))
 MODEL_HEADERS := $(wildcard model/*.h)
 MODEL_ROOT    := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 MODEL_FLAGS   := -std=c++17 -O2 -Wall -Wno-unused-parameter
@@ -16,7 +16,7 @@ MODEL_VFLAGS  := --cc -O3 --no-timing -Wno-WIDTH --x-assign fast --x-initial fas
 
 .PHONY: model logic
 
-model: $(MODEL_DIR)/hs_link $(MODEL_DIR)/write_trace
+model: $(MODEL_DIR)/hs_link $(MODEL_DIR)/write_trace $(MODEL_DIR)/read_trace
 
 logic: $(MODEL_DIR)/hs_link
 	$(PYTHON) benches/logic.py
@@ -60,6 +60,16 @@ $(MODEL_DIR)/write_trace: model/write_trace.cpp model/registers.h $(MODEL_DIR)/h
 	$(CXX) $(MODEL_FLAGS) -I$(MODEL_DIR)/hs_ctrl -I$(MODEL_DIR)/tx_gear -isystem $(MODEL_ROOT)/include \
 	    -isystem $(MODEL_ROOT)/include/vltstd -o $@ model/write_trace.cpp \
 	    $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a $(MODEL_DIR)/tx_gear/Vtx_gear__ALL.a \
+	    $(MODEL_DIR)/hs_ctrl/verilated.o $(MODEL_DIR)/hs_ctrl/verilated_threads.o -pthread
+
+# ------------------------------------------------------------------------------
+# Read trace of hs_ctrl
+# ------------------------------------------------------------------------------
+
+$(MODEL_DIR)/read_trace: model/read_trace.cpp model/registers.h $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a
+	$(CXX) $(MODEL_FLAGS) -I$(MODEL_DIR)/hs_ctrl -isystem $(MODEL_ROOT)/include \
+	    -isystem $(MODEL_ROOT)/include/vltstd -o $@ model/read_trace.cpp \
+	    $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a \
 	    $(MODEL_DIR)/hs_ctrl/verilated.o $(MODEL_DIR)/hs_ctrl/verilated_threads.o -pthread
 
 # ------------------------------------------------------------------------------
