@@ -20,6 +20,7 @@ import cores       # noqa: E402
 import dram        # noqa: E402
 import lanemeas    # noqa: E402
 import measure     # noqa: E402
+import read_trace  # noqa: E402
 import replay      # noqa: E402
 import spice       # noqa: E402
 import stimulus    # noqa: E402
@@ -110,7 +111,7 @@ def supplies(corner):
 # of this lane's DQ driver gives the die-side currents that the other eight
 # lanes replay, in the write and in the read alike.
 
-READ_FIRST_BIT = 6e-9
+READ_FIRST_BIT = None          # set from the traced read by place_read
 LAUNCH_CLOCK_TO_D = 185e-12
 LEAD_CYCLES = 1
 WRITE_TAIL = 2.5e-9
@@ -124,7 +125,7 @@ SLICE_PROBES = ["i(vm_vdd)", "i(vm_vdd_dqs)", "i(vm_vddq)", "i(vm_vssq)", "i(vm_
                 "v(vdd)", "v(vddq_die)", "v(vssq_die)"]
 WRITE_PROBES = ["v(dq_far)", "v(dqs_far)", "v(dram_dq_src)", "i(vdram_dq)", "v(dram_dqs_src)",
                 "i(vdram_dqs)", "v(dq_oe)", "v(dq_odt)", "@brep_vssq[i]"] + SLICE_PROBES
-READ_PROBES = ["v(dq)", "v(dqs)", "v(dq_in)", "v(vref)", "v(sclk)", "v(sclkb)", "v(q_rise)", "v(q_fall)",
+READ_PROBES = ["v(dq)", "v(dqs)", "v(dq_in)", "v(vref)", "v(rx_en)", "v(sclk)", "v(sclkb)", "v(q_rise)", "v(q_fall)",
                "v(rise_d)", "v(fall_d)", "v(rise_new)", "v(fall_new)", "i(vm_vddq_dq)", "@brep_vddq[i]", "v(vddq_die)", "v(vssq_die)"]
 RECORD_PROBES = ["i(vm_vddq_dq)", "i(vm_vssq_dq)"]
 
@@ -144,8 +145,12 @@ IO_LEVEL = (f"Xio ser_q dqs_tx dq_oe dq_odt dqs_oe dqs_odt slew0 slew1 {ports('p
 INPUTS_LEVEL = "Xin dq_in dqs_in vref vref_dqs rx_bias_en rx_en sclk sclkb dqs_rx q_rise q_fall vdd_sl 0 slice_inputs"
 RX_LEVEL = (f"Xrx dqs_rx rx_en {ports('rc', 5)} {ports('rf', 3)} {ports('v', 6)} {ports('t', 4)} vref_en"
             " sclk sclkb vref vref_dqs vdd_sl 0 vddq_sl vssq_sl slice_rx")
-CAPTURE_LEVEL = "Xcap q_rise q_fall sclk sclkb rx_en rise_d fall_d rise_new fall_new vdd_sl 0 slice_capture"
+CAPTURE_LEVEL = "Xcap q_rise q_fall sclk sclkb strobe_reset_n rise_d fall_d rise_new fall_new vdd_sl 0 slice_capture"
 CAPTURE_FILE = spice.ROOT / "cells/slice_capture.spice"
+GATE_LEVEL = "Xgate ck125 rx_en_next rx_clear_next {rx_en} strobe_reset_n vdd_sl 0 slice_gate"
+GATE_FILE = spice.ROOT / "cells/slice_gate.spice"
+GATES = ("logic", "preamble")
+GATE = "logic"
 CHANNELS = [
     "* channels and DRAM",
     "Xchdq dq dq_far channel",
@@ -238,17 +243,27 @@ def held_levels(vdd, setting):
     return lines
 
 
-def receive_controls(vdd, write, rx_enable=None):
-    """Receiver enables and slicer clocks as the bench holds or times them.
+def receive_controls(vdd, write, timing=None):
+    """Receiver enables and slicer clocks as the bench holds or the logic
+    drives them.
 
     A write holds rx_en low and the slicer clocks where rx_en low leaves them
-    (sclk low, sclkb high). A read raises rx_en in the DQS preamble.
+    (sclk low, sclkb high). A read presents the traced rx_en and rx_clear at
+    their flops' D, cycle by cycle. The preamble case instead raises rx_en at
+    a typed time inside the preamble's low clock, and the flop's rx_en is
+    left unconnected.
     """
     lines = ["* logic stand-in: receiver controls"]
     if write:
         return lines + held_levels(vdd, [("rx_bias_en", 0), ("rx_en", 0), ("sclk", 0), ("sclkb", 1)])
     lines += held_levels(vdd, [("rx_bias_en", 1)])
-    return lines + stimulus.logic("rxen", "rx_en", [(rx_enable, 1)], 0, vdd)
+    lines += ["* Verilated logic: next values at the receive flops"]
+    for name in ("rx_en", "rx_clear"):
+        values = timing["controls"][name]
+        lines += stimulus.logic(f"n_{name}", f"{name}_next", flop_changes(values, WORD_PERIOD), int(values[0]), vdd)
+    if timing.get("typed_enable") is not None:
+        lines += stimulus.logic("rxen", "rx_en", [(timing["typed_enable"], 1)], 0, vdd)
+    return lines
 
 
 def finish(lines, stop, probes, output):
@@ -362,8 +377,9 @@ def write_deck(corner, codes, trace, frame, replays, output):
 def read_deck(corner, codes, timing, replays, stop, output):
     vdd, vddq = corner["vdd"], corner["vddq"]
     lines = preamble(corner, "* hush-strobe lane: PRBS7 read")
-    lines += [f".include {CAPTURE_FILE}"]
+    lines += [f".include {CAPTURE_FILE}", f".include {GATE_FILE}"]
     lines += supplies(corner)
+    lines += ["* bench clock"] + stimulus.clock("ck125", "ck125", WORD_PERIOD, CLOCK_START, vdd)
     lines += ["* logic stand-in: modes and codes"]
     setting = (drive_codes(codes)
                + code_bits("v", codes["vref"], 6) + code_bits("t", codes["trim"], 4)
@@ -371,9 +387,10 @@ def read_deck(corner, codes, timing, replays, stop, output):
                + [("dq_oe", 0), ("dqs_oe", 0), ("dq_odt", 1), ("dqs_odt", 1), ("vref_en", 1),
                   ("ser_q", 0), ("dqs_tx", 0)])
     lines += held_levels(vdd, setting)
-    lines += receive_controls(vdd, False, timing["rx_enable"])
+    lines += receive_controls(vdd, False, timing)
 
-    lines += ["* slice levels", IO_LEVEL, INPUTS_LEVEL, RX_LEVEL, CAPTURE_LEVEL]
+    gate = GATE_LEVEL.format(rx_en="rx_en_flop" if timing.get("typed_enable") is not None else "rx_en")
+    lines += ["* slice levels", IO_LEVEL, INPUTS_LEVEL, RX_LEVEL, CAPTURE_LEVEL, gate]
     lines += CHANNELS + [
         dram.read_sources(list(timing["read_bits"]), READ_FIRST_BIT, UI, vddq, "dram_dq_src", "dram_dqs_src"),
     ]
@@ -406,6 +423,38 @@ def read_stop(codes):
     captured = READ_FIRST_BIT + (READ_BURST + 1 - offset) * UI + codes["strobe_s"]
     released = dram.burst_end(READ_BURST, READ_FIRST_BIT, UI) + codes["channel_s"]
     return max(captured, released) + READ_MARGIN
+
+
+def place_read(trace, codes):
+    """The cycles of the traced read that a read deck takes, its stop, and its
+    DRAM burst, whose first bit time goes into READ_FIRST_BIT.
+
+    The deck's first clk125 edge comes LEAD_CYCLES ahead of rx_en's rise. The
+    DRAM's preamble starts on the edge trace latency cycles after the one
+    that sent rd_req, as the link model's DRAM has it, and the gate must open
+    at least one cycle ahead of it, while the termination holds DQS high.
+    """
+    global READ_FIRST_BIT
+    enable = trace["controls"]["rx_en"]
+    rises = np.flatnonzero((enable[1:] == 1) & (enable[:-1] == 0)) + 1
+    if enable[0] or rises.size != 1:
+        raise spice.SpiceError("rx_en of the read trace does not rise exactly once from low")
+    first = int(rises[0]) - LEAD_CYCLES
+    preamble = trace["request"] + trace["latency"] - first
+    if first < 0 or preamble < LEAD_CYCLES + 1:
+        raise spice.SpiceError("the traced gate does not open a clk125 cycle before the preamble")
+    READ_FIRST_BIT = CLOCK_START + preamble * WORD_PERIOD + dram.PREAMBLE_UI * UI
+    stop = read_stop(codes)
+    edges = int(np.ceil(stop / WORD_PERIOD)) + 1
+    if first + edges > enable.size:
+        raise spice.SpiceError("the read trace ends before the read deck")
+    controls = {name: trace["controls"][name][first:first + edges] for name in ("rx_en", "rx_clear")}
+    return {"first": first, "edges": edges, "stop": stop, "controls": controls}
+
+
+def preamble_toggle(codes):
+    """When the preamble toggle's rise is due at the slicer clock."""
+    return READ_FIRST_BIT - (dram.PREAMBLE_UI - 2) * UI + codes["strobe_s"]
 
 
 def read_chain(corner, folder, codes, timing, half, stop):
@@ -598,16 +647,27 @@ def write_bursts(corner, run):
     return [first, second]
 
 
-def read_results(corner, run, half, burst, count):
+def read_results(corner, run, half, burst, count, toggle):
     """Decisions at rise_new and fall_new of one read deck against the first
     count bits of its burst, the slicers' hand-off to them, the eye on those
-    bits against the slice's Vref, and replay checks."""
+    bits against the slice's Vref, the slicer clock edges from the gate's
+    opening to the preamble toggle (due at the slicer clock at toggle), and
+    replay checks."""
     vdd = corner["vdd"]
     wave = measure.read_wrdata(run / f"read_{half}.txt")
     missing = [name for name in READ_PROBES if name not in wave]
     if missing:
         raise spice.SpiceError(f"read {half}: {', '.join(missing)} not in the run")
     t = wave["time"]
+
+    # The count ends half a UI ahead of the toggle's rise, which lies 1.5 UI
+    # after the preamble's first fall.
+    try:
+        gate = lanemeas.gate_edges(t, wave["v(sclk)"], wave["v(sclkb)"], wave["v(rx_en)"], 0.5 * vdd,
+                                   toggle - UI / 2)
+        lanemeas.check_dropped(gate, 0.5 * vdd)
+    except ValueError as failure:
+        raise spice.SpiceError(f"read {half}: {failure}") from None
     sent = burst[:count]
     above = wave["v(dq_in)"] - wave["v(vref)"]
     eye = lanemeas.read_eye(t, above, sent, READ_FIRST_BIT, UI, READ_EYE_SEARCH, 2e-12)
@@ -651,7 +711,19 @@ def read_results(corner, run, half, burst, count):
     return {"errors": errors, "bits": compared, "first": first, "start": start,
             "height": eye["height"], "width_ui": eye["width_ui"], "lanes": lanes, "skew": skew,
             "rail_pp": float(rail.max() - rail.min()), "handoff": handoff,
-            "setup": min(setup), "hold": min(hold)}
+            "setup": min(setup), "hold": min(hold), "sclk_rises": len(gate["clk"]),
+            "sclkb_rises": len(gate["clkb"]), "opening": float(gate["clk"][0] - gate["opening"])}
+
+
+def gate_report(run, results):
+    """Slicer clock rises before the preamble toggle and each read deck's CPU."""
+    report = {}
+    for half, result in zip(HALVES, results):
+        report[f"gate_sclk_rises_{half}"] = result["sclk_rises"]
+        report[f"gate_sclkb_rises_{half}"] = result["sclkb_rises"]
+        report[f"read_{half}_cpu_s"] = spice.CPU_SECONDS.get(str(run / f"read_{half}.log"), float("nan"))
+    report["gate_opening_ps"] = 1e12 * max(result["opening"] for result in results)
+    return report
 
 
 def report_part(part, run, corner, codes, lane_cpu, read_bits):
@@ -664,12 +736,15 @@ def report_part(part, run, corner, codes, lane_cpu, read_bits):
                   "energy_pj_bit": 1e12 * sum(result["energy"] for result in results)
                   / sum(result["bits"] for result in results)}
     else:
-        results = [read_results(corner, run, half, read_bits[first:first + READ_BURST], count)
+        toggle = preamble_toggle(codes)
+        results = [read_results(corner, run, half, read_bits[first:first + READ_BURST], count, toggle)
                    for half, first, count in zip(HALVES, HALF_FIRST, HALF_BITS)]
         report = {"read_errors": sum(result["errors"] for result in results),
                   "bits_read": sum(result["bits"] for result in results),
+                  "first_read_bit": max(result["first"] for result in results),
                   "eye_height_mv": 1e3 * min(result["height"] for result in results),
                   "eye_width_ui": min(result["width_ui"] for result in results)}
+        report.update(gate_report(run, results))
     report["deck_cpu_s"] = lane_cpu
     report["cpu_s_per_bit"] = lane_cpu / report["bits_written" if part == "write" else "bits_read"]
     for name, value in report.items():
@@ -747,8 +822,10 @@ def main(part="all"):
 
     # write and read decks of both bursts side by side
     read_bits = measure.prbs7(len(HALVES) * READ_BURST)
-    rx_enable = READ_FIRST_BIT - 3 * UI + codes["channel_s"]
-    read_end = read_stop(codes)
+    if part != "write":
+        reading = place_read(read_trace.run(run, 1 if HALF_RATE else 2, READ_BURST // 16, codes), codes)
+        read_end = reading["stop"]
+        typed = READ_FIRST_BIT - 3 * UI + codes["channel_s"] if GATE == "preamble" else None
     jobs = []
     # The write decks are the longer ones and go first.
     with ThreadPoolExecutor(max_workers=DECKS) as pool:
@@ -760,7 +837,8 @@ def main(part="all"):
             # is pattern bit 127, bit 0 again, and is not compared.
             for half, first_bit in zip(HALVES, HALF_FIRST):
                 burst = read_bits[first_bit:first_bit + READ_BURST]
-                timing = {"rx_enable": rx_enable, "read_bits": [int(bit) for bit in burst]}
+                timing = {"controls": reading["controls"], "typed_enable": typed,
+                          "read_bits": [int(bit) for bit in burst]}
                 jobs.append(pool.submit(read_chain, corner, run, codes, timing, half, read_end))
         for job in jobs:
             job.result()
@@ -777,7 +855,8 @@ def main(part="all"):
     dqs_high = np.concatenate([result["dqs_high"] for result in writes])
 
     # read compare at the capture flops
-    reads = [read_results(corner, run, half, read_bits[first:first + READ_BURST], count)
+    toggle = preamble_toggle(codes)
+    reads = [read_results(corner, run, half, read_bits[first:first + READ_BURST], count, toggle)
              for half, first, count in zip(HALVES, HALF_FIRST, HALF_BITS)]
     read_errors = sum(result["errors"] for result in reads)
     bits_read = sum(result["bits"] for result in reads)
@@ -824,6 +903,7 @@ def main(part="all"):
         "replay_lanes": lanes,
         "replay_skew_ps": 1e12 * skew,
         "retried_decks": len(RETRIED),
+        **gate_report(run, reads),
         "cpu_s_per_bit": lane_cpu / (written + bits_read),
         "cpu_s_per_ui": lane_cpu / simulated,
         "setup_cpu_s": setup_cpu,
@@ -849,11 +929,15 @@ def main(part="all"):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="PRBS7 write and read of the slice at one corner")
     parser.add_argument("--rate", choices=sorted(RATES), default="2g", help="line rate, 1g sets half_rate")
+    parser.add_argument("--gate", choices=GATES, default="logic",
+                        help="rx_en from the traced logic, or raised inside the preamble's low clock "
+                        "(a design case, not the lane's figures)")
     parser.add_argument("--part", choices=("all", "read", "write", "one"), default="all",
                         help="decks to run; read or write alone is a design run, not the lane's figures, "
                         "and one writes one word at both rates")
     arguments = parser.parse_args()
     configure(arguments.rate)
+    GATE = arguments.gate
     try:
         if arguments.part == "one":
             write_one(spice.corner())

@@ -5,7 +5,7 @@
 LANE_RUN  := build/signoff/lane.sim.lane/spec/lane/tt/lane
 LANE_LOGS := build/lane
 
-.PHONY: eye-plot lane-1g lane-write-one
+.PHONY: eye-plot lane-1g lane-write-one lane-gate-preamble
 
 eye-plot:
 	$(PYTHON) benches/eye_plot.py $(LANE_RUN) doc/img/read_eye_tt.png
@@ -27,3 +27,12 @@ lane-write-one: build
 	@mkdir -p $(LANE_LOGS)
 	@$(SIGNOFF) sim $(CONFIG) lane_write_one --corner tt --out $(LANE_LOGS)/write_one > $(LANE_LOGS)/lane_write_one.log 2>&1; \
 	  status=$$?; cat $(LANE_LOGS)/lane_write_one.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Read decks with rx_en raised inside the preamble's low clock, typical corner
+# ------------------------------------------------------------------------------
+
+lane-gate-preamble: build
+	@mkdir -p $(LANE_LOGS)
+	@$(SIGNOFF) sim $(CONFIG) lane_read_gate_preamble --corner tt --out $(LANE_LOGS)/gate_preamble \
+	  > $(LANE_LOGS)/lane_gate_preamble.log 2>&1; status=$$?; cat $(LANE_LOGS)/lane_gate_preamble.log; exit $$status

@@ -293,3 +293,101 @@ def test_capture_margins_need_a_change():
     t, _, _, clk, _ = capture(DECISIONS)
     with pytest.raises(ValueError):
         lanemeas.capture_margins(t, np.zeros(t.shape), clk, 0.6, 0.5e-9, t[-1] - 0.8e-9)
+
+
+# ------------------------------------------------------------------------------
+# Receiver gate edges
+# ------------------------------------------------------------------------------
+
+GATE_T = np.arange(0.0, 12e-9, 5e-12)
+
+
+def ramp_wave(changes, initial, vdd=1.2):
+    """A logic waveform with 20 ps ramps at each (time, level) change."""
+    wave = np.full(GATE_T.size, initial * vdd)
+    for time, level in changes:
+        wave = np.where(GATE_T >= time, level * vdd, wave)
+    return np.convolve(np.pad(wave, (2, 2), mode="edge"), np.ones(5) / 5, mode="valid")
+
+
+def gate_case(clk=None, clkb=None, enable=None):
+    """rx_en rises at 2 ns with DQS high: sclk rises at 2.6 ns, the preamble's
+    fall gives sclkb at 4.5 ns and the toggle's rise sclk at 5.5 ns."""
+    clk = ramp_wave(clk if clk is not None else [(2.6e-9, 1), (4.5e-9, 0), (5.5e-9, 1), (6.0e-9, 0)], 0)
+    clkb = ramp_wave(clkb if clkb is not None else [(2.6e-9, 0), (4.5e-9, 1), (5.5e-9, 0), (6.0e-9, 1)], 1)
+    enable = ramp_wave(enable if enable is not None else [(2e-9, 1)], 0)
+    return GATE_T, clk, clkb, enable
+
+
+def test_gate_shows_the_edges_rx_gear_drops():
+    edges = lanemeas.gate_edges(*gate_case(), 0.6, 5.25e-9)
+    assert edges["opening"] == pytest.approx(2e-9, abs=5e-12)
+    assert edges["clk"] == pytest.approx([2.6e-9], abs=5e-12)
+    assert edges["clkb"] == pytest.approx([4.5e-9], abs=5e-12)
+    assert edges["closed"] == 0
+    assert lanemeas.check_dropped(edges, 0.6) == (1, 1)
+
+
+def test_swapped_clocks_fail():
+    t, clk, clkb, enable = gate_case()
+    with pytest.raises(ValueError, match="sclk high"):
+        lanemeas.check_dropped(lanemeas.gate_edges(t, clkb, clk, enable, 0.6, 5.25e-9), 0.6)
+
+
+def test_clkb_rise_ahead_of_the_opening_edge_fails():
+    # both clocks start right, but clkb's dropped edge comes first
+    case = gate_case(clk=[(4.5e-9, 1), (5.0e-9, 0)], clkb=[(2.6e-9, 0), (3.0e-9, 1)])
+    with pytest.raises(ValueError, match="comes before"):
+        lanemeas.check_dropped(lanemeas.gate_edges(*case, 0.6, 5.25e-9), 0.6)
+
+
+@pytest.mark.parametrize("clk, clkb, counts", [
+    # a glitch at the opening gives a second sclk rise
+    ([(2.6e-9, 1), (2.8e-9, 0), (2.9e-9, 1), (4.5e-9, 0), (5.5e-9, 1)], None, "2 sclk and 1 sclkb"),
+    # no edge at all, as when the gate opens inside the low preamble
+    ([(5.5e-9, 1)], [(5.5e-9, 0)], "0 sclk and 0 sclkb"),
+    # the preamble's fall lost
+    ([(2.6e-9, 1), (5.5e-9, 1)], [(2.6e-9, 0), (6.0e-9, 1)], "1 sclk and 0 sclkb"),
+])
+def test_extra_or_missing_edge_fails(clk, clkb, counts):
+    case = gate_case(clk=clk, clkb=clkb)
+    with pytest.raises(ValueError, match=counts):
+        lanemeas.check_dropped(lanemeas.gate_edges(*case, 0.6, 5.25e-9), 0.6)
+
+
+def test_edge_while_closed_fails():
+    case = gate_case(clk=[(1.0e-9, 1), (1.2e-9, 0), (2.6e-9, 1), (4.5e-9, 0), (5.5e-9, 1)])
+    edges = lanemeas.gate_edges(*case, 0.6, 5.25e-9)
+    assert edges["closed"] == 1
+    with pytest.raises(ValueError, match="closed"):
+        lanemeas.check_dropped(edges, 0.6)
+
+
+def test_gate_count_ends_where_asked():
+    # ending after the toggle's rise counts it as a third edge
+    edges = lanemeas.gate_edges(*gate_case(), 0.6, 5.75e-9)
+    assert len(edges["clk"]) == 2
+    with pytest.raises(ValueError, match="2 sclk"):
+        lanemeas.check_dropped(edges, 0.6)
+
+
+@pytest.mark.parametrize("enable, end, reason", [
+    ([], 5.25e-9, "does not open"),
+    ([(6e-9, 1)], 5.25e-9, "does not open"),
+    ([(0.0, 1)], 5.25e-9, "open from the start"),
+    ([(2e-9, 1)], 20e-9, "after the run"),
+])
+def test_gate_without_an_opening_fails(enable, end, reason):
+    case = gate_case(enable=enable)
+    with pytest.raises(ValueError, match=reason):
+        lanemeas.gate_edges(*case, 0.6, end)
+
+
+def test_garbled_gate_waveform_fails():
+    t, clk, clkb, enable = gate_case()
+    clk = clk.copy()
+    clk[100] = np.nan
+    with pytest.raises(ValueError):
+        lanemeas.gate_edges(t, clk, clkb, enable, 0.6, 5.25e-9)
+    with pytest.raises(ValueError):
+        lanemeas.gate_edges(t, clkb[:-1], clkb, enable, 0.6, 5.25e-9)

@@ -211,3 +211,56 @@ def capture_margins(t, d, clk, level, t_start, t_stop):
     setup = edges[after] - changes
     hold = changes - edges[after - 1]
     return float(setup.min()), float(hold.min())
+
+
+# ------------------------------------------------------------------------------
+# Receiver gate
+# ------------------------------------------------------------------------------
+
+def gate_edges(t, clk, clkb, enable, level, end):
+    """Slicer clock rises around the receiver gate's opening.
+
+    The gate opens at enable's first rise. Rises of each clock from there to
+    end are returned as times, with the count of rises on either clock before
+    the opening and the clocks' levels at it.
+    """
+    t, clk, clkb, enable = measure._series(t, clk, clkb, enable)
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise strictly")
+    if not (np.isfinite(level) and np.isfinite(end)):
+        raise ValueError("level and end must be finite")
+    if enable[0] >= level:
+        raise ValueError("the gate is open from the start")
+    opened = measure.crossings(t, enable, level, "rise")
+    if opened.size == 0 or opened[0] >= end:
+        raise ValueError("the gate does not open before the end of the count")
+    if end > t[-1]:
+        raise ValueError("the count ends after the run")
+    opening = float(opened[0])
+    rises = {name: measure.crossings(t, wave, level, "rise") for name, wave in (("clk", clk), ("clkb", clkb))}
+    closed = sum(int(np.count_nonzero(times < opening)) for times in rises.values())
+    found = {name: times[(times >= opening) & (times <= end)] for name, times in rises.items()}
+    at_opening = {name: float(measure.sample(t, wave, opening)[0]) for name, wave in (("clk", clk), ("clkb", clkb))}
+    return {"opening": opening, "clk": found["clk"], "clkb": found["clkb"], "closed": closed,
+            "clk_level": at_opening["clk"], "clkb_level": at_opening["clkb"]}
+
+
+def check_dropped(edges, level):
+    """Fails unless the clocks show exactly the edges rx_gear drops.
+
+    Each phase drops its first edge: clk's as the gate opens on the high
+    idle strobe, and clkb's at the preamble's first fall, which comes later.
+    Nothing may rise while the gate is closed, and the gate must open with
+    clk low and clkb high.
+    """
+    clk, clkb = len(edges["clk"]), len(edges["clkb"])
+    if edges["closed"]:
+        raise ValueError(f"{edges['closed']} slicer clock rises while the gate is closed")
+    if not (edges["clk_level"] < level < edges["clkb_level"]):
+        raise ValueError("the gate opens with sclk high or sclkb low")
+    if (clk, clkb) != (1, 1):
+        raise ValueError(f"{clk} sclk and {clkb} sclkb rises before the preamble toggle, "
+                         "where rx_gear drops one of each")
+    if not edges["clk"][0] < edges["clkb"][0]:
+        raise ValueError("the sclkb rise comes before the sclk rise of the gate's opening")
+    return clk, clkb
