@@ -1,6 +1,6 @@
-hush-strobe DQS receiver first edge after the read preamble
+hush-strobe DQS receiver gate opening and first preamble edge
 * ==============================================================================
-* dqs_rx_start.sp: first strobe edge after enable
+* dqs_rx_start.sp: gate opening and first preamble edge
 * ==============================================================================
 
 .include benches/channel.spice
@@ -16,30 +16,36 @@ Vref    ref     0  {0.75 * vddq}
 * ------------------------------------------------------------------------------
 * Enables
 * ------------------------------------------------------------------------------
-* bias_en rises at 0.3 ns, long before the preamble. en rises at {enable},
-* which the control block sets from the toggle's arrival at the pad.
-.param enable = 5.4n
-.param ramp   = 30p
+* bias_en rises at 0.3 ns, long before the preamble. en comes from a kit flop
+* on clk125, as hs_ctrl's rx_en does: the edge at 0.1 ns takes a low D and the
+* edge at 8.1 ns a high one, one clk125 cycle before the preamble, while the
+* termination holds DQS high.
+.param ramp = 30p
 Vbias_s  bias_s  0  pwl(0 0 0.3n 0 {0.3n + ramp} {vdd})
-Ven_s    en_s    0  pwl(0 0 {enable} 0 {enable + ramp} {vdd})
 Xbias1   bias_m  bias_s  vdd 0 sg13g2_inv_1
 Xbias2   bias_en bias_m  vdd 0 sg13g2_inv_1
-Xen1     en_m    en_s    vdd 0 sg13g2_inv_1
-Xen2     en      en_m    vdd 0 sg13g2_inv_1
+Vck_s    ck_s    0  pulse(0 {vdd} 0.1n {ramp} {ramp} {4n - ramp} 8n)
+Xck1     ck_m    ck_s    vdd 0 sg13g2_inv_4
+Xck2     ck125   ck_m    vdd 0 sg13g2_inv_4
+Vnext_s  next_s  0  pwl(0 0 0.285n 0 {0.285n + ramp} {vdd})
+Xnext1   next_m  next_s  vdd 0 sg13g2_inv_1
+Xnext2   en_next next_m  vdd 0 sg13g2_inv_4
+Xen      en ck125 en_next vdd vdd 0 sg13g2_dfrbpq_1  $ as synthesized in hs_ctrl
+Cen      en      0  10f  $ estimated wire load, logic block to the receiver and delay line
 
 * ------------------------------------------------------------------------------
 * DRAM driving DQS
 * ------------------------------------------------------------------------------
-* ODT until 4 ns, then the read preamble: low for one clock, one full toggle
-* (rise at 5 ns), and eight bits of strobe from 6 ns. Ramps are 100 ps,
-* centred on each step.
-Vdqs    src   0  pwl(0 {vddq} 3.95n {vddq} 4.05n 0
-+                    4.95n 0 5.05n {vddq} 5.45n {vddq} 5.55n 0
-+                    5.95n 0 6.05n {vddq} 6.45n {vddq} 6.55n 0
-+                    6.95n 0 7.05n {vddq} 7.45n {vddq} 7.55n 0
-+                    7.95n 0 8.05n {vddq} 8.45n {vddq} 8.55n 0
-+                    8.95n 0 9.05n {vddq} 9.45n {vddq} 9.55n 0
-+                    10.45n 0 10.55n {vddq})
+* ODT until 16.1 ns, on the clk125 edge after the one that raised en, then the
+* read preamble: low for one clock, one full toggle (rise at 17.1 ns), and
+* eight bits of strobe from 18.1 ns. Ramps are 100 ps, centred on each step.
+Vdqs    src   0  pwl(0 {vddq} 16.05n {vddq} 16.15n 0
++                    17.05n 0 17.15n {vddq} 17.55n {vddq} 17.65n 0
++                    18.05n 0 18.15n {vddq} 18.55n {vddq} 18.65n 0
++                    19.05n 0 19.15n {vddq} 19.55n {vddq} 19.65n 0
++                    20.05n 0 20.15n {vddq} 20.55n {vddq} 20.65n 0
++                    21.05n 0 21.15n {vddq} 21.55n {vddq} 21.65n 0
++                    22.55n 0 22.65n {vddq})
 Xdram   dram  src  dram_pin
 Xline   pad   dram channel
 
@@ -63,93 +69,63 @@ Csclk    clk    0 12f  $ estimated wire load, as in the slice
 Csclkb   clkb   0 12f  $ estimated wire load, as in the slice
 
 * ------------------------------------------------------------------------------
-* Leads
+* Gate opening and first preamble edge
 * ------------------------------------------------------------------------------
-* The first run finds when the toggle crosses the reference at the receiver
-* input and how long en takes from its source. Each lead then gets a run of
-* its own. Errors are the first edge's delay less the delay of the fourth
-* rising (third falling) edge, from the receiver input to the receiver output
-* and to the line output. The second rising edge is the one of bit 0. Bias
-* settling runs from bias_en at half vdd to the last time the bias node is
-* more than 1 % from its level at 4 ns.
+* The gate opens on the high strobe, so clk rises and clkb falls once with en.
+* Their 20 to 80 % widths are printed beside those of a steady strobe edge
+* (the fourth clk rise). The preamble's first fall is the first edge the
+* receiver passes; its error is its delay from the receiver input less that
+* of the third fall after it, to the receiver output, the line output and the
+* clkb rise. Bias settling runs from bias_en at half vdd to the last time the
+* bias node is more than 1 % from its level at 8 ns.
 .control
 set num_threads=1
-setplot const
-let leads = vector(3)
-let leads[0] = 0.2e-9
-let leads[1] = 0.5e-9
-let leads[2] = 0.8e-9
-let found = vector(3)
-let worst = vector(2)
-
-save pad_in en bias_en strobe delayed xrx.bias
-tran 5p 7n
-let half = 0.5 * vecmax(v(en))
+save pad_in en bias_en strobe delayed clk clkb xrx.bias
+tran 5p 24n
+let full = vecmax(v(en))
+let half = 0.5 * full
+let low = 0.2 * full
+let high = 0.8 * full
 let level = 0.75 * vecmax(v(pad_in))
-meas tran arrive when v(pad_in)=$&level rise=1 td=4.5n
-meas tran en_lag when v(en)=$&half rise=1
+meas tran en_at when v(en)=$&half rise=1
 meas tran bias_on when v(bias_en)=$&half rise=1
-meas tran bias_final find v(xrx.bias) at=4n
-let away = (abs(v(xrx.bias) - bias_final) gt 0.01 * bias_final) * (time lt 4e-9)
+meas tran bias_final find v(xrx.bias) at=8n
+meas tran open_clk_at when v(clk)=$&half rise=1
+meas tran open_clk_a when v(clk)=$&low rise=1
+meas tran open_clk_b when v(clk)=$&high rise=1
+meas tran open_clkb_a when v(clkb)=$&high fall=1
+meas tran open_clkb_b when v(clkb)=$&low fall=1
+meas tran steady_clk_a when v(clk)=$&low rise=4
+meas tran steady_clk_b when v(clk)=$&high rise=4
+meas tran steady_clkb_a when v(clkb)=$&high fall=4
+meas tran steady_clkb_b when v(clkb)=$&low fall=4
+meas tran rx_first_fall  trig v(pad_in) val=$&level fall=1 td=12n targ v(strobe) val=$&half fall=1 td=12n
+meas tran rx_steady_fall trig v(pad_in) val=$&level fall=4 td=12n targ v(strobe) val=$&half fall=4 td=12n
+meas tran line_first_fall  trig v(pad_in) val=$&level fall=1 td=12n targ v(delayed) val=$&half fall=1 td=12n
+meas tran line_steady_fall trig v(pad_in) val=$&level fall=4 td=12n targ v(delayed) val=$&half fall=4 td=12n
+meas tran clkb_first  trig v(pad_in) val=$&level fall=1 td=12n targ v(clkb) val=$&half rise=1 td=12n
+meas tran clkb_steady trig v(pad_in) val=$&level fall=4 td=12n targ v(clkb) val=$&half rise=4 td=12n
+let away = (abs(v(xrx.bias) - bias_final) gt 0.01 * bias_final) * (time lt 8e-9)
 let settle_ps = 1e12 * (vecmax(time * away) - bias_on)
-let found[0] = arrive
-let found[1] = en_lag - 5.4e-9
-let found[2] = settle_ps
 let bias_mv = 1e3 * bias_final
-let arrive_ps = 1e12 * arrive
-echo toggle_at_pad_ps = $&arrive_ps
+let en_to_clk_ps = 1e12 * (open_clk_at - en_at)
+let open_clk_width_ps = 1e12 * (open_clk_b - open_clk_a)
+let open_clkb_width_ps = 1e12 * (open_clkb_b - open_clkb_a)
+let steady_clk_width_ps = 1e12 * (steady_clk_b - steady_clk_a)
+let steady_clkb_width_ps = 1e12 * (steady_clkb_b - steady_clkb_a)
+let rx_first_error_ps = 1e12 * (rx_first_fall - rx_steady_fall)
+let line_first_error_ps = 1e12 * (line_first_fall - line_steady_fall)
+let clkb_first_error_ps = 1e12 * (clkb_first - clkb_steady)
 echo bias_mv = $&bias_mv
 echo bias_settle_ps = $&settle_ps
-destroy
-
-let case = 0
-while case < 3
-  let start = found[0] - leads[case] - found[1]
-  alterparam enable = $&start
-  reset
-  save pad_in en strobe delayed
-  tran 5p 11n
-  let half = 0.5 * vecmax(v(en))
-  let level = 0.75 * vecmax(v(pad_in))
-  meas tran en_at when v(en)=$&half rise=1
-  meas tran rx_first  trig v(pad_in) val=$&level rise=1 td=4.5n targ v(strobe) val=$&half rise=1 td=4.5n
-  meas tran rx_steady trig v(pad_in) val=$&level rise=4 td=4.5n targ v(strobe) val=$&half rise=4 td=4.5n
-  meas tran rx_first_fall  trig v(pad_in) val=$&level fall=1 td=5.2n targ v(strobe) val=$&half fall=1 td=5.2n
-  meas tran rx_steady_fall trig v(pad_in) val=$&level fall=3 td=5.2n targ v(strobe) val=$&half fall=3 td=5.2n
-  meas tran line_first  trig v(pad_in) val=$&level rise=1 td=4.5n targ v(delayed) val=$&half rise=1 td=4.5n
-  meas tran line_steady trig v(pad_in) val=$&level rise=4 td=4.5n targ v(delayed) val=$&half rise=4 td=4.5n
-  meas tran line_bit0   trig v(pad_in) val=$&level rise=2 td=4.5n targ v(delayed) val=$&half rise=2 td=4.5n
-  meas tran line_first_any  when v(delayed)=$&half cross=1 td=4.5n
-  meas tran line_first_rise when v(delayed)=$&half rise=1 td=4.5n
-  let lead_ps = 1e12 * (found[0] - en_at)
-  let rx_error = 1e12 * (rx_first - rx_steady)
-  let rx_error_fall = 1e12 * (rx_first_fall - rx_steady_fall)
-  let line_error = 1e12 * (line_first - line_steady)
-  let bit0_error = 1e12 * (line_bit0 - line_steady)
-  let rising = abs(line_first_any - line_first_rise) lt 1e-12
-  let steady_ps = 1e12 * rx_steady
-  let name = 1e12 * leads[case]
-  echo lead_ps_en$&name = $&lead_ps
-  echo rx_delay_ps_en$&name = $&steady_ps
-  echo rx_first_error_ps_en$&name = $&rx_error
-  echo rx_first_fall_error_ps_en$&name = $&rx_error_fall
-  echo line_first_error_ps_en$&name = $&line_error
-  echo line_bit0_error_ps_en$&name = $&bit0_error
-  echo line_first_rising_en$&name = $&rising
-  if abs(rx_error) gt abs(worst[0])
-    let worst[0] = rx_error
-  end
-  if abs(line_error) gt abs(worst[1])
-    let worst[1] = line_error
-  end
-  destroy
-  let case = case + 1
-end
-
-let rx_worst = worst[0]
-let line_worst = worst[1]
-echo rx_first_error_ps = $&rx_worst
-echo line_first_error_ps = $&line_worst
+echo en_to_clk_ps = $&en_to_clk_ps
+echo open_clk_width_ps = $&open_clk_width_ps
+echo open_clkb_width_ps = $&open_clkb_width_ps
+echo steady_clk_width_ps = $&steady_clk_width_ps
+echo steady_clkb_width_ps = $&steady_clkb_width_ps
+echo rx_first_error_ps = $&rx_first_error_ps
+echo line_first_error_ps = $&line_first_error_ps
+echo clkb_first_error_ps = $&clkb_first_error_ps
 .endc
 
 .end
