@@ -43,7 +43,9 @@ Cstage stage vss 1f  $ estimated wire load
 * en only releases the park. Once bias_en is high the pair follows the pad
 * and the weak park loses to it whenever in is above ref, so out can be high
 * while en is low. The delay line's input gate is held by the same en, so no
-* edge passes, and en must rise while DQS is low (read preamble).
+* edge passes while it is low. en rises from a clk125 flop one cycle before
+* the preamble, while the termination holds DQS high, so the line passes one
+* rising edge as it opens, which rx_gear drops.
 
 * The tail is in triode at ss, because the 0.855 V common mode leaves it only
 * about 0.12 to 0.15 V. Its current then follows the input common mode, which
