@@ -884,3 +884,20 @@ Each failure met while the slice was built is kept here with its cause and its f
   end. .ci/run now starts the one flow run in the background after the build, on one core, and the flow
   bench waits on its lock. Two threads for the flow were tried first: 1,103 s wall and 2,021 CPU s against
   about 1,094 CPU s on one core, so the flow keeps one core.
+
+16 Lane read gate
+=================
+
+16.1 Read decks opened the gate inside the preamble (U9)
+  The lane's read decks raised rx_en at a typed time 3 UI before the first read bit plus the channel
+  delay, inside the driven-low preamble, where no clk125 flop of hs_ctrl can place an edge. The logic
+  raises rx_en one clk125 cycle before the preamble, with DQS held high by the termination, and rx_gear
+  drops the sclk rise of the opening and the sclkb rise of the preamble's first fall. Neither edge was
+  ever run on transistors. With the gate raised at the old time (make lane-gate-preamble, tt) the slicer
+  clocks show no rise at all before the preamble toggle, so rx_gear would drop the toggle's edges instead.
+  The read decks now take rx_en and rx_clear from a Verilated read of hs_ctrl through kit flops on the
+  bench's clk125, and the DRAM's burst follows the traced rd_req by the read latency. Each deck counts
+  the slicer clock rises up to the preamble toggle and fails unless they are exactly the two that rx_gear
+  drops. At tt, ss and ff both decks show one of each, the opening's sclk rise 1.19 to 1.23 ns after
+  rx_en at the trained delay codes, with 0 read errors in 127 bits. The extra 12.1 ns of lead raised the
+  read decks' CPU from 714 to 826 s at tt.
