@@ -66,7 +66,7 @@ $(MODEL_DIR)/write_trace: model/write_trace.cpp model/registers.h $(MODEL_DIR)/h
 # Read trace of hs_ctrl
 # ------------------------------------------------------------------------------
 
-$(MODEL_DIR)/read_trace: model/read_trace.cpp model/registers.h $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a
+$(MODEL_DIR)/read_trace: model/read_trace.cpp model/registers.h model/dram.h $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a
 	$(CXX) $(MODEL_FLAGS) -I$(MODEL_DIR)/hs_ctrl -isystem $(MODEL_ROOT)/include \
 	    -isystem $(MODEL_ROOT)/include/vltstd -o $@ model/read_trace.cpp \
 	    $(MODEL_DIR)/hs_ctrl/Vhs_ctrl__ALL.a \

@@ -2,6 +2,7 @@
 // read_trace.cpp: Verilated read controls of hs_ctrl
 // ==============================================================================
 
+#include "dram.h"
 #include "registers.h"
 #include "Vhs_ctrl.h"
 #include "verilated.h"
@@ -26,8 +27,10 @@ constexpr int START_READ   = 1 << 2;
 constexpr int IDLE_REQUEST = 1 << 8;
 constexpr int RATE_REQUEST = 1 << 9;
 
+// The read latency is the link model DRAM's, so a deck's burst follows rd_req
+// as the model's does.
 constexpr int  WRITE_LATENCY = 4;
-constexpr int  READ_LATENCY  = 8;
+const int      READ_LATENCY  = Dram().latency;
 constexpr long WAIT_CYCLES   = 400;
 
 const char* const usage =
