@@ -660,8 +660,8 @@ def read_results(corner, run, half, burst, count, toggle):
         raise spice.SpiceError(f"read {half}: {', '.join(missing)} not in the run")
     t = wave["time"]
 
-    # The count ends half a UI ahead of the toggle's rise, which lies 1.5 UI
-    # after the preamble's first fall.
+    # The count ends half a UI ahead of the toggle's rise, so 1.5 UI after
+    # the preamble's first fall.
     try:
         gate = lanemeas.gate_edges(t, wave["v(sclk)"], wave["v(sclkb)"], wave["v(rx_en)"], 0.5 * vdd,
                                    toggle - UI / 2)
