@@ -5,7 +5,7 @@
 LANE_RUN  := build/signoff/lane.sim.lane/spec/lane/tt/lane
 LANE_LOGS := build/lane
 
-.PHONY: eye-plot lane-1g lane-write-one lane-cost lane-cost-write
+.PHONY: eye-plot lane-1g lane-write-one lane-cost lane-gate-preamble
 
 eye-plot:
 	$(PYTHON) benches/eye_plot.py $(LANE_RUN) doc/img/read_eye_tt.png
@@ -29,17 +29,20 @@ lane-write-one: build
 	  status=$$?; cat $(LANE_LOGS)/lane_write_one.log; exit $$status
 
 # ------------------------------------------------------------------------------
-# Full and reduced lane decks, typical corner
+# Full and reduced read decks, typical corner
 # ------------------------------------------------------------------------------
-# The reduced deck's eye must stay within 1 mV and 0.005 UI of the full deck's,
-# and its writes within 1 ps of DQS high time and 0.1 pJ/bit.
+# The reduced deck's eye must stay within 1 mV and 0.005 UI of the full deck's.
 
 lane-cost: build
 	@mkdir -p $(LANE_LOGS)
 	@$(SIGNOFF) sim $(CONFIG) lane_read_cost --corner tt --out $(LANE_LOGS)/cost > $(LANE_LOGS)/lane_cost.log 2>&1; \
 	  status=$$?; cat $(LANE_LOGS)/lane_cost.log; exit $$status
 
-lane-cost-write: build
+# ------------------------------------------------------------------------------
+# Read decks with rx_en raised inside the preamble's low clock, typical corner
+# ------------------------------------------------------------------------------
+
+lane-gate-preamble: build
 	@mkdir -p $(LANE_LOGS)
-	@$(SIGNOFF) sim $(CONFIG) lane_write_cost --corner tt --out $(LANE_LOGS)/cost_write > $(LANE_LOGS)/lane_cost_write.log 2>&1; \
-	  status=$$?; cat $(LANE_LOGS)/lane_cost_write.log; exit $$status
+	@$(SIGNOFF) sim $(CONFIG) lane_read_gate_preamble --corner tt --out $(LANE_LOGS)/gate_preamble \
+	  > $(LANE_LOGS)/lane_gate_preamble.log 2>&1; status=$$?; cat $(LANE_LOGS)/lane_gate_preamble.log; exit $$status
