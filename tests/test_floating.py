@@ -7,6 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -247,8 +248,14 @@ def read_deck(tmp_path, planted=""):
               "netlist": str(schematic_cells(tmp_path, planted))}
     codes = {"pu": 21, "pd": 20, "vref": 36, "trim": 7, "rx_delay": 72}
     bits = measure.prbs7(64)
-    timing = {"rx_enable": 5e-9, "read_bits": [int(bit) for bit in bits]}
-    return lane.read_deck(corner, codes, timing, [], 1e-9, "read_a.txt")
+    controls = {"rx_en": np.array([0, 1, 1, 1, 1]), "rx_clear": np.zeros(5, dtype=int)}
+    timing = {"controls": controls, "typed_enable": None, "read_bits": [int(bit) for bit in bits]}
+    before = lane.READ_FIRST_BIT
+    lane.READ_FIRST_BIT = 18e-9
+    try:
+        return lane.read_deck(corner, codes, timing, [], 1e-9, "read_a.txt")
+    finally:
+        lane.READ_FIRST_BIT = before
 
 
 def test_lane_read_deck_on_the_schematic_passes(tmp_path):
