@@ -101,7 +101,7 @@ The blocks are listed below with their device counts.
        identical one, with small cross-coupled output ties
    * - slicer_pair
      - ``cells/slicer_pair.spice``, ``layout/slicer_pair.py``
-     - 55 transistors (one a MOS capacitor), 1 rsil; drawn, 698.3 um2
+     - 55 transistors (one a MOS capacitor of ten fingers), 1 rsil; drawn, 726.0 um2
      - Two StrongARM latches with SR outputs; ref reaches the gates through a copy of the data input's
        source impedance
    * - vref_ladder
@@ -216,14 +216,23 @@ four-word writes of the logic (64 and 63 bits compared, captured by the DRAM mod
 and reads it back in two whole four-word bursts (64 and 64 bits sent, 64 and 63 compared at the capture
 flops), each burst in its own deck. A write deck holds the blocks that written bits pass through and the
 receivers idle on the pads. A read deck holds the drivers as the termination and the receive path, without
-the serializer or TX DQS line. Both replay the other eight lanes' die-side currents. A corner runs two decks
+the serializer or TX DQS line, with the Vref ladder reduced to the strings, selected gates and decoupling
+of its trained taps (``cells/vref_taps.spice``). Against the whole ladder this moved the eye by at most
+0.48 mV and no width at the three corners and cut the read decks' CPU by 17 to 21 % (``make lane-cost`` and
+the lane_read_cost bench, run on the tree before the gate change below), and the lumped strings hold every
+tap within 0.01 mV of the whole ladder (``make vref-taps``). Both replay the other eight lanes' die-side currents. A corner runs two decks
 at once, because the three corners run side by side beside the other benches.
 
 Each read deck receives one whole burst from the DRAM model (pattern bits 0 to 63 in deck a and 64 to 127
-in deck b) with the two-clock preamble, rx_en raised during its low clock, the postamble toggle at 64 and
-65 UI, DQ released to the termination at 64 UI and DQS at 66 UI. Bits 0 to 126 are compared at rise_new
+in deck b) with the two-clock preamble, the postamble toggle at 64 and 65 UI, DQ released to the termination at 64 UI and DQS at 66 UI. Bits 0 to 126 are compared at rise_new
 and fall_new, and each deck stops 1 ns after the later of the last capture edge at the trained UI offset
-and the release reaching the pads; no bit is sent past the burst.
+and the release reaching the pads; no bit is sent past the burst. rx_en and rx_clear come from one
+Verilated read of hs_ctrl through kit flops on the deck's clk125 (``cells/slice_gate.spice``), so the gate
+opens one clk125 cycle before the preamble while the termination holds DQS high, and the DRAM starts its
+burst the read latency (eight clk125 cycles) after the traced rd_req. Each read deck fails unless the
+slicer clocks rise exactly once each between the gate's opening and the preamble toggle, first the sclk
+rise of the opening and then the sclkb rise of the preamble's first fall, which are the edges rx_gear
+drops.
 
 The lane takes its segment, Vref, DQS trim and read delay codes and its UI offset from the link model at the
 same corner. The model bench's block runs give the parameter set, and hs_ctrl finds the codes on it
@@ -231,9 +240,12 @@ same corner. The model bench's block runs give the parameter set, and hs_ctrl fi
 strobe run at code 0, until write training exists. The figures below are from three lane runs on this
 tree (``signoff sim signoff/lane.toml lane``, the three corners side by side on six of eight cores,
 beside the slicer and strobe benches). The CPU row is from the lane inside the whole sign-off of the
-clean-clone CI run of commit d288968, which gave the same figures. A deck that fails at its operating point or within
-its first picosecond, where the decaps' non-quasi-static model restarts its charge states, is run once
-more with 1e12 ohm from every node to ground; a later failure fails the lane.
+clean-clone CI run of commit d288968, which gave the same figures. Every deck runs once, as written, with
+no node shunts. Before it runs, the bench flattens it as ngspice reads it, with the kit's libraries, the
+extracted slicer pair and the kit subcircuits it instantiates, and fails if a net has no DC path to
+ground (capacitors, MOS gates, the rsil's body terminal and resistors of 1e15 ohm or more are no path). A
+deck that ngspice cannot start fails the lane, whether it reports a failed operating point, a time step
+too small or a failed transient solution.
 Each write deck is one whole write of the Verilated logic (section 6.3).
 
 .. list-table::
@@ -288,11 +300,6 @@ Each write deck is one whole write of the Verilated logic (section 6.3).
      - 5.46
      - 4.74
      - 6.28
-     -
-   * - Decks run again after a failed start
-     - 0
-     - 0
-     - 0
      -
 
 The 1 Gb/s mode was run once at tt with half_rate set (``make lane-1g``, bench lane_1g, schematic, the
@@ -406,10 +413,15 @@ slicer rows, which load or simulate the extracted slicer pair (section 4.2).
      - 136 / 137
      - 89 / 88
      - dqs_rx, through the channel
-   * - First strobe edge after rx_en, error (ps)
-     - -1.3
-     - -2.0
-     - -0.9
+   * - First preamble fall after the gate opens one clk125 cycle early, error at the receiver (ps)
+     - +4.3
+     - +2.5
+     - +4.1
+     - dqs_rx_start
+   * - Gate-opening clk edge, 20 to 80 % (ps)
+     - 27.2
+     - 36.6
+     - 21.6
      - dqs_rx_start
    * - Receiver bias settling after bias_en, to 1 % (ps)
      - 693
@@ -540,15 +552,18 @@ and fails it at ss_bcs. That run is not a committed bench, and the miss is liste
 The slicer pair is drawn by ``layout/slicer_pair.py`` with gdstk and built into ``build/gds`` by
 ``make layout``; the plot below comes from ``make layout-png``. The falling-edge slicer is the rising-edge
 slicer mirrored about the pair's axis, and the reference input's rsil and MOS capacitor sit on that axis
-between them. Within each slicer the input pair and every latch device are mirrored about the vertical
+between them. The capacitor is ten 6.2 by 1 um fingers, so its channel resistance stays small (8.7 ohm
+at 1 GHz on the kit's non-quasi-static card, where two 5 um fingers gave 134 ohm and 0.54 pF), and the
+rsil's body carries a ref label, so Magic joins it to ref instead of leaving it as a net held only by
+capacitance. Within each slicer the input pair and every latch device are mirrored about the vertical
 axis, the clock reaches the tail and reset gates on a Metal3 spine over the reset devices' shared gate
 pad, so both latch nodes see it alike, and both latch crossings twist at the axis so that set and clear
 each spend half their run on either track. Each slicer has p-tap rings
 round its NMOS and an n-tap ring round its PMOS, and every port is labelled on metal in the top cell. The
-cell measures 9.10 by 76.74 um (698.3 um2).
+cell measures 9.10 by 79.78 um (726.0 um2).
 
 ``signoff run signoff/slicer.toml`` on this tree gives zero DRC errors in the kit's deck, an LVS match and
-an extracted netlist of 195 wire capacitors (116.2 fF in all). Wire resistance is not extracted. The
+an extracted netlist of 194 wire capacitors (120.4 fF in all). Wire resistance is not extracted. The
 extracted wire capacitance on the ports and the reference gate is given below.
 
 .. list-table::
@@ -558,20 +573,20 @@ extracted wire capacitance on the ports and the reference gate is given below.
      - Wire capacitance (fF)
      - Largest parts (fF)
    * - in
-     - 5.34
-     - 2.41 to vss, 0.53 to ref_gate, 0.44 to clkb
+     - 5.58
+     - 2.63 to vss, 0.55 to ref_gate, 0.44 to clk
    * - ref
-     - 0.70
-     - 0.39 to vss
+     - 2.06
+     - 1.71 to vss (the rsil body's 1.32 fF among it)
    * - ref_gate (inside the cell)
-     - 16.35
-     - 12.67 to vss
+     - 19.99
+     - 16.29 to vss
    * - clk
      - 7.76
-     - 1.37 to vdd, 1.34 to vss, 1.19 to drain_ref_rise
+     - 1.37 to vdd, 1.34 to vss, 1.19 to drain_in_rise
    * - clkb
      - 7.75
-     - 1.37 to vdd, 1.35 to vss, 1.19 to drain_ref_fall
+     - 1.37 to vdd, 1.35 to vss, 1.19 to drain_in_fall
 
 The slicer bench (``benches/slicer.sp``) clocks the pair through strobe_buffer with six flop clock pins and
 20 fF of wire on each clock, and feeds in through 20 ohm and 0.8 pF. The table below compares the schematic
@@ -588,14 +603,14 @@ with the extracted pair at each corner with no mismatch (``signoff sim signoff/s
      - ss
      - ff
    * - Offset, rise / fall slicer, schematic (mV)
-     - -0.90 / -0.90
-     - -2.12 / -2.51
-     - -0.12 / -0.12
+     - -1.00 / -0.90
+     - -1.93 / -2.22
+     - -0.27 / -0.27
    * - Offset, rise / fall slicer, extracted (mV)
-     - -1.05 / -1.05
-     - -2.08 / -1.54
-     - -0.46 / -0.46
-   * - Resolve time of a 10 mV step, earlier bench (one flop's D on each output, 500 ps high phase), schematic (ps)
+     - -1.20 / -1.20
+     - -2.17 / -3.34
+     - -0.66 / -0.66
+   * - Resolve time of a 10 mV step, earlier bench (one flop's D on each output, 500 ps high phase), schematic, pair before the capacitor's redraw (d288968) (ps)
      - 273
      - 395
      - 236
@@ -603,14 +618,22 @@ with the extracted pair at each corner with no mismatch (``signoff sim signoff/s
      - 326
      - 491
      - 231
-   * - Slowest 10 mV decision, capture stage's load, high phase cut to 470 ps, extracted (ps)
-     - 355
-     - 528
-     - 253
-   * - Fastest clock-to-q, input a quarter of VDDQ either side of Vref, capture stage's load, extracted (ps)
+   * - Slowest 10 mV decision, capture stage's load, high phase cut to 470 ps, schematic (ps)
+     - 305
+     - 439
+     - 260
+   * - The same, extracted (ps)
+     - 356
+     - 527
+     - 254
+   * - Fastest clock-to-q, input a quarter of VDDQ either side of Vref, capture stage's load, schematic (ps)
+     - 174
+     - 245
+     - 128
+   * - The same, extracted (ps)
      - 209
-     - 297
-     - 151
+     - 299
+     - 152
    * - Offset of the worse slicer, mean +- 3 sigma over 20 samples, extracted (mV)
      - -18.3 to 12.2
      - -18.6 to 11.3
@@ -621,14 +644,19 @@ each latch node. At ff the extracted pair is 5 ps faster than the schematic, who
 estimated for unshared diffusions. The slicer bench loads q_rise and q_fall with the capture stage as the lane does (``cells/slice_capture.spice``:
 a mux input and 8 fF on each output, clocked by its own strobe clock) and times the slowest decision with
 the slicer's high phase cut to 470 ps, the 500 ps half cycle less the 30 ps duty-cycle budget, with the
-input held at the trip point plus or minus 10 mV through the phase. At ss the slowest decision takes 528 ps
-(519 to 535 ps over 20 mismatch samples), past the 470 ps. Every slowest case is a falling q, which needs
+input held at the trip point plus or minus 10 mV through the phase. At ss the slowest decision takes 527 ps
+on the extracted pair (519 to 535 ps over 20 mismatch samples on the pair before the capacitor's redraw),
+past the 470 ps. Every slowest case is a falling q, which needs
 two NAND delays in the SR latch and drives the capture load, and falling outputs are 70 to 105 ps slower
 than rising ones at every corner, so the excess lies in the output stage rather than in the regeneration.
 This is listed in ``signoff/pending`` (slicer_decision). The lane's decisions see the read eye's 290 mV,
-far above 10 mV. The fastest clock-to-q (151 ps at ff, the input a quarter of VDDQ either side of Vref)
-is the hold figure of rx_gear's constraints. Magic extracts the rsil's body as a net of its own, tied to ground through 1e15 ohm by
-the extraction, so a deck whose operating point fails on it is run once more with node shunts (section 4).
+far above 10 mV. The fastest clock-to-q (152 ps at ff, the input a quarter of VDDQ either side of Vref;
+rx_gear's constraints keep the 151 ps of the earlier pair) is the hold figure of rx_gear's constraints.
+The capacitor runs on the kit's quasi-static card (0.78 pF at tt and 0.9 V), because signoff's extraction
+carries rfmode onto the input pair's ref_gate fingers as well, which put the ff offset at -7.35 mV, and
+because the read decks at tt and ss could not start their operating point with the non-quasi-static card
+on ref_gate. That card's simulation of the capacitor stays listed in ``signoff/pending``
+(slicer_kick_capacitor).
 
 .. image:: img/slicer_pair_layout.png
    :width: 30%
@@ -1337,8 +1365,7 @@ termination on at the flops one channel flight earlier. The table below gives th
      - 416 ps, 505 ps
      - 958 ps, 1,005 ps
 
-The figures are from one run on this tree's channel and strobe gate (the one-word write runs its decks
-without node shunts). The other captures are the strobe edges before the first bit and after the last, 8N +
+The figures are from one run on this tree's channel and strobe gate. The other captures are the strobe edges before the first bit and after the last, 8N +
 8 and 8N + 4 pulses a write as above. The gate opens and closes only while the strobe clock is low, but the first pulse at the
 DRAM is the shortest because it rises from the level to which the 8 ns driven-low preamble has settled the
 channel; it is listed in ``signoff/pending``. A toggling write preamble would remove it and is not built.

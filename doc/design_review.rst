@@ -450,9 +450,9 @@ window, and stay on the pending list.
 ===========================================================
 
 The landed slice with whole bursts, the 40 ohm channel and the drawn slicer pair was read for the logic's
-error paths, the drawn pair and the lane's decks. The findings on the logic (U1 to U4) and on the slicer
-bench's load (U6) are listed below with their fixes. U5 and U7 to U11 belong to the lane's read gate, the
-slicer's repairs and the deck cost, and stay on the pending list.
+error paths, the drawn pair and the lane's decks. Every finding is listed below with its fix. The parts
+still open are on the pending list: the capacitor's non-quasi-static simulation (U7), the preamble-gate case
+(U9) and the lane stage's time (U11).
 
 .. list-table::
    :header-rows: 1
@@ -509,6 +509,13 @@ slicer's repairs and the deck cost, and stay on the pending list.
        same-kind refusal alone.
      - hs_ctrl testbench, run (the PRBS and ZQ cases fail on the old RTL); logic bench, run: read during a
        read, write during a write, ZQ during ZQ
+   * - U5
+     - The planted layout fault's via sat where a Metal2 jog ends, so the patched layout failed DRC (M2.c1)
+       as well as LVS.
+     - The LVS catch was not shown alone
+     - The via moves 0.1 um along clear's Metal2 track.
+     - kit DRC of the patched layout (main deck front and back end, sg13g2_maximal), run once: 0 violations;
+       signoff run signoff/slicer.toml, run: the fault caught by LVS on set and clear of both slicers
    * - U6
      - The slicer bench loaded each output with one flop's D, where the lane gives a mux input and 8 fF, so
        its 10 mV resolve time at ss (491 ps) was about 40 ps short.
@@ -519,6 +526,50 @@ slicer's repairs and the deck cost, and stay on the pending list.
      - slicer bench at tt, ss and ff, extracted pair, run: slowest decision 355, 528 and 253 ps, fastest
        clock-to-q 151 ps at ff; make rx-gear-sta, run: 0.069 ns setup slack at the slow Liberty; the
        flow; the decision past 470 ps stays listed (slicer_decision)
+   * - U7
+     - The kick-matching MOS capacitor on ref_gate had a 5 um channel, whose resistance the quasi-static
+       card hides (0.54 pF and 134 ohm at 1 GHz on the non-quasi-static card).
+     - Offset moved toward its row
+     - Ten 6.2 by 1 um fingers, counted by m as drawn: 0.84 pF within 1 % to 2.1 GHz on the
+       non-quasi-static card. They run on the quasi-static card, because signoff's extraction carries
+       rfmode onto the input pair's ref_gate fingers (-7.35 mV at ff) and the read decks at tt and ss could
+       not start with that card on ref_gate. The non-quasi-static simulation stays listed.
+     - signoff run signoff/slicer.toml, run: offset -1.20, -3.34 and -0.66 mV; the 20-sample run in the
+       lane's sign-off
+   * - U8
+     - Magic extracted the reference rsil's body as a net held only by capacitance and a 1e15 ohm tie, and
+       the lane retried a deck whose start failed on it with node shunts.
+     - A floating net in every lane deck
+     - A ref label on the body joins it to ref, and each lane deck is checked for nets with no DC path to
+       ground before it runs.
+     - the deck check on signoff's extraction, run: the body net before the label, none after it;
+       tests/test_floating.py, run
+   * - U9
+     - The read decks raised rx_en inside the preamble's low clock, where no clk125 flop of the logic can.
+     - The gate's opening and rx_gear's dropped edges never ran on transistors
+     - rx_en and rx_clear from a Verilated read of hs_ctrl through kit flops, the gate opening a clk125 cycle
+       before the preamble; each deck fails unless the slicer clocks show exactly the two edges rx_gear
+       drops. The old placement is kept as make lane-gate-preamble, which fails (no edge before the
+       toggle) and is listed.
+     - lane_read at tt, ss and ff and lane_1g_read at tt, ss and ff, run: one sclk and one sclkb rise in
+       each deck, 0 errors in 127 bits; the lane's sign-off at every corner; dqs_rx_start at every corner
+   * - U10
+     - The node-shunt retry missed "Transient solution failed", and a retried deck passed with no row
+       holding it.
+     - A floating node from a design slip would pass
+     - No retry and no global shunt: every lane deck runs once after the deck check, and a failed operating
+       point, a time step too small or a failed transient solution voids a run.
+     - tests/test_floating.py and tests/test_lane_run.py, run: nets behind a capacitor, a MOS gate and a
+       1e15 ohm tie, one two subcircuits down, a missing include, and a read deck with a floating net
+   * - U11
+     - The read deck's static Vref selector and strings took about a fifth of its CPU.
+     - The lane's stage over its CI budget
+     - The read deck takes the Vref ladder cut to its trained taps' strings, gates and decoupling. The
+       replay decaps stay one cell a lane, because one cell of eight lanes saved no measurable CPU and
+       stopped the ss read deck at its operating point.
+     - make lane-cost at tt and lane_read_cost at ss and ff, run: eye within 0.48 mV and 0 UI, read decks
+       17 to 21 % less CPU; vref_taps at three corners, run: taps within 0.01 mV; the lane's stage is still
+       over its budget (ci_time)
    * - Docs
      - The documents omitted that ZQ must run again after supply or temperature moves, which slew setting
        carries 2 Gb/s, and the return loss's pad level.

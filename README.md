@@ -63,7 +63,7 @@ full list of what is not met yet is `signoff/pending`.
 | DQS delay step, largest / smallest | | 15.71 / 7.70 ps | 6.90 / 1.77 ps | 16 ps / 0 ps at ss | dly |
 | Fine steps of taps 0 to 2, smallest / largest | 4.18 / 9.53 ps | 7.66 / 12.70 ps | 1.77 / 6.56 ps | 0 ps (own row) | dly_fine |
 | DQS receiver delay, rise / fall, through the channel | 108 / 110 ps | 136 / 137 ps | 89 / 88 ps | | dqs_rx, earlier channel (a636873) |
-| First read strobe edge after rx_en, error | -1.3 ps | -2.0 ps | -0.9 ps | | dqs_rx_start, earlier channel (a636873) |
+| First preamble fall after the gate opens a clk125 cycle early, error at the receiver | +4.3 ps | +2.5 ps | +4.1 ps | | dqs_rx_start (7ab7e40) |
 | DQS duty-cycle distortion left after trim, 36 / 44 ohm DRAM | 3.1 / 2.3 ps | 4.8 / 4.5 ps (20 samples) | 2.5 / 2.6 ps | 30 ps | dqs_trim, earlier channel and DQS taps (a636873) |
 | Strobe buffer delay and clk to clkb skew into the slice load, worse edge pair | 152 ps, 0.4 ps | 212 ps, 1.7 ps | 114 ps, 1.6 ps | | strobe (make strobe) |
 | Strobe skew change from 0 to 20 fF more on both clocks | 1.6 ps | 2.1 ps | 1.1 ps | | strobe (make strobe) |
@@ -85,8 +85,13 @@ write of hs_ctrl with tx_gear from one Verilated run: tx_gear's eight output flo
 the output enables and ODT are kit flops at transistor level, followed by the serializer, the TX DQS clock
 select, strobe gate and delay line, both drivers, pads and decaps, with the DQS receiver and slicer pair
 idle on the pads. A read deck holds both drivers as the termination, pads, decaps, the receivers, the RX
-delay line, the strobe buffer, the Vref ladder and rx_gear's capture flops as the kit's standard cells; the
-DRAM model sends exactly 64 bits with its preamble and postamble, and 127 bits are compared. Both
+delay line, the strobe buffer, the Vref ladder reduced to the strings, gates and decoupling of its trained
+taps (`cells/vref_taps.spice`) and rx_gear's capture flops as the kit's standard cells; the DRAM model sends
+exactly 64 bits with its preamble and postamble, and 127 bits are compared. rx_en and rx_clear come from
+one Verilated read of hs_ctrl through kit flops, so the gate opens a clk125 cycle before the preamble while
+the termination holds DQS high, and each read deck fails unless the slicer clocks show exactly the two edges
+that rx_gear drops. Every deck runs once as written, after a check that no net lacks a DC path to ground,
+and a deck that ngspice cannot start fails the lane. Both
 directions replay the other eight lanes' die-side currents, each lane with its own decap. A corner runs
 two decks at once. The lane takes its codes from hs_ctrl trained on the link model, whose parameters come
 from the model bench's block runs at the same corner; the TX DQS code is an open-loop setting from the
