@@ -237,10 +237,8 @@ drops.
 The lane takes its segment, Vref, DQS trim and read delay codes and its UI offset from the link model at the
 same corner. The model bench's block runs give the parameter set, and hs_ctrl finds the codes on it
 (``hs_link link``). The TX DQS code is an open-loop setting from the model's delay table and one write
-strobe run at code 0, until write training exists. The figures below are from three lane runs on this
-tree (``signoff sim signoff/lane.toml lane``, the three corners side by side on six of eight cores,
-beside the slicer and strobe benches). The CPU row is from the lane inside the whole sign-off of the
-clean-clone CI run of commit d288968, which gave the same figures. Every deck runs once, as written, with
+strobe run at code 0, until write training exists. The figures below, the CPU row among them, are from
+the lane inside the whole sign-off of the clean-clone CI run of commit 004b006. Every deck runs once, as written, with
 no node shunts. Before it runs, the bench flattens it as ngspice reads it, with the kit's libraries, the
 extracted slicer pair and the kit subcircuits it instantiates, and fails if a net has no DC path to
 ground (capacitors, MOS gates, the rsil's body terminal and resistors of 1e15 ohm or more are no path). A
@@ -272,34 +270,34 @@ Each write deck is one whole write of the Verilated logic (section 6.3).
      - 0, 2
      - bit 0, at most 2
    * - Setup left at the capture flops' D, smallest over the read (ps)
-     - 536
-     - 352
+     - 537
+     - 353
      - 653
      -
    * - Read eye on v(dq_in) - v(vref) (mV, UI)
-     - 306, 0.855
+     - 309, 0.855
      - 290, 0.85
-     - 327, 0.84
+     - 328, 0.84
      - 150, 0.6 at ss
    * - Write DQS high time at the DRAM reference, mean (min to max) (ps)
-     - 497 (480 to 512)
-     - 517 (488 to 536)
-     - 489 (448 to 526)
+     - 497 (479 to 514)
+     - 517 (487 to 539)
+     - 489 (446 to 526)
      - 500 +- 25
    * - Write energy with one eighth of DQS (pJ/bit)
-     - 6.40
+     - 6.41
      - 5.66
      - 7.06
      - 20 at tt
    * - Die rail ripple during the read, eight lanes replayed (mV)
-     - 34.0
-     - 33.7
-     - 34.0
+     - 36.3
+     - 35.9
+     - 36.6
      -
-   * - Lane CPU time per compared bit, inside the whole sign-off of d288968 (s)
-     - 5.46
-     - 4.74
-     - 6.28
+   * - Lane CPU time per compared bit (s)
+     - 5.55
+     - 4.84
+     - 6.41
      -
 
 The 1 Gb/s mode was run once at tt with half_rate set (``make lane-1g``, bench lane_1g, schematic, the
@@ -439,19 +437,19 @@ slicer rows, which load or simulate the extracted slicer pair (section 4.2).
      - 114 / 1.6
      - strobe, slice load, extracted slicer pair
    * - Slicer offset, mean +- 3 sigma over 20 samples, extracted (mV)
-     - -18.3 to 12.2
-     - -18.6 to 11.3
-     - -19.1 to 14.5
+     - -24.2 to 17.8
+     - not run on this pair
+     - not run on this pair
      - slicer
    * - Slicer's slowest 10 mV decision, high phase cut to 470 ps, capture stage's load, extracted (ps)
-     - 355
-     - 528
-     - 253
+     - 356
+     - 527
+     - 254
      - slicer
    * - Slicer's fastest clock-to-q, full swing, capture stage's load, extracted (ps)
      - 209
-     - 297
-     - 151
+     - 299
+     - 152
      - slicer
    * - Vref largest error / kickback ripple (mV)
      - 0.51 / 3.05
@@ -592,8 +590,8 @@ The slicer bench (``benches/slicer.sp``) clocks the pair through strobe_buffer w
 20 fF of wire on each clock, and feeds in through 20 ohm and 0.8 pF. The table below compares the schematic
 with the extracted pair at each corner with no mismatch (``signoff sim signoff/slicer.toml slicer
 --schematic`` and ``signoff run signoff/slicer.toml``), and gives the 20-sample spread of the extracted pair
-(``signoff sim signoff/lane.toml slicer --samples 20``), all on this tree. The systematic offset is held to
-5 mV and the spread to 30 mV at three sigma.
+(at tt inside the lane's sign-off of the clean-clone CI run of 004b006), all on this tree. The systematic
+offset is held to 5 mV and the spread to 30 mV at three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -635,9 +633,9 @@ with the extracted pair at each corner with no mismatch (``signoff sim signoff/s
      - 299
      - 152
    * - Offset of the worse slicer, mean +- 3 sigma over 20 samples, extracted (mV)
-     - -18.3 to 12.2
-     - -18.6 to 11.3
-     - -19.1 to 14.5
+     - -24.2 to 17.8
+     - not run on this pair (-18.6 to 11.3 on the pair of d288968)
+     - not run on this pair (-19.1 to 14.5 on the pair of d288968)
 
 The wiring adds 53 ps to the resolve time at tt and 96 ps at ss, most of it from the 8.1 to 8.3 fF on
 each latch node. At ff the extracted pair is 5 ps faster than the schematic, whose drain areas are
@@ -790,7 +788,7 @@ other leaves the driver and termination above 44 ohm.
 -------------------
 
 rx_gear turns the slicer pair's decisions into 16-bit words on clk125. Each slicer output is taken on the
-next edge of its own clock, because a 10 mV decision settles 528 ps after its edge at ss. The strobe domain
+next edge of its own clock, because a 10 mV decision settles within 528 ps of its edge at ss. The strobe domain
 holds only same-edge shift registers, hold muxes and a toggle divider for each phase. The pair counters, the
 word window, the 4-entry FIFO and its Gray write pointer run on the two divided clocks. Bit 0 of a word is
 the first bit of the read, and ui_offset selects which strobe decision holds it: bit i of word w is the
@@ -835,7 +833,7 @@ back reads run on as one sequence of their summed words. The ports are listed be
      - One word a valid cycle, the last one included
 
 OpenSTA on the Yosys netlist (``make rx-gear-sta``, 5 % derate, ideal clocks, no wires) gives the slacks
-below, with the extracted slicers' slowest decision at ss (528 ps) as the largest input delay of q_rise
+below, with the extracted slicers' slowest decision at ss (527 ps, taken as 528 ps) as the largest input delay of q_rise
 and q_fall and their fastest clock-to-q at ff (151 ps) as the smallest. The netlist holds 153
 flops and 453 cells (11,908 um2 at the typical Liberty).
 
@@ -1444,8 +1442,8 @@ hand-off's hold at slow, and sets both divider flops at double drive. The result
    * - Wall and CPU time, one core
      - 1,261 s, 1,094 s
      -
-   * - The same in the clean-clone CI run of 3c459cc, beside the unit tests and the lane's decks
-     - 3,574 s, 2,526 s
+   * - The same in the clean-clone CI run of 004b006, beside the unit tests and the lane's decks
+     - 1,670 s, 1,145 s
      -
 
 The worst setup path at slow is rx_gear's divider of clkb into its closing flop (0.088 ns), with q_rise into
@@ -1753,9 +1751,11 @@ about 0.006 UI smaller (0.694 UI at tt). The bathtub at tt is shown below.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their
 reasons in ``signoff/pending``, which CI prints. The items that bear most on this datasheet are the
-slicer's slowest decision, 528 ps at ss against the 470 ps high phase (section 4.2), the flow's time, one
-run of about 1,100 CPU s alone and 2,526 CPU s beside the tests and the lane's decks in CI (section 6.4), the
-CI run's time, 78 minutes on eight cores of this machine against 45 (README), the open cases of the strobe path's review (S6, S10, and S8's mismatch and insertion), the delay line's fine
+slicer's slowest decision, 527 ps at ss against the 470 ps high phase (section 4.2), the flow's time, one
+run of about 1,100 CPU s alone and 1,145 CPU s beside the tests and the lane's decks in CI (section 6.4), the
+lane's stage in CI, 33 minutes against 30 with the whole run at 39 minutes on eight cores (README), the
+kick capacitor's non-quasi-static simulation, which signoff's extraction does not serve (section 4.2), the
+gate opened inside the preamble, which fails its edge count (section 4), the open cases of the strobe path's review (S6, S10, and S8's mismatch and insertion), the delay line's fine
 steps across a coarse boundary and the return loss at the read's low level at the crossed corners (section
 4.1), and the short first write DQS pulse
 after the driven-low write preamble (416 ps at 2 Gb/s, section 6.3). The committed parameter sets of the link model and the figures of section 7 come from the model bench on

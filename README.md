@@ -30,16 +30,16 @@ full list of what is not met yet is `signoff/pending`.
 |---|---|---|---|---|---|
 | PRBS7 write errors at the DRAM model (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
 | PRBS7 read errors at rx_gear's capture flops rise_new and fall_new, slicer pair extracted (bits compared) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | lane |
-| Setup left at the capture flops' D (after rx_gear's hold mux), smallest over the read, slicer pair extracted | 536 ps | 352 ps | 653 ps | | lane |
+| Setup left at the capture flops' D (after rx_gear's hold mux), smallest over the read, slicer pair extracted | 537 ps | 353 ps | 653 ps | | lane |
 | First read bit compared, UI offset of the sample | 0, 2 | 0, 2 | 0, 2 | bit 0 | lane |
-| Read eye on v(dq_in) - v(vref), aggressors replayed, slicer pair extracted | 306 mV, 0.855 UI | 290 mV, 0.85 UI | 327 mV, 0.84 UI | 150 mV, 0.6 UI at ss | lane |
-| Model's read eye at the lane's codes, error against the lane's, height / width | 0.46 / 0.58 % | 0.10 / 0.59 % | 0.99 / 1.19 % | 20 % at tt | lane, model |
-| Write DQS high time at the DRAM's reference, mean (min to max) | 497 (480 to 512) ps | 517 (488 to 536) ps | 489 (448 to 526) ps | 500 +- 25 ps (own row) | lane |
+| Read eye on v(dq_in) - v(vref), aggressors replayed, slicer pair extracted | 309 mV, 0.855 UI | 290 mV, 0.85 UI | 328 mV, 0.84 UI | 150 mV, 0.6 UI at ss | lane |
+| Model's read eye at the lane's codes, error against the lane's, height / width | 1.24 / 0.58 % | 0.03 / 0.59 % | 1.23 / 1.19 % | 20 % at tt | lane, model |
+| Write DQS high time at the DRAM's reference, mean (min to max) | 497 (479 to 514) ps | 517 (487 to 539) ps | 489 (446 to 526) ps | 500 +- 25 ps (own row) | lane |
 | Write energy, with one eighth of DQS | 6.41 pJ/bit | 5.66 pJ/bit | 7.06 pJ/bit | 20 pJ/bit at tt | lane |
-| Die rail ripple during the read, eight lanes replayed | 34.0 mV | 33.7 mV | 34.0 mV | | lane |
-| Lane CPU time per compared bit (254 bits), inside the whole sign-off of 3c459cc (eight cores, a machine about half as fast as that of 1426417) | 10.96 s | 9.59 s | 12.31 s | half of 15.9, 12.3, 15.7 s (aim) | lane |
+| Die rail ripple during the read, eight lanes replayed | 36.3 mV | 35.9 mV | 36.6 mV | | lane |
+| Lane CPU time per compared bit (254 bits), inside the whole sign-off of the clean-clone CI run of 004b006 (eight cores) | 5.55 s | 4.84 s | 6.41 s | half of 15.9, 12.3, 15.7 s (aim) | lane |
 | The same in the clean-clone CI run of commit 1426417, on the machine of that day | 15.9 s | 12.3 s | 15.7 s | | lane at 1426417 |
-| Model's block runs, CPU s of ngspice a corner, inside the whole sign-off of 3c459cc (eight cores) | 751 | 704 | 758 | 300 (aim) | model |
+| Model's block runs, CPU s of ngspice a corner (sum of the model bench's cpu_s figures), inside the whole sign-off of 004b006 (eight cores) | 652 | 619 | 672 | 300 (aim) | model |
 | PRBS7 at 1 Gb/s, write and read errors (bits compared), transistors | 0 / 0 (127) | | | | lane_1g (make lane-1g) |
 | Read eye at 1 Gb/s, model's eye error, DQS high time, energy | 466 mV, 0.96 UI, 0.21 / 0 %, 998 ps, 11.4 pJ/bit | | | | lane_1g (make lane-1g) |
 | ZQ codes found by the logic on the model, pull-up / pull-down | 21 / 20 | 28 / 29 | 11 / 12 | | pad, model |
@@ -67,19 +67,17 @@ full list of what is not met yet is `signoff/pending`.
 | DQS duty-cycle distortion left after trim, 36 / 44 ohm DRAM | 3.1 / 2.3 ps | 4.8 / 4.5 ps (20 samples) | 2.5 / 2.6 ps | 30 ps | dqs_trim, earlier channel and DQS taps (a636873) |
 | Strobe buffer delay and clk to clkb skew into the slice load, worse edge pair | 152 ps, 0.4 ps | 212 ps, 1.7 ps | 114 ps, 1.6 ps | | strobe (make strobe) |
 | Strobe skew change from 0 to 20 fF more on both clocks | 1.6 ps | 2.1 ps | 1.1 ps | | strobe (make strobe) |
-| Slicer offset, mean +- 3 sigma over 20 samples, extracted pair | -18.3 to 12.2 mV | -18.6 to 11.3 mV | -19.1 to 14.5 mV | 30 mV | slicer |
-| Slicer offset with no mismatch, worse slicer, extracted pair | -1.05 mV | -2.08 mV | -0.46 mV | 5 mV | slicer (signoff/slicer.toml) |
-| Slicer's slowest 10 mV decision, high phase cut to 470 ps, capture stage's load, extracted pair | 355 ps | 528 ps | 253 ps | 470 ps (own rule, `signoff/pending`) | slicer |
-| Slicer's fastest clock-to-q at full swing, capture stage's load, extracted pair | 209 ps | 297 ps | 151 ps | | slicer |
-| Slicer pair layout: DRC errors, LVS, area | 0, match, 698.3 um2 | | | 0, match | signoff/slicer.toml |
+| Slicer offset, mean +- 3 sigma over 20 samples, extracted pair | -24.2 to 17.8 mV | not run on this pair (-18.6 to 11.3 mV on the pair of d288968) | not run on this pair (-19.1 to 14.5 mV on the pair of d288968) | 30 mV | slicer |
+| Slicer offset with no mismatch, worse slicer, extracted pair | -1.20 mV | -3.34 mV | -0.66 mV | 5 mV | slicer (signoff/slicer.toml) |
+| Slicer's slowest 10 mV decision, high phase cut to 470 ps, capture stage's load, extracted pair | 356 ps | 527 ps | 254 ps | 470 ps (own rule, `signoff/pending`) | slicer |
+| Slicer's fastest clock-to-q at full swing, capture stage's load, extracted pair | 209 ps | 299 ps | 152 ps | | slicer |
+| Slicer pair layout: DRC errors, LVS, area | 0, match, 726.0 um2 | | | 0, match | signoff/slicer.toml |
 | Vref settling after enable, vref / vref_dqs | 339 / 59 ns | 473 / 69 ns | 245 / 39 ns | | vref; ss and ff on the earlier DQS taps (a636873) |
 | ZQ comparator offset after swapping, 20 samples | 0.004 mV (-0.12 to 0.10) | | | | zq_comp |
 | ZQ pull-up / pull-down code the search reaches, and the nearest | 21 / 20 (21 / 21) | 28 / 29 (29 / 29) | 11 / 12 (12 / 12) | | zq |
 
-The lane figures come from three runs of the lane bench on this tree with the slicer pair extracted
-(`signoff sim signoff/lane.toml lane`, the three corners side by side), and its CPU figures from the whole
-sign-off of the clean-clone CI run of 3c459cc described below, with every other bench beside it; that run
-gave the same lane figures. Each corner writes the 127-bit pattern in two
+The lane figures, its CPU figures and the slicer figures come from the whole sign-off of the clean-clone
+CI run of 004b006 described below, with the slicer pair extracted and every other bench beside the lane. Each corner writes the 127-bit pattern in two
 whole four-word writes and reads it in two whole four-word bursts, each in its own deck. A write deck is one
 write of hs_ctrl with tx_gear from one Verilated run: tx_gear's eight output flops and the flops of tx_en,
 the output enables and ODT are kit flops at transistor level, followed by the serializer, the TX DQS clock
@@ -103,29 +101,20 @@ ladder was 50 to 77 ohm below 1 GHz. On this channel the read low level is 0.507
 the DQS reference taps moved down to 0.707 to 0.807 VDDQ, and the write strobe's high time at the DRAM's
 reference, which the earlier channel's level had held up, is set by the strobe gate's weak second stage.
 
-A whole `.ci/run` of commit 3c459cc on a clean clone with an empty HOME, on all eight cores of this
-machine with nothing beside it, exited 0 in 4,691 s of wall time (78 minutes) and 33,623 s of CPU: build
-50 s (budget 1 minute), unit tests 379 s wall and 2,230 s CPU (762 passed; budget 3 minutes, over it),
-`signoff run signoff/lane.toml` 3,952 s and 30,431 s CPU (budget 30 minutes, over it; the rows 3,704 s, the
-three faults 247 s), `signoff run signoff/slicer.toml` 301 s and 894 s CPU (budget 5 minutes, over it).
-Both configurations ended SIGNOFF PASS, the lane's with 32 of 32 rows and 3 of 3 faults, and no lane deck
-was run again with node shunts. The flow ran once, started in the background after the build on one
-core: 3,574 s wall and 2,526 CPU s beside the tests and the lane's decks (about 1,100 CPU s alone); the flow
-bench at each of the three corners printed its figures (`reused = 1`). The shell counts the flow's CPU in
-the stage in which it ended, the lane's, so the flow stage's line shows only its wait (0 s). The run is over
-the 45-minute bound. The same benches took about twice the CPU that they took in the clean-clone run of
-5203e59 (the previous tree, on the machine of that day, six cores with a second run beside them): the build
-50 against 23 s wall, the slicer configuration 894 against 474 CPU s, the model's block runs 704 to 758
-against 345 to 377 CPU s a corner, the lane 9.6 to 12.3 against 4.6 to 6.3 CPU s a compared bit; that run
-took 3,656 s. The time is listed in `signoff/pending` (ci_time) with flow_time and hs_ctrl_planted_bugs.
-Held to two cores (`taskset -c 0,1`), a clean-clone run of the same commit, started after it with nothing
-else on the machine, was stopped at 150 minutes without a verdict: build 49 s, unit tests 1,391 s wall and
-1,745 s CPU (beside the flow, which took 2,590 s wall and 1,915 CPU s there), and the lane configuration
-not finished after 7,537 s, at the slicer's ninth of twenty mismatch samples with the model's block runs,
-the logic, model_strobe, dly_fine, the faults and the slicer configuration still to run; about 17,760 CPU
-s had been spent. Its lane decks took 8.39, 7.25 and 8.97 CPU s a compared bit at tt, ss and ff, one deck
-at a time, with the same errors and eyes. The benches left would take about 8,500 CPU s more at the
-eight-core run's figures, so the whole run needs about 3.7 hours on two cores against 120 minutes.
+A whole `.ci/run` of commit 004b006 on a clean clone with an empty HOME and a copy of the locked limits
+beside it, on all eight cores of this machine with nothing beside it, exited 0 in
+2,345 s of wall time (39 minutes) and 16,818 s of CPU: build 30 s (budget 1 minute), unit tests 180 s wall
+and 1,060 s CPU (budget 3 minutes), `signoff run signoff/lane.toml` 1,980 s and 15,276 s CPU (budget 30
+minutes, over it; the rows 1,863 s, the three faults 117 s), `signoff run signoff/slicer.toml` 149 s and
+440 s CPU (budget 5 minutes). Both configurations ended SIGNOFF PASS, the lane's with 32 of 32 rows and 3 of
+3 faults, and the lock check passed in both. The flow ran once, started in the background after the build
+on one core: 1,670 s wall and 1,145 CPU s beside the tests and the lane's decks. The shell counts the flow's
+CPU in the stage in which it ended, the lane's, so the flow stage's line shows only its wait (0 s). The
+whole run is inside the 45-minute bound, and the lane's stage is over its 30 minutes; both stay in
+`signoff/pending` (ci_time) with flow_time. The earlier clean-clone run of 3c459cc took 4,691 s on a
+machine about half as fast. Held to two cores (`taskset -c 0,1`), the run of 3c459cc was stopped at 150
+minutes with the lane configuration unfinished and an estimate of about 3.7 hours in all; no two-core run
+of this tree was made.
 
 The pad bench runs hs_ctrl's ZQ calibration on the link model with the corner's ZQ tables from transistor
 runs, and then measures the calibrated driver and termination on transistors. The codes hold 36 to 44 ohm
