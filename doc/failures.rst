@@ -963,7 +963,7 @@ Each failure met while the slice was built is kept here with its cause and its f
   run at tt it gave 8.7 pF where eight cells give 3.56 nF, and plain decap cells in the same deck read the
   same 8.7 pF, so the multiplier reached the kit's MOS subcircuits wrongly and beyond its own instance.
   The cause inside ngspice was not traced. A lanes parameter inside the cell, multiplying its devices'
-  m, then held |Z| equal to eight cells within 1e-12 % from 10 MHz to 3 GHz at tt, ss and ff, but saved
+  m, then held the impedance magnitude equal to eight cells within 1e-12 % from 10 MHz to 3 GHz at tt, ss and ff, but saved
   no CPU that runs pinned to a core could tell from their 10 % spread. With the redrawn slicer pair
   (16.5) the read deck at ss then failed its operating point (source stepping failed, then the ESD
   diodes at the DQ pad stopped the transient operating point), and the same deck cut to 0.1 ns started
