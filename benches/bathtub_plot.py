@@ -34,6 +34,8 @@ def read_tub(path):
         noise, jitter = float(match[2]), float(match[3])
     except ValueError:
         raise TubError(f"{path}: noise or jitter is not a number") from None
+    if not (math.isfinite(noise) and math.isfinite(jitter) and noise >= 0 and jitter >= 0):
+        raise TubError(f"{path}: noise or jitter is not a finite, non-negative figure")
     header = {"rate": int(match[1]), "noise": noise, "jitter": jitter, "trained": int(match[4])}
     trained = header["trained"]
 

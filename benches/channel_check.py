@@ -168,16 +168,22 @@ def pulse_error_pct(simulated, predicted):
 # ------------------------------------------------------------------------------
 
 
-def s21_at(frequency, s21, target):
+def grid_index(frequency, target):
     index = int(np.argmin(np.abs(frequency - target)))
     if abs(frequency[index] - target) > 1e-6 * target:
         raise ValueError(f"{target:g} Hz is not on the grid")
-    return s21[index]
+    return index
+
+
+def s21_at(frequency, s21, target):
+    return s21[grid_index(frequency, target)]
 
 
 def group_delay(frequency, s21, target):
     """Group delay at a grid frequency from the phase of its two neighbours."""
-    index = int(np.argmin(np.abs(frequency - target)))
+    index = grid_index(frequency, target)
+    if not 0 < index < len(frequency) - 1:
+        raise ValueError(f"{target:g} Hz has no grid point on one side")
     phase = np.unwrap(np.angle(s21[index - 1:index + 2]))
     return -(phase[2] - phase[0]) / (2 * np.pi * (frequency[index + 1] - frequency[index - 1]))
 

@@ -546,17 +546,44 @@ def replay_skew(run, name, probe, wave, t0, t1, edges=False):
         own = np.gradient(own, wave["time"])
         replayed = np.gradient(replayed, record["time"])
     skew = lanemeas.best_lag(wave["time"], own, record["time"], replayed, t0, t1, 300e-12, 1e-12)
-    if abs(skew) > 50e-12:
+    if not abs(skew) <= 50e-12:
         raise spice.SpiceError(f"{name}: replayed lanes are {1e12 * skew:.0f} ps out of phase")
     return skew
 
 
 def replay_count(name, total, lane):
     """Lanes' worth of current in total, which must be nine."""
+    total = np.asarray(total, dtype=float)
+    lane = np.asarray(lane, dtype=float)
+    if total.size == 0 or total.shape != lane.shape or not np.all(np.isfinite(total) & np.isfinite(lane)):
+        raise spice.SpiceError(f"{name}: no matched, finite currents to count lanes from")
+    if np.mean(lane) == 0:
+        raise spice.SpiceError(f"{name}: this lane draws no current")
     lanes = np.mean(total) / np.mean(lane)
-    if abs(lanes - (REPLAY_LANES + 1)) > 0.45:
+    if not abs(lanes - (REPLAY_LANES + 1)) <= 0.45:
         raise spice.SpiceError(f"{name}: {lanes:.2f} lanes' current, not nine")
-    return lanes
+    return float(lanes)
+
+
+def worst_eye(results):
+    """Smallest eye height and width over the bursts."""
+    return {"height": min(result["height"] for result in results),
+            "width_ui": min(result["width_ui"] for result in results)}
+
+
+def worst_read(reads):
+    """Worst figures over the read decks, for the report."""
+    return {**worst_eye(reads),
+            "first": max(result["first"] for result in reads),
+            "setup": min(result["setup"] for result in reads),
+            "hold": min(result["hold"] for result in reads),
+            "rail_pp": max(result["rail_pp"] for result in reads)}
+
+
+def worst_replay(results):
+    """Replayed lane count furthest from nine and the largest skew, signs kept."""
+    return {"lanes": max((result["lanes"] for result in results), key=lambda value: abs(value - REPLAY_LANES - 1)),
+            "skew": max((result["skew"] for result in results), key=abs)}
 
 
 def strobe_edges(t, dqs, reference):
@@ -737,11 +764,12 @@ def report_part(part, run, corner, codes, lane_cpu, read_bits):
         toggle = preamble_toggle(codes)
         results = [read_results(corner, run, half, read_bits[first:first + READ_BURST], count, toggle)
                    for half, first, count in zip(HALVES, HALF_FIRST, HALF_BITS)]
+        worst = worst_read(results)
         report = {"read_errors": sum(result["errors"] for result in results),
                   "bits_read": sum(result["bits"] for result in results),
-                  "first_read_bit": max(result["first"] for result in results),
-                  "eye_height_mv": 1e3 * min(result["height"] for result in results),
-                  "eye_width_ui": min(result["width_ui"] for result in results)}
+                  "first_read_bit": worst["first"],
+                  "eye_height_mv": 1e3 * worst["height"],
+                  "eye_width_ui": worst["width_ui"]}
         report.update(gate_report(run, results))
     report["deck_cpu_s"] = lane_cpu
     report["cpu_s_per_bit"] = lane_cpu / report["bits_written" if part == "write" else "bits_read"]
@@ -858,23 +886,19 @@ def main(part="all"):
              for half, first, count in zip(HALVES, HALF_FIRST, HALF_BITS)]
     read_errors = sum(result["errors"] for result in reads)
     bits_read = sum(result["bits"] for result in reads)
-    read_first = max(result["first"] for result in reads)
-    eye = {"height": min(result["height"] for result in reads),
-           "width_ui": min(result["width_ui"] for result in reads)}
+    worst = worst_read(reads)
 
     # the model's eye on the same bursts
     model_reads = model_eye(folder / "model", parameter_file, codes,
                             [(first, read_bits[first:first + count]) for first, count in zip(HALF_FIRST, HALF_BITS)])
-    modelled = {"height": min(result["height"] for result in model_reads),
-                "width_ui": min(result["width_ui"] for result in model_reads)}
+    modelled = worst_eye(model_reads)
     (run / "eye.json").write_text(json.dumps({
         "corner": corner["name"], "ui": UI, "bits": COMPARED,
-        "height_mv": 1e3 * eye["height"], "width_ui": eye["width_ui"],
+        "height_mv": 1e3 * worst["height"], "width_ui": worst["width_ui"],
         "bursts": [{"file": f"read_{half}.txt", "start": result["start"], "bits": count}
                    for half, result, count in zip(HALVES, reads, HALF_BITS)]}))
 
-    lanes = max((result["lanes"] for result in writes + reads), key=lambda value: abs(value - 9))
-    skew = max((result["skew"] for result in writes + reads), key=abs)
+    replayed = worst_replay(writes + reads)
     simulated = (sum(frame["stop"] for frame in frames) + len(HALVES) * read_end) / UI
     report = {
         "bit_errors": write_errors + read_errors,
@@ -882,24 +906,24 @@ def main(part="all"):
         "read_errors": read_errors,
         "bits_written": written,
         "bits_read": bits_read,
-        "first_read_bit": read_first,
+        "first_read_bit": worst["first"],
         "read_handoff_errors": sum(result["handoff"] for result in reads),
-        "read_setup_ps": 1e12 * min(result["setup"] for result in reads),
-        "read_hold_ps": 1e12 * min(result["hold"] for result in reads),
+        "read_setup_ps": 1e12 * worst["setup"],
+        "read_hold_ps": 1e12 * worst["hold"],
         "first_write_bit": writes[0]["offset"],
-        "eye_height_mv": 1e3 * eye["height"],
-        "eye_width_ui": eye["width_ui"],
+        "eye_height_mv": 1e3 * worst["height"],
+        "eye_width_ui": worst["width_ui"],
         "model_eye_height_mv": 1e3 * modelled["height"],
         "model_eye_width_ui": modelled["width_ui"],
-        "height_error_pct": lanemeas.error_pct(modelled["height"], eye["height"]),
-        "width_error_pct": lanemeas.error_pct(modelled["width_ui"], eye["width_ui"]),
+        "height_error_pct": lanemeas.error_pct(modelled["height"], worst["height"]),
+        "width_error_pct": lanemeas.error_pct(modelled["width_ui"], worst["width_ui"]),
         "dqs_high_ps": 1e12 * float(np.mean(dqs_high)),
         "dqs_high_min_ps": 1e12 * float(np.min(dqs_high)),
         "dqs_high_max_ps": 1e12 * float(np.max(dqs_high)),
         "energy_pj_bit": 1e12 * energy,
-        "read_rail_pp_mv": 1e3 * max(result["rail_pp"] for result in reads),
-        "replay_lanes": lanes,
-        "replay_skew_ps": 1e12 * skew,
+        "read_rail_pp_mv": 1e3 * worst["rail_pp"],
+        "replay_lanes": replayed["lanes"],
+        "replay_skew_ps": 1e12 * replayed["skew"],
         **gate_report(run, reads),
         "cpu_s_per_bit": lane_cpu / (written + bits_read),
         "cpu_s_per_ui": lane_cpu / simulated,

@@ -6,6 +6,7 @@
 import argparse
 import concurrent.futures
 import functools
+import math
 import os
 import re
 import subprocess
@@ -48,6 +49,9 @@ def figures(text):
             found[name] = float(value)
         except ValueError:
             raise BenchError(f"{name} = {value} is not a number") from None
+        # Every check looks for a miss with a comparison, which a NaN never meets
+        if not math.isfinite(found[name]):
+            raise BenchError(f"{name} = {value} is not finite")
     if not found:
         raise BenchError("the model printed no figures")
     return found

@@ -3,6 +3,7 @@
 # model.py: block runs at one corner, then the link model
 # ==============================================================================
 
+import math
 import re
 import subprocess
 import sys
@@ -38,7 +39,7 @@ CONTRACT = ["vddq"] + ZQ_NAMES + [
     "strobe_rise_s", "strobe_fall_s", "dly_s", "slicer_offset_v", "slicer_min_v",
     "noise_v_rms", "jitter_s_rms",
 ]
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 # ------------------------------------------------------------------------------
@@ -59,7 +60,16 @@ def hs_link(folder, name, *arguments):
     (folder / f"{name}.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise spice.SpiceError(f"hs_link {arguments[0]} exited with {proc.returncode}; see {folder / name}.log")
-    return {key: float(value) for key, value in FIGURE.findall(proc.stdout)}
+    found = {}
+    for key, text in FIGURE.findall(proc.stdout):
+        try:
+            value = float(text)
+        except ValueError:
+            raise spice.SpiceError(f"hs_link {arguments[0]} printed {key} = {text}") from None
+        if not math.isfinite(value) or key in found:
+            raise spice.SpiceError(f"hs_link {arguments[0]} printed {key} = {text}, not one finite figure")
+        found[key] = value
+    return found
 
 
 def zq_codes(corner, folder, zq):

@@ -3,6 +3,7 @@
 # vref_taps.py: reduced Vref ladder against the full ladder at DC
 # ==============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -82,13 +83,20 @@ def printed_voltages(log):
     return found
 
 
+def worst_taps(errors):
+    """The pairs with the largest DQ and the largest DQS error, signs kept."""
+    if not errors:
+        raise spice.SpiceError("no tap pairs to compare")
+    if not all(math.isfinite(entry[2]) and math.isfinite(entry[3]) for entry in errors):
+        raise spice.SpiceError("a tap voltage is not a number")
+    return max(errors, key=lambda entry: abs(entry[2])), max(errors, key=lambda entry: abs(entry[3]))
+
+
 def main():
     corner = spice.corner()
     pairs = cases()
     log = spice.run(check_deck(corner, pairs), corner["dir"] / "vref_taps", "vref_taps")
-    errors = tap_errors(printed_voltages(log), pairs)
-    dq = max(errors, key=lambda entry: abs(entry[2]))
-    dqs = max(errors, key=lambda entry: abs(entry[3]))
+    dq, dqs = worst_taps(tap_errors(printed_voltages(log), pairs))
     print(f"vref_error_max_mv = {1e3 * dq[2]:.6g}")
     print(f"vref_error_code = {dq[0]}")
     print(f"vref_dqs_error_max_mv = {1e3 * dqs[3]:.6g}")

@@ -993,3 +993,54 @@ Each failure met while the slice was built is kept here with its cause and its f
   drops. At tt, ss and ff both decks show one of each, the opening's sclk rise 1.19 to 1.23 ns after
   rx_en at the trained delay codes, with 0 read errors in 127 bits. The extra 12.1 ns of lead raised the
   read decks' CPU from 714 to 826 s at tt.
+
+23 Measurements
+===============
+
+23.1 .meas reader took a prefix of a value
+  spice.measures read the leading digits of any value, so "3.67e-01x" gave 0.367, passed over a value
+  that was no number at all, and let a repeated name overwrite the first value. A value must now be one
+  whole, finite number, and a repeated name must repeat its value. Repeats are real: in ngspice-45 a
+  batch deck with .meas lines, whose control block runs the analysis and ends without quit, runs it a
+  second time and prints every result again. The pad bench at tt (signoff sim, schematic) reads its ZQ
+  decisions and offset search through the new reader and meets its four rows.
+
+23.2 Logic bench took NaN as a figure
+  logic.figures accepted "nan" and "inf" from hs_link. Every case looks for a miss with a comparison,
+  which a NaN never meets, so a NaN margin, window count or line gap passed its case. Such a value now
+  fails the run.
+
+23.3 Model bench dropped garbled figures
+  model.hs_link kept only lines whose value looked numeric and let a repeated name overwrite the first.
+  A garbled line was dropped without a word, which the lane then reported as a missing figure at best.
+  Every "name = value" line must now give one finite number, once.
+
+23.4 Lane timing on NaN waveforms
+  lanemeas.arrival read a NaN sample as a zero bit, indexed_compare dropped a NaN decision time from the
+  count, phase_after returned a NaN delay, and best_lag returned the search's end (-300 ps) for a NaN
+  current. None of them checked its own inputs. Each now refuses a waveform or edge list that is not
+  finite, a pattern other than 0 and 1, and a step or UI that is not positive.
+
+23.5 Replay checks passed a NaN
+  lane.replay_count and replay_skew raised only when a figure exceeded its bound, so a NaN count or skew
+  passed. A lane current with a mean of zero gave such a NaN. Both now raise unless the figure lies
+  within its bound, and replay_count refuses currents that are empty, unmatched, not finite or of zero
+  mean.
+
+23.6 Vref taps passed a NaN tap
+  vref_taps read "nan" from an operating point print as a voltage, and its limit check compared the
+  worst error with the limit by "greater than", so a NaN tap passed. worst_taps now refuses a tap error
+  that is not finite and an empty list.
+
+23.7 Group delay off the frequency grid
+  channel_check.group_delay took the nearest grid point for a frequency off the grid and failed with an
+  index error at either end of it. It now takes the grid check of s21_at and needs a point on each side.
+  The bench's 1 GHz lies on the grid, so its figure is unchanged.
+
+23.8 Push-out with a NaN delay
+  replay.pushout returned NaN when an edge delay was NaN. It now raises.
+
+23.9 Bathtub header with a NaN sigma
+  bathtub_plot.read_tub took "nan" or a negative value for the noise or jitter of the header, which goes
+  into the plot's title. It now refuses both.
+

@@ -717,3 +717,177 @@ def test_path_decks_carry_the_capture_logic_on_both_clocks(receiver_corner):
                     if line.endswith("sg13g2_dfrbpq_1") and line.split()[2] == clock]
             assert len(pins) == 6
             assert f"C{clock}_logic {clock} 0 8f" in deck
+
+
+# ------------------------------------------------------------------------------
+# Block runs on recorded waveforms
+# ------------------------------------------------------------------------------
+# spice.run is replaced by a writer of the record that the deck would leave, so
+# that each run's own reading of its record is checked without ngspice.
+
+def write_record(path, columns):
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.fixture
+def recorded(receiver_corner, monkeypatch):
+    """The corner, and the records to hand back by file name in place of ngspice."""
+    records = {}
+
+    def fake_run(deck, folder, name):
+        for file, columns in records.items():
+            write_record(Path(folder) / file, columns)
+        return ""
+
+    monkeypatch.setattr(blocks.spice, "run", fake_run)
+    return receiver_corner, records
+
+
+def wake_record(rises=(blocks.WAKE_AT,), final=0.9, tau=100e-9):
+    t = np.arange(0.0, blocks.WAKE_AT + blocks.WAKE_WINDOW + 50e-9, 1e-9)
+    en = np.zeros_like(t)
+    for k, at in enumerate(rises):
+        en = np.where(t >= at, 1.2 * ((k + 1) % 2), en)
+    vref = np.where(t < blocks.WAKE_AT, 1.2, final + (1.2 - final) * np.exp(-(t - blocks.WAKE_AT) / tau))
+    return {"time": t, "v(en)": en, "v(vref)": vref}
+
+
+def test_vref_wake_settles_from_above_in_its_own_time(recorded, tmp_path):
+    corner, records = recorded
+    records["wake.txt"] = wake_record()
+    found = blocks.vref_wake(corner, tmp_path, 35, 8, 0.9)
+    fraction = found["vref_wake_frac"]
+    assert found["vref_wake_dt"] == blocks.WAKE_DT
+    assert fraction[0] == pytest.approx(4 / 3, rel=1e-6)
+    assert fraction[20] == pytest.approx(1 + np.exp(-(20 * blocks.WAKE_DT - 0.5e-9) / 100e-9) / 3, rel=1e-4)
+    assert fraction[-1] == 1.0
+
+
+def test_vref_wake_refuses_a_second_enable_or_an_unsettled_reference(recorded, tmp_path):
+    corner, records = recorded
+    records["wake.txt"] = wake_record(rises=(blocks.WAKE_AT, 60e-9, 80e-9))
+    with pytest.raises(spice.SpiceError, match="once"):
+        blocks.vref_wake(corner, tmp_path, 35, 8, 0.9)
+    records["wake.txt"] = wake_record(tau=1e-6)
+    with pytest.raises(ValueError, match="settled"):
+        blocks.vref_wake(corner, tmp_path, 35, 8, 0.9)
+
+
+def write_step_record(toggles=(3.9e-9, 15.9e-9), low=0.3, high=0.9, lag=0.5e-9):
+    """ser_q toggling at each time from low, and the far end's step after its
+    first rise and last fall."""
+    t = np.arange(0.0, 26.3e-9, 5e-12)
+    ser_q = 1.2 * (np.searchsorted(toggles, t, side="right") % 2)
+    up = np.clip(t - toggles[0] - lag, 0.0, None)
+    down = np.clip(t - toggles[-1] - lag, 0.0, None)
+    far = low + (high - low) * ((1 - np.exp(-up / TAU)) - (1 - np.exp(-down / TAU)))
+    return {"time": t, "v(ser_q)": ser_q, "v(far)": far}
+
+
+def test_write_steps_start_at_each_serializer_edge(recorded, tmp_path):
+    corner, records = recorded
+    records["write_step.txt"] = write_step_record()
+    found = blocks.write_steps(corner, tmp_path, {"pu": 21, "pd": 20})
+    rise, fall = found["write_rise_v"], found["write_fall_v"]
+    assert found["write_dt"] == blocks.WRITE_DT and rise.size == fall.size == 2000
+    assert rise[0] == pytest.approx(0.3, abs=1e-6) and rise[-1] == pytest.approx(0.9, abs=1e-6)
+    assert fall[0] == pytest.approx(0.9, abs=1e-6) and fall[-1] == pytest.approx(0.3, abs=1e-6)
+    # 1 ns after the crossing, 0.5 ns into the exponential
+    assert rise[200] == pytest.approx(0.9 - 0.6 * np.exp(-0.5e-9 / TAU), abs=1e-3)
+    assert fall[200] == pytest.approx(0.3 + 0.6 * np.exp(-0.5e-9 / TAU), abs=1e-3)
+
+
+def test_write_steps_refuse_a_second_serializer_edge(recorded, tmp_path):
+    corner, records = recorded
+    records["write_step.txt"] = write_step_record((3.9e-9, 6.9e-9, 9.9e-9, 15.9e-9))
+    with pytest.raises(spice.SpiceError, match="not one each"):
+        blocks.write_steps(corner, tmp_path, {"pu": 21, "pd": 20})
+
+
+def ladder_record(count, ohm, drop=None):
+    codes = np.arange(2.0 * count)
+    unloaded = 0.3 + 0.01 * np.arange(count)
+    levels = np.concatenate([unloaded, unloaded * blocks.LADDER_LOAD / (blocks.LADDER_LOAD + ohm)])
+    keep = codes != drop
+    return {"v-sweep": codes[keep], "v(vref)" if count == 64 else "v(vref_dqs)": levels[keep]}
+
+
+def test_ladder_tables_split_each_sweep_into_levels_and_resistance(recorded, tmp_path):
+    corner, records = recorded
+    records["ladder_dq.txt"] = ladder_record(64, 12e3)
+    records["ladder_dqs.txt"] = ladder_record(16, 9e3)
+    tables = blocks.ladder_tables(corner, tmp_path)
+    assert tables["vref_dq_v"] == pytest.approx(0.3 + 0.01 * np.arange(64))
+    assert tables["vref_dqs_v"] == pytest.approx(0.3 + 0.01 * np.arange(16))
+    assert tables["vref_dq_ohm"] == pytest.approx(np.full(64, 12e3), rel=1e-6)
+    assert tables["vref_dqs_ohm"] == pytest.approx(np.full(16, 9e3), rel=1e-6)
+
+
+def test_ladder_tables_refuse_a_missing_code(recorded, tmp_path):
+    corner, records = recorded
+    records["ladder_dq.txt"] = ladder_record(64, 12e3, drop=70)
+    records["ladder_dqs.txt"] = ladder_record(16, 9e3)
+    with pytest.raises(spice.SpiceError, match="codes"):
+        blocks.ladder_tables(corner, tmp_path)
+
+
+def toggled(t, times, low, high, ramp=20e-12):
+    """A level that starts low and toggles at each time, each a linear ramp."""
+    steps = [(-1) ** k * np.clip((t - time) / ramp + 0.5, 0.0, 1.0) for k, time in enumerate(sorted(times))]
+    return low + (high - low) * np.sum(steps, axis=0)
+
+
+def path_record(late=(), flight=0.3e-9):
+    """The strobe path run: the receiver settles to 150 ps on rises and 170
+    ps on falls from the second input edge of each kind after bias_en, and is
+    40 ps slower on the edges in late and before that. sclk rises 0.9 ns and
+    sclkb 0.95 ns after their source edges."""
+    t = np.arange(0.0, blocks.BIAS_AT + blocks.BIAS_RUN, 1e-12)
+    sources = np.array(blocks.dqs_edges(blocks.DQS_FIRST, blocks.BIAS_AT + blocks.BIAS_RUN - blocks.PATH_TAIL))
+    inputs = sources + flight
+    outputs = []
+    for k, crossing in enumerate(inputs):
+        settled = 150e-12 if k % 2 == 0 else 170e-12
+        slow = crossing < 2.5e-9 or any(abs(crossing - edge) < 1e-12 for edge in late)
+        outputs.append(crossing + settled + (40e-12 if slow else 0.0))
+    sclkb = [edge + 0.95e-9 for edge in sources]
+    return {
+        "time": t,
+        "v(rx_bias_en)": np.where(t >= blocks.BIAS_AT, 1.2, 0.0),
+        "v(dqs_in)": toggled(t, inputs, 0.6, 1.2),
+        "v(vref_dqs)": np.full(t.shape, 0.9),
+        "v(dqs_rx)": toggled(t, outputs, 0.0, 1.2),
+        "v(sclk)": toggled(t, [edge + 0.9e-9 for edge in sources], 0.0, 1.2),
+        "v(sclkb)": toggled(t, sclkb, 1.2, 0.0),
+    }
+
+
+def test_strobe_path_delays_of_each_edge_and_the_bias_start(recorded, tmp_path):
+    corner, records = recorded
+    records["path.txt"] = path_record()
+    found = blocks.strobe_path(corner, tmp_path, {"pu": 21, "pd": 20}, 8, 40)
+    assert found["path_rise"] == pytest.approx(0.9e-9, abs=0.1e-12)
+    assert found["path_fall"] == pytest.approx(0.95e-9, abs=0.1e-12)
+    assert found["receiver_rise"] == pytest.approx(0.45e-9, abs=0.1e-12)
+    assert found["receiver_fall"] == pytest.approx(0.47e-9, abs=0.1e-12)
+    # the first input edge after 2.5 ns, a rise at 2.8 ns, is the first settled one
+    assert found["rx_bias_start_s"] == pytest.approx(2.8e-9 - blocks.BIAS_AT, abs=1e-12)
+
+
+def test_bias_start_follows_the_last_slow_edge(recorded, tmp_path):
+    corner, records = recorded
+    records["path.txt"] = path_record(late=[3.8e-9])
+    found = blocks.strobe_path(corner, tmp_path, {"pu": 21, "pd": 20}, 8, 40)
+    assert found["rx_bias_start_s"] == pytest.approx(4.3e-9 - blocks.BIAS_AT, abs=1e-12)
+
+
+def test_strobe_path_refuses_a_missing_output_edge(recorded, tmp_path):
+    corner, records = recorded
+    wave = path_record()
+    wave["v(dqs_rx)"] = np.where(wave["time"] > 6.0e-9, wave["v(dqs_rx)"][wave["time"].searchsorted(6.0e-9)],
+                                 wave["v(dqs_rx)"])
+    records["path.txt"] = wave
+    with pytest.raises((spice.SpiceError, ValueError)):
+        blocks.strobe_path(corner, tmp_path, {"pu": 21, "pd": 20}, 8, 40)

@@ -146,6 +146,19 @@ def test_factor_of_two_caught(z0):
     assert not channel_check.impedance_passes(figures)
 
 
+@pytest.mark.parametrize("delay", [480e-12, -150e-12])
+def test_group_delay_of_a_pure_delay_keeps_its_sign(delay):
+    s21 = 0.5 * np.exp(-2j * np.pi * BAND * delay)
+    assert channel_check.group_delay(BAND, s21, 1e9) == pytest.approx(delay, rel=1e-9)
+    assert abs(channel_check.s21_at(BAND, s21, 1e9)) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("target", [1.0025e9, BAND[0], BAND[-1]])
+def test_group_delay_refuses_a_point_off_the_grid_or_at_its_end(target):
+    with pytest.raises(ValueError):
+        channel_check.group_delay(BAND, np.exp(-2j * np.pi * BAND * 480e-12), target)
+
+
 def test_image_impedance_of_each_end():
     # L pad, 30 ohm series then 70 ohm shunt: sqrt(30 * 100) at port 1 and
     # sqrt(70 * 21) at port 2

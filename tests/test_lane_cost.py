@@ -128,6 +128,20 @@ def test_tap_errors_are_reduced_less_full():
         vref_taps.tap_errors(found, [(20, 4)])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_taps_keep_the_sign_in_either_order(order):
+    errors = [(20, 4, 1e-4, -3e-4), (40, 9, -6e-4, 2e-4), (52, 12, 2e-4, 1e-4)][::order]
+    dq, dqs = vref_taps.worst_taps(errors)
+    assert (dq[0], dq[2]) == (40, -6e-4)
+    assert (dqs[1], dqs[3]) == (4, -3e-4)
+
+
+@pytest.mark.parametrize("errors", [[], [(20, 4, float("nan"), 1e-4), (40, 9, 1e-4, 1e-4)]])
+def test_worst_taps_refuse_no_pairs_or_a_garbled_one(errors):
+    with pytest.raises(spice.SpiceError):
+        vref_taps.worst_taps(errors)
+
+
 def test_printed_voltages_refuse_a_garbled_line():
     assert vref_taps.printed_voltages("v(full0) = 8.1e-01\nNo. of Data Rows : 1\n") == {"v(full0)": 0.81}
     with pytest.raises(spice.SpiceError, match="garbled"):

@@ -66,12 +66,38 @@ def test_indexed_compare_counts_and_first_bit():
     assert late[0] > 0
 
 
+@pytest.mark.parametrize("damage", ["nan", "bits", "launch"])
+def test_arrival_refuses_garbled_input(damage):
+    bits = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0]
+    t, v = square(bits, 2e-9, 0.3e-9)
+    launch = 2e-9
+    if damage == "nan":
+        v[len(v) // 2] = np.nan
+    elif damage == "bits":
+        bits[3] = 2
+    else:
+        launch = np.nan
+    with pytest.raises(ValueError):
+        lanemeas.arrival(t, v, 0.9, bits, launch, UI, 1.5e-9, 5e-12)
+
+
 def test_indexed_compare_rejects_bad_decisions():
     times = (np.arange(4) + 0.5) * UI
     with pytest.raises(ValueError):
         lanemeas.indexed_compare(times, [0, 1, 2, 0], 0.0, UI, [0, 1, 1, 0])
     with pytest.raises(ValueError):
         lanemeas.indexed_compare([9e-9, 9.2e-9], [0, 1], 0.0, UI, [0, 1])
+
+
+@pytest.mark.parametrize("times, start, ui, sent", [
+    ([0.25 * UI, np.nan, 2.5 * UI, 3.5 * UI], 0.0, UI, [0, 1, 1, 0]),
+    ([0.5 * UI, 1.5 * UI, 2.5 * UI, 3.5 * UI], np.nan, UI, [0, 1, 1, 0]),
+    ([0.5 * UI, 1.5 * UI, 2.5 * UI, 3.5 * UI], 0.0, 0.0, [0, 1, 1, 0]),
+    ([0.5 * UI, 1.5 * UI, 2.5 * UI, 3.5 * UI], 0.0, UI, [0, 1, 2, 0]),
+])
+def test_indexed_compare_refuses_garbled_times_or_pattern(times, start, ui, sent):
+    with pytest.raises(ValueError):
+        lanemeas.indexed_compare(times, [0, 1, 1, 0], start, ui, sent)
 
 
 def test_indexed_compare_counts_a_second_decision_in_a_bit():
@@ -87,6 +113,10 @@ def test_phase_after_in_both_orders():
     assert lanemeas.phase_after(reference[::-1], reference + 0.7 * UI, UI) == pytest.approx(0.7 * UI)
     with pytest.raises(ValueError):
         lanemeas.phase_after([], [1.0], UI)
+    with pytest.raises(ValueError):
+        lanemeas.phase_after(reference, np.append(reference + 0.3 * UI, np.nan), UI)
+    with pytest.raises(ValueError):
+        lanemeas.phase_after(reference, reference + 0.3 * UI, 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -178,6 +208,22 @@ def test_best_lag_refuses_short_or_flat():
         lanemeas.best_lag(t, np.sin(t * 1e10), t, np.sin(t * 1e10), 0.1e-9, 9e-9, 300e-12, 1e-12)
     with pytest.raises(ValueError):
         lanemeas.best_lag(t, np.ones_like(t), t, np.ones_like(t), 1e-9, 9e-9, 300e-12, 1e-12)
+
+
+@pytest.mark.parametrize("damage", ["nan", "length", "step"])
+def test_best_lag_refuses_garbled_input(damage):
+    t = np.arange(0.0, 20e-9, 1e-12)
+    bits = np.random.default_rng(7).integers(0, 2, 40)
+    a = np.take(bits, np.minimum((t / UI).astype(int), 39)).astype(float)
+    b, step = a.copy(), 1e-12
+    if damage == "nan":
+        b[5000] = np.nan
+    elif damage == "length":
+        b = b[:-10]
+    else:
+        step = 0.0
+    with pytest.raises(ValueError):
+        lanemeas.best_lag(t, a, t, b, 2e-9, 18e-9, 300e-12, step)
 
 
 # ------------------------------------------------------------------------------

@@ -178,7 +178,8 @@ def test_figures_reads_numbers():
     assert logic.figures("a = 1\nb_2 = -3.5e-3\n") == {"a": 1.0, "b_2": -3.5e-3}
 
 
-@pytest.mark.parametrize("text", ["", "a = 1\na = 2\n", "a = x\n", "a: 1\n"])
+@pytest.mark.parametrize("text", ["", "a = 1\na = 2\n", "a = x\n", "a: 1\n", "a = nan\n", "a = -nan\n",
+                                  "a = inf\n"])
 def test_figures_refuses_garbled_output(text):
     with pytest.raises(logic.BenchError):
         logic.figures(text)
@@ -366,6 +367,33 @@ def test_bathtub_has_both_walls_in_order(tt_tub):
     assert found["width_1e12_ui"] == pytest.approx(found["right_1e12_ui"] - found["left_1e12_ui"], abs=2e-6)
 
 
+def wall(rows, trained, ratio, direction):
+    """Phase where the estimate first rises above ratio, walking out from
+    the trained row, interpolated in log10."""
+    index = trained
+    while 0 <= index + direction < len(rows):
+        inside, outside = rows[index], rows[index + direction]
+        if outside[4] > ratio:
+            low, high = (math.log10(max(row[4], 1e-300)) for row in (inside, outside))
+            return inside[0] + (math.log10(ratio) - low) / (high - low) * (outside[0] - inside[0])
+        index += direction
+    return rows[index][0]
+
+
+def test_bathtub_walls_follow_the_written_rows(tt_tub):
+    found, rows, header = tt_tub
+    trained = [row[1] for row in rows].index(header["trained"])
+    assert found["left_1e12_ui"] == pytest.approx(wall(rows, trained, 1e-12, -1), abs=2e-5)
+    assert found["right_1e12_ui"] == pytest.approx(wall(rows, trained, 1e-12, 1), abs=2e-5)
+    left = right = trained
+    while left > 0 and rows[left - 1][2] == 0:
+        left -= 1
+    while right + 1 < len(rows) and rows[right + 1][2] == 0:
+        right += 1
+    assert found["width_zero_errors_ui"] == pytest.approx(rows[right][0] - rows[left][0], abs=2e-6)
+    assert rows[left][0] < 0 < rows[right][0]
+
+
 def test_bathtub_counts_no_errors_inside_the_eye(tt_tub):
     found, rows, header = tt_tub
     assert all(row[2] == 0 and row[3] == 2400 for row in rows if abs(row[0]) < 0.3)
@@ -434,6 +462,8 @@ def test_tub_reader_takes_the_known_rows(tmp_path):
     TUB_HEADER + "0.0 41 0 100 1e-15\n-0.02 40 3 100 2.5e-02\n",
     TUB_HEADER + "-0.02 40 3 100 2.5e-02\n0.01 42 0 100 1e-15\n",
     TUB_HEADER + "0.0 41 0 100 1e-15\n",
+    TUB_HEADER.replace("noise 0.002", "noise nan") + "-0.02 40 3 100 2.5e-02\n0.0 41 0 100 1e-15\n",
+    TUB_HEADER.replace("jitter 5e-12", "jitter -5e-12") + "-0.02 40 3 100 2.5e-02\n0.0 41 0 100 1e-15\n",
 ])
 def test_tub_reader_refuses_garbled_files(tmp_path, text):
     path = tmp_path / "tub.txt"

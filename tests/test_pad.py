@@ -179,6 +179,68 @@ def test_schedule_visits_each_neighbour_in_both_swap_states():
     assert len(seen) == len(set(seen)) == 12
 
 
+def zq_found(slots, pull_up, pull_down):
+    """zq_q_k volts for the schedule, each arm given its more-conductance
+    flags at steps -1, 0, 1, alike in both swap states."""
+    flags = {0: pull_up, 1: pull_down}
+    return {f"zq_q_{k}": VDD * (flags[slot["sel"]][slot["step"] + 1] ^ slot["swap"]) for k, slot in enumerate(slots)}
+
+
+@pytest.mark.parametrize("pull_up, pull_down, expected", [
+    ((1, 1, 0), (1, 1, 1), (1, 0)),
+    ((0, 0, 0), (1, 0, 0), (0, 1)),
+])
+def test_zq_brackets_keep_each_arm_apart(pull_up, pull_down, expected):
+    slots = pad.zq_schedule(30, 28)
+    assert pad.zq_brackets(zq_found(slots, pull_up, pull_down), slots, VDD) == expected
+
+
+def test_zq_brackets_refuse_a_missing_or_unresolved_decision():
+    slots = pad.zq_schedule(30, 28)
+    found = zq_found(slots, (1, 1, 0), (1, 0, 0))
+    del found["zq_q_7"]
+    with pytest.raises(pad.BenchError):
+        pad.zq_brackets(found, slots, VDD)
+    with pytest.raises(ValueError):
+        pad.zq_brackets(dict(zq_found(slots, (1, 1, 0), (1, 0, 0)), zq_q_2=0.6), slots, VDD)
+
+
+def pad_log(low_ohm, high_ohm, points=None):
+    """A pad deck log: 40, 48 and 120 ohm at both pins, and the receive-mode
+    impedance at 1 GHz of each clock state."""
+    lines = []
+    for mode, rail, current in (("pull_up", 1.2, 0.6 / 40), ("pull_down", 0.0, -0.6 / 48), ("odt", 1.2, 0.6 / 120)):
+        for pin in pad.PINS:
+            lines.append(f"operating_point {mode} {pin} {rail} 0.6 {current:.9g}")
+    for state, ohm in (("clock_low", low_ohm), ("clock_high", high_ohm)):
+        for hertz, real in points or ((1e6, 40.0), (5e8, 41.0), (1e9, ohm)):
+            lines.append(f"impedance {state} {hertz:g} {real:g} 0")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("low_ohm, high_ohm", [(50.0, 44.0), (44.0, 50.0)])
+def test_pad_figures_take_the_worse_clock_state(low_ohm, high_ohm):
+    resistance, (loss, hertz) = pad.pad_figures(pad_log(low_ohm, high_ohm))
+    assert loss == pytest.approx(-20 * math.log10(10 / 90))
+    assert hertz == 1e9
+    for pin in pad.PINS:
+        assert resistance[("pull_up", pin)] == pytest.approx(40.0)
+        assert resistance[("pull_down", pin)] == pytest.approx(48.0)
+        assert resistance[("odt", pin)] == pytest.approx(120.0)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda log: log.replace("operating_point odt dqs", "operating_point odt dq"),
+    lambda log: log.replace("operating_point pull_down dq 0.0 0.6 -", "operating_point pull_down dq 0.0 0.6 "),
+    lambda log: log.replace("operating_point pull_up dq 1.2 0.6", "operating_point pull_up dq 1.2 x"),
+    lambda log: "\n".join(line for line in log.splitlines() if "clock_high" not in line),
+    lambda log: log.replace("impedance clock_low 1e+09 50 0", "impedance clock_low 1e+09 nan 0"),
+])
+def test_pad_figures_refuse_a_garbled_log(damage):
+    with pytest.raises((pad.BenchError, ValueError)):
+        pad.pad_figures(damage(pad_log(50.0, 44.0)))
+
+
 # ------------------------------------------------------------------------------
 # Model output and ZQ tables
 # ------------------------------------------------------------------------------

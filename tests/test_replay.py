@@ -213,6 +213,8 @@ def test_pushout_needs_matching_edges():
         replay.pushout([1e-10, 2e-10], [1e-10])
     with pytest.raises(replay.ReplayError):
         replay.pushout([], [])
+    with pytest.raises(replay.ReplayError):
+        replay.pushout([1e-10, 2e-10], [1e-10, float("nan")])
 
 
 def test_record_lines_name_every_vector():

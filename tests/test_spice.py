@@ -1,9 +1,11 @@
 # ==============================================================================
-# test_spice.py: lines that void an ngspice run
+# test_spice.py: voided ngspice runs and .meas results
 # ==============================================================================
 
 import sys
 from pathlib import Path
+
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/lib"))
 import spice  # noqa: E402
@@ -89,6 +91,34 @@ def test_opening_adds_the_esd_library_only_where_the_header_lacks_it(tmp_path, m
 
 def test_opening_fails_on_a_missing_header(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
-    import pytest
     with pytest.raises(OSError):
         spice.opening({"header": tmp_path / "none.spice", "netlist": tmp_path / "c"}, "* t", [])
+
+
+# ------------------------------------------------------------------------------
+# .meas results
+# ------------------------------------------------------------------------------
+
+MEASURED = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 211
+vb                  =  3.678764e-01
+TR                  =   8.88884e-10
+avgb                =  -1.321236e-01 from=  0.000000e+00 to=  1.001000e-09
+Total analysis time (seconds) = 0.00168231
+"""
+
+
+def test_measures_read_each_result_with_its_sign():
+    found = spice.measures(MEASURED)
+    assert found == {"vb": 0.3678764, "tr": 8.88884e-10, "avgb": -0.1321236}
+
+
+def test_measures_take_a_repeat_of_the_same_run():
+    assert spice.measures(MEASURED + MEASURED) == spice.measures(MEASURED)
+
+
+def test_measures_refuse_garbled_or_contradicting_results():
+    for text in ("vb = 3.67e-01x\n", "vb = failed\n", "vb = nan\n", "vb = 1.2.3\n",
+                 MEASURED + MEASURED.replace("3.678764e-01", "3.678765e-01")):
+        with pytest.raises(spice.SpiceError):
+            spice.measures(text)

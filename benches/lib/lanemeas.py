@@ -33,11 +33,10 @@ def arrival(t, v, vref, bits, launch, ui, longest, step):
     scored right or wrong against bits. The centre of the widest run of trial
     delays with the best score is returned, with that score.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    bits = np.asarray(bits)
-    if len(bits) < 8 or t.size != v.size or step <= 0 or ui <= 0:
-        raise ValueError("arrival needs 8 bits or more, matched t and v, positive steps")
+    t, v = measure._series(t, v)
+    bits = measure._bit_array(bits, "bits")
+    if bits.size < 8 or not (step > 0 and ui > 0 and longest > 0 and np.isfinite(launch)):
+        raise ValueError("arrival needs 8 bits or more, positive steps and a finite launch")
     delays = np.arange(0.0, longest, step)
     centres = launch + (np.arange(len(bits)) + 0.5) * ui
     if centres[0] < t[0] or centres[-1] + longest > t[-1]:
@@ -69,9 +68,11 @@ def indexed_compare(times, received, start, ui, sent):
     """
     times = np.asarray(times, dtype=float)
     received = np.asarray(received)
-    sent = np.asarray(sent)
-    if times.size != received.size:
+    sent = measure._bit_array(sent, "sent")
+    if times.ndim != 1 or times.size != received.size:
         raise ValueError("times and decisions differ in length")
+    if not (np.all(np.isfinite(times)) and np.isfinite(start) and ui > 0):
+        raise ValueError("decision times and start must be finite and ui positive")
     if not np.all(np.isin(received, (0, 1))):
         raise ValueError("decisions must be 0 or 1")
     index = np.floor((times - start) / ui).astype(int)
@@ -91,6 +92,8 @@ def phase_after(reference, events, ui):
     events = np.asarray(events, dtype=float)
     if reference.size == 0 or events.size == 0:
         raise ValueError("phase_after needs edges on both sides")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(events)) and ui > 0):
+        raise ValueError("edge times must be finite and ui positive")
     where = np.searchsorted(reference, events, side="right") - 1
     keep = where >= 0
     if not np.any(keep):
@@ -149,12 +152,13 @@ def supply_energy(t, volts, amps, t0, t1):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
-
 def best_lag(t, a, t_other, b, t0, t1, most, step):
     """Lag of b behind a (positive when b is late) that best matches them over
     [t0, t1], searched within plus and minus most."""
-    t = np.asarray(t, dtype=float)
-    t_other = np.asarray(t_other, dtype=float)
+    t, a = measure._series(t, a)
+    t_other, b = measure._series(t_other, b)
+    if not (step > 0 and most >= 0 and np.isfinite(t0) and t0 < t1):
+        raise ValueError("lag search needs a positive step and a window with t0 < t1")
     if t0 - most < max(t[0], t_other[0]) or t1 + most > min(t[-1], t_other[-1]):
         raise ValueError("lag window outside the waveforms")
     grid = np.arange(t0, t1, step)

@@ -113,4 +113,6 @@ def pushout(quiet, noisy):
     noisy = np.asarray(noisy, dtype=float)
     if quiet.size == 0 or quiet.shape != noisy.shape:
         raise ReplayError(f"edge counts differ: {quiet.size} and {noisy.size}")
+    if not (np.all(np.isfinite(quiet)) and np.all(np.isfinite(noisy))):
+        raise ReplayError("an edge delay is not a number")
     return float(np.max(np.abs(noisy - quiet)))

@@ -2,6 +2,7 @@
 # spice.py: ngspice runs for the command benches
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -129,9 +130,26 @@ def run(deck, folder, name, timeout_s=None):
     return text
 
 
+MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
+
+
 def measures(log):
-    """The .meas results of a log, as a dict of floats."""
+    """The .meas results of a log, as a dict of floats.
+
+    A batch run whose control block ends without quit runs its analysis a
+    second time and prints every result again, so a repeat is taken only
+    when it gives the same value.
+    """
     found = {}
-    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE):
-        found[match.group(1).lower()] = float(match.group(2))
+    for match in MEASURE.finditer(log):
+        name, text = match.group(1).lower(), match.group(2)
+        try:
+            value = float(text)
+        except ValueError:
+            raise SpiceError(f"measure {name} = {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"measure {name} = {text} is not finite")
+        if found.get(name, value) != value:
+            raise SpiceError(f"measure {name} printed as {found[name]:g} and {value:g}")
+        found[name] = value
     return found
