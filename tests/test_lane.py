@@ -10,8 +10,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import lane   # noqa: E402
-import spice  # noqa: E402
+import lane     # noqa: E402
+import measure  # noqa: E402
+import spice    # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -168,3 +169,167 @@ def test_model_codes_refuse_a_failed_or_garbled_model_run(linked, change):
             figures[name] = value
     with pytest.raises(spice.SpiceError):
         lane.model_codes({}, Path("model"))
+
+
+# ------------------------------------------------------------------------------
+# Write deck figures
+# ------------------------------------------------------------------------------
+
+UI = 500e-12
+FIRST = 6e-9          # first strobe rise at the DRAM, centred on bit 0
+SUPPLIES = {          # volts and amps of each pin, constant
+    "vdd": (1.2, {"i(vm_vdd)": 2e-3, "i(vm_vdd_dqs)": 1.6e-3}),
+    "vddq_die": (1.2, {"i(vm_vddq)": 3e-3, "i(vm_vddq_dq)": 4e-3, "i(vm_vddq_dqs)": 8e-3}),
+    "vssq_die": (0.05, {"i(vm_vssq)": 3e-3, "i(vm_vssq_dqs)": 2e-3}),
+    "dram_dq_src": (1.2, {"i(vdram_dq)": 1e-3}),
+    "dram_dqs_src": (1.2, {"i(vdram_dqs)": 0.8e-3}),
+}
+
+
+def ramp_to(t, changes, start, edge=20e-12):
+    """A level from start that ramps to each (time, level), centred on time."""
+    v = np.full(t.shape, float(start))
+    for time, level in changes:
+        v = np.where(t >= time + edge / 2, level,
+                     np.where(t > time - edge / 2, v + (level - v) * (t - time + edge / 2) / edge, v))
+    return v
+
+
+def write_run(folder, bits, half="a"):
+    t = np.arange(0.0, FIRST + 70 * UI, 5e-12)
+    strobe = [(FIRST - 2e-9, 0.6)] + [(FIRST + k * UI, 1.2 if k % 2 == 0 else 0.6) for k in range(64)]
+    dq = [(FIRST + (k - 0.5) * UI, 1.2 if bit else 0.6) for k, bit in enumerate(bits)]
+    lane_current = ramp_to(t, [(time, 5e-3 + 10e-3 * (level > 1)) for time, level in dq], 5e-3)
+    columns = {"time": t, "v(dqs_far)": ramp_to(t, strobe + [(FIRST + 66 * UI, 1.2)], 1.2),
+               "v(dq_far)": ramp_to(t, dq, 1.2), "i(vm_vssq_dq)": lane_current,
+               "@brep_vssq[i]": 8 * lane_current}
+    for node, (volts, pins) in SUPPLIES.items():
+        columns[f"v({node})"] = np.full(t.shape, volts)
+        columns.update({pin: np.full(t.shape, amps) for pin, amps in pins.items()})
+    for name, keep in ((f"write_{half}.txt", columns), (f"record_write_{half}.txt", ["time", "i(vm_vssq_dq)"])):
+        rows = [" ".join(keep)] + [" ".join(f"{columns[key][k]:.9e}" for key in keep) for k in range(t.size)]
+        (folder / name).write_text("\n".join(rows) + "\n")
+    return float(np.mean([5e-3 + 10e-3 * bit for bit in bits]))
+
+
+def test_write_results_of_a_clean_burst(tmp_path):
+    bits = measure.prbs7(64)
+    lane_mean = write_run(tmp_path, bits)
+    found = lane.write_results({"vddq": 1.2}, tmp_path, "a", 64)
+    assert (found["errors"], found["offset"], found["position"], found["captures"]) == (0, 0, 0, 64)
+    assert found["dqs_high"] == pytest.approx(np.full(32, UI), abs=1e-12)
+    assert found["lanes"] == pytest.approx(9.0) and abs(found["skew"]) <= 1e-12
+
+    # Supplies deliver into the lane, and VSSQ and the DRAM's sources take
+    # from it. One eighth of the strobe's share counts.
+    window = 64 * UI
+    lane_power = 1.2 * (2e-3 + 3e-3 + 4e-3) - 0.05 * (3e-3 + lane_mean) - 1.2 * 1e-3
+    strobe_power = 1.2 * (1.6e-3 + 8e-3) - 0.05 * 2e-3 - 1.2 * 0.8e-3
+    assert found["energy"] == pytest.approx(window * (lane_power + strobe_power / 8), rel=1e-4)
+
+
+def test_write_results_count_a_flipped_bit(tmp_path):
+    bits = measure.prbs7(64)
+    flipped = bits.copy()
+    flipped[20] ^= 1
+    write_run(tmp_path, flipped)
+    found = lane.write_results({"vddq": 1.2}, tmp_path, "a", 64)
+    assert (found["errors"], found["offset"]) == (1, 0)
+
+
+def test_write_bursts_need_the_second_to_continue_the_pattern(tmp_path):
+    pattern = measure.prbs7(127)
+    write_run(tmp_path, pattern[:64], "a")
+    write_run(tmp_path, list(pattern[64:]) + [pattern[0]], "b")
+    first, second = lane.write_bursts({"vddq": 1.2}, tmp_path)
+    assert (first["offset"], second["offset"], second["position"]) == (0, 64, 0)
+    assert first["errors"] + second["errors"] == 0 and first["bits"] + second["bits"] == 127
+    write_run(tmp_path, pattern[:64], "b")
+    with pytest.raises(spice.SpiceError, match="continue"):
+        lane.write_bursts({"vddq": 1.2}, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Read deck figures
+# ------------------------------------------------------------------------------
+# The gate opens at 5 ns. sclk rises at 6 ns and every 1 ns after, sclkb half
+# a period later, and the count of the gate's edges ends at 6.95 ns. Bit k
+# reaches dq_in at 9.25 ns + k UI, a rising edge 40 ps late, and is decided on
+# the clock edge at its centre, bit 0 by sclkb.
+
+OPEN = 5e-9
+LAUNCH = 9e-9
+TOGGLE = 7.2e-9
+
+
+def read_run(folder, sent, resolve=(0.3e-9, 0.3e-9), flip=None):
+    t = np.arange(0.0, LAUNCH + (len(sent) + 10) * UI, 2e-12)
+    start = LAUNCH + 0.25e-9
+    data = [(start + k * UI + (40e-12 if bit else 0.0), 0.2 if bit else -0.2) for k, bit in enumerate(sent)]
+    data.append((start + len(sent) * UI, -0.2))
+    above = ramp_to(t, data, -0.2, edge=60e-12)
+    clock = [(6e-9 + k * UI, 1.2 if k % 2 == 0 else 0.0) for k in range(int((t[-1] - 6e-9) / UI))]
+    columns = {"time": t, "v(rx_en)": ramp_to(t, [(OPEN, 1.2)], 0.0),
+               "v(sclk)": ramp_to(t, clock, 0.0), "v(sclkb)": ramp_to(t, [(time, 1.2 - level) for time, level in clock], 1.2)}
+
+    # each slicer decides on its own rises and its flop takes that on the next
+    for own, (clock_name, slicer, flop) in enumerate((("v(sclk)", "v(q_rise)", "v(rise_new)"),
+                                                     ("v(sclkb)", "v(q_fall)", "v(fall_new)"))):
+        rises = np.array([time for time, level in clock if (level > 0) != own])
+        decided = (np.interp(rises, t, above) > 0).astype(int)
+        if flip is not None:
+            decided[np.abs(rises - (start + (flip + 0.5) * UI)) < 1e-12] ^= 1
+        columns[slicer] = ramp_to(t, [(rise + resolve[own], 1.2 * bit) for rise, bit in zip(rises, decided)], 0.0)
+        columns[slicer.replace("q_", "").replace(")", "_d)")] = columns[slicer]
+        columns[flop] = ramp_to(t, [(rise + 0.15e-9, 1.2 * bit) for rise, bit in zip(rises[1:], decided)], 0.0)
+
+    bits_on = ramp_to(t, [(time, level > 0) for time, level in data], 0.0, edge=60e-12)
+    columns.update({"v(dq_in)": 0.9 + above, "v(vref)": np.full(t.shape, 0.9), "v(dq)": 0.9 + above,
+                    "v(dqs)": np.full(t.shape, 1.2), "i(vm_vddq_dq)": 10e-3 + 5e-3 * bits_on,
+                    "@brep_vddq[i]": 8 * (10e-3 + 5e-3 * bits_on), "v(vddq_die)": 1.2 - 0.01 * bits_on,
+                    "v(vssq_die)": np.zeros(t.shape)})
+    for name, keep in (("read_a.txt", columns), ("record_read_a.txt", ["time", "i(vm_vddq_dq)"])):
+        rows = [" ".join(keep)] + [" ".join(f"{columns[key][k]:.9e}" for key in keep) for k in range(t.size)]
+        (folder / name).write_text("\n".join(rows) + "\n")
+
+
+@pytest.fixture
+def placed_read(monkeypatch):
+    monkeypatch.setattr(lane, "READ_FIRST_BIT", LAUNCH)
+
+
+@pytest.mark.parametrize("resolve", [(0.3e-9, 0.4e-9), (0.4e-9, 0.3e-9)])
+def test_read_results_of_a_clean_burst(tmp_path, placed_read, resolve):
+    sent = list(measure.prbs7(16))
+    read_run(tmp_path, sent, resolve)
+    found = lane.read_results({"vdd": 1.2}, tmp_path, "a", sent + [0] * 4, 16, TOGGLE)
+    assert (found["errors"], found["bits"], found["first"], found["handoff"]) == (0, 16, 0, 0)
+    assert found["start"] == pytest.approx(LAUNCH + 0.27e-9, abs=3e-12)
+    assert found["height"] == pytest.approx(0.4, abs=2e-3)
+    assert found["width_ui"] == pytest.approx(1 - 40e-12 / UI, abs=0.011)
+    assert (found["sclk_rises"], found["sclkb_rises"]) == (1, 1)
+    assert found["opening"] == pytest.approx(1e-9, abs=2e-12)
+
+    # the slower slicer sets the setup, the faster one the hold
+    assert found["setup"] == pytest.approx(1e-9 - 0.4e-9, abs=3e-12)
+    assert found["hold"] == pytest.approx(0.3e-9, abs=3e-12)
+    assert found["lanes"] == pytest.approx(9.0) and abs(found["skew"]) <= 1e-12
+    assert found["rail_pp"] == pytest.approx(0.01, abs=1e-6)
+
+
+def test_read_results_count_a_wrong_decision(tmp_path, placed_read):
+    sent = list(measure.prbs7(16))
+    read_run(tmp_path, sent, flip=5)
+    found = lane.read_results({"vdd": 1.2}, tmp_path, "a", sent + [0] * 4, 16, TOGGLE)
+    assert (found["errors"], found["bits"], found["handoff"]) == (1, 16, 0)
+
+
+def test_read_results_refuse_swapped_slicer_clocks(tmp_path, placed_read):
+    sent = list(measure.prbs7(16))
+    read_run(tmp_path, sent)
+    path = tmp_path / "read_a.txt"
+    header, rest = path.read_text().split("\n", 1)
+    swapped = header.replace("v(sclk)", "v(keep)").replace("v(sclkb)", "v(sclk)").replace("v(keep)", "v(sclkb)")
+    path.write_text(swapped + "\n" + rest)
+    with pytest.raises(spice.SpiceError):
+        lane.read_results({"vdd": 1.2}, tmp_path, "a", sent + [0] * 4, 16, TOGGLE)
