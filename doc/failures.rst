@@ -1044,3 +1044,8 @@ Each failure met while the slice was built is kept here with its cause and its f
   bathtub_plot.read_tub took "nan" or a negative value for the noise or jitter of the header, which goes
   into the plot's title. It now refuses both.
 
+
+23.10 Eye and capture reads with a NaN reference
+  measure.eye gave a width of 0 UI for a NaN vref and a NaN height for a NaN t0, and blockmeas.flop_bits
+  read every capture as 0 for a NaN level, because a comparison with NaN is always false. Both now
+  refuse a reference, start or level that is not finite.

@@ -214,6 +214,8 @@ def test_flop_bits_refuse_a_missing_capture():
         blockmeas.flop_bits(t, q, captures, captures, 0.6, 30e-12)
     with pytest.raises(ValueError, match="lead"):
         blockmeas.flop_bits(t, q, captures[:1], captures, 0.6, 2e-9)
+    with pytest.raises(ValueError, match="level"):
+        blockmeas.flop_bits(t, q, captures[:1], captures, float("nan"), 30e-12)
 
 
 def test_smallest_resolved_stops_at_the_first_failure():

@@ -347,6 +347,9 @@ def test_eye_short_waveform_raises():
         measure.eye(t, v, -UI, UI, bits, 0.0)
     with pytest.raises(ValueError):
         measure.eye(t, v, 0.0, UI, np.ones(127, dtype=int), 0.0)
+    for t0, vref in ((np.nan, 0.0), (0.0, np.nan)):
+        with pytest.raises(ValueError):
+            measure.eye(t, v, t0, UI, bits, vref)
 
 
 def test_relative_eye_follows_the_reference():

@@ -183,8 +183,8 @@ def flop_bits(t, q, decisions, captures, level, lead):
     t, q = _wave(t, q)
     decisions = _edges(decisions, "decision edges")
     captures = _edges(captures, "capture edges")
-    if not lead > 0:
-        raise ValueError("lead must be positive")
+    if not (lead > 0 and np.isfinite(level)):
+        raise ValueError("lead must be positive and level finite")
     taking = np.searchsorted(captures, decisions, side="right")
     if np.any(taking + 1 >= captures.size):
         raise ValueError("a decision has no capture edge after the one that takes it")

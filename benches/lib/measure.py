@@ -202,6 +202,8 @@ def eye(t, v, t0, ui, bits, vref):
     bits = _bit_array(bits, "bits")
     if not ui > 0:
         raise ValueError("ui must be positive")
+    if not (np.isfinite(t0) and np.isfinite(vref)):
+        raise ValueError("t0 and vref must be finite")
     if bits.min() == bits.max():
         raise ValueError("bits need both ones and zeros")
 
