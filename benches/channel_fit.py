@@ -220,9 +220,9 @@ def fit_problems(poles, residues, figures):
     sweep = np.concatenate([[0.0], np.logspace(3, 13, 20001), np.abs(poles.imag) / (2 * np.pi)])
     peak = float(np.max(np.abs(fit_response(poles, residues, sweep))))
     figures["fit_peak"] = peak
-    if peak > 1.0:
+    if not peak <= 1.0:
         problems.append(f"|S21| of the fit reaches {peak:.4f}, not passive")
-    if figures["fit_error_max"] > ERROR_LIMIT:
+    if not figures["fit_error_max"] <= ERROR_LIMIT:
         problems.append(f"fit error {figures['fit_error_max']:.2e} above {ERROR_LIMIT:g}")
     return problems
 

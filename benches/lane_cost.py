@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -38,6 +39,8 @@ def parse_figures(text, wanted):
             found[match.group(1)] = float(match.group(2))
         except ValueError:
             raise CostError(f"garbled figure {line!r}") from None
+        if not math.isfinite(found[match.group(1)]):
+            raise CostError(f"figure {line.strip()!r} is not finite")
     missing = [name for name in wanted if name not in found]
     if missing:
         raise CostError(f"the run printed no {', '.join(missing)}")

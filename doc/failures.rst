@@ -1049,3 +1049,9 @@ Each failure met while the slice was built is kept here with its cause and its f
   measure.eye gave a width of 0 UI for a NaN vref and a NaN height for a NaN t0, and blockmeas.flop_bits
   read every capture as 0 for a NaN level, because a comparison with NaN is always false. Both now
   refuse a reference, start or level that is not finite.
+
+23.11 Deck comparison and channel fit passed a NaN
+  lane_cost.parse_figures took "nan" as a figure, and compare flagged a difference only when it exceeded
+  its tolerance, so a NaN eye or energy passed the reduced deck. channel_fit.fit_problems let a NaN
+  peak or fit error through in the same way. parse_figures now refuses a figure that is not finite, and
+  fit_problems reports the fit unless its peak and error lie within their limits.

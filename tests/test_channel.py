@@ -272,6 +272,8 @@ def test_fit_problems_caught():
     assert channel_fit.fit_problems(-POLES.conj(), RESIDUES, dict(figures))
     assert channel_fit.fit_problems(POLES, 4 * RESIDUES, dict(figures))
     assert channel_fit.fit_problems(POLES, RESIDUES, {"fit_error_max": 2e-3})
+    assert channel_fit.fit_problems(POLES, RESIDUES, {"fit_error_max": float("nan")})
+    assert channel_fit.fit_problems(POLES, np.full_like(RESIDUES, np.nan), dict(figures))
 
 
 def test_line_meets_its_own_limits():

@@ -166,6 +166,8 @@ def test_parse_figures_refuses_missing_or_garbled_figures():
         lane_cost.parse_figures("read_errors = 0\nbits_read = 127\neye_height_mv = 301.5\n", READ)
     with pytest.raises(lane_cost.CostError, match="garbled"):
         lane_cost.parse_figures("eye_height_mv = lots\n", READ)
+    with pytest.raises(lane_cost.CostError, match="finite"):
+        lane_cost.parse_figures("read_errors = 0\nbits_read = 127\neye_height_mv = nan\neye_width_ui = 0.8\n", READ)
 
 
 def test_compare_passes_within_tolerance():
