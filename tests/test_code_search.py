@@ -53,7 +53,8 @@ def phase_run(reference, period, lag, stop=14e-9, step=1e-12):
     toggling lag after every clock edge."""
     def run(deck, folder, name):
         t = np.arange(0.0, stop, step)
-        clock = 1.2 * (np.floor((t - code_search.CLOCK_START) / (period / 2)) % 2 == 0) * (t >= code_search.CLOCK_START)
+        half = np.floor((t - code_search.CLOCK_START) / (period / 2))
+        clock = 1.2 * (half % 2 == 0) * (half >= 0)
         far = 0.6 + 0.6 * (np.floor((t - code_search.CLOCK_START - lag) / (period / 2)) % 2)
         rows = [f"time v({reference}) v(far)"] + [f"{a:.9e} {b:.6e} {c:.6e}" for a, b, c in zip(t, clock, far)]
         (Path(folder) / "dq_phase.txt").write_text("\n".join(rows) + "\n")

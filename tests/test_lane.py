@@ -269,8 +269,8 @@ def read_run(folder, sent, resolve=(0.3e-9, 0.3e-9), flip=None):
     data.append((start + len(sent) * UI, -0.2))
     above = ramp_to(t, data, -0.2, edge=60e-12)
     clock = [(6e-9 + k * UI, 1.2 if k % 2 == 0 else 0.0) for k in range(int((t[-1] - 6e-9) / UI))]
-    columns = {"time": t, "v(rx_en)": ramp_to(t, [(OPEN, 1.2)], 0.0),
-               "v(sclk)": ramp_to(t, clock, 0.0), "v(sclkb)": ramp_to(t, [(time, 1.2 - level) for time, level in clock], 1.2)}
+    columns = {"time": t, "v(rx_en)": ramp_to(t, [(OPEN, 1.2)], 0.0), "v(sclk)": ramp_to(t, clock, 0.0),
+               "v(sclkb)": ramp_to(t, [(time, 1.2 - level) for time, level in clock], 1.2)}
 
     # each slicer decides on its own rises and its flop takes that on the next
     for own, (clock_name, slicer, flop) in enumerate((("v(sclk)", "v(q_rise)", "v(rise_new)"),
