@@ -808,6 +808,33 @@ def test_write_steps_refuse_a_second_serializer_edge(recorded, tmp_path):
         blocks.write_steps(corner, tmp_path, {"pu": 21, "pd": 20})
 
 
+def read_step_record(tau=TAU):
+    """dq_in after the DRAM's edges at READ_EDGE and a window later, 0.5 ns
+    of flight and then a single pole."""
+    t = np.arange(0.0, blocks.READ_EDGE + 2 * blocks.READ_WINDOW, 5e-12)
+    up = np.clip(t - blocks.READ_EDGE - 0.5e-9, 0.0, None)
+    down = np.clip(t - blocks.READ_EDGE - blocks.READ_WINDOW - 0.5e-9, 0.0, None)
+    return {"time": t, "v(dq_in)": 0.6 + 0.5 * (np.exp(-down / tau) - np.exp(-up / tau))}
+
+
+def test_read_steps_start_at_each_dram_edge(recorded, tmp_path):
+    corner, records = recorded
+    records["read_step.txt"] = read_step_record()
+    found = blocks.read_steps(corner, tmp_path, {"pu": 21, "pd": 20})
+    rise, fall = found["read_rise_v"], found["read_fall_v"]
+    assert rise.size == fall.size == 2000
+    assert (rise[0], rise[-1], fall[0], fall[-1]) == pytest.approx((0.6, 1.1, 1.1, 0.6), abs=1e-6)
+    assert rise[200] == pytest.approx(1.1 - 0.5 * np.exp(-0.5e-9 / TAU), abs=1e-3)
+    assert fall[200] == pytest.approx(0.6 + 0.5 * np.exp(-0.5e-9 / TAU), abs=1e-3)
+
+
+def test_read_steps_refuse_a_step_cut_off_before_it_settles(recorded, tmp_path):
+    corner, records = recorded
+    records["read_step.txt"] = read_step_record(tau=2e-9)
+    with pytest.raises(ValueError, match="settled"):
+        blocks.read_steps(corner, tmp_path, {"pu": 21, "pd": 20})
+
+
 def ladder_record(count, ohm, drop=None):
     codes = np.arange(2.0 * count)
     unloaded = 0.3 + 0.01 * np.arange(count)
