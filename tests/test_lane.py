@@ -333,3 +333,43 @@ def test_read_results_refuse_swapped_slicer_clocks(tmp_path, placed_read):
     path.write_text(swapped + "\n" + rest)
     with pytest.raises(spice.SpiceError):
         lane.read_results({"vdd": 1.2}, tmp_path, "a", sent + [0] * 4, 16, TOGGLE)
+
+
+# ------------------------------------------------------------------------------
+# Model eye
+# ------------------------------------------------------------------------------
+
+def model_eye_run(folder, ui=UI):
+    """hs_link eye in place of the model: PRBS7 sent from 4 ns, at the pad
+    0.45 ns later, 0.2 V about Vref over the first 64 bits and 0.15 V over
+    the rest, rising edges 40 ps late."""
+    def run(run_folder, name, *arguments):
+        bits = measure.prbs7(127)
+        t = np.arange(0.0, 4e-9 + 130 * UI + 3e-9, 2e-12)
+        swing = [0.2 if k < 64 else 0.15 for k in range(127)]
+        data = [(4.45e-9 + k * UI + (40e-12 if bit else 0.0), swing[k] if bit else -swing[k])
+                for k, bit in enumerate(bits)]
+        above = ramp_to(t, data, -0.2, edge=60e-12)
+        rows = ["time v(dq_in) v(vref)"] + [f"{a:.9e} {0.9 + b:.9e} 0.9" for a, b in zip(t, above)]
+        (Path(run_folder) / "model_eye.txt").write_text("\n".join(rows) + "\n")
+        return {"first_bit_s": 4e-9, "ui_s": ui}
+    return run
+
+
+def test_model_eye_measures_each_burst_where_it_starts(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.link_model, "hs_link", model_eye_run(tmp_path))
+    bits = measure.prbs7(127)
+    codes = {"pu": 21, "pd": 20, "vref": 35, "trim": 8, "rx_delay": 78}
+    first, second = lane.model_eye(tmp_path, "set.txt", codes, [(0, bits[:64]), (64, bits[64:])])
+    assert (first["score"], second["score"]) == (64, 63)
+    assert first["height"] == pytest.approx(0.4, abs=2e-3) and second["height"] == pytest.approx(0.3, abs=2e-3)
+    assert first["start"] == pytest.approx(4.45e-9 + 20e-12, abs=3e-12)
+    assert second["start"] == pytest.approx(4.45e-9 + 64 * UI + 20e-12, abs=3e-12)
+    assert lane.worst_eye([first, second])["height"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_model_eye_refuses_another_ui(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.link_model, "hs_link", model_eye_run(tmp_path, ui=1e-9))
+    with pytest.raises(spice.SpiceError, match="UI"):
+        lane.model_eye(tmp_path, "set.txt", {"pu": 21, "pd": 20, "vref": 35, "trim": 8, "rx_delay": 78},
+                       [(0, measure.prbs7(64))])
