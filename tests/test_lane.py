@@ -373,3 +373,21 @@ def test_model_eye_refuses_another_ui(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="UI"):
         lane.model_eye(tmp_path, "set.txt", {"pu": 21, "pd": 20, "vref": 35, "trim": 8, "rx_delay": 78},
                        [(0, measure.prbs7(64))])
+
+
+# ------------------------------------------------------------------------------
+# Design run reports
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("halves", [[BETTER, WORSE], [WORSE, BETTER]])
+def test_read_part_reports_the_worse_half(monkeypatch, capsys, halves):
+    results = iter([dict(half, errors=k, bits=64 - k) for k, half in enumerate(halves)])
+    monkeypatch.setattr(lane, "preamble_toggle", lambda codes: 7.2e-9)
+    monkeypatch.setattr(lane, "read_results", lambda corner, run, half, burst, count, toggle: next(results))
+    lane.report_part("read", Path("run"), {"vdd": 1.2}, {}, 254.0, measure.prbs7(128))
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert (found["read_errors"], found["bits_read"], found["first_read_bit"]) == ("1", "127", "1")
+    assert float(found["eye_height_mv"]) == pytest.approx(170.0)
+    assert float(found["eye_width_ui"]) == pytest.approx(0.55)
+    assert float(found["gate_opening_ps"]) == pytest.approx(65.0)
+    assert float(found["cpu_s_per_bit"]) == pytest.approx(2.0)
