@@ -2,6 +2,7 @@
 # test_lane.py: lane replay checks and worst figures
 # ==============================================================================
 
+import json
 import sys
 from pathlib import Path
 
@@ -391,3 +392,55 @@ def test_read_part_reports_the_worse_half(monkeypatch, capsys, halves):
     assert float(found["eye_width_ui"]) == pytest.approx(0.55)
     assert float(found["gate_opening_ps"]) == pytest.approx(65.0)
     assert float(found["cpu_s_per_bit"]) == pytest.approx(2.0)
+
+
+# ------------------------------------------------------------------------------
+# Lane report
+# ------------------------------------------------------------------------------
+
+WRITES = [{"errors": 0, "bits": 64, "energy": 64e-12, "dqs_high": np.array([490e-12, 505e-12]), "lanes": 9.2,
+           "skew": 6e-12, "offset": 0},
+          {"errors": 2, "bits": 63, "energy": 70e-12, "dqs_high": np.array([480e-12, 500e-12]), "lanes": 8.95,
+           "skew": -3e-12, "offset": 64}]
+MODEL_EYES = [{"height": 0.19, "width_ui": 0.60}, {"height": 0.187, "width_ui": 0.58}]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lane_report_adds_both_halves_and_keeps_the_worst(tmp_path, monkeypatch, capsys, order):
+    codes = {"pu": 21, "pd": 20, "vref": 35, "trim": 8, "rx_delay": 78, "rx_offset": 2, "high": 1.1, "low": 0.6,
+             "strobe_s": 1.8e-9, "channel_s": 0.45e-9}
+    figures = {"training_cycles": 439765, "idle_exit_errors": 0, "idle_exit_bits": 2160}
+    reads = iter([dict(half, errors=k, bits=64 - k, handoff=k, start=9.27e-9 + 32e-9 * k)
+                  for k, half in enumerate([BETTER, WORSE][::order])])
+    (tmp_path / "lane").mkdir()
+    monkeypatch.setattr(lane.spice, "corner", lambda: {"name": "tt", "dir": tmp_path, "vdd": 1.2, "vddq": 1.2})
+    monkeypatch.setattr(lane, "model_codes", lambda corner, folder: (dict(codes), figures, "set.txt", None))
+    monkeypatch.setattr(lane, "tx_delay_code", lambda corner, folder, codes, dly: 40)
+    monkeypatch.setattr(lane.write_trace, "run", lambda *arguments: None)
+    monkeypatch.setattr(lane, "write_frame", lambda trace, index: {"stop": 25e-9})
+    monkeypatch.setattr(lane.read_trace, "run", lambda *arguments: None)
+    monkeypatch.setattr(lane, "place_read", lambda trace, codes: {"stop": 30e-9, "controls": {}})
+    monkeypatch.setattr(lane, "write_chain", lambda *arguments: None)
+    monkeypatch.setattr(lane, "read_chain", lambda *arguments: None)
+    monkeypatch.setattr(lane, "write_bursts", lambda corner, run: WRITES[::order])
+    monkeypatch.setattr(lane, "preamble_toggle", lambda codes: 7.2e-9)
+    monkeypatch.setattr(lane, "read_results", lambda corner, run, half, burst, count, toggle: next(reads))
+    monkeypatch.setattr(lane, "model_eye", lambda folder, parameter_file, codes, bursts: MODEL_EYES[::order])
+    lane.main()
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    assert (found["bit_errors"], found["write_errors"], found["read_errors"]) == ("3", "2", "1")
+    assert (found["bits_written"], found["bits_read"], found["read_handoff_errors"]) == ("127", "127", "1")
+    assert float(found["eye_height_mv"]) == pytest.approx(170.0)
+    assert float(found["model_eye_height_mv"]) == pytest.approx(187.0)
+    assert float(found["height_error_pct"]) == pytest.approx(10.0)
+    assert float(found["width_error_pct"]) == pytest.approx(100 * 0.03 / 0.55, rel=1e-5)
+    assert (float(found["read_setup_ps"]), float(found["read_hold_ps"])) == pytest.approx((280.0, 60.0))
+    assert float(found["read_rail_pp_mv"]) == pytest.approx(25.0)
+    assert float(found["replay_lanes"]) == pytest.approx(8.7)
+    assert float(found["replay_skew_ps"]) == pytest.approx(-12.0)
+    assert float(found["energy_pj_bit"]) == pytest.approx(134.0 / 127, rel=1e-5)
+    assert (float(found["dqs_high_min_ps"]), float(found["dqs_high_max_ps"])) == pytest.approx((480.0, 505.0))
+    assert found["first_write_bit"] == ("0" if order == 1 else "64")
+    eye = json.loads((tmp_path / "lane" / "eye.json").read_text())
+    assert eye["height_mv"] == pytest.approx(170.0) and eye["width_ui"] == pytest.approx(0.55)
