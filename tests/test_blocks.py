@@ -920,3 +920,36 @@ def test_strobe_path_refuses_a_missing_output_edge(recorded, tmp_path):
     records["path.txt"] = wave
     with pytest.raises((spice.SpiceError, ValueError)):
         blocks.strobe_path(corner, tmp_path, {"pu": 21, "pd": 20}, 8, 40)
+
+
+def slicer_runs(folder, fails):
+    """The slicer's offset search and resolution runs: trips at +1.5 mV
+    (rise) and -2.0 mV (fall), clocks at 0.236 and 0.745 ns, and each
+    slicer wrong first at the level index given in fails."""
+    trips = {"rise": 1.5e-3, "fall": -2.0e-3}
+    cycles = blocks.WARM_CYCLES + blocks.LEVEL_STEPS + 2
+
+    def run(deck, run_folder, name):
+        if name == "slicer_offset":
+            clock_record(Path(run_folder) / "clocks.txt", 0.236e-9, 0.745e-9)
+            return "".join(f"trial {slicer} {trips[slicer] + step:.6e} {int(step > 0)}\n"
+                           for slicer in trips for step in (-4e-5, 2e-5, -1e-5, 5e-5))
+        slicer = name.rsplit("_", 1)[1]
+        own = ("rise", "fall").index(slicer)
+        bits = [1 - cycle % 2 for cycle in range(cycles)]
+        bits[fails[own] + blocks.WARM_CYCLES] ^= 1
+        t, clock, captured = captured_wave(bits, (0.236e-9, 0.745e-9)[own], cycles)
+        clock_name = ("v(sclk)", "v(sclkb)")[own]
+        write_record(Path(run_folder) / f"resolve_{slicer}.txt",
+                     {"time": t, clock_name: clock, f"v(captured_{slicer})": captured})
+        return ""
+    return run
+
+
+@pytest.mark.parametrize("fails", [(20, 15), (15, 20)])
+def test_slicer_keeps_each_offset_and_the_smaller_resolved_pair(receiver_corner, tmp_path, monkeypatch, fails):
+    monkeypatch.setattr(blocks.spice, "run", slicer_runs(tmp_path, fails))
+    found = blocks.slicer(receiver_corner, tmp_path)
+    # the tightest bracket of each search is 10 uV below and 20 uV above its trip
+    assert found["slicer_offset_v"] == pytest.approx([1.505e-3, -1.995e-3], abs=1e-9)
+    assert found["slicer_min_v"] == pytest.approx(blocks.overdrive_levels()[14])
