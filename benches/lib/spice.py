@@ -136,9 +136,9 @@ MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
 def measures(log):
     """The .meas results of a log, as a dict of floats.
 
-    A batch run whose control block ends without quit runs its analysis a
-    second time and prints every result again, so a repeat is taken only
-    when it gives the same value.
+    A batch deck with .meas lines whose control block runs the analysis and
+    ends without quit runs it a second time and prints every result again,
+    so a repeat is taken only when it gives the same value.
     """
     found = {}
     for match in MEASURE.finditer(log):
