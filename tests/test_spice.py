@@ -2,6 +2,8 @@
 # test_spice.py: voided ngspice runs and .meas results
 # ==============================================================================
 
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -122,3 +124,23 @@ def test_measures_refuse_garbled_or_contradicting_results():
                  MEASURED + MEASURED.replace("3.678764e-01", "3.678765e-01")):
         with pytest.raises(spice.SpiceError):
             spice.measures(text)
+
+
+RC_DECK = """* rc step, measured twice
+V1 a 0 pwl(0 0 1p 1)
+R1 a b 1k
+C1 b 0 1p
+.tran 10p 3n
+.meas tran vb find v(b) at=1n
+.control
+set num_threads=1
+run
+.endc
+.end
+"""
+
+
+def test_measures_of_an_ngspice_run_that_prints_them_twice(tmp_path):
+    log = spice.run(RC_DECK, tmp_path, "rc")
+    assert len(re.findall(r"^vb\s*=", log, re.MULTILINE)) == 2
+    assert spice.measures(log)["vb"] == pytest.approx(1 - math.exp(-1), rel=1e-2)
