@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -14,10 +15,20 @@ import spice       # noqa: E402
 import stimulus    # noqa: E402
 
 UI               = 500e-12
-BITS             = 127
+PERIOD           = 127
+STRETCH          = 13           # seven ones then six zeros
 LEAD             = 2e-9
+WINDOW_START     = 10e-9
+LEAD_IN          = round((WINDOW_START - LEAD) / UI)
+BITS             = LEAD_IN + PERIOD + STRETCH
 TAIL             = 3e-9
 STOP             = LEAD + BITS * UI + TAIL
+
+# The non-quasi-static decaps kick the rails at the first time point and the
+# package rings for about 10 ns, so nothing is measured before WINDOW_START.
+# The bits before it are a lead-in of the same PRBS7. The window holds a whole
+# period and 13 bits more, so the seven ones and the six zeros after them
+# (62 to 68.5 ns) fall inside it with their ring-out.
 
 LANES            = 9
 SLEW             = (1, 1)       # slew1 slew0, the fastest edges
@@ -30,6 +41,9 @@ LEVELS           = ["cells/driver.spice"]
 BENCH_MODELS     = ["benches/package.spice", "benches/channel.spice", "benches/dram.spice"]
 RECORDED         = ["v(d0)", "v(pad0)", "i(vmeter_vddq0)", "i(vmeter_vssq0)"]
 
+PLAIN_CROSSING   = "benches/reference/crossing_plain.spice"
+AVERAGING_PAIR   = ["XMAP", "XMAN", "XMBP", "XMBN", "XMCP", "XMCN"]
+
 
 class BenchError(RuntimeError):
     pass
@@ -39,8 +53,8 @@ class BenchError(RuntimeError):
 # Deck assembly
 # ------------------------------------------------------------------------------
 
-def preamble(corner, title):
-    lines = spice.opening(corner, title, LEVELS + BENCH_MODELS)
+def preamble(corner, title, levels=LEVELS):
+    lines = spice.opening(corner, title, levels + BENCH_MODELS)
 
     # The direct operating point of nine lanes met a singular matrix that gmin
     # stepping then solved, so the sso decks go to gmin stepping at once.
@@ -59,14 +73,22 @@ def supplies(corner):
     ]
 
 
+def data_bits():
+    return measure.prbs7(BITS)
+
+
+def measured_bits():
+    """The bits that start inside the window."""
+    return data_bits()[LEAD_IN:]
+
+
 def data_source(corner):
     """PRBS7 after an idle high lead, held at its last bit."""
-    bits = measure.prbs7(BITS)
-    changes = [(LEAD + k * UI, int(bit)) for k, bit in enumerate(bits)]
+    changes = [(LEAD + k * UI, int(bit)) for k, bit in enumerate(data_bits())]
     return stimulus.pwl_value(stimulus.levels_pwl(changes, 1, corner["vdd"]))
 
 
-def lane(k, corner, codes):
+def lane(k, corner, codes, driver="driver"):
     """One driver with its pad, decap, channel and DRAM end. The driver and
     its pad draw through their own meters on the die side of the decap."""
     pull_up, pull_down = codes
@@ -76,7 +98,7 @@ def lane(k, corner, codes):
     lines = stimulus.buffered(f"data{k}", f"d{k}", data_source(corner))
     lines += [
         f"Xdriver{k} d{k} vdd 0 {slew[1]} {slew[0]} " + " ".join(code_nets)
-        + f" pad{k} vdd 0 vddq_lane{k} vssq_lane{k} driver",
+        + f" pad{k} vdd 0 vddq_lane{k} vssq_lane{k} {driver}",
         f"Xpad{k} pad{k} vddq_lane{k} vssq_lane{k} pad_esd",
         f"Vmeter_vddq{k} vddq_die vddq_lane{k} 0",
         f"Vmeter_vssq{k} vssq_lane{k} vssq_die 0",
@@ -89,8 +111,8 @@ def lane(k, corner, codes):
 
 
 def measurements(name):
-    window = f"from={LEAD:.4e} to={STOP:.4e}"
-    pattern = f"from={LEAD:.4e} to={LEAD + BITS * UI:.4e}"
+    window = f"from={WINDOW_START:.4e} to={STOP:.4e}"
+    pattern = f"from={WINDOW_START:.4e} to={WINDOW_START + PERIOD * UI:.4e}"
     rails = "par('v(vddq_die)-v(vssq_die)')"
     return [
         f".tran 2p {STOP:.4e} 0 5p",
@@ -102,8 +124,8 @@ def measurements(name):
     ]
 
 
-def run(corner, folder, name, body, record=True):
-    lines = preamble(corner, f"* {name}: byte switching PRBS7")
+def run(corner, folder, name, body, design, record=True):
+    lines = preamble(corner, f"* {name}: byte switching PRBS7", design["levels"])
     lines += supplies(corner) + body + measurements(name)
     if record:
         lines += [".control", "run"]
@@ -113,6 +135,62 @@ def run(corner, folder, name, body, record=True):
     found = spice.measures(spice.run("\n".join(lines) + "\n", folder, name))
     prefix = f"{name}_"
     return {key[len(prefix):]: value for key, value in found.items() if key.startswith(prefix)}
+
+
+# ------------------------------------------------------------------------------
+# Reference single-path crossing
+# ------------------------------------------------------------------------------
+
+def rename_subckt(text, old, new):
+    text, opened = re.subn(rf"^\.subckt {old} ", f".subckt {new} ", text, flags=re.M)
+    text, closed = re.subn(rf"^\.ends {old}[ \t]*$", f".ends {new}", text, flags=re.M)
+    if opened != 1 or closed != 1:
+        raise BenchError(f"subcircuit {old} found {opened} times, its end {closed} times")
+    return text
+
+
+def plain_predriver(text):
+    """The pre-driver with its averaging pair swapped for crossing_plain."""
+    kept = []
+    removed = []
+    for line in text.splitlines():
+        name = line.split(maxsplit=1)[0] if line.strip() else ""
+        if name in AVERAGING_PAIR:
+            removed.append(name)
+            if len(removed) == 1:
+                kept.append("XCROSS d_true avg vddq vssq crossing_plain")
+            continue
+        kept.append(line)
+    if sorted(removed) != sorted(AVERAGING_PAIR):
+        raise BenchError(f"averaging pair devices found: {' '.join(removed) or 'none'}")
+    netlist = [line for line in kept if not line.lstrip().startswith("*")]
+    if any(re.search(r"\bcross_b\b", line) for line in netlist):
+        raise BenchError("cross_b is still driven or loaded without the averaging pair")
+    text = "\n".join(kept) + "\n"
+    return rename_subckt(text, "predriver", "predriver_plain")
+
+
+def plain_driver(text):
+    """The driver level around predriver_plain."""
+    text, count = re.subn(r"^(XPRE\b.*) predriver[ \t]*$", r"\1 predriver_plain", text, flags=re.M)
+    if count != 1:
+        raise BenchError(f"driver level instances predriver {count} times")
+    return rename_subckt(text, "driver", "driver_plain")
+
+
+def crossing_design(crossing, folder):
+    """Levels to include and the driver to instance for one crossing."""
+    if crossing == "averaging":
+        return {"levels": LEVELS, "driver": "driver"}
+
+    # Derived from the schematics at each run, so the slew steps, gate drive
+    # and segments stay those of the design.
+    text = plain_predriver((ROOT / "cells/predriver.spice").read_text())
+    text += plain_driver((ROOT / "cells/driver.spice").read_text())
+    path = Path(folder) / "plain_levels.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return {"levels": [PLAIN_CROSSING, str(path)], "driver": "driver_plain"}
 
 
 # ------------------------------------------------------------------------------
@@ -138,12 +216,12 @@ def noise_mv(found):
     return 1e3 * (found["rail_high"] - found["rail_low"])
 
 
-def replay_bench(corner, folder, codes):
+def replay_bench(corner, folder, codes, design):
     """Noise and push-out of one lane with eight replays of its own current."""
     spare_decaps = [f"Xdecap_replay{j} vddq_die vssq_die decap" for j in range(1, LANES)]
-    body = lane(0, corner, codes) + spare_decaps + [""]
+    body = lane(0, corner, codes, design["driver"]) + spare_decaps + [""]
 
-    quiet = run(corner, folder, "quiet", body)
+    quiet = run(corner, folder, "quiet", body, design)
     quiet_data = folder / "quiet.data"
     time, supply = replay.recorded(quiet_data, "i(vmeter_vddq0)")
     _, ground = replay.recorded(quiet_data, "i(vmeter_vssq0)")
@@ -154,7 +232,7 @@ def replay_bench(corner, folder, codes):
                                    REPLAY_TOLERANCE)
     sources += replay.replay_source("replay_vssq", "0", "vssq_die", time, ground, LANES - 1,
                                     REPLAY_TOLERANCE)
-    noisy = run(corner, folder, "noisy", body + sources + [""])
+    noisy = run(corner, folder, "noisy", body + sources + [""], design)
 
     expected = LANES * quiet["lane_mean"]
     if not expected > 0:
@@ -171,33 +249,36 @@ def replay_bench(corner, folder, codes):
     for name in ("quiet", "noisy"):
         waves = measure.read_wrdata(folder / f"{name}.data")
         delays.append(replay.edge_delays(waves["time"], waves["v(d0)"], 0.5 * corner["vdd"],
-                                         waves["v(pad0)"], pad_level))
+                                         waves["v(pad0)"], pad_level, WINDOW_START))
     return noise_mv(noisy), replay.pushout(*delays)
 
 
-def byte_bench(corner, folder, codes):
+def byte_bench(corner, folder, codes, design):
     """Noise of nine transistor lanes, each with its own decap."""
     body = []
     for k in range(LANES):
-        body += lane(k, corner, codes)
-    return noise_mv(run(corner, folder, "byte", body, record=False))
+        body += lane(k, corner, codes, design["driver"])
+    return noise_mv(run(corner, folder, "byte", body, design, record=False))
 
 
 def main():
     parser = argparse.ArgumentParser(description="byte supply noise and push-out")
     parser.add_argument("--byte", action="store_true",
                         help="also run nine transistor lanes and compare the noise")
+    parser.add_argument("--crossing", choices=["averaging", "plain"], default="averaging",
+                        help="the design's averaging crossing, or the single-path reference")
     arguments = parser.parse_args()
 
     corner = spice.corner()
     folder = corner["dir"]
     try:
+        design = crossing_design(arguments.crossing, folder)
         codes = segment_codes(corner, folder)
-        noise, push = replay_bench(corner, folder, codes)
+        noise, push = replay_bench(corner, folder, codes, design)
         print(f"noise_mv_pp = {noise:.2f}")
         print(f"pushout_ps = {push * 1e12:.2f}")
         if arguments.byte:
-            real = byte_bench(corner, folder, codes)
+            real = byte_bench(corner, folder, codes, design)
             error = 100 * (noise - real) / real
             print(f"byte_noise_mv_pp = {real:.2f}")
             print(f"replay_error_pct = {error:.2f}")

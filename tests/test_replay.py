@@ -219,3 +219,21 @@ def test_record_lines_name_every_vector():
     lines = replay.record_lines("quiet.data", ["v(pad0)", "i(vmeter_vssq0)"])
     assert re.search(r"^wrdata quiet\.data v\(pad0\) i\(vmeter_vssq0\)$", lines[-1])
     assert "set wr_singlescale" in lines and "set wr_vecnames" in lines
+
+
+def test_edge_delays_skip_input_edges_before_the_window():
+    grid = np.arange(0, 3000, 1.0) * PS
+    source = ramp_wave([(500 * PS, 0), (1000 * PS, 1), (2000 * PS, 0)], 1.2, grid)
+    pad = ramp_wave([(620 * PS, 0), (1150 * PS, 1), (2100 * PS, 0)], 1.2, grid)
+    late = replay.edge_delays(grid, source, 0.6, pad, 0.6, 800 * PS)
+    assert np.allclose(late, [150 * PS, 100 * PS], atol=0.01 * PS)
+    later = replay.edge_delays(grid, source, 0.6, pad, 0.6, 1500 * PS)
+    assert np.allclose(later, [100 * PS], atol=0.01 * PS)
+
+
+def test_edge_delays_after_every_edge_raise():
+    grid = np.arange(0, 3000, 1.0) * PS
+    source = ramp_wave([(500 * PS, 0), (1000 * PS, 1)], 1.2, grid)
+    pad = ramp_wave([(620 * PS, 0), (1150 * PS, 1)], 1.2, grid)
+    with pytest.raises(replay.ReplayError):
+        replay.edge_delays(grid, source, 0.6, pad, 0.6, 2500 * PS)

@@ -89,14 +89,14 @@ def replay_source(name, node_from, node_to, time, current, factor, tolerance):
 # Push-out
 # ------------------------------------------------------------------------------
 
-def edge_delays(time, source, source_level, pad, pad_level):
-    """Delay from every source edge to the next pad edge of the same sense,
-    in the order of the source edges."""
+def edge_delays(time, source, source_level, pad, pad_level, after=0.0):
+    """Delay from every source edge later than after to the next pad edge of
+    the same sense, in the order of the source edges."""
     found = []
     for edge in ("rise", "fall"):
         starts = measure.crossings(time, source, source_level, edge)
         ends = measure.crossings(time, pad, pad_level, edge)
-        for start in starts:
+        for start in starts[starts >= after]:
             later = ends[ends > start]
             if later.size == 0:
                 raise ReplayError(f"no pad {edge} after the input edge at {start:.4e} s")
