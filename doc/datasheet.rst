@@ -21,7 +21,8 @@ coarse code selects, followed by 3-bit fine loads, so its insertion at code 0 is
 The design rests on pre-driver slew-rate control, with on-die decoupling for each buffer sized against that
 slew rate and against the package resonance, as in the SSO simulation methodology paper (Figure 6), and
 damped by a kit resistor. The pre-driver crosses from VDD to VDDQ through averaged NMOS and PMOS paths to cut
-delay push-out, as in the graphics DRAM noise-reduction paper (Figures 8.2.1 and 8.2.2).
+delay push-out, as in the graphics DRAM noise-reduction paper (Figures 8.2.1 and 8.2.2). Its effect,
+measured against a single-path crossing, is given in section 4.3.
 
 The ZQ block compares a pull-up segment against the 240 ohm board resistor, and a pull-down segment against
 a pull-up copy, with a PMOS-input StrongARM comparator whose inputs can be swapped. The logic is
@@ -337,15 +338,15 @@ slicer rows, which load or simulate the extracted slicer pair (section 4.2).
      - 508.6
      - wduty
    * - VDDQ to VSSQ noise, byte toggling PRBS7 (mV pp)
-     - 50.6
-     - 47.8
-     - 54.3
-     - sso, slew setting 3
+     - 48.80
+     - 49.33
+     - 49.21
+     - sso, slew setting 3, from 10 ns (section 4.3)
    * - Push-out from simultaneous switching (ps)
-     - 32.2
-     - 41
-     - 29.2
-     - sso
+     - 33.35
+     - 38.91
+     - 29.24
+     - sso, from 10 ns (section 4.3)
    * - Decap |Z| at 100 MHz / 1 GHz (ohm)
      - 3.96 / 0.82
      - 4.39 / 0.90
@@ -658,6 +659,62 @@ on ref_gate. That card's simulation of the capacitor stays listed in ``signoff/p
 
 .. image:: img/slicer_pair_layout.png
    :width: 30%
+
+4.3 Simultaneous switching
+--------------------------
+
+The sso bench (``benches/sso.py``) runs one transistor lane at slew setting 3 with the decaps of all nine
+lanes on the package, records the lane's die-side VDDQ and VSSQ currents, and then runs it again with eight
+replays of those currents. Supply noise is the peak-to-peak VDDQ to VSSQ voltage at the die in the second
+run, and push-out is the largest change of any edge's delay from the data input to the pad between the two
+runs. The pattern is PRBS7 from seed 0x7F at 2 Gb/s, starting at 2 ns after an idle high lead. Nothing is
+measured before 10 ns, because the kit's non-quasi-static decap model kicks the rails at the first time
+point and the package rings for about 10 ns. The 16 bits before 10 ns are a lead-in of the same sequence,
+and the measured window holds 140 bits, a whole period and 13 more. The seven ones and the six zeros after
+them (62 to 68.5 ns) lie inside it with 11.5 ns of bits and the 3 ns tail behind them. Push-out counts the
+input edges inside the window only.
+
+Each corner simulates the 156 bits twice on one transistor lane. With the segment sweep, a corner took 405
+CPU seconds at tt, 509 at ss and 467 at ff for the design, and 551 at ss and 459 at ff for the reference.
+The replays stand in for eight more transistor lanes. At tt the replayed noise is 48.80 mV against 47.39 mV
+from nine transistor lanes, each with its own decap (+2.97 %, ``make sso-check``, bench sso_byte, 1,677 CPU
+seconds).
+
+The design's averaging crossing is compared with a single-path reference, in which one inverter of the
+same total width drives the pre-driver's avg node from d_true and every other device is the design's
+(``benches/reference/crossing_plain.spice``, bench sso_plain, ``make sso-plain``). The reference is
+never used in the lane or in a bench held to the specification. The table below gives both, from
+``signoff sim`` of the sso and sso_plain benches on the schematics of this tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+     - Supply noise (mV pp)
+     - Push-out (ps)
+   * - Averaging (design)
+     - ss
+     - 49.33
+     - 38.91
+   * - Single path (reference)
+     - ss
+     - 49.25
+     - 49.80
+   * - Averaging (design)
+     - ff
+     - 49.21
+     - 29.24
+   * - Single path (reference)
+     - ff
+     - 49.23
+     - 29.50
+
+The averaging crossing takes 10.9 ps off the push-out at ss, where the single-path crossing would miss the
+40 ps stretch row, and only 0.3 ps at ff. At ff the worst edge is a rising pad edge with the same push-out
+in both designs, so it arises after the crossing, in the pull-up's gate drive and output stage. Supply
+noise does not depend on the crossing. The limits are 100 mV for supply noise and 40 ps (stretch) for
+push-out.
 
 5 ZQ calibration
 ================

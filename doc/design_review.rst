@@ -59,12 +59,14 @@ a part that is still on the pending list.
      - 2 nF of decap against 1 nH resonates near 113 MHz and PRBS7 runs pump it.
      - Blocks supply_noise at ff
      - At least 400 pF a buffer, 60 % of it behind a damping resistor near sqrt(L/C).
-     - sso bench at every corner, run: 50 to 57 mV peak to peak
+     - sso bench at every corner from 10 ns (T10), run: 48.80, 49.33 and 49.21 mV peak to peak at tt, ss
+       and ff
    * - R7
      - Replaying pin currents beside a decap copy counts each lane's decap twice.
      - False failure of supply_noise
      - The replay carries the current drawn on the die side of the decap.
-     - ``make sso-check`` at tt, run once: 53.5 mV replayed against 51.7 mV from nine transistor lanes (+3.5 %)
+     - ``make sso-check`` at tt on the 10 ns window (T10), run: 48.80 mV replayed against 47.39 mV from
+       nine transistor lanes (+2.97 %)
    * - R8
      - A fixed DQS reference gives 60 to 80 ps of duty-cycle distortion with the termination at its limits.
      - Degrades read margin
@@ -120,7 +122,8 @@ a part that is still on the pending list.
      - supply_noise passes with too little decap
      - VDDQ and VSSQ currents are recorded and replayed separately, each between its die rail and board
        ground.
-     - sso and lane benches, run: both fail unless the package carries nine lanes' VSSQ current
+     - sso and lane benches, run: both fail unless the package carries nine lanes' VSSQ current; sso at
+       tt, ss and ff on the 10 ns window (T10), run: within 3 % at each
 
 2 Redesigned read strobe path
 =============================
@@ -254,7 +257,9 @@ cover them are listed below.
      - The averaging crossing's benefit on push-out is claimed but never measured.
      - The design's technique is unproven
      - None to the design.
-     - sso comparison with a single-path crossing at ss and ff; not written yet
+     - ``make sso-plain`` (sso and sso_plain at ss and ff, schematic), run: push-out 38.91 ps with the
+       averaging crossing against 49.80 ps with a single-path crossing of the same width at ss, 29.24
+       against 29.50 ps at ff; supply noise 49.33 against 49.25 mV and 49.21 against 49.23 mV
 
 4 Review of the plan for logic, model, corners, layout and flow
 ================================================================
@@ -317,8 +322,8 @@ below.
 The landed logic, model and corners were read against a DRAM that sends exactly the words asked for. The
 findings on the logic and the model, with the later review of the plan for whole bursts (Q1 to Q3), are
 listed below, with T6 (the channel) and T11 (CI time), taken with the transistor lane's whole bursts, and T9
-(the slicer bench's clocks), taken with the slicer layout. T8 and T10 belong to the receiver and the sso
-window, and stay on the pending list.
+(the slicer bench's clocks), taken with the slicer layout, and T10 (the sso window), whose fix takes in
+the later finding V4 on the pattern. T8 belongs to the receiver and stays on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -401,6 +406,16 @@ window, and stay on the pending list.
      - slicer bench on the extracted pair at tt, ss and ff, run: -1.05, -2.08 and -0.46 mV for the worse
        slicer with no mismatch; 20 samples spread from -18.3 to 12.2, -18.6 to 11.3 and -19.1 to 14.5 mV at
        three sigma
+   * - T10
+     - The sso bench measured from 2 ns, inside the 10 ns for which the decaps' start-up kick rings the
+       package. Moving only the window to 10 ns would drop PRBS7's run of six zeros at the start and the
+       ring-out of its seven ones (V4).
+     - Noise figure partly a simulator artefact
+     - The window starts at 10 ns and the pattern moves with it: 16 lead-in bits of the same sequence, then
+       127 + 13 bits, so the window holds a whole period with the seven ones and the six zeros after them.
+       Push-out counts input edges inside the window only.
+     - sso at tt, ss and ff, run: 48.80, 49.33 and 49.21 mV (limit 100 mV), push-out 33.35, 38.91 and
+       29.24 ps (stretch 40 ps); tests/test_sso.py on the window and the pattern
    * - T11
      - CI took 60 minutes with the layout and the flow still to come; crowding more than doubled the lane's
        CPU, and the channel ladder and tx_gear at transistor level cost a quarter and a fifth of a deck.

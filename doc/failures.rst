@@ -993,3 +993,31 @@ Each failure met while the slice was built is kept here with its cause and its f
   drops. At tt, ss and ff both decks show one of each, the opening's sclk rise 1.19 to 1.23 ns after
   rx_en at the trained delay codes, with 0 read errors in 127 bits. The extra 12.1 ns of lead raised the
   read decks' CPU from 714 to 826 s at tt.
+
+21 SSO window and averaging crossing
+====================================
+
+21.1 Noise window inside the decap's start-up ringing (T10, V4)
+  The sso bench measured the rails and push-out from 2 ns, while the non-quasi-static decaps' start-up
+  kick (6.5) rings the package for about 10 ns, so the binding noise figure could take in a simulator
+  artefact. Moving only the window to 10 ns would have left out the run of six zeros with which PRBS7
+  starts from seed 0x7F, and the ring-out of the seven ones that end its period. The window now starts at
+  10 ns and the pattern moves with it. Sixteen lead-in bits of the same sequence run from 2 to 10 ns, and
+  the window holds 127 + 13 bits, a whole period and 13 more. The seven ones and the six zeros after them
+  (62 to 68.5 ns) lie inside it, with 11.5 ns of bits and the 3 ns tail behind them. Push-out is taken on
+  input edges inside the window only, and the pad's mid level on one whole period inside it. Each run now
+  lasts 83 ns instead of 68.5 ns. In the clean-clone CI run of 004b006 the old window gave 55.3, 52.9 and
+  59.1 mV and 35.3, 39.4 and 30.1 ps at tt, ss and ff. The new one gives 48.8, 49.3 and 49.2 mV and 33.4,
+  38.9 and 29.2 ps.
+
+21.2 Averaging crossing never compared (L6)
+  The pre-driver's averaging VDD to VDDQ crossing was the design's named technique against push-out, but
+  no run showed what a single-path crossing would give. The sso_plain bench runs the sso bench with the
+  averaging pair replaced by one inverter of the same total width (make sso-plain). At ss the averaging
+  crossing holds push-out to 38.9 ps against 49.8 ps, and without it the stretch row would be missed. At
+  ff it gives 29.2 ps against 29.5 ps, no benefit. The per-edge delays of the same runs show why. The
+  worst edge at ff is a rising pad edge with the same push-out in both designs, so there it arises after
+  the crossing, in the pull-up's gate drive and output stage on the sagging rails. At ss the single-path
+  crossing's worst edges are also rising, and the averaging pair brings them to 37.7 ps. Supply noise is
+  the same within 0.1 mV at both corners, because the crossing draws little current beside the output
+  stage. The design is unchanged.

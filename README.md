@@ -56,8 +56,9 @@ full list of what is not met yet is `signoff/pending`.
 | Training at ss with a window at UI offset three; at 1 Gb/s and ff, misses | 0; 0 | | | 0 (own rows) | logic |
 | Unknown output bits after reset, Icarus | 0 of 628 | | | 0 | reset |
 | Write DQS high time, clean 1 GHz clock, no package, segment codes 0, no strobe gate | 507.7 ps | 496.7 ps | 508.6 ps | | wduty, earlier channel (a636873) |
-| VDDQ to VSSQ noise, byte toggling PRBS7 | 55.3 mV | 52.9 mV | 59.1 mV | 100 mV | sso |
-| Push-out from simultaneous switching | 35.3 ps | 39.4 ps | 30.1 ps | 40 ps (stretch) | sso |
+| VDDQ to VSSQ noise, byte toggling PRBS7, from 10 ns | 48.80 mV | 49.33 mV | 49.21 mV | 100 mV | sso (`signoff sim` at each corner) |
+| Push-out from simultaneous switching, from 10 ns | 33.35 ps | 38.91 ps | 29.24 ps | 40 ps (stretch) | sso (`signoff sim` at each corner) |
+| Push-out with a single-path crossing in place of the averaging pair, reference only | | 49.80 ps | 29.50 ps | | sso_plain (`make sso-plain`) |
 | Decap impedance at 100 MHz / 1 GHz | 3.96 / 0.82 ohm | 4.39 / 0.90 ohm | 3.70 / 0.76 ohm | | decap_z |
 | DQS delay range | | 2,687 ps | 1,407 ps | 750 ps at ff | dly |
 | DQS delay step, largest / smallest | | 15.71 / 7.70 ps | 6.90 / 1.77 ps | 16 ps / 0 ps at ss | dly |
@@ -145,10 +146,13 @@ low supply, and 20.0 ps at slow and cold, both on the falling edge from tap 1 to
 and there it fails the 14 dB limit at slow transistors, 95 C, 1.14 V and best-case passives. That miss is
 listed in `signoff/pending` (crossed_return_loss).
 
-The sso figures are from the sso bench with the balanced pre-driver and the non-quasi-static decap at its
-fastest slew setting, in the clean-clone CI run on the new channel. Push-out now meets its stretch row at
-every corner (39.4 ps at ss, which missed by 1 ps on the earlier channel); the pad edges are still about
-45 % faster than before the pre-driver was balanced. The delay line, receiver, start-up and trim figures are from
+The sso figures are from `signoff sim` of the sso bench at each corner on the schematics of this tree, at
+the fastest slew setting with the non-quasi-static decap. The bench measures from 10 ns, after the decap
+model's start-up ringing, over a whole PRBS7 period and 13 more bits with its seven ones and six zeros
+(datasheet section 4.3). Against the earlier window from 2 ns (clean-clone CI run of 004b006) the noise
+is 6.5, 3.6 and 9.9 mV lower at tt, ss and ff. Push-out meets its stretch row at every corner. With a
+single-path crossing in place of the averaging pair, push-out at ss would be 49.80 ps, over the stretch
+row, while at ff the two crossings are within 0.3 ps. The delay line, receiver, start-up and trim figures are from
 those blocks' own benches (`make dqs-receiver`, `make dqs-start`, `make dqs-trim`, and the dly bench at ss and
 ff); the dly figures of tt are not run. The strobe figures are from `make strobe`, and the slicer figures from
 the slicer bench on the extracted pair (datasheet section 4.2).
@@ -189,7 +193,7 @@ Two commands do all the set-up on a fresh machine (Python packages, the gearbox 
 | `make test` | The unit tests of the measurements, channel, DRAM model, replay and tables, and the logic testbenches |
 
 Other targets: `make signoff` (the whole sign-off), `make tables`, `make channel`, `make channel-fit`, `make segment-sweep`,
-`make write-duty`, `make decap-impedance`, `make sso-check`, `make dqs-receiver`, `make dqs-start`,
+`make write-duty`, `make decap-impedance`, `make sso-check`, `make sso-plain` (with `-j2`), `make dqs-receiver`, `make dqs-start`,
 `make dly-code`, `make dqs-trim`, `make vref-split`, `make strobe`, `make clock-select`, `make slicer-mc100`,
 `make zq-comparator-mc20`, `make zq-sweep`, `make pad-bench`, `make tx-bench`, `make rx-gear-tb`,
 `make rx-gear-sta`, `make hs-ctrl-tb`, `make hs-ctrl-gate-tb`, `make hs-ctrl-sta`, `make model`,
