@@ -130,7 +130,7 @@ def run(corner, folder, name, body, design, record=True):
     if record:
         lines += [".control", "run"]
         lines += replay.record_lines(f"{name}.data", RECORDED)
-        lines += [".endc"]
+        lines += ["quit", ".endc"]
     lines.append(".end")
     found = spice.measures(spice.run("\n".join(lines) + "\n", folder, name))
     prefix = f"{name}_"

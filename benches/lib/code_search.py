@@ -104,6 +104,7 @@ def write_dq_phase(corner, folder, codes, ui, half_rate, run=spice.run):
         "option numdgt=7",
         f"linearize v({reference}) v(far)",
         f"wrdata dq_phase.txt v({reference}) v(far)",
+        "quit",
         ".endc",
         ".end",
     ]
