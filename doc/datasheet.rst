@@ -675,7 +675,9 @@ them (62 to 68.5 ns) lie inside it with 11.5 ns of bits and the 3 ns tail behind
 input edges inside the window only.
 
 Each corner simulates the 156 bits twice on one transistor lane. With the segment sweep, a corner took 405
-CPU seconds at tt, 509 at ss and 467 at ff for the design, and 551 at ss and 459 at ff for the reference.
+CPU seconds at tt, 509 at ss and 467 at ff for the design, and 551 at ss and 459 at ff for the reference,
+while the two record runs still ran each transient twice (their control blocks ended without quit). With
+quit added the design took 225 CPU seconds at tt with the same figures.
 The replays stand in for eight more transistor lanes. At tt the replayed noise is 48.80 mV against 47.39 mV
 from nine transistor lanes, each with its own decap (+2.97 %, ``make sso-check``, bench sso_byte, 1,677 CPU
 seconds).

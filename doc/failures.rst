@@ -1022,6 +1022,12 @@ Each failure met while the slice was built is kept here with its cause and its f
   the same within 0.1 mV at both corners, because the crossing draws little current beside the output
   stage. The design is unchanged.
 
+21.3 Record runs simulated twice
+  The sso bench's two record runs and the write DQ phase run of the code search ended their control block
+  without quit. ngspice-45 in batch mode then runs the deck's .tran a second time after the control block,
+  so each of those transients ran twice. The blocks now end with quit, and the sso bench at tt took 225
+  CPU s instead of 405 with the same noise and push-out.
+
 23 Measurements
 ===============
 
